@@ -1,0 +1,79 @@
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "iwadcc.limits.toml"
+N_CHOICES = (22, 24, 26)
+
+
+class CornerError(ValueError):
+    pass
+
+
+def load_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = {}
+    for entry in data["corner"]:
+        corners[entry["name"]] = {
+            "name": entry["name"],
+            "process": entry["process"],
+            "vdd": float(entry["vdd"]),
+            "temp": float(entry["temp"]),
+            "params": dict(entry.get("params", {})),
+        }
+    return corners
+
+
+def corner(name, n_div=None, vdd=None, temp=None, **params):
+    corners = load_corners()
+    if name not in corners:
+        raise CornerError(f"unknown corner '{name}': choose one of {', '.join(corners)}")
+    chosen = dict(corners[name])
+    chosen["params"] = dict(chosen["params"])
+    if n_div is not None:
+        n_div = int(n_div)
+        if n_div not in N_CHOICES:
+            raise CornerError(f"unknown N {n_div}: choose one of {', '.join(map(str, N_CHOICES))}")
+        chosen["params"]["n_div"] = n_div
+    if vdd is not None:
+        chosen["vdd"] = float(vdd)
+    if temp is not None:
+        chosen["temp"] = float(temp)
+    chosen["params"].update(params)
+    return chosen
+
+
+def from_env(environ=None):
+    """The corner of a signoff command bench, or None outside signoff."""
+    environ = os.environ if environ is None else environ
+    if not environ.get("SIGNOFF_CORNER"):
+        return None
+    base = corner(environ["SIGNOFF_CORNER"])
+    params = {}
+    for key in base["params"]:
+        value = environ.get("SIGNOFF_" + key.upper())
+        if value is None:
+            raise CornerError(f"SIGNOFF_{key.upper()} is not set")
+        params[key] = float(value)
+    base["params"] = params
+    base["vdd"] = float(environ["SIGNOFF_VDD"])
+    base["temp"] = float(environ["SIGNOFF_TEMP"])
+    base["process"] = environ.get("SIGNOFF_PROCESS", base["process"])
+    return base
+
+
+def add_arguments(parser):
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--n", type=int, default=None, help="division ratio N (22, 24, 26)")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--temp", type=float, default=None)
+
+
+def resolve(args):
+    """Corner from signoff's environment when present, else from the command line."""
+    found = from_env()
+    if found is not None:
+        return found
+    return corner(args.corner, n_div=args.n, vdd=args.vdd, temp=args.temp)

@@ -1,0 +1,101 @@
+// iwadcc_logic: digital top of the iwadcc PLL, clocked on the rising edge of
+// the buffered reference. rst_n asserts asynchronously and is released
+// synchronously (two-flop synchroniser). Every analog control output comes
+// straight from a flop.
+module iwadcc_logic #(
+  parameter int unsigned BIAS_FAST_CYCLES = 25,  // bias start-up bypass, ref cycles (0 allowed)
+  parameter int unsigned START_SKIP       = 1    // decisions ignored after div_rst_n release
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  // from the analog blocks
+  input  logic        early,       // bbpd: 1 = divider edge early, slow down
+  input  logic        div,         // divided clock (frequency counting; not used yet)
+  input  logic        dec,         // dcc comparator (not used yet)
+  input  logic        both_high,   // dcc detector level AND (not used yet)
+  // register port
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+  // DCO, divider, bias
+  output logic [62:0] fine,        // thermometer, line i high when code > i
+  output logic [5:0]  coarse,
+  output logic        div_rst_n,
+  output logic [1:0]  nsel,        // 0: /11, 1: /12, 2: /13
+  output logic        bias_en,
+  output logic        bias_fast,
+  // corrector
+  output logic        tuner_en,
+  output logic [5:0]  tn,
+  output logic [5:0]  tp,
+  output logic [4:0]  r,
+  output logic        swap,
+  output logic        cal_en,
+  // status
+  output logic        lock,
+  output logic        dcc_done,
+  output logic [1:0]  dcc_range    // {duty too high, duty too low}
+);
+  // ---- reset: asynchronous assertion, synchronous release
+  logic [1:0] rst_sync;
+  logic       rst_ni;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  assign rst_ni = rst_sync[1];
+
+  // ---- registers
+  logic       enable, dcc_en, recal, skip_search, nsel_wr;
+  logic [5:0] coarse_preset, fine_preset;
+  logic [3:0] start_gear, n_gears;
+  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk, status;
+  logic       lol, search_done, cal_done, duty_low, duty_high;
+
+  assign status = {2'b00, duty_high, duty_low, cal_done, search_done, lol, lock};
+
+  regs u_regs (
+    .clk, .rst_n(rst_ni), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
+    .coarse_preset, .fine_preset, .start_gear, .n_gears,
+    .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .status, .coarse, .r, .tn, .tp
+  );
+
+  // ---- sequencer
+  logic       pi_load, pi_run;
+  logic [3:0] kp_m, kp_s, ki_m, ki_s, gear;
+
+  seq #(.BIAS_FAST_CYCLES(BIAS_FAST_CYCLES), .START_SKIP(START_SKIP)) u_seq (
+    .clk, .rst_n(rst_ni), .enable, .skip_search, .nsel_wr,
+    .coarse_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .pi_load, .pi_run, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
+    .coarse, .div_rst_n, .bias_en, .bias_fast,
+    .tuner_en, .tn, .tp, .r, .swap, .cal_en,
+    .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
+  );
+
+  // ---- PI filter and the registered fine thermometer
+  logic [5:0]  fine_code, fine_code_d;
+  logic [19:0] integ;
+  logic [62:0] fine_d;
+
+  pi_filter #(.RST_CODE(6'd32)) u_pi (
+    .clk, .rst_n(rst_ni), .load(pi_load), .run(pi_run), .early,
+    .preset(fine_preset), .kp_m, .kp_s, .ki_m, .ki_s,
+    .code(fine_code), .code_d(fine_code_d), .integ
+  );
+
+  thermometer u_therm (.code(fine_code_d), .therm(fine_d));
+
+  always_ff @(posedge clk or negedge rst_ni)
+    if (!rst_ni) fine <= {{31{1'b0}}, {32{1'b1}}};   // code 32
+    else         fine <= fine_d;
+
+  assign dcc_done  = cal_done;
+  assign dcc_range = {duty_high, duty_low};
+
+  // inputs reserved for band search, loss-of-lock and dcc_cal
+  logic unused;
+  assign unused = ^{div, dec, both_high, dcc_en, recal, gear, fine_code, integ};
+endmodule

@@ -1,0 +1,94 @@
+// pi_filter: bang-bang PI loop filter with a first-order sigma-delta onto
+// the 63-unit fine bank.
+//
+// Sign: early = 1 means the divider edge came early, so the oscillator must
+// slow down and the fine code DECREASES; early = 0 (late) increases it.
+//
+// Gains are mantissa * 2^-shift fine-code units, held in Q.14 here, so a
+// shift above 14 truncates (mantissa 1, shift 15 gives 0).
+// Integrator: unsigned Q6.14 (0 .. 63.99994), saturating at both ends.
+// Sum: integrator + (+/- kp), clamped to the same range (not integrated).
+// Sigma-delta: 14-bit error-feedback accumulator on the sum's fraction, the
+// carry adds one unit to the integer part; a 64th unit is clamped to 63.
+// code_d is the value the code register takes at the next edge, so a caller
+// can register a decode of it (glitch-free thermometer, no added latency).
+module pi_filter #(
+  parameter logic [5:0] RST_CODE = 6'd32  // code and integrator at reset (fine preset reset value)
+) (
+  input  logic       clk,
+  input  logic       rst_n,     // asynchronous assertion, released synchronously upstream
+  input  logic       load,      // integrator <= preset, code <= preset, accumulator cleared
+  input  logic       run,       // one decision per cycle while high (load has priority)
+  input  logic       early,
+  input  logic [5:0] preset,
+  input  logic [3:0] kp_m,
+  input  logic [3:0] kp_s,
+  input  logic [3:0] ki_m,
+  input  logic [3:0] ki_s,
+  output logic [5:0] code,      // registered fine code
+  output logic [5:0] code_d,    // next value of code
+  output logic [19:0] integ     // integrator, Q6.14
+);
+  localparam int FB = 14;                    // fractional bits
+  localparam int W  = 6 + FB;                // 20
+  localparam logic [W:0] MAXV = (1 << W) - 1; // 63.99994
+
+  // mantissa * 2^-shift in Q.14, at most 15 units (18 bits)
+  logic [17:0] kp_q, ki_q;
+  assign kp_q = {kp_m, {FB{1'b0}}} >> kp_s;
+  assign ki_q = {ki_m, {FB{1'b0}}} >> ki_s;
+
+  // integrator step, saturating; one spare bit on each side as sign/overflow
+  logic signed [W+1:0] i_ext, i_sum, p_sum;
+  logic        [W-1:0] integ_d, sum_c;
+  assign i_ext = $signed({2'b00, integ});
+  assign i_sum = early ? i_ext - $signed({4'b0000, ki_q})
+                       : i_ext + $signed({4'b0000, ki_q});
+  always_comb begin
+    if (i_sum < 0)                          integ_d = '0;
+    else if (i_sum > $signed({1'b0, MAXV})) integ_d = MAXV[W-1:0];
+    else                                    integ_d = i_sum[W-1:0];
+  end
+
+  // proportional term on the new integrator value, clamped to the bank
+  assign p_sum = early ? $signed({2'b00, integ_d}) - $signed({4'b0000, kp_q})
+                       : $signed({2'b00, integ_d}) + $signed({4'b0000, kp_q});
+  always_comb begin
+    if (p_sum < 0)                          sum_c = '0;
+    else if (p_sum > $signed({1'b0, MAXV})) sum_c = MAXV[W-1:0];
+    else                                    sum_c = p_sum[W-1:0];
+  end
+
+  // first-order sigma-delta
+  logic [FB-1:0] acc, acc_d;
+  logic [FB:0]   acc_sum;
+  logic [6:0]    code_w;
+  assign acc_sum = {1'b0, acc} + {1'b0, sum_c[FB-1:0]};
+  assign code_w  = {1'b0, sum_c[W-1:FB]} + {6'd0, acc_sum[FB]};
+
+  always_comb begin
+    if (load) begin
+      code_d = preset;
+      acc_d  = '0;
+    end else if (run) begin
+      code_d = code_w[6] ? 6'd63 : code_w[5:0];
+      acc_d  = acc_sum[FB-1:0];
+    end else begin
+      code_d = code;
+      acc_d  = acc;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integ <= {RST_CODE, {FB{1'b0}}};
+      acc   <= '0;
+      code  <= RST_CODE;
+    end else begin
+      if (load)     integ <= {preset, {FB{1'b0}}};
+      else if (run) integ <= integ_d;
+      acc  <= acc_d;
+      code <= code_d;
+    end
+  end
+endmodule

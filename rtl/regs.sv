@@ -1,0 +1,109 @@
+// regs: register port in the reference domain. Writes on the rising clk edge
+// when reg_we is high; reads are a combinational mux of reg_addr.
+//
+// addr  bits   name            reset  note
+//  0    0      enable          0
+//       1      dcc_en          0      corrector enable (no corrector logic yet)
+//       2      recal           0      recalibrate (stored only for now)
+//       4:3    nsel            2      0: N=22 (/11), 1: N=24 (/12), 2: N=26 (/13)
+//       5      skip_search     0      start from the presets (band search is a
+//                                     pass-through placeholder for now)
+//  1    5:0    coarse preset   32
+//  2    5:0    fine preset     32
+//  3    3:0    start gear      0
+//       7:4    number of gears 6      gear 0 acquisition .. gear n-1 tracking
+//  4    7:0    kp acquisition  0x31   {mantissa, shift}: 3 * 2^-1  = 1.5 units
+//  5    7:0    ki acquisition  0x33   3 * 2^-3  = 0.375 units
+//  6    7:0    kp tracking     0x36   3 * 2^-6  = 0.047 units
+//  7    7:0    ki tracking     0x3D   3 * 2^-13 (kp/ki = 128)
+//  8    read   status          -      0 lock, 1 loss of lock, 2 search done,
+//                                     3 calibration done, 4 duty too low,
+//                                     5 duty too high
+//  9    read   coarse code     -      10: r code, 11: tn, 12: tp
+// The gains are placeholders until K_dco is measured; with 6 gears the
+// acquisition values step down to the tracking ones exactly.
+// Unused bits and addresses read 0; writes to 8..15 are ignored.
+module regs (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  // control
+  output logic       enable,
+  output logic       dcc_en,
+  output logic       recal,
+  output logic [1:0] nsel,
+  output logic       skip_search,
+  output logic       nsel_wr,      // address 0 being written with a new N select (combinational)
+  output logic [5:0] coarse_preset,
+  output logic [5:0] fine_preset,
+  output logic [3:0] start_gear,
+  output logic [3:0] n_gears,
+  output logic [7:0] kp_acq,
+  output logic [7:0] ki_acq,
+  output logic [7:0] kp_trk,
+  output logic [7:0] ki_trk,
+  // read back
+  input  logic [7:0] status,
+  input  logic [5:0] coarse,
+  input  logic [4:0] r,
+  input  logic [5:0] tn,
+  input  logic [5:0] tp
+);
+  logic [5:0] ctrl;
+  assign enable      = ctrl[0];
+  assign dcc_en      = ctrl[1];
+  assign recal       = ctrl[2];
+  assign nsel        = ctrl[4:3];
+  assign skip_search = ctrl[5];
+
+  // combinational, so seq resets the counter on the edge that changes nsel
+  assign nsel_wr = reg_we && reg_addr == 4'd0 && reg_wdata[4:3] != ctrl[4:3];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ctrl          <= 6'b0_10_000;
+      coarse_preset <= 6'd32;
+      fine_preset   <= 6'd32;
+      start_gear    <= 4'd0;
+      n_gears       <= 4'd6;
+      kp_acq        <= 8'h31;
+      ki_acq        <= 8'h33;
+      kp_trk        <= 8'h36;
+      ki_trk        <= 8'h3D;
+    end else begin
+      if (reg_we)
+        case (reg_addr)
+          4'd0: ctrl          <= reg_wdata[5:0];
+          4'd1: coarse_preset <= reg_wdata[5:0];
+          4'd2: fine_preset   <= reg_wdata[5:0];
+          4'd3: {n_gears, start_gear} <= reg_wdata;
+          4'd4: kp_acq        <= reg_wdata;
+          4'd5: ki_acq        <= reg_wdata;
+          4'd6: kp_trk        <= reg_wdata;
+          4'd7: ki_trk        <= reg_wdata;
+          default: ;
+        endcase
+    end
+  end
+
+  always_comb
+    case (reg_addr)
+      4'd0:    reg_rdata = {2'b00, ctrl};
+      4'd1:    reg_rdata = {2'b00, coarse_preset};
+      4'd2:    reg_rdata = {2'b00, fine_preset};
+      4'd3:    reg_rdata = {n_gears, start_gear};
+      4'd4:    reg_rdata = kp_acq;
+      4'd5:    reg_rdata = ki_acq;
+      4'd6:    reg_rdata = kp_trk;
+      4'd7:    reg_rdata = ki_trk;
+      4'd8:    reg_rdata = status;
+      4'd9:    reg_rdata = {2'b00, coarse};
+      4'd10:   reg_rdata = {3'b000, r};
+      4'd11:   reg_rdata = {2'b00, tn};
+      4'd12:   reg_rdata = {2'b00, tp};
+      default: reg_rdata = 8'h00;
+    endcase
+endmodule
