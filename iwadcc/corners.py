@@ -33,9 +33,12 @@ def corner(name, n_div=None, vdd=None, temp=None, **params):
     chosen = dict(corners[name])
     chosen["params"] = dict(chosen["params"])
     if n_div is not None:
-        n_div = int(n_div)
+        try:
+            n_div = int(n_div)
+        except ValueError:
+            n_div = None
         if n_div not in N_CHOICES:
-            raise CornerError(f"unknown N {n_div}: choose one of {', '.join(map(str, N_CHOICES))}")
+            raise CornerError(f"unknown N: choose one of {', '.join(map(str, N_CHOICES))}")
         chosen["params"]["n_div"] = n_div
     if vdd is not None:
         chosen["vdd"] = float(vdd)
@@ -77,3 +80,21 @@ def resolve(args):
     if found is not None:
         return found
     return corner(args.corner, n_div=args.n, vdd=args.vdd, temp=args.temp)
+
+
+def main(argv=None):
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if not argv:
+            raise CornerError("usage: python3 -m iwadcc.corners CORNER [N]")
+        corner(argv[0], n_div=argv[1] if len(argv) > 1 and argv[1] else None)
+    except CornerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -86,14 +86,14 @@ def _instance_masters(lines):
             joined.append(line.strip())
     masters = []
     for line in joined:
-        if line[:1] in "xX":
+        if line[:1] and line[:1] in "xX":
             tokens = [t for t in line.split() if "=" not in t and not t.startswith("$")]
             masters.append(tokens[-1])
     return masters
 
 
 def _kit_device(line):
-    if line[:1] not in "mM":
+    if not line[:1] or line[:1] not in "mM":
         return line
     tokens = [t for t in line.split() if not t.upper().startswith("W=")]
     return "N" + " ".join(tokens) + "\n"
@@ -141,7 +141,7 @@ def with_mismatch(netlist_text, sigma_name="vth_sigma"):
     """Give every transistor its own threshold offset, drawn from the run's seed."""
     out = []
     for line in netlist_text.splitlines():
-        if line[:1] in "nN" and not line.lower().startswith(".") and "delvtrand" not in line:
+        if line[:1] and line[:1] in "nN" and not line.lower().startswith(".") and "delvtrand" not in line:
             line = f"{line} delvtrand={{gauss(0, {sigma_name}, 1)}}"
         out.append(line)
     return "\n".join(out) + "\n"

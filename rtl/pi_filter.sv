@@ -44,20 +44,16 @@ module pi_filter #(
   assign i_ext = $signed({2'b00, integ});
   assign i_sum = early ? i_ext - $signed({4'b0000, ki_q})
                        : i_ext + $signed({4'b0000, ki_q});
-  always_comb begin
-    if (i_sum < 0)                          integ_d = '0;
-    else if (i_sum > $signed({1'b0, MAXV})) integ_d = MAXV[W-1:0];
-    else                                    integ_d = i_sum[W-1:0];
-  end
+  assign integ_d = (i_sum < 0)                          ? '0
+                 : (i_sum > $signed({1'b0, MAXV})) ? MAXV[W-1:0]
+                 :                                   i_sum[W-1:0];
 
   // proportional term on the new integrator value, clamped to the bank
   assign p_sum = early ? $signed({2'b00, integ_d}) - $signed({4'b0000, kp_q})
                        : $signed({2'b00, integ_d}) + $signed({4'b0000, kp_q});
-  always_comb begin
-    if (p_sum < 0)                          sum_c = '0;
-    else if (p_sum > $signed({1'b0, MAXV})) sum_c = MAXV[W-1:0];
-    else                                    sum_c = p_sum[W-1:0];
-  end
+  assign sum_c = (p_sum < 0)                          ? '0
+               : (p_sum > $signed({1'b0, MAXV})) ? MAXV[W-1:0]
+               :                                   p_sum[W-1:0];
 
   // first-order sigma-delta
   logic [FB-1:0] acc, acc_d;
@@ -66,18 +62,10 @@ module pi_filter #(
   assign acc_sum = {1'b0, acc} + {1'b0, sum_c[FB-1:0]};
   assign code_w  = {1'b0, sum_c[W-1:FB]} + {6'd0, acc_sum[FB]};
 
-  always_comb begin
-    if (load) begin
-      code_d = preset;
-      acc_d  = '0;
-    end else if (run) begin
-      code_d = code_w[6] ? 6'd63 : code_w[5:0];
-      acc_d  = acc_sum[FB-1:0];
-    end else begin
-      code_d = code;
-      acc_d  = acc;
-    end
-  end
+  logic [5:0] code_sd;
+  assign code_sd = code_w[6] ? 6'd63 : code_w[5:0];   // a 64th unit is clamped
+  assign code_d  = load ? preset : run ? code_sd          : code;
+  assign acc_d   = load ? '0     : run ? acc_sum[FB-1:0]  : acc;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

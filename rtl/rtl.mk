@@ -3,9 +3,10 @@
 #
 # cosim: build/cosim/iwadcc_cosim.so, the d_cosim library of rtl/cosim/
 # iwadcc_cosim.sv, built by ngspice's vlnggen script (Verilator + g++).
-# vlnggen names its output after the first *.v argument and defaults to
-# verilated.so for .sv sources, so it runs in a scratch folder and the
-# library is renamed. It passes only --CFLAGS -fpic; Verilator's own
+# vlnggen names its output after the first *.v argument (with none it writes
+# a bare ".so"), so the wrapper is given to it through a symlink named
+# iwadcc_cosim.v in a scratch folder, with -sv so Verilator reads every file as
+# SystemVerilog; the library is then moved to build/cosim/. It passes only --CFLAGS -fpic; Verilator's own
 # optimisation is -Os. No -march flag anywhere (never -march=native here).
 # ngspice exits 0 even when vlnggen fails, so the result is checked, and so is
 # the port order vlnggen read (outputs.h), on which the deck's node order
@@ -16,7 +17,7 @@ RTL_COSIM_SV := rtl/cosim/iwadcc_cosim.sv
 COSIM_DIR    := build/cosim
 COSIM_SO     := $(COSIM_DIR)/iwadcc_cosim.so
 COSIM_WORK   := $(COSIM_DIR)/work
-VLNGGEN_ARGS := --top-module iwadcc_cosim -Wno-fatal $(abspath $(RTL_SV) $(RTL_COSIM_SV))
+VLNGGEN_ARGS := -sv -j 0 --top-module iwadcc_cosim -Wno-fatal iwadcc_cosim.v $(abspath $(RTL_SV))
 
 .PHONY: cosim cosim-clean
 cosim: $(COSIM_SO)
@@ -24,17 +25,18 @@ cosim: $(COSIM_SO)
 $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 	rm -rf $(COSIM_WORK) $@
 	mkdir -p $(COSIM_WORK)
+	ln -s $(abspath $(RTL_COSIM_SV)) $(COSIM_WORK)/iwadcc_cosim.v
 	cd $(COSIM_WORK) && ngspice -- vlnggen $(VLNGGEN_ARGS) > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log; exit 1; }
-	@test -f $(COSIM_WORK)/verilated.so \
+	@test -f $(COSIM_WORK)/iwadcc_cosim.so \
 	  || { tail -30 $(COSIM_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
-	@tr -d ' ' < $(COSIM_WORK)/verilated_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
+	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(,dout2,30,0) VL_DATA(,dout1,31,0) VL_DATA(,dout0,31,0) ' \
-	  || { cat $(COSIM_WORK)/verilated_obj_dir/outputs.h; echo "unexpected output port order"; exit 1; }
-	@tr -d ' ' < $(COSIM_WORK)/verilated_obj_dir/inputs.h | grep VL_DATA | tr '\n' ' ' \
+	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h; echo "unexpected output port order"; exit 1; }
+	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h | grep VL_DATA | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(,din,18,0) ' \
-	  || { cat $(COSIM_WORK)/verilated_obj_dir/inputs.h; echo "unexpected input port"; exit 1; }
-	mv $(COSIM_WORK)/verilated.so $@
+	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h; echo "unexpected input port"; exit 1; }
+	mv $(COSIM_WORK)/iwadcc_cosim.so $@
 
 cosim-clean:
 	rm -rf $(COSIM_DIR)

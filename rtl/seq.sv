@@ -88,17 +88,12 @@ module seq #(
   logic [5:0] kp_sh, ki_sh;
   assign kp_sh = {2'b00, kp_acq[3:0]} + {2'b00, gear};
   assign ki_sh = {2'b00, ki_acq[3:0]} + {1'b0, gear, 1'b0};
-  always_comb begin
-    if (gear >= last_gear) begin
-      {kp_m, kp_s} = kp_trk;
-      {ki_m, ki_s} = ki_trk;
-    end else begin
-      kp_m = kp_acq[7:4];
-      ki_m = ki_acq[7:4];
-      kp_s = (kp_sh > 6'd15) ? 4'd15 : kp_sh[3:0];
-      ki_s = (ki_sh > 6'd15) ? 4'd15 : ki_sh[3:0];
-    end
-  end
+  logic trk;
+  assign trk  = gear >= last_gear;
+  assign kp_m = trk ? kp_trk[7:4] : kp_acq[7:4];
+  assign ki_m = trk ? ki_trk[7:4] : ki_acq[7:4];
+  assign kp_s = trk ? kp_trk[3:0] : (kp_sh > 6'd15) ? 4'd15 : kp_sh[3:0];
+  assign ki_s = trk ? ki_trk[3:0] : (ki_sh > 6'd15) ? 4'd15 : ki_sh[3:0];
 
   // ---- state machine
   localparam int SW = (START_SKIP > 1) ? $clog2(START_SKIP) : 1;

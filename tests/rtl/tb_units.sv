@@ -1,0 +1,194 @@
+// Self-checking Icarus bench for pi_filter, thermometer and regs.
+// Prints "FAIL ..." for each failed check and "RESULT failures=N checks=M".
+`timescale 1ns/1ps
+module tb_units;
+  logic clk = 0, rst_n;                 // rst_n X until asserted at 0.5 ns
+  always #2 clk = ~clk;                 // 250 MHz
+
+  int failures = 0, checks = 0;
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin failures++; $display("FAIL %s (t=%0t)", what, $time); end
+  endtask
+
+  // ---------------- pi_filter + thermometer
+  logic       load = 0, run = 0, early = 0;
+  logic [5:0] preset = 6'd32;
+  logic [3:0] kp_m = 0, kp_s = 0, ki_m = 0, ki_s = 0;
+  logic [5:0] code, code_d;
+  logic [19:0] integ;
+  logic [62:0] therm;
+  pi_filter dut_pi (.*);
+  thermometer dut_th (.code(code), .therm(therm));
+  logic [5:0]  tcode = 0;
+  logic [62:0] therm2;
+  thermometer dut_th2 (.code(tcode), .therm(therm2));
+
+  // ---------------- regs
+  logic [3:0] reg_addr = 0;
+  logic [7:0] reg_wdata = 0, reg_rdata;
+  logic       reg_we = 0;
+  logic       enable, dcc_en, recal, skip_search, nsel_wr;
+  logic [1:0] nsel;
+  logic [5:0] coarse_preset, fine_preset;
+  logic [3:0] start_gear, n_gears;
+  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk;
+  regs dut_regs (
+    .clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
+    .coarse_preset, .fine_preset, .start_gear, .n_gears,
+    .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .status(8'h5A), .coarse(6'd17), .r(5'd9), .tn(6'd40), .tp(6'd21)
+  );
+
+  // inputs change on the falling edge, checks sample before the rising edge
+  task automatic cyc(input int n = 1);
+    repeat (n) @(negedge clk);
+  endtask
+  task automatic set_gains(input [3:0] pm, ps, im, is);
+    kp_m = pm; kp_s = ps; ki_m = im; ki_s = is;
+  endtask
+  task automatic do_load(input [5:0] p);
+    preset = p; load = 1; run = 0; cyc(); load = 0;
+  endtask
+  task automatic wr(input [3:0] a, input [7:0] d);
+    reg_addr = a; reg_wdata = d; reg_we = 1; cyc(); reg_we = 0;
+  endtask
+  task automatic rd_is(input [3:0] a, input [7:0] exp, input string what);
+    reg_addr = a; #0.1;
+    check(reg_rdata === exp, $sformatf("%s: read %0d = 0x%02h (expect 0x%02h)", what, a, reg_rdata, exp));
+  endtask
+
+  int base_list[3] = '{0, 31, 62};
+  int k_list[5]    = '{0, 1, 17, 32, 63};
+  int sum, prev, k, base, lo, hi, j;
+  bit mono, in_range;
+  logic [62:0] exp_th;
+
+  initial begin
+    // ---- reset: no X on any output, reset values (before any clock edge)
+    #0.5 rst_n = 0;
+    #0.5;
+    check(!$isunknown({code, code_d, integ, therm}), "pi/thermometer outputs known in reset");
+    check(!$isunknown({reg_rdata, enable, dcc_en, recal, nsel, skip_search, nsel_wr,
+                       coarse_preset, fine_preset, start_gear, n_gears,
+                       kp_acq, ki_acq, kp_trk, ki_trk}), "regs outputs known in reset");
+    check(code == 32 && integ == 20'(32 << 14), "pi_filter reset code 32");
+    cyc(2); rst_n = 1; cyc();
+
+    // ---- thermometer, every code
+    for (int c = 0; c < 64; c++) begin
+      for (int i = 0; i < 63; i++) exp_th[i] = (c > i);
+      tcode = 6'(c); #0.1;
+      check(therm2 === exp_th && $countones(therm2) == c, $sformatf("thermometer code %0d", c));
+    end
+
+    // ---- sign: a run of early decisions lowers the code, late raises it
+    set_gains(4'd1, 4'd2, 4'd1, 4'd3);            // kp 0.25, ki 0.125
+    do_load(6'd32);
+    check(code == 32 && integ == 20'(32 << 14), "load sets code and integrator to the preset");
+    run = 1; early = 1;
+    prev = integ; mono = 1;
+    for (j = 0; j < 40; j++) begin cyc(); mono &= (integ < prev); prev = integ; end
+    check(mono, "early: integrator falls every cycle");
+    check(integ == 20'((32 << 14) - 40 * (1 << 11)), "early: integrator = 32 - 40*ki");
+    check(code <= 27 && code >= 26, $sformatf("early: code 32 -> %0d (expect 27 - kp)", code));
+    early = 0; prev = integ; mono = 1;
+    for (j = 0; j < 40; j++) begin cyc(); mono &= (integ > prev); prev = integ; end
+    check(mono, "late: integrator rises every cycle");
+    check(integ == 20'(32 << 14), "late: integrator back to 32");
+    check(code >= 32 && code <= 33, $sformatf("late: code back to %0d (expect 32 + kp)", code));
+    // proportional only: ki = 0, one early moves the code down by kp, not integrated
+    set_gains(4'd3, 4'd0, 4'd0, 4'd0);            // kp 3 units
+    do_load(6'd20); run = 1;
+    early = 1; cyc(); check(code == 17 && integ == 20'(20 << 14), "kp: early gives 20 - 3, integrator unchanged");
+    early = 1; cyc(); check(code == 17, "kp: not integrated");
+    early = 0; cyc(); check(code == 23, "kp: late gives 20 + 3");
+    // hold: run low keeps the code
+    run = 0; early = 1; cyc(3); check(code == 23 && integ == 20'(20 << 14), "run low holds");
+
+    // ---- clamps at 0 and 63
+    set_gains(4'd15, 4'd0, 4'd15, 4'd0);          // kp 15, ki 15 units
+    do_load(6'd5); run = 1; early = 1; in_range = 1;
+    for (j = 0; j < 10; j++) begin cyc(); in_range &= (code == 0); end
+    check(in_range && integ == 0, "clamp at 0: code 0 every cycle, integrator 0");
+    early = 0; cyc(); check(code == 30, "leaves 0 by ki + kp");
+    in_range = 1;
+    for (j = 0; j < 10; j++) begin cyc(); in_range &= (j < 3) || (code == 63); end
+    check(in_range && integ == 20'hFFFFF, "clamp at 63: code 63, integrator 63.99994");
+    // the sum asks for a 64th unit through the sigma-delta: clamped, never wraps
+    set_gains(4'd0, 4'd0, 4'd0, 4'd0);
+    in_range = 1;
+    for (j = 0; j < 64; j++) begin cyc(); in_range &= (code == 63); end
+    check(in_range, "sum 63.99994: sigma-delta output clamped to 63");
+    set_gains(4'd1, 4'd1, 4'd0, 4'd0);            // kp 0.5 on top of 63.99994
+    in_range = 1;
+    for (j = 0; j < 20; j++) begin early = j[0]; cyc(); in_range &= (code == 63 || code == 62); end
+    check(in_range, "sum clamped at the top with kp: no wrap");
+    early = 1; set_gains(4'd0, 4'd0, 4'd15, 4'd0); cyc(6);
+    set_gains(4'd1, 4'd1, 4'd0, 4'd0);            // at 0 with kp 0.5
+    in_range = 1;
+    for (j = 0; j < 20; j++) begin early = j[0]; cyc(); in_range &= (code <= 1); end
+    check(in_range, "sum clamped at the bottom with kp: no wrap");
+
+    // ---- sigma-delta: the average over 64 cycles equals the sum
+    foreach (base_list[b]) foreach (k_list[q]) begin
+      base = base_list[b]; k = k_list[q];
+      do_load(6'(base));
+      set_gains(4'd0, 4'd0, 4'd1, 4'd6);          // ki = 1/64
+      run = 1; early = 0; cyc(k);                 // integrator = base + k/64
+      set_gains(4'd0, 4'd0, 4'd0, 4'd0);
+      cyc(7);                                     // arbitrary accumulator phase
+      sum = 0; lo = 64; hi = -1;
+      for (j = 0; j < 64; j++) begin
+        cyc(); sum += code;
+        if (code < lo) lo = code; if (code > hi) hi = code;
+      end
+      check(sum == 64 * base + k && lo >= base && hi <= base + 1,
+            $sformatf("sigma-delta %0d + %0d/64: sum %0d over 64 cycles (expect %0d)",
+                      base, k, sum, 64 * base + k));
+    end
+    // with kp dither (alternating decisions) the average still follows the integrator
+    do_load(6'd40);
+    set_gains(4'd0, 4'd0, 4'd5, 4'd6); run = 1; early = 0; cyc(5);   // 40 + 25/64
+    set_gains(4'd3, 4'd4, 4'd0, 4'd0);            // kp 3/16
+    sum = 0;
+    for (j = 0; j < 64; j++) begin early = j[0]; cyc(); sum += code; end
+    check(sum >= 64 * 40 + 25 - 1 && sum <= 64 * 40 + 25 + 1,
+          $sformatf("sigma-delta with kp dither: sum %0d (expect %0d +/- 1)", sum, 64 * 40 + 25));
+    run = 0;
+
+    // ---- regs: reset values, write/read, read-only addresses, nsel_wr
+    rd_is(0, 8'h10, "reset"); rd_is(1, 32, "reset"); rd_is(2, 32, "reset"); rd_is(3, 8'h60, "reset");
+    rd_is(4, 8'h31, "reset"); rd_is(5, 8'h33, "reset"); rd_is(6, 8'h36, "reset"); rd_is(7, 8'h3D, "reset");
+    rd_is(8, 8'h5A, "status"); rd_is(9, 17, "coarse"); rd_is(10, 9, "r"); rd_is(11, 40, "tn");
+    rd_is(12, 21, "tp"); rd_is(13, 0, "unused"); rd_is(15, 0, "unused");
+    reg_addr = 0; reg_wdata = 8'h00; reg_we = 1; #0.1;
+    check(nsel_wr == 1, "nsel_wr while a new N select is written");
+    reg_wdata = 8'h10; #0.1; check(nsel_wr == 0, "no nsel_wr for the same N select");
+    reg_we = 0;
+    wr(0, 8'h2D);
+    check(enable && !dcc_en && recal && nsel == 2'd1 && skip_search, "address 0 fields");
+    rd_is(0, 8'h2D, "address 0");
+    wr(1, 8'hFF); wr(2, 8'h05); wr(3, 8'h72);
+    check(coarse_preset == 63 && fine_preset == 5 && start_gear == 2 && n_gears == 7, "presets and gears");
+    rd_is(1, 8'h3F, "coarse preset"); rd_is(3, 8'h72, "gears");
+    wr(4, 8'h12); wr(5, 8'h34); wr(6, 8'h56); wr(7, 8'h78);
+    check(kp_acq == 8'h12 && ki_acq == 8'h34 && kp_trk == 8'h56 && ki_trk == 8'h78, "gain registers");
+    wr(8, 8'hFF); wr(9, 8'hFF);
+    rd_is(8, 8'h5A, "read-only status"); rd_is(9, 17, "read-only coarse");
+
+    // ---- reset again: everything back, nothing unknown
+    rst_n = 0; #1;
+    check(!$isunknown({code, code_d, integ, therm}), "pi/thermometer known after a second reset");
+    check(!$isunknown({reg_rdata, enable, nsel, coarse_preset, fine_preset}) &&
+          !$isunknown({kp_acq, ki_acq, kp_trk, ki_trk}), "regs known after a second reset");
+    check(code == 32 && fine_preset == 32 && !enable, "second reset restores reset values");
+    rd_is(0, 8'h10, "second reset");
+
+    $display("RESULT failures=%0d checks=%0d", failures, checks);
+    $finish;
+  end
+
+  initial begin #200us; $display("FAIL timeout"); $display("RESULT failures=1 checks=0"); $finish; end
+endmodule

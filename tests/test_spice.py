@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from iwadcc import spice
+
+
+def test_printed_values_and_run(tmp_path):
+    deck = "\n".join([
+        "divider check",
+        "v1 a 0 1.0",
+        "r1 a b 3k",
+        "r2 b 0 1k",
+        ".control",
+        "op",
+        "let ratio = v(b) / v(a)",
+        "echo \"ratio = $&ratio\"",
+        ".endc",
+        ".end",
+    ])
+    log = spice.run(deck, tmp_path)
+    assert spice.printed(log)["ratio"] == pytest.approx(0.25)
+
+
+def test_a_failed_measure_fails(tmp_path):
+    deck = "\n".join([
+        "failed measure",
+        "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)",
+        "r1 a 0 1k",
+        ".tran 0.1n 20n",
+        ".meas tran never when v(a)=2 rise=1",
+        ".end",
+    ])
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)
+
+
+def test_kit_cells_are_renamed():
+    text = spice.kit_subckts(["INVx1_ASAP7_75t_R"])
+    devices = [line for line in text.splitlines() if line[:1] in "nNmM" and " nfin=" in line]
+    assert len(devices) == 2
+    assert all(line.startswith("N") and "W=" not in line for line in devices)
+    assert ".subckt PM_INVx1_ASAP7_75t_R%A" in text
+
+
+def test_wrdata_reading(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 0.1\n1e-12 0.2\n")
+    data = spice.load_wrdata(path)
+    assert np.allclose(data["v(a)"], [0.1, 0.2])
+    path.write_text("time v(a)\n0 0.1 7\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.load_wrdata(path)
+    with pytest.raises(spice.SimulationError):
+        spice.load_wrdata(tmp_path / "missing.txt")
+
+
+def test_mismatch_reaches_every_transistor():
+    text = "N1 d g s b nmos_lvt l=20n nfin=2\n\nC1 a b 1f\n.subckt x a\nNM0 a a 0 0 nmos_rvt l=2e-08 nfin=3\n.ends\n"
+    out = spice.with_mismatch(text)
+    assert out.count("delvtrand") == 2
+    assert "C1 a b 1f\n" in out
