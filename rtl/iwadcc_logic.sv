@@ -3,7 +3,6 @@
 // synchronously (two-flop synchroniser). Every analog control output comes
 // straight from a flop.
 module iwadcc_logic #(
-  parameter int unsigned BIAS_FAST_CYCLES = 25,  // bias start-up bypass, ref cycles (0 allowed)
   parameter int unsigned START_SKIP       = 1    // decisions ignored after div_rst_n release
 ) (
   input  logic        clk,
@@ -49,7 +48,8 @@ module iwadcc_logic #(
   logic       enable, dcc_en, recal, skip_search, nsel_wr;
   logic [5:0] coarse_preset, fine_preset;
   logic [3:0] start_gear, n_gears;
-  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk, status;
+  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk, bias_cycles, status;
+  logic       bias_wr;
   logic       lol, search_done, cal_done, duty_low, duty_high;
 
   assign status = {2'b00, duty_high, duty_low, cal_done, search_done, lol, lock};
@@ -58,7 +58,7 @@ module iwadcc_logic #(
     .clk, .rst_n(rst_ni), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
     .coarse_preset, .fine_preset, .start_gear, .n_gears,
-    .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .kp_acq, .ki_acq, .kp_trk, .ki_trk, .bias_cycles, .bias_wr,
     .status, .coarse, .r, .tn, .tp
   );
 
@@ -66,9 +66,10 @@ module iwadcc_logic #(
   logic       pi_load, pi_run;
   logic [3:0] kp_m, kp_s, ki_m, ki_s, gear;
 
-  seq #(.BIAS_FAST_CYCLES(BIAS_FAST_CYCLES), .START_SKIP(START_SKIP)) u_seq (
+  seq #(.START_SKIP(START_SKIP)) u_seq (
     .clk, .rst_n(rst_ni), .enable, .skip_search, .nsel_wr,
     .coarse_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .bias_cycles, .bias_wr,
     .pi_load, .pi_run, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
     .coarse, .div_rst_n, .bias_en, .bias_fast,
     .tuner_en, .tn, .tp, .r, .swap, .cal_en,

@@ -16,13 +16,16 @@
 //  5    7:0    ki acquisition  0x33   3 * 2^-3  = 0.375 units
 //  6    7:0    kp tracking     0x36   3 * 2^-6  = 0.047 units
 //  7    7:0    ki tracking     0x3D   3 * 2^-13 (kp/ki = 128)
+// 13    7:0    bias bypass     25     reference cycles of bias start-up bypass;
+//                                     a write restarts the bypass with the new
+//                                     length (0 ends it)
 //  8    read   status          -      0 lock, 1 loss of lock, 2 search done,
 //                                     3 calibration done, 4 duty too low,
 //                                     5 duty too high
 //  9    read   coarse code     -      10: r code, 11: tn, 12: tp
 // The gains are placeholders until K_dco is measured; with 6 gears the
 // acquisition values step down to the tracking ones exactly.
-// Unused bits and addresses read 0; writes to 8..15 are ignored.
+// Unused bits and addresses read 0; writes to 8..12, 14 and 15 are ignored.
 module regs (
   input  logic       clk,
   input  logic       rst_n,
@@ -45,6 +48,8 @@ module regs (
   output logic [7:0] ki_acq,
   output logic [7:0] kp_trk,
   output logic [7:0] ki_trk,
+  output logic [7:0] bias_cycles,
+  output logic       bias_wr,      // address 13 being written (combinational)
   // read back
   input  logic [7:0] status,
   input  logic [5:0] coarse,
@@ -61,6 +66,7 @@ module regs (
 
   // combinational, so seq resets the counter on the edge that changes nsel
   assign nsel_wr = reg_we && reg_addr == 4'd0 && reg_wdata[4:3] != ctrl[4:3];
+  assign bias_wr = reg_we && reg_addr == 4'd13;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,6 +79,7 @@ module regs (
       ki_acq        <= 8'h33;
       kp_trk        <= 8'h36;
       ki_trk        <= 8'h3D;
+      bias_cycles   <= 8'd25;
     end else begin
       if (reg_we)
         case (reg_addr)
@@ -84,6 +91,7 @@ module regs (
           4'd5: ki_acq        <= reg_wdata;
           4'd6: kp_trk        <= reg_wdata;
           4'd7: ki_trk        <= reg_wdata;
+          4'd13: bias_cycles  <= reg_wdata;
           default: ;
         endcase
     end
@@ -104,6 +112,7 @@ module regs (
       4'd10:   reg_rdata = {3'b000, r};
       4'd11:   reg_rdata = {2'b00, tn};
       4'd12:   reg_rdata = {2'b00, tp};
+      4'd13:   reg_rdata = bias_cycles;
       default: reg_rdata = 8'h00;
     endcase
 endmodule

@@ -6,18 +6,22 @@
 # vlnggen names its output after the first *.v argument (with none it writes
 # a bare ".so"), so the wrapper is given to it through a symlink named
 # iwadcc_cosim.v in a scratch folder, with -sv so Verilator reads every file as
-# SystemVerilog; the library is then moved to build/cosim/. It passes only --CFLAGS -fpic; Verilator's own
-# optimisation is -Os. No -march flag anywhere (never -march=native here).
+# SystemVerilog; the library is then moved to build/cosim/. vlnggen passes
+# only --CFLAGS -fpic and Verilator's own optimisation is -Os: no -march flag
+# anywhere (never -march=native here). Verilator warnings stay fatal.
 # ngspice exits 0 even when vlnggen fails, so the result is checked, and so is
 # the port order vlnggen read (outputs.h), on which the deck's node order
 # depends.
+
+# keep the including Makefile's default goal (restored at the end)
+RTL_MK_GOAL  := $(.DEFAULT_GOAL)
 
 RTL_SV       := $(sort $(wildcard rtl/*.sv))
 RTL_COSIM_SV := rtl/cosim/iwadcc_cosim.sv
 COSIM_DIR    := build/cosim
 COSIM_SO     := $(COSIM_DIR)/iwadcc_cosim.so
 COSIM_WORK   := $(COSIM_DIR)/work
-VLNGGEN_ARGS := -sv -j 0 --top-module iwadcc_cosim -Wno-fatal iwadcc_cosim.v $(abspath $(RTL_SV))
+VLNGGEN_ARGS := -sv -j 0 --top-module iwadcc_cosim iwadcc_cosim.v $(abspath $(RTL_SV))
 
 .PHONY: cosim cosim-clean
 cosim: $(COSIM_SO)
@@ -40,3 +44,5 @@ $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 
 cosim-clean:
 	rm -rf $(COSIM_DIR)
+
+.DEFAULT_GOAL := $(RTL_MK_GOAL)

@@ -12,11 +12,10 @@
 //          loss-of-lock outputs read 0 until then).
 // Clearing enable, or writing a new N select, returns to IDLE.
 // Bias: bias_en high from the first edge after reset release; bias_fast high
-// for BIAS_FAST_CYCLES edges from then (0 allowed); the loop does not start
-// before the bypass has ended.
+// for 25 edges from then, or for the length written to register 13 (0 ends
+// it); the loop does not start before the bypass has ended.
 // Corrector outputs hold their reset values until dcc_cal exists.
 module seq #(
-  parameter int unsigned BIAS_FAST_CYCLES = 25,  // 100 ns at 250 MHz
   parameter int unsigned START_SKIP       = 1
 ) (
   input  logic       clk,
@@ -31,6 +30,8 @@ module seq #(
   input  logic [7:0] ki_acq,
   input  logic [7:0] kp_trk,
   input  logic [7:0] ki_trk,
+  input  logic [7:0] bias_cycles,
+  input  logic       bias_wr,
   // PI filter control
   output logic       pi_load,
   output logic       pi_run,
@@ -62,20 +63,23 @@ module seq #(
   state_t state;
 
   // ---- bias start-up bypass
-  localparam int CW = (BIAS_FAST_CYCLES > 1) ? $clog2(BIAS_FAST_CYCLES + 1) : 1;
+  localparam int CW = 8;
   logic [CW-1:0] fast_cnt;
-  logic          bias_busy;
+  logic          bias_busy, bias_reload;
   assign bias_busy = fast_cnt != '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      fast_cnt  <= CW'(BIAS_FAST_CYCLES);
-      bias_en   <= 1'b0;
-      bias_fast <= 1'b0;
+      fast_cnt    <= 8'd25;
+      bias_reload <= 1'b0;
+      bias_en     <= 1'b0;
+      bias_fast   <= 1'b0;
     end else begin
-      bias_en   <= 1'b1;
-      bias_fast <= bias_busy;
-      if (bias_busy) fast_cnt <= fast_cnt - 1'b1;
+      bias_reload <= bias_wr;
+      bias_en     <= 1'b1;
+      bias_fast <= bias_reload ? bias_cycles != '0 : bias_busy;
+      if (bias_reload)    fast_cnt <= bias_cycles;
+      else if (bias_busy) fast_cnt <= fast_cnt - 1'b1;
     end
   end
 

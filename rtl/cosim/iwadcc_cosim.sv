@@ -6,7 +6,6 @@
 // (dout[63:32]), dout0 (dout[31:0]), each msb first, i.e. dout[94] ... dout[0].
 // See rtl/README.md for the bit map.
 module iwadcc_cosim #(
-  parameter int unsigned BIAS_FAST_CYCLES = 25,
   parameter int unsigned START_SKIP       = 1
 ) (
   input  logic [18:0] din,
@@ -19,7 +18,7 @@ module iwadcc_cosim #(
   logic        dcc_done;
   logic [1:0]  dcc_range;
 
-  iwadcc_logic #(.BIAS_FAST_CYCLES(BIAS_FAST_CYCLES), .START_SKIP(START_SKIP)) u_logic (
+  iwadcc_logic #(.START_SKIP(START_SKIP)) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
     .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]),
     .reg_rdata,

@@ -1,8 +1,8 @@
 * d_cosim smoke test of iwadcc_logic (Verilator library from `make cosim`).
 * Run from the repository root: ngspice -b tests/rtl/cosim_smoke.cir
 * 250 MHz reference; reset released at 11 ns; writes fine preset = 40
-* (address 2) at 17 ns and 0x31 (enable, N select 2, skip search) to
-* address 0 at 25 ns. early = 1 until 300 ns, then 0: the fine code must
+* (address 2) at 29 ns and 0x31 (enable, N select 2, skip search) to
+* address 0 at 33 ns. early = 1 until 300 ns, then 0: the fine code must
 * follow the preset while disabled, fall while early and rise while late.
 * Every bridge and the d_cosim output have an explicit delay (15 ps).
 * Node order: d_cosim inputs din[18] first ... din[0] last; outputs dout[94]
@@ -15,11 +15,12 @@ vdd vdd 0 {vdd}
 vclk aclk 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
 vrst arst 0 pwl(0 0 11n 0 11.01n {vdd})
 vearly aearly 0 pwl(0 {vdd} 299n {vdd} 299.01n 0)
-* write strobes: write 1 (addr 2 = 40) over the 17 ns edge, write 2
-* (addr 0 = 0x31) over the 25 ns edge
-vwe awe 0 pwl(0 0 15n 0 15.01n {vdd} 27n {vdd} 27.01n 0)
-vw1 aw1 0 pwl(0 0 15n 0 15.01n {vdd} 19n {vdd} 19.01n 0)
-vw2 aw2 0 pwl(0 0 19n 0 19.01n {vdd} 27n {vdd} 27.01n 0)
+* write strobes: write 1 (addr 2 = 40) over the 29 ns edge, write 2
+* (addr 0 = 0x31) over the 33 ns edge (the reset synchroniser holds the
+* logic in reset until the second edge after rst_n rises: 17 ns)
+vwe awe 0 pwl(0 0 27n 0 27.01n {vdd} 35n {vdd} 35.01n 0)
+vw1 aw1 0 pwl(0 0 27n 0 27.01n {vdd} 31n {vdd} 31.01n 0)
+vw2 aw2 0 pwl(0 0 31n 0 31.01n {vdd} 35n {vdd} 35.01n 0)
 
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=15p fall_delay=15p
 * register data: addr[1] and wdata[3] in write 1, wdata[4] and wdata[0] in
@@ -71,6 +72,10 @@ meas tran code_preset  find v(code)   at=100n
 meas tran coarse_idle  find v(coarse) at=100n
 meas tran t_rel        when v(adrst)=0.5 rise=1
 meas tran t_fast_end   when v(abfast)=0.5 fall=1
+* reference edge (50 %) to div_rst_n (50 %): adc_bridge + d_cosim + dac_bridge
+meas tran t_clk31      when v(aclk)={vdd/2} rise=31
+let clk_to_out_ps = (t_rel - t_clk31) * 1e12
+echo clk_to_out_ps = $&clk_to_out_ps
 meas tran code_early   find v(code)   at=298n
 meas tran code_late    find v(code)   at=518n
 meas tran code_min     min v(code)    from=100n to=520n
@@ -86,6 +91,10 @@ if abs(code_preset - 40) > 0.01
 end
 if abs(coarse_idle - 32) > 0.01
   echo FAIL coarse code
+  let fails = fails + 1
+end
+if clk_to_out_ps < 20 or clk_to_out_ps > 100
+  echo FAIL div_rst_n not released on the reference edge at 121 ns
   let fails = fails + 1
 end
 if t_rel < t_fast_end

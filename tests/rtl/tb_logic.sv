@@ -99,6 +99,14 @@ module tb_logic;
     check(dut.u_seq.gear == 2 && dut.u_seq.kp_s == 6 && dut.u_seq.ki_s == 13,
           "start gear beyond the ladder clamps to tracking");
 
+    // a write of the bias bypass length restarts the bypass; 0 ends it at once
+    wr(13, 8'd4); cyc();
+    n_fast = 0;
+    for (j = 0; j < 10; j++) begin cyc(); n_fast += bias_fast; end
+    check(n_fast == 3 || n_fast == 4, $sformatf("bias bypass restarted for 4 cycles (saw %0d)", n_fast));
+    wr(13, 8'd30); cyc(2); wr(13, 8'd0); cyc(2);
+    check(!bias_fast, "bias bypass ended by a write of 0");
+
     // asynchronous reset in the middle of a run
     wr(3, 8'h60); wr(0, 8'h31); cyc(30);
     #1 rst_n = 0; #0.5;

@@ -162,7 +162,7 @@ module tb_units;
     rd_is(0, 8'h10, "reset"); rd_is(1, 32, "reset"); rd_is(2, 32, "reset"); rd_is(3, 8'h60, "reset");
     rd_is(4, 8'h31, "reset"); rd_is(5, 8'h33, "reset"); rd_is(6, 8'h36, "reset"); rd_is(7, 8'h3D, "reset");
     rd_is(8, 8'h5A, "status"); rd_is(9, 17, "coarse"); rd_is(10, 9, "r"); rd_is(11, 40, "tn");
-    rd_is(12, 21, "tp"); rd_is(13, 0, "unused"); rd_is(15, 0, "unused");
+    rd_is(12, 21, "tp"); rd_is(13, 25, "bias bypass"); rd_is(14, 0, "unused"); rd_is(15, 0, "unused");
     reg_addr = 0; reg_wdata = 8'h00; reg_we = 1; #0.1;
     check(nsel_wr == 1, "nsel_wr while a new N select is written");
     reg_wdata = 8'h10; #0.1; check(nsel_wr == 0, "no nsel_wr for the same N select");
