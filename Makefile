@@ -2,16 +2,22 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 N ?=
+SEED ?= 1
 HOME ?= /tmp
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard cells/sym/*.sym)
+CELL_BENCHES := $(sort $(basename $(notdir $(wildcard benches/cells/[a-z]*.py))))
+CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) $(N)
+N_ARG = $(if $(N),--n $(N))
 
-.PHONY: all netlists test
+.PHONY: all build netlists cosim model cells loop dco test check choice
 .DELETE_ON_ERROR:
 
-all: netlists
+all: build
+
+build: netlists cosim model
 
 netlists: $(NETLISTS)
 
@@ -21,5 +27,25 @@ build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $< > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-test: netlists
+-include rtl/rtl.mk
+-include model/model.mk
+
+choice:
+	@$(CHOICE)
+
+cells: choice netlists
+	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(PYTHON) -m benches.cells.$$bench --corner $(CORNER) || exit 1; done
+
+loop: choice build
+	$(PYTHON) -m benches.loop --corner $(CORNER) $(N_ARG)
+
+dco: choice netlists
+	@for vdd in 0.665 0.735; do for temp in -40 125; do \
+	  echo "== dco $(CORNER) vdd=$$vdd temp=$$temp"; \
+	  $(PYTHON) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done
+
+test: build
 	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/iwadcc.toml
