@@ -45,7 +45,7 @@ dco: choice netlists
 	  $(PYTHON) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 check: test
 	signoff run signoff/iwadcc.toml
