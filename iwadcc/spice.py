@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import subprocess
@@ -95,7 +96,7 @@ def _instance_masters(lines):
 def _kit_device(line):
     if not line[:1] or line[:1] not in "mM":
         return line
-    tokens = [t for t in line.split() if not t.upper().startswith("W=")]
+    tokens = [t for t in line.split("$")[0].split() if not t.upper().startswith("W=")]
     return "N" + " ".join(tokens) + "\n"
 
 
@@ -130,9 +131,14 @@ def cell_netlist_lines(cells):
         lines.append(f".include {path}")
         masters.update(m for m in _instance_masters(text.splitlines()) if "ASAP7" in m)
     if masters:
-        kit = NETLIST_DIR / "kit_cells.spice"
-        kit.parent.mkdir(parents=True, exist_ok=True)
-        kit.write_text(kit_subckts(sorted(masters)))
+        # one file per set of kit cells, renamed into place, so that benches running together never share a half-written file
+        names = sorted(masters)
+        kit = NETLIST_DIR / f"kit_{hashlib.sha1(' '.join(names).encode()).hexdigest()[:12]}.spice"
+        if not kit.exists():
+            kit.parent.mkdir(parents=True, exist_ok=True)
+            scratch = kit.with_suffix(f".{os.getpid()}.tmp")
+            scratch.write_text(kit_subckts(names))
+            os.replace(scratch, kit)
         lines.insert(0, f".include {kit}")
     return lines
 
@@ -141,8 +147,9 @@ def with_mismatch(netlist_text, sigma_name="vth_sigma"):
     """Give every transistor its own threshold offset, drawn from the run's seed."""
     out = []
     for line in netlist_text.splitlines():
-        if line[:1] and line[:1] in "nN" and not line.lower().startswith(".") and "delvtrand" not in line:
-            line = f"{line} delvtrand={{gauss(0, {sigma_name}, 1)}}"
+        if line[:1] and line[:1] in "nN" and "delvtrand" not in line:
+            device = line.split("$")[0].rstrip()
+            line = f"{device} delvtrand={{agauss(0, {sigma_name}, 1)}}"
         out.append(line)
     return "\n".join(out) + "\n"
 

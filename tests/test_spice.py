@@ -55,7 +55,23 @@ def test_wrdata_reading(tmp_path):
 
 
 def test_mismatch_reaches_every_transistor():
-    text = "N1 d g s b nmos_lvt l=20n nfin=2\n\nC1 a b 1f\n.subckt x a\nNM0 a a 0 0 nmos_rvt l=2e-08 nfin=3\n.ends\n"
+    text = "N1 d g s b nmos_lvt l=20n nfin=2\n\nC1 a b 1f\n.subckt x a\nNM0 a a 0 0 nmos_rvt l=2e-08 nfin=3 $x=0.07 $y=0.02\n.ends\n"
     out = spice.with_mismatch(text)
-    assert out.count("delvtrand") == 2
+    assert out.count("delvtrand={agauss(0, vth_sigma, 1)}") == 2
+    assert "nfin=3 delvtrand" in out and "$x" not in out
     assert "C1 a b 1f\n" in out
+
+
+def test_mismatch_draws_differ(tmp_path):
+    body = "\n".join(f"r{i} n{i} 0 {{1k + agauss(0, 100, 1)}}" for i in range(4))
+    values = []
+    for seed in (1, 2):
+        deck = "\n".join([
+            "draws", f".option seed={seed}", body,
+            *(f"i{i} 0 n{i} 1m" for i in range(4)),
+            ".control", "op", *(f"echo \"v{i} = $&v(n{i})\"" for i in range(4)), ".endc", ".end",
+        ])
+        log = spice.run(deck, tmp_path, log_name=f"seed{seed}")
+        values.append([spice.printed(log)[f"v{i}"] for i in range(4)])
+    assert len(set(values[0])) == 4
+    assert values[0] != values[1]

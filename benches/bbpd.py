@@ -1,0 +1,98 @@
+# run time: about 5.5 minutes at tt for 20 samples (one ngspice process, 180 detector cycles)
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+from iwadcc import corners, measure, spice
+
+from .cells.bbpd import STIMULUS, control_lines, parse_offsets, stimulus_lines
+from .cells.refbuf import netlist_lines
+
+OFFSET_MAX_PS = 3.0
+DRAW = re.compile(r"^\s*delvtrand\s+(\S+)", re.MULTILINE)
+
+
+def mismatched(text):
+    """Netlist text with a threshold draw on every transistor.
+
+    Kit device lines end in '$X=... $Y=...' comments, which would swallow a parameter appended after
+    them, so those comments are cut first. A relative gauss() of a zero nominal is always zero, so the
+    draw is made absolute with agauss().
+    """
+    lines = []
+    for line in text.splitlines():
+        if line[:1] in "nN+":
+            line = re.sub(r"\s*\$.*$", "", line)
+            if line.strip() == "+":
+                continue
+        lines.append(line)
+    return re.sub(r"\bgauss\(", "agauss(", spice.with_mismatch("\n".join(lines)))
+
+
+def inlined(lines):
+    """The netlist include lines replaced by their mismatched text."""
+    out = []
+    for line in lines:
+        if line.lower().startswith(".include"):
+            path = Path(line.split(None, 1)[1].strip().strip('"'))
+            out.append(mismatched(path.read_text()))
+        else:
+            out.append(line)
+    return out
+
+
+def sample_circuit(corner, netlist, seed):
+    # ngspice takes the first seed option it reads, so this one goes ahead of the corner header
+    lines = [f"bbpd mismatch sample, seed {seed}", f".option seed={seed}"]
+    lines += spice.header_lines(corner)
+    lines += netlist + stimulus_lines(corner)
+    lines += [".options method=trap"]
+    return lines
+
+
+def deck(corner, folder, seeds):
+    netlist = inlined(netlist_lines(folder, ["bbpd"], STIMULUS))
+    for seed in range(2, seeds + 1):
+        Path(folder, f"sample{seed}.cir").write_text("\n".join(sample_circuit(corner, netlist, seed) + [".end"]) + "\n")
+    lines = sample_circuit(corner, netlist, 1) + [".control"]
+    for seed in range(1, seeds + 1):
+        if seed > 1:
+            lines += ["remcirc", f"source sample{seed}.cir"]
+        lines += ["show n.xpd.n10 : delvtrand"]
+        lines += control_lines(corner, tag=f"s{seed}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    corner = corners.resolve(parser.parse_args(argv))
+    seeds = int(corner["params"]["bbpd_seeds"])
+    start = time.time()
+    folder = spice.run_folder("bbpd", corner["name"])
+    try:
+        log = spice.run(deck(corner, folder, seeds), folder, timeout=1800, log_name="bbpd")
+        draws = [float(value) for value in DRAW.findall(log)]
+        if len(draws) != seeds or len(set(draws)) != seeds or 0.0 in draws:
+            raise measure.MeasureError(f"mismatch draws are missing or repeat across seeds: {draws}")
+        offsets = parse_offsets(log)
+        values = [offsets[f"s{seed}"] for seed in range(1, seeds + 1)]
+    except (spice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"bbpd mismatch bench failed: {error}", file=sys.stderr)
+        print("check = 0")
+        return 1
+    for seed, value in enumerate(values, start=1):
+        print(f"seed = {seed}")
+        print(f"offset_signed_ps = {value:.3f}")
+        print(f"offset_ps = {abs(value):.3f}")
+    print(f"run_time_s = {time.time() - start:.0f}")
+    ok = max(abs(value) for value in values) < OFFSET_MAX_PS
+    print(f"check = {int(ok)}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

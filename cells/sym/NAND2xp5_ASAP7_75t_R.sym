@@ -1,0 +1,23 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist NAND2xp5_ASAP7_75t_R"
+template="name=X1"}
+V {}
+S {}
+E {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 5 -20 {}
+L 4 -20 20 5 20 {}
+A 4 5 0 20 270 180 {}
+L 4 -40 -10 -20 -10 {}
+L 4 -40 10 -20 10 {}
+L 4 30 0 40 0 {}
+L 4 0 -30 0 -20 {}
+L 4 0 20 0 30 {}
+B 5 -2.5 27.5 2.5 32.5 {name=VSS dir=inout}
+B 5 -2.5 -32.5 2.5 -27.5 {name=VDD dir=inout}
+B 5 -42.5 -12.5 -37.5 -7.5 {name=A dir=in}
+B 5 -42.5 7.5 -37.5 12.5 {name=B dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+T {@name NAND2xp5} -20 -45 0 0 0.2 0.2 {}
