@@ -118,28 +118,36 @@ def kit_subckts(names):
     return "".join(text)
 
 
-def cell_netlist_lines(cells):
-    """The leaf cells: signoff's netlist, or xschem's netlists and the kit cells they use."""
+def _kit_file(names):
+    # one file per set of kit cells, renamed into place, so that benches running together never share a half-written file
+    names = sorted(names)
+    kit = NETLIST_DIR / f"kit_{hashlib.sha1(' '.join(names).encode()).hexdigest()[:12]}.spice"
+    if not kit.exists():
+        kit.parent.mkdir(parents=True, exist_ok=True)
+        scratch = kit.with_suffix(f".{os.getpid()}.tmp")
+        scratch.write_text(kit_subckts(names))
+        os.replace(scratch, kit)
+    return kit
+
+
+def cell_netlist_lines(cells, kit=()):
+    """The leaf cells and the kit cells they use (signoff's netlist, or xschem's netlists and the kit),
+    with the kit cells KIT that the bench itself instantiates."""
+    wanted = set(kit)
     if os.environ.get("SIGNOFF_NETLIST"):
-        return [f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines, masters = [], set()
-    for cell in cells:
-        path = NETLIST_DIR / f"{cell}.spice"
-        if not path.exists():
-            raise SimulationError(f"{path} is missing: run make netlists")
-        text = path.read_text()
-        lines.append(f".include {path}")
-        masters.update(m for m in _instance_masters(text.splitlines()) if "ASAP7" in m)
-    if masters:
-        # one file per set of kit cells, renamed into place, so that benches running together never share a half-written file
-        names = sorted(masters)
-        kit = NETLIST_DIR / f"kit_{hashlib.sha1(' '.join(names).encode()).hexdigest()[:12]}.spice"
-        if not kit.exists():
-            kit.parent.mkdir(parents=True, exist_ok=True)
-            scratch = kit.with_suffix(f".{os.getpid()}.tmp")
-            scratch.write_text(kit_subckts(names))
-            os.replace(scratch, kit)
-        lines.insert(0, f".include {kit}")
+        lines = [f".include {os.environ['SIGNOFF_NETLIST']}"]
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M))
+        wanted -= defined
+    else:
+        lines = []
+        for cell in cells:
+            path = NETLIST_DIR / f"{cell}.spice"
+            if not path.exists():
+                raise SimulationError(f"{path} is missing: run make netlists")
+            lines.append(f".include {path}")
+            wanted.update(m for m in _instance_masters(path.read_text().splitlines()) if "ASAP7" in m)
+    if wanted:
+        lines.insert(0, f".include {_kit_file(wanted)}")
     return lines
 
 

@@ -75,3 +75,14 @@ def test_mismatch_draws_differ(tmp_path):
         values.append([spice.printed(log)[f"v{i}"] for i in range(4)])
     assert len(set(values[0])) == 4
     assert values[0] != values[1]
+
+
+def test_bench_kit_cells_are_added(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = spice.cell_netlist_lines([], kit=["INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"])
+    assert lines[-1] == f".include {netlist}"
+    kit = lines[0].split()[1]
+    text = open(kit).read()
+    assert ".subckt BUFx2_ASAP7_75t_R" in text and ".subckt INVx1_ASAP7_75t_R " not in text
