@@ -1,0 +1,99 @@
+import argparse
+import sys
+
+import numpy as np
+
+from benches.cells import dcc_pulsegen as bench
+from iwadcc import corners, spice
+from iwadcc.measure import MeasureError, crossings
+
+STEP = 2e-3
+COMMON = 0.55
+EDGES = (1.0e-9, 2.5e-9, 4.0e-9, 5.5e-9)
+SIGNS = (1, -1, -1, 1)
+
+
+def stimulus():
+    """ve and vo step to +-STEP/2 about COMMON*vdd ahead of each strobe edge, through the caps' own 250 fF."""
+    points_e, points_o = [], []
+    for edge, sign in zip(EDGES, SIGNS):
+        start = edge - 0.6e-9
+        for time in (start, start + 20e-12):
+            settled = time > start
+            points_e.append((time, sign * STEP / 2 if settled else 0.0))
+            points_o.append((time, -sign * STEP / 2 if settled else 0.0))
+
+    def source(points):
+        body = " ".join(f"{t * 1e12:.1f}p {{{COMMON}*vdd+{v:g}}}" for t, v in [(0.0, 0.0)] + points)
+        return f"pwl({body})"
+
+    strobe = " ".join(
+        f"{(edge + shift) * 1e12:.1f}p {{{level}*vdd}}"
+        for edge in EDGES
+        for shift, level in ((-10e-12, 0), (0, 1), (0.6e-9, 1), (0.61e-9, 0))
+    )
+    return [
+        "vsup vdd 0 {vdd}",
+        "vgnd vss 0 0",
+        f"vve ve_src 0 {source(points_e)}",
+        "rve ve_src ve 1k",
+        "cve ve vss {250f*cap_scale}",
+        f"vvo vo_src 0 {source(points_o)}",
+        "rvo vo_src vo 1k",
+        "cvo vo vss {250f*cap_scale}",
+        "ven cal_en 0 {vdd}",
+        f"vst st_src 0 pwl(0 0 {strobe})",
+        "rst st_src strobe 500",
+        "xcmp vdd vss ve vo cal_en strobe dec dcc_comparator",
+        "xld vss vdd dec dec_load INVx1_ASAP7_75t_R",
+        "xls vss vdd strobe strobe_load INVx1_ASAP7_75t_R",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    args = parser.parse_args(argv)
+    corner = corners.resolve(args)
+    folder = spice.run_folder("dcc_comparator", corner["name"])
+    ok = True
+    try:
+        text = bench.deck(
+            corner,
+            "dcc_comparator, +-2 mV decisions",
+            stimulus(),
+            EDGES[-1] + 0.5e-9,
+            ["v(dec)", "v(strobe)", "v(xcmp.ck)", "v(xcmp.oe)", "v(xcmp.oo)"],
+            "comparator.txt",
+            folder,
+            cells=["dcc_comparator"],
+        )
+        spice.run(text, folder, timeout=300, log_name="comparator")
+        wave = spice.load_wrdata(folder / "comparator.txt")
+        time = wave["time"]
+        level = corner["vdd"] / 2
+        clocks = crossings(time, wave["v(xcmp.ck)"], level, "rise")
+        if len(clocks) != len(EDGES):
+            raise MeasureError(f"{len(clocks)} comparator clock edges, {len(EDGES)} expected")
+        right = 0
+        slowest = 0.0
+        for clock, sign in zip(clocks, SIGNS):
+            window = (time > clock) & (time < clock + 0.4e-9)
+            loser = wave["v(xcmp.oe)"] if sign > 0 else wave["v(xcmp.oo)"]
+            fall = crossings(time[window], loser[window], level, "fall")
+            slowest = max(slowest, fall[0] - clock if len(fall) else np.inf)
+            settled = wave["v(dec)"][np.searchsorted(time, clock + 0.3e-9)] > level
+            right += int(settled == (sign > 0))
+        print(f"decisions = {len(SIGNS)}")
+        print(f"right_decisions = {right}")
+        print(f"decision_time_2mv_ps = {1e12 * slowest:.1f}")
+        ok = right == len(SIGNS) and slowest < 50e-12
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        ok = False
+    print(f"check = {int(ok)}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,418 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=refo}
+C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=cal_en}
+C {devices/opin.sym} -400 0 0 0 {name=p6 lab=even}
+C {devices/opin.sym} -400 40 0 0 {name=p7 lab=odd}
+C {devices/opin.sym} -400 80 0 0 {name=p8 lab=strobe}
+C {devices/opin.sym} -400 120 0 0 {name=p9 lab=clear}
+T {clock gate} -20 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 0 -200 0 0 {name=Nck1pa model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckn}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 40 -200 0 0 {name=l4 lab=vdd}
+T {clk next to the output; p:n of 3:6 sets equal even and odd charge at tt, since this gate sits in the even path alone} 90 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 -70 0 0 {name=Nck1pb model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l5 lab=ckn}
+C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 lab=cal_en}
+C {devices/lab_pin.sym} 20 -40 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 40 -70 0 0 {name=l8 lab=vdd}
+T {parallel pull-up as above} 90 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 60 0 0 {name=Nck1na model=nmos_lvt l=20n nfin=6}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=ckn}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=clk}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l11 lab=ck1_m}
+C {devices/lab_pin.sym} 40 60 0 0 {name=l12 lab=vss}
+T {stacked pull-down} 90 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 190 0 0 {name=Nck1nb model=nmos_lvt l=20n nfin=6}
+C {devices/lab_pin.sym} 20 160 0 0 {name=l13 lab=ck1_m}
+C {devices/lab_pin.sym} -20 190 0 0 {name=l14 lab=cal_en}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 40 190 0 0 {name=l16 lab=vss}
+T {stack as above} 90 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 320 0 0 {name=Nck2p model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l17 lab=ckp}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l18 lab=ckn}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 40 320 0 0 {name=l20 lab=vdd}
+T {true phase for the latches} 90 310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 450 0 0 {name=Nck2n model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l21 lab=ckp}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l22 lab=ckn}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 40 450 0 0 {name=l24 lab=vss}
+T {n side as above} 90 440 0 0 0.2 0.2 {}
+T {window shift register} 500 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 520 -200 0 0 {name=Nsaip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 -230 0 0 {name=l25 lab=sa_y}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l26 lab=refo}
+C {devices/lab_pin.sym} 540 -170 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 560 -200 0 0 {name=l28 lab=vdd}
+T {samples refo while clk is high, 1 fin} 610 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 -70 0 0 {name=Nsain model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 -100 0 0 {name=l29 lab=sa_y}
+C {devices/lab_pin.sym} 500 -70 0 0 {name=l30 lab=refo}
+C {devices/lab_pin.sym} 540 -40 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 560 -70 0 0 {name=l32 lab=vss}
+T {n side as above} 610 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 60 0 0 {name=Nsatn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 30 0 0 {name=l33 lab=wa}
+C {devices/lab_pin.sym} 500 60 0 0 {name=l34 lab=ckp}
+C {devices/lab_pin.sym} 540 90 0 0 {name=l35 lab=sa_y}
+C {devices/lab_pin.sym} 560 60 0 0 {name=l36 lab=vss}
+T {pass gate, dynamic for half a clock period} 610 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 190 0 0 {name=Nsatp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 160 0 0 {name=l37 lab=wa}
+C {devices/lab_pin.sym} 500 190 0 0 {name=l38 lab=ckn}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l39 lab=sa_y}
+C {devices/lab_pin.sym} 560 190 0 0 {name=l40 lab=vdd}
+T {p half of the pass gate} 610 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 320 0 0 {name=Nra model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 290 0 0 {name=l41 lab=wa}
+C {devices/lab_pin.sym} 500 320 0 0 {name=l42 lab=cal_en}
+C {devices/lab_pin.sym} 540 350 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 560 320 0 0 {name=l44 lab=vdd}
+T {holds wa high while cal_en is low, 1 fin} 610 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 450 0 0 {name=Nsbip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 420 0 0 {name=l45 lab=sb_y}
+C {devices/lab_pin.sym} 500 450 0 0 {name=l46 lab=wa}
+C {devices/lab_pin.sym} 540 480 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 560 450 0 0 {name=l48 lab=vdd}
+T {first window, changes after clk falls} 610 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 580 0 0 {name=Nsbin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 550 0 0 {name=l49 lab=sb_y}
+C {devices/lab_pin.sym} 500 580 0 0 {name=l50 lab=wa}
+C {devices/lab_pin.sym} 540 610 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 560 580 0 0 {name=l52 lab=vss}
+T {n side as above} 610 570 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 710 0 0 {name=Nsbtn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 680 0 0 {name=l53 lab=w1}
+C {devices/lab_pin.sym} 500 710 0 0 {name=l54 lab=ckn}
+C {devices/lab_pin.sym} 540 740 0 0 {name=l55 lab=sb_y}
+C {devices/lab_pin.sym} 560 710 0 0 {name=l56 lab=vss}
+T {pass gate, dynamic for half a clock period} 610 700 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 840 0 0 {name=Nsbtp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 810 0 0 {name=l57 lab=w1}
+C {devices/lab_pin.sym} 500 840 0 0 {name=l58 lab=ckp}
+C {devices/lab_pin.sym} 540 870 0 0 {name=l59 lab=sb_y}
+C {devices/lab_pin.sym} 560 840 0 0 {name=l60 lab=vdd}
+T {p half of the pass gate} 610 830 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 970 0 0 {name=Nscip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 940 0 0 {name=l61 lab=sc_y}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l62 lab=w1}
+C {devices/lab_pin.sym} 540 1000 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 560 970 0 0 {name=l64 lab=vdd}
+T {half-period stage, 1 fin} 610 960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 -200 0 0 {name=Nscin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 -230 0 0 {name=l65 lab=sc_y}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l66 lab=w1}
+C {devices/lab_pin.sym} 1060 -170 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l68 lab=vss}
+T {n side as above} 1130 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 -70 0 0 {name=Nsctn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 -100 0 0 {name=l69 lab=wb}
+C {devices/lab_pin.sym} 1020 -70 0 0 {name=l70 lab=ckp}
+C {devices/lab_pin.sym} 1060 -40 0 0 {name=l71 lab=sc_y}
+C {devices/lab_pin.sym} 1080 -70 0 0 {name=l72 lab=vss}
+T {pass gate, dynamic for half a clock period} 1130 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1040 60 0 0 {name=Nsctp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l73 lab=wb}
+C {devices/lab_pin.sym} 1020 60 0 0 {name=l74 lab=ckn}
+C {devices/lab_pin.sym} 1060 90 0 0 {name=l75 lab=sc_y}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l76 lab=vdd}
+T {p half of the pass gate} 1130 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1040 190 0 0 {name=Nrc model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 160 0 0 {name=l77 lab=wb}
+C {devices/lab_pin.sym} 1020 190 0 0 {name=l78 lab=cal_en}
+C {devices/lab_pin.sym} 1060 220 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1080 190 0 0 {name=l80 lab=vdd}
+T {holds wb high while cal_en is low} 1130 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1040 320 0 0 {name=Nsdip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 290 0 0 {name=l81 lab=sd_y}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l82 lab=wb}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1080 320 0 0 {name=l84 lab=vdd}
+T {even window, a clock period later} 1130 310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 450 0 0 {name=Nsdin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 420 0 0 {name=l85 lab=sd_y}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l86 lab=wb}
+C {devices/lab_pin.sym} 1060 480 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1080 450 0 0 {name=l88 lab=vss}
+T {n side as above} 1130 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 580 0 0 {name=Nsdtn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 550 0 0 {name=l89 lab=we}
+C {devices/lab_pin.sym} 1020 580 0 0 {name=l90 lab=ckn}
+C {devices/lab_pin.sym} 1060 610 0 0 {name=l91 lab=sd_y}
+C {devices/lab_pin.sym} 1080 580 0 0 {name=l92 lab=vss}
+T {pass gate, dynamic for half a clock period} 1130 570 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1040 710 0 0 {name=Nsdtp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 680 0 0 {name=l93 lab=we}
+C {devices/lab_pin.sym} 1020 710 0 0 {name=l94 lab=ckp}
+C {devices/lab_pin.sym} 1060 740 0 0 {name=l95 lab=sd_y}
+C {devices/lab_pin.sym} 1080 710 0 0 {name=l96 lab=vdd}
+T {p half of the pass gate} 1130 700 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1040 840 0 0 {name=Nseip model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1060 810 0 0 {name=l97 lab=se_y}
+C {devices/lab_pin.sym} 1020 840 0 0 {name=l98 lab=we}
+C {devices/lab_pin.sym} 1060 870 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 1080 840 0 0 {name=l100 lab=vdd}
+T {odd window (low active), half a period after the even one; 2 fins for the strobe} 1130 830 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 970 0 0 {name=Nsein model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1060 940 0 0 {name=l101 lab=se_y}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l102 lab=we}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1080 970 0 0 {name=l104 lab=vss}
+T {n side as above} 1130 960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1560 -200 0 0 {name=Nsetn model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1580 -230 0 0 {name=l105 lab=won}
+C {devices/lab_pin.sym} 1540 -200 0 0 {name=l106 lab=ckp}
+C {devices/lab_pin.sym} 1580 -170 0 0 {name=l107 lab=se_y}
+C {devices/lab_pin.sym} 1600 -200 0 0 {name=l108 lab=vss}
+T {pass gate, dynamic for half a clock period} 1650 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 -70 0 0 {name=Nsetp model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l109 lab=won}
+C {devices/lab_pin.sym} 1540 -70 0 0 {name=l110 lab=ckn}
+C {devices/lab_pin.sym} 1580 -40 0 0 {name=l111 lab=se_y}
+C {devices/lab_pin.sym} 1600 -70 0 0 {name=l112 lab=vdd}
+T {p half of the pass gate} 1650 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 60 0 0 {name=Nre model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l113 lab=won}
+C {devices/lab_pin.sym} 1540 60 0 0 {name=l114 lab=cal_en}
+C {devices/lab_pin.sym} 1580 90 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 1600 60 0 0 {name=l116 lab=vdd}
+T {holds the odd window closed while cal_en is low} 1650 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 190 0 0 {name=Nwip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l117 lab=wen}
+C {devices/lab_pin.sym} 1540 190 0 0 {name=l118 lab=we}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 1600 190 0 0 {name=l120 lab=vdd}
+T {even window, low active} 1650 180 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1560 320 0 0 {name=Nwin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 290 0 0 {name=l121 lab=wen}
+C {devices/lab_pin.sym} 1540 320 0 0 {name=l122 lab=we}
+C {devices/lab_pin.sym} 1580 350 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1600 320 0 0 {name=l124 lab=vss}
+T {n side as above} 1650 310 0 0 0.2 0.2 {}
+T {pulse gates} 2060 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 2080 -200 0 0 {name=Nevpa model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2100 -230 0 0 {name=l125 lab=even}
+C {devices/lab_pin.sym} 2060 -200 0 0 {name=l126 lab=ckn}
+C {devices/lab_pin.sym} 2100 -170 0 0 {name=l127 lab=ev_m}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l128 lab=vdd}
+T {even pulse; p stack 2 fins drives two swap gates} 2170 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 -70 0 0 {name=Nevpb model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2100 -100 0 0 {name=l129 lab=ev_m}
+C {devices/lab_pin.sym} 2060 -70 0 0 {name=l130 lab=wen}
+C {devices/lab_pin.sym} 2100 -40 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 2120 -70 0 0 {name=l132 lab=vdd}
+T {stack as above} 2170 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2080 60 0 0 {name=Nevna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l133 lab=even}
+C {devices/lab_pin.sym} 2060 60 0 0 {name=l134 lab=ckn}
+C {devices/lab_pin.sym} 2100 90 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2120 60 0 0 {name=l136 lab=vss}
+T {parallel pull-down} 2170 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2080 190 0 0 {name=Nevnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2100 160 0 0 {name=l137 lab=even}
+C {devices/lab_pin.sym} 2060 190 0 0 {name=l138 lab=wen}
+C {devices/lab_pin.sym} 2100 220 0 0 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 2120 190 0 0 {name=l140 lab=vss}
+T {parallel pull-down} 2170 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 320 0 0 {name=Nodpa model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2100 290 0 0 {name=l141 lab=odd}
+C {devices/lab_pin.sym} 2060 320 0 0 {name=l142 lab=clk}
+C {devices/lab_pin.sym} 2100 350 0 0 {name=l143 lab=od_m}
+C {devices/lab_pin.sym} 2120 320 0 0 {name=l144 lab=vdd}
+T {odd pulse straight from clk, so only the clock gate sits between the two} 2170 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 450 0 0 {name=Nodpb model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2100 420 0 0 {name=l145 lab=od_m}
+C {devices/lab_pin.sym} 2060 450 0 0 {name=l146 lab=won}
+C {devices/lab_pin.sym} 2100 480 0 0 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 2120 450 0 0 {name=l148 lab=vdd}
+T {stack as above} 2170 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2080 580 0 0 {name=Nodna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l149 lab=odd}
+C {devices/lab_pin.sym} 2060 580 0 0 {name=l150 lab=clk}
+C {devices/lab_pin.sym} 2100 610 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 2120 580 0 0 {name=l152 lab=vss}
+T {parallel pull-down} 2170 570 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2080 710 0 0 {name=Nodnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2100 680 0 0 {name=l153 lab=odd}
+C {devices/lab_pin.sym} 2060 710 0 0 {name=l154 lab=won}
+C {devices/lab_pin.sym} 2100 740 0 0 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2120 710 0 0 {name=l156 lab=vss}
+T {parallel pull-down} 2170 700 0 0 0.2 0.2 {}
+T {strobe and clear} 2580 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 2600 -200 0 0 {name=Nsfip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 -230 0 0 {name=l157 lab=sf_y}
+C {devices/lab_pin.sym} 2580 -200 0 0 {name=l158 lab=won}
+C {devices/lab_pin.sym} 2620 -170 0 0 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 2640 -200 0 0 {name=l160 lab=vdd}
+T {strobe half a period after the last odd pulse, so both caps have settled} 2690 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2600 -70 0 0 {name=Nsfin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 -100 0 0 {name=l161 lab=sf_y}
+C {devices/lab_pin.sym} 2580 -70 0 0 {name=l162 lab=won}
+C {devices/lab_pin.sym} 2620 -40 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 2640 -70 0 0 {name=l164 lab=vss}
+T {n side as above} 2690 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2600 60 0 0 {name=Nsftn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l165 lab=wod}
+C {devices/lab_pin.sym} 2580 60 0 0 {name=l166 lab=ckn}
+C {devices/lab_pin.sym} 2620 90 0 0 {name=l167 lab=sf_y}
+C {devices/lab_pin.sym} 2640 60 0 0 {name=l168 lab=vss}
+T {pass gate, dynamic for half a clock period} 2690 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2600 190 0 0 {name=Nsftp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 160 0 0 {name=l169 lab=wod}
+C {devices/lab_pin.sym} 2580 190 0 0 {name=l170 lab=ckp}
+C {devices/lab_pin.sym} 2620 220 0 0 {name=l171 lab=sf_y}
+C {devices/lab_pin.sym} 2640 190 0 0 {name=l172 lab=vdd}
+T {p half of the pass gate} 2690 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2600 320 0 0 {name=Nsd2p model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 290 0 0 {name=l173 lab=strobe}
+C {devices/lab_pin.sym} 2580 320 0 0 {name=l174 lab=wod}
+C {devices/lab_pin.sym} 2620 350 0 0 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 2640 320 0 0 {name=l176 lab=vdd}
+T {strobe driver for the comparator and the latch} 2690 310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2600 450 0 0 {name=Nsd2n model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2620 420 0 0 {name=l177 lab=strobe}
+C {devices/lab_pin.sym} 2580 450 0 0 {name=l178 lab=wod}
+C {devices/lab_pin.sym} 2620 480 0 0 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 2640 450 0 0 {name=l180 lab=vss}
+T {n side as above} 2690 440 0 0 0.2 0.2 {}
+C {devices/res.sym} 2600 580 0 0 {name=Rdl value=\{20k*res_scale\} m=1}
+C {devices/lab_pin.sym} 2600 550 0 0 {name=l181 lab=strobe}
+C {devices/lab_pin.sym} 2600 610 0 0 {name=l182 lab=strobe_d}
+T {with Cdl about 40 ps between the comparator edge and the reset} 2690 570 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 710 0 0 {name=Cdl value=\{3f*cap_scale\} m=1}
+C {devices/lab_pin.sym} 2600 680 0 0 {name=l183 lab=strobe_d}
+C {devices/lab_pin.sym} 2600 740 0 0 {name=l184 lab=vss}
+T {delay capacitor} 2690 700 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2600 840 0 0 {name=Ncl1pa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 810 0 0 {name=l185 lab=clearn}
+C {devices/lab_pin.sym} 2580 840 0 0 {name=l186 lab=strobe_d}
+C {devices/lab_pin.sym} 2620 870 0 0 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 2640 840 0 0 {name=l188 lab=vdd}
+T {clear from the window close, released as soon as refo high is sampled} 2690 830 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2600 970 0 0 {name=Ncl1pb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 940 0 0 {name=l189 lab=clearn}
+C {devices/lab_pin.sym} 2580 970 0 0 {name=l190 lab=wa}
+C {devices/lab_pin.sym} 2620 1000 0 0 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 2640 970 0 0 {name=l192 lab=vdd}
+T {parallel pull-up as above} 2690 960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3120 -200 0 0 {name=Ncl1na model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3140 -230 0 0 {name=l193 lab=clearn}
+C {devices/lab_pin.sym} 3100 -200 0 0 {name=l194 lab=strobe_d}
+C {devices/lab_pin.sym} 3140 -170 0 0 {name=l195 lab=cl1_m}
+C {devices/lab_pin.sym} 3160 -200 0 0 {name=l196 lab=vss}
+T {stacked pull-down} 3210 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3120 -70 0 0 {name=Ncl1nb model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3140 -100 0 0 {name=l197 lab=cl1_m}
+C {devices/lab_pin.sym} 3100 -70 0 0 {name=l198 lab=wa}
+C {devices/lab_pin.sym} 3140 -40 0 0 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 3160 -70 0 0 {name=l200 lab=vss}
+T {stack as above} 3210 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3120 60 0 0 {name=Ncl2p model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 3140 30 0 0 {name=l201 lab=clear}
+C {devices/lab_pin.sym} 3100 60 0 0 {name=l202 lab=clearn}
+C {devices/lab_pin.sym} 3140 90 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 3160 60 0 0 {name=l204 lab=vdd}
+T {drives both reset switches} 3210 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3120 190 0 0 {name=Ncl2n model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 3140 160 0 0 {name=l205 lab=clear}
+C {devices/lab_pin.sym} 3100 190 0 0 {name=l206 lab=clearn}
+C {devices/lab_pin.sym} 3140 220 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 3160 190 0 0 {name=l208 lab=vss}
+T {n side as above} 3210 180 0 0 0.2 0.2 {}
+T {estimated wire load on every net} 3620 -320 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3640 -200 0 0 {name=Cw1 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 -230 0 0 {name=l209 lab=ckn}
+C {devices/lab_pin.sym} 3640 -170 0 0 {name=l210 lab=vss}
+C {devices/capa.sym} 3640 -100 0 0 {name=Cw2 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 -130 0 0 {name=l211 lab=clk}
+C {devices/lab_pin.sym} 3640 -70 0 0 {name=l212 lab=vss}
+C {devices/capa.sym} 3640 0 0 0 {name=Cw3 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 -30 0 0 {name=l213 lab=cal_en}
+C {devices/lab_pin.sym} 3640 30 0 0 {name=l214 lab=vss}
+C {devices/capa.sym} 3640 100 0 0 {name=Cw4 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 70 0 0 {name=l215 lab=ck1_m}
+C {devices/lab_pin.sym} 3640 130 0 0 {name=l216 lab=vss}
+C {devices/capa.sym} 3640 200 0 0 {name=Cw5 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 170 0 0 {name=l217 lab=ckp}
+C {devices/lab_pin.sym} 3640 230 0 0 {name=l218 lab=vss}
+C {devices/capa.sym} 3640 300 0 0 {name=Cw6 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 270 0 0 {name=l219 lab=sa_y}
+C {devices/lab_pin.sym} 3640 330 0 0 {name=l220 lab=vss}
+C {devices/capa.sym} 3640 400 0 0 {name=Cw7 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 370 0 0 {name=l221 lab=refo}
+C {devices/lab_pin.sym} 3640 430 0 0 {name=l222 lab=vss}
+C {devices/capa.sym} 3640 500 0 0 {name=Cw8 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 470 0 0 {name=l223 lab=wa}
+C {devices/lab_pin.sym} 3640 530 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 3640 600 0 0 {name=Cw9 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 570 0 0 {name=l225 lab=sb_y}
+C {devices/lab_pin.sym} 3640 630 0 0 {name=l226 lab=vss}
+C {devices/capa.sym} 3640 700 0 0 {name=Cw10 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 670 0 0 {name=l227 lab=w1}
+C {devices/lab_pin.sym} 3640 730 0 0 {name=l228 lab=vss}
+C {devices/capa.sym} 3640 800 0 0 {name=Cw11 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 770 0 0 {name=l229 lab=sc_y}
+C {devices/lab_pin.sym} 3640 830 0 0 {name=l230 lab=vss}
+C {devices/capa.sym} 3640 900 0 0 {name=Cw12 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3640 870 0 0 {name=l231 lab=wb}
+C {devices/lab_pin.sym} 3640 930 0 0 {name=l232 lab=vss}
+C {devices/capa.sym} 3760 -200 0 0 {name=Cw13 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 -230 0 0 {name=l233 lab=sd_y}
+C {devices/lab_pin.sym} 3760 -170 0 0 {name=l234 lab=vss}
+C {devices/capa.sym} 3760 -100 0 0 {name=Cw14 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 -130 0 0 {name=l235 lab=we}
+C {devices/lab_pin.sym} 3760 -70 0 0 {name=l236 lab=vss}
+C {devices/capa.sym} 3760 0 0 0 {name=Cw15 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 -30 0 0 {name=l237 lab=se_y}
+C {devices/lab_pin.sym} 3760 30 0 0 {name=l238 lab=vss}
+C {devices/capa.sym} 3760 100 0 0 {name=Cw16 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 70 0 0 {name=l239 lab=won}
+C {devices/lab_pin.sym} 3760 130 0 0 {name=l240 lab=vss}
+C {devices/capa.sym} 3760 200 0 0 {name=Cw17 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 170 0 0 {name=l241 lab=wen}
+C {devices/lab_pin.sym} 3760 230 0 0 {name=l242 lab=vss}
+C {devices/capa.sym} 3760 300 0 0 {name=Cw18 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 270 0 0 {name=l243 lab=even}
+C {devices/lab_pin.sym} 3760 330 0 0 {name=l244 lab=vss}
+C {devices/capa.sym} 3760 400 0 0 {name=Cw19 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 370 0 0 {name=l245 lab=ev_m}
+C {devices/lab_pin.sym} 3760 430 0 0 {name=l246 lab=vss}
+C {devices/capa.sym} 3760 500 0 0 {name=Cw20 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 470 0 0 {name=l247 lab=odd}
+C {devices/lab_pin.sym} 3760 530 0 0 {name=l248 lab=vss}
+C {devices/capa.sym} 3760 600 0 0 {name=Cw21 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 570 0 0 {name=l249 lab=od_m}
+C {devices/lab_pin.sym} 3760 630 0 0 {name=l250 lab=vss}
+C {devices/capa.sym} 3760 700 0 0 {name=Cw22 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 670 0 0 {name=l251 lab=sf_y}
+C {devices/lab_pin.sym} 3760 730 0 0 {name=l252 lab=vss}
+C {devices/capa.sym} 3760 800 0 0 {name=Cw23 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 770 0 0 {name=l253 lab=wod}
+C {devices/lab_pin.sym} 3760 830 0 0 {name=l254 lab=vss}
+C {devices/capa.sym} 3760 900 0 0 {name=Cw24 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3760 870 0 0 {name=l255 lab=strobe}
+C {devices/lab_pin.sym} 3760 930 0 0 {name=l256 lab=vss}
+C {devices/capa.sym} 3880 -200 0 0 {name=Cw25 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3880 -230 0 0 {name=l257 lab=strobe_d}
+C {devices/lab_pin.sym} 3880 -170 0 0 {name=l258 lab=vss}
+C {devices/capa.sym} 3880 -100 0 0 {name=Cw26 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3880 -130 0 0 {name=l259 lab=clearn}
+C {devices/lab_pin.sym} 3880 -70 0 0 {name=l260 lab=vss}
+C {devices/capa.sym} 3880 0 0 0 {name=Cw27 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3880 -30 0 0 {name=l261 lab=cl1_m}
+C {devices/lab_pin.sym} 3880 30 0 0 {name=l262 lab=vss}
+C {devices/capa.sym} 3880 100 0 0 {name=Cw28 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3880 70 0 0 {name=l263 lab=clear}
+C {devices/lab_pin.sym} 3880 130 0 0 {name=l264 lab=vss}
