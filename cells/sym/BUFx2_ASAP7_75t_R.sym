@@ -1,6 +1,6 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist BUFx2_ASAP7_75t_R"
 template="name=X1"}
 V {}

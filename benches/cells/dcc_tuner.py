@@ -1,0 +1,213 @@
+# full sweep of both sides: about 30 minutes at tt; --quick (codes 0, 1 and 63 and the far frequency's ends) about 90 s
+import argparse
+import csv
+import os
+import sys
+
+import numpy as np
+
+from iwadcc import corners, spice
+from iwadcc.duty import is_monotonic, largest_step_near
+from iwadcc.measure import MeasureError, duty
+
+BITS = 6
+EDGE = 15e-12
+STEP = 0.5e-12
+# the operating point leaves Cac charged to the idle input, so each run waits 8 time constants
+# of R1||R2 with Cac and Csh (an .ic on the coupled node fails to converge at some codes)
+SETTLE = 1.0e-9
+PERIODS = 5
+QUICK_CODES = (0, 1, 63)
+LOAD_CAP = 20e-15
+SPOT_FIGURES = {
+    "other_mid": "other_duty_mid_pct",
+    "other_tn_end": "other_duty_tn_end_pct",
+    "other_tp_end": "other_duty_tp_end_pct",
+    "in40": "duty_in40_pct",
+    "in60": "duty_in60_pct",
+}
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+
+
+def pulse(vdd, freq, high_share):
+    period = 1 / freq
+    width = high_share * period - EDGE
+    return f"[ 0 {vdd:g} 0 {EDGE:g} {EDGE:g} {width:g} {period:g} ]"
+
+
+def code_lines(prefix, code, vdd):
+    return [f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(BITS)]
+
+
+def netlist_lines(cells, folder):
+    """The cells and the kit cells of this deck, in a kit file of its own.
+
+    The shared kit file under build/netlist holds only what the last bench to write it used, so a
+    bench running beside others keeps its own copy."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.cell_netlist_lines(cells)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(spice.kit_subckts(KIT_CELLS))
+    lines = [f".include {kit}"]
+    for cell in cells:
+        path = spice.NETLIST_DIR / f"{cell}.spice"
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing: run make netlists")
+        lines.append(f".include {path}")
+    return lines
+
+
+def deck(corner, runs, folder):
+    vdd = corner["vdd"]
+    first = runs[0]
+    lines = ["* dcc_tuner bench: duty at out against the tn and tp codes"]
+    lines += spice.header_lines(corner)
+    lines += netlist_lines(["dcc_tuner", "outbuf"], folder)
+    lines += [
+        "vdut vdut 0 {vdd}",
+        "vtap vtap 0 {vdd}",
+        "vload vload 0 {vdd}",
+        f"vsrc src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {first['high'] / first['freq'] - EDGE:g} {1 / first['freq']:g})",
+        "rsrc src src_r 100",
+        "xdrive 0 vtap src_r tap_in INVx1_ASAP7_75t_R",
+        "xtap 0 vtap tap_in in INVx2_ASAP7_75t_R",
+        "ven en 0 {vdd}",
+    ]
+    for bit in range(BITS):
+        lines += [f"vtn{bit} tn{bit} 0 0", f"vtp{bit} tp{bit} 0 0"]
+    tn = " ".join(f"tn{bit}" for bit in reversed(range(BITS)))
+    tp = " ".join(f"tp{bit}" for bit in reversed(range(BITS)))
+    lines += [
+        f"xtuner vdut 0 in en {tn} {tp} out dcc_tuner",
+        "xbuf vdut 0 out clk_out outbuf",
+        f"cload clk_out 0 {LOAD_CAP:g}",
+        "xnext 0 vload clk_out next INVx1_ASAP7_75t_R",
+        "cnext next 0 {wire_cap}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, run in enumerate(runs):
+        lines.append(f"alter @vsrc[pulse] = {pulse(vdd, run['freq'], run['high'])}")
+        lines += code_lines("tn", run["tn"], vdd)
+        lines += code_lines("tp", run["tp"], vdd)
+        stop = run["settle"] + PERIODS / run["freq"]
+        lines += [
+            f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+            f"wrdata run{index}.txt v(out) v(clk_out) i(vdut) i(vtap)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(folder, index, run, vdd):
+    data = spice.load_wrdata(folder / f"run{index}.txt")
+    time = data["time"]
+    keep = time >= run["settle"]
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError(f"run {index} is too short")
+    window = time[keep]
+    result = {"stopped": False}
+    for name, probe in (("duty", "v(out)"), ("duty_clk_out", "v(clk_out)")):
+        wave = data[probe][keep]
+        if np.all(wave > vdd / 2) or np.all(wave < vdd / 2):
+            # a code beyond the clock's swing parks the output, which counts as 0 or 100%
+            result[name] = float(wave[0] > vdd / 2)
+            result["stopped"] = True
+        else:
+            result[name] = duty(window, wave, vdd / 2, skip=0)
+    span = window[-1] - window[0]
+    result["power_w"] = -vdd * np.trapezoid(data["i(vdut)"][keep], window) / span
+    result["tap_power_w"] = -vdd * np.trapezoid(data["i(vtap)"][keep], window) / span
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    corners.add_arguments(parser)
+    parser.add_argument("--quick", action="store_true", help="a subset of codes, for CI")
+    args = parser.parse_args()
+    corner = corners.resolve(args)
+    vdd = corner["vdd"]
+    freq = corner["params"]["n_div"] * 250e6
+    other = 5.5e9 if freq > 6e9 else 6.5e9
+    codes = QUICK_CODES if args.quick else range(2**BITS)
+
+    runs = []
+    for side in ("tn", "tp"):
+        for code in codes:
+            if side == "tp" and code == 0:
+                continue
+            runs.append({"side": side, "code": code, "tn": code if side == "tn" else 0,
+                         "tp": code if side == "tp" else 0, "freq": freq, "high": 0.5, "settle": SETTLE})
+    spots = [
+        {"name": "other_mid", "tn": 0, "tp": 0, "freq": other, "high": 0.5, "settle": SETTLE},
+        {"name": "other_tn_end", "tn": 63, "tp": 0, "freq": other, "high": 0.5, "settle": SETTLE},
+        {"name": "other_tp_end", "tn": 0, "tp": 63, "freq": other, "high": 0.5, "settle": SETTLE},
+        {"name": "in40", "tn": 0, "tp": 0, "freq": freq, "high": 0.4, "settle": SETTLE},
+        {"name": "in60", "tn": 0, "tp": 0, "freq": freq, "high": 0.6, "settle": SETTLE},
+    ]
+    if args.quick:
+        spots = [spot for spot in spots if spot["name"] in ("other_tn_end", "other_tp_end")]
+    folder = spice.run_folder("dcc_tuner", corner["name"])
+    try:
+        spice.run(deck(corner, runs + spots, folder), folder, timeout=1800, log_name="dcc_tuner")
+        results = [measure(folder, index, run, vdd) for index, run in enumerate(runs + spots)]
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"dcc_tuner bench failed: {error}", file=sys.stderr)
+        print("check = 0")
+        return 1
+    swept, spotted = results[: len(runs)], dict(zip((s["name"] for s in spots), results[len(runs):]))
+
+    with open(folder / "duty_codes.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["side", "code", "freq_ghz", "duty_pct", "duty_clk_out_pct"])
+        for run, result in zip(runs, swept):
+            writer.writerow([run["side"], run["code"], f"{freq / 1e9:g}",
+                             f"{100 * result['duty']:.3f}", f"{100 * result['duty_clk_out']:.3f}"])
+
+    middle = swept[0]["duty"]
+    n_side = [result["duty"] for run, result in zip(runs, swept) if run["side"] == "tn"]
+    p_side = [middle] + [result["duty"] for run, result in zip(runs, swept) if run["side"] == "tp"]
+    line = p_side[::-1] + n_side[1:]
+    # signed code along the whole line: tp codes negative, tn codes positive
+    signed = [-c for c in codes][::-1] + list(codes)[1:]
+    nearest = signed[int(np.argmin(np.abs(np.array(line) - 0.5)))]
+    figures = {
+        "freq_ghz": freq / 1e9,
+        "duty_mid_pct": 100 * middle,
+        "duty_tn_end_pct": 100 * n_side[-1],
+        "duty_tp_end_pct": 100 * p_side[-1],
+        "duty_min_pct": 100 * min(line),
+        "duty_max_pct": 100 * max(line),
+        "code_for_50_signed": nearest,
+        "other_freq_ghz": other / 1e9,
+        "power_uw": 1e6 * swept[0]["power_w"],
+        "tap_power_uw": 1e6 * swept[0]["tap_power_w"],
+    }
+    for name, result in spotted.items():
+        figures[SPOT_FIGURES[name]] = 100 * result["duty"]
+    if not args.quick:
+        figures["step_near50_pct"] = 100 * largest_step_near(line, 0.5, 0.03)
+        figures["step_max_pct"] = 100 * float(np.max(np.abs(np.diff(line))))
+    else:
+        figures["step_first_tn_pct"] = 100 * abs(n_side[1] - middle)
+        figures["step_first_tp_pct"] = 100 * abs(p_side[1] - middle)
+    monotonic = is_monotonic(line)
+    figures["monotonic"] = int(monotonic)
+    stopped = sum(result["stopped"] for result in results)
+    figures["codes_stopped"] = stopped
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    ends = [n_side[-1], p_side[-1], spotted["other_tn_end"]["duty"], spotted["other_tp_end"]["duty"]]
+    reach = min(ends[0], ends[2]) >= 0.70 and max(ends[1], ends[3]) <= 0.30
+    passed = monotonic and reach and stopped == 0
+    print(f"check = {int(passed)}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from iwadcc import corners, spice
+from iwadcc.duty import delays, transition_times
+from iwadcc.measure import MeasureError, duty
+
+EDGE = 15e-12
+STEP = 0.25e-12
+PERIODS = 8
+SETTLE_PERIODS = 2
+LOAD_CAP = 20e-15
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+EDGE_LIMIT_PS = 20
+SKEW_LIMIT_PS = 1.0
+
+
+def netlist_lines(cells, folder):
+    """The cells and the kit cells of this deck, in a kit file of its own.
+
+    The shared kit file under build/netlist holds only what the last bench to write it used, so a
+    bench running beside others keeps its own copy."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.cell_netlist_lines(cells)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(spice.kit_subckts(KIT_CELLS))
+    lines = [f".include {kit}"]
+    for cell in cells:
+        path = spice.NETLIST_DIR / f"{cell}.spice"
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing: run make netlists")
+        lines.append(f".include {path}")
+    return lines
+
+
+def deck(corner, freq, folder):
+    vdd = corner["vdd"]
+    period = 1 / freq
+    lines = ["* outbuf bench: edges and delays into the sampling load"]
+    lines += spice.header_lines(corner)
+    lines += netlist_lines(["outbuf"], folder)
+    lines += [
+        "vdut vdut 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        f"vsrc src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {period / 2 - EDGE:g} {period:g})",
+        "rsrc src src_r 100",
+        "xdrive 0 vdrv src_r mid INVx1_ASAP7_75t_R",
+        # INVx2 as in the tuner's last stage
+        "xlast 0 vdrv mid in INVx2_ASAP7_75t_R",
+        "cin in 0 {wire_cap}",
+        "xbuf vdut 0 in clk_out outbuf",
+        f"cload clk_out 0 {LOAD_CAP:g}",
+        "xnext 0 vdrv clk_out next INVx1_ASAP7_75t_R",
+        "cnext next 0 {wire_cap}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:g} {PERIODS * period:g} 0 {STEP:g}",
+        "wrdata outbuf.txt v(in) v(clk_out) i(vdut)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    corners.add_arguments(parser)
+    args = parser.parse_args()
+    corner = corners.resolve(args)
+    vdd = corner["vdd"]
+    freq = corner["params"]["n_div"] * 250e6
+    folder = spice.run_folder("outbuf", corner["name"])
+    try:
+        spice.run(deck(corner, freq, folder), folder, timeout=600, log_name="outbuf")
+        data = spice.load_wrdata(folder / "outbuf.txt")
+        time = data["time"]
+        keep = time >= SETTLE_PERIODS / freq
+        time, source, out = time[keep], data["v(in)"][keep], data["v(clk_out)"][keep]
+        rise = transition_times(time, out, 0.1 * vdd, 0.9 * vdd, "rise")
+        fall = transition_times(time, out, 0.1 * vdd, 0.9 * vdd, "fall")
+        delay_rise = delays(time, source, out, vdd / 2, "rise", "rise")
+        delay_fall = delays(time, source, out, vdd / 2, "fall", "fall")
+        duty_error = duty(time, out, vdd / 2, skip=0) - duty(time, source, vdd / 2, skip=0)
+        span = time[-1] - time[0]
+        power = -vdd * np.trapezoid(data["i(vdut)"][keep], time) / span
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"outbuf bench failed: {error}", file=sys.stderr)
+        print("check = 0")
+        return 1
+
+    figures = {
+        "freq_ghz": freq / 1e9,
+        "edge_rise_ps": 1e12 * float(np.max(rise)),
+        "edge_fall_ps": 1e12 * float(np.max(fall)),
+        "delay_rise_ps": 1e12 * float(np.mean(delay_rise)),
+        "delay_fall_ps": 1e12 * float(np.mean(delay_fall)),
+    }
+    figures["delay_skew_ps"] = figures["delay_rise_ps"] - figures["delay_fall_ps"]
+    figures["duty_error_pct"] = 100 * duty_error
+    figures["power_uw"] = 1e6 * power
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    passed = (
+        figures["edge_rise_ps"] < EDGE_LIMIT_PS
+        and figures["edge_fall_ps"] < EDGE_LIMIT_PS
+        and abs(figures["delay_skew_ps"]) < SKEW_LIMIT_PS
+    )
+    print(f"check = {int(passed)}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
