@@ -1,7 +1,3 @@
-// iwadcc_logic: digital top of the iwadcc PLL, clocked on the rising edge of
-// the buffered reference. rst_n asserts asynchronously and is released
-// synchronously (two-flop synchroniser). Every analog control output comes
-// straight from a flop.
 module iwadcc_logic #(
   parameter int unsigned START_SKIP       = 1    // decisions ignored after div_rst_n release
 ) (
@@ -36,7 +32,7 @@ module iwadcc_logic #(
   output logic        dcc_done,
   output logic [1:0]  dcc_range    // {duty too high, duty too low}
 );
-  // ---- reset: asynchronous assertion, synchronous release
+  // reset: asynchronous assertion, synchronous release
   logic [1:0] rst_sync;
   logic       rst_ni;
   always_ff @(posedge clk or negedge rst_n)
@@ -44,7 +40,7 @@ module iwadcc_logic #(
     else        rst_sync <= {rst_sync[0], 1'b1};
   assign rst_ni = rst_sync[1];
 
-  // ---- registers
+  // registers
   logic       enable, dcc_en, recal, skip_search, nsel_wr;
   logic [5:0] coarse_preset, fine_preset;
   logic [3:0] start_gear, n_gears;
@@ -62,7 +58,7 @@ module iwadcc_logic #(
     .status, .coarse, .r, .tn, .tp
   );
 
-  // ---- sequencer
+  // sequencer
   logic       pi_load, pi_run;
   logic [3:0] kp_m, kp_s, ki_m, ki_s, gear;
 
@@ -76,7 +72,7 @@ module iwadcc_logic #(
     .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
   );
 
-  // ---- PI filter and the registered fine thermometer
+  // PI filter and the registered fine thermometer
   logic [5:0]  fine_code, fine_code_d;
   logic [19:0] integ;
   logic [62:0] fine_d;

@@ -1,17 +1,5 @@
-// pi_filter: bang-bang PI loop filter with a first-order sigma-delta onto
-// the 63-unit fine bank.
-//
-// Sign: early = 1 means the divider edge came early, so the oscillator must
-// slow down and the fine code DECREASES; early = 0 (late) increases it.
-//
-// Gains are mantissa * 2^-shift fine-code units, held in Q.14 here, so a
-// shift above 14 truncates (mantissa 1, shift 15 gives 0).
-// Integrator: unsigned Q6.14 (0 .. 63.99994), saturating at both ends.
-// Sum: integrator + (+/- kp), clamped to the same range (not integrated).
-// Sigma-delta: 14-bit error-feedback accumulator on the sum's fraction, the
-// carry adds one unit to the integer part; a 64th unit is clamped to 63.
-// code_d is the value the code register takes at the next edge, so a caller
-// can register a decode of it (glitch-free thermometer, no added latency).
+// early = 1 lowers the code. code_d is the next value of code, so a caller can register a
+// decode of it without a cycle of latency.
 module pi_filter #(
   parameter logic [5:0] RST_CODE = 6'd32  // code and integrator at reset (fine preset reset value)
 ) (

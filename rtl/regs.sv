@@ -1,31 +1,4 @@
-// regs: register port in the reference domain. Writes on the rising clk edge
-// when reg_we is high; reads are a combinational mux of reg_addr.
-//
-// addr  bits   name            reset  note
-//  0    0      enable          0
-//       1      dcc_en          0      corrector enable (no corrector logic yet)
-//       2      recal           0      recalibrate (stored only for now)
-//       4:3    nsel            2      0: N=22 (/11), 1: N=24 (/12), 2: N=26 (/13)
-//       5      skip_search     0      start from the presets (band search is a
-//                                     pass-through placeholder for now)
-//  1    5:0    coarse preset   32
-//  2    5:0    fine preset     32
-//  3    3:0    start gear      0
-//       7:4    number of gears 6      gear 0 acquisition .. gear n-1 tracking
-//  4    7:0    kp acquisition  0x31   {mantissa, shift}: 3 * 2^-1  = 1.5 units
-//  5    7:0    ki acquisition  0x33   3 * 2^-3  = 0.375 units
-//  6    7:0    kp tracking     0x36   3 * 2^-6  = 0.047 units
-//  7    7:0    ki tracking     0x3D   3 * 2^-13 (kp/ki = 128)
-// 13    7:0    bias bypass     25     reference cycles of bias start-up bypass;
-//                                     a write restarts the bypass with the new
-//                                     length (0 ends it)
-//  8    read   status          -      0 lock, 1 loss of lock, 2 search done,
-//                                     3 calibration done, 4 duty too low,
-//                                     5 duty too high
-//  9    read   coarse code     -      10: r code, 11: tn, 12: tp
-// The gains are placeholders until K_dco is measured; with 6 gears the
-// acquisition values step down to the tracking ones exactly.
-// Unused bits and addresses read 0; writes to 8..12, 14 and 15 are ignored.
+// Reads are combinational. The register map is in rtl/README.md.
 module regs (
   input  logic       clk,
   input  logic       rst_n,

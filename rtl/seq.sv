@@ -1,20 +1,6 @@
-// seq: sequencer (first closed loop).
-//
-// IDLE   : div_rst_n low, coarse and fine follow the presets, integrator
-//          loaded from the fine preset, gear = start gear.
-// SEARCH : band search placeholder: passes straight on with the coarse preset
-//          (band_search.sv plugs in here; skip_search bypasses it).
-// START  : div_rst_n released on the edge that leaves IDLE; the first
-//          START_SKIP decisions are ignored (they compare a divider that was
-//          still held in reset).
-// RUN    : PI filter runs in the current gear, which is held (the lock
-//          detector / gear ladder will step `gear` here; the lock and
-//          loss-of-lock outputs read 0 until then).
-// Clearing enable, or writing a new N select, returns to IDLE.
-// Bias: bias_en high from the first edge after reset release; bias_fast high
-// for 25 edges from then, or for the length written to register 13 (0 ends
-// it); the loop does not start before the bypass has ended.
-// Corrector outputs hold their reset values until dcc_cal exists.
+// While disabled the codes follow the presets and the divider is held in reset. The first
+// decision after the divider's release is dropped, because it compares a divider that was
+// still in reset.
 module seq #(
   parameter int unsigned START_SKIP       = 1
 ) (
@@ -62,7 +48,7 @@ module seq #(
   typedef enum logic [1:0] {S_IDLE, S_SEARCH, S_START, S_RUN} state_t;
   state_t state;
 
-  // ---- bias start-up bypass
+  // bias start-up bypass
   localparam int CW = 8;
   logic [CW-1:0] fast_cnt;
   logic          bias_busy, bias_reload;
@@ -83,7 +69,7 @@ module seq #(
     end
   end
 
-  // ---- gear to gains: gear g below the last takes the acquisition values
+  // gear to gains: gear g below the last takes the acquisition values
   // with kp halved per step and ki quartered per step (shift saturates at
   // 15); the last gear takes the tracking registers.
   logic [3:0] last_gear;
@@ -99,7 +85,7 @@ module seq #(
   assign kp_s = trk ? kp_trk[3:0] : (kp_sh > 6'd15) ? 4'd15 : kp_sh[3:0];
   assign ki_s = trk ? ki_trk[3:0] : (ki_sh > 6'd15) ? 4'd15 : ki_sh[3:0];
 
-  // ---- state machine
+  // state machine
   localparam int SW = (START_SKIP > 1) ? $clog2(START_SKIP) : 1;
   logic [SW-1:0] skip_cnt;
   logic          go;
@@ -153,7 +139,7 @@ module seq #(
     end
   end
 
-  // ---- corrector: reset values until dcc_cal exists
+  // corrector: reset values until dcc_cal exists
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tuner_en <= 1'b0;

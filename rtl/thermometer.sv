@@ -1,4 +1,3 @@
-// thermometer: 6-bit code to 63 lines, line i high when code > i.
 module thermometer (
   input  logic [5:0]  code,
   output logic [62:0] therm

@@ -1,10 +1,5 @@
-// iwadcc_cosim: d_cosim wrapper (Verilator via vlnggen). One input vector;
-// the output is one 95-bit word split over three ports of at most 32 bits,
-// since ngspice's verilator_shim.cpp addresses port bits with (1 << i) and
-// so cannot carry ports wider than 32 bits. Port order in the d_cosim
-// instance: din[18] first ... din[0] last; then dout2 (dout[94:64]), dout1
-// (dout[63:32]), dout0 (dout[31:0]), each msb first, i.e. dout[94] ... dout[0].
-// See rtl/README.md for the bit map.
+// ngspice's Verilator shim reads port bits as (1 << i), so no port may be wider than 32 bits
+// and the output word is split over three ports.
 module iwadcc_cosim #(
   parameter int unsigned START_SKIP       = 1
 ) (

@@ -52,3 +52,28 @@ target checks that port order.
 | | | 92 | swap |
 | | | 93 | cal_en |
 | | | 94 | lock (0 for now) |
+
+## Registers
+
+Gains are {mantissa[7:4], shift[3:0]}, worth mantissa x 2^-shift fine-code units. Gear g of the ladder
+takes the acquisition gains with kp halved and ki quartered g times; the last gear takes the tracking
+registers. Unused bits and addresses read 0.
+
+| Address | Bits | Contents | Reset |
+|---|---|---|---|
+| 0 | 0 | enable | 0 |
+| 0 | 1 | corrector enable | 0 |
+| 0 | 2 | recalibrate | 0 |
+| 0 | 4:3 | N select (0: N = 22, 1: N = 24, 2: N = 26) | 2 |
+| 0 | 5 | skip search, start from the presets | 0 |
+| 1 | 5:0 | coarse preset | 32 |
+| 2 | 5:0 | fine preset | 32 |
+| 3 | 3:0 | start gear | 0 |
+| 3 | 7:4 | number of gears | 6 |
+| 4 | 7:0 | kp, acquisition | 0x31 (1.5) |
+| 5 | 7:0 | ki, acquisition | 0x33 (0.375) |
+| 6 | 7:0 | kp, tracking | 0x36 (0.047) |
+| 7 | 7:0 | ki, tracking | 0x3D (kp/ki = 128) |
+| 8 | 5:0 | status, read only: lock, loss of lock, search done, calibration done, duty too low, duty too high | |
+| 9 to 12 | | coarse code, resistance code, tn and tp, read only | |
+| 13 | 7:0 | bias start-up bypass in reference cycles; a write restarts the bypass | 25 |
