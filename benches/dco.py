@@ -1,0 +1,37 @@
+"""Oscillator range bench: every coarse code at both ends of the fine bank."""
+# 10 to 14 minutes a condition on one core (10.2 at tt, 13.6 at ss, 0.665 V, 125 C)
+
+import argparse
+import sys
+
+from iwadcc import corners, dco, spice
+from iwadcc.measure import MeasureError
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    corner = corners.resolve(parser.parse_args())
+    tag = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C"
+    folder = spice.run_folder("dco", tag)
+
+    try:
+        settings = [(code, fine) for code in range(dco.COARSE_CODES) for fine in (0, dco.FINE_UNITS)]
+        results = dco.sweep(corner, folder, settings, f"oscillator bands {tag}")
+        rows = {}
+        for result in results:
+            rows.setdefault(result["coarse"], {})[result["fine"]] = result["frequency"]
+        bands = dco.band_table([(code, pair[0], pair[dco.FINE_UNITS]) for code, pair in rows.items()])
+        dco.write_table(folder / "dco_bands.csv", bands)
+        values = dco.figures(bands)
+    except (spice.SimulationError, MeasureError, KeyError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct"):
+        print(f"{name} = {values[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

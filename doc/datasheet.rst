@@ -1,0 +1,132 @@
+iwadcc datasheet
+================
+
+iwadcc is a 5.5 to 6.5 GHz bang-bang digital PLL with a duty-cycle corrector on the ASAP7 predictive 0.7 V
+FinFET kit. Every figure below is from the schematic (pre-layout, estimated wire loads of 0.15 fF a net) and
+names the bench and corner that made it. The corners are tt (0.7 V, 25 C), ss (0.665 V, -40 C) and ff
+(0.735 V, 125 C). Random jitter, the model's loop dynamics and the calibrated duty error are not given yet,
+because their benches are not built.
+
+Closed loop
+-----------
+
+LOOP_SECTION
+
+Oscillator
+----------
+
+DCO_SECTION
+
+Reference buffer and detector
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - refo 10-90% rise and fall
+     - 13.3 ps and 11.8 ps
+     - refbuf cell bench, tt
+   * - refo rise
+     - 14.3 ps and 12.6 ps
+     - refbuf cell bench, ss and ff
+   * - refo duty
+     - 49.4%
+     - refbuf cell bench, tt
+   * - refo to refob skew, rising and falling
+     - -0.42 ps and -1.82 ps
+     - refbuf cell bench, tt
+   * - detector decision at div early and late by 5 ps and 1 ps
+     - right sign at all four
+     - bbpd cell bench, tt, ss and ff
+   * - systematic detector offset
+     - -0.04 ps, 0.82 ps and 0.27 ps
+     - bbpd cell bench, tt, ss and ff
+   * - static phase offset over 20 mismatch samples (no trim)
+     - -1.76 to 0.74 ps, worst 1.76 ps
+     - bbpd bench, tt, seeds 1 to 20
+
+The reference is assumed to be a 250 MHz sine of 0.7 V peak to peak from 50 Ohm, AC-coupled on chip into a
+self-biased inverter. The retiming flop is the kit's falling-edge flop DFFLQNx1 clocked by refo. The
+StrongARM samples about 11 ps after the refo crossing, so div and divb pass two inverters each to align
+them, which brings the systematic offset under 1 ps at all three corners.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - div2 toggles at 6.8 GHz and 5.0 GHz from both states and from mid-rail
+     - yes
+     - div2 cell bench, tt, ss/-40 C, ff/125 C, ss/125 C, ff/-40 C and ff/0.665 V/125 C
+   * - count at N = 22, 24 and 26
+     - 22, 24 and 26 exactly
+     - counter cell bench, tt and ss
+   * - counter settling at 3.4 GHz (N = 22, 24, 26)
+     - 32.9, 27.5 and 23.8 ps
+     - counter cell bench, tt
+   * - divider delay, oscillator edge to div
+     - 56.7 ps, 64.8 ps and 51.6 ps
+     - divider cell bench, tt, ss and ff
+   * - divider delay at the other crossings
+     - 76.2 ps (ss/125 C), 43.7 ps (ff/-40 C), 56.1 ps (ff/0.665 V/125 C)
+     - divider cell bench
+   * - transistors
+     - 106
+     - divider cell bench
+
+The counter is a Johnson chain of seven TSPC flops with one complex feedback gate. After the counter's reset is
+released, div rises on the fourth counter clock edge at every N.
+
+Duty-cycle corrector
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - tuner duty at tn = tp = 0, 50% input
+     - 50.9%
+     - dcc_tuner cell bench, tt, 6.5 GHz
+   * - tuner range (tp = 63 to tn = 63)
+     - 21.8 to 89.3% at 6.5 GHz, 29.2 to 75.0% at 5.5 GHz
+     - dcc_tuner cell bench, tt
+   * - tuner step next to 50%
+     - 0.42% (tn) and 0.49% (tp)
+     - dcc_tuner cell bench, tt, 6.5 GHz
+   * - tuner range
+     - 34.8 to 65.3% at 6.5 GHz, 38.0 to 61.8% at 5.5 GHz
+     - dcc_tuner cell bench, ff
+   * - tuner at the end codes
+     - the clock stops at tn = 63 and tp = 63
+     - dcc_tuner cell bench, ss
+   * - output buffer 10-90% rise and fall into 20 fF
+     - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
+     - outbuf cell bench
+   * - pulses in a refo window, refo phase swept over one clk period
+     - 13 even and 13 odd at 6.5 GHz, 11 and 11 at 5.5 GHz, none cut
+     - dcc_pulsegen cell bench, tt
+   * - detector after one window, r code 12
+     - ve 349 mV and vo 408 mV at 45% duty, 414 mV and 342 mV at 55%
+     - dcc_detector cell bench, tt
+   * - comparator at +-2 mV
+     - 4 of 4 right, decision in 17.8 ps
+     - dcc_comparator cell bench, tt
+
+The tuner misses two of its targets at the corners: its step near 50% is 0.42 to 0.50% of duty at tt against
+0.25%, its range at ff is 38 to 62% at 5.5 GHz against 30 to 70%, and at ss its end codes stop the clock.
+The duty moved by one code changes about fivefold between ss at 6.5 GHz and ff at 5.5 GHz, so six bits a
+side can't meet both the range and the step. This is open in ``signoff/pending``.
+
+Power
+-----
+
+POWER_SECTION

@@ -1,0 +1,191 @@
+import numpy as np
+
+from .measure import MeasureError, crossings
+
+
+class LockError(ValueError):
+    pass
+
+
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise LockError(f"{what}: no edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise LockError(f"{what}: edge times are not finite and increasing")
+    return edges
+
+
+def rising_edges(time, value, level):
+    try:
+        return crossings(time, value, level, "rise")
+    except MeasureError as error:
+        raise LockError(str(error)) from error
+
+
+def phase_errors(ref_edges, div_edges, t_ref):
+    """Each divider edge against the nearest reference edge: (reference edge index, t_div - t_ref)."""
+    ref_edges = _edges(ref_edges, "reference")
+    div_edges = _edges(div_edges, "divider")
+    nearest = np.clip(np.searchsorted(ref_edges, div_edges), 1, len(ref_edges) - 1)
+    nearest -= (div_edges - ref_edges[nearest - 1]) < (ref_edges[nearest] - div_edges)
+    if len(ref_edges) == 1:
+        nearest[:] = 0
+    errors = div_edges - ref_edges[nearest]
+    if np.any(np.abs(errors) > t_ref / 2):
+        raise LockError("a divider edge lies more than half a reference period from every reference edge")
+    if np.any(np.diff(nearest) != 1):
+        raise LockError("divider edges do not pair one to one with consecutive reference edges")
+    return nearest, errors
+
+
+def oscillator_counts(div_edges, osc_edges):
+    """Oscillator rising edges in each divider period [div_k, div_k+1)."""
+    div_edges = _edges(div_edges, "divider")
+    osc_edges = _edges(osc_edges, "oscillator")
+    if len(div_edges) < 2:
+        raise LockError("divider: one edge gives no period")
+    if osc_edges[0] > div_edges[0] or osc_edges[-1] < div_edges[-1]:
+        raise LockError("oscillator record does not cover the divider periods")
+    index = np.searchsorted(osc_edges, div_edges)
+    return np.diff(index)
+
+
+def unit_step(k_dco, t_ref, f_osc):
+    """Phase moved at the divider in one reference period by one fine unit (s)."""
+    if not (k_dco > 0 and t_ref > 0 and f_osc > 0):
+        raise LockError("K_dco, the reference period and the oscillator frequency must be positive")
+    return k_dco * t_ref / f_osc
+
+
+def limit_cycle_bound(kp, ki, k_dco, latency, t_ref, f_osc, offset=1e-12):
+    """Largest phase error of the gear's limit cycle.
+
+    A decision acts after the latency D, so a run of D + 1 equal decisions moves the phase by
+    (D + 1)*kp units of proportional step and (D + 1)^2*ki/2 of integral ramp, and the
+    first-order sigma-delta adds up to one unit for one cycle:
+
+        e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 1) * K_dco*T_ref/f_osc + offset
+
+    The offset allows for the detector's systematic offset.
+    """
+    if kp < 0 or ki < 0 or latency < 0:
+        raise LockError("gains and latency must not be negative")
+    runs = latency + 1
+    return (runs * kp + runs ** 2 * ki / 2 + 1) * unit_step(k_dco, t_ref, f_osc) + offset
+
+
+def settle_cycle(errors, bound):
+    """First cycle from which every error stays within the bound, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise LockError("phase errors must be a finite, non-empty sequence")
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    if outside.size == 0:
+        return 0
+    first = int(outside[-1]) + 1
+    return first if first < errors.size else None
+
+
+def verdict(errors, counts, n_div, bound, window=10):
+    """Lock over the last WINDOW cycles: errors inside the bound and every period N oscillator periods."""
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    if errors.size < window or counts.size < window:
+        raise LockError(f"lock needs {window} cycles of errors and periods")
+    settle = settle_cycle(errors, bound)
+    inside = bool(np.all(np.abs(errors[-window:]) <= bound))
+    counted = bool(np.all(counts[-window:] == n_div))
+    return {"locked": int(inside and counted), "settle_cycles": settle}
+
+
+def code_steps(time, code, ref_edges, t_ref):
+    """Code held in each reference cycle and the delay of each change after its edge.
+
+    The code is read half a period after every edge; a change is timed where it crosses
+    halfway between the old and the new value.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    ref_edges = _edges(ref_edges, "reference")
+    if time.shape != code.shape or time.size < 2 or not np.all(np.isfinite(code)):
+        raise LockError("code waveform is garbled")
+    if ref_edges[-1] + t_ref / 2 > time[-1] or ref_edges[0] - t_ref / 2 < time[0]:
+        raise LockError("code record does not cover the reference edges")
+    held = np.interp(ref_edges + t_ref / 2, time, code)
+    delays = np.full(len(ref_edges), np.nan)
+    for j in range(1, len(ref_edges)):
+        if abs(held[j] - held[j - 1]) < 0.5:
+            continue
+        start, stop = np.searchsorted(time, [ref_edges[j] - t_ref / 2, ref_edges[j] + t_ref / 2])
+        segment_t, segment = time[start:stop], code[start:stop]
+        edge = "rise" if held[j] > held[j - 1] else "fall"
+        found = crossings(segment_t, segment, (held[j] + held[j - 1]) / 2, edge)
+        if len(found):
+            delays[j] = found[0] - ref_edges[j]
+    return held, delays
+
+
+def detector_threshold(time, early, level, ref_edges, errors, t_ref):
+    """Phase error at which the detector turns, from its decisions in the run.
+
+    Each decision is read three quarters of a period after its edge. The threshold lies midway
+    between the latest error called early and the earliest called late.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != ref_edges.shape or not np.all(np.isfinite(errors)):
+        raise LockError("detector threshold: errors must match the reference edges")
+    time = np.asarray(time, dtype=float)
+    if ref_edges[-1] + 0.75 * t_ref > time[-1]:
+        raise LockError("detector threshold: the record ends before the last decision")
+    calls = np.interp(ref_edges + 0.75 * t_ref, time, np.asarray(early, dtype=float)) > level
+    if calls.all() or not calls.any():
+        raise LockError("detector threshold: the detector never changed its decision")
+    if errors[calls].mean() >= errors[~calls].mean():
+        raise LockError("detector calls late divider edges early: wrong sign")
+    return (errors[calls].max() + errors[~calls].min()) / 2
+
+
+def latency(time, early, level, ref_edges, errors, code_delays, t_ref, threshold=0.0, resolution=0.25e-12):
+    """Loop latency D in reference cycles, from each reversal of the phase error.
+
+    A reversal at reference edge k must turn the detector's output (high when the divider is
+    early), which the logic takes at the first reference edge after it; the code then steps
+    after that edge by the median delay of the code steps. D runs from edge k to that step.
+    ERRORS and CODE_DELAYS are indexed like REF_EDGES. Errors count from the detector's
+    THRESHOLD, and only reversals between errors further than RESOLUTION from it count.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    errors = np.asarray(errors, dtype=float) - threshold
+    code_delays = np.asarray(code_delays, dtype=float)
+    if not (errors.shape == ref_edges.shape == code_delays.shape) or not np.all(np.isfinite(errors)):
+        raise LockError("latency: errors and code delays must match the reference edges")
+    timed = code_delays[np.isfinite(code_delays)]
+    if timed.size == 0:
+        raise LockError("latency: no code step was timed")
+    delay = float(np.median(timed))
+    rises = rising_edges(time, early, level)
+    try:
+        falls = crossings(time, early, level, "fall")
+    except MeasureError as error:
+        raise LockError(str(error)) from error
+
+    found = []
+    for k in range(1, len(errors)):
+        if min(abs(errors[k]), abs(errors[k - 1])) <= resolution or np.sign(errors[k]) == np.sign(errors[k - 1]):
+            continue
+        answers = rises if errors[k] < 0 else falls
+        wrong = falls if errors[k] < 0 else rises
+        after = answers[answers > ref_edges[k]]
+        if after.size == 0 or after[0] > ref_edges[k] + 2 * t_ref:
+            raise LockError(f"detector did not answer the reversal at edge {k}")
+        if np.any((wrong > ref_edges[k]) & (wrong < after[0])):
+            raise LockError(f"detector answered the reversal at edge {k} the wrong way")
+        taken = ref_edges[ref_edges > after[0]]
+        if taken.size == 0:
+            break
+        found.append((taken[0] - ref_edges[k] + delay) / t_ref)
+    if not found:
+        raise LockError("latency: the phase error never reversed")
+    return float(np.median(found))

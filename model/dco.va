@@ -1,0 +1,52 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module dco(out, vdd, vss, coarse, fine);
+  inout out, vdd, vss;
+  input [0:5] coarse;
+  input [0:62] fine;
+  electrical out, vdd, vss;
+  electrical [0:5] coarse;
+  electrical [0:62] fine;
+  electrical phase;
+
+  // band table fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine
+  parameter real f0 = 5.0e9 from (0:inf);
+  parameter real kc = 30e6;
+  parameter real kc2 = 0;
+  parameter real kf = 3e6;
+  parameter real kfc = 0;
+  parameter real fcenter = 6e9 from (0:inf);
+  parameter real phase0 = 0;
+  parameter real sharpness = 3 from (0:inf);
+  parameter real rout = 50 from (0:inf);
+  parameter real width = 0.02 from (0:inf);
+
+  real vmid, code_coarse, code_fine, freq, level;
+  genvar i;
+
+  analog begin
+    vmid = V(vdd, vss) / 2;
+
+    // control lines count smoothly around vdd/2 to keep Newton steps small
+    code_coarse = 0;
+    for (i = 0; i < 6; i = i + 1)
+      code_coarse = code_coarse + (1 << i) * 0.5 * (1 + tanh((V(coarse[i], vss) - vmid) / width));
+    code_fine = 0;
+    for (i = 0; i < 63; i = i + 1)
+      code_fine = code_fine + 0.5 * (1 + tanh((V(fine[i], vss) - vmid) / width));
+
+    freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine;
+
+    // phase in cycles is fcenter*t plus the deviation integrated on a 1 pF internal node,
+    // which stays small, so a short time step can't lose it to rounding
+    I(phase) <+ 1e-12 * ddt(V(phase));
+    if ($abstime <= 0)
+      I(phase) <+ V(phase) - phase0;
+    else
+      I(phase) <+ -1e-12 * (freq - fcenter);
+
+    level = vmid * (1 + tanh(sharpness * sin(2 * `M_PI * (V(phase) + fcenter * $abstime))));
+    I(out, vss) <+ (V(out, vss) - level) / rout;
+  end
+endmodule
