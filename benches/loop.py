@@ -176,7 +176,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=50)
     parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
     parser.add_argument("--gear", type=int, default=2)
-    parser.add_argument("--bias-cycles", type=int, default=25, help="bias start-up bypass of the logic library")
+    parser.add_argument("--bias-cycles", type=int, default=0,
+                        help="bias start-up bypass written to the logic; the bias voltage is preset, so none is needed")
     parser.add_argument("--library", default=str(loopdeck.COSIM))
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
     parser.add_argument("--reanalyse", action="store_true", help="judge the last waveform in the run folder again")
@@ -231,10 +232,14 @@ def main(argv=None):
     details.update(result)
     (folder / "loop_summary.json").write_text(json.dumps(details, indent=1))
 
-    settle = result["settle_cycles"]
+    # settling and power in lock have no value in a run that did not lock
     print(f"locked = {result['locked']}")
-    print(f"settle_cycles = {args.cycles if settle is None else settle}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    if result["locked"]:
+        print(f"settle_cycles = {result['settle_cycles']}")
+        print(f"power_mw = {power * 1e3:.4f}")
+    else:
+        print(f"loop: not locked; supply power over the last 10 cycles {power * 1e3:.3f} mW, see loop_summary.json",
+              file=sys.stderr)
     return 0
 
 

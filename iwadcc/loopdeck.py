@@ -129,7 +129,7 @@ class LoopSetup:
     align: bool = False
     error_target: float = -20e-12
     div_period: float = 4e-9
-    bias_cycles: int = 25
+    bias_cycles: int = 0
 
     @property
     def n_div(self):
@@ -139,6 +139,7 @@ class LoopSetup:
         """Register writes in order, as (address, data); the last one enables the loop."""
         nsel = NSEL[self.n_div] << 3
         return [
+            (13, self.bias_cycles),
             (0, nsel | 0x20),
             (1, self.coarse),
             (2, self.fine),
@@ -160,7 +161,7 @@ class LoopSetup:
     def release_edge(self):
         """Reference edge index on which the logic releases the divider: after the last write
         and after the bias start-up bypass."""
-        return max(self.last_write_edge() + 1, 3 + self.bias_cycles)
+        return max(self.last_write_edge() + 1, 3 + 2 + self.bias_cycles)
 
 
 def _check(setup):

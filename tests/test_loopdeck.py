@@ -95,7 +95,9 @@ def test_register_writes_reach_the_logic_once_a_cycle():
 def test_n_select_follows_the_corner():
     item = setup(corner=corners.corner("ff"))
     assert item.writes()[-1] == (0, 0x21)
-    assert loopdeck.LoopSetup(corner=corners.corner("tt", n_div=24), coarse=1, fine=1).writes()[0] == (0, 0x28)
+    writes = loopdeck.LoopSetup(corner=corners.corner("tt", n_div=24), coarse=1, fine=1).writes()
+    assert writes[0] == (13, 0)
+    assert writes[1] == (0, 0x28)
 
 
 def test_reference_edges_and_the_error_limit():
