@@ -1,5 +1,5 @@
 """Oscillator range bench: every coarse code at both ends of the fine bank."""
-# 10 to 14 minutes a condition on one core (10.2 at tt, 13.6 at ss, 0.665 V, 125 C)
+# 8 to 14 minutes a condition on one core (8.1 at tt, 8.6 at ff, 0.735 V, -40 C, 13.4 at ss, 0.665 V, 125 C)
 
 import argparse
 import sys

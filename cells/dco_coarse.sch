@@ -19,7 +19,7 @@ T {kit inverter: sel high turns the switches off, so a higher code removes load 
 C {devices/capa.sym} 0 0 0 0 {name=C1 value=\{9.8f*weight*cap_scale\} m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l5 lab=n0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l6 lab=bottom0}
-T {9.8f per unit weight: one coarse step is 0.7 of the fine range} 20 -10 0 0 0.2 0.2 {}
+T {9.8f per unit weight: one coarse step is 0.6 to 0.7 of the fine range} 20 -10 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt l=20n nfin=\{10*weight\}}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=bottom0}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=gate}
@@ -29,7 +29,7 @@ T {10 fins per unit weight: about 5 ps with the capacitor against a stage delay 
 C {devices/capa.sym} 400 0 0 0 {name=C2 value=\{9.8f*weight*cap_scale\} m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l11 lab=n1}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l12 lab=bottom1}
-T {9.8f per unit weight: one coarse step is 0.7 of the fine range} 420 -10 0 0 0.2 0.2 {}
+T {9.8f per unit weight: one coarse step is 0.6 to 0.7 of the fine range} 420 -10 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 200 0 0 {name=N2 model=nmos_lvt l=20n nfin=\{10*weight\}}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l13 lab=bottom1}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l14 lab=gate}
@@ -39,7 +39,7 @@ T {10 fins per unit weight: about 5 ps with the capacitor against a stage delay 
 C {devices/capa.sym} 800 0 0 0 {name=C3 value=\{9.8f*weight*cap_scale\} m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 lab=n2}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l18 lab=bottom2}
-T {9.8f per unit weight: one coarse step is 0.7 of the fine range} 820 -10 0 0 0.2 0.2 {}
+T {9.8f per unit weight: one coarse step is 0.6 to 0.7 of the fine range} 820 -10 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 200 0 0 {name=N3 model=nmos_lvt l=20n nfin=\{10*weight\}}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l19 lab=bottom2}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l20 lab=gate}

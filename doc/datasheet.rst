@@ -10,7 +10,35 @@ because their benches are not built.
 Closed loop
 -----------
 
-LOOP_SECTION
+The loop runs from preset codes in gear 2 of six, with the logic co-simulated through d_cosim and every
+bridge and gate delay set to 15 ps. Lock is judged from the waveforms: over the last 10 reference cycles the
+phase error (div against refo at the detector's inputs) stays inside the gear's limit cycle and every divider
+period holds N oscillator periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - behavioural loop, all five blocks as models, N = 26
+     - locked, settled in 36 cycles from a -19 ps start
+     - loop bench with every block as its model, tt
+   * - loop latency D, reference edge to the new code at the oscillator
+     - 1.01 reference cycles
+     - loop bench with every block as its model, tt
+   * - whole transistor loop, N = 26
+     - not locked: the oscillator ran 35 to 60 MHz above target and the error grew by 36 ps a cycle
+     - loop bench, tt (646 devices)
+   * - run time of the whole transistor loop
+     - 78 minutes for 323 ns (14.5 s a simulated ns on one core)
+     - loop bench, tt
+
+The whole transistor loop does not lock yet, so the latency on transistors, the settling cycles and the power
+in lock are not measured. The preset codes came from short open-loop runs in the same deck, and the
+oscillator then ran faster in the long run than those runs promised. The run time alone rules out 50 cycles
+within 20 minutes a corner: at 14.5 s a simulated nanosecond the 262 ns of a run with the shortened start-up
+takes about an hour.
 
 Oscillator
 ----------
