@@ -35,10 +35,9 @@ T_REF = 4e-9
 MODEL_STEP = 1e-12
 MAX_STEP = 3e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
-OPEN_START = loopdeck.OPEN_START
+OPEN_START = loopdeck.BIAS_START + 0.2e-9
 OPEN_SEGMENT = 0.8e-9
 OPEN_SETTLE = 0.1e-9
-BYPASS_SETTLE = 60e-9
 
 
 def _library(folder, path):
@@ -50,19 +49,18 @@ def _library(folder, path):
     return copy
 
 
-def _segments(folder, setup, codes, tag, settle=0.0):
+def _segments(folder, setup, codes, tag):
     """Oscillator frequency at each (coarse, fine) of CODES, held in turn in one open-loop run
-    with the real loads and the other blocks running, after SETTLE of bias start-up bypass."""
-    begin = settle + OPEN_START
-    schedule = [(begin + i * OPEN_SEGMENT if i else 0.0, coarse, fine) for i, (coarse, fine) in enumerate(codes)]
-    trial = replace(setup, open_loop=True, open_fast=settle, schedule=schedule,
-                    stop=begin + len(codes) * OPEN_SEGMENT, record=f"open_{tag}.txt")
+    with the real loads and the other blocks running."""
+    schedule = [(OPEN_START + i * OPEN_SEGMENT if i else 0.0, coarse, fine) for i, (coarse, fine) in enumerate(codes)]
+    trial = replace(setup, open_loop=True, schedule=schedule, stop=OPEN_START + len(codes) * OPEN_SEGMENT,
+                    record=f"open_{tag}.txt")
     loopdeck.run(loopdeck.deck(trial), folder, timeout=3600, log_name=f"open_{tag}")
     data = spice.load_wrdata(folder / trial.record)
     edges = lock.rising_edges(data["time"], data[f"v({loopdeck.osc_probe(setup)})"], setup.corner["vdd"] / 2)
     found = {}
     for i, code in enumerate(codes):
-        start = begin + i * OPEN_SEGMENT + OPEN_SETTLE
+        start = OPEN_START + i * OPEN_SEGMENT + OPEN_SETTLE
         inside = edges[(edges > start) & (edges < start - OPEN_SETTLE + OPEN_SEGMENT)]
         if len(inside) < 2:
             raise spice.SimulationError(f"oscillator at coarse {code[0]} fine {code[1]}: {len(inside)} edges")
@@ -75,9 +73,6 @@ def presets(folder, setup, target):
 
     The inverse frequency is close to linear in the coarse code (capacitance), so a coarse
     sweep at mid fine code places the band, and the fine ends of it and its neighbours follow.
-    The sweep starts the bias from its operating point, which a start without one leaves some
-    15 mV off, 60 MHz at the target; that is within a band, and the fine ends are taken after
-    a bypass as long as the logic's.
     """
     sweep = _segments(folder, setup, [(c, 32) for c in (16, 24, 32, 40, 48, 56, 63)], "coarse")
     codes = np.array([c for c, _ in sweep])
@@ -88,9 +83,7 @@ def presets(folder, setup, target):
         raise spice.SimulationError(f"{target / 1e9:.3f} GHz lies outside the coarse range {sweep}")
     centre = int(np.clip(np.round(np.interp(-1 / target, -inverse, codes)), 1, 62))
     bands = [centre - 1, centre, centre + 1]
-    # the loop starts just after the bias bypass, whose level the filter then holds for
-    # microseconds, so the fine step and presets are taken in that state
-    ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine", settle=BYPASS_SETTLE)
+    ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine")
     choices = []
     for band in bands:
         k_dco = (ends[(band, 48)] - ends[(band, 16)]) / 32
@@ -183,8 +176,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=50)
     parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
     parser.add_argument("--gear", type=int, default=2)
-    parser.add_argument("--bias-cycles", type=int, default=25,
-                        help="bias start-up bypass written to the logic (register 13)")
+    parser.add_argument("--bias-cycles", type=int, default=0,
+                        help="bias start-up bypass written to the logic; the bias voltage is preset, so none is needed")
     parser.add_argument("--library", default=str(loopdeck.COSIM))
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
     parser.add_argument("--reanalyse", action="store_true", help="judge the last waveform in the run folder again")

@@ -47,7 +47,7 @@ FROM_IP = ["both_high", "dec", "div", "early", "refo"]
 BENCH_INPUTS = [name for name in LOGIC_IN if name.startswith("reg_")] + ["rst_n"]
 
 NSEL = {22: 0, 24: 1, 26: 2}
-OPEN_START = 0.5e-9
+BIAS_START = 1e-9
 
 
 @dataclass
@@ -122,15 +122,14 @@ class LoopSetup:
     cosim: Path = COSIM
     dco_osdi: Path = DCO_OSDI
     ic_lines: list = field(default_factory=list)
-    bias_voltage: dict = field(default_factory=dict)
+    bias_voltage: float | None = None
     record: str = "loop.txt"
     open_loop: bool = False
-    open_fast: float = 0.0
     schedule: list = field(default_factory=list)
     align: bool = False
     error_target: float = -20e-12
     div_period: float = 4e-9
-    bias_cycles: int = 25
+    bias_cycles: int = 0
 
     @property
     def n_div(self):
@@ -194,7 +193,7 @@ def reference_pwl(setup):
     return points
 
 
-STOPPED = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
+STOPPED = re.compile(r"^\s*tran simulation interrupted\s*$", re.IGNORECASE)
 SINGULAR = re.compile(r"^Warning: (singular matrix|(dynamic|true) gmin stepping failed)", re.IGNORECASE)
 STEPPED = re.compile(r"^Note: (Source|Dynamic gmin|True gmin) stepping completed", re.IGNORECASE | re.MULTILINE)
 DONE = "loop deck finished"
@@ -410,26 +409,17 @@ def instance_path(setup, block):
     return f"xip.x{block}" if set(BLOCKS) <= set(setup.transistor) else f"x{block}"
 
 
-BIAS_NODES = ["vbp", "diode", "tail", "en_n", "en_buf", "fast_n", "fast_buf"]
-
-
 def bias_point(corner, folder):
-    """Node voltages of the bias, enabled and settled, from its own operating point."""
+    """The bias output with the bias enabled and settled, from its own operating point."""
     lines = [f"bias point {corner['name']}", *spice.header_lines(corner)]
-    lines += spice.cell_netlist_lines(CELLS["dco"], kit=KIT)
+    lines += spice.cell_netlist_lines(CELLS["dco"])
     lines += [f"vsupply vdd 0 {corner['vdd']:g}", f"ven en 0 {corner['vdd']:g}", "vfast fast 0 0",
-              "xbias vdd 0 en fast vbp bias", ".control", "op",
-              "print " + " ".join(f"v({n})" if n == "vbp" else f"v(xbias.{n})" for n in BIAS_NODES),
-              ".endc", ".end"]
+              "xbias vdd 0 en fast vbp bias", ".control", "op", "print v(vbp)", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder, timeout=300, log_name="bias_point")
-    found = {}
-    for node in BIAS_NODES:
-        name = "v(vbp)" if node == "vbp" else f"v(xbias.{node})"
-        match = re.search(rf"^{re.escape(name)} = ([-+0-9.eE]+)", log, re.MULTILINE)
-        if not match:
-            raise spice.SimulationError(f"bias point: {name} not printed")
-        found[node] = float(match.group(1))
-    return found
+    found = re.search(r"^v\(vbp\) = ([-+0-9.eE]+)", log, re.MULTILINE)
+    if not found:
+        raise spice.SimulationError("bias point: v(vbp) not printed")
+    return float(found.group(1))
 
 
 def netlist_lines(setup):
@@ -449,14 +439,8 @@ def initial_lines(setup):
     vdd = setup.corner["vdd"]
     nodes = [f"v({instance_path(setup, block)}.{node})={vdd if value == 'vdd' else value:g}"
              for block in BLOCKS if block in setup.transistor for node, value in INITIAL.get(block, {}).items()]
-    # the bias starts settled: its filter would take microseconds to get there
-    if "dco" in setup.transistor and setup.bias_voltage:
-        path = instance_path(setup, "dco")
-        values = dict(setup.bias_voltage)
-        if setup.open_loop and setup.open_fast > 0:
-            values.update(fast_n=0.0, fast_buf=vdd)
-        nodes += [f"v({path}.{'vbp' if node == 'vbp' else 'xbias.' + node})={value:.6g}"
-                  for node, value in values.items()]
+    if "dco" in setup.transistor and setup.bias_voltage is not None:
+        nodes.append(f"v({instance_path(setup, 'dco')}.vbp)={setup.bias_voltage:.6g}")
     # uic would otherwise start the supply at zero and kick every node coupled to it
     if nodes:
         nodes.insert(0, f"v(vdd)={vdd:g}")
@@ -494,12 +478,8 @@ def static_lines(setup):
     levels.update({name: (32 >> i) & 1 for i, name in enumerate(TP)})
     levels.update({name: (16 >> i) & 1 for i, name in enumerate(RES)})
     lines = [f"vs_{name} {name} 0 {value * vdd:g}" for name, value in levels.items()]
-    # the bias runs its bypass first, as after the logic's start-up, and then holds
-    if setup.open_fast > 0:
-        lines.append(f"vs_bias_fast bias_fast 0 pwl(0 {vdd:g} {setup.open_fast:.6g} {vdd:g} "
-                     f"{setup.open_fast + 10e-12:.6g} 0)")
-    else:
-        lines.append("vs_bias_fast bias_fast 0 0")
+    # the bias filter settles through its start-up bypass, as the logic runs it
+    lines.append(f"vs_bias_fast bias_fast 0 pwl(0 {vdd:g} {BIAS_START:g} {vdd:g} {BIAS_START + 10e-12:g} 0)")
 
     # the codes follow the schedule of (start time, coarse, fine), else stay at the presets
     schedule = setup.schedule or [(0.0, setup.coarse, setup.fine)]

@@ -96,7 +96,7 @@ def test_n_select_follows_the_corner():
     item = setup(corner=corners.corner("ff"))
     assert item.writes()[-1] == (0, 0x21)
     writes = loopdeck.LoopSetup(corner=corners.corner("tt", n_div=24), coarse=1, fine=1).writes()
-    assert writes[0] == (13, 25)
+    assert writes[0] == (13, 0)
     assert writes[1] == (0, 0x28)
 
 
