@@ -43,7 +43,53 @@ takes about an hour.
 Oscillator
 ----------
 
-DCO_SECTION
+The ring has three inverter stages (pmos 410 and nmos 340 fins at 40 nm) behind a light PMOS header whose gate
+is the bias output vbp. Each stage carries a third of a 6-bit binary coarse bank (9.8 fF and 10 fins a unit of
+weight) and 21 of the 63 fine units (0.82 fF on a 2-fin switch), and a kit inverter drives every control line.
+A higher coarse or fine code removes load and raises the frequency. The oscillator has 236 transistors, 189 of
+them in the fine bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - lowest frequency of the lowest band
+     - 4.953 GHz at the fastest crossing (ff/0.735 V/-40 C)
+     - dco bench, ff/0.735 V/-40 C
+   * - highest frequency of the highest band
+     - 7.771 GHz at the slowest crossing (ss/0.665 V/125 C)
+     - dco bench, ss/0.665 V/125 C
+   * - least band overlap
+     - 30.6 to 34.1% over the crossings run
+     - dco bench, every crossing of tt and ss, ff/0.735 V/-40 C
+   * - same-code spread S (ss/0.665 V against ff/0.735 V, both temperatures)
+     - 2.76 at code 0, 2.32 at code 63
+     - dco bench with the first-guess bank, codes 0 and 63
+   * - range f(63)/f(0) at the band ends
+     - 3.98, against 3.59 for 1.3 S
+     - dco bench, tt/0.7 V/25 C
+   * - fine step at 6 GHz
+     - 3.6 to 3.7 MHz (tt), 6.0 MHz (ss/125 C), 2.1 MHz (ff/-40 C)
+     - dco bench band tables
+   * - fine step at tt by band
+     - 0.90, 1.42, 2.51, 5.28 and 11.1 MHz at bands 0, 16, 32, 48 and 63
+     - dco bench, tt/0.7 V/25 C
+   * - 6.5 GHz at tt
+     - coarse 44, fine 27, 4.3 MHz a unit
+     - dco_fine cell bench, tt
+   * - oscillator power with its taps loaded
+     - 3.42 mW at 6.52 GHz
+     - dco_stage and dco benches, tt
+   * - bias output vbp, filter corner and settling
+     - 110 mV, 77 kHz, 9.7 us without the bypass and 81 ns with it
+     - bias cell bench, tt
+
+The heavily loaded ring is slower hot than cold, unlike a lightly loaded kit inverter, so its slowest crossing
+is ss/0.665 V/125 C and its fastest ff/0.735 V/-40 C. The same-code spread is larger than the 1.7 to 2.0 that
+the plan assumed, which is why the fine step at 6 GHz exceeds 3 MHz. A two-setting header current would
+roughly halve both. Its tuning curves are in ``doc/plots/dco_tuning.png``.
 
 Reference buffer and detector
 -----------------------------
@@ -157,4 +203,24 @@ side can't meet both the range and the step. This is open in ``signoff/pending``
 Power
 -----
 
-POWER_SECTION
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Run
+   * - oscillator with taps
+     - 3.42 mW
+     - dco_stage cell bench, tt, 6.52 GHz
+   * - divider
+     - 12.7 uW
+     - divider cell bench, tt, 6.5 GHz
+   * - reference buffer
+     - 5.2 uW
+     - refbuf cell bench, tt
+   * - tuner and output buffer
+     - 118 uW
+     - dcc_tuner and outbuf cell benches, tt, 6.5 GHz
+
+The supply power of the whole loop in lock (row power) is not measured, because the transistor loop does not
+lock yet. The block figures above add to about 3.6 mW against the 20 mW limit.

@@ -112,3 +112,106 @@ stands in ``signoff/pending``.
        8 units of an end, then settle again; add a lock-held case with a small supply step.
      - Open: written into the description of ``lock_detect`` in the pending list, with the case
        ``fine_end_lock_case``.
+
+Oscillator spread
+-----------------
+
+The first-guess oscillator (8.8 fF coarse unit, 117 fF fixed load, 0.75 fF fine unit, real bias) was run at
+coarse and fine codes 0 and 63 before the banks were sized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f(0, fine 0)
+     - f(63, fine 63)
+   * - tt/0.7 V/25 C
+     - 3.162 GHz
+     - 11.123 GHz
+   * - ss/0.665 V/-40 C
+     - 2.277 GHz
+     - 8.743 GHz
+   * - ss/0.665 V/125 C
+     - 1.902 GHz
+     - 7.166 GHz
+   * - ff/0.735 V/-40 C
+     - 5.246 GHz
+     - 16.645 GHz
+   * - ff/0.735 V/125 C
+     - 4.265 GHz
+     - 13.358 GHz
+
+S is 2.76 at code 0 and 2.32 at code 63, larger than the review's 1.7 to 2.0. The first guess missed the fast
+low end (5.246 GHz against 5.225 GHz), so the coarse unit was raised to 9.8 fF, the fixed load cut to 110 fF
+and the fine unit raised to 0.82 fF, for a range of 3.98 at tt against the 3.59 that 1.3 S asks. The loaded
+ring is slower hot than cold, so for the oscillator the slowest crossing is ss/125 C and the fastest
+ff/-40 C, the opposite of finding 11's kit inverter.
+
+Loop latency
+------------
+
+The latency from a reference edge to the new code at the oscillator is 1.01 reference cycles in the loop with
+every block as its model (loop bench, tt). A decision sampled on a rising edge sets the code on that same edge,
+and the detector's retiming flop makes its decision ready half a cycle earlier. On transistors the latency is
+not measured yet, because the transistor loop never changed its decision (see the loop bench below).
+
+Corrector timing
+----------------
+
+The window, the comparator strobe and the capacitor reset are made from refo inside the cells
+(corrector_timing bench, tt, 6.5 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - first even pulse
+     - 292 ps after refo rises
+   * - last odd pulse ends
+     - 288 ps after refo falls
+   * - comparator edge
+     - 394 ps after refo falls, 106 ps after the last odd pulse
+   * - capacitor reset
+     - 62 ps after the comparator edge
+   * - swap, r and cal_en steady before and after the comparator edge
+     - at least 2.325 ns before and 1.667 ns after (0.5 ns and 0.3 ns needed)
+
+Loop bench
+----------
+
+The loop with every block as its model locks at tt from preset codes in gear 2 and a -19 ps start, and
+settles in 36 reference cycles (its kp of 0.375 fine units moves the phase 0.69 ps a cycle). The whole
+transistor loop (646 devices) does not lock yet. In its run at tt the oscillator ran 35 to 60 MHz above
+the 6.5 GHz that its open-loop preset runs gave, so the error grew by 36 ps a cycle, and gear 2's integrator
+(0.016 units a cycle) could not catch it within 50 cycles. The bias start-up bypass leaves vbp some 15 mV
+from the filtered level, which is worth about 60 MHz, and is the likely cause. The run took 78 minutes for
+323 ns, 14.5 s a simulated nanosecond on one core, so 50 cycles on transistors can't stay under 20 minutes a
+corner, nor under the 30 minutes past which the specification's two-run form serves.
+
+Bench run times
+---------------
+
+Measured on the 8-core machine while other runs shared it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time a run
+   * - dco, one crossing
+     - 8 to 14 minutes
+   * - bbpd, 20 seeds
+     - 5 to 6 minutes
+   * - loop, whole transistor loop at tt
+     - about 60 minutes (78 minutes with the 100 ns bias bypass)
+   * - loop with every block as its model
+     - 1.6 minutes
+   * - cell benches
+     - 3 s to 2.2 minutes each (tuner 1.5, counter 1.2 to 2.2, pulse generator 1.4)
+   * - tests with the cell benches, 8 workers
+     - 1.5 minutes
+
+The oscillator bench alone is about 2 core-hours over its 12 runs against the plan's 19 core-minutes, and
+the loop bench about 3 core-hours over three corners, so the whole CI run takes over an hour of wall time
+on 8 cores.

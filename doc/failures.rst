@@ -45,3 +45,70 @@ Shared kit-cell file
 --------------------
 Benches running together rewrote one shared file of kit cells, so a bench could read another bench's half-written
 file (``unknown subckt INVx1_ASAP7_75t_R``). Each set of kit cells now has its own file, renamed into place.
+
+Oscillator without an operating point
+-------------------------------------
+With a forced node or the ring at its balance point, the operating point fell into gmin stepping and at
+ss/-40 C failed outright (dco bench). The oscillator benches skip the operating point: every source ramps from
+0 in 20 ps, a 0.5 mA pulse of 10 ps on n0 starts the ring, and vbp comes from a separate run of the bias.
+
+Slow start with floating bank plates
+------------------------------------
+The bottom plates of switched-off bank units float, and the start took about 36,000 iterations a point. A
+1e8 Ohm shunt on every node (``rshunt``) cured it; results agree with 1e10 Ohm to 0.01%.
+
+Header at zero drain voltage
+----------------------------
+Steps above about 4 ps stopped the run with "timestep too small" on the stage's internal supply node at
+ff/-40 C, where the header passes through zero drain voltage. 150 fF of decoupling on that node and a 3.5 ps
+step cap fixed it.
+
+Noisy frequency readings
+------------------------
+A single period on ``tap_div`` varied by 0.15 ps, which made the fine tuning curve non-monotonic. The
+frequency is now read on ring node n0 (0.03 ps) after three periods of settling.
+
+Bias moved by header gate leakage
+---------------------------------
+Through a 1 MOhm filter resistor, the header's gate leakage moved vbp by 10 to 30 mV. The filter is now
+400 kOhm with 5 pF (77 kHz).
+
+Empty kit subcircuits in a netlist
+----------------------------------
+The kit buffer symbols were of type ``subcircuit``, so xschem wrote an empty ``.subckt BUFx2_ASAP7_75t_R``
+into the tuner's netlist, and the tuner needed about 25 iterations a time point. The kit symbols are now of
+type ``primitive``, and the control lines of the tuner and the bias use pairs of kit inverters.
+
+Tuner legs too strong
+---------------------
+With a 25 kOhm top leg the tuner's step was 0.9% of duty and the clock stopped beyond about code 24
+(dcc_tuner cell bench, tt). Every leg resistor was doubled.
+
+Pulse generator too slow to simulate
+------------------------------------
+The first pulse generator, built from kit flops, took 9 minutes for 30 ns, because a kit flop's netlist carries
+825 to 1172 elements. Its flops were replaced by inverter and pass-gate half-period stages.
+
+Comparator repeating its last decision
+--------------------------------------
+The SR latch loaded the StrongARM outputs directly, with a load that depended on the last decision, so only 2
+of 4 decisions at +-2 mV were right (dcc_comparator cell bench, tt). Inverters now isolate the outputs ahead of
+a NOR latch, and all four are right.
+
+Odd capacitor still charging at the decision
+--------------------------------------------
+The first strobe fired while the last odd pulse was still charging its capacitor. The strobe was moved half a
+clock period later.
+
+Logic output wider than the co-simulation allows
+------------------------------------------------
+ngspice's Verilator shim addresses port bits as ``1 << i``, so a 95-bit output port did not compile, and a
+64-bit port would have given wrong bits. The d_cosim wrapper splits the output word over three ports of at
+most 32 bits, and the build checks the port order that Verilator produced.
+
+Transistor loop not locking
+---------------------------
+The whole transistor loop at tt ran 35 to 60 MHz above the 6.5 GHz that the open-loop preset runs in the
+same deck had given, and gear 2 could not pull in that much in 50 cycles (loop bench, tt). The bias start-up
+bypass leaves vbp about 15 mV from its filtered level, worth some 60 MHz, and the preset runs did not see the
+bypass. This is open: the presets must be measured in the state the loop starts in.
