@@ -27,7 +27,19 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| dco_low_end | at most 5.5 GHz | 4.953 GHz at the fastest crossing | dco bench, ff/0.735 V/-40 C, schematic |
+| dco_high_end | at least 6.5 GHz | 7.771 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
+| dco_band_overlap | at least 25% | 30.6% least | dco bench, ff/0.735 V/-40 C, schematic |
+| bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
+| lock_typical | locked | not locked yet | loop bench, tt, schematic |
+| power | at most 20 mW | not measured in lock; blocks add to about 3.6 mW | cell benches, tt, schematic |
+
+The loop with every block as its behavioural model locks at tt and settles in 36 reference cycles (loop bench
+with every block as its model). The whole transistor loop does not lock yet, and the model rows, the corrector
+rows, the logic bench and the flow are not built. The datasheet (`doc/datasheet.rst`) gives every block's
+figures, `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
 
 Only `SIGNOFF PASS` from `signoff run signoff/iwadcc.toml` is signed off. Every row not yet met or built is
 listed with its reason in `signoff/pending`, which CI prints.
