@@ -8,27 +8,9 @@ from pathlib import Path
 from iwadcc import corners, measure, spice
 
 from .cells.bbpd import STIMULUS, control_lines, parse_offsets, stimulus_lines
-from .cells.refbuf import netlist_lines
 
 OFFSET_MAX_PS = 3.0
 DRAW = re.compile(r"^\s*delvtrand\s+(\S+)", re.MULTILINE)
-
-
-def mismatched(text):
-    """Netlist text with a threshold draw on every transistor.
-
-    Kit device lines end in '$X=... $Y=...' comments, which would swallow a parameter appended after
-    them, so those comments are cut first. A relative gauss() of a zero nominal is always zero, so the
-    draw is made absolute with agauss().
-    """
-    lines = []
-    for line in text.splitlines():
-        if line[:1] in "nN+":
-            line = re.sub(r"\s*\$.*$", "", line)
-            if line.strip() == "+":
-                continue
-        lines.append(line)
-    return re.sub(r"\bgauss\(", "agauss(", spice.with_mismatch("\n".join(lines)))
 
 
 def inlined(lines):
@@ -37,7 +19,7 @@ def inlined(lines):
     for line in lines:
         if line.lower().startswith(".include"):
             path = Path(line.split(None, 1)[1].strip().strip('"'))
-            out.append(mismatched(path.read_text()))
+            out.append(spice.with_mismatch(path.read_text()))
         else:
             out.append(line)
     return out
@@ -53,7 +35,7 @@ def sample_circuit(corner, netlist, seed):
 
 
 def deck(corner, folder, seeds):
-    netlist = inlined(netlist_lines(folder, ["bbpd"], STIMULUS))
+    netlist = inlined(spice.cell_netlist_lines(["bbpd"], kit=STIMULUS))
     for seed in range(2, seeds + 1):
         Path(folder, f"sample{seed}.cir").write_text("\n".join(sample_circuit(corner, netlist, seed) + [".end"]) + "\n")
     lines = sample_circuit(corner, netlist, 1) + [".control"]

@@ -76,7 +76,7 @@ def test_worst_keeps_sign_in_either_order():
 
 
 def test_mismatch_reaches_kit_devices():
-    from benches.bbpd import mismatched
+    from iwadcc.spice import with_mismatch as mismatched
 
     kit = "NM0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3 $X=0.071 $Y=0.027\nNM15 a b c VDD pmos_rvt L=2e-08 nfin=3 $X=0.341\n+ $Y=0.162\nC1 a 0 1f\n"
     text = mismatched(kit)

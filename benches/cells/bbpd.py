@@ -6,7 +6,6 @@ import time
 from iwadcc import corners, measure, spice
 from iwadcc.phase import transition_times
 
-from .refbuf import netlist_lines
 
 START = 300e-12
 STOP = 760e-12
@@ -109,7 +108,7 @@ def parse_offsets(log):
 def deck(corner, folder):
     lines = ["bbpd cell bench: decisions at fixed div skews and a bisection of the offset"]
     lines += spice.header_lines(corner)
-    lines += netlist_lines(folder, ["bbpd"], STIMULUS)
+    lines += spice.cell_netlist_lines(["bbpd"], kit=STIMULUS)
     lines += stimulus_lines(corner)
     lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += _cycle(corner["vdd"], f"{START:g}")

@@ -1,7 +1,6 @@
 # full sweep of both sides: about 30 minutes at tt; --quick (codes 0, 1 and 63 and the far frequency's ends) about 90 s
 import argparse
 import csv
-import os
 import sys
 
 import numpy as np
@@ -39,30 +38,12 @@ def code_lines(prefix, code, vdd):
     return [f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(BITS)]
 
 
-def netlist_lines(cells, folder):
-    """The cells and the kit cells of this deck, in a kit file of its own.
-
-    The shared kit file under build/netlist holds only what the last bench to write it used, so a
-    bench running beside others keeps its own copy."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return spice.cell_netlist_lines(cells)
-    kit = folder / "kit_cells.spice"
-    kit.write_text(spice.kit_subckts(KIT_CELLS))
-    lines = [f".include {kit}"]
-    for cell in cells:
-        path = spice.NETLIST_DIR / f"{cell}.spice"
-        if not path.exists():
-            raise spice.SimulationError(f"{path} is missing: run make netlists")
-        lines.append(f".include {path}")
-    return lines
-
-
 def deck(corner, runs, folder):
     vdd = corner["vdd"]
     first = runs[0]
     lines = ["* dcc_tuner bench: duty at out against the tn and tp codes"]
     lines += spice.header_lines(corner)
-    lines += netlist_lines(["dcc_tuner", "outbuf"], folder)
+    lines += spice.cell_netlist_lines(["dcc_tuner", "outbuf"], kit=KIT_CELLS)
     lines += [
         "vdut vdut 0 {vdd}",
         "vtap vtap 0 {vdd}",

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -18,30 +17,12 @@ EDGE_LIMIT_PS = 20
 SKEW_LIMIT_PS = 1.0
 
 
-def netlist_lines(cells, folder):
-    """The cells and the kit cells of this deck, in a kit file of its own.
-
-    The shared kit file under build/netlist holds only what the last bench to write it used, so a
-    bench running beside others keeps its own copy."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return spice.cell_netlist_lines(cells)
-    kit = folder / "kit_cells.spice"
-    kit.write_text(spice.kit_subckts(KIT_CELLS))
-    lines = [f".include {kit}"]
-    for cell in cells:
-        path = spice.NETLIST_DIR / f"{cell}.spice"
-        if not path.exists():
-            raise spice.SimulationError(f"{path} is missing: run make netlists")
-        lines.append(f".include {path}")
-    return lines
-
-
 def deck(corner, freq, folder):
     vdd = corner["vdd"]
     period = 1 / freq
     lines = ["* outbuf bench: edges and delays into the sampling load"]
     lines += spice.header_lines(corner)
-    lines += netlist_lines(["outbuf"], folder)
+    lines += spice.cell_netlist_lines(["outbuf"], kit=KIT_CELLS)
     lines += [
         "vdut vdut 0 {vdd}",
         "vdrv vdrv 0 {vdd}",

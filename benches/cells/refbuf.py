@@ -1,10 +1,7 @@
 import argparse
-import os
 import sys
 import time
 
-import re
-from pathlib import Path
 
 from iwadcc import corners, measure, spice
 from iwadcc.phase import complementary_skew, transition_times
@@ -17,35 +14,10 @@ EDGE_MAX_PS = 15.0
 SKEW_MAX_PS = 3.0
 
 
-def netlist_lines(folder, cells, stimulus):
-    """The cells' netlists and every kit cell they or the bench use, in a kit file of the run's own.
-
-    The shared kit file that the netlist helper writes is rewritten by every bench that runs, so a
-    private copy is made here instead.
-    """
-    if os.environ.get("SIGNOFF_NETLIST"):
-        lines = spice.cell_netlist_lines(cells)
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M))
-        texts = []
-    else:
-        lines = [line for line in spice.cell_netlist_lines(cells) if "kit_cells" not in line]
-        defined = set()
-        texts = [(spice.NETLIST_DIR / f"{cell}.spice").read_text() for cell in cells]
-    masters = set(stimulus)
-    for text in texts:
-        masters.update(m for m in spice._instance_masters(text.splitlines()) if "ASAP7" in m)
-    missing = sorted(m for m in masters if m not in defined)
-    if missing:
-        path = Path(folder) / "kit_cells.spice"
-        path.write_text(spice.kit_subckts(missing))
-        lines.insert(0, f".include {path}")
-    return lines
-
-
 def deck(corner, folder):
     lines = ["refbuf cell bench: 250 MHz sine behind 50 ohm"]
     lines += spice.header_lines(corner)
-    lines += netlist_lines(folder, ["refbuf", "bbpd"], ["INVx1_ASAP7_75t_R"])
+    lines += spice.cell_netlist_lines(["refbuf", "bbpd"], kit=["INVx1_ASAP7_75t_R"])
     lines += [
         # the supply ramps from zero so that the operating point has no latch to solve
         "Vdd vdd 0 pwl(0 0 50p {vdd})",
