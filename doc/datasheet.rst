@@ -35,8 +35,9 @@ period holds N oscillator periods.
      - loop bench, tt
 
 The whole transistor loop does not lock yet, so the latency on transistors, the settling cycles and the power
-in lock are not measured. The preset codes came from short open-loop runs in the same deck, and the
-oscillator then ran faster in the long run than those runs promised. The run time alone rules out 50 cycles
+in lock are not measured. The preset codes came from short open-loop runs in the same deck, which did not
+see the bias disturbed by the logic's reset and its start-up bypass, so the oscillator ran faster in the long
+run than those runs promised. The run time alone rules out 50 cycles
 within 20 minutes a corner: at 14.5 s a simulated nanosecond the 262 ns of a run with the shortened start-up
 takes about an hour.
 

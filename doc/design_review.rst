@@ -184,8 +184,9 @@ The loop with every block as its model locks at tt from preset codes in gear 2 a
 settles in 36 reference cycles (its kp of 0.375 fine units moves the phase 0.69 ps a cycle). The whole
 transistor loop (646 devices) does not lock yet. In its run at tt the oscillator ran 35 to 60 MHz above
 the 6.5 GHz that its open-loop preset runs gave, so the error grew by 36 ps a cycle, and gear 2's integrator
-(0.016 units a cycle) could not catch it within 50 cycles. The bias start-up bypass leaves vbp some 15 mV
-from the filtered level, which is worth about 60 MHz, and is the likely cause. The run took 78 minutes for
+(0.016 units a cycle) could not catch it within 50 cycles. The bias was not settled when the loop started:
+bias_en is low while the logic holds reset, which pulls vbp up by about 0.3 V, and the start-up bypass does not
+bring it all the way back (design failures, transistor loop not locking). The run took 78 minutes for
 323 ns, 14.5 s a simulated nanosecond on one core, so 50 cycles on transistors can't stay under 20 minutes a
 corner, nor under the 30 minutes past which the specification's two-run form serves.
 

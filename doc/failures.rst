@@ -109,6 +109,17 @@ most 32 bits, and the build checks the port order that Verilator produced.
 Transistor loop not locking
 ---------------------------
 The whole transistor loop at tt ran 35 to 60 MHz above the 6.5 GHz that the open-loop preset runs in the
-same deck had given, and gear 2 could not pull in that much in 50 cycles (loop bench, tt). The bias start-up
-bypass leaves vbp about 15 mV from its filtered level, worth some 60 MHz, and the preset runs did not see the
-bypass. This is open: the presets must be measured in the state the loop starts in.
+same deck had given, and gear 2 could not pull in that much in 50 cycles (loop bench, tt). While the logic
+holds reset, bias_en is low and the bias pulls vbp from 0.109 V to about 0.42 V. The start-up bypass takes
+about 100 ns to bring it back, and the 77 kHz filter then holds what is left for microseconds. The preset runs
+started without that history, so their frequencies were 60 to 160 MHz off what the loop saw. A gear-1 run
+released at 6.592 GHz, within 1 MHz of an open-loop run taken after a 60 ns bypass. The fix is to measure the
+presets after a bypass as long as the logic's. It is written but not yet run through a whole loop, so this
+failure is still open.
+
+Loop bench stopped by its own alignment
+---------------------------------------
+The loop bench stops ngspice at the divider's first edge to rebuild the reference, and resumes. ngspice then
+logs ``simulation interrupted`` lines, which the bench's log check takes for a failure (sign-off run, loop
+bench at tt). The check must accept those lines when the deck reaches its last line. This is open with the
+fix above.
