@@ -20,12 +20,10 @@ def deck(corner, folder, n_div):
     points, end = clock_pwl([(FREQUENCY, cycles)], vdd, 12e-12, start=50e-12)
     release = 50e-12 + (RESET_CYCLES + 0.25) / FREQUENCY
     nsel1, nsel0 = SELECT[n_div]
-    kit = folder / "bench_kit.spice"
-    kit.write_text(spice.kit_subckts(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]))
     lines = [f"counter cell bench, N = {n_div}"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["div2", "counter"])
-    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}", f".include {kit}"]
+    lines += spice.cell_netlist_lines(["div2", "counter"], kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}"]
     lines += [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -72,21 +71,11 @@ def light_loads():
     return lines
 
 
-def load_cells(folder):
-    """Kit inverters for the bench's own loads; under signoff its netlist has them already."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return []
-    path = folder / "bench_kit.spice"
-    path.write_text(spice.kit_subckts(["INVx1_ASAP7_75t_R"]))
-    return [f".include {path}"]
-
-
 def deck(corner, title, body, stop, probes, data_name, folder, cells=CELLS, step="1p"):
     return "\n".join(
         [title]
         + spice.header_lines(corner)
-        + spice.cell_netlist_lines(cells)
-        + load_cells(folder)
+        + spice.cell_netlist_lines(cells, kit=["INVx1_ASAP7_75t_R"])
         + body
         + [
             "* the operating point fails at -40 C on stack nodes left floating between off devices",

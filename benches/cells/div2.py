@@ -19,10 +19,7 @@ def deck(corner, folder):
     points, end = clock_pwl(SEGMENTS, vdd, 12e-12, start=50e-12)
     lines = ["div2 cell bench"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["div2"])
-    kit = folder / "bench_kit.spice"
-    kit.write_text(spice.kit_subckts(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]))
-    lines.append(f".include {kit}")
+    lines += spice.cell_netlist_lines(["div2"], kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"])
     lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"vsource source 0 pwl({pwl_text(points)})"]
     initial = []
     for name, (toggle, first, second) in STATES.items():
