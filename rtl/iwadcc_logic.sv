@@ -1,5 +1,15 @@
 module iwadcc_logic #(
-  parameter int unsigned START_SKIP       = 1    // decisions ignored after div_rst_n release
+  parameter int unsigned START_SKIP       = 1,   // decisions ignored after div_rst_n release
+  // register reset values; a testbench build sets them to start from its presets without writes
+  parameter logic [5:0] RESET_CTRL        = 6'b0_10_000,
+  parameter logic [5:0] RESET_COARSE      = 6'd32,
+  parameter logic [5:0] RESET_FINE        = 6'd32,
+  parameter logic [7:0] RESET_GEARS       = 8'h60,
+  parameter logic [7:0] RESET_KP_ACQ      = 8'h31,
+  parameter logic [7:0] RESET_KI_ACQ      = 8'h33,
+  parameter logic [7:0] RESET_KP_TRK      = 8'h36,
+  parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
+  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,7 +60,11 @@ module iwadcc_logic #(
 
   assign status = {2'b00, duty_high, duty_low, cal_done, search_done, lol, lock};
 
-  regs u_regs (
+  regs #(
+    .RESET_CTRL(RESET_CTRL), .RESET_COARSE(RESET_COARSE), .RESET_FINE(RESET_FINE),
+    .RESET_GEARS(RESET_GEARS), .RESET_KP_ACQ(RESET_KP_ACQ), .RESET_KI_ACQ(RESET_KI_ACQ),
+    .RESET_KP_TRK(RESET_KP_TRK), .RESET_KI_TRK(RESET_KI_TRK), .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES)
+  ) u_regs (
     .clk, .rst_n(rst_ni), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
     .coarse_preset, .fine_preset, .start_gear, .n_gears,
@@ -62,7 +76,10 @@ module iwadcc_logic #(
   logic       pi_load, pi_run;
   logic [3:0] kp_m, kp_s, ki_m, ki_s, gear;
 
-  seq #(.START_SKIP(START_SKIP)) u_seq (
+  seq #(
+    .START_SKIP(START_SKIP), .RESET_COARSE(RESET_COARSE), .RESET_GEARS(RESET_GEARS),
+    .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES)
+  ) u_seq (
     .clk, .rst_n(rst_ni), .enable, .skip_search, .nsel_wr,
     .coarse_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
     .bias_cycles, .bias_wr,
@@ -77,7 +94,7 @@ module iwadcc_logic #(
   logic [19:0] integ;
   logic [62:0] fine_d;
 
-  pi_filter #(.RST_CODE(6'd32)) u_pi (
+  pi_filter #(.RST_CODE(RESET_FINE)) u_pi (
     .clk, .rst_n(rst_ni), .load(pi_load), .run(pi_run), .early,
     .preset(fine_preset), .kp_m, .kp_s, .ki_m, .ki_s,
     .code(fine_code), .code_d(fine_code_d), .integ
@@ -86,7 +103,7 @@ module iwadcc_logic #(
   thermometer u_therm (.code(fine_code_d), .therm(fine_d));
 
   always_ff @(posedge clk or negedge rst_ni)
-    if (!rst_ni) fine <= {{31{1'b0}}, {32{1'b1}}};   // code 32
+    if (!rst_ni) fine <= (63'd1 << RESET_FINE) - 63'd1;
     else         fine <= fine_d;
 
   assign dcc_done  = cal_done;

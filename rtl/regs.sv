@@ -1,5 +1,15 @@
 // Reads are combinational. The register map is in rtl/README.md.
-module regs (
+module regs #(
+  parameter logic [5:0] RESET_CTRL        = 6'b0_10_000,
+  parameter logic [5:0] RESET_COARSE      = 6'd32,
+  parameter logic [5:0] RESET_FINE        = 6'd32,
+  parameter logic [7:0] RESET_GEARS       = 8'h60,
+  parameter logic [7:0] RESET_KP_ACQ      = 8'h31,
+  parameter logic [7:0] RESET_KI_ACQ      = 8'h33,
+  parameter logic [7:0] RESET_KP_TRK      = 8'h36,
+  parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
+  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] reg_addr,
@@ -43,16 +53,15 @@ module regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl          <= 6'b0_10_000;
-      coarse_preset <= 6'd32;
-      fine_preset   <= 6'd32;
-      start_gear    <= 4'd0;
-      n_gears       <= 4'd6;
-      kp_acq        <= 8'h31;
-      ki_acq        <= 8'h33;
-      kp_trk        <= 8'h36;
-      ki_trk        <= 8'h3D;
-      bias_cycles   <= 8'd25;
+      ctrl          <= RESET_CTRL;
+      coarse_preset <= RESET_COARSE;
+      fine_preset   <= RESET_FINE;
+      {n_gears, start_gear} <= RESET_GEARS;
+      kp_acq        <= RESET_KP_ACQ;
+      ki_acq        <= RESET_KI_ACQ;
+      kp_trk        <= RESET_KP_TRK;
+      ki_trk        <= RESET_KI_TRK;
+      bias_cycles   <= RESET_BIAS_CYCLES;
     end else begin
       if (reg_we)
         case (reg_addr)

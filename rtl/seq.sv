@@ -2,7 +2,10 @@
 // decision after the divider's release is dropped, because it compares a divider that was
 // still in reset.
 module seq #(
-  parameter int unsigned START_SKIP       = 1
+  parameter int unsigned START_SKIP       = 1,
+  parameter logic [5:0]  RESET_COARSE     = 6'd32,
+  parameter logic [7:0]  RESET_GEARS      = 8'h60,
+  parameter logic [7:0]  RESET_BIAS_CYCLES = 8'd25
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -56,7 +59,7 @@ module seq #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      fast_cnt    <= 8'd25;
+      fast_cnt    <= RESET_BIAS_CYCLES;
       bias_reload <= 1'b0;
       bias_en     <= 1'b0;
       bias_fast   <= 1'b0;
@@ -98,8 +101,8 @@ module seq #(
     if (!rst_n) begin
       state     <= S_IDLE;
       skip_cnt  <= '0;
-      gear      <= 4'd0;
-      coarse    <= 6'd32;
+      gear      <= RESET_GEARS[3:0];
+      coarse    <= RESET_COARSE;
       div_rst_n <= 1'b0;
     end else if (!enable || nsel_wr) begin
       state     <= S_IDLE;

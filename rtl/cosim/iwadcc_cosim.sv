@@ -1,7 +1,17 @@
+// the reset values are integers, so a build can set them with plain -G options
 // ngspice's Verilator shim reads port bits as (1 << i), so no port may be wider than 32 bits
 // and the output word is split over three ports.
 module iwadcc_cosim #(
-  parameter int unsigned START_SKIP       = 1
+  parameter int unsigned START_SKIP       = 1,
+  parameter int unsigned RESET_CTRL        = 16,
+  parameter int unsigned RESET_COARSE      = 32,
+  parameter int unsigned RESET_FINE        = 32,
+  parameter int unsigned RESET_GEARS       = 'h60,
+  parameter int unsigned RESET_KP_ACQ      = 'h31,
+  parameter int unsigned RESET_KI_ACQ      = 'h33,
+  parameter int unsigned RESET_KP_TRK      = 'h36,
+  parameter int unsigned RESET_KI_TRK      = 'h3D,
+  parameter int unsigned RESET_BIAS_CYCLES = 25
 ) (
   input  logic [18:0] din,
   output logic [30:0] dout2,
@@ -13,7 +23,12 @@ module iwadcc_cosim #(
   logic        dcc_done;
   logic [1:0]  dcc_range;
 
-  iwadcc_logic #(.START_SKIP(START_SKIP)) u_logic (
+  iwadcc_logic #(
+    .START_SKIP(START_SKIP), .RESET_CTRL(6'(RESET_CTRL)), .RESET_COARSE(6'(RESET_COARSE)),
+    .RESET_FINE(6'(RESET_FINE)), .RESET_GEARS(8'(RESET_GEARS)), .RESET_KP_ACQ(8'(RESET_KP_ACQ)),
+    .RESET_KI_ACQ(8'(RESET_KI_ACQ)), .RESET_KP_TRK(8'(RESET_KP_TRK)), .RESET_KI_TRK(8'(RESET_KI_TRK)),
+    .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES))
+  ) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
     .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]),
     .reg_rdata,
