@@ -12,12 +12,12 @@ CELL_BENCHES := $(sort $(basename $(notdir $(wildcard benches/cells/[a-z]*.py)))
 CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) $(N)
 N_ARG = $(if $(N),--n $(N))
 
-.PHONY: all build netlists cosim model cells loop dco test check choice
+.PHONY: all build netlists cosim osdi cells loop dco test check choice
 .DELETE_ON_ERROR:
 
 all: build
 
-build: netlists cosim model
+build: netlists cosim osdi
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,7 @@ build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
 
 -include rtl/rtl.mk
 -include model/model.mk
+-include benches/dcc.mk
 
 choice:
 	@$(CHOICE)

@@ -1,8 +1,8 @@
 DCO_VA   := model/dco.va
 DCO_OSDI := build/model/dco.osdi
 
-.PHONY: model
-model: $(DCO_OSDI)
+.PHONY: osdi
+osdi: $(DCO_OSDI)
 
 # openvaf exits 0 on some failures, so the library itself is checked
 $(DCO_OSDI): $(DCO_VA) model/model.mk
