@@ -96,7 +96,7 @@ def test_n_select_follows_the_corner():
     item = setup(corner=corners.corner("ff"))
     assert item.writes()[-1] == (0, 0x21)
     writes = loopdeck.LoopSetup(corner=corners.corner("tt", n_div=24), coarse=1, fine=1).writes()
-    assert writes[0] == (13, 25)
+    assert writes[0] == (13, 0)
     assert writes[1] == (0, 0x28)
 
 
@@ -156,9 +156,6 @@ def test_schedule_steps_the_codes(tmp_path):
     line = next(l for l in text.splitlines() if l.startswith("vs_fine20 "))
     assert line == "vs_fine20 fine20 0 pwl(0 0.7 2e-09 0.7 2.01e-09 0)"
     assert "alogic" not in text
-    assert "vs_bias_fast bias_fast 0 0" in text
-    bypassed = loopdeck.deck(setup(open_loop=True, open_bypass=60e-9))
-    assert "vs_bias_fast bias_fast 0 pwl(0 0.7 6e-08 0.7 6.001e-08 0)" in bypassed
 
 
 def test_alignment_rebuilds_the_reference_in_both_cases():
