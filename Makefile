@@ -9,7 +9,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard cells/sym/*.sym)
 CELL_BENCHES := $(sort $(basename $(notdir $(wildcard benches/cells/[a-z]*.py))))
-CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) $(N)
+CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) "$(N)" "$(SEED)"
 N_ARG = $(if $(N),--n $(N))
 
 .PHONY: all build netlists cosim osdi cells loop dco test check choice

@@ -67,6 +67,17 @@ def from_env(environ=None):
     return base
 
 
+def seed(value):
+    """A mismatch seed: a positive integer."""
+    try:
+        number = int(value)
+    except (TypeError, ValueError):
+        number = 0
+    if number < 1 or str(number) != str(value).strip():
+        raise CornerError(f"unknown seed '{value}': choose a positive integer (1, 2, 3, ...)")
+    return number
+
+
 def add_arguments(parser):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--n", type=int, default=None, help="division ratio N (22, 24, 26)")
@@ -88,8 +99,10 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if not argv:
-            raise CornerError("usage: python3 -m iwadcc.corners CORNER [N]")
+            raise CornerError("usage: python3 -m iwadcc.corners CORNER [N] [SEED]")
         corner(argv[0], n_div=argv[1] if len(argv) > 1 and argv[1] else None)
+        if len(argv) > 2 and argv[2]:
+            seed(argv[2])
     except CornerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -25,6 +25,17 @@ def test_unknown_choice_names_the_choices(name, n_div, capsys):
     assert "choose one of" in message
 
 
+@pytest.mark.parametrize("value", ["0", "-3", "seven", "2.5"])
+def test_unknown_seed_names_the_choices(value, capsys):
+    assert corners.main(["tt", "", value]) == 2
+    assert "choose a positive integer" in capsys.readouterr().err
+
+
+def test_seed_accepts_a_positive_integer():
+    assert corners.main(["ff", "", "7"]) == 0
+    assert corners.seed("12") == 12
+
+
 def test_environment_wins_over_defaults(monkeypatch):
     environ = {
         "SIGNOFF_CORNER": "ff", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "-40", "SIGNOFF_PROCESS": "ff",
