@@ -1,0 +1,200 @@
+// Duty-cycle calibration after the duty-cycle calibration paper (automated reference clock duty
+// cycle calibration for low-power dual-edge RF sampling), Section III.B, with the two searches
+// chopped by swap and averaged at the end.
+//
+// dec is read as "even capacitor above odd". With swap high the detector halves exchange their
+// pulses, so the duty sense of dec is inverted here, from the swap state of the window it decided.
+module dcc_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  // abort is a C library name; Verilator renames it in its C++ model, which is harmless
+  /* verilator lint_off SYMRSVDWORD */
+  input  logic       abort,
+  /* verilator lint_on SYMRSVDWORD */
+  input  logic       dec,
+  input  logic       both_high,
+  output logic [4:0] r,
+  output logic [5:0] tn,
+  output logic [5:0] tp,
+  output logic [1:0] tuner_range,
+  output logic       swap,
+  output logic       cal_en,
+  output logic       busy,
+  output logic       done,
+  output logic       duty_low,
+  output logic       duty_high
+);
+  typedef enum logic [1:0] {S_IDLE, S_WARM, S_SAR, S_DUTY} state_t;
+  state_t state;
+
+  logic [2:0] sar_bit;
+  logic [4:0] step;
+
+  // per search: 0 with swap low, 1 with swap high
+  logic [1:0] side_p;
+  logic       reach_a;
+  logic [5:0] code [2];
+
+  // the decision read on this edge belongs to the window of the previous edge
+  logic       read_search;
+  logic [2:0] read_stage;
+  logic       high_now;
+  assign read_search = step[0] ^ 1'b1;
+  assign read_stage  = 3'(({1'b0, step} - 6'd1) >> 1);
+  assign high_now    = dec ^ swap;
+
+  logic       next_search;
+  logic [2:0] next_stage;
+  assign next_search = step[0];
+  assign next_stage  = step[3:1];
+
+  // range choice from both full-scale trials
+  logic       reach_b_now;
+  logic       p_slow, n_slow, mixed;
+  logic [1:0] range_now;
+  assign reach_b_now = high_now != side_p[1];
+  assign mixed       = side_p[0] != side_p[1];
+  assign p_slow = (side_p[0] && !reach_a) || (side_p[1] && !reach_b_now);
+  assign n_slow = (!side_p[0] && !reach_a) || (!side_p[1] && !reach_b_now);
+  assign range_now = mixed ? {2{p_slow | n_slow}} : {p_slow, n_slow};
+
+  // averaging in half codes: each search crossed between m and m + 1 on its own side
+  logic signed [8:0] pos_a, pos_b;
+  logic signed [9:0] pos_sum, average;
+  logic        [5:0] code_b_last;
+  logic              full_b;
+  assign code_b_last = high_now == side_p[1] ? code[1] | 6'd1 : code[1];
+  assign full_b  = code_b_last == 6'd63;
+  assign pos_a   = side_p[0] ? -9'sd1 - 9'(signed'({1'b0, code[0], 1'b0}))
+                             :  9'sd1 + 9'(signed'({1'b0, code[0], 1'b0}));
+  assign pos_b   = side_p[1] ? -9'sd1 - 9'(signed'({1'b0, code_b_last, 1'b0}))
+                             :  9'sd1 + 9'(signed'({1'b0, code_b_last, 1'b0}));
+  assign pos_sum = 10'(pos_a) + 10'(pos_b);
+  assign average = (pos_sum + 10'sd2) >>> 2;
+
+  logic [4:0] sar_kept;
+  assign sar_kept = both_high ? r & ~(5'd1 << sar_bit) : r;
+
+  logic [5:0] trial;
+  logic       on_p;
+  always_comb begin
+    case (next_stage)
+      3'd0:    trial = '0;
+      3'd1:    trial = 6'd63;
+      default: trial = code[next_search] | (6'd1 << (3'd7 - next_stage));
+    endcase
+    on_p = next_stage != 3'd0 && side_p[next_search];
+  end
+
+  function automatic logic [5:0] clip(input logic signed [9:0] value);
+    if (value > 10'sd63) return 6'd63;
+    if (value < 10'sd0)  return 6'd0;
+    return value[5:0];
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= S_IDLE;
+      sar_bit     <= '0;
+      step        <= '0;
+      side_p      <= '0;
+      reach_a     <= 1'b0;
+      code[0]     <= '0;
+      code[1]     <= '0;
+      r           <= '0;
+      tn          <= '0;
+      tp          <= '0;
+      tuner_range <= '0;
+      swap        <= 1'b0;
+      cal_en      <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      duty_low    <= 1'b0;
+      duty_high   <= 1'b0;
+    end else if (abort) begin
+      state       <= S_IDLE;
+      tn          <= '0;
+      tp          <= '0;
+      tuner_range <= '0;
+      swap        <= 1'b0;
+      cal_en      <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      duty_low    <= 1'b0;
+      duty_high   <= 1'b0;
+    end else begin
+      case (state)
+        S_IDLE: if (start) begin
+          state       <= S_WARM;
+          r           <= 5'b10000;
+          sar_bit     <= 3'd4;
+          tn          <= '0;
+          tp          <= '0;
+          tuner_range <= '0;
+          swap        <= 1'b0;
+          cal_en      <= 1'b1;
+          busy        <= 1'b1;
+          done        <= 1'b0;
+          duty_low    <= 1'b0;
+          duty_high   <= 1'b0;
+        end
+
+        // the first window after cal_en rises can be cut short, so its decision is dropped
+        S_WARM: state <= S_SAR;
+
+        // resistance: both_high set means the caps end above vdd/2, so the finger is taken off
+        S_SAR: begin
+          if (sar_bit != 3'd0) begin
+            r       <= sar_kept | (5'd1 << (sar_bit - 3'd1));
+            sar_bit <= sar_bit - 3'd1;
+          end else begin
+            // one finger above the last code that left both caps low
+            r     <= sar_kept == 5'd31 ? sar_kept : sar_kept + 5'd1;
+            state <= S_DUTY;
+            step  <= '0;
+          end
+        end
+
+        S_DUTY: begin
+          // result of the previous window
+          if (step != 5'd0) begin
+            case (read_stage)
+              3'd0: side_p[read_search] <= high_now;
+              3'd1: begin
+                if (!read_search) reach_a <= high_now != side_p[0];
+                else              tuner_range <= range_now;
+              end
+              default: if (high_now == side_p[read_search])
+                code[read_search] <= code[read_search] | (6'd1 << (3'd7 - read_stage));
+            endcase
+          end
+
+          // trial for the next window
+          if (step != 5'd16) begin
+            if (next_stage == 3'd1) tuner_range <= '0;
+            if (next_stage == 3'd2 && next_search == 1'b0) tuner_range <= range_now;
+            if (next_stage == 3'd0 || next_stage == 3'd1) code[next_search] <= '0;
+            tn   <= on_p ? 6'd0 : trial;
+            tp   <= on_p ? trial : 6'd0;
+            swap <= next_search;
+            step <= step + 5'd1;
+          end else begin
+            tn        <= average > 0 ? clip(average) : 6'd0;
+            tp        <= average < 0 ? clip(-average) : 6'd0;
+            swap      <= 1'b0;
+            cal_en    <= 1'b0;
+            busy      <= 1'b0;
+            done      <= 1'b1;
+            state     <= S_IDLE;
+            // out of range only when both searches sit at the same full-scale end
+            duty_high <= side_p[0] && side_p[1] && code[0] == 6'd63 && full_b;
+            duty_low  <= !side_p[0] && !side_p[1] && code[0] == 6'd63 && full_b;
+          end
+        end
+
+        default: state <= S_IDLE;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,129 @@
+`timescale 1ps/1ps
+// dcc_cal against a behavioural tuner, detector and comparator
+module tb_dcc_cal;
+  logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, abort = 1'b0;
+  logic       dec = 1'b0, both_high = 1'b0;
+  logic [4:0] r;
+  logic [5:0] tn, tp;
+  logic [1:0] tuner_range;
+  logic       swap, cal_en, busy, done, duty_low, duty_high;
+
+  dcc_cal dut (.*);
+
+  always #2000 clk = !clk;
+
+  // plant: duty step per code for {fine, coarse} range, offset in duty units
+  real duty_in, offset;
+  real step_n [2] = '{0.0020, 0.0035};
+  real step_p [2] = '{0.0022, 0.0036};
+  int  r_threshold;
+  int  failures = 0, checks = 0;
+  int  cycle = 0, started_at = 0, sar_done_at = 0;
+
+  function automatic real duty_out();
+    return duty_in + tn * step_n[tuner_range[0]] - tp * step_p[tuner_range[1]];
+  endfunction
+
+  // the window of each cycle decides half a period after the edge that set the codes
+  always @(posedge clk) begin
+    cycle <= cycle + 1;
+    #1000;
+    if (cal_en) begin
+      real even_minus_odd;
+      even_minus_odd = swap ? 1.0 - 2.0 * duty_out() : 2.0 * duty_out() - 1.0;
+      dec <= even_minus_odd + 2.0 * offset > 0.0;
+      both_high <= r >= r_threshold;
+    end
+  end
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  task automatic calibrate(input real duty, input real detector_offset, input int threshold,
+                           output int cycles);
+    duty_in = duty;
+    offset = detector_offset;
+    r_threshold = threshold;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    started_at = cycle;
+    cycles = 0;
+    while (!done && cycles < 100) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
+  task automatic in_range_case(input real duty, input real detector_offset);
+    int cycles;
+    real step, error;
+    calibrate(duty, detector_offset, 9, cycles);
+    step = tn != 0 ? step_n[tuner_range[0]] : step_p[tuner_range[1]];
+    error = duty_out() - 0.5;
+    $display("case duty=%0.3f offset=%0.3f tn=%0d tp=%0d range=%b r=%0d cycles=%0d error=%0.4f",
+             duty, detector_offset, tn, tp, tuner_range, r, cycles, error);
+    check(done && !busy && !cal_en, "done with the clock gated off");
+    check(!duty_low && !duty_high, "no flag in range");
+    check(error <= 1.01 * step && error >= -1.01 * step, "within one step of 50%");
+    check(cycles <= 1 + 5 + 40, "cycle budget");
+    check(r == 9, "resistance code is the least that sets both_high");
+  endtask
+
+  initial begin
+    int cycles;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+
+    in_range_case(0.50, 0.0);
+    in_range_case(0.53, 0.0);
+    in_range_case(0.47, 0.0);
+    in_range_case(0.60, 0.0);
+    in_range_case(0.40, 0.0);
+    in_range_case(0.60, 0.03);
+    in_range_case(0.60, -0.03);
+    in_range_case(0.40, 0.03);
+    in_range_case(0.40, -0.03);
+    in_range_case(0.505, 0.02);
+    in_range_case(0.495, -0.02);
+    in_range_case(0.512, 0.0);
+
+    // beyond the coarse range at both ends
+    calibrate(0.25, 0.01, 9, cycles);
+    check(done && duty_low && !duty_high, "duty too low flagged");
+    check(tn == 63 && tp == 0, "low input leaves the N legs at full scale");
+    calibrate(0.75, -0.01, 9, cycles);
+    check(done && duty_high && !duty_low, "duty too high flagged");
+    check(tp == 63 && tn == 0, "high input leaves the P legs at full scale");
+
+    // a new start clears the flags
+    in_range_case(0.45, 0.0);
+
+    // abort in the middle of a search
+    duty_in = 0.55;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    repeat (12) @(negedge clk);
+    check(busy && cal_en, "busy in the search");
+    abort = 1'b1;
+    @(negedge clk);
+    check(!busy && !cal_en && !done, "abort stops at the next edge");
+    abort = 1'b0;
+    repeat (3) @(negedge clk);
+    check(!busy && !cal_en, "abort leaves it idle");
+
+    // resistance SAR at both ends
+    calibrate(0.50, 0.0, 0, cycles);
+    check(r == 1, "both_high at every code ends one finger up");
+    calibrate(0.50, 0.0, 40, cycles);
+    check(r == 31, "both_high never set ends at full scale");
+
+    $display("RESULT failures=%0d checks=%0d", failures, checks);
+    $finish;
+  end
+endmodule
