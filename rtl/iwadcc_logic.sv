@@ -9,15 +9,18 @@ module iwadcc_logic #(
   parameter logic [7:0] RESET_KI_ACQ      = 8'h33,
   parameter logic [7:0] RESET_KP_TRK      = 8'h36,
   parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
-  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25
+  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25,
+  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h50,
+  parameter logic [5:0] RESET_CEILING     = 6'd63,
+  parameter int          RUN_LIMIT        = 9    // 2D+3 for a loop latency D of 3 cycles
 ) (
   input  logic        clk,
   input  logic        rst_n,
   // from the analog blocks
   input  logic        early,       // bbpd: 1 = divider edge early, slow down
-  input  logic        div,         // divided clock (frequency counting; not used yet)
-  input  logic        dec,         // dcc comparator (not used yet)
-  input  logic        both_high,   // dcc detector level AND (not used yet)
+  input  logic        div,         // divided clock, counted for the search and loss of lock
+  input  logic        dec,         // dcc comparator, 1 = even capacitor above odd
+  input  logic        both_high,   // dcc detector level AND, latched on the comparator edge
   // register port
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
@@ -54,7 +57,8 @@ module iwadcc_logic #(
   logic       enable, dcc_en, recal, skip_search, nsel_wr;
   logic [5:0] coarse_preset, fine_preset;
   logic [3:0] start_gear, n_gears;
-  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk, bias_cycles, status;
+  logic [7:0] kp_acq, ki_acq, kp_trk, ki_trk, bias_cycles, status, fine_per_count;
+  logic [5:0] ceiling;
   logic       bias_wr;
   logic       lol, search_done, cal_done, duty_low, duty_high;
 
@@ -63,40 +67,46 @@ module iwadcc_logic #(
   regs #(
     .RESET_CTRL(RESET_CTRL), .RESET_COARSE(RESET_COARSE), .RESET_FINE(RESET_FINE),
     .RESET_GEARS(RESET_GEARS), .RESET_KP_ACQ(RESET_KP_ACQ), .RESET_KI_ACQ(RESET_KI_ACQ),
-    .RESET_KP_TRK(RESET_KP_TRK), .RESET_KI_TRK(RESET_KI_TRK), .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES)
+    .RESET_KP_TRK(RESET_KP_TRK), .RESET_KI_TRK(RESET_KI_TRK), .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES),
+    .RESET_FINE_PER_COUNT(RESET_FINE_PER_COUNT), .RESET_CEILING(RESET_CEILING)
   ) u_regs (
     .clk, .rst_n(rst_ni), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
     .coarse_preset, .fine_preset, .start_gear, .n_gears,
-    .kp_acq, .ki_acq, .kp_trk, .ki_trk, .bias_cycles, .bias_wr,
+    .kp_acq, .ki_acq, .kp_trk, .ki_trk, .bias_cycles, .bias_wr, .fine_per_count, .ceiling,
     .status, .coarse, .r, .tn, .tp
   );
 
+  // div edges counted on the falling reference edge
+  localparam int CW = 11;
+  logic [CW-1:0] count;
+  div_count #(.CW(CW)) u_count (.clk, .rst_n(rst_ni), .div, .count);
+
   // sequencer
-  logic       pi_load, pi_run;
-  logic [3:0] kp_m, kp_s, ki_m, ki_s, gear;
+  logic        pi_load, pi_run;
+  logic [5:0]  pi_preset, fine_code, fine_code_d;
+  logic [3:0]  kp_m, kp_s, ki_m, ki_s, gear;
+  logic [20:0] integ;
 
   seq #(
     .START_SKIP(START_SKIP), .RESET_COARSE(RESET_COARSE), .RESET_GEARS(RESET_GEARS),
-    .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES)
+    .RESET_BIAS_CYCLES(RESET_BIAS_CYCLES), .RUN_LIMIT(RUN_LIMIT), .CW(CW)
   ) u_seq (
     .clk, .rst_n(rst_ni), .enable, .skip_search, .nsel_wr,
-    .coarse_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
-    .bias_cycles, .bias_wr,
-    .pi_load, .pi_run, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
-    .coarse, .div_rst_n, .bias_en, .bias_fast,
-    .tuner_en, .tn, .tp, .r, .swap, .cal_en,
+    .coarse_preset, .fine_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .bias_cycles, .bias_wr, .ceiling, .fine_per_count, .dcc_en, .recal,
+    .early, .dec, .both_high, .count, .fine_level(integ[20:15]),
+    .pi_load, .pi_run, .pi_preset, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
+    .coarse, .div_rst_n, .bias_en, .bias_fast, .tuner_en, .tn, .tp, .r, .swap, .cal_en,
     .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
   );
 
   // PI filter and the registered fine thermometer
-  logic [5:0]  fine_code, fine_code_d;
-  logic [19:0] integ;
   logic [62:0] fine_d;
 
   pi_filter #(.RST_CODE(RESET_FINE)) u_pi (
     .clk, .rst_n(rst_ni), .load(pi_load), .run(pi_run), .early,
-    .preset(fine_preset), .kp_m, .kp_s, .ki_m, .ki_s,
+    .preset(pi_preset), .kp_m, .kp_s, .ki_m, .ki_s,
     .code(fine_code), .code_d(fine_code_d), .integ
   );
 
@@ -109,7 +119,6 @@ module iwadcc_logic #(
   assign dcc_done  = cal_done;
   assign dcc_range = {duty_high, duty_low};
 
-  // inputs reserved for band search, loss-of-lock and dcc_cal
   logic unused;
-  assign unused = ^{div, dec, both_high, dcc_en, recal, gear, fine_code, integ};
+  assign unused = ^{gear, fine_code, integ[14:0]};
 endmodule

@@ -8,7 +8,9 @@ module regs #(
   parameter logic [7:0] RESET_KI_ACQ      = 8'h33,
   parameter logic [7:0] RESET_KP_TRK      = 8'h36,
   parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
-  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25
+  parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25,
+  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h50,
+  parameter logic [5:0] RESET_CEILING     = 6'd63
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -19,7 +21,7 @@ module regs #(
   // control
   output logic       enable,
   output logic       dcc_en,
-  output logic       recal,
+  output logic       recal,        // one-cycle pulse after a write with bit 2 set
   output logic [1:0] nsel,
   output logic       skip_search,
   output logic       nsel_wr,      // address 0 being written with a new N select (combinational)
@@ -33,6 +35,8 @@ module regs #(
   output logic [7:0] ki_trk,
   output logic [7:0] bias_cycles,
   output logic       bias_wr,      // address 13 being written (combinational)
+  output logic [7:0] fine_per_count,
+  output logic [5:0] ceiling,
   // read back
   input  logic [7:0] status,
   input  logic [5:0] coarse,
@@ -43,7 +47,6 @@ module regs #(
   logic [5:0] ctrl;
   assign enable      = ctrl[0];
   assign dcc_en      = ctrl[1];
-  assign recal       = ctrl[2];
   assign nsel        = ctrl[4:3];
   assign skip_search = ctrl[5];
 
@@ -53,7 +56,10 @@ module regs #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl          <= RESET_CTRL;
+      ctrl          <= RESET_CTRL & 6'b111011;
+      recal         <= 1'b0;
+      fine_per_count <= RESET_FINE_PER_COUNT;
+      ceiling       <= RESET_CEILING;
       coarse_preset <= RESET_COARSE;
       fine_preset   <= RESET_FINE;
       {n_gears, start_gear} <= RESET_GEARS;
@@ -63,9 +69,10 @@ module regs #(
       ki_trk        <= RESET_KI_TRK;
       bias_cycles   <= RESET_BIAS_CYCLES;
     end else begin
+      recal <= reg_we && reg_addr == 4'd0 && reg_wdata[2];
       if (reg_we)
         case (reg_addr)
-          4'd0: ctrl          <= reg_wdata[5:0];
+          4'd0: ctrl          <= reg_wdata[5:0] & 6'b111011;
           4'd1: coarse_preset <= reg_wdata[5:0];
           4'd2: fine_preset   <= reg_wdata[5:0];
           4'd3: {n_gears, start_gear} <= reg_wdata;
@@ -74,6 +81,8 @@ module regs #(
           4'd6: kp_trk        <= reg_wdata;
           4'd7: ki_trk        <= reg_wdata;
           4'd13: bias_cycles  <= reg_wdata;
+          4'd14: fine_per_count <= reg_wdata;
+          4'd15: ceiling      <= reg_wdata[5:0];
           default: ;
         endcase
     end
@@ -95,6 +104,7 @@ module regs #(
       4'd11:   reg_rdata = {2'b00, tn};
       4'd12:   reg_rdata = {2'b00, tp};
       4'd13:   reg_rdata = bias_cycles;
-      default: reg_rdata = 8'h00;
+      4'd14:   reg_rdata = fine_per_count;
+      default: reg_rdata = {2'b00, ceiling};
     endcase
 endmodule

@@ -42,7 +42,7 @@ module tb_logic;
     #0.5 rst_n = 0;
     #0.5 all_known("reset asserted, before any clock");
     check(fine_code() == 32 && fine_is_therm() && coarse == 32 && nsel == 2 && !div_rst_n &&
-          !bias_en && !bias_fast && !tuner_en && tn == 32 && tp == 32 && r == 16 && !swap &&
+          !bias_en && !bias_fast && !tuner_en && tn == 0 && tp == 0 && r == 0 && !swap &&
           !cal_en && !lock, "reset values on the outputs");
     cyc(3);
     all_known("reset held over clock edges");
@@ -74,15 +74,15 @@ module tb_logic;
     check(clk === 1'b1, "div_rst_n released on a rising clock edge");
     cyc();
     check(fine_code() == 40, "first decision after release ignored");
-    cyc(20);
-    c0 = fine_code();
-    check(c0 < 40 && fine_is_therm(), $sformatf("early run lowers the fine code (40 -> %0d)", c0));
+    cyc(60);
+    c0 = dut.integ[20:15];
+    check(c0 < 39 && fine_code() < 40 && fine_is_therm(), $sformatf("early run lowers the fine code (40 -> %0d)", c0));
     check(coarse == 20 && dut.u_seq.gear == 2 && div_rst_n, "coarse and gear held while running");
     early = 0; cyc(40);
-    check(fine_code() > c0, $sformatf("late run raises the fine code (%0d -> %0d)", c0, fine_code()));
-    reg_addr = 8; #0.1; check(reg_rdata == 0, "status reads 0 (nothing implemented yet)");
+    check(dut.integ[20:15] > c0, $sformatf("late run raises the fine code (%0d -> %0d)", c0, dut.integ[20:15]));
+    reg_addr = 8; #0.1; check(reg_rdata == 0, "status reads 0 (no search, no lock)");
     reg_addr = 9; #0.1; check(reg_rdata == 20, "coarse read back");
-    reg_addr = 11; #0.1; check(reg_rdata == 32, "tn read back");
+    reg_addr = 11; #0.1; check(reg_rdata == 0, "tn read back");
 
     // writing a new N select resets the counter and restarts from the presets
     reg_addr = 0; reg_wdata = 8'h29; reg_we = 1; @(posedge clk); #0.1; reg_we = 0;

@@ -16,10 +16,15 @@ module tb_units;
   logic [5:0] preset = 6'd32;
   logic [3:0] kp_m = 0, kp_s = 0, ki_m = 0, ki_s = 0;
   logic [5:0] code, code_d;
-  logic [19:0] integ;
+  logic [20:0] integ;
   logic [62:0] therm;
-  pi_filter dut_pi (.*);
+  pi_filter #(.DITHER(1'b0)) dut_pi (.*);
   thermometer dut_th (.code(code), .therm(therm));
+  // dithered copy, as built in the logic
+  logic [5:0]  dcode, dcode_d;
+  logic [20:0] dinteg;
+  pi_filter dut_dither (.clk, .rst_n, .load, .run, .early, .preset, .kp_m, .kp_s, .ki_m, .ki_s,
+                        .code(dcode), .code_d(dcode_d), .integ(dinteg));
   logic [5:0]  tcode = 0;
   logic [62:0] therm2;
   thermometer dut_th2 (.code(tcode), .therm(therm2));
@@ -28,7 +33,9 @@ module tb_units;
   logic [3:0] reg_addr = 0;
   logic [7:0] reg_wdata = 0, reg_rdata;
   logic       reg_we = 0;
-  logic       enable, dcc_en, recal, skip_search, nsel_wr;
+  logic       enable, dcc_en, recal, skip_search, nsel_wr, bias_wr;
+  logic [7:0] bias_cycles, fine_per_count;
+  logic [5:0] ceiling;
   logic [1:0] nsel;
   logic [5:0] coarse_preset, fine_preset;
   logic [3:0] start_gear, n_gears;
@@ -37,7 +44,7 @@ module tb_units;
     .clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .dcc_en, .recal, .nsel, .skip_search, .nsel_wr,
     .coarse_preset, .fine_preset, .start_gear, .n_gears,
-    .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+    .kp_acq, .ki_acq, .kp_trk, .ki_trk, .bias_cycles, .bias_wr, .fine_per_count, .ceiling,
     .status(8'h5A), .coarse(6'd17), .r(5'd9), .tn(6'd40), .tp(6'd21)
   );
 
@@ -60,6 +67,7 @@ module tb_units;
   endtask
 
   int base_list[3] = '{0, 31, 62};
+  int dither_bases[3] = '{1, 31, 61};
   int k_list[5]    = '{0, 1, 17, 32, 63};
   int sum, prev, k, base, lo, hi, j;
   bit mono, in_range;
@@ -73,7 +81,7 @@ module tb_units;
     check(!$isunknown({reg_rdata, enable, dcc_en, recal, nsel, skip_search, nsel_wr,
                        coarse_preset, fine_preset, start_gear, n_gears,
                        kp_acq, ki_acq, kp_trk, ki_trk}), "regs outputs known in reset");
-    check(code == 32 && integ == 20'(32 << 14), "pi_filter reset code 32");
+    check(code == 32 && integ == 21'(32 << 15), "pi_filter reset code 32");
     cyc(2); rst_n = 1; cyc();
 
     // ---- thermometer, every code
@@ -86,26 +94,26 @@ module tb_units;
     // ---- sign: a run of early decisions lowers the code, late raises it
     set_gains(4'd1, 4'd2, 4'd1, 4'd3);            // kp 0.25, ki 0.125
     do_load(6'd32);
-    check(code == 32 && integ == 20'(32 << 14), "load sets code and integrator to the preset");
+    check(code == 32 && integ == 21'(32 << 15), "load sets code and integrator to the preset");
     run = 1; early = 1;
     prev = integ; mono = 1;
     for (j = 0; j < 40; j++) begin cyc(); mono &= (integ < prev); prev = integ; end
     check(mono, "early: integrator falls every cycle");
-    check(integ == 20'((32 << 14) - 40 * (1 << 11)), "early: integrator = 32 - 40*ki");
+    check(integ == 21'((32 << 15) - 40 * (1 << 12)), "early: integrator = 32 - 40*ki");
     check(code <= 27 && code >= 26, $sformatf("early: code 32 -> %0d (expect 27 - kp)", code));
     early = 0; prev = integ; mono = 1;
     for (j = 0; j < 40; j++) begin cyc(); mono &= (integ > prev); prev = integ; end
     check(mono, "late: integrator rises every cycle");
-    check(integ == 20'(32 << 14), "late: integrator back to 32");
+    check(integ == 21'(32 << 15), "late: integrator back to 32");
     check(code >= 32 && code <= 33, $sformatf("late: code back to %0d (expect 32 + kp)", code));
     // proportional only: ki = 0, one early moves the code down by kp, not integrated
     set_gains(4'd3, 4'd0, 4'd0, 4'd0);            // kp 3 units
     do_load(6'd20); run = 1;
-    early = 1; cyc(); check(code == 17 && integ == 20'(20 << 14), "kp: early gives 20 - 3, integrator unchanged");
+    early = 1; cyc(); check(code == 17 && integ == 21'(20 << 15), "kp: early gives 20 - 3, integrator unchanged");
     early = 1; cyc(); check(code == 17, "kp: not integrated");
     early = 0; cyc(); check(code == 23, "kp: late gives 20 + 3");
     // hold: run low keeps the code
-    run = 0; early = 1; cyc(3); check(code == 23 && integ == 20'(20 << 14), "run low holds");
+    run = 0; early = 1; cyc(3); check(code == 23 && integ == 21'(20 << 15), "run low holds");
 
     // ---- clamps at 0 and 63
     set_gains(4'd15, 4'd0, 4'd15, 4'd0);          // kp 15, ki 15 units
@@ -115,7 +123,7 @@ module tb_units;
     early = 0; cyc(); check(code == 30, "leaves 0 by ki + kp");
     in_range = 1;
     for (j = 0; j < 10; j++) begin cyc(); in_range &= (j < 3) || (code == 63); end
-    check(in_range && integ == 20'hFFFFF, "clamp at 63: code 63, integrator 63.99994");
+    check(in_range && integ == 21'h1FFFFF, "clamp at 63: code 63, integrator 63.99994");
     // the sum asks for a 64th unit through the sigma-delta: clamped, never wraps
     set_gains(4'd0, 4'd0, 4'd0, 4'd0);
     in_range = 1;
@@ -158,18 +166,53 @@ module tb_units;
           $sformatf("sigma-delta with kp dither: sum %0d (expect %0d +/- 1)", sum, 64 * 40 + 25));
     run = 0;
 
+    // ---- the least gains: shift 15 with odd mantissas is held exactly
+    do_load(6'd32);
+    set_gains(4'd0, 4'd0, 4'd7, 4'd15); run = 1; early = 0; cyc(100);
+    check(integ == 21'((32 << 15) + 700), $sformatf("ki 7/2^15: 100 steps add 700 LSB (saw %0d)", integ - (32 << 15)));
+    set_gains(4'd0, 4'd0, 4'd15, 4'd15); early = 1; cyc(100);
+    check(integ == 21'((32 << 15) + 700 - 1500), "ki 15/2^15 early: 100 steps take 1500 LSB");
+    set_gains(4'd15, 4'd15, 4'd0, 4'd0); early = 0; do_load(6'd10); run = 1;
+    set_gains(4'd15, 4'd15, 4'd1, 4'd15); cyc(1);
+    check(integ == 21'((10 << 15) + 1), "ki 1/2^15: one LSB a step");
+    run = 0;
+
+    // ---- dithered sigma-delta: mean code equals the sum, long runs broken
+    foreach (dither_bases[b]) begin
+      base = dither_bases[b];
+      do_load(6'(base));
+      set_gains(4'd0, 4'd0, 4'd1, 4'd6); run = 1; early = 0; cyc(17);   // base + 17/64
+      set_gains(4'd0, 4'd0, 4'd0, 4'd0);
+      sum = 0; lo = 64; hi = -1;
+      for (j = 0; j < 1024; j++) begin
+        cyc(); sum += dcode;
+        if (int'(dcode) < lo) lo = dcode;
+        if (int'(dcode) > hi) hi = dcode;
+      end
+      check(sum >= 1024 * base + 272 - 2 && sum <= 1024 * base + 272 + 2
+            && hi <= base + 2 && lo >= base - 1 && hi > base,
+            $sformatf("dithered sigma-delta %0d + 17/64: sum %0d over 1024 cycles (expect %0d), codes %0d..%0d",
+                      base, sum, 1024 * base + 272, lo, hi));
+    end
+    run = 0;
+
     // ---- regs: reset values, write/read, read-only addresses, nsel_wr
     rd_is(0, 8'h10, "reset"); rd_is(1, 32, "reset"); rd_is(2, 32, "reset"); rd_is(3, 8'h60, "reset");
     rd_is(4, 8'h31, "reset"); rd_is(5, 8'h33, "reset"); rd_is(6, 8'h36, "reset"); rd_is(7, 8'h3D, "reset");
     rd_is(8, 8'h5A, "status"); rd_is(9, 17, "coarse"); rd_is(10, 9, "r"); rd_is(11, 40, "tn");
-    rd_is(12, 21, "tp"); rd_is(13, 25, "bias bypass"); rd_is(14, 0, "unused"); rd_is(15, 0, "unused");
+    rd_is(12, 21, "tp"); rd_is(13, 25, "bias bypass"); rd_is(14, 8'h50, "fine units a count"); rd_is(15, 63, "search ceiling");
     reg_addr = 0; reg_wdata = 8'h00; reg_we = 1; #0.1;
     check(nsel_wr == 1, "nsel_wr while a new N select is written");
     reg_wdata = 8'h10; #0.1; check(nsel_wr == 0, "no nsel_wr for the same N select");
     reg_we = 0;
-    wr(0, 8'h2D);
-    check(enable && !dcc_en && recal && nsel == 2'd1 && skip_search, "address 0 fields");
-    rd_is(0, 8'h2D, "address 0");
+    reg_addr = 0; reg_wdata = 8'h2D; reg_we = 1; @(posedge clk); #0.1; reg_we = 0;
+    check(recal, "recalibrate: a pulse on the edge after the write");
+    cyc(2);
+    check(enable && !dcc_en && !recal && nsel == 2'd1 && skip_search, "address 0 fields, recalibrate cleared");
+    rd_is(0, 8'h29, "address 0 (recalibrate reads 0)");
+    wr(14, 8'h63); wr(15, 8'hF7);
+    check(fine_per_count == 8'h63 && ceiling == 6'd55, "fine units a count and ceiling");
+    rd_is(14, 8'h63, "fine units a count"); rd_is(15, 8'h37, "ceiling");
     wr(1, 8'hFF); wr(2, 8'h05); wr(3, 8'h72);
     check(coarse_preset == 63 && fine_preset == 5 && start_gear == 2 && n_gears == 7, "presets and gears");
     rd_is(1, 8'h3F, "coarse preset"); rd_is(3, 8'h72, "gears");

@@ -1,0 +1,122 @@
+// Binary search of the coarse code with fine at mid-scale. Trial codes above the ceiling are
+// never applied and count as too fast. The last window's trial code is kept, and its count
+// error sets the starting fine code through the fine units a count (Q5.3, for a 128-cycle
+// window).
+module band_search #(
+  parameter int SETTLE = 4,
+  parameter int CW     = 11
+) (
+  input  logic          clk,
+  input  logic          rst_n,
+  input  logic          start,
+  input  logic          abort,
+  input  logic [5:0]    ceiling,
+  input  logic [7:0]    fine_per_count,
+  input  logic [CW-1:0] count,
+  output logic          busy,
+  output logic          done,          // one cycle, with coarse and fine_start valid
+  output logic [5:0]    coarse,        // trial code while busy, result after
+  output logic [5:0]    fine_start
+);
+  typedef enum logic [2:0] {IDLE, PICK, SETTLING, COUNTING, FINISH} state_t;
+  state_t state;
+
+  logic [5:0]           code;
+  logic [2:0]           bit_index;
+  logic [7:0]           timer;
+  logic [CW-1:0]        count_start;
+  logic                 measured, last_short;
+  logic [5:0]           last_trial;
+  logic signed [CW:0]   last_error;
+
+  // trial code and window length of this step
+  logic [5:0] trial;
+  logic       short_window;
+  assign trial        = code | (6'd1 << bit_index);
+  assign short_window = bit_index >= 3'd2;
+
+  // count error of the window that ends now
+  logic signed [CW:0] error;
+  assign error = $signed({1'b0, count - count_start}) - (short_window ? 12'sd32 : 12'sd128);
+
+  // starting fine code from the last error
+  logic signed [22:0] offset_q3, offset;
+  logic signed [22:0] fine_signed;
+  assign offset_q3   = last_error * $signed({1'b0, fine_per_count}) * (last_short ? 23'sd4 : 23'sd1);
+  assign offset      = (offset_q3 + 23'sd4) >>> 3;
+  assign fine_signed = 23'sd32 - offset;
+
+  assign busy = state != IDLE;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      code        <= '0;
+      bit_index   <= 3'd5;
+      timer       <= '0;
+      count_start <= '0;
+      measured    <= 1'b0;
+      last_short  <= 1'b0;
+      last_trial  <= '0;
+      last_error  <= '0;
+      coarse      <= '0;
+      fine_start  <= 6'd32;
+      done        <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (abort) state <= IDLE;
+      else
+        case (state)
+          IDLE:
+            if (start) begin
+              code      <= '0;
+              bit_index <= 3'd5;
+              measured  <= 1'b0;
+              state     <= PICK;
+            end
+
+          // apply the next trial, or finish
+          PICK:
+            if (trial > ceiling) begin
+              if (bit_index == 3'd0) state <= FINISH;
+              else                   bit_index <= bit_index - 1'b1;
+            end else begin
+              coarse <= trial;
+              timer  <= 8'(SETTLE - 1);
+              state  <= SETTLING;
+            end
+
+          SETTLING:
+            if (timer == '0) begin
+              count_start <= count;
+              timer       <= short_window ? 8'd31 : 8'd127;
+              state       <= COUNTING;
+            end else timer <= timer - 1'b1;
+
+          COUNTING:
+            if (timer == '0) begin
+              measured   <= 1'b1;
+              last_trial <= trial;
+              last_error <= error;
+              last_short <= short_window;
+              if (error <= 0) code <= trial;
+              if (bit_index == 3'd0) state <= FINISH;
+              else begin
+                bit_index <= bit_index - 1'b1;
+                state     <= PICK;
+              end
+            end else timer <= timer - 1'b1;
+
+          FINISH: begin
+            done       <= 1'b1;
+            coarse     <= measured ? last_trial : code;
+            fine_start <= !measured ? 6'd32 : fine_signed < 0 ? 6'd0
+                        : fine_signed > 63 ? 6'd63 : fine_signed[5:0];
+            state      <= IDLE;
+          end
+
+          default: state <= IDLE;
+        endcase
+    end
+  end
+endmodule
