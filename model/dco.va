@@ -10,19 +10,22 @@ module dco(out, vdd, vss, coarse, fine);
   electrical [0:62] fine;
   electrical phase;
 
-  // band table fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine
+  // band fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal)
   parameter real f0 = 5.0e9 from (0:inf);
   parameter real kc = 30e6;
   parameter real kc2 = 0;
   parameter real kf = 3e6;
   parameter real kfc = 0;
+  parameter real ksupply = 0;
+  parameter real vnominal = 0.7 from (0:inf);
   parameter real fcenter = 6e9 from (0:inf);
   parameter real phase0 = 0;
   parameter real sharpness = 3 from (0:inf);
   parameter real rout = 50 from (0:inf);
   parameter real width = 0.02 from (0:inf);
+  parameter real min_step = 0.02e-12 from (0:inf);
 
-  real vmid, code_coarse, code_fine, freq, level;
+  real vmid, code_coarse, code_fine, freq, level, cycles, left;
   genvar i;
 
   analog begin
@@ -36,7 +39,8 @@ module dco(out, vdd, vss, coarse, fine);
     for (i = 0; i < 63; i = i + 1)
       code_fine = code_fine + 0.5 * (1 + tanh((V(fine[i], vss) - vmid) / width));
 
-    freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine;
+    freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine
+           + ksupply * (V(vdd, vss) - vnominal);
 
     // phase in cycles is fcenter*t plus the deviation integrated on a 1 pF internal node,
     // which stays small, so a short time step can't lose it to rounding
@@ -45,8 +49,14 @@ module dco(out, vdd, vss, coarse, fine);
       I(phase) <+ V(phase) - phase0;
     else
       I(phase) <+ -1e-12 * (freq - fcenter);
+    cycles = V(phase) + fcenter * $abstime;
 
-    level = vmid * (1 + tanh(sharpness * sin(2 * `M_PI * (V(phase) + fcenter * $abstime))));
+    // the step ends just past the next half-cycle threshold: a point exactly on it leaves the
+    // bridges behind the output undecided until the following point, half a period later
+    left = (floor(2 * cycles) + 1 - 2 * cycles) / (2 * max(freq, 1e6));
+    $bound_step(left + min_step);
+
+    level = vmid * (1 + tanh(sharpness * sin(2 * `M_PI * cycles)));
     I(out, vss) <+ (V(out, vss) - level) / rout;
   end
 endmodule

@@ -1,0 +1,322 @@
+import json
+import time
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import lock, loopdeck, spice
+from .corners import ROOT
+
+MODEL_DIR = ROOT / "model"
+BLOCK_FILES = {block: MODEL_DIR / f"{block}.sp" for block in loopdeck.BLOCKS}
+T_REF = 4e-9
+# the oscillator model bounds its own steps at its thresholds, so this only caps quiet stretches
+MAX_STEP = 50e-12
+
+
+@dataclass
+class Fit:
+    """Block parameters fitted at one corner; frequencies in Hz, times in s."""
+    corner: str = "tt"
+    f0: float = 5.2e9
+    kc: float = 40e6
+    kc2: float = 0.0
+    kf: float = 4e6
+    kfc: float = 0.0
+    ksupply: float = 0.0
+    vnominal: float = 0.7
+    offset: float = 0.0
+    divider_delay: float = 30e-12
+
+    def frequency(self, coarse, fine):
+        return self.f0 + self.kc * coarse + self.kc2 * coarse ** 2 + (self.kf + self.kfc * coarse) * fine
+
+    def fine_step(self, coarse):
+        return self.kf + self.kfc * coarse
+
+    def dco_model(self):
+        return loopdeck.DcoModel(f0=self.f0, kc=self.kc, kc2=self.kc2, kf=self.kf, kfc=self.kfc)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing: run make fit")
+        try:
+            values = json.loads(path.read_text())
+            return cls(**values)
+        except (ValueError, TypeError) as error:
+            raise spice.SimulationError(f"{path} is garbled: {error}") from error
+
+
+@dataclass
+class ModelSetup:
+    """A loop of models with the logic co-simulated, started through the register port."""
+    corner: dict
+    fit: Fit
+    coarse: int
+    fine: int
+    gains: loopdeck.Gains = field(default_factory=loopdeck.Gains)
+    search: bool = False
+    stop: float = 2e-6
+    t_ref: float = T_REF
+    t_first: float = 1e-9
+    ref_edge: float = 1e-12
+    ref_jitter: float = 0.0
+    seed: int = 1
+    anchor: float | None = None
+    bias_cycles: int = 25
+    max_step: float = MAX_STEP
+    bridge_delay: float = 15e-12
+    source_resistance: float = 50.0
+    cosim: Path = loopdeck.COSIM
+    dco_osdi: Path = loopdeck.DCO_OSDI
+    record: str = "model.txt"
+
+    @property
+    def n_div(self):
+        return int(self.corner["params"]["n_div"])
+
+    def writes(self):
+        """Register writes as (address, data); the last one enables the loop."""
+        control = loopdeck.NSEL[self.n_div] << 3 | (0 if self.search else 0x20)
+        return [
+            (13, self.bias_cycles),
+            (0, control),
+            (1, self.coarse),
+            (2, self.fine),
+            (3, (self.gains.n_gears << 4) | self.gains.start_gear),
+            (4, self.gains.kp_acq),
+            (5, self.gains.ki_acq),
+            (6, self.gains.kp_trk),
+            (7, self.gains.ki_trk),
+            (0, control | 1),
+        ]
+
+    def write_time(self, index):
+        # the reset synchroniser lets the logic take writes from the third rising edge on
+        return self.t_first + (2 + index + 0.5) * self.t_ref
+
+    def enable_edge(self):
+        """Reference edge index on which the logic takes the enabling write."""
+        return 3 + len(self.writes()) - 1
+
+    def release_edge(self):
+        """Earliest reference edge on which the divider can be released: after the enabling write
+        and after the bias bypass, which the write to register 13 restarts."""
+        return max(self.enable_edge() + 1, 3 + 2 + self.bias_cycles)
+
+
+def setup_for(corner, fit, coarse, fine, gains, **changes):
+    return ModelSetup(corner=corner, fit=fit, coarse=coarse, fine=fine, gains=gains, **changes)
+
+
+def reference_edges(setup):
+    """Rising and falling reference edge times. A seeded draw of REF_JITTER moves each edge, and an
+    ANCHOR moves every edge after the release edge by the same amount."""
+    count = int((setup.stop + setup.t_ref) / setup.t_ref) + 2
+    rises = setup.t_first + setup.t_ref * np.arange(count)
+    if setup.anchor is not None:
+        kept = setup.release_edge() + 1
+        rises[kept:] = setup.anchor + setup.t_ref * np.arange(count - kept)
+    if setup.ref_jitter > 0:
+        rises = rises + np.random.default_rng(setup.seed).normal(0.0, setup.ref_jitter, count)
+    return rises, rises + setup.t_ref / 2
+
+
+def reference_pwl(setup):
+    vdd = setup.corner["vdd"]
+    rises, falls = reference_edges(setup)
+    ramp = setup.ref_edge / 2
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - ramp, 0.0), (rise + ramp, vdd), (fall - ramp, vdd), (fall + ramp, 0.0)]
+    return points
+
+
+def register_lines(setup):
+    """Reset and register-port sources: values change on the falling reference edges."""
+    vdd = setup.corner["vdd"]
+    ramp = 10e-12
+    levels = {name: [(0.0, 0)] for name in loopdeck.BENCH_INPUTS}
+    levels["rst_n"].append((setup.t_first + 0.5 * setup.t_ref, 1))
+    for index, (address, data) in enumerate(setup.writes()):
+        at = setup.write_time(index)
+        levels["reg_we"].append((at, 1))
+        for bit in range(4):
+            levels[f"reg_addr{bit}"].append((at, (address >> bit) & 1))
+        for bit in range(8):
+            levels[f"reg_wdata{bit}"].append((at, (data >> bit) & 1))
+    levels["reg_we"].append((setup.write_time(len(setup.writes())), 0))
+    lines = []
+    for name, steps in levels.items():
+        points, state = ["0", "0"], 0
+        for at, value in steps[1:]:
+            if value == state:
+                continue
+            points += [f"{at:.6g}", f"{state * vdd:g}", f"{at + ramp:.6g}", f"{value * vdd:g}"]
+            state = value
+        lines.append(f"vb_{name} {name} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def logic_lines(setup):
+    delay = f"{setup.bridge_delay * 1e12:g}p"
+    wrap = loopdeck._wrap
+    inputs = ["refo_d" if name == "clk" else f"{name}_d" for name in loopdeck.LOGIC_IN]
+    return [
+        f".model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
+        ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
+        f".model logic d_cosim simulation=\"{setup.cosim}\" delay={delay}",
+        *register_lines(setup),
+        *wrap("ain_bench [", loopdeck.BENCH_INPUTS), "+ ] [",
+        *wrap("+", [f"{n}_d" for n in loopdeck.BENCH_INPUTS]), "+ ] adc_logic",
+        *wrap("ain_ip [", loopdeck.FROM_IP), "+ ] [", *wrap("+", [f"{n}_d" for n in loopdeck.FROM_IP]),
+        "+ ] adc_logic",
+        *wrap("alogic [", inputs), "+ ] [", *wrap("+", [f"{n}_q" for n in loopdeck.LOGIC_OUT]), "+ ] logic",
+        *wrap("aout [", [f"{n}_q" for n in loopdeck.LOGIC_OUT]), "+ ] [", *wrap("+", loopdeck.LOGIC_OUT),
+        "+ ] dac_logic",
+    ]
+
+
+def instance_lines(setup):
+    fit = setup.fit
+    params = {
+        "refbuf": "",
+        "bbpd": f"offset={fit.offset:.6g}",
+        "divider": f"delay={fit.divider_delay:.6g}",
+        "corrector": "",
+        "dco": (f"f0={fit.f0:.9g} kc={fit.kc:.9g} kc2={fit.kc2:.9g} kf={fit.kf:.9g} kfc={fit.kfc:.9g}"
+                f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={setup.n_div / setup.t_ref:.9g}"),
+    }
+    lines = []
+    for block in loopdeck.BLOCKS:
+        lines += loopdeck._wrap(f"x{block}", loopdeck.PORTS[block])
+        lines.append(f"+ model_{block} {params[block]}".rstrip())
+    return lines
+
+
+PROBES = ["refo", "div", "early", "code", "coarse", "lock", "div_rst_n"]
+
+
+def deck(setup):
+    fit = setup.fit
+    vdd = setup.corner["vdd"]
+    lines = [f"iwadcc behavioural loop, {setup.corner['name']}", *spice.header_lines(setup.corner)]
+    lines += [f".include {BLOCK_FILES[block]}" for block in loopdeck.BLOCKS]
+    lines += [
+        f"vsupply vdd 0 {vdd:g}",
+        "vground vss 0 0",
+        "vref ref_source 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in reference_pwl(setup)) + ")",
+        f"rsource ref_source ref {{{setup.source_resistance:g}*res_scale}}",
+        "cload clk_out 0 {20f*cap_scale}",
+        *instance_lines(setup),
+        *logic_lines(setup),
+        "bcode code 0 v = (" + " + ".join(f"v({n})" for n in loopdeck.FINE) + ") / " + f"{vdd:g}",
+        "bcoarse coarse 0 v = (" + " + ".join(f"{1 << i}*v({n})" for i, n in enumerate(loopdeck.COARSE))
+        + ") / " + f"{vdd:g}",
+        ".control",
+        f"pre_osdi {setup.dco_osdi}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        "save " + " ".join(f"v({n})" for n in PROBES),
+    ]
+    lines.append(f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic")
+    lines += [
+        f"wrdata {setup.record} " + " ".join(f"v({n})" for n in PROBES),
+        f"echo {loopdeck.DONE}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(setup, folder, log_name="model", timeout=1800):
+    """Runs one model deck; returns the recorded columns and the run time in seconds."""
+    folder = Path(folder)
+    began = time.time()
+    loopdeck.run(deck(setup), folder, timeout=timeout, log_name=log_name, record=setup.record)
+    return spice.load_wrdata(folder / setup.record), time.time() - began
+
+
+def edges(data, setup, name):
+    return lock.rising_edges(data["time"], data[f"v({name})"], setup.corner["vdd"] / 2)
+
+
+def phase_errors(data, setup, first):
+    """Divider-minus-reference error at the detector inputs for every reference edge from index
+    FIRST to the end of the record, as (reference edge times, errors)."""
+    ref_edges = edges(data, setup, "refo")
+    div_edges = edges(data, setup, "div")
+    ref_edges = ref_edges[first:]
+    if ref_edges.size and ref_edges[-1] + setup.t_ref / 2 > data["time"][-1]:
+        ref_edges = ref_edges[:-1]
+    if ref_edges.size < 2:
+        raise lock.LockError(f"{ref_edges.size} reference edges recorded from edge {first}")
+    div_edges = div_edges[(div_edges > ref_edges[0] - setup.t_ref / 2) & (div_edges < ref_edges[-1] + setup.t_ref / 2)]
+    index, errors = lock.phase_errors(ref_edges, div_edges, setup.t_ref)
+    return ref_edges[index], errors
+
+
+def step_response(setup, error, cycles, folder):
+    """Per-cycle phase errors of the model loop from SETUP's presets and start gear, with the
+    reference placed so that the first comparison after the divider's release is off by ERROR (s).
+
+    A first run goes a few periods past the release. Every reference edge after the release edge
+    then moves together so that the next one lands ERROR after a divider edge of that run, less
+    the reference buffer's delay seen there; the codes hold until that comparison, so the divider
+    edges up to it are the same in both runs.
+    """
+    release = setup.release_edge()
+    first = replace(setup, anchor=None, stop=setup.t_first + (release + 4) * setup.t_ref, record="align.txt")
+    data, _ = simulate(first, folder, log_name="align")
+    released = lock.rising_edges(data["time"], data["v(div_rst_n)"], setup.corner["vdd"] / 2)
+    ref_edges = edges(data, first, "refo")
+    if released.size == 0 or ref_edges.size <= release:
+        raise lock.LockError("the divider was never released")
+    buffer_delay = ref_edges[release] - (setup.t_first + release * setup.t_ref)
+    div_edges = edges(data, first, "div")
+    earliest = setup.t_first + (release + 0.75) * setup.t_ref
+    candidates = div_edges[(div_edges > released[0]) & (div_edges - error - buffer_delay >= earliest)]
+    if candidates.size == 0:
+        raise lock.LockError("no divider edge after the release to place the reference on")
+    anchor = candidates[0] - error - buffer_delay
+
+    # the buffer's delay moves with the edge's place in the oscillator's step, so one rerun trims it
+    for _ in range(2):
+        run = replace(setup, anchor=anchor, stop=anchor + (cycles + 1.5) * setup.t_ref)
+        data, _ = simulate(run, folder, log_name="step")
+        _, errors = phase_errors(data, run, release + 1)
+        if abs(errors[0] - error) < 0.3e-12:
+            break
+        anchor += errors[0] - error
+    if errors.size < cycles:
+        raise lock.LockError(f"{errors.size} comparisons recorded, {cycles} needed")
+    return errors[:cycles]
+
+
+def moving_average(values, width=4):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < width or not np.all(np.isfinite(values)):
+        raise lock.LockError(f"a {width}-cycle average needs {width} finite values or more")
+    return np.convolve(values, np.ones(width) / width, mode="valid")
+
+
+def agreement_pct(transistor, model, initial=None):
+    """Largest difference of two phase-error trajectories after a 4-cycle moving average, in
+    percent of the initial error (the first transistor error unless INITIAL is given)."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size < 4 or transistor.size != model.size:
+        raise lock.LockError(f"trajectories of {transistor.size} and {model.size} cycles can't be compared")
+    initial = transistor[0] if initial is None else initial
+    if not np.isfinite(initial) or initial == 0:
+        raise lock.LockError("the initial error must be finite and non-zero")
+    difference = moving_average(transistor) - moving_average(model)
+    return float(100 * np.max(np.abs(difference)) / abs(initial))

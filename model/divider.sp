@@ -1,0 +1,34 @@
+* behavioural divider: the oscillator gated by the retimed release, divided by 22, 24 or 26
+* nsel1 nsel0 = 00 gives 22, 01 gives 24, 10 gives 26
+.subckt model_divider vdd vss osc div_rst_n nsel1 nsel0 div divb params: delay=30p
+.model divider_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model divider_inv d_inverter rise_delay=10p fall_delay=10p
+.model divider_and d_and rise_delay=10p fall_delay=10p
+.model divider_or d_or rise_delay=10p fall_delay=10p
+.model divider_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+.model divider_22 d_fdiv div_factor=22 high_cycles=11 i_count=0 rise_delay=10p fall_delay=10p
+.model divider_24 d_fdiv div_factor=24 high_cycles=12 i_count=0 rise_delay=10p fall_delay=10p
+.model divider_26 d_fdiv div_factor=26 high_cycles=13 i_count=0 rise_delay=10p fall_delay=10p
+* the output bridge carries the rest of the measured clock-to-div delay
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={max(delay-70p,1p)} t_fall={max(delay-70p,1p)}
+ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
+
+* the release is retimed to a rising edge and the gate opens just after it, so the first whole
+* period counts from the next edge. Every event on the oscillator's path forces a short time step,
+* so the path holds only the bridge and the gate.
+aretime run_d osc_d null null counting_d null divider_flop
+agate [osc_d counting_d] gated_d divider_and
+
+* three counters, one selected
+acount22 gated_d out22_d divider_22
+acount24 gated_d out24_d divider_24
+acount26 gated_d out26_d divider_26
+ansel1 sel1_d sel1b_d divider_inv
+ansel0 sel0_d sel0b_d divider_inv
+apick22 [out22_d sel1b_d sel0b_d] pick22_d divider_and
+apick24 [out24_d sel1b_d sel0_d] pick24_d divider_and
+apick26 [out26_d sel1_d sel0b_d] pick26_d divider_and
+amux [pick22_d pick24_d pick26_d] div_d divider_or
+ainvout div_d divb_d divider_inv
+aout [div_d divb_d] [div divb] divider_out
+.ends model_divider
