@@ -30,8 +30,13 @@ module lock_detect #(
       last       <= 1'b0;
       run_length <= '0;
       quiet      <= '0;
-    end else if (clear || !run) begin
+    end else if (!run) begin
       run_length <= '0;
+      quiet      <= '0;
+    end else if (clear) begin
+      // the run goes on across a gear step, so a long run cut by the step is still seen
+      last       <= early;
+      run_length <= run_next;
       quiet      <= '0;
     end else begin
       last       <= early;

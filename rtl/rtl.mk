@@ -1,6 +1,7 @@
 # rtl/rtl.mk: logic build fragment, included by the top Makefile (paths are
 # relative to the repository root). Also usable alone: make -f rtl/rtl.mk cosim
 #
+# logic: benches/logic.py, the logic bench (Verilator testbench and Icarus reset test).
 # cosim: build/cosim/iwadcc_cosim.so, the d_cosim library of rtl/cosim/
 # iwadcc_cosim.sv, built by ngspice's vlnggen script (Verilator + g++).
 # vlnggen names its output after the first *.v argument (with none it writes
@@ -44,5 +45,10 @@ $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 
 cosim-clean:
 	rm -rf $(COSIM_DIR)
+
+# logic: the Verilator bench around the behavioural loop and the Icarus reset test
+.PHONY: logic
+logic:
+	$(or $(PYTHON),python3) -m benches.logic
 
 .DEFAULT_GOAL := $(RTL_MK_GOAL)

@@ -1,6 +1,7 @@
-// While disabled the codes follow the presets and the divider is held in reset. The first
-// decision after the divider's release is dropped, because it compares a divider that was
-// still in reset.
+// While disabled the codes follow the presets and the divider is held in reset. Every new
+// start (enable, search result, band step) releases the divider on a reference edge, so the
+// loop begins near zero phase error, and the first decision after the release is dropped,
+// because it compares a divider that was still in reset.
 module seq #(
   parameter int unsigned START_SKIP       = 1,
   parameter logic [5:0]  RESET_COARSE     = 6'd32,
@@ -63,7 +64,7 @@ module seq #(
   output logic          duty_low,
   output logic          duty_high
 );
-  typedef enum logic [1:0] {S_IDLE, S_SEARCH, S_START, S_RUN} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_SEARCH, S_START, S_RUN, S_ALIGN} state_t;
   state_t state;
 
   // bias start-up bypass
@@ -147,13 +148,15 @@ module seq #(
   );
 
   // A band step is taken when the fine code has sat at an end for 16 cycles below the
-  // tracking gear, or when the ladder would step down with the fine code within 8 units of
-  // an end, so tracking never starts where a small drift leaves the bank.
-  logic band_up, band_down, band_step, gear_step;
+  // tracking gear, or once per search when the ladder would step down with the fine code
+  // within 8 units of an end, so tracking never starts where a small drift leaves the bank.
+  // The second rule is not repeated, because with band spread a target can lie within 8
+  // units of an end in both bands and would otherwise step back and forth.
+  logic band_up, band_down, band_step, gear_step, near_used;
   assign band_up   = state == S_RUN && !tracking && coarse < ceiling
-                   && ((end_held && fine_level == 6'd63) || (ladder_step && near_high));
+                   && ((end_held && fine_level == 6'd63) || (ladder_step && near_high && !near_used));
   assign band_down = state == S_RUN && !tracking && coarse != 6'd0
-                   && ((end_held && fine_level == 6'd0) || (ladder_step && near_low));
+                   && ((end_held && fine_level == 6'd0) || (ladder_step && near_low && !near_used));
   assign band_step = band_up || band_down;
   assign gear_step = state == S_RUN && ladder_step && !band_step;
   assign ladder_clear = band_step || gear_step || lol_event;
@@ -161,8 +164,11 @@ module seq #(
   // PI filter control
   assign pi_load   = state == S_IDLE || state == S_SEARCH || band_step;
   assign pi_run    = state == S_RUN;
+  // after a band step fine starts a third of the bank from the end it left, near where a
+  // band overlap of about 1.3 puts the target
   assign pi_preset = state == S_IDLE ? fine_preset
-                   : (state == S_SEARCH && search_end) ? search_fine : 6'd32;
+                   : (state == S_SEARCH && search_end) ? search_fine
+                   : band_up ? 6'd16 : 6'd47;
 
   // state machine
   localparam int SW = (START_SKIP > 1) ? $clog2(START_SKIP) : 1;
@@ -181,6 +187,7 @@ module seq #(
       coarse      <= RESET_COARSE;
       div_rst_n   <= 1'b0;
       end_cycles  <= '0;
+      near_used   <= 1'b0;
       lock        <= 1'b0;
       lol         <= 1'b0;
       search_done <= 1'b0;
@@ -196,6 +203,7 @@ module seq #(
       else if (end_cycles != 4'd15)                end_cycles <= end_cycles + 1'b1;
       case (state)
         S_IDLE: begin
+          near_used <= 1'b0;
           coarse <= coarse_preset;
           gear   <= first_gear;
           if (hold != '0) hold <= hold - 1'b1;
@@ -217,7 +225,21 @@ module seq #(
           if (search_end) begin
             search_done <= 1'b1;
             gear        <= first_gear;
-            state       <= S_RUN;
+            state       <= S_ALIGN;
+            div_rst_n   <= 1'b0;
+            hold        <= 3'(DIV_HOLD);
+          end
+        end
+
+        S_ALIGN: begin
+          if (hold != '0) hold <= hold - 1'b1;
+          else begin
+            div_rst_n <= 1'b1;
+            if (START_SKIP == 0) state <= S_RUN;
+            else begin
+              state    <= S_START;
+              skip_cnt <= SW'(START_SKIP - 1);
+            end
           end
         end
 
@@ -229,8 +251,14 @@ module seq #(
         S_RUN: begin
           if (band_up)   coarse <= coarse + 1'b1;
           if (band_down) coarse <= coarse - 1'b1;
-          if (band_step) gear <= first_gear;
           if (gear_step) gear <= next_gear;
+          if (ladder_step && band_step) near_used <= 1'b1;
+          if (band_step) begin
+            gear      <= first_gear;
+            state     <= S_ALIGN;
+            div_rst_n <= 1'b0;
+            hold      <= 3'(DIV_HOLD);
+          end
           if (lock_hit) begin
             lock <= 1'b1;
             lol  <= 1'b0;
