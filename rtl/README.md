@@ -1,17 +1,25 @@
 # rtl: iwadcc logic
 
-One module a file, clocked on the rising edge of `clk` (buffered reference,
-250 MHz); `rst_n` asserts asynchronously and is released through a two-flop
-synchroniser, so the logic leaves reset on the second rising edge after
-`rst_n` rises (a register write earlier than that is lost).
+The logic is one synthesisable design clocked on the rising edge of `clk`, the buffered
+250 MHz reference. It starts the bias, searches the coarse band by counting divider edges,
+closes the loop through the PI filter and its ΣΔ, steps a gear ladder down to tracking,
+watches for loss of lock and runs the corrector's calibration once lock is reached.
+`rst_n` asserts asynchronously and is released through a two-flop synchroniser, so the logic
+leaves reset on the second rising edge after `rst_n` rises (a register write earlier than
+that is lost).
 
 | File | Module |
 |---|---|
 | `iwadcc_logic.sv` | top, named ports; registers the fine thermometer |
-| `regs.sv` | register port; reset values listed in its header |
-| `seq.sv` | sequencer: idle (presets, counter in reset), start, run in the held gear; bias bypass |
-| `pi_filter.sv` | PI filter, Q6.14 integrator, first-order ΣΔ |
+| `regs.sv` | register port |
+| `seq.sv` | sequencer: bias bypass, start, search, divider alignment, gear ladder, band walk, loss of lock, calibration start |
+| `band_search.sv` | binary search of the coarse code by divider count |
+| `div_count.sv` | Gray count of `div` edges, read on the falling reference edge |
+| `lock_detect.sv` | run-length quiet test that steps the ladder and asserts lock |
+| `lol_detect.sv` | loss of lock from the count and from the fine code held at an end |
+| `pi_filter.sv` | PI filter, Q6.15 integrator, dithered first-order ΣΔ |
 | `thermometer.sv` | 6-bit code to 63 lines |
+| `dcc_cal.sv` | corrector calibration (its own description is in the file) |
 | `cosim/iwadcc_cosim.sv` | d_cosim wrapper (simulation only, outside `rtl/*.sv`) |
 
 Synthesis check: `yosys -p "read_slang rtl/*.sv; synth -top iwadcc_logic"`.
@@ -19,22 +27,119 @@ Library: `make cosim` (or `make -f rtl/rtl.mk cosim`) builds
 `build/cosim/iwadcc_cosim.so`; model line
 `.model dut d_cosim simulation="./build/cosim/iwadcc_cosim.so" delay=15p`
 (run ngspice from the repository root). Example: `tests/rtl/cosim_smoke.cir`.
+`make logic` runs the logic bench.
 
-Timing: a decision sampled on a rising edge sets the fine code on that same
-edge. The first decision after `div_rst_n` rises is ignored
-(`START_SKIP` = 1, a parameter of `iwadcc_logic`). `bias_fast` is high for
-25 cycles (100 ns) after reset, and the loop starts only after it. Register 13
-holds the bypass length: a write restarts the bypass with the new length one
-cycle later, and a write of 0 ends it, which a testbench that presets the bias
-voltage uses.
+## Sequence
+
+After reset `bias_fast` is high for the bypass length of register 13 (25 cycles, 100 ns).
+Nothing starts before the bypass ends and the enable bit is set. While disabled, the coarse
+and fine codes follow their presets and the divider is held in reset.
+
+1. Band search (skipped when bit 5 of register 0 is set). Fine is held at 32 and the coarse
+   code is found bit by bit, from bit 5 down. Each trial code settles for 4 cycles and is then
+   counted over a window of 32 reference cycles (bits 5 to 2) or 128 cycles (bits 1 and 0).
+   A count above the window length means the trial is too fast and its bit is dropped. A
+   trial code above the search ceiling (register 15) is never applied and counts as too fast.
+   The search keeps the code of its last window. That window's count error e (counts, positive
+   when fast) sets the starting fine code to 32 - e x u, where u is register 14, the fitted
+   fine units a count of a 128-cycle window (a 32-cycle count is weighted 4 times). The result
+   is clamped to 0 to 63. A full search takes 415 cycles (1.66 us).
+2. Divider alignment. After the search and after every band step the divider is held in reset
+   for 4 cycles and released on a rising reference edge, so acquisition starts near zero phase
+   error. The first decision after any release of the divider is dropped (`START_SKIP` = 1).
+   With the search skipped the loop starts from the presets in the same way.
+3. Acquisition and gear ladder. The loop runs in the start gear. A cycle is quiet while the
+   current run of equal decisions is at most `RUN_LIMIT` = 9 long (2D+3 for a loop latency D of
+   3 cycles). After 16 quiet cycles the ladder steps down one gear. Runs continue across a gear
+   step, so a long run cut by the step still clears the count.
+4. Band walk. Below the tracking gear, an integrator held at fine 0 or 63 for 16 cycles steps
+   the coarse code one band that way. Once a search, a ladder step with the integrator within
+   8 units of an end (below 8 or above 55) is replaced by a band step towards that end. After a
+   band step fine starts at 16 (band up) or 47 (band down), the divider is realigned and the
+   ladder restarts at the start gear. The coarse code never passes 0 or the ceiling.
+5. Lock. In the tracking gear, 32 quiet cycles assert `lock`.
+6. Calibration. With the corrector enabled, lock starts `dcc_cal` once. A write of register 0
+   with bit 2 set starts it again while locked. Loss of lock aborts it and clears its codes,
+   and the next lock starts it afresh. `dcc_cal`'s range choice (`tuner_range`) ends in the
+   sequencer because the tuner cell has no range input yet.
+7. Loss of lock. In the tracking gear, after a blank of 64 cycles, loss of lock is called when
+   the integrator sits at fine 0 or 63 for 16 cycles, or when the divider count has drifted by
+   two or more from the reference count since tracking began. The count is read on the falling
+   reference edge, because in lock the divider edge sits on the rising edge. The difference is
+   checked every 256 cycles and summed, because a slow beat slips less than one count a window.
+   Runs of equal decisions never raise it. Loss of lock clears `lock`, resets the divider and
+   returns to the start (search, or presets when the search is skipped).
+
+A write of a new N select also resets the divider on the edge that changes `nsel` and
+returns to the start.
+
+## Loop timing and gains
+
+These are the figures a model of the loop needs from the logic.
+
+| Item | Value |
+|---|---|
+| decision to code | `early` sampled on a rising edge sets the fine and coarse codes on that same edge (registered outputs) |
+| fine code | Q6.15 integrator plus kp, clamped to 0 to 63.99997, quantized by a first-order ΣΔ |
+| ΣΔ dither | 8 bits of a 16-bit LFSR (eight steps a cycle) added as r(n) - r(n-1), at most one unit |
+| gains | mantissa x 2^-shift, shift 0 to 15, every register value held exactly |
+| gear g below the last | acquisition kp halved and ki quartered g times |
+| last gear | tracking registers |
+| gear never used | one whose kp or ki shift would pass 15; the ladder goes from the gear below it to tracking |
+| ladder step | 16 quiet cycles, a run of equal decisions at most 9 long |
+| lock | 32 quiet cycles in the tracking gear |
+| loss of lock | fine held at an end 16 cycles, or a count drift of 2 since tracking began |
+
+The ΣΔ dither keeps small fractions from stalling the lock detector. Without it, a fraction of
+0.02 repeats every 50 cycles and its runs reach 20 cycles. The dither changes the code by at
+most one unit more than the plain ΣΔ and leaves its mean unchanged.
+
+## Registers
+
+Gains are {mantissa[7:4], shift[3:0]}, worth mantissa x 2^-shift fine-code units. Unused bits
+read 0.
+
+| Address | Bits | Contents | Reset |
+|---|---|---|---|
+| 0 | 0 | enable | 0 |
+| 0 | 1 | corrector enable | 0 |
+| 0 | 2 | recalibrate (write 1, reads 0) | 0 |
+| 0 | 4:3 | N select (0: N = 22, 1: N = 24, 2: N = 26) | 2 |
+| 0 | 5 | skip search, start from the presets | 0 |
+| 1 | 5:0 | coarse preset | 32 |
+| 2 | 5:0 | fine preset | 32 |
+| 3 | 3:0 | start gear | 0 |
+| 3 | 7:4 | number of gears | 6 |
+| 4 | 7:0 | kp, acquisition | 0x31 (1.5) |
+| 5 | 7:0 | ki, acquisition | 0x33 (0.375) |
+| 6 | 7:0 | kp, tracking | 0x36 (0.047) |
+| 7 | 7:0 | ki, tracking | 0x3D (kp/ki = 128) |
+| 8 | 5:0 | status, read only: lock, loss of lock, search done, calibration done, duty too low, duty too high | |
+| 9 | 5:0 | coarse code, read only | |
+| 10 | 4:0 | resistance code, read only | |
+| 11 | 5:0 | tn, read only | |
+| 12 | 5:0 | tp, read only | |
+| 13 | 7:0 | bias start-up bypass in reference cycles | 25 |
+| 14 | 7:0 | fine units a count of a 128-cycle window, unsigned with 3 fractional bits | 0x50 (10) |
+| 15 | 5:0 | search ceiling, the highest coarse code the search and band walk may apply | 63 |
+
+The loss-of-lock status bit is set at the event and cleared by the next lock. A write of
+register 13 restarts the bypass with the new length one cycle later, and a write of 0 ends it,
+which a testbench that presets the bias voltage uses. Register 14 is N × 250 MHz / 128 divided
+by the fitted fine step of the band in use (about 17 at N = 26 and a 3 MHz step). Register 15
+must be set below any code whose frequency the divider cannot count. Its reset value lets the
+search try every code.
+
+The register reset values are parameters of `iwadcc_logic` (`RESET_CTRL` and the others) and
+integer parameters of the d_cosim wrapper, so a testbench build starts from its presets with
+no register writes.
 
 ## d_cosim bit map
 
-ngspice's Verilator shim addresses port bits as `1 << i`, so no port may be
-wider than 32 bits: the 95-bit output is split into `dout2` (`dout[94:64]`),
-`dout1` (`dout[63:32]`) and `dout0` (`dout[31:0]`). The shim takes each
-vector most significant bit first, so in the instance list the inputs as
-`din[18]` ... `din[0]` and the outputs as `dout[94]` ... `dout[0]`. The make
+ngspice's Verilator shim addresses port bits as `1 << i`, so no port may be wider than 32 bits:
+the 95-bit output is split into `dout2` (`dout[94:64]`), `dout1` (`dout[63:32]`) and `dout0`
+(`dout[31:0]`). The shim takes each vector most significant bit first, so in the instance list
+the inputs go as `din[18]` ... `din[0]` and the outputs as `dout[94]` ... `dout[0]`. The make
 target checks that port order.
 
 | din | Signal | dout | Signal |
@@ -51,29 +156,58 @@ target checks that port order.
 | | | 91:87 | r[4:0] |
 | | | 92 | swap |
 | | | 93 | cal_en |
-| | | 94 | lock (0 for now) |
+| | | 94 | lock |
 
-## Registers
+## Logic bench
 
-Gains are {mantissa[7:4], shift[3:0]}, worth mantissa x 2^-shift fine-code units. Gear g of the ladder
-takes the acquisition gains with kp halved and ki quartered g times; the last gear takes the tracking
-registers. Unused bits and addresses read 0.
+`benches/logic.py` (bench `logic`, no corners) builds `tests/rtl/logic_bench.cpp` with
+Verilator around the whole logic and runs it, then runs the Icarus reset test
+`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 10 s
+with two build jobs, most of it the Verilator build, and the 23 cases themselves 0.4 s.
 
-| Address | Bits | Contents | Reset |
-|---|---|---|---|
-| 0 | 0 | enable | 0 |
-| 0 | 1 | corrector enable | 0 |
-| 0 | 2 | recalibrate | 0 |
-| 0 | 4:3 | N select (0: N = 22, 1: N = 24, 2: N = 26) | 2 |
-| 0 | 5 | skip search, start from the presets | 0 |
-| 1 | 5:0 | coarse preset | 32 |
-| 2 | 5:0 | fine preset | 32 |
-| 3 | 3:0 | start gear | 0 |
-| 3 | 7:4 | number of gears | 6 |
-| 4 | 7:0 | kp, acquisition | 0x31 (1.5) |
-| 5 | 7:0 | ki, acquisition | 0x33 (0.375) |
-| 6 | 7:0 | kp, tracking | 0x36 (0.047) |
-| 7 | 7:0 | ki, tracking | 0x3D (kp/ki = 128) |
-| 8 | 5:0 | status, read only: lock, loss of lock, search done, calibration done, duty too low, duty too high | |
-| 9 to 12 | | coarse code, resistance code, tn and tp, read only | |
-| 13 | 7:0 | bias start-up bypass in reference cycles; a write restarts the bypass | 25 |
+The behavioural loop works in the phase domain, one reference cycle at a time. The oscillator
+has 64 geometric bands spanning a ratio of 3.98, a fine range of 1.32 coarse steps and a
+random band offset of up to 0.1 of a coarse step (fine step 2.5 to 3.1 MHz near the target).
+The divider counts oscillator phase and starts its first edge a divider period after release.
+The detector adds 1 ps rms of Gaussian jitter from a fixed seed, and new codes reach the
+oscillator one cycle after the edge that sets them.
+The corrector model has a tuner of 0.15% of duty a code (0.30% on its wide range), a detector
+offset given as a pulse-width share of the period, and a `both_high` level that rises with the
+resistance code. The bench writes acquisition gains of kp 3 (0x30) and ki 0.375 (0x33), which
+the model's step calls for, and the reset values for tracking. Every case checks that lock is
+reached within 5 us of the enable unless its row says otherwise.
+
+| Case | What it checks | Result (logic bench, behavioural loop) |
+|---|---|---|
+| search_low_end | target at band 1.6 of 64, N = 22 | lock 2.60 us, band 2 |
+| search_high_end | target at band 61.4, N = 26 | lock 3.09 us, band 61 |
+| search_band_boundary | target half a band from the searched code | lock 3.01 us, band 31 |
+| band_walk | presets one band low, fine at 32 (bound 12 us) | lock 5.80 us in the right band |
+| fine_near_end | settled fine 60 of 63, then a 1.3 MHz step in lock | band step to fine 12.7, lock held, fine moved 0.42 units |
+| target_0p9_step | target 0.9 of a step from band 30, 8 divider start phases | slowest lock 4.20 us |
+| relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.96 us and 3.50 us |
+| ladder_fraction_0p02 | code fraction 0.02, with no jitter and with 1 ps | lock 0.87 us and 0.54 us |
+| hold_2000 | random decisions, divider edge on the reference edge | 2000 cycles held, no loss of lock |
+| hold_100000 | as above | 100,000 cycles held, no loss of lock |
+| lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, relock 0.80 us |
+| lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock in the next band |
+| supply_step_1mv | 13.4 MHz step in lock (about 1 mV) | loss of lock after 756 cycles, relock 0.61 us |
+| gear_shift_peak | ladder steps forced at limit-cycle peaks | 3 forced, lock 3.36 us, 2000 cycles held |
+| offset_500k | 500 kHz offset in tracking | peak phase error 38.8 ps, mean back to 0.0 ps |
+| integrator_ends | decisions held one way, then kp alternating at each end | codes 59 to 63 and 0 to 4, no wrap |
+| reset_mid_search | reset 150 cycles into the search | lock 2.39 us after the new enable |
+| cal_50_offset | 50% input, detector offset 3% of the period | 50.00% after trim, 23 cycles |
+| cal_60_offset | 60% input, offset 3% | 50.10% (step 0.30%) |
+| cal_40_offset | 40% input, offset -3% | 50.20% (step 0.30%) |
+| cal_beyond_low | 25% input, beyond the tuner's reach | duty too low flag, 23 cycles |
+| cal_beyond_high | 75% input | duty too high flag, 23 cycles |
+| reset_mid_cal | reset 12 cycles into the calibration | calibrates to 50.15% after relock |
+
+A case passes on the checks named in its code, and a failing case stays in the list. Setting
+`LOGIC_TRACE` prints the loop cycle by cycle, and a case name as the first argument runs the
+cases whose names contain it.
+
+The tracking gear follows a frequency step of about 2.7 MHz at most at a 3 MHz fine step
+(its ki moves the oscillator 1.1 kHz a cycle against a phase range of half a reference period). A larger step,
+such as 1 mV of supply at the oscillator's 13.4 MHz/mV, ends in loss of lock and a new search,
+as `supply_step_1mv` shows.
