@@ -17,26 +17,25 @@ MAX_STEP = 50e-12
 
 @dataclass
 class Fit:
-    """Block parameters fitted at one corner; frequencies in Hz, times in s."""
+    """Block parameters fitted at one corner: the oscillator's period p0 + p1*c + p2*c^2 +
+    (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s)."""
     corner: str = "tt"
-    f0: float = 5.2e9
-    kc: float = 40e6
-    kc2: float = 0.0
-    kf: float = 4e6
-    kfc: float = 0.0
+    p0: float = 340e-12
+    p1: float = -4.2e-12
+    p2: float = 0.0
+    q0: float = -0.1e-12
+    q1: float = 0.0
     ksupply: float = 0.0
     vnominal: float = 0.7
     offset: float = 0.0
-    divider_delay: float = 30e-12
+    divider_delay: float = 50e-12
 
     def frequency(self, coarse, fine):
-        return self.f0 + self.kc * coarse + self.kc2 * coarse ** 2 + (self.kf + self.kfc * coarse) * fine
+        return 1 / (self.p0 + self.p1 * coarse + self.p2 * coarse ** 2 + (self.q0 + self.q1 * coarse) * fine)
 
-    def fine_step(self, coarse):
-        return self.kf + self.kfc * coarse
-
-    def dco_model(self):
-        return loopdeck.DcoModel(f0=self.f0, kc=self.kc, kc2=self.kc2, kf=self.kf, kfc=self.kfc)
+    def fine_step(self, coarse, fine=32):
+        """Frequency moved by one fine unit (Hz)."""
+        return -self.frequency(coarse, fine) ** 2 * (self.q0 + self.q1 * coarse)
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -190,7 +189,7 @@ def instance_lines(setup):
         "bbpd": f"offset={fit.offset:.6g}",
         "divider": f"delay={fit.divider_delay:.6g}",
         "corrector": "",
-        "dco": (f"f0={fit.f0:.9g} kc={fit.kc:.9g} kc2={fit.kc2:.9g} kf={fit.kf:.9g} kfc={fit.kfc:.9g}"
+        "dco": (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
                 f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={setup.n_div / setup.t_ref:.9g}"),
     }
     lines = []

@@ -1,5 +1,5 @@
 * behavioural oscillator: the Verilog-A model dco, compiled by openvaf into build/model/dco.osdi
-* f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal)
+* 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine, then ksupply*(vdd - vnominal) added to f
 .subckt model_dco vdd vss bias_en bias_fast
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
@@ -7,8 +7,8 @@
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
 + fine58 fine59 fine60 fine61 fine62
 + osc tap
-+ params: f0=5.2e9 kc=40e6 kc2=0 kf=4e6 kfc=0 ksupply=0 vnominal=0.7 fcenter=6.5e9
-.model dco_model dco f0={f0} kc={kc} kc2={kc2} kf={kf} kfc={kfc} ksupply={ksupply}
++ params: p0=340p p1=-4.2p p2=0 q0=-0.1p q1=0 ksupply=0 vnominal=0.7 fcenter=6.5e9
+.model dco_model dco p0={p0} p1={p1} p2={p2} q0={q0} q1={q1} ksupply={ksupply}
 + vnominal={vnominal} fcenter={fcenter}
 ndco osc vdd vss
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9

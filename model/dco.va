@@ -10,12 +10,19 @@ module dco(out, vdd, vss, coarse, fine);
   electrical [0:62] fine;
   electrical phase;
 
-  // band fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal)
+  // band fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal), or with p0 set
+  // 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine before the supply term, since the period is near
+  // linear in the bank's capacitance
   parameter real f0 = 5.0e9 from (0:inf);
   parameter real kc = 30e6;
   parameter real kc2 = 0;
   parameter real kf = 3e6;
   parameter real kfc = 0;
+  parameter real p0 = 0 from [0:inf);
+  parameter real p1 = 0;
+  parameter real p2 = 0;
+  parameter real q0 = 0;
+  parameter real q1 = 0;
   parameter real ksupply = 0;
   parameter real vnominal = 0.7 from (0:inf);
   parameter real fcenter = 6e9 from (0:inf);
@@ -39,8 +46,11 @@ module dco(out, vdd, vss, coarse, fine);
     for (i = 0; i < 63; i = i + 1)
       code_fine = code_fine + 0.5 * (1 + tanh((V(fine[i], vss) - vmid) / width));
 
-    freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine
-           + ksupply * (V(vdd, vss) - vnominal);
+    if (p0 > 0)
+      freq = 1 / (p0 + p1 * code_coarse + p2 * code_coarse * code_coarse + (q0 + q1 * code_coarse) * code_fine);
+    else
+      freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine;
+    freq = freq + ksupply * (V(vdd, vss) - vnominal);
 
     // phase in cycles is fcenter*t plus the deviation integrated on a 1 pF internal node,
     // which stays small, so a short time step can't lose it to rounding

@@ -1,0 +1,194 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, dco, spice
+from .divider import causal_delays, clock_pwl, pwl_text
+from .measure import MeasureError, crossings
+from .modeldeck import Fit
+
+COARSE_POINTS = (0, 24, 32, 40, 44, 48, 56, 63)
+SUPPLY_CODE = 40
+NEAR = 12
+SUPPLY_STEP = 0.02
+DIVIDER_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+NSEL = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
+
+
+def dco_points(corner):
+    """(coarse, fine, supply offset) of the oscillator run: both fine ends of eight bands, denser
+    where the targets lie, then one band at its middle code at the corner's supply and SUPPLY_STEP
+    above it."""
+    points = [(c, f, 0.0) for c in COARSE_POINTS for f in (0, 63)]
+    return points + [(SUPPLY_CODE, 32, 0.0), (SUPPLY_CODE, 32, SUPPLY_STEP)]
+
+
+def _supply_lines(vdd):
+    return [f"alter @vdco[pwl] = [ 0 0 20p {vdd:.6g} ]"]
+
+
+def measure_dco(corner, folder):
+    """Frequency at each point of dco_points, in one ngspice run of the oscillator with its loads."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    points = dco_points(corner)
+    deck = [f"oscillator points for the model fit, {corner['name']}"]
+    deck += spice.header_lines(corner)
+    deck.append(".options method=trap klu rshunt=1e8")
+    deck += dco.netlist_lines(folder)
+    deck += dco.top_lines(dco.bias_point(corner, folder))
+    deck += [".control", "set wr_singlescale", "set wr_vecnames"]
+    windows = []
+    for index, (coarse, fine, supply) in enumerate(points):
+        # a slow band is read over a longer window; the estimate only sizes the window
+        period = (340 - 4.0 * (coarse + 1.45 * fine / 63)) * 1e-12
+        stop, step, start = dco.window(period * 1.1)
+        windows.append(start)
+        deck += _supply_lines(vdd + supply)
+        deck += dco.point_commands(index, coarse, fine, stop, step)
+        (folder / f"point{index}.txt").unlink(missing_ok=True)
+    deck += ["quit", ".endc", ".end", ""]
+    spice.run("\n".join(deck), folder, timeout=1200, log_name="fit_dco")
+    found = []
+    for index, (coarse, fine, supply) in enumerate(points):
+        wave = spice.load_wrdata(folder / f"point{index}.txt")
+        frequency = dco.frequency_after(wave["time"], wave["v(xdco.n0)"], (vdd + supply) / 2, windows[index], periods=1)
+        found.append((coarse, fine, supply, frequency))
+    return found
+
+
+def fit_dco(points, vdd, target):
+    """Period fit 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine and the supply slope, from the points of
+    dco_points. The binary bank's weights make the period uneven over all 64 codes, so the fit takes
+    the bands within NEAR codes of the one holding TARGET (Hz). Returns the parameters and the largest
+    misfit (Hz) at the bands fitted."""
+    table = {(c, f, round(s, 6)): value for c, f, s, value in points}
+    try:
+        low = np.array([table[(c, 0, 0.0)] for c in COARSE_POINTS])
+        high = np.array([table[(c, 63, 0.0)] for c in COARSE_POINTS])
+        middle, raised = table[(SUPPLY_CODE, 32, 0.0)], table[(SUPPLY_CODE, 32, SUPPLY_STEP)]
+    except KeyError as error:
+        raise MeasureError(f"oscillator point {error} is missing") from error
+    values = np.concatenate([low, high, [middle, raised]])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("oscillator frequencies must be positive numbers")
+    if np.any(np.diff(low) <= 0):
+        raise MeasureError("the oscillator does not speed up with the coarse code")
+    if np.any(high <= low):
+        raise MeasureError("the fine bank does not raise the frequency in every band")
+    codes = np.array(COARSE_POINTS, dtype=float)
+    centre = 1 / np.sqrt(low * high)
+    if not centre[-1] <= 1 / target <= centre[0]:
+        raise MeasureError(f"{target / 1e9:.3f} GHz lies outside the oscillator's range")
+    holding = float(np.interp(-1 / target, -centre, codes))
+    near = np.abs(codes - holding) <= NEAR
+    if np.count_nonzero(near) < 3:
+        near = np.argsort(np.abs(codes - holding))[:3]
+    p2, p1, p0 = np.polyfit(codes[near], 1 / low[near], 2)
+    q1, q0 = np.polyfit(codes[near], (1 / high[near] - 1 / low[near]) / 63, 1)
+    fit = Fit(p0=float(p0), p1=float(p1), p2=float(p2), q0=float(q0), q1=float(q1),
+              ksupply=float((raised - middle) / SUPPLY_STEP), vnominal=float(vdd))
+    misfit = max(abs(fit.frequency(c, f) - table[(c, f, 0.0)]) for c in codes[near] for f in (0, 63))
+    return fit, misfit
+
+
+def measure_offset(corner, folder):
+    """Static offset of the detector, no mismatch: the pin skew t_div - t_refo at its decision threshold."""
+    from benches.cells import bbpd
+
+    lines = ["detector offset for the model fit"]
+    lines += spice.header_lines(corner)
+    lines += spice.cell_netlist_lines(["bbpd"], kit=bbpd.STIMULUS)
+    lines += bbpd.stimulus_lines(corner)
+    lines += [".options method=trap", ".control", *bbpd.control_lines(corner, tag="fit"), ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, timeout=600, log_name="fit_bbpd")
+    return bbpd.parse_offsets(log)["fit"] * 1e-12
+
+
+def measure_divider(corner, folder):
+    """Delay of the transistor divider from its clock's rising edge to div's rising edge at the
+    corner's N, with the oscillator at N x 250 MHz."""
+    vdd = corner["vdd"]
+    n_div = int(corner["params"]["n_div"])
+    frequency = 250e6 * n_div
+    cycles = 16 + 12 + 3 * n_div
+    points, end = clock_pwl([(frequency, cycles)], vdd, 12e-12, start=50e-12)
+    release = 50e-12 + 16.25 / frequency
+    nsel1, nsel0 = NSEL[n_div]
+    lines = [f"divider delay for the model fit, N = {n_div}"]
+    lines += spice.header_lines(corner)
+    lines += spice.cell_netlist_lines(["div2", "counter"], kit=DIVIDER_KIT)
+    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}"]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vsource source 0 pwl({pwl_text(points)})",
+        "rsource source drive 100",
+        "xdrive1 vss vdd drive clkb INVx1_ASAP7_75t_R",
+        "xdrive2 vss vdd clkb clk INVx2_ASAP7_75t_R",
+        "cdrive drive vss {wire_cap}",
+        "cclkb clkb vss {wire_cap}",
+        f"vreset rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})",
+        f"vsel1 nsel1 0 {nsel1 * vdd:g}",
+        f"vsel0 nsel0 0 {nsel0 * vdd:g}",
+        "xdivider vdd vss clk nsel1 nsel0 rst_n div divb divider",
+        "* the detector's inputs",
+        "xload1 vss vdd div load1 INVx2_ASAP7_75t_R",
+        "xload2 vss vdd divb load2 INVx2_ASAP7_75t_R",
+        ".options method=trap",
+        f".tran 1p {end:.4e} 0 2p uic",
+        ".ic v(xdivider.xdiv2.toggle)=0 " + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7)),
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata fit_divider.txt v(clk) v(div)",
+        ".endc", ".end",
+    ]
+    (Path(folder) / "fit_divider.txt").unlink(missing_ok=True)
+    spice.run("\n".join(lines) + "\n", folder, timeout=600, log_name="fit_divider")
+    data = spice.load_wrdata(Path(folder) / "fit_divider.txt")
+    clock = crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    rises = crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+    rises = rises[rises > release]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} div edges after the release, 2 needed")
+    return float(np.median(causal_delays(clock, rises)))
+
+
+def measure(corner, folder, log=print):
+    """Every block measurement at CORNER and the fit made from them."""
+    began = time.time()
+    points = measure_dco(corner, folder)
+    fit, misfit = fit_dco(points, corner["vdd"], 250e6 * int(corner["params"]["n_div"]))
+    log(f"fit: oscillator points in {time.time() - began:.0f} s")
+    fit.offset = measure_offset(corner, folder)
+    fit.divider_delay = measure_divider(corner, folder)
+    fit.corner = corner["name"]
+    log(f"fit: detector and divider done at {time.time() - began:.0f} s")
+    return fit, misfit, points
+
+
+def fit_path(corner_name):
+    return corners.ROOT / "build" / "runs" / "fit" / corner_name / "fit.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the behavioural blocks at one corner")
+    corners.add_arguments(parser)
+    try:
+        corner = corners.resolve(parser.parse_args(argv))
+        folder = spice.run_folder("fit", corner["name"])
+        fit, misfit, _ = measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
+    except (spice.SimulationError, MeasureError, corners.CornerError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        return 1
+    fit.save(folder / "fit.json")
+    for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay"):
+        print(f"{name} = {getattr(fit, name):.6g}")
+    print(f"misfit_mhz = {misfit / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
