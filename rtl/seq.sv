@@ -9,6 +9,7 @@ module seq #(
   parameter logic [7:0]  RESET_BIAS_CYCLES = 8'd25,
   parameter int          RUN_LIMIT        = 9,
   parameter int          DIV_HOLD         = 4,
+  parameter int          WALK_CYCLES      = 16,
   parameter int          CW               = 11
 ) (
   input  logic          clk,
@@ -127,10 +128,11 @@ module seq #(
   );
 
   // fine code held at an end
-  logic [3:0] end_cycles;
-  logic       at_end, end_held, near_low, near_high;
+  logic [5:0] end_cycles;
+  logic       at_end, end_held, walk_held, near_low, near_high;
   assign at_end    = fine_level == 6'd0 || fine_level == 6'd63;
-  assign end_held  = end_cycles == 4'd15 && at_end;
+  assign end_held  = end_cycles >= 6'd15 && at_end;
+  assign walk_held = end_cycles >= 6'(WALK_CYCLES - 1) && at_end;
   assign near_low  = fine_level < 6'd8;
   assign near_high = fine_level > 6'd55;
 
@@ -147,16 +149,16 @@ module seq #(
     .end_held, .count, .lol(lol_event)
   );
 
-  // A band step is taken when the fine code has sat at an end for 16 cycles below the
+  // A band step is taken when the fine code has sat at an end for WALK_CYCLES below the
   // tracking gear, or once per search when the ladder would step down with the fine code
   // within 8 units of an end, so tracking never starts where a small drift leaves the bank.
   // The second rule is not repeated, because with band spread a target can lie within 8
   // units of an end in both bands and would otherwise step back and forth.
   logic band_up, band_down, band_step, gear_step, near_used;
   assign band_up   = state == S_RUN && !tracking && coarse < ceiling
-                   && ((end_held && fine_level == 6'd63) || (ladder_step && near_high && !near_used));
+                   && ((walk_held && fine_level == 6'd63) || (ladder_step && near_high && !near_used));
   assign band_down = state == S_RUN && !tracking && coarse != 6'd0
-                   && ((end_held && fine_level == 6'd0) || (ladder_step && near_low && !near_used));
+                   && ((walk_held && fine_level == 6'd0) || (ladder_step && near_low && !near_used));
   assign band_step = band_up || band_down;
   assign gear_step = state == S_RUN && ladder_step && !band_step;
   assign ladder_clear = band_step || gear_step || lol_event;
@@ -167,7 +169,7 @@ module seq #(
   // after a band step fine starts a third of the bank from the end it left, near where a
   // band overlap of about 1.3 puts the target
   assign pi_preset = state == S_IDLE ? fine_preset
-                   : (state == S_SEARCH && search_end) ? search_fine
+                   : state == S_SEARCH ? (search_end ? search_fine : 6'd32)
                    : band_up ? 6'd16 : 6'd47;
 
   // state machine
@@ -200,7 +202,7 @@ module seq #(
       lock      <= 1'b0;
     end else begin
       if (state != S_RUN || !at_end || band_step) end_cycles <= '0;
-      else if (end_cycles != 4'd15)                end_cycles <= end_cycles + 1'b1;
+      else if (end_cycles != 6'd63)                end_cycles <= end_cycles + 1'b1;
       case (state)
         S_IDLE: begin
           near_used <= 1'b0;

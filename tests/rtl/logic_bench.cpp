@@ -63,6 +63,7 @@ struct Bench {
   bool ideal = false;            // div edge on the reference edge, random decisions
   int forced_early = -1;         // 0 or 1 holds the detector output, 2 alternates
   double start_phase = 0.01;     // first div edge a div period after release, less this share
+  double first_phase = 0.0;      // added at the first release only
   double theta = 0.0;            // divider phase in div periods
   bool div_running = false;
   std::deque<std::pair<int, int>> codes;
@@ -183,7 +184,8 @@ struct Bench {
       eval_div(0);
     } else if (!div_running) {
       div_running = true;
-      theta = ideal ? 0.0 : start_phase - 1.0;
+      theta = ideal ? 0.0 : start_phase - 1.0 + first_phase;
+      first_phase = 0.0;
     }
 
     // oscillator codes after the latency
@@ -757,6 +759,8 @@ void gear_peak_case() {
   test.note(fmt("%g steps forced at limit-cycle peaks, ", forced) + "lock " + us(lock_at) + ", held 2000 cycles");
 }
 
+// The divider phase at the first release is spread over a whole divider period, standing in
+// for the unknown phase of the search's count windows. Later releases start aligned.
 void start_phase_case() {
   if (!selected("target_0p9_step")) return;
   Case test("target_0p9_step");
@@ -764,7 +768,7 @@ void start_phase_case() {
   for (int k = 0; k < 8; k++) {
     Bench bench(40 + k);
     bench.osc.place(target_of(2), 30.9, 1.32, 0.1, 40);
-    bench.start_phase = 0.005 + k / (8.0 * 26.0);
+    bench.first_phase = k / 8.0;
     bench.reset();
     configure(bench, Setup());
     const long taken = wait_lock(bench, LOCK_LIMIT);
@@ -773,8 +777,38 @@ void start_phase_case() {
     test.check(taken > 0 && bench.lol_events == 0, fmt("start phase %g: no lock within 5 us", k));
     test.check(std::abs(bench.top->coarse - best.first) <= 1, fmt("start phase %g: coarse %g", k, bench.top->coarse));
     worst = std::max(worst, taken < 0 ? 99999L : taken);
+    if (taken < 0) test.note(fmt("phase %g ends at coarse %g fine %.1f", k, bench.top->coarse, bench.fine_level()));
   }
   test.note("8 divider start phases, slowest lock " + us(worst));
+}
+
+// targets 0.9 of a step above bands 10.9 to 52.9 at every N, eight first-release phases
+void search_sweep_case() {
+  if (!selected("search_sweep")) return;
+  Case test("search_sweep");
+  long worst = 0;
+  int misses = 0;
+  for (int k = 0; k < 168; k++) {
+    Bench bench(100 + k);
+    const int nsel = k % 3;
+    bench.osc.place(target_of(nsel), 10.9 + (k % 7) * 7.0, 1.32, 0.1, 100 + k / 8);
+    bench.first_phase = (k % 8) / 8.0;
+    bench.reset();
+    Setup setup;
+    setup.nsel = nsel;
+    configure(bench, setup);
+    const long taken = wait_lock(bench, LOCK_LIMIT);
+    bench.run(300);
+    const auto best = best_code(bench.osc, target_of(nsel));
+    const bool ok = taken > 0 && bench.lol_events == 0 && std::abs(bench.top->coarse - best.first) <= 1;
+    if (!ok) {
+      misses++;
+      test.note(fmt("run %g: coarse %g, best %g", k, bench.top->coarse, best.first));
+    }
+    worst = std::max(worst, taken < 0 ? 99999L : taken);
+  }
+  test.check(misses == 0, fmt("%g of 168 runs missed", misses));
+  test.note("168 runs, slowest lock " + us(worst));
 }
 
 void offset_case() {
@@ -812,6 +846,7 @@ int main(int argc, char **argv) {
   band_walk_case();
   fine_near_end_case();
   start_phase_case();
+  search_sweep_case();
   relock_case();
 
   // ladder, lock and loss of lock

@@ -36,14 +36,18 @@ Nothing starts before the bypass ends and the enable bit is set. While disabled,
 and fine codes follow their presets and the divider is held in reset.
 
 1. Band search (skipped when bit 5 of register 0 is set). Fine is held at 32 and the coarse
-   code is found bit by bit, from bit 5 down. Each trial code settles for 4 cycles and is then
+   code is found bit by bit, from bit 5 down. Each trial code settles for 8 cycles and is then
    counted over a window of 32 reference cycles (bits 5 to 2) or 128 cycles (bits 1 and 0).
-   A count above the window length means the trial is too fast and its bit is dropped. A
-   trial code above the search ceiling (register 15) is never applied and counts as too fast.
-   The search keeps the code of its last window. That window's count error e (counts, positive
-   when fast) sets the starting fine code to 32 - e x u, where u is register 14, the fitted
-   fine units a count of a 128-cycle window (a 32-cycle count is weighted 4 times). The result
-   is clamped to 0 to 63. A full search takes 415 cycles (1.66 us).
+   The settling covers the two registers between the search and the oscillator, the loop's own
+   latency and the count's synchroniser. A count above the window length means the trial is
+   too fast and its bit is dropped. A trial code above the search ceiling (register 15) is
+   never applied and counts as too fast. The search keeps the code of its last window. That
+   window's count error e (counts, positive when fast) gives the starting fine code
+   32 - e x u, where u is register 14, the fitted fine units a count of a 128-cycle window (a
+   32-cycle count is weighted 4 times). A 32-cycle count can misjudge a band, so when that
+   fine code falls outside 0 to 63 the search steps one band that way and counts again over
+   128 cycles, at most twice. The result is then clamped to 0 to 63. The binary steps take
+   439 cycles (1.76 us) and each extra band 137 cycles.
 2. Divider alignment. After the search and after every band step the divider is held in reset
    for 4 cycles and released on a rising reference edge, so acquisition starts near zero phase
    error. The first decision after any release of the divider is dropped (`START_SKIP` = 1).
@@ -90,9 +94,10 @@ These are the figures a model of the loop needs from the logic.
 | lock | 32 quiet cycles in the tracking gear |
 | loss of lock | fine held at an end 16 cycles, or a count drift of 2 since tracking began |
 
-The ΣΔ dither keeps small fractions from stalling the lock detector. Without it, a fraction of
-0.02 repeats every 50 cycles and its runs reach 20 cycles. The dither changes the code by at
-most one unit more than the plain ΣΔ and leaves its mean unchanged.
+The ΣΔ dither keeps small fractions from stalling the lock detector. Without it, the idle
+pattern of a small fraction is a slow phase ramp whose runs of equal decisions outlast the quiet
+limit. The dither changes the code by at most one unit more than the plain ΣΔ and leaves its
+mean unchanged.
 
 ## Registers
 
@@ -162,8 +167,8 @@ target checks that port order.
 
 `benches/logic.py` (bench `logic`, no corners) builds `tests/rtl/logic_bench.cpp` with
 Verilator around the whole logic and runs it, then runs the Icarus reset test
-`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 10 s
-with two build jobs, most of it the Verilator build, and the 23 cases themselves 0.4 s.
+`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 s
+with two build jobs, most of it the Verilator build, and the 24 cases themselves 1.2 s.
 
 The behavioural loop works in the phase domain, one reference cycle at a time. The oscillator
 has 64 geometric bands spanning a ratio of 3.98, a fine range of 1.32 coarse steps and a
@@ -179,13 +184,14 @@ reached within 5 us of the enable unless its row says otherwise.
 
 | Case | What it checks | Result (logic bench, behavioural loop) |
 |---|---|---|
-| search_low_end | target at band 1.6 of 64, N = 22 | lock 2.60 us, band 2 |
-| search_high_end | target at band 61.4, N = 26 | lock 3.09 us, band 61 |
-| search_band_boundary | target half a band from the searched code | lock 3.01 us, band 31 |
+| search_low_end | target at band 1.6 of 64, N = 22 | lock 2.95 us, band 2 |
+| search_high_end | target at band 61.4, N = 26 | lock 2.56 us, band 61 |
+| search_band_boundary | target half a band from the searched code | lock 3.06 us, band 31 |
 | band_walk | presets one band low, fine at 32 (bound 12 us) | lock 5.80 us in the right band |
 | fine_near_end | settled fine 60 of 63, then a 1.3 MHz step in lock | band step to fine 12.7, lock held, fine moved 0.42 units |
-| target_0p9_step | target 0.9 of a step from band 30, 8 divider start phases | slowest lock 4.20 us |
-| relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.96 us and 3.50 us |
+| target_0p9_step | target 0.9 of a step from band 30, 8 divider phases at the first release | slowest lock 3.82 us |
+| search_sweep | 168 runs: targets 0.9 of a step above bands 10.9 to 52.9, every N, 8 phases | all in the best band or next to it, slowest lock 4.34 us |
+| relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.90 us and 2.94 us |
 | ladder_fraction_0p02 | code fraction 0.02, with no jitter and with 1 ps | lock 0.87 us and 0.54 us |
 | hold_2000 | random decisions, divider edge on the reference edge | 2000 cycles held, no loss of lock |
 | hold_100000 | as above | 100,000 cycles held, no loss of lock |
@@ -195,7 +201,7 @@ reached within 5 us of the enable unless its row says otherwise.
 | gear_shift_peak | ladder steps forced at limit-cycle peaks | 3 forced, lock 3.36 us, 2000 cycles held |
 | offset_500k | 500 kHz offset in tracking | peak phase error 38.8 ps, mean back to 0.0 ps |
 | integrator_ends | decisions held one way, then kp alternating at each end | codes 59 to 63 and 0 to 4, no wrap |
-| reset_mid_search | reset 150 cycles into the search | lock 2.39 us after the new enable |
+| reset_mid_search | reset 150 cycles into the search | lock 3.05 us after the new enable |
 | cal_50_offset | 50% input, detector offset 3% of the period | 50.00% after trim, 23 cycles |
 | cal_60_offset | 60% input, offset 3% | 50.10% (step 0.30%) |
 | cal_40_offset | 40% input, offset -3% | 50.20% (step 0.30%) |
@@ -206,6 +212,13 @@ reached within 5 us of the enable unless its row says otherwise.
 A case passes on the checks named in its code, and a failing case stays in the list. Setting
 `LOGIC_TRACE` prints the loop cycle by cycle, and a case name as the first argument runs the
 cases whose names contain it.
+
+The bands of the behavioural oscillator can overlap by as little as 1.1 coarse steps between
+neighbours, less than the oscillator's measured least overlap. In a sweep of 1680 such
+searches (not part of the bench), 4 did not lock within 5 us. The two examined had their target
+within 8 units of an end in both neighbouring bands, and acquisition overshoot held the fine
+code at an end long enough to step back and forth between them. The same sweep with
+neighbours overlapping by 1.27 steps or more locked every time.
 
 The tracking gear follows a frequency step of about 2.7 MHz at most at a 3 MHz fine step
 (its ki moves the oscillator 1.1 kHz a cycle against a phase range of half a reference period). A larger step,
