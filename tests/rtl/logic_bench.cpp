@@ -490,6 +490,29 @@ void supply_step_case() {
   test.note(fmt("loss of lock after %g cycles, ", seen) + "relock " + us(relock));
 }
 
+// target 0.69 of a coarse step above the centre of the preset band, past the fine bank's top
+void fine_end_0p69_case() {
+  if (!selected("fine_end_0p69")) return;
+  Case test("fine_end_0p69");
+  Bench bench(37);
+  bench.osc.place(target_of(2), 30.69, 1.32, 0.0, 37);
+  bench.reset();
+  Setup setup = preset_setup(bench, 2);
+  setup.coarse_preset = 30;
+  setup.fine_preset = 32;
+  configure(bench, setup);
+  const long taken = wait_lock(bench, LOCK_LIMIT);
+  bench.run(300);
+  const double level = bench.fine_level();
+  test.check(taken > 0, "no lock");
+  test.check(bench.top->coarse == 31 && level >= 8.0 && level <= 55.0,
+             fmt("coarse %g fine %.1f", bench.top->coarse, level));
+  bench.freq_offset = 1.3e6;
+  bench.run(3000);
+  test.check(bench.top->lock && bench.lol_events == 0 && bench.restarts == 0, "lock lost after a 1.3 MHz step");
+  test.note("lock " + us(taken) + fmt(" at coarse %g fine %.1f, held through a 1.3 MHz step", bench.top->coarse, level));
+}
+
 void ladder_fraction_case() {
   if (!selected("ladder_fraction")) return;
   Case test("ladder_fraction_0p02");
@@ -845,6 +868,7 @@ int main(int argc, char **argv) {
   search_case("search_band_boundary", 30.5, 1, 0.01, 13);
   band_walk_case();
   fine_near_end_case();
+  fine_end_0p69_case();
   start_phase_case();
   search_sweep_case();
   relock_case();

@@ -168,14 +168,15 @@ target checks that port order.
 `benches/logic.py` (bench `logic`, no corners) builds `tests/rtl/logic_bench.cpp` with
 Verilator around the whole logic and runs it, then runs the Icarus reset test
 `tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 s
-with two build jobs, most of it the Verilator build, and the 24 cases themselves 1.2 s.
+with two build jobs, most of it the Verilator build, and the 25 cases themselves 1.2 s.
 
 The behavioural loop works in the phase domain, one reference cycle at a time. The oscillator
 has 64 geometric bands spanning a ratio of 3.98, a fine range of 1.32 coarse steps and a
 random band offset of up to 0.1 of a coarse step (fine step 2.5 to 3.1 MHz near the target).
 The divider counts oscillator phase and starts its first edge a divider period after release.
 The detector adds 1 ps rms of Gaussian jitter from a fixed seed, and new codes reach the
-oscillator one cycle after the edge that sets them.
+oscillator one cycle after the edge that sets them, so a decision about one reference edge
+moves the oscillator two edges later (D = 2).
 The corrector model has a tuner of 0.15% of duty a code (0.30% on its wide range), a detector
 offset given as a pulse-width share of the period, and a `both_high` level that rises with the
 resistance code. The bench writes acquisition gains of kp 3 (0x30) and ki 0.375 (0x33), which
@@ -189,6 +190,7 @@ reached within 5 us of the enable unless its row says otherwise.
 | search_band_boundary | target half a band from the searched code | lock 3.06 us, band 31 |
 | band_walk | presets one band low, fine at 32 (bound 12 us) | lock 5.80 us in the right band |
 | fine_near_end | settled fine 60 of 63, then a 1.3 MHz step in lock | band step to fine 12.7, lock held, fine moved 0.42 units |
+| fine_end_0p69 | target 0.69 of a step above the preset band's centre, then a 1.3 MHz step | lock 1.42 us at band 31 fine 16.9, held |
 | target_0p9_step | target 0.9 of a step from band 30, 8 divider phases at the first release | slowest lock 3.82 us |
 | search_sweep | 168 runs: targets 0.9 of a step above bands 10.9 to 52.9, every N, 8 phases | all in the best band or next to it, slowest lock 4.34 us |
 | relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.90 us and 2.94 us |
@@ -219,6 +221,12 @@ searches (not part of the bench), 4 did not lock within 5 us. The two examined h
 within 8 units of an end in both neighbouring bands, and acquisition overshoot held the fine
 code at an end long enough to step back and forth between them. The same sweep with
 neighbours overlapping by 1.27 steps or more locked every time.
+
+With one more cycle of latency (D = 3), band_walk misses its 12 us and lol_fine_end does
+not relock within 5 us, because a target 15 to 20 units outside the band the loop starts in
+leaves the acquisition gear beating without holding the fine code at an end. With D = 4 most
+cases fail. The loop's own latency is about one cycle less than the bench's, and the
+transistor loop's measured D decides which applies.
 
 The tracking gear follows a frequency step of about 2.7 MHz at most at a 3 MHz fine step
 (its ki moves the oscillator 1.1 kHz a cycle against a phase range of half a reference period). A larger step,
