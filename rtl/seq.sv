@@ -91,7 +91,7 @@ module seq #(
 
   // Gear g below the last takes the acquisition gains with kp halved and ki quartered g
   // times, and the last gear takes the tracking registers. A gear whose shift would pass 15
-  // is never used: the ladder goes from the gear before it straight to tracking.
+  // is never used, and the ladder goes from the gear before it straight to tracking.
   logic [3:0] last_gear;
   assign last_gear = (n_gears == 4'd0) ? 4'd0 : n_gears - 4'd1;
 
