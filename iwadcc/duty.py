@@ -1,6 +1,6 @@
 import numpy as np
 
-from .measure import MeasureError, crossings
+from .measure import MeasureError, crossings, pulse_widths
 
 
 def transition_times(time, value, low, high, edge="rise"):
@@ -58,3 +58,90 @@ def largest_step_near(duties, center=0.5, window=0.05):
 def is_monotonic(duties):
     steps = code_steps(duties)
     return bool(np.all(steps >= 0) or np.all(steps <= 0))
+
+
+def pulse_width_difference(time, value, level, period):
+    """Mean high time less mean low time over whole pulses, as a share of PERIOD."""
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    highs, lows = pulse_widths(time, value, level)
+    if len(highs) < 3 or len(lows) < 3:
+        raise MeasureError(f"{len(highs)} high and {len(lows)} low pulses found, 3 of each needed")
+    return float((np.mean(highs) - np.mean(lows)) / period)
+
+
+BUSES = {"r": 5, "tn": 6, "tp": 6}
+BITS = ("rp", "rn", "swap", "cal_en", "done", "busy", "duty_low", "duty_high")
+
+
+def decode_trace(time, signals, edges, level, after=1e-9, before=0.2e-9):
+    """The logic's view at each reference edge: its outputs AFTER the edge, dec and both_high just BEFORE it."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must be a sorted 1-d array")
+    needed = [f"{bus}{bit}" for bus, width in BUSES.items() for bit in range(width)] + list(BITS) + ["dec", "both_high"]
+    missing = [name for name in needed if name not in signals]
+    if missing:
+        raise MeasureError(f"trace lacks {', '.join(missing)}")
+    if edges[0] - before < time[0] or edges[-1] + after > time[-1]:
+        raise MeasureError("trace does not cover every edge")
+
+    def bit(name, at):
+        return int(np.interp(at, time, signals[name]) > level)
+
+    trace = []
+    for edge in edges:
+        state = {bus: sum(bit(f"{bus}{index}", edge + after) << index for index in range(width))
+                 for bus, width in BUSES.items()}
+        state.update({name: bit(name, edge + after) for name in BITS})
+        state["range"] = state["rp"] << 1 | state["rn"]
+        state["dec"] = bit("dec", edge - before)
+        state["both_high"] = bit("both_high", edge - before)
+        trace.append(state)
+    return trace
+
+
+class Calibration:
+    """What one calibration did, read from its trace: the SAR steps, each search's end code (tn
+    positive, tp negative), the averaged codes and the flags."""
+
+    WARM = 1
+    SAR_STEPS = 5
+    SEARCH_STEPS = 16
+
+    def __init__(self, sar_log, r, code_a, code_b, tn, tp, tuner_range, duty_low, duty_high):
+        self.sar_log = sar_log
+        self.r = r
+        self.code_a, self.code_b = code_a, code_b
+        self.tn, self.tp = tn, tp
+        self.tuner_range = tuner_range
+        self.duty_low, self.duty_high = duty_low, duty_high
+
+    @classmethod
+    def from_trace(cls, trace, start):
+        first_trial = start + cls.WARM
+        duty_start = first_trial + cls.SAR_STEPS + 1
+        final = duty_start + cls.SEARCH_STEPS
+        if len(trace) <= final:
+            raise MeasureError(f"trace holds {len(trace)} edges, {final + 1} needed")
+        if not trace[start]["cal_en"] or not trace[final - 1]["cal_en"] or trace[final]["cal_en"]:
+            raise MeasureError("cal_en is not high from the start edge to the last search step")
+        if not trace[final]["done"]:
+            raise MeasureError("done is not high after the last search step")
+
+        sar_log = [(trace[edge]["r"], trace[edge + 1]["both_high"]) for edge in range(first_trial, first_trial + cls.SAR_STEPS)]
+        codes = []
+        for search in (0, 1):
+            sign_edge = duty_start + search
+            if trace[sign_edge]["swap"] != search:
+                raise MeasureError(f"swap is {trace[sign_edge]['swap']} in search {search}")
+            high_first = trace[sign_edge + 1]["dec"] ^ search
+            last = duty_start + 14 + search
+            state = trace[last]
+            trial = state["tp"] if high_first else state["tn"]
+            kept = (trace[last + 1]["dec"] ^ state["swap"]) == high_first
+            end = trial if kept else trial - 1
+            codes.append(-end if high_first else end)
+        closing = trace[final]
+        return cls(sar_log, closing["r"], codes[0], codes[1], closing["tn"], closing["tp"], closing["range"],
+                   bool(closing["duty_low"]), bool(closing["duty_high"]))

@@ -3,7 +3,8 @@
 .subckt corrector vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0
 + refo cal_en r4 r3 r2 r1 r0 swap clk_out dec both_high
 
-xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 tuned dcc_tuner
+* range legs held off (rp, rn low) until the top level carries tuner_range
+xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 vss vss tuned dcc_tuner
 xbuf vdd vss tuned clk_out outbuf
 
 * detector, static while cal_en is low

@@ -1,7 +1,16 @@
 import numpy as np
 import pytest
 
-from iwadcc.duty import code_steps, delays, is_monotonic, largest_step_near, transition_times
+from iwadcc.duty import (
+    Calibration,
+    code_steps,
+    decode_trace,
+    delays,
+    is_monotonic,
+    largest_step_near,
+    pulse_width_difference,
+    transition_times,
+)
 from iwadcc.measure import MeasureError
 
 
@@ -58,3 +67,100 @@ def test_monotonic():
     assert is_monotonic([0.3, 0.4, 0.4, 0.5])
     assert is_monotonic([0.5, 0.4, 0.3])
     assert not is_monotonic([0.3, 0.5, 0.4])
+
+
+def test_pulse_width_difference_sign_and_size():
+    period = 160e-12
+    time, value = trapezoid(period, 0.55 * period, 10e-12, 10e-12, 3e-9)
+    assert pulse_width_difference(time, value, 0.35, period) == pytest.approx(0.10, abs=0.003)
+    assert pulse_width_difference(time, 0.7 - value, 0.35, period) == pytest.approx(-0.10, abs=0.003)
+
+
+def test_pulse_width_difference_needs_whole_pulses():
+    period = 160e-12
+    time, value = trapezoid(period, 0.5 * period, 10e-12, 10e-12, 0.3e-9)
+    with pytest.raises(MeasureError):
+        pulse_width_difference(time, value, 0.35, period)
+    with pytest.raises(MeasureError):
+        pulse_width_difference(time, np.full_like(time, 0.7), 0.35, period)
+
+
+def steps(edges, values, span, step=10e-12):
+    """A logic line: VALUES[k] from 50 ps after EDGES[k]."""
+    time = np.arange(0.0, span, step)
+    value = np.zeros_like(time)
+    for edge, level in zip(edges, values):
+        value[time >= edge + 50e-12] = 0.7 * level
+    return time, value
+
+
+def test_decode_trace_reads_codes_after_and_decisions_before_each_edge():
+    edges = [1e-9, 5e-9]
+    signals = {}
+    for name in [f"r{i}" for i in range(5)] + [f"tn{i}" for i in range(6)] + [f"tp{i}" for i in range(6)]:
+        signals[name] = np.zeros(1000)
+    time, signals["tn3"] = steps(edges, [1, 0], 10e-9)
+    _, signals["tp0"] = steps(edges, [0, 1], 10e-9)
+    _, signals["r4"] = steps(edges, [1, 1], 10e-9)
+    for name in ("rp", "rn", "swap", "cal_en", "done", "busy", "duty_low", "duty_high", "both_high"):
+        signals[name] = np.zeros_like(time)
+    # dec rises between the edges, so the first edge reads 0 and the second 1
+    signals["dec"] = np.where(time > 3e-9, 0.7, 0.0)
+    signals = {name: value if value.shape == time.shape else np.zeros_like(time) for name, value in signals.items()}
+    trace = decode_trace(time, signals, edges, 0.35)
+    assert [(state["tn"], state["tp"], state["r"]) for state in trace] == [(8, 0, 16), (0, 1, 16)]
+    assert [state["dec"] for state in trace] == [0, 1]
+
+
+def test_decode_trace_fails_on_a_missing_line_or_short_trace():
+    time = np.linspace(0, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        decode_trace(time, {"dec": time}, [1e-9], 0.35)
+    names = [f"r{i}" for i in range(5)] + [f"tn{i}" for i in range(6)] + [f"tp{i}" for i in range(6)]
+    names += ["rp", "rn", "swap", "cal_en", "done", "busy", "duty_low", "duty_high", "dec", "both_high"]
+    with pytest.raises(MeasureError):
+        decode_trace(time, {name: np.zeros(100) for name in names}, [9.5e-9], 0.35)
+
+
+def blank_trace(length):
+    keys = ("r", "tn", "tp", "range", "rp", "rn", "swap", "cal_en", "done", "busy", "duty_low", "duty_high", "dec",
+            "both_high")
+    return [{key: 0 for key in keys} for _ in range(length)]
+
+
+def calibration_trace(high_a, high_b, trial_a, kept_a, trial_b, kept_b):
+    """Start on edge 2: the P side for a search that first sees the duty high, its last trial and whether
+    the last decision kept it."""
+    trace = blank_trace(26)
+    for edge in range(2, 25):
+        trace[edge]["cal_en"] = 1
+    duty_start = 2 + 1 + 5 + 1
+    for search, high, trial, kept in ((0, high_a, trial_a, kept_a), (1, high_b, trial_b, kept_b)):
+        trace[duty_start + search]["swap"] = search
+        trace[duty_start + search + 1]["dec"] = high ^ search
+        last = trace[duty_start + 14 + search]
+        last["swap"] = search
+        last["tp" if high else "tn"] = trial
+        trace[duty_start + 15 + search]["dec"] = (high if kept else 1 - high) ^ search
+    trace[25]["done"] = 1
+    return trace
+
+
+def test_calibration_codes_in_both_swap_states():
+    calibration = Calibration.from_trace(calibration_trace(1, 1, 21, True, 25, False), 2)
+    assert (calibration.code_a, calibration.code_b) == (-21, -24)
+    calibration = Calibration.from_trace(calibration_trace(0, 1, 9, False, 3, True), 2)
+    assert (calibration.code_a, calibration.code_b) == (8, -3)
+
+
+def test_calibration_fails_without_done_or_with_cal_en_left_high():
+    trace = calibration_trace(1, 1, 21, True, 25, False)
+    trace[25]["done"] = 0
+    with pytest.raises(MeasureError):
+        Calibration.from_trace(trace, 2)
+    trace = calibration_trace(1, 1, 21, True, 25, False)
+    trace[25]["cal_en"] = 1
+    with pytest.raises(MeasureError):
+        Calibration.from_trace(trace, 2)
+    with pytest.raises(MeasureError):
+        Calibration.from_trace(blank_trace(10), 2)

@@ -1,0 +1,27 @@
+# corrector bench: calibration on transistors with dcc_cal co-simulated
+DCC_SO   := build/cosim/dcc_cosim.so
+DCC_WORK := build/cosim/dcc_work
+
+.PHONY: dcc dcc-phase
+
+$(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
+	rm -rf $(DCC_WORK) $@
+	mkdir -p $(DCC_WORK)
+	ln -s $(abspath rtl/cosim/dcc_cosim.sv) $(DCC_WORK)/dcc_cosim.v
+	cd $(DCC_WORK) && ngspice -- vlnggen -sv -j 0 --top-module dcc_cosim dcc_cosim.v $(abspath rtl/dcc_cal.sv) \
+	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
+	@test -f $(DCC_WORK)/dcc_cosim.so || { tail -30 $(DCC_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
+	@tr -d ' ' < $(DCC_WORK)/dcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
+	  | grep -qx 'VL_DATA(,dout,24,0) ' || { echo "unexpected output port"; exit 1; }
+	mv $(DCC_WORK)/dcc_cosim.so $@
+
+# one calibration from 40% and one from 60% input duty, mismatch drawn from SEED
+dcc: choice netlists $(DCC_SO)
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED)
+
+# the same with the reference phase stepped over one clock period
+dcc-phase: choice netlists $(DCC_SO)
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4
+
+# make build carries the calibration library with the loop's
+cosim: $(DCC_SO)

@@ -1,0 +1,54 @@
+import re
+
+import pytest
+
+from benches import dcc
+from iwadcc import corners
+
+
+@pytest.fixture(scope="module")
+def deck_text():
+    return dcc.deck(corners.corner("ff"), 0.4, 0.0, 7)
+
+
+def test_every_transistor_carries_a_mismatch_draw(deck_text):
+    devices = [line for line in deck_text.splitlines() if line[:1] and line[:1] in "nN"]
+    assert len(devices) > 150
+    assert all("delvtrand={agauss(0, vth_sigma, 1)}" in line for line in devices)
+    assert deck_text.splitlines()[1] == ".option seed=7"
+
+
+def test_every_control_line_comes_through_a_drawn_inverter(deck_text):
+    drivers = re.findall(r"^xdrv_(\w+) vdd vss (\w+)_a (\w+) drive$", deck_text, re.M)
+    assert sorted(name for name, _, _ in drivers) == sorted(dcc.CONTROLS)
+    assert all(name == source == line for name, source, line in drivers)
+    tuner = re.search(r"^xtuner (.*) dcc_tuner$", deck_text, re.M).group(1).split()
+    detector = re.search(r"^xdet (.*) dcc_detector$", deck_text, re.M).group(1).split()
+    for line in dcc.CONTROLS:
+        assert line in tuner + detector or line == "cal_en"
+
+
+def test_every_bridge_and_gate_delay_is_explicit(deck_text):
+    models = re.findall(r"^\.model (\w+) (\w+) (.*)$", deck_text, re.M)
+    kinds = {kind: rest for _, kind, rest in models}
+    assert set(kinds) == {"adc_bridge", "dac_bridge", "d_inverter", "d_cosim"}
+    assert "rise_delay=1e-11" in kinds["adc_bridge"] and "fall_delay=1e-11" in kinds["adc_bridge"]
+    assert "t_rise=1e-11" in kinds["dac_bridge"] and "t_fall=1e-11" in kinds["dac_bridge"]
+    assert "rise_delay=5e-12" in kinds["d_inverter"] and "fall_delay=5e-12" in kinds["d_inverter"]
+    assert "delay=1.5e-11" in kinds["d_cosim"]
+
+
+def test_the_clock_runs_at_the_corner_frequency_and_duty():
+    text = dcc.deck(corners.corner("ss"), 0.6, 0.0, 1)
+    period = 1 / 6.5e9
+    source = re.search(r"^vtap tap_src 0 pulse\(0 \S+ 0 (\S+) (\S+) (\S+) (\S+)\)$", text, re.M)
+    edge, _, high, repeat = (float(value) for value in source.groups())
+    assert repeat == pytest.approx(period, rel=1e-4)
+    assert (high + edge) / repeat == pytest.approx(0.6, rel=1e-3)
+
+
+def test_an_unknown_corner_or_seed_fails():
+    with pytest.raises(corners.CornerError):
+        dcc.main(["--corner", "nokit"])
+    with pytest.raises(corners.CornerError):
+        dcc.main(["--corner", "tt", "--seed", "0"])
