@@ -177,12 +177,13 @@ def tracking_gains(k_dco, f_osc, sigma, latency, target=6e6):
     return best[1], best[2]
 
 
-def loop_gains(k_dco, f_osc, sigma, latency, acquisition_hz=4.5e6, start_gear=0, target=6e6):
-    """Register set: the acquisition gear moves the oscillator by ACQUISITION_HZ a decision, the ladder
-    halves kp down to the tracking gear."""
-    acquisition = Gains.for_fine_step(k_dco, acquisition_hz=acquisition_hz, start_gear=start_gear)
+def loop_gains(k_dco, f_osc, sigma, latency, acquisition_kp=8.0, acquisition_ratio=16, start_gear=0, target=6e6):
+    """Register set: the acquisition gear has kp of ACQUISITION_KP fine units and ki a sixteenth of it,
+    so the spiral of a one-count start closes within about fifty cycles in the phase-domain loop; the
+    ladder then halves kp down to the tracking gear."""
+    kp_acq = Gains.register(acquisition_kp)
+    ki_acq = Gains.register(Gains.value(kp_acq) / acquisition_ratio)
     kp_trk, ki_trk = tracking_gains(k_dco, f_osc, sigma, latency, target)
-    steps = round(math.log2(Gains.value(acquisition.kp_acq) / Gains.value(kp_trk)))
+    steps = round(math.log2(Gains.value(kp_acq) / Gains.value(kp_trk)))
     n_gears = min(max(steps + 1, 2), 15)
-    return Gains(kp_acq=acquisition.kp_acq, ki_acq=acquisition.ki_acq, kp_trk=kp_trk, ki_trk=ki_trk,
-                 start_gear=start_gear, n_gears=n_gears)
+    return Gains(kp_acq=kp_acq, ki_acq=ki_acq, kp_trk=kp_trk, ki_trk=ki_trk, start_gear=start_gear, n_gears=n_gears)

@@ -1,4 +1,5 @@
 import json
+import re
 import time
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
@@ -29,6 +30,11 @@ class Fit:
     vnominal: float = 0.7
     offset: float = 0.0
     divider_delay: float = 50e-12
+
+    def scaled(self, factor):
+        """The same oscillator with every period multiplied by FACTOR."""
+        return replace(self, p0=self.p0 * factor, p1=self.p1 * factor, p2=self.p2 * factor,
+                       q0=self.q0 * factor, q1=self.q1 * factor)
 
     def frequency(self, coarse, fine):
         return 1 / (self.p0 + self.p1 * coarse + self.p2 * coarse ** 2 + (self.q0 + self.q1 * coarse) * fine)
@@ -75,6 +81,8 @@ class ModelSetup:
     cosim: Path = loopdeck.COSIM
     dco_osdi: Path = loopdeck.DCO_OSDI
     record: str = "model.txt"
+    fine_per_count: int = 0x50
+    stop_on_lock: bool = False
 
     @property
     def n_div(self):
@@ -83,8 +91,8 @@ class ModelSetup:
     def writes(self):
         """Register writes as (address, data); the last one enables the loop."""
         control = loopdeck.NSEL[self.n_div] << 3 | (0 if self.search else 0x20)
+        # the bypass restarts on its write, so it is written last and runs whole after the enable
         return [
-            (13, self.bias_cycles),
             (0, control),
             (1, self.coarse),
             (2, self.fine),
@@ -93,6 +101,8 @@ class ModelSetup:
             (5, self.gains.ki_acq),
             (6, self.gains.kp_trk),
             (7, self.gains.ki_trk),
+            (14, self.fine_per_count),
+            (13, self.bias_cycles),
             (0, control | 1),
         ]
 
@@ -107,7 +117,7 @@ class ModelSetup:
     def release_edge(self):
         """Earliest reference edge on which the divider can be released: after the enabling write
         and after the bias bypass, which the write to register 13 restarts."""
-        return max(self.enable_edge() + 1, 3 + 2 + self.bias_cycles)
+        return max(self.enable_edge() + 1, self.enable_edge() + 1 + self.bias_cycles)
 
 
 def setup_for(corner, fit, coarse, fine, gains, **changes):
@@ -225,6 +235,8 @@ def deck(setup):
         "option method=trap",
         "save " + " ".join(f"v({n})" for n in PROBES),
     ]
+    if setup.stop_on_lock:
+        lines.append(f"stop when v(lock) > {vdd / 2:g}")
     lines.append(f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic")
     lines += [
         f"wrdata {setup.record} " + " ".join(f"v({n})" for n in PROBES),
@@ -240,8 +252,26 @@ def simulate(setup, folder, log_name="model", timeout=1800):
     """Runs one model deck; returns the recorded columns and the run time in seconds."""
     folder = Path(folder)
     began = time.time()
-    loopdeck.run(deck(setup), folder, timeout=timeout, log_name=log_name, record=setup.record)
+    for name in (f"{log_name}.log", setup.record):
+        (folder / name).unlink(missing_ok=True)
+    try:
+        log = spice.run(deck(setup), folder, timeout=timeout, log_name=log_name)
+    except spice.SimulationError:
+        # a stop on lock is the one fault line allowed
+        path = folder / f"{log_name}.log"
+        if not setup.stop_on_lock or not path.exists():
+            raise
+        log = path.read_text()
+        faults = [line for line in log.splitlines() if spice.LOG_FAULTS.search(line)
+                  and not spice.LOG_BENIGN.search(line) and not INTERRUPTED.match(line)]
+        if faults:
+            raise
+    if loopdeck.DONE not in log:
+        raise spice.SimulationError(f"{log_name}: the deck did not reach its last line")
     return spice.load_wrdata(folder / setup.record), time.time() - began
+
+
+INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
 
 
 def edges(data, setup, name):
@@ -297,7 +327,7 @@ def step_response(setup, error, cycles, folder):
         anchor += errors[0] - error
     if errors.size < cycles:
         raise lock.LockError(f"{errors.size} comparisons recorded, {cycles} needed")
-    return errors[:cycles]
+    return errors[:cycles], data, run
 
 
 def moving_average(values, width=4):

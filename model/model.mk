@@ -9,3 +9,14 @@ $(DCO_OSDI): $(DCO_VA) model/model.mk
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf did not write $@"; exit 1; }
+
+.PHONY: fit model
+FIT_JSON = build/runs/fit/$(CORNER)/fit.json
+
+fit: choice netlists
+	$(PYTHON) -m iwadcc.fit --corner $(CORNER) $(N_ARG)
+
+# the model runs from the last fit at this corner; the model bench under signoff measures its own
+model: choice osdi cosim
+	@test -s $(FIT_JSON) || { echo "no fit at corner $(CORNER): run make fit CORNER=$(CORNER) first"; exit 1; }
+	$(PYTHON) -m benches.model --corner $(CORNER) $(N_ARG) --fit $(FIT_JSON)
