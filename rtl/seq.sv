@@ -136,6 +136,17 @@ module seq #(
   assign near_low  = fine_level < 6'd8;
   assign near_high = fine_level > 6'd55;
 
+  // In acquisition two slips of the divider count, with the fine code in the outer third
+  // that way, also step the band. A beating loop does not always hold the fine code at an
+  // end, and the count tells which way the target lies.
+  logic signed [CW:0] drift;
+  logic               slow_slips, fast_slips;
+  slip_count #(.CW(CW)) u_slips (
+    .clk, .rst_n, .active(state == S_RUN && !tracking), .count, .drift
+  );
+  assign slow_slips = drift <= -2 && fine_level > 6'd47;
+  assign fast_slips = drift >= 2 && fine_level < 6'd16;
+
   // gear ladder, lock and loss of lock
   logic ladder_step, lock_hit, lol_event, ladder_clear;
 
@@ -156,9 +167,11 @@ module seq #(
   // units of an end in both bands and would otherwise step back and forth.
   logic band_up, band_down, band_step, gear_step, near_used;
   assign band_up   = state == S_RUN && !tracking && coarse < ceiling
-                   && ((walk_held && fine_level == 6'd63) || (ladder_step && near_high && !near_used));
+                   && ((walk_held && fine_level == 6'd63) || slow_slips
+                       || (ladder_step && near_high && !near_used));
   assign band_down = state == S_RUN && !tracking && coarse != 6'd0
-                   && ((walk_held && fine_level == 6'd0) || (ladder_step && near_low && !near_used));
+                   && ((walk_held && fine_level == 6'd0) || fast_slips
+                       || (ladder_step && near_low && !near_used));
   assign band_step = band_up || band_down;
   assign gear_step = state == S_RUN && ladder_step && !band_step;
   assign ladder_clear = band_step || gear_step || lol_event;

@@ -17,6 +17,7 @@ that is lost).
 | `div_count.sv` | Gray count of `div` edges, read on the falling reference edge |
 | `lock_detect.sv` | run-length quiet test that steps the ladder and asserts lock |
 | `lol_detect.sv` | loss of lock from the count and from the fine code held at an end |
+| `slip_count.sv` | divider count against the reference count in acquisition |
 | `pi_filter.sv` | PI filter, Q6.15 integrator, dithered first-order ΣΔ |
 | `thermometer.sv` | 6-bit code to 63 lines |
 | `dcc_cal.sv` | corrector calibration (its own description is in the file) |
@@ -57,7 +58,11 @@ and fine codes follow their presets and the divider is held in reset.
    3 cycles). After 16 quiet cycles the ladder steps down one gear. Runs continue across a gear
    step, so a long run cut by the step still clears the count.
 4. Band walk. Below the tracking gear, an integrator held at fine 0 or 63 for 16 cycles steps
-   the coarse code one band that way. Once a search, a ladder step with the integrator within
+   the coarse code one band that way. So does a drift of two divider counts from the reference
+   count (summed over 64-cycle windows from the start of acquisition) while the integrator is
+   in the outer third of the bank on the side the drift points to (below 16 when fast, above
+   47 when slow), because a loop beating against a target outside its band does not always
+   hold the fine code at an end. Once a search, a ladder step with the integrator within
    8 units of an end (below 8 or above 55) is replaced by a band step towards that end. After a
    band step fine starts at 16 (band up) or 47 (band down), the divider is realigned and the
    ladder restarts at the start gear. The coarse code never passes 0 or the ceiling.
@@ -93,6 +98,7 @@ These are the figures a model of the loop needs from the logic.
 | ladder step | 16 quiet cycles, a run of equal decisions at most 9 long |
 | lock | 32 quiet cycles in the tracking gear |
 | loss of lock | fine held at an end 16 cycles, or a count drift of 2 since tracking began |
+| band walk | fine held at an end 16 cycles, or a count drift of 2 with fine in the outer third |
 
 The ΣΔ dither keeps small fractions from stalling the lock detector. Without it, the idle
 pattern of a small fraction is a slow phase ramp whose runs of equal decisions outlast the quiet
@@ -167,7 +173,7 @@ target checks that port order.
 
 `benches/logic.py` (bench `logic`, no corners) builds `tests/rtl/logic_bench.cpp` with
 Verilator around the whole logic and runs it, then runs the Icarus reset test
-`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 s
+`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 to 18 s
 with two build jobs, most of it the Verilator build, and the 25 cases themselves 1.2 s.
 
 The behavioural loop works in the phase domain, one reference cycle at a time. The oscillator
@@ -188,9 +194,9 @@ reached within 5 us of the enable unless its row says otherwise.
 | search_low_end | target at band 1.6 of 64, N = 22 | lock 2.95 us, band 2 |
 | search_high_end | target at band 61.4, N = 26 | lock 2.56 us, band 61 |
 | search_band_boundary | target half a band from the searched code | lock 3.06 us, band 31 |
-| band_walk | presets one band low, fine at 32 (bound 12 us) | lock 5.80 us in the right band |
+| band_walk | presets one band low, fine at 32 (bound 12 us) | lock 2.48 us in the right band |
 | fine_near_end | settled fine 60 of 63, then a 1.3 MHz step in lock | band step to fine 12.7, lock held, fine moved 0.42 units |
-| fine_end_0p69 | target 0.69 of a step above the preset band's centre, then a 1.3 MHz step | lock 1.42 us at band 31 fine 16.9, held |
+| fine_end_0p69 | target 0.69 of a step above the preset band's centre, then a 1.3 MHz step | lock 0.95 us at band 31 fine 16.9, held |
 | target_0p9_step | target 0.9 of a step from band 30, 8 divider phases at the first release | slowest lock 3.82 us |
 | search_sweep | 168 runs: targets 0.9 of a step above bands 10.9 to 52.9, every N, 8 phases | all in the best band or next to it, slowest lock 4.34 us |
 | relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.90 us and 2.94 us |
@@ -198,7 +204,7 @@ reached within 5 us of the enable unless its row says otherwise.
 | hold_2000 | random decisions, divider edge on the reference edge | 2000 cycles held, no loss of lock |
 | hold_100000 | as above | 100,000 cycles held, no loss of lock |
 | lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, relock 0.80 us |
-| lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock in the next band |
+| lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock 3.03 us in the next band |
 | supply_step_1mv | 13.4 MHz step in lock (about 1 mV) | loss of lock after 756 cycles, relock 0.61 us |
 | gear_shift_peak | ladder steps forced at limit-cycle peaks | 3 forced, lock 3.36 us, 2000 cycles held |
 | offset_500k | 500 kHz offset in tracking | peak phase error 38.8 ps, mean back to 0.0 ps |
@@ -222,11 +228,11 @@ within 8 units of an end in both neighbouring bands, and acquisition overshoot h
 code at an end long enough to step back and forth between them. The same sweep with
 neighbours overlapping by 1.27 steps or more locked every time.
 
-With one more cycle of latency (D = 3), band_walk misses its 12 us and lol_fine_end does
-not relock within 5 us, because a target 15 to 20 units outside the band the loop starts in
-leaves the acquisition gear beating without holding the fine code at an end. With D = 4 most
-cases fail. The loop's own latency is about one cycle less than the bench's, and the
-transistor loop's measured D decides which applies.
+With one more cycle of latency (D = 3) every case still passes, and that sweep misses 2
+of 1680 targets with neighbouring bands overlapping by 1.27 steps or more. With D = 4 most
+cases fail, because the acquisition gains (kp/ki = 8) no longer settle. The loop's own latency
+is about one cycle less than the bench's, and the transistor loop's measured D decides which
+applies.
 
 The tracking gear follows a frequency step of about 2.7 MHz at most at a 3 MHz fine step
 (its ki moves the oscillator 1.1 kHz a cycle against a phase range of half a reference period). A larger step,
