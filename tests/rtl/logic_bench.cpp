@@ -574,9 +574,11 @@ void slip_case() {
   bench.slip(2.0, 20);
   const long seen = bench.run_until(700, [&] { return bench.top->lol; });
   test.check(seen > 0, "a two-count slip raised no loss of lock");
+  const long divider_reset = bench.run_until(3, [&] { return !bench.top->div_rst_n; });
+  test.check(divider_reset > 0, "loss of lock did not reset the divider");
   const long relock = wait_lock(bench, LOCK_LIMIT);
   test.check(relock > 0, "no relock after the slip");
-  test.note(fmt("one count ignored, two counts seen after %g cycles, ", seen) + "relock " + us(relock));
+  test.note(fmt("one count ignored, two counts seen after %g cycles, divider reset, ", seen) + "relock " + us(relock));
 }
 
 void fine_end_lol_case() {
