@@ -203,7 +203,7 @@ reached within 5 us of the enable unless its row says otherwise.
 | ladder_fraction_0p02 | code fraction 0.02, with no jitter and with 1 ps | lock 0.87 us and 0.54 us |
 | hold_2000 | random decisions, divider edge on the reference edge | 2000 cycles held, no loss of lock |
 | hold_100000 | as above | 100,000 cycles held, no loss of lock |
-| lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, relock 0.80 us |
+| lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, divider reset, relock 0.80 us |
 | lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock 3.03 us in the next band |
 | supply_step_1mv | 13.4 MHz step in lock (about 1 mV) | loss of lock after 756 cycles, relock 0.61 us |
 | gear_shift_peak | ladder steps forced at limit-cycle peaks | 3 forced, lock 3.36 us, 2000 cycles held |
