@@ -173,7 +173,7 @@ target checks that port order.
 
 `benches/logic.py` (bench `logic`, no corners) builds `tests/rtl/logic_bench.cpp` with
 Verilator around the whole logic and runs it, then runs the Icarus reset test
-`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 to 18 s
+`tests/rtl/tb_reset.sv`. It prints `failures`, `cases` and `unknown_outputs`. It took 13 to 19 s
 with two build jobs, most of it the Verilator build, and the 25 cases themselves 1.2 s.
 
 The behavioural loop works in the phase domain, one reference cycle at a time. The oscillator
