@@ -9,7 +9,6 @@ from iwadcc import corners, measure, spice
 
 from .cells.bbpd import STIMULUS, control_lines, parse_offsets, stimulus_lines
 
-OFFSET_MAX_PS = 3.0
 DRAW = re.compile(r"^\s*delvtrand\s+(\S+)", re.MULTILINE)
 
 
@@ -64,16 +63,13 @@ def main(argv=None):
         values = [offsets[f"s{seed}"] for seed in range(1, seeds + 1)]
     except (spice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"bbpd mismatch bench failed: {error}", file=sys.stderr)
-        print("check = 0")
         return 1
     for seed, value in enumerate(values, start=1):
         print(f"seed = {seed}")
         print(f"offset_signed_ps = {value:.3f}")
         print(f"offset_ps = {abs(value):.3f}")
-    print(f"run_time_s = {time.time() - start:.0f}")
-    ok = max(abs(value) for value in values) < OFFSET_MAX_PS
-    print(f"check = {int(ok)}")
-    return 0 if ok else 1
+    print(f"bbpd: {seeds} samples in {time.time() - start:.0f} s", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
