@@ -398,336 +398,375 @@ C {devices/lab_pin.sym} 40 1500 0 0 {name=l256 lab=vss}
 T {1 fin: forces d0 low in reset} 60 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 420 1500 0 0 {name=N65 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 440 1470 0 0 {name=l257 lab=d0}
-C {devices/lab_pin.sym} 400 1500 0 0 {name=l258 lab=q5}
-C {devices/lab_pin.sym} 440 1530 0 0 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 400 1500 0 0 {name=l258 lab=q3}
+C {devices/lab_pin.sym} 440 1530 0 0 {name=l259 lab=fb_a}
 C {devices/lab_pin.sym} 460 1500 0 0 {name=l260 lab=vss}
-T {1 fin: the Johnson feedback} 480 1490 0 0 0.2 0.2 {}
+T {1 fin: ends the low run of q0} 480 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 840 1500 0 0 {name=N66 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 860 1470 0 0 {name=l261 lab=d0}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l262 lab=q4b}
-C {devices/lab_pin.sym} 860 1530 0 0 {name=l263 lab=d0_down1}
+C {devices/lab_pin.sym} 860 1470 0 0 {name=l261 lab=fb_a}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l262 lab=q5}
+C {devices/lab_pin.sym} 860 1530 0 0 {name=l263 lab=vss}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l264 lab=vss}
-T {1 fin: odd-length tap, divide by 11} 900 1490 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1260 1500 0 0 {name=N67 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 1470 0 0 {name=l265 lab=d0_down1}
-C {devices/lab_pin.sym} 1240 1500 0 0 {name=l266 lab=nsel1b}
-C {devices/lab_pin.sym} 1280 1530 0 0 {name=l267 lab=d0_down2}
+T {1 fin} 900 1490 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1260 1500 0 0 {name=N67 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1280 1470 0 0 {name=l265 lab=d0}
+C {devices/lab_pin.sym} 1240 1500 0 0 {name=l266 lab=q0}
+C {devices/lab_pin.sym} 1280 1530 0 0 {name=l267 lab=fb_b}
 C {devices/lab_pin.sym} 1300 1500 0 0 {name=l268 lab=vss}
-T {1 fin, static select} 1320 1490 0 0 0.2 0.2 {}
+T {2 fins: shared by the three branches below} 1320 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1680 1500 0 0 {name=N68 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 1470 0 0 {name=l269 lab=d0_down2}
-C {devices/lab_pin.sym} 1660 1500 0 0 {name=l270 lab=nsel0b}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l269 lab=fb_b}
+C {devices/lab_pin.sym} 1660 1500 0 0 {name=l270 lab=q4b}
 C {devices/lab_pin.sym} 1700 1530 0 0 {name=l271 lab=vss}
 C {devices/lab_pin.sym} 1720 1500 0 0 {name=l272 lab=vss}
-T {1 fin, static select} 1740 1490 0 0 0.2 0.2 {}
+T {1 fin: holds q0 high for five clocks} 1740 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2100 1500 0 0 {name=N69 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2120 1470 0 0 {name=l273 lab=d0}
-C {devices/lab_pin.sym} 2080 1500 0 0 {name=l274 lab=q6b}
-C {devices/lab_pin.sym} 2120 1530 0 0 {name=l275 lab=d0_down3}
+C {devices/lab_pin.sym} 2120 1470 0 0 {name=l273 lab=fb_b}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l274 lab=sel12}
+C {devices/lab_pin.sym} 2120 1530 0 0 {name=l275 lab=fb_c}
 C {devices/lab_pin.sym} 2140 1500 0 0 {name=l276 lab=vss}
-T {1 fin: seventh-stage tap, divide by 13} 2160 1490 0 0 0.2 0.2 {}
+T {1 fin, static select} 2160 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2520 1500 0 0 {name=N70 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2540 1470 0 0 {name=l277 lab=d0_down3}
-C {devices/lab_pin.sym} 2500 1500 0 0 {name=l278 lab=sel13}
+C {devices/lab_pin.sym} 2540 1470 0 0 {name=l277 lab=fb_c}
+C {devices/lab_pin.sym} 2500 1500 0 0 {name=l278 lab=q5}
 C {devices/lab_pin.sym} 2540 1530 0 0 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 2560 1500 0 0 {name=l280 lab=vss}
-T {1 fin, static select} 2580 1490 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2940 1500 0 0 {name=N71 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2960 1470 0 0 {name=l281 lab=d0_up1}
-C {devices/lab_pin.sym} 2920 1500 0 0 {name=l282 lab=rst}
-C {devices/lab_pin.sym} 2960 1530 0 0 {name=l283 lab=vdd}
-C {devices/lab_pin.sym} 2980 1500 0 0 {name=l284 lab=vdd}
-T {2 fins: four in series still settle well within a period} 3000 1490 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 3360 1500 0 0 {name=N72 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3380 1470 0 0 {name=l285 lab=d0_up2}
-C {devices/lab_pin.sym} 3340 1500 0 0 {name=l286 lab=q5}
-C {devices/lab_pin.sym} 3380 1530 0 0 {name=l287 lab=d0_up1}
-C {devices/lab_pin.sym} 3400 1500 0 0 {name=l288 lab=vdd}
-T {2 fins, as the stack} 3420 1490 0 0 0.2 0.2 {}
+T {1 fin: sixth clock at N = 24} 2580 1490 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2940 1500 0 0 {name=N71 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2960 1470 0 0 {name=l281 lab=fb_b}
+C {devices/lab_pin.sym} 2920 1500 0 0 {name=l282 lab=sel13}
+C {devices/lab_pin.sym} 2960 1530 0 0 {name=l283 lab=fb_d}
+C {devices/lab_pin.sym} 2980 1500 0 0 {name=l284 lab=vss}
+T {1 fin, static select} 3000 1490 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3360 1500 0 0 {name=N72 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3380 1470 0 0 {name=l285 lab=fb_d}
+C {devices/lab_pin.sym} 3340 1500 0 0 {name=l286 lab=q6b}
+C {devices/lab_pin.sym} 3380 1530 0 0 {name=l287 lab=vss}
+C {devices/lab_pin.sym} 3400 1500 0 0 {name=l288 lab=vss}
+T {1 fin: seventh clock at N = 26} 3420 1490 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1700 0 0 {name=N73 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 1670 0 0 {name=l289 lab=d0_up3}
-C {devices/lab_pin.sym} -20 1700 0 0 {name=l290 lab=q4b}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=l291 lab=d0_up2}
+C {devices/lab_pin.sym} 20 1670 0 0 {name=l289 lab=fb_up1}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l290 lab=rst}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l291 lab=vdd}
 C {devices/lab_pin.sym} 40 1700 0 0 {name=l292 lab=vdd}
-T {2 fins, as the stack} 60 1690 0 0 0.2 0.2 {}
+T {2 fins: five in series still settle within a period at ss} 60 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 420 1700 0 0 {name=N74 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 440 1670 0 0 {name=l293 lab=d0_up3}
-C {devices/lab_pin.sym} 400 1700 0 0 {name=l294 lab=nsel1b}
-C {devices/lab_pin.sym} 440 1730 0 0 {name=l295 lab=d0_up2}
+C {devices/lab_pin.sym} 440 1670 0 0 {name=l293 lab=fb_up2}
+C {devices/lab_pin.sym} 400 1700 0 0 {name=l294 lab=q3}
+C {devices/lab_pin.sym} 440 1730 0 0 {name=l295 lab=fb_up1}
 C {devices/lab_pin.sym} 460 1700 0 0 {name=l296 lab=vdd}
 T {2 fins, as the stack} 480 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 840 1700 0 0 {name=N75 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 860 1670 0 0 {name=l297 lab=d0_up3}
-C {devices/lab_pin.sym} 820 1700 0 0 {name=l298 lab=nsel0b}
-C {devices/lab_pin.sym} 860 1730 0 0 {name=l299 lab=d0_up2}
+C {devices/lab_pin.sym} 860 1670 0 0 {name=l297 lab=fb_up2}
+C {devices/lab_pin.sym} 820 1700 0 0 {name=l298 lab=q5}
+C {devices/lab_pin.sym} 860 1730 0 0 {name=l299 lab=fb_up1}
 C {devices/lab_pin.sym} 880 1700 0 0 {name=l300 lab=vdd}
 T {2 fins, as the stack} 900 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1260 1700 0 0 {name=N76 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1280 1670 0 0 {name=l301 lab=d0}
-C {devices/lab_pin.sym} 1240 1700 0 0 {name=l302 lab=q6b}
-C {devices/lab_pin.sym} 1280 1730 0 0 {name=l303 lab=d0_up3}
+C {devices/lab_pin.sym} 1240 1700 0 0 {name=l302 lab=q0}
+C {devices/lab_pin.sym} 1280 1730 0 0 {name=l303 lab=fb_up2}
 C {devices/lab_pin.sym} 1300 1700 0 0 {name=l304 lab=vdd}
 T {2 fins, as the stack} 1320 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1680 1700 0 0 {name=N77 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1700 1670 0 0 {name=l305 lab=d0}
-C {devices/lab_pin.sym} 1660 1700 0 0 {name=l306 lab=sel13}
-C {devices/lab_pin.sym} 1700 1730 0 0 {name=l307 lab=d0_up3}
+C {devices/lab_pin.sym} 1700 1670 0 0 {name=l305 lab=fb_up3}
+C {devices/lab_pin.sym} 1660 1700 0 0 {name=l306 lab=q4b}
+C {devices/lab_pin.sym} 1700 1730 0 0 {name=l307 lab=fb_up2}
 C {devices/lab_pin.sym} 1720 1700 0 0 {name=l308 lab=vdd}
 T {2 fins, as the stack} 1740 1690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2100 1700 0 0 {name=N78 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2120 1670 0 0 {name=l309 lab=q4b}
-C {devices/lab_pin.sym} 2080 1700 0 0 {name=l310 lab=q4}
-C {devices/lab_pin.sym} 2120 1730 0 0 {name=l311 lab=vdd}
+C {sym/pfet.sym} 2100 1700 0 0 {name=N78 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2120 1670 0 0 {name=l309 lab=fb_up4}
+C {devices/lab_pin.sym} 2080 1700 0 0 {name=l310 lab=sel12}
+C {devices/lab_pin.sym} 2120 1730 0 0 {name=l311 lab=fb_up3}
 C {devices/lab_pin.sym} 2140 1700 0 0 {name=l312 lab=vdd}
-T {1 fin: the flops invert, so this tap needs the other polarity} 2160 1690 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2520 1700 0 0 {name=N79 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2540 1670 0 0 {name=l313 lab=q4b}
-C {devices/lab_pin.sym} 2500 1700 0 0 {name=l314 lab=q4}
-C {devices/lab_pin.sym} 2540 1730 0 0 {name=l315 lab=vss}
-C {devices/lab_pin.sym} 2560 1700 0 0 {name=l316 lab=vss}
-T {1 fin} 2580 1690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2940 1700 0 0 {name=N80 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2960 1670 0 0 {name=l317 lab=q6b}
-C {devices/lab_pin.sym} 2920 1700 0 0 {name=l318 lab=q6}
-C {devices/lab_pin.sym} 2960 1730 0 0 {name=l319 lab=vdd}
+T {2 fins, as the stack} 2160 1690 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2520 1700 0 0 {name=N79 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2540 1670 0 0 {name=l313 lab=fb_up4}
+C {devices/lab_pin.sym} 2500 1700 0 0 {name=l314 lab=q5}
+C {devices/lab_pin.sym} 2540 1730 0 0 {name=l315 lab=fb_up3}
+C {devices/lab_pin.sym} 2560 1700 0 0 {name=l316 lab=vdd}
+T {2 fins, as the stack} 2580 1690 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2940 1700 0 0 {name=N80 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2960 1670 0 0 {name=l317 lab=d0}
+C {devices/lab_pin.sym} 2920 1700 0 0 {name=l318 lab=sel13}
+C {devices/lab_pin.sym} 2960 1730 0 0 {name=l319 lab=fb_up4}
 C {devices/lab_pin.sym} 2980 1700 0 0 {name=l320 lab=vdd}
-T {1 fin: the flops invert, so this tap needs the other polarity} 3000 1690 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3360 1700 0 0 {name=N81 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 3380 1670 0 0 {name=l321 lab=q6b}
-C {devices/lab_pin.sym} 3340 1700 0 0 {name=l322 lab=q6}
-C {devices/lab_pin.sym} 3380 1730 0 0 {name=l323 lab=vss}
-C {devices/lab_pin.sym} 3400 1700 0 0 {name=l324 lab=vss}
-T {1 fin} 3420 1690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 1950 0 0 {name=N82 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 1920 0 0 {name=l325 lab=divb}
-C {devices/lab_pin.sym} -20 1950 0 0 {name=l326 lab=q3}
-C {devices/lab_pin.sym} 20 1980 0 0 {name=l327 lab=vdd}
-C {devices/lab_pin.sym} 40 1950 0 0 {name=l328 lab=vdd}
-T {2 fins: drives the detector input and the div inverter} 60 1940 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 420 1950 0 0 {name=N83 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 440 1920 0 0 {name=l329 lab=divb}
-C {devices/lab_pin.sym} 400 1950 0 0 {name=l330 lab=q3}
-C {devices/lab_pin.sym} 440 1980 0 0 {name=l331 lab=vss}
-C {devices/lab_pin.sym} 460 1950 0 0 {name=l332 lab=vss}
-T {2 fins, as its PMOS} 480 1940 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 840 1950 0 0 {name=N84 model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 860 1920 0 0 {name=l333 lab=div}
-C {devices/lab_pin.sym} 820 1950 0 0 {name=l334 lab=divb}
-C {devices/lab_pin.sym} 860 1980 0 0 {name=l335 lab=vdd}
-C {devices/lab_pin.sym} 880 1950 0 0 {name=l336 lab=vdd}
-T {4 fins: drives the detector input, keeping div close behind divb} 900 1940 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1260 1950 0 0 {name=N85 model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 1280 1920 0 0 {name=l337 lab=div}
-C {devices/lab_pin.sym} 1240 1950 0 0 {name=l338 lab=divb}
-C {devices/lab_pin.sym} 1280 1980 0 0 {name=l339 lab=vss}
-C {devices/lab_pin.sym} 1300 1950 0 0 {name=l340 lab=vss}
-T {4 fins, as its PMOS} 1320 1940 0 0 0.2 0.2 {}
+T {2 fins, as the stack} 3000 1690 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3360 1700 0 0 {name=N81 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 3380 1670 0 0 {name=l321 lab=d0}
+C {devices/lab_pin.sym} 3340 1700 0 0 {name=l322 lab=q6b}
+C {devices/lab_pin.sym} 3380 1730 0 0 {name=l323 lab=fb_up4}
+C {devices/lab_pin.sym} 3400 1700 0 0 {name=l324 lab=vdd}
+T {2 fins, as the stack} 3420 1690 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 1900 0 0 {name=N82 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l325 lab=q4b}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l326 lab=q4}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 40 1900 0 0 {name=l328 lab=vdd}
+T {1 fin: the flops invert, so this tap needs the other polarity} 60 1890 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 420 1900 0 0 {name=N83 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1870 0 0 {name=l329 lab=q4b}
+C {devices/lab_pin.sym} 400 1900 0 0 {name=l330 lab=q4}
+C {devices/lab_pin.sym} 440 1930 0 0 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 460 1900 0 0 {name=l332 lab=vss}
+T {1 fin} 480 1890 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 840 1900 0 0 {name=N84 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1870 0 0 {name=l333 lab=q6b}
+C {devices/lab_pin.sym} 820 1900 0 0 {name=l334 lab=q6}
+C {devices/lab_pin.sym} 860 1930 0 0 {name=l335 lab=vdd}
+C {devices/lab_pin.sym} 880 1900 0 0 {name=l336 lab=vdd}
+T {1 fin: the flops invert, so this tap needs the other polarity} 900 1890 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1260 1900 0 0 {name=N85 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1870 0 0 {name=l337 lab=q6b}
+C {devices/lab_pin.sym} 1240 1900 0 0 {name=l338 lab=q6}
+C {devices/lab_pin.sym} 1280 1930 0 0 {name=l339 lab=vss}
+C {devices/lab_pin.sym} 1300 1900 0 0 {name=l340 lab=vss}
+T {1 fin} 1320 1890 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1680 1900 0 0 {name=N86 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1700 1870 0 0 {name=l341 lab=divb}
+C {devices/lab_pin.sym} 1660 1900 0 0 {name=l342 lab=q3}
+C {devices/lab_pin.sym} 1700 1930 0 0 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} 1720 1900 0 0 {name=l344 lab=vdd}
+T {2 fins: drives the detector input and the div inverter} 1740 1890 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2100 1900 0 0 {name=N87 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2120 1870 0 0 {name=l345 lab=divb}
+C {devices/lab_pin.sym} 2080 1900 0 0 {name=l346 lab=q3}
+C {devices/lab_pin.sym} 2120 1930 0 0 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 2140 1900 0 0 {name=l348 lab=vss}
+T {2 fins, as its PMOS} 2160 1890 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2520 1900 0 0 {name=N88 model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 2540 1870 0 0 {name=l349 lab=div}
+C {devices/lab_pin.sym} 2500 1900 0 0 {name=l350 lab=divb}
+C {devices/lab_pin.sym} 2540 1930 0 0 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 2560 1900 0 0 {name=l352 lab=vdd}
+T {4 fins: drives the detector input, keeping div close behind divb} 2580 1890 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2940 1900 0 0 {name=N89 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 2960 1870 0 0 {name=l353 lab=div}
+C {devices/lab_pin.sym} 2920 1900 0 0 {name=l354 lab=divb}
+C {devices/lab_pin.sym} 2960 1930 0 0 {name=l355 lab=vss}
+C {devices/lab_pin.sym} 2980 1900 0 0 {name=l356 lab=vss}
+T {4 fins, as its PMOS} 3000 1890 0 0 0.2 0.2 {}
 C {sym/INVx1_ASAP7_75t_R.sym} 0 2250 0 0 {name=X1}
-C {devices/lab_pin.sym} 0 2280 0 0 {name=l341 lab=vss}
-C {devices/lab_pin.sym} 0 2220 0 0 {name=l342 lab=vdd}
-C {devices/lab_pin.sym} -40 2250 0 0 {name=l343 lab=nsel1}
-C {devices/lab_pin.sym} 40 2250 0 0 {name=l344 lab=nsel1b}
+C {devices/lab_pin.sym} 0 2280 0 0 {name=l357 lab=vss}
+C {devices/lab_pin.sym} 0 2220 0 0 {name=l358 lab=vdd}
+C {devices/lab_pin.sym} -40 2250 0 0 {name=l359 lab=nsel1}
+C {devices/lab_pin.sym} 40 2250 0 0 {name=l360 lab=nsel1b}
 T {kit inverter at the input} -40 2295 0 0 0.2 0.2 {}
 C {sym/INVx1_ASAP7_75t_R.sym} 300 2250 0 0 {name=X2}
-C {devices/lab_pin.sym} 300 2280 0 0 {name=l345 lab=vss}
-C {devices/lab_pin.sym} 300 2220 0 0 {name=l346 lab=vdd}
-C {devices/lab_pin.sym} 260 2250 0 0 {name=l347 lab=nsel0}
-C {devices/lab_pin.sym} 340 2250 0 0 {name=l348 lab=nsel0b}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l361 lab=vss}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l362 lab=vdd}
+C {devices/lab_pin.sym} 260 2250 0 0 {name=l363 lab=nsel0}
+C {devices/lab_pin.sym} 340 2250 0 0 {name=l364 lab=nsel0b}
 T {kit inverter at the input} 260 2295 0 0 0.2 0.2 {}
 C {sym/INVx1_ASAP7_75t_R.sym} 600 2250 0 0 {name=X3}
-C {devices/lab_pin.sym} 600 2280 0 0 {name=l349 lab=vss}
-C {devices/lab_pin.sym} 600 2220 0 0 {name=l350 lab=vdd}
-C {devices/lab_pin.sym} 560 2250 0 0 {name=l351 lab=rst_n}
-C {devices/lab_pin.sym} 640 2250 0 0 {name=l352 lab=rst}
+C {devices/lab_pin.sym} 600 2280 0 0 {name=l365 lab=vss}
+C {devices/lab_pin.sym} 600 2220 0 0 {name=l366 lab=vdd}
+C {devices/lab_pin.sym} 560 2250 0 0 {name=l367 lab=rst_n}
+C {devices/lab_pin.sym} 640 2250 0 0 {name=l368 lab=rst}
 T {kit inverter at the input} 560 2295 0 0 0.2 0.2 {}
 C {sym/INVx1_ASAP7_75t_R.sym} 900 2250 0 0 {name=X4}
-C {devices/lab_pin.sym} 900 2280 0 0 {name=l353 lab=vss}
-C {devices/lab_pin.sym} 900 2220 0 0 {name=l354 lab=vdd}
-C {devices/lab_pin.sym} 860 2250 0 0 {name=l355 lab=nsel1b}
-C {devices/lab_pin.sym} 940 2250 0 0 {name=l356 lab=sel13}
+C {devices/lab_pin.sym} 900 2280 0 0 {name=l369 lab=vss}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=l370 lab=vdd}
+C {devices/lab_pin.sym} 860 2250 0 0 {name=l371 lab=nsel1b}
+C {devices/lab_pin.sym} 940 2250 0 0 {name=l372 lab=sel13}
 T {true select for divide by 13} 860 2295 0 0 0.2 0.2 {}
+C {sym/INVx1_ASAP7_75t_R.sym} 1200 2250 0 0 {name=X5}
+C {devices/lab_pin.sym} 1200 2280 0 0 {name=l373 lab=vss}
+C {devices/lab_pin.sym} 1200 2220 0 0 {name=l374 lab=vdd}
+C {devices/lab_pin.sym} 1160 2250 0 0 {name=l375 lab=nsel0b}
+C {devices/lab_pin.sym} 1240 2250 0 0 {name=l376 lab=sel12}
+T {true select for divide by 12} 1160 2295 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2500 0 0 {name=C1 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 2470 0 0 {name=l357 lab=latch0_up}
-C {devices/lab_pin.sym} 0 2530 0 0 {name=l358 lab=vss}
+C {devices/lab_pin.sym} 0 2470 0 0 {name=l377 lab=latch0_up}
+C {devices/lab_pin.sym} 0 2530 0 0 {name=l378 lab=vss}
 C {devices/capa.sym} 120 2500 0 0 {name=C2 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 2470 0 0 {name=l359 lab=d0}
-C {devices/lab_pin.sym} 120 2530 0 0 {name=l360 lab=vss}
+C {devices/lab_pin.sym} 120 2470 0 0 {name=l379 lab=d0}
+C {devices/lab_pin.sym} 120 2530 0 0 {name=l380 lab=vss}
 C {devices/capa.sym} 240 2500 0 0 {name=C3 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 2470 0 0 {name=l361 lab=latch0}
-C {devices/lab_pin.sym} 240 2530 0 0 {name=l362 lab=vss}
+C {devices/lab_pin.sym} 240 2470 0 0 {name=l381 lab=latch0}
+C {devices/lab_pin.sym} 240 2530 0 0 {name=l382 lab=vss}
 C {devices/capa.sym} 360 2500 0 0 {name=C4 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 2470 0 0 {name=l363 lab=clk}
-C {devices/lab_pin.sym} 360 2530 0 0 {name=l364 lab=vss}
+C {devices/lab_pin.sym} 360 2470 0 0 {name=l383 lab=clk}
+C {devices/lab_pin.sym} 360 2530 0 0 {name=l384 lab=vss}
 C {devices/capa.sym} 480 2500 0 0 {name=C5 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 2470 0 0 {name=l365 lab=eval0}
-C {devices/lab_pin.sym} 480 2530 0 0 {name=l366 lab=vss}
+C {devices/lab_pin.sym} 480 2470 0 0 {name=l385 lab=eval0}
+C {devices/lab_pin.sym} 480 2530 0 0 {name=l386 lab=vss}
 C {devices/capa.sym} 600 2500 0 0 {name=C6 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 2470 0 0 {name=l367 lab=eval0_down}
-C {devices/lab_pin.sym} 600 2530 0 0 {name=l368 lab=vss}
+C {devices/lab_pin.sym} 600 2470 0 0 {name=l387 lab=eval0_down}
+C {devices/lab_pin.sym} 600 2530 0 0 {name=l388 lab=vss}
 C {devices/capa.sym} 720 2500 0 0 {name=C7 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 2470 0 0 {name=l369 lab=q0}
-C {devices/lab_pin.sym} 720 2530 0 0 {name=l370 lab=vss}
+C {devices/lab_pin.sym} 720 2470 0 0 {name=l389 lab=q0}
+C {devices/lab_pin.sym} 720 2530 0 0 {name=l390 lab=vss}
 C {devices/capa.sym} 840 2500 0 0 {name=C8 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 2470 0 0 {name=l371 lab=q0_down}
-C {devices/lab_pin.sym} 840 2530 0 0 {name=l372 lab=vss}
+C {devices/lab_pin.sym} 840 2470 0 0 {name=l391 lab=q0_down}
+C {devices/lab_pin.sym} 840 2530 0 0 {name=l392 lab=vss}
 C {devices/capa.sym} 960 2500 0 0 {name=C9 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 2470 0 0 {name=l373 lab=latch1_up}
-C {devices/lab_pin.sym} 960 2530 0 0 {name=l374 lab=vss}
+C {devices/lab_pin.sym} 960 2470 0 0 {name=l393 lab=latch1_up}
+C {devices/lab_pin.sym} 960 2530 0 0 {name=l394 lab=vss}
 C {devices/capa.sym} 1080 2500 0 0 {name=C10 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 2470 0 0 {name=l375 lab=latch1}
-C {devices/lab_pin.sym} 1080 2530 0 0 {name=l376 lab=vss}
+C {devices/lab_pin.sym} 1080 2470 0 0 {name=l395 lab=latch1}
+C {devices/lab_pin.sym} 1080 2530 0 0 {name=l396 lab=vss}
 C {devices/capa.sym} 0 2620 0 0 {name=C11 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 2590 0 0 {name=l377 lab=eval1}
-C {devices/lab_pin.sym} 0 2650 0 0 {name=l378 lab=vss}
+C {devices/lab_pin.sym} 0 2590 0 0 {name=l397 lab=eval1}
+C {devices/lab_pin.sym} 0 2650 0 0 {name=l398 lab=vss}
 C {devices/capa.sym} 120 2620 0 0 {name=C12 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 2590 0 0 {name=l379 lab=eval1_down}
-C {devices/lab_pin.sym} 120 2650 0 0 {name=l380 lab=vss}
+C {devices/lab_pin.sym} 120 2590 0 0 {name=l399 lab=eval1_down}
+C {devices/lab_pin.sym} 120 2650 0 0 {name=l400 lab=vss}
 C {devices/capa.sym} 240 2620 0 0 {name=C13 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 2590 0 0 {name=l381 lab=q1}
-C {devices/lab_pin.sym} 240 2650 0 0 {name=l382 lab=vss}
+C {devices/lab_pin.sym} 240 2590 0 0 {name=l401 lab=q1}
+C {devices/lab_pin.sym} 240 2650 0 0 {name=l402 lab=vss}
 C {devices/capa.sym} 360 2620 0 0 {name=C14 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 2590 0 0 {name=l383 lab=q1_down}
-C {devices/lab_pin.sym} 360 2650 0 0 {name=l384 lab=vss}
+C {devices/lab_pin.sym} 360 2590 0 0 {name=l403 lab=q1_down}
+C {devices/lab_pin.sym} 360 2650 0 0 {name=l404 lab=vss}
 C {devices/capa.sym} 480 2620 0 0 {name=C15 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 2590 0 0 {name=l385 lab=latch2_up}
-C {devices/lab_pin.sym} 480 2650 0 0 {name=l386 lab=vss}
+C {devices/lab_pin.sym} 480 2590 0 0 {name=l405 lab=latch2_up}
+C {devices/lab_pin.sym} 480 2650 0 0 {name=l406 lab=vss}
 C {devices/capa.sym} 600 2620 0 0 {name=C16 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 2590 0 0 {name=l387 lab=latch2}
-C {devices/lab_pin.sym} 600 2650 0 0 {name=l388 lab=vss}
+C {devices/lab_pin.sym} 600 2590 0 0 {name=l407 lab=latch2}
+C {devices/lab_pin.sym} 600 2650 0 0 {name=l408 lab=vss}
 C {devices/capa.sym} 720 2620 0 0 {name=C17 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 2590 0 0 {name=l389 lab=eval2}
-C {devices/lab_pin.sym} 720 2650 0 0 {name=l390 lab=vss}
+C {devices/lab_pin.sym} 720 2590 0 0 {name=l409 lab=eval2}
+C {devices/lab_pin.sym} 720 2650 0 0 {name=l410 lab=vss}
 C {devices/capa.sym} 840 2620 0 0 {name=C18 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 2590 0 0 {name=l391 lab=eval2_down}
-C {devices/lab_pin.sym} 840 2650 0 0 {name=l392 lab=vss}
+C {devices/lab_pin.sym} 840 2590 0 0 {name=l411 lab=eval2_down}
+C {devices/lab_pin.sym} 840 2650 0 0 {name=l412 lab=vss}
 C {devices/capa.sym} 960 2620 0 0 {name=C19 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 2590 0 0 {name=l393 lab=q2}
-C {devices/lab_pin.sym} 960 2650 0 0 {name=l394 lab=vss}
+C {devices/lab_pin.sym} 960 2590 0 0 {name=l413 lab=q2}
+C {devices/lab_pin.sym} 960 2650 0 0 {name=l414 lab=vss}
 C {devices/capa.sym} 1080 2620 0 0 {name=C20 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 2590 0 0 {name=l395 lab=q2_down}
-C {devices/lab_pin.sym} 1080 2650 0 0 {name=l396 lab=vss}
+C {devices/lab_pin.sym} 1080 2590 0 0 {name=l415 lab=q2_down}
+C {devices/lab_pin.sym} 1080 2650 0 0 {name=l416 lab=vss}
 C {devices/capa.sym} 0 2740 0 0 {name=C21 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 2710 0 0 {name=l397 lab=latch3_up}
-C {devices/lab_pin.sym} 0 2770 0 0 {name=l398 lab=vss}
+C {devices/lab_pin.sym} 0 2710 0 0 {name=l417 lab=latch3_up}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=l418 lab=vss}
 C {devices/capa.sym} 120 2740 0 0 {name=C22 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 2710 0 0 {name=l399 lab=latch3}
-C {devices/lab_pin.sym} 120 2770 0 0 {name=l400 lab=vss}
+C {devices/lab_pin.sym} 120 2710 0 0 {name=l419 lab=latch3}
+C {devices/lab_pin.sym} 120 2770 0 0 {name=l420 lab=vss}
 C {devices/capa.sym} 240 2740 0 0 {name=C23 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 2710 0 0 {name=l401 lab=eval3}
-C {devices/lab_pin.sym} 240 2770 0 0 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 240 2710 0 0 {name=l421 lab=eval3}
+C {devices/lab_pin.sym} 240 2770 0 0 {name=l422 lab=vss}
 C {devices/capa.sym} 360 2740 0 0 {name=C24 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 2710 0 0 {name=l403 lab=eval3_down}
-C {devices/lab_pin.sym} 360 2770 0 0 {name=l404 lab=vss}
+C {devices/lab_pin.sym} 360 2710 0 0 {name=l423 lab=eval3_down}
+C {devices/lab_pin.sym} 360 2770 0 0 {name=l424 lab=vss}
 C {devices/capa.sym} 480 2740 0 0 {name=C25 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 2710 0 0 {name=l405 lab=q3}
-C {devices/lab_pin.sym} 480 2770 0 0 {name=l406 lab=vss}
+C {devices/lab_pin.sym} 480 2710 0 0 {name=l425 lab=q3}
+C {devices/lab_pin.sym} 480 2770 0 0 {name=l426 lab=vss}
 C {devices/capa.sym} 600 2740 0 0 {name=C26 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 2710 0 0 {name=l407 lab=q3_down}
-C {devices/lab_pin.sym} 600 2770 0 0 {name=l408 lab=vss}
+C {devices/lab_pin.sym} 600 2710 0 0 {name=l427 lab=q3_down}
+C {devices/lab_pin.sym} 600 2770 0 0 {name=l428 lab=vss}
 C {devices/capa.sym} 720 2740 0 0 {name=C27 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 2710 0 0 {name=l409 lab=latch4_up}
-C {devices/lab_pin.sym} 720 2770 0 0 {name=l410 lab=vss}
+C {devices/lab_pin.sym} 720 2710 0 0 {name=l429 lab=latch4_up}
+C {devices/lab_pin.sym} 720 2770 0 0 {name=l430 lab=vss}
 C {devices/capa.sym} 840 2740 0 0 {name=C28 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 2710 0 0 {name=l411 lab=latch4}
-C {devices/lab_pin.sym} 840 2770 0 0 {name=l412 lab=vss}
+C {devices/lab_pin.sym} 840 2710 0 0 {name=l431 lab=latch4}
+C {devices/lab_pin.sym} 840 2770 0 0 {name=l432 lab=vss}
 C {devices/capa.sym} 960 2740 0 0 {name=C29 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 2710 0 0 {name=l413 lab=eval4}
-C {devices/lab_pin.sym} 960 2770 0 0 {name=l414 lab=vss}
+C {devices/lab_pin.sym} 960 2710 0 0 {name=l433 lab=eval4}
+C {devices/lab_pin.sym} 960 2770 0 0 {name=l434 lab=vss}
 C {devices/capa.sym} 1080 2740 0 0 {name=C30 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 2710 0 0 {name=l415 lab=eval4_down}
-C {devices/lab_pin.sym} 1080 2770 0 0 {name=l416 lab=vss}
+C {devices/lab_pin.sym} 1080 2710 0 0 {name=l435 lab=eval4_down}
+C {devices/lab_pin.sym} 1080 2770 0 0 {name=l436 lab=vss}
 C {devices/capa.sym} 0 2860 0 0 {name=C31 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 2830 0 0 {name=l417 lab=q4}
-C {devices/lab_pin.sym} 0 2890 0 0 {name=l418 lab=vss}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l437 lab=q4}
+C {devices/lab_pin.sym} 0 2890 0 0 {name=l438 lab=vss}
 C {devices/capa.sym} 120 2860 0 0 {name=C32 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 2830 0 0 {name=l419 lab=q4_down}
-C {devices/lab_pin.sym} 120 2890 0 0 {name=l420 lab=vss}
+C {devices/lab_pin.sym} 120 2830 0 0 {name=l439 lab=q4_down}
+C {devices/lab_pin.sym} 120 2890 0 0 {name=l440 lab=vss}
 C {devices/capa.sym} 240 2860 0 0 {name=C33 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 2830 0 0 {name=l421 lab=latch5_up}
-C {devices/lab_pin.sym} 240 2890 0 0 {name=l422 lab=vss}
+C {devices/lab_pin.sym} 240 2830 0 0 {name=l441 lab=latch5_up}
+C {devices/lab_pin.sym} 240 2890 0 0 {name=l442 lab=vss}
 C {devices/capa.sym} 360 2860 0 0 {name=C34 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 2830 0 0 {name=l423 lab=latch5}
-C {devices/lab_pin.sym} 360 2890 0 0 {name=l424 lab=vss}
+C {devices/lab_pin.sym} 360 2830 0 0 {name=l443 lab=latch5}
+C {devices/lab_pin.sym} 360 2890 0 0 {name=l444 lab=vss}
 C {devices/capa.sym} 480 2860 0 0 {name=C35 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 2830 0 0 {name=l425 lab=eval5}
-C {devices/lab_pin.sym} 480 2890 0 0 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 480 2830 0 0 {name=l445 lab=eval5}
+C {devices/lab_pin.sym} 480 2890 0 0 {name=l446 lab=vss}
 C {devices/capa.sym} 600 2860 0 0 {name=C36 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 2830 0 0 {name=l427 lab=eval5_down}
-C {devices/lab_pin.sym} 600 2890 0 0 {name=l428 lab=vss}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=l447 lab=eval5_down}
+C {devices/lab_pin.sym} 600 2890 0 0 {name=l448 lab=vss}
 C {devices/capa.sym} 720 2860 0 0 {name=C37 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 2830 0 0 {name=l429 lab=q5}
-C {devices/lab_pin.sym} 720 2890 0 0 {name=l430 lab=vss}
+C {devices/lab_pin.sym} 720 2830 0 0 {name=l449 lab=q5}
+C {devices/lab_pin.sym} 720 2890 0 0 {name=l450 lab=vss}
 C {devices/capa.sym} 840 2860 0 0 {name=C38 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 2830 0 0 {name=l431 lab=q5_down}
-C {devices/lab_pin.sym} 840 2890 0 0 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 840 2830 0 0 {name=l451 lab=q5_down}
+C {devices/lab_pin.sym} 840 2890 0 0 {name=l452 lab=vss}
 C {devices/capa.sym} 960 2860 0 0 {name=C39 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 2830 0 0 {name=l433 lab=latch6_up}
-C {devices/lab_pin.sym} 960 2890 0 0 {name=l434 lab=vss}
+C {devices/lab_pin.sym} 960 2830 0 0 {name=l453 lab=latch6_up}
+C {devices/lab_pin.sym} 960 2890 0 0 {name=l454 lab=vss}
 C {devices/capa.sym} 1080 2860 0 0 {name=C40 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 2830 0 0 {name=l435 lab=latch6}
-C {devices/lab_pin.sym} 1080 2890 0 0 {name=l436 lab=vss}
+C {devices/lab_pin.sym} 1080 2830 0 0 {name=l455 lab=latch6}
+C {devices/lab_pin.sym} 1080 2890 0 0 {name=l456 lab=vss}
 C {devices/capa.sym} 0 2980 0 0 {name=C41 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 2950 0 0 {name=l437 lab=eval6}
-C {devices/lab_pin.sym} 0 3010 0 0 {name=l438 lab=vss}
+C {devices/lab_pin.sym} 0 2950 0 0 {name=l457 lab=eval6}
+C {devices/lab_pin.sym} 0 3010 0 0 {name=l458 lab=vss}
 C {devices/capa.sym} 120 2980 0 0 {name=C42 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 2950 0 0 {name=l439 lab=eval6_down}
-C {devices/lab_pin.sym} 120 3010 0 0 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 120 2950 0 0 {name=l459 lab=eval6_down}
+C {devices/lab_pin.sym} 120 3010 0 0 {name=l460 lab=vss}
 C {devices/capa.sym} 240 2980 0 0 {name=C43 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 2950 0 0 {name=l441 lab=q6}
-C {devices/lab_pin.sym} 240 3010 0 0 {name=l442 lab=vss}
+C {devices/lab_pin.sym} 240 2950 0 0 {name=l461 lab=q6}
+C {devices/lab_pin.sym} 240 3010 0 0 {name=l462 lab=vss}
 C {devices/capa.sym} 360 2980 0 0 {name=C44 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 2950 0 0 {name=l443 lab=q6_down}
-C {devices/lab_pin.sym} 360 3010 0 0 {name=l444 lab=vss}
+C {devices/lab_pin.sym} 360 2950 0 0 {name=l463 lab=q6_down}
+C {devices/lab_pin.sym} 360 3010 0 0 {name=l464 lab=vss}
 C {devices/capa.sym} 480 2980 0 0 {name=C45 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 2950 0 0 {name=l445 lab=rst}
-C {devices/lab_pin.sym} 480 3010 0 0 {name=l446 lab=vss}
+C {devices/lab_pin.sym} 480 2950 0 0 {name=l465 lab=rst}
+C {devices/lab_pin.sym} 480 3010 0 0 {name=l466 lab=vss}
 C {devices/capa.sym} 600 2980 0 0 {name=C46 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 2950 0 0 {name=l447 lab=q4b}
-C {devices/lab_pin.sym} 600 3010 0 0 {name=l448 lab=vss}
+C {devices/lab_pin.sym} 600 2950 0 0 {name=l467 lab=q4b}
+C {devices/lab_pin.sym} 600 3010 0 0 {name=l468 lab=vss}
 C {devices/capa.sym} 720 2980 0 0 {name=C47 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 2950 0 0 {name=l449 lab=d0_down1}
-C {devices/lab_pin.sym} 720 3010 0 0 {name=l450 lab=vss}
+C {devices/lab_pin.sym} 720 2950 0 0 {name=l469 lab=q6b}
+C {devices/lab_pin.sym} 720 3010 0 0 {name=l470 lab=vss}
 C {devices/capa.sym} 840 2980 0 0 {name=C48 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 2950 0 0 {name=l451 lab=nsel1b}
-C {devices/lab_pin.sym} 840 3010 0 0 {name=l452 lab=vss}
+C {devices/lab_pin.sym} 840 2950 0 0 {name=l471 lab=nsel1b}
+C {devices/lab_pin.sym} 840 3010 0 0 {name=l472 lab=vss}
 C {devices/capa.sym} 960 2980 0 0 {name=C49 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 2950 0 0 {name=l453 lab=d0_down2}
-C {devices/lab_pin.sym} 960 3010 0 0 {name=l454 lab=vss}
+C {devices/lab_pin.sym} 960 2950 0 0 {name=l473 lab=nsel0b}
+C {devices/lab_pin.sym} 960 3010 0 0 {name=l474 lab=vss}
 C {devices/capa.sym} 1080 2980 0 0 {name=C50 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 2950 0 0 {name=l455 lab=nsel0b}
-C {devices/lab_pin.sym} 1080 3010 0 0 {name=l456 lab=vss}
+C {devices/lab_pin.sym} 1080 2950 0 0 {name=l475 lab=sel12}
+C {devices/lab_pin.sym} 1080 3010 0 0 {name=l476 lab=vss}
 C {devices/capa.sym} 0 3100 0 0 {name=C51 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 3070 0 0 {name=l457 lab=q6b}
-C {devices/lab_pin.sym} 0 3130 0 0 {name=l458 lab=vss}
+C {devices/lab_pin.sym} 0 3070 0 0 {name=l477 lab=sel13}
+C {devices/lab_pin.sym} 0 3130 0 0 {name=l478 lab=vss}
 C {devices/capa.sym} 120 3100 0 0 {name=C52 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 120 3070 0 0 {name=l459 lab=d0_down3}
-C {devices/lab_pin.sym} 120 3130 0 0 {name=l460 lab=vss}
+C {devices/lab_pin.sym} 120 3070 0 0 {name=l479 lab=fb_a}
+C {devices/lab_pin.sym} 120 3130 0 0 {name=l480 lab=vss}
 C {devices/capa.sym} 240 3100 0 0 {name=C53 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 240 3070 0 0 {name=l461 lab=sel13}
-C {devices/lab_pin.sym} 240 3130 0 0 {name=l462 lab=vss}
+C {devices/lab_pin.sym} 240 3070 0 0 {name=l481 lab=fb_b}
+C {devices/lab_pin.sym} 240 3130 0 0 {name=l482 lab=vss}
 C {devices/capa.sym} 360 3100 0 0 {name=C54 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 360 3070 0 0 {name=l463 lab=d0_up1}
-C {devices/lab_pin.sym} 360 3130 0 0 {name=l464 lab=vss}
+C {devices/lab_pin.sym} 360 3070 0 0 {name=l483 lab=fb_c}
+C {devices/lab_pin.sym} 360 3130 0 0 {name=l484 lab=vss}
 C {devices/capa.sym} 480 3100 0 0 {name=C55 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 480 3070 0 0 {name=l465 lab=d0_up2}
-C {devices/lab_pin.sym} 480 3130 0 0 {name=l466 lab=vss}
+C {devices/lab_pin.sym} 480 3070 0 0 {name=l485 lab=fb_d}
+C {devices/lab_pin.sym} 480 3130 0 0 {name=l486 lab=vss}
 C {devices/capa.sym} 600 3100 0 0 {name=C56 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 3070 0 0 {name=l467 lab=d0_up3}
-C {devices/lab_pin.sym} 600 3130 0 0 {name=l468 lab=vss}
+C {devices/lab_pin.sym} 600 3070 0 0 {name=l487 lab=fb_up1}
+C {devices/lab_pin.sym} 600 3130 0 0 {name=l488 lab=vss}
 C {devices/capa.sym} 720 3100 0 0 {name=C57 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 720 3070 0 0 {name=l469 lab=divb}
-C {devices/lab_pin.sym} 720 3130 0 0 {name=l470 lab=vss}
+C {devices/lab_pin.sym} 720 3070 0 0 {name=l489 lab=fb_up2}
+C {devices/lab_pin.sym} 720 3130 0 0 {name=l490 lab=vss}
 C {devices/capa.sym} 840 3100 0 0 {name=C58 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 840 3070 0 0 {name=l471 lab=div}
-C {devices/lab_pin.sym} 840 3130 0 0 {name=l472 lab=vss}
+C {devices/lab_pin.sym} 840 3070 0 0 {name=l491 lab=fb_up3}
+C {devices/lab_pin.sym} 840 3130 0 0 {name=l492 lab=vss}
 C {devices/capa.sym} 960 3100 0 0 {name=C59 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 960 3070 0 0 {name=l473 lab=nsel1}
-C {devices/lab_pin.sym} 960 3130 0 0 {name=l474 lab=vss}
+C {devices/lab_pin.sym} 960 3070 0 0 {name=l493 lab=fb_up4}
+C {devices/lab_pin.sym} 960 3130 0 0 {name=l494 lab=vss}
 C {devices/capa.sym} 1080 3100 0 0 {name=C60 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 3070 0 0 {name=l475 lab=nsel0}
-C {devices/lab_pin.sym} 1080 3130 0 0 {name=l476 lab=vss}
+C {devices/lab_pin.sym} 1080 3070 0 0 {name=l495 lab=divb}
+C {devices/lab_pin.sym} 1080 3130 0 0 {name=l496 lab=vss}
 C {devices/capa.sym} 0 3220 0 0 {name=C61 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 3190 0 0 {name=l477 lab=rst_n}
-C {devices/lab_pin.sym} 0 3250 0 0 {name=l478 lab=vss}
+C {devices/lab_pin.sym} 0 3190 0 0 {name=l497 lab=div}
+C {devices/lab_pin.sym} 0 3250 0 0 {name=l498 lab=vss}
+C {devices/capa.sym} 120 3220 0 0 {name=C62 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 120 3190 0 0 {name=l499 lab=nsel1}
+C {devices/lab_pin.sym} 120 3250 0 0 {name=l500 lab=vss}
+C {devices/capa.sym} 240 3220 0 0 {name=C63 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 240 3190 0 0 {name=l501 lab=nsel0}
+C {devices/lab_pin.sym} 240 3250 0 0 {name=l502 lab=vss}
+C {devices/capa.sym} 360 3220 0 0 {name=C64 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 360 3190 0 0 {name=l503 lab=rst_n}
+C {devices/lab_pin.sym} 360 3250 0 0 {name=l504 lab=vss}
 T {wire load on every net} 0 2420 0 0 0.25 0.25 {}
 T {junction geometry comes from nfin in the FinFET model, so no areas are given} -400 -480 0 0 0.25 0.25 {}

@@ -118,3 +118,136 @@ def transistor_count(netlist_text, top):
         return total
 
     return count(top.lower(), ())
+
+
+# counter selects (nsel1, nsel0) and its flop outputs q0 to q6 as bits 0 to 6 of a state number
+SELECT = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
+STATE_BITS = 7
+STATE_COUNT = 1 << STATE_BITS
+RESET_STATE = 0b1010101
+
+
+def _select(n_div):
+    if n_div not in SELECT:
+        raise MeasureError(f"unknown N {n_div}: choose one of {', '.join(map(str, SELECT))}")
+    return SELECT[n_div]
+
+
+def counter_next(state, n_div, reset=False):
+    """Next state of the counter after one rising clock edge, from its feedback equation
+    q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b), every flop inverting."""
+    sel13, sel12 = _select(n_div)
+    if not 0 <= state < STATE_COUNT:
+        raise MeasureError(f"state {state} is outside 0 to {STATE_COUNT - 1}")
+    q = [(state >> i) & 1 for i in range(STATE_BITS)]
+    feedback = reset or (q[3] and q[5]) or (q[0] and ((not q[4]) or (sel12 and q[5]) or (sel13 and not q[6])))
+    following = [int(bool(feedback))] + [1 - bit for bit in q[:-1]]
+    return sum(bit << i for i, bit in enumerate(following))
+
+
+def counter_table(n_div):
+    return [counter_next(state, n_div) for state in range(STATE_COUNT)]
+
+
+def _table(table):
+    table = list(table)
+    if len(table) != STATE_COUNT:
+        raise MeasureError(f"a next-state table needs {STATE_COUNT} entries, not {len(table)}")
+    for entry in table:
+        if entry is None or not 0 <= entry < STATE_COUNT:
+            raise MeasureError(f"next state {entry} is missing or out of range")
+    return table
+
+
+def reset_cycle(table):
+    """The cycle entered from the reset state, in order from its first state."""
+    table = _table(table)
+    state = RESET_STATE
+    for _ in range(STATE_COUNT):
+        state = table[state]
+    cycle = [state]
+    while table[cycle[-1]] != state:
+        cycle.append(table[cycle[-1]])
+    return cycle
+
+
+def steps_to_cycle(table, cycle):
+    """Counter clock edges from each state until it is on CYCLE, or -1 where it never arrives."""
+    table = _table(table)
+    members = set(cycle)
+    steps = []
+    for start in range(STATE_COUNT):
+        state, count = start, 0
+        while state not in members and count <= STATE_COUNT:
+            state, count = table[state], count + 1
+        steps.append(count if state in members else -1)
+    return steps
+
+
+def div_rises(cycle):
+    """Rising edges of div (q3) in one pass round the cycle."""
+    levels = [(state >> 3) & 1 for state in cycle]
+    return sum(1 for i in range(len(levels)) if levels[i] and not levels[i - 1])
+
+
+def start_summary(paths, n_div):
+    """What the states read from every start say: PATHS maps each start state to the states read
+    before its first counter edge and after each edge. The first step of every start makes the
+    next-state table; the later steps are checked against it."""
+    if sorted(paths) != list(range(STATE_COUNT)):
+        raise MeasureError(f"starts from {len(paths)} states, {STATE_COUNT} needed")
+    table = [None] * STATE_COUNT
+    held = later = 0
+    for state, path in paths.items():
+        if len(path) < 2:
+            raise MeasureError(f"start {state}: {len(path)} states read, 2 needed")
+        held += path[0] != state
+        table[state] = path[1]
+    for path in paths.values():
+        later += sum(table[a] != b for a, b in zip(path[1:-1], path[2:]))
+    cycle = reset_cycle(table)
+    steps = steps_to_cycle(table, cycle)
+    arriving = [step for step in steps if step >= 0]
+    worst = max(arriving) if arriving else -1
+    return {
+        "cycle_length": len(cycle),
+        "div_rises_per_cycle": div_rises(cycle),
+        "reach_max_edges": worst,
+        "reach_max_input_periods": 2 * worst if arriving else -1,
+        "never_reach": steps.count(-1),
+        "table_misses": sum(a != b for a, b in zip(table, counter_table(n_div))),
+        "start_not_held": held,
+        "later_step_misses": later,
+    }
+
+
+def segment_counts(clock_edges, divided_edges, cycles, segments, settle):
+    """Clock edges between successive divided edges within each step of a stepped clock of SEGMENTS
+    steps of CYCLES edges, leaving out the first SETTLE edges of each step. Returns, for every step,
+    the counts and the window they came from."""
+    clock = _edges(clock_edges, "clock")
+    divided = np.asarray(divided_edges, dtype=float)
+    if len(divided):
+        divided = _edges(divided, "divided")
+    if len(clock) != cycles * segments:
+        raise MeasureError(f"clock: {len(clock)} rising edges, {cycles * segments} expected")
+    if not 0 <= settle < cycles - 1:
+        raise MeasureError(f"a step of {cycles} edges can't settle over {settle}")
+    results = []
+    for index in range(segments):
+        step = clock[index * cycles:(index + 1) * cycles]
+        start, stop = step[settle], step[-1]
+        inside = divided[(divided > start) & (divided < stop)]
+        counts = edges_between(step, inside) if len(inside) >= 2 else np.array([], dtype=int)
+        results.append((counts, (start, stop)))
+    return results
+
+
+def run_label(corner, args):
+    """Run folder name of a corner, with any supply or temperature given on the command line."""
+    label = corner["name"]
+    if getattr(args, "vdd", None) is not None:
+        label += f"_{args.vdd:g}v"
+    if getattr(args, "temp", None) is not None:
+        label += f"_{args.temp:g}c"
+    return label

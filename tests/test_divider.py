@@ -103,3 +103,167 @@ def test_transistor_count_expands_subcircuits():
     assert transistor_count(text, "PAIR") == 5
     with pytest.raises(MeasureError):
         transistor_count(text.replace("xb vdd vss b y inv", "xb vdd vss b y buffer"), "top")
+
+
+def johnson_table():
+    """The first feedback at N = 24: q0 follows q5 alone."""
+    from iwadcc.divider import STATE_COUNT
+    table = []
+    for state in range(STATE_COUNT):
+        q = [(state >> i) & 1 for i in range(7)]
+        following = [q[5]] + [1 - bit for bit in q[:-1]]
+        table.append(sum(bit << i for i, bit in enumerate(following)))
+    return table
+
+
+def test_counter_next_known_steps():
+    from iwadcc.divider import RESET_STATE, counter_next
+    assert counter_next(0, 24) == 0b1111110
+    assert counter_next(0b0101000, 22) == 0b0101111
+    assert counter_next(0b0000001, 22) == 0b1111101
+
+    # q0, q4 and q5 high: only the select decides q0
+    assert counter_next(0b0110001, 22) == 0b0011100
+    assert counter_next(0b0110001, 24) == 0b0011101
+    assert counter_next(0b0110001, 26) == 0b0011101
+    assert counter_next(0b1110001, 26) == 0b0011100
+    assert counter_next(0b1110001, 24) == 0b0011101
+    for n_div in (22, 24, 26):
+        assert counter_next(0, n_div, reset=True) == 0b1111111
+        state = 0b0110010
+        for _ in range(7):
+            state = counter_next(state, n_div, reset=True)
+        assert state == RESET_STATE
+
+
+def test_counter_cycles_and_reach():
+    from iwadcc.divider import counter_table, div_rises, reset_cycle, steps_to_cycle
+    for n_div in (22, 24, 26):
+        table = counter_table(n_div)
+        cycle = reset_cycle(table)
+        assert len(cycle) == n_div // 2
+        assert div_rises(cycle) == 1
+        steps = steps_to_cycle(table, cycle)
+        assert min(steps) == 0 and max(steps) == 7
+
+
+def test_first_feedback_locks_up():
+    from iwadcc.divider import reset_cycle, steps_to_cycle
+    table = johnson_table()
+    cycle = reset_cycle(table)
+    assert len(cycle) == 12
+    assert steps_to_cycle(table, cycle).count(-1) == 104
+
+
+def test_start_summary_known_answer():
+    from iwadcc.divider import RESET_STATE, STATE_COUNT, counter_table, start_summary
+    table = counter_table(24)
+    paths = {state: [state, table[state], table[table[state]]] for state in range(STATE_COUNT)}
+    summary = start_summary(paths, 24)
+    assert summary["cycle_length"] == 12 and summary["never_reach"] == 0
+    assert summary["reach_max_edges"] == 7 and summary["reach_max_input_periods"] == 14
+    assert summary["table_misses"] == summary["start_not_held"] == summary["later_step_misses"] == 0
+
+    # a lock-up read from transistors: the Johnson table, with the ratio's own table as reference
+    johnson = johnson_table()
+    paths = {state: [state, johnson[state]] for state in range(STATE_COUNT)}
+    summary = start_summary(paths, 24)
+    assert summary["never_reach"] == 104
+    assert summary["table_misses"] == sum(a != b for a, b in zip(johnson, table))
+
+    # the longer of two chains into the cycle sets the worst, at the low states and then the high ones
+    for long_chain, short_chain in (([1, 2, 3], [126, 125]), ([126, 125, 124], [1, 2])):
+        synthetic = [RESET_STATE] * STATE_COUNT
+        for chain in (long_chain, short_chain):
+            for here, there in zip(chain, chain[1:] + [RESET_STATE]):
+                synthetic[here] = there
+        paths = {state: [state, synthetic[state]] for state in range(STATE_COUNT)}
+        paths[5][0] = 6
+        summary = start_summary(paths, 24)
+        assert summary["cycle_length"] == 1 and summary["reach_max_edges"] == 3
+        assert summary["start_not_held"] == 1 and summary["never_reach"] == 0
+
+
+def test_start_summary_garbled_fails():
+    from iwadcc.divider import STATE_COUNT, counter_next, counter_table, start_summary, steps_to_cycle
+    table = counter_table(22)
+    paths = {state: [state, table[state]] for state in range(STATE_COUNT)}
+    with pytest.raises(MeasureError):
+        start_summary({k: v for k, v in paths.items() if k != 17}, 22)
+    with pytest.raises(MeasureError):
+        start_summary({**paths, 3: [3]}, 22)
+    with pytest.raises(MeasureError):
+        start_summary({**paths, 3: [3, 128]}, 22)
+    with pytest.raises(MeasureError):
+        steps_to_cycle(table[:-1], [0])
+    with pytest.raises(MeasureError):
+        counter_next(3, 23)
+    with pytest.raises(MeasureError):
+        counter_next(-1, 22)
+
+
+def stepped_clock(frequencies, cycles, start=100e-12):
+    edges, time = [], start
+    for frequency in frequencies:
+        for _ in range(cycles):
+            edges.append(time)
+            time += 1 / frequency
+    return np.array(edges)
+
+
+def test_segment_counts_known_ratio_and_a_miss():
+    from iwadcc.divider import segment_counts
+    clock = stepped_clock([8e9, 12e9, 16e9], 20)
+    divided = clock[1::2] + 10e-12
+    results = segment_counts(clock, divided, 20, 3, 4)
+    assert [list(counts) for counts, _ in results] == [[2] * 6] * 3
+    assert results[1][1] == pytest.approx((clock[24], clock[39]))
+
+    # the last step drops one output edge
+    missing = np.delete(divided, 25)
+    counts = [list(c) for c, _ in segment_counts(clock, missing, 20, 3, 4)]
+    assert counts[:2] == [[2] * 6] * 2 and counts[2] == [2, 2, 4, 2, 2]
+
+    with pytest.raises(MeasureError):
+        segment_counts(clock[:-1], divided, 20, 3, 4)
+    with pytest.raises(MeasureError):
+        segment_counts(clock, divided, 20, 3, 19)
+    with pytest.raises(MeasureError):
+        segment_counts(clock, divided[::-1], 20, 3, 4)
+
+
+def sweep_data(frequencies, cycles, stop_after, vdd=0.7):
+    """A clock and a toggling output as sampled waveforms, the output frozen from step STOP_AFTER on."""
+    clock = stepped_clock(frequencies, cycles)
+    time = np.sort(np.concatenate([clock - 2e-12, clock + 2e-12, clock + 20e-12, clock + 22e-12,
+                                   [clock[-1] + 60e-12]]))
+    clk = np.where(np.isin(np.round(time * 1e15), np.round((clock + 2e-12) * 1e15))
+                   | np.isin(np.round(time * 1e15), np.round((clock + 20e-12) * 1e15)), vdd, 0.0)
+    q = np.zeros_like(time)
+    level = 0.0
+    frozen = cycles * stop_after
+    for index, edge in enumerate(clock):
+        if index < frozen:
+            level = vdd - level
+        q[time > edge + 5e-12] = level
+    return {"time": time, "v(clk_sweep)": clk, "v(q_sweep)": q}
+
+
+def test_div2_sweep_stops_at_the_first_failing_step():
+    from benches.cells.div2 import sweep_measure
+    frequencies = [8.0, 9.0, 10.0, 11.0]
+    for stop_after, expected in ((4, 11.0), (2, 9.0), (0, 0.0)):
+        data = sweep_data([f * 1e9 for f in frequencies], 16, stop_after)
+        assert sweep_measure(data, 0.7, frequencies, 16) == expected
+    data = sweep_data([f * 1e9 for f in frequencies], 16, 4)
+    data["v(q_sweep)"] = 0.5 * data["v(q_sweep)"] + 0.2
+    assert sweep_measure(data, 0.7, frequencies, 16) == 0.0
+
+
+def test_run_label_names_the_overrides():
+    from types import SimpleNamespace
+    from iwadcc.divider import run_label
+    corner = {"name": "ff"}
+    assert run_label(corner, SimpleNamespace(vdd=None, temp=None)) == "ff"
+    assert run_label(corner, SimpleNamespace(vdd=None, temp=-40.0)) == "ff_-40c"
+    assert run_label(corner, SimpleNamespace(vdd=0.665, temp=125.0)) == "ff_0.665v_125c"

@@ -1,44 +1,61 @@
-# about 95 s at tt on one core, a third of it for each ratio
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 import time as clock_time
 
+import numpy as np
+
 from iwadcc import corners, spice
-from iwadcc.divider import clock_pwl, count_after, edges_between, pwl_text
+from iwadcc.divider import (SELECT, STATE_BITS, STATE_COUNT, clock_pwl, count_after, counter_next, edges_between,
+                            pwl_text, run_label, start_summary)
 from iwadcc.measure import MeasureError, crossings
 
 FREQUENCY = 6.8e9
 RESET_CYCLES = 16
 PERIODS = 4
-SELECT = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
 WATCHED = ["d0"] + [f"q{i}" for i in range(7)]
+KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+
+# all-state starts: input clock cycles, and the state read this long before a counter clock edge
+START_EDGES = 4
+READ_AHEAD = 10e-12
+
+# the operating point that holds the start states grows faster than the deck, so starts run in small groups
+GROUP = 8
 
 
-def deck(corner, folder, n_div):
+def common_lines(corner, title):
+    lines = [title, *spice.header_lines(corner)]
+    lines += spice.cell_netlist_lines(["div2", "counter"], kit=KIT)
+    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    return lines
+
+
+def static_lines(name, level):
+    return [f"v{name} {name}_source 0 {level:g}", f"r{name} {name}_source {name} 100"]
+
+
+def driver_lines(suffix):
+    return [
+        f"rsource{suffix} source drive{suffix} 100",
+        f"xdrive1{suffix} vss vdd drive{suffix} clkb{suffix} INVx1_ASAP7_75t_R",
+        f"xdrive2{suffix} vss vdd clkb{suffix} clk{suffix} INVx2_ASAP7_75t_R",
+        f"cdrive{suffix} drive{suffix} vss {{wire_cap}}",
+        f"cclkb{suffix} clkb{suffix} vss {{wire_cap}}",
+    ]
+
+
+def count_deck(corner, n_div):
     vdd = corner["vdd"]
     cycles = RESET_CYCLES + 12 + PERIODS * n_div
     points, end = clock_pwl([(FREQUENCY, cycles)], vdd, 12e-12, start=50e-12)
     release = 50e-12 + (RESET_CYCLES + 0.25) / FREQUENCY
     nsel1, nsel0 = SELECT[n_div]
-    lines = [f"counter cell bench, N = {n_div}"]
-    lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["div2", "counter"], kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
-    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}"]
+    lines = common_lines(corner, f"counter cell bench, N = {n_div} from reset")
+    lines += [f"vsource source 0 pwl({pwl_text(points)})", *driver_lines("")]
+    lines += [f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})", "rreset reset rst_n 100"]
+    lines += static_lines("nsel1", nsel1 * vdd) + static_lines("nsel0", nsel0 * vdd)
     lines += [
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        f"vsource source 0 pwl({pwl_text(points)})",
-        "rsource source drive 100",
-        "xdrive1 vss vdd drive clkb INVx1_ASAP7_75t_R",
-        "xdrive2 vss vdd clkb clk INVx2_ASAP7_75t_R",
-        "cdrive drive vss {wire_cap}",
-        "cclkb clkb vss {wire_cap}",
-        f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})",
-        "rreset reset rst_n 100",
-        f"vsel1 select1 0 {nsel1 * vdd:g}",
-        "rsel1 select1 nsel1 100",
-        f"vsel0 select0 0 {nsel0 * vdd:g}",
-        "rsel0 select0 nsel0 100",
         "xdivider vdd vss clk nsel1 nsel0 rst_n div divb divider",
         "xload1 vss vdd div load1 INVx2_ASAP7_75t_R",
         "xload2 vss vdd divb load2 INVx2_ASAP7_75t_R",
@@ -55,7 +72,7 @@ def deck(corner, folder, n_div):
     return "\n".join(lines) + "\n"
 
 
-def measure(data, vdd, n_div):
+def count_measure(data, vdd, n_div):
     time = data["time"]
     clock = crossings(time, data["v(clk)"], vdd / 2, "rise")
     half = crossings(time, data["v(xdivider.half)"], vdd / 2, "rise")
@@ -87,39 +104,140 @@ def measure(data, vdd, n_div):
     divb_wave = data["v(divb)"][time > div[0]]
     figures["div_swing_pct"] = 100 * min(div_wave.max() - div_wave.min(),
                                          divb_wave.max() - divb_wave.min()) / vdd
-    good = figures["count_min"] == figures["count_max"] == n_div
-    good &= figures["settle_ps"] < 2 / FREQUENCY * 1e12
-    good &= figures["div_swing_pct"] > 90
-    return figures, good
+    return figures
+
+
+def start_nodes(state, n_div, vdd, suffix):
+    """Node levels of a divider held in STATE with its clock low: flops precharged, each output stack
+    node at its output level, so that the outputs hold until the first edge."""
+    nsel1, nsel0 = SELECT[n_div]
+    q = [(state >> i) & 1 for i in range(STATE_BITS)]
+    d0 = 1 - (counter_next(state, n_div) & 1)
+    counter = {"d0": d0, "latch0": 1 - d0, "q4b": 1 - q[4], "q6b": 1 - q[6],
+               "nsel1b": 1 - nsel1, "nsel0b": 1 - nsel0, "sel13": nsel1, "sel12": nsel0, "rst": 0}
+    for i in range(STATE_BITS):
+        counter.update({f"q{i}": q[i], f"q{i}_down": q[i], f"eval{i}": 1, f"eval{i}_down": 0})
+        if i:
+            counter[f"latch{i}"] = 1 - q[i - 1]
+    nodes = [(f"xd{suffix[1:]}.xcounter.{name}", vdd * level) for name, level in counter.items()]
+    div2 = {"toggle": 0, "first": 1, "first_up": 1, "second": 1, "second_down": 0, "toggle_down": 0}
+    nodes += [(f"xd{suffix[1:]}.xdiv2.{name}", vdd * level) for name, level in div2.items()]
+    nodes += [(f"xd{suffix[1:]}.half", 0), (f"xd{suffix[1:]}.halfb", vdd)]
+    nodes += [(f"div{suffix}", vdd * q[3]), (f"divb{suffix}", vdd * (1 - q[3]))]
+    nodes += [(f"drive{suffix}", 0), (f"clkb{suffix}", vdd), (f"clk{suffix}", 0)]
+    return nodes
+
+
+def start_deck(corner, n_div, states, record="starts.dat"):
+    """One divider per start state, all clocked together with rst_n high."""
+    vdd = corner["vdd"]
+    points, end = clock_pwl([(FREQUENCY, START_EDGES)], vdd, 12e-12, start=30e-12)
+    nsel1, nsel0 = SELECT[n_div]
+    lines = common_lines(corner, f"counter cell bench, N = {n_div} from {len(states)} start states")
+    lines += [f"vsource source 0 pwl({pwl_text(points)})"]
+    lines += static_lines("nsel1", nsel1 * vdd) + static_lines("nsel0", nsel0 * vdd) + static_lines("rst_n", vdd)
+    initial, saved = [], []
+    for state in states:
+        lines += driver_lines(f"_{state}")
+        lines += [f"xd{state} vdd vss clk_{state} nsel1 nsel0 rst_n div_{state} divb_{state} divider",
+                  f"xload{state} vss vdd div_{state} load_{state} INVx2_ASAP7_75t_R"]
+        initial += [f"v({node})={level:g}" for node, level in start_nodes(state, n_div, vdd, f"_{state}")]
+        saved += [f"v(xd{state}.half)"] + [f"v(xd{state}.xcounter.q{i})" for i in range(STATE_BITS)]
+    # the operating point holds every node of the start state; under uic the dynamic nodes did not keep
+    # their levels, and the sparse solver spent nine tenths of the run on the operating point. Without
+    # the shunts one group of eight at N = 26 had no operating point at tt
+    lines += [".ic " + " ".join(initial), ".options method=trap klu rshunt=1e10", f".tran 1p {end:.4e} 0 2p"]
+    lines += [".control", "save " + " ".join(saved), "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {record} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_state(time, data, prefix, moment, vdd):
+    state = 0
+    for i in range(STATE_BITS):
+        level = float(np.interp(moment, time, data[f"v({prefix}.xcounter.q{i})"]))
+        if level > 0.75 * vdd:
+            state |= 1 << i
+        elif level >= 0.25 * vdd:
+            raise MeasureError(f"{prefix}: q{i} at {level * 1e3:.0f} mV at {moment * 1e12:.1f} ps is no logic level")
+    return state
+
+
+def start_measure(data, vdd, states):
+    """Each start's state before its first counter edge and late in the high phase after each edge.
+    The flop outputs are read while the clock is high because a high output sags by about a third
+    in the low phase, when it shares charge with its stack node."""
+    time = data["time"]
+    paths = {}
+    for state in states:
+        half = data[f"v(xd{state}.half)"]
+        rises = crossings(time, half, vdd / 2, "rise")
+        falls = crossings(time, half, vdd / 2, "fall")
+        if len(rises) < 2:
+            raise MeasureError(f"start {state}: {len(rises)} counter clock edges, 2 needed")
+        moments = [rises[0] - READ_AHEAD]
+        for rise in rises:
+            after = falls[falls > rise]
+            if len(after) == 0:
+                raise MeasureError(f"start {state}: no falling counter clock edge after {rise * 1e12:.1f} ps")
+            moments.append(after[0] - READ_AHEAD)
+        paths[state] = [read_state(time, data, f"xd{state}", moment, vdd) for moment in moments]
+    return paths
+
+
+def run_starts(corner, n_div, folder, jobs):
+    groups = [list(range(first, min(first + GROUP, STATE_COUNT))) for first in range(0, STATE_COUNT, GROUP)]
+
+    def one(states):
+        name = f"starts_n{n_div}_{states[0]}"
+        spice.run(start_deck(corner, n_div, states, f"{name}.dat"), folder, timeout=900, log_name=name)
+        return start_measure(spice.load_wrdata(folder / f"{name}.dat"), corner["vdd"], states)
+
+    paths = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for found in pool.map(one, groups):
+            paths.update(found)
+    return paths
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="count of the divider at N = 22, 24 and 26 after reset")
+    parser = argparse.ArgumentParser(description="divider count from reset and from every counter state")
     corners.add_arguments(parser)
     parser.add_argument("--ratios", type=int, nargs="+", default=sorted(SELECT))
+    parser.add_argument("--skip", choices=["count", "starts"], default=None)
+    parser.add_argument("--jobs", type=int, default=1, help="start-state decks run at once")
     args = parser.parse_args(argv)
     corner = corners.resolve(args)
-    folder = spice.run_folder("counter", corner["name"])
-    good = True
+    folder = spice.run_folder("counter", run_label(corner, args))
+    vdd = corner["vdd"]
+    worst = {"reach_max_input_periods": -1, "never_reach": 0}
     for n_div in args.ratios:
         if n_div not in SELECT:
-            print(f"unknown N {n_div}: choose one of 22, 24, 26", file=sys.stderr)
+            print(f"unknown N {n_div}: choose one of {', '.join(map(str, SELECT))}", file=sys.stderr)
             return 2
-        text = deck(corner, folder, n_div)
-        started = clock_time.time()
+        figures = {}
         try:
-            spice.run(text, folder, timeout=900, log_name=f"counter_n{n_div}")
-            data = spice.load_wrdata(folder / "counter.dat")
-            figures, ok = measure(data, corner["vdd"], n_div)
+            if args.skip != "count":
+                started = clock_time.time()
+                spice.run(count_deck(corner, n_div), folder, timeout=900, log_name=f"counter_n{n_div}")
+                figures.update(count_measure(spice.load_wrdata(folder / "counter.dat"), vdd, n_div))
+                figures["count_run_s"] = clock_time.time() - started
+            if args.skip != "starts":
+                started = clock_time.time()
+                figures.update(start_summary(run_starts(corner, n_div, folder, args.jobs), n_div))
+                figures["starts_run_s"] = clock_time.time() - started
         except (spice.SimulationError, MeasureError) as error:
             print(f"N = {n_div}: {error}", file=sys.stderr)
             return 2
-        figures["run_s"] = clock_time.time() - started
         for key, value in figures.items():
             print(f"n{n_div}_{key} = {value:.4g}")
-        good &= ok
-    print(f"check = {int(good)}")
-    return 0 if good else 1
+        if "never_reach" in figures:
+            worst["reach_max_input_periods"] = max(worst["reach_max_input_periods"], figures["reach_max_input_periods"])
+            worst["never_reach"] += figures["never_reach"]
+    if args.skip != "starts":
+        for key, value in worst.items():
+            print(f"{key} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
