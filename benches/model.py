@@ -115,11 +115,13 @@ def main(argv=None):
     kp, ki = gains.gear(gains.n_gears - 1)
     shift = linear.unit_shift(k_dco, target)
     bw, peaking = linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, latency)
-    bw_time = linear.time_domain_bandwidth(kp, ki, shift, latency, sigma)
+    grid, response = linear.time_domain_gains(kp, ki, shift, latency, sigma)
+    bw_time = linear.corner_of(grid, response)
     figures.update(latency_cycles=latency, kp_trk=gains.kp_trk, ki_trk=gains.ki_trk, kp_acq=gains.kp_acq,
                    ki_acq=gains.ki_acq, n_gears=gains.n_gears, kp_trk_units=kp, ki_trk_units=ki,
                    kp_trk_khz=kp * k_dco / 1e3, bw_mhz=bw / 1e6, peaking_db=peaking,
-                   bw_time_domain_mhz=bw_time / 1e6, step_run_s=time.time() - began)
+                   bw_time_domain_mhz=bw_time / 1e6,
+                   peaking_time_domain_db=20 * math.log10(max(response.max(), 1.0)), step_run_s=time.time() - began)
 
     # lock from presets with the band search, then the same run held for 512 cycles
     placed, band = worst_place(fit, target)

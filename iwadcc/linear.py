@@ -89,7 +89,11 @@ def stable(kp, ki, k_pd, shift, latency):
     for p_c, c in ((0, kp + ki), (-1, -kp)):
         for p_d, d in ((1, 1 - part), (0, part)):
             add(p_c + p_d + 1, a * c * d)
-    roots = np.roots(np.trim_zeros(poly, "f"))
+    poly = np.trim_zeros(poly, "f")
+    if ki == 0:
+        # without an integrator the factor (1 - z^-1) cancels, and so does its root at z = 1
+        poly, _ = np.polydiv(poly, [1.0, -1.0])
+    roots = np.roots(poly)
     return bool(np.all(np.abs(roots) < 1))
 
 
@@ -139,11 +143,21 @@ def response_at(frequency, kp, ki, shift, latency, sigma, amplitude, cycles=2000
     return abs(np.sum(divider * carrier) / np.sum(reference[settle:] * carrier))
 
 
-def time_domain_bandwidth(kp, ki, shift, latency, sigma, amplitude=None, cycles=20000, seed=1, **kwargs):
-    """-3 dB frequency (Hz) of the time-domain loop, from lock-in gains on a grid from 0.3 to 40 MHz."""
+def time_domain_gains(kp, ki, shift, latency, sigma, amplitude=None, cycles=20000, seed=1, **kwargs):
+    """Lock-in gains of the time-domain loop on a grid from 0.3 to 40 MHz, with a modulation of
+    AMPLITUDE (the detector's input jitter unless given)."""
     amplitude = sigma if amplitude is None else amplitude
     grid = np.logspace(math.log10(0.3e6), math.log10(40e6), 16)
     gains = np.array([response_at(f, kp, ki, shift, latency, sigma, amplitude, cycles, seed, **kwargs) for f in grid])
+    return grid, gains
+
+
+def time_domain_bandwidth(*args, **kwargs):
+    """-3 dB frequency (Hz) of the time-domain loop."""
+    return corner_of(*time_domain_gains(*args, **kwargs))
+
+
+def corner_of(grid, gains):
     level = 1 / math.sqrt(2)
     below = np.nonzero(gains < level)[0]
     if below.size == 0 or below[0] == 0:

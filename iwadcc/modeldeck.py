@@ -74,6 +74,7 @@ class ModelSetup:
     ref_jitter: float = 0.0
     seed: int = 1
     anchor: float | None = None
+    anchor_edge: int | None = None
     bias_cycles: int = 25
     max_step: float = MAX_STEP
     bridge_delay: float = 15e-12
@@ -130,7 +131,7 @@ def reference_edges(setup):
     count = int((setup.stop + setup.t_ref) / setup.t_ref) + 2
     rises = setup.t_first + setup.t_ref * np.arange(count)
     if setup.anchor is not None:
-        kept = setup.release_edge() + 1
+        kept = setup.release_edge() + 1 if setup.anchor_edge is None else setup.anchor_edge
         rises[kept:] = setup.anchor + setup.t_ref * np.arange(count - kept)
     if setup.ref_jitter > 0:
         rises = rises + np.random.default_rng(setup.seed).normal(0.0, setup.ref_jitter, count)
@@ -302,13 +303,17 @@ def step_response(setup, error, cycles, folder):
     the reference buffer's delay seen there; the codes hold until that comparison, so the divider
     edges up to it are the same in both runs.
     """
-    release = setup.release_edge()
-    first = replace(setup, anchor=None, stop=setup.t_first + (release + 4) * setup.t_ref, record="align.txt")
+    first = replace(setup, anchor=None, stop=setup.t_first + (setup.release_edge() + 12) * setup.t_ref,
+                    record="align.txt")
     data, _ = simulate(first, folder, log_name="align")
     released = lock.rising_edges(data["time"], data["v(div_rst_n)"], setup.corner["vdd"] / 2)
     ref_edges = edges(data, first, "refo")
-    if released.size == 0 or ref_edges.size <= release:
+    if released.size == 0:
         raise lock.LockError("the divider was never released")
+    # the logic may hold the divider for a few cycles more than the register sequence asks
+    release = int(np.searchsorted(ref_edges, released[0])) - 1
+    if release < 0 or ref_edges.size <= release + 2:
+        raise lock.LockError("the divider's release is not followed by reference edges")
     buffer_delay = ref_edges[release] - (setup.t_first + release * setup.t_ref)
     div_edges = edges(data, first, "div")
     earliest = setup.t_first + (release + 0.75) * setup.t_ref
@@ -319,7 +324,7 @@ def step_response(setup, error, cycles, folder):
 
     # the buffer's delay moves with the edge's place in the oscillator's step, so one rerun trims it
     for _ in range(2):
-        run = replace(setup, anchor=anchor, stop=anchor + (cycles + 1.5) * setup.t_ref)
+        run = replace(setup, anchor=anchor, anchor_edge=release + 1, stop=anchor + (cycles + 1.5) * setup.t_ref)
         data, _ = simulate(run, folder, log_name="step")
         _, errors = phase_errors(data, run, release + 1)
         if abs(errors[0] - error) < 0.3e-12:

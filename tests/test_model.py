@@ -1,0 +1,150 @@
+import re
+import shutil
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from iwadcc import corners, linear, lock, loopdeck, modeldeck, spice
+
+CORNER = corners.corner("tt")
+FIT = modeldeck.Fit(p0=341e-12, p1=-4.48e-12, p2=6.4e-15, q0=-0.1035e-12, q1=5e-17, offset=0.0,
+                    divider_delay=56e-12)
+FORBIDDEN = ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing")
+
+
+def subckt_ports(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    line = next(l for l in text.splitlines() if l.lower().startswith(".subckt"))
+    tokens = line.split()
+    ports = []
+    for token in tokens[2:]:
+        if token.lower().startswith("params:"):
+            break
+        ports.append(token)
+    return tokens[1], ports
+
+
+@pytest.mark.parametrize("block", loopdeck.BLOCKS)
+def test_block_files_keep_the_wrapper_ports(block):
+    name, ports = subckt_ports(modeldeck.BLOCK_FILES[block])
+    assert name == f"model_{block}"
+    assert ports == loopdeck.PORTS[block]
+
+
+def test_every_digital_delay_is_set_in_picoseconds():
+    models = 0
+    for path in modeldeck.BLOCK_FILES.values():
+        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+            if not re.search(r"adc_bridge|dac_bridge|d_inverter|d_and|d_or|d_dff|d_fdiv", line):
+                continue
+            models += 1
+            delays = re.findall(r"(?:delay|t_rise|t_fall)=(\S+)", line)
+            assert delays, line
+            for value in delays:
+                assert re.search(r"\d+p\b|\d+p[+)}]|delay", value), line
+    assert models >= 10
+
+
+def test_oscillator_model_is_continuous_time_and_bounds_its_step():
+    text = (modeldeck.MODEL_DIR / "dco.va").read_text()
+    code = "\n".join(line.split("//")[0] for line in text.splitlines())
+    for construct in FORBIDDEN:
+        assert not re.search(rf"\b{construct}\s*\(", code), construct
+    assert "$bound_step" in code and "idt" in code or "ddt(V(phase))" in code
+    assert "ksupply" in code
+
+
+def test_agreement_of_a_known_pair():
+    base = 20e-12 * 0.8 ** np.arange(40)
+    offset = base + 2e-12
+    assert modeldeck.agreement_pct(base, offset) == pytest.approx(10.0)
+    assert modeldeck.agreement_pct(offset, base, initial=base[0]) == pytest.approx(10.0)
+    # a bump of 8 ps in one cycle is a quarter of it after the 4-cycle average
+    bumped = base.copy()
+    bumped[20] += 8e-12
+    assert modeldeck.agreement_pct(base, bumped) == pytest.approx(10.0)
+
+
+def test_agreement_refuses_garbled_trajectories():
+    base = 20e-12 * 0.8 ** np.arange(40)
+    with pytest.raises(lock.LockError):
+        modeldeck.agreement_pct(base, base[:-1])
+    with pytest.raises(lock.LockError):
+        modeldeck.agreement_pct(base, np.where(np.arange(40) == 5, np.nan, base))
+    with pytest.raises(lock.LockError):
+        modeldeck.agreement_pct(np.zeros(40), base)
+    with pytest.raises(lock.LockError):
+        modeldeck.agreement_pct(base[:3], base[:3])
+
+
+def test_register_writes_end_with_the_enable_and_keep_the_bypass_whole():
+    gains = linear.loop_gains(4.3e6, 6.5e9, 1e-12, 1.0)
+    setup = modeldeck.setup_for(CORNER, FIT, 44, 20, gains)
+    writes = setup.writes()
+    assert writes[-1][0] == 0 and writes[-1][1] & 1
+    assert writes[-2] == (13, setup.bias_cycles)
+    assert writes[0][1] & 0x20, "presets without search set the skip bit"
+    assert not modeldeck.setup_for(CORNER, FIT, 44, 20, gains, search=True).writes()[0][1] & 0x20
+    assert setup.release_edge() == setup.enable_edge() + 1 + setup.bias_cycles
+
+
+def test_reference_jitter_is_seeded_and_the_anchor_moves_later_edges():
+    gains = linear.loop_gains(4.3e6, 6.5e9, 1e-12, 1.0)
+    setup = modeldeck.setup_for(CORNER, FIT, 44, 20, gains, ref_jitter=1e-12, seed=3, stop=400e-9)
+    first, _ = modeldeck.reference_edges(setup)
+    again, _ = modeldeck.reference_edges(setup)
+    other, _ = modeldeck.reference_edges(replace(setup, seed=4))
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
+    assert 0.7e-12 < np.std(first - setup.t_first - setup.t_ref * np.arange(len(first))) < 1.3e-12
+    moved = replace(setup, ref_jitter=0.0, anchor=setup.t_first + (setup.release_edge() + 1.5) * setup.t_ref)
+    rises, _ = modeldeck.reference_edges(moved)
+    k = moved.release_edge() + 1
+    assert rises[k] == pytest.approx(moved.anchor)
+    assert rises[k - 1] == pytest.approx(moved.t_first + (k - 1) * moved.t_ref)
+
+
+@pytest.fixture(scope="module")
+def logic(tmp_path_factory):
+    if not loopdeck.COSIM.exists() or not loopdeck.DCO_OSDI.exists():
+        pytest.fail("the logic library or the oscillator model is not built: run make build")
+    copy = tmp_path_factory.mktemp("logic") / "logic.so"
+    shutil.copy(loopdeck.COSIM, copy)
+    return copy
+
+
+TARGET = 6.5e9
+COARSE = min(range(64), key=lambda c: abs(FIT.frequency(c, 32) - TARGET))
+FINE = int(round(32 + (TARGET - FIT.frequency(COARSE, 32)) / FIT.fine_step(COARSE)))
+
+
+def with_step(factor):
+    """FIT with its fine step scaled by FACTOR and the frequency at the presets kept."""
+    changed = replace(FIT, q0=FIT.q0 * factor, q1=FIT.q1 * factor)
+    changed.p0 -= (factor - 1) * (FIT.q0 + FIT.q1 * COARSE) * FINE
+    return changed
+
+
+def step(folder, fit, logic, cycles=40):
+    coarse, fine = COARSE, FINE
+    gains = loopdeck.Gains.for_fine_step(fit.fine_step(coarse), start_gear=1)
+    setup = modeldeck.setup_for(CORNER, fit, coarse, fine, gains, cosim=logic, bias_cycles=2)
+    errors, _, _ = modeldeck.step_response(setup, -20e-12, cycles, folder)
+    return errors
+
+
+def test_agreement_of_two_model_runs_two_percent_apart(tmp_path, logic):
+    """Two runs whose fine step differs by 2%, and one whose step is doubled: the measure must see the
+    small change as small and the factor of 2 as larger."""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    base = step(tmp_path, FIT, logic)
+    assert base[0] == pytest.approx(-20e-12, abs=0.3e-12)
+    assert abs(np.mean(base[-10:])) < 10e-12, "the model loop did not settle"
+    assert with_step(1.02).frequency(COARSE, FINE) == pytest.approx(FIT.frequency(COARSE, FINE), rel=1e-12)
+    assert with_step(1.02).fine_step(COARSE, FINE) == pytest.approx(1.02 * FIT.fine_step(COARSE, FINE), rel=1e-3)
+    nearby = step(tmp_path, with_step(1.02), logic)
+    doubled = step(tmp_path, with_step(2.0), logic)
+    small = modeldeck.agreement_pct(base, nearby)
+    large = modeldeck.agreement_pct(base, doubled)
+    assert small < 20
+    assert large > small
