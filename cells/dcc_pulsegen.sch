@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=refo}
 C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=cal_en}
+C {devices/ipin.sym} -400 -20 0 0 {name=p10 lab=swap}
 C {devices/opin.sym} -400 0 0 0 {name=p6 lab=even}
 C {devices/opin.sym} -400 40 0 0 {name=p7 lab=odd}
 C {devices/opin.sym} -400 80 0 0 {name=p8 lab=strobe}
@@ -16,10 +17,10 @@ C {devices/opin.sym} -400 120 0 0 {name=p9 lab=clear}
 T {clock gate} -20 -320 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -200 0 0 {name=Nck1pa model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckn}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=clks}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l4 lab=vdd}
-T {clk next to the output; p:n of 3:6 sets equal even and odd charge at tt, since this gate sits in the even path alone} 90 -210 0 0 0.2 0.2 {}
+T {clks next to the output; p:n of 3:6 keeps the gate's rise and fall close, and swap moves it between the phases} 90 -210 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 -70 0 0 {name=Nck1pb model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l5 lab=ckn}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 lab=cal_en}
@@ -28,7 +29,7 @@ C {devices/lab_pin.sym} 40 -70 0 0 {name=l8 lab=vdd}
 T {parallel pull-up as above} 90 -80 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 60 0 0 {name=Nck1na model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=ckn}
-C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=clk}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=clks}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l11 lab=ck1_m}
 C {devices/lab_pin.sym} 40 60 0 0 {name=l12 lab=vss}
 T {stacked pull-down} 90 50 0 0 0.2 0.2 {}
@@ -228,10 +229,10 @@ C {devices/lab_pin.sym} 2120 190 0 0 {name=l140 lab=vss}
 T {parallel pull-down} 2170 180 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2080 320 0 0 {name=Nodpa model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 2100 290 0 0 {name=l141 lab=odd}
-C {devices/lab_pin.sym} 2060 320 0 0 {name=l142 lab=clk}
+C {devices/lab_pin.sym} 2060 320 0 0 {name=l142 lab=clks}
 C {devices/lab_pin.sym} 2100 350 0 0 {name=l143 lab=od_m}
 C {devices/lab_pin.sym} 2120 320 0 0 {name=l144 lab=vdd}
-T {odd pulse straight from clk, so only the clock gate sits between the two} 2170 310 0 0 0.2 0.2 {}
+T {odd pulse straight from clks, so only the clock gate sits between the two} 2170 310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2080 450 0 0 {name=Nodpb model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 2100 420 0 0 {name=l145 lab=od_m}
 C {devices/lab_pin.sym} 2060 450 0 0 {name=l146 lab=won}
@@ -240,7 +241,7 @@ C {devices/lab_pin.sym} 2120 450 0 0 {name=l148 lab=vdd}
 T {stack as above} 2170 440 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2080 580 0 0 {name=Nodna model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2100 550 0 0 {name=l149 lab=odd}
-C {devices/lab_pin.sym} 2060 580 0 0 {name=l150 lab=clk}
+C {devices/lab_pin.sym} 2060 580 0 0 {name=l150 lab=clks}
 C {devices/lab_pin.sym} 2100 610 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 2120 580 0 0 {name=l152 lab=vss}
 T {parallel pull-down} 2170 570 0 0 0.2 0.2 {}
@@ -416,3 +417,64 @@ C {devices/lab_pin.sym} 3880 30 0 0 {name=l262 lab=vss}
 C {devices/capa.sym} 3880 100 0 0 {name=Cw28 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 3880 70 0 0 {name=l263 lab=clear}
 C {devices/lab_pin.sym} 3880 130 0 0 {name=l264 lab=vss}
+T {phase select} -520 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} -480 -230 0 0 {name=l301 lab=clkb}
+C {devices/lab_pin.sym} -520 -200 0 0 {name=l302 lab=clk}
+C {devices/lab_pin.sym} -480 -170 0 0 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} -460 -200 0 0 {name=l304 lab=vdd}
+T {clk inverted; p:n of 5:4 for equal rise and fall, since its residue is what swapping leaves} -410 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -480 -100 0 0 {name=l305 lab=clkb}
+C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=clk}
+C {devices/lab_pin.sym} -480 -40 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} -460 -70 0 0 {name=l308 lab=vss}
+T {n side as above} -410 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 60 0 0 {name=Nstn model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -480 30 0 0 {name=l309 lab=clks}
+C {devices/lab_pin.sym} -520 60 0 0 {name=l310 lab=swapn}
+C {devices/lab_pin.sym} -480 90 0 0 {name=l311 lab=clk}
+C {devices/lab_pin.sym} -460 60 0 0 {name=l312 lab=vss}
+T {swap low passes clk; 4 fins against the clock gate's and odd gate's input} -410 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -500 190 0 0 {name=Nstp model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -480 160 0 0 {name=l313 lab=clks}
+C {devices/lab_pin.sym} -520 190 0 0 {name=l314 lab=swap}
+C {devices/lab_pin.sym} -480 220 0 0 {name=l315 lab=clk}
+C {devices/lab_pin.sym} -460 190 0 0 {name=l316 lab=vdd}
+T {p half of the pass gate} -410 180 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 320 0 0 {name=Nsbn model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -480 290 0 0 {name=l317 lab=clks}
+C {devices/lab_pin.sym} -520 320 0 0 {name=l318 lab=swap}
+C {devices/lab_pin.sym} -480 350 0 0 {name=l319 lab=clkb}
+C {devices/lab_pin.sym} -460 320 0 0 {name=l320 lab=vss}
+T {swap high passes clkb, so the clock gate and even follow the low phase} -410 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -500 450 0 0 {name=Nsbp model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} -480 420 0 0 {name=l321 lab=clks}
+C {devices/lab_pin.sym} -520 450 0 0 {name=l322 lab=swapn}
+C {devices/lab_pin.sym} -480 480 0 0 {name=l323 lab=clkb}
+C {devices/lab_pin.sym} -460 450 0 0 {name=l324 lab=vdd}
+T {p half of the pass gate} -410 440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -500 580 0 0 {name=Nswp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -480 550 0 0 {name=l325 lab=swapn}
+C {devices/lab_pin.sym} -520 580 0 0 {name=l326 lab=swap}
+C {devices/lab_pin.sym} -480 610 0 0 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} -460 580 0 0 {name=l328 lab=vdd}
+T {swap inverted for the pass gates, 1 fin} -410 570 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 710 0 0 {name=Nswn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -480 680 0 0 {name=l329 lab=swapn}
+C {devices/lab_pin.sym} -520 710 0 0 {name=l330 lab=swap}
+C {devices/lab_pin.sym} -480 740 0 0 {name=l331 lab=vss}
+C {devices/lab_pin.sym} -460 710 0 0 {name=l332 lab=vss}
+T {n side as above} -410 700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3980 200 0 0 {name=Cw29 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 3980 170 0 0 {name=l333 lab=swap}
+C {devices/lab_pin.sym} 3980 230 0 0 {name=l334 lab=vss}
+C {devices/capa.sym} 4080 200 0 0 {name=Cw30 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4080 170 0 0 {name=l335 lab=swapn}
+C {devices/lab_pin.sym} 4080 230 0 0 {name=l336 lab=vss}
+C {devices/capa.sym} 4180 200 0 0 {name=Cw31 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4180 170 0 0 {name=l337 lab=clkb}
+C {devices/lab_pin.sym} 4180 230 0 0 {name=l338 lab=vss}
+C {devices/capa.sym} 4280 200 0 0 {name=Cw32 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4280 170 0 0 {name=l339 lab=clks}
+C {devices/lab_pin.sym} 4280 230 0 0 {name=l340 lab=vss}

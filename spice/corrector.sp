@@ -8,8 +8,10 @@ xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 vss vss tu
 xbuf vdd vss tuned clk_out outbuf
 
 * detector, static while cal_en is low
-xpg vdd vss clk_out refo cal_en even odd strobe clear dcc_pulsegen
-xdet vdd vss even odd swap r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector
+* swap exchanges the clock phases ahead of the clock gate, which chops the gate, both halves and the
+* comparator, so the detector's own half swap stays low
+xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen
+xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector
 xcmp vdd vss ve vo cal_en strobe dec dcc_comparator
 
 .ends corrector

@@ -24,8 +24,9 @@ def test_every_control_line_comes_through_a_drawn_inverter(deck_text):
     assert all(name == source == line for name, source, line in drivers)
     tuner = re.search(r"^xtuner (.*) dcc_tuner$", deck_text, re.M).group(1).split()
     detector = re.search(r"^xdet (.*) dcc_detector$", deck_text, re.M).group(1).split()
+    pulses = re.search(r"^xpg (.*) dcc_pulsegen$", deck_text, re.M).group(1).split()
     for line in dcc.CONTROLS:
-        assert line in tuner + detector or line == "cal_en"
+        assert line in tuner + detector + pulses
 
 
 def test_every_bridge_and_gate_delay_is_explicit(deck_text):

@@ -13,7 +13,7 @@ CYCLES = 3
 LOGIC_DELAY = 60e-12
 SETUP_NEED = 0.5e-9
 HOLD_NEED = 0.3e-9
-CONTROLS = {"swap": "v(xdet.swapn)", "r4": "v(xdet.rg4)", "r0": "v(xdet.rg0)", "cal_en": "v(cal_en)"}
+CONTROLS = {"swap": "v(xpg.swapn)", "r4": "v(xdet.rg4)", "r0": "v(xdet.rg0)", "cal_en": "v(cal_en)"}
 
 
 def control_source(name, values, start=1e-9):

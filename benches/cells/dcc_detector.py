@@ -71,6 +71,18 @@ def main(argv=None):
             middle = 0.5 * (result["ve"] + result["vo"])
             ok &= 0.5 * vdd < middle < 0.7 * vdd
             ok &= result["dec"] == int(duty > 0.5) and (result["ve"] > result["vo"]) == (duty > 0.5)
+
+        # a 50% clock in both swap states: what the two averaged searches would leave
+        low, high = min(results), max(results)
+        gain = ((results[high]["ve"] - results[high]["vo"]) - (results[low]["ve"] - results[low]["vo"])) / (
+            200 * (high - low))
+        swapped = {swap: run_case(corner, folder, 0.5, code, swap) for swap in (0, 1)}
+        split = {swap: result["ve"] - result["vo"] for swap, result in swapped.items()}
+        residual = (split[1] - split[0]) / (2 * gain)
+        print(f"gain_mv_per_pct = {1e3 * gain:.3f}")
+        print(f"ve_minus_vo_50pct_swap0_mv = {1e3 * split[0]:.2f}")
+        print(f"ve_minus_vo_50pct_swap1_mv = {1e3 * split[1]:.2f}")
+        print(f"residual_after_swap_pct = {residual:.3f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         ok = False

@@ -54,8 +54,8 @@ def stimulus(frequency, cycles, phases, duty=0.5, code=(0, 1, 1, 1, 1), swap=0):
 def instances():
     """The three cells as they sit in the corrector, with the logic's input load on dec and both_high."""
     return [
-        "xpg vdd vss clk refo cal_en even odd strobe clear dcc_pulsegen",
-        "xdet vdd vss even odd swap r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector",
+        "xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen",
+        "xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector",
         "xcmp vdd vss ve vo cal_en strobe dec dcc_comparator",
         "xld vss vdd dec dec_load INVx1_ASAP7_75t_R",
         "xlb vss vdd both_high both_load INVx1_ASAP7_75t_R",
@@ -64,7 +64,7 @@ def instances():
 
 def light_loads():
     """Kit inverters in place of the swap gates, comparator clock and reset switches."""
-    lines = ["xpg vdd vss clk refo cal_en even odd strobe clear dcc_pulsegen"]
+    lines = ["xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen"]
     for net, count in (("even", 2), ("odd", 2), ("strobe", 2), ("clear", 3)):
         for index in range(count):
             lines.append(f"xl{net}{index} vss vdd {net} {net}_load{index} INVx1_ASAP7_75t_R")

@@ -1,0 +1,267 @@
+import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from iwadcc import corners, spice
+from iwadcc.corners import ROOT
+from iwadcc.duty import Calibration, decode_trace, pulse_width_difference
+from iwadcc.measure import MeasureError, crossings
+from iwadcc.pulses import control_margins
+
+CELLS = ["dcc_tuner", "outbuf", "dcc_pulsegen", "dcc_detector", "dcc_comparator"]
+KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+LIBRARY = ROOT / "build" / "cosim" / "dcc_cosim.so"
+
+REF_PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+EDGE = 15e-12
+BRIDGE = 10e-12
+LOGIC = 15e-12
+GATE = 5e-12
+MAX_STEP = 2e-12
+# start is sampled on edge 2; done rises on the 23rd edge after it
+START_EDGE = 2
+DONE_EDGE = START_EDGE + 23
+# the averaged codes settle at ac within about 1 ns, and then five clock periods are read
+SETTLE = 1.2e-9
+READ_PERIODS = 5
+DUTIES = (0.40, 0.60)
+BEYOND = (0.20, 0.80)
+
+# din[5] first, dout[24] first, as vlnggen orders them
+LOGIC_IN = ["both_high", "dec", "vss", "start", "rst_n", "clk"]
+TN = [f"tn{bit}" for bit in range(5, -1, -1)]
+TP = [f"tp{bit}" for bit in range(5, -1, -1)]
+RES = [f"r{bit}" for bit in range(4, -1, -1)]
+CONTROLS = ["rp", "rn", "swap", "cal_en", *TP, *TN, *RES]
+STATUS = ["duty_high", "duty_low", "done", "busy"]
+LOGIC_OUT = ["duty_high", "duty_low", "done", "busy", "cal_en", "swap", "rp", "rn", *TP, *TN, *RES]
+
+
+def edge_time(edge, phase):
+    return FIRST_EDGE + phase + edge * REF_PERIOD
+
+
+def sources(corner, duty, phase):
+    vdd = corner["vdd"]
+    period = 1 / (corner["params"]["n_div"] * 250e6)
+    high = duty * period - EDGE
+    release = edge_time(0, phase) + REF_PERIOD / 2
+    start_up, start_down = edge_time(START_EDGE - 1, phase) + REF_PERIOD / 2, edge_time(START_EDGE, phase) + REF_PERIOD / 2
+    first = edge_time(0, phase)
+    return [
+        "vsup vdd 0 {vdd}",
+        "vgnd vss 0 0",
+        f"vtap tap_src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {high:g} {period:g})",
+        "rtap tap_src tap_r 100",
+        "xtap1 vss vdd tap_r tap_b INVx1_ASAP7_75t_R",
+        "xtap2 vss vdd tap_b tap INVx2_ASAP7_75t_R",
+        f"vref ref_src 0 pulse(0 {vdd:g} {first - EDGE / 2:g} {EDGE:g} {EDGE:g} {REF_PERIOD / 2 - EDGE:g} {REF_PERIOD:g})",
+        "rref ref_src refo 200",
+        "ven en 0 {vdd}",
+        f"vrst rst_src 0 pwl(0 0 {release:g} 0 {release + EDGE:g} {vdd:g})",
+        f"vstart start_src 0 pwl(0 0 {start_up:g} 0 {start_up + EDGE:g} {vdd:g} {start_down:g} {vdd:g} {start_down + EDGE:g} 0)",
+        "rrst rst_src rst_n 500",
+        "rstart start_src start 500",
+    ]
+
+
+def logic_lines():
+    inputs = " ".join(f"{name}_d" if name != "vss" else "low_d" for name in LOGIC_IN)
+    analog_in = " ".join("refo" if name == "clk" else name for name in LOGIC_IN)
+    lines = [
+        f".model adc_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE:g} fall_delay={BRIDGE:g}",
+        f".model dac_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={BRIDGE:g} t_fall={BRIDGE:g}",
+        f".model inv_d d_inverter rise_delay={GATE:g} fall_delay={GATE:g}",
+        f".model cal d_cosim simulation=\"{LIBRARY}\" delay={LOGIC:g}",
+        f"abridge_in [{analog_in}] [{inputs}] adc_in",
+        f"acal [{inputs}] [{' '.join(name + '_q' for name in LOGIC_OUT)}] cal",
+        f"astatus [{' '.join(name + '_q' for name in STATUS)}] [{' '.join(STATUS)}] dac_out",
+    ]
+    # each control line leaves the logic inverted and is restored by a drawn inverter
+    for name in CONTROLS:
+        lines += [f"ainv_{name} {name}_q {name}_n inv_d", f"adac_{name} [{name}_n] [{name}_a] dac_out",
+                  f"xdrv_{name} vdd vss {name}_a {name} drive"]
+    return lines
+
+
+def circuit(corner, duty, phase, seed):
+    drive = [
+        ".subckt drive vdd vss a y",
+        "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+        "Nn y a vss vss nmos_lvt l=20n nfin=2",
+        "Cw y vss {wire_cap}",
+        ".ends drive",
+    ]
+    lines = [f"dcc calibration, input duty {duty:.0%}, mismatch seed {seed}", f".option seed={seed}"]
+    lines += spice.header_lines(corner)
+    for line in spice.cell_netlist_lines(CELLS, kit=KIT):
+        path = Path(line.split(None, 1)[1].strip().strip('"'))
+        lines.append(spice.with_mismatch(path.read_text()))
+    lines.append(spice.with_mismatch("\n".join(drive)))
+    lines += sources(corner, duty, phase)
+    lines += [
+        "xtuner vdd vss tap en " + " ".join(TN) + " " + " ".join(TP) + " rp rn tuned dcc_tuner",
+        "xbuf vdd vss tuned clk_out outbuf",
+        "* sampling switch of the track-and-hold",
+        "cload clk_out vss 20f",
+        "xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen",
+        "xdet vdd vss even odd vss " + " ".join(RES) + " strobe clear ve vo both_high dcc_detector",
+        "xcmp vdd vss ve vo cal_en strobe dec dcc_comparator",
+    ]
+    lines += logic_lines()
+    return lines
+
+
+def deck(corner, duty, phase, seed):
+    stop = edge_time(DONE_EDGE, phase) + SETTLE + (READ_PERIODS + 0.5) / (corner["params"]["n_div"] * 250e6)
+    probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)"]
+    probes += [f"v({name})" for name in CONTROLS + STATUS]
+    lines = circuit(corner, duty, phase, seed)
+    lines += [
+        "* the operating point fails at -40 C on stack nodes left floating between off devices",
+        ".options method=trap rshunt=1e9",
+        f".tran 1p {stop:g} 0 {MAX_STEP:g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata trace.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_case(corner, duty, seed, phase, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    for stale in ("trace.txt", "dcc.log"):
+        (folder / stale).unlink(missing_ok=True)
+    began = time.time()
+    spice.run(deck(corner, duty, phase, seed), folder, timeout=3600, log_name="dcc")
+    wave = spice.load_wrdata(folder / "trace.txt")
+    return analyse(corner, wave, phase), time.time() - began
+
+
+def analyse(corner, wave, phase):
+    vdd = corner["vdd"]
+    level = vdd / 2
+    period = 1 / (corner["params"]["n_div"] * 250e6)
+    time_axis = wave["time"]
+    edges = [edge_time(edge, phase) for edge in range(DONE_EDGE + 1)]
+    trace = decode_trace(time_axis, {name: wave[f"v({name})"] for name in CONTROLS + STATUS + ["dec", "both_high"]},
+                         edges, level)
+    calibration = Calibration.from_trace(trace, START_EDGE)
+
+    done_at = crossings(time_axis, wave["v(done)"], level, "rise")
+    if len(done_at) != 1 or abs(done_at[0] - edges[DONE_EDGE]) > 1e-9:
+        raise MeasureError(f"done rose at {done_at}, expected once after {edges[DONE_EDGE]:.3e} s")
+    read_from = edges[DONE_EDGE] + SETTLE
+    keep = time_axis >= read_from
+    difference = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
+
+    # every control steady around each comparator edge
+    # cal_en rising fires the comparator once on reset caps; that edge decides nothing and is left out
+    decisions = crossings(time_axis, wave["v(xcmp.ck)"], level, "rise")
+    enabled = crossings(time_axis, wave["v(cal_en)"], level, "rise")
+    decisions = np.array([edge for edge in decisions if edges[START_EDGE] < edge < edges[DONE_EDGE]
+                          and not np.any((edge >= enabled) & (edge < enabled + 0.2e-9))])
+    setups, holds = [], []
+    for name in CONTROLS:
+        changes = crossings(time_axis, wave[f"v({name})"], level, "both")
+        setup, hold = control_margins(changes, decisions, time_axis[0])
+        setups.append(setup)
+        if np.isfinite(hold):
+            holds.append(hold)
+    return {
+        "calibration": calibration,
+        "pw_diff": difference,
+        "decisions": len(decisions),
+        "setup": min(setups),
+        "hold": min(holds) if holds else np.nan,
+    }
+
+
+def report(tag, result, seconds):
+    calibration = result["calibration"]
+    for step, (code, high) in enumerate(calibration.sar_log, start=1):
+        print(f"# {tag} sar step {step}: r {code}, both_high {high}")
+    print(f"# {tag} range {calibration.tuner_range:02b}, search codes {calibration.code_a} and {calibration.code_b}, "
+          f"final tn {calibration.tn} tp {calibration.tp}, run {seconds:.0f} s")
+    print(f"{tag}_code_a = {calibration.code_a}")
+    print(f"{tag}_code_b = {calibration.code_b}")
+    print(f"{tag}_r = {calibration.r}")
+    print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
+    print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
+    print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
+
+
+def ensure_library():
+    if not LIBRARY.exists():
+        raise spice.SimulationError(f"{LIBRARY} is missing: run make build")
+    newest = max(path.stat().st_mtime for path in [ROOT / "rtl" / "dcc_cal.sv", ROOT / "rtl" / "cosim" / "dcc_cosim.sv"])
+    if LIBRARY.stat().st_mtime < newest:
+        raise spice.SimulationError(f"{LIBRARY} is older than the logic: run make build")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    parser.add_argument("--seed", default=None, help="one mismatch seed; default: seeds 1 to dcc_seeds")
+    parser.add_argument("--duty", type=float, nargs="*", default=None)
+    parser.add_argument("--beyond", action="store_true", help="also run the out-of-range cases")
+    parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DCC_JOBS", "1")))
+    args = parser.parse_args(argv)
+    corner = corners.resolve(args)
+    under_signoff = corners.from_env() is not None
+    seeds = [corners.seed(args.seed)] if args.seed else list(range(1, int(corner["params"]["dcc_seeds"]) + 1))
+    duties = tuple(args.duty) if args.duty is not None else DUTIES
+    period = 1 / (corner["params"]["n_div"] * 250e6)
+    phases = [index * period / args.phases for index in range(args.phases)]
+    beyond = args.beyond or under_signoff
+
+    cases = [(duty, seed, phase) for seed in seeds for duty in duties for phase in phases]
+    if beyond:
+        cases += [(duty, seeds[0], phases[0]) for duty in BEYOND]
+    base = spice.run_folder("dcc", corner["name"])
+    try:
+        ensure_library()
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = {
+                case: pool.submit(run_case, corner, case[0], case[1], case[2],
+                                  base / f"d{round(100 * case[0])}_s{case[1]}_p{index}")
+                for index, case in enumerate(cases)
+            }
+            results = {case: future.result() for case, future in futures.items()}
+    except (spice.SimulationError, MeasureError, subprocess.SubprocessError) as error:
+        print(f"dcc bench failed: {error}", file=sys.stderr)
+        return 1
+
+    false_flags = 0
+    for duty, seed, phase in cases:
+        result, seconds = results[(duty, seed, phase)]
+        tag = f"d{round(100 * duty)}_s{seed}" + (f"_p{round(phase * 1e12)}ps" if args.phases > 1 else "")
+        report(tag, result, seconds)
+        calibration = result["calibration"]
+        if duty in duties:
+            print(f"pw_diff_pct = {100 * abs(result['pw_diff']):.3f}")
+            false_flags += int(calibration.duty_low or calibration.duty_high)
+    if duties:
+        print(f"flag_in_range = {false_flags}")
+    if beyond:
+        low = results[(BEYOND[0], seeds[0], phases[0])][0]["calibration"]
+        high = results[(BEYOND[1], seeds[0], phases[0])][0]["calibration"]
+        print(f"flag_beyond_range = {int(low.duty_low and not low.duty_high and high.duty_high and not high.duty_low)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
