@@ -2,8 +2,9 @@
 // cycle calibration for low-power dual-edge RF sampling), Section III.B, with the two searches
 // chopped by swap and averaged at the end.
 //
-// dec is read as "even capacitor above odd". With swap high the detector halves exchange their
-// pulses, so the duty sense of dec is inverted here, from the swap state of the window it decided.
+// dec is read as "even capacitor above odd". With swap high the pulse generator makes the even pulses
+// from the low clock phase, so the duty sense of dec is inverted here, from the swap state of the window
+// it decided.
 module dcc_cal (
   input  logic       clk,
   input  logic       rst_n,
@@ -49,7 +50,8 @@ module dcc_cal (
   assign next_search = step[0];
   assign next_stage  = step[3:1];
 
-  // range choice from both full-scale trials
+  // range choice from both full-scale trials: a side whose fine legs can't flip the decision takes its
+  // range leg, and searches on opposite sides take the same range so that their codes average on one scale
   logic       reach_b_now;
   logic       p_slow, n_slow, mixed;
   logic [1:0] range_now;
