@@ -1,26 +1,7 @@
-"""Closed loop on transistors: lock from preset codes and a reference phase error.
-
-The loop starts from preset codes in an intermediate gear. At the divider's first edge after
-reset the reference is rebuilt so that the first comparison the logic uses is off by the set
-error (the divider 20 ps early by default); the error is then measured, not assumed. The loop
-runs 50 reference cycles from there.
-
-Lock is judged from the waveforms. The phase error is the divider's rising edge against the
-buffered reference's rising edge at the detector inputs. The loop is locked when, over the last
-10 reference cycles, every error stays within the start gear's limit cycle
-
-    e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 1) * K_dco*T_ref/f_osc + 1 ps
-
-and every divider period holds exactly N oscillator periods. kp and ki are the gear's gains in
-fine units, K_dco the fine step measured on the oscillator with its loads, D the loop latency
-measured in the run, f_osc = N/T_ref, and 1 ps the detector's offset budget. settle_cycles is
-the first cycle from which every error stays within e_lim. power_mw is the average power of the
-analog supply over the last 10 cycles, with the corrector clock off.
-"""
+"""Closed loop on transistors: lock from preset codes and a reference phase error."""
 
 import argparse
 import json
-import shutil
 import subprocess
 import sys
 import time
@@ -35,34 +16,33 @@ T_REF = 4e-9
 MODEL_STEP = 1e-12
 MAX_STEP = 3e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
-OPEN_START = loopdeck.BIAS_START + 0.2e-9
-OPEN_SEGMENT = 0.8e-9
-OPEN_SETTLE = 0.1e-9
+
+# open-loop segments read at least three periods of the slowest code
+SEGMENT = 1.0e-9
+COARSE_SEGMENT = 1.5e-9
+SEGMENT_SETTLE = 0.2e-9
+COARSE_SWEEP = (24, 32, 40, 48, 56, 63)
+
+# the first pass ends this far past the release, after the divider's first edge
+FIRST_PASS = 1.3
+TIMEOUT = 4 * 3600
 
 
-def _library(folder, path):
-    """A private copy of the logic library, so a rebuild during the run can't touch it."""
-    if not path.exists():
-        raise spice.SimulationError(f"{path} is missing: run make cosim")
-    copy = folder / "logic.so"
-    shutil.copy(path, copy)
-    return copy
-
-
-def _segments(folder, setup, codes, tag):
-    """Oscillator frequency at each (coarse, fine) of CODES, held in turn in one open-loop run
-    with the real loads and the other blocks running."""
-    schedule = [(OPEN_START + i * OPEN_SEGMENT if i else 0.0, coarse, fine) for i, (coarse, fine) in enumerate(codes)]
-    trial = replace(setup, open_loop=True, schedule=schedule, stop=OPEN_START + len(codes) * OPEN_SEGMENT,
+def _segments(folder, setup, codes, tag, begin, segment=SEGMENT):
+    """Oscillator frequency at each (coarse, fine) of CODES, held in turn from BEGIN in an
+    open-loop run that starts as the loop does: bias from its operating point, reset and
+    bypass timed as the logic times them, and the other blocks running."""
+    schedule = [(0.0, *codes[0])] + [(begin + i * segment, *code) for i, code in enumerate(codes) if i]
+    trial = replace(setup, open_loop=True, schedule=schedule, stop=begin + len(codes) * segment,
                     record=f"open_{tag}.txt")
-    loopdeck.run(loopdeck.deck(trial), folder, timeout=3600, log_name=f"open_{tag}")
+    loopdeck.run(loopdeck.deck(trial), folder, timeout=TIMEOUT, log_name=f"open_{tag}", record=trial.record)
     data = spice.load_wrdata(folder / trial.record)
     edges = lock.rising_edges(data["time"], data[f"v({loopdeck.osc_probe(setup)})"], setup.corner["vdd"] / 2)
     found = {}
     for i, code in enumerate(codes):
-        start = OPEN_START + i * OPEN_SEGMENT + OPEN_SETTLE
-        inside = edges[(edges > start) & (edges < start - OPEN_SETTLE + OPEN_SEGMENT)]
-        if len(inside) < 2:
+        start = begin + i * segment
+        inside = edges[(edges > start + SEGMENT_SETTLE) & (edges < start + segment)]
+        if len(inside) < 4:
             raise spice.SimulationError(f"oscillator at coarse {code[0]} fine {code[1]}: {len(inside)} edges")
         found[code] = (len(inside) - 1) / (inside[-1] - inside[0])
     return found
@@ -73,30 +53,43 @@ def presets(folder, setup, target):
 
     The inverse frequency is close to linear in the coarse code (capacitance), so a coarse
     sweep at mid fine code places the band, and the fine ends of it and its neighbours follow.
+    The coarse sweep runs during the start, where the bias still carries the start's kick of
+    about 15 mV, so it only chooses the bands. The fine ends are read after the divider's
+    release, in the state the loop starts from.
     """
-    sweep = _segments(folder, setup, [(c, 32) for c in (16, 24, 32, 40, 48, 56, 63)], "coarse")
-    codes = np.array([c for c, _ in sweep])
-    inverse = np.array([1 / f for f in sweep.values()])
+    codes = [(c, 32) for c in COARSE_SWEEP]
+    sweep = _segments(folder, setup, codes, "coarse", COARSE_SEGMENT, COARSE_SEGMENT)
+    coarse = np.array(COARSE_SWEEP)
+    inverse = np.array([1 / sweep[code] for code in codes])
     if np.any(np.diff(inverse) >= 0):
         raise spice.SimulationError(f"oscillator frequency does not rise with the coarse code: {sweep}")
     if not inverse[-1] <= 1 / target <= inverse[0]:
         raise spice.SimulationError(f"{target / 1e9:.3f} GHz lies outside the coarse range {sweep}")
-    centre = int(np.clip(np.round(np.interp(-1 / target, -inverse, codes)), 1, 62))
+    centre = int(np.clip(np.round(np.interp(-1 / target, -inverse, coarse)), 1, 62))
     bands = [centre - 1, centre, centre + 1]
-    ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine")
+    ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine",
+                     setup.release() + 2 * setup.bridge_delay)
+    band, fine, k_dco = choose_band(ends, bands, target)
+    table = {f"{c},{f}": value for (c, f), value in {**sweep, **ends}.items()}
+    return band, fine, k_dco, table
+
+
+def choose_band(ends, bands, target):
+    """The band whose fine code for TARGET lies nearest mid-scale, from the frequencies ENDS at
+    fine codes 16 and 48 of each band, with that code and the band's fine step."""
     choices = []
     for band in bands:
         k_dco = (ends[(band, 48)] - ends[(band, 16)]) / 32
         if k_dco <= 0:
             raise spice.SimulationError(f"fine step is not positive in band {band}: {k_dco:g} Hz")
         fine = int(round(16 + (target - ends[(band, 16)]) / k_dco))
-        if 4 <= fine <= 59:
+        # the logic steps the band when tracking would start within 8 units of an end
+        if 8 <= fine <= 55:
             choices.append((abs(fine - 32), band, fine, k_dco))
     if not choices:
-        raise spice.SimulationError(f"no band near code {centre} holds {target / 1e9:.3f} GHz")
-    _, coarse, fine, k_dco = min(choices)
-    table = {f"{c},{f}": value for (c, f), value in {**sweep, **ends}.items()}
-    return coarse, fine, k_dco, table
+        raise spice.SimulationError(f"no band of {bands} holds {target / 1e9:.3f} GHz")
+    _, band, fine, k_dco = min(choices)
+    return band, fine, k_dco
 
 
 def model_presets(model, target):
@@ -109,20 +102,49 @@ def model_presets(model, target):
     return coarse, fine, k_dco, {f"{coarse},{fine}": model.frequency(coarse, fine)}
 
 
-def closed_loop(folder, setup, error_target, cycles, div_period):
-    """One run: the reference is rebuilt at the divider's first edge after its release, so that
-    the first comparison the logic uses is off by ERROR_TARGET, and the loop runs CYCLES
-    comparisons from there."""
-    release_edge = setup.release_edge()
-    stop = setup.t_first + (release_edge + cycles + 2.5) * T_REF
-    run = replace(setup, align=True, error_target=error_target, div_period=div_period, stop=stop,
-                  record="loop.txt")
-    began = time.time()
-    loopdeck.run(loopdeck.deck(run), folder, timeout=4 * 3600, log_name="loop")
-    return run, {"release_edge": release_edge, "loop_run_s": time.time() - began}
+def _crossing(data, node, level, after, what, edge="rise"):
+    times = lock.crossings_after(data["time"], data[node], level, after, edge)
+    if times.size == 0:
+        raise lock.LockError(f"{what}: no edge after {after * 1e9:.3f} ns")
+    return times
 
 
-def analyse(folder, run, start, k_dco, cycles):
+def first_pass(folder, setup):
+    """Runs to just past the divider's release and returns where its edges will fall.
+
+    Both passes are the same deck up to the first moved reference edge, so the divider edges
+    seen here recur in the second pass."""
+    run = replace(setup, stop=setup.release() + FIRST_PASS * setup.t_ref, record="first.txt")
+    loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="first", record=run.record)
+    data = spice.load_wrdata(folder / run.record)
+    level = setup.corner["vdd"] / 2
+    released = _crossing(data, "v(div_rst_n)", level, setup.release(), "divider release")[0]
+    if released > setup.release() + 0.25 * setup.t_ref:
+        raise lock.LockError(f"the divider was released at {released * 1e9:.3f} ns, not on edge {setup.release_edge()}")
+    div_edges = _crossing(data, "v(div)", level, released, "divider")
+    osc_edges = _crossing(data, f"v({loopdeck.osc_probe(setup)})", level, released, "oscillator")
+    if len(osc_edges) < setup.n_div:
+        raise lock.LockError(f"{len(osc_edges)} oscillator edges after the divider's first edge")
+    period = (osc_edges[-1] - osc_edges[-setup.n_div]) / (setup.n_div - 1)
+    # the detector compares at refo, behind the reference buffer
+    buffer_delay = _crossing(data, "v(refo)", level, setup.release() - setup.t_ref / 4, "refo")[0] - setup.release()
+    return {"released": released, "div_edges": div_edges, "osc_period": period, "buffer_delay": buffer_delay}
+
+
+def place_reference(setup, found, error_target):
+    """The first rising reference edge after the release, placed so that the detector sees the
+    divider ERROR_TARGET off (divider minus reference) at the first comparison the logic uses."""
+    low, high = setup.anchor_window()
+    last = found["div_edges"][-1]
+    predicted = [last + j * setup.n_div * found["osc_period"] for j in range(1, 3)]
+    for edge in [*found["div_edges"], *predicted]:
+        anchor = edge - error_target - found["buffer_delay"]
+        if low <= anchor < high:
+            return anchor, edge
+    raise lock.LockError("no divider edge falls where the first comparison can be placed")
+
+
+def analyse(folder, run, cycles, k_dco, transistor):
     vdd = run.corner["vdd"]
     n_div = run.n_div
     data = spice.load_wrdata(folder / run.record)
@@ -131,7 +153,7 @@ def analyse(folder, run, start, k_dco, cycles):
     div_edges = lock.rising_edges(t, data["v(div)"], vdd / 2)
     osc_edges = lock.rising_edges(t, data[f"v({loopdeck.osc_probe(run)})"], vdd / 2)
 
-    first = start["release_edge"] + 1
+    first = int(np.searchsorted(ref_edges, run.anchor))
     if len(ref_edges) < first + cycles:
         raise lock.LockError(f"{len(ref_edges)} reference edges recorded, {first + cycles} needed")
     ref_edges = ref_edges[: first + cycles]
@@ -146,14 +168,8 @@ def analyse(folder, run, start, k_dco, cycles):
     threshold = lock.detector_threshold(t, data["v(early)"], vdd / 2, ref_edges[first:], errors, T_REF)
     latency = lock.latency(t, data["v(early)"], vdd / 2, ref_edges[first:], errors, delays, T_REF, threshold)
     kp, ki = run.gains.gear(run.gains.start_gear)
-    f_osc = n_div / T_REF
-    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, f_osc)
-    result = lock.verdict(errors, counts, n_div, bound)
-
-    window = (t >= ref_edges[-11]) & (t <= ref_edges[-1])
-    if np.count_nonzero(window) < 10:
-        raise lock.LockError("too few points to average the supply power")
-    power = -np.trapezoid(data["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
+    result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
 
     details = {
         "initial_error_ps": errors[0] * 1e12,
@@ -166,6 +182,13 @@ def analyse(folder, run, start, k_dco, cycles):
         "k_dco_hz": k_dco,
         "bound_ps": bound * 1e12,
     }
+    power = None
+    if set(loopdeck.BLOCKS) <= transistor:
+        window = (t >= ref_edges[-11]) & (t <= ref_edges[-1])
+        if np.count_nonzero(window) < 10:
+            raise lock.LockError("too few points to average the supply power")
+        power = -np.trapezoid(data["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+        details["power_mw"] = power * 1e3
     return result, power, details
 
 
@@ -173,14 +196,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     corners.add_arguments(parser)
     parser.add_argument("--models", default="", help="blocks run as models: " + ", ".join(loopdeck.BLOCKS))
-    parser.add_argument("--cycles", type=int, default=50)
+    parser.add_argument("--cycles", type=int, default=30, help="comparisons judged after the first")
     parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
-    parser.add_argument("--gear", type=int, default=2)
-    parser.add_argument("--bias-cycles", type=int, default=0,
-                        help="bias start-up bypass written to the logic; the bias voltage is preset, so none is needed")
-    parser.add_argument("--library", default=str(loopdeck.COSIM))
+    parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
+    parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
-    parser.add_argument("--reanalyse", action="store_true", help="judge the last waveform in the run folder again")
     args = parser.parse_args(argv)
 
     corner = corners.resolve(args)
@@ -189,57 +209,59 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown block {', '.join(sorted(unknown))}: choose from {', '.join(loopdeck.BLOCKS)}")
     transistor = frozenset(set(loopdeck.BLOCKS) - models)
-    folder = spice.run_folder(args.folder, corner["name"])
+    folder = spice.run_folder(args.folder, f"{corner['name']}_n{corner['params']['n_div']:g}")
+    loopdeck.remove_outputs(folder, ["loop_summary.json"])
     began = time.time()
+    timing = {}
 
     if "dco" not in transistor:
-        subprocess.run(["make", "-s", "model"], cwd=corners.ROOT, check=True)
-    setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor,
-                               gains=loopdeck.Gains(start_gear=args.gear),
-                               cosim=_library(folder, loopdeck.Path(args.library)),
-                               bias_cycles=args.bias_cycles,
+        subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
+    setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor, bias_cycles=args.bias_cycles,
                                max_step=MAX_STEP if LOOP_BLOCKS <= transistor else MODEL_STEP)
-
     target = setup.n_div / T_REF
-    state_path = folder / "loop_state.json"
-    if args.reanalyse:
-        # the waveform of an earlier run in this folder, judged again
-        state = json.loads(state_path.read_text())
-        coarse, fine, k_dco, table = state["coarse"], state["fine"], state["k_dco"], state["table"]
-        setup.gains = loopdeck.Gains(**state["gains"])
-        setup.coarse, setup.fine = coarse, fine
-        run = replace(setup, record="loop.txt")
-        start = {"release_edge": setup.release_edge()}
+    if "dco" in transistor:
+        setup.bias_voltage = loopdeck.bias_point(corner, folder)
+        coarse, fine, k_dco, table = presets(folder, setup, target)
     else:
-        if "dco" in transistor:
-            setup.bias_voltage = loopdeck.bias_point(corner, folder)
-            coarse, fine, k_dco, table = presets(folder, setup, target)
-        else:
-            coarse, fine, k_dco, table = model_presets(setup.dco, target)
-        setup.coarse, setup.fine = coarse, fine
-        setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear)
-        state_path.write_text(json.dumps({"coarse": coarse, "fine": fine, "k_dco": k_dco, "table": table,
-                                          "gains": vars(setup.gains), "presets_s": time.time() - began}))
-        f_preset = table.get(f"{coarse},{fine}") or table[f"{coarse},16"] + k_dco * (fine - 16)
-        run, start = closed_loop(folder, setup, args.error_ps * 1e-12, args.cycles, setup.n_div / f_preset)
-    result, power, details = analyse(folder, run, start, k_dco, args.cycles)
+        coarse, fine, k_dco, table = model_presets(setup.dco, target)
+    timing["presets_s"] = time.time() - began
+    setup.coarse, setup.fine = coarse, fine
+    predicted = table.get(f"{coarse},{fine}") or table[f"{coarse},16"] + k_dco * (fine - 16)
+    setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear)
+    setup.cosim = loopdeck.build_library(folder, setup.parameters())
 
-    details.update(start)
-    details.update({"corner": corner["name"], "n_div": setup.n_div, "transistor": sorted(transistor),
-                    "coarse": coarse, "fine": fine, "oscillator_hz": table,
-                    "gains": vars(setup.gains), "bench_s": time.time() - began,
-                    "devices": loopdeck.device_count(folder / "loop.sp")})
+    mark = time.time()
+    found = first_pass(folder, setup)
+    anchor, div_edge = place_reference(setup, found, args.error_ps * 1e-12)
+    timing["first_pass_s"] = time.time() - mark
+
+    mark = time.time()
+    run = replace(setup, anchor=anchor, stop=anchor + (args.cycles + 1.5) * T_REF, record="loop.txt")
+    loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="loop", record=run.record)
+    timing["second_pass_s"] = time.time() - mark
+    result, power, details = analyse(folder, run, args.cycles, k_dco, transistor)
+
     details.update(result)
+    details.update(timing)
+    details.update({
+        "corner": corner["name"], "n_div": setup.n_div, "transistor": sorted(transistor),
+        "coarse": coarse, "fine": fine, "oscillator_hz": table, "gains": vars(setup.gains),
+        "bias_cycles": setup.bias_cycles, "release_ns": found["released"] * 1e9,
+        "first_pass_period_ps": found["osc_period"] * 1e12, "preset_hz": 1 / found["osc_period"],
+        "preset_predicted_hz": predicted,
+        "aligned_div_edge_ns": div_edge * 1e9, "anchor_ns": anchor * 1e9,
+        "bench_s": time.time() - began, "devices": loopdeck.device_count(folder / "loop.sp"),
+    })
     (folder / "loop_summary.json").write_text(json.dumps(details, indent=1))
 
-    # settling and power in lock have no value in a run that did not lock
     print(f"locked = {result['locked']}")
     if result["locked"]:
         print(f"settle_cycles = {result['settle_cycles']}")
-        print(f"power_mw = {power * 1e3:.4f}")
-    else:
-        print(f"loop: not locked; supply power over the last 10 cycles {power * 1e3:.3f} mW, see loop_summary.json",
-              file=sys.stderr)
+        if power is not None:
+            print(f"power_mw = {power * 1e3:.4f}")
+    print(f"loop: initial error {details['initial_error_ps']:.2f} ps, latency {details['latency_cycles']:.2f} cycles, "
+          f"threshold {details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, "
+          f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -58,28 +58,33 @@ def unit_step(k_dco, t_ref, f_osc):
     return k_dco * t_ref / f_osc
 
 
-def limit_cycle_bound(kp, ki, k_dco, latency, t_ref, f_osc, offset=1e-12):
-    """Largest phase error of the gear's limit cycle.
+def limit_cycle_bound(kp, ki, k_dco, latency, t_ref, f_osc, allowance=1e-12):
+    """Largest distance of the gear's limit cycle from the detector threshold.
 
     A decision acts after the latency D, so a run of D + 1 equal decisions moves the phase by
     (D + 1)*kp units of proportional step and (D + 1)^2*ki/2 of integral ramp, and the
-    first-order sigma-delta adds up to one unit for one cycle:
+    dithered first-order sigma-delta adds up to two units for one cycle:
 
-        e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 1) * K_dco*T_ref/f_osc + offset
+        e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 2) * K_dco*T_ref/f_osc + allowance
 
-    The offset allows for the detector's systematic offset.
+    The allowance covers the spread of the threshold measured in the run.
     """
     if kp < 0 or ki < 0 or latency < 0:
         raise LockError("gains and latency must not be negative")
     runs = latency + 1
-    return (runs * kp + runs ** 2 * ki / 2 + 1) * unit_step(k_dco, t_ref, f_osc) + offset
+    return (runs * kp + runs ** 2 * ki / 2 + 2) * unit_step(k_dco, t_ref, f_osc) + allowance
 
 
-def settle_cycle(errors, bound):
-    """First cycle from which every error stays within the bound, or None."""
+def _sequence(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
         raise LockError("phase errors must be a finite, non-empty sequence")
+    return errors
+
+
+def settle_cycle(errors, bound, threshold=0.0):
+    """First cycle from which every error stays within the bound about the threshold, or None."""
+    errors = _sequence(errors) - threshold
     outside = np.nonzero(np.abs(errors) > bound)[0]
     if outside.size == 0:
         return 0
@@ -87,16 +92,46 @@ def settle_cycle(errors, bound):
     return first if first < errors.size else None
 
 
-def verdict(errors, counts, n_div, bound, window=10):
-    """Lock over the last WINDOW cycles: errors inside the bound and every period N oscillator periods."""
-    errors = np.asarray(errors, dtype=float)
+def frequency_error(errors, t_ref, f_osc):
+    """Mean frequency error of the oscillator over ERRORS (Hz, positive when fast), from the
+    least-squares slope of the divider's phase error: a fast oscillator brings the divider
+    edge earlier every cycle."""
+    errors = _sequence(errors)
+    if errors.size < 2:
+        raise LockError("a frequency error needs two cycles or more")
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return -slope / t_ref * f_osc
+
+
+def threshold_crossings(errors, threshold):
+    """Times the error changes side of the detector threshold."""
+    side = _sequence(errors) > threshold
+    return int(np.count_nonzero(side[1:] != side[:-1]))
+
+
+# a drift of the phase error under this frequency error is taken as none
+FREQUENCY_BOUND = 0.5e6
+
+
+def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10, frequency_bound=FREQUENCY_BOUND):
+    """Lock over the last WINDOW cycles: every error within the limit cycle BOUND about the
+    detector's THRESHOLD, a mean frequency error under FREQUENCY_BOUND, at least two crossings
+    of the threshold, and N oscillator periods in every divider period."""
+    errors = _sequence(errors)
     counts = np.asarray(counts)
     if errors.size < window or counts.size < window:
         raise LockError(f"lock needs {window} cycles of errors and periods")
-    settle = settle_cycle(errors, bound)
-    inside = bool(np.all(np.abs(errors[-window:]) <= bound))
+    if not (bound > 0 and np.isfinite(threshold)):
+        raise LockError("the bound must be positive and the threshold finite")
+    last = errors[-window:]
+    f_osc = n_div / t_ref
+    inside = bool(np.all(np.abs(last - threshold) <= bound))
+    drift = frequency_error(last, t_ref, f_osc)
+    crossed = threshold_crossings(last, threshold)
     counted = bool(np.all(counts[-window:] == n_div))
-    return {"locked": int(inside and counted), "settle_cycles": settle}
+    locked = inside and abs(drift) < frequency_bound and crossed >= 2 and counted
+    return {"locked": int(locked), "settle_cycles": settle_cycle(errors, bound, threshold),
+            "inside": inside, "frequency_error_hz": drift, "crossings": crossed, "counted": counted}
 
 
 def code_steps(time, code, ref_edges, t_ref):
@@ -189,3 +224,12 @@ def latency(time, early, level, ref_edges, errors, code_delays, t_ref, threshold
     if not found:
         raise LockError("latency: the phase error never reversed")
     return float(np.median(found))
+
+
+def crossings_after(time, value, level, after, edge="rise"):
+    """Crossings of LEVEL after the time AFTER."""
+    try:
+        found = crossings(time, value, level, edge)
+    except MeasureError as error:
+        raise LockError(str(error)) from error
+    return found[found > after]

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +20,7 @@ LEVELS = {"divider": "divider.sp", "dco": "dco.sp", "corrector": "corrector.sp"}
 COSIM = ROOT / "build" / "cosim" / "iwadcc_cosim.so"
 DCO_OSDI = ROOT / "build" / "model" / "dco.osdi"
 TOP = ROOT / "spice" / "iwadcc.sp"
+RTL = ROOT / "rtl"
 
 COARSE = [f"coarse{i}" for i in range(6)]
 FINE = [f"fine{i}" for i in range(63)]
@@ -47,7 +50,7 @@ FROM_IP = ["both_high", "dec", "div", "early", "refo"]
 BENCH_INPUTS = [name for name in LOGIC_IN if name.startswith("reg_")] + ["rst_n"]
 
 NSEL = {22: 0, 24: 1, 26: 2}
-BIAS_START = 1e-9
+DIVIDER_HOLD = 4
 
 
 @dataclass
@@ -57,7 +60,7 @@ class Gains:
     ki_acq: int = 0x33
     kp_trk: int = 0x36
     ki_trk: int = 0x3D
-    start_gear: int = 2
+    start_gear: int = 1
     n_gears: int = 6
 
     @staticmethod
@@ -74,10 +77,12 @@ class Gains:
         return (best[0] << 4) | best[1]
 
     @classmethod
-    def for_fine_step(cls, k_dco, acquisition_hz=4.5e6, start_gear=2, n_gears=6):
+    def for_fine_step(cls, k_dco, acquisition_hz=4.5e6, start_gear=None, n_gears=6):
         """Gains scaled by the fine step: the acquisition kp moves the oscillator by ACQUISITION_HZ,
         ki is a quarter of kp there, and the tracking gear sits five steps down the ladder."""
         kp = acquisition_hz / k_dco
+        if start_gear is None:
+            start_gear = start_gear_for(k_dco)
         return cls(kp_acq=cls.register(kp), ki_acq=cls.register(kp / 4), kp_trk=cls.register(kp / 32),
                    ki_trk=cls.register(kp / 4 ** 6), start_gear=start_gear, n_gears=n_gears)
 
@@ -89,6 +94,13 @@ class Gains:
         kp_shift = min((self.kp_acq & 0xF) + g, 15)
         ki_shift = min((self.ki_acq & 0xF) + 2 * g, 15)
         return (self.kp_acq >> 4) * 2.0 ** -kp_shift, (self.ki_acq >> 4) * 2.0 ** -ki_shift
+
+
+def start_gear_for(k_dco):
+    """Gear 2 settles a 20 ps error within 40 cycles only up to a 3.6 MHz step; above it gear 1 does."""
+    if not k_dco > 0:
+        raise ValueError("the fine step must be positive")
+    return 2 if k_dco < 3.6e6 else 1
 
 
 @dataclass
@@ -113,7 +125,7 @@ class LoopSetup:
     gains: Gains = field(default_factory=Gains)
     dco: DcoModel = field(default_factory=DcoModel)
     t_ref: float = 4e-9
-    t_first: float = 1e-9
+    t_first: float = 0.5e-9
     ref_edge: float = 25e-12
     source_resistance: float = 50.0
     stop: float = 300e-9
@@ -122,46 +134,49 @@ class LoopSetup:
     cosim: Path = COSIM
     dco_osdi: Path = DCO_OSDI
     ic_lines: list = field(default_factory=list)
-    bias_voltage: float | None = None
+    bias_voltage: dict = field(default_factory=dict)
     record: str = "loop.txt"
     open_loop: bool = False
     schedule: list = field(default_factory=list)
-    align: bool = False
-    error_target: float = -20e-12
-    div_period: float = 4e-9
-    bias_cycles: int = 0
+    bias_cycles: int = 4
+    anchor: float | None = None
+    bias_held: bool = True
 
     @property
     def n_div(self):
         return int(self.corner["params"]["n_div"])
 
-    def writes(self):
-        """Register writes in order, as (address, data); the last one enables the loop."""
-        nsel = NSEL[self.n_div] << 3
-        return [
-            (13, self.bias_cycles),
-            (0, nsel | 0x20),
-            (1, self.coarse),
-            (2, self.fine),
-            (3, (self.gains.n_gears << 4) | self.gains.start_gear),
-            (4, self.gains.kp_acq),
-            (5, self.gains.ki_acq),
-            (6, self.gains.kp_trk),
-            (7, self.gains.ki_trk),
-            (0, nsel | 0x21),
-        ]
+    def parameters(self):
+        """Register reset values of the logic's build: enabled, searching skipped, presets and gains."""
+        return {
+            "RESET_CTRL": 0x21 | NSEL[self.n_div] << 3,
+            "RESET_COARSE": self.coarse,
+            "RESET_FINE": self.fine,
+            "RESET_GEARS": (self.gains.n_gears << 4) | self.gains.start_gear,
+            "RESET_KP_ACQ": self.gains.kp_acq,
+            "RESET_KI_ACQ": self.gains.ki_acq,
+            "RESET_KP_TRK": self.gains.kp_trk,
+            "RESET_KI_TRK": self.gains.ki_trk,
+            "RESET_BIAS_CYCLES": self.bias_cycles,
+        }
 
-    def reset_release(self):
-        return self.t_first + 0.5 * self.t_ref
-
-    def last_write_edge(self):
-        """Reference edge index at which the logic takes the enabling write."""
-        return 3 + len(self.writes()) - 1
+    def edge(self, k):
+        return self.t_first + k * self.t_ref
 
     def release_edge(self):
-        """Reference edge index on which the logic releases the divider: after the last write
-        and after the bias start-up bypass."""
-        return max(self.last_write_edge() + 1, 3 + 2 + self.bias_cycles)
+        """Reference edge on which the logic releases the divider. The reset synchroniser lets
+        the logic run from edge 2, and the divider is then held for the bias bypass, and for at
+        least the logic's own hold of DIVIDER_HOLD cycles."""
+        return 2 + max(self.bias_cycles, DIVIDER_HOLD)
+
+    def release(self):
+        return self.edge(self.release_edge())
+
+    def anchor_window(self):
+        """Where the first rising edge after the release may be placed: at least a quarter
+        period after the nominal fall, and within one period."""
+        start = self.release() + 0.75 * self.t_ref
+        return start, start + self.t_ref
 
 
 def _check(setup):
@@ -172,153 +187,100 @@ def _check(setup):
         raise ValueError(f"N {setup.n_div} is not one of {', '.join(map(str, NSEL))}")
     if not 0 <= setup.coarse < 64 or not 0 <= setup.fine < 64:
         raise ValueError("preset codes must lie in 0..63")
-    if not -setup.t_ref / 2 < setup.error_target < setup.t_ref / 2:
-        raise ValueError("the initial phase error must lie within half a reference period")
+    if not 0 <= setup.bias_cycles < 256:
+        raise ValueError("the bias bypass must lie in 0..255 cycles")
+    if setup.t_first < 0.2e-9:
+        raise ValueError("the first reference edge must come after the reset pulse")
+    if setup.anchor is not None:
+        low, high = setup.anchor_window()
+        if not low <= setup.anchor < high:
+            raise ValueError(f"the moved reference edge {setup.anchor:.4g} s lies outside {low:.4g} to {high:.4g} s")
 
 
 def reference_pwl(setup):
-    """Reference edges, rising at T_FIRST + k*T_REF; the alignment rebuilds them from the start on."""
+    """Reference edges, rising at T_FIRST + k*T_REF. With an anchor, every rising edge after the
+    divider's release moves by the same amount, the first one to ANCHOR."""
     vdd = setup.corner["vdd"]
     half = setup.t_ref / 2
+    rises = [setup.edge(k) for k in range(int((setup.stop + setup.t_ref) / setup.t_ref) + 2)]
+    if setup.anchor is not None:
+        kept = setup.release_edge() + 1
+        rises = rises[:kept] + [setup.anchor + j * setup.t_ref for j in range(len(rises))]
     points = [(0.0, 0.0)]
-    k = 0
-    while True:
-        rise = setup.t_first + k * setup.t_ref
+    for rise in rises:
         if rise > setup.stop + setup.t_ref:
             break
         for start, low, high in ((rise, 0.0, vdd), (rise + half, vdd, 0.0)):
             points.append((start - setup.ref_edge / 2, low))
             points.append((start + setup.ref_edge / 2, high))
-        k += 1
     return points
 
 
-STOPPED = re.compile(r"^\s*tran simulation interrupted\s*$", re.IGNORECASE)
-SINGULAR = re.compile(r"^Warning: (singular matrix|(dynamic|true) gmin stepping failed)", re.IGNORECASE)
-STEPPED = re.compile(r"^Note: (Source|Dynamic gmin|True gmin) stepping completed", re.IGNORECASE | re.MULTILINE)
+def remove_outputs(folder, names):
+    """Old logs and records must never be read as the result of a new run."""
+    for name in names:
+        path = Path(folder) / name
+        if path.exists():
+            path.unlink()
+
+
+def run(deck_text, folder, timeout, log_name, record=None):
+    """spice.run on a clean folder: the log and the record of an earlier run are removed first,
+    and the deck must reach its last line."""
+    remove_outputs(folder, [f"{log_name}.log"] + ([record] if record else []))
+    log = spice.run(deck_text, folder, timeout=timeout, log_name=log_name)
+    if DONE not in log:
+        raise spice.SimulationError(f"{log_name}: the deck did not reach its last line")
+    if record and not (Path(folder) / record).exists():
+        raise spice.SimulationError(f"{log_name}: {record} was not written")
+    return log
+
+
 DONE = "loop deck finished"
 
 
-def run(deck_text, folder, timeout, log_name):
-    """spice.run, except for two kinds of line that are not faults here: the stops that the
-    alignment makes, and singular matrices met on the way to an operating point that stepping
-    then found. The deck must reach its last line and no other fault may appear in the log."""
+def library_name(parameters):
+    return "logic_" + "_".join(f"{value}" for _, value in sorted(parameters.items())) + ".so"
+
+
+def build_library(folder, parameters, timeout=900):
+    """The logic's d_cosim library with these register reset values, built in FOLDER."""
+    folder = Path(folder)
+    work = folder / "logic_build"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    (work / "iwadcc_cosim.v").symlink_to(RTL / "cosim" / "iwadcc_cosim.sv")
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    command = ["ngspice", "--", "vlnggen", "-sv", "-j", "0", "--top-module", "iwadcc_cosim",
+               *[f"-G{name}={value}" for name, value in sorted(parameters.items())],
+               "iwadcc_cosim.v", *sources]
     try:
-        return spice.run(deck_text, folder, timeout=timeout, log_name=log_name)
-    except spice.SimulationError:
-        path = Path(folder) / f"{log_name}.log"
-        if not path.exists():
-            raise
-        log = path.read_text()
-        stepped = STEPPED.search(log) is not None
-        faults = [line for line in log.splitlines() if spice.LOG_FAULTS.search(line)
-                  and not spice.LOG_BENIGN.search(line) and not STOPPED.search(line)
-                  and not (stepped and SINGULAR.search(line))]
-        if faults or DONE not in log:
-            raise
-        return log
-
-
-def align_lines(setup):
-    """Control lines that run to the divider's first edge after its release and then rebuild the
-    reference from there on: its next rising edge comes ERROR_TARGET before the divider's second
-    edge, and the reference keeps its level until then, so no short pulse reaches the logic."""
-    vdd = setup.corner["vdd"]
-    period, half, ramp = setup.t_ref, setup.t_ref / 2, setup.ref_edge / 2
-    release = setup.t_first + setup.release_edge() * period
-    margin = 30e-12
-    base = [(t, v) for t, v in reference_pwl(setup) if t <= release + period / 4]
-    falling = [(release + half - ramp, vdd), (release + half + ramp, 0.0)]
-    count = int((setup.stop - release) / period) + 2
-    offsets = []
-    for j in range(count):
-        offsets += [(j * period - ramp, 0.0), (j * period + ramp, vdd),
-                    (j * period + half - ramp, vdd), (j * period + half + ramp, 0.0)]
-    # the first edge of the rebuilt reference is the fall before its first rise
-    high = [(-half - ramp, vdd), (-half + ramp, 0.0)] + offsets
-
-    def listing(prefix, tail, first):
-        fixed = " ".join(f"{t:.6g} {v:g}" for t, v in prefix)
-        moved = " ".join(f"$&edge{first + i} {v:g}" for i, (_, v) in enumerate(tail))
-        return f"alter @vref[pwl] = [ {fixed} {moved} ]"
-
-    lines = [
-        f"stop when time = {release + 0.1 * period:.6g}",
-        f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic",
-        f"meas tran released when v(div_rst_n)={vdd / 2:g} rise=1",
-        f"if released < {release:.6g} or released > {release + 0.1 * period:.6g}",
-        "  echo error: the divider was not released on the expected reference edge",
-        "  quit",
-        "end",
-        "let found = 0",
-        f"let poll = {release + 0.1 * period:.6g}",
-        "while found = 0",
-        "  let above = vecmax(v(div) * (time gt released))",
-        f"  if above > {vdd / 2:g}",
-        "    let found = 1",
-        "  else",
-        "    let poll = poll + 50p",
-        f"    if poll > {release + period - margin:.6g}",
-        "      echo error: no divider edge within a reference period of the release",
-        "      quit",
-        "    end",
-        "    delete all",
-        "    stop when time = $&poll",
-        "    resume",
-        "  end",
-        "end",
-        f"meas tran divfirst when v(div)={vdd / 2:g} rise=1 td=$&released",
-        # the error is taken at the detector, behind the reference buffer's delay
-        f"meas tran buffered when v(refo)={vdd / 2:g} rise=1 td={release - period / 4:.6g}",
-        f"let anchor = divfirst + {setup.div_period:.9g} - ({setup.error_target:.6g}) - (buffered - {release:.6g})",
-        "let tnow = poll",
-        # too near the reference's own fall: wait until it has passed
-        f"if tnow > {release + half - margin:.6g} and tnow < {release + half + margin:.6g}",
-        f"  let tnow = {release + half + margin:.6g}",
-        "  delete all",
-        "  stop when time = $&tnow",
-        "  resume",
-        "end",
-    ]
-    for i, (offset, _) in enumerate(high):
-        lines.append(f"let edge{i} = anchor + ({offset:.9g})")
-    lines += [
-        f"if tnow < {release + half:.6g}",
-        "  " + listing(base, high, 0),
-        "else",
-        "  " + listing(base + falling, offsets, 2),
-        "end",
-        "delete all",
-        "resume",
-    ]
-    return lines
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SimulationError(f"vlnggen timed out after {timeout} s") from error
+    (work / "vlnggen.log").write_text(result.stdout + result.stderr)
+    built = work / "iwadcc_cosim.so"
+    # ngspice exits 0 when vlnggen fails, and the deck's node order rests on the port order
+    if not built.exists():
+        raise spice.SimulationError(f"vlnggen did not build the logic library, see {work / 'vlnggen.log'}")
+    for header, expected in (("outputs.h", ["dout2,30,0", "dout1,31,0", "dout0,31,0"]),
+                             ("inputs.h", ["din,18,0"])):
+        text = (work / "iwadcc_cosim_obj_dir" / header).read_text().replace(" ", "")
+        found = re.findall(r"VL_DATA\(,(\w+,\d+,\d+)\)", text)
+        if found != expected:
+            raise spice.SimulationError(f"unexpected port order in {header}: {found}")
+    target = folder / library_name(parameters)
+    shutil.move(built, target)
+    return target
 
 
 def bench_pwl(setup):
-    """Reset and register-port stimulus: values change on the falling reference edges."""
+    """rst_n pulses low before the first reference edge; the register port stays idle."""
     vdd = setup.corner["vdd"]
-    ramp = 10e-12
-    levels = {name: [(0.0, 0)] for name in BENCH_INPUTS}
-    levels["rst_n"].append((setup.reset_release(), 1))
-    # the reset synchroniser lets the logic take writes from edge 3 on
-    for index, (address, data) in enumerate(setup.writes()):
-        at = setup.t_first + (2 + index + 0.5) * setup.t_ref
-        levels["reg_we"].append((at, 1))
-        for bit in range(4):
-            levels[f"reg_addr{bit}"].append((at, (address >> bit) & 1))
-        for bit in range(8):
-            levels[f"reg_wdata{bit}"].append((at, (data >> bit) & 1))
-    done = setup.t_first + (2 + len(setup.writes()) + 0.5) * setup.t_ref
-    levels["reg_we"].append((done, 0))
-    lines = []
-    for name, steps in levels.items():
-        points, state = ["0", "0"], 0
-        for at, value in steps[1:]:
-            if value == state:
-                continue
-            points += [f"{at:.6g}", f"{state * vdd:g}", f"{at + ramp:.6g}", f"{value * vdd:g}"]
-            state = value
-        lines.append(f"vb_{name} {name} 0 pwl({' '.join(points)})")
+    release = setup.t_first / 2
+    lines = [f"vb_rst_n rst_n 0 pwl(0 0 {release:.6g} 0 {release + 10e-12:.6g} {vdd:g})"]
+    lines += [f"vb_{name} {name} 0 0" for name in BENCH_INPUTS if name != "rst_n"]
     return lines
 
 
@@ -409,17 +371,26 @@ def instance_path(setup, block):
     return f"xip.x{block}" if set(BLOCKS) <= set(setup.transistor) else f"x{block}"
 
 
+BIAS_NODES = ["vbp", "diode", "tail", "en_n", "en_buf", "fast_n", "fast_buf"]
+
+
 def bias_point(corner, folder):
-    """The bias output with the bias enabled and settled, from its own operating point."""
+    """Node voltages of the bias, enabled and settled, from its own operating point."""
     lines = [f"bias point {corner['name']}", *spice.header_lines(corner)]
-    lines += spice.cell_netlist_lines(CELLS["dco"])
+    lines += spice.cell_netlist_lines(CELLS["dco"], kit=KIT)
     lines += [f"vsupply vdd 0 {corner['vdd']:g}", f"ven en 0 {corner['vdd']:g}", "vfast fast 0 0",
-              "xbias vdd 0 en fast vbp bias", ".control", "op", "print v(vbp)", ".endc", ".end"]
+              "xbias vdd 0 en fast vbp bias", ".control", "op",
+              "print " + " ".join(f"v({n})" if n == "vbp" else f"v(xbias.{n})" for n in BIAS_NODES),
+              ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder, timeout=300, log_name="bias_point")
-    found = re.search(r"^v\(vbp\) = ([-+0-9.eE]+)", log, re.MULTILINE)
-    if not found:
-        raise spice.SimulationError("bias point: v(vbp) not printed")
-    return float(found.group(1))
+    found = {}
+    for node in BIAS_NODES:
+        name = "v(vbp)" if node == "vbp" else f"v(xbias.{node})"
+        match = re.search(rf"^{re.escape(name)} = ([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise spice.SimulationError(f"bias point: {name} not printed")
+        found[node] = float(match.group(1))
+    return found
 
 
 def netlist_lines(setup):
@@ -439,8 +410,11 @@ def initial_lines(setup):
     vdd = setup.corner["vdd"]
     nodes = [f"v({instance_path(setup, block)}.{node})={vdd if value == 'vdd' else value:g}"
              for block in BLOCKS if block in setup.transistor for node, value in INITIAL.get(block, {}).items()]
-    if "dco" in setup.transistor and setup.bias_voltage is not None:
-        nodes.append(f"v({instance_path(setup, 'dco')}.vbp)={setup.bias_voltage:.6g}")
+    # the bias starts from its own operating point, because its filter takes microseconds to settle
+    if "dco" in setup.transistor and setup.bias_voltage:
+        path = instance_path(setup, "dco")
+        nodes += [f"v({path}.{'vbp' if node == 'vbp' else 'xbias.' + node})={value:.6g}"
+                  for node, value in setup.bias_voltage.items()]
     # uic would otherwise start the supply at zero and kick every node coupled to it
     if nodes:
         nodes.insert(0, f"v(vdd)={vdd:g}")
@@ -454,6 +428,7 @@ def _logic_node(name):
 
 def logic_lines(setup):
     delay = f"{setup.bridge_delay * 1e12:g}p"
+    outputs = [f"{name}_logic" if name == "bias_en" and setup.bias_held else name for name in LOGIC_OUT]
     lines = [
         f".model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
@@ -464,36 +439,58 @@ def logic_lines(setup):
         *_wrap("ain_ip [", FROM_IP), "+ ] [", *_wrap("+", [f"{n}_d" for n in FROM_IP]), "+ ] adc_logic",
         *_wrap("alogic [", [_logic_node(n) for n in LOGIC_IN]), "+ ] [",
         *_wrap("+", [f"{n}_q" for n in LOGIC_OUT]), "+ ] logic",
-        *_wrap("aout [", [f"{n}_q" for n in LOGIC_OUT]), "+ ] [", *_wrap("+", LOGIC_OUT), "+ ] dac_logic",
+        *_wrap("aout [", [f"{n}_q" for n in LOGIC_OUT]), "+ ] [", *_wrap("+", outputs), "+ ] dac_logic",
     ]
+    # The logic drives bias_en low only while it is held in reset. The run stands for a chip whose
+    # bias has long settled, so the line is held high, since two reset cycles would pull vbp up by
+    # about 230 mV and the bypass would need about 100 ns to bring it back.
+    if setup.bias_held:
+        lines.append(f"vs_bias_en bias_en 0 {setup.corner['vdd']:g}")
     return lines
+
+
+def _stepped(name, steps, vdd, ramp=10e-12):
+    """A source that starts at the first level of STEPS [(time, 0 or 1), ...] and steps to the others."""
+    points, state = [(0.0, steps[0][1])], steps[0][1]
+    for at, value in steps[1:]:
+        if value != state:
+            points += [(at, state), (at + ramp, value)]
+            state = value
+    if len(points) == 1:
+        return f"vs_{name} {name} 0 {state * vdd:g}"
+    return f"vs_{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v * vdd:g}" for t, v in points) + ")"
 
 
 def static_lines(setup):
-    """Open loop: every control line held, the codes at the presets and the corrector at its reset values."""
+    """Open loop: the control lines step as the logic steps them from reset, and the codes follow
+    the schedule of (start time, coarse, fine), else stay at the presets."""
     vdd = setup.corner["vdd"]
-    levels = {"bias_en": 1, "div_rst_n": 1, "tuner_en": 1, "cal_en": 0, "swap": 0,
-              "nsel1": NSEL[setup.n_div] >> 1, "nsel0": NSEL[setup.n_div] & 1, "lock": 0}
-    levels.update({name: (32 >> i) & 1 for i, name in enumerate(TN)})
-    levels.update({name: (32 >> i) & 1 for i, name in enumerate(TP)})
-    levels.update({name: (16 >> i) & 1 for i, name in enumerate(RES)})
-    lines = [f"vs_{name} {name} 0 {value * vdd:g}" for name, value in levels.items()]
-    # the bias filter settles through its start-up bypass, as the logic runs it
-    lines.append(f"vs_bias_fast bias_fast 0 pwl(0 {vdd:g} {BIAS_START:g} {vdd:g} {BIAS_START + 10e-12:g} 0)")
-
-    # the codes follow the schedule of (start time, coarse, fine), else stay at the presets
+    lag = 2 * setup.bridge_delay
+    reset = setup.edge(0) + lag
+    running = setup.edge(2) + lag
+    bypassed = setup.edge(2 + setup.bias_cycles) + lag
+    released = setup.edge(setup.release_edge()) + lag
+    nsel = NSEL[setup.n_div]
+    steps = {
+        "bias_en": [(0.0, 1)] if setup.bias_held else [(0.0, 0), (running, 1)],
+        "bias_fast": [(0.0, 0)] + ([(running, 1), (bypassed, 0)] if setup.bias_cycles else []),
+        "div_rst_n": [(0.0, 0), (released, 1)],
+        "tuner_en": [(0.0, 0), (running, 1)],
+        "cal_en": [(0.0, 0)],
+        "swap": [(0.0, 0)],
+        "lock": [(0.0, 0)],
+        "nsel1": [(0.0, 0), (reset, nsel >> 1)],
+        "nsel0": [(0.0, 0), (reset, nsel & 1)],
+    }
+    for names, value in ((TN, 32), (TP, 32), (RES, 16)):
+        steps.update({name: [(0.0, 0), (reset, (value >> i) & 1)] for i, name in enumerate(names)})
     schedule = setup.schedule or [(0.0, setup.coarse, setup.fine)]
-    bits = {name: [(at, (coarse >> i) & 1) for at, coarse, _ in schedule] for i, name in enumerate(COARSE)}
-    bits.update({name: [(at, int(fine > i)) for at, _, fine in schedule] for i, name in enumerate(FINE)})
-    for name, steps in bits.items():
-        points, state = [0.0, steps[0][1]], steps[0][1]
-        for at, value in steps[1:]:
-            if value != state:
-                points += [at, state, at + 10e-12, value]
-                state = value
-        text = " ".join(f"{t:.6g} {v * vdd:g}" for t, v in zip(points[0::2], points[1::2]))
-        lines.append(f"vs_{name} {name} 0 pwl({text})")
-    return lines
+    schedule = [(max(at, reset), coarse, fine) for at, coarse, fine in schedule]
+    steps.update({name: [(0.0, 0)] + [(at, (coarse >> i) & 1) for at, coarse, _ in schedule]
+                  for i, name in enumerate(COARSE)})
+    steps.update({name: [(0.0, 0)] + [(at, int(fine > i)) for at, _, fine in schedule]
+                  for i, name in enumerate(FINE)})
+    return [_stepped(name, value, vdd) for name, value in steps.items()]
 
 
 def deck(setup):
@@ -529,8 +526,7 @@ def deck(setup):
         "bcoarse coarse 0 v = (" + " + ".join(f"{1 << i}*v({n})" for i, n in enumerate(COARSE)) + ") / " + f"{vdd:g}",
         *initial_lines(setup),
         *setup.ic_lines,
-        "* the dynamic nodes of the divider and the switched-off bank nodes float at the operating point",
-        ".options klu rshunt=1e8",
+        ".options klu",
         "",
         ".control",
         *([f"pre_osdi {setup.dco_osdi}"] if "dco" not in setup.transistor else []),
@@ -538,8 +534,7 @@ def deck(setup):
         "set wr_vecnames",
         "option method=trap",
         "save " + " ".join(f"v({n})" for n in probes(setup)) + " i(vsupply)",
-        *(align_lines(setup) if setup.align else
-          [f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic"]),
+        f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic",
         f"wrdata {setup.record} " + " ".join(f"v({n})" for n in probes(setup)) + " i(vsupply)",
         f"echo {DONE}",
         "quit",
@@ -553,9 +548,14 @@ def osc_probe(setup):
     return "xip.osc" if set(BLOCKS) <= set(setup.transistor) else "osc"
 
 
+def bias_probe(setup):
+    return f"{instance_path(setup, 'dco')}.vbp"
+
+
 def probes(setup):
-    """Recorded nodes: detector inputs, oscillator, early, codes and controls."""
-    return ["ref", "refo", "div", osc_probe(setup), "early", "code", "coarse", "div_rst_n", "clk_out", "lock"]
+    """Recorded nodes: detector inputs, oscillator, early, codes, controls and the bias."""
+    nodes = ["ref", "refo", "div", osc_probe(setup), "early", "code", "coarse", "div_rst_n", "clk_out", "lock"]
+    return nodes + ([bias_probe(setup)] if "dco" in setup.transistor else [])
 
 
 def _read_deck(path, seen):

@@ -1,11 +1,14 @@
 * iwadcc: analog top of the PLL, with one wrapper a block so that each can be swapped for its model
-* every control line from the logic is driven by kit inverters; the wrappers' ports are the logic-facing lines
+* every control line from the logic is driven by an inverter pair; the wrappers' ports are the logic-facing lines
 
-* two kit inverters stand for a buffer, because the kit's BUFx2 with its parasitics needs about
-* five times the Newton iterations a time step
+* the pair is drawn from the kit's transistors at the kit inverter's size (3 fins), because the kit
+* cell would bring its extracted network into every run
 .subckt ctrl_buffer vdd vss a y
-xfirst vss vdd a mid INVx1_ASAP7_75t_R
-xsecond vss vdd mid y INVx1_ASAP7_75t_R
+Nfirst_n mid a vss vss nmos_rvt l=20n nfin=3
+Nfirst_p mid a vdd vdd pmos_rvt l=20n nfin=3
+Nsecond_n y mid vss vss nmos_rvt l=20n nfin=3
+Nsecond_p y mid vdd vdd pmos_rvt l=20n nfin=3
+cw_a a vss {wire_cap}
 cw_mid mid vss {wire_cap}
 cw_y y vss {wire_cap}
 .ends ctrl_buffer

@@ -56,20 +56,73 @@ def test_limit_cycle_bound_formula():
     # gear 2 of the reset gains: kp 3/8, ki 3/128 units; 3 MHz a unit at 6.5 GHz
     bound = lock.limit_cycle_bound(0.375, 0.0234375, 3e6, 1.0, T_REF, 6.5e9)
     step = 3e6 * T_REF / 6.5e9
-    assert bound == pytest.approx((2 * 0.375 + 4 * 0.0234375 / 2 + 1) * step + 1e-12, rel=1e-9)
-    assert bound == pytest.approx(4.3173e-12, rel=1e-4)
+    assert bound == pytest.approx((2 * 0.375 + 4 * 0.0234375 / 2 + 2) * step + 1e-12, rel=1e-9)
+    assert bound == pytest.approx(6.1635e-12, rel=1e-4)
     assert lock.limit_cycle_bound(0.375, 0.0234375, 3e6, 2.0, T_REF, 6.5e9) > bound
     with pytest.raises(lock.LockError):
         lock.limit_cycle_bound(0.375, 0.0234375, -3e6, 1.0, T_REF, 6.5e9)
+
+
+def drifting(cycles=50):
+    """An uncorrected loop: from -20 ps, 0.44 ps later every cycle (0.72 MHz slow at 6.5 GHz)."""
+    return (-20 + 0.44 * np.arange(cycles)) * 1e-12
+
+
+def limit_cycle(cycles=50, offset=2.5e-12, amplitude=3.3e-12):
+    """A healthy loop: pull-in from -20 ps, then +-3.3 ps every two cycles about a 2.5 ps threshold."""
+    errors = np.empty(cycles)
+    errors[:10] = np.linspace(-20e-12, offset - amplitude, 10)
+    errors[10:] = offset + amplitude * np.where(np.arange(cycles - 10) % 4 < 2, 1, -1)
+    return errors
+
+
+def test_a_drifting_loop_is_not_locked():
+    errors = drifting()
+    result = lock.verdict(errors, np.full(49, N), N, 4.3e-12, 0.0, T_REF)
+    assert result["locked"] == 0
+    assert result["frequency_error_hz"] == pytest.approx(-0.715e6, rel=0.01)
+    assert result["crossings"] < 2
+    # about the 2.5 ps threshold it never crosses at all
+    assert lock.verdict(errors, np.full(49, N), N, 4.3e-12, 2.5e-12, T_REF)["locked"] == 0
+
+
+def test_a_limit_cycle_about_an_offset_threshold_is_locked():
+    errors = limit_cycle()
+    result = lock.verdict(errors, np.full(49, N), N, 3.6e-12, 2.5e-12, T_REF)
+    assert result["locked"] == 1
+    assert result["settle_cycles"] == 9
+    assert result["crossings"] >= 4
+    assert abs(result["frequency_error_hz"]) < 0.1e6
+    # judged about zero, the same loop sits outside its limit cycle
+    assert lock.verdict(errors, np.full(49, N), N, 3.6e-12, 0.0, T_REF)["locked"] == 0
+
+
+def test_frequency_error_sign_and_scale():
+    fast = -0.2e-12 * np.arange(10)
+    assert lock.frequency_error(fast, T_REF, 6.5e9) == pytest.approx(0.325e6)
+    assert lock.frequency_error(-fast, T_REF, 6.5e9) == pytest.approx(-0.325e6)
+    assert lock.frequency_error(-fast, T_REF, 5.5e9) == pytest.approx(-0.275e6)
+    with pytest.raises(lock.LockError):
+        lock.frequency_error([1e-12], T_REF, 6.5e9)
+
+
+def test_a_slow_drift_inside_the_band_is_not_locked():
+    # crosses the threshold twice but drifts 0.5 ps a cycle
+    errors = np.concatenate([np.full(40, -1e-12), (-2.25 + 0.5 * np.arange(10)) * 1e-12])
+    errors[-4] = -0.3e-12
+    result = lock.verdict(errors, np.full(49, N), N, 3.0e-12, 0.0, T_REF)
+    assert result["inside"] and result["crossings"] >= 2
+    assert result["locked"] == 0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settle_cycle_of_a_known_sequence(sign):
     errors = settling(sign)
     assert lock.settle_cycle(errors, 3e-12) == 12
+    assert lock.settle_cycle(errors + 1e-12, 3e-12, threshold=1e-12) == 12
     counts = np.full(49, N)
-    result = lock.verdict(errors, counts, N, 3e-12)
-    assert result == {"locked": 1, "settle_cycles": 12}
+    result = lock.verdict(errors, counts, N, 3e-12, 0.0, T_REF)
+    assert result["locked"] == 1 and result["settle_cycles"] == 12
 
 
 def test_settle_cycle_takes_the_last_excursion_in_either_order():
@@ -85,14 +138,14 @@ def test_settle_cycle_takes_the_last_excursion_in_either_order():
 def test_a_loop_that_never_settles_is_not_locked():
     cycles = np.arange(50)
     errors = 10e-12 * np.sin(2 * np.pi * cycles / 9)
-    result = lock.verdict(errors, np.full(49, N), N, 3e-12)
-    assert result == {"locked": 0, "settle_cycles": None}
+    result = lock.verdict(errors, np.full(49, N), N, 3e-12, 0.0, T_REF)
+    assert result["locked"] == 0 and result["settle_cycles"] is None
 
 
 def test_a_period_of_n_plus_one_is_not_locked():
     counts = np.full(49, N)
     counts[44] = N + 1
-    result = lock.verdict(settling(), counts, N, 3e-12)
+    result = lock.verdict(settling(), counts, N, 3e-12, 0.0, T_REF)
     assert result["locked"] == 0
     assert result["settle_cycles"] == 12
 
@@ -103,7 +156,9 @@ def test_garbled_sequences_fail():
     with pytest.raises(lock.LockError):
         lock.settle_cycle([1e-12, np.nan, 0.0], 3e-12)
     with pytest.raises(lock.LockError):
-        lock.verdict(settling()[:5], np.full(4, N), N, 3e-12)
+        lock.verdict(settling()[:5], np.full(4, N), N, 3e-12, 0.0, T_REF)
+    with pytest.raises(lock.LockError):
+        lock.verdict(settling(), np.full(49, N), N, 3e-12, np.nan, T_REF)
 
 
 def code_wave(held, refs, delay):

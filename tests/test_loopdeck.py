@@ -1,9 +1,12 @@
+import os
 import re
 import subprocess
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from benches import loop
 from iwadcc import corners, loopdeck, spice
 from iwadcc.measure import crossings
 
@@ -37,6 +40,16 @@ def test_gains_scale_with_the_fine_step():
         loopdeck.Gains.register(0)
 
 
+def test_start_gear_follows_the_fine_step():
+    assert loopdeck.start_gear_for(3.0e6) == 2
+    assert loopdeck.start_gear_for(3.6e6) == 1
+    assert loopdeck.start_gear_for(6.3e6) == 1
+    assert loopdeck.Gains.for_fine_step(4.3e6).start_gear == 1
+    assert loopdeck.Gains.for_fine_step(4.3e6, start_gear=3).start_gear == 3
+    with pytest.raises(ValueError):
+        loopdeck.start_gear_for(0.0)
+
+
 def test_every_digital_delay_is_set_in_picoseconds():
     text = loopdeck.deck(setup())
     models = [line for line in text.splitlines() if line.startswith(".model")]
@@ -61,52 +74,82 @@ def test_logic_ports_in_the_wrappers_order():
     assert outputs[94 - 69] == "div_rst_n_q" and outputs[94 - 63] == "coarse0_q"
 
 
-def sampled_writes(item):
-    """Register writes as the logic takes them on the rising reference edges."""
-    text = re.sub(r"\n\+", " ", loopdeck.deck(item))
-    sources = {}
-    for line in text.splitlines():
-        found = re.match(r"vb_(\w+) \w+ 0 pwl\((.*)\)", line)
-        if found:
-            values = [float(v) for v in found.group(2).split()]
-            sources[found.group(1)] = (np.array(values[0::2]), np.array(values[1::2]))
-    vdd = item.corner["vdd"]
-    writes = []
-    for k in range(1, 20):
-        edge = item.t_first + k * item.t_ref
-        level = {name: np.interp(edge, *wave) > vdd / 2 for name, wave in sources.items()}
-        if level["reg_we"] and level["rst_n"]:
-            address = sum(level[f"reg_addr{b}"] << b for b in range(4))
-            data = sum(level[f"reg_wdata{b}"] << b for b in range(8))
-            writes.append((k, address, data))
-    return writes
+def test_reset_values_carry_the_presets():
+    gains = loopdeck.Gains(kp_acq=0x42, ki_acq=0x44, kp_trk=0x37, ki_trk=0x3E, start_gear=1, n_gears=6)
+    values = setup(gains=gains, bias_cycles=3).parameters()
+    assert values == {"RESET_CTRL": 0x31, "RESET_COARSE": 30, "RESET_FINE": 33, "RESET_GEARS": 0x61,
+                      "RESET_KP_ACQ": 0x42, "RESET_KI_ACQ": 0x44, "RESET_KP_TRK": 0x37, "RESET_KI_TRK": 0x3E,
+                      "RESET_BIAS_CYCLES": 3}
+    assert setup(corner=corners.corner("ff")).parameters()["RESET_CTRL"] == 0x21
+    assert setup(corner=corners.corner("tt", n_div=24)).parameters()["RESET_CTRL"] == 0x29
 
 
-def test_register_writes_reach_the_logic_once_a_cycle():
-    item = setup(gains=loopdeck.Gains(start_gear=3, kp_acq=0x42))
-    writes = sampled_writes(item)
-    assert [(a, d) for _, a, d in writes] == item.writes()
-    assert [k for k, _, _ in writes] == list(range(3, 3 + len(writes)))
-    assert writes[-1][1:] == (0, 0x31)
-    assert (3, 0x63) in [(a, d) for _, a, d in writes]
-    assert (4, 0x42) in [(a, d) for _, a, d in writes]
+def test_reset_pulse_and_an_idle_register_port():
+    lines = loopdeck.bench_pwl(setup())
+    assert lines[0] == "vb_rst_n rst_n 0 pwl(0 0 2.5e-10 0 2.6e-10 0.7)"
+    assert all(line.endswith(" 0 0") for line in lines[1:])
+    assert len(lines) == len(loopdeck.BENCH_INPUTS)
 
 
-def test_n_select_follows_the_corner():
-    item = setup(corner=corners.corner("ff"))
-    assert item.writes()[-1] == (0, 0x21)
-    writes = loopdeck.LoopSetup(corner=corners.corner("tt", n_div=24), coarse=1, fine=1).writes()
-    assert writes[0] == (13, 0)
-    assert writes[1] == (0, 0x28)
+def rises(item):
+    points = np.array(loopdeck.reference_pwl(item))
+    return crossings(points[:, 0], points[:, 1], CORNER["vdd"] / 2, "rise")
 
 
 def test_reference_edges_and_the_error_limit():
-    points = np.array(loopdeck.reference_pwl(setup()))
-    rises = crossings(points[:, 0], points[:, 1], CORNER["vdd"] / 2, "rise")
-    assert np.allclose(rises, 1e-9 + 4e-9 * np.arange(len(rises)), atol=1e-16)
-    assert len(rises) >= 15
+    found = rises(setup())
+    assert np.allclose(found, 0.5e-9 + 4e-9 * np.arange(len(found)), atol=1e-16)
+    assert len(found) >= 15
     with pytest.raises(ValueError):
-        loopdeck.deck(setup(error_target=2.5e-9))
+        loopdeck.deck(setup(t_first=0.1e-9))
+
+
+def test_the_anchor_moves_every_edge_after_the_release():
+    item = setup(bias_cycles=2)
+    assert item.release_edge() == 6
+    assert setup(bias_cycles=7).release_edge() == 9
+    assert item.release() == pytest.approx(24.5e-9)
+    low, high = item.anchor_window()
+    assert (low, high) == (pytest.approx(27.5e-9), pytest.approx(31.5e-9))
+    found = rises(replace(item, anchor=30.1e-9))
+    assert np.allclose(found[:7], 0.5e-9 + 4e-9 * np.arange(7), atol=1e-16)
+    assert np.allclose(found[7:], 30.1e-9 + 4e-9 * np.arange(len(found) - 7), atol=1e-16)
+    # the falling edge after the release stays, so no pulse is shorter than a quarter period
+    points = np.array(loopdeck.reference_pwl(replace(item, anchor=low)))
+    falls = crossings(points[:, 0], points[:, 1], CORNER["vdd"] / 2, "fall")
+    assert falls[6] == pytest.approx(26.5e-9)
+    assert np.min(np.diff(np.sort(np.concatenate([falls, rises(replace(item, anchor=low))])))) >= 0.999e-9
+    for wrong in (low - 1e-12, high):
+        with pytest.raises(ValueError):
+            loopdeck.deck(replace(item, anchor=wrong))
+
+
+def test_open_loop_controls_step_as_the_logic_steps_them():
+    item = setup(open_loop=True, bias_cycles=3, bias_held=False)
+    lines = {l.split()[0]: l for l in loopdeck.static_lines(item)}
+    lag = 30e-12
+    assert lines["vs_bias_en"] == f"vs_bias_en bias_en 0 pwl(0 0 {8.5e-9 + lag:.6g} 0 {8.5e-9 + lag + 10e-12:.6g} 0.7)"
+    bypassed = 0.5e-9 + 5 * 4e-9 + lag
+    assert lines["vs_bias_fast"] == (f"vs_bias_fast bias_fast 0 pwl(0 0 {8.5e-9 + lag:.6g} 0 {8.5e-9 + lag + 10e-12:.6g} "
+                                     f"0.7 {bypassed:.6g} 0.7 {bypassed + 10e-12:.6g} 0)")
+    release = 0.5e-9 + 6 * 4e-9 + lag
+    assert lines["vs_div_rst_n"] == f"vs_div_rst_n div_rst_n 0 pwl(0 0 {release:.6g} 0 {release + 10e-12:.6g} 0.7)"
+    assert lines["vs_cal_en"] == "vs_cal_en cal_en 0 0"
+    # N = 26 selects 2 from the reset edge on
+    assert lines["vs_nsel1"].endswith("0.7)") and lines["vs_nsel0"] == "vs_nsel0 nsel0 0 0"
+    none = {l.split()[0]: l for l in loopdeck.static_lines(setup(open_loop=True, bias_cycles=0))}
+    assert none["vs_bias_fast"] == "vs_bias_fast bias_fast 0 0"
+    assert none["vs_bias_en"] == "vs_bias_en bias_en 0 0.7"
+
+
+def test_the_bias_stays_enabled_through_reset():
+    text = re.sub(r"\n\+", " ", loopdeck.deck(setup()))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ lock_q"))
+    assert " bias_en_logic " in line and " bias_en " not in line
+    assert "vs_bias_en bias_en 0 0.7" in text.splitlines()
+    text = re.sub(r"\n\+", " ", loopdeck.deck(setup(bias_held=False)))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ lock_q"))
+    assert " bias_en " in line and "vs_bias_en" not in text
 
 
 def test_blocks_are_chosen_by_name(monkeypatch):
@@ -142,51 +185,129 @@ def test_oscillator_model_frequency(tmp_path):
         item = setup(open_loop=True, stop=3e-9, fine=fine, record=f"open{fine}.txt")
         spice.run(loopdeck.deck(item), tmp_path, timeout=300, log_name=f"open{fine}")
         data = spice.load_wrdata(tmp_path / item.record)
-        rises = crossings(data["time"], data["v(osc)"], CORNER["vdd"] / 2, "rise")[2:]
-        found[fine] = (len(rises) - 1) / (rises[-1] - rises[0])
+        edges = crossings(data["time"], data["v(osc)"], CORNER["vdd"] / 2, "rise")
+        edges = edges[edges > 1e-9]
+        found[fine] = (len(edges) - 1) / (edges[-1] - edges[0])
         assert found[fine] == pytest.approx(model.frequency(30, fine), rel=2e-4)
     assert (found[48] - found[16]) / 32 == pytest.approx(model.kf, rel=0.02)
 
 
-def test_schedule_steps_the_codes(tmp_path):
+def test_schedule_steps_the_codes():
     item = setup(open_loop=True, schedule=[(0.0, 30, 33), (2e-9, 31, 10)])
     text = loopdeck.deck(item)
     line = next(l for l in text.splitlines() if l.startswith("vs_coarse0 "))
     assert line == "vs_coarse0 coarse0 0 pwl(0 0 2e-09 0 2.01e-09 0.7)"
     line = next(l for l in text.splitlines() if l.startswith("vs_fine20 "))
-    assert line == "vs_fine20 fine20 0 pwl(0 0.7 2e-09 0.7 2.01e-09 0)"
+    assert line == "vs_fine20 fine20 0 pwl(0 0 5.3e-10 0 5.4e-10 0.7 2e-09 0.7 2.01e-09 0)"
     assert "alogic" not in text
 
 
-def test_alignment_rebuilds_the_reference_in_both_cases():
-    item = setup(align=True, stop=200e-9)
-    lines = loopdeck.align_lines(item)
-    edges = {l.split()[1] for l in lines if l.startswith("let edge")}
-    lists = [l.strip() for l in lines if l.strip().startswith("alter @vref[pwl]")]
-    assert len(lists) == 2
-    release = item.t_first + item.release_edge() * item.t_ref
-    for text in lists:
-        values = text.split("= [")[1].split("]")[0].split()
-        assert len(values) % 2 == 0
-        times = values[0::2]
-        fixed = [float(t) for t in times if not t.startswith("$&")]
-        moved = [t[2:] for t in times if t.startswith("$&")]
-        assert max(fixed) < release + item.t_ref / 2 + item.ref_edge
-        assert set(moved) <= edges and moved == sorted(moved, key=lambda n: int(n[4:]))
-    # the level held from the stop: high after the release edge, low once its fall has passed
-    assert lists[0].count("$&") == lists[1].count("$&") + 2
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on the PATH that runs BODY in place of a simulation."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
-def test_stops_are_not_faults_but_errors_are(tmp_path):
-    stopped = "\n".join([
-        "stop and resume", "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)", "r1 a 0 1k", ".control",
-        "stop when time = 5n", "tran 0.1n 20n", "resume", f"echo {loopdeck.DONE}", ".endc", ".end", ""])
+def stale(tmp_path):
+    (tmp_path / "loop.log").write_text(f"old run\n{loopdeck.DONE}\n")
+    (tmp_path / "loop.txt").write_text("time v(div)\n0 0\n")
+
+
+def test_a_timed_out_run_raises_and_leaves_no_old_record(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5")
+    stale(tmp_path)
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        loopdeck.run("deck\n", tmp_path, timeout=1, log_name="loop", record="loop.txt")
+    assert not (tmp_path / "loop.log").exists() and not (tmp_path / "loop.txt").exists()
+
+
+def test_a_failed_run_raises_and_leaves_no_old_record(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"echo {loopdeck.DONE}; exit 3")
+    stale(tmp_path)
+    with pytest.raises(spice.SimulationError, match="exit code 3"):
+        loopdeck.run("deck\n", tmp_path, timeout=30, log_name="loop", record="loop.txt")
+    assert not (tmp_path / "loop.txt").exists()
+
+
+def test_a_run_must_reach_the_last_line_and_write_its_record(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo stopped early")
+    stale(tmp_path)
+    with pytest.raises(spice.SimulationError, match="last line"):
+        loopdeck.run("deck\n", tmp_path, timeout=30, log_name="loop", record="loop.txt")
+    fake_ngspice(tmp_path, monkeypatch, f"echo {loopdeck.DONE}")
+    with pytest.raises(spice.SimulationError, match="not written"):
+        loopdeck.run("deck\n", tmp_path, timeout=30, log_name="loop", record="loop.txt")
+    fake_ngspice(tmp_path, monkeypatch, f"echo {loopdeck.DONE}; echo 'time v(div)' > loop.txt")
+    assert loopdeck.DONE in loopdeck.run("deck\n", tmp_path, timeout=30, log_name="loop", record="loop.txt")
+
+
+NAMES = ["div_rst_n", "bias_en", "bias_fast", "nsel1", "nsel0", "fine39", "fine40", "coarse0", "coarse1", "coarse2"]
+
+
+def test_the_logic_library_starts_from_its_presets(tmp_path):
+    """A library built with reset values holds them after reset, with no register write."""
+    values = setup(coarse=5, fine=40, bias_cycles=0).parameters()
+    library = loopdeck.build_library(tmp_path, values)
+    vdd = CORNER["vdd"]
+    outputs = [f"{name}_q" for name in loopdeck.LOGIC_OUT]
+    deck = "\n".join([
+        "logic presets",
+        f"vclk clk 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)",
+        f"vrst rst 0 pwl(0 0 0.5n 0 0.51n {vdd})",
+        ".model adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=15p fall_delay=15p",
+        ".model dac dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p",
+        f".model logic d_cosim simulation=\"{library}\" delay=15p",
+        "aclk [clk rst 0] [clk_d rst_d low] adc",
+        "alogic [" + " ".join(["low"] * 17 + ["rst_d", "clk_d"]) + "] [" + " ".join(outputs) + "] logic",
+        "aout [" + " ".join(outputs) + "] [" + " ".join(loopdeck.LOGIC_OUT) + "] dac",
+        ".control", "tran 10p 28n",
+        *[f"meas tran level_{name} find v({name}) at=23n" for name in NAMES],
+        "meas tran held find v(div_rst_n) at=25n",
+        "meas tran freed find v(div_rst_n) at=25.1n",
+        f"echo {loopdeck.DONE}", ".endc", ".end", ""])
+    log = loopdeck.run(deck, tmp_path, timeout=120, log_name="presets")
+    values = spice.printed(log)
+    assert {name for name in NAMES if values[f"level_{name}"] > vdd / 2} == {"bias_en", "nsel1", "fine39", "coarse0", "coarse2"}
+    # the divider is held for four cycles after the logic leaves reset on edge 2
+    release = loopdeck.LoopSetup(corner=CORNER, coarse=5, fine=40, t_first=1e-9, bias_cycles=0).release()
+    assert release == pytest.approx(25e-9)
+    assert values["held"] < vdd / 2 < values["freed"]
+
+
+def test_the_band_nearest_mid_scale_is_chosen():
+    # bands 100 MHz apart, 4 MHz a fine unit, band 41 puts the target at fine 35
+    ends = {(c, f): 2.0e9 + 100e6 * c + 4e6 * (f - 16) for c in (40, 41, 42) for f in (16, 48)}
+    target = ends[(41, 16)] + 4e6 * 19
+    assert loop.choose_band(ends, [40, 41, 42], target) == (41, 35, pytest.approx(4e6))
+    assert loop.choose_band(ends, [42, 41, 40], target) == (41, 35, pytest.approx(4e6))
+    # band 40 would need fine 60, and within 8 units of an end the logic would step the band
+    assert loop.choose_band(ends, [40, 42], target) == (42, 10, pytest.approx(4e6))
+    for bands, shift in (([40], 0.0), ([42], -3 * 4e6)):
+        with pytest.raises(spice.SimulationError):
+            loop.choose_band(ends, bands, target + shift)
+    ends[(41, 48)] = ends[(41, 16)]
     with pytest.raises(spice.SimulationError):
-        spice.run(stopped, tmp_path, log_name="plain")
-    assert loopdeck.DONE in loopdeck.run(stopped, tmp_path, timeout=60, log_name="stopped")
-    unfinished = stopped.replace(f"echo {loopdeck.DONE}", "echo early end")
-    with pytest.raises(spice.SimulationError):
-        loopdeck.run(unfinished, tmp_path, timeout=60, log_name="unfinished")
-    broken = stopped.replace("r1 a 0 1k", "r1 a 0 1k\nx1 a b nothing")
-    with pytest.raises(spice.SimulationError):
-        loopdeck.run(broken, tmp_path, timeout=60, log_name="broken")
+        loop.choose_band(ends, [41], target)
+
+
+def test_the_reference_lands_the_set_error_on_a_divider_edge():
+    item = setup(bias_cycles=4)
+    low, high = item.anchor_window()
+    period = 4e-9 / 26 * (1 + 1e-4)
+    found = {"div_edges": np.array([item.release() + 0.3e-9]), "osc_period": period, "buffer_delay": 18e-12}
+    anchor, edge = loop.place_reference(item, found, -20e-12)
+    assert edge == pytest.approx(item.release() + 0.3e-9 + 26 * period)
+    assert anchor == pytest.approx(edge + 20e-12 - 18e-12)
+    assert low <= anchor < high
+    # a divider edge seen inside the window is taken as it is, and the sign of the error holds
+    found["div_edges"] = np.array([item.release() + 0.3e-9, low + 1e-9])
+    anchor, edge = loop.place_reference(item, found, 20e-12)
+    assert edge == low + 1e-9 and anchor == pytest.approx(edge - 20e-12 - 18e-12)
+    found["osc_period"] = 0.0
+    found["div_edges"] = np.array([item.release() + 0.3e-9])
+    with pytest.raises(loop.lock.LockError):
+        loop.place_reference(item, found, -20e-12)
