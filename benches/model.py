@@ -11,7 +11,7 @@ from dataclasses import asdict, replace
 
 import numpy as np
 
-from iwadcc import corners, fit as blockfit, linear, lock, modeldeck, spice
+from iwadcc import corners, fit as blockfit, jitter, linear, lock, modeldeck, spice
 from iwadcc.measure import MeasureError
 
 T_REF = modeldeck.T_REF
@@ -123,25 +123,33 @@ def main(argv=None):
                    bw_time_domain_mhz=bw_time / 1e6,
                    peaking_time_domain_db=20 * math.log10(max(response.max(), 1.0)), step_run_s=time.time() - began)
 
-    # lock from presets with the band search, then the same run held for 512 cycles
+    # lock from presets with the band search, the run stopped on lock and held for 512 cycles
     placed, band = worst_place(fit, target)
+    hold = (HELD_CYCLES + 2) * T_REF
     start = modeldeck.setup_for(corner, placed, coarse, fine, gains, search=True, ref_jitter=sigma, seed=1,
                                 fine_per_count=fine_per_count(n_div, placed.fine_step(band)),
-                                stop=LOCK_CAP, stop_on_lock=True, record="lock.txt", cosim=logic)
+                                stop=LOCK_CAP + hold, stop_on_lock=True, hold_after_lock=hold,
+                                record="lock.txt", cosim=logic)
     t_enable = start.t_first + start.enable_edge() * T_REF
     try:
         data, seconds = modeldeck.simulate(start, folder, log_name="lock")
-        lock_s, _ = lock_events(data, start, t_enable)
-        figures.update(lock_us=lock_s * 1e6, lock_run_s=seconds, lock_band=band)
-        held = replace(start, stop_on_lock=False, stop=t_enable + lock_s + (HELD_CYCLES + 2) * T_REF,
-                       record="held.txt")
-        data, seconds = modeldeck.simulate(held, folder, log_name="held")
-        _, events = lock_events(data, held, t_enable, HELD_CYCLES)
-        figures.update(lol_events=events, held_run_s=seconds)
+        lock_s, events = lock_events(data, start, t_enable, HELD_CYCLES)
+        figures.update(lock_us=lock_s * 1e6, lol_events=events, lock_band=band, lock_run_s=seconds)
     except (lock.LockError, spice.SimulationError) as error:
         misses.append(f"lock: {error}")
 
-    misses.append("jitter: the impulse-sensitivity and .noise estimate is not built, so jitter_ps is not printed")
+    # jitter estimate at the tracking gear
+    try:
+        began_jitter = time.time()
+        sources = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine),
+                                  kp, ki, k_dco, target, sigma, latency)
+        for name, value in sources.items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
+        figures["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
+        figures["jitter_run_s"] = time.time() - began_jitter
+    except (spice.SimulationError, MeasureError) as error:
+        misses.append(f"jitter: {error}")
+
     (folder / "model_summary.json").write_text(json.dumps({"figures": figures, "fit": asdict(fit),
                                                            "gains": vars(gains), "coarse": coarse, "fine": fine,
                                                            "step_errors_ps": [e * 1e12 for e in errors]}, indent=1))

@@ -84,6 +84,7 @@ class ModelSetup:
     record: str = "model.txt"
     fine_per_count: int = 0x50
     stop_on_lock: bool = False
+    hold_after_lock: float = 0.0
 
     @property
     def n_div(self):
@@ -239,6 +240,17 @@ def deck(setup):
     if setup.stop_on_lock:
         lines.append(f"stop when v(lock) > {vdd / 2:g}")
     lines.append(f"tran {setup.max_step:.3g} {setup.stop:.6g} 0 {setup.max_step:.3g} uic")
+    if setup.stop_on_lock and setup.hold_after_lock > 0:
+        # the run stopped on lock goes on for the hold, unless it ran out first
+        lines += [
+            "let last = time[length(time) - 1]",
+            f"if last < {setup.stop - setup.hold_after_lock:.6g}",
+            f"  let finish = last + {setup.hold_after_lock:.6g}",
+            "  delete all",
+            "  stop when time = $&finish",
+            "  resume",
+            "end",
+        ]
     lines += [
         f"wrdata {setup.record} " + " ".join(f"v({n})" for n in PROBES),
         f"echo {loopdeck.DONE}",
