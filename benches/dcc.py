@@ -1,3 +1,4 @@
+# one calibration: 8.6 minutes at tt and 9.5 minutes at ff on one core; sign-off runs ten a corner, four at a time
 import argparse
 import os
 import subprocess
