@@ -73,11 +73,62 @@ def spice_crossings(time_, value, level):
     return crossings(time_, value, level, "fall")
 
 
+def plots(folder, corner_name, target=corners.ROOT / "doc" / "plots"):
+    """The datasheet's lock transient and jitter plots, from a finished run in FOLDER."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    summary = json.loads((folder / "model_summary.json").read_text())
+    data = spice.load_wrdata(folder / "lock.txt")
+    vdd = corners.corner(corner_name)["vdd"]
+    t = data["time"]
+    edges = lock.rising_edges(t, data["v(refo)"], vdd / 2)
+    edges = edges[edges + T_REF / 2 < t[-1]]
+    sample = edges + T_REF / 2
+    figure, axes = plt.subplots(3, 1, figsize=(6, 4.2), sharex=True)
+    axes[0].step(sample * 1e6, np.interp(sample, t, data["v(coarse)"]), where="post")
+    axes[0].set_ylabel("coarse")
+    axes[1].plot(sample * 1e6, np.interp(sample, t, data["v(code)"]), lw=0.6)
+    axes[1].set_ylabel("fine")
+    axes[2].plot(t * 1e6, data["v(lock)"] / vdd, lw=0.8)
+    axes[2].set_ylabel("lock")
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title(f"model lock from presets at {corner_name}, {summary['figures'].get('lock_us', float('nan')):.2f} us")
+    figure.tight_layout()
+    figure.savefig(target / f"model_lock_{corner_name}.png", dpi=90)
+    plt.close(figure)
+
+    spectra = summary.get("jitter_psd")
+    if spectra:
+        figure, axis = plt.subplots(figsize=(6, 3.6))
+        frequency = np.array(spectra["frequency"])
+        for name, values in spectra.items():
+            if name != "frequency":
+                axis.loglog(frequency, np.sqrt(np.array(values)) * 1e15, label=name.replace("_", " "))
+        axis.axvspan(1, 1e6, color="0.9")
+        axis.axvspan(100e6, frequency[-1], color="0.9")
+        axis.set_xlim(frequency[0], frequency[-1])
+        axis.set_xlabel("offset frequency (Hz)")
+        axis.set_ylabel("timing noise (fs/rtHz)")
+        axis.set_title(f"output timing noise by source at {corner_name} (estimate)")
+        axis.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(target / f"model_jitter_{corner_name}.png", dpi=90)
+        plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--fit", default=None, help="fit file of make fit, in place of the block measurements")
+    parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
     args = parser.parse_args(argv)
+    if args.plots:
+        corner = corners.resolve(args)
+        plots(spice.run_folder("model", corner["name"]), corner["name"])
+        return 0
     began = time.time()
     figures, misses = {}, []
     corner = corners.resolve(args)
@@ -141,18 +192,21 @@ def main(argv=None):
     # jitter estimate at the tracking gear
     try:
         began_jitter = time.time()
-        sources = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine),
-                                  kp, ki, k_dco, target, sigma, latency)
+        sources, frequency, psd = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine),
+                                                  kp, ki, k_dco, target, sigma, latency)
+        spectra = {"frequency": frequency.tolist(), **{name: value.tolist() for name, value in psd.items()}}
         for name, value in sources.items():
             figures[f"jitter_{name}_ps"] = value * 1e12
         figures["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
         figures["jitter_run_s"] = time.time() - began_jitter
     except (spice.SimulationError, MeasureError) as error:
+        spectra = {}
         misses.append(f"jitter: {error}")
 
     (folder / "model_summary.json").write_text(json.dumps({"figures": figures, "fit": asdict(fit),
                                                            "gains": vars(gains), "coarse": coarse, "fine": fine,
-                                                           "step_errors_ps": [e * 1e12 for e in errors]}, indent=1))
+                                                           "step_errors_ps": [e * 1e12 for e in errors],
+                                                           "jitter_psd": spectra}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bench_s = {time.time() - began:.0f}", file=sys.stderr)

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -10,9 +11,9 @@ from .divider import causal_delays, clock_pwl, pwl_text
 from .measure import MeasureError, crossings
 from .modeldeck import Fit
 
-COARSE_POINTS = (0, 24, 32, 40, 44, 48, 56, 63)
+COARSE_POINTS = (0, 24, 32, 36, 40, 44, 48, 52, 56, 60, 63)
 SUPPLY_CODE = 40
-NEAR = 12
+NEAR = 6
 SUPPLY_STEP = 0.02
 DIVIDER_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 NSEL = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
@@ -31,33 +32,48 @@ def _supply_lines(vdd):
 
 
 def measure_dco(corner, folder):
-    """Frequency at each point of dco_points, in one ngspice run of the oscillator with its loads."""
+    """Frequency at each point of dco_points. The bands run as the oscillator bench runs them, with
+    windows sized from the slowest and fastest settings; the supply pair then runs in one more
+    process with its window sized from the band run."""
     folder = Path(folder)
     vdd = corner["vdd"]
     points = dco_points(corner)
-    deck = [f"oscillator points for the model fit, {corner['name']}"]
+    bands = [(c, f) for c, f, s in points if s == 0.0]
+    found = {(row["coarse"], row["fine"]): row["frequency"]
+             for row in dco.sweep(corner, folder, bands, f"oscillator bands for the model fit, {corner['name']}")}
+
+    # the bands either side of the target, which the smooth law between the grid's bands can miss
+    target = 250e6 * int(corner["params"]["n_div"])
+    codes = np.array(sorted({c for c, _ in bands}), dtype=float)
+    centre = np.array([1 / np.sqrt(found[(c, 0)] * found[(c, 63)]) for c in codes])
+    holding = int(np.interp(-1 / target, -centre, codes))
+    extra = [(c, f, 0.0) for c in sorted({min(max(holding, 0), 62), min(max(holding, 0), 62) + 1})
+             for f in (0, 63) if (c, f) not in found]
+    supply = [(c, f, s) for c, f, s in points if s != 0.0]
+    windows = {(c, f, s): dco.window(1.1 / found[(SUPPLY_CODE, 32)]) for c, f, s in [(SUPPLY_CODE, 32, 0.0)] + supply}
+    windows.update({point: dco.window(1.15 / target) for point in extra})
+    deck = [f"oscillator supply points for the model fit, {corner['name']}"]
     deck += spice.header_lines(corner)
     deck.append(".options method=trap klu rshunt=1e8")
     deck += dco.netlist_lines(folder)
     deck += dco.top_lines(dco.bias_point(corner, folder))
     deck += [".control", "set wr_singlescale", "set wr_vecnames"]
-    windows = []
-    for index, (coarse, fine, supply) in enumerate(points):
-        # a slow band is read over a longer window; the estimate only sizes the window
-        period = (340 - 4.0 * (coarse + 1.45 * fine / 63)) * 1e-12
-        stop, step, start = dco.window(period * 1.1)
-        windows.append(start)
-        deck += _supply_lines(vdd + supply)
+    pairs = [(SUPPLY_CODE, 32, 0.0)] + supply + extra
+    for index, (coarse, fine, offset) in enumerate(pairs):
+        stop, step, _ = windows[(coarse, fine, offset)]
+        deck += _supply_lines(vdd + offset)
         deck += dco.point_commands(index, coarse, fine, stop, step)
         (folder / f"point{index}.txt").unlink(missing_ok=True)
     deck += ["quit", ".endc", ".end", ""]
-    spice.run("\n".join(deck), folder, timeout=1200, log_name="fit_dco")
-    found = []
-    for index, (coarse, fine, supply) in enumerate(points):
+    spice.run("\n".join(deck), folder, timeout=600, log_name="fit_supply")
+    result = [(c, f, 0.0, value) for (c, f), value in found.items()]
+    for index, (coarse, fine, offset) in enumerate(pairs):
         wave = spice.load_wrdata(folder / f"point{index}.txt")
-        frequency = dco.frequency_after(wave["time"], wave["v(xdco.n0)"], (vdd + supply) / 2, windows[index], periods=1)
-        found.append((coarse, fine, supply, frequency))
-    return found
+        start = windows[(coarse, fine, offset)][2]
+        frequency = dco.frequency_after(wave["time"], wave["v(xdco.n0)"], (vdd + offset) / 2, start, periods=1)
+        # the nominal point of this run replaces the band run's, so the slope compares like windows
+        result.append((coarse, fine, offset, frequency))
+    return result
 
 
 def fit_dco(points, vdd, target):
@@ -66,9 +82,10 @@ def fit_dco(points, vdd, target):
     the bands within NEAR codes of the one holding TARGET (Hz). Returns the parameters and the largest
     misfit (Hz) at the bands fitted."""
     table = {(c, f, round(s, 6)): value for c, f, s, value in points}
+    measured = sorted(set(COARSE_POINTS) | {c for c, f, s, _ in points if s == 0.0 and f in (0, 63)})
     try:
-        low = np.array([table[(c, 0, 0.0)] for c in COARSE_POINTS])
-        high = np.array([table[(c, 63, 0.0)] for c in COARSE_POINTS])
+        low = np.array([table[(c, 0, 0.0)] for c in measured])
+        high = np.array([table[(c, 63, 0.0)] for c in measured])
         middle, raised = table[(SUPPLY_CODE, 32, 0.0)], table[(SUPPLY_CODE, 32, SUPPLY_STEP)]
     except KeyError as error:
         raise MeasureError(f"oscillator point {error} is missing") from error
@@ -79,7 +96,7 @@ def fit_dco(points, vdd, target):
         raise MeasureError("the oscillator does not speed up with the coarse code")
     if np.any(high <= low):
         raise MeasureError("the fine bank does not raise the frequency in every band")
-    codes = np.array(COARSE_POINTS, dtype=float)
+    codes = np.array(measured, dtype=float)
     centre = 1 / np.sqrt(low * high)
     if not centre[-1] <= 1 / target <= centre[0]:
         raise MeasureError(f"{target / 1e9:.3f} GHz lies outside the oscillator's range")
@@ -160,6 +177,7 @@ def measure(corner, folder, log=print):
     """Every block measurement at CORNER and the fit made from them."""
     began = time.time()
     points = measure_dco(corner, folder)
+    (Path(folder) / "fit_points.json").write_text(json.dumps(points))
     fit, misfit = fit_dco(points, corner["vdd"], 250e6 * int(corner["params"]["n_div"]))
     log(f"fit: oscillator points in {time.time() - began:.0f} s")
     fit.offset = measure_offset(corner, folder)

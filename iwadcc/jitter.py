@@ -165,7 +165,8 @@ def loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator, t_
 
 
 def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, latency):
-    """Integrated jitter (s rms, 1 to 100 MHz) of each source at the tracking gear: the oscillator's
+    """Integrated jitter (s rms, 1 to 100 MHz) of each source at the tracking gear, with the frequency
+    grid and each source's timing PSD at the output. The oscillator's
     impulse sensitivity from one kicked transient of the transistor ring at these codes, its
     stage noise from .noise at the cycle's bias points, and the loop's own sources."""
     folder = Path(folder)
@@ -186,4 +187,4 @@ def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, 
     frequency = np.logspace(math.log10(BAND[0]) - 0.5, math.log10(BAND[1]) + 0.1, 600)
     oscillator = oscillator_psd(frequency, h, spectra, noise_frequency)
     psd = loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator)
-    return {name: integrate(frequency, value) for name, value in psd.items()}
+    return {name: integrate(frequency, value) for name, value in psd.items()}, frequency, psd
