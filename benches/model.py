@@ -7,12 +7,12 @@ import math
 import shutil
 import sys
 import time
-from dataclasses import asdict, replace
+from dataclasses import asdict
 
 import numpy as np
 
 from iwadcc import corners, fit as blockfit, jitter, linear, lock, modeldeck, spice
-from iwadcc.measure import MeasureError
+from iwadcc.measure import MeasureError, crossings
 
 T_REF = modeldeck.T_REF
 STEP_ERROR = -20e-12
@@ -51,26 +51,18 @@ def measured_latency(data, run, errors, first):
     return lock.latency(t, data["v(early)"], vdd / 2, ref_edges, errors, delays, T_REF, threshold)
 
 
-def lock_events(data, run, t_enable, hold_cycles=None):
-    """Lock time after the enabling edge and the losses of lock in HOLD_CYCLES after it."""
+def lock_events(data, run, t_enable, hold_cycles):
+    """Lock time after the enabling edge, and the losses of lock in HOLD_CYCLES after the lock."""
     vdd = run.corner["vdd"]
-    rises = lock.rising_edges(data["time"], data["v(lock)"], vdd / 2) if data["v(lock)"].max() > vdd / 2 else []
+    rises = crossings(data["time"], data["v(lock)"], vdd / 2, "rise")
     if len(rises) == 0:
         raise lock.LockError(f"no lock within {(data['time'][-1] - t_enable) * 1e6:.2f} us of the enable")
     t_lock = float(rises[0])
-    if hold_cycles is None:
-        return t_lock - t_enable, None
     end = t_lock + hold_cycles * T_REF
     if data["time"][-1] < end:
         raise lock.LockError("the held run ended before its last cycle")
-    falls = spice_crossings(data["time"], data["v(lock)"], vdd / 2)
+    falls = crossings(data["time"], data["v(lock)"], vdd / 2, "fall")
     return t_lock - t_enable, int(np.count_nonzero((falls > t_lock) & (falls <= end)))
-
-
-def spice_crossings(time_, value, level):
-    from iwadcc.measure import crossings
-
-    return crossings(time_, value, level, "fall")
 
 
 def plots(folder, corner_name, target=corners.ROOT / "doc" / "plots"):
