@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} -480 -230 0 0 {name=l301 lab=clkb}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l302 lab=clk}
 C {devices/lab_pin.sym} -480 -170 0 0 {name=l303 lab=vdd}
 C {devices/lab_pin.sym} -460 -200 0 0 {name=l304 lab=vdd}
-T {clk inverted; p:n of 6:4 puts the even-to-odd residue after swapping under 0.3% of the period at every corner} -410 -210 0 0 0.2 0.2 {}
+T {clk inverted; p:n of 6:4 leaves 0.1 to 0.3% of the period after swapping (dcc_detector bench, tt, ss, ff)} -410 -210 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} -480 -100 0 0 {name=l305 lab=clkb}
 C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=clk}
