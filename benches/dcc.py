@@ -57,7 +57,8 @@ def sources(corner, duty, phase):
     start_up, start_down = edge_time(START_EDGE - 1, phase) + REF_PERIOD / 2, edge_time(START_EDGE, phase) + REF_PERIOD / 2
     first = edge_time(0, phase)
     return [
-        "vsup vdd 0 {vdd}",
+        "* the supply ramps from zero, so the operating point has no latch or bias loop to solve",
+        "vsup vdd 0 pwl(0 0 50p {vdd})",
         "vgnd vss 0 0",
         f"vtap tap_src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {high:g} {period:g})",
         "rtap tap_src tap_r 100",
