@@ -11,7 +11,7 @@ import numpy as np
 
 from iwadcc import corners, spice
 from iwadcc.corners import ROOT
-from iwadcc.duty import Calibration, decode_trace, pulse_width_difference
+from iwadcc.duty import Calibration, both_ends_flagged, decode_trace, pulse_width_difference
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import control_margins
 
@@ -259,10 +259,9 @@ def main(argv=None):
     if duties:
         print(f"flag_in_range = {false_flags}")
     if beyond:
-        # the tuner inverts the clock, so each end may raise either flag, but not the same one as the other end
-        flags = sorted((results[(duty, seeds[0], phases[0])][0]["calibration"].duty_low,
-                        results[(duty, seeds[0], phases[0])][0]["calibration"].duty_high) for duty in BEYOND)
-        print(f"flag_beyond_range = {int(flags == [(False, True), (True, False)])}")
+        # the tuner inverts the clock, so either end may raise either flag, but not the same one as the other
+        ends = [results[(duty, seeds[0], phases[0])][0]["calibration"] for duty in BEYOND]
+        print(f"flag_beyond_range = {both_ends_flagged((end.duty_low, end.duty_high) for end in ends)}")
     return 0
 
 

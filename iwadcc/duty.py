@@ -145,3 +145,12 @@ class Calibration:
         closing = trace[final]
         return cls(sar_log, closing["r"], codes[0], codes[1], closing["tn"], closing["tp"], closing["range"],
                    bool(closing["duty_low"]), bool(closing["duty_high"]))
+
+
+def both_ends_flagged(ends):
+    """1 when of two out-of-range calibrations, given as (duty_low, duty_high) pairs, one raised duty_low
+    alone and the other duty_high alone."""
+    ends = [tuple(bool(flag) for flag in end) for end in list(ends)]
+    if len(ends) != 2 or any(len(end) != 2 for end in ends):
+        raise MeasureError("need the flags of exactly two calibrations")
+    return int(sorted(ends) == [(False, True), (True, False)])

@@ -3,6 +3,7 @@ import pytest
 
 from iwadcc.duty import (
     Calibration,
+    both_ends_flagged,
     code_steps,
     decode_trace,
     delays,
@@ -164,3 +165,13 @@ def test_calibration_fails_without_done_or_with_cal_en_left_high():
         Calibration.from_trace(trace, 2)
     with pytest.raises(MeasureError):
         Calibration.from_trace(blank_trace(10), 2)
+
+
+def test_both_ends_flagged_in_either_order_and_not_twice_the_same():
+    assert both_ends_flagged([(True, False), (False, True)]) == 1
+    assert both_ends_flagged([(False, True), (True, False)]) == 1
+    assert both_ends_flagged([(True, False), (True, False)]) == 0
+    assert both_ends_flagged([(True, True), (False, True)]) == 0
+    assert both_ends_flagged([(False, False), (False, True)]) == 0
+    with pytest.raises(MeasureError):
+        both_ends_flagged([(True, False)])
