@@ -347,6 +347,14 @@ def step_response(setup, error, cycles, folder):
     return errors[:cycles], data, run
 
 
+def model_errors(corner, fit, coarse, fine, gains, error, cycles, folder, cosim=loopdeck.COSIM, bias_cycles=4):
+    """Per-cycle phase errors (s) of the fitted model loop from preset codes, GAINS' start gear and an
+    initial phase error ERROR, for CYCLES comparisons: the model half of the loop bench's agreement."""
+    setup = setup_for(corner, fit, coarse, fine, gains, cosim=Path(cosim), bias_cycles=bias_cycles)
+    errors, _, _ = step_response(setup, error, cycles, folder)
+    return errors
+
+
 def moving_average(values, width=4):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < width or not np.all(np.isfinite(values)):

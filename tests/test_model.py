@@ -126,11 +126,8 @@ def with_step(factor):
 
 
 def step(folder, fit, logic, cycles=40):
-    coarse, fine = COARSE, FINE
-    gains = loopdeck.Gains.for_fine_step(fit.fine_step(coarse), start_gear=1)
-    setup = modeldeck.setup_for(CORNER, fit, coarse, fine, gains, cosim=logic, bias_cycles=2)
-    errors, _, _ = modeldeck.step_response(setup, -20e-12, cycles, folder)
-    return errors
+    gains = loopdeck.Gains.for_fine_step(fit.fine_step(COARSE), start_gear=1)
+    return modeldeck.model_errors(CORNER, fit, COARSE, FINE, gains, -20e-12, cycles, folder, cosim=logic, bias_cycles=2)
 
 
 def test_agreement_of_two_model_runs_two_percent_apart(tmp_path, logic):
