@@ -8,7 +8,6 @@ module dco(out, vdd, vss, coarse, fine);
   electrical out, vdd, vss;
   electrical [0:5] coarse;
   electrical [0:62] fine;
-  electrical phase;
 
   // band fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal), or with p0 set
   // 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine before the supply term, since the period is near
@@ -32,7 +31,7 @@ module dco(out, vdd, vss, coarse, fine);
   parameter real width = 0.02 from (0:inf);
   parameter real min_step = 0.02e-12 from (0:inf);
 
-  real vmid, code_coarse, code_fine, freq, level, cycles, left;
+  real dev, vmid, code_coarse, code_fine, freq, level, cycles, left;
   genvar i;
 
   analog begin
@@ -52,14 +51,10 @@ module dco(out, vdd, vss, coarse, fine);
       freq = f0 + kc * code_coarse + kc2 * code_coarse * code_coarse + (kf + kfc * code_coarse) * code_fine;
     freq = freq + ksupply * (V(vdd, vss) - vnominal);
 
-    // phase in cycles is fcenter*t plus the deviation integrated on a 1 pF internal node,
-    // which stays small, so a short time step can't lose it to rounding
-    I(phase) <+ 1e-12 * ddt(V(phase));
-    if ($abstime <= 0)
-      I(phase) <+ V(phase) - phase0;
-    else
-      I(phase) <+ -1e-12 * (freq - fcenter);
-    cycles = V(phase) + fcenter * $abstime;
+    // phase in cycles is fcenter*t plus the integrated deviation, which stays small, so a short
+    // time step can't lose it to rounding
+    dev = idt(freq - fcenter, phase0);
+    cycles = dev + fcenter * $abstime;
 
     // the step ends just past the next half-cycle threshold: a point exactly on it leaves the
     // bridges behind the output undecided until the following point, half a period later

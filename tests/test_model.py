@@ -51,7 +51,7 @@ def test_oscillator_model_is_continuous_time_and_bounds_its_step():
     code = "\n".join(line.split("//")[0] for line in text.splitlines())
     for construct in FORBIDDEN:
         assert not re.search(rf"\b{construct}\s*\(", code), construct
-    assert "$bound_step" in code and "idt" in code or "ddt(V(phase))" in code
+    assert "$bound_step" in code and re.search(r"\bidt\s*\(", code)
     assert "ksupply" in code
 
 
