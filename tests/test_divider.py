@@ -267,3 +267,45 @@ def test_run_label_names_the_overrides():
     assert run_label(corner, SimpleNamespace(vdd=None, temp=None)) == "ff"
     assert run_label(corner, SimpleNamespace(vdd=None, temp=-40.0)) == "ff_-40c"
     assert run_label(corner, SimpleNamespace(vdd=0.665, temp=125.0)) == "ff_0.665v_125c"
+
+
+def square(time, rises, high_time, vdd=0.7):
+    rises = np.asarray(rises)
+    index = np.searchsorted(rises, time, side="right") - 1
+    high = (index >= 0) & (time - rises[np.maximum(index, 0)] < high_time)
+    return np.where(high, vdd, 0.0)
+
+
+def divider_sweep_data(frequencies, miss_step=None):
+    """Stepped clock with the reset segment, and each divider's outputs, with one miscount at N = 24
+    in step MISS_STEP."""
+    from benches.cells import divider
+    from iwadcc.divider import SELECT
+    cycles = divider.sweep_cycles()
+    clock = stepped_clock([frequencies[0] * 1e9] * 1, divider.RESET_CYCLES, start=divider.SWEEP_START + 10e-12)
+    clock = np.concatenate([clock, stepped_clock([f * 1e9 for f in frequencies], cycles,
+                                                 start=clock[-1] + 1 / (frequencies[0] * 1e9))])
+    time = np.arange(0, clock[-1] + 100e-12, 0.5e-12)
+    data = {"time": time}
+    for n_div in SELECT:
+        data[f"v(clk_{n_div})"] = square(time, clock, 20e-12)
+        data[f"v(xdivider_{n_div}.half)"] = square(time, clock[::2] + 15e-12, 30e-12)
+        picks = list(range(0, len(clock), n_div))
+        if n_div == 24 and miss_step is not None:
+            start = divider.RESET_CYCLES + miss_step * cycles + divider.SWEEP_SETTLE
+            shifted = [pick for pick in picks if pick > start][1]
+            picks = [pick + 1 if pick >= shifted else pick for pick in picks]
+        rises = clock[[pick for pick in picks if pick < len(clock)]] + 40e-12
+        data[f"v(div_{n_div})"] = square(time, rises, 50e-12)
+    return data
+
+
+def test_divider_sweep_stops_at_a_miscount():
+    from benches.cells.divider import sweep_measure
+    frequencies = [8.0, 10.0, 12.0]
+    found = sweep_measure(divider_sweep_data(frequencies), 0.7, frequencies)
+    assert found == {f"{label}_n{n}": 12.0 for n in (22, 24, 26) for label in ("divider", "div2")}
+    found = sweep_measure(divider_sweep_data(frequencies, miss_step=1), 0.7, frequencies)
+    assert found["divider_n24"] == 8.0 and found["divider_n22"] == found["divider_n26"] == 12.0
+    found = sweep_measure(divider_sweep_data(frequencies, miss_step=0), 0.7, frequencies)
+    assert found["divider_n24"] == 0.0 and found["div2_n24"] == 12.0

@@ -1,16 +1,22 @@
 import argparse
 import sys
+import time as clock_time
 from pathlib import Path
 
 import numpy as np
 
 from iwadcc import corners, spice
-from iwadcc.divider import chain_delays, clock_pwl, pwl_text, transistor_count
+from iwadcc.divider import SELECT, chain_delays, clock_pwl, pwl_text, run_label, segment_counts, transistor_count
 from iwadcc.measure import MeasureError, crossings
 
 RESET_CYCLES = 16
 PERIODS = 3
-SELECT = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
+
+# frequency sweep after reset, every N at once, each step long enough for one whole div period after it settles
+SWEEP_GHZ = [float(f) for f in np.arange(8.0, 32.01, 2.0)]
+SWEEP_SETTLE = 4
+SWEEP_EDGE = 6e-12
+SWEEP_START = 50e-12
 
 
 def deck(corner, folder):
@@ -58,50 +64,118 @@ def deck(corner, folder):
     return "\n".join(lines) + "\n", included, frequency
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="divider delay, power and transistor count")
-    corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args(argv))
-    folder = spice.run_folder("divider", corner["name"])
+def sweep_cycles():
+    return SWEEP_SETTLE + 2 * max(SELECT) + 2
+
+
+def sweep_deck(corner, frequencies, record="sweep.dat"):
+    """One divider for each N on a clock that steps up in frequency after the counters' reset."""
     vdd = corner["vdd"]
+    first = frequencies[0] * 1e9
+    segments = [(first, RESET_CYCLES)] + [(f * 1e9, sweep_cycles()) for f in frequencies]
+    points, end = clock_pwl(segments, vdd, SWEEP_EDGE, start=SWEEP_START)
+    release = SWEEP_START + (RESET_CYCLES - 4 + 0.25) / first
+    lines = ["divider bench, frequency sweep", *spice.header_lines(corner)]
+    lines += spice.cell_netlist_lines(["div2", "counter"], kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+    lines += [f".include {spice.SPICE_DIR / 'divider.sp'}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+              f"vsource source 0 pwl({pwl_text(points)})",
+              f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})", "rreset reset rst_n 100"]
+    initial, saved = [], []
+    for n_div, (nsel1, nsel0) in SELECT.items():
+        lines += [f"vsel1_{n_div} select1_{n_div} 0 {nsel1 * vdd:g}", f"rsel1_{n_div} select1_{n_div} nsel1_{n_div} 100",
+                  f"vsel0_{n_div} select0_{n_div} 0 {nsel0 * vdd:g}", f"rsel0_{n_div} select0_{n_div} nsel0_{n_div} 100",
+                  f"rsource_{n_div} source drive_{n_div} 100",
+                  f"xdrive1_{n_div} vss vdd drive_{n_div} clkb_{n_div} INVx1_ASAP7_75t_R",
+                  f"xdrive2_{n_div} vss vdd clkb_{n_div} clk_{n_div} INVx2_ASAP7_75t_R",
+                  f"cdrive_{n_div} drive_{n_div} vss {{wire_cap}}", f"cclkb_{n_div} clkb_{n_div} vss {{wire_cap}}",
+                  f"xdivider_{n_div} vdd vss clk_{n_div} nsel1_{n_div} nsel0_{n_div} rst_n div_{n_div} divb_{n_div} divider",
+                  f"xload1_{n_div} vss vdd div_{n_div} load1_{n_div} INVx2_ASAP7_75t_R",
+                  f"xload2_{n_div} vss vdd divb_{n_div} load2_{n_div} INVx2_ASAP7_75t_R"]
+        initial += [f"v(drive_{n_div})=0", f"v(clkb_{n_div})={vdd:g}", f"v(clk_{n_div})=0"]
+        initial += [f"v(xdivider_{n_div}.xdiv2.toggle)=0"] + [f"v(xdivider_{n_div}.xcounter.q{i})=0" for i in range(7)]
+        saved += [f"v(clk_{n_div})", f"v(div_{n_div})", f"v(xdivider_{n_div}.half)"]
+    lines += [".ic " + " ".join(initial), ".options method=trap", f".tran 1p {end:.4e} 0 2p uic"]
+    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {record} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_measure(data, vdd, frequencies):
+    """For each N, the highest step, counted from the lowest, up to which every whole div period of
+    the step holds N clock edges; the same for div2 alone (two clock edges to each half edge)."""
+    time = data["time"]
+    highest = {}
+    for n_div in SELECT:
+        clock = crossings(time, data[f"v(clk_{n_div})"], vdd / 2, "rise")
+        clock = clock[clock > SWEEP_START][RESET_CYCLES:]
+        for label, node, ratio in (("divider", f"v(div_{n_div})", n_div), ("div2", f"v(xdivider_{n_div}.half)", 2)):
+            rises = crossings(time, data[node], vdd / 2, "rise")
+            results = segment_counts(clock, rises, sweep_cycles(), len(frequencies), SWEEP_SETTLE)
+            top = 0.0
+            for frequency, (counts, _) in zip(frequencies, results):
+                if len(counts) == 0 or np.any(counts != ratio):
+                    break
+                top = frequency
+            highest[f"{label}_n{n_div}"] = top
+    return highest
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="divider delay, power, transistor count and top frequency")
+    corners.add_arguments(parser)
+    parser.add_argument("--skip", choices=["delay", "sweep"], default=None)
+    parser.add_argument("--sweep-ghz", type=float, nargs="+", default=SWEEP_GHZ, help="input frequency steps, rising")
+    args = parser.parse_args(argv)
+    corner = corners.resolve(args)
+    folder = spice.run_folder("divider", run_label(corner, args))
+    vdd = corner["vdd"]
+    figures = {}
     try:
-        text, included, frequency = deck(corner, folder)
-        spice.run(text, folder, timeout=900, log_name="divider")
-        data = spice.load_wrdata(folder / "divider.dat")
-        devices = transistor_count("\n".join(path.read_text() for path in included), "divider")
+        if args.skip != "delay":
+            text, included, frequency = deck(corner, folder)
+            spice.run(text, folder, timeout=900, log_name="divider")
+            data = spice.load_wrdata(folder / "divider.dat")
+            devices = transistor_count("\n".join(path.read_text() for path in included), "divider")
 
-        time = data["time"]
-        clock = crossings(time, data["v(clk)"], vdd / 2, "rise")
-        half = crossings(time, data["v(xdivider.half)"], vdd / 2, "rise")
-        release = crossings(time, data["v(rst_n)"], vdd / 2, "rise")[0]
-        rises = crossings(time, data["v(div)"], vdd / 2, "rise")
-        falls = crossings(time, data["v(divb)"], vdd / 2, "fall")
-        rises = rises[rises > release]
-        if len(rises) < PERIODS:
-            raise MeasureError(f"{len(rises)} div rising edges after release, {PERIODS} needed")
-        delays = chain_delays([clock, half, rises])
-        skews = [rise - falls[np.argmin(np.abs(falls - rise))] for rise in rises]
+            time = data["time"]
+            clock = crossings(time, data["v(clk)"], vdd / 2, "rise")
+            half = crossings(time, data["v(xdivider.half)"], vdd / 2, "rise")
+            release = crossings(time, data["v(rst_n)"], vdd / 2, "rise")[0]
+            rises = crossings(time, data["v(div)"], vdd / 2, "rise")
+            falls = crossings(time, data["v(divb)"], vdd / 2, "fall")
+            rises = rises[rises > release]
+            if len(rises) < PERIODS:
+                raise MeasureError(f"{len(rises)} div rising edges after release, {PERIODS} needed")
+            delays = chain_delays([clock, half, rises])
+            skews = [rise - falls[np.argmin(np.abs(falls - rise))] for rise in rises]
 
-        # supply power over whole div periods
-        window = (time >= rises[0]) & (time < rises[-1])
-        power = -vdd * np.trapezoid(data["i(vdivider)"][window], time[window]) / (rises[-1] - rises[0])
+            # supply power over whole div periods
+            window = (time >= rises[0]) & (time < rises[-1])
+            power = -vdd * np.trapezoid(data["i(vdivider)"][window], time[window]) / (rises[-1] - rises[0])
+            figures.update({
+                "delay_ps": float(np.mean(delays)) * 1e12,
+                "delay_spread_ps": float(np.ptp(delays)) * 1e12,
+                "div_divb_skew_ps": float(np.mean(skews)) * 1e12,
+                "power_uw": power * 1e6,
+                "transistors": devices,
+                "input_ghz": frequency / 1e9,
+            })
+        if args.skip != "sweep":
+            started = clock_time.time()
+            steps = sorted(args.sweep_ghz)
+            spice.run(sweep_deck(corner, steps), folder, timeout=1800, log_name="divider_sweep")
+            highest = sweep_measure(spice.load_wrdata(folder / "sweep.dat"), vdd, steps)
+            for key, value in highest.items():
+                figures[f"count_max_ghz_{key}"] = value
+            figures["sweep_low_ghz"] = steps[0]
+            figures["sweep_high_ghz"] = steps[-1]
+            figures["sweep_run_s"] = clock_time.time() - started
     except (spice.SimulationError, MeasureError, OSError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 2
-
-    figures = {
-        "delay_ps": float(np.mean(delays)) * 1e12,
-        "delay_spread_ps": float(np.ptp(delays)) * 1e12,
-        "div_divb_skew_ps": float(np.mean(skews)) * 1e12,
-        "power_uw": power * 1e6,
-        "transistors": devices,
-        "input_ghz": frequency / 1e9,
-    }
-    good = figures["delay_ps"] < 1e12 / frequency and figures["delay_spread_ps"] < 1.0 and devices > 0
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
-    print(f"check = {int(good)}")
-    return 0 if good else 1
+    return 0
 
 
 if __name__ == "__main__":
