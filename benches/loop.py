@@ -19,12 +19,12 @@ LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
 # open-loop segments read at least three periods of the slowest code
 SEGMENT = 1.0e-9
-COARSE_SEGMENT = 1.5e-9
+COARSE_SEGMENT = 1.6e-9
 SEGMENT_SETTLE = 0.2e-9
-COARSE_SWEEP = (24, 32, 40, 48, 56, 63)
+COARSE_SWEEP = (12, 20, 28, 36, 44, 52, 60)
 
 # the first pass ends this far past the release, after the divider's first edge
-FIRST_PASS = 1.3
+FIRST_PASS = 0.75
 TIMEOUT = 4 * 3600
 
 
@@ -53,9 +53,10 @@ def presets(folder, setup, target):
 
     The inverse frequency is close to linear in the coarse code (capacitance), so a coarse
     sweep at mid fine code places the band, and the fine ends of it and its neighbours follow.
-    The coarse sweep runs during the start, where the bias still carries the start's kick of
-    about 15 mV, so it only chooses the bands. The fine ends are read after the divider's
-    release, in the state the loop starts from.
+    The transient starts without an operating point, and the devices' internal nodes starting
+    at zero kick vbp about 15 mV, which the filter holds for microseconds. The coarse sweep
+    runs in that kicked state and only chooses the bands. The fine ends are read after the
+    divider's release, past the bias bypass, in the state the loop starts from.
     """
     codes = [(c, 32) for c in COARSE_SWEEP]
     sweep = _segments(folder, setup, codes, "coarse", COARSE_SEGMENT, COARSE_SEGMENT)
@@ -66,6 +67,7 @@ def presets(folder, setup, target):
     if not inverse[-1] <= 1 / target <= inverse[0]:
         raise spice.SimulationError(f"{target / 1e9:.3f} GHz lies outside the coarse range {sweep}")
     centre = int(np.clip(np.round(np.interp(-1 / target, -inverse, coarse)), 1, 62))
+
     bands = [centre - 1, centre, centre + 1]
     ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine",
                      setup.release() + 2 * setup.bridge_delay)
@@ -123,9 +125,9 @@ def first_pass(folder, setup):
         raise lock.LockError(f"the divider was released at {released * 1e9:.3f} ns, not on edge {setup.release_edge()}")
     div_edges = _crossing(data, "v(div)", level, released, "divider")
     osc_edges = _crossing(data, f"v({loopdeck.osc_probe(setup)})", level, released, "oscillator")
-    if len(osc_edges) < setup.n_div:
-        raise lock.LockError(f"{len(osc_edges)} oscillator edges after the divider's first edge")
-    period = (osc_edges[-1] - osc_edges[-setup.n_div]) / (setup.n_div - 1)
+    if len(osc_edges) < 11:
+        raise lock.LockError(f"{len(osc_edges)} oscillator edges after the release")
+    period = (osc_edges[-1] - osc_edges[0]) / (len(osc_edges) - 1)
     # the detector compares at refo, behind the reference buffer
     buffer_delay = _crossing(data, "v(refo)", level, setup.release() - setup.t_ref / 4, "refo")[0] - setup.release()
     return {"released": released, "div_edges": div_edges, "osc_period": period, "buffer_delay": buffer_delay}
@@ -196,7 +198,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     corners.add_arguments(parser)
     parser.add_argument("--models", default="", help="blocks run as models: " + ", ".join(loopdeck.BLOCKS))
-    parser.add_argument("--cycles", type=int, default=30, help="comparisons judged after the first")
+    parser.add_argument("--cycles", type=int, default=50, help="comparisons judged after the first")
     parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
     parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
     parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")

@@ -109,13 +109,16 @@ def threshold_crossings(errors, threshold):
     return int(np.count_nonzero(side[1:] != side[:-1]))
 
 
-# a drift of the phase error under this frequency error is taken as none
-FREQUENCY_BOUND = 0.5e6
+def frequency_bound(bound, window, t_ref, f_osc):
+    """The mean frequency error at which the phase would cross half the limit cycle's band,
+    BOUND, within one window. The sigma-delta's dither alone moves a 10-cycle estimate by
+    about a tenth of the band a cycle, so a tighter bound would fail healthy loops."""
+    return bound / (window * t_ref) * f_osc
 
 
-def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10, frequency_bound=FREQUENCY_BOUND):
+def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10):
     """Lock over the last WINDOW cycles: every error within the limit cycle BOUND about the
-    detector's THRESHOLD, a mean frequency error under FREQUENCY_BOUND, at least two crossings
+    detector's THRESHOLD, a mean frequency error under frequency_bound, at least two crossings
     of the threshold, and N oscillator periods in every divider period."""
     errors = _sequence(errors)
     counts = np.asarray(counts)
@@ -129,7 +132,7 @@ def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10, frequency
     drift = frequency_error(last, t_ref, f_osc)
     crossed = threshold_crossings(last, threshold)
     counted = bool(np.all(counts[-window:] == n_div))
-    locked = inside and abs(drift) < frequency_bound and crossed >= 2 and counted
+    locked = inside and abs(drift) < frequency_bound(bound, window, t_ref, f_osc) and crossed >= 2 and counted
     return {"locked": int(locked), "settle_cycles": settle_cycle(errors, bound, threshold),
             "inside": inside, "frequency_error_hz": drift, "crossings": crossed, "counted": counted}
 

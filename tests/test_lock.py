@@ -97,6 +97,12 @@ def test_a_limit_cycle_about_an_offset_threshold_is_locked():
     assert lock.verdict(errors, np.full(49, N), N, 3.6e-12, 0.0, T_REF)["locked"] == 0
 
 
+def test_frequency_bound_is_half_the_band_in_a_window():
+    assert lock.frequency_bound(4e-12, 10, T_REF, 6.5e9) == pytest.approx(0.65e6)
+    assert lock.frequency_bound(8e-12, 10, T_REF, 6.5e9) == pytest.approx(1.3e6)
+    assert lock.frequency_bound(4e-12, 20, T_REF, 5.5e9) == pytest.approx(0.275e6)
+
+
 def test_frequency_error_sign_and_scale():
     fast = -0.2e-12 * np.arange(10)
     assert lock.frequency_error(fast, T_REF, 6.5e9) == pytest.approx(0.325e6)

@@ -311,3 +311,14 @@ def test_the_reference_lands_the_set_error_on_a_divider_edge():
     found["div_edges"] = np.array([item.release() + 0.3e-9])
     with pytest.raises(loop.lock.LockError):
         loop.place_reference(item, found, -20e-12)
+
+
+def test_the_bias_starts_from_its_operating_point(monkeypatch):
+    monkeypatch.setattr(spice, "cell_netlist_lines", lambda cells, kit=(): [])
+    item = setup(transistor=frozenset(loopdeck.BLOCKS), bias_voltage={"vbp": 0.1086, "diode": 0.1083})
+    text = loopdeck.deck(item)
+    line = next(l for l in text.splitlines() if l.startswith(".ic "))
+    assert line.startswith(".ic v(vdd)=0.7 ")
+    assert "v(xip.xdco.vbp)=0.1086" in line and "v(xip.xdco.xbias.diode)=0.1083" in line
+    assert "xip.xdco.vbp" in loopdeck.probes(item)
+    assert "vbp" not in next(l for l in loopdeck.deck(setup()).splitlines() if l.startswith("save "))
