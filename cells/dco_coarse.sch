@@ -10,12 +10,17 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=sel}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=n0}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=n1}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=n2}
-C {sym/INVx1_ASAP7_75t_R.sym} 0 -200 0 0 {name=X1}
-C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 lab=vss}
-C {devices/lab_pin.sym} -40 -200 0 0 {name=l3 lab=sel}
-C {devices/lab_pin.sym} 40 -200 0 0 {name=l4 lab=gate}
-T {kit inverter: sel high turns the switches off, so a higher code removes load and raises the frequency} 60 -240 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1200 -260 0 0 {name=N4 model=pmos_rvt l=20n nfin=3}
+C {devices/lab_pin.sym} -1180 -290 0 0 {name=l100 lab=gate}
+C {devices/lab_pin.sym} -1220 -260 0 0 {name=l101 lab=sel}
+C {devices/lab_pin.sym} -1180 -230 0 0 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} -1160 -260 0 0 {name=l103 lab=vdd}
+T {3 fins each, the kit inverter's own devices drawn here so the unit brings no extracted network; sel high turns the switches off, so a higher code raises the frequency} -1140 -300 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1200 -140 0 0 {name=N5 model=nmos_rvt l=20n nfin=3}
+C {devices/lab_pin.sym} -1180 -170 0 0 {name=l104 lab=gate}
+C {devices/lab_pin.sym} -1220 -140 0 0 {name=l105 lab=sel}
+C {devices/lab_pin.sym} -1180 -110 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} -1160 -140 0 0 {name=l107 lab=vss}
 C {devices/capa.sym} 0 0 0 0 {name=C1 value=\{9.8f*weight*cap_scale\} m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l5 lab=n0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l6 lab=bottom0}
