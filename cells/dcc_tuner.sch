@@ -361,11 +361,11 @@ C {devices/lab_pin.sym} 4220 280 0 0 {name=l223 lab=gp0}
 C {devices/lab_pin.sym} 4180 310 0 0 {name=l224 lab=tp0}
 C {devices/lab_pin.sym} 4220 340 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 4240 310 0 0 {name=l226 lab=vss}
-T {range legs: each shifts its side by about the fine side's full scale, so the two ranges join} 5200 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{36k*res_scale\} m=1}
+T {range legs: each is worth 64 fine codes, so a side's range and code make one 7-bit scale} 5200 -760 0 0 0.3 0.3 {}
+C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{34.375k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -690 0 0 {name=l227 lab=ac}
 C {devices/lab_pin.sym} 5200 -630 0 0 {name=l228 lab=nsr}
-T {36k: about 6% of duty at ff, 5.5 GHz, where the fine legs reach least} 5220 -670 0 0 0.2 0.2 {}
+T {2.2Meg / 64} 5220 -670 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5200 -560 0 0 {name=Nrn model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 5220 -590 0 0 {name=l229 lab=nsr}
 C {devices/lab_pin.sym} 5180 -560 0 0 {name=l230 lab=gnr}
@@ -394,10 +394,10 @@ C {devices/lab_pin.sym} 5220 -320 0 0 {name=l245 lab=gnr}
 C {devices/lab_pin.sym} 5180 -290 0 0 {name=l246 lab=rnb}
 C {devices/lab_pin.sym} 5220 -260 0 0 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 5240 -290 0 0 {name=l248 lab=vss}
-C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{36k*res_scale\} m=1}
+C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{34.375k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -90 0 0 {name=l249 lab=ac}
 C {devices/lab_pin.sym} 5200 -30 0 0 {name=l250 lab=psr}
-T {36k: as the N side} 5220 -70 0 0 0.2 0.2 {}
+T {as the N side} 5220 -70 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 5200 40 0 0 {name=Nrp model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 5220 10 0 0 {name=l251 lab=psr}
 C {devices/lab_pin.sym} 5180 40 0 0 {name=l252 lab=gpr}

@@ -34,7 +34,7 @@ module dcc_cal (
 
   // per search: 0 with swap low, 1 with swap high
   logic [1:0] side_p;
-  logic       reach_a;
+  logic [1:0] far;
   logic [5:0] code [2];
 
   // the decision read on this edge belongs to the window of the previous edge
@@ -50,50 +50,42 @@ module dcc_cal (
   assign next_search = step[0];
   assign next_stage  = step[3:1];
 
-  // range choice from both full-scale trials: a side whose fine legs can't flip the decision takes its
-  // range leg, and searches on opposite sides take the same range so that their codes average on one scale
-  logic       reach_b_now;
-  logic       p_slow, n_slow, mixed;
-  logic [1:0] range_now;
-  assign reach_b_now = high_now != side_p[1];
-  assign mixed       = side_p[0] != side_p[1];
-  assign p_slow = (side_p[0] && !reach_a) || (side_p[1] && !reach_b_now);
-  assign n_slow = (!side_p[0] && !reach_a) || (!side_p[1] && !reach_b_now);
-  assign range_now = mixed ? {2{p_slow | n_slow}} : {p_slow, n_slow};
+  // A search whose fine legs can't flip the decision at full scale goes on with its side's range leg,
+  // which is worth 64 fine codes, so both searches share one 7-bit scale a side and average on it.
+  logic [6:0] reach_a, reach_b;
+  logic       last_kept_b;
+  assign last_kept_b = high_now == side_p[1];
+  assign reach_a = {far[0], code[0]};
+  assign reach_b = {far[1], last_kept_b ? code[1] | 6'd1 : code[1]};
 
-  // averaging in half codes: each search crossed between m and m + 1 on its own side
-  logic signed [8:0] pos_a, pos_b;
-  logic signed [9:0] pos_sum, average;
-  logic        [5:0] code_b_last;
-  logic              full_b;
-  assign code_b_last = high_now == side_p[1] ? code[1] | 6'd1 : code[1];
-  assign full_b  = code_b_last == 6'd63;
-  assign pos_a   = side_p[0] ? -9'sd1 - 9'(signed'({1'b0, code[0], 1'b0}))
-                             :  9'sd1 + 9'(signed'({1'b0, code[0], 1'b0}));
-  assign pos_b   = side_p[1] ? -9'sd1 - 9'(signed'({1'b0, code_b_last, 1'b0}))
-                             :  9'sd1 + 9'(signed'({1'b0, code_b_last, 1'b0}));
-  assign pos_sum = 10'(pos_a) + 10'(pos_b);
-  assign average = (pos_sum + 10'sd2) >>> 2;
+  // each search crossed between m and m + 1 on its own side: positions in half codes
+  logic signed [9:0]  pos_a, pos_b;
+  logic signed [10:0] pos_sum, average;
+  logic        [6:0]  magnitude;
+  assign pos_a   = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, reach_a, 1'b0}))
+                             :  10'sd1 + 10'(signed'({1'b0, reach_a, 1'b0}));
+  assign pos_b   = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, reach_b, 1'b0}))
+                             :  10'sd1 + 10'(signed'({1'b0, reach_b, 1'b0}));
+  assign pos_sum = 11'(pos_a) + 11'(pos_b);
+  assign average = (pos_sum + 11'sd2) >>> 2;
+  logic signed [10:0] size;
+  assign size      = average < 0 ? -average : average;
+  assign magnitude = size > 11'sd127 ? 7'd127 : size[6:0];
 
   logic [4:0] sar_kept;
   assign sar_kept = both_high ? r & ~(5'd1 << sar_bit) : r;
 
   logic [5:0] trial;
-  logic       on_p;
+  logic       on_p, trial_far;
   always_comb begin
     case (next_stage)
       3'd0:    trial = '0;
       3'd1:    trial = 6'd63;
       default: trial = code[next_search] | (6'd1 << (3'd7 - next_stage));
     endcase
-    on_p = next_stage != 3'd0 && side_p[next_search];
+    on_p      = next_stage != 3'd0 && side_p[next_search];
+    trial_far = next_stage > 3'd1 && far[next_search];
   end
-
-  function automatic logic [5:0] clip(input logic signed [9:0] value);
-    if (value > 10'sd63) return 6'd63;
-    if (value < 10'sd0)  return 6'd0;
-    return value[5:0];
-  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,7 +93,7 @@ module dcc_cal (
       sar_bit     <= '0;
       step        <= '0;
       side_p      <= '0;
-      reach_a     <= 1'b0;
+      far         <= '0;
       code[0]     <= '0;
       code[1]     <= '0;
       r           <= '0;
@@ -162,11 +154,8 @@ module dcc_cal (
           // result of the previous window
           if (step != 5'd0) begin
             case (read_stage)
-              3'd0: side_p[read_search] <= high_now;
-              3'd1: begin
-                if (!read_search) reach_a <= high_now != side_p[0];
-                else              tuner_range <= range_now;
-              end
+              3'd0:    side_p[read_search] <= high_now;
+              3'd1:    far[read_search] <= high_now == side_p[read_search];
               default: if (high_now == side_p[read_search])
                 code[read_search] <= code[read_search] | (6'd1 << (3'd7 - read_stage));
             endcase
@@ -174,24 +163,24 @@ module dcc_cal (
 
           // trial for the next window
           if (step != 5'd16) begin
-            if (next_stage == 3'd1) tuner_range <= '0;
-            if (next_stage == 3'd2 && next_search == 1'b0) tuner_range <= range_now;
-            if (next_stage == 3'd0 || next_stage == 3'd1) code[next_search] <= '0;
-            tn   <= on_p ? 6'd0 : trial;
-            tp   <= on_p ? trial : 6'd0;
-            swap <= next_search;
-            step <= step + 5'd1;
+            if (next_stage < 3'd2) code[next_search] <= '0;
+            tn          <= on_p ? 6'd0 : trial;
+            tp          <= on_p ? trial : 6'd0;
+            tuner_range <= {on_p && trial_far, !on_p && trial_far};
+            swap        <= next_search;
+            step        <= step + 5'd1;
           end else begin
-            tn        <= average > 0 ? clip(average) : 6'd0;
-            tp        <= average < 0 ? clip(-average) : 6'd0;
-            swap      <= 1'b0;
-            cal_en    <= 1'b0;
-            busy      <= 1'b0;
-            done      <= 1'b1;
-            state     <= S_IDLE;
+            tn          <= average > 0 ? magnitude[5:0] : 6'd0;
+            tp          <= average < 0 ? magnitude[5:0] : 6'd0;
+            tuner_range <= {average < 0 && magnitude[6], average > 0 && magnitude[6]};
+            swap        <= 1'b0;
+            cal_en      <= 1'b0;
+            busy        <= 1'b0;
+            done        <= 1'b1;
+            state       <= S_IDLE;
             // out of range only when both searches sit at the same full-scale end
-            duty_high <= side_p[0] && side_p[1] && code[0] == 6'd63 && full_b;
-            duty_low  <= !side_p[0] && !side_p[1] && code[0] == 6'd63 && full_b;
+            duty_high <= side_p[0] && side_p[1] && reach_a == 7'd127 && reach_b == 7'd127;
+            duty_low  <= !side_p[0] && !side_p[1] && reach_a == 7'd127 && reach_b == 7'd127;
           end
         end
 

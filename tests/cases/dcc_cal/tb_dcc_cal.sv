@@ -12,16 +12,16 @@ module tb_dcc_cal;
 
   always #2000 clk = !clk;
 
-  // plant: duty step per code for {fine, coarse} range, offset in duty units
+  // plant: duty step per code, a range leg worth about 64 codes, offset in duty units
   real duty_in, offset;
-  real step_n [2] = '{0.0020, 0.0035};
-  real step_p [2] = '{0.0022, 0.0036};
+  real step_n = 0.0020, step_p = 0.0022;
+  real leg_n = 65.0, leg_p = 62.5;
   int  r_threshold;
   int  failures = 0, checks = 0;
   int  cycle = 0, started_at = 0, sar_done_at = 0;
 
   function automatic real duty_out();
-    return duty_in + tn * step_n[tuner_range[0]] - tp * step_p[tuner_range[1]];
+    return duty_in + (tn + leg_n * tuner_range[0]) * step_n - (tp + leg_p * tuner_range[1]) * step_p;
   endfunction
 
   // the window of each cycle decides half a period after the edge that set the codes
@@ -63,13 +63,13 @@ module tb_dcc_cal;
     int cycles;
     real step, error;
     calibrate(duty, detector_offset, 9, cycles);
-    step = tn != 0 ? step_n[tuner_range[0]] : step_p[tuner_range[1]];
+    step = tn != 0 || tuner_range[0] ? step_n : step_p;
     error = duty_out() - 0.5;
     $display("case duty=%0.3f offset=%0.3f tn=%0d tp=%0d range=%b r=%0d cycles=%0d error=%0.4f",
              duty, detector_offset, tn, tp, tuner_range, r, cycles, error);
     check(done && !busy && !cal_en, "done with the clock gated off");
     check(!duty_low && !duty_high, "no flag in range");
-    check(error <= 1.01 * step && error >= -1.01 * step, "within one step of 50%");
+    check(error <= 1.6 * step && error >= -1.6 * step, "within one and a half steps of 50%");
     check(cycles <= 1 + 5 + 40, "cycle budget");
     check(r == 9, "resistance code is the least that sets both_high");
   endtask
@@ -92,14 +92,18 @@ module tb_dcc_cal;
     in_range_case(0.505, 0.02);
     in_range_case(0.495, -0.02);
     in_range_case(0.512, 0.0);
+    in_range_case(0.62, 0.05);
+    in_range_case(0.38, -0.05);
+    in_range_case(0.70, 0.02);
+    in_range_case(0.52, 0.09);
 
     // beyond the coarse range at both ends
-    calibrate(0.25, 0.01, 9, cycles);
+    calibrate(0.15, 0.01, 9, cycles);
     check(done && duty_low && !duty_high, "duty too low flagged");
-    check(tn == 63 && tp == 0, "low input leaves the N legs at full scale");
-    calibrate(0.75, -0.01, 9, cycles);
+    check(tn == 63 && tp == 0 && tuner_range == 2'b01, "low input leaves the N legs at full scale");
+    calibrate(0.85, -0.01, 9, cycles);
     check(done && duty_high && !duty_low, "duty too high flagged");
-    check(tp == 63 && tn == 0, "high input leaves the P legs at full scale");
+    check(tp == 63 && tn == 0 && tuner_range == 2'b10, "high input leaves the P legs at full scale");
 
     // a new start clears the flags
     in_range_case(0.45, 0.0);
