@@ -102,8 +102,8 @@ def decode_trace(time, signals, edges, level, after=1e-9, before=0.2e-9):
 
 
 class Calibration:
-    """What one calibration did, read from its trace: the SAR steps, each search's end code (tn
-    positive, tp negative), the averaged codes and the flags."""
+    """What one calibration did, read from its trace: the SAR steps, each search's end code on the 7-bit
+    scale of range leg and code (tn positive, tp negative), the averaged codes and the flags."""
 
     WARM = 1
     SAR_STEPS = 5
@@ -139,8 +139,9 @@ class Calibration:
             last = duty_start + 14 + search
             state = trace[last]
             trial = state["tp"] if high_first else state["tn"]
+            leg = state["rp"] if high_first else state["rn"]
             kept = (trace[last + 1]["dec"] ^ state["swap"]) == high_first
-            end = trial if kept else trial - 1
+            end = 64 * leg + (trial if kept else trial - 1)
             codes.append(-end if high_first else end)
         closing = trace[final]
         return cls(sar_log, closing["r"], codes[0], codes[1], closing["tn"], closing["tp"], closing["range"],

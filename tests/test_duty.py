@@ -129,19 +129,20 @@ def blank_trace(length):
     return [{key: 0 for key in keys} for _ in range(length)]
 
 
-def calibration_trace(high_a, high_b, trial_a, kept_a, trial_b, kept_b):
+def calibration_trace(high_a, high_b, trial_a, kept_a, trial_b, kept_b, leg_a=0, leg_b=0):
     """Start on edge 2: the P side for a search that first sees the duty high, its last trial and whether
     the last decision kept it."""
     trace = blank_trace(26)
     for edge in range(2, 25):
         trace[edge]["cal_en"] = 1
     duty_start = 2 + 1 + 5 + 1
-    for search, high, trial, kept in ((0, high_a, trial_a, kept_a), (1, high_b, trial_b, kept_b)):
+    for search, high, trial, kept, leg in ((0, high_a, trial_a, kept_a, leg_a), (1, high_b, trial_b, kept_b, leg_b)):
         trace[duty_start + search]["swap"] = search
         trace[duty_start + search + 1]["dec"] = high ^ search
         last = trace[duty_start + 14 + search]
         last["swap"] = search
         last["tp" if high else "tn"] = trial
+        last["rp" if high else "rn"] = leg
         trace[duty_start + 15 + search]["dec"] = (high if kept else 1 - high) ^ search
     trace[25]["done"] = 1
     return trace
@@ -152,6 +153,8 @@ def test_calibration_codes_in_both_swap_states():
     assert (calibration.code_a, calibration.code_b) == (-21, -24)
     calibration = Calibration.from_trace(calibration_trace(0, 1, 9, False, 3, True), 2)
     assert (calibration.code_a, calibration.code_b) == (8, -3)
+    calibration = Calibration.from_trace(calibration_trace(0, 0, 9, True, 3, False, leg_a=1), 2)
+    assert (calibration.code_a, calibration.code_b) == (73, 2)
 
 
 def test_calibration_fails_without_done_or_with_cal_en_left_high():
