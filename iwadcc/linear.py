@@ -167,7 +167,7 @@ def corner_of(grid, gains):
     return float(10 ** (math.log10(grid[k - 1]) + share * (math.log10(grid[k]) - math.log10(grid[k - 1]))))
 
 
-def tracking_gains(k_dco, f_osc, sigma, latency, target=6e6):
+def tracking_gains(k_dco, f_osc, sigma, latency, target=8e6):
     """Tracking kp and ki registers for the measured fine step: kp puts the linear closed-loop
     bandwidth nearest TARGET (Hz) and ki is the register nearest kp/128."""
     k_pd = detector_gain(sigma)
@@ -191,13 +191,14 @@ def tracking_gains(k_dco, f_osc, sigma, latency, target=6e6):
     return best[1], best[2]
 
 
-def loop_gains(k_dco, f_osc, sigma, latency, acquisition_kp=8.0, acquisition_ratio=16, start_gear=0, target=6e6):
-    """Register set: the acquisition gear has kp of ACQUISITION_KP fine units and ki a sixteenth of it,
-    so the spiral of a one-count start closes within about fifty cycles in the phase-domain loop; the
-    ladder then halves kp down to the tracking gear."""
+def loop_gains(k_dco, f_osc, sigma, latency, acquisition_kp=4.0, acquisition_ratio=16, start_gear=0, target=8e6):
+    """Register set: the acquisition gear has kp of ACQUISITION_KP fine units and ki a sixteenth of
+    it, and the ladder halves kp until the gear before tracking holds at least twice the tracking
+    kp. A ladder gear close to the tracking kp has a quartered ki far below the tracking ki, and
+    in the phase-domain loop the sigma-delta's wander then stalls the quiet count there."""
     kp_acq = Gains.register(acquisition_kp)
     ki_acq = Gains.register(Gains.value(kp_acq) / acquisition_ratio)
     kp_trk, ki_trk = tracking_gains(k_dco, f_osc, sigma, latency, target)
     steps = round(math.log2(Gains.value(kp_acq) / Gains.value(kp_trk)))
-    n_gears = min(max(steps + 1, 2), 15)
+    n_gears = min(max(steps, 2), 15)
     return Gains(kp_acq=kp_acq, ki_acq=ki_acq, kp_trk=kp_trk, ki_trk=ki_trk, start_gear=start_gear, n_gears=n_gears)

@@ -61,7 +61,7 @@ def test_tracking_gains_meet_the_row_at_every_measured_step():
     for k_dco in (3.6e6, 4.5e6, LARGEST_STEP):
         kp, ki, shift = tracking(k_dco)
         corner, peaking = linear.bandwidth(kp, ki, linear.detector_gain(SIGMA), shift, LATENCY)
-        assert 2.5e6 < corner < 10e6
+        assert 4e6 < corner < 10e6
         assert peaking < 1.0
         assert 70 <= kp / ki <= 180
 
@@ -101,5 +101,6 @@ def test_loop_gains_ladder_reaches_the_tracking_gear():
     gains = linear.loop_gains(4.5e6, F_OSC, SIGMA, LATENCY)
     kp_acq = Gains.value(gains.kp_acq)
     kp_trk = Gains.value(gains.kp_trk)
-    assert kp_acq == 8.0 and Gains.value(gains.ki_acq) == 0.5
-    assert kp_acq / 2 ** (gains.n_gears - 2) >= kp_trk >= kp_acq / 2 ** gains.n_gears
+    assert kp_acq == 4.0 and Gains.value(gains.ki_acq) == 0.25
+    last_ladder_kp, _ = gains.gear(gains.n_gears - 2)
+    assert 1.4 * kp_trk <= last_ladder_kp <= 6 * kp_trk
