@@ -191,11 +191,11 @@ def tracking_gains(k_dco, f_osc, sigma, latency, target=8e6):
     return best[1], best[2]
 
 
-def loop_gains(k_dco, f_osc, sigma, latency, acquisition_kp=4.0, acquisition_ratio=16, start_gear=0, target=8e6):
-    """Register set: the acquisition gear has kp of ACQUISITION_KP fine units and ki a sixteenth of
+def loop_gains(k_dco, f_osc, sigma, latency, acquisition_kp=4.0, acquisition_ratio=4, start_gear=0, target=8e6):
+    """Register set: the acquisition gear has kp of ACQUISITION_KP fine units and ki a quarter of
     it, and the ladder halves kp until the gear before tracking holds at least twice the tracking
-    kp. A ladder gear close to the tracking kp has a quartered ki far below the tracking ki, and
-    in the phase-domain loop the sigma-delta's wander then stalls the quiet count there."""
+    kp. The ladder quarters ki at every step, so a small acquisition ki leaves a frequency error
+    that only the slow tracking ki removes, after a phase excursion of tens of picoseconds."""
     kp_acq = Gains.register(acquisition_kp)
     ki_acq = Gains.register(Gains.value(kp_acq) / acquisition_ratio)
     kp_trk, ki_trk = tracking_gains(k_dco, f_osc, sigma, latency, target)

@@ -101,6 +101,6 @@ def test_loop_gains_ladder_reaches_the_tracking_gear():
     gains = linear.loop_gains(4.5e6, F_OSC, SIGMA, LATENCY)
     kp_acq = Gains.value(gains.kp_acq)
     kp_trk = Gains.value(gains.kp_trk)
-    assert kp_acq == 4.0 and Gains.value(gains.ki_acq) == 0.25
+    assert kp_acq == 4.0 and Gains.value(gains.ki_acq) == 1.0
     last_ladder_kp, _ = gains.gear(gains.n_gears - 2)
     assert 1.4 * kp_trk <= last_ladder_kp <= 6 * kp_trk

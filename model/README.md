@@ -62,14 +62,15 @@ the gear ladder all lie inside it.
 
 ## Gains
 
-Acquisition takes kp = 4 fine units and ki = 0.25, so a start one count from the target closes its
-spiral within about a hundred cycles in the phase-domain loop. The ladder halves kp until the gear
-before tracking holds at least twice the tracking kp. A ladder gear closer to tracking has a
-quartered ki far below the tracking ki, and in the phase-domain loop the sigma-delta's wander then
-stalls the quiet count for up to a thousand cycles. The tracking kp is the register value whose
-linear closed-loop bandwidth lies nearest 8 MHz for the measured step, and ki is the register
-nearest kp/128. The lock time still has a long tail: over 24 draws of the phase-domain ladder at a
-6 MHz step the median was 111 cycles and the longest 573.
+Acquisition takes kp = 4 fine units and ki = 1. The ladder halves kp and quarters ki at each
+step, until the gear before tracking holds at least twice the tracking kp. The ladder steps on
+quiet decisions, not on a settled frequency, so whatever frequency error it hands on is removed by
+the tracking ki alone. With ki a sixteenth of kp in acquisition, the model at ss handed on about
+0.2 fine units and the phase wandered to -100 ps over 3 us before lock (lock_us 7.3). In the
+phase-domain ladder started 4 to 10 units off, ki a quarter of kp locked within 224 cycles in
+every draw at a 6 MHz step, against 2929 at a sixteenth. The tracking kp is the register value
+whose linear closed-loop bandwidth lies nearest 8 MHz for the measured step, and ki is the
+register nearest kp/128.
 
 Bandwidth and peaking come from the linear loop with K_pd = sqrt(2/pi)/sigma and the measured
 latency. The phase-domain loop in `iwadcc.linear` holds the bang-bang decision, the PI filter, the
