@@ -1,11 +1,14 @@
 """Oscillator range bench: every coarse code at both ends of the fine bank."""
-# 8 to 14 minutes a condition on one core (8.1 at tt, 8.6 at ff, 0.735 V, -40 C, 13.4 at ss, 0.665 V, 125 C)
+# 4.5 to 6 minutes a crossing on one core, measured with the machine shared: 269 s at tt,
+# 281 s at ff, 0.735 V, -40 C and 368 s at ss, 0.665 V, 125 C
 
 import argparse
 import sys
 
 from iwadcc import corners, dco, spice
 from iwadcc.measure import MeasureError
+
+SENSITIVITY_AT = 6e9
 
 
 def main():
@@ -17,7 +20,8 @@ def main():
 
     try:
         settings = [(code, fine) for code in range(dco.COARSE_CODES) for fine in (0, dco.FINE_UNITS)]
-        results = dco.sweep(corner, folder, settings, f"oscillator bands {tag}")
+        results, sensitivity = dco.sweep(corner, folder, settings, f"oscillator bands {tag}",
+                                         sensitivity_target=SENSITIVITY_AT)
         rows = {}
         for result in results:
             rows.setdefault(result["coarse"], {})[result["fine"]] = result["frequency"]
@@ -28,7 +32,9 @@ def main():
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct"):
+    values["supply_mhz_per_mv"] = sensitivity["supply_hz_per_v"] * 1e-9
+    values["vbp_mhz_per_mv"] = sensitivity["vbp_hz_per_v"] * 1e-9
+    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct", "supply_mhz_per_mv", "vbp_mhz_per_mv"):
         print(f"{name} = {values[name]:.4f}")
     return 0
 

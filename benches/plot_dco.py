@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description="tuning curves of the oscillator")
     parser.add_argument("--bands", action="append", default=[],
                         help="run folder of the oscillator bench (e.g. dco/tt_0.7V_25C); repeatable")
-    parser.add_argument("--fine", default="cells/dco_fine/tt", help="run folder of the fine bench")
+    parser.add_argument("--fine", default="cells/dco_fine/tt_0.7V_25C", help="run folder of the fine bench")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "dco_tuning.png"))
     args = parser.parse_args()
     bands_runs = args.bands or ["dco/tt_0.7V_25C"]

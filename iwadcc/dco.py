@@ -16,6 +16,18 @@ KIT_EXTRA = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 DCO_NETLIST = ROOT / "spice" / "dco.sp"
 TABLE_FIELDS = ["coarse", "f_fine0_ghz", "f_fine63_ghz", "fine_step_mhz"]
 FINE_REACH = 1.45
+BIAS_NODES = ["vbp", "diode", "tail", "en_n", "en_buf", "fast_n", "fast_buf", "fast_late", "diode_fast", "tail_fast"]
+
+# segment timing, in periods of the setting
+SETTLE_PERIODS = 1.2
+SWITCH_SETTLE_PERIODS = 5.0
+READ_PERIODS = 3.7
+START_SETTLE = 1.0e-9
+EDGE = 20e-12
+MAX_STEP = 3.5e-12
+SUPPLY_STEP = 5e-3
+KICK_CHARGE = 200e-15
+SENSITIVITY_READ_PERIODS = 10
 
 
 def frequency_after(time, value, level, start, periods=2):
@@ -153,42 +165,8 @@ def netlist_lines(folder):
     return lines
 
 
-def top_lines(vbp):
-    """The oscillator with its next stages and one source per control line.
-
-    Every source ramps up from 0 in the first 20 ps, so a run starts from the all-zero state
-    with no operating point to find.
-    """
-    fine = " ".join(f"f{j}" for j in range(FINE_UNITS))
-    coarse = " ".join(f"c{k}" for k in range(6))
-    lines = [
-        "vsupply vdd 0 pwl(0 0 20p {vdd})",
-        "vdco vdco 0 pwl(0 0 20p {vdd})",
-        f"vbias vbp 0 pwl(0 0 20p {vbp:.6g})",
-        f"Xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
-        "* divider input: a kit inverter and its wire",
-        "Xdiv_in 0 vdd tap_div div_in INVx2_ASAP7_75t_R",
-        "Cdiv_in div_in 0 {2*wire_cap}",
-        "* corrector input: the coupling capacitor into a kit inverter held at mid-supply",
-        "Cac tap_dcc dcc_in {10f*cap_scale}",
-        "Rdcc_up vdd dcc_in {40k*res_scale}",
-        "Rdcc_down dcc_in 0 {40k*res_scale}",
-        "Xdcc_in 0 vdd dcc_in dcc_out INVx1_ASAP7_75t_R",
-        "Cdcc_out dcc_out 0 {2*wire_cap}",
-        "* a short pull on one ring node sets the ring off from its balance point",
-        "Ikick xdco.n0 0 pulse(0 0.5m 30p 5p 5p 10p 1)",
-    ]
-    for k in range(6):
-        lines.append(f"Bc{k} c{k} 0 v=v(vdd)*v(code{k})")
-        lines.append(f"vcode{k} code{k} 0 0")
-    for j in range(FINE_UNITS):
-        lines.append(f"Bf{j} f{j} 0 v=v(vdd)*v(unit{j})")
-        lines.append(f"vunit{j} unit{j} 0 0")
-    return lines
-
-
 def bias_point(corner, folder):
-    """vbp of the bias at this corner with en high and fast low, loaded by the three headers."""
+    """Bias node voltages with en high and fast low, vbp loaded by the headers of the three stages."""
     deck = ["bias operating point"]
     deck += spice.header_lines(corner)
     deck += spice.cell_netlist_lines(["bias", "dco_stage"])
@@ -199,76 +177,15 @@ def bias_point(corner, folder):
         "Xbias vdd 0 en fast vbp bias",
     ]
     deck += [f"Xheader{k} vdd 0 vbp 0 idle{k} dco_stage" for k in range(3)]
-    deck += [".control", "op", "let bias_vbp = v(vbp)", "print bias_vbp", "quit", ".endc", ".end", ""]
+    deck += [".control", "op"]
+    deck += [f"let bias_{node} = v({'vbp' if node == 'vbp' else 'xbias.' + node})" for node in BIAS_NODES]
+    deck += ["print " + " ".join(f"bias_{node}" for node in BIAS_NODES), "quit", ".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, timeout=600, log_name="bias_point")
     values = spice.printed(log)
-    if "bias_vbp" not in values:
-        raise spice.SimulationError("the bias operating point printed no vbp")
-    return values["bias_vbp"]
-
-
-def point_commands(index, coarse, fine, tstop, tmax):
-    """Control lines that set one coarse code and fine code, run, and write the waveform."""
-    lines = [f"alter vcode{k} dc={(coarse >> k) & 1}" for k in range(6)]
-    lines += [f"alter vunit{j} dc={int(j < fine)}" for j in range(FINE_UNITS)]
-    lines += [
-        f"tran {tmax / 2:.4g} {tstop:.4g} 0 {tmax:.4g} uic",
-        f"wrdata point{index}.txt v(tap_div) i(vdco) v(xdco.n0)",
-        "destroy all",
-    ]
-    return lines
-
-
-def run_points(corner, folder, points, title, log_name="dco"):
-    """Runs every (coarse, fine, tstop, tmax, start) point in one ngspice process.
-
-    Returns frequency (Hz) and oscillator power (W, taps included) for each point.
-    """
-    folder = Path(folder)
-    vdd = corner["vdd"]
-    deck = [title]
-    deck += spice.header_lines(corner)
-    # 100 Mohm from every node keeps the floating bottom plates of the off bank switches from
-    # stalling the Newton iterations; it is 3 to 4 orders above any real path here
-    deck.append(".options method=trap klu rshunt=1e8")
-    deck += netlist_lines(folder)
-    deck += top_lines(bias_point(corner, folder))
-    deck += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (coarse, fine, tstop, tmax, _) in enumerate(points):
-        deck += point_commands(index, coarse, fine, tstop, tmax)
-    deck += ["quit", ".endc", ".end", ""]
-    for index in range(len(points)):
-        (folder / f"point{index}.txt").unlink(missing_ok=True)
-    spice.run("\n".join(deck), folder, timeout=3600, log_name=log_name)
-
-    results = []
-    for index, (coarse, fine, tstop, tmax, start) in enumerate(points):
-        wave = spice.load_wrdata(folder / f"point{index}.txt")
-        time = wave["time"]
-        # the ring node's slow edges give crossings ten times steadier than the tap's
-        ring = wave["v(xdco.n0)"]
-        if crossings(time, wave["v(tap_div)"], vdd / 2, "rise").size < 2:
-            raise MeasureError(f"point {index}: tap_div does not toggle")
-        frequency = frequency_after(time, ring, vdd / 2, start, periods=1)
-        rises = crossings(time, ring, vdd / 2, "rise")
-        rises = rises[rises >= start]
-        window = (time >= rises[0]) & (time <= rises[-1])
-        current = -np.trapezoid(wave["i(vdco)"][window], time[window]) / (rises[-1] - rises[0])
-        results.append({"coarse": coarse, "fine": fine, "frequency": frequency,
-                        "power": current * vdd})
-    return results
-
-
-def window(period):
-    """Stop time, largest step and measurement start for a point of about PERIOD.
-
-    The ring and the floating bottom plates of the off bank units settle about three periods after
-    the kick; the window then holds at least one whole period even when the estimate is 7% short.
-    Steps above about 4 ps stall the Newton iterations on the stage rails at ff, -40 C, where the
-    header passes through zero drain voltage, so the step is capped at 3.5 ps.
-    """
-    start = 40e-12 + 3.0 * period
-    return start + 2.15 * period, min(period / 28, 3.5e-12), start
+    missing = [node for node in BIAS_NODES if f"bias_{node}" not in values]
+    if missing:
+        raise spice.SimulationError(f"the bias operating point printed no {', '.join(missing)}")
+    return {node: values[f"bias_{node}"] for node in BIAS_NODES}
 
 
 def position(coarse, fine):
@@ -276,26 +193,287 @@ def position(coarse, fine):
     return coarse + FINE_REACH * fine / FINE_UNITS
 
 
-def sweep(corner, folder, settings, title):
-    """Frequency and power at each (coarse, fine) setting.
+def snake(settings):
+    """Settings grouped by fine code, the coarse code running up and down in turn, so that
+    the fine bank switches once a group and the coarse code moves one step at a time."""
+    groups = {}
+    for coarse, fine in dict.fromkeys(settings):
+        groups.setdefault(fine, []).append(coarse)
+    order = []
+    for index, fine in enumerate(sorted(groups)):
+        codes = sorted(groups[fine], reverse=bool(index % 2))
+        order += [(coarse, fine) for coarse in codes]
+    return order
 
-    The slowest and fastest settings run first with wide windows; every setting then runs in a
-    window sized from the period interpolated between them.
+
+def switched_share(before, after):
+    """Share of the whole bank that changes between two settings (coarse weights and fine units)."""
+    fine = FINE_REACH * abs(after[1] - before[1]) / FINE_UNITS
+    return ((before[0] ^ after[0]) + fine) / (COARSE_CODES - 1 + FINE_REACH)
+
+
+def schedule(settings, period_of, settle=SETTLE_PERIODS, read=READ_PERIODS, first_settle=START_SETTLE,
+             start=0.0, switch_settle=SWITCH_SETTLE_PERIODS):
+    """Back-to-back segments, one a setting: codes change at start, the ring settles, then is read.
+
+    PERIOD_OF gives the expected period of a setting. The first segment also holds the start
+    of the ring, so it settles for at least FIRST_SETTLE.
     """
-    settings = list(settings)
-    slow = min(settings, key=lambda setting: position(*setting))
-    fast = max(settings, key=lambda setting: position(*setting))
-    first = run_points(corner, folder, [(*slow, 2.4e-9, 3.5e-12, 1.0e-9)], f"{title}, slowest setting",
-                       log_name="slowest")
-    period_slow = 1 / first[0]["frequency"]
-    stop = window(period_slow)[0]
-    second = run_points(corner, folder, [(*fast, stop, period_slow / 4 / 32, stop / 2)],
-                        f"{title}, fastest setting", log_name="fastest")
-    period_fast = 1 / second[0]["frequency"]
+    segments = []
+    now = start
+    for index, (coarse, fine) in enumerate(settings):
+        period = period_of(coarse, fine)
+        if not period > 0:
+            raise MeasureError(f"setting ({coarse}, {fine}) has no expected period")
+        # the switch gates kick the ring as they change: turning the top coarse bit disturbed
+        # about three periods at ff, -40 C, so large changes settle longer
+        if index:
+            wait = (settle + switch_settle * switched_share(settings[index - 1], (coarse, fine))) * period
+        else:
+            wait = max(first_settle, settle * period)
+        segments.append({"coarse": coarse, "fine": fine, "start": now, "read": now + wait,
+                         "stop": now + wait + read * period, "supply": 0.0, "kick": False})
+        now = segments[-1]["stop"]
+    return segments
 
-    span = position(*fast) - position(*slow)
-    points = []
-    for coarse, fine in settings:
-        share = (position(coarse, fine) - position(*slow)) / span if span else 0.0
-        points.append((coarse, fine, *window(period_slow + (period_fast - period_slow) * share)))
-    return run_points(corner, folder, points, title, log_name="sweep")
+
+def _pwl(segments, level):
+    """A source that holds LEVEL(segment) through each segment, with EDGE ramps between them."""
+    points = [(0.0, level(segments[0]))]
+    for before, after in zip(segments[:-1], segments[1:]):
+        if level(after) != level(before):
+            points += [(after["start"], level(before)), (after["start"] + EDGE, level(after))]
+    if len(points) == 1:
+        return f"{points[0][1]:.6g}"
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def deck_lines(corner, segments, bias, step, probes=()):
+    """Sources, bias, oscillator and its next stages for a run through SEGMENTS.
+
+    The run starts with uic from the bias operating point BIAS and a ring held off balance.
+    """
+    vdd = corner["vdd"]
+    supply = _pwl(segments, lambda segment: vdd + segment["supply"])
+    fine = " ".join(f"f{j}" for j in range(FINE_UNITS))
+    coarse = " ".join(f"c{k}" for k in range(6))
+    lines = [
+        f"vsupply vdd 0 {supply}",
+        f"vdco vdco 0 {supply}",
+        "ven en 0 {vdd}",
+        "vfast fast 0 0",
+        "Xbias vdd 0 en fast vbp bias",
+        f"Xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
+        "* divider input: a kit inverter and its wire",
+        "Xdiv_in 0 vdd tap_div div_in INVx2_ASAP7_75t_R",
+        "Cdiv_in div_in 0 {2*wire_cap}",
+        "* corrector input: the coupling capacitor into a kit inverter held at mid-supply",
+        "Cac tap_dcc dcc_in {10f*cap_scale}",
+        "Rdcc_up vdd dcc_in {40k*res_scale}",
+        "Rdcc_down dcc_in 0 {40k*res_scale}",
+        "Xdcc_in 0 vdd dcc_in dcc_out INVx1_ASAP7_75t_R",
+        "Cdcc_out dcc_out 0 {2*wire_cap}",
+    ]
+    for k in range(6):
+        lines.append(f"vc{k} c{k} 0 " + _pwl(segments, lambda segment, k=k: vdd * ((segment["coarse"] >> k) & 1)))
+    for j in range(FINE_UNITS):
+        lines.append(f"vf{j} f{j} 0 " + _pwl(segments, lambda segment, j=j: vdd * (j < segment["fine"])))
+    kicks = [segment["start"] for segment in segments if segment["kick"]]
+    if kicks:
+        current = KICK_CHARGE / 100e-12
+        lines.append(f"Ikick 0 vbp pulse(0 {current:.6g} {kicks[0]:.6g} 10p 10p 90p 1)")
+    # uic would otherwise start the supplies at zero and kick every node coupled to them
+    initial = [f"v(vdd)={vdd:g}", f"v(vdco)={vdd:g}", f"v(vbp)={bias['vbp']:.6g}"]
+    initial += [f"v(xbias.{node})={value:.6g}" for node, value in bias.items() if node != "vbp"]
+    initial += ["v(xdco.n0)=0", f"v(xdco.n1)={vdd:g}", "v(xdco.n2)=0"]
+    initial += [f"v(xdco.xstage{k}.rail)={vdd:g}" for k in range(3)]
+    lines.append(".ic " + " ".join(initial))
+    stop = segments[-1]["stop"]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step / 2:.4g} {stop:.6g} 0 {step:.4g} uic",
+        "wrdata segments.txt v(xdco.n0) v(tap_div) v(vbp) i(vdco)" + "".join(f" v({node})" for node in probes),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return lines
+
+
+def measure_segments(wave, segments, vdd):
+    """Frequency (Hz), oscillator power (W, taps included) and mean vbp of each segment's read
+    window, from at least three whole periods of the ring node between mid-supply crossings of
+    one sense (rising or falling, whichever gives more)."""
+    time = wave["time"]
+    rises = crossings(time, wave["v(xdco.n0)"], vdd / 2, "rise")
+    falls = crossings(time, wave["v(xdco.n0)"], vdd / 2, "fall")
+    taps = crossings(time, wave["v(tap_div)"], vdd / 2, "rise")
+    if time[-1] < segments[-1]["stop"] * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before its last segment")
+    results = []
+    for index, segment in enumerate(segments):
+        inside = max((edges[(edges >= segment["read"]) & (edges <= segment["stop"])] for edges in (rises, falls)),
+                     key=len)
+        if len(inside) < 4:
+            raise MeasureError(f"segment {index} ({segment['coarse']}, {segment['fine']}): "
+                               f"{len(inside) - 1} whole periods in its read window, 3 needed")
+        if np.count_nonzero((taps >= segment["read"]) & (taps <= segment["stop"])) < 3:
+            raise MeasureError(f"segment {index}: tap_div does not follow the ring")
+        window = (time >= inside[0]) & (time <= inside[-1])
+        span = inside[-1] - inside[0]
+        current = -np.trapezoid(wave["i(vdco)"][window], time[window]) / span
+        vbp = np.trapezoid(wave["v(vbp)"][window], time[window]) / span
+        results.append({"coarse": segment["coarse"], "fine": segment["fine"],
+                        "frequency": (len(inside) - 1) / span,
+                        "power": current * (vdd + segment["supply"]), "vbp": vbp})
+    return results
+
+
+def _deck(corner, folder, segments, bias, step, title, probes=()):
+    deck = [title]
+    deck += spice.header_lines(corner)
+    # 100 Mohm from every node keeps the floating bottom plates of the off bank switches from
+    # stalling the Newton iterations; it is 3 to 4 orders above any real path here
+    deck.append(".options method=trap klu rshunt=1e8")
+    # looser tolerances move the ring under 0.001% and save about 7%
+    deck.append(".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13")
+    deck += netlist_lines(folder)
+    deck += deck_lines(corner, segments, bias, step, probes)
+    return "\n".join(deck)
+
+
+def start_bias(corner, folder, segments, bias):
+    """Bias point with vbp lowered by the kick that a start with uic gives it.
+
+    The devices' internal nodes start at zero under uic, and the headers' gate charge lifts vbp
+    by a few mV in the first picoseconds, which the filter would hold for microseconds. A 20 ps
+    run measures that kick.
+    """
+    first = [dict(segments[0], start=0.0, read=0.0, stop=20e-12)]
+    text = _deck(corner, folder, first, bias, 0.5e-12, "start kick")
+    text = text.replace("wrdata segments.txt", "wrdata start.txt")
+    (Path(folder) / "start.txt").unlink(missing_ok=True)
+    spice.run(text, folder, timeout=600, log_name="start")
+    wave = spice.load_wrdata(Path(folder) / "start.txt")
+    kick = float(wave["v(vbp)"][-1]) - bias["vbp"]
+    return dict(bias, vbp=bias["vbp"] - kick)
+
+
+def run_segments(corner, folder, segments, bias, title, log_name, probes=()):
+    """Measures every segment; with PROBES, also returns the waveform."""
+    folder = Path(folder)
+    periods = [(segment["stop"] - segment["read"]) / READ_PERIODS for segment in segments]
+    step = min(MAX_STEP, min(periods) / 28)
+    text = _deck(corner, folder, segments, start_bias(corner, folder, segments, bias), step, title, probes)
+    (folder / "segments.txt").unlink(missing_ok=True)
+    spice.run(text, folder, timeout=7200, log_name=log_name)
+    wave = spice.load_wrdata(folder / "segments.txt")
+    results = measure_segments(wave, segments, corner["vdd"])
+    return (results, wave) if probes else results
+
+
+def vbp_sensitivity(corner, folder, setting, bias):
+    """Frequency change for a change of vbp (Hz/V) at SETTING, from a charge kick on vbp."""
+    segments = [
+        {"coarse": setting[0], "fine": setting[1], "start": 0.0, "read": START_SETTLE, "stop": 2.4e-9,
+         "supply": 0.0, "kick": False},
+        {"coarse": setting[0], "fine": setting[1], "start": 2.4e-9, "read": 2.8e-9, "stop": 4.2e-9,
+         "supply": 0.0, "kick": True},
+    ]
+    nominal, kicked = run_segments(corner, folder, segments, bias, "vbp sensitivity", "sensitivity")
+    shift = kicked["vbp"] - nominal["vbp"]
+    if abs(shift) < 1e-4:
+        raise MeasureError(f"the vbp kick moved vbp by {shift * 1e3:.3g} mV only")
+    return (kicked["frequency"] - nominal["frequency"]) / shift
+
+
+def _spread(settings, count):
+    """Up to COUNT settings evenly spaced in the list."""
+    if len(settings) <= count:
+        return list(settings)
+    picks = np.linspace(0, len(settings) - 1, count).round().astype(int)
+    return [settings[index] for index in dict.fromkeys(picks)]
+
+
+def estimator(results):
+    """Expected period of any setting, interpolated in load position between measured settings."""
+    anchors = sorted({position(r["coarse"], r["fine"]): 1 / r["frequency"] for r in results}.items())
+    places = np.array([place for place, _ in anchors])
+    periods = np.array([period for _, period in anchors])
+    return lambda coarse, fine: float(np.interp(position(coarse, fine), places, periods))
+
+
+def sweep(corner, folder, settings, title, sensitivity_target=None):
+    """Frequency and power at each (coarse, fine) setting, stepped through within one run.
+
+    Two short runs first find the period at the ends and at a few settings between them, which
+    sizes each segment of the main run. With SENSITIVITY_TARGET (Hz), the run ends on the
+    setting nearest it at mid fine code, read as it is, after a charge kick on vbp, and with the
+    supply raised; the figures are returned under "sensitivity".
+    """
+    order = sorted(dict.fromkeys(settings), key=lambda setting: position(*setting))
+    slow, fast = order[0], order[-1]
+    bias = bias_point(corner, folder)
+
+    ends = [
+        {"coarse": slow[0], "fine": slow[1], "start": 0.0, "read": START_SETTLE, "stop": 3.0e-9,
+         "supply": 0.0, "kick": False},
+        {"coarse": fast[0], "fine": fast[1], "start": 3.0e-9, "read": 3.4e-9, "stop": 4.0e-9,
+         "supply": 0.0, "kick": False},
+    ]
+    known = run_segments(corner, folder, ends, bias, f"{title}, slowest and fastest", "ends")
+    inner = _spread(order[1:-1], 6)
+    if inner:
+        rough = schedule(inner, estimator(known), settle=2.0, read=5.5)
+        known += run_segments(corner, folder, rough, bias, f"{title}, settings between", "between")
+    period_of = estimator(known)
+
+    main = schedule(snake(order), period_of)
+    chosen = None
+    if sensitivity_target:
+        coarse = min(range(COARSE_CODES), key=lambda code: abs(period_of(code, FINE_UNITS // 2 + 1)
+                                                                 - 1 / sensitivity_target))
+        chosen = (coarse, FINE_UNITS // 2 + 1)
+        extra = schedule([chosen] * 3, period_of, settle=3.0, read=SENSITIVITY_READ_PERIODS, first_settle=0.0,
+                         start=main[-1]["stop"])
+        extra[1]["kick"] = True
+        extra[2]["supply"] = SUPPLY_STEP
+        main += extra
+    results = run_segments(corner, folder, main, bias, title, "sweep")
+    if not chosen:
+        return results
+    # the supply step follows the kick, so each segment moves one thing from the one before
+    nominal, kicked, supply = results[-3:]
+    shift = kicked["vbp"] - nominal["vbp"]
+    if abs(shift) < 1e-4:
+        raise MeasureError(f"the vbp kick moved vbp by {shift * 1e3:.3g} mV only")
+    sensitivity = {
+        "coarse": chosen[0], "fine": chosen[1], "frequency": nominal["frequency"],
+        "supply_hz_per_v": (supply["frequency"] - kicked["frequency"]) / SUPPLY_STEP,
+        "vbp_hz_per_v": (kicked["frequency"] - nominal["frequency"]) / shift,
+        "vbp_shift": shift,
+    }
+    return results[:-3], sensitivity
+
+
+def hold(corner, folder, setting, duration, windows, probes):
+    """One setting held for DURATION after a 1 ns start, read in WINDOWS equal windows.
+
+    Returns each window's frequency and the mean of each probed node over it.
+    """
+    length = duration / windows
+    segments = [{"coarse": setting[0], "fine": setting[1], "start": 0.0 if k == 0 else START_SETTLE + k * length,
+                 "read": START_SETTLE + k * length, "stop": START_SETTLE + (k + 1) * length,
+                 "supply": 0.0, "kick": False} for k in range(windows)]
+    results, wave = run_segments(corner, folder, segments, bias_point(corner, folder), "held setting", "hold",
+                                 probes)
+    time = wave["time"]
+    for segment, result in zip(segments, results):
+        inside = (time >= segment["read"]) & (time <= segment["stop"])
+        result["time"] = segment["stop"]
+        for node in probes:
+            result[node] = np.trapezoid(wave[f"v({node})"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return results

@@ -3,15 +3,46 @@ import sys
 
 import pytest
 
+from iwadcc import spice
 from iwadcc.corners import ROOT
 
 
-@pytest.mark.parametrize("bench", ["dco_stage", "dco_coarse", "dco_fine", "bias"])
-def test_cell_bench_passes_at_tt(bench):
+def run_bench(bench):
     result = subprocess.run([sys.executable, "-m", f"benches.cells.{bench}", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.strip().splitlines()[-1] == "check = 1"
+    figures = spice.printed(result.stdout)
+    assert figures, result.stdout
+    return figures
+
+
+def test_stage_ring_at_tt():
+    figures = run_bench("dco_stage")
+    assert figures["header_drop_mean_mv"] < 50
+    assert 5 < figures["ring_freq_ghz"] < 40
+
+
+def test_coarse_curve_at_tt():
+    figures = run_bench("dco_coarse")
+    assert figures["step_min_mhz"] > 0
+    # the step across the top bit against the local step shows the binary weights are in place
+    assert 0.5 < figures["step_msb_mhz"] / figures["step_local_mhz"] < 2
+
+
+def test_fine_curve_at_tt():
+    figures = run_bench("dco_fine")
+    assert figures["fine_step_min_mhz"] > 0
+    assert figures["fine_step_max_mhz"] < 2 * figures["fine_step_min_mhz"]
+
+
+def test_bias_at_tt():
+    figures = run_bench("bias")
+    assert figures["vbp_off_mv"] > figures["vbp_mv"] + 500
+    assert figures["leakage_drop_mv"] < 1
+    assert figures["filter_corner_khz"] < 200
+    assert figures["bypass_settle_mhz"] < 1
+    assert figures["kick_bypass_settle_mhz"] < 1
+    assert figures["kick_mhz"] > 10 * figures["kick_bypass_settle_mhz"]
 
 
 def test_coarse_weights_reach_the_netlist():
@@ -21,3 +52,9 @@ def test_coarse_weights_reach_the_netlist():
     level = (ROOT / "spice" / "dco.sp").read_text()
     for bit in range(6):
         assert f"Xcoarse{bit} vdd vss c{bit} n0 n1 n2 dco_coarse weight={2 ** bit}" in level
+
+
+@pytest.mark.parametrize("cell", ["dco_coarse", "dco_fine"])
+def test_bank_units_carry_no_kit_cell(cell):
+    netlist = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+    assert "ASAP7" not in netlist

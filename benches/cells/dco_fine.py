@@ -15,9 +15,13 @@ def main():
     parser = argparse.ArgumentParser(description="frequency against fine code in one band")
     corners.add_arguments(parser)
     parser.add_argument("--band", type=int, default=BAND, help="coarse code of the band")
+    parser.add_argument("--hold", type=float, default=0, help="instead, hold fine code 32 for this many ns")
     args = parser.parse_args()
     corner = corners.resolve(args)
-    folder = spice.run_folder("cells/dco_fine", corner["name"])
+    folder = spice.run_folder("cells/dco_fine", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
+
+    if args.hold:
+        return hold(corner, folder, args.band, args.hold * 1e-9)
 
     try:
         results = dco.sweep(corner, folder, [(args.band, code) for code in CODES], "fine tuning curve")
@@ -43,11 +47,42 @@ def main():
         "fine_step_min_mhz": steps.min() / 1e6,
         "power_mid_mw": curve[32]["power"] * 1e3,
     }
-    check = bool(np.all(steps > 0)) and steps.max() < 2 * steps.min()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"check = {int(check)}")
-    return 0 if check else 1
+    return 0
+
+
+def hold(corner, folder, band, duration):
+    """Frequency and bottom plates of off and on units while one setting is held."""
+    off_fine, on_fine = "xdco.xfine0.bottom", f"xdco.xfine{dco.FINE_UNITS - 1}.bottom"
+    off_coarse = next(f"xdco.xcoarse{bit}.bottom0" for bit in range(6) if band >> bit & 1)
+    try:
+        windows = dco.hold(corner, folder, (band, 32), duration, max(3, int(duration / 10e-9)),
+                           [off_fine, on_fine, off_coarse])
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"dco_fine hold failed: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "dco_hold.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_ns", "f_ghz", "off_fine_mv", "on_fine_mv", "off_coarse_mv"])
+        for window in windows:
+            writer.writerow([f"{window['time'] * 1e9:.2f}", f"{window['frequency'] / 1e9:.6f}",
+                             f"{window[off_fine] * 1e3:.3f}", f"{window[on_fine] * 1e3:.3f}",
+                             f"{window[off_coarse] * 1e3:.3f}"])
+    first, last = windows[0], windows[-1]
+    figures = {
+        "hold_ns": duration * 1e9,
+        "freq_drift_mhz": (last["frequency"] - first["frequency"]) / 1e6,
+        "off_fine_start_mv": first[off_fine] * 1e3,
+        "off_fine_drift_mv": (last[off_fine] - first[off_fine]) * 1e3,
+        "off_coarse_start_mv": first[off_coarse] * 1e3,
+        "off_coarse_drift_mv": (last[off_coarse] - first[off_coarse]) * 1e3,
+        "on_fine_mv": last[on_fine] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
 
 
 if __name__ == "__main__":
