@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, dco, spice
+from . import corners, spice
 from .divider import causal_delays, clock_pwl, pwl_text
 from .measure import MeasureError, crossings
 from .modeldeck import Fit
@@ -20,60 +20,134 @@ NSEL = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
 
 
 def dco_points(corner):
-    """(coarse, fine, supply offset) of the oscillator run: both fine ends of eight bands, denser
+    """(coarse, fine, supply offset) of the oscillator runs: both fine ends of eleven bands, denser
     where the targets lie, then one band at its middle code at the corner's supply and SUPPLY_STEP
     above it."""
     points = [(c, f, 0.0) for c in COARSE_POINTS for f in (0, 63)]
     return points + [(SUPPLY_CODE, 32, 0.0), (SUPPLY_CODE, 32, SUPPLY_STEP)]
 
 
-def _supply_lines(vdd):
-    return [f"alter @vdco[pwl] = [ 0 0 20p {vdd:.6g} ]"]
+FINE_UNITS = 63
+LEAVES = ["dco_stage", "dco_coarse", "dco_fine", "bias"]
+KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+
+
+def oscillator_netlist():
+    lines = spice.cell_netlist_lines(LEAVES, kit=KIT)
+    return lines + [f".include {spice.SPICE_DIR / 'dco.sp'}"]
+
+
+def bias_voltage(corner, folder):
+    """vbp of the bias with en high and fast low, loaded by the headers of the three stages."""
+    deck = [f"bias operating point, {corner['name']}", *spice.header_lines(corner)]
+    deck += spice.cell_netlist_lines(["bias", "dco_stage"], kit=KIT)
+    deck += ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "vfast fast 0 0", "xbias vdd 0 en fast vbp bias"]
+    deck += [f"xheader{k} vdd 0 vbp 0 idle{k} dco_stage" for k in range(3)]
+    deck += [".control", "op", "let bias_vbp = v(vbp)", "print bias_vbp", "quit", ".endc", ".end", ""]
+    log = spice.run("\n".join(deck), folder, timeout=600, log_name="fit_bias")
+    values = spice.printed(log)
+    if "bias_vbp" not in values:
+        raise spice.SimulationError("the bias operating point printed no vbp")
+    return values["bias_vbp"]
+
+
+def oscillator_lines(vbp):
+    """The ring with its next stages, vbp held, and one source per control line. Every source ramps
+    up from 0 in the first 20 ps, so a run starts from the all-zero state."""
+    fine = " ".join(f"f{j}" for j in range(FINE_UNITS))
+    coarse = " ".join(f"c{k}" for k in range(6))
+    lines = [
+        "vsupply vdd 0 pwl(0 0 20p {vdd})",
+        "vdco vdco 0 pwl(0 0 20p {vdd})",
+        f"vbias vbp 0 pwl(0 0 20p {vbp:.6g})",
+        f"xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
+        "* divider input",
+        "xdiv_in 0 vdd tap_div div_in INVx2_ASAP7_75t_R",
+        "cdiv_in div_in 0 {2*wire_cap}",
+        "* corrector input",
+        "cac tap_dcc dcc_in {10f*cap_scale}",
+        "rdcc_up vdd dcc_in {40k*res_scale}",
+        "rdcc_down dcc_in 0 {40k*res_scale}",
+        "xdcc_in 0 vdd dcc_in dcc_out INVx1_ASAP7_75t_R",
+        "cdcc_out dcc_out 0 {2*wire_cap}",
+        "* a short pull on one ring node sets the ring off its balance point",
+        "ikick xdco.n0 0 pulse(0 0.5m 30p 5p 5p 10p 1)",
+    ]
+    for k in range(6):
+        lines += [f"bc{k} c{k} 0 v=v(vdd)*v(code{k})", f"vcode{k} code{k} 0 0"]
+    for j in range(FINE_UNITS):
+        lines += [f"bf{j} f{j} 0 v=v(vdd)*v(unit{j})", f"vunit{j} unit{j} 0 0"]
+    return lines
+
+
+def code_lines(coarse, fine):
+    return ([f"alter vcode{k} dc={(coarse >> k) & 1}" for k in range(6)]
+            + [f"alter vunit{j} dc={int(j < fine)}" for j in range(FINE_UNITS)])
+
+
+def window(period):
+    """Stop time, largest step and read start for a point of about PERIOD: the ring settles about
+    three periods after the kick, and the read then holds two periods."""
+    start = 40e-12 + 3.0 * period
+    return start + 2.3 * period, min(period / 28, 3.5e-12), start
+
+
+def position(coarse, fine):
+    """Load removed by a setting, in coarse steps; the period falls about linearly with it."""
+    return coarse + 1.45 * fine / FINE_UNITS
+
+
+def run_points(corner, folder, vbp, points, tag):
+    """Frequency at each (coarse, fine, supply offset, period estimate) in one ngspice run."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    deck = [f"oscillator points for the model fit, {corner['name']}, {tag}", *spice.header_lines(corner)]
+    deck.append(".options method=trap klu rshunt=1e8")
+    deck += oscillator_netlist() + oscillator_lines(vbp)
+    deck += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (coarse, fine, offset, period) in enumerate(points):
+        stop, step, _ = window(period)
+        deck += [f"alter @vdco[pwl] = [ 0 0 20p {vdd + offset:.6g} ]", *code_lines(coarse, fine)]
+        deck += [f"tran {step / 2:.4g} {stop:.4g} 0 {step:.4g} uic",
+                 f"wrdata {tag}{index}.txt v(xdco.n0)", "destroy all"]
+        (folder / f"{tag}{index}.txt").unlink(missing_ok=True)
+    deck += ["quit", ".endc", ".end", ""]
+    spice.run("\n".join(deck), folder, timeout=1200, log_name=f"fit_{tag}")
+    found = []
+    for index, (coarse, fine, offset, period) in enumerate(points):
+        wave = spice.load_wrdata(folder / f"{tag}{index}.txt")
+        rises = crossings(wave["time"], wave["v(xdco.n0)"], (vdd + offset) / 2, "rise")
+        rises = rises[rises >= window(period)[2]]
+        if len(rises) < 2:
+            raise MeasureError(f"{tag} point {index} (coarse {coarse}, fine {fine}): {len(rises)} edges read")
+        found.append((coarse, fine, offset, (len(rises) - 1) / (rises[-1] - rises[0])))
+    return found
 
 
 def measure_dco(corner, folder):
-    """Frequency at each point of dco_points. The bands run as the oscillator bench runs them, with
-    windows sized from the slowest and fastest settings; the supply pair then runs in one more
-    process with its window sized from the band run."""
-    folder = Path(folder)
-    vdd = corner["vdd"]
+    """Frequency at each point of dco_points and at the two bands around the target. The slowest
+    and fastest settings run first with wide windows, and every other window is sized from them."""
+    vbp = bias_voltage(corner, folder)
+    ends = run_points(corner, folder, vbp, [(0, 0, 0.0, 600e-12), (63, 63, 0.0, 300e-12)], "ends")
+    slow, fast = 1 / ends[0][3], 1 / ends[1][3]
+
+    def period_of(coarse, fine):
+        share = position(coarse, fine) / position(63, 63)
+        return 1.1 * (slow + (fast - slow) * share)
+
     points = dco_points(corner)
-    bands = [(c, f) for c, f, s in points if s == 0.0]
-    found = {(row["coarse"], row["fine"]): row["frequency"]
-             for row in dco.sweep(corner, folder, bands, f"oscillator bands for the model fit, {corner['name']}")}
+    bands = run_points(corner, folder, vbp, [(c, f, s, period_of(c, f)) for c, f, s in points if s == 0.0], "band")
+    found = {(c, f): value for c, f, _, value in bands}
 
     # the bands either side of the target, which the smooth law between the grid's bands can miss
     target = 250e6 * int(corner["params"]["n_div"])
-    codes = np.array(sorted({c for c, _ in bands}), dtype=float)
+    codes = np.array(sorted({c for c, _ in found}), dtype=float)
     centre = np.array([1 / np.sqrt(found[(c, 0)] * found[(c, 63)]) for c in codes])
-    holding = int(np.interp(-1 / target, -centre, codes))
-    extra = [(c, f, 0.0) for c in sorted({min(max(holding, 0), 62), min(max(holding, 0), 62) + 1})
-             for f in (0, 63) if (c, f) not in found]
-    supply = [(c, f, s) for c, f, s in points if s != 0.0]
-    windows = {(c, f, s): dco.window(1.1 / found[(SUPPLY_CODE, 32)]) for c, f, s in [(SUPPLY_CODE, 32, 0.0)] + supply}
-    windows.update({point: dco.window(1.15 / target) for point in extra})
-    deck = [f"oscillator supply points for the model fit, {corner['name']}"]
-    deck += spice.header_lines(corner)
-    deck.append(".options method=trap klu rshunt=1e8")
-    deck += dco.netlist_lines(folder)
-    deck += dco.top_lines(dco.bias_point(corner, folder))
-    deck += [".control", "set wr_singlescale", "set wr_vecnames"]
-    pairs = [(SUPPLY_CODE, 32, 0.0)] + supply + extra
-    for index, (coarse, fine, offset) in enumerate(pairs):
-        stop, step, _ = windows[(coarse, fine, offset)]
-        deck += _supply_lines(vdd + offset)
-        deck += dco.point_commands(index, coarse, fine, stop, step)
-        (folder / f"point{index}.txt").unlink(missing_ok=True)
-    deck += ["quit", ".endc", ".end", ""]
-    spice.run("\n".join(deck), folder, timeout=600, log_name="fit_supply")
-    result = [(c, f, 0.0, value) for (c, f), value in found.items()]
-    for index, (coarse, fine, offset) in enumerate(pairs):
-        wave = spice.load_wrdata(folder / f"point{index}.txt")
-        start = windows[(coarse, fine, offset)][2]
-        frequency = dco.frequency_after(wave["time"], wave["v(xdco.n0)"], (vdd + offset) / 2, start, periods=1)
-        # the nominal point of this run replaces the band run's, so the slope compares like windows
-        result.append((coarse, fine, offset, frequency))
-    return result
+    holding = min(max(int(np.interp(-1 / target, -centre, codes)), 0), 62)
+    extra = [(c, f, 0.0, 1.15 / target) for c in (holding, holding + 1) for f in (0, 63) if (c, f) not in found]
+    # the supply pair runs in one process, so the slope compares like windows
+    supply = [(c, f, s, 1.1 / found[(SUPPLY_CODE, 32)]) for c, f, s in points if c == SUPPLY_CODE and f == 32]
+    return bands + run_points(corner, folder, vbp, supply + extra, "supply")
 
 
 def fit_dco(points, vdd, target):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dco, linear, spice
+from . import fit, linear, spice
 from .measure import MeasureError, crossings
 
 KICKS = 20
@@ -36,12 +36,9 @@ def isf_deck(corner, folder, coarse, fine, period, vbp):
     lines = [f"oscillator impulse sensitivity, {corner['name']}, coarse {coarse} fine {fine}"]
     lines += spice.header_lines(corner)
     lines.append(".options method=trap klu rshunt=1e8")
-    lines += dco.netlist_lines(folder)
-    lines += dco.top_lines(vbp)
+    lines += fit.oscillator_netlist() + fit.oscillator_lines(vbp)
     lines.append(kick_source(times))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"alter vcode{k} dc={(coarse >> k) & 1}" for k in range(6)]
-    lines += [f"alter vunit{j} dc={int(j < fine)}" for j in range(dco.FINE_UNITS)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *fit.code_lines(coarse, fine)]
     lines += [f"tran 0.5p {stop:.6g} 0 1p uic", "wrdata isf.txt v(xdco.n0) v(xdco.n2)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
@@ -95,7 +92,7 @@ def noise_deck(corner, folder, vbp, inputs, outputs):
     noiseless 1 ohm probe into a fixed source."""
     lines = [f"oscillator stage noise at the cycle's bias points, {corner['name']}"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["dco_stage"])
+    lines += spice.cell_netlist_lines(["dco_stage"], kit=fit.KIT)
     lines += [
         "vsupply vdd 0 {vdd}",
         f"vbias vbp 0 {vbp:.6g}",
@@ -170,7 +167,7 @@ def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, 
     impulse sensitivity from one kicked transient of the transistor ring at these codes, its
     stage noise from .noise at the cycle's bias points, and the loop's own sources."""
     folder = Path(folder)
-    vbp = dco.bias_point(corner, folder)
+    vbp = fit.bias_voltage(corner, folder)
     text, times = isf_deck(corner, folder, coarse, fine, period, vbp)
     (folder / "isf.txt").unlink(missing_ok=True)
     spice.run(text, folder, timeout=900, log_name="isf")
