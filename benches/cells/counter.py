@@ -20,8 +20,11 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 START_EDGES = 4
 READ_AHEAD = 10e-12
 
-# the operating point that holds the start states grows faster than the deck, so starts run in small groups
+# the operating point that holds the start states grows faster than the deck, so starts run in small groups.
+# A group that finds no operating point or first time step with one set of solver options is run again
+# with the next: at tt one group at N = 26 needed the shunts, and at ss another failed with them
 GROUP = 8
+SOLVER_OPTIONS = ["klu rshunt=1e10", "klu", "klu rshunt=1e8"]
 
 
 def common_lines(corner, title):
@@ -128,7 +131,7 @@ def start_nodes(state, n_div, vdd, suffix):
     return nodes
 
 
-def start_deck(corner, n_div, states, record="starts.dat"):
+def start_deck(corner, n_div, states, record="starts.dat", options=SOLVER_OPTIONS[0]):
     """One divider per start state, all clocked together with rst_n high."""
     vdd = corner["vdd"]
     points, end = clock_pwl([(FREQUENCY, START_EDGES)], vdd, 12e-12, start=30e-12)
@@ -144,9 +147,8 @@ def start_deck(corner, n_div, states, record="starts.dat"):
         initial += [f"v({node})={level:g}" for node, level in start_nodes(state, n_div, vdd, f"_{state}")]
         saved += [f"v(xd{state}.half)"] + [f"v(xd{state}.xcounter.q{i})" for i in range(STATE_BITS)]
     # the operating point holds every node of the start state; under uic the dynamic nodes did not keep
-    # their levels, and the sparse solver spent nine tenths of the run on the operating point. Without
-    # the shunts one group of eight at N = 26 had no operating point at tt
-    lines += [".ic " + " ".join(initial), ".options method=trap klu rshunt=1e10", f".tran 1p {end:.4e} 0 2p"]
+    # their levels, and the sparse solver spent nine tenths of the run on the operating point
+    lines += [".ic " + " ".join(initial), f".options method=trap {options}", f".tran 1p {end:.4e} 0 2p"]
     lines += [".control", "save " + " ".join(saved), "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {record} " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -190,7 +192,15 @@ def run_starts(corner, n_div, folder, jobs):
 
     def one(states):
         name = f"starts_n{n_div}_{states[0]}"
-        spice.run(start_deck(corner, n_div, states, f"{name}.dat"), folder, timeout=900, log_name=name)
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+        for attempt, options in enumerate(SOLVER_OPTIONS):
+            try:
+                spice.run(start_deck(corner, n_div, states, f"{name}.dat", options), folder, timeout=900,
+                          log_name=f"{name}_{attempt}")
+                break
+            except spice.SimulationError:
+                if attempt == len(SOLVER_OPTIONS) - 1:
+                    raise
         return start_measure(spice.load_wrdata(folder / f"{name}.dat"), corner["vdd"], states)
 
     paths = {}
