@@ -26,9 +26,9 @@ BRIDGE = 10e-12
 LOGIC = 15e-12
 GATE = 5e-12
 MAX_STEP = 2e-12
-# start is sampled on edge 2; done rises on the 23rd edge after it
+# start is sampled on edge 2; done rises on the 33rd edge after it
 START_EDGE = 2
-DONE_EDGE = START_EDGE + 23
+DONE_EDGE = START_EDGE + 33
 # the averaged codes settle at ac within about 1 ns, and then five clock periods are read
 SETTLE = 1.2e-9
 READ_PERIODS = 5

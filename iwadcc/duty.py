@@ -107,7 +107,9 @@ class Calibration:
 
     WARM = 1
     SAR_STEPS = 5
-    SEARCH_STEPS = 16
+    SEARCH_STEPS = 26
+    FINE_LAST = 6
+    RANGE_LAST = 12
 
     def __init__(self, sar_log, r, code_a, code_b, tn, tp, tuner_range, duty_low, duty_high):
         self.sar_log = sar_log
@@ -116,6 +118,14 @@ class Calibration:
         self.tn, self.tp = tn, tp
         self.tuner_range = tuner_range
         self.duty_low, self.duty_high = duty_low, duty_high
+
+    @staticmethod
+    def _end(trace, edge, high_first):
+        state = trace[edge]
+        trial = state["tp"] if high_first else state["tn"]
+        leg = state["rp"] if high_first else state["rn"]
+        kept = (trace[edge + 1]["dec"] ^ state["swap"]) == high_first
+        return 64 * leg + (trial if kept else trial - 1)
 
     @classmethod
     def from_trace(cls, trace, start):
@@ -136,12 +146,9 @@ class Calibration:
             if trace[sign_edge]["swap"] != search:
                 raise MeasureError(f"swap is {trace[sign_edge]['swap']} in search {search}")
             high_first = trace[sign_edge + 1]["dec"] ^ search
-            last = duty_start + 14 + search
-            state = trace[last]
-            trial = state["tp"] if high_first else state["tn"]
-            leg = state["rp"] if high_first else state["rn"]
-            kept = (trace[last + 1]["dec"] ^ state["swap"]) == high_first
-            end = 64 * leg + (trial if kept else trial - 1)
+            end = cls._end(trace, duty_start + 2 * cls.FINE_LAST + search, high_first)
+            if end == 63:
+                end = cls._end(trace, duty_start + 2 * cls.RANGE_LAST + search, high_first)
             codes.append(-end if high_first else end)
         closing = trace[final]
         return cls(sar_log, closing["r"], codes[0], codes[1], closing["tn"], closing["tp"], closing["range"],

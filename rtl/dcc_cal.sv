@@ -37,38 +37,48 @@ module dcc_cal (
   logic [1:0] far;
   logic [5:0] code [2];
 
+  // Each search takes its sign, then six fine bits. Only a search still unflipped at fine code 63
+  // goes on with six bits more on its side's range leg, which is worth 64 fine codes; the others hold
+  // their code. The range leg is never tried otherwise, because at ss it can stop the clock.
+  localparam logic [4:0] LAST_STEP = 5'd26;
+
   // the decision read on this edge belongs to the window of the previous edge
   logic       read_search;
-  logic [2:0] read_stage;
+  logic [3:0] read_stage;
   logic       high_now;
+  logic [5:0] read_bit;
   assign read_search = step[0] ^ 1'b1;
-  assign read_stage  = 3'(({1'b0, step} - 6'd1) >> 1);
+  assign read_stage  = 4'(({1'b0, step} - 6'd1) >> 1);
   assign high_now    = dec ^ swap;
+  assign read_bit    = 6'd1 << (read_stage > 4'd6 ? 4'd12 - read_stage : 4'd6 - read_stage);
 
   logic       next_search;
-  logic [2:0] next_stage;
+  logic [3:0] next_stage;
+  logic [5:0] next_bit;
   assign next_search = step[0];
-  assign next_stage  = step[3:1];
+  assign next_stage  = step[4:1];
+  assign next_bit    = 6'd1 << (next_stage > 4'd6 ? 4'd12 - next_stage : 4'd6 - next_stage);
 
-  // A search whose fine legs can't flip the decision at full scale goes on with its side's range leg,
-  // which is worth 64 fine codes, so both searches share one 7-bit scale a side and average on it.
+  // a decision counts in the fine pass, and in the range pass of a far search only
+  logic read_counts;
+  assign read_counts = read_stage != 4'd0 && (read_stage < 4'd7 || far[read_search]);
+
   logic [6:0] reach_a, reach_b;
   logic       last_kept_b;
-  assign last_kept_b = high_now == side_p[1];
+  assign last_kept_b = high_now == side_p[1] && far[1];
   assign reach_a = {far[0], code[0]};
   assign reach_b = {far[1], last_kept_b ? code[1] | 6'd1 : code[1]};
 
   // each search crossed between m and m + 1 on its own side: positions in half codes
   logic signed [9:0]  pos_a, pos_b;
-  logic signed [10:0] pos_sum, average;
+  logic signed [10:0] pos_sum, average, size;
   logic        [6:0]  magnitude;
-  assign pos_a   = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, reach_a, 1'b0}))
-                             :  10'sd1 + 10'(signed'({1'b0, reach_a, 1'b0}));
-  assign pos_b   = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, reach_b, 1'b0}))
-                             :  10'sd1 + 10'(signed'({1'b0, reach_b, 1'b0}));
-  assign pos_sum = 11'(pos_a) + 11'(pos_b);
-  assign average = (pos_sum + 11'sd2) >>> 2;
-  logic signed [10:0] size;
+  assign pos_a     = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, reach_a, 1'b0}))
+                               :  10'sd1 + 10'(signed'({1'b0, reach_a, 1'b0}));
+  assign pos_b     = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, reach_b, 1'b0}))
+                               :  10'sd1 + 10'(signed'({1'b0, reach_b, 1'b0}));
+  assign pos_sum   = 11'(pos_a) + 11'(pos_b);
+  assign average   = (pos_sum + 11'sd2) >>> 2;
   assign size      = average < 0 ? -average : average;
   assign magnitude = size > 11'sd127 ? 7'd127 : size[6:0];
 
@@ -78,13 +88,16 @@ module dcc_cal (
   logic [5:0] trial;
   logic       on_p, trial_far;
   always_comb begin
-    case (next_stage)
-      3'd0:    trial = '0;
-      3'd1:    trial = 6'd63;
-      default: trial = code[next_search] | (6'd1 << (3'd7 - next_stage));
-    endcase
-    on_p      = next_stage != 3'd0 && side_p[next_search];
-    trial_far = next_stage > 3'd1 && far[next_search];
+    on_p      = next_stage != 4'd0 && side_p[next_search];
+    trial_far = next_stage > 4'd6 && far[next_search];
+    if (next_stage == 4'd0)
+      trial = '0;
+    else if (next_stage == 4'd7 && far[next_search])
+      trial = next_bit;
+    else if (next_stage > 4'd6 && !far[next_search])
+      trial = code[next_search];
+    else
+      trial = code[next_search] | next_bit;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -153,17 +166,18 @@ module dcc_cal (
         S_DUTY: begin
           // result of the previous window
           if (step != 5'd0) begin
-            case (read_stage)
-              3'd0:    side_p[read_search] <= high_now;
-              3'd1:    far[read_search] <= high_now == side_p[read_search];
-              default: if (high_now == side_p[read_search])
-                code[read_search] <= code[read_search] | (6'd1 << (3'd7 - read_stage));
-            endcase
+            if (read_stage == 4'd0)
+              side_p[read_search] <= high_now;
+            else if (read_counts && high_now == side_p[read_search])
+              code[read_search] <= code[read_search] | read_bit;
+            if (read_stage == 4'd6)
+              far[read_search] <= high_now == side_p[read_search] && (code[read_search] | read_bit) == 6'd63;
           end
 
           // trial for the next window
-          if (step != 5'd16) begin
-            if (next_stage < 3'd2) code[next_search] <= '0;
+          if (step != LAST_STEP) begin
+            if (next_stage == 4'd0 || (next_stage == 4'd7 && far[next_search])) code[next_search] <= '0;
+            if (next_stage == 4'd0) far[next_search] <= 1'b0;
             tn          <= on_p ? 6'd0 : trial;
             tp          <= on_p ? trial : 6'd0;
             tuner_range <= {on_p && trial_far, !on_p && trial_far};

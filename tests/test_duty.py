@@ -129,41 +129,43 @@ def blank_trace(length):
     return [{key: 0 for key in keys} for _ in range(length)]
 
 
-def calibration_trace(high_a, high_b, trial_a, kept_a, trial_b, kept_b, leg_a=0, leg_b=0):
-    """Start on edge 2: the P side for a search that first sees the duty high, its last trial and whether
-    the last decision kept it."""
-    trace = blank_trace(26)
-    for edge in range(2, 25):
+def calibration_trace(searches):
+    """Start on edge 2. Each search: whether it first sees the duty high (P side), then its last fine
+    trial and whether the last decision kept it, and for a far search its last trial on the range leg."""
+    trace = blank_trace(36)
+    for edge in range(2, 35):
         trace[edge]["cal_en"] = 1
     duty_start = 2 + 1 + 5 + 1
-    for search, high, trial, kept, leg in ((0, high_a, trial_a, kept_a, leg_a), (1, high_b, trial_b, kept_b, leg_b)):
+    for search, (high, fine, fine_kept, far, far_kept) in enumerate(searches):
         trace[duty_start + search]["swap"] = search
         trace[duty_start + search + 1]["dec"] = high ^ search
-        last = trace[duty_start + 14 + search]
-        last["swap"] = search
-        last["tp" if high else "tn"] = trial
-        last["rp" if high else "rn"] = leg
-        trace[duty_start + 15 + search]["dec"] = (high if kept else 1 - high) ^ search
-    trace[25]["done"] = 1
+        for stage, trial, kept, leg in ((6, fine, fine_kept, 0), (12, far, far_kept, 1)):
+            state = trace[duty_start + 2 * stage + search]
+            state["swap"] = search
+            state["tp" if high else "tn"] = trial
+            state["rp" if high else "rn"] = leg
+            trace[duty_start + 2 * stage + search + 1]["dec"] = (high if kept else 1 - high) ^ search
+    trace[35]["done"] = 1
     return trace
 
 
 def test_calibration_codes_in_both_swap_states():
-    calibration = Calibration.from_trace(calibration_trace(1, 1, 21, True, 25, False), 2)
+    calibration = Calibration.from_trace(calibration_trace([(1, 21, True, 0, False), (1, 25, False, 0, False)]), 2)
     assert (calibration.code_a, calibration.code_b) == (-21, -24)
-    calibration = Calibration.from_trace(calibration_trace(0, 1, 9, False, 3, True), 2)
+    calibration = Calibration.from_trace(calibration_trace([(0, 9, False, 0, False), (1, 3, True, 0, False)]), 2)
     assert (calibration.code_a, calibration.code_b) == (8, -3)
-    calibration = Calibration.from_trace(calibration_trace(0, 0, 9, True, 3, False, leg_a=1), 2)
+    calibration = Calibration.from_trace(calibration_trace([(0, 63, True, 9, True), (0, 3, False, 40, True)]), 2)
     assert (calibration.code_a, calibration.code_b) == (73, 2)
 
 
 def test_calibration_fails_without_done_or_with_cal_en_left_high():
-    trace = calibration_trace(1, 1, 21, True, 25, False)
-    trace[25]["done"] = 0
+    searches = [(1, 21, True, 0, False), (1, 25, False, 0, False)]
+    trace = calibration_trace(searches)
+    trace[35]["done"] = 0
     with pytest.raises(MeasureError):
         Calibration.from_trace(trace, 2)
-    trace = calibration_trace(1, 1, 21, True, 25, False)
-    trace[25]["cal_en"] = 1
+    trace = calibration_trace(searches)
+    trace[35]["cal_en"] = 1
     with pytest.raises(MeasureError):
         Calibration.from_trace(trace, 2)
     with pytest.raises(MeasureError):

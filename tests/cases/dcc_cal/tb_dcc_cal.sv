@@ -19,6 +19,7 @@ module tb_dcc_cal;
   int  r_threshold;
   int  failures = 0, checks = 0;
   int  cycle = 0, started_at = 0, sar_done_at = 0;
+  bit  leg_tried = 1'b0;
 
   function automatic real duty_out();
     return duty_in + (tn + leg_n * tuner_range[0]) * step_n - (tp + leg_p * tuner_range[1]) * step_p;
@@ -27,6 +28,7 @@ module tb_dcc_cal;
   // the window of each cycle decides half a period after the edge that set the codes
   always @(posedge clk) begin
     cycle <= cycle + 1;
+    if (cal_en && tuner_range != 2'b00) leg_tried = 1'b1;
     #1000;
     if (cal_en) begin
       real even_minus_odd;
@@ -49,6 +51,7 @@ module tb_dcc_cal;
     duty_in = duty;
     offset = detector_offset;
     r_threshold = threshold;
+    leg_tried = 1'b0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     started_at = cycle;
@@ -72,6 +75,8 @@ module tb_dcc_cal;
     check(error <= 1.6 * step && error >= -1.6 * step, "within one and a half steps of 50%");
     check(cycles <= 1 + 5 + 40, "cycle budget");
     check(r == 9, "resistance code is the least that sets both_high");
+    if (duty > 0.44 && duty < 0.56 && detector_offset < 0.025 && detector_offset > -0.025)
+      check(!leg_tried, "no range leg tried when the fine legs reach");
   endtask
 
   initial begin
