@@ -17,11 +17,11 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 
 # one calibration from 40% and one from 60% input duty, mismatch drawn from SEED
 dcc: choice netlists $(DCC_SO)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED)
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --jobs 2
 
 # the same with the reference phase stepped over one clock period
 dcc-phase: choice netlists $(DCC_SO)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4 --jobs 2
 
 # make build carries the calibration library with the loop's
 cosim: $(DCC_SO)
