@@ -42,17 +42,17 @@ T {R1 17.6k, R2 14.7k: 8k at ac, DC at 0.455 vdd where the quantizer slices a 50
 C {devices/res.sym} 600 -480 0 0 {name=R2 value=\{14.7k*res_scale\} m=1}
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l9 lab=ac}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l10 lab=vss}
-T {fine legs: binary series resistors from 2.2Meg, a step of 0.2 to 0.25% of duty at tt, 6.5 GHz} 1400 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 1400 -660 0 0 {name=Rn5 value=\{68.75k*res_scale\} m=1}
+T {fine legs: binary series resistors from 4Meg; the step is largest at ss, 6.5 GHz, where it must not stop the clock within the fine range} 1400 -760 0 0 0.3 0.3 {}
+C {devices/res.sym} 1400 -660 0 0 {name=Rn5 value=\{125k*res_scale\} m=1}
 C {devices/lab_pin.sym} 1400 -690 0 0 {name=l11 lab=ac}
 C {devices/lab_pin.sym} 1400 -630 0 0 {name=l12 lab=ns5}
 T {weight 32} 1420 -670 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1400 -560 0 0 {name=Nn5 model=nmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 1400 -560 0 0 {name=Nn5 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1420 -590 0 0 {name=l13 lab=ns5}
 C {devices/lab_pin.sym} 1380 -560 0 0 {name=l14 lab=gn5}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1440 -560 0 0 {name=l16 lab=vss}
-T {3 fins: switch under 5% of the leg} 1460 -570 0 0 0.2 0.2 {}
+T {2 fins: switch under 5% of the leg} 1460 -570 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 -420 0 0 {name=Nan5p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l17 lab=tb5}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l18 lab=tn5}
@@ -75,16 +75,16 @@ C {devices/lab_pin.sym} 1420 -320 0 0 {name=l29 lab=gn5}
 C {devices/lab_pin.sym} 1380 -290 0 0 {name=l30 lab=tb5}
 C {devices/lab_pin.sym} 1420 -260 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1440 -290 0 0 {name=l32 lab=vss}
-C {devices/res.sym} 1400 -60 0 0 {name=Rp5 value=\{68.75k*res_scale\} m=1}
+C {devices/res.sym} 1400 -60 0 0 {name=Rp5 value=\{125k*res_scale\} m=1}
 C {devices/lab_pin.sym} 1400 -90 0 0 {name=l33 lab=ac}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l34 lab=ps5}
 T {weight 32} 1420 -70 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1400 40 0 0 {name=Np5 model=pmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 1400 40 0 0 {name=Np5 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1420 10 0 0 {name=l35 lab=ps5}
 C {devices/lab_pin.sym} 1380 40 0 0 {name=l36 lab=gp5}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1440 40 0 0 {name=l38 lab=vdd}
-T {3 fins: as the N leg} 1460 30 0 0 0.2 0.2 {}
+T {2 fins: as the N leg} 1460 30 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 180 0 0 {name=Nbp5p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l39 lab=gp5}
 C {devices/lab_pin.sym} 1180 180 0 0 {name=l40 lab=tp5}
@@ -96,16 +96,16 @@ C {devices/lab_pin.sym} 1220 280 0 0 {name=l43 lab=gp5}
 C {devices/lab_pin.sym} 1180 310 0 0 {name=l44 lab=tp5}
 C {devices/lab_pin.sym} 1220 340 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1240 310 0 0 {name=l46 lab=vss}
-C {devices/res.sym} 2000 -660 0 0 {name=Rn4 value=\{137.5k*res_scale\} m=1}
+C {devices/res.sym} 2000 -660 0 0 {name=Rn4 value=\{250k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2000 -690 0 0 {name=l47 lab=ac}
 C {devices/lab_pin.sym} 2000 -630 0 0 {name=l48 lab=ns4}
 T {weight 16} 2020 -670 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2000 -560 0 0 {name=Nn4 model=nmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 2000 -560 0 0 {name=Nn4 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2020 -590 0 0 {name=l49 lab=ns4}
 C {devices/lab_pin.sym} 1980 -560 0 0 {name=l50 lab=gn4}
 C {devices/lab_pin.sym} 2020 -530 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 2040 -560 0 0 {name=l52 lab=vss}
-T {2 fins: switch under 5% of the leg} 2060 -570 0 0 0.2 0.2 {}
+T {1 fin: switch under 5% of the leg} 2060 -570 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1800 -420 0 0 {name=Nan4p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 -450 0 0 {name=l53 lab=tb4}
 C {devices/lab_pin.sym} 1780 -420 0 0 {name=l54 lab=tn4}
@@ -128,16 +128,16 @@ C {devices/lab_pin.sym} 2020 -320 0 0 {name=l65 lab=gn4}
 C {devices/lab_pin.sym} 1980 -290 0 0 {name=l66 lab=tb4}
 C {devices/lab_pin.sym} 2020 -260 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2040 -290 0 0 {name=l68 lab=vss}
-C {devices/res.sym} 2000 -60 0 0 {name=Rp4 value=\{137.5k*res_scale\} m=1}
+C {devices/res.sym} 2000 -60 0 0 {name=Rp4 value=\{250k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2000 -90 0 0 {name=l69 lab=ac}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l70 lab=ps4}
 T {weight 16} 2020 -70 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 40 0 0 {name=Np4 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2000 40 0 0 {name=Np4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2020 10 0 0 {name=l71 lab=ps4}
 C {devices/lab_pin.sym} 1980 40 0 0 {name=l72 lab=gp4}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2040 40 0 0 {name=l74 lab=vdd}
-T {2 fins: as the N leg} 2060 30 0 0 0.2 0.2 {}
+T {1 fin: as the N leg} 2060 30 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1800 180 0 0 {name=Nbp4p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l75 lab=gp4}
 C {devices/lab_pin.sym} 1780 180 0 0 {name=l76 lab=tp4}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1820 280 0 0 {name=l79 lab=gp4}
 C {devices/lab_pin.sym} 1780 310 0 0 {name=l80 lab=tp4}
 C {devices/lab_pin.sym} 1820 340 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1840 310 0 0 {name=l82 lab=vss}
-C {devices/res.sym} 2600 -660 0 0 {name=Rn3 value=\{275k*res_scale\} m=1}
+C {devices/res.sym} 2600 -660 0 0 {name=Rn3 value=\{500k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2600 -690 0 0 {name=l83 lab=ac}
 C {devices/lab_pin.sym} 2600 -630 0 0 {name=l84 lab=ns3}
 T {weight 8} 2620 -670 0 0 0.2 0.2 {}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2620 -320 0 0 {name=l101 lab=gn3}
 C {devices/lab_pin.sym} 2580 -290 0 0 {name=l102 lab=tb3}
 C {devices/lab_pin.sym} 2620 -260 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 2640 -290 0 0 {name=l104 lab=vss}
-C {devices/res.sym} 2600 -60 0 0 {name=Rp3 value=\{275k*res_scale\} m=1}
+C {devices/res.sym} 2600 -60 0 0 {name=Rp3 value=\{500k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2600 -90 0 0 {name=l105 lab=ac}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l106 lab=ps3}
 T {weight 8} 2620 -70 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2420 280 0 0 {name=l115 lab=gp3}
 C {devices/lab_pin.sym} 2380 310 0 0 {name=l116 lab=tp3}
 C {devices/lab_pin.sym} 2420 340 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 2440 310 0 0 {name=l118 lab=vss}
-C {devices/res.sym} 3200 -660 0 0 {name=Rn2 value=\{550k*res_scale\} m=1}
+C {devices/res.sym} 3200 -660 0 0 {name=Rn2 value=\{1Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3200 -690 0 0 {name=l119 lab=ac}
 C {devices/lab_pin.sym} 3200 -630 0 0 {name=l120 lab=ns2}
 T {weight 4} 3220 -670 0 0 0.2 0.2 {}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 3220 -320 0 0 {name=l137 lab=gn2}
 C {devices/lab_pin.sym} 3180 -290 0 0 {name=l138 lab=tb2}
 C {devices/lab_pin.sym} 3220 -260 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 3240 -290 0 0 {name=l140 lab=vss}
-C {devices/res.sym} 3200 -60 0 0 {name=Rp2 value=\{550k*res_scale\} m=1}
+C {devices/res.sym} 3200 -60 0 0 {name=Rp2 value=\{1Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3200 -90 0 0 {name=l141 lab=ac}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l142 lab=ps2}
 T {weight 4} 3220 -70 0 0 0.2 0.2 {}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 3020 280 0 0 {name=l151 lab=gp2}
 C {devices/lab_pin.sym} 2980 310 0 0 {name=l152 lab=tp2}
 C {devices/lab_pin.sym} 3020 340 0 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 3040 310 0 0 {name=l154 lab=vss}
-C {devices/res.sym} 3800 -660 0 0 {name=Rn1 value=\{1.1Meg*res_scale\} m=1}
+C {devices/res.sym} 3800 -660 0 0 {name=Rn1 value=\{2Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3800 -690 0 0 {name=l155 lab=ac}
 C {devices/lab_pin.sym} 3800 -630 0 0 {name=l156 lab=ns1}
 T {weight 2} 3820 -670 0 0 0.2 0.2 {}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 3820 -320 0 0 {name=l173 lab=gn1}
 C {devices/lab_pin.sym} 3780 -290 0 0 {name=l174 lab=tb1}
 C {devices/lab_pin.sym} 3820 -260 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 3840 -290 0 0 {name=l176 lab=vss}
-C {devices/res.sym} 3800 -60 0 0 {name=Rp1 value=\{1.1Meg*res_scale\} m=1}
+C {devices/res.sym} 3800 -60 0 0 {name=Rp1 value=\{2Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3800 -90 0 0 {name=l177 lab=ac}
 C {devices/lab_pin.sym} 3800 -30 0 0 {name=l178 lab=ps1}
 T {weight 2} 3820 -70 0 0 0.2 0.2 {}
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 3620 280 0 0 {name=l187 lab=gp1}
 C {devices/lab_pin.sym} 3580 310 0 0 {name=l188 lab=tp1}
 C {devices/lab_pin.sym} 3620 340 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 3640 310 0 0 {name=l190 lab=vss}
-C {devices/res.sym} 4400 -660 0 0 {name=Rn0 value=\{2.2Meg*res_scale\} m=1}
+C {devices/res.sym} 4400 -660 0 0 {name=Rn0 value=\{4Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 4400 -690 0 0 {name=l191 lab=ac}
 C {devices/lab_pin.sym} 4400 -630 0 0 {name=l192 lab=ns0}
 T {weight 1} 4420 -670 0 0 0.2 0.2 {}
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 4420 -320 0 0 {name=l209 lab=gn0}
 C {devices/lab_pin.sym} 4380 -290 0 0 {name=l210 lab=tb0}
 C {devices/lab_pin.sym} 4420 -260 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 4440 -290 0 0 {name=l212 lab=vss}
-C {devices/res.sym} 4400 -60 0 0 {name=Rp0 value=\{2.2Meg*res_scale\} m=1}
+C {devices/res.sym} 4400 -60 0 0 {name=Rp0 value=\{4Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 4400 -90 0 0 {name=l213 lab=ac}
 C {devices/lab_pin.sym} 4400 -30 0 0 {name=l214 lab=ps0}
 T {weight 1} 4420 -70 0 0 0.2 0.2 {}
@@ -362,16 +362,16 @@ C {devices/lab_pin.sym} 4180 310 0 0 {name=l224 lab=tp0}
 C {devices/lab_pin.sym} 4220 340 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 4240 310 0 0 {name=l226 lab=vss}
 T {range legs: each is worth 64 fine codes, so a side's range and code make one 7-bit scale} 5200 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{34.375k*res_scale\} m=1}
+C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{62.5k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -690 0 0 {name=l227 lab=ac}
 C {devices/lab_pin.sym} 5200 -630 0 0 {name=l228 lab=nsr}
-T {2.2Meg / 64} 5220 -670 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 5200 -560 0 0 {name=Nrn model=nmos_lvt l=20n nfin=5}
+T {4Meg / 64} 5220 -670 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 5200 -560 0 0 {name=Nrn model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 5220 -590 0 0 {name=l229 lab=nsr}
 C {devices/lab_pin.sym} 5180 -560 0 0 {name=l230 lab=gnr}
 C {devices/lab_pin.sym} 5220 -530 0 0 {name=l231 lab=vss}
 C {devices/lab_pin.sym} 5240 -560 0 0 {name=l232 lab=vss}
-T {5 fins: 5% of the leg} 5260 -570 0 0 0.2 0.2 {}
+T {3 fins: 5% of the leg} 5260 -570 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 5000 -420 0 0 {name=Narnp model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 5020 -450 0 0 {name=l233 lab=rnb}
 C {devices/lab_pin.sym} 4980 -420 0 0 {name=l234 lab=rn}
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 5220 -450 0 0 {name=l241 lab=gnr}
 C {devices/lab_pin.sym} 5180 -420 0 0 {name=l242 lab=rnb}
 C {devices/lab_pin.sym} 5220 -390 0 0 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 5240 -420 0 0 {name=l244 lab=vdd}
-T {1 fin: drives the 5-fin switch} 5260 -430 0 0 0.2 0.2 {}
+T {1 fin: drives the 3-fin switch} 5260 -430 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5200 -290 0 0 {name=Nbrnn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 5220 -320 0 0 {name=l245 lab=gnr}
 C {devices/lab_pin.sym} 5180 -290 0 0 {name=l246 lab=rnb}
@@ -398,7 +398,7 @@ C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{34.375k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -90 0 0 {name=l249 lab=ac}
 C {devices/lab_pin.sym} 5200 -30 0 0 {name=l250 lab=psr}
 T {as the N side} 5220 -70 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 5200 40 0 0 {name=Nrp model=pmos_lvt l=20n nfin=5}
+C {sym/pfet.sym} 5200 40 0 0 {name=Nrp model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 5220 10 0 0 {name=l251 lab=psr}
 C {devices/lab_pin.sym} 5180 40 0 0 {name=l252 lab=gpr}
 C {devices/lab_pin.sym} 5220 70 0 0 {name=l253 lab=vdd}
