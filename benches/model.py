@@ -1,6 +1,6 @@
 """Behavioural loop at one corner: block measurements, fit, tracking gear and lock from presets."""
 
-# run time at tt: about 80 s of block measurements and fit, then the model runs (see the report lines)
+# run time under signoff: 256 s at tt, 309 s at ss, 252 s at ff (fit 75 to 150 s, phase step 15 s, lock and hold 80 to 100 s, jitter 65 s)
 import argparse
 import json
 import math

@@ -96,17 +96,29 @@ reach the ring through their capacitors only, and the bias filter sits near 200 
 
 ## Results
 
-Model bench, schematic leaves, under `signoff sim` (estimate for jitter).
+Model bench under `signoff sim`, blocks fitted to the schematic leaves at each corner. The jitter
+figures are estimates. The plots `doc/plots/model_lock_ss.png` and `doc/plots/model_jitter_ss.png`
+come from the ss run (`python3 -m benches.model --plots` draws them from a finished run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fine step near the target (MHz) | 4.28 | 6.00 | 2.15 |
+| fine step near the target (MHz) | 4.27 | 5.99 | 2.12 |
+| fit misfit near the target (MHz) | 1.9 | 2.8 | 0.3 |
+| supply sensitivity, vbp held (MHz/mV) | 15.8 | 14.2 | 16.5 |
+| detector offset, no mismatch (ps) | -0.04 | 0.82 | 0.27 |
+| divider delay (ps) | 58.5 | 66.8 | 53.1 |
 | latency D (cycles) | 1.009 | 1.009 | 1.009 |
-| tracking kp, ki (registers) | 0xE8, 0xEF | 0xA8, 0xAF | 0xC7, 0xCE |
-| bw_mhz (linear) | 6.04 | 6.06 | 6.19 |
-| peaking_db (linear) | 0.46 | 0.46 | 0.45 |
-| bandwidth, phase-domain loop (MHz) | 4.87 | 5.03 | 4.44 |
-| lock_us | 4.14 | 4.04 | 2.55 |
+| tracking kp, ki (registers) | 0x97, 0x9E | 0xD8, 0xDF | 0xF7, 0xFE |
+| gears | 6 | 6 | 5 |
+| bw_mhz (linear) | 8.28 | 8.42 | 8.03 |
+| peaking_db (linear) | 0.37 | 0.37 | 0.38 |
+| bandwidth, phase-domain loop (MHz) | 6.41 | 6.79 | 5.82 |
+| peaking, phase-domain loop at 1 ps (dB) | 2.34 | 5.00 | 0.44 |
+| lock_us | 3.26 | 2.85 | 2.89 |
 | lol_events in 512 cycles | 0 | 0 | 0 |
-| jitter_ps (estimate) | 1.13 | 1.51 | 0.89 |
-| bench run time (s) | 383 | 350 | 316 |
+| jitter_ps (estimate) | 1.15 | 1.53 | 0.86 |
+| oscillator, reference, bang-bang, sigma-delta (ps) | 0.35, 0.30, 0.22, 1.03 | 0.37, 0.30, 0.23, 1.44 | 0.50, 0.29, 0.22, 0.60 |
+| bench run time (s) | 256 | 309 | 252 |
+
+The lock time comes from one seed of reference jitter, and the ladder's quiet count makes it vary
+from run to run. The rows hold for N at each corner's own value only (26 at tt and ss, 22 at ff).
