@@ -293,7 +293,7 @@ def deck_lines(corner, segments, bias, step, probes=()):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step / 2:.4g} {stop:.6g} 0 {step:.4g} uic",
+        f"tran {step / 2:.4g} {stop:.9g} 0 {step:.4g} uic",
         "wrdata segments.txt v(xdco.n0) v(tap_div) v(vbp) i(vdco)" + "".join(f" v({node})" for node in probes),
         "quit",
         ".endc",
@@ -311,7 +311,7 @@ def measure_segments(wave, segments, vdd):
     rises = crossings(time, wave["v(xdco.n0)"], vdd / 2, "rise")
     falls = crossings(time, wave["v(xdco.n0)"], vdd / 2, "fall")
     taps = crossings(time, wave["v(tap_div)"], vdd / 2, "rise")
-    if time[-1] < segments[-1]["stop"] * (1 - 1e-6):
+    if time[-1] < segments[-1]["stop"] - 1e-12:
         raise MeasureError(f"the run ends at {time[-1]:.4g} s, before its last segment")
     results = []
     for index, segment in enumerate(segments):
