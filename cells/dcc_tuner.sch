@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 5220 -320 0 0 {name=l245 lab=gnr}
 C {devices/lab_pin.sym} 5180 -290 0 0 {name=l246 lab=rnb}
 C {devices/lab_pin.sym} 5220 -260 0 0 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 5240 -290 0 0 {name=l248 lab=vss}
-C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{34.375k*res_scale\} m=1}
+C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{62.5k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -90 0 0 {name=l249 lab=ac}
 C {devices/lab_pin.sym} 5200 -30 0 0 {name=l250 lab=psr}
 T {as the N side} 5220 -70 0 0 0.2 0.2 {}
