@@ -19,9 +19,9 @@ LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
 # open-loop segments read at least three periods of the slowest code
 SEGMENT = 1.0e-9
-COARSE_SEGMENT = 1.6e-9
+COARSE_SEGMENT = 2.0e-9
 SEGMENT_SETTLE = 0.2e-9
-COARSE_SWEEP = (12, 20, 28, 36, 44, 52, 60)
+COARSE_SWEEP = (4, 12, 20, 28, 36, 44, 52, 60)
 
 # the first pass ends this far past the release, after the divider's first edge
 FIRST_PASS = 0.75
@@ -133,6 +133,23 @@ def first_pass(folder, setup):
     return {"released": released, "div_edges": div_edges, "osc_period": period, "buffer_delay": buffer_delay}
 
 
+# the second pass must repeat the first up to the moved edge
+REPEAT_TOLERANCE = 2e-12
+
+
+def check_repeat(first_edges, second_edges, anchor):
+    """Raises when the divider edges before ANCHOR differ between the passes. The uic start
+    resolves an inconsistent initial state in its first steps, and at ss one run was seen
+    to start 33 ps of ring phase and 10 mV of vbp away from the other."""
+    first_edges = np.asarray(first_edges, dtype=float)
+    second_edges = np.asarray(second_edges, dtype=float)
+    second_edges = second_edges[second_edges < anchor][: len(first_edges)]
+    if len(second_edges) != len(first_edges) or np.any(np.abs(second_edges - first_edges) > REPEAT_TOLERANCE):
+        raise spice.SimulationError(
+            f"the second pass did not repeat the first: divider edges {np.round(first_edges * 1e9, 4)} ns, "
+            f"then {np.round(second_edges * 1e9, 4)} ns")
+
+
 def place_reference(setup, found, error_target):
     """The first rising reference edge after the release, placed so that the detector sees the
     divider ERROR_TARGET off (divider minus reference) at the first comparison the logic uses."""
@@ -241,6 +258,8 @@ def main(argv=None):
     run = replace(setup, anchor=anchor, stop=anchor + (args.cycles + 1.5) * T_REF, record="loop.txt")
     loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="loop", record=run.record)
     timing["second_pass_s"] = time.time() - mark
+    data = spice.load_wrdata(folder / run.record)
+    check_repeat(found["div_edges"], _crossing(data, "v(div)", corner["vdd"] / 2, found["released"], "divider"), anchor)
     result, power, details = analyse(folder, run, args.cycles, k_dco, transistor)
 
     details.update(result)

@@ -322,3 +322,11 @@ def test_the_bias_starts_from_its_operating_point(monkeypatch):
     assert "v(xip.xdco.vbp)=0.1086" in line and "v(xip.xdco.xbias.diode)=0.1083" in line
     assert "xip.xdco.vbp" in loopdeck.probes(item)
     assert "vbp" not in next(l for l in loopdeck.deck(setup()).splitlines() if l.startswith("save "))
+
+
+def test_a_second_pass_that_left_the_first_is_refused():
+    first = np.array([25.661e-9])
+    loop.check_repeat(first, np.array([25.6615e-9, 29.66e-9]), 29.64e-9)
+    for second in ([25.830e-9, 29.82e-9], [25.656e-9], [29.7e-9]):
+        with pytest.raises(spice.SimulationError):
+            loop.check_repeat(first, np.array(second), 29.64e-9)
