@@ -76,7 +76,7 @@ Bandwidth and peaking come from the linear loop with K_pd = sqrt(2/pi)/sigma and
 latency. The phase-domain loop in `iwadcc.linear` holds the bang-bang decision, the PI filter, the
 first-order sigma-delta with its first-difference dither and the latency, and its bandwidth is
 read by lock-in at a modulation of sigma. Note that its gain depends on the modulation's amplitude:
-at 1 ps and a 6 MHz fine step it rises to about 1.8 well below the corner (5.1 dB at ss), while at
+at 1 ps and a 6 MHz fine step it rises to about 1.8 well below the corner (5.0 dB at ss), while at
 3 ps it stays near 1. The row is the linear figure.
 
 ## Jitter estimate
