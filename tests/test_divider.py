@@ -309,3 +309,13 @@ def test_divider_sweep_stops_at_a_miscount():
     assert found["divider_n24"] == 8.0 and found["divider_n22"] == found["divider_n26"] == 12.0
     found = sweep_measure(divider_sweep_data(frequencies, miss_step=0), 0.7, frequencies)
     assert found["divider_n24"] == 0.0 and found["div2_n24"] == 12.0
+
+
+def test_divider_step_counts_at_one_step():
+    from benches.cells.divider import step_counts
+    frequencies = [8.0, 10.0, 12.0]
+    found = step_counts(divider_sweep_data(frequencies, miss_step=1), 0.7, frequencies, 10.0)
+    assert found == {22: (22, 22), 24: (25, 25), 26: (26, 26)}
+    assert step_counts(divider_sweep_data(frequencies), 0.7, frequencies, 12.0)[24] == (24, 24)
+    with pytest.raises(MeasureError):
+        step_counts(divider_sweep_data(frequencies), 0.7, frequencies, 17.65)

@@ -13,7 +13,9 @@ RESET_CYCLES = 16
 PERIODS = 3
 
 # frequency sweep after reset, every N at once, each step long enough for one whole div period after it settles
-SWEEP_GHZ = [float(f) for f in np.arange(8.0, 32.01, 2.0)]
+# 17.65 GHz is the band search's highest trial frequency, at code 63 at ff/0.735 V/-40 C
+TRIAL_TOP_GHZ = 17.65
+SWEEP_GHZ = sorted([float(f) for f in np.arange(8.0, 32.01, 2.0)] + [TRIAL_TOP_GHZ])
 SWEEP_SETTLE = 4
 SWEEP_EDGE = 6e-12
 SWEEP_START = 50e-12
@@ -120,6 +122,24 @@ def sweep_measure(data, vdd, frequencies):
     return highest
 
 
+def step_counts(data, vdd, frequencies, chosen):
+    """Fewest and most clock edges in a whole div period at the step CHOSEN, for each N."""
+    if chosen not in frequencies:
+        raise MeasureError(f"no {chosen:g} GHz step in the sweep")
+    time = data["time"]
+    found = {}
+    for n_div in SELECT:
+        clock = crossings(time, data[f"v(clk_{n_div})"], vdd / 2, "rise")
+        clock = clock[clock > SWEEP_START][RESET_CYCLES:]
+        rises = crossings(time, data[f"v(div_{n_div})"], vdd / 2, "rise")
+        results = segment_counts(clock, rises, sweep_cycles(), len(frequencies), SWEEP_SETTLE)
+        counts = results[frequencies.index(chosen)][0]
+        if len(counts) == 0:
+            raise MeasureError(f"N = {n_div}: no whole div period in the {chosen:g} GHz step")
+        found[n_div] = (int(counts.min()), int(counts.max()))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="divider delay, power, transistor count and top frequency")
     corners.add_arguments(parser)
@@ -164,9 +184,14 @@ def main(argv=None):
             started = clock_time.time()
             steps = sorted(args.sweep_ghz)
             spice.run(sweep_deck(corner, steps), folder, timeout=1800, log_name="divider_sweep")
-            highest = sweep_measure(spice.load_wrdata(folder / "sweep.dat"), vdd, steps)
+            data = spice.load_wrdata(folder / "sweep.dat")
+            highest = sweep_measure(data, vdd, steps)
             for key, value in highest.items():
                 figures[f"count_max_ghz_{key}"] = value
+            if TRIAL_TOP_GHZ in steps:
+                for n_div, (low, high) in step_counts(data, vdd, steps, TRIAL_TOP_GHZ).items():
+                    figures[f"n{n_div}_count_min_at_trial_top"] = low
+                    figures[f"n{n_div}_count_max_at_trial_top"] = high
             figures["sweep_low_ghz"] = steps[0]
             figures["sweep_high_ghz"] = steps[-1]
             figures["sweep_run_s"] = clock_time.time() - started
