@@ -1,3 +1,5 @@
+# the delay run takes about 30 s; the sweep 5.3 to 6.2 minutes a corner on one core (8 to 32 GHz),
+# and 8.3 to 8.4 minutes from 1.6 to 3.0 GHz
 import argparse
 import sys
 import time as clock_time
