@@ -1,5 +1,5 @@
-# about 8 minutes at tt with --jobs 2, and 5 to 7.5 minutes at ss and ff: each N takes 20 to 30 s from
-# reset and 1.3 to 3.3 minutes for its 128 starts
+# with --jobs 2 about 8 minutes at tt, 9.5 at ss and 5 at ff: each N takes 15 to 30 s from reset and
+# 1.3 to 3.3 minutes for its 128 starts
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
