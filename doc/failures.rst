@@ -123,3 +123,75 @@ The loop bench stops ngspice at the divider's first edge to rebuild the referenc
 logs ``simulation interrupted`` lines, which the bench's log check takes for a failure (sign-off run, loop
 bench at tt). The check must accept those lines when the deck reaches its last line. This is open with the
 fix above.
+
+Counter start states not held
+-----------------------------
+Started with ``uic`` and ``.ic``, counter outputs set to 0 V sat at 0.16 to 0.25 V before the first edge, because
+the kit drivers starting at 0 V partly clocked the counter (counter cell bench, tt). The all-state bench now takes an
+operating point with every node of the start state held by ``.ic``. With the sparse solver that operating point took
+34 of 38 s for 8 starts, so it runs with KLU in groups of 8 (about 2 s). One group at N = 26 (tt) found no operating
+point without shunts and another (ss) failed its first step with 1e10 Ohm shunts, so a failing group runs again
+with the next solver options (1e10 Ohm, none, 1e8 Ohm).
+
+Divider sweep miscounts
+-----------------------
+A kit inverter starting at 0 V gave a clock pulse at t = 0, so 305 edges were seen where 304 were expected (div2
+sweep, tt), and divider periods that straddle a frequency step counted N + 1 because the delay follows the
+frequency. The driver nodes now start from ``.ic``, edges before the source starts are ignored, every step settles
+for 4 edges and only whole periods inside a step are counted.
+
+Acquisition at a random phase after the search
+-----------------------------------------------
+After the band search the loop started acquisition with the divider at a random phase, slipped cycles and never
+pulled in (logic bench). The divider is now held in reset for 4 cycles and released on a reference edge at every
+new start (search result and band step), and the first decision after the release is dropped.
+
+Gear ladder stepping during a beat
+----------------------------------
+Clearing the run length at a gear step let the ladder step again while the loop was still beating (logic bench).
+Runs of equal decisions now continue across steps.
+
+Band step near the fine ends going back and forth
+-------------------------------------------------
+With band spread, the step of one band taken when fine settles within 8 units of an end went back and forth
+between two bands (logic bench). It is now taken once per search, and fine restarts at 16 after a step up and 47
+after a step down.
+
+Slow beat missed by the slip count
+----------------------------------
+Counting slips window by window missed a slow beat: a 13 MHz step slipped one count every 500 cycles while lock
+stayed asserted (logic bench). The count drift is now summed from the start of tracking.
+
+Wrong band after the search
+---------------------------
+The fine preset held fine at 47 during the search windows, and 4 settling cycles put 1 in 256 targets in the wrong
+band (logic bench search sweep). Fine is held at 32 during the search, every trial settles for 8 cycles, and up to two
+extra one-band counts over 128 cycles follow when the fine start falls outside the bank.
+
+Beat against a target outside the band
+--------------------------------------
+With a latency of 3 cycles, a loop beating against a target outside its band never held fine at an end, so no band
+walk started (logic bench). Two slips of the divider count with fine in the outer third of the bank now also step the
+band.
+
+Model oscillator and its bridges
+--------------------------------
+Four faults of the behavioural loop came from its time step. A 1e8 Ohm node shunt leaked the oscillator model's
+phase node and collapsed the step, so the model decks have no shunts. A step ending exactly on the threshold left the
+bridge undecided for half a period (plus or minus 30 ps on the divider), so the model's step ends 0.02 ps past the
+crossing. The 25 ps reference edges put up to 12 ps of step jitter on refo through the bridge, so the model's
+reference has 1 ps edges. Every event on the oscillator's path forced a short step (39 points a cycle), and trimming
+the divider path and leaving the corrector model without an output clock brought it to 7 points a cycle.
+
+Model fit over the whole coarse range
+-------------------------------------
+A frequency law quadratic in the coarse code, fitted over all 64 codes, missed by 200 MHz. The fit now takes the
+period law within 6 codes of the target plus the two bands around it, and misses by 0.3 to 2.8 MHz (model bench, tt,
+ss, ff). Measurement windows sized for tt read a single edge at ss, so they are now sized from the slowest and
+fastest settings.
+
+Acquisition gains too small for the lock time
+---------------------------------------------
+An acquisition kp of 1 with ki of 0.25 did not close its pull-in spiral in 4 us (model bench, ss), so kp was raised to
+4. With ki at a sixteenth of kp the ladder handed about 0.2 units of frequency error to tracking and ss locked in
+7.3 us; with ki at a quarter of kp it locks in 2.85 us.
