@@ -195,3 +195,31 @@ Acquisition gains too small for the lock time
 An acquisition kp of 1 with ki of 0.25 did not close its pull-in spiral in 4 us (model bench, ss), so kp was raised to
 4. With ki at a sixteenth of kp the ladder handed about 0.2 units of frequency error to tracking and ss locked in
 7.3 us; with ki at a quarter of kp it locks in 2.85 us.
+
+Bias moved by its own pull-up
+-----------------------------
+Of the 14.5 mV that vbp lost at ff/125 C, 13.6 mV came from the bias's own 4-fin low-threshold pull-up leaking
+about 40 nA into the filter, and only 0.9 mV from the header gates (bias cell bench with the ring's headers as
+load, ff). The pull-up is now one 1-fin SRAM-threshold device and the filter 35 kOhm with 37 pF, which leaves a
+leakage drop of 0.03 to 0.10 mV over the corners. A stack of two pull-up devices left its middle node floating at
+-40 C and the operating point failed, so the pull-up is a single device.
+
+Bypass too slow for the larger filter capacitor
+-----------------------------------------------
+With 26 pF and a 32-fin bypass switch, 1.3 mV (6.8 MHz) was left after the 100 ns bypass (bias cell bench, tt). A
+second diode branch, 32 times the first at the same current density, now joins the diode node while the bypass
+runs, behind a 128-fin switch. That switch's channel charge then left 0.2 mV at ff, which a 64-fin dummy on a
+delayed gate takes back. At ss/-40 C en and fast rising together stalled the time step, so the bench starts the
+bypass 1 ns after en.
+
+Start kick on vbp
+-----------------
+The first step of a ``uic`` start lifts vbp by about 3 mV, and the filter holds it for microseconds (dco bench). The
+oscillator bench starts vbp lower by the kick that a 20 ps run measures.
+
+Top coarse bit disturbing the stepped sweep
+-------------------------------------------
+In the oscillator bench that steps every setting within one run, a change of coarse bit 5 disturbed the ring for
+about 3 periods, so band 32 read 140 MHz low and the overlap came out at -100% (dco bench, ff/0.735 V/-40 C). The
+settle time after each step now grows with the share of the bank that switches. A stop time rounded to 6 digits
+also made one crossing look like a run that ended early, so it is written to 9 digits.
