@@ -150,6 +150,16 @@ def check_repeat(first_edges, second_edges, anchor):
             f"then {np.round(second_edges * 1e9, 4)} ns")
 
 
+def corrected_fine(fine, measured, target, k_dco):
+    """The fine preset that the first pass's own reading of the ring calls for. The open-loop
+    segments read each code within a nanosecond of switching it, while the loop holds its codes
+    from reset, and at ff the two readings were seen 2 units apart."""
+    units = (target - measured) / k_dco
+    if abs(units) <= 0.5:
+        return fine
+    return int(np.clip(fine + round(units), 8, 55))
+
+
 def place_reference(setup, found, error_target):
     """The first rising reference edge after the release, placed so that the detector sees the
     divider ERROR_TARGET off (divider minus reference) at the first comparison the logic uses."""
@@ -251,6 +261,12 @@ def main(argv=None):
 
     mark = time.time()
     found = first_pass(folder, setup)
+    first_reading = 1 / found["osc_period"]
+    corrected = corrected_fine(setup.fine, first_reading, target, k_dco)
+    if corrected != setup.fine:
+        setup.fine = fine = corrected
+        setup.cosim = loopdeck.build_library(folder, setup.parameters())
+        found = first_pass(folder, setup)
     anchor, div_edge = place_reference(setup, found, args.error_ps * 1e-12)
     timing["first_pass_s"] = time.time() - mark
 
@@ -269,7 +285,7 @@ def main(argv=None):
         "coarse": coarse, "fine": fine, "oscillator_hz": table, "gains": vars(setup.gains),
         "bias_cycles": setup.bias_cycles, "release_ns": found["released"] * 1e9,
         "first_pass_period_ps": found["osc_period"] * 1e12, "preset_hz": 1 / found["osc_period"],
-        "preset_predicted_hz": predicted,
+        "preset_predicted_hz": predicted, "first_reading_hz": first_reading,
         "aligned_div_edge_ns": div_edge * 1e9, "anchor_ns": anchor * 1e9,
         "bench_s": time.time() - began, "devices": loopdeck.device_count(folder / "loop.sp"),
     })

@@ -330,3 +330,11 @@ def test_a_second_pass_that_left_the_first_is_refused():
     for second in ([25.830e-9, 29.82e-9], [25.656e-9], [29.7e-9]):
         with pytest.raises(spice.SimulationError):
             loop.check_repeat(first, np.array(second), 29.64e-9)
+
+
+def test_the_fine_preset_follows_the_first_pass():
+    assert loop.corrected_fine(42, 5.4990e9, 5.5e9, 2.24e6) == 42
+    assert loop.corrected_fine(42, 5.4980e9, 5.5e9, 2.24e6) == 43
+    assert loop.corrected_fine(42, 5.4955e9, 5.5e9, 2.24e6) == 44
+    assert loop.corrected_fine(42, 5.5045e9, 5.5e9, 2.24e6) == 40
+    assert loop.corrected_fine(10, 5.5200e9, 5.5e9, 2.24e6) == 8
