@@ -1,4 +1,5 @@
-# one calibration: 8.6 minutes at tt and 9.5 minutes at ff on one core; sign-off runs ten a corner, four at a time
+# one calibration (33 reference cycles): 7.9 to 8.3 minutes at ss and 8.7 to 9.3 minutes at ff on one core;
+# sign-off runs ten a corner, four at a time, about 90 core-minutes a corner
 import argparse
 import os
 import subprocess
