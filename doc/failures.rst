@@ -223,3 +223,27 @@ In the oscillator bench that steps every setting within one run, a change of coa
 about 3 periods, so band 32 read 140 MHz low and the overlap came out at -100% (dco bench, ff/0.735 V/-40 C). The
 settle time after each step now grows with the share of the bank that switches. A stop time rounded to 6 digits
 also made one crossing look like a run that ended early, so it is written to 9 digits.
+
+Calibration stalled by a stopped clock
+--------------------------------------
+At ss the tuner's fine full-scale trial stopped the clock, so no decision came and the search read a stale ``dec``,
+went on to the range leg and left the clock stopped after done (corrector bench, ss). The calibration now makes its
+fine pass first and switches a range leg in only for a search still unflipped at fine full scale, and the fine legs
+were weakened to 4 MOhm.
+
+Range legs cancelling each other
+--------------------------------
+The first range scheme switched both range legs in when the two searches ended on opposite sides. The legs cancel,
+so the far search lost its reach (corrector bench, tt, 60% input: codes 16 and -2). Each range leg is now worth
+exactly 64 fine codes and is chosen per search, so both searches average on one 7-bit scale.
+
+Residue after swapping in the pulse generator
+---------------------------------------------
+With swap acting ahead of the clock gate, a phase-select inverter sized 5:4 still left about 0.65% of the period
+after swapping (dcc_detector cell bench). Sized 6:4 it leaves -0.12% (tt), -0.26% (ss) and +0.10% (ff). Two sizing
+runs had written the shared pulse generator netlist at once, so every figure above was run again afterwards.
+
+Corrector benches without an operating point at -40 C
+-----------------------------------------------------
+The corrector bench and the tuner bench found no operating point at ss/-40 C. The corrector bench ramps its supply
+from zero, and the tuner bench carries node shunts.
