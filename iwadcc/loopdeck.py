@@ -89,10 +89,11 @@ class Gains:
     def gear(self, g):
         """kp and ki of gear G in fine units, as the logic forms them."""
         last = max(self.n_gears - 1, 0)
-        if g >= last:
+        kp_shift = (self.kp_acq & 0xF) + g
+        ki_shift = (self.ki_acq & 0xF) + 2 * g
+        # a gear whose shift would pass 15 is never used: the logic goes to tracking instead
+        if g >= last or kp_shift > 15 or ki_shift > 15:
             return self.value(self.kp_trk), self.value(self.ki_trk)
-        kp_shift = min((self.kp_acq & 0xF) + g, 15)
-        ki_shift = min((self.ki_acq & 0xF) + 2 * g, 15)
         return (self.kp_acq >> 4) * 2.0 ** -kp_shift, (self.ki_acq >> 4) * 2.0 ** -ki_shift
 
 
@@ -371,7 +372,7 @@ def instance_path(setup, block):
     return f"xip.x{block}" if set(BLOCKS) <= set(setup.transistor) else f"x{block}"
 
 
-BIAS_NODES = ["vbp", "diode", "tail", "en_n", "en_buf", "fast_n", "fast_buf"]
+BIAS_NODES = ["vbp", "diode", "tail", "en_n", "en_buf", "fast_n", "fast_buf", "fast_late", "diode_fast", "tail_fast"]
 
 
 def bias_point(corner, folder):

@@ -338,3 +338,10 @@ def test_the_fine_preset_follows_the_first_pass():
     assert loop.corrected_fine(42, 5.4955e9, 5.5e9, 2.24e6) == 44
     assert loop.corrected_fine(42, 5.5045e9, 5.5e9, 2.24e6) == 40
     assert loop.corrected_fine(10, 5.5200e9, 5.5e9, 2.24e6) == 8
+
+
+def test_gear_past_the_last_shift_takes_the_tracking_gains():
+    gains = loopdeck.Gains(kp_acq=0x3E, ki_acq=0x3B, kp_trk=0x15, ki_trk=0x1C, n_gears=6)
+    assert gains.gear(1) == (3 / 2 ** 15, 3 / 2 ** 13)
+    assert gains.gear(2) == (1 / 2 ** 5, 1 / 2 ** 12)
+    assert gains.gear(3) == gains.gear(5)
