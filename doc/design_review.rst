@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
-reading of the plan found three more cases (rows A to C). Each row gives the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so and
-stands in ``signoff/pending``.
+reading of the plan found three more cases (rows A to C), and a review of the first closed loop found rows 12
+to 32 (second table). Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A row whose part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,42 +27,51 @@ stands in ``signoff/pending``.
      - serious
      - Last two search steps over 128 cycles, band walking in acquisition, loss of lock and a write of N
        return to band search.
-     - Open: band search and loss of lock are not built (pending ``band_search``, ``lol_detect``). The
-       sequencer already returns to its idle state on a write of N (logic bench ``tb_logic``).
+     - Logic bench cases search_low_end, search_high_end, search_band_boundary, band_walk, target_0p9_step
+       (8 divider start phases, slowest lock 3.82 us) and relock_n_write (24 to 26 and 26 to 22, relock in
+       2.90 and 2.94 us); model bench lock_us with the target midway between two bands.
    * - 3
      - One gear shift can't hand over, and the lock detect is never met.
      - serious
      - Gear ladder with kp halved and ki quartered every 16 quiet cycles, quiet meaning no run longer than
        2D+3, loss of lock blanked after each step.
-     - Partly built: the gains of every gear of the ladder come from the registers (``tb_logic`` checks gear
-       2). The lock detector and ladder stepping are open (pending ``lock_detect``, row lock_held).
+     - Row lock_held (model bench, 512 cycles after lock, no loss of lock at tt, ss and ff); logic bench
+       case gear_shift_peak (three forced steps at the peak of the limit cycle, lock held) and the hold
+       cases over 2000 and 100,000 cycles.
    * - 4
      - The tracking gear's numbers miss the bandwidth and peaking rows, ki rounds to zero and bridge
        delays at 1 ns make the latency about 3.25 cycles.
      - serious
      - Q6.14 integrator, gains as mantissa and shift, every bridge and gate delay set explicitly (15 ps),
        latency measured on the transistor loop.
-     - ``tb_units`` checks a gain of one least step; the loop bench measures the latency D (see
-       `Loop latency`_). Rows tracking_bandwidth and tracking_peaking wait for the model bench.
+     - ``tb_units`` checks a gain of one least step; the loop bench measures the latency D on transistors
+       (see `Loop latency`_); rows tracking_bandwidth and tracking_peaking (model bench, every corner); the
+       linear loop against the phase-domain loop with ki at its least step (``tests/test_linear.py``);
+       logic bench case offset_500k.
    * - 5
      - Chopping single decisions leaves the whole comparator offset.
      - serious
      - Two interleaved binary searches per side, one per swap state, with averaged codes.
-     - Open: the calibration logic is not built (pending ``dcc_cal``). The tuner step near 50% is 0.42 to
-       0.50% of duty at tt against the 0.25% the fix needs (tuner cell bench), which stays open.
+     - Corrector bench printing both codes of each averaged pair (tt, ss, ff, seed 1); logic bench cases
+       cal_50_offset, cal_60_offset and cal_40_offset with a comparator offset worth 3% of the period
+       (within one code); the calibration's own Icarus cases. The deterministic 20 mV comparator case is
+       open (pending ``dcc_offset_case``), and so is the tuner step at ss (pending ``tuner_step_and_range``).
    * - 6
      - ``both_high`` is read during reset, and corrector controls switch during the decision.
      - serious
      - ``both_high`` latched on the comparator edge; window, comparator clock and reset made from refo
        inside the cells; controls change on the rising reference edge only.
-     - corrector_timing bench at tt (see `Corrector timing`_).
+     - corrector_timing bench at tt (see `Corrector timing`_); the corrector bench logs r and both_high at
+       each resistance step and measures every control steady at least 2.31 ns before and 1.46 ns after
+       each comparator edge (tt, ss, ff).
    * - 7
      - The transistor loop can't both settle and agree within 40 to 50 cycles in the tracking gear, and may
        run past 30 minutes a corner.
      - serious
      - The loop bench starts in an intermediate gear with a 20 ps error; the model shows the full ladder.
-     - Loop bench at tt: settle cycles and run time (see `Loop bench`_). Row model_agreement waits for the
-       model bench.
+     - Loop bench settle cycles and run time at tt, ss and ff (see `Loop bench`_); two model runs whose
+       fitted K_dco differ by 2% give an agreement of 11.4% and a doubled step 36%
+       (``tests/test_model.py``). Row model_agreement is open (pending).
    * - 8
      - CI's CPU time is close to the limit on 2 cores.
      - moderate
@@ -77,15 +86,16 @@ stands in ``signoff/pending``.
      - Runs of equal decisions are a poor loss-of-lock test.
      - moderate
      - Loss of lock from the fine code held at an end or from a cycle slip, never from runs alone.
-     - Open: loss of lock is not built (pending ``lol_detect``).
+     - Logic bench cases hold_2000 and hold_100000 (random decisions with the divider edge on the reference
+       edge, no loss of lock); model bench lol_events.
    * - 11
      - The slow corner was hot and the fast corner cold, but ASAP7 shows temperature inversion.
      - serious
      - Slow corner ss/0.665 V/-40 C, fast corner ff/0.735 V/125 C; oscillator rows at both temperatures
        and supplies.
-     - Corners as locked. The crossings run of every block's shortest bench is open (pending
-       ``crossings_run``); the divider's benches already show it slowest at ss/125 C (76.2 ps against
-       64.8 ps at ss/-40 C).
+     - Corners as locked; the dco bench runs both temperatures and supplies at every corner. The crossings
+       run of every block's shortest bench is open (pending ``crossings_run``); the divider is slowest at
+       ss/125 C (78.7 ps against 66.8 ps at ss/-40 C, divider cell bench).
    * - A
      - Averaging after each side turns half the detector offset into duty error: at 60% input duty and a 6%
        offset one swap state clips at code 0 and the average adds 3%; with a small offset both N searches
@@ -93,8 +103,10 @@ stands in ``signoff/pending``.
      - serious
      - Keep a tn/tp pair for each swap state through both sides, average only at the end, flag only
        full-scale codes; add 50% input duty to the corrector bench.
-     - Open: written into the description of ``dcc_cal`` in the pending list, with the case
-       ``dcc_swap_average_case``.
+     - The calibration keeps a code pair for each swap state through both sides, averages once at the end
+       and flags only when both searches of a side end at full scale. Its Icarus cases at 60% input with a
+       3% offset and at 52% with a 9% offset; logic bench cases cal_beyond_low and cal_beyond_high (flag
+       raised, done in 23 cycles).
    * - B
      - The comparator decides before the pulse window has closed: a window closed by refo and retimed to clk
        closes up to a period late, so at 6.5 GHz a decision can see 12 even and 11 odd pulses (4.3% of
@@ -110,8 +122,165 @@ stands in ``signoff/pending``.
      - serious
      - Before leaving acquisition, step one band towards the target when the settled fine code is within
        8 units of an end, then settle again; add a lock-held case with a small supply step.
-     - Open: written into the description of ``lock_detect`` in the pending list, with the case
-       ``fine_end_lock_case``.
+     - Logic bench cases fine_near_end (band step, then lock held through a 1.3 MHz step) and fine_end_0p69
+       (lock 0.69 of a coarse step above centre in 0.95 us).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The lock verdict passed a drifting loop and failed a healthy one.
+     - serious
+     - Over the last 10 cycles the error stays inside the start gear's limit cycle about the detector
+       threshold measured in the run, the least-squares frequency error stays under half the limit-cycle
+       band a window, the error crosses the threshold at least twice, and every divider period holds N
+       oscillator periods. The lock detector's flag is not required on transistors.
+     - ``tests/test_lock.py``: a sequence from -20 ps drifting 0.44 ps a cycle is judged unlocked, a
+       +-3.3 ps limit cycle about a 2.5 ps threshold is judged locked; loop bench at tt, ss and ff.
+   * - 13
+     - A failed or timed-out loop run was judged on an older waveform.
+     - serious
+     - The log and the record are removed before every run, and a time-out, a non-zero exit or a deck that
+       does not reach its last line raises.
+     - ``tests/test_loopdeck.py`` cases for each of the three.
+   * - 14
+     - The transistor loop cost an hour a corner.
+     - serious
+     - Registers hold the presets and gains from reset in a per-run build of the logic, the bias and ring
+       start settled, the bank units and the top's control buffers drive their switches from inverters
+       drawn from kit transistors (no extracted network), and a deterministic two-pass run places the
+       reference. The looser tolerances stopped the loop with a time step too small at the first reference
+       fall after the release, so the defaults stay, and the node shunts are gone.
+     - Bank units before and after (1.42 times faster at tt, frequencies within 0.2 MHz, dco bench deck);
+       loop bench at tt: 6.7 s a simulated ns with 674 transistors, 34 minutes a corner. Still over 30
+       minutes, so the two-run form is open (pending ``loop_two_run_form``).
+   * - 15
+     - Start gear 2 can't settle a 20 ps error at the larger fine steps.
+     - serious
+     - Start gear from the measured fine step (gear 1 at 3.6 to 6.3 MHz); the reference is placed from the
+       oscillator period measured in the first pass.
+     - Loop bench: settled in 6 cycles at tt and 5 at ss; ff (gear 2 at a 2.25 MHz step) not settled in
+       50 cycles (pending ``lock_every_corner``).
+   * - 16
+     - The 35 to 60 MHz offset came from the preset runs.
+     - serious
+     - Presets read in the loop's own start state and corrected from the first pass when more than half a
+       unit off; bias_en held through reset in the bench; bias redrawn (design failures, bias moved by its
+       own pull-up) with 0.03 to 0.10 mV of leakage drop.
+     - One 31 ns open-loop run at tt (see `Loop bench`_); first pass within 0.7 MHz of the preset reading
+       at tt; bias cell bench at tt, ss/-40 C, ss/125 C and ff/125 C in MHz of the oscillator; off bank
+       plates within 0.6 mV over 300 ns at ff/0.735 V/125 C (dco_fine cell bench).
+   * - 17
+     - The counter had lock-up cycles, and nothing reset the divider on loss of lock.
+     - serious
+     - Self-correcting feedback, q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b); loss of lock resets
+       the divider.
+     - Counter cell bench from all 128 states at N = 22, 24 and 26 at tt, ss and ff (every state reaches
+       the N cycle within 7 counter edges); logic bench case lol_slip.
+   * - 18
+     - The divider was not shown at the band search's trial frequencies.
+     - serious
+     - None needed: the divider counts right beyond the highest trial frequency.
+     - div2 and divider cell benches: div2 alone to 24 GHz (ss) and 37 GHz (ff/0.735 V/-40 C), div2 with the
+       counter to at least 28 GHz at ss, every N exact at 17.65 GHz at ff/0.735 V/-40 C; logic bench
+       searches from each end of the coarse range.
+   * - 19
+     - The sigma-delta dither at the measured fine step costs bandwidth and jitter.
+     - serious
+     - Tracking gains scaled from the measured step so that the phase-domain bandwidth holds 2 to 12 MHz.
+       A smaller fine step needs a finer coarse bank and is open (pending ``dco_fine_step``).
+     - Model bench bw_mhz and peaking_db at every corner (phase-domain bandwidth 5.8 to 6.8 MHz);
+       ``tests/test_linear.py`` at the largest step.
+   * - 20
+     - The lock detector stalls on sigma-delta idle patterns.
+     - serious
+     - The sigma-delta is dithered with 8 bits of a 16-bit LFSR as a first difference.
+     - Logic bench case ladder_fraction_0p02 (lock in 0.87 us without jitter, 0.54 us with 1 ps).
+   * - 21
+     - The integrator can't hold the smallest register gains.
+     - moderate
+     - Q6.15 integrator, so every register gain down to shift 15 is held exactly; a gear whose shift would
+       pass 15 is skipped to tracking, and the Python gains follow the same rule.
+     - ``tb_units`` at shift 15; ``tests/test_loopdeck.py`` for the skipped gear.
+   * - 22
+     - Benches judged limits themselves.
+     - moderate
+     - Benches print figures and exit non-zero only on a failed simulation or measurement.
+     - The bbpd, dco, loop, divider and bias benches as they stand.
+   * - 23
+     - The oscillator follows the supply.
+     - serious for the product
+     - Supply and bias sensitivity measured and published; a regulated supply is the first step beyond the
+       specification.
+     - dco bench at every crossing run (8.6 to 15.3 MHz/mV of supply, -3.7 to -7.6 MHz/mV of vbp); the
+       logic bench's supply_step_1mv case ends in loss of lock and a new search (pending
+       ``tracking_step_range``).
+   * - 24
+     - Six tuner bits a side can't give both step and reach, and end codes stopped the clock.
+     - serious
+     - Fine legs from 4 MOhm with a range leg worth 64 codes a side; the calibration uses a range leg only
+       when fine full scale can't flip its search.
+     - dcc_tuner cell bench at codes 0, 8, 32 and 63: 0.16 to 0.19% a code at tt, 0.08 to 0.09% at ff. At
+       ss the step is 0.40 to 0.45% and the N side stops the clock above about code 32 (pending
+       ``tuner_step_and_range``).
+   * - 25
+     - The pulse generator's imbalance survived swapping.
+     - serious
+     - Swap exchanges the clock phases ahead of the clock gate, so the gate, both detector halves and the
+       comparator are chopped.
+     - dcc_detector cell bench at 50% in both swap states: -0.12% (tt), -0.26% (ss) and +0.10% (ff) of the
+       period left after swapping, against 0.8 to 1.1% before.
+   * - 26
+     - Bench windows were too short or too loose.
+     - moderate
+     - Every oscillator setting is read over at least 3 whole periods; bias settling is judged in MHz.
+     - ``tests/test_dco.py``; bias cell bench (0.26 to 0.89 MHz after the bypass).
+   * - 27
+     - The corrector bench may cost more than the rest of CI.
+     - serious
+     - Each calibration stops at done, samples run as separate processes, the tuner's code-line drivers are
+       drawn from kit transistors.
+     - Corrector bench: 7.9 to 9.3 minutes a calibration on one core, about 90 core-minutes a corner against
+       the plan's 50 (pending ``ci_budget``).
+   * - 28
+     - Acquisition after the band search blew the lock time at ss.
+     - serious
+     - The last window's count error divided by the fitted step (register 14) sets the starting fine code.
+     - Model bench lock_us with the target midway between two bands (2.85 us at ss); logic bench case
+       search_band_boundary.
+   * - 29
+     - The transistor loop can't wait for the lock detector's flag.
+     - serious
+     - The transistor run judges lock from measured quantities only; the model shows the ladder, the flag
+       and lock held.
+     - Loop bench at every corner; model bench lock_us and lol_events.
+   * - 30
+     - The model's long runs break the CI budget.
+     - serious
+     - The oscillator model integrates its phase and bounds its step at its own crossings; the lock run and
+       the impulse-sensitivity run are separate processes.
+     - Model bench 252 to 309 s a corner (tt, ss, ff).
+   * - 31
+     - The cycle-slip test raised false losses of lock.
+     - serious
+     - The divider count is read on the falling reference edge and a slip is two counts or more, summed
+       from the start of tracking.
+     - Logic bench cases hold_2000, hold_100000 and lol_slip (one count ignored, two seen); model bench
+       lol_events.
+   * - 32
+     - Six tuner bits a side can't give both the step and the reach.
+     - serious
+     - A range leg a side chosen per search before its last bits.
+     - As row 24; the ss step is open.
 
 Oscillator spread
 -----------------
@@ -150,10 +319,10 @@ ff/-40 C, the opposite of finding 11's kit inverter.
 Loop latency
 ------------
 
-The latency from a reference edge to the new code at the oscillator is 1.01 reference cycles in the loop with
-every block as its model (loop bench, tt). A decision sampled on a rising edge sets the code on that same edge,
-and the detector's retiming flop makes its decision ready half a cycle earlier. On transistors the latency is
-not measured yet, because the transistor loop never changed its decision (see the loop bench below).
+The latency from a reference edge to the new code at the oscillator is 1.01 reference cycles on the whole
+transistor loop at tt, ss and ff (loop bench), as in the loop with every block as its model. A decision
+sampled on a rising edge sets the code on that same edge, and the detector's retiming flop makes its decision
+ready half a cycle earlier. The model takes D = 1.009 from its own phase-step run.
 
 Corrector timing
 ----------------
@@ -180,39 +349,96 @@ The window, the comparator strobe and the capacitor reset are made from refo ins
 Loop bench
 ----------
 
-The loop with every block as its model locks at tt from preset codes in gear 2 and a -19 ps start, and
-settles in 36 reference cycles (its kp of 0.375 fine units moves the phase 0.69 ps a cycle). The whole
-transistor loop (646 devices) does not lock yet. In its run at tt the oscillator ran 35 to 60 MHz above
-the 6.5 GHz that its open-loop preset runs gave, so the error grew by 36 ps a cycle, and gear 2's integrator
-(0.016 units a cycle) could not catch it within 50 cycles. The bias was not settled when the loop started:
-bias_en is low while the logic holds reset, which pulls vbp up by about 0.3 V, and the start-up bypass does not
-bring it all the way back (design failures, transistor loop not locking). The run took 78 minutes for
-323 ns, 14.5 s a simulated nanosecond on one core, so 50 cycles on transistors can't stay under 20 minutes a
-corner, nor under the 30 minutes past which the specification's two-run form serves.
+The loop bench builds the logic for each run with the preset codes and gains as register reset values, so no
+register preamble runs, and holds bias_en high so the bias starts at its operating point. The presets are
+read in open-loop segments of the same deck. A first pass runs just past the divider's release and measures
+the ring, the fine preset is corrected when that reading is more than half a unit off, and the second pass
+moves every reference edge after the release so that the first comparison is off by about -20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Locked
+     - Settle cycles
+     - Power
+     - First error
+     - Threshold
+     - Run time
+   * - tt, N = 26
+     - yes
+     - 6
+     - 3.648 mW
+     - -15.7 ps
+     - 1.65 ps
+     - 34 minutes
+   * - ss, N = 26
+     - yes
+     - 5
+     - 2.588 mW
+     - -17.3 ps
+     - 2.15 ps
+     - 34 minutes
+   * - ff, N = 22
+     - no
+     - none
+     - none
+     - -14.5 ps
+     - 4.47 ps
+     - 38 minutes
+
+The tt run is ``python3 -m benches.loop --corner tt``, the ss and ff runs ``signoff sim`` of the loop bench.
+At ff the error overshot to +14.5 ps and was still +5.5 ps at cycle 50 with no threshold crossing. The first
+comparison lands 3 to 5 ps short of the -20 ps aimed for, probably through the detector's kickback on the
+divider edge, so the error is measured and not assumed.
+
+The offset of the first loop came from its preset runs. One 31 ns open-loop run at tt (code 32/32) shows the
+``uic`` start kicking vbp from 108.6 to 123.8 mV within 20 ps, because the devices' internal nodes start at
+zero. A 1 ns bypass leaves 122.9 mV and the ring at 4.9227 GHz, and 20 ns more give 112.0 mV and 4.9586 GHz,
+36 MHz for 11 mV, with a bypass time constant of about 14 ns. The loop's 100 ns bypass therefore removed the
+kick and the 1 ns preset runs did not. A second effect adds to it: bias_en is low for the two reset cycles
+and pulls vbp to 342 mV by 9 ns, and after a 6-cycle bypass it is still 163 mV at the release.
 
 Bench run times
 ---------------
 
-Measured on the 8-core machine while other runs shared it.
+Measured on the 8-core machine while other runs shared it, one ngspice thread a run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Runs in sign-off
      - Time a run
-   * - dco, one crossing
-     - 8 to 14 minutes
-   * - bbpd, 20 seeds
+     - Plan's target
+     - Core-minutes
+   * - dco, 128 settings in one transient
+     - 12
+     - 3.6 to 6.1 minutes
+     - 4 minutes
+     - about 60
+   * - bbpd, 20 samples in one command
+     - 3
      - 5 to 6 minutes
-   * - loop, whole transistor loop at tt
-     - about 60 minutes (78 minutes with the 100 ns bias bypass)
-   * - loop with every block as its model
-     - 1.6 minutes
-   * - cell benches
-     - 3 s to 2.2 minutes each (tuner 1.5, counter 1.2 to 2.2, pulse generator 1.4)
-   * - tests with the cell benches, 8 workers
-     - 1.5 minutes
-
-The oscillator bench alone is about 2 core-hours over its 12 runs against the plan's 19 core-minutes, and
-the loop bench about 3 core-hours over three corners, so the whole CI run takes over an hour of wall time
-on 8 cores.
+     - 4 minutes
+     - about 17
+   * - dcc, 4 samples at 40% and 60% plus the two out-of-range cases, 4 calibrations at a time
+     - 3
+     - 7.9 to 9.3 minutes a calibration, about 90 core-minutes a corner
+     - 50 core-minutes
+     - about 270
+   * - model, block measurements, fit and model runs
+     - 3
+     - 4.2 to 5.2 minutes
+     - 5 minutes
+     - about 15
+   * - loop, whole transistor loop with its presets and first pass
+     - 3
+     - 34 to 38 minutes
+     - 25 minutes
+     - about 110
+   * - logic, Verilator bench and Icarus reset test
+     - 1
+     - 13 to 22 s
+     - 2 minutes
+     - under 1
