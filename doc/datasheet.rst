@@ -2,95 +2,217 @@ iwadcc datasheet
 ================
 
 iwadcc is a 5.5 to 6.5 GHz bang-bang digital PLL with a duty-cycle corrector on the ASAP7 predictive 0.7 V
-FinFET kit. Every figure below is from the schematic (pre-layout, estimated wire loads of 0.15 fF a net) and
-names the bench and corner that made it. The corners are tt (0.7 V, 25 C), ss (0.665 V, -40 C) and ff
-(0.735 V, 125 C). Random jitter, the model's loop dynamics and the calibrated duty error are not given yet,
-because their benches are not built.
+FinFET kit. Every figure below names the bench and corner that made it and says whether it comes from the
+schematic (pre-layout, estimated wire loads of 0.15 fF a net) or from the behavioural model. The corners are tt
+(0.7 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). Random jitter is an estimate from the oscillator's
+impulse sensitivity and ``.noise``, and is labelled as one.
 
 Closed loop
 -----------
 
-The loop runs from preset codes in gear 2 of six, with the logic co-simulated through d_cosim and every
-bridge and gate delay set to 15 ps. Lock is judged from the waveforms: over the last 10 reference cycles the
-phase error (div against refo at the detector's inputs) stays inside the gear's limit cycle and every divider
-period holds N oscillator periods.
+The whole transistor loop (674 transistors) runs with the logic co-simulated through d_cosim, every bridge and
+gate delay set to 15 ps. It starts from preset codes read in its own start state, in the gear that the measured
+fine step selects, with the first comparison about -20 ps off. Lock is judged over the last 10 of 50 cycles:
+the phase error (div against refo at the detector's inputs) stays inside the start gear's limit cycle about the
+detector threshold measured in the run, its frequency error stays under half the limit-cycle band a window, it
+crosses the threshold at least twice, and every divider period holds N oscillator periods.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - behavioural loop, all five blocks as models, N = 26
-     - locked, settled in 36 cycles from a -19 ps start
-     - loop bench with every block as its model, tt
-   * - loop latency D, reference edge to the new code at the oscillator
-     - 1.01 reference cycles
-     - loop bench with every block as its model, tt
-   * - whole transistor loop, N = 26
-     - not locked: the oscillator ran 35 to 60 MHz above target and the error grew by 36 ps a cycle
-     - loop bench, tt (646 devices)
-   * - run time of the whole transistor loop
-     - 78 minutes for 323 ns (14.5 s a simulated ns on one core)
-     - loop bench, tt
+     - tt, N = 26
+     - ss, N = 26
+     - ff, N = 22
+   * - locked
+     - yes
+     - yes
+     - no (+5.5 ps at cycle 50, no threshold crossing)
+   * - settle cycles
+     - 6
+     - 5
+     - none
+   * - supply power in lock, corrector clock off
+     - 3.648 mW
+     - 2.588 mW
+     - not given (not locked)
+   * - loop latency D
+     - 1.01 cycles
+     - 1.01 cycles
+     - 1.01 cycles
+   * - detector threshold measured in the run
+     - 1.65 ps
+     - 2.15 ps
+     - 4.47 ps
+   * - run time on one core
+     - 34 minutes
+     - 34 minutes
+     - 38 minutes
 
-The whole transistor loop does not lock yet, so the latency on transistors, the settling cycles and the power
-in lock are not measured. The preset codes came from short open-loop runs in the same deck, which did not
-see the bias disturbed by the logic's reset and its start-up bypass, so the oscillator ran faster in the long
-run than those runs promised. The run time alone rules out 50 cycles
-within 20 minutes a corner: at 14.5 s a simulated nanosecond the 262 ns of a run with the shortened start-up
-takes about an hour.
+All figures are from the loop bench on the schematic: tt from ``python3 -m benches.loop --corner tt``, ss and
+ff from ``signoff sim`` of the loop bench. The loop at N = 22 and 24 at tt has not run on the present loop.
+The loop bench takes longer than the 30 minutes a corner past which the specification's two-run form stands
+in, and that form is not built yet.
+
+Model
+-----
+
+The behavioural loop is the same deck with every analog block as a model (``model/``), fitted at each corner
+to short block runs on the schematic leaves: the oscillator's period law near the target and its supply term,
+the detector offset and the divider delay. Its oscillator integrates its phase and sets its own time step at
+its threshold crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tracking bandwidth, closed loop (linear, K_pd from 1 ps rms reference jitter)
+     - 8.28 MHz
+     - 8.42 MHz
+     - 8.03 MHz
+   * - tracking peaking (linear)
+     - 0.37 dB
+     - 0.37 dB
+     - 0.38 dB
+   * - bandwidth of the phase-domain loop with the sigma-delta
+     - 6.41 MHz
+     - 6.79 MHz
+     - 5.82 MHz
+   * - lock from preset codes, band search and gear ladder included
+     - 3.26 us
+     - 2.85 us
+     - 2.89 us
+   * - loss-of-lock events in 512 cycles after lock
+     - 0
+     - 0
+     - 0
+   * - integrated jitter 1 to 100 MHz (estimate)
+     - 1.15 ps rms
+     - 1.53 ps rms
+     - 0.86 ps rms
+   * - fitted fine step
+     - 4.27 MHz
+     - 5.99 MHz
+     - 2.12 MHz
+   * - tracking kp and ki registers
+     - 0x97, 0x9E
+     - 0xD8, 0xDF
+     - 0xF7, 0xFE
+   * - model bench run time
+     - 256 s
+     - 309 s
+     - 252 s
+
+All figures are from the model bench at each corner's own N (26 at tt and ss, 22 at ff). At ss the jitter
+estimate splits into 0.37 ps from the oscillator, 0.30 ps from the reference, 0.23 ps of bang-bang dither and
+1.44 ps of sigma-delta quantization. It leaves out the bank switches, the bias, and the detector's and
+divider's own noise. The lock time comes from one seed of reference jitter. Under 1 ps of modulation the
+phase-domain loop peaks 5.0 dB at ss and 2.3 dB at tt, well above the linear 0.37 dB, while at 3 ps it peaks
+about 0.5 dB; this amplitude dependence is not explained yet. The lock transient and the jitter by source at ss
+are in ``doc/plots/model_lock_ss.png`` and ``doc/plots/model_jitter_ss.png``.
 
 Oscillator
 ----------
 
-The ring has three inverter stages (pmos 410 and nmos 340 fins at 40 nm) behind a light PMOS header whose gate
-is the bias output vbp. Each stage carries a third of a 6-bit binary coarse bank (9.8 fF and 10 fins a unit of
-weight) and 21 of the 63 fine units (0.82 fF on a 2-fin switch), and a kit inverter drives every control line.
-A higher coarse or fine code removes load and raises the frequency. The oscillator has 236 transistors, 189 of
-them in the fine bank.
+The ring has three inverter stages behind a light PMOS header whose gate is the bias output vbp. Each stage
+carries a third of a 6-bit binary coarse bank and 21 of the 63 fine units, and every bank unit drives its switch
+from an inverter drawn from the kit inverter's own devices, so no extracted network comes with the 69 units. A
+higher code removes load and raises the frequency.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Run
-   * - lowest frequency of the lowest band
-     - 4.953 GHz at the fastest crossing (ff/0.735 V/-40 C)
-     - dco bench, ff/0.735 V/-40 C
-   * - highest frequency of the highest band
-     - 7.771 GHz at the slowest crossing (ss/0.665 V/125 C)
-     - dco bench, ss/0.665 V/125 C
-   * - least band overlap
-     - 30.6 to 34.1% over the crossings run
-     - dco bench, every crossing of tt and ss, ff/0.735 V/-40 C
-   * - same-code spread S (ss/0.665 V against ff/0.735 V, both temperatures)
-     - 2.76 at code 0, 2.32 at code 63
-     - dco bench with the first-guess bank, codes 0 and 63
-   * - range f(63)/f(0) at the band ends
-     - 3.98, against 3.59 for 1.3 S
-     - dco bench, tt/0.7 V/25 C
-   * - fine step at 6 GHz
-     - 3.6 to 3.7 MHz (tt), 6.0 MHz (ss/125 C), 2.1 MHz (ff/-40 C)
-     - dco bench band tables
-   * - fine step at tt by band
-     - 0.90, 1.42, 2.51, 5.28 and 11.1 MHz at bands 0, 16, 32, 48 and 63
-     - dco bench, tt/0.7 V/25 C
-   * - 6.5 GHz at tt
-     - coarse 44, fine 27, 4.3 MHz a unit
-     - dco_fine cell bench, tt
-   * - oscillator power with its taps loaded
-     - 3.42 mW at 6.52 GHz
-     - dco_stage and dco benches, tt
-   * - bias output vbp, filter corner and settling
-     - 110 mV, 77 kHz, 9.7 us without the bypass and 81 ns with it
-     - bias cell bench, tt
+   * - Crossing
+     - f_min
+     - f_max
+     - Least band overlap
+     - Supply sensitivity
+     - vbp sensitivity
+   * - tt/0.7 V/25 C
+     - 2.975 GHz
+     - 11.861 GHz
+     - 32.35%
+     - 11.62 MHz/mV
+     - -5.21 MHz/mV
+   * - tt/0.735 V/-40 C
+     - 3.551 GHz
+     - 14.051 GHz
+     - 33.08%
+     - 11.45 MHz/mV
+     - -3.67 MHz/mV
+   * - ss/0.665 V/-40 C
+     - 2.132 GHz
+     - 9.334 GHz
+     - 33.26%
+     - 15.32 MHz/mV
+     - -4.99 MHz/mV
+   * - ss/0.665 V/125 C
+     - 1.816 GHz
+     - 7.820 GHz
+     - 33.38%
+     - 8.56 MHz/mV
+     - -7.64 MHz/mV
+   * - ff/0.735 V/-40 C
+     - 4.956 GHz
+     - 17.655 GHz
+     - 31.75%
+     - 10.89 MHz/mV
+     - -4.98 MHz/mV
+   * - ff/0.735 V/125 C
+     - 4.121 GHz
+     - 14.449 GHz
+     - 31.89%
+     - 9.45 MHz/mV
+     - -3.96 MHz/mV
 
-The heavily loaded ring is slower hot than cold, unlike a lightly loaded kit inverter, so its slowest crossing
-is ss/0.665 V/125 C and its fastest ff/0.735 V/-40 C. The same-code spread is larger than the 1.7 to 2.0 that
-the plan assumed, which is why the fine step at 6 GHz exceeds 3 MHz. A two-setting header current would
-roughly halve both. Its tuning curves are in ``doc/plots/dco_tuning.png``.
+Each row is one dco bench run at that crossing (schematic), 3.6 to 6.1 minutes each. The sensitivities are good
+to about 10%, because earlier runs of the same code scattered more. The fine step near 6 GHz is 3.5 to 3.9 MHz at
+tt and 5.6 to 6.0 MHz at ss/0.665 V/125 C, over the 3 MHz that keeps the sigma-delta quantization under
+0.6 ps; with the present coarse bank a 3 MHz step would cut the band overlap to about 4%. The oscillator follows
+the supply closely, so a regulated oscillator supply is the first step beyond this design. Its tuning curves at
+tt are in ``doc/plots/dco_tuning.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias figure
+     - tt
+     - ss/-40 C
+     - ss/125 C
+     - ff/125 C
+   * - vbp drop from leakage into the filter
+     - 0.049 mV
+     - 0.033 mV
+     - 0.104 mV
+     - 0.091 mV
+   * - filter corner
+     - 115.7 kHz
+     - 91.6 kHz
+     - 90.6 kHz
+     - 150.7 kHz
+   * - oscillator offset after the start-up bypass
+     - 0.34 MHz
+     - 0.26 MHz
+     - 0.35 MHz
+     - 0.89 MHz
+   * - after a 15 mV kick and a 100 ns bypass
+     - 0.34 MHz
+     - 0.27 MHz
+     - 0.45 MHz
+     - 0.89 MHz
+   * - after a 15 mV kick without bypass, time to 1 MHz
+     - 5.9 us
+     - 7.5 us
+     - 7.0 us
+     - 4.9 us
+
+The bias figures come from the bias cell bench with the ring's three headers as the load on vbp (schematic),
+converted to MHz with the vbp sensitivity it measures on the oscillator. vbp is 108.4 mV at tt. The off bank
+units' bottom plates stay within 0.6 mV over 300 ns at ff/0.735 V/125 C, and the oscillator moves 0.55 MHz
+(dco_fine cell bench with a 300 ns hold).
 
 Reference buffer and detector
 -----------------------------
@@ -131,75 +253,148 @@ them, which brings the systematic offset under 1 ps at all three corners.
 Divider
 -------
 
+The divider is a TSPC divide-by-2 followed by a counter of seven inverting TSPC flops whose feedback corrects
+any state within seven counter edges, q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b). After the counter's
+reset is released, div rises on the fourth counter edge at every N. It has 112 transistors.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
      - Run
-   * - div2 toggles at 6.8 GHz and 5.0 GHz from both states and from mid-rail
-     - yes
-     - div2 cell bench, tt, ss/-40 C, ff/125 C, ss/125 C, ff/-40 C and ff/0.665 V/125 C
-   * - count at N = 22, 24 and 26
+   * - every one of the 128 counter states reaches the N cycle
+     - within 7 counter edges (14 input periods) at N = 22, 24 and 26
+     - counter cell bench, tt, ss and ff
+   * - count from reset
      - 22, 24 and 26 exactly
-     - counter cell bench, tt and ss
+     - counter cell bench, tt, ss and ff
    * - counter settling at 3.4 GHz (N = 22, 24, 26)
-     - 32.9, 27.5 and 23.8 ps
-     - counter cell bench, tt
+     - 43.9, 37.7, 40.2 ps (tt), 49.8, 42.8, 45.8 ps (ss), 39.4, 34.6, 36.6 ps (ff)
+     - counter cell bench
+   * - highest input frequency, div2 alone
+     - 28 GHz (tt), 24 GHz (ss), 30 GHz (ff), 37 GHz (ff/0.735 V/-40 C)
+     - div2 cell bench, 1 GHz steps
+   * - highest input frequency, div2 with the counter
+     - at least 32, 28, 32 and 32 GHz (tt, ss, ff, ff/0.735 V/-40 C) at every N
+     - divider cell bench, 2 GHz steps to 32 GHz
+   * - count at the band search's top trial frequency, 17.65 GHz
+     - exactly 22, 24 and 26
+     - divider cell bench, ff/0.735 V/-40 C
    * - divider delay, oscillator edge to div
-     - 56.7 ps, 64.8 ps and 51.6 ps
-     - divider cell bench, tt, ss and ff
-   * - divider delay at the other crossings
-     - 76.2 ps (ss/125 C), 43.7 ps (ff/-40 C), 56.1 ps (ff/0.665 V/125 C)
+     - 58.53 ps (tt), 66.79 ps (ss), 53.11 ps (ff)
      - divider cell bench
-   * - transistors
-     - 106
+   * - divider delay at the other crossings
+     - 78.70 ps (ss/125 C), 45.31 ps (ff/0.735 V/-40 C), 57.85 ps (ff/0.665 V/125 C)
      - divider cell bench
 
-The counter is a Johnson chain of seven TSPC flops with one complex feedback gate. After the counter's reset is
-released, div rises on the fourth counter clock edge at every N.
+A high counter flop output sags from 0.70 V to between 0.45 and 0.58 V while the clock is low (counter cell
+bench, tt), by charge sharing with the output stack node. Counting stays right from 1.6 GHz up, and the state is
+read in the clock-high phase.
 
 Duty-cycle corrector
 --------------------
 
+The tap is AC-coupled into the tuner, whose legs (4 MOhm fine legs and a 62.5 kOhm range leg worth 64 fine codes
+a side) shift its DC level ahead of a quantizing inverter chain. The tuner inverts the clock, so a 40% input gives
+60% at ``clk_out``. The pulse generator's swap exchanges the clock phases ahead of the clock gate, so the gate,
+both detector halves and the comparator are chopped together. Calibration runs a resistance SAR, then two binary
+searches a side, one per swap state, each on a 7-bit scale (six fine bits, then the range leg only for a search
+still unflipped at fine full scale), averages the pair once at the end, and gates its clock off 33 reference
+cycles after its start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input duty
+     - Pulse-width difference after trim
+     - Search codes (swap 0, swap 1)
+     - Resistance code
+   * - tt, 40%
+     - 0.410%
+     - -8, -29
+     - 13
+   * - tt, 60%
+     - 0.707%
+     - 7, -10
+     - 13
+   * - ss, 40%
+     - 0.578%
+     - -4, -5
+     - 21
+   * - ss, 60%
+     - 0.539%
+     - -28, -29
+     - 31
+   * - ff, 40%
+     - 0.559%
+     - -58, -92 (range leg)
+     - 8
+   * - ff, 60%
+     - 0.330%
+     - 76, 48
+     - 9
+
+Each row is one calibration of the corrector bench on the schematic with mismatch seed 1 and the calibration
+logic co-simulated, run outside sign-off (7.9 to 9.3 minutes on one core). None raised the out-of-range flag.
+The ss runs used the tuner before its P range leg was set to 62.5 kOhm, and that leg stayed off in both. Every
+corrector control was steady at least 2.31 ns before and 1.46 ns after each comparator edge.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
      - Run
-   * - tuner duty at tn = tp = 0, 50% input
-     - 50.9%
-     - dcc_tuner cell bench, tt, 6.5 GHz
-   * - tuner range (tp = 63 to tn = 63)
-     - 21.8 to 89.3% at 6.5 GHz, 29.2 to 75.0% at 5.5 GHz
-     - dcc_tuner cell bench, tt
-   * - tuner step next to 50%
-     - 0.42% (tn) and 0.49% (tp)
-     - dcc_tuner cell bench, tt, 6.5 GHz
-   * - tuner range
-     - 34.8 to 65.3% at 6.5 GHz, 38.0 to 61.8% at 5.5 GHz
-     - dcc_tuner cell bench, ff
-   * - tuner at the end codes
-     - the clock stops at tn = 63 and tp = 63
-     - dcc_tuner cell bench, ss
+   * - tuner step a code near 50%
+     - 0.16 to 0.19% (tt, 6.5 GHz), 0.08 to 0.09% (ff, 5.5 GHz), 0.40 to 0.45% (ss, 6.5 GHz)
+     - dcc_tuner cell bench at codes 0, 8, 32 and 63
+   * - tuner reach with the fine codes
+     - 40.3 to 60.6% (tt), 45.1 to 54.7% (ff); at ss the N side gives 68.1% at code 32 and stops the clock at 63
+     - dcc_tuner cell bench
+   * - residue after swapping, 50% clock
+     - -0.12% (tt), -0.26% (ss), +0.10% (ff) of the period
+     - dcc_detector cell bench in both swap states
    * - output buffer 10-90% rise and fall into 20 fF
      - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
      - outbuf cell bench
-   * - pulses in a refo window, refo phase swept over one clk period
-     - 13 even and 13 odd at 6.5 GHz, 11 and 11 at 5.5 GHz, none cut
-     - dcc_pulsegen cell bench, tt
-   * - detector after one window, r code 12
-     - ve 349 mV and vo 408 mV at 45% duty, 414 mV and 342 mV at 55%
-     - dcc_detector cell bench, tt
    * - comparator at +-2 mV
      - 4 of 4 right, decision in 17.8 ps
      - dcc_comparator cell bench, tt
 
-The tuner misses two of its targets at the corners: its step near 50% is 0.42 to 0.50% of duty at tt against
-0.25%, its range at ff is 38 to 62% at 5.5 GHz against 30 to 70%, and at ss its end codes stop the clock.
-The duty moved by one code changes about fivefold between ss at 6.5 GHz and ff at 5.5 GHz, so six bits a
-side can't meet both the range and the step. This is open in ``signoff/pending``.
+The tuner's step at ss is over the 0.25% aimed for, and at ss its N side stops the clock above about code 32.
+The range legs have no port on the analog top yet, so inside the loop they are tied low; the corrector bench
+drives them from the calibration logic.
+
+Logic
+-----
+
+The logic runs on the buffered reference: a start-up sequencer with the bias bypass, a binary band search by
+divider count (8 settling cycles a trial, windows of 32 cycles for the first four bits and 128 for the last two,
+the last count error setting the starting fine code), the PI filter with a Q6.15 integrator and a dithered
+first-order sigma-delta, a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9) with kp
+halved and ki quartered, lock after 32 quiet cycles in tracking, loss of lock from the fine code held at an end
+or a divider count drift of two since tracking began (read on the falling reference edge), the corrector's
+calibration, and the register port. The register map is in ``rtl/README.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - failed checks
+     - 0
+     - logic bench (Verilator, behavioural loop and corrector)
+   * - cases run
+     - 25
+     - logic bench
+   * - slowest lock over a sweep of 168 targets
+     - 4.34 us
+     - logic bench case search_sweep
+   * - outputs unknown after reset
+     - 0
+     - Icarus reset test
 
 Power
 -----
@@ -210,11 +405,14 @@ Power
    * - Block
      - Power
      - Run
+   * - whole analog loop in lock, corrector clock off
+     - 3.648 mW
+     - loop bench, tt, N = 26 (schematic)
    * - oscillator with taps
      - 3.42 mW
      - dco_stage cell bench, tt, 6.52 GHz
    * - divider
-     - 12.7 uW
+     - 12.69 uW
      - divider cell bench, tt, 6.5 GHz
    * - reference buffer
      - 5.2 uW
@@ -223,5 +421,4 @@ Power
      - 118 uW
      - dcc_tuner and outbuf cell benches, tt, 6.5 GHz
 
-The supply power of the whole loop in lock (row power) is not measured, because the transistor loop does not
-lock yet. The block figures above add to about 3.6 mW against the 20 mW limit.
+The logic's power awaits the flow's power report.
