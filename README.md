@@ -29,17 +29,29 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| dco_low_end | at most 5.5 GHz | 4.953 GHz at the fastest crossing | dco bench, ff/0.735 V/-40 C, schematic |
-| dco_high_end | at least 6.5 GHz | 7.771 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
-| dco_band_overlap | at least 25% | 30.6% least | dco bench, ff/0.735 V/-40 C, schematic |
+| dco_low_end | at most 5.5 GHz | 4.956 GHz at the fastest crossing | dco bench, ff/0.735 V/-40 C, schematic |
+| dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
+| dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
-| lock_typical | locked | not locked yet | loop bench, tt, schematic |
-| power | at most 20 mW | not measured in lock; blocks add to about 3.6 mW | cell benches, tt, schematic |
+| lock_typical | locked | locked, settled in 6 cycles | loop bench, tt, N = 26, schematic |
+| lock_every_corner | locked | locked at tt and ss; not locked at ff within 50 cycles | loop bench, schematic |
+| power | at most 20 mW | 3.648 mW | loop bench, tt, schematic |
+| tracking_bandwidth | 2 to 12 MHz | 8.03 to 8.42 MHz | model bench, tt, ss, ff |
+| tracking_peaking | at most 2 dB | 0.37 to 0.38 dB | model bench, tt, ss, ff |
+| lock_time | at most 5 us | 3.26 us (tt), 2.85 us (ss), 2.89 us (ff) | model bench |
+| lock_held | no loss of lock | 0 events in 512 cycles | model bench, tt, ss, ff |
+| jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
+| dcc_pulse_width | at most 2% of the period | 0.33 to 0.71%, seed 1 | corrector bench, tt, ss, ff, schematic, outside sign-off |
+| dcc_no_false_flag | no flag in range | none raised, seed 1 | corrector bench, tt, ss, ff, outside sign-off |
+| dcc_flags_out_of_range | both ends flagged | not run on the final tuner | corrector bench |
+| model_agreement | at most 20% | not printed: the model drifted from the transistor loop's start | loop bench |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
+| flow rows | | not built | |
 
-The loop with every block as its behavioural model locks at tt and settles in 36 reference cycles (loop bench
-with every block as its model). The whole transistor loop does not lock yet, and the model rows, the corrector
-rows, the logic bench and the flow are not built. The datasheet (`doc/datasheet.rst`) gives every block's
-figures, `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
+The loop locks on transistors at tt and ss from preset codes and a -20 ps start; at ff it does not yet. The
+transistor loop takes 34 to 38 minutes a corner, over the 30 minutes past which the specification's two-run
+form serves, and that form is not built. The datasheet (`doc/datasheet.rst`) gives every block's figures,
+`doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
 
 Only `SIGNOFF PASS` from `signoff run signoff/iwadcc.toml` is signed off. Every row not yet met or built is
 listed with its reason in `signoff/pending`, which CI prints.
@@ -50,12 +62,21 @@ Run the closed loop on transistors at one corner (tt, ss or ff; N of 22, 24 or 2
 
     make loop CORNER=tt N=26
 
+Run the corrector's calibration on transistors with mismatch, fed 40% and 60% duty, fit the behavioural loop
+and run it, or run the logic's own bench:
+
+    make dcc CORNER=ff SEED=7
+    make fit CORNER=tt
+    make model CORNER=tt
+    make logic
+
 Build everything and run the tests and the whole sign-off:
 
     make check
 
 `make test` runs the tests alone, `make dco CORNER=ss` runs the oscillator bench at the corner's four supply
-and temperature crossings, and `make cells CORNER=tt` runs every cell bench.
+and temperature crossings, and `make cells CORNER=tt` runs every cell bench. An unknown corner, N or seed stops
+the target with a message naming the choices.
 
 ## Tools
 
@@ -71,8 +92,8 @@ Python packages and checks that the tools are present.
 | `cells/` | leaf schematics, one cell a file, and the device and kit-cell symbols in `cells/sym/` |
 | `spice/` | hand-written levels above the leaves: `dco`, `divider`, `corrector`, `iwadcc` |
 | `rtl/` | the logic, one module a file, and its d_cosim wrapper |
-| `model/` | the Verilog-A oscillator of the behavioural loop |
-| `benches/` | sign-off benches (`dco`, `bbpd`, `loop`) and one cell bench a leaf in `benches/cells/` |
+| `model/` | the behavioural loop: Verilog-A oscillator and one XSPICE block a file |
+| `benches/` | sign-off benches (`loop`, `dco`, `bbpd`, `model`, `dcc`, `logic`) and one cell bench a leaf in `benches/cells/` |
 | `iwadcc/` | corner handling, the ngspice runner and the measurement code |
 | `tests/` | pytest tests, logic testbenches in `tests/rtl/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
