@@ -108,21 +108,36 @@ most 32 bits, and the build checks the port order that Verilator produced.
 
 Transistor loop not locking
 ---------------------------
-The whole transistor loop at tt ran 35 to 60 MHz above the 6.5 GHz that the open-loop preset runs in the
-same deck had given, and gear 2 could not pull in that much in 50 cycles (loop bench, tt). While the logic
-holds reset, bias_en is low and the bias pulls vbp from 0.109 V to about 0.42 V. The start-up bypass takes
-about 100 ns to bring it back, and the 77 kHz filter then holds what is left for microseconds. The preset runs
-started without that history, so their frequencies were 60 to 160 MHz off what the loop saw. A gear-1 run
-released at 6.592 GHz, within 1 MHz of an open-loop run taken after a 60 ns bypass. The fix is to measure the
-presets after a bypass as long as the logic's. It is written but not yet run through a whole loop, so this
-failure is still open.
+The first whole transistor loop at tt ran 35 to 60 MHz above the 6.5 GHz that its open-loop preset runs had
+given, and gear 2 could not pull in that much in 50 cycles (loop bench, tt). The offset came from the preset
+runs, not from the loop. Their ``uic`` start kicks vbp from 108.6 to 123.8 mV within 20 ps, because the devices'
+internal nodes start at zero, and their 1 ns bypass left 122.9 mV in the filter, which reads the ring about
+60 MHz slow. The loop's own 100 ns bypass had removed the kick (a 31 ns open-loop run at tt: 20 ns more of bypass
+gave 112.0 mV and 36 MHz more, a bypass time constant of about 14 ns). The presets are now read in the loop's own
+start state, the loop's first pass corrects the fine preset when the ring is more than half a unit off, and the
+bench holds bias_en high through reset, because two reset cycles with bias_en low pull vbp to 342 mV and a
+6-cycle bypass leaves 163 mV. The loop then locks at tt and ss.
 
 Loop bench stopped by its own alignment
 ---------------------------------------
-The loop bench stops ngspice at the divider's first edge to rebuild the reference, and resumes. ngspice then
-logs ``simulation interrupted`` lines, which the bench's log check takes for a failure (sign-off run, loop
-bench at tt). The check must accept those lines when the deck reaches its last line. This is open with the
-fix above.
+The first loop bench stopped ngspice at the divider's first edge to rebuild the reference, and the log check took
+the resulting ``simulation interrupted`` lines for a failure. The stop is gone: a first pass runs just past the
+divider's release and measures the ring, and a second pass moves every reference edge after the release by a
+fixed amount. The bench refuses a second pass whose divider edges do not repeat the first pass up to the moved
+edge, because the ``uic`` kick on vbp is not repeatable at ss (runs of one deck started at 105.3 and 95.9 mV, and
+their first comparison landed at +139.6 ps).
+
+Loop stopped by looser tolerances
+---------------------------------
+With reltol 3e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-13 the whole loop stopped with a time step too small at
+34.49 ns, the first reference fall after the release, with and without 1e8 Ohm node shunts (loop bench, tt). The
+loop runs at the default tolerances without shunts.
+
+Open-loop readings off at ff
+----------------------------
+At ff the preset segments read the ring 2 fine units away from the loop's own first pass, probably because the
+bank units are read within a nanosecond of switching (loop bench, ff). The first pass now corrects the fine
+preset. The loop at ff still does not lock within 50 cycles.
 
 Counter start states not held
 -----------------------------
