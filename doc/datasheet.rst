@@ -25,32 +25,35 @@ crosses the threshold at least twice, and every divider period holds N oscillato
      - ss, N = 26
      - ff, N = 22
    * - locked
-     - yes
+     - no (+7.4 ps at cycle 50, no threshold crossing)
      - yes
      - no (+5.5 ps at cycle 50, no threshold crossing)
    * - settle cycles
-     - 6
+     - none
      - 5
      - none
-   * - supply power in lock, corrector clock off
-     - 3.648 mW
+   * - supply power over the last 10 cycles, corrector clock off
+     - 3.658 mW (not in lock)
      - 2.588 mW
-     - not given (not locked)
+     - not given
    * - loop latency D
      - 1.01 cycles
      - 1.01 cycles
      - 1.01 cycles
    * - detector threshold measured in the run
-     - 1.65 ps
-     - 2.15 ps
+     - 2.35 ps
+     - 2.17 ps
      - 4.47 ps
-   * - run time on one core
-     - 34 minutes
-     - 34 minutes
+   * - run time
+     - 55 minutes
+     - 55 minutes
      - 38 minutes
 
-All figures are from the loop bench on the schematic: tt from ``python3 -m benches.loop --corner tt``, ss and
-ff from ``signoff sim`` of the loop bench. The loop at N = 22 and 24 at tt has not run on the present loop.
+The tt and ss columns are from the loop bench in the sign-off run (schematic, several benches sharing the
+machine), and ff from ``signoff sim`` of the loop bench (38 minutes on one core). At tt the error went from
+-15.9 ps through +16 ps in gear 1 (kp 0.5, ki 0.0625 fine units) and came back only to +7.4 ps by cycle 50.
+Before the bias was redrawn, the same bench at tt locked in 6 cycles with 3.648 mW in lock
+(``python3 -m benches.loop --corner tt``). The loop at N = 22 and 24 at tt has not run on the present loop.
 The loop bench takes longer than the 30 minutes a corner past which the specification's two-run form stands
 in, and that form is not built yet.
 
@@ -340,6 +343,11 @@ logic co-simulated, run outside sign-off (7.9 to 9.3 minutes on one core). None 
 The ss runs used the tuner before its P range leg was set to 62.5 kOhm, and that leg stayed off in both. Every
 corrector control was steady at least 2.31 ns before and 1.46 ns after each comparator edge.
 
+In the sign-off run (four seeds at 40% and 60%, and the 20% and 80% cases) every calibration at tt and ff ended
+at 0.01 to 0.75% of the period with no flag, but the 20% and 80% inputs were corrected too (no flag), because
+they lie inside the tuner's reach with its range legs. At ss the bench failed: one calibration left clk_out with
+2 edges in a read window that needs 3, as when the ss tuner stops the clock at its high N codes.
+
 .. list-table::
    :header-rows: 1
 
@@ -406,8 +414,8 @@ Power
      - Power
      - Run
    * - whole analog loop in lock, corrector clock off
-     - 3.648 mW
-     - loop bench, tt, N = 26 (schematic)
+     - 3.648 mW (2.588 mW at ss)
+     - loop bench, tt with the bias before its redraw, and ss in the sign-off run (schematic)
    * - oscillator with taps
      - 3.42 mW
      - dco_stage cell bench, tt, 6.52 GHz

@@ -365,13 +365,20 @@ moves every reference edge after the release so that the first comparison is off
      - First error
      - Threshold
      - Run time
-   * - tt, N = 26
+   * - tt, N = 26, bias before its redraw
      - yes
      - 6
      - 3.648 mW
      - -15.7 ps
      - 1.65 ps
      - 34 minutes
+   * - tt, N = 26, sign-off run
+     - no
+     - none
+     - none
+     - -15.9 ps
+     - 2.35 ps
+     - 55 minutes
    * - ss, N = 26
      - yes
      - 5
@@ -387,7 +394,9 @@ moves every reference edge after the release so that the first comparison is off
      - 4.47 ps
      - 38 minutes
 
-The tt run is ``python3 -m benches.loop --corner tt``, the ss and ff runs ``signoff sim`` of the loop bench.
+The first tt run is ``python3 -m benches.loop --corner tt`` with the bias before its redraw, the second the
+sign-off run, and the ss and ff runs ``signoff sim`` of the loop bench. In the sign-off run at tt the error
+overshot to +16 ps in gear 1 and was back only to +7.4 ps at cycle 50.
 At ff the error overshot to +14.5 ps and was still +5.5 ps at cycle 50 with no threshold crossing. The first
 comparison lands 3 to 5 ps short of the -20 ps aimed for, probably through the detector's kickback on the
 divider edge, so the error is measured and not assumed.

@@ -33,22 +33,23 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
 | dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
-| lock_typical | locked | locked, settled in 6 cycles | loop bench, tt, N = 26, schematic |
-| lock_every_corner | locked | locked at tt and ss; not locked at ff within 50 cycles | loop bench, schematic |
-| power | at most 20 mW | 3.648 mW | loop bench, tt, schematic |
+| lock_typical | locked | not locked: +7.4 ps and no threshold crossing at cycle 50 (locked in 6 cycles with the earlier bias) | loop bench, tt, N = 26, schematic, sign-off run |
+| lock_every_corner | locked | locked at ss in 5 cycles; not locked at tt or ff within 50 cycles | loop bench, schematic |
+| power | at most 20 mW | not given in the sign-off run (not locked); 3.648 mW in lock with the earlier bias | loop bench, tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 8.03 to 8.42 MHz | model bench, tt, ss, ff |
 | tracking_peaking | at most 2 dB | 0.37 to 0.38 dB | model bench, tt, ss, ff |
 | lock_time | at most 5 us | 3.26 us (tt), 2.85 us (ss), 2.89 us (ff) | model bench |
 | lock_held | no loss of lock | 0 events in 512 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.33 to 0.71%, seed 1 | corrector bench, tt, ss, ff, schematic, outside sign-off |
-| dcc_no_false_flag | no flag in range | none raised, seed 1 | corrector bench, tt, ss, ff, outside sign-off |
-| dcc_flags_out_of_range | both ends flagged | not run on the final tuner | corrector bench |
+| dcc_pulse_width | at most 2% of the period | 0.01 to 0.75% over 4 seeds at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
+| dcc_no_false_flag | no flag in range | none at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
+| dcc_flags_out_of_range | both ends flagged | no flag: 20% and 80% lie inside the tuner's reach at tt and ff | corrector bench, sign-off run |
 | model_agreement | at most 20% | not printed: the model drifted from the transistor loop's start | loop bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
-The loop locks on transistors at tt and ss from preset codes and a -20 ps start; at ff it does not yet. The
+The loop locks on transistors at ss from preset codes and a -20 ps start; at tt (since the bias was redrawn) and ff
+it overshoots and is still settling at cycle 50. The
 transistor loop takes 34 to 38 minutes a corner, over the 30 minutes past which the specification's two-run
 form serves, and that form is not built. The datasheet (`doc/datasheet.rst`) gives every block's figures,
 `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
