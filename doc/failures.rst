@@ -262,3 +262,20 @@ Corrector benches without an operating point at -40 C
 -----------------------------------------------------
 The corrector bench and the tuner bench found no operating point at ss/-40 C. The corrector bench ramps its supply
 from zero, and the tuner bench carries node shunts.
+
+Loop at tt overshooting after the bias redraw
+---------------------------------------------
+With the redrawn bias the presets at tt moved from fine 31 to 26, and in the sign-off run the loop went from
+-15.9 ps through +16 ps in gear 1 (kp 0.5, ki 0.0625 fine units) and came back only to +7.4 ps by cycle 50, with no
+threshold crossing (loop bench, tt). The same gains had locked in 6 cycles from fine 31. Gear 1's integral term
+over-corrects during pull-in and the proportional term returns the residual slowly; the same pattern showed at ss
+in an earlier run (+8 to +12 ps from cycle 10 to 32). This is open: the start gear's kp/ki ratio or a gear step
+during the run must be chosen from the measured step and latency.
+
+Corrector out-of-range cases inside the reach
+---------------------------------------------
+The corrector bench's out-of-range cases feed 20% and 80% duty, but with the range legs the tuner reaches both at tt
+and ff, so both were calibrated (0.54% and 0.28% of the period at ff) and no flag was raised (sign-off run). At ss
+the bench failed, because one calibration left clk_out with too few edges to read, as when the ss tuner stops the
+clock at its high N codes. Both are open: the out-of-range inputs must lie beyond the reach of every corner, and the
+ss tuner must never stop the clock.
