@@ -104,15 +104,13 @@ struct Bench {
   int n_div() const { return 2 * (11 + top->nsel); }
   double fine_level() const { return top->integ / 32768.0; }
 
+  // each side's range leg is worth 64 fine codes of that side, as in the tuner cell
   double duty_out() const {
-    const double step_n = (top->tuner_range & 1) ? 0.003 : 0.0015;
-    const double step_p = (top->tuner_range & 2) ? 0.003 : 0.0015;
-    return duty_in + top->tn * step_n - top->tp * step_p;
+    const int n_codes = top->tn + ((top->tuner_range & 1) ? 64 : 0);
+    const int p_codes = top->tp + ((top->tuner_range & 2) ? 64 : 0);
+    return duty_in + (n_codes - p_codes) * duty_step();
   }
-  double duty_step() const {
-    const int side = top->tn ? 1 : top->tp ? 2 : 0;
-    return (top->tuner_range & side) ? 0.003 : 0.0015;
-  }
+  double duty_step() const { return 0.0015; }
 
   void eval_div(int level) {
     if (top->div != level) {
