@@ -411,7 +411,7 @@ and pulls vbp to 342 mV by 9 ns, and after a 6-cycle bypass it is still 163 mV a
 Bench run times
 ---------------
 
-Measured on the 8-core machine while other runs shared it, one ngspice thread a run.
+Measured on the 8-core machine, one ngspice thread a run; single runs were made while other runs shared it.
 
 .. list-table::
    :header-rows: 1
@@ -451,3 +451,14 @@ Measured on the 8-core machine while other runs shared it, one ngspice thread a 
      - 13 to 22 s
      - 2 minutes
      - under 1
+   * - tests with the cell benches (counter and divider cell tests about 9 minutes each)
+     - 1
+     - 10.8 minutes wall, 8 workers
+     - 10 core-minutes
+     - about 40
+
+The whole CI run took 88 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 511 core-minutes):
+10.8 minutes of tests and 77 minutes of sign-off. The transistor loop at ff, whose second pass started last, ended
+the run, and the corrector calibrations took 12 to 13 minutes each beside it. Both are over the plan's targets,
+so the run is over the 60-minute budget (pending ``ci_budget`` and ``loop_two_run_form``).
+
