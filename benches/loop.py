@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import shutil
 import subprocess
 import sys
 import time
@@ -9,13 +10,17 @@ from dataclasses import replace
 
 import numpy as np
 
-from iwadcc import corners, lock, loopdeck, spice
+from benches.model import presets as fitted_presets
+from iwadcc import corners, fit as blockfit, lock, loopdeck, modeldeck, spice
 
 T_REF = 4e-9
 # the models' bridges resolve edges to one time step, the transistors need 50 steps a cycle
 MODEL_STEP = 1e-12
 MAX_STEP = 3e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
+
+# transistor cycles of the two-run form, started in lock
+LOCKED_CYCLES = 10
 
 # open-loop segments read at least three periods of the slowest code
 SEGMENT = 1.0e-9
@@ -221,28 +226,10 @@ def analyse(folder, run, cycles, k_dco, transistor):
     return result, power, details
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    corners.add_arguments(parser)
-    parser.add_argument("--models", default="", help="blocks run as models: " + ", ".join(loopdeck.BLOCKS))
-    parser.add_argument("--cycles", type=int, default=50, help="comparisons judged after the first")
-    parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
-    parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
-    parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
-    parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
-    args = parser.parse_args(argv)
-
-    corner = corners.resolve(args)
-    models = {name for name in args.models.split(",") if name}
-    unknown = models - set(loopdeck.BLOCKS)
-    if unknown:
-        parser.error(f"unknown block {', '.join(sorted(unknown))}: choose from {', '.join(loopdeck.BLOCKS)}")
-    transistor = frozenset(set(loopdeck.BLOCKS) - models)
-    folder = spice.run_folder(args.folder, f"{corner['name']}_n{corner['params']['n_div']:g}")
-    loopdeck.remove_outputs(folder, ["loop_summary.json"])
+def whole_loop(args, corner, folder, transistor):
+    """The whole loop from preset codes, judged over ARGS.CYCLES comparisons."""
     began = time.time()
     timing = {}
-
     if "dco" not in transistor:
         subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
     setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor, bias_cycles=args.bias_cycles,
@@ -256,38 +243,147 @@ def main(argv=None):
     timing["presets_s"] = time.time() - began
     setup.coarse, setup.fine = coarse, fine
     predicted = table.get(f"{coarse},{fine}") or table[f"{coarse},16"] + k_dco * (fine - 16)
-    setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear)
-    setup.cosim = loopdeck.build_library(folder, setup.parameters())
-
-    mark = time.time()
-    found = first_pass(folder, setup)
-    first_reading = 1 / found["osc_period"]
-    corrected = corrected_fine(setup.fine, first_reading, target, k_dco)
-    if corrected != setup.fine:
-        setup.fine = fine = corrected
-        setup.cosim = loopdeck.build_library(folder, setup.parameters())
-        found = first_pass(folder, setup)
-    anchor, div_edge = place_reference(setup, found, args.error_ps * 1e-12)
-    timing["first_pass_s"] = time.time() - mark
-
-    mark = time.time()
-    run = replace(setup, anchor=anchor, stop=anchor + (args.cycles + 1.5) * T_REF, record="loop.txt")
-    loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="loop", record=run.record)
-    timing["second_pass_s"] = time.time() - mark
-    data = spice.load_wrdata(folder / run.record)
-    check_repeat(found["div_edges"], _crossing(data, "v(div)", corner["vdd"] / 2, found["released"], "divider"), anchor)
+    setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, args.error_ps * 1e-12, args.cycles, "loop")
+    timing.update(timing_runs)
     result, power, details = analyse(folder, run, args.cycles, k_dco, transistor)
-
     details.update(result)
     details.update(timing)
     details.update({
-        "corner": corner["name"], "n_div": setup.n_div, "transistor": sorted(transistor),
-        "coarse": coarse, "fine": fine, "oscillator_hz": table, "gains": vars(setup.gains),
-        "bias_cycles": setup.bias_cycles, "release_ns": found["released"] * 1e9,
-        "first_pass_period_ps": found["osc_period"] * 1e12, "preset_hz": 1 / found["osc_period"],
-        "preset_predicted_hz": predicted, "first_reading_hz": first_reading,
-        "aligned_div_edge_ns": div_edge * 1e9, "anchor_ns": anchor * 1e9,
-        "bench_s": time.time() - began, "devices": loopdeck.device_count(folder / "loop.sp"),
+        "form": "whole", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
+        "oscillator_hz": table, "preset_predicted_hz": predicted,
+    })
+    return result, power, details, run, found
+
+
+def placed_run(folder, setup, target, k_dco, error, cycles, record):
+    """The two passes: the first finds the divider edges after the release (and corrects the fine
+    preset once from its own reading of the ring), the second moves the reference so that the
+    first comparison is off by ERROR and runs CYCLES comparisons on."""
+    timing = {}
+    mark = time.time()
+    setup.cosim = loopdeck.build_library(folder, setup.parameters())
+    found = first_pass(folder, setup)
+    corrected = corrected_fine(setup.fine, 1 / found["osc_period"], target, k_dco)
+    if corrected != setup.fine:
+        setup.fine = corrected
+        setup.cosim = loopdeck.build_library(folder, setup.parameters())
+        found = first_pass(folder, setup)
+    anchor, div_edge = place_reference(setup, found, error)
+    timing["first_pass_s"] = time.time() - mark
+
+    mark = time.time()
+    run = replace(setup, anchor=anchor, stop=anchor + (cycles + 1.5) * T_REF, record=f"{record}.txt")
+    loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name=record, record=run.record)
+    timing["second_pass_s"] = time.time() - mark
+    data = spice.load_wrdata(folder / run.record)
+    check_repeat(found["div_edges"], _crossing(data, "v(div)", run.corner["vdd"] / 2, found["released"], "divider"),
+                 anchor)
+    found["aligned_div_edge"] = div_edge
+    return run, found, timing
+
+
+def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias_cycles):
+    """The settling run of the two-run form: the loop of fitted models from the presets and a
+    phase error, judged as the whole loop is judged."""
+    k_dco = fit.fine_step(coarse, fine)
+    logic = folder / "logic.so"
+    shutil.copy(loopdeck.COSIM, logic)
+    setup = modeldeck.setup_for(corner, fit, coarse, fine, gains, cosim=logic, bias_cycles=bias_cycles,
+                                probes=(*modeldeck.ModelSetup.probes, "osc"))
+    errors, data, run = modeldeck.step_response(setup, error, cycles, folder)
+    ref_edges, _ = modeldeck.phase_errors(data, run, run.anchor_edge)
+    ref_edges = ref_edges[:cycles]
+    vdd = corner["vdd"]
+    div_edges = modeldeck.edges(data, run, "div")
+    div_edges = div_edges[(div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
+    counts = lock.oscillator_counts(div_edges, modeldeck.edges(data, run, "osc"))
+    t = data["time"]
+    _, delays = lock.code_steps(t, data["v(code)"], ref_edges, T_REF)
+    threshold = lock.detector_threshold(t, data["v(early)"], vdd / 2, ref_edges, errors, T_REF)
+    latency = lock.latency(t, data["v(early)"], vdd / 2, ref_edges, errors, delays, T_REF, threshold)
+    kp, ki = gains.gear(gains.start_gear)
+    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, run.n_div / T_REF)
+    result = lock.verdict(errors, counts, run.n_div, bound, threshold, T_REF)
+    result.update({"errors_ps": [round(e * 1e12, 3) for e in errors], "latency_cycles": latency,
+                   "detector_threshold_ps": threshold * 1e12, "bound_ps": bound * 1e12, "k_dco_hz": k_dco})
+    return result
+
+
+def two_run(args, corner, folder):
+    """Settling with the fitted models, then LOCKED_CYCLES on transistors started in lock."""
+    began = time.time()
+    timing = {}
+    target = int(corner["params"]["n_div"]) / T_REF
+    fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
+    fit.save(folder / "fit.json")
+    coarse, fine = fitted_presets(fit, target)
+    k_dco = fit.fine_step(coarse, fine)
+    gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
+    timing["fit_s"] = time.time() - began
+
+    mark = time.time()
+    settling = settling_model(corner, folder, fit, coarse, fine, gains, args.error_ps * 1e-12, args.cycles,
+                              args.bias_cycles)
+    timing["settling_s"] = time.time() - mark
+
+    # the transistor run starts at the codes the fit gives and with the first comparison on the
+    # detector offset that the fit measured, which is where the settled loop sits
+    transistor = frozenset(loopdeck.BLOCKS)
+    setup = loopdeck.LoopSetup(corner=corner, coarse=coarse, fine=fine, transistor=transistor,
+                               bias_cycles=args.bias_cycles, max_step=MAX_STEP, gains=gains)
+    setup.bias_voltage = loopdeck.bias_point(corner, folder)
+    # one comparison more than the cycles judged, so that the last ten divider periods are counted
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, LOCKED_CYCLES + 1, "locked")
+    timing.update(timing_runs)
+    in_lock, power, details = analyse(folder, run, LOCKED_CYCLES + 1, k_dco, transistor)
+
+    locked = int(settling["locked"] and in_lock["locked"])
+    result = {"locked": locked, "settle_cycles": settling["settle_cycles"]}
+    details.update(timing)
+    details.update({
+        "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
+        "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
+        "locked": locked, "settle_cycles": settling["settle_cycles"],
+    })
+    return result, power, details, run, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    corners.add_arguments(parser)
+    parser.add_argument("--form", choices=("whole", "two-run"), default="whole",
+                        help="whole transistor loop, or fitted settling plus ten transistor cycles in lock")
+    parser.add_argument("--models", default="", help="blocks run as models: " + ", ".join(loopdeck.BLOCKS))
+    parser.add_argument("--cycles", type=int, default=50, help="comparisons judged after the first")
+    parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
+    parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
+    parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
+    parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
+    args = parser.parse_args(argv)
+
+    corner = corners.resolve(args)
+    models = {name for name in args.models.split(",") if name}
+    unknown = models - set(loopdeck.BLOCKS)
+    if unknown:
+        parser.error(f"unknown block {', '.join(sorted(unknown))}: choose from {', '.join(loopdeck.BLOCKS)}")
+    if models and args.form == "two-run":
+        parser.error("the two-run form chooses its own models")
+    transistor = frozenset(set(loopdeck.BLOCKS) - models)
+    folder = spice.run_folder(args.folder, f"{corner['name']}_n{corner['params']['n_div']:g}")
+    loopdeck.remove_outputs(folder, ["loop_summary.json"])
+    began = time.time()
+
+    if args.form == "whole":
+        result, power, details, run, found = whole_loop(args, corner, folder, transistor)
+    else:
+        result, power, details, run, found = two_run(args, corner, folder)
+    details.update({
+        "corner": corner["name"], "n_div": run.n_div, "gains": vars(run.gains), "bias_cycles": run.bias_cycles,
+        "release_ns": found["released"] * 1e9, "first_pass_period_ps": found["osc_period"] * 1e12,
+        "preset_hz": 1 / found["osc_period"], "aligned_div_edge_ns": found["aligned_div_edge"] * 1e9,
+        "anchor_ns": run.anchor * 1e9, "bench_s": time.time() - began,
+        "devices": loopdeck.device_count(folder / run.record.replace(".txt", ".sp")),
     })
     (folder / "loop_summary.json").write_text(json.dumps(details, indent=1))
 
@@ -296,9 +392,20 @@ def main(argv=None):
         print(f"settle_cycles = {result['settle_cycles']}")
         if power is not None:
             print(f"power_mw = {power * 1e3:.4f}")
-    print(f"loop: initial error {details['initial_error_ps']:.2f} ps, latency {details['latency_cycles']:.2f} cycles, "
-          f"threshold {details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, "
-          f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s", file=sys.stderr)
+    if args.form == "whole":
+        print(f"loop: initial error {details['initial_error_ps']:.2f} ps, latency {details['latency_cycles']:.2f} "
+              f"cycles, threshold {details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, "
+              f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s",
+              file=sys.stderr)
+    else:
+        settling, in_lock = details["settling"], details["in_lock"]
+        print(f"loop, settling run (fitted models): locked {settling['locked']}, settled in "
+              f"{settling['settle_cycles']} cycles, bound {settling['bound_ps']:.2f} ps, frequency error "
+              f"{settling['frequency_error_hz'] / 1e6:.3f} MHz", file=sys.stderr)
+        print(f"loop, {LOCKED_CYCLES} cycles on transistors from lock: locked {in_lock['locked']}, counted "
+              f"{in_lock['counted']}, {in_lock['crossings']} threshold crossings, first error "
+              f"{details['initial_error_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, frequency error "
+              f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s", file=sys.stderr)
     return 0
 
 

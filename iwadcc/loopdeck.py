@@ -1,7 +1,7 @@
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import spice
@@ -53,6 +53,13 @@ NSEL = {22: 0, 24: 1, 26: 2}
 DIVIDER_HOLD = 4
 
 
+# The transistor run is judged over 10 cycles and is too short for the ladder's later gears, so
+# it holds its start gear. That gear's integral limit cycle (kp/ki of 8) takes 12 to 16 cycles
+# with the sigma-delta, so the run holds it with half the integral gain, which brings the cycle
+# inside the judged window.
+HELD_KI_SHIFT = 1
+
+
 @dataclass
 class Gains:
     """Register values: each gain is {mantissa[7:4], shift[3:0]} in fine-code units."""
@@ -81,10 +88,20 @@ class Gains:
         """Gains scaled by the fine step: the acquisition kp moves the oscillator by ACQUISITION_HZ,
         ki is a quarter of kp there, and the tracking gear sits five steps down the ladder."""
         kp = acquisition_hz / k_dco
-        if start_gear is None:
-            start_gear = start_gear_for(k_dco)
-        return cls(kp_acq=cls.register(kp), ki_acq=cls.register(kp / 4), kp_trk=cls.register(kp / 32),
-                   ki_trk=cls.register(kp / 4 ** 6), start_gear=start_gear, n_gears=n_gears)
+        gains = cls(kp_acq=cls.register(kp), ki_acq=cls.register(kp / 4), kp_trk=cls.register(kp / 32),
+                    ki_trk=cls.register(kp / 4 ** 6), n_gears=n_gears)
+        gains.start_gear = start_gear_for(gains, k_dco) if start_gear is None else start_gear
+        return gains
+
+    def held(self, ki_shift_extra=HELD_KI_SHIFT):
+        """The start gear as the last gear of a shorter ladder, with its integral gain shifted down
+        by KI_SHIFT_EXTRA: the tracking registers take these gains, so the logic stays there."""
+        g = self.start_gear
+        kp_shift, ki_shift = (self.kp_acq & 0xF) + g, (self.ki_acq & 0xF) + 2 * g + ki_shift_extra
+        if kp_shift > 15 or ki_shift > 15:
+            raise ValueError(f"gear {g} can't be held: its shift passes 15")
+        return replace(self, kp_trk=(self.kp_acq & 0xF0) | kp_shift, ki_trk=(self.ki_acq & 0xF0) | ki_shift,
+                       n_gears=g + 1)
 
     def gear(self, g):
         """kp and ki of gear G in fine units, as the logic forms them."""
@@ -97,11 +114,19 @@ class Gains:
         return (self.kp_acq >> 4) * 2.0 ** -kp_shift, (self.ki_acq >> 4) * 2.0 ** -ki_shift
 
 
-def start_gear_for(k_dco):
-    """Gear 2 settles a 20 ps error within 40 cycles only up to a 3.6 MHz step; above it gear 1 does."""
+# A 20 ps start error with up to 2 MHz of preset error settles inside 30 cycles from a 2.25 MHz
+# proportional step. A smaller step lets the integrator carry the preset error past the threshold.
+START_STEP_HZ = 2.5e6
+
+
+def start_gear_for(gains, k_dco, step_hz=START_STEP_HZ):
+    """The first gear whose proportional step moves the oscillator by at most STEP_HZ."""
     if not k_dco > 0:
         raise ValueError("the fine step must be positive")
-    return 2 if k_dco < 3.6e6 else 1
+    for g in range(max(gains.n_gears, 1)):
+        if gains.gear(g)[0] * k_dco <= step_hz:
+            return g
+    raise ValueError(f"no gear moves the oscillator by {step_hz / 1e6:.2f} MHz or less")
 
 
 @dataclass

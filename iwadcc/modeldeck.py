@@ -85,6 +85,7 @@ class ModelSetup:
     fine_per_count: int = 0x50
     stop_on_lock: bool = False
     hold_after_lock: float = 0.0
+    probes: tuple = ("refo", "div", "early", "code", "coarse", "lock", "div_rst_n")
 
     @property
     def n_div(self):
@@ -211,9 +212,6 @@ def instance_lines(setup):
     return lines
 
 
-PROBES = ["refo", "div", "early", "code", "coarse", "lock", "div_rst_n"]
-
-
 def deck(setup):
     fit = setup.fit
     vdd = setup.corner["vdd"]
@@ -235,7 +233,7 @@ def deck(setup):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        "save " + " ".join(f"v({n})" for n in PROBES),
+        "save " + " ".join(f"v({n})" for n in setup.probes),
     ]
     if setup.stop_on_lock:
         lines.append(f"stop when v(lock) > {vdd / 2:g}")
@@ -252,7 +250,7 @@ def deck(setup):
             "end",
         ]
     lines += [
-        f"wrdata {setup.record} " + " ".join(f"v({n})" for n in PROBES),
+        f"wrdata {setup.record} " + " ".join(f"v({n})" for n in setup.probes),
         f"echo {loopdeck.DONE}",
         "quit",
         ".endc",

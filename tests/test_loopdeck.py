@@ -41,13 +41,16 @@ def test_gains_scale_with_the_fine_step():
 
 
 def test_start_gear_follows_the_fine_step():
-    assert loopdeck.start_gear_for(3.0e6) == 2
-    assert loopdeck.start_gear_for(3.6e6) == 1
-    assert loopdeck.start_gear_for(6.3e6) == 1
-    assert loopdeck.Gains.for_fine_step(4.3e6).start_gear == 1
+    for step in (2.25e6, 3.0e6, 4.4e6, 6.3e6):
+        assert loopdeck.Gains.for_fine_step(step).start_gear == 1
+    strong = loopdeck.Gains(kp_acq=0x40, ki_acq=0x12)
+    assert loopdeck.start_gear_for(strong, 3e6) == 3
+    assert loopdeck.start_gear_for(strong, 6e6) == 4
     assert loopdeck.Gains.for_fine_step(4.3e6, start_gear=3).start_gear == 3
     with pytest.raises(ValueError):
-        loopdeck.start_gear_for(0.0)
+        loopdeck.start_gear_for(strong, 0.0)
+    with pytest.raises(ValueError):
+        loopdeck.start_gear_for(strong, 1e9)
 
 
 def test_every_digital_delay_is_set_in_picoseconds():
@@ -345,3 +348,16 @@ def test_gear_past_the_last_shift_takes_the_tracking_gains():
     assert gains.gear(1) == (3 / 2 ** 15, 3 / 2 ** 13)
     assert gains.gear(2) == (1 / 2 ** 5, 1 / 2 ** 12)
     assert gains.gear(3) == gains.gear(5)
+
+
+def test_held_gear_is_the_last_of_a_shorter_ladder():
+    gains = loopdeck.Gains.for_fine_step(4.4e6)
+    kp, ki = gains.gear(gains.start_gear)
+    held = gains.held()
+    assert held.n_gears == gains.start_gear + 1
+    for g in range(held.start_gear, held.start_gear + 3):
+        assert held.gear(g) == (kp, ki / 2)
+    assert gains.held(0).gear(held.start_gear) == (kp, ki)
+    assert held.gear(0) == gains.gear(0)
+    with pytest.raises(ValueError):
+        loopdeck.Gains(kp_acq=0x1F, ki_acq=0x1E, start_gear=1).held()

@@ -55,7 +55,10 @@ and fine codes follow their presets and the divider is held in reset.
    With the search skipped the loop starts from the presets in the same way.
 3. Acquisition and gear ladder. The loop runs in the start gear. A cycle is quiet while the
    current run of equal decisions is at most `RUN_LIMIT` = 9 long (2D+3 for a loop latency D of
-   3 cycles). After 16 quiet cycles the ladder steps down one gear. Runs continue across a gear
+   3 cycles). After 16 quiet cycles with at least 4 changes of decision among them the ladder
+   steps down one gear. A slew through the threshold gives two runs of up to 9 with one change
+   between them, and a step there would leave the overshoot to a quarter of the integral gain
+   (seen on the transistor loop at tt, where the error then stayed near +12 ps for 40 cycles). Runs continue across a gear
    step, so a long run cut by the step still clears the count.
 4. Band walk. Below the tracking gear, an integrator held at fine 0 or 63 for 16 cycles steps
    the coarse code one band that way. So does a drift of two divider counts from the reference
