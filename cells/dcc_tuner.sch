@@ -35,15 +35,15 @@ C {devices/capa.sym} 0 -360 0 0 {name=Csh value=\{4f*cap_scale\} m=1}
 C {devices/lab_pin.sym} 0 -390 0 0 {name=l5 lab=ac}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l6 lab=vss}
 T {4f: with the quantizer input, sets the swing at ac} 20 -370 0 0 0.2 0.2 {}
-C {devices/res.sym} 600 -600 0 0 {name=R1 value=\{17.6k*res_scale\} m=1}
+C {devices/res.sym} 600 -600 0 0 {name=R1 value=\{16.74k*res_scale\} m=1}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l8 lab=ac}
-T {R1 17.6k, R2 14.7k: 8k at ac, DC at 0.455 vdd where the quantizer slices a 50% clock at 50%} 620 -610 0 0 0.2 0.2 {}
-C {devices/res.sym} 600 -480 0 0 {name=R2 value=\{14.7k*res_scale\} m=1}
+T {R1 16.74k, R2 15.33k: 8k at ac, DC at 0.478 vdd, where the slicer cuts a 50% clock at 50% at tt, ss and ff} 620 -610 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 -480 0 0 {name=R2 value=\{15.33k*res_scale\} m=1}
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l9 lab=ac}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l10 lab=vss}
-T {fine legs: binary series resistors from 4Meg; the step is largest at ss, 6.5 GHz, where it must not stop the clock within the fine range} 1400 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 1400 -660 0 0 {name=Rn5 value=\{125k*res_scale\} m=1}
+T {fine legs: binary series resistors from 3.2Meg; the step is largest at ss, 6.5 GHz, and full scale with the range leg must still reach a 40% or 60% input at ff, 5.5 GHz} 1400 -760 0 0 0.3 0.3 {}
+C {devices/res.sym} 1400 -660 0 0 {name=Rn5 value=\{100k*res_scale\} m=1}
 C {devices/lab_pin.sym} 1400 -690 0 0 {name=l11 lab=ac}
 C {devices/lab_pin.sym} 1400 -630 0 0 {name=l12 lab=ns5}
 T {weight 32} 1420 -670 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1420 -320 0 0 {name=l29 lab=gn5}
 C {devices/lab_pin.sym} 1380 -290 0 0 {name=l30 lab=tb5}
 C {devices/lab_pin.sym} 1420 -260 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1440 -290 0 0 {name=l32 lab=vss}
-C {devices/res.sym} 1400 -60 0 0 {name=Rp5 value=\{125k*res_scale\} m=1}
+C {devices/res.sym} 1400 -60 0 0 {name=Rp5 value=\{100k*res_scale\} m=1}
 C {devices/lab_pin.sym} 1400 -90 0 0 {name=l33 lab=ac}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l34 lab=ps5}
 T {weight 32} 1420 -70 0 0 0.2 0.2 {}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1220 280 0 0 {name=l43 lab=gp5}
 C {devices/lab_pin.sym} 1180 310 0 0 {name=l44 lab=tp5}
 C {devices/lab_pin.sym} 1220 340 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1240 310 0 0 {name=l46 lab=vss}
-C {devices/res.sym} 2000 -660 0 0 {name=Rn4 value=\{250k*res_scale\} m=1}
+C {devices/res.sym} 2000 -660 0 0 {name=Rn4 value=\{200k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2000 -690 0 0 {name=l47 lab=ac}
 C {devices/lab_pin.sym} 2000 -630 0 0 {name=l48 lab=ns4}
 T {weight 16} 2020 -670 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2020 -320 0 0 {name=l65 lab=gn4}
 C {devices/lab_pin.sym} 1980 -290 0 0 {name=l66 lab=tb4}
 C {devices/lab_pin.sym} 2020 -260 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2040 -290 0 0 {name=l68 lab=vss}
-C {devices/res.sym} 2000 -60 0 0 {name=Rp4 value=\{250k*res_scale\} m=1}
+C {devices/res.sym} 2000 -60 0 0 {name=Rp4 value=\{200k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2000 -90 0 0 {name=l69 lab=ac}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l70 lab=ps4}
 T {weight 16} 2020 -70 0 0 0.2 0.2 {}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1820 280 0 0 {name=l79 lab=gp4}
 C {devices/lab_pin.sym} 1780 310 0 0 {name=l80 lab=tp4}
 C {devices/lab_pin.sym} 1820 340 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1840 310 0 0 {name=l82 lab=vss}
-C {devices/res.sym} 2600 -660 0 0 {name=Rn3 value=\{500k*res_scale\} m=1}
+C {devices/res.sym} 2600 -660 0 0 {name=Rn3 value=\{400k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2600 -690 0 0 {name=l83 lab=ac}
 C {devices/lab_pin.sym} 2600 -630 0 0 {name=l84 lab=ns3}
 T {weight 8} 2620 -670 0 0 0.2 0.2 {}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2620 -320 0 0 {name=l101 lab=gn3}
 C {devices/lab_pin.sym} 2580 -290 0 0 {name=l102 lab=tb3}
 C {devices/lab_pin.sym} 2620 -260 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 2640 -290 0 0 {name=l104 lab=vss}
-C {devices/res.sym} 2600 -60 0 0 {name=Rp3 value=\{500k*res_scale\} m=1}
+C {devices/res.sym} 2600 -60 0 0 {name=Rp3 value=\{400k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2600 -90 0 0 {name=l105 lab=ac}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l106 lab=ps3}
 T {weight 8} 2620 -70 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2420 280 0 0 {name=l115 lab=gp3}
 C {devices/lab_pin.sym} 2380 310 0 0 {name=l116 lab=tp3}
 C {devices/lab_pin.sym} 2420 340 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 2440 310 0 0 {name=l118 lab=vss}
-C {devices/res.sym} 3200 -660 0 0 {name=Rn2 value=\{1Meg*res_scale\} m=1}
+C {devices/res.sym} 3200 -660 0 0 {name=Rn2 value=\{800k*res_scale\} m=1}
 C {devices/lab_pin.sym} 3200 -690 0 0 {name=l119 lab=ac}
 C {devices/lab_pin.sym} 3200 -630 0 0 {name=l120 lab=ns2}
 T {weight 4} 3220 -670 0 0 0.2 0.2 {}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 3220 -320 0 0 {name=l137 lab=gn2}
 C {devices/lab_pin.sym} 3180 -290 0 0 {name=l138 lab=tb2}
 C {devices/lab_pin.sym} 3220 -260 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 3240 -290 0 0 {name=l140 lab=vss}
-C {devices/res.sym} 3200 -60 0 0 {name=Rp2 value=\{1Meg*res_scale\} m=1}
+C {devices/res.sym} 3200 -60 0 0 {name=Rp2 value=\{800k*res_scale\} m=1}
 C {devices/lab_pin.sym} 3200 -90 0 0 {name=l141 lab=ac}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l142 lab=ps2}
 T {weight 4} 3220 -70 0 0 0.2 0.2 {}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 3020 280 0 0 {name=l151 lab=gp2}
 C {devices/lab_pin.sym} 2980 310 0 0 {name=l152 lab=tp2}
 C {devices/lab_pin.sym} 3020 340 0 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 3040 310 0 0 {name=l154 lab=vss}
-C {devices/res.sym} 3800 -660 0 0 {name=Rn1 value=\{2Meg*res_scale\} m=1}
+C {devices/res.sym} 3800 -660 0 0 {name=Rn1 value=\{1.6Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3800 -690 0 0 {name=l155 lab=ac}
 C {devices/lab_pin.sym} 3800 -630 0 0 {name=l156 lab=ns1}
 T {weight 2} 3820 -670 0 0 0.2 0.2 {}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 3820 -320 0 0 {name=l173 lab=gn1}
 C {devices/lab_pin.sym} 3780 -290 0 0 {name=l174 lab=tb1}
 C {devices/lab_pin.sym} 3820 -260 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 3840 -290 0 0 {name=l176 lab=vss}
-C {devices/res.sym} 3800 -60 0 0 {name=Rp1 value=\{2Meg*res_scale\} m=1}
+C {devices/res.sym} 3800 -60 0 0 {name=Rp1 value=\{1.6Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 3800 -90 0 0 {name=l177 lab=ac}
 C {devices/lab_pin.sym} 3800 -30 0 0 {name=l178 lab=ps1}
 T {weight 2} 3820 -70 0 0 0.2 0.2 {}
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 3620 280 0 0 {name=l187 lab=gp1}
 C {devices/lab_pin.sym} 3580 310 0 0 {name=l188 lab=tp1}
 C {devices/lab_pin.sym} 3620 340 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 3640 310 0 0 {name=l190 lab=vss}
-C {devices/res.sym} 4400 -660 0 0 {name=Rn0 value=\{4Meg*res_scale\} m=1}
+C {devices/res.sym} 4400 -660 0 0 {name=Rn0 value=\{3.2Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 4400 -690 0 0 {name=l191 lab=ac}
 C {devices/lab_pin.sym} 4400 -630 0 0 {name=l192 lab=ns0}
 T {weight 1} 4420 -670 0 0 0.2 0.2 {}
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 4420 -320 0 0 {name=l209 lab=gn0}
 C {devices/lab_pin.sym} 4380 -290 0 0 {name=l210 lab=tb0}
 C {devices/lab_pin.sym} 4420 -260 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 4440 -290 0 0 {name=l212 lab=vss}
-C {devices/res.sym} 4400 -60 0 0 {name=Rp0 value=\{4Meg*res_scale\} m=1}
+C {devices/res.sym} 4400 -60 0 0 {name=Rp0 value=\{3.2Meg*res_scale\} m=1}
 C {devices/lab_pin.sym} 4400 -90 0 0 {name=l213 lab=ac}
 C {devices/lab_pin.sym} 4400 -30 0 0 {name=l214 lab=ps0}
 T {weight 1} 4420 -70 0 0 0.2 0.2 {}
@@ -362,10 +362,10 @@ C {devices/lab_pin.sym} 4180 310 0 0 {name=l224 lab=tp0}
 C {devices/lab_pin.sym} 4220 340 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 4240 310 0 0 {name=l226 lab=vss}
 T {range legs: each is worth 64 fine codes, so a side's range and code make one 7-bit scale} 5200 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{62.5k*res_scale\} m=1}
+C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{50k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -690 0 0 {name=l227 lab=ac}
 C {devices/lab_pin.sym} 5200 -630 0 0 {name=l228 lab=nsr}
-T {4Meg / 64} 5220 -670 0 0 0.2 0.2 {}
+T {3.2Meg / 64} 5220 -670 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5200 -560 0 0 {name=Nrn model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 5220 -590 0 0 {name=l229 lab=nsr}
 C {devices/lab_pin.sym} 5180 -560 0 0 {name=l230 lab=gnr}
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 5220 -320 0 0 {name=l245 lab=gnr}
 C {devices/lab_pin.sym} 5180 -290 0 0 {name=l246 lab=rnb}
 C {devices/lab_pin.sym} 5220 -260 0 0 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 5240 -290 0 0 {name=l248 lab=vss}
-C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{62.5k*res_scale\} m=1}
+C {devices/res.sym} 5200 -60 0 0 {name=Rrp value=\{50k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -90 0 0 {name=l249 lab=ac}
 C {devices/lab_pin.sym} 5200 -30 0 0 {name=l250 lab=psr}
 T {as the N side} 5220 -70 0 0 0.2 0.2 {}
@@ -415,13 +415,30 @@ C {devices/lab_pin.sym} 5020 280 0 0 {name=l259 lab=gpr}
 C {devices/lab_pin.sym} 4980 310 0 0 {name=l260 lab=rp}
 C {devices/lab_pin.sym} 5020 340 0 0 {name=l261 lab=vss}
 C {devices/lab_pin.sym} 5040 310 0 0 {name=l262 lab=vss}
-C {sym/NAND2xp5_ASAP7_75t_R.sym} 0 400 0 0 {name=Xq1}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l263 lab=vss}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l264 lab=vdd}
-C {devices/lab_pin.sym} -40 390 0 0 {name=l265 lab=ac}
-C {devices/lab_pin.sym} -40 410 0 0 {name=l266 lab=en}
-C {devices/lab_pin.sym} 40 400 0 0 {name=l267 lab=q1}
-T {NAND2xp5: slices ac; en low holds q1 high and stops the chain} 60 390 0 0 0.2 0.2 {}
+T {slicer: a NAND of lvt devices cuts ac; en low holds q1 high and stops the chain} -600 240 0 0 0.3 0.3 {}
+T {the kit's rvt NAND2xp5 was too slow here at ss, -40 C: ac swings only 0.24 to 0.68 vdd at 6.5 GHz, so its devices never turned off, q1 took 35 ps to rise and codes near full scale stopped the clock} -600 270 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -400 400 0 0 {name=Nq1a model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -380 370 0 0 {name=l388 lab=q1}
+C {devices/lab_pin.sym} -420 400 0 0 {name=l389 lab=ac}
+C {devices/lab_pin.sym} -380 430 0 0 {name=l390 lab=vdd}
+C {devices/lab_pin.sym} -360 400 0 0 {name=l391 lab=vdd}
+T {2 fins against a 3-fin stack: with R1 and R2, cuts at 50% at every corner} -340 390 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -200 400 0 0 {name=Nq1b model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -180 370 0 0 {name=l392 lab=q1}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l393 lab=en}
+C {devices/lab_pin.sym} -180 430 0 0 {name=l394 lab=vdd}
+C {devices/lab_pin.sym} -160 400 0 0 {name=l395 lab=vdd}
+C {sym/nfet.sym} -400 520 0 0 {name=Nq1c model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} -380 490 0 0 {name=l396 lab=q1}
+C {devices/lab_pin.sym} -420 520 0 0 {name=l397 lab=ac}
+C {devices/lab_pin.sym} -380 550 0 0 {name=l398 lab=q1s}
+C {devices/lab_pin.sym} -360 520 0 0 {name=l399 lab=vss}
+T {3 fins: see above} -340 510 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -200 520 0 0 {name=Nq1d model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} -180 490 0 0 {name=l400 lab=q1s}
+C {devices/lab_pin.sym} -220 520 0 0 {name=l401 lab=en}
+C {devices/lab_pin.sym} -180 550 0 0 {name=l402 lab=vss}
+C {devices/lab_pin.sym} -160 520 0 0 {name=l403 lab=vss}
 C {sym/INVx1_ASAP7_75t_R.sym} 0 500 0 0 {name=Xq2}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l268 lab=vss}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l269 lab=vdd}
@@ -603,3 +620,6 @@ C {devices/lab_pin.sym} -200 1230 0 0 {name=l385 lab=vss}
 C {devices/capa.sym} -100 1200 0 0 {name=Cw56 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} -100 1170 0 0 {name=l386 lab=tp5}
 C {devices/lab_pin.sym} -100 1230 0 0 {name=l387 lab=vss}
+C {devices/capa.sym} 0 1200 0 0 {name=Cw57 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l404 lab=q1s}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l405 lab=vss}

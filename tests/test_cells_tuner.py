@@ -1,8 +1,6 @@
 import subprocess
 import sys
 
-import pytest
-
 from iwadcc.corners import ROOT
 
 
@@ -12,8 +10,15 @@ def run_bench(*args):
     )
 
 
-@pytest.mark.parametrize("bench", [("benches.cells.dcc_tuner", "--quick"), ("benches.cells.outbuf",)])
-def test_cell_bench_passes_at_tt(bench):
-    result = run_bench(*bench)
+def test_tuner_quick_runs_every_code_at_tt():
+    result = run_bench("benches.cells.dcc_tuner", "--quick", "--folder", "dcc_tuner_test")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#"))
+    assert figures["codes_stopped"] == "0"
+    assert float(figures["duty_tn_range1_end_pct"]) > float(figures["duty_mid_pct"]) > float(figures["duty_tp_range1_end_pct"])
+
+
+def test_outbuf_bench_passes_at_tt():
+    result = run_bench("benches.cells.outbuf")
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.strip().splitlines()[-1] == "check = 1"
