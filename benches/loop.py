@@ -257,6 +257,22 @@ def whole_loop(args, corner, folder, transistor):
 
 
 def placed_run(folder, setup, target, k_dco, error, cycles, record):
+    """placed_passes with the KLU solver, and again whole with the sparse solver when ngspice stops
+    with a time step too small. KLU stopped one whole-loop run at ff at 49.78 ns, where the
+    sparse solver, or KLU at a 2.9 ps maximum step, ran through."""
+    try:
+        return placed_passes(folder, setup, target, k_dco, error, cycles, record)
+    except spice.SimulationError as failure:
+        if "timestep too small" not in str(failure).lower() or setup.solver != "klu":
+            raise
+        print(f"loop: {failure}; both passes again with the sparse solver", file=sys.stderr)
+        setup.solver = "sparse"
+        run, found, timing = placed_passes(folder, setup, target, k_dco, error, cycles, record)
+        timing["solver"] = "sparse after a KLU stop"
+        return run, found, timing
+
+
+def placed_passes(folder, setup, target, k_dco, error, cycles, record):
     """The two passes: the first finds the divider edges after the release (and corrects the fine
     preset once from its own reading of the ring), the second moves the reference so that the
     first comparison is off by ERROR and runs CYCLES comparisons on."""

@@ -380,7 +380,8 @@ Logic
 The logic runs on the buffered reference: a start-up sequencer with the bias bypass, a binary band search by
 divider count (8 settling cycles a trial, windows of 32 cycles for the first four bits and 128 for the last two,
 the last count error setting the starting fine code), the PI filter with a Q6.15 integrator and a dithered
-first-order sigma-delta, a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9) with kp
+first-order sigma-delta, a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9, and at least 4 changes of
+decision among them) with kp
 halved and ki quartered, lock after 32 quiet cycles in tracking, loss of lock from the fine code held at an end
 or a divider count drift of two since tracking began (read on the falling reference edge), the corrector's
 calibration, and the register port. The register map is in ``rtl/README.md``.
@@ -398,7 +399,7 @@ calibration, and the register port. The register map is in ``rtl/README.md``.
      - 25
      - logic bench
    * - slowest lock over a sweep of 168 targets
-     - 4.34 us
+     - 3.98 us
      - logic bench case search_sweep
    * - outputs unknown after reset
      - 0

@@ -266,11 +266,22 @@ from zero, and the tuner bench carries node shunts.
 Loop at tt overshooting after the bias redraw
 ---------------------------------------------
 With the redrawn bias the presets at tt moved from fine 31 to 26, and in the sign-off run the loop went from
--15.9 ps through +16 ps in gear 1 (kp 0.5, ki 0.0625 fine units) and came back only to +7.4 ps by cycle 50, with no
-threshold crossing (loop bench, tt). The same gains had locked in 6 cycles from fine 31. Gear 1's integral term
-over-corrects during pull-in and the proportional term returns the residual slowly; the same pattern showed at ss
-in an earlier run (+8 to +12 ps from cycle 10 to 32). This is open: the start gear's kp/ki ratio or a gear step
-during the run must be chosen from the measured step and latency.
+-15.9 ps through +16 ps and came back only to +7.4 ps by cycle 50, with no threshold crossing (loop bench, tt).
+The detector called every comparison from cycle 8 on late, yet the fine code rose by about 0.3 units in 40
+cycles where gear 1's ki of 0.0625 units would have moved it 2.5. The ladder had stepped to gear 2 in the middle
+of the slew: a cycle counted as quiet while the run of equal decisions was at most 9 long (2D+3 for the three
+cycles of latency assumed in the plan), so 8 early decisions followed by 8 late ones gave 16 quiet cycles, and
+the step left the overshoot to a quarter of the integral gain. The
+lock detector now also needs 4 changes of decision among its quiet cycles before a step, which a slew through
+the threshold never gives (logic bench, 25 cases passing; model bench lock_us 3.28 us at tt and 2.85 us at ss).
+
+The lock verdict's 10-cycle window then failed healthy runs of the models, because gear 1's integral limit cycle
+(kp/ki of 8) takes 12 to 16 cycles with the sigma-delta, and some windows held a single threshold crossing (2 of
+6 start errors at tt). The ladder's later gears are slower still. The transistor run therefore holds gear 1
+with half its integral gain (kp/ki of 16) through the tracking registers, and every one of 18 model runs at tt,
+ss and ff from -30 to +30 ps locked. At ff the measured 2.25 MHz fine step had chosen gear 2, whose proportional
+step of 1.1 MHz can't hold a preset 2 MHz off, so the start gear is now the first whose proportional step
+moves the oscillator by at most 2.5 MHz, which is gear 1 at every measured step.
 
 Corrector out-of-range cases inside the reach
 ---------------------------------------------

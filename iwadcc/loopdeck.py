@@ -156,6 +156,7 @@ class LoopSetup:
     source_resistance: float = 50.0
     stop: float = 300e-9
     max_step: float = 1e-12
+    solver: str = "klu"
     bridge_delay: float = 15e-12
     cosim: Path = COSIM
     dco_osdi: Path = DCO_OSDI
@@ -552,7 +553,7 @@ def deck(setup):
         "bcoarse coarse 0 v = (" + " + ".join(f"{1 << i}*v({n})" for i, n in enumerate(COARSE)) + ") / " + f"{vdd:g}",
         *initial_lines(setup),
         *setup.ic_lines,
-        ".options klu",
+        *([".options klu"] if setup.solver == "klu" else []),
         "",
         ".control",
         *([f"pre_osdi {setup.dco_osdi}"] if "dco" not in setup.transistor else []),

@@ -361,3 +361,8 @@ def test_held_gear_is_the_last_of_a_shorter_ladder():
     assert held.gear(0) == gains.gear(0)
     with pytest.raises(ValueError):
         loopdeck.Gains(kp_acq=0x1F, ki_acq=0x1E, start_gear=1).held()
+
+
+def test_solver_choice_reaches_the_deck():
+    assert ".options klu" in loopdeck.deck(setup()).splitlines()
+    assert ".options klu" not in loopdeck.deck(setup(solver="sparse")).splitlines()

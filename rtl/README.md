@@ -194,30 +194,30 @@ reached within 5 us of the enable unless its row says otherwise.
 
 | Case | What it checks | Result (logic bench, behavioural loop) |
 |---|---|---|
-| search_low_end | target at band 1.6 of 64, N = 22 | lock 2.95 us, band 2 |
-| search_high_end | target at band 61.4, N = 26 | lock 2.56 us, band 61 |
-| search_band_boundary | target half a band from the searched code | lock 3.06 us, band 31 |
-| band_walk | presets one band low, fine at 32 (bound 12 us) | lock 2.48 us in the right band |
+| search_low_end | target at band 1.6 of 64, N = 22 | lock 3.11 us, band 2 |
+| search_high_end | target at band 61.4, N = 26 | lock 2.47 us, band 61 |
+| search_band_boundary | target half a band from the searched code | lock 3.15 us, band 31 |
+| band_walk | presets one band low, fine at 32 (bound 12 us) | lock 2.59 us in the right band |
 | fine_near_end | settled fine 60 of 63, then a 1.3 MHz step in lock | band step to fine 12.7, lock held, fine moved 0.42 units |
-| fine_end_0p69 | target 0.69 of a step above the preset band's centre, then a 1.3 MHz step | lock 0.95 us at band 31 fine 16.9, held |
+| fine_end_0p69 | target 0.69 of a step above the preset band's centre, then a 1.3 MHz step | lock 0.96 us at band 31 fine 16.9, held |
 | target_0p9_step | target 0.9 of a step from band 30, 8 divider phases at the first release | slowest lock 3.82 us |
-| search_sweep | 168 runs: targets 0.9 of a step above bands 10.9 to 52.9, every N, 8 phases | all in the best band or next to it, slowest lock 4.34 us |
-| relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 2.90 us and 2.94 us |
-| ladder_fraction_0p02 | code fraction 0.02, with no jitter and with 1 ps | lock 0.87 us and 0.54 us |
+| search_sweep | 168 runs: targets 0.9 of a step above bands 10.9 to 52.9, every N, 8 phases | all in the best band or next to it, slowest lock 3.98 us |
+| relock_n_write | N written 24 to 26 and 26 to 22 in lock | relock 3.21 us and 2.97 us |
+| ladder_fraction_0p02 | code fraction 0.02, with no jitter and with 1 ps | lock 0.76 us and 0.63 us |
 | hold_2000 | random decisions, divider edge on the reference edge | 2000 cycles held, no loss of lock |
 | hold_100000 | as above | 100,000 cycles held, no loss of lock |
-| lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, divider reset, relock 0.80 us |
-| lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock 3.03 us in the next band |
-| supply_step_1mv | 13.4 MHz step in lock (about 1 mV) | loss of lock after 756 cycles, relock 0.61 us |
-| gear_shift_peak | ladder steps forced at limit-cycle peaks | 3 forced, lock 3.36 us, 2000 cycles held |
-| offset_500k | 500 kHz offset in tracking | peak phase error 38.8 ps, mean back to 0.0 ps |
+| lol_slip | one extra count, then two | one ignored, two seen after 172 cycles, divider reset, relock 0.68 us |
+| lol_fine_end | 45-step frequency offset in lock | loss of lock after 244 cycles, relock 3.08 us in the next band |
+| supply_step_1mv | 13.4 MHz step in lock (about 1 mV) | loss of lock after 916 cycles, relock 0.67 us |
+| gear_shift_peak | ladder steps forced at limit-cycle peaks | 2 forced, lock 1.81 us, 2000 cycles held |
+| offset_500k | 500 kHz offset in tracking | peak phase error 38.9 ps, mean back to 0.0 ps |
 | integrator_ends | decisions held one way, then kp alternating at each end | codes 59 to 63 and 0 to 4, no wrap |
-| reset_mid_search | reset 150 cycles into the search | lock 3.05 us after the new enable |
-| cal_50_offset | 50% input, detector offset 3% of the period | 50.00% after trim, 23 cycles |
-| cal_60_offset | 60% input, offset 3% | 50.10% (step 0.30%) |
-| cal_40_offset | 40% input, offset -3% | 50.20% (step 0.30%) |
-| cal_beyond_low | 25% input, beyond the tuner's reach | duty too low flag, 23 cycles |
-| cal_beyond_high | 75% input | duty too high flag, 23 cycles |
+| reset_mid_search | reset 150 cycles into the search | lock 2.98 us after the new enable |
+| cal_50_offset | 50% input, detector offset 3% of the period | 50.00% after trim, 33 cycles |
+| cal_60_offset | 60% input, offset 3% | 50.10% (step 0.15%) |
+| cal_40_offset | 40% input, offset -3% | 50.05% (step 0.15%) |
+| cal_beyond_low | 25% input, beyond the tuner's reach | duty too low flag, 33 cycles |
+| cal_beyond_high | 75% input | duty too high flag, 33 cycles |
 | reset_mid_cal | reset 12 cycles into the calibration | calibrates to 50.15% after relock |
 
 A case passes on the checks named in its code, and a failing case stays in the list. Setting
