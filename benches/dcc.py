@@ -26,15 +26,24 @@ EDGE = 15e-12
 BRIDGE = 10e-12
 LOGIC = 15e-12
 GATE = 5e-12
-MAX_STEP = 2e-12
+# one case both ways (tt, seed 1, 40% input): 4 ps with the looser tolerances read 0.465% of the period and
+# a 2 ps step throughout 0.502%, both at tp 20; a 5 ps or larger step ended in "timestep too small" near a
+# comparator decision
+MAX_STEP = 4e-12
+READ_STEP = 2e-12
+TOLERANCES = ".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 # start is sampled on edge 2; done rises on the 33rd edge after it
 START_EDGE = 2
 DONE_EDGE = START_EDGE + 33
 # the averaged codes settle at ac within about 1 ns, and then five clock periods are read
 SETTLE = 1.2e-9
 READ_PERIODS = 5
+# an out-of-range case reads only its flags, sampled 1 ns after the done edge as every control is
+DONE_WAIT = 1.1e-9
 DUTIES = (0.40, 0.60)
-BEYOND = (0.20, 0.80)
+# the tuner bench's reach runs (--reach, tt, ss and ff) brought every input from 10% to 90% across 50% between
+# the two full-scale settings or stopped the clock there, so only a stopped tap, low or high, lies beyond reach
+BEYOND = (0.0, 1.0)
 
 # din[5] first, dout[24] first, as vlnggen orders them
 LOGIC_IN = ["both_high", "dec", "vss", "start", "rst_n", "clk"]
@@ -50,10 +59,15 @@ def edge_time(edge, phase):
     return FIRST_EDGE + phase + edge * REF_PERIOD
 
 
+def tap_source(vdd, duty, period):
+    if duty <= 0 or duty >= 1:
+        return f"vtap tap_src 0 {vdd if duty >= 1 else 0:g}"
+    return f"vtap tap_src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {duty * period - EDGE:g} {period:g})"
+
+
 def sources(corner, duty, phase):
     vdd = corner["vdd"]
     period = 1 / (corner["params"]["n_div"] * 250e6)
-    high = duty * period - EDGE
     release = edge_time(0, phase) + REF_PERIOD / 2
     start_up, start_down = edge_time(START_EDGE - 1, phase) + REF_PERIOD / 2, edge_time(START_EDGE, phase) + REF_PERIOD / 2
     first = edge_time(0, phase)
@@ -61,7 +75,7 @@ def sources(corner, duty, phase):
         "* the supply ramps from zero, so the operating point has no latch or bias loop to solve",
         "vsup vdd 0 pwl(0 0 50p {vdd})",
         "vgnd vss 0 0",
-        f"vtap tap_src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {high:g} {period:g})",
+        tap_source(vdd, duty, period),
         "rtap tap_src tap_r 100",
         "xtap1 vss vdd tap_r tap_b INVx1_ASAP7_75t_R",
         "xtap2 vss vdd tap_b tap INVx2_ASAP7_75t_R",
@@ -122,15 +136,31 @@ def circuit(corner, duty, phase, seed):
     return lines
 
 
-def deck(corner, duty, phase, seed):
-    stop = edge_time(DONE_EDGE, phase) + SETTLE + (READ_PERIODS + 0.5) / (corner["params"]["n_div"] * 250e6)
+def pacer(start, stop):
+    """A source on its own resistor whose corners hold the time step to READ_STEP from START to STOP."""
+    corners = np.arange(start, stop + READ_STEP, READ_STEP)
+    points = [f"{time:.6e} {1e-3 * (index % 2):g}" for index, time in enumerate(corners)]
+    lines = ["* its corners are breakpoints, so the step stays at READ_STEP in the read window alone"]
+    lines.append("vpace pace 0 pwl(0 0")
+    lines += [f"+ {' '.join(points[index:index + 8])}" for index in range(0, len(points), 8)]
+    lines += ["+ )", "rpace pace 0 1k"]
+    return lines
+
+
+def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True):
+    period = 1 / (corner["params"]["n_div"] * 250e6)
+    done = edge_time(DONE_EDGE, phase)
+    stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else done + DONE_WAIT
     probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)"]
     probes += [f"v({name})" for name in CONTROLS + STATUS]
     lines = circuit(corner, duty, phase, seed)
+    if read and max_step > READ_STEP:
+        lines += pacer(done + SETTLE - 2 * period, stop)
     lines += [
         "* the operating point fails at -40 C on stack nodes left floating between off devices",
         ".options method=trap rshunt=1e9",
-        f".tran 1p {stop:g} 0 {MAX_STEP:g}",
+        TOLERANCES,
+        f".tran 1p {stop:g} 0 {max_step:g}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -142,18 +172,18 @@ def deck(corner, duty, phase, seed):
     return "\n".join(lines) + "\n"
 
 
-def run_case(corner, duty, seed, phase, folder):
+def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, read=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     for stale in ("trace.txt", "dcc.log"):
         (folder / stale).unlink(missing_ok=True)
     began = time.time()
-    spice.run(deck(corner, duty, phase, seed), folder, timeout=3600, log_name="dcc")
+    spice.run(deck(corner, duty, phase, seed, max_step, read), folder, timeout=3600, log_name="dcc")
     wave = spice.load_wrdata(folder / "trace.txt")
-    return analyse(corner, wave, phase), time.time() - began
+    return analyse(corner, wave, phase, read), time.time() - began
 
 
-def analyse(corner, wave, phase):
+def analyse(corner, wave, phase, read=True):
     vdd = corner["vdd"]
     level = vdd / 2
     period = 1 / (corner["params"]["n_div"] * 250e6)
@@ -166,9 +196,11 @@ def analyse(corner, wave, phase):
     done_at = crossings(time_axis, wave["v(done)"], level, "rise")
     if len(done_at) != 1 or abs(done_at[0] - edges[DONE_EDGE]) > 1e-9:
         raise MeasureError(f"done rose at {done_at}, expected once after {edges[DONE_EDGE]:.3e} s")
-    read_from = edges[DONE_EDGE] + SETTLE
-    keep = time_axis >= read_from
-    difference = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
+    result = {"calibration": calibration, "pw_diff": np.nan, "setup": np.nan, "hold": np.nan}
+    if not read:
+        return result
+    keep = time_axis >= edges[DONE_EDGE] + SETTLE
+    result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
 
     # every control steady around each comparator edge
     # cal_en rising fires the comparator once on reset caps; that edge decides nothing and is left out
@@ -183,13 +215,9 @@ def analyse(corner, wave, phase):
         setups.append(setup)
         if np.isfinite(hold):
             holds.append(hold)
-    return {
-        "calibration": calibration,
-        "pw_diff": difference,
-        "decisions": len(decisions),
-        "setup": min(setups),
-        "hold": min(holds) if holds else np.nan,
-    }
+    result["setup"] = min(setups)
+    result["hold"] = min(holds) if holds else np.nan
+    return result
 
 
 def report(tag, result, seconds):
@@ -201,9 +229,11 @@ def report(tag, result, seconds):
     print(f"{tag}_code_a = {calibration.code_a}")
     print(f"{tag}_code_b = {calibration.code_b}")
     print(f"{tag}_r = {calibration.r}")
-    print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
-    print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
-    print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
+    # an out-of-range case is read for its flags alone
+    if np.isfinite(result["pw_diff"]):
+        print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
+        print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
+        print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
 
 
 def ensure_library():
@@ -221,6 +251,8 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, nargs="*", default=None)
     parser.add_argument("--beyond", action="store_true", help="also run the out-of-range cases")
     parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--folder", default="dcc", help="run folder under build/runs outside signoff")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("DCC_JOBS", "1")))
     args = parser.parse_args(argv)
     corner = corners.resolve(args)
@@ -230,17 +262,18 @@ def main(argv=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     phases = [index * period / args.phases for index in range(args.phases)]
     beyond = args.beyond or under_signoff
+    beyond_duties = BEYOND if beyond else ()
 
     cases = [(duty, seed, phase) for seed in seeds for duty in duties for phase in phases]
-    if beyond:
-        cases += [(duty, seeds[0], phases[0]) for duty in BEYOND]
-    base = spice.run_folder("dcc", corner["name"])
+    cases += [(duty, seeds[0], phases[0]) for duty in beyond_duties]
+    base = spice.run_folder(args.folder, corner["name"])
     try:
         ensure_library()
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             futures = {
                 case: pool.submit(run_case, corner, case[0], case[1], case[2],
-                                  base / f"d{round(100 * case[0])}_s{case[1]}_p{index}")
+                                  base / f"d{round(100 * case[0])}_s{case[1]}_p{index}", args.max_step * 1e-12,
+                                  read=index < len(cases) - len(beyond_duties))
                 for index, case in enumerate(cases)
             }
             results = {case: future.result() for case, future in futures.items()}
@@ -254,14 +287,14 @@ def main(argv=None):
         tag = f"d{round(100 * duty)}_s{seed}" + (f"_p{round(phase * 1e12)}ps" if args.phases > 1 else "")
         report(tag, result, seconds)
         calibration = result["calibration"]
-        if duty in duties:
+        if duty not in beyond_duties:
             print(f"pw_diff_pct = {100 * abs(result['pw_diff']):.3f}")
             false_flags += int(calibration.duty_low or calibration.duty_high)
     if duties:
         print(f"flag_in_range = {false_flags}")
     if beyond:
         # the tuner inverts the clock, so either end may raise either flag, but not the same one as the other
-        ends = [results[(duty, seeds[0], phases[0])][0]["calibration"] for duty in BEYOND]
+        ends = [results[(duty, seeds[0], phases[0])][0]["calibration"] for duty in beyond_duties]
         print(f"flag_beyond_range = {both_ends_flagged((end.duty_low, end.duty_high) for end in ends)}")
     return 0
 

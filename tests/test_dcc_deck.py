@@ -53,3 +53,41 @@ def test_an_unknown_corner_or_seed_fails():
         dcc.main(["--corner", "nokit"])
     with pytest.raises(corners.CornerError):
         dcc.main(["--corner", "tt", "--seed", "0"])
+
+
+def pacer_corners(text):
+    block = re.search(r"^vpace pace 0 pwl\((.*?)\n\+ \)$", text, re.M | re.S)
+    assert block, "no pacer source"
+    values = block.group(1).replace("\n+", " ").split()
+    return [float(value) for value in values[::2]]
+
+
+def test_a_larger_step_is_held_to_the_read_step_over_the_read_window():
+    corner = corners.corner("tt")
+    text = dcc.deck(corner, 0.4, 0.0, 1, max_step=5e-12)
+    times = pacer_corners(text)[1:]
+    period = 1 / 6.5e9
+    done = dcc.edge_time(dcc.DONE_EDGE, 0.0)
+    stop = float(re.search(r"^\.tran 1p (\S+) 0 (\S+)$", text, re.M).group(1))
+    assert times[0] <= done + dcc.SETTLE - period
+    assert times[-1] >= stop
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(dcc.READ_STEP, rel=1e-3)
+    assert "vpace" not in dcc.deck(corner, 0.4, 0.0, 1, max_step=dcc.READ_STEP)
+
+
+def test_an_unread_case_stops_soon_after_done():
+    corner = corners.corner("ss")
+    done = dcc.edge_time(dcc.DONE_EDGE, 0.0)
+    read = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.4, 0.0, 1), re.M).group(1))
+    unread = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.1, 0.0, 1, read=False), re.M).group(1))
+    assert unread == pytest.approx(done + dcc.DONE_WAIT)
+    assert read > unread + 5 / 6.5e9
+    assert "vpace" not in dcc.deck(corner, 0.1, 0.0, 1, max_step=5e-12, read=False)
+
+
+def test_a_stopped_tap_is_a_steady_source_at_either_rail():
+    corner = corners.corner("ff")
+    assert re.search(r"^vtap tap_src 0 0$", dcc.deck(corner, 0.0, 0.0, 1, read=False), re.M)
+    assert re.search(r"^vtap tap_src 0 0.735$", dcc.deck(corner, 1.0, 0.0, 1, read=False), re.M)
+    low, high = dcc.BEYOND
+    assert low < min(dcc.DUTIES) and high > max(dcc.DUTIES)
