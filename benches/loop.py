@@ -178,7 +178,7 @@ def place_reference(setup, found, error_target):
     raise lock.LockError("no divider edge falls where the first comparison can be placed")
 
 
-def analyse(folder, run, cycles, k_dco, transistor):
+def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     vdd = run.corner["vdd"]
     n_div = run.n_div
     data = spice.load_wrdata(folder / run.record)
@@ -203,7 +203,11 @@ def analyse(folder, run, cycles, k_dco, transistor):
     latency = lock.latency(t, data["v(early)"], vdd / 2, ref_edges[first:], errors, delays, T_REF, threshold)
     kp, ki = run.gains.gear(run.gains.start_gear)
     bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
-    result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
+    if started_in_lock:
+        calls = lock.decisions(t, data["v(early)"], vdd / 2, ref_edges[first:], T_REF)
+        result = lock.held_in_lock(errors, counts, n_div, bound, threshold, T_REF, calls, held)
+    else:
+        result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
 
     details = {
         "initial_error_ps": errors[0] * 1e12,
@@ -352,7 +356,7 @@ def two_run(args, corner, folder):
     # one comparison more than the cycles judged, so that the last ten divider periods are counted
     run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, LOCKED_CYCLES + 1, "locked")
     timing.update(timing_runs)
-    in_lock, power, details = analyse(folder, run, LOCKED_CYCLES + 1, k_dco, transistor)
+    in_lock, power, details = analyse(folder, run, LOCKED_CYCLES + 1, k_dco, transistor, started_in_lock=True)
 
     locked = int(settling["locked"] and in_lock["locked"])
     result = {"locked": locked, "settle_cycles": settling["settle_cycles"]}
@@ -419,7 +423,8 @@ def main(argv=None):
               f"{settling['settle_cycles']} cycles, bound {settling['bound_ps']:.2f} ps, frequency error "
               f"{settling['frequency_error_hz'] / 1e6:.3f} MHz", file=sys.stderr)
         print(f"loop, {LOCKED_CYCLES} cycles on transistors from lock: locked {in_lock['locked']}, counted "
-              f"{in_lock['counted']}, {in_lock['crossings']} threshold crossings, first error "
+              f"{in_lock['counted']}, correction {in_lock['correction_units']:+.2f} fine units, "
+              f"{in_lock['crossings']} threshold crossings, first error "
               f"{details['initial_error_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, frequency error "
               f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s", file=sys.stderr)
     return 0

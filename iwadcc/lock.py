@@ -164,25 +164,68 @@ def code_steps(time, code, ref_edges, t_ref):
     return held, delays
 
 
+def decisions(time, early, level, ref_edges, t_ref):
+    """The detector's call for each reference edge, read three quarters of a period after it:
+    True where it called the divider early."""
+    ref_edges = _edges(ref_edges, "reference")
+    time = np.asarray(time, dtype=float)
+    if ref_edges[-1] + 0.75 * t_ref > time[-1]:
+        raise LockError("detector calls: the record ends before the last decision")
+    return np.interp(ref_edges + 0.75 * t_ref, time, np.asarray(early, dtype=float)) > level
+
+
 def detector_threshold(time, early, level, ref_edges, errors, t_ref):
     """Phase error at which the detector turns, from its decisions in the run.
 
-    Each decision is read three quarters of a period after its edge. The threshold lies midway
-    between the latest error called early and the earliest called late.
+    The threshold lies midway between the latest error called early and the earliest called late.
     """
     ref_edges = _edges(ref_edges, "reference")
     errors = np.asarray(errors, dtype=float)
     if errors.shape != ref_edges.shape or not np.all(np.isfinite(errors)):
         raise LockError("detector threshold: errors must match the reference edges")
-    time = np.asarray(time, dtype=float)
-    if ref_edges[-1] + 0.75 * t_ref > time[-1]:
-        raise LockError("detector threshold: the record ends before the last decision")
-    calls = np.interp(ref_edges + 0.75 * t_ref, time, np.asarray(early, dtype=float)) > level
+    calls = decisions(time, early, level, ref_edges, t_ref)
     if calls.all() or not calls.any():
         raise LockError("detector threshold: the detector never changed its decision")
     if errors[calls].mean() >= errors[~calls].mean():
         raise LockError("detector calls late divider edges early: wrong sign")
     return (errors[calls].max() + errors[~calls].min()) / 2
+
+
+def correction(calls, held):
+    """Mean fine code held in the cycle after a late call less that after an early call, in fine
+    units. A late divider must raise the code, so a healthy loop gives a positive figure of
+    about twice kp; the dithered sigma-delta spreads single codes by about a unit."""
+    calls = np.asarray(calls)
+    held = np.asarray(held, dtype=float)
+    if calls.ndim != 1 or calls.dtype != bool or held.shape != calls.shape or calls.size < 3:
+        raise LockError("correction: calls and held codes must be matching sequences of three or more")
+    if not np.all(np.isfinite(held)):
+        raise LockError("correction: a held code is not finite")
+    after_early, after_late = held[1:][calls[:-1]], held[1:][~calls[:-1]]
+    if after_early.size == 0 or after_late.size == 0:
+        raise LockError("correction: the detector made only one call")
+    return float(after_late.mean() - after_early.mean())
+
+
+def held_in_lock(errors, counts, n_div, bound, threshold, t_ref, calls, held, window=10):
+    """The transistor half of the two-run form, started in lock, over its last WINDOW cycles: every
+    error within BOUND about THRESHOLD, a mean frequency error under frequency_bound, N oscillator
+    periods in every divider period, and a correction of the right sign (correction above zero)."""
+    errors = _sequence(errors)
+    counts = np.asarray(counts)
+    if errors.size < window or counts.size < window:
+        raise LockError(f"lock needs {window} cycles of errors and periods")
+    if not (bound > 0 and np.isfinite(threshold)):
+        raise LockError("the bound must be positive and the threshold finite")
+    last = errors[-window:]
+    f_osc = n_div / t_ref
+    inside = bool(np.all(np.abs(last - threshold) <= bound))
+    drift = frequency_error(last, t_ref, f_osc)
+    counted = bool(np.all(counts[-window:] == n_div))
+    corrected = correction(calls, held)
+    locked = inside and abs(drift) < frequency_bound(bound, window, t_ref, f_osc) and counted and corrected > 0
+    return {"locked": int(locked), "inside": inside, "frequency_error_hz": drift, "counted": counted,
+            "correction_units": corrected, "crossings": threshold_crossings(last, threshold)}
 
 
 def latency(time, early, level, ref_edges, errors, code_delays, t_ref, threshold=0.0, resolution=0.25e-12):

@@ -258,3 +258,42 @@ def test_latency_needs_a_reversal_and_a_timed_step():
         lock.latency(time, early, 0.35, refs, ERRORS, np.full(len(refs), np.nan), T_REF)
     with pytest.raises(lock.LockError):
         lock.latency(time, early, 0.35, refs[:5], ERRORS, np.full(len(refs), 45e-12), T_REF)
+
+
+def test_correction_follows_the_calls_with_a_one_cycle_lag():
+    calls = np.array([True, True, False, False, True, False, True, True, False, False, False])
+    follows = np.concatenate([[26.0], np.where(calls[:-1], 25.5, 26.5)])
+    assert lock.correction(calls, follows) == pytest.approx(1.0)
+    assert lock.correction(calls, 52.0 - follows) == pytest.approx(-1.0)
+    # the same codes a cycle early carry no correction at all
+    early = np.concatenate([np.where(calls[1:], 25.5, 26.5), [26.0]])
+    assert abs(lock.correction(calls, early)) < 0.5
+
+
+def test_correction_refuses_one_sided_or_garbled_input():
+    with pytest.raises(lock.LockError):
+        lock.correction(np.ones(6, dtype=bool), np.arange(6.0))
+    with pytest.raises(lock.LockError):
+        lock.correction(np.array([True, False, True]), np.array([1.0, np.nan, 2.0]))
+    with pytest.raises(lock.LockError):
+        lock.correction(np.array([True, False, True]), np.array([1.0, 2.0]))
+    with pytest.raises(lock.LockError):
+        lock.correction(np.array([1, 0, 1]), np.array([1.0, 2.0, 3.0]))
+
+
+def test_held_in_lock_needs_count_bound_and_the_right_correction():
+    errors = 2.5e-12 + 3e-12 * np.array([0.2, 1.0, 0.4, -0.6, -1.0, -0.2, 0.8, 0.6, -0.4, -0.8, 0.1])
+    calls = errors < 2.5e-12
+    held = np.concatenate([[26.0], np.where(calls[:-1], 25.5, 26.5)])
+    counts = np.full(10, 26)
+    args = (26, 6e-12, 2.5e-12, T_REF)
+    assert lock.held_in_lock(errors, counts, *args, calls, held)["locked"] == 1
+    assert lock.held_in_lock(errors, counts, *args, calls, 52.0 - held)["locked"] == 0
+    slipped = counts.copy()
+    slipped[4] = 27
+    assert lock.held_in_lock(errors, slipped, *args, calls, held)["locked"] == 0
+    outside = errors.copy()
+    outside[-1] = 9.0e-12
+    assert lock.held_in_lock(outside, counts, *args, calls, held)["locked"] == 0
+    with pytest.raises(lock.LockError):
+        lock.held_in_lock(errors[:5], counts, *args, calls[:5], held[:5])
