@@ -116,10 +116,10 @@ def frequency_bound(bound, window, t_ref, f_osc):
     return bound / (window * t_ref) * f_osc
 
 
-def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10):
-    """Lock over the last WINDOW cycles: every error within the limit cycle BOUND about the
-    detector's THRESHOLD, a mean frequency error under frequency_bound, at least two crossings
-    of the threshold, and N oscillator periods in every divider period."""
+def _last_window(errors, counts, n_div, bound, threshold, t_ref, window):
+    """What both judgements share over the last WINDOW cycles: the errors, whether every one lies
+    within BOUND about THRESHOLD, the mean frequency error and whether it is under
+    frequency_bound, and whether every divider period holds N_DIV oscillator periods."""
     errors = _sequence(errors)
     counts = np.asarray(counts)
     if errors.size < window or counts.size < window:
@@ -128,13 +128,21 @@ def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10):
         raise LockError("the bound must be positive and the threshold finite")
     last = errors[-window:]
     f_osc = n_div / t_ref
-    inside = bool(np.all(np.abs(last - threshold) <= bound))
     drift = frequency_error(last, t_ref, f_osc)
-    crossed = threshold_crossings(last, threshold)
-    counted = bool(np.all(counts[-window:] == n_div))
-    locked = inside and abs(drift) < frequency_bound(bound, window, t_ref, f_osc) and crossed >= 2 and counted
-    return {"locked": int(locked), "settle_cycles": settle_cycle(errors, bound, threshold),
-            "inside": inside, "frequency_error_hz": drift, "crossings": crossed, "counted": counted}
+    return {"last": last, "inside": bool(np.all(np.abs(last - threshold) <= bound)), "frequency_error_hz": drift,
+            "steady": abs(drift) < frequency_bound(bound, window, t_ref, f_osc),
+            "counted": bool(np.all(counts[-window:] == n_div))}
+
+
+def verdict(errors, counts, n_div, bound, threshold, t_ref, window=10):
+    """Lock over the last WINDOW cycles: every error within the limit cycle BOUND about the
+    detector's THRESHOLD, a mean frequency error under frequency_bound, at least two crossings
+    of the threshold, and N oscillator periods in every divider period."""
+    found = _last_window(errors, counts, n_div, bound, threshold, t_ref, window)
+    crossed = threshold_crossings(found["last"], threshold)
+    locked = found["inside"] and found["steady"] and crossed >= 2 and found["counted"]
+    return {"locked": int(locked), "settle_cycles": settle_cycle(errors, bound, threshold), "inside": found["inside"],
+            "frequency_error_hz": found["frequency_error_hz"], "crossings": crossed, "counted": found["counted"]}
 
 
 def code_steps(time, code, ref_edges, t_ref):
@@ -211,21 +219,12 @@ def held_in_lock(errors, counts, n_div, bound, threshold, t_ref, calls, held, wi
     """The transistor half of the two-run form, started in lock, over its last WINDOW cycles: every
     error within BOUND about THRESHOLD, a mean frequency error under frequency_bound, N oscillator
     periods in every divider period, and a correction of the right sign (correction above zero)."""
-    errors = _sequence(errors)
-    counts = np.asarray(counts)
-    if errors.size < window or counts.size < window:
-        raise LockError(f"lock needs {window} cycles of errors and periods")
-    if not (bound > 0 and np.isfinite(threshold)):
-        raise LockError("the bound must be positive and the threshold finite")
-    last = errors[-window:]
-    f_osc = n_div / t_ref
-    inside = bool(np.all(np.abs(last - threshold) <= bound))
-    drift = frequency_error(last, t_ref, f_osc)
-    counted = bool(np.all(counts[-window:] == n_div))
+    found = _last_window(errors, counts, n_div, bound, threshold, t_ref, window)
     corrected = correction(calls, held)
-    locked = inside and abs(drift) < frequency_bound(bound, window, t_ref, f_osc) and counted and corrected > 0
-    return {"locked": int(locked), "inside": inside, "frequency_error_hz": drift, "counted": counted,
-            "correction_units": corrected, "crossings": threshold_crossings(last, threshold)}
+    locked = found["inside"] and found["steady"] and found["counted"] and corrected > 0
+    return {"locked": int(locked), "inside": found["inside"], "frequency_error_hz": found["frequency_error_hz"],
+            "counted": found["counted"], "correction_units": corrected,
+            "crossings": threshold_crossings(found["last"], threshold)}
 
 
 def latency(time, early, level, ref_edges, errors, code_delays, t_ref, threshold=0.0, resolution=0.25e-12):
