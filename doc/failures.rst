@@ -290,3 +290,18 @@ and ff, so both were calibrated (0.54% and 0.28% of the period at ff) and no fla
 the bench failed, because one calibration left clk_out with too few edges to read, as when the ss tuner stops the
 clock at its high N codes. Both are open: the out-of-range inputs must lie beyond the reach of every corner, and the
 ss tuner must never stop the clock.
+
+Loop stopped by a time step too small at ff
+-------------------------------------------
+The whole loop at ff stopped at 49.78 ns with ngspice's "timestep too small" (time step 3.75e-24 s), 16 ps
+after a reference rise, with the KLU solver and a 3 ps maximum step. The same deck ran through with the sparse
+solver, and with KLU at a 2.9 ps maximum step (runs to 52 ns). A loop run stopped that way is now made again
+whole, both passes, with the sparse solver, and the summary says so.
+
+Transistor cycles from lock with one threshold crossing
+-------------------------------------------------------
+The two-run form's transistor run at ff stayed inside its 7.37 ps bound with every divider period counted
+right, but its ten cycles held one threshold crossing, because one limit cycle at ff takes about ten cycles
+(loop bench, two-run form, ff). That run is judged as the specification asks of it, on the count and on the
+sign of the correction: the mean fine code after a late call less that after an early call, +2.00 units at
+ff, +1.13 at tt and +1.00 at ss. The settling run of the models keeps the full judgement with its crossings.
