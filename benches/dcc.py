@@ -31,6 +31,7 @@ GATE = 5e-12
 # comparator decision
 MAX_STEP = 4e-12
 READ_STEP = 2e-12
+DECISION = (2.3e-9, 2.8e-9)
 TOLERANCES = ".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 # start is sampled on edge 2; done rises on the 33rd edge after it
 START_EDGE = 2
@@ -136,11 +137,11 @@ def circuit(corner, duty, phase, seed):
     return lines
 
 
-def pacer(start, stop):
-    """A source on its own resistor whose corners hold the time step to READ_STEP from START to STOP."""
-    corners = np.arange(start, stop + READ_STEP, READ_STEP)
+def pacer(windows):
+    """A source on its own resistor whose corners hold the time step to READ_STEP over each (start, stop) window."""
+    corners = np.concatenate([np.arange(start, stop + READ_STEP / 2, READ_STEP) for start, stop in windows])
     points = [f"{time:.6e} {1e-3 * (index % 2):g}" for index, time in enumerate(corners)]
-    lines = ["* its corners are breakpoints, so the step stays at READ_STEP in the read window alone"]
+    lines = ["* its corners are breakpoints, so the step stays at READ_STEP in these windows alone"]
     lines.append("vpace pace 0 pwl(0 0")
     lines += [f"+ {' '.join(points[index:index + 8])}" for index in range(0, len(points), 8)]
     lines += ["+ )", "rpace pace 0 1k"]
@@ -154,8 +155,13 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True):
     probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)"]
     probes += [f"v({name})" for name in CONTROLS + STATUS]
     lines = circuit(corner, duty, phase, seed)
-    if read and max_step > READ_STEP:
-        lines += pacer(done + SETTLE - 2 * period, stop)
+    if max_step > READ_STEP:
+        # the comparator regenerates 2.4 to 2.6 ns after each edge, where a larger step ended in "timestep too small"
+        windows = [(edge_time(edge, phase) + DECISION[0], edge_time(edge, phase) + DECISION[1])
+                   for edge in range(START_EDGE, DONE_EDGE)]
+        if read:
+            windows.append((done + SETTLE - 2 * period, stop))
+        lines += pacer(windows)
     lines += [
         "* the operating point fails at -40 C on stack nodes left floating between off devices",
         ".options method=trap rshunt=1e9",

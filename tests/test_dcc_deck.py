@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from benches import dcc
@@ -62,16 +63,20 @@ def pacer_corners(text):
     return [float(value) for value in values[::2]]
 
 
-def test_a_larger_step_is_held_to_the_read_step_over_the_read_window():
+def test_a_larger_step_is_held_to_the_read_step_over_the_read_window_and_each_decision():
     corner = corners.corner("tt")
-    text = dcc.deck(corner, 0.4, 0.0, 1, max_step=5e-12)
-    times = pacer_corners(text)[1:]
+    text = dcc.deck(corner, 0.4, 0.0, 1, max_step=4e-12)
+    times = np.array(pacer_corners(text)[1:])
     period = 1 / 6.5e9
     done = dcc.edge_time(dcc.DONE_EDGE, 0.0)
     stop = float(re.search(r"^\.tran 1p (\S+) 0 (\S+)$", text, re.M).group(1))
-    assert times[0] <= done + dcc.SETTLE - period
-    assert times[-1] >= stop
-    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(dcc.READ_STEP, rel=1e-3)
+    window = times[times >= done + dcc.SETTLE - 2 * period - 1e-15]
+    assert window[0] <= done + dcc.SETTLE - period and window[-1] >= stop
+    assert np.diff(window).max() == pytest.approx(dcc.READ_STEP, rel=1e-3)
+    for edge in range(dcc.START_EDGE, dcc.DONE_EDGE):
+        decision = dcc.edge_time(edge, 0.0) + 2.5e-9
+        near = times[np.abs(times - decision) < 0.25e-9]
+        assert near.size > 200 and np.diff(near).max() == pytest.approx(dcc.READ_STEP, rel=1e-3)
     assert "vpace" not in dcc.deck(corner, 0.4, 0.0, 1, max_step=dcc.READ_STEP)
 
 
@@ -79,10 +84,11 @@ def test_an_unread_case_stops_soon_after_done():
     corner = corners.corner("ss")
     done = dcc.edge_time(dcc.DONE_EDGE, 0.0)
     read = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.4, 0.0, 1), re.M).group(1))
-    unread = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.1, 0.0, 1, read=False), re.M).group(1))
+    unread_text = dcc.deck(corner, 0.0, 0.0, 1, read=False)
+    unread = float(re.search(r"^\.tran 1p (\S+) ", unread_text, re.M).group(1))
     assert unread == pytest.approx(done + dcc.DONE_WAIT)
     assert read > unread + 5 / 6.5e9
-    assert "vpace" not in dcc.deck(corner, 0.1, 0.0, 1, max_step=5e-12, read=False)
+    assert max(pacer_corners(unread_text)) < done
 
 
 def test_a_stopped_tap_is_a_steady_source_at_either_rail():
