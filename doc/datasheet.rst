@@ -86,11 +86,10 @@ fine code after a late call must exceed that after an early call.
    * - run time on one core, machine shared
      - 21 minutes
      - 18 minutes
-     - 23 minutes
+     - 22 minutes
 
-The ff column of the transistor run comes from the recorded run judged again after the judgement of the
-transistor run changed from two threshold crossings to the sign of the correction, because one limit cycle at
-ff (about 10 cycles) spans the whole run and showed a single crossing. The fitted model, run from the whole
+The transistor run is judged on the sign of the correction and not on threshold crossings, because one limit
+cycle at ff (about 10 cycles) spans the whole run and shows a single crossing. The fitted model, run from the whole
 loop's presets at the frequency its first pass read and from the same distance to its own threshold, differs
 from the transistor loop by up to 25.8% of the -20 ps step at tt and 25.8% at ss (4-cycle averages). The
 transistor loop lags the model by about a cycle in its first three comparisons, while the bias settles after

@@ -412,12 +412,11 @@ holds gear 1 with half its integral gain through the tracking registers.
      - 5.187 mW
      - 5.32 ps (from lock)
      - 3.47 ps
-     - 23 minutes
+     - 22 minutes
 
 The first row is the earlier sign-off run, the whole-loop rows ``python3 -m benches.loop`` and the two-run rows
-``signoff sim`` of the loop bench, several runs sharing the machine. The ff two-run row was judged again from
-its record after the transistor run's judgement changed from two threshold crossings to the sign of the
-correction (design failures, loop at tt overshooting). The first comparison of a transistor run lands 3 to 5 ps
+``signoff sim`` of the loop bench, several runs sharing the machine, the tt and ff rows with the present
+judgement of the transistor run (count, bound and the sign of the correction). The first comparison of a transistor run lands 3 to 5 ps
 short of the error aimed for, probably through the detector's kickback on the divider edge, so the error is
 measured and not assumed.
 
