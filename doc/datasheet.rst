@@ -123,9 +123,9 @@ its threshold crossings.
      - 6.79 MHz
      - 5.82 MHz
    * - lock from preset codes, band search and gear ladder included
-     - 3.26 us
+     - 3.28 us
      - 2.85 us
-     - 2.89 us
+     - 2.91 us
    * - loss-of-lock events in 512 cycles after lock
      - 0
      - 0
@@ -143,11 +143,14 @@ its threshold crossings.
      - 0xD8, 0xDF
      - 0xF7, 0xFE
    * - model bench run time
-     - 256 s
-     - 309 s
+     - 256 s (earlier run)
+     - 277 s
      - 252 s
 
-All figures are from the model bench at each corner's own N (26 at tt and ss, 22 at ff). At ss the jitter
+All figures are from the model bench under ``signoff sim`` at each corner's own N (26 at tt and ss, 22 at ff),
+after the gear ladder's change count. At tt with N = 22 and N = 24 (``python3 -m benches.model --corner tt
+--n 22``, and ``--n 24``) the bench gives 7.68 and 7.49 MHz of bandwidth, 0.39 and 0.40 dB of peaking, lock in
+2.92 and 2.61 us, no loss of lock, and 1.01 and 1.07 ps rms of jitter (estimate). At ss the jitter
 estimate splits into 0.37 ps from the oscillator, 0.30 ps from the reference, 0.23 ps of bang-bang dither and
 1.44 ps of sigma-delta quantization. It leaves out the bank switches, the bias, and the detector's and
 divider's own noise. The lock time comes from one seed of reference jitter. Under 1 ps of modulation the
