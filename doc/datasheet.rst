@@ -24,28 +24,58 @@ oscillator periods.
 
    * - Figure
      - tt, N = 26
+     - tt, N = 24
+     - tt, N = 22
      - ss, N = 26
+     - ff, N = 22
    * - locked
+     - yes
+     - yes
+     - yes
      - yes
      - yes
    * - settle cycles
      - 6
+     - 10
+     - 18
      - 6
+     - 7
    * - supply power over the last 10 cycles, corrector clock off
      - 3.658 mW
+     - 3.647 mW
+     - 3.635 mW
      - 2.589 mW
+     - 5.188 mW
+   * - preset codes (coarse, fine)
+     - 44, 26
+     - 41, 17
+     - 37, 26
+     - 54, 30
+     - 20, 44
    * - first error
      - -15.9 ps
+     - -16.3 ps
+     - -16.0 ps
      - -17.0 ps
+     - -14.5 ps
    * - detector threshold measured in the run
      - 1.80 ps
+     - 1.62 ps
+     - 1.78 ps
      - 2.19 ps
+     - 3.06 ps
    * - loop latency D
+     - 1.01 cycles
+     - 1.01 cycles
+     - 1.01 cycles
      - 1.01 cycles
      - 1.01 cycles
    * - run time on one core, machine shared
      - 40 minutes
+     - 44 minutes
+     - 44 minutes
      - 38 minutes
+     - 46 minutes
 
 The whole loop takes longer than the 30 minutes a corner past which the specification's two-run form stands
 in, so sign-off runs that form. Its settling run is the loop of models fitted at the corner (oscillator bands
@@ -76,7 +106,7 @@ fine code after a late call must exceed that after an early call.
      - 3.74 ps, 1.26 ps
      - 5.32 ps, 3.47 ps
    * - correction, fine units
-     - +1.13
+     - +1.12
      - +1.00
      - +2.00
    * - supply power over the 10 cycles, corrector clock off
@@ -456,7 +486,7 @@ Power
      - Power
      - Run
    * - whole analog loop in lock, corrector clock off
-     - 3.658 mW (2.589 mW at ss)
+     - 3.658 mW (2.589 mW at ss, 5.188 mW at ff)
      - whole loop bench (``make loop``), tt and ss (schematic)
    * - oscillator with taps
      - 3.42 mW

@@ -163,7 +163,7 @@ Review of the first closed loop
        reference. The looser tolerances stopped the loop with a time step too small at the first reference
        fall after the release, so the defaults stay, and the node shunts are gone.
      - Bank units before and after (1.42 times faster at tt, frequencies within 0.2 MHz, dco bench deck);
-       loop bench at tt: 6.7 s a simulated ns with 674 transistors, 34 to 40 minutes a corner. That is over
+       loop bench at tt: 6.7 s a simulated ns with 674 transistors, 34 to 46 minutes a corner. That is over
        30 minutes, so sign-off runs the specification's two-run form (see `Loop bench`_) and ``make loop``
        the whole loop.
    * - 15
@@ -172,7 +172,8 @@ Review of the first closed loop
      - The start gear is the first whose proportional step moves the oscillator by at most 2.5 MHz, which
        is gear 1 at every measured step (2.25 to 6.3 MHz); the reference is placed from the oscillator
        period measured in the first pass. Gear 2 at ff (1.1 MHz) could not hold a preset 2 MHz off.
-     - Whole loop bench (``make loop``): settled in 6 cycles at tt and at ss (see `Loop bench`_);
+     - Whole loop bench (``make loop``): settled in 6 cycles at tt and ss and 7 at ff, and at tt in 10
+       cycles at N = 24 and 18 at N = 22 (see `Loop bench`_);
        ``tests/test_loopdeck.py`` for the start gear; 18 runs of the fitted models at tt, ss and ff from
        -30 to +30 ps, every one locked (design failures, loop at tt overshooting).
    * - 16
@@ -392,6 +393,27 @@ holds gear 1 with half its integral gain through the tracking registers.
      - -17.0 ps
      - 2.19 ps
      - 38 minutes
+   * - whole loop, ff, N = 22
+     - yes
+     - 7
+     - 5.188 mW
+     - -14.5 ps
+     - 3.06 ps
+     - 46 minutes
+   * - whole loop, tt, N = 24
+     - yes
+     - 10
+     - 3.647 mW
+     - -16.3 ps
+     - 1.62 ps
+     - 44 minutes
+   * - whole loop, tt, N = 22
+     - yes
+     - 18
+     - 3.635 mW
+     - -16.0 ps
+     - 1.78 ps
+     - 44 minutes
    * - two-run form, tt, N = 26
      - yes
      - 6 (model)
@@ -462,7 +484,7 @@ Measured on the 8-core machine, one ngspice thread a run; single runs were made 
      - about 15
    * - loop, two-run form: fit, model settling, first pass and ten transistor cycles from lock
      - 3
-     - 18 to 23 minutes (the whole loop of ``make loop`` 38 to 40 minutes)
+     - 18 to 22 minutes (the whole loop of ``make loop`` 38 to 46 minutes)
      - 25 minutes
      - about 65
    * - logic, Verilator bench and Icarus reset test

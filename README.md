@@ -33,7 +33,7 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
 | dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
-| lock_typical | locked | locked: the models settle in 6 cycles, the transistor loop holds lock with a correction of +1.13 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
+| lock_typical | locked | locked: the models settle in 6 cycles, the transistor loop holds lock with a correction of +1.12 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (settled in 4 cycles) and ff (8 cycles) | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.658 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 8.03 to 8.42 MHz | model bench, tt, ss, ff |
@@ -48,10 +48,11 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
-The whole transistor loop locks at tt and ss from preset codes and a -20 ps start, settling in 6 cycles
-(`make loop`). It takes 38 to 40 minutes a corner, over the 30 minutes past which the specification's two-run
-form serves, so sign-off runs that form: the fitted models settle from the presets, and ten cycles of the whole
-transistor loop started in lock show the right count and a correction of the right sign. The datasheet (`doc/datasheet.rst`) gives every block's figures,
+The whole transistor loop locks at tt, ss and ff from preset codes and a -20 ps start, settling in 6 to 7
+cycles, and at tt with N = 22 and 24 in 18 and 10 cycles (`make loop`). It takes 38 to 46 minutes a corner, over
+the 30 minutes past which the specification's two-run form serves, so sign-off runs that form: the fitted models
+settle from the presets, and ten cycles of the whole transistor loop started in lock show the right count and a
+correction of the right sign. The datasheet (`doc/datasheet.rst`) gives every block's figures,
 `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
 
 Only `SIGNOFF PASS` from `signoff run signoff/iwadcc.toml` is signed off. Every row not yet met or built is
