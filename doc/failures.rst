@@ -304,4 +304,4 @@ The two-run form's transistor run at ff stayed inside its 7.37 ps bound with eve
 right, but its ten cycles held one threshold crossing, because one limit cycle at ff takes about ten cycles
 (loop bench, two-run form, ff). That run is judged as the specification asks of it, on the count and on the
 sign of the correction: the mean fine code after a late call less that after an early call, +2.00 units at
-ff, +1.13 at tt and +1.00 at ss. The settling run of the models keeps the full judgement with its crossings.
+ff, +1.12 at tt and +1.00 at ss. The settling run of the models keeps the full judgement with its crossings.

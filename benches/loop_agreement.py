@@ -1,0 +1,99 @@
+"""Whole transistor loop against the fitted model on the same -20 ps start, and the datasheet's plot."""
+
+# about 20 s: one model run after a finished make loop and make fit at the same corner
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from iwadcc import corners, lock, loopdeck, modeldeck, spice
+from iwadcc.corners import ROOT
+
+RUNS = ROOT / "build" / "runs"
+T_REF = modeldeck.T_REF
+
+
+def about_thresholds(transistor, transistor_threshold, model, model_threshold):
+    """agreement_pct of the two trajectories, each counted from its own detector threshold, so that
+    the detectors' different offsets are not taken for a difference of the loops."""
+    transistor = np.asarray(transistor, dtype=float) - transistor_threshold
+    model = np.asarray(model, dtype=float) - model_threshold
+    return modeldeck.agreement_pct(transistor, model)
+
+
+def model_run(corner, fit, summary, folder):
+    """The fitted model from the whole loop's presets and gains, its period scaled so that it runs
+    at the frequency the first pass read, started at the same distance from its own threshold."""
+    coarse, fine = summary["coarse"], summary["fine"]
+    scaled = fit.scaled(fit.frequency(coarse, fine) / summary["preset_hz"])
+    gains = loopdeck.Gains(**summary["gains"])
+    setup = modeldeck.setup_for(corner, scaled, coarse, fine, gains, bias_cycles=summary["bias_cycles"])
+    start = (summary["initial_error_ps"] - summary["detector_threshold_ps"]) * 1e-12 + scaled.offset
+    cycles = len(summary["errors_ps"])
+    errors, data, run = modeldeck.step_response(setup, start, cycles, folder)
+    ref_edges, _ = modeldeck.phase_errors(data, run, run.anchor_edge)
+    threshold = lock.detector_threshold(data["time"], data["v(early)"], corner["vdd"] / 2, ref_edges[:cycles], errors,
+                                        T_REF)
+    return errors, threshold
+
+
+def plot(path, transistor, model, corner_name, n_div, agreement):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    cycles = np.arange(len(transistor))
+    axis.plot(cycles, transistor * 1e12, "o-", ms=3, lw=1, label="transistors (whole loop)")
+    axis.plot(cycles, model * 1e12, "s--", ms=3, lw=1, label="fitted model")
+    axis.axhline(0, color="0.6", lw=0.8)
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("error from threshold (ps)")
+    axis.set_title(f"lock from presets at {corner_name}, N = {n_div}: {agreement:.1f}% apart")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    parser.add_argument("--loop", default=None, help="run folder of make loop (default: build/runs/loop/CORNER_nN)")
+    parser.add_argument("--plot", action="store_true", help="draw doc/plots/loop_lock_CORNER.png")
+    args = parser.parse_args(argv)
+    corner = corners.resolve(args)
+    n_div = int(corner["params"]["n_div"])
+    loop_folder = Path(args.loop) if args.loop else RUNS / "loop" / f"{corner['name']}_n{n_div}"
+    summary_path = loop_folder / "loop_summary.json"
+    if not summary_path.exists():
+        raise spice.SimulationError(f"{summary_path} is missing: run make loop CORNER={corner['name']} N={n_div}")
+    summary = json.loads(summary_path.read_text())
+    if summary.get("form") != "whole" or summary["corner"] != corner["name"] or summary["n_div"] != n_div:
+        raise spice.SimulationError(f"{summary_path} is not a whole-loop run at {corner['name']}, N = {n_div}")
+    fit = modeldeck.Fit.load(RUNS / "fit" / corner["name"] / "fit.json")
+    if fit.corner != corner["name"]:
+        raise spice.SimulationError(f"the fit was made at {fit.corner}, not at {corner['name']}")
+
+    folder = spice.run_folder("loop_agreement", f"{corner['name']}_n{n_div}")
+    model, model_threshold = model_run(corner, fit, summary, folder)
+    transistor = np.array(summary["errors_ps"]) * 1e-12
+    transistor_threshold = summary["detector_threshold_ps"] * 1e-12
+    agreement = about_thresholds(transistor, transistor_threshold, model, model_threshold)
+    print(f"agreement_pct = {agreement:.4g}")
+    print(f"model_threshold_ps = {model_threshold * 1e12:.4g}")
+    if args.plot:
+        plot(ROOT / "doc" / "plots" / f"loop_lock_{corner['name']}.png", transistor - transistor_threshold,
+             model - model_threshold, corner["name"], n_div, agreement)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, lock.LockError, corners.CornerError) as error:
+        print(f"loop_agreement: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -44,7 +44,7 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dcc_pulse_width | at most 2% of the period | 0.01 to 0.75% over 4 seeds at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
 | dcc_no_false_flag | no flag in range | none at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
 | dcc_flags_out_of_range | both ends flagged | no flag: 20% and 80% lie inside the tuner's reach at tt and ff | corrector bench, sign-off run |
-| model_agreement | at most 20% | not printed by the bench; 25.8% at tt and ss against the whole loop's -20 ps response | fitted model against `make loop`, schematic |
+| model_agreement | at most 20% | not printed by the bench; 25.8% at tt and ss and 22.4% at ff against the whole loop's -20 ps response | fitted model against `make loop` (`python3 -m benches.loop_agreement`), schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
