@@ -119,12 +119,13 @@ fine code after a late call must exceed that after an early call.
      - 22 minutes
 
 The transistor run is judged on the sign of the correction and not on threshold crossings, because one limit
-cycle at ff (about 10 cycles) spans the whole run and shows a single crossing. The fitted model, run from the whole loop's presets and gains at the frequency its first pass read
-and from the same distance to its own threshold, differs from the whole transistor loop by up to 25.8% of the
--20 ps step at tt and ss and 22.4% at ff (4-cycle averages, ``python3 -m benches.loop_agreement``). The
-transistor loop lags the model by about a cycle in its first three comparisons, probably while the bias
-settles after its bypass, and then stays about 4 ps behind until cycle 25 (``doc/plots/loop_lock_tt.png``). The two-run form
-gives the bench no step to compare, so the model_agreement row stays open.
+cycle at ff (about 10 cycles) spans the whole run and shows a single crossing. The fitted model, run from the
+whole loop's presets and gains at the frequency its first pass read and from the same distance to its own
+threshold, differs from the whole transistor loop by up to 25.8% of the -20 ps step at tt and ss and 22.4% at ff
+(4-cycle averages, ``python3 -m benches.loop_agreement``). The transistor loop lags the model by about a cycle
+in its first three comparisons, probably while the bias settles after its bypass, and then stays about 4 ps
+behind until cycle 25 (``doc/plots/loop_lock_tt.png``). The two-run form gives the bench no step to compare, so
+the model_agreement row stays open.
 
 Model
 -----
