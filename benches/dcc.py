@@ -1,5 +1,6 @@
-# one calibration (33 reference cycles): 7.9 to 8.3 minutes at ss and 8.7 to 9.3 minutes at ff on one core;
-# sign-off runs ten a corner, four at a time, about 90 core-minutes a corner
+# one calibration (33 reference cycles) at the 4 ps step: 5.2 to 6.6 minutes at tt and ss in a sign-off run
+# without the decision windows, 6.7 to 9.0 minutes at ff with them, 7.6 minutes at ss with them and three at a
+# time, all on a shared machine; a stopped-tap case 1.8 minutes (tt); so 45 to 75 core-minutes a corner
 import argparse
 import os
 import subprocess
