@@ -18,7 +18,11 @@ def test_tuner_quick_runs_every_code_at_tt():
     assert float(figures["duty_tn_range1_end_pct"]) > float(figures["duty_mid_pct"]) > float(figures["duty_tp_range1_end_pct"])
 
 
-def test_outbuf_bench_passes_at_tt():
+def test_outbuf_edges_into_its_load_at_tt():
     result = run_bench("benches.cells.outbuf")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.strip().splitlines()[-1] == "check = 1"
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+    # edges under 20 ps into 20 fF keep the sampling instant sharp, and the two delays within 1 ps
+    assert 0 < figures["edge_rise_ps"] < 20 and 0 < figures["edge_fall_ps"] < 20
+    assert abs(figures["delay_skew_ps"]) < 1.0
