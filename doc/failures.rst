@@ -285,11 +285,30 @@ moves the oscillator by at most 2.5 MHz, which is gear 1 at every measured step.
 
 Corrector out-of-range cases inside the reach
 ---------------------------------------------
-The corrector bench's out-of-range cases feed 20% and 80% duty, but with the range legs the tuner reaches both at tt
-and ff, so both were calibrated (0.54% and 0.28% of the period at ff) and no flag was raised (sign-off run). At ss
-the bench failed, because one calibration left clk_out with too few edges to read, as when the ss tuner stops the
-clock at its high N codes. Both are open: the out-of-range inputs must lie beyond the reach of every corner, and the
-ss tuner must never stop the clock.
+The corrector bench's out-of-range cases fed 20% and 80% duty, but with the range legs the tuner reached both at tt
+and ff, so both were calibrated (0.54% and 0.28% of the period at ff) and no flag was raised (sign-off run). The
+coupling node's high-pass time constant (8 kOhm with 16 fF, 128 ps) is about one period, so the tuner restores
+much of the duty by itself: at tt a 20% input comes out at 60.7% at code 0. For every input from 10% to 90% the
+two full-scale settings either put the output on opposite sides of 50% or stop the clock (dcc_tuner cell bench,
+reach sweep, tt, ss, ff). The out-of-range cases are now a stopped tap (0% and 100%), read for their flags alone.
+A stopped tap also stops the pulse generator's window and strobe, which are clocked from clk_out, so the
+comparator never fires, the calibration reads a stale decision and its chopped searches end at +127 and -127,
+and no flag is raised (corrector bench, ss). This is open: the window and the comparator clock taken from refo,
+or a clock-loss input to the calibration, would let a lost clock end in its flag.
+
+Kit slicer too slow at ss
+-------------------------
+At ss/-40 C and 6.5 GHz the tuner's coupling node swung only 0.24 to 0.68 of vdd, so the kit's NAND2xp5 slicer
+never switched fully. Its output took about 35 ps to rise, the step was 0.41 to 0.56% of duty, and N code 63
+stopped the clock (dcc_tuner cell bench, ss). The slicer is now a NAND drawn from lvt devices, the bias is
+re-centred at 0.478 vdd and the fine legs start from 3.2 MOhm: no code stops the clock at ss or tt, and the step
+near 50% is 0.233% at ss and 0.161% at tt.
+
+Corrector bench stopped at the comparator's decision
+----------------------------------------------------
+With a largest step of 4 ps or more, ngspice stopped with a time step too small about 2.5 ns after a reference
+edge, where the comparator regenerates (corrector bench, tt and ff). The bench now holds a 2 ps step over each
+comparator decision and over the read window, and 4 ps elsewhere.
 
 Loop stopped by a time step too small at ff
 -------------------------------------------
