@@ -233,11 +233,11 @@ Review of the first closed loop
    * - 24
      - Six tuner bits a side can't give both step and reach, and end codes stopped the clock.
      - serious
-     - Fine legs from 4 MOhm with a range leg worth 64 codes a side; the calibration uses a range leg only
-       when fine full scale can't flip its search.
-     - dcc_tuner cell bench at codes 0, 8, 32 and 63: 0.16 to 0.19% a code at tt, 0.08 to 0.09% at ff. At
-       ss the step is 0.40 to 0.45% and the N side stops the clock above about code 32 (pending
-       ``tuner_step_and_range``).
+     - Fine legs from 3.2 MOhm with a range leg worth 64 codes a side, and a slicer drawn from lvt devices;
+       the calibration uses a range leg only when fine full scale can't flip its search.
+     - dcc_tuner cell bench over a stated set of 72 codes at ss and tt: no code stops the clock, 0.233% a
+       code near 50% at ss and 0.161% at tt; at ff codes 0, 1, 32 and 63 and the range ends only (0.08 to
+       0.09%). The full set at ff and the crossings are open (pending ``tuner_step_and_range``).
    * - 25
      - The pulse generator's imbalance survived swapping.
      - serious
@@ -255,8 +255,10 @@ Review of the first closed loop
      - serious
      - Each calibration stops at done, samples run as separate processes, the tuner's code-line drivers are
        drawn from kit transistors.
-     - Corrector bench: 7.9 to 9.3 minutes a calibration on one core, about 90 core-minutes a corner against
-       the plan's 50 (pending ``ci_budget``).
+     - Corrector bench: 4 ps largest step with a 2 ps step held over each comparator decision and the read
+       window (0.037% of the period from a 2 ps run on one case), stopped-tap flag cases read for their flags
+       alone; 7.5 to 8.3 minutes a calibration at ss, 71 core-minutes there against the plan's 50 (pending
+       ``dcc_cost``).
    * - 28
      - Acquisition after the band search blew the lock time at ss.
      - serious
