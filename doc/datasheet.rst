@@ -371,55 +371,41 @@ read in the clock-high phase.
 Duty-cycle corrector
 --------------------
 
-The tap is AC-coupled into the tuner, whose legs (4 MOhm fine legs and a 62.5 kOhm range leg worth 64 fine codes
-a side) shift its DC level ahead of a quantizing inverter chain. The tuner inverts the clock, so a 40% input gives
-60% at ``clk_out``. The pulse generator's swap exchanges the clock phases ahead of the clock gate, so the gate,
-both detector halves and the comparator are chopped together. Calibration runs a resistance SAR, then two binary
-searches a side, one per swap state, each on a 7-bit scale (six fine bits, then the range leg only for a search
-still unflipped at fine full scale), averages the pair once at the end, and gates its clock off 33 reference
-cycles after its start.
+The tap is AC-coupled into the tuner, whose legs (fine legs from 3.2 MOhm and a 50 kOhm range leg worth 64 fine
+codes a side) shift its DC level ahead of a slicer NAND drawn from lvt devices and a quantizing inverter chain. The
+tuner inverts the clock, so a 40% input gives 60% at ``clk_out``. The pulse generator's swap exchanges the clock
+phases ahead of the clock gate, so the gate, both detector halves and the comparator are chopped together.
+Calibration runs a resistance SAR, then two binary searches a side, one per swap state, each on a 7-bit scale
+(six fine bits, then the range leg only for a search still unflipped at fine full scale), averages the pair once
+at the end, and gates its clock off 33 reference cycles after its start.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, input duty
-     - Pulse-width difference after trim
-     - Search codes (swap 0, swap 1)
-     - Resistance code
-   * - tt, 40%
-     - 0.410%
-     - -8, -29
-     - 13
-   * - tt, 60%
-     - 0.707%
-     - 7, -10
-     - 13
-   * - ss, 40%
-     - 0.578%
-     - -4, -5
-     - 21
-   * - ss, 60%
-     - 0.539%
-     - -28, -29
-     - 31
-   * - ff, 40%
-     - 0.559%
-     - -58, -92 (range leg)
-     - 8
-   * - ff, 60%
-     - 0.330%
-     - 76, 48
-     - 9
+   * - Corner
+     - Pulse-width difference after trim, 4 seeds at 40% and 60%
+     - Seed 1 at 40%: search codes, resistance code
+     - Seed 1 at 60%: search codes, resistance code
+   * - tt, 6.5 GHz
+     - 0.031 to 0.773%
+     - -8, -32; 13
+     - 64, 32; 12
+   * - ss, 6.5 GHz
+     - 0.263 to 0.947%
+     - fine codes only
+     - fine codes only
+   * - ff, 5.5 GHz
+     - 0.164 to 0.869%
+     - -51, -78; 8
+     - 120, 85; 9
 
-Each row is one calibration of the corrector bench on the schematic with mismatch seed 1 and the calibration
-logic co-simulated, run outside sign-off (7.9 to 9.3 minutes on one core). None raised the out-of-range flag.
-The ss runs used the tuner before its P range leg was set to 62.5 kOhm, and that leg stayed off in both. Every
-corrector control was steady at least 2.31 ns before and 1.46 ns after each comparator edge.
-
-In the sign-off run (four seeds at 40% and 60%, and the 20% and 80% cases) every calibration at tt and ff ended
-at 0.01 to 0.75% of the period with no flag, but the 20% and 80% inputs were corrected too (no flag), because
-they lie inside the tuner's reach with its range legs. At ss the bench failed: one calibration left clk_out with
-2 edges in a read window that needs 3, as when the ss tuner stops the clock at its high N codes.
+Every row is the corrector bench under ``signoff sim`` on the schematic, with mismatch and the calibration logic
+co-simulated (34 to 35 minutes a corner at tt and ff with two calibrations at a time). No calibration at 40% or
+60% raised the out-of-range flag. The ss column gives the range only (every search ended on fine codes, tp 2 to
+26 and tn 4 to 27). The out-of-range cases are a stopped tap at 0% and 100%, because no input duty from 10% to 90%
+lies beyond the tuner's reach with a running clock. A stopped tap also stops the pulse generator's window and
+strobe, which are clocked from ``clk_out``, so the comparator never fires, the searches end at +127 and -127 and
+no flag is raised. The flag row stays open.
 
 .. list-table::
    :header-rows: 1
@@ -428,10 +414,10 @@ they lie inside the tuner's reach with its range legs. At ss the bench failed: o
      - Value
      - Run
    * - tuner step a code near 50%
-     - 0.16 to 0.19% (tt, 6.5 GHz), 0.08 to 0.09% (ff, 5.5 GHz), 0.40 to 0.45% (ss, 6.5 GHz)
-     - dcc_tuner cell bench at codes 0, 8, 32 and 63
-   * - tuner reach with the fine codes
-     - 40.3 to 60.6% (tt), 45.1 to 54.7% (ff); at ss the N side gives 68.1% at code 32 and stops the clock at 63
+     - 0.161% (tt, 6.5 GHz), 0.233% (ss, 6.5 GHz), 0.08 to 0.09% (ff, 5.5 GHz)
+     - dcc_tuner cell bench, 72 codes at tt and ss, codes 0, 1, 32 and 63 at ff
+   * - tuner reach at 50% input, fine codes and with the range legs
+     - 42.0 to 57.4% and 33.7 to 64.4% (tt), 38.8 to 60.6% and 25.5 to 72.1% (ss)
      - dcc_tuner cell bench
    * - residue after swapping, 50% clock
      - -0.12% (tt), -0.26% (ss), +0.10% (ff) of the period
@@ -443,9 +429,9 @@ they lie inside the tuner's reach with its range legs. At ss the bench failed: o
      - 4 of 4 right, decision in 17.8 ps
      - dcc_comparator cell bench, tt
 
-The tuner's step at ss is over the 0.25% aimed for, and at ss its N side stops the clock above about code 32.
-The range legs have no port on the analog top yet, so inside the loop they are tied low; the corrector bench
-drives them from the calibration logic.
+No code of the tuner stops the clock at tt or ss. The full code set at ff and the crossings have not run on the
+present tuner. The range legs have no port on the analog top yet, so inside the loop they are tied low; the
+corrector bench drives them from the calibration logic.
 
 Logic
 -----

@@ -474,11 +474,11 @@ Measured on the 8-core machine, one ngspice thread a run; single runs were made 
      - 5 to 6 minutes
      - 4 minutes
      - about 17
-   * - dcc, 4 samples at 40% and 60% plus the two out-of-range cases, 4 calibrations at a time
+   * - dcc, 4 samples at 40% and 60% plus the two stopped-tap cases, 2 calibrations at a time
      - 3
-     - 7.9 to 9.3 minutes a calibration, about 90 core-minutes a corner
+     - 34 to 35 minutes a corner (tt, ff), 7.5 to 8.3 minutes an in-range calibration (ss)
      - 50 core-minutes
-     - about 270
+     - about 210
    * - model, block measurements, fit and model runs
      - 3
      - 4.2 to 5.2 minutes

@@ -41,9 +41,9 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | lock_time | at most 5 us | 3.26 us (tt), 2.85 us (ss), 2.89 us (ff) | model bench |
 | lock_held | no loss of lock | 0 events in 512 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.01 to 0.75% over 4 seeds at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
-| dcc_no_false_flag | no flag in range | none at tt and ff; the bench failed at ss | corrector bench, schematic, sign-off run |
-| dcc_flags_out_of_range | both ends flagged | no flag: 20% and 80% lie inside the tuner's reach at tt and ff | corrector bench, sign-off run |
+| dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.263 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
+| dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
+| dcc_flags_out_of_range | both ends flagged | no flag: a stopped tap stops the detector's window, so the searches end at full scale unflagged | corrector bench, schematic, signoff sim |
 | model_agreement | at most 20% | not printed by the bench; 25.8% at tt and ss and 22.4% at ff against the whole loop's -20 ps response | fitted model against `make loop` (`python3 -m benches.loop_agreement`), schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
