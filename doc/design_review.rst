@@ -500,8 +500,8 @@ Measured on the 8-core machine, one ngspice thread a run; single runs were made 
      - 10 core-minutes
      - about 40
 
-The whole CI run took 88 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 511 core-minutes):
-10.8 minutes of tests and 77 minutes of sign-off. The transistor loop at ff, whose second pass started last, ended
-the run, and the corrector calibrations took 12 to 13 minutes each beside it. Both are over the plan's targets,
-so the run is over the 60-minute budget (pending ``ci_budget`` and ``loop_two_run_form``).
-
+The whole CI run took 66 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 424 core-minutes):
+10 minutes of tests and 56 minutes of sign-off. The two-run loop took 21 to 25 minutes a corner there, and the
+corrector calibrations, which started last and ran two at a time beside each other, ended the run. The run is
+still over the 60-minute budget (pending ``ci_budget`` and ``dcc_cost``); the earlier run with the whole loop
+took 88 minutes.
