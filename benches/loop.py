@@ -178,6 +178,24 @@ def place_reference(setup, found, error_target):
     raise lock.LockError("no divider edge falls where the first comparison can be placed")
 
 
+def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, started_in_lock=False):
+    """Threshold, latency and limit-cycle bound measured in a run, and its lock judgement: the
+    whole verdict, or for a run started in lock the count, bound and sign of the correction."""
+    t = data["time"]
+    held, delays = lock.code_steps(t, data["v(code)"], ref_edges, T_REF)
+    threshold = lock.detector_threshold(t, data["v(early)"], level, ref_edges, errors, T_REF)
+    latency = lock.latency(t, data["v(early)"], level, ref_edges, errors, delays, T_REF, threshold)
+    kp, ki = gains.gear(gains.start_gear)
+    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
+    if started_in_lock:
+        calls = lock.decisions(t, data["v(early)"], level, ref_edges, T_REF)
+        result = lock.held_in_lock(errors, counts, n_div, bound, threshold, T_REF, calls, held)
+    else:
+        result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
+    measured = {"held": held, "threshold": threshold, "latency": latency, "bound": bound, "kp": kp, "ki": ki}
+    return result, measured
+
+
 def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     vdd = run.corner["vdd"]
     n_div = run.n_div
@@ -198,27 +216,19 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
         raise lock.LockError(f"expected {cycles} comparisons from edge {first}, found {len(errors)} from {index[0]}")
     counts = lock.oscillator_counts(div_edges, osc_edges)
 
-    held, delays = lock.code_steps(t, data["v(code)"], ref_edges[first:], T_REF)
-    threshold = lock.detector_threshold(t, data["v(early)"], vdd / 2, ref_edges[first:], errors, T_REF)
-    latency = lock.latency(t, data["v(early)"], vdd / 2, ref_edges[first:], errors, delays, T_REF, threshold)
-    kp, ki = run.gains.gear(run.gains.start_gear)
-    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
-    if started_in_lock:
-        calls = lock.decisions(t, data["v(early)"], vdd / 2, ref_edges[first:], T_REF)
-        result = lock.held_in_lock(errors, counts, n_div, bound, threshold, T_REF, calls, held)
-    else:
-        result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
+    result, measured = judge(data, ref_edges[first:], errors, counts, run.gains, k_dco, n_div, vdd / 2,
+                             started_in_lock)
 
     details = {
         "initial_error_ps": errors[0] * 1e12,
         "errors_ps": [round(e * 1e12, 3) for e in errors],
         "oscillator_counts": counts.tolist(),
-        "fine_code": held.tolist(),
-        "latency_cycles": latency,
-        "detector_threshold_ps": threshold * 1e12,
-        "kp_units": kp, "ki_units": ki,
+        "fine_code": measured["held"].tolist(),
+        "latency_cycles": measured["latency"],
+        "detector_threshold_ps": measured["threshold"] * 1e12,
+        "kp_units": measured["kp"], "ki_units": measured["ki"],
         "k_dco_hz": k_dco,
-        "bound_ps": bound * 1e12,
+        "bound_ps": measured["bound"] * 1e12,
     }
     power = None
     if set(loopdeck.BLOCKS) <= transistor:
@@ -314,19 +324,13 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
     errors, data, run = modeldeck.step_response(setup, error, cycles, folder)
     ref_edges, _ = modeldeck.phase_errors(data, run, run.anchor_edge)
     ref_edges = ref_edges[:cycles]
-    vdd = corner["vdd"]
     div_edges = modeldeck.edges(data, run, "div")
     div_edges = div_edges[(div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
     counts = lock.oscillator_counts(div_edges, modeldeck.edges(data, run, "osc"))
-    t = data["time"]
-    _, delays = lock.code_steps(t, data["v(code)"], ref_edges, T_REF)
-    threshold = lock.detector_threshold(t, data["v(early)"], vdd / 2, ref_edges, errors, T_REF)
-    latency = lock.latency(t, data["v(early)"], vdd / 2, ref_edges, errors, delays, T_REF, threshold)
-    kp, ki = gains.gear(gains.start_gear)
-    bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, run.n_div / T_REF)
-    result = lock.verdict(errors, counts, run.n_div, bound, threshold, T_REF)
-    result.update({"errors_ps": [round(e * 1e12, 3) for e in errors], "latency_cycles": latency,
-                   "detector_threshold_ps": threshold * 1e12, "bound_ps": bound * 1e12, "k_dco_hz": k_dco})
+    result, measured = judge(data, ref_edges, errors, counts, gains, k_dco, run.n_div, corner["vdd"] / 2)
+    result.update({"errors_ps": [round(e * 1e12, 3) for e in errors], "latency_cycles": measured["latency"],
+                   "detector_threshold_ps": measured["threshold"] * 1e12, "bound_ps": measured["bound"] * 1e12,
+                   "k_dco_hz": k_dco})
     return result
 
 

@@ -97,17 +97,21 @@ class Gains:
         """The start gear as the last gear of a shorter ladder, with its integral gain shifted down
         by KI_SHIFT_EXTRA: the tracking registers take these gains, so the logic stays there."""
         g = self.start_gear
-        kp_shift, ki_shift = (self.kp_acq & 0xF) + g, (self.ki_acq & 0xF) + 2 * g + ki_shift_extra
+        kp_shift, ki_shift = self.shifts(g)
+        ki_shift += ki_shift_extra
         if kp_shift > 15 or ki_shift > 15:
             raise ValueError(f"gear {g} can't be held: its shift passes 15")
         return replace(self, kp_trk=(self.kp_acq & 0xF0) | kp_shift, ki_trk=(self.ki_acq & 0xF0) | ki_shift,
                        n_gears=g + 1)
 
+    def shifts(self, g):
+        """Shifts of kp and ki in ladder gear G: kp halves and ki quarters a gear."""
+        return (self.kp_acq & 0xF) + g, (self.ki_acq & 0xF) + 2 * g
+
     def gear(self, g):
         """kp and ki of gear G in fine units, as the logic forms them."""
         last = max(self.n_gears - 1, 0)
-        kp_shift = (self.kp_acq & 0xF) + g
-        ki_shift = (self.ki_acq & 0xF) + 2 * g
+        kp_shift, ki_shift = self.shifts(g)
         # a gear whose shift would pass 15 is never used: the logic goes to tracking instead
         if g >= last or kp_shift > 15 or ki_shift > 15:
             return self.value(self.kp_trk), self.value(self.ki_trk)
