@@ -1,6 +1,7 @@
 # one calibration (33 reference cycles) at the 4 ps step: 5.2 to 6.6 minutes at tt and ss in a sign-off run
 # without the decision windows, 6.7 to 9.0 minutes at ff with them, 7.6 minutes at ss with them and three at a
-# time, all on a shared machine; a stopped-tap case 1.8 minutes (tt); so 45 to 75 core-minutes a corner
+# time, all on a shared machine; a stopped-tap case 1.8 minutes (tt); signoff sim with two at a time took 34 to
+# 35 minutes a corner at tt and ff, about 70 core-minutes
 import argparse
 import os
 import subprocess
