@@ -40,6 +40,7 @@ module iwadcc_logic #(
   output logic [4:0]  r,
   output logic        swap,
   output logic        cal_en,
+  output logic [1:0]  tuner_range, // {p legs, n legs} at their wide setting
   // status
   output logic        lock,
   output logic        dcc_done,
@@ -98,7 +99,7 @@ module iwadcc_logic #(
     .early, .dec, .both_high, .count, .fine_level(integ[20:15]),
     .pi_load, .pi_run, .pi_preset, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
     .coarse, .div_rst_n, .bias_en, .bias_fast, .tuner_en, .tn, .tp, .r, .swap, .cal_en,
-    .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
+    .tuner_range, .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
   );
 
   // PI filter and the registered fine thermometer

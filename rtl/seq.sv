@@ -57,6 +57,7 @@ module seq #(
   output logic [4:0]    r,
   output logic          swap,
   output logic          cal_en,
+  output logic [1:0]    tuner_range,   // {p legs, n legs} at their wide setting
   // status
   output logic          lock,
   output logic          lol,
@@ -296,7 +297,6 @@ module seq #(
   // Corrector calibration, once after each lock and again on a recalibrate write. Losing
   // lock aborts it and clears its codes, and the next lock starts it afresh.
   logic       cal_start, cal_started, cal_busy;
-  logic [1:0] tuner_range;
   assign cal_start = lock && dcc_en && !cal_busy && (!cal_started || recal);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -315,7 +315,6 @@ module seq #(
     .duty_low, .duty_high
   );
 
-  // the tuner cell has no range input yet, so the range choice stops here
   logic unused;
-  assign unused = ^{search_busy, tuner_range};
+  assign unused = search_busy;
 endmodule

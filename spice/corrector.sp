@@ -1,10 +1,9 @@
 * duty-cycle corrector: tuner, output buffer and the duty detector on clk_out
 * refob is not needed; window, comparator clock and cap reset are all made from refo retimed to clk_out
 .subckt corrector vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0
-+ refo cal_en r4 r3 r2 r1 r0 swap clk_out dec both_high
++ refo cal_en r4 r3 r2 r1 r0 swap clk_out dec both_high rp rn
 
-* range legs held off (rp, rn low) until the top level carries tuner_range
-xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 vss vss tuned dcc_tuner
+xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 rp rn tuned dcc_tuner
 xbuf vdd vss tuned clk_out outbuf
 
 * detector, static while cal_en is low

@@ -49,11 +49,11 @@ xdco vdd vss vbp
 * corrector with its clock off: cal_en reaches transistor gates in the pulse generator and comparator
 .subckt iwadcc_corrector vdd vss tap tuner_en
 + tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5 cal_en r0 r1 r2
-+ r3 r4 swap refo refob clk_out dec both_high
++ r3 r4 swap rp rn refo refob clk_out dec both_high
 xbuf_cal vdd vss cal_en cal ctrl_buffer
 xcorrector vdd vss tap tuner_en
 + tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 refo cal r4 r3
-+ r2 r1 r0 swap clk_out dec both_high corrector
++ r2 r1 r0 swap clk_out dec both_high rp rn corrector
 .ends iwadcc_corrector
 
 * the whole analog top; the 20 fF sampling load on clk_out is outside it
@@ -64,7 +64,7 @@ xcorrector vdd vss tap tuner_en
 + fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
 + div_rst_n nsel1 nsel0 tuner_en tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5
-+ cal_en r0 r1 r2 r3 r4 swap
++ cal_en r0 r1 r2 r3 r4 swap rp rn
 xrefbuf vdd vss ref refo refob iwadcc_refbuf
 xbbpd vdd vss refo div divb early iwadcc_bbpd
 xdivider vdd vss osc div_rst_n nsel1 nsel0 div divb iwadcc_divider
@@ -76,5 +76,5 @@ xdco vdd vss bias_en bias_fast
 + fine58 fine59 fine60 fine61 fine62 osc tap iwadcc_dco
 xcorrector vdd vss tap tuner_en
 + tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5 cal_en r0 r1 r2
-+ r3 r4 swap refo refob clk_out dec both_high iwadcc_corrector
++ r3 r4 swap rp rn refo refob clk_out dec both_high iwadcc_corrector
 .ends iwadcc

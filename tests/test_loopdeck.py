@@ -71,10 +71,10 @@ def test_logic_ports_in_the_wrappers_order():
     line = next(l for l in joined.splitlines() if l.startswith("alogic"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", line)
     inputs, outputs = inputs.split(), outputs.split()
-    assert len(inputs) == 19 and len(outputs) == 95
+    assert len(inputs) == 19 and len(outputs) == 97
     assert inputs[0] == "reg_wdata7_d" and inputs[-3:] == ["early_d", "rst_n_d", "refo_d"]
-    assert outputs[0] == "lock_q" and outputs[-1] == "fine0_q"
-    assert outputs[94 - 69] == "div_rst_n_q" and outputs[94 - 63] == "coarse0_q"
+    assert outputs[:3] == ["rp_q", "rn_q", "lock_q"] and outputs[-1] == "fine0_q"
+    assert outputs[96 - 69] == "div_rst_n_q" and outputs[96 - 63] == "coarse0_q"
 
 
 def test_reset_values_carry_the_presets():
@@ -147,11 +147,11 @@ def test_open_loop_controls_step_as_the_logic_steps_them():
 
 def test_the_bias_stays_enabled_through_reset():
     text = re.sub(r"\n\+", " ", loopdeck.deck(setup()))
-    line = next(l for l in text.splitlines() if l.startswith("aout [ lock_q"))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
     assert " bias_en_logic " in line and " bias_en " not in line
     assert "vs_bias_en bias_en 0 0.7" in text.splitlines()
     text = re.sub(r"\n\+", " ", loopdeck.deck(setup(bias_held=False)))
-    line = next(l for l in text.splitlines() if l.startswith("aout [ lock_q"))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
     assert " bias_en " in line and "vs_bias_en" not in text
 
 

@@ -1,6 +1,6 @@
 // the reset values are integers, so a build can set them with plain -G options
 // ngspice's Verilator shim reads port bits as (1 << i), so no port may be wider than 32 bits
-// and the output word is split over three ports.
+// and the output word is split over four ports.
 module iwadcc_cosim #(
   parameter int unsigned START_SKIP       = 1,
   parameter int unsigned RESET_CTRL        = 16,
@@ -14,11 +14,12 @@ module iwadcc_cosim #(
   parameter int unsigned RESET_BIAS_CYCLES = 25
 ) (
   input  logic [18:0] din,
+  output logic [1:0]  dout3,
   output logic [30:0] dout2,
   output logic [31:0] dout1,
   output logic [31:0] dout0
 );
-  logic [94:0] dout;
+  logic [96:0] dout;
   logic [7:0]  reg_rdata;
   logic        dcc_done;
   logic [1:0]  dcc_range;
@@ -35,11 +36,11 @@ module iwadcc_cosim #(
     .fine(dout[62:0]), .coarse(dout[68:63]), .div_rst_n(dout[69]), .nsel(dout[71:70]),
     .bias_en(dout[72]), .bias_fast(dout[73]), .tuner_en(dout[74]),
     .tn(dout[80:75]), .tp(dout[86:81]), .r(dout[91:87]), .swap(dout[92]),
-    .cal_en(dout[93]), .lock(dout[94]),
+    .cal_en(dout[93]), .lock(dout[94]), .tuner_range(dout[96:95]),
     .dcc_done, .dcc_range
   );
 
-  assign {dout2, dout1, dout0} = dout;
+  assign {dout3, dout2, dout1, dout0} = dout;
 
   logic unused;
   assign unused = ^{reg_rdata, dcc_done, dcc_range};

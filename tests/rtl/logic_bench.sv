@@ -21,6 +21,7 @@ module logic_bench (
   output logic [4:0]  r,
   output logic        swap,
   output logic        cal_en,
+  output logic [1:0]  tuner_range,
   output logic        lock,
   output logic        dcc_done,
   output logic [1:0]  dcc_range,
@@ -29,7 +30,6 @@ module logic_bench (
   output logic [3:0]  last_gear,
   output logic [20:0] integ,
   output logic [2:0]  state,
-  output logic [1:0]  tuner_range,
   output logic        lol,
   output logic        search_done,
   output logic        cal_busy,
@@ -42,7 +42,6 @@ module logic_bench (
   assign last_gear   = dut.u_seq.last_gear;
   assign integ       = dut.integ;
   assign state       = dut.u_seq.state;
-  assign tuner_range = dut.u_seq.tuner_range;
   assign lol         = dut.lol;
   assign search_done = dut.search_done;
   assign cal_busy    = dut.u_seq.cal_busy;

@@ -17,7 +17,7 @@ module tb_logic;
   logic [62:0] fine;
   logic [5:0]  coarse, tn, tp;
   logic        div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock, dcc_done;
-  logic [1:0]  nsel, dcc_range;
+  logic [1:0]  nsel, dcc_range, tuner_range;
   logic [4:0]  r;
   iwadcc_logic dut (.*);
 
@@ -32,7 +32,7 @@ module tb_logic;
   task automatic all_known(input string what);
     check(!$isunknown({fine}) && !$isunknown({coarse, tn, tp, r, nsel, reg_rdata}) &&
           !$isunknown({div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock,
-                       dcc_done, dcc_range}), {"no X on any output: ", what});
+                       dcc_done, dcc_range, tuner_range}), {"no X on any output: ", what});
   endtask
 
   int n_fast, t_rel, c0, j;
@@ -42,7 +42,7 @@ module tb_logic;
     #0.5 rst_n = 0;
     #0.5 all_known("reset asserted, before any clock");
     check(fine_code() == 32 && fine_is_therm() && coarse == 32 && nsel == 2 && !div_rst_n &&
-          !bias_en && !bias_fast && !tuner_en && tn == 0 && tp == 0 && r == 0 && !swap &&
+          !bias_en && !bias_fast && !tuner_en && tn == 0 && tp == 0 && r == 0 && tuner_range == 0 && !swap &&
           !cal_en && !lock, "reset values on the outputs");
     cyc(3);
     all_known("reset held over clock edges");

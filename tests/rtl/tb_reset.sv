@@ -12,7 +12,7 @@ module tb_reset;
   logic [62:0] fine;
   logic [5:0]  coarse, tn, tp;
   logic        div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock, dcc_done;
-  logic [1:0]  nsel, dcc_range;
+  logic [1:0]  nsel, dcc_range, tuner_range;
   logic [4:0]  r;
   iwadcc_logic dut (.*);
 
@@ -21,7 +21,7 @@ module tb_reset;
   function automatic int count_unknown();
     logic [127:0] outputs;
     int n;
-    outputs = {fine, coarse, tn, tp, r, nsel, dcc_range, reg_rdata, div_rst_n, bias_en, bias_fast,
+    outputs = {fine, coarse, tn, tp, r, tuner_range, nsel, dcc_range, reg_rdata, div_rst_n, bias_en, bias_fast,
                tuner_en, swap, cal_en, lock, dcc_done};
     n = 0;
     for (int i = 0; i < 128; i++) n += $isunknown(outputs[i]);

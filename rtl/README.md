@@ -72,8 +72,8 @@ and fine codes follow their presets and the divider is held in reset.
 5. Lock. In the tracking gear, 32 quiet cycles assert `lock`.
 6. Calibration. With the corrector enabled, lock starts `dcc_cal` once. A write of register 0
    with bit 2 set starts it again while locked. Loss of lock aborts it and clears its codes,
-   and the next lock starts it afresh. `dcc_cal`'s range choice (`tuner_range`) ends in the
-   sequencer because the tuner cell has no range input yet.
+   and the next lock starts it afresh. `dcc_cal`'s range choice leaves the logic as
+   `tuner_range` and sets the tuner's wide range legs (rp, rn).
 7. Loss of lock. In the tracking gear, after a blank of 64 cycles, loss of lock is called when
    the integrator sits at fine 0 or 63 for 16 cycles, or when the divider count has drifted by
    two or more from the reference count since tracking began. The count is read on the falling
@@ -151,10 +151,10 @@ no register writes.
 ## d_cosim bit map
 
 ngspice's Verilator shim addresses port bits as `1 << i`, so no port may be wider than 32 bits:
-the 95-bit output is split into `dout2` (`dout[94:64]`), `dout1` (`dout[63:32]`) and `dout0`
-(`dout[31:0]`). The shim takes each vector most significant bit first, so in the instance list
-the inputs go as `din[18]` ... `din[0]` and the outputs as `dout[94]` ... `dout[0]`. The make
-target checks that port order.
+the 97-bit output is split into `dout3` (`dout[96:95]`), `dout2` (`dout[94:64]`), `dout1`
+(`dout[63:32]`) and `dout0` (`dout[31:0]`). The shim takes each vector most significant bit
+first, so in the instance list the inputs go as `din[18]` ... `din[0]` and the outputs as
+`dout[96]` ... `dout[0]`. The make target checks that port order.
 
 | din | Signal | dout | Signal |
 |---|---|---|---|
@@ -171,6 +171,8 @@ target checks that port order.
 | | | 92 | swap |
 | | | 93 | cal_en |
 | | | 94 | lock |
+| | | 95 | tuner range, n legs wide (rn) |
+| | | 96 | tuner range, p legs wide (rp) |
 
 ## Logic bench
 
