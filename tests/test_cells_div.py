@@ -22,7 +22,7 @@ def test_div2_toggles_from_every_start():
 
 
 def test_counter_counts_and_every_state_arrives():
-    figures = run_bench("counter", "--jobs", "2")
+    figures = run_bench("counter", "--jobs", "4")
     for n_div in (22, 24, 26):
         assert figures[f"n{n_div}_count_min"] == figures[f"n{n_div}_count_max"] == n_div
         assert figures[f"n{n_div}_cycle_length"] == n_div // 2
