@@ -2,7 +2,7 @@
 DCC_SO   := build/cosim/dcc_cosim.so
 DCC_WORK := build/cosim/dcc_work
 
-.PHONY: dcc dcc-phase
+.PHONY: dcc dcc-phase dcc-offset
 
 $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 	rm -rf $(DCC_WORK) $@
@@ -22,6 +22,10 @@ dcc: choice netlists $(DCC_SO)
 # the same with the reference phase stepped over one clock period
 dcc-phase: choice netlists $(DCC_SO)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4 --jobs 2
+
+# no mismatch, a 20 mV threshold shift on the comparator's even input device and 50% input duty
+dcc-offset: choice netlists $(DCC_SO)
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --offset-mv 20 --folder dcc_offset
 
 # make build carries the calibration library with the loop's
 cosim: $(DCC_SO)

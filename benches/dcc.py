@@ -4,6 +4,7 @@
 # 35 minutes a corner at tt and ff, about 70 core-minutes
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -43,13 +44,18 @@ SETTLE = 1.2e-9
 READ_PERIODS = 5
 # an out-of-range case reads only its flags, sampled 1 ns after the done edge as every control is
 DONE_WAIT = 1.1e-9
+# a calibration that finds no clock ends on its first read, so an out-of-range case first runs to there,
+# and again to the full length if done has not risen
+FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
 # the tuner bench's reach runs (--reach, tt, ss and ff) brought every input from 10% to 90% across 50% between
 # the two full-scale settings or stopped the clock there, so only a stopped tap, low or high, lies beyond reach
 BEYOND = (0.0, 1.0)
+# the deterministic offset case shifts the threshold of the comparator's even input device
+OFFSET_DEVICE = "Nie"
 
-# din[5] first, dout[24] first, as vlnggen orders them
-LOGIC_IN = ["both_high", "dec", "vss", "start", "rst_n", "clk"]
+# din[6] first, dout[24] first, as vlnggen orders them
+LOGIC_IN = ["tick", "both_high", "dec", "vss", "start", "rst_n", "clk"]
 TN = [f"tn{bit}" for bit in range(5, -1, -1)]
 TP = [f"tp{bit}" for bit in range(5, -1, -1)]
 RES = [f"r{bit}" for bit in range(4, -1, -1)]
@@ -111,7 +117,15 @@ def logic_lines():
     return lines
 
 
-def circuit(corner, duty, phase, seed):
+def shifted(netlist_text, device, shift):
+    """The netlist with no mismatch and a threshold shift of SHIFT volts on DEVICE alone."""
+    pattern = re.compile(rf"^({re.escape(device)}\s.*?)(\s*\$.*)?$", re.M)
+    if len(pattern.findall(netlist_text)) != 1:
+        raise spice.SimulationError(f"no single device {device} in the comparator netlist")
+    return pattern.sub(lambda match: f"{match.group(1)} delvtrand={shift:g}", netlist_text)
+
+
+def circuit(corner, duty, phase, seed, offset=None):
     drive = [
         ".subckt drive vdd vss a y",
         "Np y a vdd vdd pmos_lvt l=20n nfin=2",
@@ -119,12 +133,21 @@ def circuit(corner, duty, phase, seed):
         "Cw y vss {wire_cap}",
         ".ends drive",
     ]
-    lines = [f"dcc calibration, input duty {duty:.0%}, mismatch seed {seed}", f".option seed={seed}"]
+    if offset is None:
+        lines = [f"dcc calibration, input duty {duty:.0%}, mismatch seed {seed}", f".option seed={seed}"]
+    else:
+        lines = [f"dcc calibration, input duty {duty:.0%}, no mismatch, {offset * 1e3:g} mV on the comparator's {OFFSET_DEVICE}"]
     lines += spice.header_lines(corner)
     for line in spice.cell_netlist_lines(CELLS, kit=KIT):
         path = Path(line.split(None, 1)[1].strip().strip('"'))
-        lines.append(spice.with_mismatch(path.read_text()))
-    lines.append(spice.with_mismatch("\n".join(drive)))
+        netlist_text = path.read_text()
+        if offset is None:
+            lines.append(spice.with_mismatch(netlist_text))
+        elif "dcc_comparator" in path.name:
+            lines.append(shifted(netlist_text, OFFSET_DEVICE, offset))
+        else:
+            lines.append(netlist_text)
+    lines.append(spice.with_mismatch("\n".join(drive)) if offset is None else "\n".join(drive))
     lines += sources(corner, duty, phase)
     lines += [
         "xtuner vdd vss tap en " + " ".join(TN) + " " + " ".join(TP) + " rp rn tuned dcc_tuner",
@@ -133,7 +156,7 @@ def circuit(corner, duty, phase, seed):
         "cload clk_out vss 20f",
         "xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen",
         "xdet vdd vss even odd vss " + " ".join(RES) + " strobe clear ve vo both_high dcc_detector",
-        "xcmp vdd vss ve vo cal_en strobe dec dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
     ]
     lines += logic_lines()
     return lines
@@ -150,17 +173,17 @@ def pacer(windows):
     return lines
 
 
-def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True):
+def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True, last_edge=DONE_EDGE, offset=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     done = edge_time(DONE_EDGE, phase)
-    stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else done + DONE_WAIT
-    probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)"]
+    stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + DONE_WAIT
+    probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
     probes += [f"v({name})" for name in CONTROLS + STATUS]
-    lines = circuit(corner, duty, phase, seed)
+    lines = circuit(corner, duty, phase, seed, offset)
     if max_step > READ_STEP:
         # the comparator regenerates 2.4 to 2.6 ns after each edge, where a larger step ended in "timestep too small"
         windows = [(edge_time(edge, phase) + DECISION[0], edge_time(edge, phase) + DECISION[1])
-                   for edge in range(START_EDGE, DONE_EDGE)]
+                   for edge in range(START_EDGE, DONE_EDGE if read else last_edge)]
         if read:
             windows.append((done + SETTLE - 2 * period, stop))
         lines += pacer(windows)
@@ -180,14 +203,19 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True):
     return "\n".join(lines) + "\n"
 
 
-def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, read=True):
+def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, read=True, offset=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
-    for stale in ("trace.txt", "dcc.log"):
-        (folder / stale).unlink(missing_ok=True)
     began = time.time()
-    spice.run(deck(corner, duty, phase, seed, max_step, read), folder, timeout=3600, log_name="dcc")
-    wave = spice.load_wrdata(folder / "trace.txt")
+    for last_edge in ([DONE_EDGE] if read else [FIRST_READ_EDGE, DONE_EDGE]):
+        for stale in ("trace.txt", "dcc.log"):
+            (folder / stale).unlink(missing_ok=True)
+        spice.run(deck(corner, duty, phase, seed, max_step, read, last_edge, offset), folder, timeout=3600,
+                  log_name="dcc")
+        wave = spice.load_wrdata(folder / "trace.txt")
+        level = corner["vdd"] / 2
+        if read or len(crossings(wave["time"], wave["v(done)"], level, "rise")):
+            break
     return analyse(corner, wave, phase, read), time.time() - began
 
 
@@ -197,18 +225,24 @@ def analyse(corner, wave, phase, read=True):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     time_axis = wave["time"]
     edges = [edge_time(edge, phase) for edge in range(DONE_EDGE + 1)]
-    trace = decode_trace(time_axis, {name: wave[f"v({name})"] for name in CONTROLS + STATUS + ["dec", "both_high"]},
-                         edges, level)
-    calibration = Calibration.from_trace(trace, START_EDGE)
 
+    # a calibration that found no clock ends early with its flags
     done_at = crossings(time_axis, wave["v(done)"], level, "rise")
-    if len(done_at) != 1 or abs(done_at[0] - edges[DONE_EDGE]) > 1e-9:
-        raise MeasureError(f"done rose at {done_at}, expected once after {edges[DONE_EDGE]:.3e} s")
-    result = {"calibration": calibration, "pw_diff": np.nan, "setup": np.nan, "hold": np.nan}
+    if len(done_at) != 1 or not edges[START_EDGE] < done_at[0] < edges[DONE_EDGE] + 1e-9:
+        raise MeasureError(f"done rose at {done_at}, expected once by {edges[DONE_EDGE]:.3e} s")
+    last = max(index for index, edge in enumerate(edges) if edge < done_at[0])
+    trace = decode_trace(time_axis, {name: wave[f"v({name})"] for name in CONTROLS + STATUS + ["dec", "both_high"]},
+                         edges[:last + 1], level)
+    result = {"calibration": None, "cycles": last - START_EDGE, "duty_low": bool(trace[-1]["duty_low"]),
+              "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan}
+    if last == DONE_EDGE:
+        result["calibration"] = Calibration.from_trace(trace, START_EDGE)
     if not read:
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
     result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
+    if result["calibration"] is None:
+        return result
 
     # every control steady around each comparator edge
     # cal_en rising fires the comparator once on reset caps; that edge decides nothing and is left out
@@ -230,16 +264,23 @@ def analyse(corner, wave, phase, read=True):
 
 def report(tag, result, seconds):
     calibration = result["calibration"]
-    for step, (code, high) in enumerate(calibration.sar_log, start=1):
-        print(f"# {tag} sar step {step}: r {code}, both_high {high}")
-    print(f"# {tag} range {calibration.tuner_range:02b}, search codes {calibration.code_a} and {calibration.code_b}, "
-          f"final tn {calibration.tn} tp {calibration.tp}, run {seconds:.0f} s")
-    print(f"{tag}_code_a = {calibration.code_a}")
-    print(f"{tag}_code_b = {calibration.code_b}")
-    print(f"{tag}_r = {calibration.r}")
+    if calibration is None:
+        print(f"# {tag} ended after {result['cycles']} reference cycles with no clock to read, run {seconds:.0f} s")
+    else:
+        for step, (code, high) in enumerate(calibration.sar_log, start=1):
+            print(f"# {tag} sar step {step}: r {code}, both_high {high}")
+        print(f"# {tag} range {calibration.tuner_range:02b}, search codes {calibration.code_a} and "
+              f"{calibration.code_b}, final tn {calibration.tn} tp {calibration.tp}, run {seconds:.0f} s")
+        print(f"{tag}_code_a = {calibration.code_a}")
+        print(f"{tag}_code_b = {calibration.code_b}")
+        print(f"{tag}_r = {calibration.r}")
+    print(f"{tag}_cycles = {result['cycles']}")
+    print(f"{tag}_duty_low = {int(result['duty_low'])}")
+    print(f"{tag}_duty_high = {int(result['duty_high'])}")
     # an out-of-range case is read for its flags alone
     if np.isfinite(result["pw_diff"]):
         print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
+    if np.isfinite(result["setup"]):
         print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
         print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
 
@@ -258,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--seed", default=None, help="one mismatch seed; default: seeds 1 to dcc_seeds")
     parser.add_argument("--duty", type=float, nargs="*", default=None)
     parser.add_argument("--beyond", action="store_true", help="also run the out-of-range cases")
+    parser.add_argument("--offset-mv", type=float, default=None,
+                        help="no mismatch, this threshold shift on one comparator input device instead")
     parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--folder", default="dcc", help="run folder under build/runs outside signoff")
@@ -265,8 +308,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = corners.resolve(args)
     under_signoff = corners.from_env() is not None
+    offset = None if args.offset_mv is None else args.offset_mv * 1e-3
     seeds = [corners.seed(args.seed)] if args.seed else list(range(1, int(corner["params"]["dcc_seeds"]) + 1))
-    duties = tuple(args.duty) if args.duty is not None else DUTIES
+    if offset is not None:
+        seeds = seeds[:1]
+    duties = tuple(args.duty) if args.duty is not None else DUTIES if offset is None else (0.5,)
     period = 1 / (corner["params"]["n_div"] * 250e6)
     phases = [index * period / args.phases for index in range(args.phases)]
     beyond = args.beyond or under_signoff
@@ -275,13 +321,14 @@ def main(argv=None):
     cases = [(duty, seed, phase) for seed in seeds for duty in duties for phase in phases]
     cases += [(duty, seeds[0], phases[0]) for duty in beyond_duties]
     base = spice.run_folder(args.folder, corner["name"])
+    prefix = "" if offset is None else f"offset{args.offset_mv:g}mv_"
     try:
         ensure_library()
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             futures = {
                 case: pool.submit(run_case, corner, case[0], case[1], case[2],
-                                  base / f"d{round(100 * case[0])}_s{case[1]}_p{index}", args.max_step * 1e-12,
-                                  read=index < len(cases) - len(beyond_duties))
+                                  base / f"{prefix}d{round(100 * case[0])}_s{case[1]}_p{index}", args.max_step * 1e-12,
+                                  read=index < len(cases) - len(beyond_duties), offset=offset)
                 for index, case in enumerate(cases)
             }
             results = {case: future.result() for case, future in futures.items()}
@@ -292,18 +339,16 @@ def main(argv=None):
     false_flags = 0
     for duty, seed, phase in cases:
         result, seconds = results[(duty, seed, phase)]
-        tag = f"d{round(100 * duty)}_s{seed}" + (f"_p{round(phase * 1e12)}ps" if args.phases > 1 else "")
+        tag = prefix + f"d{round(100 * duty)}_s{seed}" + (f"_p{round(phase * 1e12)}ps" if args.phases > 1 else "")
         report(tag, result, seconds)
-        calibration = result["calibration"]
         if duty not in beyond_duties:
             print(f"pw_diff_pct = {100 * abs(result['pw_diff']):.3f}")
-            false_flags += int(calibration.duty_low or calibration.duty_high)
+            false_flags += int(result["duty_low"] or result["duty_high"])
     if duties:
         print(f"flag_in_range = {false_flags}")
     if beyond:
-        # the tuner inverts the clock, so either end may raise either flag, but not the same one as the other
-        ends = [results[(duty, seeds[0], phases[0])][0]["calibration"] for duty in beyond_duties]
-        print(f"flag_beyond_range = {both_ends_flagged((end.duty_low, end.duty_high) for end in ends)}")
+        ends = [results[(duty, seeds[0], phases[0])][0] for duty in beyond_duties]
+        print(f"flag_beyond_range = {both_ends_flagged((end['duty_low'], end['duty_high']) for end in ends)}")
     return 0
 
 

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=vo}
 C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=cal_en}
 C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=strobe}
 C {devices/opin.sym} -400 40 0 0 {name=p7 lab=dec}
+C {devices/opin.sym} -400 80 0 0 {name=p8 lab=tick}
 T {clock} -20 -320 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -200 0 0 {name=Ncgpa model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckn}
@@ -243,3 +244,167 @@ C {devices/lab_pin.sym} 2720 230 0 0 {name=l150 lab=vss}
 C {devices/capa.sym} 2720 300 0 0 {name=Cw18 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 2720 270 0 0 {name=l151 lab=sr2_m}
 C {devices/lab_pin.sym} 2720 330 0 0 {name=l152 lab=vss}
+T {clock toggle} 3000 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 3000 -200 0 0 {name=Ntcip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 -230 0 0 {name=l1001 lab=tckn}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l1002 lab=ck}
+C {devices/lab_pin.sym} 3020 -170 0 0 {name=l1003 lab=vdd}
+C {devices/lab_pin.sym} 3040 -200 0 0 {name=l1004 lab=vdd}
+T {local clock pair, so the toggle adds two gates to ck} 3090 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3000 -70 0 0 {name=Ntcin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 -100 0 0 {name=l1005 lab=tckn}
+C {devices/lab_pin.sym} 2980 -70 0 0 {name=l1006 lab=ck}
+C {devices/lab_pin.sym} 3020 -40 0 0 {name=l1007 lab=vss}
+C {devices/lab_pin.sym} 3040 -70 0 0 {name=l1008 lab=vss}
+C {sym/pfet.sym} 3000 60 0 0 {name=Ntcbp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l1009 lab=tck}
+C {devices/lab_pin.sym} 2980 60 0 0 {name=l1010 lab=tckn}
+C {devices/lab_pin.sym} 3020 90 0 0 {name=l1011 lab=vdd}
+C {devices/lab_pin.sym} 3040 60 0 0 {name=l1012 lab=vdd}
+C {sym/nfet.sym} 3000 190 0 0 {name=Ntcbn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 160 0 0 {name=l1013 lab=tck}
+C {devices/lab_pin.sym} 2980 190 0 0 {name=l1014 lab=tckn}
+C {devices/lab_pin.sym} 3020 220 0 0 {name=l1015 lab=vss}
+C {devices/lab_pin.sym} 3040 190 0 0 {name=l1016 lab=vss}
+C {sym/nfet.sym} 3000 320 0 0 {name=Ntgmn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 290 0 0 {name=l1017 lab=tm_a}
+C {devices/lab_pin.sym} 2980 320 0 0 {name=l1018 lab=tckn}
+C {devices/lab_pin.sym} 3020 350 0 0 {name=l1019 lab=ts_a}
+C {devices/lab_pin.sym} 3040 320 0 0 {name=l1020 lab=vss}
+T {master, open while ck is low} 3090 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3000 450 0 0 {name=Ntgmp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 420 0 0 {name=l1021 lab=tm_a}
+C {devices/lab_pin.sym} 2980 450 0 0 {name=l1022 lab=tck}
+C {devices/lab_pin.sym} 3020 480 0 0 {name=l1023 lab=ts_a}
+C {devices/lab_pin.sym} 3040 450 0 0 {name=l1024 lab=vdd}
+C {sym/pfet.sym} 3000 580 0 0 {name=Ntmip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 550 0 0 {name=l1025 lab=tm_b}
+C {devices/lab_pin.sym} 2980 580 0 0 {name=l1026 lab=tm_a}
+C {devices/lab_pin.sym} 3020 610 0 0 {name=l1027 lab=vdd}
+C {devices/lab_pin.sym} 3040 580 0 0 {name=l1028 lab=vdd}
+C {sym/nfet.sym} 3000 710 0 0 {name=Ntmin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 680 0 0 {name=l1029 lab=tm_b}
+C {devices/lab_pin.sym} 2980 710 0 0 {name=l1030 lab=tm_a}
+C {devices/lab_pin.sym} 3020 740 0 0 {name=l1031 lab=vss}
+C {devices/lab_pin.sym} 3040 710 0 0 {name=l1032 lab=vss}
+C {sym/pfet.sym} 3000 840 0 0 {name=Ntmkp1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 810 0 0 {name=l1033 lab=tmk_p}
+C {devices/lab_pin.sym} 2980 840 0 0 {name=l1034 lab=tm_b}
+C {devices/lab_pin.sym} 3020 870 0 0 {name=l1035 lab=vdd}
+C {devices/lab_pin.sym} 3040 840 0 0 {name=l1036 lab=vdd}
+T {static keeper, so the toggle holds through a stopped clock} 3090 830 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3000 970 0 0 {name=Ntmkp2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 940 0 0 {name=l1037 lab=tm_a}
+C {devices/lab_pin.sym} 2980 970 0 0 {name=l1038 lab=tckn}
+C {devices/lab_pin.sym} 3020 1000 0 0 {name=l1039 lab=tmk_p}
+C {devices/lab_pin.sym} 3040 970 0 0 {name=l1040 lab=vdd}
+C {sym/nfet.sym} 3000 1100 0 0 {name=Ntmkn2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 1070 0 0 {name=l1041 lab=tm_a}
+C {devices/lab_pin.sym} 2980 1100 0 0 {name=l1042 lab=tck}
+C {devices/lab_pin.sym} 3020 1130 0 0 {name=l1043 lab=tmk_n}
+C {devices/lab_pin.sym} 3040 1100 0 0 {name=l1044 lab=vss}
+C {sym/nfet.sym} 3000 1230 0 0 {name=Ntmkn1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3020 1200 0 0 {name=l1045 lab=tmk_n}
+C {devices/lab_pin.sym} 2980 1230 0 0 {name=l1046 lab=tm_b}
+C {devices/lab_pin.sym} 3020 1260 0 0 {name=l1047 lab=vss}
+C {devices/lab_pin.sym} 3040 1230 0 0 {name=l1048 lab=vss}
+C {sym/nfet.sym} 3600 -200 0 0 {name=Ntgsn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 -230 0 0 {name=l1049 lab=ts_a}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l1050 lab=tck}
+C {devices/lab_pin.sym} 3620 -170 0 0 {name=l1051 lab=tm_b}
+C {devices/lab_pin.sym} 3640 -200 0 0 {name=l1052 lab=vss}
+T {slave, open while ck is high} 3690 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 -70 0 0 {name=Ntgsp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 -100 0 0 {name=l1053 lab=ts_a}
+C {devices/lab_pin.sym} 3580 -70 0 0 {name=l1054 lab=tckn}
+C {devices/lab_pin.sym} 3620 -40 0 0 {name=l1055 lab=tm_b}
+C {devices/lab_pin.sym} 3640 -70 0 0 {name=l1056 lab=vdd}
+C {sym/pfet.sym} 3600 60 0 0 {name=Ntsnpa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l1057 lab=ts_b}
+C {devices/lab_pin.sym} 3580 60 0 0 {name=l1058 lab=ts_a}
+C {devices/lab_pin.sym} 3620 90 0 0 {name=l1059 lab=vdd}
+C {devices/lab_pin.sym} 3640 60 0 0 {name=l1060 lab=vdd}
+T {nand with cal_en: tick is low while cal_en is low} 3690 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 190 0 0 {name=Ntsnpb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 160 0 0 {name=l1061 lab=ts_b}
+C {devices/lab_pin.sym} 3580 190 0 0 {name=l1062 lab=cal_en}
+C {devices/lab_pin.sym} 3620 220 0 0 {name=l1063 lab=vdd}
+C {devices/lab_pin.sym} 3640 190 0 0 {name=l1064 lab=vdd}
+C {sym/nfet.sym} 3600 320 0 0 {name=Ntsnna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 290 0 0 {name=l1065 lab=ts_b}
+C {devices/lab_pin.sym} 3580 320 0 0 {name=l1066 lab=ts_a}
+C {devices/lab_pin.sym} 3620 350 0 0 {name=l1067 lab=tsn_m}
+C {devices/lab_pin.sym} 3640 320 0 0 {name=l1068 lab=vss}
+C {sym/nfet.sym} 3600 450 0 0 {name=Ntsnnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 420 0 0 {name=l1069 lab=tsn_m}
+C {devices/lab_pin.sym} 3580 450 0 0 {name=l1070 lab=cal_en}
+C {devices/lab_pin.sym} 3620 480 0 0 {name=l1071 lab=vss}
+C {devices/lab_pin.sym} 3640 450 0 0 {name=l1072 lab=vss}
+C {sym/pfet.sym} 3600 580 0 0 {name=Ntskp1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 550 0 0 {name=l1073 lab=tsk_p}
+C {devices/lab_pin.sym} 3580 580 0 0 {name=l1074 lab=ts_b}
+C {devices/lab_pin.sym} 3620 610 0 0 {name=l1075 lab=vdd}
+C {devices/lab_pin.sym} 3640 580 0 0 {name=l1076 lab=vdd}
+T {slave keeper} 3690 570 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 710 0 0 {name=Ntskp2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 680 0 0 {name=l1077 lab=ts_a}
+C {devices/lab_pin.sym} 3580 710 0 0 {name=l1078 lab=tck}
+C {devices/lab_pin.sym} 3620 740 0 0 {name=l1079 lab=tsk_p}
+C {devices/lab_pin.sym} 3640 710 0 0 {name=l1080 lab=vdd}
+C {sym/nfet.sym} 3600 840 0 0 {name=Ntskn2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 810 0 0 {name=l1081 lab=ts_a}
+C {devices/lab_pin.sym} 3580 840 0 0 {name=l1082 lab=tckn}
+C {devices/lab_pin.sym} 3620 870 0 0 {name=l1083 lab=tsk_n}
+C {devices/lab_pin.sym} 3640 840 0 0 {name=l1084 lab=vss}
+C {sym/nfet.sym} 3600 970 0 0 {name=Ntskn1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 940 0 0 {name=l1085 lab=tsk_n}
+C {devices/lab_pin.sym} 3580 970 0 0 {name=l1086 lab=ts_b}
+C {devices/lab_pin.sym} 3620 1000 0 0 {name=l1087 lab=vss}
+C {devices/lab_pin.sym} 3640 970 0 0 {name=l1088 lab=vss}
+C {sym/pfet.sym} 3600 1100 0 0 {name=Ntkp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1070 0 0 {name=l1089 lab=tick}
+C {devices/lab_pin.sym} 3580 1100 0 0 {name=l1090 lab=ts_b}
+C {devices/lab_pin.sym} 3620 1130 0 0 {name=l1091 lab=vdd}
+C {devices/lab_pin.sym} 3640 1100 0 0 {name=l1092 lab=vdd}
+T {output to the logic} 3690 1090 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3600 1230 0 0 {name=Ntkn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1200 0 0 {name=l1093 lab=tick}
+C {devices/lab_pin.sym} 3580 1230 0 0 {name=l1094 lab=ts_b}
+C {devices/lab_pin.sym} 3620 1260 0 0 {name=l1095 lab=vss}
+C {devices/lab_pin.sym} 3640 1230 0 0 {name=l1096 lab=vss}
+C {devices/capa.sym} 4300 -200 0 0 {name=Cw19 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 -230 0 0 {name=l1097 lab=tckn}
+C {devices/lab_pin.sym} 4300 -170 0 0 {name=l1098 lab=vss}
+C {devices/capa.sym} 4300 -100 0 0 {name=Cw20 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 -130 0 0 {name=l1099 lab=tck}
+C {devices/lab_pin.sym} 4300 -70 0 0 {name=l1100 lab=vss}
+C {devices/capa.sym} 4300 0 0 0 {name=Cw21 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 -30 0 0 {name=l1101 lab=tm_a}
+C {devices/lab_pin.sym} 4300 30 0 0 {name=l1102 lab=vss}
+C {devices/capa.sym} 4300 100 0 0 {name=Cw22 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 70 0 0 {name=l1103 lab=tm_b}
+C {devices/lab_pin.sym} 4300 130 0 0 {name=l1104 lab=vss}
+C {devices/capa.sym} 4300 200 0 0 {name=Cw23 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 170 0 0 {name=l1105 lab=tmk_p}
+C {devices/lab_pin.sym} 4300 230 0 0 {name=l1106 lab=vss}
+C {devices/capa.sym} 4300 300 0 0 {name=Cw24 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 270 0 0 {name=l1107 lab=tmk_n}
+C {devices/lab_pin.sym} 4300 330 0 0 {name=l1108 lab=vss}
+C {devices/capa.sym} 4300 400 0 0 {name=Cw25 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 370 0 0 {name=l1109 lab=ts_a}
+C {devices/lab_pin.sym} 4300 430 0 0 {name=l1110 lab=vss}
+C {devices/capa.sym} 4300 500 0 0 {name=Cw26 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 470 0 0 {name=l1111 lab=ts_b}
+C {devices/lab_pin.sym} 4300 530 0 0 {name=l1112 lab=vss}
+C {devices/capa.sym} 4300 600 0 0 {name=Cw27 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 570 0 0 {name=l1113 lab=tsn_m}
+C {devices/lab_pin.sym} 4300 630 0 0 {name=l1114 lab=vss}
+C {devices/capa.sym} 4300 700 0 0 {name=Cw28 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 670 0 0 {name=l1115 lab=tsk_p}
+C {devices/lab_pin.sym} 4300 730 0 0 {name=l1116 lab=vss}
+C {devices/capa.sym} 4300 800 0 0 {name=Cw29 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 770 0 0 {name=l1117 lab=tsk_n}
+C {devices/lab_pin.sym} 4300 830 0 0 {name=l1118 lab=vss}
+C {devices/capa.sym} 4300 900 0 0 {name=Cw30 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4300 870 0 0 {name=l1119 lab=tick}
+C {devices/lab_pin.sym} 4300 930 0 0 {name=l1120 lab=vss}

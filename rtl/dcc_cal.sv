@@ -5,6 +5,11 @@
 // dec is read as "even capacitor above odd". With swap high the pulse generator makes the even pulses
 // from the low clock phase, so the duty sense of dec is inverted here, from the swap state of the window
 // it decided.
+//
+// tick flips on every comparator clock. The window and strobe are retimed to clk_out, so a window whose
+// tick did not flip saw no running clock and made no decision. With no correction applied (the resistance
+// SAR and each search's sign) that ends the calibration at once with both flags raised. Under a trial
+// code it is read as the clock stopped on the far side of 50%, as if the trial had flipped the duty.
 module dcc_cal (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,6 +20,9 @@ module dcc_cal (
   /* verilator lint_on SYMRSVDWORD */
   input  logic       dec,
   input  logic       both_high,
+  // the comparator fires once as cal_en rises, so tick is high at the warm edge when the clock is stopped
+  // and at the first read otherwise; tied low (a corrector model without the comparator) it never arms
+  input  logic       tick = 1'b0,
   output logic [4:0] r,
   output logic [5:0] tn,
   output logic [5:0] tp,
@@ -31,6 +39,18 @@ module dcc_cal (
 
   logic [2:0] sar_bit;
   logic [4:0] step;
+
+  // clock check
+  logic tick_last, armed, missed, stopped;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tick_last <= 1'b0;
+      armed     <= 1'b0;
+    end else begin
+      tick_last <= tick;
+      armed     <= busy && (armed || tick);
+    end
+  assign missed = armed && tick == tick_last;
 
   // per search: 0 with swap low, 1 with swap high
   logic [1:0] side_p;
@@ -49,7 +69,7 @@ module dcc_cal (
   logic [5:0] read_bit;
   assign read_search = step[0] ^ 1'b1;
   assign read_stage  = 4'(({1'b0, step} - 6'd1) >> 1);
-  assign high_now    = dec ^ swap;
+  assign high_now    = missed ? !side_p[read_search] : dec ^ swap;
   assign read_bit    = 6'd1 << (read_stage > 4'd6 ? 4'd12 - read_stage : 4'd6 - read_stage);
 
   logic       next_search;
@@ -62,6 +82,8 @@ module dcc_cal (
   // a decision counts in the fine pass, and in the range pass of a far search only
   logic read_counts;
   assign read_counts = read_stage != 4'd0 && (read_stage < 4'd7 || far[read_search]);
+
+  assign stopped = missed && (state == S_SAR || (state == S_DUTY && step != 5'd0 && read_stage == 4'd0));
 
   logic [6:0] reach_a, reach_b;
   logic       last_kept_b;
@@ -130,6 +152,17 @@ module dcc_cal (
       done        <= 1'b0;
       duty_low    <= 1'b0;
       duty_high   <= 1'b0;
+    end else if (stopped) begin
+      state       <= S_IDLE;
+      tn          <= '0;
+      tp          <= '0;
+      tuner_range <= '0;
+      swap        <= 1'b0;
+      cal_en      <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b1;
+      duty_low    <= 1'b1;
+      duty_high   <= 1'b1;
     end else begin
       case (state)
         S_IDLE: if (start) begin

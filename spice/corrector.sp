@@ -11,6 +11,7 @@ xbuf vdd vss tuned clk_out outbuf
 * comparator, so the detector's own half swap stays low
 xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen
 xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector
-xcmp vdd vss ve vo cal_en strobe dec dcc_comparator
+* tick, which tells the calibration that a window made a decision, stays inside until the top carries it
+xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator
 
 .ends corrector

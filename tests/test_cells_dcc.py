@@ -7,11 +7,8 @@ import pytest
 from iwadcc import corners, spice
 from iwadcc.corners import ROOT
 
-BENCHES = ["dcc_pulsegen", "dcc_detector", "dcc_comparator", "corrector_timing"]
 
-
-@pytest.mark.parametrize("bench", BENCHES)
-def test_bench_passes_at_tt(bench):
+def figures_at_tt(bench):
     result = subprocess.run(
         [sys.executable, "-m", f"benches.cells.{bench}", "--corner", "tt"],
         cwd=ROOT,
@@ -20,7 +17,45 @@ def test_bench_passes_at_tt(bench):
         timeout=600,
     )
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.strip().splitlines()[-1] == "check = 1"
+    lines = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#")]
+    assert lines and "check" not in dict(lines), result.stdout
+    return {name: float(value) for name, value in lines}
+
+
+def test_pulse_generator_passes_whole_equal_pulses_in_every_window():
+    figures = figures_at_tt("dcc_pulsegen")
+    for tag, phases in (("6p5", 4), ("5p5", 3)):
+        assert figures[f"windows_{tag}ghz"] >= phases
+        assert figures[f"count_diff_max_{tag}ghz"] == 0 and figures[f"cut_pulses_{tag}ghz"] == 0
+        assert figures[f"even_pulses_min_{tag}ghz"] == figures[f"even_pulses_max_{tag}ghz"]
+        # a pulse narrower than 80% of a half period no longer charges its cap in proportion
+        assert figures[f"width_least_{tag}ghz_pct_of_half_period"] > 80
+
+
+def test_detector_caps_settle_above_half_supply_and_read_the_duty():
+    figures = figures_at_tt("dcc_detector")
+    for tag, high in ((45, 0), (55, 1)):
+        assert 50 < figures[f"middle_{tag}pct_of_vdd"] < 70
+        assert figures[f"dec_{tag}pct"] == high
+        assert (figures[f"ve_minus_vo_{tag}pct_mv"] > 0) == bool(high)
+    assert figures["gain_mv_per_pct"] > 0
+
+
+def test_comparator_decides_2_mv_both_ways_in_time_and_flips_tick_on_each():
+    figures = figures_at_tt("dcc_comparator")
+    assert figures["right_decisions"] == figures["decisions"] == 4
+    assert 0 < figures["decision_time_2mv_ps"] < 50
+    assert figures["tick_flips"] == figures["decisions"]
+
+
+def test_controls_settle_around_each_decision_and_every_window_opens():
+    figures = figures_at_tt("corrector_timing")
+    assert figures["windows"] >= 2 and figures["windows_opened"] == figures["windows"]
+    assert figures["comparator_edge_after_last_odd_ps"] > 0
+    # the logic's flops and bridges take about 60 ps, so half a nanosecond of setup and 0.3 of hold are ample
+    for name in ("swap", "r4", "r0", "cal_en"):
+        assert figures[f"{name}_setup_ns"] >= 0.5
+        assert figures[f"{name}_hold_ns"] >= 0.3
 
 
 def test_detector_cells_static_with_cal_en_low():
@@ -42,14 +77,14 @@ def test_detector_cells_static_with_cal_en_low():
         *[f"vr{bit} r{bit} 0 {{vdd}}" for bit in range(5)],
         "xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen",
         "xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector",
-        "xcmp vdd vss ve vo cal_en strobe dec dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
         ".options method=trap rshunt=1e9",
         ".tran 1p 2n",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata static.txt v(even) v(odd) v(strobe) v(clear) v(ve) v(vo) v(dec) v(both_high)"
+        "wrdata static.txt v(even) v(odd) v(strobe) v(clear) v(ve) v(vo) v(dec) v(both_high) v(tick)"
         " v(xpg.ckn) v(xpg.ckp) v(xpg.we) v(xpg.won) v(xdet.pa) v(xdet.pb) v(xcmp.ck)",
         ".endc",
         ".end",
@@ -61,3 +96,5 @@ def test_detector_cells_static_with_cal_en_low():
     swings = {name: np.ptp(values[settled]) for name, values in wave.items() if name != "time"}
     # clk_out feeds straight into the odd gate, whose output ripples by about 20 mV
     assert max(swings.values()) < 0.05, swings
+    # tick is held low while cal_en is low
+    assert wave["v(tick)"][settled].max() < 0.1 * corner["vdd"]

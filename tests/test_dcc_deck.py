@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import dcc
-from iwadcc import corners
+from iwadcc import corners, spice
 
 
 @pytest.fixture(scope="module")
@@ -91,9 +91,31 @@ def test_an_unread_case_stops_soon_after_done():
     assert max(pacer_corners(unread_text)) < done
 
 
+def test_an_unread_case_first_stops_after_the_first_read():
+    corner = corners.corner("tt")
+    first = dcc.edge_time(dcc.FIRST_READ_EDGE, 0.0)
+    text = dcc.deck(corner, 1.0, 0.0, 1, read=False, last_edge=dcc.FIRST_READ_EDGE)
+    stop = float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1))
+    assert stop == pytest.approx(first + dcc.DONE_WAIT)
+    assert dcc.FIRST_READ_EDGE == dcc.START_EDGE + 2
+    assert max(pacer_corners(text)) < first
+    assert re.search(r"^xcmp .* dec tick dcc_comparator$", text, re.M)
+    assert dcc.LOGIC_IN[0] == "tick"
+
+
 def test_a_stopped_tap_is_a_steady_source_at_either_rail():
     corner = corners.corner("ff")
     assert re.search(r"^vtap tap_src 0 0$", dcc.deck(corner, 0.0, 0.0, 1, read=False), re.M)
     assert re.search(r"^vtap tap_src 0 0.735$", dcc.deck(corner, 1.0, 0.0, 1, read=False), re.M)
     low, high = dcc.BEYOND
     assert low < min(dcc.DUTIES) and high > max(dcc.DUTIES)
+
+
+def test_the_offset_case_shifts_one_comparator_input_device_and_draws_no_mismatch():
+    text = dcc.deck(corners.corner("tt"), 0.5, 0.0, 1, offset=0.02)
+    assert "agauss" not in text
+    shifted = [line for line in text.splitlines() if "delvtrand" in line]
+    assert shifted == [line for line in shifted if line.startswith(f"{dcc.OFFSET_DEVICE} ")]
+    assert len(shifted) == 1 and shifted[0].endswith(" delvtrand=0.02")
+    with pytest.raises(spice.SimulationError):
+        dcc.shifted("Nio xo vo tail vss nmos_lvt l=20n nfin=4\n", dcc.OFFSET_DEVICE, 0.02)

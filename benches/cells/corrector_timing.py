@@ -11,8 +11,6 @@ from iwadcc.pulses import control_margins, preceding, window_counts, windows
 CYCLES = 3
 # the logic changes its outputs this long after the rising reference edge (flop and bridge)
 LOGIC_DELAY = 60e-12
-SETUP_NEED = 0.5e-9
-HOLD_NEED = 0.3e-9
 CONTROLS = {"swap": "v(xpg.swapn)", "r4": "v(xdet.rg4)", "r0": "v(xdet.rg0)", "cal_en": "v(cal_en)"}
 
 
@@ -56,7 +54,6 @@ def main(argv=None):
     frequency = corner["params"]["n_div"] * 250e6
     folder = spice.run_folder("corrector_timing", corner["name"])
     level = corner["vdd"] / 2
-    ok = True
     try:
         probes = ["v(refo)", "v(even)", "v(odd)", "v(strobe)", "v(clear)", "v(xcmp.ck)"] + sorted(set(CONTROLS.values()))
         text = bench.deck(
@@ -85,23 +82,22 @@ def main(argv=None):
         closes = preceding(np.array([row["last_odd"] for row in rows]), refo_fall)
         edges = preceding(decisions, refo_fall)
         reset = preceding(clears[clears > decisions[0]], decisions)
+        print(f"windows = {len(rows)}")
+        print(f"windows_opened = {int(np.sum(np.isfinite(opens)))}")
         print(f"window_open_after_refo_rise_ps = {1e12 * np.nanmin(opens):.1f}")
         print(f"window_close_after_refo_fall_ps = {1e12 * np.nanmax(closes):.1f}")
         print(f"comparator_edge_after_refo_fall_ps = {1e12 * np.nanmax(edges):.1f}")
         print(f"comparator_edge_after_last_odd_ps = {1e12 * np.min(decisions - np.array([row['last_odd'] for row in rows])):.1f}")
         print(f"reset_after_comparator_edge_ps = {1e12 * np.nanmin(reset):.1f}")
-        ok &= np.all(np.isfinite(opens)) and np.all(decisions > np.array([row["last_odd"] for row in rows]))
         for name, probe in CONTROLS.items():
             changes = crossings(time, wave[probe], level, "both")
             setup, hold = control_margins(changes, decisions, time[0])
             print(f"{name}_setup_ns = {1e9 * setup:.3f}")
             print(f"{name}_hold_ns = {1e9 * hold:.3f}")
-            ok &= setup >= SETUP_NEED and hold >= HOLD_NEED
     except (spice.SimulationError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        ok = False
-    print(f"check = {int(ok)}")
-    return 0 if ok else 1
+        print(f"corrector_timing bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

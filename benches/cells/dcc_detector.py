@@ -56,7 +56,6 @@ def main(argv=None):
     vdd = corner["vdd"]
     code = CODES[corner["name"]] if args.code is None else args.code
     print(f"code = {code}")
-    ok = True
     try:
         results = {}
         for duty in args.duty:
@@ -68,9 +67,7 @@ def main(argv=None):
             print(f"ve_minus_vo_{tag}pct_mv = {1e3 * (result['ve'] - result['vo']):.2f}")
             print(f"both_high_{tag}pct = {result['both_high']}")
             print(f"dec_{tag}pct = {result['dec']}")
-            middle = 0.5 * (result["ve"] + result["vo"])
-            ok &= 0.5 * vdd < middle < 0.7 * vdd
-            ok &= result["dec"] == int(duty > 0.5) and (result["ve"] > result["vo"]) == (duty > 0.5)
+            print(f"middle_{tag}pct_of_vdd = {50 * (result['ve'] + result['vo']) / vdd:.1f}")
 
         # a 50% clock in both swap states: what the two averaged searches would leave
         low, high = min(results), max(results)
@@ -84,10 +81,9 @@ def main(argv=None):
         print(f"ve_minus_vo_50pct_swap1_mv = {1e3 * split[1]:.2f}")
         print(f"residual_after_swap_pct = {residual:.3f}")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        ok = False
-    print(f"check = {int(ok)}")
-    return 0 if ok else 1
+        print(f"dcc_detector bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

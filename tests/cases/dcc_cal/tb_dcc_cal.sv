@@ -2,7 +2,7 @@
 // dcc_cal against a behavioural tuner, detector and comparator
 module tb_dcc_cal;
   logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, abort = 1'b0;
-  logic       dec = 1'b0, both_high = 1'b0;
+  logic       dec = 1'b0, both_high = 1'b0, tick = 1'b0;
   logic [4:0] r;
   logic [5:0] tn, tp;
   logic [1:0] tuner_range;
@@ -17,6 +17,9 @@ module tb_dcc_cal;
   real step_n = 0.0020, step_p = 0.0022;
   real leg_n = 65.0, leg_p = 62.5;
   int  r_threshold;
+  // the clock stops beyond these output duties, or everywhere with no_clock; tick_tied holds tick low
+  real stop_low = 0.0, stop_high = 1.0;
+  bit  no_clock = 1'b0, tick_tied = 1'b0;
   int  failures = 0, checks = 0;
   int  cycle = 0, started_at = 0, sar_done_at = 0;
   bit  leg_tried = 1'b0;
@@ -25,16 +28,21 @@ module tb_dcc_cal;
     return duty_in + (tn + leg_n * tuner_range[0]) * step_n - (tp + leg_p * tuner_range[1]) * step_p;
   endfunction
 
-  // the window of each cycle decides half a period after the edge that set the codes
+  // the comparator fires once as cal_en rises, on the strobe left high while it was low
+  always @(posedge cal_en) if (!tick_tied) tick <= !tick;
+  always @(negedge cal_en) tick <= 1'b0;
+
+  // the window of each cycle decides half a period after the edge that set the codes, if the clock runs
   always @(posedge clk) begin
     cycle <= cycle + 1;
     if (cal_en && tuner_range != 2'b00) leg_tried = 1'b1;
     #1000;
-    if (cal_en) begin
+    if (cal_en && !no_clock && duty_out() > stop_low && duty_out() < stop_high) begin
       real even_minus_odd;
       even_minus_odd = swap ? 1.0 - 2.0 * duty_out() : 2.0 * duty_out() - 1.0;
       dec <= even_minus_odd + 2.0 * offset > 0.0;
       both_high <= r >= r_threshold;
+      if (!tick_tied) tick <= !tick;
     end
   end
 
@@ -112,6 +120,31 @@ module tb_dcc_cal;
 
     // a new start clears the flags
     in_range_case(0.45, 0.0);
+
+    // no clock at all: both flags within the SAR's first read, codes cleared, clock gate off
+    no_clock = 1'b1;
+    calibrate(0.50, 0.0, 9, cycles);
+    $display("case no clock: flags low %0d high %0d in %0d cycles", duty_low, duty_high, cycles);
+    check(done && duty_low && duty_high && !busy && !cal_en, "stopped clock flagged both ways");
+    check(tn == 0 && tp == 0 && tuner_range == 2'b00, "stopped clock leaves no correction");
+    check(cycles <= 4, "stopped clock ends at the first read");
+    no_clock = 1'b0;
+    in_range_case(0.50, 0.0);
+
+    // a clock that stops under trial codes that overshoot is read as flipped, so the search still lands
+    stop_low = 0.48;
+    stop_high = 0.60;
+    in_range_case(0.58, 0.0);
+    stop_low = 0.30;
+    stop_high = 0.505;
+    in_range_case(0.38, 0.0);
+    stop_low = 0.0;
+    stop_high = 1.0;
+
+    // a tick held low never arms the check
+    tick_tied = 1'b1;
+    in_range_case(0.56, 0.0);
+    tick_tied = 1'b0;
 
     // abort in the middle of a search
     duty_in = 0.55;
