@@ -99,16 +99,6 @@ def choose_band(ends, bands, target):
     return band, fine, k_dco
 
 
-def model_presets(model, target):
-    """Presets and fine step of the oscillator model, from its own equation."""
-    coarse = max([c for c in range(64) if model.frequency(c, 32) <= target], default=0)
-    k_dco = model.frequency(coarse, 1) - model.frequency(coarse, 0)
-    fine = int(round((target - model.frequency(coarse, 0)) / k_dco))
-    if not 0 <= fine <= 63:
-        raise spice.SimulationError(f"the model does not reach {target:g} Hz")
-    return coarse, fine, k_dco, {f"{coarse},{fine}": model.frequency(coarse, fine)}
-
-
 def _crossing(data, node, level, after, what, edge="rise"):
     times = lock.crossings_after(data["time"], data[node], level, after, edge)
     if times.size == 0:
@@ -248,12 +238,18 @@ def whole_loop(args, corner, folder, transistor):
         subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
     setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor, bias_cycles=args.bias_cycles,
                                max_step=MAX_STEP if LOOP_BLOCKS <= transistor else MODEL_STEP)
+    if set(loopdeck.BLOCKS) - transistor:
+        setup.fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"]))
+        if setup.fit.corner != corner["name"]:
+            raise spice.SimulationError(f"the fit was made at {setup.fit.corner}, not at {corner['name']}")
     target = setup.n_div / T_REF
     if "dco" in transistor:
         setup.bias_voltage = loopdeck.bias_point(corner, folder)
         coarse, fine, k_dco, table = presets(folder, setup, target)
     else:
-        coarse, fine, k_dco, table = model_presets(setup.dco, target)
+        coarse, fine = fitted_presets(setup.fit, target)
+        k_dco = setup.fit.fine_step(coarse, fine)
+        table = {f"{coarse},{fine}": setup.fit.frequency(coarse, fine)}
     timing["presets_s"] = time.time() - began
     setup.coarse, setup.fine = coarse, fine
     predicted = table.get(f"{coarse},{fine}") or table[f"{coarse},16"] + k_dco * (fine - 16)
@@ -378,7 +374,8 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--form", choices=("whole", "two-run"), default="whole",
                         help="whole transistor loop, or fitted settling plus ten transistor cycles in lock")
-    parser.add_argument("--models", default="", help="blocks run as models: " + ", ".join(loopdeck.BLOCKS))
+    parser.add_argument("--models", default="",
+                        help="blocks run as their fitted models (make fit first): " + ", ".join(loopdeck.BLOCKS))
     parser.add_argument("--cycles", type=int, default=50, help="comparisons judged after the first")
     parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
     parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")

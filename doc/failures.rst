@@ -324,3 +324,12 @@ right, but its ten cycles held one threshold crossing, because one limit cycle a
 (loop bench, two-run form, ff). That run is judged as the specification asks of it, on the count and on the
 sign of the correction: the mean fine code after a late call less that after an early call, +2.00 units at
 ff, +1.12 at tt and +1.00 at ss. The settling run of the models keeps the full judgement with its crossings.
+
+Divider model counted a runt after its release
+----------------------------------------------
+The divider model retimed its release on a rising oscillator edge, so its gate opened while the oscillator was
+high and passed a runt that the counter took as its first edge. That first divider edge came 70 ps after an
+oscillator edge and every later one 50 ps after, so a loop of models placed its reference from the first edge
+and began 40 ps off where 20 ps was asked (loop bench with every block a model, tt). The model bench was not
+affected, because it places its reference a whole reference period after the release. The release is now
+retimed on a falling edge, the first count is a whole period, and the same run began 19.5 ps off.

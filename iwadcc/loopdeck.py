@@ -19,6 +19,7 @@ LEVELS = {"divider": "divider.sp", "dco": "dco.sp", "corrector": "corrector.sp"}
 
 COSIM = ROOT / "build" / "cosim" / "iwadcc_cosim.so"
 DCO_OSDI = ROOT / "build" / "model" / "dco.osdi"
+BLOCK_FILES = {block: ROOT / "model" / f"{block}.sp" for block in BLOCKS}
 TOP = ROOT / "spice" / "iwadcc.sp"
 RTL = ROOT / "rtl"
 
@@ -134,26 +135,14 @@ def start_gear_for(gains, k_dco, step_hz=START_STEP_HZ):
 
 
 @dataclass
-class DcoModel:
-    """Behavioural oscillator: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine."""
-    f0: float = 5.2e9
-    kc: float = 40e6
-    kc2: float = 0.0
-    kf: float = 3e6
-    kfc: float = 0.0
-
-    def frequency(self, coarse, fine):
-        return self.f0 + self.kc * coarse + self.kc2 * coarse ** 2 + (self.kf + self.kfc * coarse) * fine
-
-
-@dataclass
 class LoopSetup:
     corner: dict
     coarse: int
     fine: int
     transistor: frozenset = frozenset()
     gains: Gains = field(default_factory=Gains)
-    dco: DcoModel = field(default_factory=DcoModel)
+    # fitted block parameters (an iwadcc.modeldeck.Fit) for the blocks run as models
+    fit: object = None
     t_ref: float = 4e-9
     t_first: float = 0.5e-9
     ref_edge: float = 25e-12
@@ -171,6 +160,9 @@ class LoopSetup:
     schedule: list = field(default_factory=list)
     bias_cycles: int = 4
     anchor: float | None = None
+    # (comparisons after the anchor, error step in s): every later reference edge moves so that
+    # the divider-minus-reference error steps by that much; a run with no anchor has no step
+    step: tuple | None = None
     bias_held: bool = True
 
     @property
@@ -226,6 +218,8 @@ def _check(setup):
         low, high = setup.anchor_window()
         if not low <= setup.anchor < high:
             raise ValueError(f"the moved reference edge {setup.anchor:.4g} s lies outside {low:.4g} to {high:.4g} s")
+    if setup.step is not None and setup.step[0] < 1:
+        raise ValueError("a phase step needs at least one comparison before it")
 
 
 def reference_pwl(setup):
@@ -237,6 +231,9 @@ def reference_pwl(setup):
     if setup.anchor is not None:
         kept = setup.release_edge() + 1
         rises = rises[:kept] + [setup.anchor + j * setup.t_ref for j in range(len(rises))]
+        if setup.step is not None:
+            after, error = setup.step
+            rises = rises[:kept + after] + [rise - error for rise in rises[kept + after:]]
     points = [(0.0, 0.0)]
     for rise in rises:
         if rise > setup.stop + setup.t_ref:
@@ -322,70 +319,31 @@ def _wrap(prefix, names, per_line=12):
     return lines
 
 
-def behavioural_blocks(setup):
-    """Models of the analog blocks, port for port with the transistor wrappers."""
-    delay = f"{setup.bridge_delay * 1e12:g}p"
-    model = setup.dco
-    lines = [
-        f".model adc_half adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
-        f".model dac_rail dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p",
-        f".model inv_fast d_inverter rise_delay={delay} fall_delay={delay}",
-        f".model and_fast d_and rise_delay={delay} fall_delay={delay}",
-        f".model dff_fast d_dff clk_delay={delay} set_delay={delay} reset_delay={delay} rise_delay={delay} fall_delay={delay}",
-        f".model fdiv_n d_fdiv div_factor={setup.n_div} high_cycles={setup.n_div // 2} i_count=0"
-        f" rise_delay={delay} fall_delay={delay}",
-        "",
-        f".subckt model_refbuf {' '.join(PORTS['refbuf'])}",
-        "cin ref vss {2f*cap_scale}",
-        "aref [ref] [ref_d] adc_half",
-        "ainv ref_d refb_d inv_fast",
-        "aout [ref_d refb_d] [refo refob] dac_rail",
-        ".ends",
-        "",
-        f".subckt model_bbpd {' '.join(PORTS['bbpd'])}",
-        "ain [refo div] [clk_d div_d] adc_half",
-        "ainv clk_d clkb_d inv_fast",
-        "asample div_d clk_d null null sample_d null dff_fast",
-        "aretime sample_d clkb_d null null early_d null dff_fast",
-        "aout [early_d] [early] dac_rail",
-        ".ends",
-        "",
-        f".subckt model_divider {' '.join(PORTS['divider'])}",
-        "ain [osc div_rst_n] [osc_d run_d] adc_half",
-        "* the release is retimed to a falling edge, so the count starts on a whole period",
-        "ainv osc_d oscb_d inv_fast",
-        "aretime run_d oscb_d null null counting_d null dff_fast",
-        "agate [osc_d counting_d] gated_d and_fast",
-        "acount gated_d div_d fdiv_n",
-        "ainvout div_d divb_d inv_fast",
-        "aout [div_d divb_d] [div divb] dac_rail",
-        ".ends",
-        "",
-        f".subckt model_corrector {' '.join(PORTS['corrector'])}",
-        "ain [tap] [tap_d] adc_half",
-        "aout [tap_d] [clk_out] dac_rail",
-        "rdec dec vss 1k",
-        "rboth both_high vss 1k",
-        ".ends",
-    ]
-    # the oscillator model exists only where its library is loaded
-    if "dco" not in setup.transistor:
-        lines += [
-            "",
-            f".model dco_model dco f0={model.f0:.9g} kc={model.kc:.9g} kc2={model.kc2:.9g} kf={model.kf:.9g}"
-            f" kfc={model.kfc:.9g} fcenter={setup.n_div / setup.t_ref:.9g}",
-            f".subckt model_dco {' '.join(PORTS['dco'])}",
-            *_wrap("ndco osc vdd vss", COARSE + FINE),
-            "+ dco_model",
-            "rtap osc tap 1",
-            ".ends",
-        ]
-    return lines
+def model_parameters(block, fit, n_div, t_ref):
+    """Instance parameters of a block's model in model/, from the fitted FIT."""
+    if block == "bbpd":
+        return f"offset={fit.offset:.6g}"
+    if block == "divider":
+        return f"delay={fit.divider_delay:.6g}"
+    if block == "dco":
+        return (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
+                f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={n_div / t_ref:.9g}")
+    return ""
+
+
+def model_lines(setup):
+    """The models in model/ of the blocks not run on transistors."""
+    models = [block for block in BLOCKS if block not in setup.transistor]
+    if models and setup.fit is None:
+        raise ValueError(f"the models of {', '.join(models)} need a fit")
+    return [f".include {BLOCK_FILES[block]}" for block in models]
 
 
 def _instance(name, block, setup):
-    kind = "iwadcc" if block in setup.transistor else "model"
-    return _wrap(f"x{name}", PORTS[block]) + [f"+ {kind}_{block}"]
+    if block in setup.transistor:
+        return _wrap(f"x{name}", PORTS[block]) + [f"+ iwadcc_{block}"]
+    parameters = model_parameters(block, setup.fit, setup.n_div, setup.t_ref)
+    return _wrap(f"x{name}", PORTS[block]) + [f"+ model_{block} {parameters}".rstrip()]
 
 
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -531,7 +489,7 @@ def deck(setup):
     blocks = sorted(setup.transistor)
     title = "iwadcc closed loop, transistor blocks: " + (", ".join(blocks) if blocks else "none")
     lines = [title, *spice.header_lines(setup.corner), *netlist_lines(setup), ""]
-    lines += behavioural_blocks(setup) + [""]
+    lines += model_lines(setup) + [""]
 
     lines += [
         "* the transient starts without an operating point (uic): nodes start at zero or at their .ic",

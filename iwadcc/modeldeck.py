@@ -9,8 +9,6 @@ import numpy as np
 from . import lock, loopdeck, spice
 from .corners import ROOT
 
-MODEL_DIR = ROOT / "model"
-BLOCK_FILES = {block: MODEL_DIR / f"{block}.sp" for block in loopdeck.BLOCKS}
 T_REF = 4e-9
 # the oscillator model bounds its own steps at its thresholds, so this only caps quiet stretches
 MAX_STEP = 50e-12
@@ -75,6 +73,8 @@ class ModelSetup:
     seed: int = 1
     anchor: float | None = None
     anchor_edge: int | None = None
+    # (comparisons after the anchor, error step in s), as in the transistor loop's setup
+    step: tuple | None = None
     bias_cycles: int = 25
     max_step: float = MAX_STEP
     bridge_delay: float = 15e-12
@@ -135,6 +135,8 @@ def reference_edges(setup):
     if setup.anchor is not None:
         kept = setup.release_edge() + 1 if setup.anchor_edge is None else setup.anchor_edge
         rises[kept:] = setup.anchor + setup.t_ref * np.arange(count - kept)
+        if setup.step is not None:
+            rises[kept + setup.step[0]:] -= setup.step[1]
     if setup.ref_jitter > 0:
         rises = rises + np.random.default_rng(setup.seed).normal(0.0, setup.ref_jitter, count)
     return rises, rises + setup.t_ref / 2
@@ -196,19 +198,11 @@ def logic_lines(setup):
 
 
 def instance_lines(setup):
-    fit = setup.fit
-    params = {
-        "refbuf": "",
-        "bbpd": f"offset={fit.offset:.6g}",
-        "divider": f"delay={fit.divider_delay:.6g}",
-        "corrector": "",
-        "dco": (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
-                f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={setup.n_div / setup.t_ref:.9g}"),
-    }
     lines = []
     for block in loopdeck.BLOCKS:
+        parameters = loopdeck.model_parameters(block, setup.fit, setup.n_div, setup.t_ref)
         lines += loopdeck._wrap(f"x{block}", loopdeck.PORTS[block])
-        lines.append(f"+ model_{block} {params[block]}".rstrip())
+        lines.append(f"+ model_{block} {parameters}".rstrip())
     return lines
 
 
@@ -216,7 +210,7 @@ def deck(setup):
     fit = setup.fit
     vdd = setup.corner["vdd"]
     lines = [f"iwadcc behavioural loop, {setup.corner['name']}", *spice.header_lines(setup.corner)]
-    lines += [f".include {BLOCK_FILES[block]}" for block in loopdeck.BLOCKS]
+    lines += [f".include {loopdeck.BLOCK_FILES[block]}" for block in loopdeck.BLOCKS]
     lines += [
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",

@@ -13,10 +13,11 @@
 .model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={max(delay-70p,1p)} t_fall={max(delay-70p,1p)}
 ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
 
-* the release is retimed to a rising edge and the gate opens just after it, so the first whole
-* period counts from the next edge. Every event on the oscillator's path forces a short time step,
+* the release is retimed to a falling edge, so the gate opens while the oscillator is low and the
+* first count is a whole period. Every event on the oscillator's path forces a short time step,
 * so the path holds only the bridge and the gate.
-aretime run_d osc_d null null counting_d null divider_flop
+aoscb osc_d oscb_d divider_inv
+aretime run_d oscb_d null null counting_d null divider_flop
 agate [osc_d counting_d] gated_d divider_and
 
 * three counters, one selected

@@ -7,14 +7,14 @@ import numpy as np
 import pytest
 
 from benches import loop
-from iwadcc import corners, loopdeck, spice
+from iwadcc import corners, loopdeck, modeldeck, spice
 from iwadcc.measure import crossings
 
 CORNER = corners.corner("tt")
 
 
 def setup(**changes):
-    values = {"corner": CORNER, "coarse": 30, "fine": 33, "stop": 60e-9}
+    values = {"corner": CORNER, "coarse": 30, "fine": 33, "stop": 60e-9, "fit": modeldeck.Fit()}
     values.update(changes)
     return loopdeck.LoopSetup(**values)
 
@@ -53,11 +53,11 @@ def test_start_gear_follows_the_fine_step():
         loopdeck.start_gear_for(strong, 1e9)
 
 
-def test_every_digital_delay_is_set_in_picoseconds():
+def test_every_logic_delay_is_set_in_picoseconds():
     text = loopdeck.deck(setup())
     models = [line for line in text.splitlines() if line.startswith(".model")]
-    digital = [m for m in models if re.search(r"adc_bridge|dac_bridge|d_inverter|d_and|d_dff|d_fdiv|d_cosim", m)]
-    assert len(digital) >= 8
+    digital = [m for m in models if re.search(r"adc_bridge|dac_bridge|d_cosim", m)]
+    assert len(digital) >= 3
     for line in digital:
         delays = re.findall(r"(?:delay|t_rise|t_fall)=(\S+)", line)
         assert delays, line
@@ -127,6 +127,20 @@ def test_the_anchor_moves_every_edge_after_the_release():
             loopdeck.deck(replace(item, anchor=wrong))
 
 
+def test_a_phase_step_moves_the_reference_edges_after_it():
+    item = setup(bias_cycles=2, anchor=30.1e-9, stop=120e-9)
+    plain = rises(item)
+    later = rises(replace(item, step=(3, -20e-12)))
+    earlier = rises(replace(item, step=(5, 7e-12)))
+    # edge 7 is the anchor, so the step lands on edge 10 (or 12): the error, divider minus reference, steps
+    assert np.allclose(later[:10], plain[:10], atol=1e-16) and np.allclose(later[10:] - plain[10:], 20e-12)
+    assert np.allclose(earlier[:12], plain[:12], atol=1e-16) and np.allclose(earlier[12:] - plain[12:], -7e-12)
+    # the first pass has no anchor and so no step
+    assert np.allclose(rises(replace(item, anchor=None, step=(3, -20e-12))), rises(replace(item, anchor=None)))
+    with pytest.raises(ValueError):
+        loopdeck.deck(replace(item, step=(0, -20e-12)))
+
+
 def test_open_loop_controls_step_as_the_logic_steps_them():
     item = setup(open_loop=True, bias_cycles=3, bias_held=False)
     lines = {l.split()[0]: l for l in loopdeck.static_lines(item)}
@@ -157,10 +171,16 @@ def test_the_bias_stays_enabled_through_reset():
 
 def test_blocks_are_chosen_by_name(monkeypatch):
     monkeypatch.setattr(spice, "cell_netlist_lines", lambda cells, kit=(): [])
-    text = re.sub(r"\n\+", " ", loopdeck.deck(setup(transistor=frozenset({"divider"}))))
-    instances = {l.split()[0]: l.split()[-1] for l in text.splitlines() if re.match(r"x(refbuf|bbpd|divider|dco|corrector) ", l)}
+    fit = modeldeck.Fit(offset=2.5e-12, divider_delay=40e-12)
+    text = re.sub(r"\n\+", " ", loopdeck.deck(setup(transistor=frozenset({"divider"}), fit=fit)))
+    instances = {l.split()[0]: l.split()[l.split().index(next(w for w in l.split() if w.startswith(("model_", "iwadcc_"))))]
+                 for l in text.splitlines() if re.match(r"x(refbuf|bbpd|divider|dco|corrector) ", l)}
     assert instances == {"xrefbuf": "model_refbuf", "xbbpd": "model_bbpd", "xdivider": "iwadcc_divider",
                          "xdco": "model_dco", "xcorrector": "model_corrector"}
+    assert "model_bbpd offset=2.5e-12" in text and f".include {loopdeck.BLOCK_FILES['dco']}" in text
+    assert f".include {loopdeck.BLOCK_FILES['divider']}" not in text
+    with pytest.raises(ValueError):
+        loopdeck.deck(setup(transistor=frozenset({"divider"}), fit=None))
     every = re.sub(r"\n\+", " ", loopdeck.deck(setup(transistor=frozenset(loopdeck.BLOCKS))))
     assert any(l.startswith("xip ") and l.endswith(" iwadcc") for l in every.splitlines())
     assert "pre_osdi" not in every and "dco_model" not in every
@@ -179,20 +199,20 @@ def test_device_count_through_the_hierarchy(tmp_path):
 
 
 def test_oscillator_model_frequency(tmp_path):
-    """The model's frequency from its fit, in an open-loop deck."""
+    """The model in model/ runs at its fit's frequency in an open-loop deck."""
     if not loopdeck.DCO_OSDI.exists():
         subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
-    model = loopdeck.DcoModel()
+    fit = modeldeck.Fit(p0=180e-12, p1=-0.9e-12, q0=-0.1e-12)
     found = {}
     for fine in (16, 48):
-        item = setup(open_loop=True, stop=3e-9, fine=fine, record=f"open{fine}.txt")
+        item = setup(open_loop=True, stop=3e-9, fine=fine, record=f"open{fine}.txt", fit=fit)
         spice.run(loopdeck.deck(item), tmp_path, timeout=300, log_name=f"open{fine}")
         data = spice.load_wrdata(tmp_path / item.record)
         edges = crossings(data["time"], data["v(osc)"], CORNER["vdd"] / 2, "rise")
         edges = edges[edges > 1e-9]
         found[fine] = (len(edges) - 1) / (edges[-1] - edges[0])
-        assert found[fine] == pytest.approx(model.frequency(30, fine), rel=2e-4)
-    assert (found[48] - found[16]) / 32 == pytest.approx(model.kf, rel=0.02)
+        assert found[fine] == pytest.approx(fit.frequency(30, fine), rel=2e-4)
+    assert (found[48] - found[16]) / 32 == pytest.approx(fit.fine_step(30), rel=0.02)
 
 
 def test_schedule_steps_the_codes():

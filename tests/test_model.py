@@ -27,14 +27,14 @@ def subckt_ports(path):
 
 @pytest.mark.parametrize("block", loopdeck.BLOCKS)
 def test_block_files_keep_the_wrapper_ports(block):
-    name, ports = subckt_ports(modeldeck.BLOCK_FILES[block])
+    name, ports = subckt_ports(loopdeck.BLOCK_FILES[block])
     assert name == f"model_{block}"
     assert ports == loopdeck.PORTS[block]
 
 
 def test_every_digital_delay_is_set_in_picoseconds():
     models = 0
-    for path in modeldeck.BLOCK_FILES.values():
+    for path in loopdeck.BLOCK_FILES.values():
         for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
             if not re.search(r"adc_bridge|dac_bridge|d_inverter|d_and|d_or|d_dff|d_fdiv", line):
                 continue
@@ -47,7 +47,7 @@ def test_every_digital_delay_is_set_in_picoseconds():
 
 
 def test_oscillator_model_is_continuous_time_and_bounds_its_step():
-    text = (modeldeck.MODEL_DIR / "dco.va").read_text()
+    text = (loopdeck.BLOCK_FILES["dco"].parent / "dco.va").read_text()
     code = "\n".join(line.split("//")[0] for line in text.splitlines())
     for construct in FORBIDDEN:
         assert not re.search(rf"\b{construct}\s*\(", code), construct
@@ -102,6 +102,8 @@ def test_reference_jitter_is_seeded_and_the_anchor_moves_later_edges():
     k = moved.release_edge() + 1
     assert rises[k] == pytest.approx(moved.anchor)
     assert rises[k - 1] == pytest.approx(moved.t_first + (k - 1) * moved.t_ref)
+    stepped, _ = modeldeck.reference_edges(replace(moved, step=(4, -20e-12)))
+    assert np.allclose(stepped[:k + 4], rises[:k + 4]) and np.allclose(stepped[k + 4:] - rises[k + 4:], 20e-12)
 
 
 @pytest.fixture(scope="module")
