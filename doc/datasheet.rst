@@ -430,8 +430,9 @@ no flag is raised. The flag row stays open.
      - dcc_comparator cell bench, tt
 
 No code of the tuner stops the clock at tt or ss. The full code set at ff and the crossings have not run on the
-present tuner. The range legs have no port on the analog top yet, so inside the loop they are tied low; the
-corrector bench drives them from the calibration logic.
+present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
+legs (rp, rn) through the corrector level and the analog top; the loop with them wired locked at tt as before
+(loop bench, two-run form, tt: 6 settling cycles, 3.658 mW).
 
 Logic
 -----
