@@ -33,7 +33,12 @@ GATE = 5e-12
 # a 2 ps step throughout 0.502%, both at tp 20; a 5 ps or larger step ended in "timestep too small" near a
 # comparator decision
 MAX_STEP = 4e-12
+# the pacer's corners are breakpoints, and ngspice starts each gap at a tenth of it and at most doubles, so
+# corners 2 ps apart keep every step in the read window under 0.8 ps and corners 5 ps apart keep the steps
+# over each decision under 2 ps; one case both ways (tt, seed 1, 40%): the same codes, and 0.464% of the
+# period with 2 ps corners over the decisions against 0.427% with 5 ps corners over the read window as well
 READ_STEP = 2e-12
+DECISION_STEP = 5e-12
 DECISION = (2.3e-9, 2.8e-9)
 TOLERANCES = ".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 # start is sampled on edge 2; done rises on the 33rd edge after it
@@ -163,10 +168,10 @@ def circuit(corner, duty, phase, seed, offset=None):
 
 
 def pacer(windows):
-    """A source on its own resistor whose corners hold the time step to READ_STEP over each (start, stop) window."""
-    corners = np.concatenate([np.arange(start, stop + READ_STEP / 2, READ_STEP) for start, stop in windows])
+    """A source on its own resistor with corners SPACING apart over each (start, stop, spacing) window."""
+    corners = np.concatenate([np.arange(start, stop + spacing / 2, spacing) for start, stop, spacing in windows])
     points = [f"{time:.6e} {1e-3 * (index % 2):g}" for index, time in enumerate(corners)]
-    lines = ["* its corners are breakpoints, so the step stays at READ_STEP in these windows alone"]
+    lines = ["* its corners are breakpoints, which hold the time step down in these windows alone"]
     lines.append("vpace pace 0 pwl(0 0")
     lines += [f"+ {' '.join(points[index:index + 8])}" for index in range(0, len(points), 8)]
     lines += ["+ )", "rpace pace 0 1k"]
@@ -182,10 +187,10 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True, last_edge=DONE
     lines = circuit(corner, duty, phase, seed, offset)
     if max_step > READ_STEP:
         # the comparator regenerates 2.4 to 2.6 ns after each edge, where a larger step ended in "timestep too small"
-        windows = [(edge_time(edge, phase) + DECISION[0], edge_time(edge, phase) + DECISION[1])
+        windows = [(edge_time(edge, phase) + DECISION[0], edge_time(edge, phase) + DECISION[1], DECISION_STEP)
                    for edge in range(START_EDGE, DONE_EDGE if read else last_edge)]
         if read:
-            windows.append((done + SETTLE - 2 * period, stop))
+            windows.append((done + SETTLE - 2 * period, stop, READ_STEP))
         lines += pacer(windows)
     lines += [
         "* the operating point fails at -40 C on stack nodes left floating between off devices",

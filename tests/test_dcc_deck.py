@@ -63,7 +63,7 @@ def pacer_corners(text):
     return [float(value) for value in values[::2]]
 
 
-def test_a_larger_step_is_held_to_the_read_step_over_the_read_window_and_each_decision():
+def test_a_larger_step_is_held_down_over_the_read_window_and_each_decision():
     corner = corners.corner("tt")
     text = dcc.deck(corner, 0.4, 0.0, 1, max_step=4e-12)
     times = np.array(pacer_corners(text)[1:])
@@ -76,7 +76,7 @@ def test_a_larger_step_is_held_to_the_read_step_over_the_read_window_and_each_de
     for edge in range(dcc.START_EDGE, dcc.DONE_EDGE):
         decision = dcc.edge_time(edge, 0.0) + 2.5e-9
         near = times[np.abs(times - decision) < 0.25e-9]
-        assert near.size > 200 and np.diff(near).max() == pytest.approx(dcc.READ_STEP, rel=1e-3)
+        assert near.size >= 90 and np.diff(near).max() == pytest.approx(dcc.DECISION_STEP, rel=1e-3)
     assert "vpace" not in dcc.deck(corner, 0.4, 0.0, 1, max_step=dcc.READ_STEP)
 
 
