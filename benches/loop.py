@@ -21,6 +21,9 @@ LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
 # transistor cycles of the two-run form, started in lock
 LOCKED_CYCLES = 10
+# then a phase step, followed until the fitted model has settled at every corner (4 to 8 cycles)
+# with room for the agreement's 4-cycle average
+STEP_CYCLES = 14
 
 # open-loop segments read at least three periods of the slowest code
 SEGMENT = 1.0e-9
@@ -330,8 +333,41 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
     return result
 
 
+def step_errors(folder, run, cycles):
+    """Phase errors (s) of CYCLES comparisons from the anchor, about the detector threshold
+    measured over them."""
+    level = run.corner["vdd"] / 2
+    data = spice.load_wrdata(folder / run.record)
+    t = data["time"]
+    ref_edges = lock.rising_edges(t, data["v(refo)"], level)
+    first = int(np.searchsorted(ref_edges, run.anchor))
+    ref_edges = ref_edges[: first + cycles]
+    div_edges = lock.rising_edges(t, data["v(div)"], level)
+    div_edges = div_edges[(div_edges > ref_edges[first] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
+    index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
+    if len(errors) != cycles or index[0] != first:
+        raise lock.LockError(f"expected {cycles} comparisons from edge {first}, found {len(errors)}")
+    threshold = lock.detector_threshold(t, data["v(early)"], level, ref_edges[first:], errors, T_REF)
+    return errors - threshold
+
+
+def model_step(corner, fit, run, found, start, cycles, folder):
+    """The fitted model from the transistor run's codes, gains and phase step, run at the frequency
+    that the first pass read and started at START from its own threshold: its phase errors (s)
+    about that threshold."""
+    scaled = fit.scaled(fit.frequency(run.coarse, run.fine) * found["osc_period"])
+    setup = modeldeck.setup_for(corner, scaled, run.coarse, run.fine, run.gains, bias_cycles=run.bias_cycles,
+                                step=run.step)
+    errors, data, model = modeldeck.step_response(setup, start + scaled.offset, cycles, folder)
+    ref_edges, _ = modeldeck.phase_errors(data, model, model.anchor_edge)
+    threshold = lock.detector_threshold(data["time"], data["v(early)"], corner["vdd"] / 2, ref_edges[:cycles], errors,
+                                        T_REF)
+    return errors - threshold
+
+
 def two_run(args, corner, folder):
-    """Settling with the fitted models, then LOCKED_CYCLES on transistors started in lock."""
+    """Settling with the fitted models, then LOCKED_CYCLES on transistors started in lock, and a
+    phase step from there that both the transistors and the fitted model follow."""
     began = time.time()
     timing = {}
     target = int(corner["params"]["n_div"]) / T_REF
@@ -348,23 +384,34 @@ def two_run(args, corner, folder):
     timing["settling_s"] = time.time() - mark
 
     # the transistor run starts at the codes the fit gives and with the first comparison on the
-    # detector offset that the fit measured, which is where the settled loop sits
+    # detector offset that the fit measured, which is where the settled loop sits; one comparison
+    # more than the cycles judged, so that the last ten divider periods are counted
+    judged = LOCKED_CYCLES + 1
+    step = args.error_ps * 1e-12
     transistor = frozenset(loopdeck.BLOCKS)
     setup = loopdeck.LoopSetup(corner=corner, coarse=coarse, fine=fine, transistor=transistor,
-                               bias_cycles=args.bias_cycles, max_step=MAX_STEP, gains=gains)
+                               bias_cycles=args.bias_cycles, max_step=MAX_STEP, gains=gains, step=(judged, step))
     setup.bias_voltage = loopdeck.bias_point(corner, folder)
-    # one comparison more than the cycles judged, so that the last ten divider periods are counted
-    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, LOCKED_CYCLES + 1, "locked")
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, judged + STEP_CYCLES, "locked")
     timing.update(timing_runs)
-    in_lock, power, details = analyse(folder, run, LOCKED_CYCLES + 1, k_dco, transistor, started_in_lock=True)
+    in_lock, power, details = analyse(folder, run, judged, k_dco, transistor, started_in_lock=True)
+
+    mark = time.time()
+    transistor_errors = step_errors(folder, run, judged + STEP_CYCLES)
+    model_errors = model_step(corner, fit, run, found, transistor_errors[0], judged + STEP_CYCLES, folder)
+    agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[judged:], initial=step)
+    timing["agreement_s"] = time.time() - mark
 
     locked = int(settling["locked"] and in_lock["locked"])
-    result = {"locked": locked, "settle_cycles": settling["settle_cycles"]}
+    result = {"locked": locked, "settle_cycles": settling["settle_cycles"], "agreement_pct": agreement}
     details.update(timing)
     details.update({
         "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
         "locked": locked, "settle_cycles": settling["settle_cycles"],
+        "step": {"after": judged, "step_ps": step * 1e12, "agreement_pct": agreement,
+                 "transistor_ps": [round(e * 1e12, 3) for e in transistor_errors],
+                 "model_ps": [round(e * 1e12, 3) for e in model_errors]},
     })
     return result, power, details, run, found
 
@@ -373,11 +420,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     corners.add_arguments(parser)
     parser.add_argument("--form", choices=("whole", "two-run"), default="whole",
-                        help="whole transistor loop, or fitted settling plus ten transistor cycles in lock")
+                        help="whole transistor loop, or fitted settling plus ten transistor cycles in lock and a step")
     parser.add_argument("--models", default="",
                         help="blocks run as their fitted models (make fit first): " + ", ".join(loopdeck.BLOCKS))
     parser.add_argument("--cycles", type=int, default=50, help="comparisons judged after the first")
-    parser.add_argument("--error-ps", type=float, default=-20.0, help="divider minus reference at the first comparison")
+    parser.add_argument("--error-ps", type=float, default=-20.0,
+                        help="divider minus reference at the first comparison, or the step of the two-run form")
     parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
     parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
@@ -413,6 +461,8 @@ def main(argv=None):
         print(f"settle_cycles = {result['settle_cycles']}")
         if power is not None:
             print(f"power_mw = {power * 1e3:.4f}")
+    if "agreement_pct" in result:
+        print(f"agreement_pct = {result['agreement_pct']:.4g}")
     if args.form == "whole":
         print(f"loop: initial error {details['initial_error_ps']:.2f} ps, latency {details['latency_cycles']:.2f} "
               f"cycles, threshold {details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, "
@@ -427,7 +477,8 @@ def main(argv=None):
               f"{in_lock['counted']}, correction {in_lock['correction_units']:+.2f} fine units, "
               f"{in_lock['crossings']} threshold crossings, first error "
               f"{details['initial_error_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, frequency error "
-              f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s", file=sys.stderr)
+              f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz; then a {details['step']['step_ps']:g} ps step, "
+              f"{details['step']['agreement_pct']:.1f}% from the fitted model, {details['bench_s']:.0f} s", file=sys.stderr)
     return 0
 
 
