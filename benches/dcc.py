@@ -34,9 +34,10 @@ GATE = 5e-12
 # comparator decision
 MAX_STEP = 4e-12
 # the pacer's corners are breakpoints, and ngspice starts each gap at a tenth of it and at most doubles, so
-# corners 2 ps apart keep every step in the read window under 0.8 ps and corners 5 ps apart keep the steps
-# over each decision under 2 ps; one case both ways (tt, seed 1, 40%): the same codes, and 0.464% of the
-# period with 2 ps corners over the decisions against 0.427% with 5 ps corners over the read window as well
+# corners 2 ps apart keep the steps in the read window under 0.8 ps and corners 5 ps apart keep the steps
+# over each decision near 2 ps; one case both ways (seed 1, 40% input), 2 ps and 5 ps corners over the
+# decisions: the same codes and pulse width, 0.464% of the period at tt and 0.397% at ff, in 61 400 points
+# at ff against 82 900; with no pacer the codes moved by one in one search at ff and ss
 READ_STEP = 2e-12
 DECISION_STEP = 5e-12
 DECISION = (2.3e-9, 2.8e-9)
