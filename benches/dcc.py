@@ -57,7 +57,8 @@ DUTIES = (0.40, 0.60)
 # the tuner bench's reach runs (--reach, tt, ss and ff) brought every input from 10% to 90% across 50% between
 # the two full-scale settings or stopped the clock there, so only a stopped tap, low or high, lies beyond reach
 BEYOND = (0.0, 1.0)
-# the deterministic offset case shifts the threshold of the comparator's even input device
+# the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
+# input (tt, schematic, make dcc-offset, 562 s): searches at -17 and +20, final tn 2, 0.663% of the period
 OFFSET_DEVICE = "Nie"
 
 # din[6] first, dout[24] first, as vlnggen orders them
