@@ -36,18 +36,18 @@ PORTS = {
     "divider": ["vdd", "vss", "osc", "div_rst_n", "nsel1", "nsel0", "div", "divb"],
     "dco": ["vdd", "vss", "bias_en", "bias_fast", *COARSE, *FINE, "osc", "tap"],
     "corrector": ["vdd", "vss", "tap", "tuner_en", *TN, *TP, "cal_en", *RES, "swap", "rp", "rn",
-                  "refo", "refob", "clk_out", "dec", "both_high"],
+                  "refo", "refob", "clk_out", "dec", "both_high", "tick"],
 }
-TOP_PORTS = ["vdd", "vss", "ref", "clk_out", "refo", "early", "div", "dec", "both_high",
+TOP_PORTS = ["vdd", "vss", "ref", "clk_out", "refo", "early", "div", "dec", "both_high", "tick",
              "bias_en", "bias_fast", *COARSE, *FINE, "div_rst_n", "nsel1", "nsel0",
              "tuner_en", *TN, *TP, "cal_en", *RES, "swap", "rp", "rn"]
 
-# d_cosim port order: din[18] first, then dout[96] first
-LOGIC_IN = ([f"reg_wdata{i}" for i in range(7, -1, -1)] + [f"reg_addr{i}" for i in range(3, -1, -1)]
+# d_cosim port order: din[19] first, then dout[96] first
+LOGIC_IN = (["tick"] + [f"reg_wdata{i}" for i in range(7, -1, -1)] + [f"reg_addr{i}" for i in range(3, -1, -1)]
             + ["reg_we", "both_high", "dec", "div", "early", "rst_n", "clk"])
 LOGIC_OUT = (["rp", "rn", "lock", "cal_en", "swap"] + RES[::-1] + TP[::-1] + TN[::-1]
              + ["tuner_en", "bias_fast", "bias_en", "nsel1", "nsel0", "div_rst_n"] + COARSE[::-1] + FINE[::-1])
-FROM_IP = ["both_high", "dec", "div", "early", "refo"]
+FROM_IP = ["tick", "both_high", "dec", "div", "early", "refo"]
 BENCH_INPUTS = [name for name in LOGIC_IN if name.startswith("reg_")] + ["rst_n"]
 
 NSEL = {22: 0, 24: 1, 26: 2}
@@ -293,7 +293,7 @@ def build_library(folder, parameters, timeout=900):
     if not built.exists():
         raise spice.SimulationError(f"vlnggen did not build the logic library, see {work / 'vlnggen.log'}")
     for header, expected in (("outputs.h", ["dout3,1,0", "dout2,30,0", "dout1,31,0", "dout0,31,0"]),
-                             ("inputs.h", ["din,18,0"])):
+                             ("inputs.h", ["din,19,0"])):
         text = (work / "iwadcc_cosim_obj_dir" / header).read_text().replace(" ", "")
         found = re.findall(r"VL_DATA\(\d*,(\w+,\d+,\d+)\)", text)
         if found != expected:

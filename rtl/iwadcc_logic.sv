@@ -21,6 +21,7 @@ module iwadcc_logic #(
   input  logic        div,         // divided clock, counted for the search and loss of lock
   input  logic        dec,         // dcc comparator, 1 = even capacitor above odd
   input  logic        both_high,   // dcc detector level AND, latched on the comparator edge
+  input  logic        tick,        // dcc comparator, flips on every comparator clock
   // register port
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
@@ -96,7 +97,7 @@ module iwadcc_logic #(
     .clk, .rst_n(rst_ni), .enable, .skip_search, .nsel_wr,
     .coarse_preset, .fine_preset, .start_gear, .n_gears, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
     .bias_cycles, .bias_wr, .ceiling, .fine_per_count, .dcc_en, .recal,
-    .early, .dec, .both_high, .count, .fine_level(integ[20:15]),
+    .early, .dec, .both_high, .tick, .count, .fine_level(integ[20:15]),
     .pi_load, .pi_run, .pi_preset, .kp_m, .kp_s, .ki_m, .ki_s, .gear,
     .coarse, .div_rst_n, .bias_en, .bias_fast, .tuner_en, .tn, .tp, .r, .swap, .cal_en,
     .tuner_range, .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high

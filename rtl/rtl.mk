@@ -39,7 +39,7 @@ $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 	  | grep -qx 'VL_DATA(8,dout3,1,0) VL_DATA(,dout2,30,0) VL_DATA(,dout1,31,0) VL_DATA(,dout0,31,0) ' \
 	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h; echo "unexpected output port order"; exit 1; }
 	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h | grep VL_DATA | tr '\n' ' ' \
-	  | grep -qx 'VL_DATA(,din,18,0) ' \
+	  | grep -qx 'VL_DATA(,din,19,0) ' \
 	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h; echo "unexpected input port"; exit 1; }
 	mv $(COSIM_WORK)/iwadcc_cosim.so $@
 

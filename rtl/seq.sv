@@ -35,6 +35,7 @@ module seq #(
   input  logic          early,
   input  logic          dec,
   input  logic          both_high,
+  input  logic          tick,
   input  logic [CW-1:0] count,
   input  logic [5:0]    fine_level,    // integer part of the integrator
   // PI filter control
@@ -310,7 +311,7 @@ module seq #(
     end
 
   dcc_cal u_cal (
-    .clk, .rst_n, .start(cal_start), .abort(!lock), .dec, .both_high,
+    .clk, .rst_n, .start(cal_start), .abort(!lock), .dec, .both_high, .tick,
     .r, .tn, .tp, .tuner_range, .swap, .cal_en, .busy(cal_busy), .done(cal_done),
     .duty_low, .duty_high
   );

@@ -1,7 +1,7 @@
 * duty-cycle corrector: tuner, output buffer and the duty detector on clk_out
 * refob is not needed; window, comparator clock and cap reset are all made from refo retimed to clk_out
 .subckt corrector vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0
-+ refo cal_en r4 r3 r2 r1 r0 swap clk_out dec both_high rp rn
++ refo cal_en r4 r3 r2 r1 r0 swap clk_out dec both_high rp rn tick
 
 xtuner vdd vss tap en tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 rp rn tuned dcc_tuner
 xbuf vdd vss tuned clk_out outbuf
@@ -11,7 +11,6 @@ xbuf vdd vss tuned clk_out outbuf
 * comparator, so the detector's own half swap stays low
 xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen
 xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector
-* tick, which tells the calibration that a window made a decision, stays inside until the top carries it
 xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator
 
 .ends corrector

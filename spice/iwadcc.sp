@@ -49,16 +49,16 @@ xdco vdd vss vbp
 * corrector with its clock off: cal_en reaches transistor gates in the pulse generator and comparator
 .subckt iwadcc_corrector vdd vss tap tuner_en
 + tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5 cal_en r0 r1 r2
-+ r3 r4 swap rp rn refo refob clk_out dec both_high
++ r3 r4 swap rp rn refo refob clk_out dec both_high tick
 xbuf_cal vdd vss cal_en cal ctrl_buffer
 xcorrector vdd vss tap tuner_en
 + tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 refo cal r4 r3
-+ r2 r1 r0 swap clk_out dec both_high rp rn corrector
++ r2 r1 r0 swap clk_out dec both_high rp rn tick corrector
 .ends iwadcc_corrector
 
 * the whole analog top; the 20 fF sampling load on clk_out is outside it
 .subckt iwadcc
-+ vdd vss ref clk_out refo early div dec both_high bias_en bias_fast coarse0 coarse1 coarse2 coarse3 coarse4
++ vdd vss ref clk_out refo early div dec both_high tick bias_en bias_fast coarse0 coarse1 coarse2 coarse3 coarse4
 + coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
 + fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30
 + fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
@@ -76,5 +76,5 @@ xdco vdd vss bias_en bias_fast
 + fine58 fine59 fine60 fine61 fine62 osc tap iwadcc_dco
 xcorrector vdd vss tap tuner_en
 + tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5 cal_en r0 r1 r2
-+ r3 r4 swap rp rn refo refob clk_out dec both_high iwadcc_corrector
++ r3 r4 swap rp rn refo refob clk_out dec both_high tick iwadcc_corrector
 .ends iwadcc

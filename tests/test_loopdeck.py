@@ -71,8 +71,8 @@ def test_logic_ports_in_the_wrappers_order():
     line = next(l for l in joined.splitlines() if l.startswith("alogic"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", line)
     inputs, outputs = inputs.split(), outputs.split()
-    assert len(inputs) == 19 and len(outputs) == 97
-    assert inputs[0] == "reg_wdata7_d" and inputs[-3:] == ["early_d", "rst_n_d", "refo_d"]
+    assert len(inputs) == 20 and len(outputs) == 97
+    assert inputs[:2] == ["tick_d", "reg_wdata7_d"] and inputs[-3:] == ["early_d", "rst_n_d", "refo_d"]
     assert outputs[:3] == ["rp_q", "rn_q", "lock_q"] and outputs[-1] == "fine0_q"
     assert outputs[96 - 69] == "div_rst_n_q" and outputs[96 - 63] == "coarse0_q"
 
@@ -285,7 +285,7 @@ def test_the_logic_library_starts_from_its_presets(tmp_path):
         ".model dac dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p",
         f".model logic d_cosim simulation=\"{library}\" delay=15p",
         "aclk [clk rst 0] [clk_d rst_d low] adc",
-        "alogic [" + " ".join(["low"] * 17 + ["rst_d", "clk_d"]) + "] [" + " ".join(outputs) + "] logic",
+        "alogic [" + " ".join(["low"] * 18 + ["rst_d", "clk_d"]) + "] [" + " ".join(outputs) + "] logic",
         "aout [" + " ".join(outputs) + "] [" + " ".join(loopdeck.LOGIC_OUT) + "] dac",
         ".control", "tran 10p 28n",
         *[f"meas tran level_{name} find v({name}) at=23n" for name in NAMES],

@@ -13,7 +13,7 @@ module iwadcc_cosim #(
   parameter int unsigned RESET_KI_TRK      = 'h3D,
   parameter int unsigned RESET_BIAS_CYCLES = 25
 ) (
-  input  logic [18:0] din,
+  input  logic [19:0] din,
   output logic [1:0]  dout3,
   output logic [30:0] dout2,
   output logic [31:0] dout1,
@@ -31,7 +31,7 @@ module iwadcc_cosim #(
     .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES))
   ) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
-    .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]),
+    .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]), .tick(din[19]),
     .reg_rdata,
     .fine(dout[62:0]), .coarse(dout[68:63]), .div_rst_n(dout[69]), .nsel(dout[71:70]),
     .bias_en(dout[72]), .bias_fast(dout[73]), .tuner_en(dout[74]),

@@ -5,7 +5,7 @@
 * address 0 at 33 ns. early = 1 until 300 ns, then 0: the fine code must
 * follow the preset while disabled, fall while early and rise while late.
 * Every bridge and the d_cosim output have an explicit delay (15 ps).
-* Node order: d_cosim inputs din[18] first ... din[0] last; outputs dout[96]
+* Node order: d_cosim inputs din[19] first ... din[0] last; outputs dout[96]
 * first ... dout[0] last (see rtl/README.md).
 
 .param vdd=0.7
@@ -30,7 +30,7 @@ abin [aclk arst aearly awe aw1 aw1 aw2 aw2 vdd 0 0 0 0 0 0 0 0 0 0 0]
 + bridge_in
 
 .model dut d_cosim simulation="./build/cosim/iwadcc_cosim.so" delay=15p
-adut [wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ra3 ra2 ra1 ra0 rwe dbh ddec ddiv dearly drstn dclk]
+adut [dlo wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ra3 ra2 ra1 ra0 rwe dbh ddec ddiv dearly drstn dclk]
 + [
 + rgp rgn lck cal swp r4 r3 r2 r1 r0 tp5 tp4 tp3 tp2
 + tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 ten bfast ben ns1

@@ -5,6 +5,7 @@ module logic_bench (
   input  logic        div,
   input  logic        dec,
   input  logic        both_high,
+  input  logic        tick,
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,

@@ -11,7 +11,7 @@ module tb_logic;
     if (!ok) begin failures++; $display("FAIL %s (t=%0t)", what, $time); end
   endtask
 
-  logic        early = 0, div = 0, dec = 0, both_high = 0, reg_we = 0;
+  logic        early = 0, div = 0, dec = 0, both_high = 0, tick = 0, reg_we = 0;
   logic [3:0]  reg_addr = 0;
   logic [7:0]  reg_wdata = 0, reg_rdata;
   logic [62:0] fine;

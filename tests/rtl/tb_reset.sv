@@ -5,7 +5,7 @@ module tb_reset;
   logic clk = 0, rst_n;
   always #2 clk = ~clk;
 
-  logic        early, div, dec, both_high;
+  logic        early, div, dec, both_high, tick;
   logic        reg_we = 0;
   logic [3:0]  reg_addr = 0;
   logic [7:0]  reg_wdata = 0, reg_rdata;
@@ -38,7 +38,7 @@ module tb_reset;
   always #4 div = (div === 1'bx) ? 1'bx : ~div;
 
   initial begin
-    early = 1'bx; div = 1'bx; dec = 1'bx; both_high = 1'bx;
+    early = 1'bx; div = 1'bx; dec = 1'bx; both_high = 1'bx; tick = 1'bx;
     #0.5 rst_n = 0;
     #0.5 sample("with reset asserted, before any clock");
     repeat (3) @(negedge clk);
@@ -56,6 +56,7 @@ module tb_reset;
       early = $random(seed);
       dec = $random(seed);
       both_high = $random(seed);
+      tick = $random(seed);
       reg_addr = 4'(i);
       @(negedge clk);
       if (i % 100 == 0) sample($sformatf("running, cycle %0d", i));
@@ -63,7 +64,7 @@ module tb_reset;
 
     // asynchronous reset in the middle of a run
     #1 rst_n = 0;
-    early = 1'bx; dec = 1'bx; both_high = 1'bx;
+    early = 1'bx; dec = 1'bx; both_high = 1'bx; tick = 1'bx;
     #0.5 sample("reset asserted mid-run");
     repeat (2) @(negedge clk);
     sample("reset held mid-run");

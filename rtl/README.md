@@ -153,7 +153,7 @@ no register writes.
 ngspice's Verilator shim addresses port bits as `1 << i`, so no port may be wider than 32 bits:
 the 97-bit output is split into `dout3` (`dout[96:95]`), `dout2` (`dout[94:64]`), `dout1`
 (`dout[63:32]`) and `dout0` (`dout[31:0]`). The shim takes each vector most significant bit
-first, so in the instance list the inputs go as `din[18]` ... `din[0]` and the outputs as
+first, so in the instance list the inputs go as `din[19]` ... `din[0]` and the outputs as
 `dout[96]` ... `dout[0]`. The make target checks that port order.
 
 | din | Signal | dout | Signal |
@@ -167,7 +167,7 @@ first, so in the instance list the inputs go as `din[18]` ... `din[0]` and the o
 | 6 | reg_we | 74 | tuner_en |
 | 10:7 | reg_addr | 80:75 | tn[5:0] |
 | 18:11 | reg_wdata | 86:81 | tp[5:0] |
-| | | 91:87 | r[4:0] |
+| 19 | tick | 91:87 | r[4:0] |
 | | | 92 | swap |
 | | | 93 | cal_en |
 | | | 94 | lock |
