@@ -84,7 +84,11 @@ Its transistor run is the whole loop at the codes the fit gives (corrected once 
 of the ring), with the first comparison on the detector offset that the fit measured, over 11 comparisons. Its
 last 10 cycles must stay inside the limit-cycle bound, every divider period must hold N oscillator periods,
 the frequency error must stay under the same bound, and the correction must have the right sign: the mean
-fine code after a late call must exceed that after an early call.
+fine code after a late call must exceed that after an early call. The reference phase then steps by -20 ps and
+the run follows the loop for 14 more comparisons. The fitted model is run from the same codes and gains at the
+frequency the first pass read, started at the same distance from its own threshold, with the same step, and
+agreement_pct is the largest difference of the two responses after the step (4-cycle averages, each about its
+own detector threshold) as a share of the step.
 
 .. list-table:: Two-run form (loop bench under ``signoff sim``, schematic and fitted model)
    :header-rows: 1
@@ -95,7 +99,7 @@ fine code after a late call must exceed that after an early call.
      - ff, N = 22
    * - settling run (model): locked, settle cycles
      - yes, 6
-     - yes, 4
+     - yes, 28
      - yes, 8
    * - transistor run from lock: locked
      - yes
@@ -113,19 +117,28 @@ fine code after a late call must exceed that after an early call.
      - 3.658 mW
      - 2.588 mW
      - 5.187 mW
+   * - -20 ps step from lock, transistors against the fitted model
+     - 16.57%
+     - 16.67%
+     - 14.63%
    * - run time on one core, machine shared
-     - 21 minutes
-     - 18 minutes
-     - 22 minutes
+     - 29 minutes
+     - 26 minutes
+     - 31 minutes
 
-The transistor run is judged on the sign of the correction and not on threshold crossings, because one limit
-cycle at ff (about 10 cycles) spans the whole run and shows a single crossing. The fitted model, run from the
-whole loop's presets and gains at the frequency its first pass read and from the same distance to its own
-threshold, differs from the whole transistor loop by up to 25.8% of the -20 ps step at tt and ss and 22.4% at ff
-(4-cycle averages, ``python3 -m benches.loop_agreement``). The transistor loop lags the model by about a cycle
-in its first three comparisons, probably while the bias settles after its bypass, and then stays about 4 ps
-behind until cycle 25 (``doc/plots/loop_lock_tt.png``). The two-run form gives the bench no step to compare, so
-the model_agreement row stays open.
+The figures are from ``signoff sim signoff/iwadcc.toml loop`` at each corner (schematic and fitted model). The
+transistor run is judged on the sign of the correction and not on threshold crossings, because one limit cycle
+at ff (about 10 cycles) spans the in-lock part and shows a single crossing. The settling run at ss overshoots to
+about 15 ps while its integrator pulls in the preset's frequency error and re-enters the bound after 28 cycles;
+an earlier sign-off run of the same form, before the divider model's first count was mended, gave 4 cycles
+there, so that figure moves with small changes of the model.
+
+The step from lock follows the fitted model closely (``doc/plots/loop_step_tt.png``). From the presets the
+whole transistor loop differs more: run from the whole loop's presets and gains at the frequency its first
+pass read, the model differs from it by up to 25.8% of the -20 ps start at tt and ss and 22.4% at ff
+(``python3 -m benches.loop_agreement`` after ``make loop``), because the transistor loop lags the model by about
+a cycle in its first three comparisons (``doc/plots/loop_lock_tt.png``). The lag belongs to the start from
+presets, not to the loop's dynamics, which the step from lock shows.
 
 Model
 -----

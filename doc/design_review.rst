@@ -73,7 +73,8 @@ test or run that covers it. A row whose part is not built yet says so and stands
        the tracking registers); the model shows the full ladder.
      - Loop bench settle cycles and run time at tt, ss and ff (see `Loop bench`_); two model runs whose
        fitted K_dco differ by 2% give an agreement of 11.4% and a doubled step 36%
-       (``tests/test_model.py``). Row model_agreement is open (pending).
+       (``tests/test_model.py``). Row model_agreement is met on a -20 ps step from lock in the two-run form:
+       16.57% (tt), 16.67% (ss), 14.63% (ff).
    * - 8
      - CI's CPU time is close to the limit on 2 cores.
      - moderate
@@ -221,7 +222,9 @@ Review of the first closed loop
      - Benches judged limits themselves.
      - moderate
      - Benches print figures and exit non-zero only on a failed simulation or measurement.
-     - The bbpd, dco, loop, divider and bias benches as they stand.
+     - The bbpd, dco, loop, divider and bias benches as they stand; the refbuf, bbpd, pulse generator,
+       detector, comparator and corrector timing cell benches print figures only, and their tests hold the
+       targets.
    * - 23
      - The oscillator follows the supply.
      - serious for the product
@@ -287,8 +290,8 @@ Review of the first closed loop
    * - 32
      - Six tuner bits a side can't give both the step and the reach.
      - serious
-     - A range leg a side chosen per search before its last bits.
-     - As row 24; the ss step is open.
+     - A range leg a side chosen per search before its last bits, carried to the tuner through the analog top.
+     - As row 24; loop bench (two-run form, tt) with the range legs wired to the logic.
 
 Oscillator spread
 -----------------

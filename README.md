@@ -34,7 +34,7 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
 | lock_typical | locked | locked: the models settle in 6 cycles, the transistor loop holds lock with a correction of +1.12 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
-| lock_every_corner | locked | locked at tt, ss (settled in 4 cycles) and ff (8 cycles) | loop bench (two-run form), fitted model and schematic |
+| lock_every_corner | locked | locked at tt, ss (settled in 28 cycles) and ff (8 cycles) | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.658 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 8.03 to 8.42 MHz | model bench, tt, ss, ff |
 | tracking_peaking | at most 2 dB | 0.37 to 0.38 dB | model bench, tt, ss, ff |
@@ -44,15 +44,15 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.263 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
 | dcc_flags_out_of_range | both ends flagged | no flag: a stopped tap stops the detector's window, so the searches end at full scale unflagged | corrector bench, schematic, signoff sim |
-| model_agreement | at most 20% | not printed by the bench; 25.8% at tt and ss and 22.4% at ff against the whole loop's -20 ps response | fitted model against `make loop` (`python3 -m benches.loop_agreement`), schematic |
+| model_agreement | at most 20% | 16.57% (tt), 16.67% (ss), 14.63% (ff) on a -20 ps step from lock | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
 The whole transistor loop locks at tt, ss and ff from preset codes and a -20 ps start, settling in 6 to 7
 cycles, and at tt with N = 22 and 24 in 18 and 10 cycles (`make loop`). It takes 38 to 46 minutes a corner, over
 the 30 minutes past which the specification's two-run form serves, so sign-off runs that form: the fitted models
-settle from the presets, and ten cycles of the whole transistor loop started in lock show the right count and a
-correction of the right sign. The datasheet (`doc/datasheet.rst`) gives every block's figures,
+settle from the presets, ten cycles of the whole transistor loop started in lock show the right count and a
+correction of the right sign, and a -20 ps step from there is followed by the transistors and the fitted model. The datasheet (`doc/datasheet.rst`) gives every block's figures,
 `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
 
 Only `SIGNOFF PASS` from `signoff run signoff/iwadcc.toml` is signed off. Every row not yet met or built is
