@@ -1,5 +1,8 @@
 """Closed loop on transistors: lock from preset codes and a reference phase error."""
 
+# whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core; two-run form with the step
+# from lock: 26 to 31 minutes a corner (signoff sim, tt, ss, ff, machine shared)
+
 import argparse
 import json
 import shutil
