@@ -72,9 +72,11 @@ struct Bench {
 
   // corrector model
   double duty_in = 0.5, detector_offset = 0.0, comparator_noise = 0.001;
+  bool clock_stopped = false;    // clk_out stuck, so the comparator never fires in a window
+  int last_cal_en = 0;
 
   // pending inputs
-  int early = 0, dec = 0, both_high = 0;
+  int early = 0, dec = 0, both_high = 0, tick = 0;
   bool reg_we = false;
   int reg_addr = 0, reg_wdata = 0;
 
@@ -124,6 +126,7 @@ struct Bench {
     top->early = early;
     top->dec = dec;
     top->both_high = both_high;
+    top->tick = tick;
     top->reg_we = reg_we;
     top->reg_addr = reg_addr;
     top->reg_wdata = reg_wdata;
@@ -161,14 +164,22 @@ struct Bench {
     }
 
     // corrector window of the codes set on this edge, decided on the next edge
+    // tick flips once as cal_en rises, on the strobe held high while it was low, and on every decision
     if (top->cal_en) {
-      const double d = duty_out();
-      double diff = top->swap ? 1.0 - 2.0 * d : 2.0 * d - 1.0;
-      diff += detector_offset + comparator_noise * normal(rng);
-      dec = diff > 0.0;
-      const double low_half = std::min(d, 1.0 - d);
-      both_high = 0.30 + 0.015 * top->r + 0.1 * (low_half - 0.5) > 0.5;
+      if (!last_cal_en) tick ^= 1;
+      if (!clock_stopped) {
+        const double d = duty_out();
+        double diff = top->swap ? 1.0 - 2.0 * d : 2.0 * d - 1.0;
+        diff += detector_offset + comparator_noise * normal(rng);
+        dec = diff > 0.0;
+        const double low_half = std::min(d, 1.0 - d);
+        both_high = 0.30 + 0.015 * top->r + 0.1 * (low_half - 0.5) > 0.5;
+        tick ^= 1;
+      }
+    } else {
+      tick = 0;
     }
+    last_cal_en = top->cal_en;
 
     if (trace)
       std::printf("%6ld st %d coarse %2d fine %2d level %6.3f gear %d lock %d lol %d early %d pe %8.1f ps f %.4f GHz div_rst_n %d\n",
@@ -692,6 +703,22 @@ void cal_flag_case(const std::string &name, double duty, bool want_low) {
             fmt("done in %g cycles", result.length));
 }
 
+void cal_no_clock_case() {
+  if (!selected("cal_no_clock")) return;
+  Case test("cal_no_clock");
+  Bench bench(38);
+  bench.duty_in = 0.5;
+  bench.clock_stopped = true;
+  locked_bench(bench, test, 2, true);
+  const CalResult result = calibrate(bench);
+  test.check(result.done && result.length <= 4, "no end within four cycles");
+  test.check(result.low && result.high, "stopped clock not flagged both ways");
+  test.check(bench.top->tn == 0 && bench.top->tp == 0 && bench.top->tuner_range == 0, "correction left applied");
+  test.check(!bench.top->cal_en && bench.top->lock, "clock gate left on or lock lost");
+  test.note(fmt("clk_out stopped: flags low %g high %g, ", result.low, result.high) +
+            fmt("done in %g cycles", result.length));
+}
+
 void reset_cal_case() {
   if (!selected("reset_mid_cal")) return;
   Case test("reset_mid_cal");
@@ -891,6 +918,7 @@ int main(int argc, char **argv) {
   cal_case("cal_40_offset", 0.40, -0.03);
   cal_flag_case("cal_beyond_low", 0.25, true);
   cal_flag_case("cal_beyond_high", 0.75, false);
+  cal_no_clock_case();
   reset_cal_case();
 
   std::printf("failures = %d\n", failures);
