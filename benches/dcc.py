@@ -1,7 +1,7 @@
-# one calibration (33 reference cycles) at the 4 ps step: 5.2 to 6.6 minutes at tt and ss in a sign-off run
-# without the decision windows, 6.7 to 9.0 minutes at ff with them, 7.6 minutes at ss with them and three at a
-# time, all on a shared machine; a stopped-tap case 1.8 minutes (tt); signoff sim with two at a time took 34 to
-# 35 minutes a corner at tt and ff, about 70 core-minutes
+# signoff sim with two calibrations at a time took 25.7 minutes at tt (51 core-minutes), 25.2 at ss (50) and
+# 23 at ff (46) on a shared machine, and 33 minutes at tt and ss (66 core-minutes) beside the loop and model
+# benches; an in-range calibration (33 reference cycles, 62 600 points at tt) took 5.6 to 7.0 minutes at tt
+# and ss and 5.2 to 6.3 at ff, and a stopped-tap case ends on its first read in under half a minute
 import argparse
 import os
 import re
