@@ -390,7 +390,11 @@ tuner inverts the clock, so a 40% input gives 60% at ``clk_out``. The pulse gene
 phases ahead of the clock gate, so the gate, both detector halves and the comparator are chopped together.
 Calibration runs a resistance SAR, then two binary searches a side, one per swap state, each on a 7-bit scale
 (six fine bits, then the range leg only for a search still unflipped at fine full scale), averages the pair once
-at the end, and gates its clock off 33 reference cycles after its start.
+at the end, and gates its clock off 33 reference cycles after its start. The comparator also drives ``tick``,
+which flips on every comparator clock. A decision window in which tick did not flip saw no running ``clk_out``:
+under a trial code the calibration reads it as the trial having flipped the duty, and with no correction applied
+(during the resistance SAR or a search's sign decision) it ends the calibration at once with both flags
+(``dcc_range`` 11, no readable clock).
 
 .. list-table::
    :header-rows: 1
@@ -404,21 +408,20 @@ at the end, and gates its clock off 33 reference cycles after its start.
      - -8, -32; 13
      - 64, 32; 12
    * - ss, 6.5 GHz
-     - 0.263 to 0.947%
-     - fine codes only
-     - fine codes only
+     - 0.204 to 0.947%
+     - -1, -3; 21
+     - 25, 27; 22
    * - ff, 5.5 GHz
      - 0.164 to 0.869%
      - -51, -78; 8
      - 120, 85; 9
 
 Every row is the corrector bench under ``signoff sim`` on the schematic, with mismatch and the calibration logic
-co-simulated (34 to 35 minutes a corner at tt and ff with two calibrations at a time). No calibration at 40% or
-60% raised the out-of-range flag. The ss column gives the range only (every search ended on fine codes, tp 2 to
-26 and tn 4 to 27). The out-of-range cases are a stopped tap at 0% and 100%, because no input duty from 10% to 90%
-lies beyond the tuner's reach with a running clock. A stopped tap also stops the pulse generator's window and
-strobe, which are clocked from ``clk_out``, so the comparator never fires, the searches end at +127 and -127 and
-no flag is raised. The flag row stays open.
+co-simulated (23 to 26 minutes a corner with two calibrations at a time, 46 to 51 core-minutes). No calibration at
+40% or 60% raised the out-of-range flag. The out-of-range cases are a stopped tap at 0% and 100%, because no
+input duty from 10% to 90% lies beyond the tuner's reach with a running clock (tuner reach sweep, tt, ss, ff).
+Both end after two reference cycles with both flags at every corner. The tap is AC-coupled, so a tap stopped low
+and one stopped high leave the tuner in the same state, and the calibration can't tell them apart.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +442,14 @@ no flag is raised. The flag row stays open.
      - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
      - outbuf cell bench
    * - comparator at +-2 mV
-     - 4 of 4 right, decision in 17.8 ps
+     - 4 of 4 right, decision in 17.9 ps, tick flipped on each of the 4 clocks
      - dcc_comparator cell bench, tt
+   * - 20 mV threshold shift on one comparator input device, 50% input, no mismatch
+     - searches at -17 and +20, final tn 2, 0.663% of the period, no flag
+     - ``make dcc-offset``, tt
+   * - reference phase swept over one clock period (refo at 0, 38, 77 and 115 ps), seed 1
+     - final tp 20 to 21 at 40%, tn 49 to 50 at 60%, 0.133 to 0.469% of the period, no flag
+     - ``make dcc-phase``, tt
 
 No code of the tuner stops the clock at tt or ss. The full code set at ff and the crossings have not run on the
 present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range

@@ -55,8 +55,9 @@ test or run that covers it. A row whose part is not built yet says so and stands
      - Two interleaved binary searches per side, one per swap state, with averaged codes.
      - Corrector bench printing both codes of each averaged pair (tt, ss, ff, seed 1); logic bench cases
        cal_50_offset, cal_60_offset and cal_40_offset with a comparator offset worth 3% of the period
-       (within one code); the calibration's own Icarus cases. The deterministic 20 mV comparator case is
-       open (pending ``dcc_offset_case``), and so is the tuner step at ss (pending ``tuner_step_and_range``).
+       (within one code); the calibration's own Icarus cases; the deterministic 20 mV comparator case
+       (``make dcc-offset``, tt: searches at -17 and +20, 0.663% of the period, no flag). The tuner's full
+       code set at ff is open (pending ``tuner_step_and_range``).
    * - 6
      - ``both_high`` is read during reset, and corrector controls switch during the decision.
      - serious
@@ -258,10 +259,10 @@ Review of the first closed loop
      - serious
      - Each calibration stops at done, samples run as separate processes, the tuner's code-line drivers are
        drawn from kit transistors.
-     - Corrector bench: 4 ps largest step with a 2 ps step held over each comparator decision and the read
-       window (0.037% of the period from a 2 ps run on one case), stopped-tap flag cases read for their flags
-       alone; 7.5 to 8.3 minutes a calibration at ss, 71 core-minutes there against the plan's 50 (pending
-       ``dcc_cost``).
+     - Corrector bench: 4 ps largest step, about 2 ps over each comparator decision and 2 ps over the read
+       window, stopped-tap flag cases ending at their flags after two cycles (18 to 27 s); 51, 50 and 46
+       core-minutes a corner at tt, ss and ff (signoff sim, two calibrations at a time), against the plan's 50
+       (pending ``dcc_cost``).
    * - 28
      - Acquisition after the band search blew the lock time at ss.
      - serious

@@ -293,8 +293,7 @@ two full-scale settings either put the output on opposite sides of 50% or stop t
 reach sweep, tt, ss, ff). The out-of-range cases are now a stopped tap (0% and 100%), read for their flags alone.
 A stopped tap also stops the pulse generator's window and strobe, which are clocked from clk_out, so the
 comparator never fires, the calibration reads a stale decision and its chopped searches end at +127 and -127,
-and no flag is raised (corrector bench, ss). This is open: the window and the comparator clock taken from refo,
-or a clock-loss input to the calibration, would let a lost clock end in its flag.
+and no flag is raised (corrector bench, ss). The entry below gives the fix.
 
 Kit slicer too slow at ss
 -------------------------
@@ -344,3 +343,22 @@ model by about a cycle in its first three comparisons and stayed about 4 ps behi
 lock and stepped by -20 ps after 11 comparisons, the two loops differ by 16.57% (tt), 16.67% (ss) and 14.63% (ff)
 (loop bench, two-run form), so the lag belongs to the start from presets rather than to the loop. The two-run
 form now ends with that step, and the bench prints the figure.
+
+Calibration unflagged on a stopped clock
+----------------------------------------
+A stopped tap (0% or 100% input) stops ``clk_out``, and the pulse generator's window and strobe are retimed to
+``clk_out``, so the comparator never fired, ``dec`` kept a stale value and the two chopped searches ended at +127
+and -127 with no flag (corrector bench, tt, ss and ff). The comparator now drives ``tick``, a static toggle that
+flips on every comparator clock, and the calibration compares it edge to edge. A window with no flip and no
+correction applied ends the calibration at once with both flags, and under a trial code it is read as the trial
+having flipped the duty. Both stopped-tap cases now end after two reference cycles with both flags (corrector
+bench, tt, ss and ff, signoff sim). The tap is AC-coupled, so the two stopped inputs leave the tuner in the same
+state and raise the same two flags.
+
+Corrector bench points spent on its pacer
+-----------------------------------------
+The source that holds the small step over each comparator decision had corners 2 ps apart. Each corner is a
+breakpoint, after which ngspice restarts at a tenth of the gap, so the steps over the decisions stayed under
+0.8 ps and took half of every calibration's points. Corners 5 ps apart give steps of about 2 ps there. Seed 1 at
+40% gave the same codes and pulse width both ways (0.464% at tt, 0.397% at ff) with 25% fewer points. A 5 ps
+largest step everywhere moved the ff result (0.397% to 0.171%), and no pacer at all moved a code at ff and ss.
