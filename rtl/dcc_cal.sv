@@ -141,7 +141,8 @@ module dcc_cal (
       done        <= 1'b0;
       duty_low    <= 1'b0;
       duty_high   <= 1'b0;
-    end else if (abort) begin
+    end else if (abort || stopped) begin
+      // an abort clears the codes unflagged, a stopped clock ends with done and both flags
       state       <= S_IDLE;
       tn          <= '0;
       tp          <= '0;
@@ -149,20 +150,9 @@ module dcc_cal (
       swap        <= 1'b0;
       cal_en      <= 1'b0;
       busy        <= 1'b0;
-      done        <= 1'b0;
-      duty_low    <= 1'b0;
-      duty_high   <= 1'b0;
-    end else if (stopped) begin
-      state       <= S_IDLE;
-      tn          <= '0;
-      tp          <= '0;
-      tuner_range <= '0;
-      swap        <= 1'b0;
-      cal_en      <= 1'b0;
-      busy        <= 1'b0;
-      done        <= 1'b1;
-      duty_low    <= 1'b1;
-      duty_high   <= 1'b1;
+      done        <= !abort;
+      duty_low    <= !abort;
+      duty_high   <= !abort;
     end else begin
       case (state)
         S_IDLE: if (start) begin
