@@ -1,7 +1,7 @@
 """Closed loop on transistors: lock from preset codes and a reference phase error."""
 
 # whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core; two-run form with the step
-# from lock: 26 to 31 minutes a corner (signoff sim, tt, ss, ff, machine shared)
+# from lock: 24 to 31 minutes a corner (signoff sim, tt, ss, ff, machine shared), 31 to 37 in the whole CI run
 
 import argparse
 import json

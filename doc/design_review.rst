@@ -470,42 +470,43 @@ Measured on the 8-core machine, one ngspice thread a run; single runs were made 
      - Core-minutes
    * - dco, 128 settings in one transient
      - 12
-     - 3.6 to 6.1 minutes
+     - 5.7 to 8.0 minutes
      - 4 minutes
-     - about 60
+     - about 75
    * - bbpd, 20 samples in one command
      - 3
-     - 5 to 6 minutes
+     - 3.5 minutes
      - 4 minutes
-     - about 17
+     - about 11
    * - dcc, 4 samples at 40% and 60% plus the two stopped-tap cases, 2 calibrations at a time
      - 3
-     - 34 to 35 minutes a corner (tt, ff), 7.5 to 8.3 minutes an in-range calibration (ss)
+     - 41 to 42 minutes a corner in CI; 23 to 26 minutes (46 to 51 core-minutes) with the machine less loaded
      - 50 core-minutes
-     - about 210
+     - about 250 in CI
    * - model, block measurements, fit and model runs
      - 3
-     - 4.2 to 5.2 minutes
+     - 6.7 to 7.6 minutes
      - 5 minutes
-     - about 15
-   * - loop, two-run form: fit, model settling, first pass and ten transistor cycles from lock
+     - about 22
+   * - loop, two-run form: fit, model settling, first pass, ten transistor cycles from lock and a step
      - 3
-     - 18 to 22 minutes (the whole loop of ``make loop`` 38 to 46 minutes)
+     - 31 to 37 minutes in CI; 24 to 31 minutes alone (the whole loop of ``make loop`` 38 to 46 minutes)
      - 25 minutes
-     - about 65
+     - about 100
    * - logic, Verilator bench and Icarus reset test
      - 1
-     - 13 to 22 s
+     - 28 s
      - 2 minutes
      - under 1
-   * - tests with the cell benches (counter and divider cell tests about 9 minutes each)
+   * - tests with the cell benches (the counter's 384 start states about 7 minutes)
      - 1
-     - 10.8 minutes wall, 8 workers
+     - 8.8 minutes wall, 8 workers
      - 10 core-minutes
      - about 40
 
-The whole CI run took 66 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 424 core-minutes):
-10 minutes of tests and 56 minutes of sign-off. The two-run loop took 21 to 25 minutes a corner there, and the
-corrector calibrations, which started last and ran two at a time beside each other, ended the run. The run is
-still over the 60-minute budget (pending ``ci_budget`` and ``dcc_cost``); the earlier run with the whole loop
-took 88 minutes.
+The whole CI run took 63.5 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 408
+core-minutes): 9 minutes of set-up, build and tests, and 54 minutes of sign-off. One loop bench run outside CI
+shared the machine for the last 32 minutes. The corrector benches, started 8 to 10 minutes into sign-off with two
+calibrations each beside the loop and model benches, and the ff loop bench, which found a free slot only after
+the tt model bench, ended the run. It is over the 60-minute budget (pending ``ci_budget``); the earlier runs took
+66 minutes (before the step from lock and the flag fix) and 88 minutes (with the whole loop).
