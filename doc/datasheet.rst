@@ -430,10 +430,11 @@ and one stopped high leave the tuner in the same state, and the calibration can'
      - Value
      - Run
    * - tuner step a code near 50%
-     - 0.161% (tt, 6.5 GHz), 0.233% (ss, 6.5 GHz), 0.08 to 0.09% (ff, 5.5 GHz)
-     - dcc_tuner cell bench, 72 codes at tt and ss, codes 0, 1, 32 and 63 at ff
+     - 0.161% (tt, 6.5 GHz), 0.233% (ss, 6.5 GHz), 0.090% (ff, 5.5 GHz)
+     - dcc_tuner cell bench, 72 codes at tt and ss, all 256 at ff
    * - tuner reach at 50% input, fine codes and with the range legs
-     - 42.0 to 57.4% and 33.7 to 64.4% (tt), 38.8 to 60.6% and 25.5 to 72.1% (ss)
+     - 42.0 to 57.4% and 33.7 to 64.4% (tt), 38.8 to 60.6% and 25.5 to 72.1% (ss), 45.4 to 54.7% and 40.7 to
+       58.7% (ff)
      - dcc_tuner cell bench
    * - residue after swapping, 50% clock
      - -0.12% (tt), -0.26% (ss), +0.10% (ff) of the period
@@ -451,8 +452,8 @@ and one stopped high leave the tuner in the same state, and the calibration can'
      - final tp 20 to 21 at 40%, tn 49 to 50 at 60%, 0.133 to 0.469% of the period, no flag
      - ``make dcc-phase``, tt
 
-No code of the tuner stops the clock at tt or ss. The full code set at ff and the crossings have not run on the
-present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
+No code of the tuner stops the clock at tt or ss (72 codes) or at ff (all 256 codes of both sides and ranges,
+largest step 0.0905%, monotonic). The crossings have not run on the present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
 legs (rp, rn) through the corrector level and the analog top; the loop with them wired locked at tt as before
 (loop bench, two-run form, tt: 6 settling cycles, 3.658 mW).
 

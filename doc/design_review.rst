@@ -239,9 +239,9 @@ Review of the first closed loop
      - serious
      - Fine legs from 3.2 MOhm with a range leg worth 64 codes a side, and a slicer drawn from lvt devices;
        the calibration uses a range leg only when fine full scale can't flip its search.
-     - dcc_tuner cell bench over a stated set of 72 codes at ss and tt: no code stops the clock, 0.233% a
-       code near 50% at ss and 0.161% at tt; at ff codes 0, 1, 32 and 63 and the range ends only (0.08 to
-       0.09%). The full set at ff and the crossings are open (pending ``tuner_step_and_range``).
+     - dcc_tuner cell bench over a stated set of 72 codes at ss and tt and all 256 codes at ff: no code
+       stops the clock, 0.233% a code near 50% at ss, 0.161% at tt and 0.0905% at ff. The crossings are open
+       (pending ``tuner_step_and_range``).
    * - 25
      - The pulse generator's imbalance survived swapping.
      - serious
