@@ -1,7 +1,7 @@
 """Closed loop on transistors: lock from preset codes and a reference phase error."""
 
-# whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core; two-run form with the step
-# from lock: 24 to 31 minutes a corner (signoff sim, tt, ss, ff, machine shared), 31 to 37 in the whole CI run
+# whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core; two-run form with 20 cycles
+# after the step from lock: 27 to 38 minutes a corner (signoff sim, tt, ss, ff, machine shared)
 
 import argparse
 import json
@@ -24,9 +24,10 @@ LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
 # transistor cycles of the two-run form, started in lock
 LOCKED_CYCLES = 10
-# then a phase step, followed until the fitted model has settled at every corner (4 to 8 cycles)
-# with room for the agreement's 4-cycle average
-STEP_CYCLES = 14
+# then a phase step, followed through the transistor loop's overshoot, which at ss and ff lasts until about
+# 19 cycles after the step; a 14-cycle window ended before or inside it (16.67% and 14.63% there, against
+# 26.80% and 22.63% over 20 cycles)
+STEP_CYCLES = 20
 
 # open-loop segments read at least three periods of the slowest code
 SEGMENT = 1.0e-9

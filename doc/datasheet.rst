@@ -85,7 +85,7 @@ of the ring), with the first comparison on the detector offset that the fit meas
 last 10 cycles must stay inside the limit-cycle bound, every divider period must hold N oscillator periods,
 the frequency error must stay under the same bound, and the correction must have the right sign: the mean
 fine code after a late call must exceed that after an early call. The reference phase then steps by -20 ps and
-the run follows the loop for 14 more comparisons. The fitted model is run from the same codes and gains at the
+the run follows the loop for 20 more comparisons. The fitted model is run from the same codes and gains at the
 frequency the first pass read, started at the same distance from its own threshold, with the same step, and
 agreement_pct is the largest difference of the two responses after the step (4-cycle averages, each about its
 own detector threshold) as a share of the step.
@@ -117,10 +117,10 @@ own detector threshold) as a share of the step.
      - 3.658 mW
      - 2.588 mW
      - 5.187 mW
-   * - -20 ps step from lock, transistors against the fitted model
-     - 16.57%
-     - 16.67%
-     - 14.63%
+   * - -20 ps step from lock, transistors against the fitted model, 20 cycles
+     - 18.08%
+     - 26.80%
+     - 22.63%
    * - run time on one core, machine shared
      - 29 minutes
      - 26 minutes
@@ -133,12 +133,18 @@ about 15 ps while its integrator pulls in the preset's frequency error and re-en
 an earlier sign-off run of the same form, before the divider model's first count was mended, gave 4 cycles
 there, so that figure moves with small changes of the model.
 
-The step from lock follows the fitted model closely (``doc/plots/loop_step_tt.png``). From the presets the
-whole transistor loop differs more: run from the whole loop's presets and gains at the frequency its first
-pass read, the model differs from it by up to 25.8% of the -20 ps start at tt and ss and 22.4% at ff
-(``python3 -m benches.loop_agreement`` after ``make loop``), because the transistor loop lags the model by about
-a cycle in its first three comparisons (``doc/plots/loop_lock_tt.png``). The lag belongs to the start from
-presets, not to the loop's dynamics, which the step from lock shows.
+The step from lock follows the fitted model through its slew at every corner (``doc/plots/loop_step_tt.png``),
+and the difference lies in the overshoot after it. At ss the transistor loop overshoots to about +8.5 ps 15 to
+18 cycles after the step and at ff to about +4.8 ps for about 8 cycles, where the model returns to its
+threshold, so the two differ by 26.80% and 22.63% of the step and the model_agreement row is not met there. A
+14-cycle window ended before or inside those overshoots and gave 16.57% (tt), 16.67% (ss) and 14.63% (ff).
+The table's run times are those of the 14-cycle runs, and the 20-cycle form adds about 5 minutes a corner.
+
+From the presets the whole transistor loop differs too. Run from the whole loop's presets and gains at the
+frequency its first pass read, the model differs from it by up to 25.8% of the -20 ps start at tt and ss and
+22.4% at ff (``python3 -m benches.loop_agreement`` after ``make loop``), because the transistor loop lags the
+model by about a cycle in its first three comparisons (``doc/plots/loop_lock_tt.png``). The step from lock
+shows no such lag, so the lag belongs to the start from presets.
 
 Model
 -----

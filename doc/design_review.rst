@@ -74,8 +74,8 @@ test or run that covers it. A row whose part is not built yet says so and stands
        the tracking registers); the model shows the full ladder.
      - Loop bench settle cycles and run time at tt, ss and ff (see `Loop bench`_); two model runs whose
        fitted K_dco differ by 2% give an agreement of 11.4% and a doubled step 36%
-       (``tests/test_model.py``). Row model_agreement is met on a -20 ps step from lock in the two-run form:
-       16.57% (tt), 16.67% (ss), 14.63% (ff).
+       (``tests/test_model.py``). Row model_agreement over 20 cycles after a -20 ps step from lock in the
+       two-run form: 18.08% (tt), 26.80% (ss), 22.63% (ff); open at ss and ff (pending).
    * - 8
      - CI's CPU time is close to the limit on 2 cores.
      - moderate
@@ -490,7 +490,8 @@ Measured on the 8-core machine, one ngspice thread a run; single runs were made 
      - about 22
    * - loop, two-run form: fit, model settling, first pass, ten transistor cycles from lock and a step
      - 3
-     - 31 to 37 minutes in CI; 24 to 31 minutes alone (the whole loop of ``make loop`` 38 to 46 minutes)
+     - 31 to 37 minutes in CI with 14 cycles after the step; 27 to 38 minutes with 20 (the whole loop of
+       ``make loop`` 38 to 46 minutes)
      - 25 minutes
      - about 100
    * - logic, Verilator bench and Icarus reset test

@@ -341,8 +341,11 @@ the step at tt and ss and 22.4% at ff, against the specification's 20% (``make l
 counting both trajectories from their own detector thresholds, did not close it: the transistor loop lagged the
 model by about a cycle in its first three comparisons and stayed about 4 ps behind until cycle 25. Started in
 lock and stepped by -20 ps after 11 comparisons, the two loops differ by 16.57% (tt), 16.67% (ss) and 14.63% (ff)
-(loop bench, two-run form), so the lag belongs to the start from presets rather than to the loop. The two-run
-form now ends with that step, and the bench prints the figure.
+(loop bench, two-run form, 14 cycles after the step), so the lag belongs to the start from presets rather than
+to the loop. The two-run form now ends with that step, and the bench prints the figure. The
+14-cycle window ended before or inside the transistor loop's overshoots, which last until about 19 cycles after
+the step at ss and ff while the model is back at its threshold. Followed for 20 cycles the two differ by 18.08%
+(tt), 26.80% (ss) and 22.63% (ff). The bench now follows 20 cycles, and the row stays open at ss and ff.
 
 Calibration unflagged on a stopped clock
 ----------------------------------------

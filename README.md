@@ -44,7 +44,7 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.204 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: a stopped tap (0% and 100%) ends the calibration after two cycles with both flags | corrector bench, schematic, signoff sim |
-| model_agreement | at most 20% | 16.57% (tt), 16.67% (ss), 14.63% (ff) on a -20 ps step from lock | loop bench (two-run form), fitted model against schematic |
+| model_agreement | at most 20% | 18.08% (tt), 26.80% (ss, not met), 22.63% (ff, not met) over 20 cycles after a -20 ps step from lock | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
