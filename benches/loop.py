@@ -193,24 +193,31 @@ def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, started_i
     return result, measured
 
 
+def comparisons(data, run, cycles):
+    """Reference edges up to the last of CYCLES comparisons from the anchor, the index of the first,
+    the divider edges compared and the phase errors (s)."""
+    level = run.corner["vdd"] / 2
+    t = data["time"]
+    ref_edges = lock.rising_edges(t, data["v(refo)"], level)
+    div_edges = lock.rising_edges(t, data["v(div)"], level)
+    first = int(np.searchsorted(ref_edges, run.anchor))
+    if len(ref_edges) < first + cycles:
+        raise lock.LockError(f"{len(ref_edges)} reference edges recorded, {first + cycles} needed")
+    ref_edges = ref_edges[: first + cycles]
+    div_edges = div_edges[(div_edges > ref_edges[first] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
+    index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
+    if index[0] != first or len(errors) != cycles:
+        raise lock.LockError(f"expected {cycles} comparisons from edge {first}, found {len(errors)} from {index[0]}")
+    return ref_edges, first, div_edges, errors
+
+
 def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     vdd = run.corner["vdd"]
     n_div = run.n_div
     data = spice.load_wrdata(folder / run.record)
     t = data["time"]
-    ref_edges = lock.rising_edges(t, data["v(refo)"], vdd / 2)
-    div_edges = lock.rising_edges(t, data["v(div)"], vdd / 2)
+    ref_edges, first, div_edges, errors = comparisons(data, run, cycles)
     osc_edges = lock.rising_edges(t, data[f"v({loopdeck.osc_probe(run)})"], vdd / 2)
-
-    first = int(np.searchsorted(ref_edges, run.anchor))
-    if len(ref_edges) < first + cycles:
-        raise lock.LockError(f"{len(ref_edges)} reference edges recorded, {first + cycles} needed")
-    ref_edges = ref_edges[: first + cycles]
-    div_edges = div_edges[div_edges > ref_edges[first] - T_REF / 2]
-    div_edges = div_edges[div_edges < ref_edges[-1] + T_REF / 2]
-    index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
-    if index[0] != first or len(errors) != cycles:
-        raise lock.LockError(f"expected {cycles} comparisons from edge {first}, found {len(errors)} from {index[0]}")
     counts = lock.oscillator_counts(div_edges, osc_edges)
 
     result, measured = judge(data, ref_edges[first:], errors, counts, run.gains, k_dco, n_div, vdd / 2,
@@ -340,18 +347,10 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
 def step_errors(folder, run, cycles):
     """Phase errors (s) of CYCLES comparisons from the anchor, about the detector threshold
     measured over them."""
-    level = run.corner["vdd"] / 2
     data = spice.load_wrdata(folder / run.record)
-    t = data["time"]
-    ref_edges = lock.rising_edges(t, data["v(refo)"], level)
-    first = int(np.searchsorted(ref_edges, run.anchor))
-    ref_edges = ref_edges[: first + cycles]
-    div_edges = lock.rising_edges(t, data["v(div)"], level)
-    div_edges = div_edges[(div_edges > ref_edges[first] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
-    index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
-    if len(errors) != cycles or index[0] != first:
-        raise lock.LockError(f"expected {cycles} comparisons from edge {first}, found {len(errors)}")
-    threshold = lock.detector_threshold(t, data["v(early)"], level, ref_edges[first:], errors, T_REF)
+    ref_edges, first, _, errors = comparisons(data, run, cycles)
+    level = run.corner["vdd"] / 2
+    threshold = lock.detector_threshold(data["time"], data["v(early)"], level, ref_edges[first:], errors, T_REF)
     return errors - threshold
 
 

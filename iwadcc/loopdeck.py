@@ -339,11 +339,16 @@ def model_lines(setup):
     return [f".include {BLOCK_FILES[block]}" for block in models]
 
 
+def model_instance(block, fit, n_div, t_ref):
+    """Instance lines of a block's model in model/, with the fitted parameters."""
+    parameters = model_parameters(block, fit, n_div, t_ref)
+    return _wrap(f"x{block}", PORTS[block]) + [f"+ model_{block} {parameters}".rstrip()]
+
+
 def _instance(name, block, setup):
     if block in setup.transistor:
         return _wrap(f"x{name}", PORTS[block]) + [f"+ iwadcc_{block}"]
-    parameters = model_parameters(block, setup.fit, setup.n_div, setup.t_ref)
-    return _wrap(f"x{name}", PORTS[block]) + [f"+ model_{block} {parameters}".rstrip()]
+    return model_instance(block, setup.fit, setup.n_div, setup.t_ref)
 
 
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]

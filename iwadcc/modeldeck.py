@@ -200,9 +200,7 @@ def logic_lines(setup):
 def instance_lines(setup):
     lines = []
     for block in loopdeck.BLOCKS:
-        parameters = loopdeck.model_parameters(block, setup.fit, setup.n_div, setup.t_ref)
-        lines += loopdeck._wrap(f"x{block}", loopdeck.PORTS[block])
-        lines.append(f"+ model_{block} {parameters}".rstrip())
+        lines += loopdeck.model_instance(block, setup.fit, setup.n_div, setup.t_ref)
     return lines
 
 
