@@ -3,6 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt
 N ?=
 SEED ?= 1
+JOBS ?= 1
+TESTS ?= tests
 HOME ?= /tmp
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
@@ -11,8 +13,13 @@ SYMBOLS := $(wildcard cells/sym/*.sym)
 CELL_BENCHES := $(sort $(basename $(notdir $(wildcard benches/cells/[a-z]*.py))))
 CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) "$(N)" "$(SEED)"
 N_ARG = $(if $(N),--n $(N))
+PACKAGES := build/packages.stamp
 
-.PHONY: all build netlists cosim osdi cells loop dco test check choice
+# benches read the job count from IWADCC_JOBS, handed to each run explicitly so that signoff never sees it
+BENCH = IWADCC_JOBS=$(JOBS) $(PYTHON)
+unexport IWADCC_JOBS
+
+.PHONY: all build netlists cosim osdi packages cells loop dco test check choice
 .DELETE_ON_ERROR:
 
 all: build
@@ -20,6 +27,13 @@ all: build
 build: netlists cosim osdi
 
 netlists: $(NETLISTS)
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
 
 # xschem exits 0 on a bad schematic, so the netlist is checked for its subcircuit
 build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
@@ -31,22 +45,25 @@ build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
 -include model/model.mk
 -include benches/dcc.mk
 
+# the targets of the included files that run python
+fit model dcc dcc-phase dcc-offset logic: $(PACKAGES)
+
 choice:
 	@$(CHOICE)
 
-cells: choice netlists
-	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(PYTHON) -m benches.cells.$$bench --corner $(CORNER) || exit 1; done
+cells: choice $(PACKAGES) netlists
+	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(BENCH) -m benches.cells.$$bench --corner $(CORNER) || exit 1; done
 
-loop: choice build
-	$(PYTHON) -m benches.loop --corner $(CORNER) $(N_ARG)
+loop: choice $(PACKAGES) build
+	$(BENCH) -m benches.loop --corner $(CORNER) $(N_ARG)
 
-dco: choice netlists
+dco: choice $(PACKAGES) netlists
 	@for vdd in 0.665 0.735; do for temp in -40 125; do \
 	  echo "== dco $(CORNER) vdd=$$vdd temp=$$temp"; \
-	  $(PYTHON) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done
+	  $(BENCH) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done
 
-test: build
-	$(PYTHON) -m pytest -q -n auto tests
+test: $(PACKAGES) build
+	$(PYTHON) -m pytest -q -n $(JOBS) $(TESTS)
 
 check: test
 	signoff run signoff/iwadcc.toml

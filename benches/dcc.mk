@@ -8,7 +8,7 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 	rm -rf $(DCC_WORK) $@
 	mkdir -p $(DCC_WORK)
 	ln -s $(abspath rtl/cosim/dcc_cosim.sv) $(DCC_WORK)/dcc_cosim.v
-	cd $(DCC_WORK) && ngspice -- vlnggen -sv -j 0 --top-module dcc_cosim dcc_cosim.v $(abspath rtl/dcc_cal.sv) \
+	cd $(DCC_WORK) && ngspice -- vlnggen -sv -j $(JOBS) --top-module dcc_cosim dcc_cosim.v $(abspath rtl/dcc_cal.sv) \
 	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
 	@test -f $(DCC_WORK)/dcc_cosim.so || { tail -30 $(DCC_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
 	@tr -d ' ' < $(DCC_WORK)/dcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \

@@ -22,7 +22,7 @@ RTL_COSIM_SV := rtl/cosim/iwadcc_cosim.sv
 COSIM_DIR    := build/cosim
 COSIM_SO     := $(COSIM_DIR)/iwadcc_cosim.so
 COSIM_WORK   := $(COSIM_DIR)/work
-VLNGGEN_ARGS := -sv -j 0 --top-module iwadcc_cosim iwadcc_cosim.v $(abspath $(RTL_SV))
+VLNGGEN_ARGS := -sv -j $(or $(JOBS),1) --top-module iwadcc_cosim iwadcc_cosim.v $(abspath $(RTL_SV))
 
 .PHONY: cosim cosim-clean
 cosim: $(COSIM_SO)
