@@ -162,6 +162,18 @@ def with_mismatch(netlist_text, sigma_name="vth_sigma"):
     return "\n".join(out) + "\n"
 
 
+def jobs():
+    """ngspice processes a bench may run at once: IWADCC_JOBS (set by make's JOBS), else 1."""
+    value = os.environ.get("IWADCC_JOBS", "1")
+    try:
+        count = int(value)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise SimulationError(f"IWADCC_JOBS={value!r}: choose a positive integer")
+    return count
+
+
 def run(deck, folder, timeout=1800, log_name=None):
     """Runs ngspice in batch mode on DECK (text) in FOLDER; returns the log. Fails loudly."""
     folder = Path(folder)
@@ -169,23 +181,35 @@ def run(deck, folder, timeout=1800, log_name=None):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}") from error
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
+
+    # stdout is written to the log as ngspice runs, so a long run can be followed with tail -f.
+    # stderr is added after it at the end.
+    timed_out = False
+    with open(log_path, "w") as log_file:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
+                                       stderr=subprocess.PIPE, text=True)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not installed") from error
+        try:
+            _, errors = process.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            timed_out = True
+            process.kill()
+            _, errors = process.communicate()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    with open(log_path, "a") as log_file:
+        log_file.write(errors)
+    if timed_out:
+        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}")
+
+    log = log_path.read_text()
     faults = [line for line in log.splitlines() if LOG_FAULTS.search(line) and not LOG_BENIGN.search(line)]
-    if result.returncode != 0 or faults:
-        detail = "; ".join(faults[:5]) or f"exit code {result.returncode}"
+    if process.returncode != 0 or faults:
+        detail = "; ".join(faults[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed on {deck_path}: {detail}")
     return log
 

@@ -86,3 +86,48 @@ def test_bench_kit_cells_are_added(monkeypatch, tmp_path):
     kit = lines[0].split()[1]
     text = open(kit).read()
     assert ".subckt BUFx2_ASAP7_75t_R" in text and ".subckt INVx1_ASAP7_75t_R " not in text
+
+
+def test_a_long_run_is_logged_as_it_goes_and_a_time_out_fails(tmp_path):
+    deck = "\n".join([
+        "long run",
+        "v1 a 0 pulse(0 1 0 10p 10p 100p 200p)",
+        "r1 a b 1k",
+        "c1 b 0 1f",
+        ".tran 0.01p 1u",
+        ".control",
+        "run",
+        ".endc",
+        ".end",
+    ])
+    with pytest.raises(spice.SimulationError, match="timed out after 3 s"):
+        spice.run(deck, tmp_path, timeout=3, log_name="long")
+    assert "Reference value" in (tmp_path / "long.log").read_text()
+
+
+def test_a_non_zero_exit_fails(tmp_path):
+    deck = "\n".join(["exit code", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "quit 3", ".endc", ".end"])
+    with pytest.raises(spice.SimulationError, match="exit code 3"):
+        spice.run(deck, tmp_path)
+
+
+def test_the_log_ends_with_stderr(tmp_path):
+    deck = "\n".join(["stderr", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "echo \"x = 2\"", "nosuchcommand",
+                      ".endc", ".end"])
+    log = spice.run(deck, tmp_path, log_name="order")
+    assert log == (tmp_path / "order.log").read_text()
+    assert log.rstrip().splitlines()[-1].startswith("nosuchcommand")
+    assert spice.printed(log)["x"] == 2
+
+
+@pytest.mark.parametrize("value, count", [(None, 1), ("3", 3), ("0", None), ("all", None)])
+def test_job_count(monkeypatch, value, count):
+    if value is None:
+        monkeypatch.delenv("IWADCC_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("IWADCC_JOBS", value)
+    if count is None:
+        with pytest.raises(spice.SimulationError):
+            spice.jobs()
+    else:
+        assert spice.jobs() == count
