@@ -50,7 +50,7 @@ def deck(corner, folder, seeds):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args(argv))
+    corner = corners.resolve(corners.parse_args(parser, argv))
     seeds = int(corner["params"]["bbpd_seeds"])
     start = time.time()
     folder = spice.run_folder("bbpd", corner["name"])

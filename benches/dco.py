@@ -14,7 +14,7 @@ SENSITIVITY_AT = 6e9
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args())
+    corner = corners.resolve(corners.parse_args(parser))
     tag = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C"
     folder = spice.run_folder("dco", tag)
 

@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+from iwadcc import corners
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_SOURCES = ["tests/rtl/logic_bench.sv", "tests/rtl/logic_bench.cpp"]
 RESET_SOURCE = "tests/rtl/tb_reset.sv"
@@ -88,7 +90,7 @@ def reset_test(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="ignored: the logic is timeless RTL")
-    parser.parse_args(argv)
+    corners.parse_args(parser, argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()

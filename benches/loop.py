@@ -432,7 +432,7 @@ def main(argv=None):
     parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
     parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
 
     corner = corners.resolve(args)
     models = {name for name in args.models.split(",") if name}

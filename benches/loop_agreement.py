@@ -81,7 +81,7 @@ def main(argv=None):
     parser.add_argument("--plot", action="store_true", help="draw doc/plots/loop_lock_CORNER.png")
     parser.add_argument("--step", default=None,
                         help="loop_summary.json of a two-run loop bench run: plot its step from lock instead")
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     n_div = int(corner["params"]["n_div"])
     if args.step:

@@ -116,7 +116,7 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--fit", default=None, help="fit file of make fit, in place of the block measurements")
     parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     if args.plots:
         corner = corners.resolve(args)
         plots(spice.run_folder("model", corner["name"]), corner["name"])

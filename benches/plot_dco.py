@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from iwadcc import dco  # noqa: E402
-from iwadcc.corners import ROOT  # noqa: E402
+from iwadcc.corners import ROOT, parse_args  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"
 
@@ -28,7 +28,7 @@ def main():
                         help="run folder of the oscillator bench (e.g. dco/tt_0.7V_25C); repeatable")
     parser.add_argument("--fine", default="cells/dco_fine/tt_0.7V_25C", help="run folder of the fine bench")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "dco_tuning.png"))
-    args = parser.parse_args()
+    args = parse_args(parser)
     bands_runs = args.bands or ["dco/tt_0.7V_25C"]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 4.5))

@@ -1,4 +1,5 @@
 import os
+import sys
 import tomllib
 from pathlib import Path
 
@@ -80,9 +81,32 @@ def seed(value):
 
 def add_arguments(parser):
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--n", type=int, default=None, help="division ratio N (22, 24, 26)")
+    parser.add_argument("--n", default=None, help="division ratio N (22, 24, 26)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--temp", type=float, default=None)
+
+
+def fail(message):
+    """Stops a bench or make with one line on stderr and exit code 2."""
+    print(f"error: {message}", file=sys.stderr)
+    raise SystemExit(2)
+
+
+def parse_args(parser, argv=None):
+    """PARSER's arguments with the corner, N and seed checked, so that a bad one stops the bench
+    with make's one-line message in place of argparse's usage or a traceback."""
+    parser.error = fail
+    args = parser.parse_args(argv)
+    try:
+        if getattr(args, "corner", None) is not None:
+            corner(args.corner, n_div=getattr(args, "n", None))
+        if getattr(args, "n", None) is not None:
+            args.n = int(args.n)
+        if getattr(args, "seed", None) is not None:
+            seed(args.seed)
+    except CornerError as error:
+        fail(error)
+    return args
 
 
 def resolve(args):
@@ -94,8 +118,6 @@ def resolve(args):
 
 
 def main(argv=None):
-    import sys
-
     argv = sys.argv[1:] if argv is None else argv
     try:
         if not argv:

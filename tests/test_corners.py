@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from iwadcc import corners
@@ -49,3 +52,30 @@ def test_environment_wins_over_defaults(monkeypatch):
     del environ["SIGNOFF_WIRE_CAP"]
     with pytest.raises(corners.CornerError):
         corners.from_env(environ)
+
+
+BENCHES = sorted(
+    ".".join(path.relative_to(corners.ROOT).with_suffix("").parts)
+    for folder in ("benches", "benches/cells") for path in (corners.ROOT / folder).glob("[a-z]*.py")
+)
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("arguments", [["--seed", "abc"], ["--corner", "nokit"], ["--n", "25"]])
+def test_a_bad_choice_stops_every_bench_with_one_line(bench, arguments):
+    result = subprocess.run([sys.executable, "-m", bench, *arguments], cwd=corners.ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr + result.stdout
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+
+
+@pytest.mark.parametrize("arguments, choice", [
+    (["--corner", "nokit"], ["nokit"]), (["--n", "x"], ["tt", "x"]), (["--seed", "0"], ["tt", "", "0"]),
+])
+def test_a_bench_and_make_give_one_message(arguments, choice, capsys):
+    result = subprocess.run([sys.executable, "-m", "benches.dcc", *arguments], cwd=corners.ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert corners.main(choice) == 2
+    assert result.stderr == capsys.readouterr().err

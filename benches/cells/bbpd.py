@@ -119,7 +119,7 @@ def deck(corner, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args(argv))
+    corner = corners.resolve(corners.parse_args(parser, argv))
     vdd = corner["vdd"]
     folder = spice.run_folder("cells/bbpd", corner["name"])
     try:

@@ -74,7 +74,7 @@ def recovery_time(time, vbp, final, band, start):
 def main():
     parser = argparse.ArgumentParser(description="bias start-up and kick recovery, in MHz of the oscillator")
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args())
+    corner = corners.resolve(corners.parse_args(parser))
     folder = spice.run_folder("cells/bias", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
     vdd = corner["vdd"]
 

@@ -49,7 +49,7 @@ def stimulus(frequency):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     frequency = corner["params"]["n_div"] * 250e6
     folder = spice.run_folder("corrector_timing", corner["name"])

@@ -54,7 +54,7 @@ def stimulus():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_comparator", corner["name"])
     try:

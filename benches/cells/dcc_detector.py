@@ -50,7 +50,7 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--code", type=int, default=None, help="r[4:0], 0 to 31")
     parser.add_argument("--duty", type=float, nargs="*", default=DUTIES)
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_detector", corner["name"])
     vdd = corner["vdd"]

@@ -143,7 +143,7 @@ def measure(wave, vdd, frequency):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_pulsegen", corner["name"])
     try:

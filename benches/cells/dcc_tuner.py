@@ -173,7 +173,7 @@ def main():
     choice.add_argument("--set", action="store_true", help="the codes of SET_CODES on both sides and ranges")
     choice.add_argument("--reach", action="store_true", help="input duties the tuner can still bring to 50%%")
     parser.add_argument("--folder", default="dcc_tuner", help="run folder under build/runs outside signoff")
-    args = parser.parse_args()
+    args = corners.parse_args(parser)
     corner = corners.resolve(args)
     vdd = corner["vdd"]
     freq = corner["params"]["n_div"] * 250e6

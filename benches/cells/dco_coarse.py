@@ -12,7 +12,7 @@ FINE_MID = 32
 def main():
     parser = argparse.ArgumentParser(description="frequency against coarse code, fine bank at mid-scale")
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args())
+    corner = corners.resolve(corners.parse_args(parser))
     folder = spice.run_folder("cells/dco_coarse", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
 
     try:

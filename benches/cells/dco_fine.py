@@ -16,7 +16,7 @@ def main():
     corners.add_arguments(parser)
     parser.add_argument("--band", type=int, default=BAND, help="coarse code of the band")
     parser.add_argument("--hold", type=float, default=0, help="instead, hold fine code 32 for this many ns")
-    args = parser.parse_args()
+    args = corners.parse_args(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("cells/dco_fine", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
 

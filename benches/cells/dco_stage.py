@@ -40,7 +40,7 @@ def deck(corner, folder, vbp):
 def main():
     parser = argparse.ArgumentParser(description="ring of bare stages")
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args())
+    corner = corners.resolve(corners.parse_args(parser))
     folder = spice.run_folder("cells/dco_stage", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
     vdd = corner["vdd"]
 

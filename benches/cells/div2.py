@@ -124,7 +124,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="div2 from three start states at 6.8 and 5.0 GHz, and its top frequency")
     corners.add_arguments(parser)
     parser.add_argument("--skip", choices=["starts", "sweep"], default=None)
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("div2", run_label(corner, args))
     figures = {}

@@ -147,7 +147,7 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--skip", choices=["delay", "sweep"], default=None)
     parser.add_argument("--sweep-ghz", type=float, nargs="+", default=SWEEP_GHZ, help="input frequency steps, rising")
-    args = parser.parse_args(argv)
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("divider", run_label(corner, args))
     vdd = corner["vdd"]

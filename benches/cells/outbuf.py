@@ -49,7 +49,7 @@ def deck(corner, freq, folder):
 def main():
     parser = argparse.ArgumentParser()
     corners.add_arguments(parser)
-    args = parser.parse_args()
+    args = corners.parse_args(parser)
     corner = corners.resolve(args)
     vdd = corner["vdd"]
     freq = corner["params"]["n_div"] * 250e6

@@ -72,7 +72,7 @@ def figures(data, corner, supply_current):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(parser.parse_args(argv))
+    corner = corners.resolve(corners.parse_args(parser, argv))
     folder = spice.run_folder("cells/refbuf", corner["name"])
     try:
         log = spice.run(deck(corner, folder), folder, timeout=600, log_name="refbuf")
