@@ -3,7 +3,6 @@
 # benches; an in-range calibration (33 reference cycles, 62 600 points at tt) took 5.6 to 7.0 minutes at tt
 # and ss and 5.2 to 6.3 at ff, and a stopped-tap case ends on its first read in under half a minute
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -311,8 +310,8 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--folder", default="dcc", help="run folder under build/runs outside signoff")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DCC_JOBS", "1")))
-    args = parser.parse_args(argv)
+    parser.add_argument("--jobs", type=int, default=spice.jobs())
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     under_signoff = corners.from_env() is not None
     offset = None if args.offset_mv is None else args.offset_mv * 1e-3

@@ -280,7 +280,7 @@ def build_library(folder, parameters, timeout=900):
     work.mkdir(parents=True)
     (work / "iwadcc_cosim.v").symlink_to(RTL / "cosim" / "iwadcc_cosim.sv")
     sources = sorted(str(path) for path in RTL.glob("*.sv"))
-    command = ["ngspice", "--", "vlnggen", "-sv", "-j", "0", "--top-module", "iwadcc_cosim",
+    command = ["ngspice", "--", "vlnggen", "-sv", "-j", str(spice.jobs()), "--top-module", "iwadcc_cosim",
                *[f"-G{name}={value}" for name, value in sorted(parameters.items())],
                "iwadcc_cosim.v", *sources]
     try:

@@ -1,6 +1,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from iwadcc.corners import ROOT
 from iwadcc.spice import printed
 
@@ -21,15 +23,15 @@ def test_div2_toggles_from_every_start():
     assert figures["toggle_max_ghz"] >= 6.8
 
 
-def test_counter_counts_and_every_state_arrives():
-    figures = run_bench("counter", "--jobs", "4")
-    for n_div in (22, 24, 26):
-        assert figures[f"n{n_div}_count_min"] == figures[f"n{n_div}_count_max"] == n_div
-        assert figures[f"n{n_div}_cycle_length"] == n_div // 2
-        assert figures[f"n{n_div}_never_reach"] == 0
-        assert figures[f"n{n_div}_table_misses"] == figures[f"n{n_div}_start_not_held"] == 0
-        assert figures[f"n{n_div}_later_step_misses"] == 0
-    assert figures["reach_max_input_periods"] == 14
+@pytest.mark.parametrize("n_div", [22, 24, 26])
+def test_counter_counts_and_every_state_arrives(n_div):
+    figures = run_bench("counter", "--ratios", str(n_div))
+    assert figures[f"n{n_div}_count_min"] == figures[f"n{n_div}_count_max"] == n_div
+    assert figures[f"n{n_div}_cycle_length"] == n_div // 2
+    assert figures[f"n{n_div}_never_reach"] == 0
+    assert figures[f"n{n_div}_table_misses"] == figures[f"n{n_div}_start_not_held"] == 0
+    assert figures[f"n{n_div}_later_step_misses"] == 0
+    assert figures[f"n{n_div}_reach_max_input_periods"] == 14
 
 
 def test_divider_delay_and_power():

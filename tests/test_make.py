@@ -1,6 +1,10 @@
+import ast
 import subprocess
+import sys
 
 import pytest
+
+from iwadcc.corners import ROOT
 
 
 @pytest.mark.parametrize("target, setting", [("loop", "CORNER=nokit"), ("dco", "CORNER=slowest"), ("loop", "N=25")])
@@ -14,3 +18,36 @@ def test_unknown_seed_stops_make():
     result = subprocess.run(["make", "-s", "cells", "SEED=x"], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "choose a positive integer" in result.stderr
+
+
+def dry_run(*arguments):
+    result = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_one_job_setting_reaches_tests_benches_and_builds():
+    assert "pytest -q -n 3 tests" in dry_run("test", "JOBS=3")
+    assert "IWADCC_JOBS=2 python3 -m benches.loop" in dry_run("loop", "JOBS=2")
+    assert "vlnggen -sv -j 2 " in dry_run("-B", "build/cosim/iwadcc_cosim.so", "JOBS=2")
+    assert "vlnggen -sv -j 1 " in dry_run("-B", "build/cosim/dcc_cosim.so")
+
+
+def test_packages_come_from_requirements():
+    assert "python3 -m pip install -q --disable-pip-version-check -r requirements.txt" in dry_run(
+        "-W", "requirements.txt", "packages")
+
+
+def test_requirements_cover_every_import():
+    listed = {line.strip().lower() for line in (ROOT / "requirements.txt").read_text().splitlines() if line.strip()}
+    local = {"iwadcc", "benches", "tests"} | {path.stem for path in (ROOT / "tests").glob("*.py")}
+    imported = set()
+    for folder in ("iwadcc", "benches", "tests"):
+        for path in (ROOT / folder).rglob("*.py"):
+            for node in ast.walk(ast.parse(path.read_text())):
+                if isinstance(node, ast.Import):
+                    imported.update(alias.name.split(".")[0] for alias in node.names)
+                elif isinstance(node, ast.ImportFrom) and node.level == 0:
+                    imported.add(node.module.split(".")[0])
+    assert imported - set(sys.stdlib_module_names) - local <= listed
+    assert "pytest-xdist" in listed

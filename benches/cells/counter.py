@@ -217,8 +217,8 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--ratios", type=int, nargs="+", default=sorted(SELECT))
     parser.add_argument("--skip", choices=["count", "starts"], default=None)
-    parser.add_argument("--jobs", type=int, default=1, help="start-state decks run at once")
-    args = parser.parse_args(argv)
+    parser.add_argument("--jobs", type=int, default=spice.jobs(), help="start-state decks run at once")
+    args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("counter", run_label(corner, args))
     vdd = corner["vdd"]
