@@ -31,7 +31,7 @@ netlists: $(NETLISTS)
 packages: $(PACKAGES)
 
 $(PACKAGES): requirements.txt
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p $(@D)
 	@touch $@
 

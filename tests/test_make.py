@@ -34,8 +34,8 @@ def test_one_job_setting_reaches_tests_benches_and_builds():
 
 
 def test_packages_come_from_requirements():
-    assert "python3 -m pip install -q --disable-pip-version-check -r requirements.txt" in dry_run(
-        "-W", "requirements.txt", "packages")
+    command = dry_run("-W", "requirements.txt", "packages")
+    assert "python3 -m pip install " in command and " -r requirements.txt" in command
 
 
 def test_requirements_cover_every_import():

@@ -79,16 +79,33 @@ Build everything and run the tests and the whole sign-off:
 
     make check
 
+These commands need no set-up of their own on a machine that has the tools below, even with an empty HOME.
+The first of them to run installs the Python packages of `requirements.txt` with `python3 -m pip` and
+leaves `build/packages.stamp`, which is made again when `requirements.txt` changes (`make packages` does
+only this step). Each target then builds what it needs: the netlists, the co-simulation libraries and the
+oscillator model.
+
 `make test` runs the tests alone, `make dco CORNER=ss` runs the oscillator bench at the corner's four supply
-and temperature crossings, and `make cells CORNER=tt` runs every cell bench. An unknown corner, N or seed stops
-the target with a message naming the choices.
+and temperature crossings, and `make cells CORNER=tt` runs every cell bench. An unknown corner, N or seed
+stops the target, or a bench started with `python3 -m`, with one line naming the choices.
+
+`JOBS` sets how many processes a target may run at once, one by default. `make test JOBS=4` runs pytest on
+four workers, and every bench a test starts runs one ngspice process. The benches take the same count, passed
+to them as `IWADCC_JOBS`, as the default of their `--jobs` option, and vlnggen builds its libraries with
+that many compile jobs. The sign-off benches set their own counts.
+
+Every run writes its deck and log to its folder under `build/runs/`. ngspice's output reaches the log while
+the simulation runs, so a long run can be followed with `tail -f`. Benches print their figures on stdout and
+any progress lines, each with its time, on stderr.
 
 ## Tools
 
-The project needs `signoff` (the sign-off command, installed on the machine), ngspice 45 with OSDI and
-XSPICE, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, GNU make and Python 3.11 with numpy, scipy,
-pytest, pytest-xdist and matplotlib. The kit is ASAP7 under `$PDK_ROOT/asap7`. `.ci/run` installs the
-Python packages and checks that the tools are present.
+The project needs `signoff` (the sign-off command), ngspice 45 with OSDI and XSPICE, xschem, OpenVAF,
+Verilator, Icarus Verilog, Yosys, GNU make and Python 3.11 with pip, all installed with the machine image.
+The kit is ASAP7 under `$PDK_ROOT/asap7`. The Python packages (numpy, scipy, matplotlib, pytest and
+pytest-xdist) are listed in `requirements.txt` and installed by make as described above. `.ci/run` installs
+the system packages it uses, checks that the tools are present and runs `make check` with `JOBS` set to the
+machine's core count.
 
 ## Layout of the repository
 
