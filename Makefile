@@ -63,7 +63,7 @@ dco: choice $(PACKAGES) netlists
 	  $(BENCH) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done
 
 test: $(PACKAGES) build
-	$(PYTHON) -m pytest -q -n $(JOBS) $(TESTS)
+	$(PYTHON) -m pytest -q -n $(JOBS) --maxschedchunk 1 $(TESTS)
 
 check: test
 	signoff run signoff/iwadcc.toml

@@ -27,7 +27,7 @@ def dry_run(*arguments):
 
 
 def test_one_job_setting_reaches_tests_benches_and_builds():
-    assert "pytest -q -n 3 tests" in dry_run("test", "JOBS=3")
+    assert "pytest -q -n 3 --maxschedchunk 1 tests" in dry_run("test", "JOBS=3")
     assert "IWADCC_JOBS=2 python3 -m benches.loop" in dry_run("loop", "JOBS=2")
     assert "vlnggen -sv -j 2 " in dry_run("-B", "build/cosim/iwadcc_cosim.so", "JOBS=2")
     assert "vlnggen -sv -j 1 " in dry_run("-B", "build/cosim/dcc_cosim.so")
