@@ -85,9 +85,10 @@ leaves `build/packages.stamp`, which is made again when `requirements.txt` chang
 only this step). Each target then builds what it needs: the netlists, the co-simulation libraries and the
 oscillator model.
 
-`make test` runs the tests alone, `make dco CORNER=ss` runs the oscillator bench at the corner's four supply
-and temperature crossings, and `make cells CORNER=tt` runs every cell bench. An unknown corner, N or seed
-stops the target, or a bench started with `python3 -m`, with one line naming the choices.
+`make test` runs the tests alone (`TESTS=tests/test_spice.py` picks one file), `make dco CORNER=ss` runs the
+oscillator bench at the corner's four supply and temperature crossings, and `make cells CORNER=tt` runs every
+cell bench. An unknown corner, N or seed stops the target, or a bench started with `python3 -m`, with one line
+naming the choices.
 
 `JOBS` sets how many processes a target may run at once, one by default. `make test JOBS=4` runs pytest on
 four workers, and every bench a test starts runs one ngspice process. The benches take the same count, passed
