@@ -12,6 +12,11 @@ class CornerError(ValueError):
     pass
 
 
+class ChoiceError(SystemExit, CornerError):
+    """A bad command line. Uncaught, it ends the bench with its one line on stderr and exit code 1, and
+    callers in Python can still catch it as a CornerError."""
+
+
 def load_corners(path=LIMITS):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
@@ -87,9 +92,7 @@ def add_arguments(parser):
 
 
 def fail(message):
-    """Stops a bench or make with one line on stderr and exit code 2."""
-    print(f"error: {message}", file=sys.stderr)
-    raise SystemExit(2)
+    raise ChoiceError(f"error: {message}")
 
 
 def parse_args(parser, argv=None):

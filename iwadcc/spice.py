@@ -181,6 +181,8 @@ def run(deck, folder, timeout=1800, log_name=None):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
+    partial_path = folder / f"{name}.timeout.log"
+    partial_path.unlink(missing_ok=True)
 
     # stdout is written to the log as ngspice runs, so a long run can be followed with tail -f.
     # stderr is added after it at the end.
@@ -204,6 +206,8 @@ def run(deck, folder, timeout=1800, log_name=None):
     with open(log_path, "a") as log_file:
         log_file.write(errors)
     if timed_out:
+        # the output so far is kept under another name, so that no reader takes it for a finished run
+        log_path.replace(partial_path)
         raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}")
 
     log = log_path.read_text()

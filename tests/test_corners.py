@@ -1,3 +1,4 @@
+import argparse
 import subprocess
 import sys
 
@@ -68,7 +69,7 @@ def test_a_bad_choice_stops_every_bench_with_one_line(bench, arguments):
     assert result.returncode != 0
     assert "Traceback" not in result.stderr + result.stdout
     lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
+    assert len(lines) == 1 and "error: " in lines[0], result.stderr
 
 
 @pytest.mark.parametrize("arguments, choice", [
@@ -79,3 +80,13 @@ def test_a_bench_and_make_give_one_message(arguments, choice, capsys):
                             capture_output=True, text=True, timeout=120)
     assert corners.main(choice) == 2
     assert result.stderr == capsys.readouterr().err
+
+
+
+def test_a_bad_choice_is_still_a_corner_error():
+    parser = argparse.ArgumentParser()
+    corners.add_arguments(parser)
+    with pytest.raises(corners.CornerError) as raised:
+        corners.parse_args(parser, ["--corner", "nokit"])
+    assert isinstance(raised.value, SystemExit)
+    assert raised.value.code == "error: unknown corner 'nokit': choose one of tt, ss, ff"

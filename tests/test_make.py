@@ -1,4 +1,5 @@
 import ast
+import os
 import subprocess
 import sys
 
@@ -21,7 +22,11 @@ def test_unknown_seed_stops_make():
 
 
 def dry_run(*arguments):
-    result = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    # a make above this test (make test JOBS=2) hands its settings down through MAKEFLAGS
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "JOBS")}
+    result = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                            env=environment)
     assert result.returncode == 0, result.stderr
     return result.stdout
 

@@ -102,7 +102,8 @@ def test_a_long_run_is_logged_as_it_goes_and_a_time_out_fails(tmp_path):
     ])
     with pytest.raises(spice.SimulationError, match="timed out after 3 s"):
         spice.run(deck, tmp_path, timeout=3, log_name="long")
-    assert "Reference value" in (tmp_path / "long.log").read_text()
+    assert "Reference value" in (tmp_path / "long.timeout.log").read_text()
+    assert not (tmp_path / "long.log").exists()
 
 
 def test_a_non_zero_exit_fails(tmp_path):
