@@ -1,16 +1,22 @@
 * behavioural divider: the oscillator gated by the retimed release, divided by 22, 24 or 26
 * nsel1 nsel0 = 00 gives 22, 01 gives 24, 10 gives 26
-.subckt model_divider vdd vss osc div_rst_n nsel1 nsel0 div divb params: delay=30p
-.model divider_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model divider_inv d_inverter rise_delay=10p fall_delay=10p
-.model divider_and d_and rise_delay=10p fall_delay=10p
-.model divider_or d_or rise_delay=10p fall_delay=10p
-.model divider_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
-.model divider_22 d_fdiv div_factor=22 high_cycles=11 i_count=0 rise_delay=10p fall_delay=10p
-.model divider_24 d_fdiv div_factor=24 high_cycles=12 i_count=0 rise_delay=10p fall_delay=10p
-.model divider_26 d_fdiv div_factor=26 high_cycles=13 i_count=0 rise_delay=10p fall_delay=10p
-* the output bridge carries the rest of the measured clock-to-div delay
-.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={max(delay-70p,1p)} t_fall={max(delay-70p,1p)}
+.subckt model_divider vdd vss osc div_rst_n nsel1 nsel0 div divb params: delay=50p
+.model divider_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+.model divider_inv d_inverter rise_delay=5p fall_delay=5p
+.model divider_and d_and rise_delay=5p fall_delay=5p
+.model divider_or d_or rise_delay=5p fall_delay=5p
+.model divider_flop d_dff clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p
+.model divider_fast_and d_and rise_delay=1p fall_delay=1p
+.model divider_fast_or d_or rise_delay=1p fall_delay=1p
+.model divider_fast_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+.model divider_one d_pullup
+.model divider_22 d_fdiv div_factor=22 high_cycles=11 i_count=0 rise_delay=5p fall_delay=5p
+.model divider_24 d_fdiv div_factor=24 high_cycles=12 i_count=0 rise_delay=5p fall_delay=5p
+.model divider_26 d_fdiv div_factor=26 high_cycles=13 i_count=0 rise_delay=5p fall_delay=5p
+* 30 ps of the clock-to-div delay lie in the gates; the output ramp crosses half supply halfway
+* through, so it carries twice the rest
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={max(2*(delay-30p),1p)}
++ t_fall={max(2*(delay-30p),1p)}
 ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
 
 * the release is retimed to a falling edge, so the gate opens while the oscillator is low and the
@@ -18,7 +24,20 @@ ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
 * so the path holds only the bridge and the gate.
 aoscb osc_d oscb_d divider_inv
 aretime run_d oscb_d null null counting_d null divider_flop
-agate [osc_d counting_d] gated_d divider_and
+agate [osc_d enable_d] gated_d divider_and
+
+* The counters have no reset, so in reset the counters run on until the selected one rises and are held
+* there (parked). A release then counts a whole N to the next rising edge, as in the transistor
+* counter, and the output stays low until that edge (armed on the falling edge before it). The
+* parking path must close the gate within one oscillator period of the edge, hence its 1 ps delays.
+* The park is cleared by the retimed release, so the gate never opens while the oscillator is high.
+aone one_d divider_one
+arunb run_d runb_d divider_inv
+apark one_d out_d null counting_d parked_d parkedb_d divider_fast_flop
+aidle [runb_d parkedb_d] idle_d divider_fast_and
+aenable [counting_d idle_d] enable_d divider_fast_or
+aoutb out_d outb_d divider_inv
+aarm one_d outb_d null runb_d armed_d null divider_fast_flop
 
 * three counters, one selected
 acount22 gated_d out22_d divider_22
@@ -29,7 +48,8 @@ ansel0 sel0_d sel0b_d divider_inv
 apick22 [out22_d sel1b_d sel0b_d] pick22_d divider_and
 apick24 [out24_d sel1b_d sel0_d] pick24_d divider_and
 apick26 [out26_d sel1_d sel0b_d] pick26_d divider_and
-amux [pick22_d pick24_d pick26_d] div_d divider_or
+amux [pick22_d pick24_d pick26_d] out_d divider_or
+amask [out_d armed_d] div_d divider_and
 ainvout div_d divb_d divider_inv
 aout [div_d divb_d] [div divb] divider_out
 .ends model_divider
