@@ -13,10 +13,11 @@
 .model divider_22 d_fdiv div_factor=22 high_cycles=11 i_count=0 rise_delay=5p fall_delay=5p
 .model divider_24 d_fdiv div_factor=24 high_cycles=12 i_count=0 rise_delay=5p fall_delay=5p
 .model divider_26 d_fdiv div_factor=26 high_cycles=13 i_count=0 rise_delay=5p fall_delay=5p
-* 30 ps of the clock-to-div delay lie in the gates; the output ramp crosses half supply halfway
-* through, so it carries twice the rest
-.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={max(2*(delay-30p),1p)}
-+ t_fall={max(2*(delay-30p),1p)}
+* the last gate carries what the others and the output's 1 ps ramp leave of the clock-to-div
+* delay. A slow ramp would do the same, but the detector's bridge reads a crossing only at the
+* next time point, which on a ramp can be tens of picoseconds late.
+.model divider_last d_and rise_delay={max(delay-25.5p,1p)} fall_delay={max(delay-25.5p,1p)}
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p
 ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
 
 * the release is retimed to a falling edge, so the gate opens while the oscillator is low and the
@@ -49,7 +50,7 @@ apick22 [out22_d sel1b_d sel0b_d] pick22_d divider_and
 apick24 [out24_d sel1b_d sel0_d] pick24_d divider_and
 apick26 [out26_d sel1_d sel0b_d] pick26_d divider_and
 amux [pick22_d pick24_d pick26_d] out_d divider_or
-amask [out_d armed_d] div_d divider_and
+amask [out_d armed_d] div_d divider_last
 ainvout div_d divb_d divider_inv
 aout [div_d divb_d] [div divb] divider_out
 .ends model_divider
