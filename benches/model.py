@@ -1,12 +1,13 @@
 """Behavioural loop at one corner: block measurements, fit, tracking gear and lock from presets."""
 
-# run time under signoff: 256 s at tt, 309 s at ss, 252 s at ff (fit 75 to 150 s, phase step 15 s, lock and hold 80 to 100 s, jitter 65 s)
+# run time under signoff: see the model bench's comment in signoff/iwadcc.toml
 import argparse
 import json
 import math
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 
 import numpy as np
@@ -18,7 +19,12 @@ T_REF = modeldeck.T_REF
 STEP_ERROR = -20e-12
 STEP_CYCLES = 60
 LOCK_CAP = 8e-6
-HELD_CYCLES = 512
+HELD_CYCLES = 2000
+SWEEP_N = (22, 24, 26)
+SWEEP_SHARES = (0.0, 0.25, 0.5, 0.75)
+# where between the middle codes of two adjacent bands the target locks slowest, from make
+# model-sweep at each corner's own N (model/README.md, Lock time over the ladder)
+SLOWEST_SHARE = {"tt": 0.5, "ss": 0.5, "ff": 0.5}
 
 
 def fine_per_count(n_div, k_dco):
@@ -34,12 +40,21 @@ def presets(fit, target):
     return coarse, min(max(fine, 0), 63)
 
 
-def worst_place(fit, target):
-    """The fit with every period scaled so that the target lies midway between the middle codes of
-    two adjacent bands, where the search's count is least sure of the band."""
+def placed_at(fit, target, share=0.5):
+    """The fit with every period scaled so that the target lies SHARE of the way from the middle
+    code of one band to that of the next (0.5 is midway, where the search's count is least sure
+    of the band), and the lower band."""
     below = max((c for c in range(63) if fit.frequency(c, 32) <= target), default=0)
-    middle = (fit.frequency(below, 32) + fit.frequency(below + 1, 32)) / 2
-    return fit.scaled(middle / target), below
+    place = fit.frequency(below, 32) + share * (fit.frequency(below + 1, 32) - fit.frequency(below, 32))
+    return fit.scaled(place / target), below
+
+
+def worst_tracking(figures):
+    """Lowest and highest bandwidth and highest peaking of (bandwidth, peaking) pairs."""
+    if not figures or not all(math.isfinite(b) and math.isfinite(p) for b, p in figures):
+        raise linear.LoopError("no finite tracking figures to pick the worst of")
+    bandwidths = [b for b, _ in figures]
+    return min(bandwidths), max(bandwidths), max(p for _, p in figures)
 
 
 def measured_latency(data, run, errors, first):
@@ -52,17 +67,45 @@ def measured_latency(data, run, errors, first):
 
 
 def lock_events(data, run, t_enable, hold_cycles):
-    """Lock time after the enabling edge, and the losses of lock in HOLD_CYCLES after the lock."""
+    """Lock time after the enabling edge, the losses of lock in HOLD_CYCLES after the lock, the
+    band held at the lock, the band the search ended on and the band steps taken after it."""
     vdd = run.corner["vdd"]
-    rises = crossings(data["time"], data["v(lock)"], vdd / 2, "rise")
+    t = data["time"]
+    rises = crossings(t, data["v(lock)"], vdd / 2, "rise")
     if len(rises) == 0:
-        raise lock.LockError(f"no lock within {(data['time'][-1] - t_enable) * 1e6:.2f} us of the enable")
+        raise lock.LockError(f"no lock within {(t[-1] - t_enable) * 1e6:.2f} us of the enable")
     t_lock = float(rises[0])
     end = t_lock + hold_cycles * T_REF
-    if data["time"][-1] < end:
-        raise lock.LockError("the held run ended before its last cycle")
-    falls = crossings(data["time"], data["v(lock)"], vdd / 2, "fall")
-    return t_lock - t_enable, int(np.count_nonzero((falls > t_lock) & (falls <= end)))
+    if t[-1] < end:
+        raise lock.LockError(f"the held run ended {(end - t[-1]) / T_REF:.0f} cycles before its last")
+    falls = crossings(t, data["v(lock)"], vdd / 2, "fall")
+    events = int(np.count_nonzero((falls > t_lock) & (falls <= end)))
+    band = int(round(float(np.interp(t_lock, t, data["v(coarse)"]))))
+    # the divider is released once when the search starts, once after it and once after every band step
+    releases = crossings(t, data["v(div_rst_n)"], vdd / 2, "rise")
+    releases = releases[(releases > t_enable) & (releases < t_lock)]
+    if releases.size < 2:
+        raise lock.LockError("the lock run shows no release after the search")
+    searched = int(round(float(np.interp(releases[1] + T_REF / 2, t, data["v(coarse)"]))))
+    return t_lock - t_enable, events, band, searched, int(releases.size - 2)
+
+
+def lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, hold_cycles, name="lock", seed=1):
+    """Lock from presets with the band search, the target placed at SHARE between two bands, stopped
+    on lock and held HOLD_CYCLES more. Returns the lock figures and the run time (s)."""
+    sigma = float(corner["params"]["ref_jitter"])
+    n_div = int(corner["params"]["n_div"])
+    placed, band = placed_at(fit, target, share)
+    hold = (hold_cycles + 2) * T_REF
+    start = modeldeck.setup_for(corner, placed, coarse, fine, gains, search=True, ref_jitter=sigma, seed=seed,
+                                fine_per_count=fine_per_count(n_div, placed.fine_step(band)),
+                                stop=LOCK_CAP + hold, stop_on_lock=True, hold_after_lock=hold,
+                                record=f"{name}.txt", cosim=logic)
+    t_enable = start.t_first + start.enable_edge() * T_REF
+    data, seconds = modeldeck.simulate(start, folder, log_name=name)
+    lock_s, events, locked, searched, steps = lock_events(data, start, t_enable, hold_cycles)
+    return {"lock_us": lock_s * 1e6, "lol_events": events, "lock_band": locked, "search_band": searched,
+            "band_steps": steps, "target_band": band, "share": share}, seconds
 
 
 def plots(folder, corner_name, target=corners.ROOT / "doc" / "plots"):
@@ -111,44 +154,23 @@ def plots(folder, corner_name, target=corners.ROOT / "doc" / "plots"):
         plt.close(figure)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    corners.add_arguments(parser)
-    parser.add_argument("--fit", default=None, help="fit file of make fit, in place of the block measurements")
-    parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
-    args = parser.parse_args(argv)
-    if args.plots:
-        corner = corners.resolve(args)
-        plots(spice.run_folder("model", corner["name"]), corner["name"])
-        return 0
-    began = time.time()
-    figures, misses = {}, []
-    corner = corners.resolve(args)
-    folder = spice.run_folder("model", corner["name"])
-    logic = folder / "logic.so"
-    # a private copy, so a rebuild of the logic during the run can't touch it
-    if not modeldeck.loopdeck.COSIM.exists():
-        raise spice.SimulationError(f"{modeldeck.loopdeck.COSIM} is missing: run make cosim")
-    shutil.copy(modeldeck.loopdeck.COSIM, logic)
+def measured_fit(corner, folder, given=None):
+    """The fit at CORNER: read from GIVEN, refused at another corner or N, or measured afresh."""
+    n_div = int(corner["params"]["n_div"])
+    if given:
+        return modeldeck.Fit.load(given, corner=corner["name"], n_div=n_div), float("nan")
+    (folder / "fit.json").unlink(missing_ok=True)
+    fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
+    return fit, misfit
+
+
+def tracking(fit, corner, coarse, fine, folder, logic):
+    """Latency from a phase step in the start gear, the register gains, and the tracking figures of
+    the phase-domain loop at each needed fraction with the linear estimate beside them."""
     n_div = int(corner["params"]["n_div"])
     sigma = float(corner["params"]["ref_jitter"])
     target = n_div / T_REF
-
-    # block measurements and fit
-    if args.fit:
-        fit, misfit = modeldeck.Fit.load(args.fit), float("nan")
-        if fit.corner != corner["name"]:
-            raise spice.SimulationError(f"{args.fit} was fitted at {fit.corner}, not at {corner['name']}")
-    else:
-        fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
-    fit.save(folder / "fit.json")
-    coarse, fine = presets(fit, target)
     k_dco = fit.fine_step(coarse, fine)
-    figures.update(fine_step_mhz=k_dco / 1e6, fit_misfit_mhz=misfit / 1e6, supply_mhz_per_mv=fit.ksupply / 1e9,
-                   detector_offset_ps=fit.offset * 1e12, divider_delay_ps=fit.divider_delay * 1e12,
-                   fit_s=time.time() - began)
-
-    # latency from a phase step in the start gear, then the tracking gains
     gains = linear.loop_gains(k_dco, target, sigma, 1.0)
     setup = modeldeck.setup_for(corner, fit, coarse, fine, gains, fine_per_count=fine_per_count(n_div, k_dco),
                                 cosim=logic)
@@ -157,54 +179,164 @@ def main(argv=None):
     gains = linear.loop_gains(k_dco, target, sigma, latency)
     kp, ki = gains.gear(gains.n_gears - 1)
     shift = linear.unit_shift(k_dco, target)
-    bw, peaking = linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, latency)
-    grid, response = linear.time_domain_gains(kp, ki, shift, latency, sigma)
-    bw_time = linear.corner_of(grid, response)
-    figures.update(latency_cycles=latency, kp_trk=gains.kp_trk, ki_trk=gains.ki_trk, kp_acq=gains.kp_acq,
-                   ki_acq=gains.ki_acq, n_gears=gains.n_gears, kp_trk_units=kp, ki_trk_units=ki,
-                   kp_trk_khz=kp * k_dco / 1e3, bw_mhz=bw / 1e6, peaking_db=peaking,
-                   bw_time_domain_mhz=bw_time / 1e6,
-                   peaking_time_domain_db=20 * math.log10(max(response.max(), 1.0)), step_run_s=time.time() - began)
+    linear_bw, linear_peaking = linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, latency)
+    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, shift, latency, sigma)
+    figures = {"latency_cycles": latency, "kp_trk": gains.kp_trk, "ki_trk": gains.ki_trk, "kp_acq": gains.kp_acq,
+               "ki_acq": gains.ki_acq, "n_gears": gains.n_gears, "kp_trk_units": kp, "ki_trk_units": ki,
+               "kp_trk_khz": kp * k_dco / 1e3}
+    low, high, peaking = worst_tracking(spread)
+    figures["bw_mhz"] = [low / 1e6, high / 1e6]
+    figures["peaking_db"] = peaking
+    for fraction, (bandwidth, peak) in zip(linear.FRACTIONS, spread):
+        figures[f"bw_fraction_{round(100 * fraction)}pct_mhz"] = bandwidth / 1e6
+        figures[f"peaking_fraction_{round(100 * fraction)}pct_db"] = peak
+    figures.update(bw_linear_estimate_mhz=linear_bw / 1e6, peaking_linear_estimate_db=linear_peaking)
+    return gains, latency, kp, ki, errors, figures
 
-    # lock from presets with the band search, the run stopped on lock and held for 512 cycles
-    placed, band = worst_place(fit, target)
-    hold = (HELD_CYCLES + 2) * T_REF
-    start = modeldeck.setup_for(corner, placed, coarse, fine, gains, search=True, ref_jitter=sigma, seed=1,
-                                fine_per_count=fine_per_count(n_div, placed.fine_step(band)),
-                                stop=LOCK_CAP + hold, stop_on_lock=True, hold_after_lock=hold,
-                                record="lock.txt", cosim=logic)
-    t_enable = start.t_first + start.enable_edge() * T_REF
-    try:
-        data, seconds = modeldeck.simulate(start, folder, log_name="lock")
-        lock_s, events = lock_events(data, start, t_enable, HELD_CYCLES)
-        figures.update(lock_us=lock_s * 1e6, lol_events=events, lock_band=band, lock_run_s=seconds)
-    except (lock.LockError, spice.SimulationError) as error:
-        misses.append(f"lock: {error}")
 
-    # jitter estimate at the tracking gear
-    try:
+def print_figures(figures):
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.5g}" if isinstance(item, float) else f"{name} = {item}")
+
+
+def private_logic(folder):
+    # a private copy, so a rebuild of the logic during the run can't touch it
+    if not modeldeck.loopdeck.COSIM.exists():
+        raise spice.SimulationError(f"{modeldeck.loopdeck.COSIM} is missing: run make cosim")
+    logic = folder / "logic.so"
+    shutil.copy(modeldeck.loopdeck.COSIM, logic)
+    return logic
+
+
+def bench(corner, given=None):
+    began = time.time()
+    figures, misses = {}, []
+    folder = spice.run_folder("model", corner["name"])
+    logic = private_logic(folder)
+    n_div = int(corner["params"]["n_div"])
+    sigma = float(corner["params"]["ref_jitter"])
+    target = n_div / T_REF
+
+    # block measurements and fit
+    fit, misfit = measured_fit(corner, folder, given)
+    fit.save(folder / "fit.json")
+    coarse, fine = presets(fit, target)
+    k_dco = fit.fine_step(coarse, fine)
+    figures.update(fine_step_mhz=k_dco / 1e6, fit_misfit_mhz=misfit / 1e6, supply_mhz_per_mv=fit.ksupply / 1e9,
+                   detector_offset_ps=fit.offset * 1e12, divider_delay_ps=fit.divider_delay * 1e12,
+                   fit_s=time.time() - began)
+
+    # latency and tracking figures
+    gains, latency, kp, ki, errors, found = tracking(fit, corner, coarse, fine, folder, logic)
+    figures.update(found, step_run_s=time.time() - began)
+
+    # lock from presets held for the row's 2000 cycles, beside the jitter estimate: two processes
+    def held():
+        return lock_run(corner, fit, target, coarse, fine, gains, SLOWEST_SHARE.get(corner["name"], 0.5), folder,
+                        logic, HELD_CYCLES)
+
+    def noise():
         began_jitter = time.time()
-        sources, frequency, psd = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine),
-                                                  kp, ki, k_dco, target, sigma, latency)
-        spectra = {"frequency": frequency.tolist(), **{name: value.tolist() for name, value in psd.items()}}
-        for name, value in sources.items():
-            figures[f"jitter_{name}_ps"] = value * 1e12
-        figures["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
-        figures["jitter_run_s"] = time.time() - began_jitter
-    except (spice.SimulationError, MeasureError) as error:
+        result = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine), kp, ki, k_dco, target,
+                                 sigma, latency)
+        return result, time.time() - began_jitter
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock_job, noise_job = pool.submit(held), pool.submit(noise)
+        try:
+            found, seconds = lock_job.result()
+            figures.update(found, lock_run_s=seconds)
+        except (lock.LockError, spice.SimulationError) as error:
+            misses.append(f"lock: {error}")
         spectra = {}
-        misses.append(f"jitter: {error}")
+        try:
+            (sources, frequency, psd), seconds = noise_job.result()
+            spectra = {"frequency": frequency.tolist(), **{name: value.tolist() for name, value in psd.items()}}
+            for name, value in sources.items():
+                figures[f"jitter_{name}_ps"] = value * 1e12
+            figures["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
+            figures["jitter_run_s"] = seconds
+        except (spice.SimulationError, MeasureError) as error:
+            misses.append(f"jitter: {error}")
 
     (folder / "model_summary.json").write_text(json.dumps({"figures": figures, "fit": asdict(fit),
                                                            "gains": vars(gains), "coarse": coarse, "fine": fine,
                                                            "step_errors_ps": [e * 1e12 for e in errors],
                                                            "jitter_psd": spectra}, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     print(f"bench_s = {time.time() - began:.0f}", file=sys.stderr)
     for miss in misses:
         print(f"model: {miss}", file=sys.stderr)
     return 1 if misses else 0
+
+
+def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
+    """Lock time at each N with the target at each share between two bands, on fits made at that N.
+    Two ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
+    began = time.time()
+    top = spice.run_folder("model_sweep", corner_name)
+    logic = private_logic(top)
+    corners_at = {n: corners.corner(corner_name, n_div=n) for n in n_values}
+
+    def fitted(n):
+        folder = spice.run_folder(f"model_sweep/{corner_name}", f"n{n}")
+        fit, _ = measured_fit(corners_at[n], folder)
+        fit.save(folder / "fit.json")
+        return n, fit, folder
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fits = {n: (fit, folder) for n, fit, folder in pool.map(fitted, n_values)}
+
+    def one(item):
+        n, share = item
+        corner = corners_at[n]
+        fit, folder = fits[n]
+        target = n / T_REF
+        coarse, fine = presets(fit, target)
+        k_dco = fit.fine_step(coarse, fine)
+        gains = linear.loop_gains(k_dco, target, float(corner["params"]["ref_jitter"]), 1.009)
+        name = f"lock_{round(100 * share)}"
+        try:
+            found, seconds = lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, 16, name=name)
+            return {"n_div": n, **found, "run_s": seconds}
+        except (lock.LockError, spice.SimulationError) as error:
+            return {"n_div": n, "share": share, "error": str(error)}
+
+    items = [(n, share) for n in n_values for share in shares]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, items))
+    (top / "model_sweep.json").write_text(json.dumps(results, indent=1))
+    for result in results:
+        if "error" in result:
+            print(f"N = {result['n_div']} share {result['share']:.2f}: {result['error']}")
+        else:
+            print(f"N = {result['n_div']} share {result['share']:.2f}: lock_us = {result['lock_us']:.3f}, "
+                  f"target band {result['target_band']}, search band {result['search_band']}, "
+                  f"lock band {result['lock_band']}, band steps {result['band_steps']}")
+    for n in n_values:
+        done = [r for r in results if r["n_div"] == n and "error" not in r]
+        if done:
+            slowest = max(done, key=lambda r: r["lock_us"])
+            print(f"slowest at N = {n}: lock_us = {slowest['lock_us']:.3f} at share {slowest['share']:.2f}")
+    print(f"sweep_s = {time.time() - began:.0f}", file=sys.stderr)
+    return 1 if any("error" in r for r in results) else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    corners.add_arguments(parser)
+    parser.add_argument("--fit", default=None, help="fit file of make fit, in place of the block measurements")
+    parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
+    parser.add_argument("--sweep", action="store_true", help="lock time over N and the target's place in its band")
+    args = parser.parse_args(argv)
+    corner = corners.resolve(args)
+    if args.plots:
+        plots(spice.run_folder("model", corner["name"]), corner["name"])
+        return 0
+    if args.sweep:
+        return sweep(corner["name"])
+    return bench(corner, args.fit)
 
 
 if __name__ == "__main__":

@@ -257,6 +257,7 @@ def measure(corner, folder, log=print):
     fit.offset = measure_offset(corner, folder)
     fit.divider_delay = measure_divider(corner, folder)
     fit.corner = corner["name"]
+    fit.n_div = int(corner["params"]["n_div"])
     log(f"fit: detector and divider done at {time.time() - began:.0f} s")
     return fit, misfit, points
 
@@ -271,6 +272,8 @@ def main(argv=None):
     try:
         corner = corners.resolve(parser.parse_args(argv))
         folder = spice.run_folder("fit", corner["name"])
+        # a fit that fails half way must not leave the last one to be read
+        (folder / "fit.json").unlink(missing_ok=True)
         fit, misfit, _ = measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
     except (spice.SimulationError, MeasureError, corners.CornerError) as error:
         print(f"fit failed: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy import optimize, signal
 
 from .loopdeck import Gains
 
@@ -33,26 +34,43 @@ def _check(kp, ki, latency):
         raise LoopError(f"latency {latency} is outside 0 to 8 cycles")
 
 
-def open_loop(frequency, kp, ki, k_pd, shift, latency, t_ref=T_REF):
-    """Loop gain at FREQUENCY (Hz). A code made on edge k acts from k + LATENCY cycles for one cycle,
-    and the phase error of edge j + 1 takes what acted over cycle j."""
+def loop_polynomials(kp, ki, k_pd, shift, latency):
+    """Open-loop numerator and denominator in powers of 1/z. A code made on edge k acts from
+    k + LATENCY cycles for one cycle, and the phase error of edge j + 1 takes what acted over cycle j."""
     _check(kp, ki, latency)
-    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * t_ref)
     whole = math.floor(latency)
     part = latency - whole
-    delay = (1 - part) * z ** -whole + part * z ** -(whole + 1)
-    controller = kp + ki / (1 - 1 / z)
-    return k_pd * shift * controller * delay / (z - 1)
+    delay = np.concatenate([np.zeros(whole + 1), [1 - part, part]])
+    if ki == 0:
+        # a type-one loop: the integrator's pole and zero at z = 1 cancel
+        return k_pd * shift * kp * delay, np.array([1.0, -1.0])
+    return k_pd * shift * np.convolve([kp + ki, -kp], delay), np.array([1.0, -2.0, 1.0])
 
 
-def closed_loop(frequency, *args, **kwargs):
+def _closed(numerator, denominator):
+    size = max(numerator.size, denominator.size)
+    return np.pad(numerator, (0, size - numerator.size)), (np.pad(denominator, (0, size - denominator.size))
+                                                          + np.pad(numerator, (0, size - numerator.size)))
+
+
+def open_loop(frequency, kp, ki, k_pd, shift, latency, t_ref=T_REF):
+    """Loop gain at FREQUENCY (Hz)."""
+    numerator, denominator = loop_polynomials(kp, ki, k_pd, shift, latency)
+    _, gain = signal.freqz(numerator, denominator, worN=np.atleast_1d(frequency), fs=1 / t_ref)
+    return gain
+
+
+def closed_loop(frequency, kp, ki, k_pd, shift, latency, t_ref=T_REF):
     """Reference to divider phase."""
-    gain = open_loop(frequency, *args, **kwargs)
-    return gain / (1 + gain)
+    numerator, denominator = _closed(*loop_polynomials(kp, ki, k_pd, shift, latency))
+    _, response = signal.freqz(numerator, denominator, worN=np.atleast_1d(frequency), fs=1 / t_ref)
+    return response
 
 
 def bandwidth(kp, ki, k_pd, shift, latency, t_ref=T_REF, points=4000):
     """Closed-loop -3 dB frequency (Hz) and peaking (dB) of the linear loop."""
+    if not stable(kp, ki, k_pd, shift, latency):
+        raise LoopError("the linear loop is unstable")
     frequency = np.logspace(3, math.log10(0.5 / t_ref), points)
     response = np.abs(closed_loop(frequency, kp, ki, k_pd, shift, latency, t_ref))
     if not np.all(np.isfinite(response)):
@@ -62,99 +80,146 @@ def bandwidth(kp, ki, k_pd, shift, latency, t_ref=T_REF, points=4000):
     if below.size == 0 or below[0] == 0:
         raise LoopError("the closed loop has no -3 dB point in the band")
     k = below[0]
-    # interpolate in log frequency between the two grid points around the crossing
-    level = 1 / math.sqrt(2)
-    share = (response[k - 1] - level) / (response[k - 1] - response[k])
-    corner = 10 ** (math.log10(frequency[k - 1]) + share * (math.log10(frequency[k]) - math.log10(frequency[k - 1])))
-    if not stable(kp, ki, k_pd, shift, latency):
-        raise LoopError("the linear loop is unstable")
-    return corner, peaking
+
+    def excess(f):
+        return abs(closed_loop(f, kp, ki, k_pd, shift, latency, t_ref)[0]) - 1 / math.sqrt(2)
+
+    return optimize.brentq(excess, frequency[k - 1], frequency[k], xtol=1.0), peaking
 
 
 def stable(kp, ki, k_pd, shift, latency):
-    """Roots of the closed loop's characteristic polynomial inside the unit circle."""
-    _check(kp, ki, latency)
-    whole = math.floor(latency)
-    part = latency - whole
-    a = k_pd * shift
-    # (z - 1)(1 - z^-1) z^(whole+2) + a (kp (1 - z^-1) + ki) ((1 - part) z + part) z = 0, in powers of z
-    order = whole + 3
-    poly = np.zeros(order + 1)
-
-    def add(power, value):
-        poly[order - power] += value
-
-    for power, value in ((whole + 3, 1), (whole + 2, -2), (whole + 1, 1)):
-        add(power, value)
-    for p_c, c in ((0, kp + ki), (-1, -kp)):
-        for p_d, d in ((1, 1 - part), (0, part)):
-            add(p_c + p_d + 1, a * c * d)
-    poly = np.trim_zeros(poly, "f")
-    if ki == 0:
-        # without an integrator the factor (1 - z^-1) cancels, and so does its root at z = 1
-        poly, _ = np.polydiv(poly, [1.0, -1.0])
-    roots = np.roots(poly)
-    return bool(np.all(np.abs(roots) < 1))
+    """Poles of the closed loop inside the unit circle."""
+    _, denominator = _closed(*loop_polynomials(kp, ki, k_pd, shift, latency))
+    return bool(np.all(np.abs(np.roots(np.trim_zeros(denominator, "b"))) < 1))
 
 
-def time_domain(kp, ki, shift, latency, sigma, cycles, seed=1, modulation=None, dither=True, quantized=True):
-    """Phase-domain loop with the bang-bang decision, the PI filter, the first-order sigma-delta with
-    first-difference dither, and the latency. MODULATION is (frequency, amplitude) of a sinusoid on
-    the reference phase. Returns the reference phase and the divider phase per cycle (s)."""
-    _check(kp, ki, latency)
-    rng = np.random.default_rng(seed)
-    noise = rng.normal(0.0, sigma, cycles) if sigma > 0 else np.zeros(cycles)
-    reference = np.zeros(cycles)
+def sigma_delta_jitter(shift):
+    """Rms divider phase of the sigma-delta's quantization and first-difference dither, a twelfth
+    of a unit squared each, for a unit that moves the divider edge SHIFT a cycle."""
+    return shift * math.sqrt(2 / 12)
+
+
+FRACTION_BITS = 15
+INTEGRATOR_MAX = (1 << (6 + FRACTION_BITS)) - 1
+LFSR_RESET = 0xACE1
+
+
+def lfsr_next(state):
+    """Eight steps of the dither LFSR (16 bits, taps 16, 14, 13 and 11), as the logic takes a cycle."""
+    for _ in range(8):
+        bit = ((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1
+        state = ((state << 1) & 0xFFFF) | bit
+    return state
+
+
+def register_q(register):
+    """A {mantissa, shift} gain register in the filter's Q.15 units, truncated as the logic does."""
+    return ((register >> 4) << FRACTION_BITS) >> (register & 0xF)
+
+
+class PiFilter:
+    """The logic's PI filter and dithered first-order sigma-delta, bit for bit, on an array of
+    independent lanes that share the dither. Integers are Q6.15 fine units."""
+
+    def __init__(self, lanes, kp_register, ki_register, code=32, integrator=None):
+        self.gains(kp_register, ki_register)
+        start = code << FRACTION_BITS if integrator is None else integrator
+        self.integrator = np.broadcast_to(np.asarray(start, dtype=np.int64), (lanes,)).copy()
+        self.accumulator = np.zeros(lanes, dtype=np.int64)
+        self.code = np.full(lanes, code, dtype=np.int64)
+        self.lfsr = LFSR_RESET
+        self.dither_previous = 0
+
+    def gains(self, kp_register, ki_register):
+        self.kp = register_q(kp_register)
+        self.ki = register_q(ki_register)
+
+    def load(self, preset):
+        self.integrator[:] = preset << FRACTION_BITS
+        self.accumulator[:] = 0
+        self.code[:] = preset
+        self.dither_previous = 0
+
+    def step(self, early):
+        """One run cycle: EARLY (bool array) lowers the code. Returns the new code."""
+        early = np.asarray(early, dtype=bool)
+        dither = self.lfsr & 0xFF
+        integrator = np.clip(self.integrator + np.where(early, -self.ki, self.ki), 0, INTEGRATOR_MAX)
+        total = np.clip(integrator + np.where(early, -self.kp, self.kp), 0, INTEGRATOR_MAX)
+        shift = FRACTION_BITS - 8
+        accumulated = (self.accumulator + (total & ((1 << FRACTION_BITS) - 1))
+                       + (dither << shift) - (self.dither_previous << shift))
+        self.code = np.clip((total >> FRACTION_BITS) + (accumulated >> FRACTION_BITS), 0, 63)
+        self.accumulator = accumulated & ((1 << FRACTION_BITS) - 1)
+        self.integrator = integrator
+        self.dither_previous = dither
+        self.lfsr = lfsr_next(self.lfsr)
+        return self.code
+
+
+def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction=0.0, seed=1, modulation=None):
+    """Phase-domain loop around the bit-exact PI filter and sigma-delta, with the bang-bang decision
+    and the latency, the needed code 32 + FRACTION (arrays give one lane each). MODULATION is
+    (frequencies, amplitudes) of a sinusoid on the reference phase, one a lane. Returns the reference
+    and divider phases (s), cycles by lanes."""
+    _check(1.0, 0.0, latency)
+    fraction = np.atleast_1d(np.asarray(fraction, dtype=float))
+    if not (np.all(fraction >= 0) and np.all(fraction < 1)):
+        raise LoopError("the needed fraction must lie in [0, 1)")
+    lanes = fraction.size
     if modulation is not None:
-        frequency, amplitude = modulation
-        reference = amplitude * np.sin(2 * np.pi * frequency * T_REF * np.arange(cycles))
-    draws = rng.random(cycles + 1) if dither else np.zeros(cycles + 1)
+        frequencies, amplitudes = (np.broadcast_to(np.asarray(v, dtype=float), (lanes,)) for v in modulation)
+    rng = np.random.default_rng(seed)
+    noise = rng.normal(0.0, sigma, (cycles, lanes)) if sigma > 0 else np.zeros((cycles, lanes))
+    k = np.arange(cycles)[:, None]
+    reference = np.zeros((cycles, lanes))
+    if modulation is not None:
+        reference = amplitudes * np.sin(2 * np.pi * frequencies * T_REF * k)
+    needed = 32 + fraction
     whole = math.floor(latency)
     part = latency - whole
-    codes = np.zeros(cycles + whole + 2)
-    divider = np.zeros(cycles)
-    integral, accumulator, previous = 0.0, 0.0, draws[0]
-    for k in range(cycles):
-        if k:
-            acting = (1 - part) * codes[k] + part * codes[k - 1]
-            divider[k] = divider[k - 1] - shift * acting
-        error = divider[k] - reference[k] - noise[k]
-        decision = 1.0 if error > 0 else -1.0
-        integral += ki * decision
-        value = integral + kp * decision
-        if quantized:
-            accumulator += value + draws[k + 1] - previous
-            previous = draws[k + 1]
-            code = math.floor(accumulator)
-            accumulator -= code
-        else:
-            code = value
-        codes[k + whole + 1] = code
+    start = np.round(needed * (1 << FRACTION_BITS)).astype(np.int64)
+    pi = PiFilter(lanes, kp_register, ki_register, code=32, integrator=start)
+    codes = np.tile(needed, (cycles + whole + 2, 1))
+    divider = np.zeros((cycles, lanes))
+    for j in range(cycles):
+        if j:
+            acting = (1 - part) * codes[j] + part * codes[j - 1]
+            divider[j] = divider[j - 1] - shift * (acting - needed)
+        early = divider[j] - reference[j] - noise[j] <= 0
+        codes[j + whole + 1] = pi.step(early)
     return reference, divider
 
 
-def response_at(frequency, kp, ki, shift, latency, sigma, amplitude, cycles=20000, seed=1, **kwargs):
-    """Gain of the time-domain loop from reference to divider phase at FREQUENCY, by lock-in."""
-    reference, divider = time_domain(kp, ki, shift, latency, sigma, cycles, seed, (frequency, amplitude), **kwargs)
+def response(frequencies, kp_register, ki_register, shift, latency, sigma, amplitude, fraction=0.0,
+             cycles=20000, seed=1):
+    """Gains of the time-domain loop from reference to divider phase at FREQUENCIES, by lock-in,
+    all lanes in one run."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    fraction = np.broadcast_to(np.asarray(fraction, dtype=float), frequencies.shape)
+    reference, divider = time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction, seed,
+                                     (frequencies, amplitude))
     settle = cycles // 5
-    k = np.arange(settle, cycles)
-    carrier = np.exp(-2j * np.pi * frequency * T_REF * k)
-    divider = divider[settle:] - divider[settle:].mean()
-    return abs(np.sum(divider * carrier) / np.sum(reference[settle:] * carrier))
+    k = np.arange(settle, cycles)[:, None]
+    carrier = np.exp(-2j * np.pi * frequencies * T_REF * k)
+    divider = divider[settle:] - divider[settle:].mean(axis=0)
+    return np.abs(np.sum(divider * carrier, axis=0) / np.sum(reference[settle:] * carrier, axis=0))
 
 
-def time_domain_gains(kp, ki, shift, latency, sigma, amplitude=None, cycles=20000, seed=1, **kwargs):
-    """Lock-in gains of the time-domain loop on a grid from 0.3 to 40 MHz, with a modulation of
-    AMPLITUDE (the detector's input jitter unless given)."""
+GRID = np.logspace(math.log10(0.3e6), math.log10(40e6), 16)
+FRACTIONS = (0.0, 0.01, 0.02, 0.25, 0.5)
+
+
+def tracking_figures(kp_register, ki_register, shift, latency, sigma, amplitude=None, fractions=FRACTIONS,
+                     cycles=20000, seed=1):
+    """Bandwidth (Hz) and peaking (dB) of the time-domain loop at each needed fraction, with a
+    modulation of AMPLITUDE rms (sigma unless given)."""
     amplitude = sigma if amplitude is None else amplitude
-    grid = np.logspace(math.log10(0.3e6), math.log10(40e6), 16)
-    gains = np.array([response_at(f, kp, ki, shift, latency, sigma, amplitude, cycles, seed, **kwargs) for f in grid])
-    return grid, gains
-
-
-def time_domain_bandwidth(*args, **kwargs):
-    """-3 dB frequency (Hz) of the time-domain loop."""
-    return corner_of(*time_domain_gains(*args, **kwargs))
+    lanes = np.repeat(np.asarray(fractions, dtype=float), GRID.size)
+    frequencies = np.tile(GRID, len(fractions))
+    gains = response(frequencies, kp_register, ki_register, shift, latency, sigma, math.sqrt(2) * amplitude,
+                     lanes, cycles, seed).reshape(len(fractions), GRID.size)
+    return [(corner_of(GRID, row), 20 * math.log10(max(row.max(), 1.0))) for row in gains]
 
 
 def corner_of(grid, gains):

@@ -19,6 +19,7 @@ class Fit:
     """Block parameters fitted at one corner: the oscillator's period p0 + p1*c + p2*c^2 +
     (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s)."""
     corner: str = "tt"
+    n_div: int | None = None
     p0: float = 340e-12
     p1: float = -4.2e-12
     p2: float = 0.0
@@ -45,15 +46,21 @@ class Fit:
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, corner=None, n_div=None):
+        """The fit in PATH, refused when it was made at another CORNER or N than those given."""
         path = Path(path)
         if not path.exists():
             raise spice.SimulationError(f"{path} is missing: run make fit")
         try:
-            values = json.loads(path.read_text())
-            return cls(**values)
+            fit = cls(**json.loads(path.read_text()))
         except (ValueError, TypeError) as error:
             raise spice.SimulationError(f"{path} is garbled: {error}") from error
+        if corner is not None and fit.corner != corner:
+            raise spice.SimulationError(f"{path} was fitted at {fit.corner}, not at {corner}")
+        if n_div is not None and fit.n_div != n_div:
+            made = "no recorded N" if fit.n_div is None else f"N = {fit.n_div}"
+            raise spice.SimulationError(f"{path} was fitted with {made}, not N = {n_div}: run make fit again")
+        return fit
 
 
 @dataclass

@@ -20,3 +20,9 @@ fit: choice netlists
 model: choice osdi cosim
 	@test -s $(FIT_JSON) || { echo "no fit at corner $(CORNER): run make fit CORNER=$(CORNER) first"; exit 1; }
 	$(PYTHON) -m benches.model --corner $(CORNER) $(N_ARG) --fit $(FIT_JSON)
+
+# lock time at N = 22, 24 and 26 with the target at four places between two bands, each on its
+# own fit; two ngspice processes at a time, about 10 minutes a corner
+.PHONY: model-sweep
+model-sweep: choice netlists osdi cosim
+	$(PYTHON) -m benches.model --corner $(CORNER) --sweep

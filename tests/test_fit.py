@@ -71,3 +71,31 @@ def test_scaled_fit_moves_every_band_together():
     for coarse in (0, 32, 63):
         assert scaled.frequency(coarse, 10) == pytest.approx(KNOWN.frequency(coarse, 10) / 1.01)
     assert np.isclose(scaled.fine_step(40), KNOWN.fine_step(40) / 1.01, rtol=1e-9)
+
+
+def test_a_fit_of_another_n_or_corner_is_refused(tmp_path):
+    made = Fit(corner="ss", n_div=24, p0=341e-12)
+    made.save(tmp_path / "fit.json")
+    assert Fit.load(tmp_path / "fit.json", corner="ss", n_div=24) == made
+    with pytest.raises(spice.SimulationError, match="N = 24, not N = 26"):
+        Fit.load(tmp_path / "fit.json", corner="ss", n_div=26)
+    with pytest.raises(spice.SimulationError, match="at ss, not at tt"):
+        Fit.load(tmp_path / "fit.json", corner="tt", n_div=24)
+    # a fit that recorded no N is refused as well
+    Fit(corner="ss").save(tmp_path / "old.json")
+    with pytest.raises(spice.SimulationError, match="no recorded N"):
+        Fit.load(tmp_path / "old.json", corner="ss", n_div=26)
+
+
+def test_a_failed_fit_leaves_no_fit_to_read(tmp_path, monkeypatch):
+    folder = tmp_path / "fit" / "tt"
+    folder.mkdir(parents=True)
+    Fit(corner="tt", n_div=26).save(folder / "fit.json")
+    monkeypatch.setattr(spice, "run_folder", lambda name, corner_name=None: folder)
+
+    def broken(*args, **kwargs):
+        raise MeasureError("oscillator point 3: 1 edges read")
+
+    monkeypatch.setattr(fit, "measure", broken)
+    assert fit.main(["--corner", "tt"]) == 1
+    assert not (folder / "fit.json").exists()

@@ -1,5 +1,9 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from iwadcc import linear
@@ -66,35 +70,63 @@ def test_tracking_gains_meet_the_row_at_every_measured_step():
         assert 70 <= kp / ki <= 180
 
 
-def test_linear_against_time_domain_at_the_largest_step():
-    kp, ki, shift = tracking(LARGEST_STEP)
-    linear_bw, _ = linear.bandwidth(kp, ki, linear.detector_gain(SIGMA), shift, LATENCY)
-    dithered = linear.time_domain_bandwidth(kp, ki, shift, LATENCY, SIGMA)
-    assert 2e6 * 1.2 < dithered < 12e6 / 1.2
-    assert dithered == pytest.approx(linear_bw, rel=0.3)
+def tracking_registers(k_dco):
+    return linear.tracking_gains(k_dco, F_OSC, SIGMA, LATENCY)
+
+
+def linear_with_sigma_delta(kp, ki, shift):
+    """The linear loop with the detector gain set by the reference and the sigma-delta together."""
+    sigma = math.hypot(SIGMA, linear.sigma_delta_jitter(shift))
+    return linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, LATENCY)[0]
+
+
+@pytest.mark.parametrize("k_dco", [3.6e6, LARGEST_STEP])
+def test_linear_against_time_domain_off_an_integer_code(k_dco):
+    kp_register, ki_register = tracking_registers(k_dco)
+    kp, ki, shift = tracking(k_dco)
+    expected = linear_with_sigma_delta(kp, ki, shift)
+    for bandwidth, peaking in linear.tracking_figures(kp_register, ki_register, shift, LATENCY, SIGMA,
+                                                       fractions=(0.02, 0.25, 0.5)):
+        assert 0.75 < bandwidth / expected < 1.15
+        assert peaking < 1.5
 
 
 def test_linear_against_time_domain_with_ki_at_its_least_step():
+    kp_register, _ = tracking_registers(LARGEST_STEP)
     kp, _, shift = tracking(LARGEST_STEP)
     ki = Gains.value(0x1F)
     assert ki == 2.0 ** -15
-    linear_bw, _ = linear.bandwidth(kp, ki, linear.detector_gain(SIGMA), shift, LATENCY)
-    dithered = linear.time_domain_bandwidth(kp, ki, shift, LATENCY, SIGMA)
-    assert dithered == pytest.approx(linear_bw, rel=0.3)
+    expected = linear_with_sigma_delta(kp, ki, shift)
+    for bandwidth, _ in linear.tracking_figures(kp_register, 0x1F, shift, LATENCY, SIGMA, fractions=(0.02, 0.25, 0.5)):
+        assert 0.75 < bandwidth / expected < 1.15
 
 
 def test_time_domain_sign_and_scale():
-    kp, ki, shift = tracking(4.5e6)
-    slow = linear.response_at(0.3e6, kp, ki, shift, LATENCY, SIGMA, SIGMA)
-    fast = linear.response_at(40e6, kp, ki, shift, LATENCY, SIGMA, SIGMA)
-    # the sigma-delta's steps make the small-signal response peak well below the corner
-    assert 0.8 < slow < 1.5
-    assert fast < 0.3
-    plain = linear.response_at(0.3e6, kp, ki, shift, LATENCY, SIGMA, SIGMA, quantized=False, dither=False)
-    assert plain == pytest.approx(1.0, abs=0.1)
-    # a detector of the wrong sign runs away instead of tracking
+    kp_register, ki_register = tracking_registers(4.5e6)
+    shift = linear.unit_shift(4.5e6, F_OSC)
+    gains = linear.response([0.3e6, 40e6], kp_register, ki_register, shift, LATENCY, SIGMA, 1.4e-12, 0.25)
+    assert 0.8 < gains[0] < 1.3
+    assert gains[1] < 0.3
+    # a detector of the wrong sign runs away: the divider phase walks off by many units
+    _, divider = linear.time_domain(kp_register, ki_register, -shift, LATENCY, SIGMA, 2000, 0.25)
+    assert abs(divider[-1, 0]) > 100 * shift
+
+
+def test_integer_code_peaks_more_than_a_fraction_at_the_largest_step():
+    """The sigma-delta's divider phase sits on a one-unit grid at an integer needed code, which
+    1 ps of reference jitter can't dither: the loop peaks there."""
+    kp_register, ki_register = tracking_registers(LARGEST_STEP)
+    shift = linear.unit_shift(LARGEST_STEP, F_OSC)
+    (_, integer), (_, fraction) = linear.tracking_figures(kp_register, ki_register, shift, LATENCY, SIGMA,
+                                                          fractions=(0.0, 0.25))
+    assert integer > fraction + 1.0
+
+
+def test_fraction_outside_a_unit_is_refused():
     with pytest.raises(linear.LoopError):
-        linear.time_domain(-kp, ki, shift, LATENCY, SIGMA, 100)
+        linear.time_domain(0xD8, 0xDF, 3e-12, LATENCY, SIGMA, 100, 1.0)
+    with pytest.raises(linear.LoopError):
+        linear.time_domain(0xD8, 0xDF, 3e-12, LATENCY, SIGMA, 100, -0.1)
 
 
 def test_loop_gains_ladder_reaches_the_tracking_gear():
@@ -104,3 +136,33 @@ def test_loop_gains_ladder_reaches_the_tracking_gear():
     assert kp_acq == 4.0 and Gains.value(gains.ki_acq) == 1.0
     last_ladder_kp, _ = gains.gear(gains.n_gears - 2)
     assert 1.4 * kp_trk <= last_ladder_kp <= 6 * kp_trk
+
+
+def test_filter_mirrors_the_logic_bit_for_bit(tmp_path):
+    """The Python filter against the logic's pi_filter in Icarus, on seeded decisions, loads and
+    idle cycles, with gains that reach both rails and an odd mantissa at shift 15."""
+    root = Path(__file__).resolve().parent.parent
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found on PATH")
+    compiled = tmp_path / "tb_pi_trace.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled), "-s", "tb_pi_trace",
+                    str(root / "rtl" / "pi_filter.sv"), str(root / "tests" / "rtl" / "tb_pi_trace.sv")],
+                   check=True, capture_output=True, timeout=60)
+    output = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True,
+                            timeout=60).stdout
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("trace ")]
+    assert len(rows) == 2400
+    mirror = linear.PiFilter(1, 0, 0)
+    codes, rails = [], set()
+    for load, run, early, preset, kp, ki, code, integrator in rows:
+        mirror.gains(int(kp, 16), int(ki, 16))
+        if load == "1":
+            mirror.load(int(preset))
+        elif run == "1":
+            mirror.step(np.array([early == "1"]))
+        assert (int(mirror.code[0]), int(mirror.integrator[0])) == (int(code), int(integrator))
+        codes.append(int(code))
+        rails.add(int(integrator))
+    assert 0 in codes and 63 in codes
+    assert 0 in rails and linear.INTEGRATOR_MAX in rails
