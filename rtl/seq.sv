@@ -191,9 +191,11 @@ module seq #(
   localparam int SW = (START_SKIP > 1) ? $clog2(START_SKIP) : 1;
   logic [SW-1:0] skip_cnt;
   logic [2:0]    hold;
-  logic          go;
+  logic          go, relock;
   assign go = enable && !nsel_wr && !bias_busy && hold == '0;
-  assign search_start = state == S_IDLE && go && !skip_search;
+  // a loss of lock searches again even when the start skipped the search, since the presets
+  // that were lost may no longer reach the target
+  assign search_start = state == S_IDLE && go && (!skip_search || relock);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -208,8 +210,10 @@ module seq #(
       lock        <= 1'b0;
       lol         <= 1'b0;
       search_done <= 1'b0;
+      relock      <= 1'b0;
     end else if (!enable || nsel_wr) begin
       state     <= S_IDLE;
+      relock    <= 1'b0;
       div_rst_n <= 1'b0;
       hold      <= 3'(DIV_HOLD);
       coarse    <= coarse_preset;
@@ -226,7 +230,8 @@ module seq #(
           if (hold != '0) hold <= hold - 1'b1;
           if (go) begin
             div_rst_n <= 1'b1;
-            if (!skip_search) begin
+            relock    <= 1'b0;
+            if (search_start) begin
               state       <= S_SEARCH;
               search_done <= 1'b0;
             end else if (START_SKIP == 0) state <= S_RUN;
@@ -284,6 +289,7 @@ module seq #(
           if (lol_event) begin
             lol       <= 1'b1;
             lock      <= 1'b0;
+            relock    <= 1'b1;
             state     <= S_IDLE;
             div_rst_n <= 1'b0;
             hold      <= 3'(DIV_HOLD);

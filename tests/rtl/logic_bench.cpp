@@ -606,6 +606,27 @@ void fine_end_lol_case() {
             fmt(", coarse %g to %g", before, bench.top->coarse));
 }
 
+// in preset mode a loss of lock searches again, since the presets may no longer reach the target
+void lol_preset_search_case() {
+  if (!selected("lol_preset_search")) return;
+  Case test("lol_preset_search");
+  Bench bench(39);
+  locked_bench(bench, test);
+  bench.run(300);
+  const int before = bench.top->coarse;
+  bench.freq_offset = 2.2 * 63.0 * bench.osc.step[before] / 1.32;
+  const long seen = bench.run_until(3000, [&] { return bench.top->lol; });
+  test.check(seen > 0, "a move of about two bands raised no loss of lock");
+  const long searching = bench.run_until(20, [&] { return bench.top->state == SEARCH; });
+  test.check(searching > 0, "loss of lock in preset mode did not start the band search");
+  const long relock = wait_lock(bench, LOCK_LIMIT);
+  const auto best = best_code(bench.osc, target_of(2) - bench.freq_offset);
+  test.check(relock > 0, "no relock after the search");
+  test.check(std::abs(bench.top->coarse - best.first) <= 1, fmt("coarse %g, best band %g", bench.top->coarse, best.first));
+  test.note(fmt("loss of lock after %g cycles, search after %g, ", seen, searching) + "relock " + us(relock) +
+            fmt(", coarse %g to %g", before, bench.top->coarse));
+}
+
 void relock_case() {
   if (!selected("relock_n")) return;
   Case test("relock_n_write");
@@ -906,6 +927,7 @@ int main(int argc, char **argv) {
   hold_case("hold_100000", 100000);
   slip_case();
   fine_end_lol_case();
+  lol_preset_search_case();
   supply_step_case();
   gear_peak_case();
   offset_case();

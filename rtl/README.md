@@ -80,7 +80,8 @@ and fine codes follow their presets and the divider is held in reset.
    reference edge, because in lock the divider edge sits on the rising edge. The difference is
    checked every 256 cycles and summed, because a slow beat slips less than one count a window.
    Runs of equal decisions never raise it. Loss of lock clears `lock`, resets the divider and
-   returns to the start (search, or presets when the search is skipped).
+   starts the band search again, also when the first start skipped it, because the presets
+   that lost lock may no longer reach the target.
 
 A write of a new N select also resets the divider on the edge that changes `nsel` and
 returns to the start.
