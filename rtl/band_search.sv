@@ -1,11 +1,12 @@
 // Binary search of the coarse code with fine at mid-scale. Trial codes above the ceiling are
 // never applied and count as too fast. The last window's count error, through the fine units
 // a count (Q5.3, for a 128-cycle window), gives the starting fine code. A 32-cycle count can
-// misjudge a band, so when that fine code falls outside the bank the search steps one band
-// that way and counts again over 128 cycles, up to WALKS times.
+// misjudge a band, so when that fine code falls within MARGIN of either end of the bank the
+// search steps one band that way and counts again over 128 cycles, up to WALKS times.
 module band_search #(
   parameter int SETTLE = 8,
   parameter int WALKS  = 2,
+  parameter int MARGIN = 8,
   parameter int CW     = 11
 ) (
   input  logic          clk,
@@ -26,7 +27,7 @@ module band_search #(
   logic [5:0]         code, trial;
   logic [2:0]         bit_index;
   logic [1:0]         walks;
-  logic               walking, short_window;
+  logic               walking, short_window, tie_keep;
   logic [7:0]         timer;
   logic [CW-1:0]      count_start;
   logic               measured, last_short;
@@ -47,9 +48,11 @@ module band_search #(
   assign offset      = (offset_q3 + 23'sd4) >>> 3;
   assign fine_signed = 23'sd32 - offset;
 
+  // the band is stepped when the fine start falls within MARGIN units of either end, the same
+  // margin the sequencer keeps before tracking, so the loop starts away from a band step
   logic walk_down, walk_up;
-  assign walk_down = measured && walks != 2'(WALKS) && fine_signed < 0 && last_trial != 6'd0;
-  assign walk_up   = measured && walks != 2'(WALKS) && fine_signed > 63 && last_trial < ceiling;
+  assign walk_down = measured && walks != 2'(WALKS) && fine_signed < 23'(MARGIN) && last_trial != 6'd0;
+  assign walk_up   = measured && walks != 2'(WALKS) && fine_signed > 23'(63 - MARGIN) && last_trial < ceiling;
 
   assign busy = state != IDLE;
 
@@ -61,6 +64,7 @@ module band_search #(
       bit_index    <= 3'd5;
       walks        <= '0;
       walking      <= 1'b0;
+      tie_keep     <= 1'b1;
       short_window <= 1'b1;
       timer        <= '0;
       count_start  <= '0;
@@ -82,6 +86,7 @@ module band_search #(
               bit_index <= 3'd5;
               walks     <= '0;
               walking   <= 1'b0;
+              tie_keep  <= 1'b1;
               measured  <= 1'b0;
               state     <= PICK;
             end
@@ -114,7 +119,11 @@ module band_search #(
               last_short <= short_window;
               if (walking || bit_index == 3'd0) state <= FINISH;
               else begin
-                if (error <= 0) code <= trial;
+                // A tie only says that the trial lies within a count of the target, so ties
+                // are kept and dropped in turn, leaning neither way; the last count then
+                // corrects the band either way.
+                if (error < 0 || (error == 0 && tie_keep)) code <= trial;
+                if (error == 0) tie_keep <= !tie_keep;
                 bit_index <= bit_index - 1'b1;
                 state     <= PICK;
               end

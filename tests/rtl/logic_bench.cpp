@@ -47,6 +47,21 @@ struct Oscillator {
   void shift(double hz) {
     for (auto &b : base) b += hz;
   }
+  // a fitted ladder: frequency at fine 0 and 63 of the measured codes, the period interpolated
+  // linearly in the code between them, and scaled by FACTOR
+  template <size_t N>
+  void ladder(const std::array<std::array<double, 3>, N> &points, double factor) {
+    for (int c = 0; c < 64; c++) {
+      size_t k = 1;
+      while (k < N - 1 && points[k][0] < c) k++;
+      const auto &a = points[k - 1], &b = points[k];
+      const double share = (c - a[0]) / (b[0] - a[0]);
+      const double low = 1.0 / ((1.0 - share) / a[1] + share / b[1]);
+      const double high = 1.0 / ((1.0 - share) / a[2] + share / b[2]);
+      base[c] = factor * low;
+      step[c] = factor * (high - low) / 63.0;
+    }
+  }
   double freq(int c, int u) const { return base[c] + u * step[c]; }
 };
 
@@ -882,6 +897,63 @@ void search_sweep_case() {
   test.note("168 runs, slowest lock " + us(worst));
 }
 
+// Oscillator ladders of the model bench's fit runs (signoff sim model, fit_points.json): coarse
+// code, then GHz at fine 0 and fine 63, at the corner's supply and temperature.
+constexpr std::array<std::array<double, 3>, 13> SS_LADDER = {{
+    {0, 2.1318, 2.1736}, {24, 3.0438, 3.1306}, {32, 3.5474, 3.6664}, {36, 3.8634, 4.0051},
+    {40, 4.2400, 4.4115}, {44, 4.6913, 4.9023}, {48, 5.2462, 5.5101}, {52, 5.9253, 6.2607},
+    {53, 6.1161, 6.4735}, {54, 6.3214, 6.7010}, {56, 6.7718, 7.2018}, {60, 7.8071, 8.3532},
+    {63, 8.6984, 9.3316}}};
+
+// Targets at eight places across a band at every N on a fitted ladder, with eight first-release
+// phases: the search and its walks must end on a band that reaches the target, the loop may
+// step one band after it, and it must lock within 5 us with 8 fine units to spare.
+template <size_t N>
+void ladder_search_case(const std::string &name, const std::array<std::array<double, 3>, N> &points) {
+  if (!selected(name)) return;
+  Case test(name);
+  long worst = 0;
+  int misses = 0, runs = 0, steps = 0;
+  for (int nsel = 0; nsel < 3; nsel++) {
+    Oscillator reference;
+    reference.ladder(points, 1e9);
+    const auto home = best_code(reference, target_of(nsel));
+    for (int k = 0; k < 8; k++) {
+      Bench bench(200 + 8 * nsel + k);
+      // the ladder scaled so that the target lies k/8 of the way from band home's middle to the next
+      const double low = reference.freq(home.first, 32), high = reference.freq(home.first + 1, 32);
+      const double place = low + (k / 8.0) * (high - low);
+      bench.osc.ladder(points, 1e9 * target_of(nsel) / place);
+      bench.first_phase = k / 8.0;
+      bench.reset();
+      Setup setup;
+      setup.nsel = nsel;
+      configure(bench, setup);
+      const long enable = bench.cycle_count;
+      const long searched = bench.run_until(LOCK_LIMIT, [&] { return bench.top->search_done; });
+      const int chosen = bench.top->coarse;
+      const double chosen_fine = (target_of(nsel) - bench.osc.base[chosen]) / bench.osc.step[chosen];
+      const long taken = wait_lock(bench, LOCK_LIMIT);
+      const long lock_cycles = taken < 0 ? 99999L : bench.cycle_count - enable;
+      bench.run(300);
+      const double level = bench.fine_level();
+      const int moved = std::abs(bench.top->coarse - chosen);
+      const bool ok = searched > 0 && taken > 0 && lock_cycles <= LOCK_LIMIT && bench.lol_events == 0 &&
+                      chosen_fine >= 0.0 && chosen_fine <= 63.0 && moved <= 1 && level >= 8.0 && level <= 55.0;
+      steps += moved;
+      runs++;
+      if (!ok) {
+        misses++;
+        test.note(fmt("N=%g place %g: search band %g needs fine %.1f, ", 2 * (11 + nsel), k, chosen, chosen_fine) +
+                  fmt("lock band %g fine %.1f, ", bench.top->coarse, level) + "lock " + us(lock_cycles));
+      }
+      worst = std::max(worst, lock_cycles);
+    }
+  }
+  test.check(misses == 0, fmt("%g of %g runs missed", misses, runs));
+  test.note(fmt("%g runs, %g band steps after the search, slowest lock ", runs, steps) + us(worst));
+}
+
 void offset_case() {
   if (!selected("offset_500k")) return;
   Case test("offset_500k");
@@ -919,6 +991,7 @@ int main(int argc, char **argv) {
   fine_end_0p69_case();
   start_phase_case();
   search_sweep_case();
+  ladder_search_case("search_ladder_ss", SS_LADDER);
   relock_case();
 
   // ladder, lock and loss of lock
