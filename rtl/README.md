@@ -41,13 +41,15 @@ and fine codes follow their presets and the divider is held in reset.
    counted over a window of 32 reference cycles (bits 5 to 2) or 128 cycles (bits 1 and 0).
    The settling covers the two registers between the search and the oscillator, the loop's own
    latency and the count's synchroniser. A count above the window length means the trial is
-   too fast and its bit is dropped. A trial code above the search ceiling (register 15) is
+   too fast and its bit is dropped, and a count below it keeps the bit. A count equal to it
+   only places the trial within a count of the target, so such ties are kept and dropped in
+   turn. A trial code above the search ceiling (register 15) is
    never applied and counts as too fast. The search keeps the code of its last window. That
    window's count error e (counts, positive when fast) gives the starting fine code
    32 - e x u, where u is register 14, the fitted fine units a count of a 128-cycle window (a
    32-cycle count is weighted 4 times). A 32-cycle count can misjudge a band, so when that
-   fine code falls outside 0 to 63 the search steps one band that way and counts again over
-   128 cycles, at most twice. The result is then clamped to 0 to 63. The binary steps take
+   fine code falls within 8 units of either end of the bank the search steps one band that
+   way and counts again over 128 cycles, at most twice. The result is then clamped to 0 to 63. The binary steps take
    439 cycles (1.76 us) and each extra band 137 cycles.
 2. Divider alignment. After the search and after every band step the divider is held in reset
    for 4 cycles and released on a rising reference edge, so acquisition starts near zero phase
