@@ -897,13 +897,18 @@ void search_sweep_case() {
   test.note("168 runs, slowest lock " + us(worst));
 }
 
-// Oscillator ladders of the model bench's fit runs (signoff sim model, fit_points.json): coarse
-// code, then GHz at fine 0 and fine 63, at the corner's supply and temperature.
+// Oscillator ladders of the model bench's fit runs at ss (N = 26) and ff (N = 22) (signoff sim
+// model, fit_points.json): coarse code, then GHz at fine 0 and fine 63.
 constexpr std::array<std::array<double, 3>, 13> SS_LADDER = {{
     {0, 2.1318, 2.1736}, {24, 3.0438, 3.1306}, {32, 3.5474, 3.6664}, {36, 3.8634, 4.0051},
     {40, 4.2400, 4.4115}, {44, 4.6913, 4.9023}, {48, 5.2462, 5.5101}, {52, 5.9253, 6.2607},
     {53, 6.1161, 6.4735}, {54, 6.3214, 6.7010}, {56, 6.7718, 7.2018}, {60, 7.8071, 8.3532},
     {63, 8.6984, 9.3316}}};
+constexpr std::array<std::array<double, 3>, 13> FF_LADDER = {{
+    {0, 4.1199, 4.1959}, {20, 5.4063, 5.5387}, {21, 5.4902, 5.6264}, {24, 5.7644, 5.9159},
+    {32, 6.6304, 6.8308}, {36, 7.1582, 7.3926}, {40, 7.7742, 8.0511}, {44, 8.4843, 8.8101},
+    {48, 9.3221, 9.7134}, {52, 10.2893, 10.7532}, {56, 11.4091, 11.9625}, {60, 12.6800, 13.3294},
+    {63, 13.7130, 14.4120}}};
 
 // Targets at eight places across a band at every N on a fitted ladder, with eight first-release
 // phases: the search and its walks must end on a band that reaches the target, the loop may
@@ -992,6 +997,7 @@ int main(int argc, char **argv) {
   start_phase_case();
   search_sweep_case();
   ladder_search_case("search_ladder_ss", SS_LADDER);
+  ladder_search_case("search_ladder_ff", FF_LADDER);
   relock_case();
 
   // ladder, lock and loss of lock
