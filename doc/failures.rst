@@ -365,3 +365,36 @@ breakpoint, after which ngspice restarts at a tenth of the gap, so the steps ove
 0.8 ps and took half of every calibration's points. Corners 5 ps apart give steps of about 2 ps there. Seed 1 at
 40% gave the same codes and pulse width both ways (0.464% at tt, 0.397% at ff) with 25% fewer points. A 5 ps
 largest step everywhere moved the ff result (0.397% to 0.171%), and no pacer at all moved a code at ff and ss.
+
+Model divider kept its count through a reset
+--------------------------------------------
+The model divider gated the oscillator with the release, but ``d_fdiv`` has no reset, so the first period after
+a release was N less the count held when the gate closed. At ff with the target on band 21 at fine 0 the first
+comparisons after a band step were -1391 to -205 ps, the acquisition gear pinned fine at a rail, and the band
+walk hunted between bands 20 and 21 (model bench, ff). The counters now run on in reset until the selected one
+rises and are held there, so every release counts a whole N to the first div edge. The same divider gave a
+clock-to-div delay of 50.5 ps whatever the fit asked (53 to 67 ps at the corners), because its output bridge
+took the rest of a 70 ps budget that the gates had already used. A slow output ramp that carried the rest broke
+the latency measurement at ss (the detector's bridge read the ramp's crossing at the next time point, so a
+reversal went unanswered). The last gate now carries the rest, and the delay holds within 1 ps
+(``tests/test_model.py``).
+
+Tracking peaking at an integer needed code
+------------------------------------------
+Taken from the phase-domain loop with the logic's own filter and sigma-delta, at 1 ps rms of reference jitter and
+1 ps rms of modulation, the tracking gear peaks by 3.26 dB at ss with the needed code at an integer, against
+0.56 to 0.67 dB at fractions 0.01 to 0.5 and 0.37 dB from the linear loop (model bench, ss). At an integer code
+the divider phase moves on a grid of one unit's edge shift (3.7 ps at ss), which 1 ps of jitter can't spread
+and the first-difference dither can't move. Tracking gains from kp 0.02 to 0.1 units and kp/ki from 64 to 512
+all left 2.8 dB or more there, and a dither of two units left 2.5 dB with 2.4 MHz of bandwidth (phase-domain
+loop at the ss fine step). The row stays open until the fine step is made finer.
+
+Band search ending on a band that can't reach the target
+--------------------------------------------------------
+On the fitted ss ladder the search ended on band 49 for a target at 5.5 GHz that needed fine 66.1 there, and on
+bands whose start lay within 8 units of an end in 4 of 24 runs, so the sequencer had to step a band after the
+search (logic bench, search_ladder_ss). The last count walked only when its fine start fell outside the bank,
+and ties kept the trial. The last count now walks when the fine start falls within 8 units of either end, the
+margin the sequencer keeps, and ties are kept and dropped in turn. Every run then ends on a band that reaches
+the target, and one of 24 steps a band afterwards (4 of 24 on the ff ladder, where one count of the last window
+is 20 fine units).

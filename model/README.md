@@ -9,12 +9,22 @@ set explicitly in picoseconds.
 |---|---|---|
 | `refbuf.sp` | `model_refbuf` | bridge at vdd/2 and an inverter, 15 ps |
 | `bbpd.sp` | `model_bbpd` | flop sampling div on the rising refo edge, retimed on its falling edge; `offset` delays one input |
-| `divider.sp` | `model_divider` | oscillator gated by the release, divided by 22, 24 or 26 by `nsel1 nsel0`; `delay` is the clock-to-div delay |
+| `divider.sp` | `model_divider` | oscillator gated by the release, divided by 22, 24 or 26 by `nsel1 nsel0`, its count restarted by every release; `delay` is the clock-to-div delay |
 | `dco.sp` | `model_dco` | the Verilog-A oscillator `dco.va`, built by `make osdi` into `build/model/dco.osdi` |
 | `corrector.sp` | `model_corrector` | no calibration and no output clock |
 
 The corrector model gives no clock at `clk_out`, because a copy of the tap would force two short
 time steps on every oscillator edge and the loop never reads it.
+
+## Divider
+
+XSPICE's `d_fdiv` has no reset. While the release is low the model's counters therefore run on
+until the selected one rises and are then held (parked). A release is retimed to a falling
+oscillator edge, and the first div edge after it comes on the N-th oscillator rising edge, N
+periods after the last edge before the release, as a divider started from reset. div stays low
+until that edge. Every later period is N. The gates carry 25.5 ps of the clock-to-div delay and
+the last gate the rest, so the fitted delay holds within 1 ps; a slow output ramp would do the
+same, but the detector's bridge reads a ramp's crossing only at the next time point.
 
 ## Oscillator
 
@@ -41,24 +51,34 @@ zero the older law `f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine` applies.
 
 ## Fit and model runs
 
-`make fit CORNER=tt` runs the block measurements at that corner and writes
-`build/runs/fit/tt/fit.json`. The oscillator runs in the dco bench's windows over coarse codes
+`make fit CORNER=tt N=24` runs the block measurements at that corner and N and writes
+`build/runs/fit/tt/fit.json`, which records both. The old file is removed first, so a fit that
+fails leaves nothing to read. The oscillator runs in the dco bench's windows over coarse codes
 0, 24, 32, 36, 40, 44, 48, 52, 56, 60 and 63 at both fine ends, and then over the two bands around
-the target. `make model CORNER=tt` runs the model bench from that fit. Under signoff the `model`
-bench measures the blocks itself and writes no cache.
+the target. `make model CORNER=tt N=24` runs the model bench from that fit and refuses a fit made
+at another corner or N. Under signoff the `model` bench measures the blocks itself and writes no
+cache.
 
-The bench then runs, each as its own ngspice process:
+The bench then runs:
 
 1. a phase step of -20 ps in the acquisition gear, for the loop latency D;
 2. the lock run from preset codes with the band search, with 1 ps rms of seeded jitter on the
-   reference, stopped on the lock flag and held 512 cycles more;
-3. one transient of the transistor ring with 20 charge kicks of 2 fC on one ring node, for the
-   impulse sensitivity, and `.noise` of one stage at 16 bias points of the cycle.
+   reference, stopped on the lock flag and held 2000 cycles more;
+3. beside the lock run, one transient of the transistor ring with 20 charge kicks of 2 fC on one
+   ring node, for the impulse sensitivity, and `.noise` of one stage at 16 bias points of the
+   cycle.
 
-The target is placed midway between the middle codes of two adjacent bands, where the search's
-count is least sure of the band. Lock time runs from the reference edge that takes the enabling
-write, and the bias bypass is written just before it, so the bypass, the search, acquisition and
-the gear ladder all lie inside it.
+At most two ngspice processes run at once. The target is placed between the middle codes of two
+adjacent bands, at the share of the way that locked slowest in the sweep below at the corner's
+own N. Lock time runs from the reference edge that takes the enabling write, and the bias bypass
+is written just before it, so the bypass, the search, acquisition and the gear ladder all lie
+inside it. `lock_band` is the band held when lock is asserted, `search_band` the band the search
+ended on and `band_steps` the band steps taken between them.
+
+`make model-sweep CORNER=ss` fits the blocks at N = 22, 24 and 26 and runs the lock from presets
+at each N with the target at shares 0, 0.25, 0.5 and 0.75 of the way between two band middles,
+two processes at a time, and writes `build/runs/model_sweep/ss/model_sweep.json`. These runs
+take a latency of 1.009 cycles, the figure measured at every corner, in place of the phase step.
 
 ## Gains
 
@@ -72,12 +92,27 @@ every draw at a 6 MHz step, against 2929 at a sixteenth. The tracking kp is the 
 whose linear closed-loop bandwidth lies nearest 8 MHz for the measured step, and ki is the
 register nearest kp/128.
 
-Bandwidth and peaking come from the linear loop with K_pd = sqrt(2/pi)/sigma and the measured
-latency. The phase-domain loop in `iwadcc.linear` holds the bang-bang decision, the PI filter, the
-first-order sigma-delta with its first-difference dither and the latency, and its bandwidth is
-read by lock-in at a modulation of sigma. Note that its gain depends on the modulation's amplitude:
-at 1 ps and a 6 MHz fine step it rises to about 1.8 well below the corner (5.0 dB at ss), while at
-3 ps it stays near 1. The row is the linear figure.
+Bandwidth and peaking come from the phase-domain loop in `iwadcc.linear` at the tracking
+registers and the measured latency. Its filter and sigma-delta are the logic's own, bit for bit
+(`PiFilter`, held against `pi_filter` in Icarus by `tests/test_linear.py`): the Q6.15 integrator
+with its clamps, the truncated register gains and the first-order sigma-delta with the
+first-difference dither of the 16-bit LFSR. The detector is a sign of the divider phase less the
+reference phase and 1 ps rms of Gaussian jitter. The gain is read by lock-in at 16 frequencies
+from 0.3 to 40 MHz with a 1 ps rms sinusoid on the reference, over 20000 cycles, at needed fine
+codes of 32 plus 0, 0.01, 0.02, 0.25 and 0.5. `bw_mhz` is printed twice, as the lowest and the
+highest bandwidth of the five, and `peaking_db` is the highest peaking. Each fraction's figures
+are printed beside them, and so is the linear loop with K_pd = sqrt(2/pi)/sigma as the linear
+estimate.
+
+At an integer needed code every code the sigma-delta gives is a whole number of units from the
+needed one, so the divider phase moves on a grid of one unit's edge shift (3.7 ps at ss). 1 ps of
+reference jitter can't spread the detector's threshold across that grid, and the dither can't
+move the grid, because its first difference sums to nothing. The loop then answers a small
+modulation with whole grid steps, and the gain below the corner rises over 1. A hundredth of a
+unit already moves the grid through a unit in 100 cycles, within the lowest modulation period.
+Only a finer step can close it: with the dither widened to two units the integer case still
+peaked by 2.5 dB at ss and the bandwidth fell to 2.4 MHz. Supply drift moves the needed code
+through an integer every 0.45 mV at a 6 MHz step, so the integer case is judged.
 
 ## Jitter estimate
 
