@@ -97,3 +97,13 @@ def test_no_lock_or_a_short_hold_fails():
         model.lock_events(lock_record([3.1e-6], []), SETUP, 0.1e-6, 2000)
     with pytest.raises(lock.LockError):
         model.lock_events(lock_record([3.1e-6], [], releases=(0.2e-6,)), SETUP, 0.1e-6, 512)
+
+
+def test_model_run_refuses_a_fit_of_another_n(tmp_path):
+    corner = corners.corner("tt", n_div=26)
+    modeldeck.Fit(corner="tt", n_div=24).save(tmp_path / "fit.json")
+    with pytest.raises(model.spice.SimulationError, match="not N = 26"):
+        model.measured_fit(corner, tmp_path, tmp_path / "fit.json")
+    modeldeck.Fit(corner="tt", n_div=26).save(tmp_path / "fit.json")
+    fit, _ = model.measured_fit(corner, tmp_path, tmp_path / "fit.json")
+    assert fit.n_div == 26
