@@ -24,7 +24,7 @@ SWEEP_N = (22, 24, 26)
 SWEEP_SHARES = (0.0, 0.25, 0.5, 0.75)
 # where between the middle codes of two adjacent bands the target locks slowest, from make
 # model-sweep at each corner's own N (model/README.md, Lock time over the ladder)
-SLOWEST_SHARE = {"tt": 0.5, "ss": 0.5, "ff": 0.5}
+SLOWEST_SHARE = {"tt": 0.25, "ss": 0.5, "ff": 0.0}
 
 
 def fine_per_count(n_div, k_dco):
