@@ -271,6 +271,18 @@ def bench(corner, given=None):
     return 1 if misses else 0
 
 
+def sweep_tracking(fit, corner, latency=1.009):
+    """Lowest and highest bandwidth and highest peaking over the needed fractions at the tracking
+    gains for FIT at CORNER's N, with the latency measured at every corner."""
+    target = int(corner["params"]["n_div"]) / T_REF
+    sigma = float(corner["params"]["ref_jitter"])
+    coarse, fine = presets(fit, target)
+    k_dco = fit.fine_step(coarse, fine)
+    gains = linear.loop_gains(k_dco, target, sigma, latency)
+    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, linear.unit_shift(k_dco, target), latency, sigma)
+    return worst_tracking(spread)
+
+
 def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
     """Lock time at each N with the target at each share between two bands, on fits made at that N.
     Two ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
@@ -287,6 +299,9 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         fits = {n: (fit, folder) for n, fit, folder in pool.map(fitted, n_values)}
+    for n in n_values:
+        low, high, peaking = sweep_tracking(fits[n][0], corners_at[n])
+        print(f"N = {n}: bw_mhz {low / 1e6:.2f} to {high / 1e6:.2f}, peaking_db {peaking:.2f}")
 
     def one(item):
         n, share = item

@@ -157,3 +157,42 @@ come from the ss run (`python3 -m benches.model --plots` draws them from a finis
 
 The lock time comes from one seed of reference jitter, and the ladder's quiet count makes it vary
 from run to run. The rows hold for N at each corner's own value only (26 at tt and ss, 22 at ff).
+
+## Lock time over the ladder
+
+`make model-sweep` at each corner, with the logic of this revision: lock_us from preset codes with
+the target at each share of the way between the middle codes of two adjacent bands, on a fit made
+at that N, one seed of 1 ps rms reference jitter. In all 36 runs the search ended on the band the
+loop locked in, with no band step after it. The sweeps took 421 s (ss), 458 s (ff) and 477 s (tt).
+
+| Corner | N | share 0 | 0.25 | 0.5 | 0.75 | slowest |
+|---|---|---|---|---|---|---|
+| tt | 22 | 2.91 | 2.98 | 3.70 | 2.42 | 3.70 |
+| tt | 24 | 2.92 | 3.05 | 2.51 | 2.59 | 3.05 |
+| tt | 26 | 3.47 | 3.62 | 3.56 | 2.95 | 3.62 |
+| ss | 22 | 2.93 | 3.11 | 2.40 | 2.43 | 3.11 |
+| ss | 24 | 2.48 | 2.62 | 2.99 | 2.98 | 2.99 |
+| ss | 26 | 2.62 | 2.44 | 3.52 | 2.96 | 3.52 |
+| ff | 22 | 3.04 | 2.96 | 2.37 | 2.41 | 3.04 |
+| ff | 24 | 2.43 | 2.38 | 3.48 | 2.98 | 3.48 |
+| ff | 26 | 3.02 | 2.98 | 2.38 | 3.61 | 3.61 |
+
+The sweep also runs the phase-domain loop at the tracking gains of each N's fit, with the latency
+of 1.009 cycles. Peaking is the highest and bandwidth the range over the five needed fractions.
+
+| Corner | N | fine step (MHz) | bw_mhz | peaking_db |
+|---|---|---|---|---|
+| tt | 22 | 3.07 | 4.28 to 4.84 | 0.60 |
+| tt | 24 | 3.65 | 4.01 to 4.83 | 0.69 |
+| tt | 26 | 4.27 | 4.19 to 5.29 | 0.98 |
+| ss | 22 | 4.37 | 3.79 to 5.58 | 2.14 |
+| ss | 24 | 5.15 | 3.38 to 5.26 | 2.70 |
+| ss | 26 | 5.99 | 3.53 to 5.75 | 3.26 |
+| ff | 22 | 2.12 | 5.05 to 5.27 | 0.67 |
+| ff | 24 | 2.53 | 5.08 to 5.27 | 0.70 |
+| ff | 26 | 2.97 | 5.01 to 5.21 | 0.67 |
+
+The sign-off bench places the target at the slowest share of its corner's own N: 0.25 at tt, 0.5
+at ss and 0 at ff. At ff with N = 22 and the target midway between bands 20 and 21 the search
+ended on band 21 and the loop locked there.
+
