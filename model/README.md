@@ -145,18 +145,23 @@ come from the ss run (`python3 -m benches.model --plots` draws them from a finis
 | latency D (cycles) | 1.009 | 1.009 | 1.009 |
 | tracking kp, ki (registers) | 0x97, 0x9E | 0xD8, 0xDF | 0xF7, 0xFE |
 | gears | 6 | 6 | 5 |
-| bw_mhz (linear) | 8.28 | 8.42 | 8.03 |
-| peaking_db (linear) | 0.37 | 0.37 | 0.38 |
-| bandwidth, phase-domain loop (MHz) | 6.41 | 6.79 | 5.82 |
-| peaking, phase-domain loop at 1 ps (dB) | 2.34 | 5.00 | 0.44 |
-| lock_us | 3.26 | 2.85 | 2.89 |
-| lol_events in 512 cycles | 0 | 0 | 0 |
+| bw_mhz, lowest and highest of five fractions | 4.19, 5.29 | 3.52, 5.75 | 5.05, 5.27 |
+| peaking_db, highest of five fractions | 0.98 | 3.26 | 0.67 |
+| fraction of the highest peaking | 0 | 0 | 0.5 |
+| bandwidth and peaking at fractions 0.01 to 0.5 (MHz, dB) | 4.19 to 4.37, 0.56 to 0.69 | 3.52 to 3.63, 0.56 to 0.67 | 5.05 to 5.27, 0.39 to 0.67 |
+| linear estimate, bandwidth and peaking (MHz, dB) | 8.28, 0.37 | 8.42, 0.37 | 8.03, 0.38 |
+| target's share between two band middles | 0.25 | 0.5 | 0 |
+| lock_us | 3.62 | 3.52 | 3.04 |
+| search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
+| lol_events in 2000 cycles | 0 | 0 | 0 |
 | jitter_ps (estimate) | 1.15 | 1.53 | 0.86 |
 | oscillator, reference, bang-bang, sigma-delta (ps) | 0.35, 0.30, 0.22, 1.03 | 0.37, 0.30, 0.23, 1.44 | 0.50, 0.29, 0.22, 0.60 |
-| bench run time (s) | 256 | 309 | 252 |
+| bench run time (s) | 274 | 288 | 242 |
 
 The lock time comes from one seed of reference jitter, and the ladder's quiet count makes it vary
-from run to run. The rows hold for N at each corner's own value only (26 at tt and ss, 22 at ff).
+from run to run. The rows are judged at each corner's own N (26 at tt and ss, 22 at ff), and the
+other N are covered by the sweep below. The lock and the 2000 held cycles took 152 to 181 s and ran
+beside the 56 to 62 s of the jitter estimate.
 
 ## Lock time over the ladder
 
