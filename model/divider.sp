@@ -27,11 +27,11 @@ aoscb osc_d oscb_d divider_inv
 aretime run_d oscb_d null null counting_d null divider_flop
 agate [osc_d enable_d] gated_d divider_and
 
-* The counters have no reset, so in reset the counters run on until the selected one rises and are held
-* there (parked). A release then counts a whole N to the next rising edge, as in the transistor
-* counter, and the output stays low until that edge (armed on the falling edge before it). The
-* parking path must close the gate within one oscillator period of the edge, hence its 1 ps delays.
-* The park is cleared by the retimed release, so the gate never opens while the oscillator is high.
+* the counters have no reset, so in reset they run on until the selected one rises and are held
+* there (parked). A release then counts a whole N to the next rising edge, as the transistor
+* counter does, and div stays low until that edge (armed on the falling edge before it). The
+* parking path must close the gate within one oscillator period of the edge, hence its 1 ps
+* delays, and the park is cleared by the retimed release, so the gate never opens on a high input.
 aone one_d divider_one
 arunb run_d runb_d divider_inv
 apark one_d out_d null counting_d parked_d parkedb_d divider_fast_flop

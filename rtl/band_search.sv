@@ -119,9 +119,8 @@ module band_search #(
               last_short <= short_window;
               if (walking || bit_index == 3'd0) state <= FINISH;
               else begin
-                // A tie only says that the trial lies within a count of the target, so ties
-                // are kept and dropped in turn, leaning neither way; the last count then
-                // corrects the band either way.
+                // a tie only places the trial within a count of the target, so ties are
+                // kept and dropped in turn and lean neither way
                 if (error < 0 || (error == 0 && tie_keep)) code <= trial;
                 if (error == 0) tie_keep <= !tie_keep;
                 bit_index <= bit_index - 1'b1;
