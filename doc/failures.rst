@@ -387,7 +387,9 @@ Taken from the phase-domain loop with the logic's own filter and sigma-delta, at
 the divider phase moves on a grid of one unit's edge shift (3.7 ps at ss), which 1 ps of jitter can't spread
 and the first-difference dither can't move. Tracking gains from kp 0.02 to 0.1 units and kp/ki from 64 to 512
 all left 2.8 dB or more there, and a dither of two units left 2.5 dB with 2.4 MHz of bandwidth (phase-domain
-loop at the ss fine step). The row stays open until the fine step is made finer.
+loop at the ss fine step). At 6.5 GHz the same loop with its own tracking gains peaks 0.72 dB at a 4 MHz
+step and 0.32 dB at 3 MHz with the code at an integer, so the row stays open until the fine step at ss comes
+under about 4 MHz.
 
 Band search ending on a band that can't reach the target
 --------------------------------------------------------

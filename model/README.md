@@ -111,7 +111,8 @@ move the grid, because its first difference sums to nothing. The loop then answe
 modulation with whole grid steps, and the gain below the corner rises over 1. A hundredth of a
 unit already moves the grid through a unit in 100 cycles, within the lowest modulation period.
 Only a finer step can close it: with the dither widened to two units the integer case still
-peaked by 2.5 dB at ss and the bandwidth fell to 2.4 MHz. Supply drift moves the needed code
+peaked by 2.5 dB at ss and the bandwidth fell to 2.4 MHz, while at 6.5 GHz a 4 MHz step with its
+own tracking gains peaks 0.72 dB there and a 3 MHz step 0.32 dB. Supply drift moves the needed code
 through an integer every 0.45 mV at a 6 MHz step, so the integer case is judged.
 
 ## Jitter estimate
