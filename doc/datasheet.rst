@@ -161,23 +161,28 @@ its threshold crossings.
      - tt
      - ss
      - ff
-   * - tracking bandwidth, closed loop (linear, K_pd from 1 ps rms reference jitter)
-     - 8.28 MHz
-     - 8.42 MHz
-     - 8.03 MHz
-   * - tracking peaking (linear)
-     - 0.37 dB
-     - 0.37 dB
-     - 0.38 dB
-   * - bandwidth of the phase-domain loop with the sigma-delta
-     - 6.41 MHz
-     - 6.79 MHz
-     - 5.82 MHz
-   * - lock from preset codes, band search and gear ladder included
-     - 3.28 us
-     - 2.85 us
-     - 2.91 us
-   * - loss-of-lock events in 512 cycles after lock
+   * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over needed
+       fractions 0, 0.01, 0.02, 0.25 and 0.5
+     - 4.19 to 5.29 MHz
+     - 3.52 to 5.75 MHz
+     - 5.05 to 5.27 MHz
+   * - tracking peaking, highest over the same fractions
+     - 0.98 dB
+     - 3.26 dB (not met)
+     - 0.67 dB
+   * - linear estimate, bandwidth and peaking (K_pd from 1 ps rms reference jitter alone)
+     - 8.28 MHz, 0.37 dB
+     - 8.42 MHz, 0.37 dB
+     - 8.03 MHz, 0.38 dB
+   * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
+     - 3.62 us
+     - 3.52 us
+     - 3.04 us
+   * - band searched, band locked, band steps after the search
+     - 43, 43, 0
+     - 53, 53, 0
+     - 20, 20, 0
+   * - loss-of-lock events in the 2000 cycles after lock
      - 0
      - 0
      - 0
@@ -189,25 +194,28 @@ its threshold crossings.
      - 4.27 MHz
      - 5.99 MHz
      - 2.12 MHz
-   * - tracking kp and ki registers
-     - 0x97, 0x9E
-     - 0xD8, 0xDF
-     - 0xF7, 0xFE
-   * - model bench run time
-     - 256 s (earlier run)
-     - 277 s
-     - 252 s
+   * - model bench run time, lock and jitter runs side by side
+     - 274 s
+     - 288 s
+     - 242 s
 
-All figures are from the model bench under ``signoff sim`` at each corner's own N (26 at tt and ss, 22 at ff),
-after the gear ladder's change count. At tt with N = 22 and N = 24 (``python3 -m benches.model --corner tt
---n 22``, and ``--n 24``) the bench gives 7.68 and 7.49 MHz of bandwidth, 0.39 and 0.40 dB of peaking, lock in
-2.92 and 2.61 us, no loss of lock, and 1.01 and 1.07 ps rms of jitter (estimate). At ss the jitter
-estimate splits into 0.37 ps from the oscillator, 0.30 ps from the reference, 0.23 ps of bang-bang dither and
-1.44 ps of sigma-delta quantization. It leaves out the bank switches, the bias, and the detector's and
-divider's own noise. The lock time comes from one seed of reference jitter. Under 1 ps of modulation the
-phase-domain loop peaks 5.0 dB at ss and 2.3 dB at tt, well above the linear 0.37 dB, while at 3 ps it peaks
-about 0.5 dB; this amplitude dependence is not explained yet. The lock transient and the jitter by source at ss
-are in ``doc/plots/model_lock_ss.png`` and ``doc/plots/model_jitter_ss.png``.
+All figures are from the model bench under ``signoff sim`` at each corner's own N (26 at tt and ss, 22 at ff).
+Bandwidth and peaking come from the phase-domain loop, whose filter, integrator and dithered sigma-delta match
+the logic bit for bit (an Icarus trace of 2400 cycles), run with 1 ps rms reference jitter and 1 ps rms
+modulation at five needed fine fractions. The bench prints the lowest and the highest bandwidth and the highest
+peaking, with each fraction and the linear estimate beside them. At an integer needed code the divider phase
+moves on a grid of one fine unit a cycle (3.7 ps at ss), which 1 ps of jitter can't spread, so the loop peaks
+3.26 dB at ss against 0.56 to 0.67 dB at the other fractions. No tracking gain closes it (kp of 0.02 to 0.1
+units and kp/ki of 64 to 512 all left 2.8 dB or more, and a dither of two units cut the bandwidth to 2.4 MHz),
+while the phase-domain loop at a 4 MHz fine step peaks 0.72 dB and at 3 MHz 0.32 dB, so the row waits for a
+finer fine step at ss. ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the
+target at four places between two band middles, each N on its own fit; over the 36 runs at tt, ss and ff the
+slowest lock was 3.70 us (tt, N = 22) and every search ended on the band the loop locked in. Its tables are in
+the model's own notes (``model/README.md``). At ss the jitter estimate splits into 0.37 ps from the oscillator,
+0.30 ps from the reference, 0.23 ps of bang-bang dither and 1.44 ps of sigma-delta quantization. It leaves out
+the bank switches, the bias, and the detector's and divider's own noise. The lock time comes from one seed of
+reference jitter. The lock transient and the jitter by source at ss are in ``doc/plots/model_lock_ss.png`` and
+``doc/plots/model_jitter_ss.png``.
 
 Oscillator
 ----------

@@ -36,10 +36,10 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | lock_typical | locked | locked: the models settle in 6 cycles, the transistor loop holds lock with a correction of +1.12 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (settled in 28 cycles) and ff (8 cycles) | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.658 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
-| tracking_bandwidth | 2 to 12 MHz | 8.03 to 8.42 MHz | model bench, tt, ss, ff |
-| tracking_peaking | at most 2 dB | 0.37 to 0.38 dB | model bench, tt, ss, ff |
-| lock_time | at most 5 us | 3.26 us (tt), 2.85 us (ss), 2.89 us (ff) | model bench |
-| lock_held | no loss of lock | 0 events in 512 cycles | model bench, tt, ss, ff |
+| tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.29 (tt), 3.52 to 5.75 (ss), 5.05 to 5.27 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
+| tracking_peaking | at most 2 dB | 0.98 (tt), 3.26 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
+| lock_time | at most 5 us | 3.62 us (tt), 3.52 us (ss), 3.04 us (ff), slowest place of the sweep at each corner's N | model bench |
+| lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
 | dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.204 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
