@@ -15,6 +15,7 @@ import numpy as np
 
 from benches.model import presets as fitted_presets
 from iwadcc import corners, fit as blockfit, lock, loopdeck, modeldeck, spice
+from iwadcc.measure import MeasureError, even_frequency
 
 T_REF = 4e-9
 # the models' bridges resolve edges to one time step, the transistors need 50 steps a cycle
@@ -38,6 +39,7 @@ COARSE_SWEEP = (4, 12, 20, 28, 36, 44, 52, 60)
 # the first pass ends this far past the release, after the divider's first edge
 FIRST_PASS = 0.75
 TIMEOUT = 4 * 3600
+FRACTION_BITS = 15
 
 
 def _segments(folder, setup, codes, tag, begin, segment=SEGMENT):
@@ -54,9 +56,10 @@ def _segments(folder, setup, codes, tag, begin, segment=SEGMENT):
     for i, code in enumerate(codes):
         start = begin + i * segment
         inside = edges[(edges > start + SEGMENT_SETTLE) & (edges < start + segment)]
-        if len(inside) < 4:
-            raise spice.SimulationError(f"oscillator at coarse {code[0]} fine {code[1]}: {len(inside)} edges")
-        found[code] = (len(inside) - 1) / (inside[-1] - inside[0])
+        try:
+            found[code] = even_frequency(inside, least=4)
+        except MeasureError as error:
+            raise spice.SimulationError(f"oscillator at coarse {code[0]} fine {code[1]}: {error}") from error
     return found
 
 
@@ -84,8 +87,9 @@ def presets(folder, setup, target):
     ends = _segments(folder, setup, [(c, f) for c in bands for f in (16, 48)], "fine",
                      setup.release() + 2 * setup.bridge_delay)
     band, fine, k_dco = choose_band(ends, bands, target)
+    needed = 16 + (target - ends[(band, 16)]) / k_dco
     table = {f"{c},{f}": value for (c, f), value in {**sweep, **ends}.items()}
-    return band, fine, k_dco, table
+    return band, needed, k_dco, table
 
 
 def choose_band(ends, bands, target):
@@ -114,74 +118,135 @@ def _crossing(data, node, level, after, what, edge="rise"):
 
 
 def first_pass(folder, setup):
-    """Runs to just past the divider's release and returns where its edges will fall.
+    """Runs to just past the divider's release and returns where its edges fall.
 
-    Both passes are the same deck up to the first moved reference edge, so the divider edges
-    seen here recur in the second pass."""
-    run = replace(setup, stop=setup.release() + FIRST_PASS * setup.t_ref, record="first.txt")
+    The bench releases the divider near the logic's own release. The second pass moves the
+    whole reference and the release, and the oscillator edges before the release must recur."""
+    run = replace(setup, release_time=setup.release() + 2 * setup.bridge_delay,
+                  stop=setup.release() + FIRST_PASS * setup.t_ref, record="first.txt")
     loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="first", record=run.record)
     data = spice.load_wrdata(folder / run.record)
     level = setup.corner["vdd"] / 2
     released = _crossing(data, "v(div_rst_n)", level, setup.release(), "divider release")[0]
-    if released > setup.release() + 0.25 * setup.t_ref:
-        raise lock.LockError(f"the divider was released at {released * 1e9:.3f} ns, not on edge {setup.release_edge()}")
     div_edges = _crossing(data, "v(div)", level, released, "divider")
-    osc_edges = _crossing(data, f"v({loopdeck.osc_probe(setup)})", level, released, "oscillator")
-    if len(osc_edges) < 11:
-        raise lock.LockError(f"{len(osc_edges)} oscillator edges after the release")
-    period = (osc_edges[-1] - osc_edges[0]) / (len(osc_edges) - 1)
+    osc_edges = lock.rising_edges(data["time"], data[f"v({loopdeck.osc_probe(setup)})"], level)
+    after = osc_edges[osc_edges > released]
+    if len(after) < 11:
+        raise lock.LockError(f"{len(after)} oscillator edges after the release")
     # the detector compares at refo, behind the reference buffer
     buffer_delay = _crossing(data, "v(refo)", level, setup.release() - setup.t_ref / 4, "refo")[0] - setup.release()
-    return {"released": released, "div_edges": div_edges, "osc_period": period, "buffer_delay": buffer_delay}
+    found = {"release_time": run.release_time, "released": released, "div_edges": div_edges,
+             "osc_period": 1 / even_frequency(after), "osc_before": osc_edges[osc_edges < released],
+             "buffer_delay": buffer_delay}
+    if "dco" in setup.transistor:
+        found["vbp"] = float(np.interp(released, data["time"], data[f"v({loopdeck.bias_probe(setup)})"]))
+    return found
 
 
-# the second pass must repeat the first up to the moved edge
-REPEAT_TOLERANCE = 2e-12
+# the second pass must repeat the first's oscillator up to the release
+REPEAT_TOLERANCE = 1e-12
+# and land its first comparison this close to the error asked
+PLACE_TOLERANCE = 1e-12
 
 
-def check_repeat(first_edges, second_edges, anchor):
-    """Raises when the divider edges before ANCHOR differ between the passes. The uic start
-    resolves an inconsistent initial state in its first steps, and at ss one run was seen
-    to start 33 ps of ring phase and 10 mV of vbp away from the other."""
+def check_repeat(first_edges, second_edges, release):
+    """Raises when the oscillator edges before RELEASE differ between the passes. The passes differ
+    by a shift of the reference of at most an oscillator period and by the release, so they share
+    the oscillator's start."""
     first_edges = np.asarray(first_edges, dtype=float)
-    second_edges = np.asarray(second_edges, dtype=float)
-    second_edges = second_edges[second_edges < anchor][: len(first_edges)]
-    if len(second_edges) != len(first_edges) or np.any(np.abs(second_edges - first_edges) > REPEAT_TOLERANCE):
-        raise spice.SimulationError(
-            f"the second pass did not repeat the first: divider edges {np.round(first_edges * 1e9, 4)} ns, "
-            f"then {np.round(second_edges * 1e9, 4)} ns")
+    first_edges = first_edges[first_edges < release]
+    second_edges = np.asarray(second_edges, dtype=float)[: len(first_edges)]
+    if len(first_edges) < 10 or len(second_edges) != len(first_edges):
+        raise spice.SimulationError(f"the passes hold {len(first_edges)} and {len(second_edges)} oscillator "
+                                    f"edges before the release")
+    worst = np.max(np.abs(second_edges - first_edges))
+    if worst > REPEAT_TOLERANCE:
+        raise spice.SimulationError(f"the second pass did not repeat the first: oscillator edges up to "
+                                    f"{worst * 1e12:.2f} ps apart before the release")
+    return worst
 
 
-def corrected_fine(fine, measured, target, k_dco):
-    """The fine preset that the first pass's own reading of the ring calls for. The open-loop
-    segments read each code within a nanosecond of switching it, while the loop holds its codes
-    from reset, and at ff the two readings were seen 2 units apart."""
-    units = (target - measured) / k_dco
-    if abs(units) <= 0.5:
-        return fine
-    return int(np.clip(fine + round(units), 8, 55))
+def fine_check(fine, measured, target, k_dco):
+    """Fine units by which the first pass's reading of the ring at code FINE misses TARGET. The
+    preset comes from the fit or the open-loop segments, and this is kept as a check of it."""
+    if not (k_dco > 0 and measured > 0):
+        raise lock.LockError("the fine step and the measured frequency must be positive")
+    return (target - measured) / k_dco
 
 
-def place_reference(setup, found, error_target):
-    """The first rising reference edge after the release, placed so that the detector sees the
-    divider ERROR_TARGET off (divider minus reference) at the first comparison the logic uses."""
-    low, high = setup.anchor_window()
+def placement(setup, found, error_target):
+    """Reference shift and bench release for a first comparison ERROR_TARGET off (divider minus
+    reference at refo), from the first pass.
+
+    The divider counts the divide-by-2's output, so moving the release by whole periods of it moves
+    every divider edge by exactly that much. The reference then moves by less than an oscillator
+    period to take up the rest, and stays regular from the start."""
+    half = 2 * found["osc_period"]
+    if not half > 0:
+        raise lock.LockError("the oscillator period must be positive")
+    compared = setup.edge(setup.first_compared()) + found["buffer_delay"]
+    wanted = compared + error_target
     last = found["div_edges"][-1]
-    predicted = [last + j * setup.n_div * found["osc_period"] for j in range(1, 3)]
-    for edge in [*found["div_edges"], *predicted]:
-        anchor = edge - error_target - found["buffer_delay"]
-        if low <= anchor < high:
-            return anchor, edge
-    raise lock.LockError("no divider edge falls where the first comparison can be placed")
+    candidates = np.concatenate([found["div_edges"],
+                                 last + setup.n_div * found["osc_period"] * np.arange(1, 3)])
+    edge = candidates[np.argmin(np.abs(candidates - wanted))]
+    periods = int(np.round((wanted - edge) / half))
+    shift = edge + periods * half - wanted
+    release_time = found["release_time"] + periods * half
+    if abs(release_time - setup.release()) > setup.t_ref / 4:
+        raise lock.LockError(f"the release would move {periods} divide-by-2 periods, out of reach of the logic's")
+    return shift, release_time, edge + periods * half
 
 
-def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, started_in_lock=False):
+def read_trace(log):
+    """The filter state printed by the traced logic at each clock edge, before the edge's update:
+    an array of (edge, integrator, accumulator, code, LFSR, previous dither, early)."""
+    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("pi_state ")]
+    try:
+        table = np.array(rows, dtype=np.int64)
+    except ValueError as error:
+        raise lock.LockError(f"garbled filter trace: {error}") from error
+    if table.ndim != 2 or table.shape[1] != 7 or len(table) < 3:
+        raise lock.LockError(f"the filter trace holds {len(table)} rows")
+    if np.any(np.diff(table[:, 0]) != 1):
+        raise lock.LockError("the filter trace skips clock edges")
+    return table
+
+
+def align_trace(trace, held, first, count):
+    """Trace rows for reference edges FIRST to FIRST+COUNT-1, each the state after that edge's
+    update, found where the traced codes repeat the recorded codes HELD in every one of them."""
+    matches = []
+    for offset in range(-3, 4):
+        rows = np.arange(first, first + count) + 1 + offset
+        if rows[0] < 0 or rows[-1] >= len(trace):
+            continue
+        if np.array_equal(trace[rows, 3], np.round(held[first:first + count]).astype(np.int64)):
+            matches.append(rows)
+    if len(matches) != 1:
+        raise lock.LockError(f"the filter trace matches the recorded codes at {len(matches)} alignments, not one")
+    return trace[matches[0]]
+
+
+def settled_code(held, errors, k_dco, n_div):
+    """The fine code, with its fraction, at which the oscillator runs at N times the reference: the
+    mean code held over the comparisons, less the mean frequency error they show."""
+    held = np.asarray(held, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if held.size != errors.size - 1 or held.size < 2:
+        raise lock.LockError("settled code: the codes must fill the periods between the comparisons")
+    return float(held.mean() - lock.frequency_error(errors, T_REF, n_div / T_REF) / k_dco)
+
+
+def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, osc_edges, started_in_lock=False):
     """Threshold, latency and limit-cycle bound measured in a run, and its lock judgement: the
     whole verdict, or for a run started in lock the count, bound and sign of the correction."""
     t = data["time"]
     held, delays = lock.code_steps(t, data["v(code)"], ref_edges, T_REF)
     threshold = lock.detector_threshold(t, data["v(early)"], level, ref_edges, errors, T_REF)
-    latency = lock.latency(t, data["v(early)"], level, ref_edges, errors, delays, T_REF, threshold)
+    control = lock.latency(t, data["v(early)"], level, ref_edges, errors, delays, T_REF, threshold)
+    shifts = lock.oscillator_delays(osc_edges, ref_edges, held, T_REF)
+    latency = lock.latency(t, data["v(early)"], level, ref_edges, errors, shifts, T_REF, threshold)
     kp, ki = gains.gear(gains.start_gear)
     bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
     if started_in_lock:
@@ -189,13 +254,14 @@ def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, started_i
         result = lock.held_in_lock(errors, counts, n_div, bound, threshold, T_REF, calls, held)
     else:
         result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
-    measured = {"held": held, "threshold": threshold, "latency": latency, "bound": bound, "kp": kp, "ki": ki}
+    measured = {"held": held, "threshold": threshold, "latency": latency, "control_latency": control,
+                "bound": bound, "kp": kp, "ki": ki}
     return result, measured
 
 
 def comparisons(data, run, cycles):
-    """Reference edges up to the last of CYCLES comparisons from the anchor, the index of the first,
-    the divider edges compared and the phase errors (s)."""
+    """Reference edges up to the last of CYCLES comparisons from the first compared edge, the index
+    of the first, the divider edges compared and the phase errors (s)."""
     level = run.corner["vdd"] / 2
     t = data["time"]
     ref_edges = lock.rising_edges(t, data["v(refo)"], level)
@@ -211,6 +277,16 @@ def comparisons(data, run, cycles):
     return ref_edges, first, div_edges, errors
 
 
+def output_frequency(div_edges, osc_edges, window=10):
+    """Oscillator frequency over the last WINDOW whole divider periods."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < window + 1:
+        raise lock.LockError(f"{div_edges.size} divider edges, {window + 1} needed")
+    span = div_edges[-window - 1:]
+    counts = lock.oscillator_counts(span, osc_edges)
+    return float(counts.sum() / (span[-1] - span[0]))
+
+
 def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     vdd = run.corner["vdd"]
     n_div = run.n_div
@@ -221,7 +297,7 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     counts = lock.oscillator_counts(div_edges, osc_edges)
 
     result, measured = judge(data, ref_edges[first:], errors, counts, run.gains, k_dco, n_div, vdd / 2,
-                             started_in_lock)
+                             osc_edges, started_in_lock)
 
     details = {
         "initial_error_ps": errors[0] * 1e12,
@@ -229,10 +305,12 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
         "oscillator_counts": counts.tolist(),
         "fine_code": measured["held"].tolist(),
         "latency_cycles": measured["latency"],
+        "control_latency_cycles": measured["control_latency"],
         "detector_threshold_ps": measured["threshold"] * 1e12,
         "kp_units": measured["kp"], "ki_units": measured["ki"],
         "k_dco_hz": k_dco,
         "bound_ps": measured["bound"] * 1e12,
+        "output_hz": output_frequency(div_edges, osc_edges),
     }
     power = None
     if set(loopdeck.BLOCKS) <= transistor:
@@ -244,9 +322,19 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     return result, power, details
 
 
-def whole_loop(args, corner, folder, transistor):
+def stage(began, text):
+    print(f"loop: {text} ({time.time() - began:.0f} s)", file=sys.stderr, flush=True)
+
+
+def start_state(needed):
+    """Integrator preset to NEEDED fine units with its fraction, for the logic's build."""
+    if not 0 <= needed < 63:
+        raise spice.SimulationError(f"the needed fine code {needed:.3f} lies outside the bank")
+    return {"integ": int(round(needed * 2 ** FRACTION_BITS))}
+
+
+def whole_loop(args, corner, folder, transistor, began):
     """The whole loop from preset codes, judged over ARGS.CYCLES comparisons."""
-    began = time.time()
     timing = {}
     if "dco" not in transistor:
         subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
@@ -259,67 +347,98 @@ def whole_loop(args, corner, folder, transistor):
     target = setup.n_div / T_REF
     if "dco" in transistor:
         setup.bias_voltage = loopdeck.bias_point(corner, folder)
-        coarse, fine, k_dco, table = presets(folder, setup, target)
+        coarse, needed, k_dco, table = presets(folder, setup, target)
     else:
-        coarse, fine = fitted_presets(setup.fit, target)
-        k_dco = setup.fit.fine_step(coarse, fine)
-        table = {f"{coarse},{fine}": setup.fit.frequency(coarse, fine)}
+        coarse, _ = fitted_presets(setup.fit, target)
+        needed = needed_code(setup.fit, coarse, target)
+        k_dco = setup.fit.fine_step(coarse, needed)
+        table = {}
     timing["presets_s"] = time.time() - began
-    setup.coarse, setup.fine = coarse, fine
-    predicted = table.get(f"{coarse},{fine}") or table[f"{coarse},16"] + k_dco * (fine - 16)
+    stage(began, f"presets: coarse {coarse}, fine {needed:.2f}, step {k_dco / 1e6:.2f} MHz")
+    setup.coarse, setup.fine = coarse, int(round(needed))
+    setup.start_state = start_state(needed)
     setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
-    run, found, timing_runs = placed_run(folder, setup, target, k_dco, args.error_ps * 1e-12, args.cycles, "loop")
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, args.error_ps * 1e-12, args.cycles, "loop",
+                                         began)
     timing.update(timing_runs)
     result, power, details = analyse(folder, run, args.cycles, k_dco, transistor)
     details.update(result)
     details.update(timing)
+    held = np.array(details["fine_code"])
+    errors = np.array(details["errors_ps"]) * 1e-12
+    settled = settled_code(held[-11:-1], errors[-11:], k_dco, run.n_div)
     details.update({
         "form": "whole", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
-        "oscillator_hz": table, "preset_predicted_hz": predicted,
+        "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
+        "oscillator_hz": table,
+        "figures": {"locked": "schematic" if LOOP_BLOCKS <= transistor else "model",
+                    "settle_cycles": "schematic" if LOOP_BLOCKS <= transistor else "model",
+                    "power_mw": "schematic"},
     })
     return result, power, details, run, found
 
 
-def placed_run(folder, setup, target, k_dco, error, cycles, record):
+def needed_code(fit, coarse, target):
+    """Fine code, with its fraction, at which the fitted oscillator of band COARSE runs at TARGET."""
+    slope = fit.q0 + fit.q1 * coarse
+    if slope >= 0:
+        raise spice.SimulationError("the fitted fine bank does not raise the frequency")
+    return float((1 / target - fit.p0 - fit.p1 * coarse - fit.p2 * coarse ** 2) / slope)
+
+
+def placed_run(folder, setup, target, k_dco, error, cycles, record, began):
     """placed_passes with the KLU solver, and again whole with the sparse solver when ngspice stops
     with a time step too small. KLU stopped one whole-loop run at ff at 49.78 ns, where the
     sparse solver, or KLU at a 2.9 ps maximum step, ran through."""
     try:
-        return placed_passes(folder, setup, target, k_dco, error, cycles, record)
+        return placed_passes(folder, setup, target, k_dco, error, cycles, record, began)
     except spice.SimulationError as failure:
         if "timestep too small" not in str(failure).lower() or setup.solver != "klu":
             raise
-        print(f"loop: {failure}; both passes again with the sparse solver", file=sys.stderr)
+        stage(began, f"{failure}; both passes again with the sparse solver")
         setup.solver = "sparse"
-        run, found, timing = placed_passes(folder, setup, target, k_dco, error, cycles, record)
+        run, found, timing = placed_passes(folder, setup, target, k_dco, error, cycles, record, began)
         timing["solver"] = "sparse after a KLU stop"
         return run, found, timing
 
 
-def placed_passes(folder, setup, target, k_dco, error, cycles, record):
-    """The two passes: the first finds the divider edges after the release (and corrects the fine
-    preset once from its own reading of the ring), the second moves the reference so that the
-    first comparison is off by ERROR and runs CYCLES comparisons on."""
+def placed_passes(folder, setup, target, k_dco, error, cycles, record, began):
+    """The two passes: the first finds the oscillator and divider edges after the release, the
+    second shifts the reference and the release so that the first comparison is off by ERROR and
+    runs CYCLES comparisons on. Both use the traced logic, so the decks differ only in the shift
+    and the release."""
     timing = {}
     mark = time.time()
+    setup.trace = True
     setup.cosim = loopdeck.build_library(folder, setup.parameters())
     found = first_pass(folder, setup)
-    corrected = corrected_fine(setup.fine, 1 / found["osc_period"], target, k_dco)
-    if corrected != setup.fine:
-        setup.fine = corrected
-        setup.cosim = loopdeck.build_library(folder, setup.parameters())
-        found = first_pass(folder, setup)
-    anchor, div_edge = place_reference(setup, found, error)
+    found["fine_check_units"] = fine_check(setup.fine, 1 / found["osc_period"], target, k_dco)
+    shift, release_time, div_edge = placement(setup, found, error)
     timing["first_pass_s"] = time.time() - mark
+    stage(began, f"first pass: ring {1e-6 / found['osc_period']:.2f} MHz, {found['fine_check_units']:+.2f} fine units "
+                 f"from the target at code {setup.fine}; reference moved {shift * 1e12:+.1f} ps, release "
+                 f"{(release_time - found['release_time']) * 1e12:+.1f} ps")
 
     mark = time.time()
-    run = replace(setup, anchor=anchor, stop=anchor + (cycles + 1.5) * T_REF, record=f"{record}.txt")
-    loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name=record, record=run.record)
+    run = replace(setup, t_first=setup.t_first + shift, release_time=release_time, record=f"{record}.txt")
+    run.stop = run.anchor + (cycles + 1.5) * T_REF
+    log = loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name=record, record=run.record)
     timing["second_pass_s"] = time.time() - mark
     data = spice.load_wrdata(folder / run.record)
-    check_repeat(found["div_edges"], _crossing(data, "v(div)", run.corner["vdd"] / 2, found["released"], "divider"),
-                 anchor)
+    level = run.corner["vdd"] / 2
+    osc_edges = lock.rising_edges(data["time"], data[f"v({loopdeck.osc_probe(run)})"], level)
+    found["repeat_ps"] = check_repeat(found["osc_before"], osc_edges, found["released"]) * 1e12
+    if "dco" in run.transistor:
+        second_vbp = float(np.interp(found["released"], data["time"], data[f"v({loopdeck.bias_probe(run)})"]))
+        found["vbp_repeat_mv"] = (second_vbp - found["vbp"]) * 1e3
+    _, _, _, errors = comparisons(data, run, 1)
+    if abs(errors[0] - error) > PLACE_TOLERANCE:
+        raise spice.SimulationError(f"the first comparison landed at {errors[0] * 1e12:.2f} ps, "
+                                    f"{error * 1e12:.2f} ps was asked")
     found["aligned_div_edge"] = div_edge
+    found["shift"] = shift
+    found["trace"] = read_trace(log)
+    stage(began, f"second pass: {cycles} comparisons, first at {errors[0] * 1e12:.2f} ps")
     return run, found, timing
 
 
@@ -335,9 +454,10 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
     ref_edges, _ = modeldeck.phase_errors(data, run, run.anchor_edge)
     ref_edges = ref_edges[:cycles]
     div_edges = modeldeck.edges(data, run, "div")
+    osc_edges = modeldeck.edges(data, run, "osc")
     div_edges = div_edges[(div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
-    counts = lock.oscillator_counts(div_edges, modeldeck.edges(data, run, "osc"))
-    result, measured = judge(data, ref_edges, errors, counts, gains, k_dco, run.n_div, corner["vdd"] / 2)
+    counts = lock.oscillator_counts(div_edges, osc_edges)
+    result, measured = judge(data, ref_edges, errors, counts, gains, k_dco, run.n_div, corner["vdd"] / 2, osc_edges)
     result.update({"errors_ps": [round(e * 1e12, 3) for e in errors], "latency_cycles": measured["latency"],
                    "detector_threshold_ps": measured["threshold"] * 1e12, "bound_ps": measured["bound"] * 1e12,
                    "k_dco_hz": k_dco})
@@ -345,8 +465,8 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
 
 
 def step_errors(folder, run, cycles):
-    """Phase errors (s) of CYCLES comparisons from the anchor, about the detector threshold
-    measured over them."""
+    """Phase errors (s) of CYCLES comparisons from the first compared edge, about the detector
+    threshold measured over them."""
     data = spice.load_wrdata(folder / run.record)
     ref_edges, first, _, errors = comparisons(data, run, cycles)
     level = run.corner["vdd"] / 2
@@ -354,13 +474,24 @@ def step_errors(folder, run, cycles):
     return errors - threshold
 
 
-def model_step(corner, fit, run, found, start, cycles, folder):
-    """The fitted model from the transistor run's codes, gains and phase step, run at the frequency
-    that the first pass read and started at START from its own threshold: its phase errors (s)
-    about that threshold."""
-    scaled = fit.scaled(fit.frequency(run.coarse, run.fine) * found["osc_period"])
-    setup = modeldeck.setup_for(corner, scaled, run.coarse, run.fine, run.gains, bias_cycles=run.bias_cycles,
-                                step=run.step)
+def state_parameters(row):
+    """START_* values of the logic's build from one row of the filter trace."""
+    _, integ, acc, _, lfsr, dither, _ = (int(value) for value in row)
+    return {"integ": integ, "acc": acc, "dither": dither, "lfsr": lfsr}
+
+
+def model_step(corner, fit, run, state, start, step, cycles, settled, folder):
+    """The fitted model started from the transistor loop's filter STATE (a trace row) and phase error
+    START (s, about the threshold) one comparison before the step, run at the frequency the
+    transistor loop settled at: its phase errors (s) about its own threshold."""
+    target = run.n_div / T_REF
+    scaled = fit.scaled(fit.frequency(run.coarse, settled) / target)
+    code = int(state[3])
+    parameters = {"START_STATE": 1, **{f"START_{name.upper()}": value
+                                       for name, value in state_parameters(state).items()}}
+    cosim = loopdeck.build_library(folder, parameters)
+    setup = modeldeck.setup_for(corner, scaled, run.coarse, code, run.gains, bias_cycles=run.bias_cycles,
+                                step=(1, step), cosim=cosim)
     errors, data, model = modeldeck.step_response(setup, start + scaled.offset, cycles, folder)
     ref_edges, _ = modeldeck.phase_errors(data, model, model.anchor_edge)
     threshold = lock.detector_threshold(data["time"], data["v(early)"], corner["vdd"] / 2, ref_edges[:cycles], errors,
@@ -368,55 +499,95 @@ def model_step(corner, fit, run, found, start, cycles, folder):
     return errors - threshold
 
 
-def two_run(args, corner, folder):
+def two_run(args, corner, folder, began):
     """Settling with the fitted models, then LOCKED_CYCLES on transistors started in lock, and a
     phase step from there that both the transistors and the fitted model follow."""
-    began = time.time()
     timing = {}
     target = int(corner["params"]["n_div"]) / T_REF
-    fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
+    fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: stage(began, text))
     fit.save(folder / "fit.json")
-    coarse, fine = fitted_presets(fit, target)
-    k_dco = fit.fine_step(coarse, fine)
+    coarse, _ = fitted_presets(fit, target)
+    needed = needed_code(fit, coarse, target)
+    fine = int(round(needed))
+    k_dco = fit.fine_step(coarse, needed)
     gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
     timing["fit_s"] = time.time() - began
+    stage(began, f"fit: coarse {coarse}, needed fine {needed:.2f}, step {k_dco / 1e6:.2f} MHz")
 
     mark = time.time()
     settling = settling_model(corner, folder, fit, coarse, fine, gains, args.error_ps * 1e-12, args.cycles,
                               args.bias_cycles)
     timing["settling_s"] = time.time() - mark
+    stage(began, f"settling run of the fitted models: locked {settling['locked']}, "
+                 f"{settling['settle_cycles']} cycles")
 
-    # the transistor run starts at the codes the fit gives and with the first comparison on the
-    # detector offset that the fit measured, which is where the settled loop sits; one comparison
-    # more than the cycles judged, so that the last ten divider periods are counted
-    judged = LOCKED_CYCLES + 1
+    # The transistor run starts at the fitted codes, its integrator at the needed code with its
+    # fraction, and its first comparison on the detector offset that the fit measured, which is
+    # where the settled loop sits. One comparison more than the cycles judged, so that the last ten
+    # divider periods are counted.
+    judged = args.locked_cycles + 1
     step = args.error_ps * 1e-12
     transistor = frozenset(loopdeck.BLOCKS)
     setup = loopdeck.LoopSetup(corner=corner, coarse=coarse, fine=fine, transistor=transistor,
-                               bias_cycles=args.bias_cycles, max_step=MAX_STEP, gains=gains, step=(judged, step))
+                               bias_cycles=args.bias_cycles, max_step=MAX_STEP, gains=gains, step=(judged, step),
+                               start_state=start_state(needed))
     setup.bias_voltage = loopdeck.bias_point(corner, folder)
-    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, judged + STEP_CYCLES, "locked")
+    cycles = judged + args.step_cycles
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, cycles, "locked", began)
     timing.update(timing_runs)
     in_lock, power, details = analyse(folder, run, judged, k_dco, transistor, started_in_lock=True)
 
     mark = time.time()
-    transistor_errors = step_errors(folder, run, judged + STEP_CYCLES)
-    model_errors = model_step(corner, fit, run, found, transistor_errors[0], judged + STEP_CYCLES, folder)
-    agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[judged:], initial=step)
+    data = spice.load_wrdata(folder / run.record)
+    ref_edges, first, _, _ = comparisons(data, run, cycles)
+    held, _ = lock.code_steps(data["time"], data["v(code)"], ref_edges, T_REF)
+    states = align_trace(found["trace"], held, first, cycles)
+    transistor_errors = step_errors(folder, run, cycles)
+    settled = settled_code(held[first:first + judged - 1], transistor_errors[:judged], k_dco, run.n_div)
+    model_errors = model_step(corner, fit, run, states[judged - 1], transistor_errors[judged - 1], step,
+                              args.step_cycles + 1, settled, folder)
+    agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[1:], initial=step)
     timing["agreement_s"] = time.time() - mark
+    stage(began, f"model from the transistor loop's state: {agreement:.1f}% of the step apart")
 
     locked = int(settling["locked"] and in_lock["locked"])
     result = {"locked": locked, "settle_cycles": settling["settle_cycles"], "agreement_pct": agreement}
     details.update(timing)
     details.update({
         "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
+        "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
         "locked": locked, "settle_cycles": settling["settle_cycles"],
+        "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",
+                    "power_mw": "schematic", "agreement_pct": "schematic against model"},
         "step": {"after": judged, "step_ps": step * 1e12, "agreement_pct": agreement,
                  "transistor_ps": [round(e * 1e12, 3) for e in transistor_errors],
-                 "model_ps": [round(e * 1e12, 3) for e in model_errors]},
+                 "model_ps": [round(e * 1e12, 3) for e in model_errors],
+                 "model_start": state_parameters(states[judged - 1]) | {"code": int(states[judged - 1][3])}},
     })
     return result, power, details, run, found
+
+
+def plot_run(path, details, title):
+    """Phase error and fine code a cycle, for the run folder."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    errors = np.array(details["errors_ps"])
+    codes = np.array(details["fine_code"])
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.plot(np.arange(errors.size), errors, "o-", ms=3, lw=1)
+    upper.axhline(details["detector_threshold_ps"], color="0.6", lw=0.8)
+    upper.set_ylabel("error (ps)")
+    upper.set_title(title, fontsize=9)
+    lower.step(np.arange(codes.size), codes, where="post", lw=1)
+    lower.set_ylabel(f"fine code, band {details['coarse']}")
+    lower.set_xlabel("reference cycle")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
 
 
 def main(argv=None):
@@ -431,6 +602,10 @@ def main(argv=None):
                         help="divider minus reference at the first comparison, or the step of the two-run form")
     parser.add_argument("--gear", type=int, help="start gear (default: from the measured fine step)")
     parser.add_argument("--bias-cycles", type=int, default=4, help="bias bypass after reset, in reference cycles")
+    parser.add_argument("--locked-cycles", type=int, default=LOCKED_CYCLES,
+                        help="two-run form: transistor cycles judged in lock before the step")
+    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES,
+                        help="two-run form: cycles followed after the step")
     parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
     args = parser.parse_args(argv)
 
@@ -441,23 +616,38 @@ def main(argv=None):
         parser.error(f"unknown block {', '.join(sorted(unknown))}: choose from {', '.join(loopdeck.BLOCKS)}")
     if models and args.form == "two-run":
         parser.error("the two-run form chooses its own models")
+    if args.locked_cycles < 10 or args.step_cycles < 4:
+        parser.error("the lock judgement needs 10 cycles and the agreement 4 after the step")
     transistor = frozenset(set(loopdeck.BLOCKS) - models)
     folder = spice.run_folder(args.folder, f"{corner['name']}_n{corner['params']['n_div']:g}")
-    loopdeck.remove_outputs(folder, ["loop_summary.json"])
+    loopdeck.remove_outputs(folder, ["loop_summary.json", "loop_plot.png"])
     began = time.time()
+    stage(began, f"{args.form} form at {corner['name']}, N = {corner['params']['n_div']:g}, run folder {folder}")
 
     if args.form == "whole":
-        result, power, details, run, found = whole_loop(args, corner, folder, transistor)
+        result, power, details, run, found = whole_loop(args, corner, folder, transistor, began)
     else:
-        result, power, details, run, found = two_run(args, corner, folder)
+        result, power, details, run, found = two_run(args, corner, folder, began)
     details.update({
         "corner": corner["name"], "n_div": run.n_div, "gains": vars(run.gains), "bias_cycles": run.bias_cycles,
-        "release_ns": found["released"] * 1e9, "first_pass_period_ps": found["osc_period"] * 1e12,
-        "preset_hz": 1 / found["osc_period"], "aligned_div_edge_ns": found["aligned_div_edge"] * 1e9,
-        "anchor_ns": run.anchor * 1e9, "bench_s": time.time() - began,
+        "bias_en": "held high by the bench (the logic holds it low for two reset cycles)" if run.bias_held
+                   else "from the logic",
+        "divider_release": "by the bench, placed from the first pass (the logic's own release is left open)",
+        "release_ns": found["released"] * 1e9, "bench_release_ns": run.release_time * 1e9,
+        "reference_shift_ps": found["shift"] * 1e12, "first_pass_period_ps": found["osc_period"] * 1e12,
+        "fine_check_units": found["fine_check_units"], "repeat_ps": found["repeat_ps"],
+        "vbp_release_mv": found.get("vbp", float("nan")) * 1e3, "vbp_repeat_mv": found.get("vbp_repeat_mv"),
+        "vbp_operating_mv": run.bias_voltage.get("vbp", float("nan")) * 1e3,
+        "aligned_div_edge_ns": found["aligned_div_edge"] * 1e9,
+        "first_compared_ns": run.anchor * 1e9, "bench_s": time.time() - began,
         "devices": loopdeck.device_count(folder / run.record.replace(".txt", ".sp")),
     })
-    (folder / "loop_summary.json").write_text(json.dumps(details, indent=1))
+    summary = folder / "loop_summary.json"
+    summary.write_text(json.dumps(details, indent=1))
+    try:
+        plot_run(folder / "loop_plot.png", details, f"{details['form']} form, {corner['name']}, N = {run.n_div}")
+    except ImportError as error:
+        raise spice.SimulationError(f"the run's plot needs matplotlib: {error}") from error
 
     print(f"locked = {result['locked']}")
     if result["locked"]:
@@ -466,28 +656,43 @@ def main(argv=None):
             print(f"power_mw = {power * 1e3:.4f}")
     if "agreement_pct" in result:
         print(f"agreement_pct = {result['agreement_pct']:.4g}")
+
+    source = "schematic" if LOOP_BLOCKS <= run.transistor else "model"
+    lines = [f"N {run.n_div}, output {details['output_hz'] / 1e9:.5f} GHz ({source}, last 10 divider periods)",
+             f"coarse {run.coarse}, fine preset {run.fine} with the integrator at {details['needed_fine']:.3f}, "
+             f"settled at {details['settled_fine']:.3f} ({details['preset_error_units']:+.2f} units)",
+             f"latency {details['latency_cycles']:.2f} cycles at the oscillator "
+             f"({details['control_latency_cycles']:.2f} at the control lines), threshold "
+             f"{details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps"]
     if args.form == "whole":
-        print(f"loop: initial error {details['initial_error_ps']:.2f} ps, latency {details['latency_cycles']:.2f} "
-              f"cycles, threshold {details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, "
-              f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz, {details['bench_s']:.0f} s",
-              file=sys.stderr)
+        label = details["figures"]["settle_cycles"]
+        lines.append(f"locked {result['locked']} ({label}), settled in {result['settle_cycles']} cycles ({label}), "
+                     f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz")
     else:
         settling, in_lock = details["settling"], details["in_lock"]
-        print(f"loop, settling run (fitted models): locked {settling['locked']}, settled in "
-              f"{settling['settle_cycles']} cycles, bound {settling['bound_ps']:.2f} ps, frequency error "
-              f"{settling['frequency_error_hz'] / 1e6:.3f} MHz", file=sys.stderr)
-        print(f"loop, {LOCKED_CYCLES} cycles on transistors from lock: locked {in_lock['locked']}, counted "
-              f"{in_lock['counted']}, correction {in_lock['correction_units']:+.2f} fine units, "
-              f"{in_lock['crossings']} threshold crossings, first error "
-              f"{details['initial_error_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps, frequency error "
-              f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz; then a {details['step']['step_ps']:g} ps step, "
-              f"{details['step']['agreement_pct']:.1f}% from the fitted model, {details['bench_s']:.0f} s", file=sys.stderr)
+        lines.append(f"settling run (model): locked {settling['locked']}, settled in {settling['settle_cycles']} "
+                     f"cycles, frequency error {settling['frequency_error_hz'] / 1e6:.3f} MHz")
+        lines.append(f"{args.locked_cycles} cycles from lock (schematic): locked {in_lock['locked']}, counted "
+                     f"{in_lock['counted']}, correction {in_lock['correction_units']:+.2f} units, "
+                     f"{in_lock['crossings']} crossings, frequency error {in_lock['frequency_error_hz'] / 1e6:.3f} MHz")
+        lines.append(f"{details['step']['step_ps']:g} ps step: schematic and model {result['agreement_pct']:.1f}% "
+                     f"of the step apart over {args.step_cycles} cycles")
+    if power is not None:
+        lines.append(f"power {power * 1e3:.3f} mW (schematic, corrector clock off)")
+    if "dco" in run.transistor:
+        lines.append(f"bias_en held high and a {run.bias_cycles}-cycle bypass (the product: bias_en from reset, "
+                     f"25 cycles); vbp {details['vbp_release_mv']:.2f} mV at the release against "
+                     f"{details['vbp_operating_mv']:.2f} mV at its operating point")
+    lines.append("divider released by the bench at a time placed from the first pass, the logic's release left open")
+    lines.append(f"summary {summary}, plot {folder / 'loop_plot.png'}, {details['bench_s']:.0f} s")
+    for line in lines:
+        print(f"loop: {line}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, lock.LockError, corners.CornerError) as error:
+    except (spice.SimulationError, lock.LockError, corners.CornerError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

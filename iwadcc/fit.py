@@ -8,7 +8,7 @@ import numpy as np
 
 from . import corners, spice
 from .divider import causal_delays, clock_pwl, pwl_text
-from .measure import MeasureError, crossings
+from .measure import MeasureError, crossings, even_frequency
 from .modeldeck import Fit
 
 COARSE_POINTS = (0, 24, 32, 36, 40, 44, 48, 52, 56, 60, 63)
@@ -33,8 +33,8 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 
 def oscillator_netlist():
-    lines = spice.cell_netlist_lines(LEAVES, kit=KIT)
-    return lines + [f".include {spice.SPICE_DIR / 'dco.sp'}"]
+    lines = spice.cell_netlist_lines(LEAVES + ["div2", "counter"], kit=KIT)
+    return lines + [f".include {spice.SPICE_DIR / 'dco.sp'}", f".include {spice.SPICE_DIR / 'divider.sp'}"]
 
 
 def bias_voltage(corner, folder):
@@ -51,9 +51,10 @@ def bias_voltage(corner, folder):
     return values["bias_vbp"]
 
 
-def oscillator_lines(vbp):
+def oscillator_lines(vbp, n_div=26):
     """The ring with its next stages, vbp held, and one source per control line. Every source ramps
-    up from 0 in the first 20 ps, so a run starts from the all-zero state."""
+    up from 0 in the first 20 ps, so a run starts from the all-zero state. The ring drives the
+    divider it drives in the loop, because the divide-by-2's input loads alternate periods unevenly."""
     fine = " ".join(f"f{j}" for j in range(FINE_UNITS))
     coarse = " ".join(f"c{k}" for k in range(6))
     lines = [
@@ -61,9 +62,12 @@ def oscillator_lines(vbp):
         "vdco vdco 0 pwl(0 0 20p {vdd})",
         f"vbias vbp 0 pwl(0 0 20p {vbp:.6g})",
         f"xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
-        "* divider input",
-        "xdiv_in 0 vdd tap_div div_in INVx2_ASAP7_75t_R",
-        "cdiv_in div_in 0 {2*wire_cap}",
+        "* divider, counting at the corner's N",
+        f"vnsel1 nsel1 0 pwl(0 0 20p {{vdd*{NSEL[n_div][0]}}})",
+        f"vnsel0 nsel0 0 pwl(0 0 20p {{vdd*{NSEL[n_div][1]}}})",
+        "xdivider vdd 0 tap_div nsel1 nsel0 vdd div divb divider",
+        "cdiv div 0 {2*wire_cap}",
+        "cdivb divb 0 {2*wire_cap}",
         "* corrector input",
         "cac tap_dcc dcc_in {10f*cap_scale}",
         "rdcc_up vdd dcc_in {40k*res_scale}",
@@ -87,9 +91,9 @@ def code_lines(coarse, fine):
 
 def window(period):
     """Stop time, largest step and read start for a point of about PERIOD: the ring settles about
-    three periods after the kick, and the read then holds two periods."""
+    three periods after the kick, and the read then holds at least two whole periods."""
     start = 40e-12 + 3.0 * period
-    return start + 2.3 * period, min(period / 28, 3.5e-12), start
+    return start + 3.2 * period, min(period / 28, 3.5e-12), start
 
 
 def position(coarse, fine):
@@ -103,7 +107,7 @@ def run_points(corner, folder, vbp, points, tag):
     vdd = corner["vdd"]
     deck = [f"oscillator points for the model fit, {corner['name']}, {tag}", *spice.header_lines(corner)]
     deck.append(".options method=trap klu rshunt=1e8")
-    deck += oscillator_netlist() + oscillator_lines(vbp)
+    deck += oscillator_netlist() + oscillator_lines(vbp, int(corner["params"]["n_div"]))
     deck += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (coarse, fine, offset, period) in enumerate(points):
         stop, step, _ = window(period)
@@ -118,9 +122,11 @@ def run_points(corner, folder, vbp, points, tag):
         wave = spice.load_wrdata(folder / f"{tag}{index}.txt")
         rises = crossings(wave["time"], wave["v(xdco.n0)"], (vdd + offset) / 2, "rise")
         rises = rises[rises >= window(period)[2]]
-        if len(rises) < 2:
-            raise MeasureError(f"{tag} point {index} (coarse {coarse}, fine {fine}): {len(rises)} edges read")
-        found.append((coarse, fine, offset, (len(rises) - 1) / (rises[-1] - rises[0])))
+        try:
+            frequency = even_frequency(rises)
+        except MeasureError as error:
+            raise MeasureError(f"{tag} point {index} (coarse {coarse}, fine {fine}): {error}") from error
+        found.append((coarse, fine, offset, frequency))
     return found
 
 

@@ -172,6 +172,56 @@ def code_steps(time, code, ref_edges, t_ref):
     return held, delays
 
 
+def _period_step(periods, change):
+    """Split index and step size of the best fit of PERIODS by a level, an alternating term and one
+    step of the sign that a code CHANGE asks (a higher code shortens the period), or None."""
+    count = len(periods)
+    alternate = (-1.0) ** np.arange(count)
+    best = None
+    for split in range(2, count - 1):
+        basis = np.column_stack([np.ones(count), alternate, np.arange(count) >= split])
+        solution, _, _, _ = np.linalg.lstsq(basis, periods, rcond=None)
+        residual = float(np.sum((basis @ solution - periods) ** 2))
+        if np.sign(solution[2]) == -np.sign(change) and (best is None or residual < best[0]):
+            best = (residual, split, solution)
+    return None if best is None else best[1:]
+
+
+def oscillator_delays(osc_edges, ref_edges, held, t_ref):
+    """Delay after each reference edge at which the oscillator's period steps with the code held from
+    that edge (s, NaN where the code held or no step of the right sign was found).
+
+    The periods from 0.45 of a reference period before the edge to 0.95 after it are fitted with a
+    level, an alternating term (the divide-by-2 loads alternate periods unevenly) and one step. The
+    period that holds the switch is part old and part new, and its share of the step places the
+    switch inside it.
+    """
+    osc_edges = _edges(osc_edges, "oscillator")
+    ref_edges = _edges(ref_edges, "reference")
+    held = np.asarray(held, dtype=float)
+    if held.shape != ref_edges.shape or not np.all(np.isfinite(held)):
+        raise LockError("oscillator delays: codes must match the reference edges")
+    periods, starts = np.diff(osc_edges), osc_edges[:-1]
+    delays = np.full(len(ref_edges), np.nan)
+    for j in range(1, len(ref_edges)):
+        change = held[j] - held[j - 1]
+        if abs(change) < 0.5:
+            continue
+        inside = np.nonzero((starts >= ref_edges[j] - 0.45 * t_ref) & (starts + periods <= ref_edges[j] + 0.95 * t_ref))[0]
+        if inside.size < 8:
+            continue
+        found = _period_step(periods[inside], change)
+        if found is None:
+            continue
+        split, (level, alternate, step) = found
+        local = periods[inside]
+        old = level + alternate * (-1.0) ** np.arange(local.size)
+        share = np.clip((local - old) / step, 0.0, 1.0)
+        switch = starts[inside[split]] - share[split - 1] * local[split - 1] + (1 - share[split]) * local[split]
+        delays[j] = switch - ref_edges[j]
+    return delays
+
+
 def decisions(time, early, level, ref_edges, t_ref):
     """The detector's call for each reference edge, read three quarters of a period after it:
     True where it called the divider early."""

@@ -159,11 +159,15 @@ class LoopSetup:
     open_loop: bool = False
     schedule: list = field(default_factory=list)
     bias_cycles: int = 4
-    anchor: float | None = None
-    # (comparisons after the anchor, error step in s): every later reference edge moves so that
-    # the divider-minus-reference error steps by that much; a run with no anchor has no step
+    # (comparisons after the first, error step in s): every later reference edge moves so that
+    # the divider-minus-reference error steps by that much
     step: tuple | None = None
     bias_held: bool = True
+    # the divider's release driven by the bench at this time, in place of the logic's own
+    release_time: float | None = None
+    # the filter's start state (pi_filter START_*), as register-width integers
+    start_state: dict = field(default_factory=dict)
+    trace: bool = False
 
     @property
     def n_div(self):
@@ -181,6 +185,9 @@ class LoopSetup:
             "RESET_KP_TRK": self.gains.kp_trk,
             "RESET_KI_TRK": self.gains.ki_trk,
             "RESET_BIAS_CYCLES": self.bias_cycles,
+            **({"START_STATE": 1, **{f"START_{name.upper()}": value for name, value in self.start_state.items()}}
+               if self.start_state else {}),
+            **({"TRACE": 1} if self.trace else {}),
         }
 
     def edge(self, k):
@@ -195,11 +202,15 @@ class LoopSetup:
     def release(self):
         return self.edge(self.release_edge())
 
-    def anchor_window(self):
-        """Where the first rising edge after the release may be placed: at least a quarter
-        period after the nominal fall, and within one period."""
-        start = self.release() + 0.75 * self.t_ref
-        return start, start + self.t_ref
+    def first_compared(self):
+        """Index of the first reference edge whose comparison the logic uses. The decision on the
+        release edge itself is dropped."""
+        return self.release_edge() + 1
+
+    @property
+    def anchor(self):
+        """Source time of the first compared reference edge."""
+        return self.edge(self.first_compared())
 
 
 def _check(setup):
@@ -214,26 +225,25 @@ def _check(setup):
         raise ValueError("the bias bypass must lie in 0..255 cycles")
     if setup.t_first < 0.2e-9:
         raise ValueError("the first reference edge must come after the reset pulse")
-    if setup.anchor is not None:
-        low, high = setup.anchor_window()
-        if not low <= setup.anchor < high:
-            raise ValueError(f"the moved reference edge {setup.anchor:.4g} s lies outside {low:.4g} to {high:.4g} s")
+    if setup.release_time is not None and abs(setup.release_time - setup.release()) > setup.t_ref / 4:
+        raise ValueError(f"the divider's release at {setup.release_time:.4g} s lies more than a quarter period "
+                         f"from the logic's release edge at {setup.release():.4g} s")
     if setup.step is not None and setup.step[0] < 1:
         raise ValueError("a phase step needs at least one comparison before it")
+    if setup.trace and setup.open_loop:
+        raise ValueError("an open-loop run has no logic to trace")
 
 
 def reference_pwl(setup):
-    """Reference edges, rising at T_FIRST + k*T_REF. With an anchor, every rising edge after the
-    divider's release moves by the same amount, the first one to ANCHOR."""
+    """Reference edges, rising at T_FIRST + k*T_REF from the start, so that the AC-coupled reference
+    buffer never sees a stretched phase. A step moves every rising edge from STEP's comparison on."""
     vdd = setup.corner["vdd"]
     half = setup.t_ref / 2
     rises = [setup.edge(k) for k in range(int((setup.stop + setup.t_ref) / setup.t_ref) + 2)]
-    if setup.anchor is not None:
-        kept = setup.release_edge() + 1
-        rises = rises[:kept] + [setup.anchor + j * setup.t_ref for j in range(len(rises))]
-        if setup.step is not None:
-            after, error = setup.step
-            rises = rises[:kept + after] + [rise - error for rise in rises[kept + after:]]
+    if setup.step is not None:
+        after, error = setup.step
+        moved = setup.first_compared() + after
+        rises = rises[:moved] + [rise - error for rise in rises[moved:]]
     points = [(0.0, 0.0)]
     for rise in rises:
         if rise > setup.stop + setup.t_ref:
@@ -422,7 +432,9 @@ def _logic_node(name):
 
 def logic_lines(setup):
     delay = f"{setup.bridge_delay * 1e12:g}p"
-    outputs = [f"{name}_logic" if name == "bias_en" and setup.bias_held else name for name in LOGIC_OUT]
+    benched = {name for name, bench in (("bias_en", setup.bias_held), ("div_rst_n", setup.release_time is not None))
+               if bench}
+    outputs = [f"{name}_logic" if name in benched else name for name in LOGIC_OUT]
     lines = [
         f".model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
@@ -440,6 +452,11 @@ def logic_lines(setup):
     # about 230 mV and the bypass would need about 100 ns to bring it back.
     if setup.bias_held:
         lines.append(f"vs_bias_en bias_en 0 {setup.corner['vdd']:g}")
+    # The bench releases the divider at a time placed from the first pass, close to the logic's own
+    # release, so that the first comparison lands where it is asked with the reference left regular.
+    # The edge has the bridge's 10 ps ramp.
+    if setup.release_time is not None:
+        lines.append(_stepped("div_rst_n", [(0.0, 0), (setup.release_time, 1)], setup.corner["vdd"]))
     return lines
 
 

@@ -38,6 +38,19 @@ def frequency(time, value, level, skip=1):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def even_frequency(edges, least=2):
+    """Mean frequency over the largest even number of whole periods between EDGES, counted back
+    from the last edge. The divide-by-2 loads alternate oscillator periods differently, so an odd
+    count of periods is biased by half their difference."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and increasing")
+    periods = (len(edges) - 1) // 2 * 2
+    if periods < max(least, 2):
+        raise MeasureError(f"even frequency: {len(edges)} edges give {periods} periods, {max(least, 2)} needed")
+    return periods / (edges[-1] - edges[-1 - periods])
+
+
 def duty(time, value, level, skip=1):
     """Mean high share of the period, from whole cycles that start on a rising edge."""
     rises = crossings(time, value, level, "rise")[skip:]

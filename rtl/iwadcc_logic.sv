@@ -12,7 +12,13 @@ module iwadcc_logic #(
   parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25,
   parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h50,
   parameter logic [5:0] RESET_CEILING     = 6'd63,
-  parameter int          RUN_LIMIT        = 9    // 2D+3 for a loop latency D of 3 cycles
+  parameter int          RUN_LIMIT        = 9,   // 2D+3 for a loop latency D of 3 cycles
+  // filter state for a start from presets (see pi_filter); a testbench build sets them
+  parameter bit          START_STATE      = 1'b0,
+  parameter logic [20:0] START_INTEG      = 21'(RESET_FINE) << 15,
+  parameter logic [14:0] START_ACC        = '0,
+  parameter logic [7:0]  START_DITHER     = '0,
+  parameter logic [15:0] START_LFSR       = 16'hACE1
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -106,7 +112,10 @@ module iwadcc_logic #(
   // PI filter and the registered fine thermometer
   logic [62:0] fine_d;
 
-  pi_filter #(.RST_CODE(RESET_FINE)) u_pi (
+  pi_filter #(
+    .RST_CODE(RESET_FINE), .START_STATE(START_STATE), .START_INTEG(START_INTEG), .START_ACC(START_ACC),
+    .START_DITHER(START_DITHER), .START_LFSR(START_LFSR)
+  ) u_pi (
     .clk, .rst_n(rst_ni), .load(pi_load), .run(pi_run), .early,
     .preset(pi_preset), .kp_m, .kp_s, .ki_m, .ki_s,
     .code(fine_code), .code_d(fine_code_d), .integ

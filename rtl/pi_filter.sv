@@ -1,8 +1,17 @@
 // early = 1 lowers the code. code_d is the next value of code, so a caller can register a
 // decode of it without a cycle of latency.
+//
+// A start from presets can take the whole filter state from START_*: until the first decision
+// after reset, a load sets the integrator, accumulator and previous dither to them, and reset
+// sets the LFSR. Later loads (band steps, a return to idle) take the preset with no fraction.
 module pi_filter #(
-  parameter logic [5:0] RST_CODE = 6'd32,   // code and integrator at reset (fine preset reset value)
-  parameter bit         DITHER   = 1'b1
+  parameter logic [5:0]  RST_CODE     = 6'd32,   // code and integrator at reset (fine preset reset value)
+  parameter bit          DITHER       = 1'b1,
+  parameter bit          START_STATE  = 1'b0,
+  parameter logic [20:0] START_INTEG  = 21'(RST_CODE) << 15,
+  parameter logic [14:0] START_ACC    = '0,
+  parameter logic [7:0]  START_DITHER = '0,
+  parameter logic [15:0] START_LFSR   = 16'hACE1
 ) (
   input  logic        clk,
   input  logic        rst_n,     // asynchronous assertion, released synchronously upstream
@@ -72,22 +81,28 @@ module pi_filter #(
   assign code_w  = $signed({3'b000, sum_c[W-1:FB]}) + $signed({{6{acc_sum[FB+2]}}, acc_sum[FB+2:FB]});
   assign code_sd = (code_w < 0) ? 6'd0 : (code_w > 63) ? 6'd63 : code_w[5:0];
 
-  assign code_d = load ? preset : run ? code_sd       : code;
-  assign acc_d  = load ? '0     : run ? acc_sum[FB-1:0] : acc;
+  // start state, held until the first decision
+  logic fresh, start;
+  assign start = START_STATE && fresh;
+
+  assign code_d = load ? preset : run ? code_sd : code;
+  assign acc_d  = load ? (start ? START_ACC : '0) : run ? acc_sum[FB-1:0] : acc;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integ       <= {RST_CODE, {FB{1'b0}}};
       acc         <= '0;
       code        <= RST_CODE;
-      lfsr        <= 16'hACE1;
+      lfsr        <= START_STATE ? START_LFSR : 16'hACE1;
       dither_prev <= '0;
+      fresh       <= 1'b1;
     end else begin
-      if (load)     integ <= {preset, {FB{1'b0}}};
+      if (load)     integ <= start ? START_INTEG : {preset, {FB{1'b0}}};
       else if (run) integ <= integ_d;
       acc  <= acc_d;
       code <= code_d;
-      if (load) dither_prev <= '0;
+      if (run && !load) fresh <= 1'b0;
+      if (load) dither_prev <= start ? START_DITHER : '0;
       else if (run) begin
         dither_prev <= dither;
         lfsr        <= lfsr_next;

@@ -297,3 +297,55 @@ def test_held_in_lock_needs_count_bound_and_the_right_correction():
     assert lock.held_in_lock(outside, counts, *args, calls, held)["locked"] == 0
     with pytest.raises(lock.LockError):
         lock.held_in_lock(errors[:5], counts, *args, calls[:5], held[:5])
+
+
+def oscillator_train(switches, codes, t_ref=4e-9, base=153.85e-12, unit=0.088e-12, alternate=0.3e-12, span=40e-9):
+    """Rising edges of a ring whose period falls by UNIT a code, with code CODES[k] from SWITCHES[k] on
+    and alternate periods ALTERNATE apart, integrated finely so that a switch falls inside a period."""
+    step = 0.01e-12
+    time = np.arange(0.0, span, step)
+    code = np.full(time.size, float(codes[0]))
+    for at, value in zip(switches[1:], codes[1:]):
+        code[time >= at] = value
+    period = base - unit * code
+    phase = np.cumsum(step / period)
+    edges = time[np.nonzero(np.diff(np.floor(phase)) > 0)[0] + 1]
+    # alternate periods: every other edge moves by half the difference
+    edges[1::2] += alternate / 2
+    return edges
+
+
+def test_oscillator_delays_find_the_period_step():
+    t_ref = 4e-9
+    ref_edges = 1e-9 + t_ref * np.arange(8)
+    codes = [30, 31, 31, 29, 30, 32, 32, 31]
+    switches = ref_edges + 60e-12
+    edges = oscillator_train(switches, codes)
+    delays = lock.oscillator_delays(edges, ref_edges, np.array(codes, dtype=float), t_ref)
+    assert np.isnan(delays[0]) and np.isnan(delays[2]) and np.isnan(delays[6])
+    stepped = delays[[1, 3, 4, 5, 7]]
+    assert np.all(np.abs(stepped - 60e-12) < 15e-12)
+    # a later switch reads later, in both directions of the code
+    late = lock.oscillator_delays(oscillator_train(ref_edges + 140e-12, codes), ref_edges, np.array(codes, float), t_ref)
+    assert np.all(np.abs(late[[1, 3, 4, 5, 7]] - 140e-12) < 15e-12)
+
+
+def test_oscillator_delays_need_the_sign_the_code_asks():
+    t_ref = 4e-9
+    ref_edges = 1e-9 + t_ref * np.arange(4)
+    codes = np.array([30.0, 32.0, 30.0, 32.0])
+    edges = oscillator_train(ref_edges + 60e-12, codes)
+    # the recorded codes read the other way round: the oscillator never moved as they ask
+    delays = lock.oscillator_delays(edges, ref_edges, 62 - codes, t_ref)
+    assert np.all(np.isnan(delays))
+
+
+def test_oscillator_delays_refuse_garbled_input():
+    ref_edges = 1e-9 + 4e-9 * np.arange(4)
+    edges = oscillator_train(ref_edges + 60e-12, [30, 31, 30, 31])
+    with pytest.raises(lock.LockError):
+        lock.oscillator_delays(edges, ref_edges, np.array([30.0, 31.0, 30.0]), 4e-9)
+    with pytest.raises(lock.LockError):
+        lock.oscillator_delays(edges[::-1], ref_edges, np.array([30.0, 31.0, 30.0, 31.0]), 4e-9)
+    with pytest.raises(lock.LockError):
+        lock.oscillator_delays(edges, ref_edges, np.array([30.0, np.nan, 30.0, 31.0]), 4e-9)

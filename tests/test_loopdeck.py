@@ -107,36 +107,41 @@ def test_reference_edges_and_the_error_limit():
         loopdeck.deck(setup(t_first=0.1e-9))
 
 
-def test_the_anchor_moves_every_edge_after_the_release():
+def test_the_reference_stays_regular_and_the_bench_releases_the_divider():
     item = setup(bias_cycles=2)
-    assert item.release_edge() == 6
+    assert item.release_edge() == 6 and item.first_compared() == 7
     assert setup(bias_cycles=7).release_edge() == 9
-    assert item.release() == pytest.approx(24.5e-9)
-    low, high = item.anchor_window()
-    assert (low, high) == (pytest.approx(27.5e-9), pytest.approx(31.5e-9))
-    found = rises(replace(item, anchor=30.1e-9))
-    assert np.allclose(found[:7], 0.5e-9 + 4e-9 * np.arange(7), atol=1e-16)
-    assert np.allclose(found[7:], 30.1e-9 + 4e-9 * np.arange(len(found) - 7), atol=1e-16)
-    # the falling edge after the release stays, so no pulse is shorter than a quarter period
-    points = np.array(loopdeck.reference_pwl(replace(item, anchor=low)))
-    falls = crossings(points[:, 0], points[:, 1], CORNER["vdd"] / 2, "fall")
-    assert falls[6] == pytest.approx(26.5e-9)
-    assert np.min(np.diff(np.sort(np.concatenate([falls, rises(replace(item, anchor=low))])))) >= 0.999e-9
-    for wrong in (low - 1e-12, high):
+    assert item.release() == pytest.approx(24.5e-9) and item.anchor == pytest.approx(28.5e-9)
+    shifted = replace(item, t_first=0.5e-9 - 120e-12, release_time=24.3e-9)
+    found = rises(shifted)
+    assert np.allclose(found, 0.38e-9 + 4e-9 * np.arange(len(found)), atol=1e-16)
+    text = re.sub(r"\n\+", " ", loopdeck.deck(shifted))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
+    assert " div_rst_n_logic " in line and " div_rst_n " not in line
+    assert "vs_div_rst_n div_rst_n 0 pwl(0 0 2.43e-08 0 2.431e-08 0.7)" in text.splitlines()
+    assert "vs_div_rst_n" not in loopdeck.deck(item)
+    for wrong in (item.release() - 1.01e-9, item.release() + 1.01e-9):
         with pytest.raises(ValueError):
-            loopdeck.deck(replace(item, anchor=wrong))
+            loopdeck.deck(replace(item, release_time=wrong))
+
+
+def test_the_filter_start_state_and_trace_reach_the_build():
+    values = setup(start_state={"integ": 1_000_000, "acc": 5}, trace=True).parameters()
+    assert values["START_STATE"] == 1 and values["START_INTEG"] == 1_000_000 and values["START_ACC"] == 5
+    assert values["TRACE"] == 1
+    assert "START_STATE" not in setup().parameters() and "TRACE" not in setup().parameters()
+    with pytest.raises(ValueError):
+        loopdeck.deck(setup(open_loop=True, trace=True))
 
 
 def test_a_phase_step_moves_the_reference_edges_after_it():
-    item = setup(bias_cycles=2, anchor=30.1e-9, stop=120e-9)
+    item = setup(bias_cycles=2, stop=120e-9)
     plain = rises(item)
     later = rises(replace(item, step=(3, -20e-12)))
     earlier = rises(replace(item, step=(5, 7e-12)))
-    # edge 7 is the anchor, so the step lands on edge 10 (or 12): the error, divider minus reference, steps
+    # edge 7 is compared first, so the step lands on edge 10 (or 12): the error, divider minus reference, steps
     assert np.allclose(later[:10], plain[:10], atol=1e-16) and np.allclose(later[10:] - plain[10:], 20e-12)
     assert np.allclose(earlier[:12], plain[:12], atol=1e-16) and np.allclose(earlier[12:] - plain[12:], -7e-12)
-    # the first pass has no anchor and so no step
-    assert np.allclose(rises(replace(item, anchor=None, step=(3, -20e-12))), rises(replace(item, anchor=None)))
     with pytest.raises(ValueError):
         loopdeck.deck(replace(item, step=(0, -20e-12)))
 
@@ -317,23 +322,25 @@ def test_the_band_nearest_mid_scale_is_chosen():
         loop.choose_band(ends, [41], target)
 
 
-def test_the_reference_lands_the_set_error_on_a_divider_edge():
+def test_the_placement_lands_the_set_error_on_a_divider_edge():
     item = setup(bias_cycles=4)
-    low, high = item.anchor_window()
     period = 4e-9 / 26 * (1 + 1e-4)
-    found = {"div_edges": np.array([item.release() + 0.3e-9]), "osc_period": period, "buffer_delay": 18e-12}
-    anchor, edge = loop.place_reference(item, found, -20e-12)
-    assert edge == pytest.approx(item.release() + 0.3e-9 + 26 * period)
-    assert anchor == pytest.approx(edge + 20e-12 - 18e-12)
-    assert low <= anchor < high
-    # a divider edge seen inside the window is taken as it is, and the sign of the error holds
-    found["div_edges"] = np.array([item.release() + 0.3e-9, low + 1e-9])
-    anchor, edge = loop.place_reference(item, found, 20e-12)
-    assert edge == low + 1e-9 and anchor == pytest.approx(edge - 20e-12 - 18e-12)
+    released = item.release() + 30e-12
+    # the first divider edge 150 ps after the first compared edge's refo, which is 40 ps behind its source
+    first_div = item.anchor + 40e-12 + 150e-12
+    found = {"div_edges": np.array([first_div - 26 * period]), "osc_period": period, "buffer_delay": 40e-12,
+             "release_time": released}
+    for error in (-20e-12, 0.0, 3e-12, 20e-12):
+        shift, release_time, edge = loop.placement(item, found, error)
+        # the release moves by whole divide-by-2 periods and the reference by less than an oscillator period
+        moves = (release_time - released) / (2 * period)
+        assert moves == pytest.approx(round(moves), abs=1e-9)
+        assert edge - (release_time - released) == pytest.approx(first_div)
+        assert abs(shift) <= period + 1e-15
+        assert edge - (item.anchor + shift + 40e-12) == pytest.approx(error, abs=1e-15)
     found["osc_period"] = 0.0
-    found["div_edges"] = np.array([item.release() + 0.3e-9])
     with pytest.raises(loop.lock.LockError):
-        loop.place_reference(item, found, -20e-12)
+        loop.placement(item, found, -20e-12)
 
 
 def test_the_bias_starts_from_its_operating_point(monkeypatch):
@@ -348,19 +355,77 @@ def test_the_bias_starts_from_its_operating_point(monkeypatch):
 
 
 def test_a_second_pass_that_left_the_first_is_refused():
-    first = np.array([25.661e-9])
-    loop.check_repeat(first, np.array([25.6615e-9, 29.66e-9]), 29.64e-9)
-    for second in ([25.830e-9, 29.82e-9], [25.656e-9], [29.7e-9]):
+    first = 1e-9 + np.arange(40) * 154e-12
+    assert loop.check_repeat(first, np.concatenate([first + 0.3e-12, [7.3e-9]]), 6.2e-9) == pytest.approx(0.3e-12)
+    for second in (first + 1.5e-12, first[:20], first[1:]):
         with pytest.raises(spice.SimulationError):
-            loop.check_repeat(first, np.array(second), 29.64e-9)
+            loop.check_repeat(first, second, 6.2e-9)
+    with pytest.raises(spice.SimulationError):
+        loop.check_repeat(first[:5], first, 6.2e-9)
 
 
-def test_the_fine_preset_follows_the_first_pass():
-    assert loop.corrected_fine(42, 5.4990e9, 5.5e9, 2.24e6) == 42
-    assert loop.corrected_fine(42, 5.4980e9, 5.5e9, 2.24e6) == 43
-    assert loop.corrected_fine(42, 5.4955e9, 5.5e9, 2.24e6) == 44
-    assert loop.corrected_fine(42, 5.5045e9, 5.5e9, 2.24e6) == 40
-    assert loop.corrected_fine(10, 5.5200e9, 5.5e9, 2.24e6) == 8
+def test_the_first_pass_checks_the_fine_preset():
+    assert loop.fine_check(42, 5.4990e9, 5.5e9, 2.24e6) == pytest.approx(0.446, abs=1e-3)
+    assert loop.fine_check(42, 5.5045e9, 5.5e9, 2.24e6) == pytest.approx(-2.009, abs=1e-3)
+    with pytest.raises(loop.lock.LockError):
+        loop.fine_check(42, 5.5e9, 5.5e9, 0.0)
+
+
+def test_the_needed_code_reaches_the_target():
+    fit = modeldeck.Fit(p0=341e-12, p1=-4.48e-12, p2=6.4e-15, q0=-0.1035e-12, q1=5e-17)
+    needed = loop.needed_code(fit, 40, 6.5e9)
+    assert fit.frequency(40, needed) == pytest.approx(6.5e9, rel=1e-12)
+    assert loop.needed_code(fit, 40, fit.frequency(40, 17.25)) == pytest.approx(17.25)
+    assert loop.start_state(17.25) == {"integ": 17 * 2 ** 15 + 2 ** 13}
+    with pytest.raises(spice.SimulationError):
+        loop.start_state(63.5)
+    with pytest.raises(spice.SimulationError):
+        loop.needed_code(modeldeck.Fit(q0=1e-15), 40, 6.5e9)
+
+
+def test_the_settled_code_takes_out_the_frequency_error():
+    k_dco, n_div = 4e6, 26
+    unit = loop.lock.unit_step(k_dco, 4e-9, n_div / 4e-9)
+    held = np.array([30, 31, 30, 31, 30, 31, 30, 31, 30, 31], dtype=float)
+    # a loop a quarter unit fast brings the divider edge earlier every cycle
+    errors = -0.25 * unit * np.arange(11)
+    assert loop.settled_code(held, errors, k_dco, n_div) == pytest.approx(30.25, abs=1e-6)
+    assert loop.settled_code(held, -errors, k_dco, n_div) == pytest.approx(30.75, abs=1e-6)
+    with pytest.raises(loop.lock.LockError):
+        loop.settled_code(held, errors[:-1], k_dco, n_div)
+
+
+TRACE_LOG = """ngspice banner
+pi_state 0 1048576 0 32 44257 0 0
+pi_state 1 1048576 0 32 44257 0 1
+pi_state 2 1050000 100 33 1234 17 1
+pi_state 3 1049000 200 31 4321 12 0
+pi_state 4 1049500 300 32 999 3 1
+"""
+
+
+def test_the_filter_trace_is_read_and_aligned_on_the_codes():
+    trace = loop.read_trace(TRACE_LOG)
+    assert trace.shape == (5, 7) and trace[2, 1] == 1050000 and trace[4, 4] == 999
+    # codes held after reference edges 0 to 3, as the record gives them: the state after edge k is traced at k + 1
+    held = np.array([32.0, 33.0, 31.0, 32.0])
+    rows = loop.align_trace(trace, held, 1, 3)
+    assert rows[:, 0].tolist() == [2, 3, 4]
+    assert loop.state_parameters(rows[0]) == {"integ": 1050000, "acc": 100, "dither": 17, "lfsr": 1234}
+    with pytest.raises(loop.lock.LockError):
+        loop.align_trace(trace, np.array([32.0, 30.0, 30.0, 30.0]), 1, 3)
+    for garbled in ("pi_state 0 1 2 3\npi_state 1 1 2 3\npi_state 2 1 2 3\n", "no trace\n",
+                    TRACE_LOG.replace("pi_state 3 ", "pi_state 7 "), TRACE_LOG.replace("44257", "x")):
+        with pytest.raises(loop.lock.LockError):
+            loop.read_trace(garbled)
+
+
+def test_output_frequency_over_whole_divider_periods():
+    osc = 1e-9 + np.arange(400) / 6.5e9
+    div = osc[5::26][:12]
+    assert loop.output_frequency(div, osc) == pytest.approx(6.5e9, rel=1e-12)
+    with pytest.raises(loop.lock.LockError):
+        loop.output_frequency(div[:5], osc)
 
 
 def test_gear_past_the_last_shift_takes_the_tracking_gains():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from iwadcc.measure import MeasureError, crossings, duty, frequency, pulse_widths
+from iwadcc.measure import MeasureError, crossings, duty, even_frequency, frequency, pulse_widths
 
 
 def square(freq, high_share, span, step=0.5e-12, delay=0.0):
@@ -53,3 +53,40 @@ def test_garbled_input_fails():
         frequency(np.linspace(0, 1, 10), np.zeros(10), 0.35)
     with pytest.raises(MeasureError):
         crossings([0.0, 1.0], [0.0, 1.0], 0.5, "sideways")
+
+
+def alternating(first, second, count, start=1e-9):
+    periods = np.resize([first, second], count)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_even_frequency_on_alternating_periods():
+    # the divide-by-2 loads alternate periods: 166.23 and 167.20 ps (ff)
+    mean = (166.23e-12 + 167.20e-12) / 2
+    for first, second in ((166.23e-12, 167.20e-12), (167.20e-12, 166.23e-12)):
+        for count in (2, 3, 16, 17):
+            edges = alternating(first, second, count)
+            assert even_frequency(edges) == pytest.approx(1 / mean, rel=1e-12)
+        # an odd count of three periods is off by about 1 MHz a ps of difference, which the reader avoids
+        odd = 3 / (alternating(first, second, 3)[-1] - 1e-9)
+        assert abs(odd - 1 / mean) > 5e6
+
+
+def test_even_frequency_known_answer_and_count():
+    edges = 2e-9 + np.arange(9) / 6.5e9
+    assert even_frequency(edges) == pytest.approx(6.5e9, rel=1e-12)
+    assert even_frequency(edges[::2]) == pytest.approx(3.25e9, rel=1e-12)
+    assert even_frequency(edges, least=8) == pytest.approx(6.5e9)
+    with pytest.raises(MeasureError):
+        even_frequency(edges, least=10)
+
+
+def test_even_frequency_refuses_garbled_edges():
+    with pytest.raises(MeasureError):
+        even_frequency([1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        even_frequency([1e-9, 2e-9, float("nan"), 4e-9])
+    with pytest.raises(MeasureError):
+        even_frequency([1e-9, 3e-9, 2e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        even_frequency([])

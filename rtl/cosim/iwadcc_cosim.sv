@@ -11,7 +11,14 @@ module iwadcc_cosim #(
   parameter int unsigned RESET_KI_ACQ      = 'h33,
   parameter int unsigned RESET_KP_TRK      = 'h36,
   parameter int unsigned RESET_KI_TRK      = 'h3D,
-  parameter int unsigned RESET_BIAS_CYCLES = 25
+  parameter int unsigned RESET_BIAS_CYCLES = 25,
+  parameter int unsigned START_STATE       = 0,
+  parameter int unsigned START_INTEG       = RESET_FINE << 15,
+  parameter int unsigned START_ACC         = 0,
+  parameter int unsigned START_DITHER      = 0,
+  parameter int unsigned START_LFSR        = 'hACE1,
+  // TRACE prints the filter state at every clock edge, before the edge's update
+  parameter int unsigned TRACE             = 0
 ) (
   input  logic [19:0] din,
   output logic [1:0]  dout3,
@@ -28,7 +35,9 @@ module iwadcc_cosim #(
     .START_SKIP(START_SKIP), .RESET_CTRL(6'(RESET_CTRL)), .RESET_COARSE(6'(RESET_COARSE)),
     .RESET_FINE(6'(RESET_FINE)), .RESET_GEARS(8'(RESET_GEARS)), .RESET_KP_ACQ(8'(RESET_KP_ACQ)),
     .RESET_KI_ACQ(8'(RESET_KI_ACQ)), .RESET_KP_TRK(8'(RESET_KP_TRK)), .RESET_KI_TRK(8'(RESET_KI_TRK)),
-    .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES))
+    .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES)), .START_STATE(START_STATE != 0),
+    .START_INTEG(21'(START_INTEG)), .START_ACC(15'(START_ACC)), .START_DITHER(8'(START_DITHER)),
+    .START_LFSR(16'(START_LFSR))
   ) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
     .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]), .tick(din[19]),
@@ -44,4 +53,13 @@ module iwadcc_cosim #(
 
   logic unused;
   assign unused = ^{reg_rdata, dcc_done, dcc_range};
+
+  // filter trace: edge count, integrator, accumulator, code, LFSR, previous dither, early
+  int unsigned edges = 0;
+  always @(posedge din[0]) begin
+    if (TRACE != 0)
+      $display("pi_state %0d %0d %0d %0d %0d %0d %0d", edges, u_logic.u_pi.integ, u_logic.u_pi.acc,
+               u_logic.u_pi.code, u_logic.u_pi.lfsr, u_logic.u_pi.dither_prev, din[2]);
+    edges <= edges + 1;
+  end
 endmodule
