@@ -193,7 +193,7 @@ def placement(setup, found, error_target):
     periods = int(np.round((wanted - edge) / half))
     shift = edge + periods * half - wanted
     release_time = found["release_time"] + periods * half
-    if abs(release_time - setup.release()) > setup.t_ref / 4:
+    if abs(release_time - setup.release()) > setup.t_ref / 2:
         raise lock.LockError(f"the release would move {periods} divide-by-2 periods, out of reach of the logic's")
     return shift, release_time, edge + periods * half
 
@@ -341,9 +341,8 @@ def whole_loop(args, corner, folder, transistor, began):
     setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor, bias_cycles=args.bias_cycles,
                                max_step=MAX_STEP if LOOP_BLOCKS <= transistor else MODEL_STEP)
     if set(loopdeck.BLOCKS) - transistor:
-        setup.fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"]))
-        if setup.fit.corner != corner["name"]:
-            raise spice.SimulationError(f"the fit was made at {setup.fit.corner}, not at {corner['name']}")
+        setup.fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"]), corner=corner["name"],
+                                       n_div=int(corner["params"]["n_div"]))
     target = setup.n_div / T_REF
     if "dco" in transistor:
         setup.bias_voltage = loopdeck.bias_point(corner, folder)
@@ -376,6 +375,20 @@ def whole_loop(args, corner, folder, transistor, began):
                     "power_mw": "schematic"},
     })
     return result, power, details, run, found
+
+
+def band_code(points, coarse, target):
+    """Fine code, with its fraction, at which band COARSE runs at TARGET, with the period taken as
+    linear in the fine code between the band's two measured ends, or None when the fit did not
+    measure both. The band's own ends miss the target less than the law fitted over several bands
+    (1.6 MHz at tt)."""
+    ends = {fine: value for c, fine, supply, value in points if c == coarse and supply == 0.0 and fine in (0, 63)}
+    if len(ends) != 2:
+        return None
+    low, high = 1 / ends[0], 1 / ends[63]
+    if not high < low:
+        raise spice.SimulationError(f"the fine bank of band {coarse} does not raise the frequency")
+    return float(63 * (1 / target - low) / (high - low))
 
 
 def needed_code(fit, coarse, target):
@@ -504,10 +517,12 @@ def two_run(args, corner, folder, began):
     phase step from there that both the transistors and the fitted model follow."""
     timing = {}
     target = int(corner["params"]["n_div"]) / T_REF
-    fit, misfit, _ = blockfit.measure(corner, folder, log=lambda text: stage(began, text))
+    fit, misfit, points = blockfit.measure(corner, folder, log=lambda text: stage(began, text))
     fit.save(folder / "fit.json")
     coarse, _ = fitted_presets(fit, target)
-    needed = needed_code(fit, coarse, target)
+    needed = band_code(points, coarse, target)
+    if needed is None:
+        needed = needed_code(fit, coarse, target)
     fine = int(round(needed))
     k_dco = fit.fine_step(coarse, needed)
     gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
@@ -540,7 +555,8 @@ def two_run(args, corner, folder, began):
     mark = time.time()
     data = spice.load_wrdata(folder / run.record)
     ref_edges, first, _, _ = comparisons(data, run, cycles)
-    held, _ = lock.code_steps(data["time"], data["v(code)"], ref_edges, T_REF)
+    held = np.full(len(ref_edges), np.nan)
+    held[first - 1:], _ = lock.code_steps(data["time"], data["v(code)"], ref_edges[first - 1:], T_REF)
     states = align_trace(found["trace"], held, first, cycles)
     transistor_errors = step_errors(folder, run, cycles)
     settled = settled_code(held[first:first + judged - 1], transistor_errors[:judged], k_dco, run.n_div)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import loop
 from iwadcc import corners, lock, loopdeck, modeldeck, spice
 from iwadcc.corners import ROOT
 
@@ -24,12 +25,15 @@ def about_thresholds(transistor, transistor_threshold, model, model_threshold):
 
 
 def model_run(corner, fit, summary, folder):
-    """The fitted model from the whole loop's presets and gains, its period scaled so that it runs
-    at the frequency the first pass read, started at the same distance from its own threshold."""
+    """The fitted model from the whole loop's presets, integrator and gains, its period scaled so that
+    it runs at N times the reference at the code the transistor loop settled at, started at the same
+    distance from its own threshold."""
     coarse, fine = summary["coarse"], summary["fine"]
-    scaled = fit.scaled(fit.frequency(coarse, fine) / summary["preset_hz"])
+    scaled = fit.scaled(fit.frequency(coarse, summary["settled_fine"]) * T_REF / summary["n_div"])
     gains = loopdeck.Gains(**summary["gains"])
-    setup = modeldeck.setup_for(corner, scaled, coarse, fine, gains, bias_cycles=summary["bias_cycles"])
+    start = loop.start_state(summary["needed_fine"])
+    cosim = loopdeck.build_library(folder, {"START_STATE": 1, "START_INTEG": start["integ"]})
+    setup = modeldeck.setup_for(corner, scaled, coarse, fine, gains, bias_cycles=summary["bias_cycles"], cosim=cosim)
     start = (summary["initial_error_ps"] - summary["detector_threshold_ps"]) * 1e-12 + scaled.offset
     cycles = len(summary["errors_ps"])
     errors, data, run = modeldeck.step_response(setup, start, cycles, folder)
@@ -93,9 +97,7 @@ def main(argv=None):
     summary = json.loads(summary_path.read_text())
     if summary.get("form") != "whole" or summary["corner"] != corner["name"] or summary["n_div"] != n_div:
         raise spice.SimulationError(f"{summary_path} is not a whole-loop run at {corner['name']}, N = {n_div}")
-    fit = modeldeck.Fit.load(RUNS / "fit" / corner["name"] / "fit.json")
-    if fit.corner != corner["name"]:
-        raise spice.SimulationError(f"the fit was made at {fit.corner}, not at {corner['name']}")
+    fit = modeldeck.Fit.load(RUNS / "fit" / corner["name"] / "fit.json", corner=corner["name"], n_div=n_div)
 
     folder = spice.run_folder("loop_agreement", f"{corner['name']}_n{n_div}")
     model, model_threshold = model_run(corner, fit, summary, folder)

@@ -207,7 +207,8 @@ def oscillator_delays(osc_edges, ref_edges, held, t_ref):
         change = held[j] - held[j - 1]
         if abs(change) < 0.5:
             continue
-        inside = np.nonzero((starts >= ref_edges[j] - 0.45 * t_ref) & (starts + periods <= ref_edges[j] + 0.95 * t_ref))[0]
+        window = (starts >= ref_edges[j] - 0.45 * t_ref) & (starts + periods <= ref_edges[j] + 0.95 * t_ref)
+        inside = np.nonzero(window)[0]
         if inside.size < 8:
             continue
         found = _period_step(periods[inside], change)

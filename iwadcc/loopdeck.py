@@ -223,10 +223,10 @@ def _check(setup):
         raise ValueError("preset codes must lie in 0..63")
     if not 0 <= setup.bias_cycles < 256:
         raise ValueError("the bias bypass must lie in 0..255 cycles")
-    if setup.t_first < 0.2e-9:
+    if setup.t_first < RESET_RELEASE + 50e-12:
         raise ValueError("the first reference edge must come after the reset pulse")
-    if setup.release_time is not None and abs(setup.release_time - setup.release()) > setup.t_ref / 4:
-        raise ValueError(f"the divider's release at {setup.release_time:.4g} s lies more than a quarter period "
+    if setup.release_time is not None and abs(setup.release_time - setup.release()) > setup.t_ref / 2:
+        raise ValueError(f"the divider's release at {setup.release_time:.4g} s lies more than half a period "
                          f"from the logic's release edge at {setup.release():.4g} s")
     if setup.step is not None and setup.step[0] < 1:
         raise ValueError("a phase step needs at least one comparison before it")
@@ -313,10 +313,14 @@ def build_library(folder, parameters, timeout=900):
     return target
 
 
+# reset released at a fixed time, so that a run whose reference is shifted starts the same
+RESET_RELEASE = 0.25e-9
+
+
 def bench_pwl(setup):
     """rst_n pulses low before the first reference edge; the register port stays idle."""
     vdd = setup.corner["vdd"]
-    release = setup.t_first / 2
+    release = RESET_RELEASE
     lines = [f"vb_rst_n rst_n 0 pwl(0 0 {release:.6g} 0 {release + 10e-12:.6g} {vdd:g})"]
     lines += [f"vb_{name} {name} 0 0" for name in BENCH_INPUTS if name != "rst_n"]
     return lines
@@ -426,11 +430,18 @@ def initial_lines(setup):
 
 
 def _logic_node(name):
-    # the logic is clocked by the buffered reference
-    return "refo_d" if name == "clk" else f"{name}_d"
+    # the logic is clocked by the buffered reference, with one early edge from the bench
+    return "clk_d" if name == "clk" else f"{name}_d"
+
+
+# The logic's registers take their reset values on a clock edge, and until then the codes sit at 0.
+# One clock edge from the bench at a fixed time inside the reset sets them, so that the ring runs at
+# its presets from then on, whatever the reference's phase.
+WAKE = 0.1e-9
 
 
 def logic_lines(setup):
+    vdd = setup.corner["vdd"]
     delay = f"{setup.bridge_delay * 1e12:g}p"
     benched = {name for name, bench in (("bias_en", setup.bias_held), ("div_rst_n", setup.release_time is not None))
                if bench}
@@ -443,6 +454,11 @@ def logic_lines(setup):
         *_wrap("ain_bench [", BENCH_INPUTS), "+ ] [", *_wrap("+", [f"{n}_d" for n in BENCH_INPUTS]),
         "+ ] adc_logic",
         *_wrap("ain_ip [", FROM_IP), "+ ] [", *_wrap("+", [f"{n}_d" for n in FROM_IP]), "+ ] adc_logic",
+        f"vb_wake wake 0 pwl(0 0 {WAKE:.6g} 0 {WAKE + 10e-12:.6g} {vdd:g} {WAKE + 50e-12:.6g} {vdd:g} "
+        f"{WAKE + 60e-12:.6g} 0)",
+        "ain_wake [wake] [wake_d] adc_logic",
+        ".model clock_or d_or rise_delay=1p fall_delay=1p",
+        "aclock [refo_d wake_d] clk_d clock_or",
         *_wrap("alogic [", [_logic_node(n) for n in LOGIC_IN]), "+ ] [",
         *_wrap("+", [f"{n}_q" for n in LOGIC_OUT]), "+ ] logic",
         *_wrap("aout [", [f"{n}_q" for n in LOGIC_OUT]), "+ ] [", *_wrap("+", outputs), "+ ] dac_logic",

@@ -326,7 +326,8 @@ def test_oscillator_delays_find_the_period_step():
     stepped = delays[[1, 3, 4, 5, 7]]
     assert np.all(np.abs(stepped - 60e-12) < 15e-12)
     # a later switch reads later, in both directions of the code
-    late = lock.oscillator_delays(oscillator_train(ref_edges + 140e-12, codes), ref_edges, np.array(codes, float), t_ref)
+    late_edges = oscillator_train(ref_edges + 140e-12, codes)
+    late = lock.oscillator_delays(late_edges, ref_edges, np.array(codes, dtype=float), t_ref)
     assert np.all(np.abs(late[[1, 3, 4, 5, 7]] - 140e-12) < 15e-12)
 
 

@@ -72,7 +72,7 @@ def test_logic_ports_in_the_wrappers_order():
     inputs, outputs = re.findall(r"\[([^\]]*)\]", line)
     inputs, outputs = inputs.split(), outputs.split()
     assert len(inputs) == 20 and len(outputs) == 97
-    assert inputs[:2] == ["tick_d", "reg_wdata7_d"] and inputs[-3:] == ["early_d", "rst_n_d", "refo_d"]
+    assert inputs[:2] == ["tick_d", "reg_wdata7_d"] and inputs[-3:] == ["early_d", "rst_n_d", "clk_d"]
     assert outputs[:3] == ["rp_q", "rn_q", "lock_q"] and outputs[-1] == "fine0_q"
     assert outputs[96 - 69] == "div_rst_n_q" and outputs[96 - 63] == "coarse0_q"
 
@@ -120,7 +120,7 @@ def test_the_reference_stays_regular_and_the_bench_releases_the_divider():
     assert " div_rst_n_logic " in line and " div_rst_n " not in line
     assert "vs_div_rst_n div_rst_n 0 pwl(0 0 2.43e-08 0 2.431e-08 0.7)" in text.splitlines()
     assert "vs_div_rst_n" not in loopdeck.deck(item)
-    for wrong in (item.release() - 1.01e-9, item.release() + 1.01e-9):
+    for wrong in (item.release() - 2.01e-9, item.release() + 2.01e-9):
         with pytest.raises(ValueError):
             loopdeck.deck(replace(item, release_time=wrong))
 
@@ -451,3 +451,15 @@ def test_held_gear_is_the_last_of_a_shorter_ladder():
 def test_solver_choice_reaches_the_deck():
     assert ".options klu" in loopdeck.deck(setup()).splitlines()
     assert ".options klu" not in loopdeck.deck(setup(solver="sparse")).splitlines()
+
+
+def test_the_band_code_comes_from_the_band_ends():
+    fit = modeldeck.Fit(p0=341e-12, p1=-4.48e-12, p2=6.4e-15, q0=-0.1035e-12, q1=5e-17)
+    points = [(c, f, 0.0, fit.frequency(c, f)) for c in (40, 44) for f in (0, 63)] + [(44, 32, 0.02, 7e9)]
+    target = fit.frequency(44, 27.5)
+    assert loop.band_code(points, 44, target) == pytest.approx(27.5, abs=1e-9)
+    assert loop.band_code(points, 40, fit.frequency(40, 10.0)) == pytest.approx(10.0, abs=1e-9)
+    assert loop.band_code(points, 48, target) is None
+    swapped = [(c, 63 - f, s, v) for c, f, s, v in points]
+    with pytest.raises(spice.SimulationError):
+        loop.band_code(swapped, 44, target)
