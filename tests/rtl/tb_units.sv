@@ -25,6 +25,20 @@ module tb_units;
   logic [20:0] dinteg;
   pi_filter dut_dither (.clk, .rst_n, .load, .run, .early, .preset, .kp_m, .kp_s, .ki_m, .ki_s,
                         .code(dcode), .code_d(dcode_d), .integ(dinteg));
+  // start state: one copy with arbitrary values, and one whose values equal a plain load of 32,
+  // which must follow the dithered copy cycle by cycle
+  localparam logic [20:0] START_INTEG = 21'((27 << 15) + 'h4321);
+  logic [5:0]  scode, scode_d, ecode, ecode_d;
+  logic [20:0] sinteg, einteg;
+  pi_filter #(.START_STATE(1'b1), .START_INTEG(START_INTEG), .START_ACC(15'h1234), .START_DITHER(8'hA5),
+              .START_LFSR(16'hBEEF)) dut_start (
+    .clk, .rst_n, .load, .run, .early, .preset, .kp_m, .kp_s, .ki_m, .ki_s,
+    .code(scode), .code_d(scode_d), .integ(sinteg));
+  pi_filter #(.START_STATE(1'b1), .START_INTEG(21'(32 << 15))) dut_same (
+    .clk, .rst_n, .load, .run, .early, .preset, .kp_m, .kp_s, .ki_m, .ki_s,
+    .code(ecode), .code_d(ecode_d), .integ(einteg));
+  int same_misses = 0;
+  always @(posedge clk) if (rst_n === 1'b1 && (ecode !== dcode || einteg !== dinteg)) same_misses++;
   logic [5:0]  tcode = 0;
   logic [62:0] therm2;
   thermometer dut_th2 (.code(tcode), .therm(therm2));
@@ -196,6 +210,8 @@ module tb_units;
     end
     run = 0;
 
+    check(same_misses == 0, $sformatf("start state equal to a plain load: %0d cycles differ", same_misses));
+
     // ---- regs: reset values, write/read, read-only addresses, nsel_wr
     rd_is(0, 8'h10, "reset"); rd_is(1, 32, "reset"); rd_is(2, 32, "reset"); rd_is(3, 8'h60, "reset");
     rd_is(4, 8'h31, "reset"); rd_is(5, 8'h33, "reset"); rd_is(6, 8'h36, "reset"); rd_is(7, 8'h3D, "reset");
@@ -228,6 +244,17 @@ module tb_units;
           !$isunknown({kp_acq, ki_acq, kp_trk, ki_trk}), "regs known after a second reset");
     check(code == 32 && fine_preset == 32 && !enable, "second reset restores reset values");
     rd_is(0, 8'h10, "second reset");
+
+    // ---- start state: the first load after reset takes it, a load after a decision the preset alone
+    cyc(); rst_n = 1; cyc();
+    preset = 6'd40; load = 1; cyc(2); load = 0;
+    check(scode == 40 && sinteg == START_INTEG && dut_start.acc == 15'h1234 && dut_start.dither_prev == 8'hA5
+          && dut_start.lfsr == 16'hBEEF, "the first load after reset takes the start state");
+    set_gains(4'd1, 4'd2, 4'd1, 4'd3); run = 1; cyc(); run = 0;
+    check(dut_start.lfsr != 16'hBEEF && sinteg != START_INTEG, "the start state runs from its first decision");
+    preset = 6'd20; load = 1; cyc(2); load = 0;
+    check(scode == 20 && sinteg == 21'(20 << 15) && dut_start.acc == 0 && dut_start.dither_prev == 0,
+          "a load after a decision takes the preset with no fraction");
 
     $display("RESULT failures=%0d checks=%0d", failures, checks);
     $finish;
