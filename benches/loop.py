@@ -23,8 +23,11 @@ MODEL_STEP = 1e-12
 MAX_STEP = 3e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
-# transistor cycles of the two-run form, started in lock
+# transistor cycles of the two-run form, started in lock, and the cycles run ahead of them. The loop's
+# detector turns 1.5 to 3 ps later than the offset of the detector's cell bench (2.28 against 0.82 ps at
+# ss), so the run starts that far from its threshold, and at tt it had not crossed it after 31 cycles.
 LOCKED_CYCLES = 10
+LOCK_LEAD = 10
 # then a phase step, followed through the transistor loop's overshoot, which at ss and ff lasts until about
 # 19 cycles after the step; a 14-cycle window ended before or inside it (16.67% and 14.63% there, against
 # 26.80% and 22.63% over 20 cycles)
@@ -228,20 +231,34 @@ def align_trace(trace, held, first, count):
     return trace[matches[0]]
 
 
-def settled_code(held, errors, k_dco, n_div):
-    """The fine code, with its fraction, at which the oscillator runs at N times the reference: the
-    mean code held over the comparisons, less the mean frequency error they show."""
+def settled_code(held, errors, skip=()):
+    """The fine code, with its fraction, at which the oscillator runs at N times the reference, and
+    the phase that one fine unit moves the divider edge in a cycle (s). Each cycle's change of the
+    phase error is fitted as linear in the code held through it (HELD[k] from comparison k to
+    k + 1), leaving out the cycles SKIP, such as a phase step. The sigma-delta spreads the codes
+    over two or three units, which is what places the fit."""
     held = np.asarray(held, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if held.size != errors.size - 1 or held.size < 2:
+    if held.size != errors.size - 1 or not np.all(np.isfinite(held)) or not np.all(np.isfinite(errors)):
         raise lock.LockError("settled code: the codes must fill the periods between the comparisons")
-    return float(held.mean() - lock.frequency_error(errors, T_REF, n_div / T_REF) / k_dco)
+    keep = np.ones(held.size, dtype=bool)
+    keep[list(skip)] = False
+    if np.count_nonzero(keep) < 4 or np.ptp(held[keep]) == 0:
+        raise lock.LockError("settled code: too few cycles, or a single code held throughout")
+    basis = np.column_stack([np.ones(np.count_nonzero(keep)), held[keep]])
+    (level, slope), _, _, _ = np.linalg.lstsq(basis, np.diff(errors)[keep], rcond=None)
+    if not slope < 0:
+        raise lock.LockError("settled code: a higher code does not bring the divider edge earlier")
+    return float(-level / slope), float(-slope)
 
 
-def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, osc_edges, started_in_lock=False):
-    """Threshold, latency and limit-cycle bound measured in a run, and its lock judgement: the
-    whole verdict, or for a run started in lock the count, bound and sign of the correction."""
+def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, osc_edges, started_in_lock=False,
+          judged=None):
+    """Threshold, latency and limit-cycle bound measured over a run, and the lock judgement of its
+    first JUDGED comparisons: the whole verdict, or for a run started in lock the count, bound and
+    sign of the correction."""
     t = data["time"]
+    judged = len(errors) if judged is None else judged
     held, delays = lock.code_steps(t, data["v(code)"], ref_edges, T_REF)
     threshold = lock.detector_threshold(t, data["v(early)"], level, ref_edges, errors, T_REF)
     control = lock.latency(t, data["v(early)"], level, ref_edges, errors, delays, T_REF, threshold)
@@ -250,10 +267,11 @@ def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, osc_edges
     kp, ki = gains.gear(gains.start_gear)
     bound = lock.limit_cycle_bound(kp, ki, k_dco, latency, T_REF, n_div / T_REF)
     if started_in_lock:
-        calls = lock.decisions(t, data["v(early)"], level, ref_edges, T_REF)
-        result = lock.held_in_lock(errors, counts, n_div, bound, threshold, T_REF, calls, held)
+        calls = lock.decisions(t, data["v(early)"], level, ref_edges[:judged], T_REF)
+        result = lock.held_in_lock(errors[:judged], counts[:judged - 1], n_div, bound, threshold, T_REF, calls,
+                                   held[:judged])
     else:
-        result = lock.verdict(errors, counts, n_div, bound, threshold, T_REF)
+        result = lock.verdict(errors[:judged], counts[:judged - 1], n_div, bound, threshold, T_REF)
     measured = {"held": held, "threshold": threshold, "latency": latency, "control_latency": control,
                 "bound": bound, "kp": kp, "ki": ki}
     return result, measured
@@ -287,7 +305,9 @@ def output_frequency(div_edges, osc_edges, window=10):
     return float(counts.sum() / (span[-1] - span[0]))
 
 
-def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
+def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False, judged=None):
+    """Figures of a run of CYCLES comparisons. Threshold and latency come from all of them, and the
+    lock judgement and power from the first JUDGED (all unless given)."""
     vdd = run.corner["vdd"]
     n_div = run.n_div
     data = spice.load_wrdata(folder / run.record)
@@ -295,9 +315,10 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     ref_edges, first, div_edges, errors = comparisons(data, run, cycles)
     osc_edges = lock.rising_edges(t, data[f"v({loopdeck.osc_probe(run)})"], vdd / 2)
     counts = lock.oscillator_counts(div_edges, osc_edges)
+    judged = cycles if judged is None else judged
 
     result, measured = judge(data, ref_edges[first:], errors, counts, run.gains, k_dco, n_div, vdd / 2,
-                             osc_edges, started_in_lock)
+                             osc_edges, started_in_lock, judged)
 
     details = {
         "initial_error_ps": errors[0] * 1e12,
@@ -314,7 +335,8 @@ def analyse(folder, run, cycles, k_dco, transistor, started_in_lock=False):
     }
     power = None
     if set(loopdeck.BLOCKS) <= transistor:
-        window = (t >= ref_edges[-11]) & (t <= ref_edges[-1])
+        last = first + judged - 1
+        window = (t >= ref_edges[last - 10]) & (t <= ref_edges[last])
         if np.count_nonzero(window) < 10:
             raise lock.LockError("too few points to average the supply power")
         power = -np.trapezoid(data["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
@@ -365,7 +387,7 @@ def whole_loop(args, corner, folder, transistor, began):
     details.update(timing)
     held = np.array(details["fine_code"])
     errors = np.array(details["errors_ps"]) * 1e-12
-    settled = settled_code(held[-11:-1], errors[-11:], k_dco, run.n_div)
+    settled, _ = settled_code(held[:-1], errors)
     details.update({
         "form": "whole", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
@@ -495,8 +517,9 @@ def state_parameters(row):
 
 def model_step(corner, fit, run, state, start, step, cycles, settled, folder):
     """The fitted model started from the transistor loop's filter STATE (a trace row) and phase error
-    START (s, about the threshold) one comparison before the step, run at the frequency the
-    transistor loop settled at: its phase errors (s) about its own threshold."""
+    START (s, about the threshold) one comparison before the step, its oscillator at N times the
+    reference at the code SETTLED where the transistor loop's is: its phase errors (s) counted
+    from START."""
     target = run.n_div / T_REF
     scaled = fit.scaled(fit.frequency(run.coarse, settled) / target)
     code = int(state[3])
@@ -505,11 +528,9 @@ def model_step(corner, fit, run, state, start, step, cycles, settled, folder):
     cosim = loopdeck.build_library(folder, parameters)
     setup = modeldeck.setup_for(corner, scaled, run.coarse, code, run.gains, bias_cycles=run.bias_cycles,
                                 step=(1, step), cosim=cosim)
-    errors, data, model = modeldeck.step_response(setup, start + scaled.offset, cycles, folder)
-    ref_edges, _ = modeldeck.phase_errors(data, model, model.anchor_edge)
-    threshold = lock.detector_threshold(data["time"], data["v(early)"], corner["vdd"] / 2, ref_edges[:cycles], errors,
-                                        T_REF)
-    return errors - threshold
+    errors, _, _ = modeldeck.step_response(setup, start + scaled.offset, cycles, folder)
+    # counted from its start, which is the transistor loop's error about its own threshold
+    return errors - errors[0] + start
 
 
 def two_run(args, corner, folder, began):
@@ -540,7 +561,7 @@ def two_run(args, corner, folder, began):
     # fraction, and its first comparison on the detector offset that the fit measured, which is
     # where the settled loop sits. One comparison more than the cycles judged, so that the last ten
     # divider periods are counted.
-    judged = args.locked_cycles + 1
+    judged = LOCK_LEAD + args.locked_cycles + 1
     step = args.error_ps * 1e-12
     transistor = frozenset(loopdeck.BLOCKS)
     setup = loopdeck.LoopSetup(corner=corner, coarse=coarse, fine=fine, transistor=transistor,
@@ -550,7 +571,7 @@ def two_run(args, corner, folder, began):
     cycles = judged + args.step_cycles
     run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, cycles, "locked", began)
     timing.update(timing_runs)
-    in_lock, power, details = analyse(folder, run, judged, k_dco, transistor, started_in_lock=True)
+    in_lock, power, details = analyse(folder, run, cycles, k_dco, transistor, started_in_lock=True, judged=judged)
 
     mark = time.time()
     data = spice.load_wrdata(folder / run.record)
@@ -559,7 +580,7 @@ def two_run(args, corner, folder, began):
     held[first - 1:], _ = lock.code_steps(data["time"], data["v(code)"], ref_edges[first - 1:], T_REF)
     states = align_trace(found["trace"], held, first, cycles)
     transistor_errors = step_errors(folder, run, cycles)
-    settled = settled_code(held[first:first + judged - 1], transistor_errors[:judged], k_dco, run.n_div)
+    settled, unit = settled_code(held[first:first + cycles - 1], transistor_errors, skip=[judged - 1])
     model_errors = model_step(corner, fit, run, states[judged - 1], transistor_errors[judged - 1], step,
                               args.step_cycles + 1, settled, folder)
     agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[1:], initial=step)
@@ -572,6 +593,7 @@ def two_run(args, corner, folder, began):
     details.update({
         "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
+        "unit_step_ps": unit * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
         "locked": locked, "settle_cycles": settling["settle_cycles"],
         "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",

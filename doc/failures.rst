@@ -365,3 +365,20 @@ breakpoint, after which ngspice restarts at a tenth of the gap, so the steps ove
 0.8 ps and took half of every calibration's points. Corners 5 ps apart give steps of about 2 ps there. Seed 1 at
 40% gave the same codes and pulse width both ways (0.464% at tt, 0.397% at ff) with 25% fewer points. A 5 ps
 largest step everywhere moved the ff result (0.397% to 0.171%), and no pacer at all moved a code at ff and ss.
+
+Divider release out of the logic's reach
+----------------------------------------
+With the reference left regular, the first comparison is placed by releasing the divider from the bench. The
+counter's first rising edge comes about 1.2 ns after its release, so the release had to move 1.23 ns ahead of the
+logic's release edge (loop bench, two-run form, tt), past the quarter period first allowed. The bench release may
+now lie within half a period of the logic's edge. The logic drops the decision taken on its release edge, so an
+earlier release changes nothing it uses.
+
+Ring phase following the reference shift
+----------------------------------------
+The second pass shifted the reference by -17.9 ps and the ring's edges before the release moved by -12 ps, so the
+two passes parted (loop bench, two-run form, tt). A 150 ps shift moved them by 88 ps. The logic's registers take
+their reset values only on the logic's first clock edge, and until then every code line sat at 0, so the ring ran
+in band 0 for a time set by the reference. The bench now gives the logic one clock edge at 0.1 ns, inside the
+reset, and releases rst_n at a fixed 0.25 ns. Runs of 3 ns with the reference shifted by -17.9 and +150 ps then
+keep the ring's edges within 0.02 and 0.03 ps of the unshifted run (loop deck, tt).

@@ -383,16 +383,24 @@ def test_the_needed_code_reaches_the_target():
         loop.needed_code(modeldeck.Fit(q0=1e-15), 40, 6.5e9)
 
 
-def test_the_settled_code_takes_out_the_frequency_error():
-    k_dco, n_div = 4e6, 26
-    unit = loop.lock.unit_step(k_dco, 4e-9, n_div / 4e-9)
-    held = np.array([30, 31, 30, 31, 30, 31, 30, 31, 30, 31], dtype=float)
-    # a loop a quarter unit fast brings the divider edge earlier every cycle
-    errors = -0.25 * unit * np.arange(11)
-    assert loop.settled_code(held, errors, k_dco, n_div) == pytest.approx(30.25, abs=1e-6)
-    assert loop.settled_code(held, -errors, k_dco, n_div) == pytest.approx(30.75, abs=1e-6)
+def test_the_settled_code_is_fitted_from_the_codes_and_the_phase():
+    unit = 3.6e-12
+    rng = np.random.default_rng(3)
+    held = 30 + rng.integers(-1, 2, 30).astype(float)
+    # each cycle the divider edge moves by a unit a code above 30.2, earlier for a faster ring
+    steps = -unit * (held - 30.2) + rng.normal(0, 0.1e-12, 30)
+    steps[12] -= 20e-12
+    errors = np.concatenate([[1e-12], 1e-12 + np.cumsum(steps)])
+    code, found = loop.settled_code(held, errors, skip=[12])
+    assert code == pytest.approx(30.2, abs=0.02) and found == pytest.approx(unit, rel=0.03)
+    # the step left in pulls the fit away, and a code read the wrong way round is refused
+    assert abs(loop.settled_code(held, errors)[0] - 30.2) > 0.1
     with pytest.raises(loop.lock.LockError):
-        loop.settled_code(held, errors[:-1], k_dco, n_div)
+        loop.settled_code(60 - held, errors, skip=[12])
+    with pytest.raises(loop.lock.LockError):
+        loop.settled_code(held[:-1], errors)
+    with pytest.raises(loop.lock.LockError):
+        loop.settled_code(np.full(30, 30.0), errors)
 
 
 TRACE_LOG = """ngspice banner
