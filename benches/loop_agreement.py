@@ -71,7 +71,8 @@ def plot_step(path, corner, n_div):
     if summary.get("form") != "two-run" or summary["corner"] != corner["name"] or summary["n_div"] != n_div:
         raise spice.SimulationError(f"{path} is not a two-run loop bench at {corner['name']}, N = {n_div}")
     step = summary["step"]
-    transistor = np.array(step["transistor_ps"]) * 1e-12
+    # from the comparison before the step, where the model starts
+    transistor = np.array(step["transistor_ps"][step["after"] - 1:]) * 1e-12
     model = np.array(step["model_ps"]) * 1e-12
     plot(ROOT / "doc" / "plots" / f"loop_step_{corner['name']}.png", transistor, model,
          f"{step['step_ps']:g} ps step from lock at {corner['name']}, N = {n_div}: {step['agreement_pct']:.1f}% apart")

@@ -471,3 +471,35 @@ def test_the_band_code_comes_from_the_band_ends():
     swapped = [(c, 63 - f, s, v) for c, f, s, v in points]
     with pytest.raises(spice.SimulationError):
         loop.band_code(swapped, 44, target)
+
+
+def test_a_model_loop_started_from_a_traced_state_repeats_its_codes(tmp_path):
+    """The model loop traced from its presets, then started again from its filter state and phase
+    error at one comparison: the codes and errors that follow must repeat."""
+    if not loopdeck.DCO_OSDI.exists():
+        pytest.fail("the oscillator model is not built: run make build")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    fit = modeldeck.Fit(p0=341e-12, p1=-4.48e-12, p2=6.4e-15, q0=-0.1035e-12, q1=5e-17, offset=0.5e-12,
+                        divider_delay=50e-12)
+    coarse, fine = 44, 27
+    gains = loopdeck.Gains.for_fine_step(fit.fine_step(coarse, fine)).held()
+    traced = loopdeck.build_library(tmp_path, {"TRACE": 1})
+    first_run = modeldeck.setup_for(CORNER, fit, coarse, fine, gains, cosim=traced, bias_cycles=2)
+    errors, data, run = modeldeck.step_response(first_run, -12e-12, 24, tmp_path)
+    refs = modeldeck.edges(data, run, "refo")
+    first = run.anchor_edge
+    held = np.full(len(refs), np.nan)
+    window = refs[first - 1:first + 24]
+    held[first - 1:first + 24], _ = loop.lock.code_steps(data["time"], data["v(code)"], window, 4e-9)
+    states = loop.align_trace(loop.read_trace((tmp_path / "step.log").read_text()), held, first, 24)
+
+    start = 9
+    state = loop.state_parameters(states[start])
+    parameters = {"START_STATE": 1, **{f"START_{name.upper()}": value for name, value in state.items()}}
+    resumed = replace(first_run, fine=int(states[start][3]), cosim=loopdeck.build_library(tmp_path, parameters))
+    again, data, run = modeldeck.step_response(resumed, errors[start], 12, tmp_path)
+    refs = modeldeck.edges(data, run, "refo")
+    window = refs[run.anchor_edge:run.anchor_edge + 11]
+    codes, _ = loop.lock.code_steps(data["time"], data["v(code)"], window, 4e-9)
+    assert codes.tolist() == held[first + start:first + start + 11].tolist()
+    assert np.max(np.abs(again - errors[start:start + 12])) < 0.5e-12
