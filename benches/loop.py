@@ -20,7 +20,8 @@ from iwadcc.measure import MeasureError, even_frequency
 T_REF = 4e-9
 # the models' bridges resolve edges to one time step, the transistors need 50 steps a cycle
 MODEL_STEP = 1e-12
-MAX_STEP = 3e-12
+MAX_STEP = 2.9e-12
+RETRY_STEP = 2.7e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
 # transistor cycles of the two-run form, started in lock, and the cycles run ahead of them. The loop's
@@ -422,18 +423,19 @@ def needed_code(fit, coarse, target):
 
 
 def placed_run(folder, setup, target, k_dco, error, cycles, record, began):
-    """placed_passes with the KLU solver, and again whole with the sparse solver when ngspice stops
-    with a time step too small. KLU stopped one whole-loop run at ff at 49.78 ns, where the
-    sparse solver, or KLU at a 2.9 ps maximum step, ran through."""
+    """placed_passes, and again whole at a smaller largest step when ngspice stops with a time step
+    too small. KLU at a 3 ps largest step stopped the whole loop at ff at 49.78 ns and the two-run
+    form at ff at 136.55 ns, both about 16 ps after a reference rise, and the sparse solver now
+    stops at the first reference edge."""
     try:
         return placed_passes(folder, setup, target, k_dco, error, cycles, record, began)
     except spice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower() or setup.solver != "klu":
+        if "timestep too small" not in str(failure).lower() or setup.max_step <= RETRY_STEP:
             raise
-        stage(began, f"{failure}; both passes again with the sparse solver")
-        setup.solver = "sparse"
+        stage(began, f"{failure}; both passes again at a {RETRY_STEP * 1e12:g} ps largest step")
+        setup.max_step = RETRY_STEP
         run, found, timing = placed_passes(folder, setup, target, k_dco, error, cycles, record, began)
-        timing["solver"] = "sparse after a KLU stop"
+        timing["retried_step_ps"] = RETRY_STEP * 1e12
         return run, found, timing
 
 
