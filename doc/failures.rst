@@ -382,3 +382,31 @@ their reset values only on the logic's first clock edge, and until then every co
 in band 0 for a time set by the reference. The bench now gives the logic one clock edge at 0.1 ns, inside the
 reset, and releases rst_n at a fixed 0.25 ns. Runs of 3 ns with the reference shifted by -17.9 and +150 ps then
 keep the ring's edges within 0.02 and 0.03 ps of the unshifted run (loop deck, tt).
+
+Model against transistors from the transistor loop's state
+----------------------------------------------------------
+The transistor loop of the two-run form now starts in lock in frequency as well as phase, with its integrator
+preset to the needed fine code and its fraction, and the fitted model starts from the transistor loop's own
+filter state (code, integrator, accumulator, LFSR and last dither, printed by the co-simulated logic at every
+clock edge) and phase error at the comparison before the -20 ps step. In the first run the two loops made the
+same fine codes for 18 cycles after the step and still differed by 29.55% of the step (loop bench, two-run form,
+ss). With the same codes the model's divider edge moved about 0.3 ps a cycle later than the transistors',
+because the model's frequency had been set at the code that the transistor loop held on average over its ten
+dithered cycles in lock, less the frequency error they showed, and that estimate missed by 0.07 units. At tt and
+ff those ten cycles held no crossing of the detector's threshold, so the bench could not measure it and
+stopped. The loop's detector turns 1.3 to 1.7 ps later than the offset of the detector's cell bench (1.61
+against -0.04 ps at tt, 2.09 against 0.82 ps at ss), and the run starts at that offset.
+
+The code at which the transistor ring runs at N times the reference is now fitted over every cycle of the run
+except the step, from each cycle's change of phase error against the code held through it (30.20 at ss, with
+0.14 ps rms left and 3.60 ps a unit against the fit's 3.70). The same ss run then gives 1.83%. Ten cycles now
+run ahead of the ten judged in lock, so that the loop reaches its own threshold first. Run again that way, the
+model differs by 7.99% at tt and 1.81% at ss (loop bench, two-run form, 22.6 and 22.4 minutes), and the ff run
+stopped with a time step too small (next entry).
+
+Loop stopped by a time step too small at ff, again
+--------------------------------------------------
+With KLU and a 3 ps largest step the two-run form's transistor run at ff stopped at 136.55 ns, about 16 ps after
+a reference rise, and the sparse solver that the bench then fell back to stopped at 0.53 ns, just after the
+first reference edge (loop bench, two-run form, ff). The bench now runs at a 2.9 ps largest step, which had run
+through where the earlier ff stop was, and runs both passes again at 2.7 ps after such a stop.
