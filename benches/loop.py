@@ -10,6 +10,7 @@ import subprocess
 import sys
 import time
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -20,7 +21,7 @@ from iwadcc.measure import MeasureError, even_frequency
 T_REF = 4e-9
 # the models' bridges resolve edges to one time step, the transistors need 50 steps a cycle
 MODEL_STEP = 1e-12
-MAX_STEP = 2.9e-12
+MAX_STEP = blockfit.LARGEST_STEP
 RETRY_STEP = 2.7e-12
 LOOP_BLOCKS = {"refbuf", "bbpd", "divider", "dco"}
 
@@ -523,18 +524,42 @@ def model_step(corner, fit, run, state, start, step, cycles, settled, folder):
     """The fitted model started from the transistor loop's filter STATE (a trace row) and phase error
     START (s, about the threshold) one comparison before the step, its oscillator at N times the
     reference at the code SETTLED where the transistor loop's is: its phase errors (s) counted
-    from START."""
+    from START.
+
+    The first comparison must also get the transistor detector's call, which the trace holds. Near
+    the threshold the two detectors' thresholds, each known to a fraction of a picosecond, can call it
+    differently, so the model's start moves across its threshold in steps of CALL_STEP until it does."""
     target = run.n_div / T_REF
     scaled = fit.scaled(fit.frequency(run.coarse, settled) / target)
-    code = int(state[3])
-    parameters = {"START_STATE": 1, **{f"START_{name.upper()}": value
-                                       for name, value in state_parameters(state).items()}}
+    parameters = {"START_STATE": 1, "TRACE": 1, **{f"START_{name.upper()}": value
+                                                   for name, value in state_parameters(state).items()}}
     cosim = loopdeck.build_library(folder, parameters)
-    setup = modeldeck.setup_for(corner, scaled, run.coarse, code, run.gains, bias_cycles=run.bias_cycles,
+    setup = modeldeck.setup_for(corner, scaled, run.coarse, int(state[3]), run.gains, bias_cycles=run.bias_cycles,
                                 step=(1, step), cosim=cosim)
-    errors, _, _ = modeldeck.step_response(setup, start + scaled.offset, cycles, folder)
-    # counted from its start, which is the transistor loop's error about its own threshold
-    return errors - errors[0] + start
+    wanted = int(state[6])
+    placed = start
+    for _ in range(CALL_TRIES):
+        errors, data, model = modeldeck.step_response(setup, placed + scaled.offset, cycles, folder)
+        if model_call(folder, data, model) == wanted:
+            # counted from its start, which is the transistor loop's error about its own threshold
+            return errors - errors[0] + start, placed - start
+        placed += -CALL_STEP if wanted else CALL_STEP
+    raise lock.LockError(f"the model's detector did not make the transistor's call within "
+                         f"{CALL_TRIES * CALL_STEP * 1e12:.1f} ps of the start")
+
+
+CALL_STEP = 0.25e-12
+CALL_TRIES = 8
+
+
+def model_call(folder, data, model):
+    """The call (1 early) that the model's logic took from its first comparison, from its trace."""
+    refs = modeldeck.edges(data, model, "refo")
+    first = model.anchor_edge
+    held = np.full(len(refs), np.nan)
+    held[first - 1:first + 3], _ = lock.code_steps(data["time"], data["v(code)"], refs[first - 1:first + 3], T_REF)
+    rows = align_trace(read_trace((Path(folder) / "step.log").read_text()), held, first, 3)
+    return int(rows[0][6])
 
 
 def two_run(args, corner, folder, began):
@@ -585,8 +610,8 @@ def two_run(args, corner, folder, began):
     states = align_trace(found["trace"], held, first, cycles)
     transistor_errors = step_errors(folder, run, cycles)
     settled, unit = settled_code(held[first:first + cycles - 1], transistor_errors, skip=[judged - 1])
-    model_errors = model_step(corner, fit, run, states[judged - 1], transistor_errors[judged - 1], step,
-                              args.step_cycles + 1, settled, folder)
+    model_errors, moved = model_step(corner, fit, run, states[judged - 1], transistor_errors[judged - 1], step,
+                                     args.step_cycles + 1, settled, folder)
     agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[1:], initial=step)
     timing["agreement_s"] = time.time() - mark
     stage(began, f"model from the transistor loop's state: {agreement:.1f}% of the step apart")
@@ -597,7 +622,7 @@ def two_run(args, corner, folder, began):
     details.update({
         "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
-        "unit_step_ps": unit * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
+        "unit_step_ps": unit * 1e12, "model_start_moved_ps": moved * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
         "locked": locked, "settle_cycles": settling["settle_cycles"],
         "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",

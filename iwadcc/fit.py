@@ -89,11 +89,16 @@ def code_lines(coarse, fine):
             + [f"alter vunit{j} dc={int(j < fine)}" for j in range(FINE_UNITS)])
 
 
+# The ring's frequency moves with the largest step (3.1 MHz at tt and 2.0 MHz at ff between 3.5 and
+# 2.9 ps), so the points are read at the loop bench's step, where the presets are used.
+LARGEST_STEP = 2.9e-12
+
+
 def window(period):
     """Stop time, largest step and read start for a point of about PERIOD: the ring settles about
     three periods after the kick, and the read then holds at least two whole periods."""
     start = 40e-12 + 3.0 * period
-    return start + 3.2 * period, min(period / 28, 3.5e-12), start
+    return start + 3.2 * period, min(period / 28, LARGEST_STEP), start
 
 
 def position(coarse, fine):
