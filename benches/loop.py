@@ -520,46 +520,55 @@ def state_parameters(row):
     return {"integ": integ, "acc": acc, "dither": dither, "lfsr": lfsr}
 
 
-def model_step(corner, fit, run, state, start, step, cycles, settled, folder):
-    """The fitted model started from the transistor loop's filter STATE (a trace row) and phase error
-    START (s, about the threshold) one comparison before the step, its oscillator at N times the
-    reference at the code SETTLED where the transistor loop's is: its phase errors (s) counted
-    from START.
+def model_step(corner, fit, run, states, start, thresholds, step, cycles, settled, folder):
+    """The fitted model started from the transistor loop's filter state and phase error START (s,
+    about the threshold) one comparison before the step, its oscillator at N times the reference at
+    the code SETTLED where the transistor loop's is: its phase errors (s) counted from START, and how
+    far its start was moved.
 
-    The first comparison must also get the transistor detector's call, which the trace holds. Near
-    the threshold the two detectors' thresholds, each known to a fraction of a picosecond, can call it
-    differently, so the model's start moves across its threshold in steps of CALL_STEP until it does."""
+    STATES are the transistor loop's trace rows from that comparison on, which hold the calls its
+    detector made. Each loop's threshold is known only between the errors it called either way, so
+    a comparison that comes within CALL_BAND of it can be called either way by the other loop. The
+    model's start moves across its threshold in steps of CALL_STEP until it makes the transistor's
+    call at the first comparison and at every comparison the transistor loop made inside that band
+    (THRESHOLDS, its errors about the threshold)."""
     target = run.n_div / T_REF
     scaled = fit.scaled(fit.frequency(run.coarse, settled) / target)
+    state = states[0]
     parameters = {"START_STATE": 1, "TRACE": 1, **{f"START_{name.upper()}": value
                                                    for name, value in state_parameters(state).items()}}
     cosim = loopdeck.build_library(folder, parameters)
     setup = modeldeck.setup_for(corner, scaled, run.coarse, int(state[3]), run.gains, bias_cycles=run.bias_cycles,
                                 step=(1, step), cosim=cosim)
-    wanted = int(state[6])
+    wanted = np.asarray(states[:cycles, 6], dtype=int)
+    watched = [0] + [k for k in range(1, cycles) if abs(thresholds[k]) < CALL_BAND]
     placed = start
     for _ in range(CALL_TRIES):
         errors, data, model = modeldeck.step_response(setup, placed + scaled.offset, cycles, folder)
-        if model_call(folder, data, model) == wanted:
+        calls = model_calls(folder, data, model, cycles)
+        missed = [k for k in watched if calls[k] != wanted[k]]
+        if not missed:
             # counted from its start, which is the transistor loop's error about its own threshold
             return errors - errors[0] + start, placed - start
-        placed += -CALL_STEP if wanted else CALL_STEP
-    raise lock.LockError(f"the model's detector did not make the transistor's call within "
+        placed += -CALL_STEP if wanted[missed[0]] else CALL_STEP
+    raise lock.LockError(f"the model's detector did not make the transistor's calls within "
                          f"{CALL_TRIES * CALL_STEP * 1e12:.1f} ps of the start")
 
 
+CALL_BAND = 0.5e-12
 CALL_STEP = 0.25e-12
 CALL_TRIES = 8
 
 
-def model_call(folder, data, model):
-    """The call (1 early) that the model's logic took from its first comparison, from its trace."""
+def model_calls(folder, data, model, count):
+    """The calls (1 early) that the model's logic took from its first COUNT comparisons, from its trace."""
     refs = modeldeck.edges(data, model, "refo")
     first = model.anchor_edge
     held = np.full(len(refs), np.nan)
-    held[first - 1:first + 3], _ = lock.code_steps(data["time"], data["v(code)"], refs[first - 1:first + 3], T_REF)
-    rows = align_trace(read_trace((Path(folder) / "step.log").read_text()), held, first, 3)
-    return int(rows[0][6])
+    window = refs[first - 1:first + count]
+    held[first - 1:first + count], _ = lock.code_steps(data["time"], data["v(code)"], window, T_REF)
+    rows = align_trace(read_trace((Path(folder) / "step.log").read_text()), held, first, count)
+    return rows[:, 6].astype(int)
 
 
 def two_run(args, corner, folder, began):
@@ -610,8 +619,8 @@ def two_run(args, corner, folder, began):
     states = align_trace(found["trace"], held, first, cycles)
     transistor_errors = step_errors(folder, run, cycles)
     settled, unit = settled_code(held[first:first + cycles - 1], transistor_errors, skip=[judged - 1])
-    model_errors, moved = model_step(corner, fit, run, states[judged - 1], transistor_errors[judged - 1], step,
-                                     args.step_cycles + 1, settled, folder)
+    model_errors, moved = model_step(corner, fit, run, states[judged - 1:], transistor_errors[judged - 1],
+                                     transistor_errors[judged - 1:], step, args.step_cycles + 1, settled, folder)
     agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[1:], initial=step)
     timing["agreement_s"] = time.time() - mark
     stage(began, f"model from the transistor loop's state: {agreement:.1f}% of the step apart")

@@ -410,3 +410,21 @@ With KLU and a 3 ps largest step the two-run form's transistor run at ff stopped
 a reference rise, and the sparse solver that the bench then fell back to stopped at 0.53 ns, just after the
 first reference edge (loop bench, two-run form, ff). The bench now runs at a 2.9 ps largest step, which had run
 through where the earlier ff stop was, and runs both passes again at 2.7 ps after such a stop.
+
+Presets off by the fit's time step
+----------------------------------
+At a 2.9 ps largest step the two-run form's transistor loop settled 0.68 units (tt), 0.41 (ss) and 1.15 units
+(ff) below the fine code that the fit gave, and at tt the loop took more than 20 cycles to pull the difference in,
+so its ten judged cycles held no crossing and the bench stopped (loop bench, two-run form). The fit read the ring
+at a 3.5 ps largest step, and the ring's frequency moves with the step: the same point read 3.1 MHz higher at
+2.9 ps at tt (band 44, fine 27) and 2.0 MHz higher at ff (band 20, fine 46), which leaves the fit 0.09 and
+0.24 units from the loop's own first pass. The fit now reads the ring at the loop bench's largest step.
+
+Model's first call against the transistor detector's
+----------------------------------------------------
+In the same runs the model differed by 23.33% at ss and 10.97% at ff (loop bench, two-run form). At ss the
+comparison before the step lay 0.1 ps from the transistor detector's threshold, which the run knows only to a
+fraction of a picosecond, and the model called it the other way, so its codes parted from the transistors' by
+twice kp from the first cycle. The model now takes the transistor detector's call from the trace, its start moved
+across its own threshold in 0.25 ps steps until it makes it. Applied to the same ss run, the start moved by
+0.25 ps and the figure is 15.22%, the rest coming from a later comparison 0.3 ps from the threshold.
