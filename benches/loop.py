@@ -1,7 +1,8 @@
 """Closed loop on transistors: lock from preset codes and a reference phase error."""
 
-# whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core; two-run form with 20 cycles
-# after the step from lock: 27 to 38 minutes a corner (signoff sim, tt, ss, ff, machine shared)
+# whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core, not run since the bench release;
+# two-run form with 10 lead, 10 judged and 20 step cycles: 18.6 to 19.3 minutes a corner (signoff sim, tt, ss
+# and ff side by side)
 
 import argparse
 import json

@@ -428,3 +428,13 @@ fraction of a picosecond, and the model called it the other way, so its codes pa
 twice kp from the first cycle. The model now takes the transistor detector's call from the trace, its start moved
 across its own threshold in 0.25 ps steps until it makes it. Applied to the same ss run, the start moved by
 0.25 ps and the figure is 15.22%, the rest coming from a later comparison 0.3 ps from the threshold.
+
+Model's later calls near the threshold
+--------------------------------------
+Under ``signoff sim`` with the fit at the loop's time step and the model taking the first call, the presets
+landed within 0.08 units of the settled code at tt, ss and ff and the model differed by 6.25% (tt), 3.13% (ss)
+and 22.24% (ff) (loop bench, two-run form, 18.6 to 19.3 minutes a corner). At ff the two loops followed each
+other within 0.2 ps until the recovery crossed the threshold, where the transistor loop's error lay 0.12 ps from
+its threshold and the two detectors called that comparison differently. The model's start now also moves until
+it makes the transistor detector's call at every comparison that the transistor loop made within 0.5 ps of its
+threshold. Applied to the same ff run the start moved by 0.25 ps and the figure is 4.88%.

@@ -464,8 +464,9 @@ def logic_lines(setup):
         *_wrap("aout [", [f"{n}_q" for n in LOGIC_OUT]), "+ ] [", *_wrap("+", outputs), "+ ] dac_logic",
     ]
     # The logic drives bias_en low only while it is held in reset. The run stands for a chip whose
-    # bias has long settled, so the line is held high, since two reset cycles would pull vbp up by
-    # about 230 mV and the bypass would need about 100 ns to bring it back.
+    # bias has long settled, so the line is held high: with the logic's own bias_en and a 4-cycle
+    # bypass vbp ends 0.73 mV higher at the release (95.22 against 94.49 mV, loop deck at ss), where
+    # the product's 25-cycle bypass would take it back.
     if setup.bias_held:
         lines.append(f"vs_bias_en bias_en 0 {setup.corner['vdd']:g}")
     # The bench releases the divider at a time placed from the first pass, close to the logic's own
