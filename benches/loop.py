@@ -1,7 +1,7 @@
 """Closed loop on transistors: lock from preset codes and a reference phase error."""
 
 # whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core, not run since the bench release;
-# two-run form with 10 lead, 10 judged and 20 step cycles: 18.6 to 19.3 minutes a corner (signoff sim, tt, ss
+# two-run form with 10 lead, 10 judged and 20 step cycles: 19.0 to 20.2 minutes a corner (signoff sim, tt, ss
 # and ff side by side)
 
 import argparse

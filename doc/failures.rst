@@ -438,3 +438,7 @@ other within 0.2 ps until the recovery crossed the threshold, where the transist
 its threshold and the two detectors called that comparison differently. The model's start now also moves until
 it makes the transistor detector's call at every comparison that the transistor loop made within 0.5 ps of its
 threshold. Applied to the same ff run the start moved by 0.25 ps and the figure is 4.88%.
+
+Run again under ``signoff sim`` with both calls matched, the model differs by 6.25% (tt), 3.13% (ss) and 4.89%
+(ff) of the step, the transistor loop locks at every corner and the presets land within 0.08 units of the
+settled code (loop bench, two-run form, 19.0 to 20.2 minutes a corner, three corners side by side).
