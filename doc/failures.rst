@@ -400,3 +400,80 @@ and ties kept the trial. The last count now walks when the fine start falls with
 margin the sequencer keeps, and ties are kept and dropped in turn. Every run then ends on a band that reaches
 the target, and one of 24 steps a band afterwards (4 of 24 on the ff ladder, where one count of the last window
 is 20 fine units).
+
+Divider release out of the logic's reach
+----------------------------------------
+With the reference left regular, the first comparison is placed by releasing the divider from the bench. The
+counter's first rising edge comes about 1.2 ns after its release, so the release had to move 1.23 ns ahead of the
+logic's release edge (loop bench, two-run form, tt), past the quarter period first allowed. The bench release may
+now lie within half a period of the logic's edge. The logic drops the decision taken on its release edge, so an
+earlier release changes nothing it uses.
+
+Ring phase following the reference shift
+----------------------------------------
+The second pass shifted the reference by -17.9 ps and the ring's edges before the release moved by -12 ps, so the
+two passes parted (loop bench, two-run form, tt). A 150 ps shift moved them by 88 ps. The logic's registers take
+their reset values only on the logic's first clock edge, and until then every code line sat at 0, so the ring ran
+in band 0 for a time set by the reference. The bench now gives the logic one clock edge at 0.1 ns, inside the
+reset, and releases rst_n at a fixed 0.25 ns. Runs of 3 ns with the reference shifted by -17.9 and +150 ps then
+keep the ring's edges within 0.02 and 0.03 ps of the unshifted run (loop deck, tt).
+
+Model against transistors from the transistor loop's state
+----------------------------------------------------------
+The transistor loop of the two-run form now starts in lock in frequency as well as phase, with its integrator
+preset to the needed fine code and its fraction, and the fitted model starts from the transistor loop's own
+filter state (code, integrator, accumulator, LFSR and last dither, printed by the co-simulated logic at every
+clock edge) and phase error at the comparison before the -20 ps step. In the first run the two loops made the
+same fine codes for 18 cycles after the step and still differed by 29.55% of the step (loop bench, two-run form,
+ss). With the same codes the model's divider edge moved about 0.3 ps a cycle later than the transistors',
+because the model's frequency had been set at the code that the transistor loop held on average over its ten
+dithered cycles in lock, less the frequency error they showed, and that estimate missed by 0.07 units. At tt and
+ff those ten cycles held no crossing of the detector's threshold, so the bench could not measure it and
+stopped. The loop's detector turns 1.3 to 1.7 ps later than the offset of the detector's cell bench (1.61
+against -0.04 ps at tt, 2.09 against 0.82 ps at ss), and the run starts at that offset.
+
+The code at which the transistor ring runs at N times the reference is now fitted over every cycle of the run
+except the step, from each cycle's change of phase error against the code held through it (30.20 at ss, with
+0.14 ps rms left and 3.60 ps a unit against the fit's 3.70). The same ss run then gives 1.83%. Ten cycles now
+run ahead of the ten judged in lock, so that the loop reaches its own threshold first. Run again that way, the
+model differs by 7.99% at tt and 1.81% at ss (loop bench, two-run form, 22.6 and 22.4 minutes), and the ff run
+stopped with a time step too small (next entry).
+
+Loop stopped by a time step too small at ff, again
+--------------------------------------------------
+With KLU and a 3 ps largest step the two-run form's transistor run at ff stopped at 136.55 ns, about 16 ps after
+a reference rise, and the sparse solver that the bench then fell back to stopped at 0.53 ns, just after the
+first reference edge (loop bench, two-run form, ff). The bench now runs at a 2.9 ps largest step, which had run
+through where the earlier ff stop was, and runs both passes again at 2.7 ps after such a stop.
+
+Presets off by the fit's time step
+----------------------------------
+At a 2.9 ps largest step the two-run form's transistor loop settled 0.68 units (tt), 0.41 (ss) and 1.15 units
+(ff) below the fine code that the fit gave, and at tt the loop took more than 20 cycles to pull the difference in,
+so its ten judged cycles held no crossing and the bench stopped (loop bench, two-run form). The fit read the ring
+at a 3.5 ps largest step, and the ring's frequency moves with the step: the same point read 3.1 MHz higher at
+2.9 ps at tt (band 44, fine 27) and 2.0 MHz higher at ff (band 20, fine 46), which leaves the fit 0.09 and
+0.24 units from the loop's own first pass. The fit now reads the ring at the loop bench's largest step.
+
+Model's first call against the transistor detector's
+----------------------------------------------------
+In the same runs the model differed by 23.33% at ss and 10.97% at ff (loop bench, two-run form). At ss the
+comparison before the step lay 0.1 ps from the transistor detector's threshold, which the run knows only to a
+fraction of a picosecond, and the model called it the other way, so its codes parted from the transistors' by
+twice kp from the first cycle. The model now takes the transistor detector's call from the trace, its start moved
+across its own threshold in 0.25 ps steps until it makes it. Applied to the same ss run, the start moved by
+0.25 ps and the figure is 15.22%, the rest coming from a later comparison 0.3 ps from the threshold.
+
+Model's later calls near the threshold
+--------------------------------------
+Under ``signoff sim`` with the fit at the loop's time step and the model taking the first call, the presets
+landed within 0.08 units of the settled code at tt, ss and ff and the model differed by 6.25% (tt), 3.13% (ss)
+and 22.24% (ff) (loop bench, two-run form, 18.6 to 19.3 minutes a corner). At ff the two loops followed each
+other within 0.2 ps until the recovery crossed the threshold, where the transistor loop's error lay 0.12 ps from
+its threshold and the two detectors called that comparison differently. The model's start now also moves until
+it makes the transistor detector's call at every comparison that the transistor loop made within 0.5 ps of its
+threshold. Applied to the same ff run the start moved by 0.25 ps and the figure is 4.88%.
+
+Run again under ``signoff sim`` with both calls matched, the model differs by 6.25% (tt), 3.13% (ss) and 4.89%
+(ff) of the step, the transistor loop locks at every corner and the presets land within 0.08 units of the
+settled code (loop bench, two-run form, 19.0 to 20.2 minutes a corner, three corners side by side).

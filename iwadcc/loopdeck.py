@@ -159,11 +159,15 @@ class LoopSetup:
     open_loop: bool = False
     schedule: list = field(default_factory=list)
     bias_cycles: int = 4
-    anchor: float | None = None
-    # (comparisons after the anchor, error step in s): every later reference edge moves so that
-    # the divider-minus-reference error steps by that much; a run with no anchor has no step
+    # (comparisons after the first, error step in s): every later reference edge moves so that
+    # the divider-minus-reference error steps by that much
     step: tuple | None = None
     bias_held: bool = True
+    # the divider's release driven by the bench at this time, in place of the logic's own
+    release_time: float | None = None
+    # the filter's start state (pi_filter START_*), as register-width integers
+    start_state: dict = field(default_factory=dict)
+    trace: bool = False
 
     @property
     def n_div(self):
@@ -181,6 +185,9 @@ class LoopSetup:
             "RESET_KP_TRK": self.gains.kp_trk,
             "RESET_KI_TRK": self.gains.ki_trk,
             "RESET_BIAS_CYCLES": self.bias_cycles,
+            **({"START_STATE": 1, **{f"START_{name.upper()}": value for name, value in self.start_state.items()}}
+               if self.start_state else {}),
+            **({"TRACE": 1} if self.trace else {}),
         }
 
     def edge(self, k):
@@ -195,11 +202,15 @@ class LoopSetup:
     def release(self):
         return self.edge(self.release_edge())
 
-    def anchor_window(self):
-        """Where the first rising edge after the release may be placed: at least a quarter
-        period after the nominal fall, and within one period."""
-        start = self.release() + 0.75 * self.t_ref
-        return start, start + self.t_ref
+    def first_compared(self):
+        """Index of the first reference edge whose comparison the logic uses. The decision on the
+        release edge itself is dropped."""
+        return self.release_edge() + 1
+
+    @property
+    def anchor(self):
+        """Source time of the first compared reference edge."""
+        return self.edge(self.first_compared())
 
 
 def _check(setup):
@@ -212,28 +223,27 @@ def _check(setup):
         raise ValueError("preset codes must lie in 0..63")
     if not 0 <= setup.bias_cycles < 256:
         raise ValueError("the bias bypass must lie in 0..255 cycles")
-    if setup.t_first < 0.2e-9:
+    if setup.t_first < RESET_RELEASE + 50e-12:
         raise ValueError("the first reference edge must come after the reset pulse")
-    if setup.anchor is not None:
-        low, high = setup.anchor_window()
-        if not low <= setup.anchor < high:
-            raise ValueError(f"the moved reference edge {setup.anchor:.4g} s lies outside {low:.4g} to {high:.4g} s")
+    if setup.release_time is not None and abs(setup.release_time - setup.release()) > setup.t_ref / 2:
+        raise ValueError(f"the divider's release at {setup.release_time:.4g} s lies more than half a period "
+                         f"from the logic's release edge at {setup.release():.4g} s")
     if setup.step is not None and setup.step[0] < 1:
         raise ValueError("a phase step needs at least one comparison before it")
+    if setup.trace and setup.open_loop:
+        raise ValueError("an open-loop run has no logic to trace")
 
 
 def reference_pwl(setup):
-    """Reference edges, rising at T_FIRST + k*T_REF. With an anchor, every rising edge after the
-    divider's release moves by the same amount, the first one to ANCHOR."""
+    """Reference edges, rising at T_FIRST + k*T_REF from the start, so that the AC-coupled reference
+    buffer never sees a stretched phase. A step moves every rising edge from STEP's comparison on."""
     vdd = setup.corner["vdd"]
     half = setup.t_ref / 2
     rises = [setup.edge(k) for k in range(int((setup.stop + setup.t_ref) / setup.t_ref) + 2)]
-    if setup.anchor is not None:
-        kept = setup.release_edge() + 1
-        rises = rises[:kept] + [setup.anchor + j * setup.t_ref for j in range(len(rises))]
-        if setup.step is not None:
-            after, error = setup.step
-            rises = rises[:kept + after] + [rise - error for rise in rises[kept + after:]]
+    if setup.step is not None:
+        after, error = setup.step
+        moved = setup.first_compared() + after
+        rises = rises[:moved] + [rise - error for rise in rises[moved:]]
     points = [(0.0, 0.0)]
     for rise in rises:
         if rise > setup.stop + setup.t_ref:
@@ -303,10 +313,14 @@ def build_library(folder, parameters, timeout=900):
     return target
 
 
+# reset released at a fixed time, so that a run whose reference is shifted starts the same
+RESET_RELEASE = 0.25e-9
+
+
 def bench_pwl(setup):
     """rst_n pulses low before the first reference edge; the register port stays idle."""
     vdd = setup.corner["vdd"]
-    release = setup.t_first / 2
+    release = RESET_RELEASE
     lines = [f"vb_rst_n rst_n 0 pwl(0 0 {release:.6g} 0 {release + 10e-12:.6g} {vdd:g})"]
     lines += [f"vb_{name} {name} 0 0" for name in BENCH_INPUTS if name != "rst_n"]
     return lines
@@ -416,13 +430,22 @@ def initial_lines(setup):
 
 
 def _logic_node(name):
-    # the logic is clocked by the buffered reference
-    return "refo_d" if name == "clk" else f"{name}_d"
+    # the logic is clocked by the buffered reference, with one early edge from the bench
+    return "clk_d" if name == "clk" else f"{name}_d"
+
+
+# The logic's registers take their reset values on a clock edge, and until then the codes sit at 0.
+# One clock edge from the bench at a fixed time inside the reset sets them, so that the ring runs at
+# its presets from then on, whatever the reference's phase.
+WAKE = 0.1e-9
 
 
 def logic_lines(setup):
+    vdd = setup.corner["vdd"]
     delay = f"{setup.bridge_delay * 1e12:g}p"
-    outputs = [f"{name}_logic" if name == "bias_en" and setup.bias_held else name for name in LOGIC_OUT]
+    benched = {name for name, bench in (("bias_en", setup.bias_held), ("div_rst_n", setup.release_time is not None))
+               if bench}
+    outputs = [f"{name}_logic" if name in benched else name for name in LOGIC_OUT]
     lines = [
         f".model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
@@ -431,15 +454,26 @@ def logic_lines(setup):
         *_wrap("ain_bench [", BENCH_INPUTS), "+ ] [", *_wrap("+", [f"{n}_d" for n in BENCH_INPUTS]),
         "+ ] adc_logic",
         *_wrap("ain_ip [", FROM_IP), "+ ] [", *_wrap("+", [f"{n}_d" for n in FROM_IP]), "+ ] adc_logic",
+        f"vb_wake wake 0 pwl(0 0 {WAKE:.6g} 0 {WAKE + 10e-12:.6g} {vdd:g} {WAKE + 50e-12:.6g} {vdd:g} "
+        f"{WAKE + 60e-12:.6g} 0)",
+        "ain_wake [wake] [wake_d] adc_logic",
+        ".model clock_or d_or rise_delay=1p fall_delay=1p",
+        "aclock [refo_d wake_d] clk_d clock_or",
         *_wrap("alogic [", [_logic_node(n) for n in LOGIC_IN]), "+ ] [",
         *_wrap("+", [f"{n}_q" for n in LOGIC_OUT]), "+ ] logic",
         *_wrap("aout [", [f"{n}_q" for n in LOGIC_OUT]), "+ ] [", *_wrap("+", outputs), "+ ] dac_logic",
     ]
     # The logic drives bias_en low only while it is held in reset. The run stands for a chip whose
-    # bias has long settled, so the line is held high, since two reset cycles would pull vbp up by
-    # about 230 mV and the bypass would need about 100 ns to bring it back.
+    # bias has long settled, so the line is held high: with the logic's own bias_en and a 4-cycle
+    # bypass vbp ends 0.73 mV higher at the release (95.22 against 94.49 mV, loop deck at ss), where
+    # the product's 25-cycle bypass would take it back.
     if setup.bias_held:
         lines.append(f"vs_bias_en bias_en 0 {setup.corner['vdd']:g}")
+    # The bench releases the divider at a time placed from the first pass, close to the logic's own
+    # release, so that the first comparison lands where it is asked with the reference left regular.
+    # The edge has the bridge's 10 ps ramp.
+    if setup.release_time is not None:
+        lines.append(_stepped("div_rst_n", [(0.0, 0), (setup.release_time, 1)], setup.corner["vdd"]))
     return lines
 
 
