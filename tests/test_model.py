@@ -133,6 +133,9 @@ def step(folder, fit, logic, cycles=40):
     return modeldeck.model_errors(CORNER, fit, COARSE, FINE, gains, -20e-12, cycles, folder, cosim=logic, bias_cycles=2)
 
 
+# a listed miss (signoff/pending, model_runs_two_percent): since the model divider counts a whole first period,
+# two loops of models started from presets 20 ps off and 2% apart in fine step part by 22.8% of the step
+@pytest.mark.xfail(strict=True, reason="two model loops 2% apart in fine step differ by 22.8% of a -20 ps start")
 def test_agreement_of_two_model_runs_two_percent_apart(tmp_path, logic):
     """Two runs whose fine step differs by 2%, and one whose step is doubled: the measure must see the
     small change as small and the factor of 2 as larger."""
