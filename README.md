@@ -33,8 +33,8 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
 | dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
-| lock_typical | locked | locked: the models settle in 6 cycles, the transistor loop holds lock with a correction of +1.12 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
-| lock_every_corner | locked | locked at tt, ss (settled in 28 cycles) and ff (8 cycles) | loop bench (two-run form), fitted model and schematic |
+| lock_typical | locked | locked: the models settle in 37 cycles, the transistor loop started in lock holds it with a correction of +1.07 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
+| lock_every_corner | locked | locked at tt, ss (models settled in 8 cycles) and ff (6 cycles) | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.658 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.29 (tt), 3.52 to 5.75 (ss), 5.05 to 5.27 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
 | tracking_peaking | at most 2 dB | 0.98 (tt), 3.26 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
@@ -44,15 +44,15 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.204 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: a stopped tap (0% and 100%) ends the calibration after two cycles with both flags | corrector bench, schematic, signoff sim |
-| model_agreement | at most 20% | 18.08% (tt), 26.80% (ss, not met), 22.63% (ff, not met) over 20 cycles after a -20 ps step from lock | loop bench (two-run form), fitted model against schematic |
+| model_agreement | at most 20% | 6.25% (tt), 3.13% (ss), 4.89% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
 | flow rows | | not built | |
 
-The whole transistor loop locks at tt, ss and ff from preset codes and a -20 ps start, settling in 6 to 7
-cycles, and at tt with N = 22 and 24 in 18 and 10 cycles (`make loop`). It takes 38 to 46 minutes a corner, over
-the 30 minutes past which the specification's two-run form serves, so sign-off runs that form: the fitted models
-settle from the presets, ten cycles of the whole transistor loop started in lock show the right count and a
-correction of the right sign, and a -20 ps step from there is followed by the transistors and the fitted model. The datasheet (`doc/datasheet.rst`) gives every block's figures,
+Sign-off runs the specification's two-run form of the loop bench, since the whole transistor loop takes 38 to
+46 minutes a corner (`make loop`, before the start in lock was reworked): the fitted models settle from the
+presets, ten judged cycles of the whole transistor loop started in lock show the right count and a correction of
+the right sign, and a -20 ps step from there is followed by the transistors and by the fitted model started from
+the transistor loop's own filter state. The datasheet (`doc/datasheet.rst`) gives every block's figures,
 `doc/design_review.rst` the design review and `doc/failures.rst` the design failures.
 
 Only `SIGNOFF PASS` from `signoff run signoff/iwadcc.toml` is signed off. Every row not yet met or built is
