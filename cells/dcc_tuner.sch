@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1240 -290 0 0 {name=l24 lab=vss}
 C {sym/pfet.sym} 1400 -420 0 0 {name=Nbn5p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1420 -450 0 0 {name=l25 lab=gn5}
 C {devices/lab_pin.sym} 1380 -420 0 0 {name=l26 lab=tb5}
-C {devices/lab_pin.sym} 1420 -390 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1420 -390 0 0 {name=l27 lab=gn5_m}
 C {devices/lab_pin.sym} 1440 -420 0 0 {name=l28 lab=vdd}
 T {1 fin: as above} 1460 -430 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1400 -290 0 0 {name=Nbn5n model=nmos_lvt l=20n nfin=1}
@@ -94,7 +94,7 @@ T {1 fin: drives one switch gate; tp high turns the leg on} 1260 170 0 0 0.2 0.2
 C {sym/nfet.sym} 1200 310 0 0 {name=Nbp5n model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l43 lab=gp5}
 C {devices/lab_pin.sym} 1180 310 0 0 {name=l44 lab=tp5}
-C {devices/lab_pin.sym} 1220 340 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1220 340 0 0 {name=l45 lab=gp5_m}
 C {devices/lab_pin.sym} 1240 310 0 0 {name=l46 lab=vss}
 C {devices/res.sym} 2000 -660 0 0 {name=Rn4 value=\{200k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2000 -690 0 0 {name=l47 lab=ac}
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 4220 280 0 0 {name=l223 lab=gp0}
 C {devices/lab_pin.sym} 4180 310 0 0 {name=l224 lab=tp0}
 C {devices/lab_pin.sym} 4220 340 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 4240 310 0 0 {name=l226 lab=vss}
-T {range legs: each is worth 64 fine codes, so a side's range and code make one 7-bit scale} 5200 -760 0 0 0.3 0.3 {}
+T {range legs: A and B are each worth 64 fine codes and B is on only with A, so a side's range (0, A, A and B) and code make one scale of 192 codes} 5200 -760 0 0 0.3 0.3 {}
 C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{50k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -690 0 0 {name=l227 lab=ac}
 C {devices/lab_pin.sym} 5200 -630 0 0 {name=l228 lab=nsr}
@@ -623,3 +623,126 @@ C {devices/lab_pin.sym} -100 1230 0 0 {name=l387 lab=vss}
 C {devices/capa.sym} 0 1200 0 0 {name=Cw57 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l404 lab=q1s}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l405 lab=vss}
+C {sym/pfet.sym} 1600 -420 0 0 {name=Nbn5q model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1620 -450 0 0 {name=l406 lab=gn5_m}
+C {devices/lab_pin.sym} 1580 -420 0 0 {name=l407 lab=rp}
+C {devices/lab_pin.sym} 1620 -390 0 0 {name=l408 lab=vdd}
+C {devices/lab_pin.sym} 1640 -420 0 0 {name=l409 lab=vdd}
+T {1 fin: rp high keeps the leg off, since rp with tn5 selects the P side's leg B} 1660 -430 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1600 -290 0 0 {name=Nbn5r model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1620 -320 0 0 {name=l410 lab=gn5}
+C {devices/lab_pin.sym} 1580 -290 0 0 {name=l411 lab=rp}
+C {devices/lab_pin.sym} 1620 -260 0 0 {name=l412 lab=vss}
+C {devices/lab_pin.sym} 1640 -290 0 0 {name=l413 lab=vss}
+C {sym/pfet.sym} 1600 180 0 0 {name=Nbp5r model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l414 lab=gp5}
+C {devices/lab_pin.sym} 1580 180 0 0 {name=l415 lab=rnb}
+C {devices/lab_pin.sym} 1620 210 0 0 {name=l416 lab=vdd}
+C {devices/lab_pin.sym} 1640 180 0 0 {name=l417 lab=vdd}
+T {1 fin: rn high keeps the leg off, since rn with tp5 selects the N side's leg B} 1660 170 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1600 310 0 0 {name=Nbp5q model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1620 280 0 0 {name=l418 lab=gp5_m}
+C {devices/lab_pin.sym} 1580 310 0 0 {name=l419 lab=rnb}
+C {devices/lab_pin.sym} 1620 340 0 0 {name=l420 lab=vss}
+C {devices/lab_pin.sym} 1640 310 0 0 {name=l421 lab=vss}
+T {leg B: selected by a range line with the other side's top bit, a pair the calibration drives for nothing else} 5800 -760 0 0 0.3 0.3 {}
+C {devices/res.sym} 5800 -660 0 0 {name=Rrnb value=\{50k*res_scale\} m=1}
+C {devices/lab_pin.sym} 5800 -690 0 0 {name=l422 lab=ac}
+C {devices/lab_pin.sym} 5800 -630 0 0 {name=l423 lab=nsb}
+T {as leg A} 5860 -670 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 5800 -560 0 0 {name=Nrnb model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 5820 -590 0 0 {name=l424 lab=nsb}
+C {devices/lab_pin.sym} 5780 -560 0 0 {name=l425 lab=gnb}
+C {devices/lab_pin.sym} 5820 -530 0 0 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 5840 -560 0 0 {name=l427 lab=vss}
+T {3 fins: as leg A} 5860 -570 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 6000 -420 0 0 {name=Ntb5p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 6020 -450 0 0 {name=l428 lab=tpb5}
+C {devices/lab_pin.sym} 5980 -420 0 0 {name=l429 lab=tp5}
+C {devices/lab_pin.sym} 6020 -390 0 0 {name=l430 lab=vdd}
+C {devices/lab_pin.sym} 6040 -420 0 0 {name=l431 lab=vdd}
+T {1 fin: tp5 inverted for the NOR} 6060 -430 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 6000 -290 0 0 {name=Ntb5n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 6020 -320 0 0 {name=l432 lab=tpb5}
+C {devices/lab_pin.sym} 5980 -290 0 0 {name=l433 lab=tp5}
+C {devices/lab_pin.sym} 6020 -260 0 0 {name=l434 lab=vss}
+C {devices/lab_pin.sym} 6040 -290 0 0 {name=l435 lab=vss}
+C {sym/pfet.sym} 5800 -420 0 0 {name=Nbbnp1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 -450 0 0 {name=l436 lab=gnb_m}
+C {devices/lab_pin.sym} 5780 -420 0 0 {name=l437 lab=tpb5}
+C {devices/lab_pin.sym} 5820 -390 0 0 {name=l438 lab=vdd}
+C {devices/lab_pin.sym} 5840 -420 0 0 {name=l439 lab=vdd}
+T {1 fin: NOR of tpb5 and rnb} 5860 -430 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 5800 -320 0 0 {name=Nbbnp2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 -350 0 0 {name=l440 lab=gnb}
+C {devices/lab_pin.sym} 5780 -320 0 0 {name=l441 lab=rnb}
+C {devices/lab_pin.sym} 5820 -290 0 0 {name=l442 lab=gnb_m}
+C {devices/lab_pin.sym} 5840 -320 0 0 {name=l443 lab=vdd}
+C {sym/nfet.sym} 5800 -200 0 0 {name=Nbbnn1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 -230 0 0 {name=l444 lab=gnb}
+C {devices/lab_pin.sym} 5780 -200 0 0 {name=l445 lab=tpb5}
+C {devices/lab_pin.sym} 5820 -170 0 0 {name=l446 lab=vss}
+C {devices/lab_pin.sym} 5840 -200 0 0 {name=l447 lab=vss}
+C {sym/nfet.sym} 5800 -100 0 0 {name=Nbbnn2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 -130 0 0 {name=l448 lab=gnb}
+C {devices/lab_pin.sym} 5780 -100 0 0 {name=l449 lab=rnb}
+C {devices/lab_pin.sym} 5820 -70 0 0 {name=l450 lab=vss}
+C {devices/lab_pin.sym} 5840 -100 0 0 {name=l451 lab=vss}
+C {devices/res.sym} 5800 40 0 0 {name=Rrpb value=\{50k*res_scale\} m=1}
+C {devices/lab_pin.sym} 5800 10 0 0 {name=l452 lab=ac}
+C {devices/lab_pin.sym} 5800 70 0 0 {name=l453 lab=psb}
+T {as the N side} 5860 30 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 5800 140 0 0 {name=Nrpb model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 5820 110 0 0 {name=l454 lab=psb}
+C {devices/lab_pin.sym} 5780 140 0 0 {name=l455 lab=gpb}
+C {devices/lab_pin.sym} 5820 170 0 0 {name=l456 lab=vdd}
+C {devices/lab_pin.sym} 5840 140 0 0 {name=l457 lab=vdd}
+T {3 fins: as the N leg} 5860 130 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 5800 260 0 0 {name=Nbbpp1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 230 0 0 {name=l458 lab=gpb}
+C {devices/lab_pin.sym} 5780 260 0 0 {name=l459 lab=tn5}
+C {devices/lab_pin.sym} 5820 290 0 0 {name=l460 lab=vdd}
+C {devices/lab_pin.sym} 5840 260 0 0 {name=l461 lab=vdd}
+T {1 fin: NAND of tn5 and rp} 5860 250 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 6000 260 0 0 {name=Nbbpp2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 6020 230 0 0 {name=l462 lab=gpb}
+C {devices/lab_pin.sym} 5980 260 0 0 {name=l463 lab=rp}
+C {devices/lab_pin.sym} 6020 290 0 0 {name=l464 lab=vdd}
+C {devices/lab_pin.sym} 6040 260 0 0 {name=l465 lab=vdd}
+C {sym/nfet.sym} 5800 380 0 0 {name=Nbbpn1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 350 0 0 {name=l466 lab=gpb}
+C {devices/lab_pin.sym} 5780 380 0 0 {name=l467 lab=tn5}
+C {devices/lab_pin.sym} 5820 410 0 0 {name=l468 lab=gpb_m}
+C {devices/lab_pin.sym} 5840 380 0 0 {name=l469 lab=vss}
+C {sym/nfet.sym} 5800 480 0 0 {name=Nbbpn2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 5820 450 0 0 {name=l470 lab=gpb_m}
+C {devices/lab_pin.sym} 5780 480 0 0 {name=l471 lab=rp}
+C {devices/lab_pin.sym} 5820 510 0 0 {name=l472 lab=vss}
+C {devices/lab_pin.sym} 5840 480 0 0 {name=l473 lab=vss}
+C {devices/capa.sym} 400 1200 0 0 {name=Cw58 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l474 lab=gn5_m}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l475 lab=vss}
+C {devices/capa.sym} 500 1200 0 0 {name=Cw59 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l476 lab=gp5_m}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l477 lab=vss}
+C {devices/capa.sym} 600 1200 0 0 {name=Cw60 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l478 lab=nsb}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l479 lab=vss}
+C {devices/capa.sym} 700 1200 0 0 {name=Cw61 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=l480 lab=gnb}
+C {devices/lab_pin.sym} 700 1230 0 0 {name=l481 lab=vss}
+C {devices/capa.sym} 800 1200 0 0 {name=Cw62 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l482 lab=gnb_m}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l483 lab=vss}
+C {devices/capa.sym} 900 1200 0 0 {name=Cw63 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l484 lab=tpb5}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l485 lab=vss}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw64 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 1000 1170 0 0 {name=l486 lab=psb}
+C {devices/lab_pin.sym} 1000 1230 0 0 {name=l487 lab=vss}
+C {devices/capa.sym} 1100 1200 0 0 {name=Cw65 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 1100 1170 0 0 {name=l488 lab=gpb}
+C {devices/lab_pin.sym} 1100 1230 0 0 {name=l489 lab=vss}
+C {devices/capa.sym} 1200 1200 0 0 {name=Cw66 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l490 lab=gpb_m}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l491 lab=vss}

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .measure import MeasureError, crossings, pulse_widths
+from .measure import MeasureError, crossings, duty, pulse_widths
 
 
 def transition_times(time, value, low, high, edge="rise"):
@@ -60,6 +60,23 @@ def is_monotonic(duties):
     return bool(np.all(steps >= 0) or np.all(steps <= 0))
 
 
+def capped_pulse(duty, period, edge):
+    """Edge time and flat top of a pulse source whose half-swing crossings are DUTY of PERIOD apart.
+    The edge is cut to half the shorter phase, so the pulse keeps its shape at any duty."""
+    if not 0 < duty < 1 or not period > 0 or not edge > 0:
+        raise MeasureError(f"no pulse of duty {duty} over a period of {period} with {edge} edges")
+    ramp = min(edge, duty * period / 2, (1 - duty) * period / 2)
+    return ramp, duty * period - ramp
+
+
+def running_duty(time, value, level, cycles=3):
+    """Duty of a clock that must be running: fewer than CYCLES whole cycles is a stopped clock and fails."""
+    rises = crossings(time, value, level, "rise")
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"clock stopped: {len(rises)} rising edges, {cycles + 1} needed")
+    return duty(time, value, level, skip=0)
+
+
 def pulse_width_difference(time, value, level, period):
     """Mean high time less mean low time over whole pulses, as a share of PERIOD."""
     if not period > 0:
@@ -68,6 +85,35 @@ def pulse_width_difference(time, value, level, period):
     if len(highs) < 3 or len(lows) < 3:
         raise MeasureError(f"{len(highs)} high and {len(lows)} low pulses found, 3 of each needed")
     return float((np.mean(highs) - np.mean(lows)) / period)
+
+
+SCALE_TOP = 191
+
+
+def tuner_setting(code):
+    """Tuner lines for a signed code on the search scale, N side positive. A side has three ranges of 64 codes
+    (none, leg A, legs A and B); leg B is selected by the side's range line with the other side's top bit."""
+    size = abs(int(code))
+    if size > SCALE_TOP:
+        raise MeasureError(f"code {code} is beyond the scale of {SCALE_TOP}")
+    fine, legs = size & 63, size >> 6
+    near, far = (fine, 32 if legs == 2 else 0)
+    if code >= 0:
+        return {"tn": near, "tp": far, "rn": int(legs > 0), "rp": 0}
+    return {"tn": far, "tp": near, "rn": 0, "rp": int(legs > 0)}
+
+
+def scale_code(tn, tp, rn, rp):
+    """The signed search-scale code of a tuner setting, the inverse of tuner_setting."""
+    if rn or rp:
+        near, far = (tn, tp) if rn else (tp, tn)
+        if (rn and rp) or far not in (0, 32):
+            raise MeasureError(f"tn {tn} tp {tp} rn {rn} rp {rp} is no setting of the search scale")
+        size = 64 * (2 if far else 1) + near
+        return size if rn else -size
+    if tn and tp:
+        raise MeasureError(f"tn {tn} and tp {tp} both set")
+    return tn - tp
 
 
 BUSES = {"r": 5, "tn": 6, "tp": 6}
@@ -102,30 +148,27 @@ def decode_trace(time, signals, edges, level, after=1e-9, before=0.2e-9):
 
 
 class Calibration:
-    """What one calibration did, read from its trace: the SAR steps, each search's end code on the 7-bit
-    scale of range leg and code (tn positive, tp negative), the averaged codes and the flags."""
+    """What one calibration did, read from its trace: the SAR steps, each search's end code on the signed
+    search scale (N side positive), the applied code and the flags."""
 
     WARM = 1
     SAR_STEPS = 5
-    SEARCH_STEPS = 26
-    FINE_LAST = 6
-    RANGE_LAST = 12
+    STAGES = 9
+    SEARCH_STEPS = 2 * STAGES
 
-    def __init__(self, sar_log, r, code_a, code_b, tn, tp, tuner_range, duty_low, duty_high):
+    def __init__(self, sar_log, r, code_a, code_b, final, duty_low, duty_high):
         self.sar_log = sar_log
         self.r = r
         self.code_a, self.code_b = code_a, code_b
-        self.tn, self.tp = tn, tp
-        self.tuner_range = tuner_range
+        self.final = final
         self.duty_low, self.duty_high = duty_low, duty_high
 
     @staticmethod
     def _end(trace, edge, high_first):
         state = trace[edge]
-        trial = state["tp"] if high_first else state["tn"]
-        leg = state["rp"] if high_first else state["rn"]
+        trial = abs(scale_code(state["tn"], state["tp"], state["rn"], state["rp"]))
         kept = (trace[edge + 1]["dec"] ^ state["swap"]) == high_first
-        return 64 * leg + (trial if kept else trial - 1)
+        return trial if kept else trial - 1
 
     @classmethod
     def from_trace(cls, trace, start):
@@ -146,13 +189,12 @@ class Calibration:
             if trace[sign_edge]["swap"] != search:
                 raise MeasureError(f"swap is {trace[sign_edge]['swap']} in search {search}")
             high_first = trace[sign_edge + 1]["dec"] ^ search
-            end = cls._end(trace, duty_start + 2 * cls.FINE_LAST + search, high_first)
-            if end == 63:
-                end = cls._end(trace, duty_start + 2 * cls.RANGE_LAST + search, high_first)
+            end = cls._end(trace, duty_start + 2 * (cls.STAGES - 1) + search, high_first)
             codes.append(-end if high_first else end)
         closing = trace[final]
-        return cls(sar_log, closing["r"], codes[0], codes[1], closing["tn"], closing["tp"], closing["range"],
-                   bool(closing["duty_low"]), bool(closing["duty_high"]))
+        applied = scale_code(closing["tn"], closing["tp"], closing["rn"], closing["rp"])
+        return cls(sar_log, closing["r"], codes[0], codes[1], applied, bool(closing["duty_low"]),
+                   bool(closing["duty_high"]))
 
 
 def both_ends_flagged(ends):

@@ -54,73 +54,72 @@ module dcc_cal (
 
   // per search: 0 with swap low, 1 with swap high
   logic [1:0] side_p;
-  logic [1:0] far;
-  logic [5:0] code [2];
+  logic [7:0] code [2];
 
-  // Each search takes its sign, then six fine bits. Only a search still unflipped at fine code 63
-  // goes on with six bits more on its side's range leg, which is worth 64 fine codes; the others hold
-  // their code. The range leg is never tried otherwise, because at ss it can stop the clock.
-  localparam logic [4:0] LAST_STEP = 5'd26;
+  // Each search takes its sign, then eight bits of a scale of 192 codes a side: 64 fine codes in each of
+  // three ranges (no range leg, leg A, legs A and B). A trial past the scale's top skips its bit.
+  localparam int         STAGES    = 9;
+  localparam logic [4:0] LAST_STEP = 5'(2 * STAGES);
+  localparam logic [7:0] TOP       = 8'd191;
+
+  function automatic logic [7:0] stage_bit(input logic [3:0] stage);
+    return stage == 4'd0 ? 8'd0 : 8'd1 << (4'd8 - stage);
+  endfunction
+
+  // {tuner_range, tp, tn} of a code on one side; leg B is selected by the side's range line with the other
+  // side's top bit, a pair that is never driven otherwise
+  function automatic logic [13:0] tuner_lines(input logic p_side, input logic [7:0] size);
+    logic [5:0] near, far;
+    logic       leg;
+    near = size[5:0];
+    far  = size[7] ? 6'd32 : 6'd0;
+    leg  = size[7] | size[6];
+    return p_side ? {leg, 1'b0, near, far} : {1'b0, leg, far, near};
+  endfunction
 
   // the decision read on this edge belongs to the window of the previous edge
   logic       read_search;
   logic [3:0] read_stage;
   logic       high_now;
-  logic [5:0] read_bit;
+  logic [7:0] read_trial;
   assign read_search = step[0] ^ 1'b1;
   assign read_stage  = 4'(({1'b0, step} - 6'd1) >> 1);
   assign high_now    = missed ? !side_p[read_search] : dec ^ swap;
-  assign read_bit    = 6'd1 << (read_stage > 4'd6 ? 4'd12 - read_stage : 4'd6 - read_stage);
+  assign read_trial  = code[read_search] | stage_bit(read_stage);
 
   logic       next_search;
   logic [3:0] next_stage;
-  logic [5:0] next_bit;
+  logic [7:0] next_trial, trial;
   assign next_search = step[0];
   assign next_stage  = step[4:1];
-  assign next_bit    = 6'd1 << (next_stage > 4'd6 ? 4'd12 - next_stage : 4'd6 - next_stage);
-
-  // a decision counts in the fine pass, and in the range pass of a far search only
-  logic read_counts;
-  assign read_counts = read_stage != 4'd0 && (read_stage < 4'd7 || far[read_search]);
+  assign next_trial  = code[next_search] | stage_bit(next_stage);
+  assign trial       = next_stage == 4'd0 ? 8'd0 : next_trial > TOP ? code[next_search] : next_trial;
 
   assign stopped = missed && (state == S_SAR || (state == S_DUTY && step != 5'd0 && read_stage == 4'd0));
 
-  logic [6:0] reach_a, reach_b;
-  logic       last_kept_b;
-  assign last_kept_b = high_now == side_p[1] && far[1];
-  assign reach_a = {far[0], code[0]};
-  assign reach_b = {far[1], last_kept_b ? code[1] | 6'd1 : code[1]};
+  // the last decision of search b is read on the edge that ends the calibration
+  logic [7:0] end_a, end_b;
+  assign end_a = code[0];
+  assign end_b = high_now == side_p[1] && read_trial <= TOP ? read_trial : code[1];
 
   // each search crossed between m and m + 1 on its own side: positions in half codes
   logic signed [9:0]  pos_a, pos_b;
   logic signed [10:0] pos_sum, average, size;
-  logic        [6:0]  magnitude;
-  assign pos_a     = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, reach_a, 1'b0}))
-                               :  10'sd1 + 10'(signed'({1'b0, reach_a, 1'b0}));
-  assign pos_b     = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, reach_b, 1'b0}))
-                               :  10'sd1 + 10'(signed'({1'b0, reach_b, 1'b0}));
+  logic        [7:0]  magnitude;
+  assign pos_a     = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, end_a, 1'b0})) : 10'sd1 + 10'(signed'({1'b0, end_a, 1'b0}));
+  assign pos_b     = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, end_b, 1'b0})) : 10'sd1 + 10'(signed'({1'b0, end_b, 1'b0}));
   assign pos_sum   = 11'(pos_a) + 11'(pos_b);
   assign average   = (pos_sum + 11'sd2) >>> 2;
   assign size      = average < 0 ? -average : average;
-  assign magnitude = size > 11'sd127 ? 7'd127 : size[6:0];
+  assign magnitude = size > 11'(TOP) ? TOP : size[7:0];
+
+  // a search that ends at the top of its side's scale leaves the average short, so either one flags
+  logic top_a, top_b;
+  assign top_a = end_a == TOP;
+  assign top_b = end_b == TOP;
 
   logic [4:0] sar_kept;
   assign sar_kept = both_high ? r & ~(5'd1 << sar_bit) : r;
-
-  logic [5:0] trial;
-  logic       on_p, trial_far;
-  always_comb begin
-    on_p      = next_stage != 4'd0 && side_p[next_search];
-    trial_far = next_stage > 4'd6 && far[next_search];
-    if (next_stage == 4'd0)
-      trial = '0;
-    else if (next_stage == 4'd7 && far[next_search])
-      trial = next_bit;
-    else if (next_stage > 4'd6 && !far[next_search])
-      trial = code[next_search];
-    else
-      trial = code[next_search] | next_bit;
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -128,7 +127,6 @@ module dcc_cal (
       sar_bit     <= '0;
       step        <= '0;
       side_p      <= '0;
-      far         <= '0;
       code[0]     <= '0;
       code[1]     <= '0;
       r           <= '0;
@@ -142,11 +140,11 @@ module dcc_cal (
       duty_low    <= 1'b0;
       duty_high   <= 1'b0;
     end else if (abort || stopped) begin
-      // an abort clears the codes unflagged, a stopped clock ends with done and both flags
+      // An abort clears the codes unflagged. A stopped clock ends with done and both flags, and parks the
+      // tuner at the top of the N side: with no clock the coupling node sits at the slicer's trip point,
+      // and the parked legs pull it far enough below to hold clk_out high.
       state       <= S_IDLE;
-      tn          <= '0;
-      tp          <= '0;
-      tuner_range <= '0;
+      {tuner_range, tp, tn} <= abort ? 14'd0 : tuner_lines(1'b0, TOP);
       swap        <= 1'b0;
       cal_en      <= 1'b0;
       busy        <= 1'b0;
@@ -191,33 +189,25 @@ module dcc_cal (
           if (step != 5'd0) begin
             if (read_stage == 4'd0)
               side_p[read_search] <= high_now;
-            else if (read_counts && high_now == side_p[read_search])
-              code[read_search] <= code[read_search] | read_bit;
-            if (read_stage == 4'd6)
-              far[read_search] <= high_now == side_p[read_search] && (code[read_search] | read_bit) == 6'd63;
+            else if (high_now == side_p[read_search] && read_trial <= TOP)
+              code[read_search] <= read_trial;
           end
 
           // trial for the next window
           if (step != LAST_STEP) begin
-            if (next_stage == 4'd0 || (next_stage == 4'd7 && far[next_search])) code[next_search] <= '0;
-            if (next_stage == 4'd0) far[next_search] <= 1'b0;
-            tn          <= on_p ? 6'd0 : trial;
-            tp          <= on_p ? trial : 6'd0;
-            tuner_range <= {on_p && trial_far, !on_p && trial_far};
-            swap        <= next_search;
-            step        <= step + 5'd1;
+            if (next_stage == 4'd0) code[next_search] <= '0;
+            {tuner_range, tp, tn} <= tuner_lines(next_stage != 4'd0 && side_p[next_search], trial);
+            swap <= next_search;
+            step <= step + 5'd1;
           end else begin
-            tn          <= average > 0 ? magnitude[5:0] : 6'd0;
-            tp          <= average < 0 ? magnitude[5:0] : 6'd0;
-            tuner_range <= {average < 0 && magnitude[6], average > 0 && magnitude[6]};
-            swap        <= 1'b0;
-            cal_en      <= 1'b0;
-            busy        <= 1'b0;
-            done        <= 1'b1;
-            state       <= S_IDLE;
-            // out of range only when both searches sit at the same full-scale end
-            duty_high <= side_p[0] && side_p[1] && reach_a == 7'd127 && reach_b == 7'd127;
-            duty_low  <= !side_p[0] && !side_p[1] && reach_a == 7'd127 && reach_b == 7'd127;
+            {tuner_range, tp, tn} <= tuner_lines(average < 0, average == 0 ? 8'd0 : magnitude);
+            swap      <= 1'b0;
+            cal_en    <= 1'b0;
+            busy      <= 1'b0;
+            done      <= 1'b1;
+            state     <= S_IDLE;
+            duty_high <= (side_p[0] && top_a) || (side_p[1] && top_b);
+            duty_low  <= (!side_p[0] && top_a) || (!side_p[1] && top_b);
           end
         end
 

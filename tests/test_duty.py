@@ -4,13 +4,17 @@ import pytest
 from iwadcc.duty import (
     Calibration,
     both_ends_flagged,
+    capped_pulse,
     code_steps,
     decode_trace,
     delays,
     is_monotonic,
     largest_step_near,
     pulse_width_difference,
+    running_duty,
+    scale_code,
     transition_times,
+    tuner_setting,
 )
 from iwadcc.measure import MeasureError
 
@@ -129,47 +133,92 @@ def blank_trace(length):
     return [{key: 0 for key in keys} for _ in range(length)]
 
 
-def calibration_trace(searches):
-    """Start on edge 2. Each search: whether it first sees the duty high (P side), then its last fine
-    trial and whether the last decision kept it, and for a far search its last trial on the range leg."""
-    trace = blank_trace(36)
-    for edge in range(2, 35):
+def calibration_trace(searches, final=0):
+    """Start on edge 2. Each search: whether it first sees the duty high (P side), its last trial on its side's
+    scale and whether the last decision kept it; FINAL is the applied code."""
+    trace = blank_trace(28)
+    for edge in range(2, 27):
         trace[edge]["cal_en"] = 1
     duty_start = 2 + 1 + 5 + 1
-    for search, (high, fine, fine_kept, far, far_kept) in enumerate(searches):
+    for search, (high, trial, kept) in enumerate(searches):
         trace[duty_start + search]["swap"] = search
         trace[duty_start + search + 1]["dec"] = high ^ search
-        for stage, trial, kept, leg in ((6, fine, fine_kept, 0), (12, far, far_kept, 1)):
-            state = trace[duty_start + 2 * stage + search]
-            state["swap"] = search
-            state["tp" if high else "tn"] = trial
-            state["rp" if high else "rn"] = leg
-            trace[duty_start + 2 * stage + search + 1]["dec"] = (high if kept else 1 - high) ^ search
-    trace[35]["done"] = 1
+        state = trace[duty_start + 16 + search]
+        state["swap"] = search
+        state.update(tuner_setting(-trial if high else trial))
+        trace[duty_start + 17 + search]["dec"] = (high if kept else 1 - high) ^ search
+    trace[27]["done"] = 1
+    trace[27].update(tuner_setting(final))
     return trace
 
 
 def test_calibration_codes_in_both_swap_states():
-    calibration = Calibration.from_trace(calibration_trace([(1, 21, True, 0, False), (1, 25, False, 0, False)]), 2)
-    assert (calibration.code_a, calibration.code_b) == (-21, -24)
-    calibration = Calibration.from_trace(calibration_trace([(0, 9, False, 0, False), (1, 3, True, 0, False)]), 2)
-    assert (calibration.code_a, calibration.code_b) == (8, -3)
-    calibration = Calibration.from_trace(calibration_trace([(0, 63, True, 9, True), (0, 3, False, 40, True)]), 2)
-    assert (calibration.code_a, calibration.code_b) == (73, 2)
+    calibration = Calibration.from_trace(calibration_trace([(1, 21, True), (1, 25, False)], -22), 2)
+    assert (calibration.code_a, calibration.code_b, calibration.final) == (-21, -24, -22)
+    calibration = Calibration.from_trace(calibration_trace([(0, 9, False), (1, 3, True)], 3), 2)
+    assert (calibration.code_a, calibration.code_b, calibration.final) == (8, -3, 3)
+
+
+def test_calibration_codes_on_both_range_legs():
+    calibration = Calibration.from_trace(calibration_trace([(0, 137, True), (1, 191, True)], -27), 2)
+    assert (calibration.code_a, calibration.code_b, calibration.final) == (137, -191, -27)
+    calibration = Calibration.from_trace(calibration_trace([(0, 65, False), (0, 129, True)], 97), 2)
+    assert (calibration.code_a, calibration.code_b, calibration.final) == (64, 129, 97)
 
 
 def test_calibration_fails_without_done_or_with_cal_en_left_high():
-    searches = [(1, 21, True, 0, False), (1, 25, False, 0, False)]
+    searches = [(1, 21, True), (1, 25, False)]
     trace = calibration_trace(searches)
-    trace[35]["done"] = 0
+    trace[27]["done"] = 0
     with pytest.raises(MeasureError):
         Calibration.from_trace(trace, 2)
     trace = calibration_trace(searches)
-    trace[35]["cal_en"] = 1
+    trace[27]["cal_en"] = 1
     with pytest.raises(MeasureError):
         Calibration.from_trace(trace, 2)
     with pytest.raises(MeasureError):
         Calibration.from_trace(blank_trace(10), 2)
+
+
+def test_tuner_setting_round_trip_and_leg_b_lines():
+    for code in range(-191, 192):
+        assert scale_code(**tuner_setting(code)) == code
+    assert tuner_setting(130) == {"tn": 2, "tp": 32, "rn": 1, "rp": 0}
+    assert tuner_setting(-70) == {"tn": 0, "tp": 6, "rn": 0, "rp": 1}
+
+
+def test_tuner_setting_refuses_codes_off_the_scale():
+    with pytest.raises(MeasureError):
+        tuner_setting(192)
+    with pytest.raises(MeasureError):
+        scale_code(1, 0, 1, 1)
+    with pytest.raises(MeasureError):
+        scale_code(3, 5, 1, 0)
+    with pytest.raises(MeasureError):
+        scale_code(3, 5, 0, 0)
+
+
+def test_capped_pulse_keeps_its_shape_at_any_duty():
+    period = 153.8e-12
+    assert capped_pulse(0.5, period, 15e-12) == pytest.approx((15e-12, 0.5 * period - 15e-12))
+    ramp, top = capped_pulse(0.08, period, 15e-12)
+    assert ramp == pytest.approx(0.04 * period) and top == pytest.approx(0.04 * period)
+    ramp, top = capped_pulse(0.95, period, 15e-12)
+    assert ramp == pytest.approx(0.025 * period) and period - top - 2 * ramp == pytest.approx(0.025 * period)
+    for duty in (0.0, 1.0, -0.1):
+        with pytest.raises(MeasureError):
+            capped_pulse(duty, period, 15e-12)
+
+
+def test_running_duty_reads_a_clock_and_fails_on_a_stopped_one():
+    period = 160e-12
+    time, value = trapezoid(period, 0.3 * period, 10e-12, 20e-12, 2e-9)
+    assert running_duty(time, value, 0.35) == pytest.approx(0.3 + 5e-12 / period, abs=0.003)
+    assert running_duty(time, 0.7 - value, 0.35) == pytest.approx(0.7 - 5e-12 / period, abs=0.003)
+    with pytest.raises(MeasureError):
+        running_duty(time, np.full_like(time, 0.7), 0.35)
+    with pytest.raises(MeasureError):
+        running_duty(time[:300], value[:300], 0.35)
 
 
 def test_both_ends_flagged_in_either_order_and_not_twice_the_same():

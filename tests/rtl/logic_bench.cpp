@@ -106,10 +106,13 @@ struct Bench {
   int n_div() const { return 2 * (11 + top->nsel); }
   double fine_level() const { return top->integ / 32768.0; }
 
-  // each side's range leg is worth 64 fine codes of that side, as in the tuner cell
+  // each side's range legs are worth 64 fine codes of that side, as in the tuner cell; leg B is on with the
+  // side's range line and the other side's top bit, which then drives no fine leg
   double duty_out() const {
-    const int n_codes = top->tn + ((top->tuner_range & 1) ? 64 : 0);
-    const int p_codes = top->tp + ((top->tuner_range & 2) ? 64 : 0);
+    const int tn = top->tn, tp = top->tp;
+    const bool rn = top->tuner_range & 1, rp = top->tuner_range & 2;
+    const int n_codes = (rp ? tn % 32 : tn) + (rn ? 64 * (1 + (tp >> 5)) : 0);
+    const int p_codes = (rn ? tp % 32 : tp) + (rp ? 64 * (1 + (tn >> 5)) : 0);
     return duty_in + (n_codes - p_codes) * duty_step();
   }
   double duty_step() const { return 0.0015; }
@@ -688,12 +691,12 @@ void cal_case(const std::string &name, double duty, double offset) {
             fmt("tn %g tp %g, done in %g cycles", bench.top->tn, bench.top->tp, result.length));
 }
 
-void cal_flag_case(const std::string &name, double duty, bool want_low) {
+void cal_flag_case(const std::string &name, double duty, bool want_low, double offset = 0.03) {
   if (!selected(name)) return;
   Case test(name);
   Bench bench(31);
   bench.duty_in = duty;
-  bench.detector_offset = 0.03;
+  bench.detector_offset = offset;
   locked_bench(bench, test, 2, true);
   const CalResult result = calibrate(bench);
   test.check(result.done && result.length <= CAL_LIMIT, "no end within the limit");
@@ -713,7 +716,7 @@ void cal_no_clock_case() {
   const CalResult result = calibrate(bench);
   test.check(result.done && result.length <= 4, "no end within four cycles");
   test.check(result.low && result.high, "stopped clock not flagged both ways");
-  test.check(bench.top->tn == 0 && bench.top->tp == 0 && bench.top->tuner_range == 0, "correction left applied");
+  test.check(bench.top->tn == 63 && bench.top->tp == 32 && bench.top->tuner_range == 1, "tuner not parked at the N top");
   test.check(!bench.top->cal_en && bench.top->lock, "clock gate left on or lock lost");
   test.note(fmt("clk_out stopped: flags low %g high %g, ", result.low, result.high) +
             fmt("done in %g cycles", result.length));
@@ -916,8 +919,11 @@ int main(int argc, char **argv) {
   cal_case("cal_50_offset", 0.50, 0.03);
   cal_case("cal_60_offset", 0.60, 0.03);
   cal_case("cal_40_offset", 0.40, -0.03);
-  cal_flag_case("cal_beyond_low", 0.25, true);
-  cal_flag_case("cal_beyond_high", 0.75, false);
+  cal_flag_case("cal_beyond_low", 0.15, true);
+  cal_flag_case("cal_beyond_high", 0.85, false);
+  // 0.24 and 0.76 need about 173 of 191 codes, and the offset takes one search past the top
+  cal_flag_case("cal_clipped_low", 0.24, true, 0.06);
+  cal_flag_case("cal_clipped_high", 0.76, false, -0.06);
   cal_no_clock_case();
   reset_cal_case();
 

@@ -12,7 +12,7 @@ module tb_dcc_cal;
 
   always #2000 clk = !clk;
 
-  // plant: duty step per code, a range leg worth about 64 codes, offset in duty units
+  // plant: duty step per code, range legs worth about 64 codes, offset in duty units
   real duty_in, offset;
   real step_n = 0.0020, step_p = 0.0022;
   real leg_n = 65.0, leg_p = 62.5;
@@ -22,10 +22,15 @@ module tb_dcc_cal;
   bit  no_clock = 1'b0, tick_tied = 1'b0;
   int  failures = 0, checks = 0;
   int  cycle = 0, started_at = 0, sar_done_at = 0;
-  bit  leg_tried = 1'b0;
 
+  // a side's leg B is on with its range line and the other side's top bit, which then drives no fine leg
   function automatic real duty_out();
-    return duty_in + (tn + leg_n * tuner_range[0]) * step_n - (tp + leg_p * tuner_range[1]) * step_p;
+    int n_fine, p_fine, n_legs, p_legs;
+    n_fine = tuner_range[1] ? tn % 32 : tn;
+    p_fine = tuner_range[0] ? tp % 32 : tp;
+    n_legs = tuner_range[0] ? 1 + tp[5] : 0;
+    p_legs = tuner_range[1] ? 1 + tn[5] : 0;
+    return duty_in + (n_fine + leg_n * n_legs) * step_n - (p_fine + leg_p * p_legs) * step_p;
   endfunction
 
   // the comparator fires once as cal_en rises, on the strobe left high while it was low
@@ -35,7 +40,6 @@ module tb_dcc_cal;
   // the window of each cycle decides half a period after the edge that set the codes, if the clock runs
   always @(posedge clk) begin
     cycle <= cycle + 1;
-    if (cal_en && tuner_range != 2'b00) leg_tried = 1'b1;
     #1000;
     if (cal_en && !no_clock && duty_out() > stop_low && duty_out() < stop_high) begin
       real even_minus_odd;
@@ -59,7 +63,6 @@ module tb_dcc_cal;
     duty_in = duty;
     offset = detector_offset;
     r_threshold = threshold;
-    leg_tried = 1'b0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     started_at = cycle;
@@ -83,8 +86,16 @@ module tb_dcc_cal;
     check(error <= 1.6 * step && error >= -1.6 * step, "within one and a half steps of 50%");
     check(cycles <= 1 + 5 + 40, "cycle budget");
     check(r == 9, "resistance code is the least that sets both_high");
-    if (duty > 0.44 && duty < 0.56 && detector_offset < 0.025 && detector_offset > -0.025)
-      check(!leg_tried, "no range leg tried when the fine legs reach");
+  endtask
+
+  // one search clipped at the top of its side and the other inside: the flag of that side alone
+  task automatic clipped_case(input real duty, input real detector_offset, input bit want_low);
+    int cycles;
+    calibrate(duty, detector_offset, 9, cycles);
+    $display("case clipped duty=%0.3f offset=%0.3f tn=%0d tp=%0d range=%b flags low %0d high %0d",
+             duty, detector_offset, tn, tp, tuner_range, duty_low, duty_high);
+    check(done && !cal_en, "clipped case done");
+    check(want_low ? duty_low && !duty_high : duty_high && !duty_low, "one clipped search raises its side's flag");
   endtask
 
   initial begin
@@ -110,13 +121,23 @@ module tb_dcc_cal;
     in_range_case(0.70, 0.02);
     in_range_case(0.52, 0.09);
 
-    // beyond the coarse range at both ends
-    calibrate(0.15, 0.01, 9, cycles);
+    in_range_case(0.16, 0.0);
+    in_range_case(0.84, 0.0);
+    in_range_case(0.20, 0.03);
+
+    // beyond the whole scale at both ends
+    calibrate(0.08, 0.01, 9, cycles);
     check(done && duty_low && !duty_high, "duty too low flagged");
-    check(tn == 63 && tp == 0 && tuner_range == 2'b01, "low input leaves the N legs at full scale");
-    calibrate(0.85, -0.01, 9, cycles);
+    check(tn == 63 && tp == 32 && tuner_range == 2'b01, "low input leaves the N legs at full scale");
+    calibrate(0.95, -0.01, 9, cycles);
     check(done && duty_high && !duty_low, "duty too high flagged");
-    check(tp == 63 && tn == 0 && tuner_range == 2'b10, "high input leaves the P legs at full scale");
+    check(tp == 63 && tn == 32 && tuner_range == 2'b10, "high input leaves the P legs at full scale");
+
+    // one search clipped on each side: 0.14 and 0.89 need about 180 codes, and the offset moves one search past 191
+    clipped_case(0.14, 0.03, 1'b1);
+    clipped_case(0.14, -0.03, 1'b1);
+    clipped_case(0.89, 0.03, 1'b0);
+    clipped_case(0.89, -0.03, 1'b0);
 
     // a new start clears the flags
     in_range_case(0.45, 0.0);
@@ -126,7 +147,7 @@ module tb_dcc_cal;
     calibrate(0.50, 0.0, 9, cycles);
     $display("case no clock: flags low %0d high %0d in %0d cycles", duty_low, duty_high, cycles);
     check(done && duty_low && duty_high && !busy && !cal_en, "stopped clock flagged both ways");
-    check(tn == 0 && tp == 0 && tuner_range == 2'b00, "stopped clock leaves no correction");
+    check(tn == 63 && tp == 32 && tuner_range == 2'b01, "stopped clock parks the tuner at the N side's top");
     check(cycles <= 4, "stopped clock ends at the first read");
     no_clock = 1'b0;
     in_range_case(0.50, 0.0);
@@ -155,6 +176,7 @@ module tb_dcc_cal;
     abort = 1'b1;
     @(negedge clk);
     check(!busy && !cal_en && !done, "abort stops at the next edge");
+    check(tn == 0 && tp == 0 && tuner_range == 2'b00, "abort clears the codes");
     abort = 1'b0;
     repeat (3) @(negedge clk);
     check(!busy && !cal_en, "abort leaves it idle");
