@@ -15,7 +15,7 @@ import numpy as np
 
 from iwadcc import corners, spice
 from iwadcc.corners import ROOT
-from iwadcc.duty import Calibration, both_ends_flagged, decode_trace, pulse_width_difference
+from iwadcc.duty import Calibration, capped_pulse, decode_trace, pulse_width_difference, running_duty
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import control_margins
 
@@ -42,21 +42,23 @@ READ_STEP = 2e-12
 DECISION_STEP = 5e-12
 DECISION = (2.3e-9, 2.8e-9)
 TOLERANCES = ".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
-# start is sampled on edge 2; done rises on the 33rd edge after it
+# start is sampled on edge 2; done rises on the 25th edge after it
 START_EDGE = 2
-DONE_EDGE = START_EDGE + 33
+DONE_EDGE = START_EDGE + 25
 # the averaged codes settle at ac within about 1 ns, and then five clock periods are read
 SETTLE = 1.2e-9
 READ_PERIODS = 5
-# an out-of-range case reads only its flags, sampled 1 ns after the done edge as every control is
+# an out-of-range case reads only its flags, sampled 1 ns after the done edge as every control is; a stopped
+# tap also reads clk_out once the parked tuner has moved the coupling node (about 130 ps a time constant)
 DONE_WAIT = 1.1e-9
+STOPPED_WAIT = 2.0e-9
 # a calibration that finds no clock ends on its first read, so an out-of-range case first runs to there,
 # and again to the full length if done has not risen
 FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
-# the tuner bench's reach runs (--reach, tt, ss and ff) brought every input from 10% to 90% across 50% between
-# the two full-scale settings or stopped the clock there, so only a stopped tap, low or high, lies beyond reach
-BEYOND = (0.0, 1.0)
+# the tuner bench's reach runs (--reach, in tap duty) brought every tap duty that runs to 50% at ss (9.2 to
+# 92.8%) and ff (3.4 to 97.7%), and its full scale parks clk_out at a rail, so only a stopped tap lies beyond reach
+STOPPED = (0.0, 1.0)
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
 # input (tt, schematic, make dcc-offset, 562 s): searches at -17 and +20, final tn 2, 0.663% of the period
 OFFSET_DEVICE = "Nie"
@@ -78,7 +80,8 @@ def edge_time(edge, phase):
 def tap_source(vdd, duty, period):
     if duty <= 0 or duty >= 1:
         return f"vtap tap_src 0 {vdd if duty >= 1 else 0:g}"
-    return f"vtap tap_src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {duty * period - EDGE:g} {period:g})"
+    ramp, top = capped_pulse(duty, period, EDGE)
+    return f"vtap tap_src 0 pulse(0 {vdd:g} 0 {ramp:g} {ramp:g} {top:g} {period:g})"
 
 
 def sources(corner, duty, phase):
@@ -160,10 +163,10 @@ def circuit(corner, duty, phase, seed, offset=None):
         "xtuner vdd vss tap en " + " ".join(TN) + " " + " ".join(TP) + " rp rn tuned dcc_tuner",
         "xbuf vdd vss tuned clk_out outbuf",
         "* sampling switch of the track-and-hold",
-        "cload clk_out vss 20f",
-        "xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen",
+        "cload clk_out vss {20f*cap_scale}",
+        "xpg vdd vss clk_out refo cal_en swap decided even odd strobe clear dcc_pulsegen",
         "xdet vdd vss even odd vss " + " ".join(RES) + " strobe clear ve vo both_high dcc_detector",
-        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick decided dcc_comparator",
     ]
     lines += logic_lines()
     return lines
@@ -180,11 +183,13 @@ def pacer(windows):
     return lines
 
 
-def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True, last_edge=DONE_EDGE, offset=None):
+def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DONE_EDGE, offset=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     done = edge_time(DONE_EDGE, phase)
-    stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + DONE_WAIT
-    probes = ["v(refo)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
+    read = kind == "trim"
+    wait = STOPPED_WAIT if kind == "stopped" else DONE_WAIT
+    stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + wait
+    probes = ["v(refo)", "v(tap)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
     probes += [f"v({name})" for name in CONTROLS + STATUS]
     lines = circuit(corner, duty, phase, seed, offset)
     if max_step > READ_STEP:
@@ -210,28 +215,34 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, read=True, last_edge=DONE
     return "\n".join(lines) + "\n"
 
 
-def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, read=True, offset=None):
+def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, kind="trim", offset=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     began = time.time()
-    for last_edge in ([DONE_EDGE] if read else [FIRST_READ_EDGE, DONE_EDGE]):
+    for last_edge in ([FIRST_READ_EDGE, DONE_EDGE] if kind == "stopped" else [DONE_EDGE]):
         for stale in ("trace.txt", "dcc.log"):
             (folder / stale).unlink(missing_ok=True)
-        spice.run(deck(corner, duty, phase, seed, max_step, read, last_edge, offset), folder, timeout=3600,
+        spice.run(deck(corner, duty, phase, seed, max_step, kind, last_edge, offset), folder, timeout=3600,
                   log_name="dcc")
         wave = spice.load_wrdata(folder / "trace.txt")
         level = corner["vdd"] / 2
-        if read or len(crossings(wave["time"], wave["v(done)"], level, "rise")):
+        if kind != "stopped" or len(crossings(wave["time"], wave["v(done)"], level, "rise")):
             break
-    return analyse(corner, wave, phase, read), time.time() - began
+    return analyse(corner, wave, phase, kind, duty), time.time() - began
 
 
-def analyse(corner, wave, phase, read=True):
+def analyse(corner, wave, phase, kind="trim", duty=0.5):
+    read = kind == "trim"
     vdd = corner["vdd"]
     level = vdd / 2
     period = 1 / (corner["params"]["n_div"] * 250e6)
     time_axis = wave["time"]
     edges = [edge_time(edge, phase) for edge in range(DONE_EDGE + 1)]
+
+    # a case that asks for a running duty fails on a stopped tap
+    if kind != "stopped":
+        running = time_axis >= edges[START_EDGE]
+        tap_duty = running_duty(time_axis[running], wave["v(tap)"][running], level)
 
     # a calibration that found no clock ends early with its flags
     done_at = crossings(time_axis, wave["v(done)"], level, "rise")
@@ -241,9 +252,16 @@ def analyse(corner, wave, phase, read=True):
     trace = decode_trace(time_axis, {name: wave[f"v({name})"] for name in CONTROLS + STATUS + ["dec", "both_high"]},
                          edges[:last + 1], level)
     result = {"calibration": None, "cycles": last - START_EDGE, "duty_low": bool(trace[-1]["duty_low"]),
-              "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan}
+              "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan,
+              "tap_duty": np.nan, "clk_out_level": np.nan}
     if last == DONE_EDGE:
         result["calibration"] = Calibration.from_trace(trace, START_EDGE)
+
+    if kind == "stopped":
+        settled = time_axis >= time_axis[-1] - 0.3e-9
+        result["clk_out_level"] = float(np.mean(wave["v(clk_out)"][settled])) / vdd
+    else:
+        result["tap_duty"] = tap_duty
     if not read:
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
@@ -276,14 +294,18 @@ def report(tag, result, seconds):
     else:
         for step, (code, high) in enumerate(calibration.sar_log, start=1):
             print(f"# {tag} sar step {step}: r {code}, both_high {high}")
-        print(f"# {tag} range {calibration.tuner_range:02b}, search codes {calibration.code_a} and "
-              f"{calibration.code_b}, final tn {calibration.tn} tp {calibration.tp}, run {seconds:.0f} s")
+        print(f"# {tag} search codes {calibration.code_a} and {calibration.code_b}, applied {calibration.final}, "
+              f"run {seconds:.0f} s")
         print(f"{tag}_code_a = {calibration.code_a}")
         print(f"{tag}_code_b = {calibration.code_b}")
         print(f"{tag}_r = {calibration.r}")
     print(f"{tag}_cycles = {result['cycles']}")
     print(f"{tag}_duty_low = {int(result['duty_low'])}")
     print(f"{tag}_duty_high = {int(result['duty_high'])}")
+    if np.isfinite(result["tap_duty"]):
+        print(f"{tag}_tap_duty_pct = {100 * result['tap_duty']:.2f}")
+    if np.isfinite(result["clk_out_level"]):
+        print(f"{tag}_clk_out_of_vdd = {result['clk_out_level']:.3f}")
     # an out-of-range case is read for its flags alone
     if np.isfinite(result["pw_diff"]):
         print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
@@ -323,10 +345,10 @@ def main(argv=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     phases = [index * period / args.phases for index in range(args.phases)]
     beyond = args.beyond or under_signoff
-    beyond_duties = BEYOND if beyond else ()
 
-    cases = [(duty, seed, phase) for seed in seeds for duty in duties for phase in phases]
-    cases += [(duty, seeds[0], phases[0]) for duty in beyond_duties]
+    cases = [(duty, seed, phase, "trim") for seed in seeds for duty in duties for phase in phases]
+    if beyond:
+        cases += [(duty, seeds[0], phases[0], "stopped") for duty in STOPPED]
     base = spice.run_folder(args.folder, corner["name"])
     prefix = "" if offset is None else f"offset{args.offset_mv:g}mv_"
     try:
@@ -334,8 +356,8 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             futures = {
                 case: pool.submit(run_case, corner, case[0], case[1], case[2],
-                                  base / f"{prefix}d{round(100 * case[0])}_s{case[1]}_p{index}", args.max_step * 1e-12,
-                                  read=index < len(cases) - len(beyond_duties), offset=offset)
+                                  base / f"{prefix}{case[3]}_d{round(100 * case[0])}_s{case[1]}_p{index}",
+                                  args.max_step * 1e-12, kind=case[3], offset=offset)
                 for index, case in enumerate(cases)
             }
             results = {case: future.result() for case, future in futures.items()}
@@ -344,18 +366,21 @@ def main(argv=None):
         return 1
 
     false_flags = 0
-    for duty, seed, phase in cases:
-        result, seconds = results[(duty, seed, phase)]
-        tag = prefix + f"d{round(100 * duty)}_s{seed}" + (f"_p{round(phase * 1e12)}ps" if args.phases > 1 else "")
+    for case in cases:
+        duty, seed, phase, kind = case
+        result, seconds = results[case]
+        tag = prefix + (f"d{round(100 * duty)}_s{seed}" if kind == "trim" else f"{kind}_d{round(100 * duty)}")
+        tag += f"_p{round(phase * 1e12)}ps" if args.phases > 1 else ""
         report(tag, result, seconds)
-        if duty not in beyond_duties:
+        if kind == "trim":
             print(f"pw_diff_pct = {100 * abs(result['pw_diff']):.3f}")
             false_flags += int(result["duty_low"] or result["duty_high"])
     if duties:
         print(f"flag_in_range = {false_flags}")
     if beyond:
-        ends = [results[(duty, seeds[0], phases[0])][0] for duty in beyond_duties]
-        print(f"flag_beyond_range = {both_ends_flagged((end['duty_low'], end['duty_high']) for end in ends)}")
+        # a stopped tap, low or high, must raise both flags
+        ends = [results[case][0] for case in cases if case[3] == "stopped"]
+        print(f"flag_beyond_range = {int(all(end['duty_low'] and end['duty_high'] for end in ends))}")
     return 0
 
 

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=cal_en}
 C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=strobe}
 C {devices/opin.sym} -400 40 0 0 {name=p7 lab=dec}
 C {devices/opin.sym} -400 80 0 0 {name=p8 lab=tick}
+C {devices/opin.sym} -400 120 0 0 {name=p9 lab=decided}
 T {clock} -20 -320 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -200 0 0 {name=Ncgpa model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckn}
@@ -408,3 +409,45 @@ C {devices/lab_pin.sym} 4300 830 0 0 {name=l1118 lab=vss}
 C {devices/capa.sym} 4300 900 0 0 {name=Cw30 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 4300 870 0 0 {name=l1119 lab=tick}
 C {devices/lab_pin.sym} 4300 930 0 0 {name=l1120 lab=vss}
+T {decided} 1540 1100 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 1560 1220 0 0 {name=Ndc1pa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 1190 0 0 {name=l1121 lab=dc_m}
+C {devices/lab_pin.sym} 1540 1220 0 0 {name=l1122 lab=se}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=l1123 lab=vdd}
+C {devices/lab_pin.sym} 1600 1220 0 0 {name=l1124 lab=vdd}
+T {NOR of se and so, low once either output has fallen; on the buffers, so the strongarm's load stays even} 1620 1210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 1350 0 0 {name=Ndc1pb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 1320 0 0 {name=l1125 lab=decidedn}
+C {devices/lab_pin.sym} 1540 1350 0 0 {name=l1126 lab=so}
+C {devices/lab_pin.sym} 1580 1380 0 0 {name=l1127 lab=dc_m}
+C {devices/lab_pin.sym} 1600 1350 0 0 {name=l1128 lab=vdd}
+C {sym/nfet.sym} 1560 1480 0 0 {name=Ndc1na model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 1450 0 0 {name=l1129 lab=decidedn}
+C {devices/lab_pin.sym} 1540 1480 0 0 {name=l1130 lab=se}
+C {devices/lab_pin.sym} 1580 1510 0 0 {name=l1131 lab=vss}
+C {devices/lab_pin.sym} 1600 1480 0 0 {name=l1132 lab=vss}
+C {sym/nfet.sym} 1560 1610 0 0 {name=Ndc1nb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 1580 0 0 {name=l1133 lab=decidedn}
+C {devices/lab_pin.sym} 1540 1610 0 0 {name=l1134 lab=so}
+C {devices/lab_pin.sym} 1580 1640 0 0 {name=l1135 lab=vss}
+C {devices/lab_pin.sym} 1600 1610 0 0 {name=l1136 lab=vss}
+C {sym/pfet.sym} 1760 1220 0 0 {name=Ndc2p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1780 1190 0 0 {name=l1137 lab=decided}
+C {devices/lab_pin.sym} 1740 1220 0 0 {name=l1138 lab=decidedn}
+C {devices/lab_pin.sym} 1780 1250 0 0 {name=l1139 lab=vdd}
+C {devices/lab_pin.sym} 1800 1220 0 0 {name=l1140 lab=vdd}
+T {starts the capacitor clear in the pulse generator} 1820 1210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1760 1350 0 0 {name=Ndc2n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1780 1320 0 0 {name=l1141 lab=decided}
+C {devices/lab_pin.sym} 1740 1350 0 0 {name=l1142 lab=decidedn}
+C {devices/lab_pin.sym} 1780 1380 0 0 {name=l1143 lab=vss}
+C {devices/lab_pin.sym} 1800 1350 0 0 {name=l1144 lab=vss}
+C {devices/capa.sym} 2400 1200 0 0 {name=Cw31 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 2400 1170 0 0 {name=l1145 lab=dc_m}
+C {devices/lab_pin.sym} 2400 1230 0 0 {name=l1146 lab=vss}
+C {devices/capa.sym} 2500 1200 0 0 {name=Cw32 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 2500 1170 0 0 {name=l1147 lab=decidedn}
+C {devices/lab_pin.sym} 2500 1230 0 0 {name=l1148 lab=vss}
+C {devices/capa.sym} 2600 1200 0 0 {name=Cw33 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 2600 1170 0 0 {name=l1149 lab=decided}
+C {devices/lab_pin.sym} 2600 1230 0 0 {name=l1150 lab=vss}

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=refo}
 C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=cal_en}
 C {devices/ipin.sym} -400 -20 0 0 {name=p10 lab=swap}
+C {devices/ipin.sym} -400 -10 0 0 {name=p11 lab=decided}
 C {devices/opin.sym} -400 0 0 0 {name=p6 lab=even}
 C {devices/opin.sym} -400 40 0 0 {name=p7 lab=odd}
 C {devices/opin.sym} -400 80 0 0 {name=p8 lab=strobe}
@@ -291,17 +292,17 @@ T {n side as above} 2690 440 0 0 0.2 0.2 {}
 C {devices/res.sym} 2600 580 0 0 {name=Rdl value=\{20k*res_scale\} m=1}
 C {devices/lab_pin.sym} 2600 550 0 0 {name=l181 lab=strobe}
 C {devices/lab_pin.sym} 2600 610 0 0 {name=l182 lab=strobe_d}
-T {with Cdl about 40 ps between the comparator edge and the reset} 2690 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 710 0 0 {name=Cdl value=\{3f*cap_scale\} m=1}
+T {with Cdl about 200 ps: the bound on the clear when the comparator has not decided} 2690 570 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 710 0 0 {name=Cdl value=\{12f*cap_scale\} m=1}
 C {devices/lab_pin.sym} 2600 680 0 0 {name=l183 lab=strobe_d}
 C {devices/lab_pin.sym} 2600 740 0 0 {name=l184 lab=vss}
 T {delay capacitor} 2690 700 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2600 840 0 0 {name=Ncl1pa model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2620 810 0 0 {name=l185 lab=clearn}
 C {devices/lab_pin.sym} 2580 840 0 0 {name=l186 lab=strobe_d}
-C {devices/lab_pin.sym} 2620 870 0 0 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 2620 870 0 0 {name=l187 lab=cl_p}
 C {devices/lab_pin.sym} 2640 840 0 0 {name=l188 lab=vdd}
-T {clear from the window close, released as soon as refo high is sampled} 2690 830 0 0 0.2 0.2 {}
+T {clear once the comparator has decided or at the bound, while refo low is sampled} 2690 830 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2600 970 0 0 {name=Ncl1pb model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2620 940 0 0 {name=l189 lab=clearn}
 C {devices/lab_pin.sym} 2580 970 0 0 {name=l190 lab=wa}
@@ -418,27 +419,27 @@ C {devices/capa.sym} 3880 100 0 0 {name=Cw28 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 3880 70 0 0 {name=l263 lab=clear}
 C {devices/lab_pin.sym} 3880 130 0 0 {name=l264 lab=vss}
 T {phase select} -520 -320 0 0 0.3 0.3 {}
-C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=6}
+C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} -480 -230 0 0 {name=l301 lab=clkb}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l302 lab=clk}
 C {devices/lab_pin.sym} -480 -170 0 0 {name=l303 lab=vdd}
 C {devices/lab_pin.sym} -460 -200 0 0 {name=l304 lab=vdd}
-T {clk inverted; p:n of 6:4 leaves 0.1 to 0.3% of the period after swapping (dcc_detector bench, tt, ss, ff)} -410 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=4}
+T {clk inverted and gated by cal_en, so it stops after done; 8 fins on each side, since 8:9 and 7:7 left -0.28% and +0.24% of the period after swapping (dcc_detector bench, tt)} -410 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} -480 -100 0 0 {name=l305 lab=clkb}
 C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=clk}
-C {devices/lab_pin.sym} -480 -40 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} -480 -40 0 0 {name=l307 lab=clkb_m}
 C {devices/lab_pin.sym} -460 -70 0 0 {name=l308 lab=vss}
 T {n side as above} -410 -80 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -500 60 0 0 {name=Nstn model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} -480 30 0 0 {name=l309 lab=clks}
-C {devices/lab_pin.sym} -520 60 0 0 {name=l310 lab=swapn}
+C {devices/lab_pin.sym} -520 60 0 0 {name=l310 lab=sel_t}
 C {devices/lab_pin.sym} -480 90 0 0 {name=l311 lab=clk}
 C {devices/lab_pin.sym} -460 60 0 0 {name=l312 lab=vss}
-T {swap low passes clk; 4 fins against the clock gate's and odd gate's input} -410 50 0 0 0.2 0.2 {}
+T {swap low with cal_en passes clk; 4 fins against the clock gate's and odd gate's input} -410 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -500 190 0 0 {name=Nstp model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} -480 160 0 0 {name=l313 lab=clks}
-C {devices/lab_pin.sym} -520 190 0 0 {name=l314 lab=swap}
+C {devices/lab_pin.sym} -520 190 0 0 {name=l314 lab=sel_tn}
 C {devices/lab_pin.sym} -480 220 0 0 {name=l315 lab=clk}
 C {devices/lab_pin.sym} -460 190 0 0 {name=l316 lab=vdd}
 T {p half of the pass gate} -410 180 0 0 0.2 0.2 {}
@@ -478,3 +479,97 @@ C {devices/lab_pin.sym} 4180 230 0 0 {name=l338 lab=vss}
 C {devices/capa.sym} 4280 200 0 0 {name=Cw32 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 4280 170 0 0 {name=l339 lab=clks}
 C {devices/lab_pin.sym} 4280 230 0 0 {name=l340 lab=vss}
+C {sym/nfet.sym} -700 -70 0 0 {name=Nsig model=nmos_lvt l=20n nfin=8}
+C {devices/lab_pin.sym} -680 -100 0 0 {name=l341 lab=clkb_m}
+C {devices/lab_pin.sym} -720 -70 0 0 {name=l342 lab=cal_en}
+C {devices/lab_pin.sym} -680 -40 0 0 {name=l343 lab=vss}
+C {devices/lab_pin.sym} -660 -70 0 0 {name=l344 lab=vss}
+T {static gate at the bottom of the stack} -640 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -700 -200 0 0 {name=Nsigp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -680 -230 0 0 {name=l345 lab=clkb}
+C {devices/lab_pin.sym} -720 -200 0 0 {name=l346 lab=cal_en}
+C {devices/lab_pin.sym} -680 -170 0 0 {name=l347 lab=vdd}
+C {devices/lab_pin.sym} -660 -200 0 0 {name=l348 lab=vdd}
+T {holds clkb high while cal_en is low} -640 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -900 580 0 0 {name=Nenp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 550 0 0 {name=l349 lab=cal_enb}
+C {devices/lab_pin.sym} -920 580 0 0 {name=l350 lab=cal_en}
+C {devices/lab_pin.sym} -880 610 0 0 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} -860 580 0 0 {name=l352 lab=vdd}
+T {cal_en inverted, 1 fin} -840 570 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -900 710 0 0 {name=Nenn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 680 0 0 {name=l353 lab=cal_enb}
+C {devices/lab_pin.sym} -920 710 0 0 {name=l354 lab=cal_en}
+C {devices/lab_pin.sym} -880 740 0 0 {name=l355 lab=vss}
+C {devices/lab_pin.sym} -860 710 0 0 {name=l356 lab=vss}
+C {sym/pfet.sym} -900 840 0 0 {name=Nselpa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 810 0 0 {name=l357 lab=sel_m}
+C {devices/lab_pin.sym} -920 840 0 0 {name=l358 lab=swap}
+C {devices/lab_pin.sym} -880 870 0 0 {name=l359 lab=vdd}
+C {devices/lab_pin.sym} -860 840 0 0 {name=l360 lab=vdd}
+T {NOR of swap and cal_enb: the true phase's pass gate} -840 830 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -900 970 0 0 {name=Nselpb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 940 0 0 {name=l361 lab=sel_t}
+C {devices/lab_pin.sym} -920 970 0 0 {name=l362 lab=cal_enb}
+C {devices/lab_pin.sym} -880 1000 0 0 {name=l363 lab=sel_m}
+C {devices/lab_pin.sym} -860 970 0 0 {name=l364 lab=vdd}
+C {sym/nfet.sym} -900 1100 0 0 {name=Nselna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 1070 0 0 {name=l365 lab=sel_t}
+C {devices/lab_pin.sym} -920 1100 0 0 {name=l366 lab=swap}
+C {devices/lab_pin.sym} -880 1130 0 0 {name=l367 lab=vss}
+C {devices/lab_pin.sym} -860 1100 0 0 {name=l368 lab=vss}
+C {sym/nfet.sym} -900 1230 0 0 {name=Nselnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -880 1200 0 0 {name=l369 lab=sel_t}
+C {devices/lab_pin.sym} -920 1230 0 0 {name=l370 lab=cal_enb}
+C {devices/lab_pin.sym} -880 1260 0 0 {name=l371 lab=vss}
+C {devices/lab_pin.sym} -860 1230 0 0 {name=l372 lab=vss}
+C {sym/pfet.sym} -700 840 0 0 {name=Nseltp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -680 810 0 0 {name=l373 lab=sel_tn}
+C {devices/lab_pin.sym} -720 840 0 0 {name=l374 lab=sel_t}
+C {devices/lab_pin.sym} -680 870 0 0 {name=l375 lab=vdd}
+C {devices/lab_pin.sym} -660 840 0 0 {name=l376 lab=vdd}
+T {for the p half} -640 830 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -700 970 0 0 {name=Nseltn model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -680 940 0 0 {name=l377 lab=sel_tn}
+C {devices/lab_pin.sym} -720 970 0 0 {name=l378 lab=sel_t}
+C {devices/lab_pin.sym} -680 1000 0 0 {name=l379 lab=vss}
+C {devices/lab_pin.sym} -660 970 0 0 {name=l380 lab=vss}
+C {sym/nfet.sym} -700 1100 0 0 {name=Nclks model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -680 1070 0 0 {name=l381 lab=clks}
+C {devices/lab_pin.sym} -720 1100 0 0 {name=l382 lab=cal_enb}
+C {devices/lab_pin.sym} -680 1130 0 0 {name=l383 lab=vss}
+C {devices/lab_pin.sym} -660 1100 0 0 {name=l384 lab=vss}
+T {holds clks low with both pass gates off} -640 1090 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2400 840 0 0 {name=Ncl1pc model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2420 810 0 0 {name=l385 lab=cl_p}
+C {devices/lab_pin.sym} 2380 840 0 0 {name=l386 lab=decided}
+C {devices/lab_pin.sym} 2420 870 0 0 {name=l387 lab=vdd}
+C {devices/lab_pin.sym} 2440 840 0 0 {name=l388 lab=vdd}
+T {in series with the strobe_d pull-up} 2460 830 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2400 970 0 0 {name=Ncl1nc model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 2420 940 0 0 {name=l389 lab=clearn}
+C {devices/lab_pin.sym} 2380 970 0 0 {name=l390 lab=decided}
+C {devices/lab_pin.sym} 2420 1000 0 0 {name=l391 lab=cl1_m}
+C {devices/lab_pin.sym} 2440 970 0 0 {name=l392 lab=vss}
+T {parallel with the strobe_d pull-down} 2460 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4400 200 0 0 {name=Cw33 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4400 170 0 0 {name=l393 lab=clkb_m}
+C {devices/lab_pin.sym} 4400 230 0 0 {name=l394 lab=vss}
+C {devices/capa.sym} 4500 200 0 0 {name=Cw34 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4500 170 0 0 {name=l395 lab=cal_enb}
+C {devices/lab_pin.sym} 4500 230 0 0 {name=l396 lab=vss}
+C {devices/capa.sym} 4600 200 0 0 {name=Cw35 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4600 170 0 0 {name=l397 lab=sel_m}
+C {devices/lab_pin.sym} 4600 230 0 0 {name=l398 lab=vss}
+C {devices/capa.sym} 4700 200 0 0 {name=Cw36 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4700 170 0 0 {name=l399 lab=sel_t}
+C {devices/lab_pin.sym} 4700 230 0 0 {name=l400 lab=vss}
+C {devices/capa.sym} 4800 200 0 0 {name=Cw37 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4800 170 0 0 {name=l401 lab=sel_tn}
+C {devices/lab_pin.sym} 4800 230 0 0 {name=l402 lab=vss}
+C {devices/capa.sym} 4900 200 0 0 {name=Cw38 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 4900 170 0 0 {name=l403 lab=cl_p}
+C {devices/lab_pin.sym} 4900 230 0 0 {name=l404 lab=vss}
+C {devices/capa.sym} 5000 200 0 0 {name=Cw39 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5000 170 0 0 {name=l405 lab=decided}
+C {devices/lab_pin.sym} 5000 230 0 0 {name=l406 lab=vss}

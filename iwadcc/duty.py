@@ -196,14 +196,3 @@ class Calibration:
         return cls(sar_log, closing["r"], codes[0], codes[1], applied, bool(closing["duty_low"]),
                    bool(closing["duty_high"]))
 
-
-def both_ends_flagged(ends):
-    """1 when each of two out-of-range calibrations, given as (duty_low, duty_high) pairs, raised a flag and
-    they do not both raise the same flag alone. The tuner inverts the clock, so either end may raise either
-    flag, and a calibration that found no clock raises both."""
-    ends = [tuple(bool(flag) for flag in end) for end in list(ends)]
-    if len(ends) != 2 or any(len(end) != 2 for end in ends):
-        raise MeasureError("need the flags of exactly two calibrations")
-    if not all(any(end) for end in ends):
-        return 0
-    return int(not (ends[0] == ends[1] and sum(ends[0]) == 1))

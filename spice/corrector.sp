@@ -9,8 +9,8 @@ xbuf vdd vss tuned clk_out outbuf
 * detector, static while cal_en is low
 * swap exchanges the clock phases ahead of the clock gate, which chops the gate, both halves and the
 * comparator, so the detector's own half swap stays low
-xpg vdd vss clk_out refo cal_en swap even odd strobe clear dcc_pulsegen
+xpg vdd vss clk_out refo cal_en swap decided even odd strobe clear dcc_pulsegen
 xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector
-xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator
+xcmp vdd vss ve vo cal_en strobe dec tick decided dcc_comparator
 
 .ends corrector

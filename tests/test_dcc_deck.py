@@ -5,6 +5,7 @@ import pytest
 
 from benches import dcc
 from iwadcc import corners, spice
+from iwadcc.measure import MeasureError
 
 
 @pytest.fixture(scope="module")
@@ -84,31 +85,51 @@ def test_an_unread_case_stops_soon_after_done():
     corner = corners.corner("ss")
     done = dcc.edge_time(dcc.DONE_EDGE, 0.0)
     read = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.4, 0.0, 1), re.M).group(1))
-    unread_text = dcc.deck(corner, 0.0, 0.0, 1, read=False)
+    unread_text = dcc.deck(corner, 0.0, 0.0, 1, kind="stopped")
     unread = float(re.search(r"^\.tran 1p (\S+) ", unread_text, re.M).group(1))
-    assert unread == pytest.approx(done + dcc.DONE_WAIT)
-    assert read > unread + 5 / 6.5e9
+    assert unread == pytest.approx(done + dcc.STOPPED_WAIT)
+    assert read > unread
     assert max(pacer_corners(unread_text)) < done
 
 
 def test_an_unread_case_first_stops_after_the_first_read():
     corner = corners.corner("tt")
     first = dcc.edge_time(dcc.FIRST_READ_EDGE, 0.0)
-    text = dcc.deck(corner, 1.0, 0.0, 1, read=False, last_edge=dcc.FIRST_READ_EDGE)
+    text = dcc.deck(corner, 1.0, 0.0, 1, kind="stopped", last_edge=dcc.FIRST_READ_EDGE)
     stop = float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1))
-    assert stop == pytest.approx(first + dcc.DONE_WAIT)
+    assert stop == pytest.approx(first + dcc.STOPPED_WAIT)
     assert dcc.FIRST_READ_EDGE == dcc.START_EDGE + 2
     assert max(pacer_corners(text)) < first
-    assert re.search(r"^xcmp .* dec tick dcc_comparator$", text, re.M)
+    assert re.search(r"^xcmp .* dec tick decided dcc_comparator$", text, re.M)
     assert dcc.LOGIC_IN[0] == "tick"
 
 
 def test_a_stopped_tap_is_a_steady_source_at_either_rail():
     corner = corners.corner("ff")
-    assert re.search(r"^vtap tap_src 0 0$", dcc.deck(corner, 0.0, 0.0, 1, read=False), re.M)
-    assert re.search(r"^vtap tap_src 0 0.735$", dcc.deck(corner, 1.0, 0.0, 1, read=False), re.M)
-    low, high = dcc.BEYOND
-    assert low < min(dcc.DUTIES) and high > max(dcc.DUTIES)
+    assert re.search(r"^vtap tap_src 0 0$", dcc.deck(corner, 0.0, 0.0, 1, kind="stopped"), re.M)
+    assert re.search(r"^vtap tap_src 0 0.735$", dcc.deck(corner, 1.0, 0.0, 1, kind="stopped"), re.M)
+    assert dcc.STOPPED == (0.0, 1.0)
+
+
+def test_a_short_pulse_keeps_its_edges_inside_it():
+    text = dcc.deck(corners.corner("ss"), 0.08, 0.0, 1)
+    source = re.search(r"^vtap tap_src 0 pulse\(0 \S+ 0 (\S+) (\S+) (\S+) (\S+)\)$", text, re.M)
+    rise, fall, top, period = (float(value) for value in source.groups())
+    assert rise == fall == pytest.approx(0.04 * period) and top == pytest.approx(0.04 * period)
+    assert top + rise == pytest.approx(0.08 * period)
+
+
+def test_a_stopped_tap_fails_a_case_that_asks_for_a_running_duty():
+    corner = corners.corner("tt")
+    time = np.linspace(0, dcc.edge_time(dcc.DONE_EDGE, 0.0) + 2e-9, 20000)
+    wave = {"time": time, "v(tap)": np.full_like(time, 0.7), "v(done)": np.zeros_like(time)}
+    with pytest.raises(MeasureError, match="clock stopped"):
+        dcc.analyse(corner, wave, 0.0, "trim", 0.4)
+    # a running tap passes on to the calibration's own checks
+    period = 1 / 6.5e9
+    wave["v(tap)"] = 0.7 * ((time % period) < 0.4 * period)
+    with pytest.raises(MeasureError, match="done rose"):
+        dcc.analyse(corner, wave, 0.0, "trim", 0.4)
 
 
 def test_the_offset_case_shifts_one_comparator_input_device_and_draws_no_mismatch():

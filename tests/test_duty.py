@@ -3,7 +3,6 @@ import pytest
 
 from iwadcc.duty import (
     Calibration,
-    both_ends_flagged,
     capped_pulse,
     code_steps,
     decode_trace,
@@ -219,21 +218,3 @@ def test_running_duty_reads_a_clock_and_fails_on_a_stopped_one():
         running_duty(time, np.full_like(time, 0.7), 0.35)
     with pytest.raises(MeasureError):
         running_duty(time[:300], value[:300], 0.35)
-
-
-def test_both_ends_flagged_in_either_order_and_not_twice_the_same():
-    assert both_ends_flagged([(True, False), (False, True)]) == 1
-    assert both_ends_flagged([(False, True), (True, False)]) == 1
-    assert both_ends_flagged([(True, False), (True, False)]) == 0
-    assert both_ends_flagged([(False, True), (False, True)]) == 0
-    assert both_ends_flagged([(False, False), (False, True)]) == 0
-    assert both_ends_flagged([(True, False), (False, False)]) == 0
-
-
-def test_a_calibration_with_no_clock_raises_both_flags_and_counts_as_flagged():
-    assert both_ends_flagged([(True, True), (True, True)]) == 1
-    assert both_ends_flagged([(True, True), (False, True)]) == 1
-    assert both_ends_flagged([(True, False), (True, True)]) == 1
-    assert both_ends_flagged([(True, True), (False, False)]) == 0
-    with pytest.raises(MeasureError):
-        both_ends_flagged([(True, False)])

@@ -5,6 +5,7 @@ import numpy as np
 
 from benches.cells import dcc_pulsegen as bench
 from iwadcc import corners, spice
+from iwadcc.duty import capped_pulse
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import control_margins, preceding, window_counts, windows
 
@@ -28,13 +29,13 @@ def control_source(name, values, start=1e-9):
 
 def stimulus(frequency):
     period = 1 / frequency
-    high = period / 2 - bench.EDGE
+    ramp, high = capped_pulse(0.5, period, bench.EDGE)
     lines = [
         "vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
-        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {bench.EDGE * 1e12:g}p {bench.EDGE * 1e12:g}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
+        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {ramp * 1e12:.3f}p {ramp * 1e12:.3f}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
         "rck ck_src clk 100",
-        "cck clk vss 20f",
+        "cck clk vss {20f*cap_scale}",
         f"vref ref_src 0 {bench.pwl(bench.ref_edges(CYCLES, period, 1))}",
         "rref ref_src refo 200",
     ]

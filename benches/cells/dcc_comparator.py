@@ -11,6 +11,8 @@ STEP = 2e-3
 COMMON = 0.55
 EDGES = (1.0e-9, 2.5e-9, 4.0e-9, 5.5e-9)
 SIGNS = (1, -1, -1, 1)
+SMALL = 0.1e-3
+SMALL_SIGNS = (1, -1, 1)
 
 
 def stimulus():
@@ -44,11 +46,61 @@ def stimulus():
         "ven cal_en 0 {vdd}",
         f"vst st_src 0 pwl(0 0 {strobe})",
         "rst st_src strobe 500",
-        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick decided dcc_comparator",
         "xld vss vdd dec dec_load INVx1_ASAP7_75t_R",
         "xlt vss vdd tick tick_load INVx1_ASAP7_75t_R",
         "xls vss vdd strobe strobe_load INVx1_ASAP7_75t_R",
     ]
+
+
+def clear_stimulus(frequency):
+    """Pulse generator, detector and comparator as in the corrector, with every resistor finger off and the caps
+    held at COMMON*vdd +-SMALL/2 through 4 kOhm (about 1 ns with the caps), so the clear runs against them."""
+    def held(factor):
+        points, last = [f"0 {{{COMMON}*vdd}}"], 0.0
+        for cycle, sign in enumerate(SMALL_SIGNS):
+            change = cycle * bench.REF_PERIOD + 0.5e-9
+            points += [f"{change * 1e12:.0f}p {{{COMMON}*vdd+{last:g}}}",
+                       f"{(change + 20e-12) * 1e12:.0f}p {{{COMMON}*vdd+{factor * sign * SMALL / 2:g}}}"]
+            last = factor * sign * SMALL / 2
+        return f"pwl({' '.join(points)})"
+
+    return bench.stimulus(frequency, len(SMALL_SIGNS), 1, code=(0, 0, 0, 0, 0)) + bench.instances() + [
+        f"vpe pe_src 0 {held(1)}",
+        "rpe pe_src ve 4k",
+        f"vpo po_src 0 {held(-1)}",
+        "rpo po_src vo 4k",
+    ]
+
+
+def small_decisions(corner, folder):
+    """Each window's sign, decision, time from the comparator clock to decided, and from decided to the clear."""
+    frequency = corner["params"]["n_div"] * 250e6
+    text = bench.deck(corner, f"dcc_comparator, +-{SMALL * 1e3:g} mV with the clear running", clear_stimulus(frequency),
+                      len(SMALL_SIGNS) * bench.REF_PERIOD + 0.5e-9,
+                      ["v(dec)", "v(xcmp.ck)", "v(decided)", "v(clear)", "v(ve)", "v(vo)"], "small.txt", folder)
+    spice.run(text, folder, timeout=600, log_name="small")
+    wave = spice.load_wrdata(folder / "small.txt")
+    time = wave["time"]
+    level = corner["vdd"] / 2
+    # the comparator also fires as cal_en rises, on reset caps, before the first window
+    clocks = [clock for clock in crossings(time, wave["v(xcmp.ck)"], level, "rise") if clock > 1e-9]
+    if len(clocks) != len(SMALL_SIGNS):
+        raise MeasureError(f"{len(clocks)} comparator clock edges, {len(SMALL_SIGNS)} expected")
+    decided = crossings(time, wave["v(decided)"], level, "rise")
+    clears = crossings(time, wave["v(clear)"], level, "rise")
+    rows = []
+    for clock, sign in zip(clocks, SMALL_SIGNS):
+        before = np.searchsorted(time, clock - 2e-12)
+        split = wave["v(ve)"][before] - wave["v(vo)"][before]
+        done = decided[(decided > clock) & (decided < clock + 1e-9)]
+        clear = clears[(clears > clock) & (clears < clock + 1e-9)]
+        if not len(done) or not len(clear):
+            raise MeasureError(f"no decision or no clear within 1 ns of the clock at {clock:.3e} s")
+        settled = wave["v(dec)"][np.searchsorted(time, clock + 0.9e-9)] > level
+        rows.append({"split": split, "right": settled == (sign > 0), "decision": done[0] - clock,
+                     "clear_after": clear[0] - done[0]})
+    return rows
 
 
 def main(argv=None):
@@ -88,6 +140,16 @@ def main(argv=None):
         print(f"right_decisions = {right}")
         print(f"decision_time_2mv_ps = {1e12 * slowest:.1f}")
         print(f"tick_flips = {len(crossings(time, wave['v(tick)'], level, 'both'))}")
+
+        rows = small_decisions(corner, folder)
+        for row in rows:
+            print(f"# {1e3 * row['split']:+.3f} mV at the clock: right {int(row['right'])}, decided after "
+                  f"{1e12 * row['decision']:.1f} ps, clear {1e12 * row['clear_after']:.1f} ps later")
+        print(f"right_decisions_0p1mv = {sum(row['right'] for row in rows)}")
+        print(f"decisions_0p1mv = {len(rows)}")
+        print(f"decision_time_0p1mv_ps = {1e12 * max(row['decision'] for row in rows):.1f}")
+        print(f"clear_after_decision_min_ps = {1e12 * min(row['clear_after'] for row in rows):.1f}")
+        print(f"split_0p1mv_min_uv = {1e6 * min(abs(row['split']) for row in rows):.1f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"dcc_comparator bench failed: {error}", file=sys.stderr)
         return 1

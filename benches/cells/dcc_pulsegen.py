@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from iwadcc import corners, spice
+from iwadcc.duty import capped_pulse
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import preceding, window_counts, windows
 
@@ -31,14 +32,14 @@ def pwl(points, scale="{vdd}"):
 def stimulus(frequency, cycles, phases, duty=0.5, code=(0, 1, 1, 1, 1), swap=0):
     """Sources for clk_out, refo, cal_en and the static controls, each through a real impedance."""
     period = 1 / frequency
-    high = duty * period - EDGE
+    ramp, high = capped_pulse(duty, period, EDGE)
     lines = [
         "vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
-        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
+        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {ramp * 1e12:.3f}p {ramp * 1e12:.3f}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
         "rck ck_src clk 100",
         "* sampling switch load of clk_out",
-        "cck clk vss 20f",
+        "cck clk vss {20f*cap_scale}",
         f"vref ref_src 0 {pwl(ref_edges(cycles, period, phases))}",
         "rref ref_src refo 200",
         "ven en_src 0 pwl(0 0 0.5n 0 0.52n {vdd})",
@@ -54,9 +55,9 @@ def stimulus(frequency, cycles, phases, duty=0.5, code=(0, 1, 1, 1, 1), swap=0):
 def instances():
     """The three cells as they sit in the corrector, with the logic's input load on dec and both_high."""
     return [
-        "xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen",
+        "xpg vdd vss clk refo cal_en swap decided even odd strobe clear dcc_pulsegen",
         "xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector",
-        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick decided dcc_comparator",
         "xld vss vdd dec dec_load INVx1_ASAP7_75t_R",
         "xlb vss vdd both_high both_load INVx1_ASAP7_75t_R",
         "xlt vss vdd tick tick_load INVx1_ASAP7_75t_R",
@@ -65,7 +66,8 @@ def instances():
 
 def light_loads():
     """Kit inverters in place of the swap gates, comparator clock and reset switches."""
-    lines = ["xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen"]
+    # no comparator, so the clear runs on its bound alone
+    lines = ["xpg vdd vss clk refo cal_en swap decided even odd strobe clear dcc_pulsegen", "vdecided decided vss 0"]
     for net, count in (("even", 2), ("odd", 2), ("strobe", 2), ("clear", 3)):
         for index in range(count):
             lines.append(f"xl{net}{index} vss vdd {net} {net}_load{index} INVx1_ASAP7_75t_R")

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from iwadcc import corners, spice
-from iwadcc.duty import is_monotonic
-from iwadcc.measure import MeasureError, crossings, duty
+from iwadcc.duty import SCALE_TOP, capped_pulse, is_monotonic, running_duty, tuner_setting
+from iwadcc.measure import MeasureError
 
 BITS = 6
 EDGE = 15e-12
@@ -20,7 +20,9 @@ PERIODS = 5
 QUICK_CODES = (0, 1, 32, 63)
 # both ends, the binary carries, and the codes above 32 where the kit NAND slicer stopped the clock at ss
 SET_CODES = (0, 1, 2, 7, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 56, 62, 63)
-REACH_DUTIES = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95)
+REACH_DUTIES = (0.04, 0.06, 0.08, 0.10, 0.13, 0.16, 0.20, 0.25, 0.30, 0.70, 0.75, 0.80, 0.84, 0.87, 0.90, 0.92,
+                0.94, 0.96)
+RANGES = (0, 1, 2)
 LOAD_CAP = 20e-15
 SPOT_FIGURES = {"in40": "duty_in40_pct", "in60": "duty_in60_pct"}
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -28,8 +30,8 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 def pulse(vdd, freq, high_share):
     period = 1 / freq
-    width = high_share * period - EDGE
-    return f"[ 0 {vdd:g} 0 {EDGE:g} {EDGE:g} {width:g} {period:g} ]"
+    ramp, width = capped_pulse(high_share, period, EDGE)
+    return f"[ 0 {vdd:g} 0 {ramp:g} {ramp:g} {width:g} {period:g} ]"
 
 
 def code_lines(prefix, code, vdd):
@@ -47,7 +49,7 @@ def deck(corner, runs, folder):
         "vdut vdut 0 pwl(0 0 50p {vdd})",
         "vtap vtap 0 pwl(0 0 50p {vdd})",
         "vload vload 0 pwl(0 0 50p {vdd})",
-        f"vsrc src 0 pulse(0 {vdd:g} 0 {EDGE:g} {EDGE:g} {first['high'] / first['freq'] - EDGE:g} {1 / first['freq']:g})",
+        f"vsrc src 0 pulse{pulse(vdd, first['freq'], first['high']).replace('[', '(').replace(']', ')')}",
         "rsrc src src_r 100",
         "xdrive 0 vtap src_r tap_in INVx1_ASAP7_75t_R",
         "xtap 0 vtap tap_in in INVx2_ASAP7_75t_R",
@@ -61,7 +63,7 @@ def deck(corner, runs, folder):
     lines += [
         f"xtuner vdut 0 in en {tn} {tp} rp rn out dcc_tuner",
         "xbuf vdut 0 out clk_out outbuf",
-        f"cload clk_out 0 {LOAD_CAP:g}",
+        f"cload clk_out 0 {{{LOAD_CAP:g}*cap_scale}}",
         "xnext 0 vload clk_out next INVx1_ASAP7_75t_R",
         "cnext next 0 {wire_cap}",
         "* the operating point fails at -40 C on stack nodes left floating between off devices",
@@ -78,7 +80,7 @@ def deck(corner, runs, folder):
         stop = run["settle"] + PERIODS / run["freq"]
         lines += [
             f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-            f"wrdata run{index}.txt v(out) v(clk_out) i(vdut) i(vtap)",
+            f"wrdata run{index}.txt v(in) v(out) v(clk_out) i(vdut) i(vtap)",
             "destroy all",
         ]
     lines += [".endc", ".end"]
@@ -92,15 +94,21 @@ def measure(folder, index, run, vdd):
     if np.count_nonzero(keep) < 10:
         raise MeasureError(f"run {index} is too short")
     window = time[keep]
-    result = {"stopped": False}
+    result = {"stopped": False, "tap_stopped": False}
+    # the tap's own duty is the input; a run whose tap stopped has no input duty
+    try:
+        result["tap_duty"] = running_duty(window, data["v(in)"][keep], vdd / 2)
+    except MeasureError:
+        result["tap_duty"] = float("nan")
+        result["tap_stopped"] = True
     for name, probe in (("duty", "v(out)"), ("duty_clk_out", "v(clk_out)")):
         wave = data[probe][keep]
-        if len(crossings(window, wave, vdd / 2, "both")) < 3:
+        try:
+            result[name] = running_duty(window, wave, vdd / 2)
+        except MeasureError:
             # a code beyond the clock's swing parks the output, which counts as 0 or 100%
             result[name] = float(wave[-1] > vdd / 2)
             result["stopped"] = True
-        else:
-            result[name] = duty(window, wave, vdd / 2, skip=0)
     span = window[-1] - window[0]
     result["power_w"] = -vdd * np.trapezoid(data["i(vdut)"][keep], window) / span
     result["tap_power_w"] = -vdd * np.trapezoid(data["i(vtap)"][keep], window) / span
@@ -109,29 +117,25 @@ def measure(folder, index, run, vdd):
 
 def code_runs(codes, freq):
     runs = []
-    for side in ("tn", "tp"):
-        for tuner_range in (0, 1):
+    for side, sign in (("tn", 1), ("tp", -1)):
+        for tuner_range in RANGES:
             for code in codes:
-                runs.append({"side": side, "range": tuner_range, "code": code,
-                             "tn": code if side == "tn" else 0, "tp": code if side == "tp" else 0,
-                             "rn": int(side == "tn" and tuner_range == 1),
-                             "rp": int(side == "tp" and tuner_range == 1),
+                runs.append({"side": side, "range": tuner_range, "code": code, **tuner_setting(sign * (64 * tuner_range + code)),
                              "freq": freq, "high": 0.5, "settle": SETTLE})
     return runs
 
 
 def reach_runs(freq):
-    # each input duty at code 0 and at full scale with the range leg on either side
+    # each input duty at code 0 and at full scale on either side
     runs = []
     for high in REACH_DUTIES:
-        for setting, (tn, tp, rn, rp) in (("zero", (0, 0, 0, 0)), ("top_n", (63, 0, 1, 0)), ("top_p", (0, 63, 0, 1))):
-            runs.append({"setting": setting, "tn": tn, "tp": tp, "rn": rn, "rp": rp, "freq": freq, "high": high,
-                         "settle": SETTLE})
+        for setting, code in (("zero", 0), ("top_n", SCALE_TOP), ("top_p", -SCALE_TOP)):
+            runs.append({"setting": setting, **tuner_setting(code), "freq": freq, "high": high, "settle": SETTLE})
     return runs
 
 
 def adjacent_steps(runs, results):
-    """Duty pairs of codes next to each other on one side's 7-bit scale (range leg worth 64)."""
+    """Duty pairs of codes next to each other on one side's scale (each range worth 64 codes)."""
     scale = {}
     for run, result in zip(runs, results):
         scale.setdefault(run["side"], {})[64 * run["range"] + run["code"]] = result["duty"]
@@ -141,28 +145,39 @@ def adjacent_steps(runs, results):
     return pairs
 
 
-def crossing_duty(highs, outputs):
-    """Input duty where the output crosses 50%, by linear interpolation; nan when it never does."""
-    for (high_a, out_a), (high_b, out_b) in zip(zip(highs, outputs), zip(highs[1:], outputs[1:])):
-        if (out_a - 0.5) * (out_b - 0.5) <= 0 and out_a != out_b:
-            return high_a + (0.5 - out_a) * (high_b - high_a) / (out_b - out_a)
-    return float("nan")
-
-
 def reach_figures(runs, results):
+    """Tap duties the tuner brings to 50%: code 0 runs and the full scale of the side that corrects lands on the far
+    side of 50% (a parked output counts at its rail). Runs whose tap stopped are left out."""
     table = {}
     for run, result in zip(runs, results):
-        table.setdefault(run["setting"], []).append((run["high"], result["duty"]))
-    for index, high in enumerate(REACH_DUTIES):
-        row = " ".join(f"{setting} {100 * table[setting][index][1]:.2f}%" for setting in table)
-        print(f"# input {100 * high:.0f}%: {row}")
-    figures = {}
-    for setting in table:
-        for name, keep in (("low", lambda high: high < 0.5), ("high", lambda high: high > 0.5)):
-            points = [(high, out) for high, out in table[setting] if keep(high)]
-            crossing = crossing_duty([high for high, _ in points], [out for _, out in points])
-            figures[f"reach_{setting}_{name}_in_pct"] = 100 * crossing
-    return figures
+        table.setdefault(run["high"], {})[run["setting"]] = result
+    rows = []
+    for high in REACH_DUTIES:
+        settings = table[high]
+        text = ", ".join(f"{name} {'parked' if result['stopped'] else 'out'} {100 * result['duty']:.2f}%"
+                         for name, result in settings.items())
+        zero = settings["zero"]
+        if zero["tap_stopped"]:
+            print(f"# source {100 * high:.0f}%: tap stopped")
+            continue
+        print(f"# source {100 * high:.0f}%: tap {100 * zero['tap_duty']:.2f}%, {text}")
+        if zero["stopped"]:
+            rows.append((zero["tap_duty"], False))
+            continue
+        # n legs raise the duty at out, p legs lower it
+        far = settings["top_p"]["duty"] if zero["duty"] > 0.5 else settings["top_n"]["duty"]
+        rows.append((zero["tap_duty"], (far - 0.5) * (zero["duty"] - 0.5) <= 0))
+    if not rows:
+        raise MeasureError("no reach run had a running tap")
+    reached = [tap for tap, inside in rows if inside]
+    taps = [tap for tap, _ in rows]
+    return {
+        "tap_running_low_pct": 100 * min(taps),
+        "tap_running_high_pct": 100 * max(taps),
+        "reach_low_tap_pct": 100 * min(reached) if reached else float("nan"),
+        "reach_high_tap_pct": 100 * max(reached) if reached else float("nan"),
+        "running_taps_beyond_reach": len(rows) - len(reached),
+    }
 
 
 def main():
@@ -188,6 +203,11 @@ def main():
     try:
         spice.run(deck(corner, runs + spots, folder), folder, timeout=3600, log_name="dcc_tuner")
         results = [measure(folder, index, run, vdd) for index, run in enumerate(runs + spots)]
+        # every run but a reach run asks for a running tap
+        asked = range(len(runs) if args.reach else 0, len(runs) + len(spots))
+        stopped = [index for index in asked if results[index]["tap_stopped"]]
+        if stopped:
+            raise MeasureError(f"the tap stopped in runs {stopped}, which ask for a running duty")
     except (spice.SimulationError, MeasureError) as error:
         print(f"dcc_tuner bench failed: {error}", file=sys.stderr)
         return 1
@@ -199,6 +219,7 @@ def main():
         figures.update(code_figures(runs, swept, folder, freq))
     for name, result in spotted.items():
         figures[SPOT_FIGURES[name]] = 100 * result["duty"]
+        figures[SPOT_FIGURES[name].replace("duty_", "tap_duty_")] = 100 * result["tap_duty"]
     figures["codes_stopped"] = sum(result["stopped"] for result in results)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -208,12 +229,13 @@ def main():
 def code_figures(runs, swept, folder, freq):
     with open(folder / "duty_codes.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["side", "range", "code", "freq_ghz", "duty_pct", "duty_clk_out_pct", "stopped"])
+        writer.writerow(["side", "range", "code", "freq_ghz", "tap_duty_pct", "duty_pct", "duty_clk_out_pct", "stopped"])
         for run, result in zip(runs, swept):
-            writer.writerow([run["side"], run["range"], run["code"], f"{freq / 1e9:g}", f"{100 * result['duty']:.3f}",
+            writer.writerow([run["side"], run["range"], run["code"], f"{freq / 1e9:g}", f"{100 * result['tap_duty']:.3f}",
+                             f"{100 * result['duty']:.3f}",
                              f"{100 * result['duty_clk_out']:.3f}", int(result["stopped"])])
 
-    segments = [(side, tuner_range) for side in ("tn", "tp") for tuner_range in (0, 1)]
+    segments = [(side, tuner_range) for side in ("tn", "tp") for tuner_range in RANGES]
     lines = {segment: [result["duty"] for run, result in zip(runs, swept) if (run["side"], run["range"]) == segment]
              for segment in segments}
     middle = lines[("tn", 0)][0]
@@ -236,8 +258,9 @@ def code_figures(runs, swept, folder, freq):
 
     # reach: the farthest duty either side gives, fine range alone and with the range leg
     figures["reach_fine_pct"] = 100 * min(lines[("tn", 0)][-1] - middle, middle - lines[("tp", 0)][-1])
-    figures["reach_pct"] = 100 * min(lines[("tn", 1)][-1] - middle, middle - lines[("tp", 1)][-1])
-    figures["monotonic"] = int(all(is_monotonic(line) for line in lines.values()))
+    figures["reach_pct"] = 100 * min(lines[("tn", RANGES[-1])][-1] - middle, middle - lines[("tp", RANGES[-1])][-1])
+    sides = [[duty for tuner_range in RANGES for duty in lines[(side, tuner_range)]] for side in ("tn", "tp")]
+    figures["monotonic"] = int(all(is_monotonic(line) for line in sides))
     return figures
 
 

@@ -31,7 +31,7 @@ def deck(corner, freq, folder):
         "xlast 0 vdrv mid in INVx2_ASAP7_75t_R",
         "cin in 0 {wire_cap}",
         "xbuf vdut 0 in clk_out outbuf",
-        f"cload clk_out 0 {LOAD_CAP:g}",
+        f"cload clk_out 0 {{{LOAD_CAP:g}*cap_scale}}",
         "xnext 0 vdrv clk_out next INVx1_ASAP7_75t_R",
         "cnext next 0 {wire_cap}",
         ".options method=trap",
