@@ -41,6 +41,9 @@ MAX_STEP = 4e-12
 READ_STEP = 2e-12
 DECISION_STEP = 5e-12
 DECISION = (2.3e-9, 2.8e-9)
+# the control lines change 40 to 80 ps after each reference edge, where a 4 ps step ended in "timestep too small"
+# (ff, seed 1, 40% input, 77.06 ns) and corners 5 ps apart over this window ran through
+CONTROL = (-0.02e-9, 0.25e-9)
 TOLERANCES = ".options reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 # start is sampled on edge 2; done rises on the 25th edge after it
 START_EDGE = 2
@@ -194,8 +197,8 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DO
     lines = circuit(corner, duty, phase, seed, offset)
     if max_step > READ_STEP:
         # the comparator regenerates 2.4 to 2.6 ns after each edge, where a larger step ended in "timestep too small"
-        windows = [(edge_time(edge, phase) + DECISION[0], edge_time(edge, phase) + DECISION[1], DECISION_STEP)
-                   for edge in range(START_EDGE, DONE_EDGE if read else last_edge)]
+        windows = [(edge_time(edge, phase) + start, edge_time(edge, phase) + stop, DECISION_STEP)
+                   for edge in range(START_EDGE, DONE_EDGE if read else last_edge) for start, stop in (CONTROL, DECISION)]
         if read:
             windows.append((done + SETTLE - 2 * period, stop, READ_STEP))
         lines += pacer(windows)

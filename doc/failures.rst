@@ -365,3 +365,32 @@ breakpoint, after which ngspice restarts at a tenth of the gap, so the steps ove
 0.8 ps and took half of every calibration's points. Corners 5 ps apart give steps of about 2 ps there. Seed 1 at
 40% gave the same codes and pulse width both ways (0.464% at tt, 0.397% at ff) with 25% fewer points. A 5 ps
 largest step everywhere moved the ff result (0.397% to 0.171%), and no pacer at all moved a code at ff and ss.
+
+Corrector searches too short for the fast corner
+------------------------------------------------
+At ff seed 1 with 60% input the two searches ended at 120 and 85 of 127, so a comparator offset of about 23
+codes (one sigma of the input pair at 0.0905% a code) would clip one search at full scale, and the calibration
+flagged only when both searches ended at the same limit, so a clipped search shifted the average unflagged. A
+second range leg a side (B, worth 64 fine codes like leg A, on only with A) gives a scale of 192 codes a side,
+and the calibration flags as soon as either search ends at its side's top. Each search is a binary search over
+the whole scale (a sign and eight bits), so a calibration ends 25 reference cycles after its start instead of 33.
+The legs pull the coupling node well past the clock's swing at the top of the scale, so ``clk_out`` parks at a
+rail there at every input (dcc_tuner reach runs, tt, ss, ff) and a search trial that stops the clock is read as
+flipped.
+
+No running input beyond the tuner's reach
+-----------------------------------------
+The corrector and tuner benches made their input pulses duty·period - 15 ps wide behind two kit inverters, so
+the tap's duty differed from the asked one and the shortest pulses overlapped or vanished. With the edges capped
+at half the pulse and the duty read at the tap, the full scale of the correcting side carries ``clk_out`` past
+50% at every tap duty that the tuner passes at code 0: 3.8 to 94.7% (tt), 9.2 to 92.8% (ss) and 3.4 to 97.7% (ff)
+(dcc_tuner reach runs). A tap at 98.4% (tt) or 4.0% (ss) still runs, but the tuner's output is parked at code 0,
+so the calibration sees no clock. No running clock therefore lies beyond the reach with a single flag to raise,
+and the out-of-range cases of the corrector bench stay a stopped tap, now with the tuner parked so that
+``clk_out`` has a defined level.
+
+Clock gate residue after swapping
+---------------------------------
+Gating the complement stage of the phase select with ``cal_en`` turned its inverter into a NAND. With the 6-fin
+pull-up and an 8-fin stack the swapped states left -0.64% of the period (dcc_detector bench, tt), and 6:6 left
++0.42%. Eight fins on each side leave +0.11% (tt), +0.04% (ss) and +0.33% (ff).

@@ -1,3 +1,4 @@
+import itertools
 import subprocess
 import sys
 
@@ -24,12 +25,15 @@ def figures_at_tt(bench):
 
 def test_pulse_generator_passes_whole_equal_pulses_in_every_window():
     figures = figures_at_tt("dcc_pulsegen")
-    for tag, phases in (("6p5", 4), ("5p5", 3)):
-        assert figures[f"windows_{tag}ghz"] >= phases
-        assert figures[f"count_diff_max_{tag}ghz"] == 0 and figures[f"cut_pulses_{tag}ghz"] == 0
-        assert figures[f"even_pulses_min_{tag}ghz"] == figures[f"even_pulses_max_{tag}ghz"]
+    for (tag, phases), swap in itertools.product((("6p5ghz", 4), ("5p5ghz", 3)), ("", "_swap1")):
+        assert figures[f"windows_{tag}{swap}"] >= phases
+        assert figures[f"count_diff_max_{tag}{swap}"] == 0 and figures[f"cut_pulses_{tag}{swap}"] == 0
+        assert figures[f"even_pulses_min_{tag}{swap}"] == figures[f"even_pulses_max_{tag}{swap}"]
         # a pulse narrower than 80% of a half period no longer charges its cap in proportion
-        assert figures[f"width_least_{tag}ghz_pct_of_half_period"] > 80
+        assert figures[f"width_least_{tag}{swap}_pct_of_half_period"] > 80
+    # the same count in both swap states
+    for tag in ("6p5ghz", "5p5ghz"):
+        assert figures[f"even_pulses_min_{tag}_swap1"] == figures[f"even_pulses_min_{tag}"]
 
 
 def test_detector_caps_settle_above_half_supply_and_read_the_duty():
@@ -46,6 +50,15 @@ def test_comparator_decides_2_mv_both_ways_in_time_and_flips_tick_on_each():
     assert figures["right_decisions"] == figures["decisions"] == 4
     assert 0 < figures["decision_time_2mv_ps"] < 50
     assert figures["tick_flips"] == figures["decisions"]
+
+
+def test_comparator_decides_a_tenth_of_a_millivolt_before_the_clear_starts():
+    figures = figures_at_tt("dcc_comparator")
+    assert figures["right_decisions_0p1mv"] == figures["decisions_0p1mv"] == 3
+    assert figures["split_0p1mv_min_uv"] > 50
+    # the clear's bound is about 200 ps; a decision after it would have raced the clear
+    assert 0 < figures["decision_time_0p1mv_ps"] < 150
+    assert figures["clear_after_decision_min_ps"] > 0
 
 
 def test_controls_settle_around_each_decision_and_every_window_opens():
@@ -85,7 +98,8 @@ def test_detector_cells_static_with_cal_en_low():
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata static.txt v(even) v(odd) v(strobe) v(clear) v(ve) v(vo) v(dec) v(both_high) v(tick)"
-        " v(xpg.ckn) v(xpg.ckp) v(xpg.we) v(xpg.won) v(xdet.pa) v(xdet.pb) v(xcmp.ck)",
+        " v(xpg.ckn) v(xpg.ckp) v(xpg.we) v(xpg.won) v(xdet.pa) v(xdet.pb) v(xcmp.ck) v(xpg.clkb) v(xpg.clks)"
+        " v(decided)",
         ".endc",
         ".end",
         "",
@@ -94,7 +108,8 @@ def test_detector_cells_static_with_cal_en_low():
     wave = spice.load_wrdata(folder / "static.txt")
     settled = wave["time"] > 0.2e-9
     swings = {name: np.ptp(values[settled]) for name, values in wave.items() if name != "time"}
-    # clk_out feeds straight into the odd gate, whose output ripples by about 20 mV
+    # clk_out feeds straight into the odd gate and the two phase-select inputs, which ripple by tens of mV
     assert max(swings.values()) < 0.05, swings
+    assert "v(xpg.clkb)" in swings and "v(xpg.clks)" in swings
     # tick is held low while cal_en is low
     assert wave["v(tick)"][settled].max() < 0.1 * corner["vdd"]

@@ -78,6 +78,8 @@ def test_a_larger_step_is_held_down_over_the_read_window_and_each_decision():
         decision = dcc.edge_time(edge, 0.0) + 2.5e-9
         near = times[np.abs(times - decision) < 0.25e-9]
         assert near.size >= 90 and np.diff(near).max() == pytest.approx(dcc.DECISION_STEP, rel=1e-3)
+        controls = times[(times >= dcc.edge_time(edge, 0.0)) & (times <= dcc.edge_time(edge, 0.0) + 0.2e-9)]
+        assert controls.size >= 40 and np.diff(controls).max() == pytest.approx(dcc.DECISION_STEP, rel=1e-3)
     assert "vpace" not in dcc.deck(corner, 0.4, 0.0, 1, max_step=dcc.READ_STEP)
 
 

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import sys
 
 import numpy as np
@@ -96,12 +97,12 @@ def deck(corner, title, body, stop, probes, data_name, folder, cells=CELLS, step
     )
 
 
-def run_case(corner, folder, frequency, phases):
-    name = f"pulsegen_{frequency / 1e9:.1f}ghz".replace(".", "p")
+def run_case(corner, folder, frequency, phases, swap=0):
+    name = f"pulsegen_{frequency / 1e9:.1f}ghz_swap{swap}".replace(".", "p")
     text = deck(
         corner,
-        f"dcc_pulsegen at {frequency / 1e9:.1f} GHz, refo phase swept over one clock period",
-        stimulus(frequency, phases + 1, phases) + light_loads(),
+        f"dcc_pulsegen at {frequency / 1e9:.1f} GHz, swap {swap}, refo phase swept over one clock period",
+        stimulus(frequency, phases + 1, phases, swap=swap) + light_loads(),
         (phases + 0.4) * REF_PERIOD,
         ["v(clk)", "v(refo)", "v(even)", "v(odd)", "v(strobe)", "v(clear)"],
         f"{name}.txt",
@@ -149,19 +150,19 @@ def main(argv=None):
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_pulsegen", corner["name"])
     try:
-        for frequency, phases in PHASES.items():
-            wave = run_case(corner, folder, frequency, phases)
+        for (frequency, phases), swap in itertools.product(PHASES.items(), (0, 1)):
+            wave = run_case(corner, folder, frequency, phases, swap)
             figures = measure(wave, corner["vdd"], frequency)
-            tag = f"{frequency / 1e9:.1f}".replace(".", "p")
-            print(f"windows_{tag}ghz = {figures['windows']}")
-            print(f"even_pulses_min_{tag}ghz = {figures['even_min']}")
-            print(f"even_pulses_max_{tag}ghz = {figures['even_max']}")
-            print(f"count_diff_max_{tag}ghz = {figures['count_diff_max']}")
-            print(f"cut_pulses_{tag}ghz = {figures['cut']}")
-            print(f"width_diff_{tag}ghz_ps = {figures['width_diff_ps']:.3f}")
-            print(f"width_least_{tag}ghz_pct_of_half_period = {figures['width_low_pct']:.1f}")
-            print(f"window_open_after_refo_rise_min_{tag}ghz_ps = {figures['open_min_ps']:.1f}")
-            print(f"strobe_after_refo_fall_max_{tag}ghz_ps = {figures['close_max_ps']:.1f}")
+            tag = f"{frequency / 1e9:.1f}ghz".replace(".", "p") + ("_swap1" if swap else "")
+            print(f"windows_{tag} = {figures['windows']}")
+            print(f"even_pulses_min_{tag} = {figures['even_min']}")
+            print(f"even_pulses_max_{tag} = {figures['even_max']}")
+            print(f"count_diff_max_{tag} = {figures['count_diff_max']}")
+            print(f"cut_pulses_{tag} = {figures['cut']}")
+            print(f"width_diff_{tag}_ps = {figures['width_diff_ps']:.3f}")
+            print(f"width_least_{tag}_pct_of_half_period = {figures['width_low_pct']:.1f}")
+            print(f"window_open_after_refo_rise_min_{tag}_ps = {figures['open_min_ps']:.1f}")
+            print(f"strobe_after_refo_fall_max_{tag}_ps = {figures['close_max_ps']:.1f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"dcc_pulsegen bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
-# full sweep, every code of both sides in both ranges: 256 runs, about 25 minutes a corner; --set 72 runs, 8 minutes
-# at ss on one core of a shared machine; --reach 36 runs, about 4 minutes; --quick about 90 s
+# full sweep, every code of both sides in all three ranges: 384 runs, about 40 minutes a corner; --set 108 runs;
+# --reach 54 runs, 4.5 minutes at tt on one core of a shared machine; --quick 24 runs
 import argparse
 import csv
 import sys
