@@ -31,8 +31,9 @@ LOGIC = 15e-12
 GATE = 5e-12
 # one case both ways (tt, seed 1, 40% input): 4 ps with the looser tolerances read 0.465% of the period and
 # a 2 ps step throughout 0.502%, both at tp 20; a 5 ps or larger step ended in "timestep too small" near a
-# comparator decision
-MAX_STEP = 4e-12
+# comparator decision, and with the gated clock path 4 ps did so on clk_out edges (ff, seeds 1 and 3 at 40%),
+# where 3 ps ran through at about the same run time a simulated ns
+MAX_STEP = 3e-12
 # the pacer's corners are breakpoints, and ngspice starts each gap at a tenth of it and at most doubles, so
 # corners 2 ps apart keep the steps in the read window under 0.8 ps and corners 5 ps apart keep the steps
 # over each decision near 2 ps; one case both ways (seed 1, 40% input), 2 ps and 5 ps corners over the
@@ -59,8 +60,9 @@ STOPPED_WAIT = 2.0e-9
 # and again to the full length if done has not risen
 FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
-# the tuner bench's reach runs (--reach, in tap duty) brought every tap duty that runs to 50% at ss (9.2 to
-# 92.8%) and ff (3.4 to 97.7%), and its full scale parks clk_out at a rail, so only a stopped tap lies beyond reach
+# the tuner bench's reach runs (--reach, in tap duty) carried clk_out past 50% from every tap duty that the tuner
+# passes at code 0, 3.8 to 94.7% (tt), 9.2 to 92.8% (ss) and 3.4 to 97.7% (ff), since its full scale parks clk_out
+# at a rail; beyond those the tuner's output is parked or the tap stopped, so the out-of-range cases are a stopped tap
 STOPPED = (0.0, 1.0)
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
 # input (tt, schematic, make dcc-offset, 562 s): searches at -17 and +20, final tn 2, 0.663% of the period
