@@ -19,9 +19,9 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 dcc: choice netlists $(DCC_SO)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --jobs 2
 
-# the same with the reference phase stepped over one clock period; tt, seed 1, refo at 0, 38, 77 and 115 ps:
-# final tp 20 or 21 at 40% and tn 49 or 50 at 60%, 0.133 to 0.469% of the period, no flag, 315 to 376 s a
-# calibration (schematic)
+# the same with the reference phase stepped over one clock period; tt, seed 1, refo at 0, 38, 77 and 115 ps,
+# with the earlier 127-code searches and one range leg: final tp 20 or 21 at 40% and tn 49 or 50 at 60%, 0.133 to
+# 0.469% of the period, no flag, 315 to 376 s a calibration (schematic); not run since on the present cells
 dcc-phase: choice netlists $(DCC_SO)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4 --jobs 2
 

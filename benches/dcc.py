@@ -65,7 +65,8 @@ DUTIES = (0.40, 0.60)
 # at a rail; beyond those the tuner's output is parked or the tap stopped, so the out-of-range cases are a stopped tap
 STOPPED = (0.0, 1.0)
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
-# input (tt, schematic, make dcc-offset, 562 s): searches at -17 and +20, final tn 2, 0.663% of the period
+# input (tt, schematic, make dcc-offset, 562 s, with the earlier 127-code searches and one range leg): searches at
+# -17 and +20, final tn 2, 0.663% of the period; not run since on the present cells
 OFFSET_DEVICE = "Nie"
 
 # din[6] first, dout[24] first, as vlnggen orders them

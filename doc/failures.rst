@@ -394,3 +394,12 @@ Clock gate residue after swapping
 Gating the complement stage of the phase select with ``cal_en`` turned its inverter into a NAND. With the 6-fin
 pull-up and an 8-fin stack the swapped states left -0.64% of the period (dcc_detector bench, tt), and 6:6 left
 +0.42%. Eight fins on each side leave +0.11% (tt), +0.04% (ss) and +0.33% (ff).
+
+Corrector bench stopped on clk_out edges at ff
+----------------------------------------------
+With the clock path gated by ``cal_en`` and the clear started by the comparator's decision, ngspice stopped with a
+time step too small at ff on a ``clk_out`` edge, once where the control lines changed (seed 1 at 40%, 77.06 ns)
+and once during a clear (seed 3 at 40%, 87.97 ns), with a 4 ps largest step (corrector bench, signoff sim). Small
+steps over each control change moved the first past its point, and the second also stopped with the phase
+select's inverter restored, so the cause is the step and not one cell. A 3 ps largest step ran both cases
+through at about the same run time a simulated ns, and the bench now uses it.
