@@ -56,14 +56,20 @@ module dcc_cal (
   logic [1:0] side_p;
   logic [7:0] code [2];
 
-  // Each search takes its sign, then eight bits of a scale of 192 codes a side: 64 fine codes in each of
-  // three ranges (no range leg, leg A, legs A and B). A trial past the scale's top skips its bit.
+  // Each search takes its sign, then a scale of 192 codes a side: 64 fine codes in each of three ranges (no
+  // range leg, leg A at 64, legs A and B at 128). The ranges are tried upward, leg A first and leg B only once A
+  // is kept, because legs A and B together park clk_out at ss, and a window after a stopped clock decided
+  // wrongly (corrector bench, ss, seeds 1 and 4 at 40%). A search that keeps no leg spends its leg B window on
+  // its own code. Six fine bits follow.
   localparam int         STAGES    = 9;
   localparam logic [4:0] LAST_STEP = 5'(2 * STAGES);
   localparam logic [7:0] TOP       = 8'd191;
 
-  function automatic logic [7:0] stage_bit(input logic [3:0] stage);
-    return stage == 4'd0 ? 8'd0 : 8'd1 << (4'd8 - stage);
+  function automatic logic [7:0] stage_trial(input logic [7:0] kept, input logic [3:0] stage);
+    if (stage == 4'd0)      return 8'd0;
+    else if (stage == 4'd1) return 8'd64;
+    else if (stage == 4'd2) return kept[6] ? 8'd128 : kept;
+    else                    return kept | 8'(6'd32 >> (stage - 4'd3));
   endfunction
 
   // {tuner_range, tp, tn} of a code on one side; leg B is selected by the side's range line with the other
@@ -85,22 +91,21 @@ module dcc_cal (
   assign read_search = step[0] ^ 1'b1;
   assign read_stage  = 4'(({1'b0, step} - 6'd1) >> 1);
   assign high_now    = missed ? !side_p[read_search] : dec ^ swap;
-  assign read_trial  = code[read_search] | stage_bit(read_stage);
+  assign read_trial  = stage_trial(code[read_search], read_stage);
 
   logic       next_search;
   logic [3:0] next_stage;
-  logic [7:0] next_trial, trial;
+  logic [7:0] trial;
   assign next_search = step[0];
   assign next_stage  = step[4:1];
-  assign next_trial  = code[next_search] | stage_bit(next_stage);
-  assign trial       = next_stage == 4'd0 ? 8'd0 : next_trial > TOP ? code[next_search] : next_trial;
+  assign trial       = stage_trial(code[next_search], next_stage);
 
   assign stopped = missed && (state == S_SAR || (state == S_DUTY && step != 5'd0 && read_stage == 4'd0));
 
   // the last decision of search b is read on the edge that ends the calibration
   logic [7:0] end_a, end_b;
   assign end_a = code[0];
-  assign end_b = high_now == side_p[1] && read_trial <= TOP ? read_trial : code[1];
+  assign end_b = high_now == side_p[1] ? read_trial : code[1];
 
   // each search crossed between m and m + 1 on its own side: positions in half codes
   logic signed [9:0]  pos_a, pos_b;
@@ -189,7 +194,7 @@ module dcc_cal (
           if (step != 5'd0) begin
             if (read_stage == 4'd0)
               side_p[read_search] <= high_now;
-            else if (high_now == side_p[read_search] && read_trial <= TOP)
+            else if (high_now == side_p[read_search])
               code[read_search] <= read_trial;
           end
 

@@ -10,12 +10,17 @@ def run_bench(*args):
     )
 
 
-def test_tuner_quick_runs_every_code_at_tt():
+def test_tuner_quick_moves_the_duty_each_way_over_three_ranges_at_tt():
     result = run_bench("benches.cells.dcc_tuner", "--quick", "--folder", "dcc_tuner_test")
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#"))
-    assert figures["codes_stopped"] == "0"
-    assert float(figures["duty_tn_range1_end_pct"]) > float(figures["duty_mid_pct"]) > float(figures["duty_tp_range1_end_pct"])
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#"))}
+    # a parked output counts as 0 or 100%, so the two sides stay monotonic up to their tops
+    assert figures["monotonic"] == 1
+    assert figures["duty_tn_range2_end_pct"] >= figures["duty_tn_range1_end_pct"] > figures["duty_mid_pct"]
+    assert figures["duty_mid_pct"] > figures["duty_tp_range1_end_pct"] >= figures["duty_tp_range2_end_pct"]
+    # only the top codes of range 2 may park clk_out
+    assert figures["codes_stopped"] <= 4
 
 
 def test_outbuf_edges_into_its_load_at_tt():
