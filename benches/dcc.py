@@ -1,7 +1,6 @@
-# signoff sim with two calibrations at a time took 25.7 minutes at tt (51 core-minutes), 25.2 at ss (50) and
-# 23 at ff (46) on a shared machine, and 33 minutes at tt and ss (66 core-minutes) beside the loop and model
-# benches; an in-range calibration (33 reference cycles, 62 600 points at tt) took 5.6 to 7.0 minutes at tt
-# and ss and 5.2 to 6.3 at ff, and a stopped-tap case ends on its first read in under half a minute
+# signoff sim with two calibrations at a time took 20.9 minutes at ff (42 core-minutes, with legs A and B tried
+# first) and 19.7 at ss (39) on a shared machine; an in-range calibration (25 reference cycles) took 4.6 to 6.0
+# minutes at ff and 4.8 to 4.9 at ss, and a stopped-tap case ends on its first read in 22 s
 import argparse
 import os
 import re

@@ -403,3 +403,13 @@ and once during a clear (seed 3 at 40%, 87.97 ns), with a 4 ps largest step (cor
 steps over each control change moved the first past its point, and the second also stopped with the phase
 select's inverter restored, so the cause is the step and not one cell. A 3 ps largest step ran both cases
 through at about the same run time a simulated ns, and the bench now uses it.
+
+Calibration lost after a parked clock at ss
+-------------------------------------------
+With each search a plain binary search over its 192 codes, the first trial after the sign switched legs A and B
+in together, which parks ``clk_out`` at ss. The calibration reads that window as flipped, as intended, but the
+window after it decided wrongly, so at 40% input one search ended at -64 (seeds 1 and 4) and the pulse width
+difference came out at -13.65% and -9.66% of the period, with another search of each pair ending at 0 or 3
+(corrector bench, ss, signoff sim). At ff the same order met the rows (0.344 to 0.754%, no flag, searches at
+-96 to 96). The ranges are now tried upward, leg A first and leg B only once A is kept, so a search at ss, which
+needs under 30 codes, never switches leg B in. A window after a parked clock still decides wrongly.
