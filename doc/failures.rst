@@ -368,15 +368,16 @@ largest step everywhere moved the ff result (0.397% to 0.171%), and no pacer at 
 
 Corrector searches too short for the fast corner
 ------------------------------------------------
-At ff seed 1 with 60% input the two searches ended at 120 and 85 of 127, so a comparator offset of about 23
-codes (one sigma of the input pair at 0.0905% a code) would clip one search at full scale, and the calibration
+At ff seed 1 with 60% input the two searches ended at 120 and 85 of 127 (corrector bench, ff), so an input-pair
+offset of an estimated 23 codes at 0.0905% a code would clip one search at full scale, and the calibration
 flagged only when both searches ended at the same limit, so a clipped search shifted the average unflagged. A
 second range leg a side (B, worth 64 fine codes like leg A, on only with A) gives a scale of 192 codes a side,
-and the calibration flags as soon as either search ends at its side's top. Each search is a binary search over
-the whole scale (a sign and eight bits), so a calibration ends 25 reference cycles after its start instead of 33.
-The legs pull the coupling node well past the clock's swing at the top of the scale, so ``clk_out`` parks at a
-rail there at every input (dcc_tuner reach runs, tt, ss, ff) and a search trial that stops the clock is read as
-flipped.
+and the calibration flags as soon as either search ends at its side's top. Each search now takes its sign and
+eight trials, so a calibration ends 25 reference cycles after its start instead of 33. At ff the searches then
+ended at 49 to 96 codes, half the difference of each pair gives an offset of 11.9 codes rms, and the largest
+applied code plus three of those is 118, under the scale's 191 (corrector bench, ff, signoff sim). The legs
+pull the coupling node well past the clock's swing at the top of the scale, so ``clk_out`` parks at a rail
+there at every input (dcc_tuner reach runs, tt, ss, ff).
 
 No running input beyond the tuner's reach
 -----------------------------------------
