@@ -1,6 +1,6 @@
-# signoff sim with two calibrations at a time took 20.9 minutes at ff (42 core-minutes, with legs A and B tried
-# first) and 19.7 at ss (39) on a shared machine; an in-range calibration (25 reference cycles) took 4.6 to 6.0
-# minutes at ff and 4.8 to 4.9 at ss, and a stopped-tap case ends on its first read in 22 s
+# signoff sim with two calibrations at a time took 20.5 minutes at tt (41 core-minutes), 19.7 at ss (39) and 20.9
+# at ff (42, with legs A and B tried first) on a shared machine; an in-range calibration (25 reference cycles) took
+# 4.6 to 6.0 minutes, and a stopped-tap case ends on its first read in 22 s
 import argparse
 import os
 import re
