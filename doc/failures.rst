@@ -477,3 +477,52 @@ threshold. Applied to the same ff run the start moved by 0.25 ps and the figure 
 Run again under ``signoff sim`` with both calls matched, the model differs by 6.25% (tt), 3.13% (ss) and 4.89%
 (ff) of the step, the transistor loop locks at every corner and the presets land within 0.08 units of the
 settled code (loop bench, two-run form, 19.0 to 20.2 minutes a corner, three corners side by side).
+
+Corrector searches too short for the fast corner
+------------------------------------------------
+At ff seed 1 with 60% input the two searches ended at 120 and 85 of 127 (corrector bench, ff), so an input-pair
+offset of an estimated 23 codes at 0.0905% a code would clip one search at full scale, and the calibration
+flagged only when both searches ended at the same limit, so a clipped search shifted the average unflagged. A
+second range leg a side (B, worth 64 fine codes like leg A, on only with A) gives a scale of 192 codes a side,
+and the calibration flags as soon as either search ends at its side's top. Each search now takes its sign and
+eight trials, so a calibration ends 25 reference cycles after its start instead of 33. At ff the searches then
+ended at 49 to 96 codes, half the difference of each pair gives an offset of 11.9 codes rms, and the largest
+applied code plus three of those is 118, under the scale's 191 (corrector bench, ff, signoff sim). The legs
+pull the coupling node well past the clock's swing at the top of the scale, so ``clk_out`` parks at a rail
+there at every input (dcc_tuner reach runs, tt, ss, ff).
+
+No running input beyond the tuner's reach
+-----------------------------------------
+The corrector and tuner benches made their input pulses duty·period - 15 ps wide behind two kit inverters, so
+the tap's duty differed from the asked one and the shortest pulses overlapped or vanished. With the edges capped
+at half the pulse and the duty read at the tap, the full scale of the correcting side carries ``clk_out`` past
+50% at every tap duty that the tuner passes at code 0: 3.8 to 94.7% (tt), 9.2 to 92.8% (ss) and 3.4 to 97.7% (ff)
+(dcc_tuner reach runs). A tap at 98.4% (tt) or 4.0% (ss) still runs, but the tuner's output is parked at code 0,
+so the calibration sees no clock. No running clock therefore lies beyond the reach with a single flag to raise,
+and the out-of-range cases of the corrector bench stay a stopped tap, now with the tuner parked so that
+``clk_out`` has a defined level.
+
+Clock gate residue after swapping
+---------------------------------
+Gating the complement stage of the phase select with ``cal_en`` turned its inverter into a NAND. With the 6-fin
+pull-up and an 8-fin stack the swapped states left -0.64% of the period (dcc_detector bench, tt), and 6:6 left
++0.42%. Eight fins on each side leave +0.11% (tt), +0.04% (ss) and +0.33% (ff).
+
+Corrector bench stopped on clk_out edges at ff
+----------------------------------------------
+With the clock path gated by ``cal_en`` and the clear started by the comparator's decision, ngspice stopped with a
+time step too small at ff on a ``clk_out`` edge, once where the control lines changed (seed 1 at 40%, 77.06 ns)
+and once during a clear (seed 3 at 40%, 87.97 ns), with a 4 ps largest step (corrector bench, signoff sim). Small
+steps over each control change moved the first past its point, and the second also stopped with the phase
+select's inverter restored, so the cause is the step and not one cell. A 3 ps largest step ran both cases
+through at about the same run time a simulated ns, and the bench now uses it.
+
+Calibration lost after a parked clock at ss
+-------------------------------------------
+With each search a plain binary search over its 192 codes, the first trial after the sign switched legs A and B
+in together, which parks ``clk_out`` at ss. The calibration reads that window as flipped, as intended, but the
+window after it decided wrongly, so at 40% input one search ended at -64 (seeds 1 and 4) and the pulse width
+difference came out at -13.65% and -9.66% of the period, with another search of each pair ending at 0 or 3
+(corrector bench, ss, signoff sim). At ff the same order met the rows (0.344 to 0.754%, no flag, searches at
+-96 to 96). The ranges are now tried upward, leg A first and leg B only once A is kept, so a search at ss, which
+needs under 30 codes, never switches leg B in. A window after a parked clock still decides wrongly.

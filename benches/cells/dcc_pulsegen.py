@@ -1,9 +1,11 @@
 import argparse
+import itertools
 import sys
 
 import numpy as np
 
 from iwadcc import corners, spice
+from iwadcc.duty import capped_pulse
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import preceding, window_counts, windows
 
@@ -31,14 +33,14 @@ def pwl(points, scale="{vdd}"):
 def stimulus(frequency, cycles, phases, duty=0.5, code=(0, 1, 1, 1, 1), swap=0):
     """Sources for clk_out, refo, cal_en and the static controls, each through a real impedance."""
     period = 1 / frequency
-    high = duty * period - EDGE
+    ramp, high = capped_pulse(duty, period, EDGE)
     lines = [
         "vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
-        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
+        f"vck ck_src 0 pulse(0 {{vdd}} 0.2n {ramp * 1e12:.3f}p {ramp * 1e12:.3f}p {high * 1e12:.3f}p {period * 1e12:.4f}p)",
         "rck ck_src clk 100",
         "* sampling switch load of clk_out",
-        "cck clk vss 20f",
+        "cck clk vss {20f*cap_scale}",
         f"vref ref_src 0 {pwl(ref_edges(cycles, period, phases))}",
         "rref ref_src refo 200",
         "ven en_src 0 pwl(0 0 0.5n 0 0.52n {vdd})",
@@ -54,9 +56,9 @@ def stimulus(frequency, cycles, phases, duty=0.5, code=(0, 1, 1, 1, 1), swap=0):
 def instances():
     """The three cells as they sit in the corrector, with the logic's input load on dec and both_high."""
     return [
-        "xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen",
+        "xpg vdd vss clk refo cal_en swap decided even odd strobe clear dcc_pulsegen",
         "xdet vdd vss even odd vss r4 r3 r2 r1 r0 strobe clear ve vo both_high dcc_detector",
-        "xcmp vdd vss ve vo cal_en strobe dec tick dcc_comparator",
+        "xcmp vdd vss ve vo cal_en strobe dec tick decided dcc_comparator",
         "xld vss vdd dec dec_load INVx1_ASAP7_75t_R",
         "xlb vss vdd both_high both_load INVx1_ASAP7_75t_R",
         "xlt vss vdd tick tick_load INVx1_ASAP7_75t_R",
@@ -65,7 +67,8 @@ def instances():
 
 def light_loads():
     """Kit inverters in place of the swap gates, comparator clock and reset switches."""
-    lines = ["xpg vdd vss clk refo cal_en swap even odd strobe clear dcc_pulsegen"]
+    # no comparator, so the clear runs on its bound alone
+    lines = ["xpg vdd vss clk refo cal_en swap decided even odd strobe clear dcc_pulsegen", "vdecided decided vss 0"]
     for net, count in (("even", 2), ("odd", 2), ("strobe", 2), ("clear", 3)):
         for index in range(count):
             lines.append(f"xl{net}{index} vss vdd {net} {net}_load{index} INVx1_ASAP7_75t_R")
@@ -94,12 +97,12 @@ def deck(corner, title, body, stop, probes, data_name, folder, cells=CELLS, step
     )
 
 
-def run_case(corner, folder, frequency, phases):
-    name = f"pulsegen_{frequency / 1e9:.1f}ghz".replace(".", "p")
+def run_case(corner, folder, frequency, phases, swap=0):
+    name = f"pulsegen_{frequency / 1e9:.1f}ghz_swap{swap}".replace(".", "p")
     text = deck(
         corner,
-        f"dcc_pulsegen at {frequency / 1e9:.1f} GHz, refo phase swept over one clock period",
-        stimulus(frequency, phases + 1, phases) + light_loads(),
+        f"dcc_pulsegen at {frequency / 1e9:.1f} GHz, swap {swap}, refo phase swept over one clock period",
+        stimulus(frequency, phases + 1, phases, swap=swap) + light_loads(),
         (phases + 0.4) * REF_PERIOD,
         ["v(clk)", "v(refo)", "v(even)", "v(odd)", "v(strobe)", "v(clear)"],
         f"{name}.txt",
@@ -147,19 +150,19 @@ def main(argv=None):
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_pulsegen", corner["name"])
     try:
-        for frequency, phases in PHASES.items():
-            wave = run_case(corner, folder, frequency, phases)
+        for (frequency, phases), swap in itertools.product(PHASES.items(), (0, 1)):
+            wave = run_case(corner, folder, frequency, phases, swap)
             figures = measure(wave, corner["vdd"], frequency)
-            tag = f"{frequency / 1e9:.1f}".replace(".", "p")
-            print(f"windows_{tag}ghz = {figures['windows']}")
-            print(f"even_pulses_min_{tag}ghz = {figures['even_min']}")
-            print(f"even_pulses_max_{tag}ghz = {figures['even_max']}")
-            print(f"count_diff_max_{tag}ghz = {figures['count_diff_max']}")
-            print(f"cut_pulses_{tag}ghz = {figures['cut']}")
-            print(f"width_diff_{tag}ghz_ps = {figures['width_diff_ps']:.3f}")
-            print(f"width_least_{tag}ghz_pct_of_half_period = {figures['width_low_pct']:.1f}")
-            print(f"window_open_after_refo_rise_min_{tag}ghz_ps = {figures['open_min_ps']:.1f}")
-            print(f"strobe_after_refo_fall_max_{tag}ghz_ps = {figures['close_max_ps']:.1f}")
+            tag = f"{frequency / 1e9:.1f}ghz".replace(".", "p") + ("_swap1" if swap else "")
+            print(f"windows_{tag} = {figures['windows']}")
+            print(f"even_pulses_min_{tag} = {figures['even_min']}")
+            print(f"even_pulses_max_{tag} = {figures['even_max']}")
+            print(f"count_diff_max_{tag} = {figures['count_diff_max']}")
+            print(f"cut_pulses_{tag} = {figures['cut']}")
+            print(f"width_diff_{tag}_ps = {figures['width_diff_ps']:.3f}")
+            print(f"width_least_{tag}_pct_of_half_period = {figures['width_low_pct']:.1f}")
+            print(f"window_open_after_refo_rise_min_{tag}_ps = {figures['open_min_ps']:.1f}")
+            print(f"strobe_after_refo_fall_max_{tag}_ps = {figures['close_max_ps']:.1f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"dcc_pulsegen bench failed: {error}", file=sys.stderr)
         return 1
