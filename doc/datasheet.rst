@@ -408,17 +408,23 @@ read in the clock-high phase.
 Duty-cycle corrector
 --------------------
 
-The tap is AC-coupled into the tuner, whose legs (fine legs from 3.2 MOhm and a 50 kOhm range leg worth 64 fine
-codes a side) shift its DC level ahead of a slicer NAND drawn from lvt devices and a quantizing inverter chain. The
-tuner inverts the clock, so a 40% input gives 60% at ``clk_out``. The pulse generator's swap exchanges the clock
-phases ahead of the clock gate, so the gate, both detector halves and the comparator are chopped together.
-Calibration runs a resistance SAR, then two binary searches a side, one per swap state, each on a 7-bit scale
-(six fine bits, then the range leg only for a search still unflipped at fine full scale), averages the pair once
-at the end, and gates its clock off 33 reference cycles after its start. The comparator also drives ``tick``,
-which flips on every comparator clock. A decision window in which tick did not flip saw no running ``clk_out``:
-under a trial code the calibration reads it as the trial having flipped the duty, and with no correction applied
-(during the resistance SAR or a search's sign decision) it ends the calibration at once with both flags
-(``dcc_range`` 11, no readable clock).
+The tap is AC-coupled into the tuner, whose legs (fine legs from 3.2 MOhm and two 50 kOhm range legs a side, the
+second on only together with the first) shift its DC level ahead of a slicer NAND drawn from lvt devices and a
+quantizing inverter chain. The tuner inverts the clock, so a 40% input gives 60% at ``clk_out``. The pulse
+generator's swap exchanges the clock phases ahead of the clock gate, so the gate, both detector halves and the
+comparator are chopped together, and both swap states hold the same whole pulse count in every window (13 at
+6.5 GHz and 11 at 5.5 GHz). The comparator drives ``decided``, and the capacitors' clear starts on it, or after
+about 200 ps when no decision comes. With ``cal_en`` low the clock path ahead of the detector is held: the
+complement stage is a NAND with ``cal_en`` and the true-phase pass gate opens only with it.
+
+Calibration runs a resistance SAR, then a sign decision and two binary searches a side, one per swap state, on
+one scale of 192 codes a side (six fine bits, then the range legs tried upward, the second only once the first is
+kept), averages the pair once at the end, and gates its clock off 25 reference cycles after its start. It raises
+the out-of-range flag of a side when either search ends at the top of its scale. The comparator also drives
+``tick``, which flips on every comparator clock. A decision window in which tick did not flip saw no running
+``clk_out``: under a trial code the calibration reads it as the trial having flipped the duty, and with no
+correction applied it ends the calibration at once with both flags (``dcc_range`` 11, no readable clock) and
+parks the tuner at the top of its N side, so ``clk_out`` is held high.
 
 .. list-table::
    :header-rows: 1
@@ -427,25 +433,34 @@ under a trial code the calibration reads it as the trial having flipped the duty
      - Pulse-width difference after trim, 4 seeds at 40% and 60%
      - Seed 1 at 40%: search codes, resistance code
      - Seed 1 at 60%: search codes, resistance code
+     - Run time, two calibrations at a time
    * - tt, 6.5 GHz
-     - 0.031 to 0.773%
-     - -8, -32; 13
-     - 64, 32; 12
+     - 0.006 to 0.660%
+     - -16, -23; 12
+     - 44, 38; 13
+     - 20.5 minutes
    * - ss, 6.5 GHz
-     - 0.204 to 0.947%
-     - -1, -3; 21
-     - 25, 27; 22
+     - 0.014 to 0.830%
+     - 0, -5; 20
+     - 22, 17; 21
+     - 19.7 minutes
    * - ff, 5.5 GHz
-     - 0.164 to 0.869%
-     - -51, -78; 8
-     - 120, 85; 9
+     - 0.344 to 0.754%
+     - -57, -64; 8
+     - 93, 85; 8
+     - 20.9 minutes
 
 Every row is the corrector bench under ``signoff sim`` on the schematic, with mismatch and the calibration logic
-co-simulated (23 to 26 minutes a corner with two calibrations at a time, 46 to 51 core-minutes). No calibration at
-40% or 60% raised the out-of-range flag. The out-of-range cases are a stopped tap at 0% and 100%, because no
-input duty from 10% to 90% lies beyond the tuner's reach with a running clock (tuner reach sweep, tt, ss, ff).
-Both end after two reference cycles with both flags at every corner. The tap is AC-coupled, so a tap stopped low
-and one stopped high leave the tuner in the same state, and the calibration can't tell them apart.
+co-simulated. The ff run was made with the range legs tried together before the first alone, the order that the
+present logic replaced after an ss run in that order missed the row at 40% input (-13.65% and -9.66% of the
+period at seeds 1 and 4, since a window after a trial that parks ``clk_out`` decided wrongly). Each case measures
+the duty at the tap (40.15 to 40.29% and 60.34 to 60.76% at ff) and fails when the tap has stopped. No
+calibration at 40% or 60% raised the out-of-range flag. At ff the searches ended at 49 to 96 codes, half the
+difference of each pair gives an offset of 11.9 codes rms, and the largest applied code plus 3 sigma is 118 of
+the scale's 191. The out-of-range cases are a stopped tap at 0% and 100%, which end after two reference cycles
+with both flags at every corner. The flag has not been shown on a running clock, because the tuner's top codes
+park ``clk_out`` at a rail and carry it past 50% from every running tap duty: there is no running input beyond the
+reach.
 
 .. list-table::
    :header-rows: 1
@@ -453,44 +468,51 @@ and one stopped high leave the tuner in the same state, and the calibration can'
    * - Figure
      - Value
      - Run
-   * - tuner step a code near 50%
+   * - tuner step a code near 50%, fine legs, before the second range leg was added
      - 0.161% (tt, 6.5 GHz), 0.233% (ss, 6.5 GHz), 0.090% (ff, 5.5 GHz)
      - dcc_tuner cell bench, 72 codes at tt and ss, all 256 at ff
-   * - tuner reach at 50% input, fine codes and with the range legs
-     - 42.0 to 57.4% and 33.7 to 64.4% (tt), 38.8 to 60.6% and 25.5 to 72.1% (ss), 45.4 to 54.7% and 40.7 to
-       58.7% (ff)
-     - dcc_tuner cell bench
+   * - tuner reach in tap duty, stopped runs excluded
+     - 3.8 to 94.7% (tt), 9.2 to 92.8% (ss), 3.4 to 97.7% (ff)
+     - dcc_tuner cell bench ``--reach``, 54 runs a corner
    * - residue after swapping, 50% clock
-     - -0.12% (tt), -0.26% (ss), +0.10% (ff) of the period
+     - +0.11% (tt), +0.04% (ss), +0.33% (ff) of the period
      - dcc_detector cell bench in both swap states
+   * - mean residue after calibration
+     - +0.35% (tt, 8 of 8 positive), +0.26% (ss, 6 of 8 positive)
+     - corrector bench
    * - output buffer 10-90% rise and fall into 20 fF
      - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
-     - outbuf cell bench
-   * - comparator at +-2 mV
-     - 4 of 4 right, decision in 17.9 ps, tick flipped on each of the 4 clocks
+     - outbuf cell bench, before the load was scaled by cap_scale
+   * - comparator at +-0.1 mV with the clear running
+     - 3 of 3 right, decided within 55.8 ps, clear 14.3 ps later
      - dcc_comparator cell bench, tt
+   * - phase select with cal_en low
+     - clks within 2.3 mV, clkb high with 0.12 V of ripple
+     - static case of the detector cells, tt
    * - 20 mV threshold shift on one comparator input device, 50% input, no mismatch
      - searches at -17 and +20, final tn 2, 0.663% of the period, no flag
-     - ``make dcc-offset``, tt
+     - ``make dcc-offset``, tt, on the earlier 127-code scale
    * - reference phase swept over one clock period (refo at 0, 38, 77 and 115 ps), seed 1
-     - final tp 20 to 21 at 40%, tn 49 to 50 at 60%, 0.133 to 0.469% of the period, no flag
-     - ``make dcc-phase``, tt
+     - 0.133 to 0.469% of the period, no flag
+     - ``make dcc-phase``, tt, on the earlier 127-code scale
 
-No code of the tuner stops the clock at tt or ss (72 codes) or at ff (all 256 codes of both sides and ranges,
-largest step 0.0905%, monotonic). The crossings have not run on the present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
-legs (rp, rn) through the corrector level and the analog top; the loop with them wired locked at tt as before
-(loop bench, two-run form, tt: 6 settling cycles, 3.658 mW).
+With the second range leg, the top codes of a side park ``clk_out`` at a rail at every corner, so the tuner no
+longer meets the plan's aim that no code stops the clock. The calibration reads such a window as a flipped duty.
+The steps at the range boundaries with the second leg have not been swept, and the crossings have not run on the
+present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
+legs (rp, rn) through the corrector level and the analog top.
 
 Logic
 -----
 
 The logic runs on the buffered reference: a start-up sequencer with the bias bypass, a binary band search by
 divider count (8 settling cycles a trial, windows of 32 cycles for the first four bits and 128 for the last two,
-the last count error setting the starting fine code), the PI filter with a Q6.15 integrator and a dithered
+ties kept and dropped in turn, the last count error setting the starting fine code and stepping one band either
+way when that code falls within 8 units of an end), the PI filter with a Q6.15 integrator and a dithered
 first-order sigma-delta, a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9, and at least 4 changes of
-decision among them) with kp
-halved and ki quartered, lock after 32 quiet cycles in tracking, loss of lock from the fine code held at an end
-or a divider count drift of two since tracking began (read on the falling reference edge), the corrector's
+decision among them) with kp halved and ki quartered, lock after 32 quiet cycles in tracking, loss of lock from the fine code held at an end
+or a divider count drift of two since tracking began (read on the falling reference edge), a new band search
+after any loss of lock (from presets too), the corrector's
 calibration, and the register port. The register map is in ``rtl/README.md``.
 
 .. list-table::
@@ -503,7 +525,7 @@ calibration, and the register port. The register map is in ``rtl/README.md``.
      - 0
      - logic bench (Verilator, behavioural loop and corrector)
    * - cases run
-     - 25
+     - 31
      - logic bench
    * - slowest lock over a sweep of 168 targets
      - 3.98 us

@@ -294,6 +294,191 @@ Review of the first closed loop
      - A range leg a side chosen per search before its last bits, carried to the tuner through the analog top.
      - As row 24; loop bench (two-run form, tt) with the range legs wired to the logic.
 
+Review of the landed loop, model and corrector
+----------------------------------------------
+
+The landed loop, model and corrector were reviewed with runs of their own, then read against the budgets, then run
+whole twice. Rows 33 to 58 give what was found and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - The model's divider never reset its count, so the first period after a release was short and the loop hunted
+       between two bands at ff with the target on a band boundary.
+     - serious
+     - The model divider holds its count at its first rising edge while in reset, so every release counts exactly N
+       to its first edge, and its clock-to-div delay sits in its last gate and follows the fit.
+     - ``tests/test_model.py``: a release in mid-count at N = 22 and 26 gives a first period of exactly N; model
+       bench at ff (search and lock on band 20, no band step).
+   * - 34
+     - Tracking bandwidth and peaking came from the linear loop, and the time-domain loop ran at an integer needed
+       code.
+     - serious
+     - bw_mhz and peaking_db come from the phase-domain loop whose filter, integrator and dithered sigma-delta
+       match the logic bit for bit, at 1 ps rms reference jitter and 1 ps rms modulation; the linear figure is
+       printed beside them as the linear estimate.
+     - Model bench at tt, ss and ff; Icarus trace of 2400 cycles against the logic; ``tests/test_linear.py`` at
+       fractions 0.02, 0.25 and 0.5.
+   * - 35
+     - lock_held held 512 cycles where its row counts 2000.
+     - serious
+     - The lock run holds the 2000 cycles after first lock, beside the jitter run.
+     - Model bench: 0 events at tt, ss and ff, 242 to 288 s a corner.
+   * - 36
+     - The loop bench read the oscillator over odd numbers of periods, which the divide-by-2's uneven load biases
+       by about 2 fine units, and the fit loaded the ring with an inverter.
+     - serious
+     - Frequencies are read over the largest even number of periods; the fit's ring drives the divide-by-2; the
+       first pass's reading is a printed check only.
+     - ``tests/test_measure.py`` on a 166.23/167.20 ps alternating train from either period; presets within 0.08
+       units of the settled code (loop bench, tt, ss, ff).
+   * - 37
+     - model_agreement was lost to the loop's state at the step: a stretched reference low phase, the buffer's
+       recovery, and a preset still pulling in.
+     - serious
+     - Reference regular from the start and the divider released at a placed time; integrator preset with its
+       fraction; the model started from the transistor loop's traced filter state, phase error and detector calls
+       one comparison before the step.
+     - Loop bench agreement_pct 6.25% (tt), 3.13% (ss), 4.89% (ff); ``tests/test_loopdeck.py`` model loop from a
+       traced state repeats its codes; start-state checks in ``tests/rtl/tb_units.sv``.
+   * - 38
+     - The off bank units' bottom plates drift at ss/-40 C.
+     - moderate
+     - None yet.
+     - Not run: the plates over 2000 cycles at ss/-40 C belong to the crossings run (pending ``crossings_run``).
+   * - 39
+     - The loop latency was read from the control lines.
+     - minor
+     - Latency from the step of the oscillator period in the edges the divider counts.
+     - ``tests/test_lock.py`` oscillator delay cases; loop bench 1.018, 1.014 and 1.020 cycles (1.01 at the control
+       lines).
+   * - 40
+     - The loop bench held bias_en with an ideal source and bypassed the bias for 4 cycles, the product for 25.
+     - minor
+     - Kept, and stated beside the figures with vbp at the release against its operating point.
+     - Loop deck at ss with the logic's own bias_en: vbp 0.73 mV higher at the release (95.22 against 94.49 mV).
+   * - 41
+     - The out-of-range flag had run only with no clock, and the tuner's reach was read at the source.
+     - serious
+     - Bench edges capped at half the pulse; the tap duty measured in every case and a stopped tap fails a running
+       case; the reach recorded in tap duty.
+     - dcc_tuner cell bench ``--reach`` (3.8 to 94.7% tt, 9.2 to 92.8% ss, 3.4 to 97.7% ff); ``tests/test_duty.py``
+       and ``tests/test_dcc_deck.py``. The flag on a running clock is not shown, since no running tap lies beyond
+       the reach (pending ``dcc_flag_running_clock``).
+   * - 42
+     - One search stuck at full scale shifted the result with no flag.
+     - serious
+     - The flag rises when either search ends at the top of its side.
+     - ``tb_dcc_cal`` clipped cases; logic bench cases cal_clipped_low and cal_clipped_high.
+   * - 43
+     - A positive residue was left at ss through the swap-high clock path and an uneven window.
+     - moderate
+     - Both swap states hold the same whole pulse count (13 at 6.5 GHz, 11 at 5.5 GHz); matched paths of equal
+       depth are not built.
+     - dcc_pulsegen cell bench in both swap states (tt, ss); dcc_detector bench residue +0.11% (tt), +0.04% (ss),
+       +0.33% (ff); pending ``dcc_matched_paths``.
+   * - 44
+     - The comparator raced the capacitor clear.
+     - moderate
+     - The comparator drives decided, and the clear starts on it or at a bound of about 200 ps.
+     - dcc_comparator cell bench at +-0.1 mV with the clear running (tt): decided within 55.8 ps, clear 14.3 ps
+       later.
+   * - 45
+     - The calibration did not stop its whole clock after done.
+     - minor
+     - The complement stage is a NAND with cal_en, the true-phase pass gate opens only with cal_en, and clks is
+       held low when off.
+     - ``tests/test_cells_dcc.py`` static case: clks within 2.3 mV, clkb ripples 0.12 V against the 50 mV bound, a
+       listed miss (pending ``dcc_clock_stop_ripple``).
+   * - 46
+     - The band search's windows were coarse at N = 22 and its keep rule leaned.
+     - moderate
+     - Ties kept and dropped in turn; the last count steps a band when the fine start falls within 8 units of
+       either end; the logic bench's oscillator takes the fitted ss and ff ladders.
+     - Logic bench cases search_ladder_ss and search_ladder_ff.
+   * - 47
+     - Printed figures did not say what they were: lock_band, the two-run settle label, the unscaled 20 fF load,
+       and a loss of lock in preset mode.
+     - moderate
+     - lock_band is the band held at lock; the two-run figures are labelled model, schematic or both; the load is
+       scaled by cap_scale; a loss of lock in preset mode starts the search.
+     - Model bench lock_band, search_band and band_steps; loop bench summary labels; logic bench case
+       lol_preset_search.
+   * - 48
+     - The loop's start was not reproducible at ss.
+     - serious
+     - Reset and the logic's first edge at fixed times, the reference regular from the start; the bench checks
+       every run's two passes.
+     - The same ss deck run twice gave identical vbp and edges; loop bench passes agree within 0.07 to 0.20 ps and
+       0.001 mV.
+   * - 49
+     - The README had no set-up step.
+     - serious
+     - ``make loop`` and ``make check`` install requirements.txt themselves through a stamp file.
+     - A fresh clone with an empty HOME (``make packages``, ``make test`` on two files, the start of ``make loop
+       CORNER=tt``, ``make test JOBS=2``); ``tests/test_make.py``.
+   * - 50
+     - The main job was silent for 53 minutes and ended without the figures a designer needs.
+     - moderate
+     - ngspice's output streams into each run's log; the loop bench prints a line a stage with its time and ends
+       with N, frequency, codes, verdict, settle cycles, power, the summary's path and a plot.
+     - ``tests/test_spice.py`` and ``tests/test_progress.py``; the log growing during ``make loop``; the summary
+       checked with every block as a model at tt (not yet on transistors).
+   * - 51
+     - Tests and builds used more cores than they were given.
+     - moderate
+     - One JOBS setting, default 1, sets pytest's workers, the benches' job defaults and vlnggen's job count.
+     - ``tests/test_make.py``; ``make test JOBS=2`` never had more than 2 ngspice processes.
+   * - 52
+     - A stale fit could be read, and some benches answered bad input with a traceback.
+     - moderate
+     - The fit records N and corner, is removed before a new measurement and is refused at another N or corner;
+       every bench checks corner, N and seed in one place.
+     - ``tests/test_fit.py``, ``tests/test_model_bench.py``; ``tests/test_corners.py`` runs all 24 bench modules
+       with a bad seed, corner and N.
+   * - 53
+     - Several agreement steps in series would break the loop bench's time.
+     - serious
+     - One step a corner, the model started from the transistor loop's own state.
+     - Loop bench 19.0 to 20.2 minutes a corner (signoff sim, three corners side by side).
+   * - 54
+     - The ff reach couldn't hold the needed code plus 3 sigma of offset in 127 codes.
+     - serious
+     - A second range leg a side gives one scale of 192 codes, ranges tried upward, landed with the either-search
+       flag.
+     - Corrector bench at ff: searches end at 49 to 96, offset 11.9 codes rms, largest code plus 3 sigma 118 of
+       191; dcc_no_false_flag met at tt, ss and ff.
+   * - 55
+     - Longer band-search windows for every bit would break the lock time.
+     - serious
+     - Short windows kept; the last count is a redundant check of one band either way; lock time judged at the
+       slowest target of a sweep.
+     - ``make model-sweep`` at tt, ss and ff over N = 22, 24 and 26: slowest 3.70 us, no band step after any
+       search.
+   * - 56
+     - An average over needed fractions hid an integer code's peaking.
+     - serious
+     - The rows take the worst of fractions 0, 0.01, 0.02, 0.25 and 0.5 with the sigma-delta as built.
+     - Model bench: 3.26 dB at ss at fraction 0, not met (pending ``tracking_peaking``); 0.98 dB (tt) and 0.67 dB
+       (ff).
+   * - 57
+     - A window of 8 pulses would run the resistance SAR off its scale at ss.
+     - serious
+     - The count stays at 13 (6.5 GHz) and 11 (5.5 GHz).
+     - Corrector bench r codes 12 to 13 (tt), 19 to 21 (ss), 8 (ff).
+   * - 58
+     - The loop bench ran within 15 minutes of its time-out, and oversubscription could fail it.
+     - serious
+     - Loop bench cut to about 20 minutes a corner and the corrector bench to 39 to 42 core-minutes a corner.
+     - The whole CI run's time, recorded under `Bench run times`_.
+
 Oscillator spread
 -----------------
 

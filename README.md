@@ -41,11 +41,11 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 | lock_time | at most 5 us | 3.62 us (tt), 3.52 us (ss), 3.04 us (ff), slowest place of the sweep at each corner's N | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.031 to 0.773% (tt), 0.204 to 0.947% (ss), 0.164 to 0.869% (ff), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
+| dcc_pulse_width | at most 2% of the period | 0.006 to 0.660% (tt), 0.014 to 0.830% (ss), 0.344 to 0.754% (ff, range legs tried in the earlier order), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
-| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: a stopped tap (0% and 100%) ends the calibration after two cycles with both flags | corrector bench, schematic, signoff sim |
+| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), after two cycles with both flags; not shown on a running clock, since no running tap lies beyond the tuner's reach | corrector bench, schematic, signoff sim |
 | model_agreement | at most 20% | 6.25% (tt), 3.13% (ss), 4.89% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 25, 0 | logic bench |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
 | flow rows | | not built | |
 
 Sign-off runs the specification's two-run form of the loop bench, since the whole transistor loop takes 38 to
