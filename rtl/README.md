@@ -149,7 +149,11 @@ search try every code.
 
 The register reset values are parameters of `iwadcc_logic` (`RESET_CTRL` and the others) and
 integer parameters of the d_cosim wrapper, so a testbench build starts from its presets with
-no register writes.
+no register writes. A build can also start the filter in a given state: with `START_STATE` set,
+the integrator, the sigma-delta accumulator, the last dither and the LFSR load `START_INTEG`,
+`START_ACC`, `START_DITHER` and `START_LFSR` in place of the fine preset. With `TRACE` set, the
+d_cosim wrapper prints that state at every reference edge, which the loop bench reads to start
+the model from the transistor loop's own state. Neither is used in the product, where both stay 0.
 
 ## d_cosim bit map
 
