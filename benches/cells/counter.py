@@ -73,7 +73,7 @@ def count_deck(corner, n_div):
     lines.append(f".ic v(xdivider.xdiv2.toggle)=0 {state}")
     inner = " ".join(f"v(xdivider.xcounter.{node})" for node in WATCHED)
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata counter.dat v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) {inner}", ".endc", ".end"]
+              f"wrdata counter_n{n_div}.dat v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) {inner}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -231,8 +231,11 @@ def main(argv=None):
         try:
             if args.skip != "count":
                 started = clock_time.time()
+                # one record a ratio, since the tests run the ratios side by side in one folder
+                record = folder / f"counter_n{n_div}.dat"
+                record.unlink(missing_ok=True)
                 spice.run(count_deck(corner, n_div), folder, timeout=900, log_name=f"counter_n{n_div}")
-                figures.update(count_measure(spice.load_wrdata(folder / "counter.dat"), vdd, n_div))
+                figures.update(count_measure(spice.load_wrdata(record), vdd, n_div))
                 figures["count_run_s"] = clock_time.time() - started
             if args.skip != "starts":
                 started = clock_time.time()
