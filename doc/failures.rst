@@ -526,3 +526,9 @@ difference came out at -13.65% and -9.66% of the period, with another search of 
 (corrector bench, ss, signoff sim). At ff the same order met the rows (0.344 to 0.754%, no flag, searches at
 -96 to 96). The ranges are now tried upward, leg A first and leg B only once A is kept, so a search at ss, which
 needs under 30 codes, never switches leg B in. A window after a parked clock still decides wrongly.
+
+Shared count record
+-------------------
+With the counter test split into one run a ratio, the three runs wrote their count record to one file of one run
+folder at the same time, and one of them read a record with a row cut short (counter cell bench under pytest on
+8 workers, tt). Each ratio now writes its own record, removed before its run.
