@@ -95,7 +95,7 @@ only to a fraction of a picosecond, so the model's start is moved in 0.25 ps ste
 detector's call at the first comparison and wherever the transistor loop came within 0.5 ps of its threshold.
 The move is printed (``model_start_moved_ps``).
 
-.. list-table:: Two-run form (loop bench under ``signoff sim``, schematic and fitted model)
+.. list-table:: Two-run form (loop bench in the whole CI run, schematic and fitted model)
    :header-rows: 1
 
    * - Figure
@@ -113,42 +113,43 @@ The move is printed (``model_start_moved_ps``).
    * - presets (coarse, fine), preset minus settled code
      - 44, 26, +0.08 units
      - 54, 30, -0.01 units
-     - 20, 44, +0.07 units
+     - 20, 44, +0.08 units
    * - detector threshold measured in the run
-     - 1.47 ps
-     - 2.03 ps
-     - 3.31 ps
+     - 1.59 ps
+     - 1.97 ps
+     - 3.80 ps
    * - correction, fine units
      - +1.07
      - +0.52
-     - +2.26
+     - +2.06
    * - loop latency from the divider edge (from the control lines)
      - 1.018 (1.010) cycles
-     - 1.014 (1.009) cycles
-     - 1.020 (1.010) cycles
+     - 1.013 (1.009) cycles
+     - 1.021 (1.010) cycles
    * - supply power over the judged cycles, corrector clock off
-     - 3.658 mW
-     - 2.588 mW
-     - 5.188 mW
+     - 3.654 mW
+     - 2.585 mW
+     - 5.183 mW
    * - -20 ps step from lock, transistors against the fitted model, 20 cycles
-     - 6.25%
-     - 3.13%
-     - 4.89%
+     - 6.35%
+     - 1.27%
+     - 0.75%
    * - model start moved to match the transistor detector's calls
-     - 0 ps
-     - +0.25 ps
      - -0.25 ps
+     - 0 ps
+     - +0.5 ps
    * - oscillator edges before the release, first against second pass
      - 0.12 ps
-     - 0.19 ps
-     - 0.07 ps
-   * - run time on one core, three corners side by side
-     - 19.1 minutes
-     - 19.0 minutes
-     - 20.2 minutes
+     - 0.20 ps
+     - 0.08 ps
+   * - run time on one core, in the whole CI run
+     - 28.0 minutes
+     - 27.1 minutes
+     - 26.9 minutes
 
-The figures are from ``signoff sim signoff/iwadcc.toml loop`` at each corner, run side by side (schematic and
-fitted model). The bench holds bias_en high and bypasses the bias for 4 cycles, where the product's logic holds
+The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model). Run
+alone under ``signoff sim``, three corners side by side, the bench took 19.0 to 20.2 minutes a corner, and on the
+code before the corrector's repairs were merged it gave 6.25% (tt), 3.13% (ss) and 4.89% (ff). The bench holds bias_en high and bypasses the bias for 4 cycles, where the product's logic holds
 bias_en low for two reset cycles and bypasses for 25; at ss with the logic's own bias_en and the same bypass, vbp
 ends 0.73 mV higher at the release (95.22 against 94.49 mV, 28 ns runs of the loop deck). The two passes start
 from the same state: the same deck run twice at ss gave identical vbp and oscillator edges, and in the runs above
@@ -173,21 +174,21 @@ its threshold crossings.
      - ff
    * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over needed
        fractions 0, 0.01, 0.02, 0.25 and 0.5
-     - 4.19 to 5.29 MHz
-     - 3.52 to 5.75 MHz
-     - 5.05 to 5.27 MHz
+     - 4.19 to 5.30 MHz
+     - 3.23 to 5.28 MHz
+     - 5.05 to 5.26 MHz
    * - tracking peaking, highest over the same fractions
      - 0.98 dB
-     - 3.26 dB (not met)
+     - 3.28 dB (not met)
      - 0.67 dB
    * - linear estimate, bandwidth and peaking (K_pd from 1 ps rms reference jitter alone)
-     - 8.28 MHz, 0.37 dB
-     - 8.42 MHz, 0.37 dB
-     - 8.03 MHz, 0.38 dB
+     - 8.29 MHz, 0.37 dB
+     - 7.60 MHz, 0.39 dB
+     - 8.00 MHz, 0.38 dB
    * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
-     - 3.62 us
-     - 3.52 us
-     - 3.04 us
+     - 2.51 us
+     - 3.56 us
+     - 2.95 us
    * - band searched, band locked, band steps after the search
      - 43, 43, 0
      - 53, 53, 0
@@ -201,21 +202,22 @@ its threshold crossings.
      - 1.53 ps rms
      - 0.86 ps rms
    * - fitted fine step
-     - 4.27 MHz
-     - 5.99 MHz
-     - 2.12 MHz
-   * - model bench run time, lock and jitter runs side by side
-     - 274 s
-     - 288 s
-     - 242 s
+     - 4.28 MHz
+     - 6.00 MHz
+     - 2.11 MHz
+   * - model bench run time, lock and jitter runs side by side, in the whole CI run
+     - 352 s
+     - 413 s
+     - 363 s
 
-All figures are from the model bench under ``signoff sim`` at each corner's own N (26 at tt and ss, 22 at ff).
+All figures are from the model bench in the whole CI run (``signoff run``) at each corner's own N (26 at tt and ss,
+22 at ff).
 Bandwidth and peaking come from the phase-domain loop, whose filter, integrator and dithered sigma-delta match
 the logic bit for bit (an Icarus trace of 2400 cycles), run with 1 ps rms reference jitter and 1 ps rms
 modulation at five needed fine fractions. The bench prints the lowest and the highest bandwidth and the highest
 peaking, with each fraction and the linear estimate beside them. At an integer needed code the divider phase
 moves on a grid of one fine unit a cycle (3.7 ps at ss), which 1 ps of jitter can't spread, so the loop peaks
-3.26 dB at ss against 0.56 to 0.67 dB at the other fractions. No tracking gain closes it (kp of 0.02 to 0.1
+3.28 dB at ss against 0.59 to 0.69 dB at the other fractions. No tracking gain closes it (kp of 0.02 to 0.1
 units and kp/ki of 64 to 512 all left 2.8 dB or more, and a dither of two units cut the bandwidth to 2.4 MHz),
 while the phase-domain loop at a 4 MHz fine step peaks 0.72 dB and at 3 MHz 0.32 dB, so the row waits for a
 finer fine step at ss. ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the
@@ -433,28 +435,25 @@ parks the tuner at the top of its N side, so ``clk_out`` is held high.
      - Pulse-width difference after trim, 4 seeds at 40% and 60%
      - Seed 1 at 40%: search codes, resistance code
      - Seed 1 at 60%: search codes, resistance code
-     - Run time, two calibrations at a time
    * - tt, 6.5 GHz
      - 0.006 to 0.660%
      - -16, -23; 12
      - 44, 38; 13
-     - 20.5 minutes
    * - ss, 6.5 GHz
      - 0.014 to 0.830%
      - 0, -5; 20
      - 22, 17; 21
-     - 19.7 minutes
    * - ff, 5.5 GHz
      - 0.344 to 0.754%
      - -57, -64; 8
      - 93, 85; 8
-     - 20.9 minutes
 
-Every row is the corrector bench under ``signoff sim`` on the schematic, with mismatch and the calibration logic
-co-simulated. The ff run was made with the range legs tried together before the first alone, the order that the
-present logic replaced after an ss run in that order missed the row at 40% input (-13.65% and -9.66% of the
-period at seeds 1 and 4, since a window after a trial that parks ``clk_out`` decided wrongly). Each case measures
-the duty at the tap (40.15 to 40.29% and 60.34 to 60.76% at ff) and fails when the tap has stopped. No
+Every row is the corrector bench in the whole CI run (``signoff run``) on the schematic, with mismatch and the
+calibration logic co-simulated; it took 27 to 28 minutes a corner there, two calibrations at a time, and 19.7 to
+20.9 minutes under ``signoff sim`` with the machine less loaded. The range legs are tried upward because an ss
+run that tried them together first missed the row at 40% input (-13.65% and -9.66% of the period at seeds 1 and
+4, since a window after a trial that parks ``clk_out`` decided wrongly). Each case measures
+the duty at the tap (39.46 to 40.29% and 60.34 to 61.50% over the three corners) and fails when the tap has stopped. No
 calibration at 40% or 60% raised the out-of-range flag. At ff the searches ended at 49 to 96 codes, half the
 difference of each pair gives an offset of 11.9 codes rms, and the largest applied code plus 3 sigma is 118 of
 the scale's 191. The out-of-range cases are a stopped tap at 0% and 100%, which end after two reference cycles

@@ -643,56 +643,55 @@ and pulls vbp to 342 mV by 9 ns, and after a 6-cycle bypass it is still 163 mV a
 Bench run times
 ---------------
 
-Measured on the 8-core machine, one ngspice thread a run; single runs were made while other runs shared it.
+Measured in the whole CI run (``.ci/run`` in a fresh clone with an empty HOME, 8 cores, one ngspice thread a
+run). ``signoff run`` starts every bench at every corner together, so each time includes the others' load.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in sign-off
-     - Time a run
+     - Time a run in CI
      - Plan's target
      - Core-minutes
    * - dco, 128 settings in one transient
      - 12
-     - 5.7 to 8.0 minutes
+     - 3.4 to 4.6 minutes
      - 4 minutes
-     - about 75
+     - about 46
    * - bbpd, 20 samples in one command
      - 3
-     - 3.5 minutes
+     - 2.0 minutes
      - 4 minutes
-     - about 11
+     - about 6
    * - dcc, 4 samples at 40% and 60% plus the two stopped-tap cases, 2 calibrations at a time
      - 3
-     - 41 to 42 minutes a corner in CI; 23 to 26 minutes (46 to 51 core-minutes) with the machine less loaded
+     - 26.9 to 27.8 minutes a corner (19.7 to 20.9 under ``signoff sim`` with the machine less loaded)
      - 50 core-minutes
-     - about 250 in CI
-   * - model, block measurements, fit and model runs
+     - about 165
+   * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
      - 3
-     - 6.7 to 7.6 minutes
-     - 5 minutes
-     - about 22
-   * - loop, two-run form: fit, model settling, first pass, ten transistor cycles from lock and a step
+     - 5.9 to 6.9 minutes (2 processes)
+     - 10 minutes
+     - about 40
+   * - loop, two-run form: fit, model settling, first pass, twenty transistor cycles from lock and a step
      - 3
-     - 31 to 37 minutes in CI with 14 cycles after the step; 27 to 38 minutes with 20 (the whole loop of
-       ``make loop`` 38 to 46 minutes)
+     - 26.9 to 28.0 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side)
      - 25 minutes
-     - about 100
+     - about 83
    * - logic, Verilator bench and Icarus reset test
      - 1
-     - 28 s
+     - 14 s
      - 2 minutes
      - under 1
-   * - tests with the cell benches (the counter's 384 start states about 7 minutes)
+   * - tests with the cell benches, 8 workers
      - 1
-     - 8.8 minutes wall, 8 workers
+     - 4.5 minutes
      - 10 core-minutes
-     - about 40
+     - about 36
 
-The whole CI run took 63.5 minutes on 8 cores (``.ci/run`` in a fresh clone with an empty HOME, 408
-core-minutes): 9 minutes of set-up, build and tests, and 54 minutes of sign-off. One loop bench run outside CI
-shared the machine for the last 32 minutes. The corrector benches, started 8 to 10 minutes into sign-off with two
-calibrations each beside the loop and model benches, and the ff loop bench, which found a free slot only after
-the tt model bench, ended the run. It is over the 60-minute budget (pending ``ci_budget``); the earlier runs took
-66 minutes (before the step from lock and the flag fix) and 88 minutes (with the whole loop).
+The whole CI run took 43.5 minutes (2610 s): about 5 minutes of set-up, build and tests, and 38.8 minutes of
+sign-off, which the corrector and loop benches end. It is within the plan's 60 minutes and over the 30 that the
+specification aims at (pending ``ci_budget``). An earlier attempt of the same run stopped after 4.7 minutes on
+the counter test's shared record (see the design failures). The runs before these repairs took 63.5 and 75
+minutes.

@@ -27,24 +27,26 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
 
 ## Results
 
+Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, ss and ff) unless its row names another run.
+
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | dco_low_end | at most 5.5 GHz | 4.956 GHz at the fastest crossing | dco bench, ff/0.735 V/-40 C, schematic |
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
-| dco_band_overlap | at least 25% | 31.75% least | dco bench, ff/0.735 V/-40 C, schematic |
+| dco_band_overlap | at least 25% | 30.84% least | dco bench, ff/0.665 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
 | lock_typical | locked | locked: the models settle in 37 cycles, the transistor loop started in lock holds it with a correction of +1.07 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (models settled in 8 cycles) and ff (6 cycles) | loop bench (two-run form), fitted model and schematic |
-| power | at most 20 mW | 3.658 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
-| tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.29 (tt), 3.52 to 5.75 (ss), 5.05 to 5.27 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| tracking_peaking | at most 2 dB | 0.98 (tt), 3.26 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| lock_time | at most 5 us | 3.62 us (tt), 3.52 us (ss), 3.04 us (ff), slowest place of the sweep at each corner's N | model bench |
+| power | at most 20 mW | 3.654 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
+| tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.30 (tt), 3.23 to 5.28 (ss), 5.05 to 5.26 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
+| tracking_peaking | at most 2 dB | 0.98 (tt), 3.28 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
+| lock_time | at most 5 us | 2.51 us (tt), 3.56 us (ss), 2.95 us (ff), target at the slowest place of the sweep at each corner's N | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.006 to 0.660% (tt), 0.014 to 0.830% (ss), 0.344 to 0.754% (ff, range legs tried in the earlier order), 4 seeds at 40% and 60% | corrector bench, schematic, signoff sim |
-| dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic, signoff sim |
-| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), after two cycles with both flags; not shown on a running clock, since no running tap lies beyond the tuner's reach | corrector bench, schematic, signoff sim |
-| model_agreement | at most 20% | 6.25% (tt), 3.13% (ss), 4.89% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
+| dcc_pulse_width | at most 2% of the period | 0.006 to 0.660% (tt), 0.014 to 0.830% (ss), 0.344 to 0.754% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |
+| dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
+| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), after two cycles with both flags; not shown on a running clock, since no running tap lies beyond the tuner's reach | corrector bench, schematic |
+| model_agreement | at most 20% | 6.35% (tt), 1.27% (ss), 0.75% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
 | flow rows | | not built | |
 
