@@ -185,7 +185,7 @@ its threshold crossings.
      - 8.29 MHz, 0.37 dB
      - 7.60 MHz, 0.39 dB
      - 8.00 MHz, 0.38 dB
-   * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
+   * - lock from preset codes, band search and gear ladder included, target at the bench's fixed place
      - 2.51 us
      - 3.56 us
      - 2.95 us
@@ -221,9 +221,11 @@ moves on a grid of one fine unit a cycle (3.7 ps at ss), which 1 ps of jitter ca
 units and kp/ki of 64 to 512 all left 2.8 dB or more, and a dither of two units cut the bandwidth to 2.4 MHz),
 while the phase-domain loop at a 4 MHz fine step peaks 0.72 dB and at 3 MHz 0.32 dB, so the row waits for a
 finer fine step at ss. ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the
-target at four places between two band middles, each N on its own fit; over the 36 runs at tt, ss and ff the
-slowest lock was 3.70 us (tt, N = 22) and every search ended on the band the loop locked in. Its tables are in
-the model's own notes (``model/README.md``). At ss the jitter estimate splits into 0.37 ps from the oscillator,
+target at four places between two band middles, each N on its own fit. Over the 36 runs at tt, ss and ff on the
+present fit the slowest lock was 3.72 us (ff, N = 26), and one search (ff, N = 22) ended a band high and stepped
+back once. The sign-off bench takes the target at a fixed place a corner, chosen from an earlier sweep, and on the
+present fit the slowest place at tt with N = 26 gives 3.47 us against the bench's 2.51 us. The sweep's tables are
+in the model's own notes (``model/README.md``). At ss the jitter estimate splits into 0.37 ps from the oscillator,
 0.30 ps from the reference, 0.23 ps of bang-bang dither and 1.44 ps of sigma-delta quantization. It leaves out
 the bank switches, the bias, and the detector's and divider's own noise. The lock time comes from one seed of
 reference jitter. The lock transient and the jitter by source at ss are in ``doc/plots/model_lock_ss.png`` and

@@ -40,7 +40,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | power | at most 20 mW | 3.654 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.30 (tt), 3.23 to 5.28 (ss), 5.05 to 5.26 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
 | tracking_peaking | at most 2 dB | 0.98 (tt), 3.28 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| lock_time | at most 5 us | 2.51 us (tt), 3.56 us (ss), 2.95 us (ff), target at the slowest place of the sweep at each corner's N | model bench |
+| lock_time | at most 5 us | 2.51 us (tt), 3.56 us (ss), 2.95 us (ff) at the bench's fixed target place; 3.72 us slowest over N = 22, 24, 26 and four places (ff, N = 26, `make model-sweep`) | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
 | dcc_pulse_width | at most 2% of the period | 0.006 to 0.660% (tt), 0.014 to 0.830% (ss), 0.344 to 0.754% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |

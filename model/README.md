@@ -132,71 +132,79 @@ reach the ring through their capacitors only, and the bias filter sits near 200 
 
 ## Results
 
-Model bench under `signoff sim`, blocks fitted to the schematic leaves at each corner. The jitter
-figures are estimates. The plots `doc/plots/model_lock_ss.png` and `doc/plots/model_jitter_ss.png`
-come from the ss run (`python3 -m benches.model --plots` draws them from a finished run).
+Model bench in the whole CI run (`signoff run`), blocks fitted to the schematic leaves at each
+corner, the ring read at the loop bench's 2.9 ps largest step while it drives the divide-by-2. The
+jitter figures are estimates. The plots `doc/plots/model_lock_ss.png` and
+`doc/plots/model_jitter_ss.png` come from an ss run of the bench before the fit read the ring that way
+(`python3 -m benches.model --plots` draws them from a finished run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fine step near the target (MHz) | 4.27 | 5.99 | 2.12 |
-| fit misfit near the target (MHz) | 1.9 | 2.8 | 0.3 |
+| fine step near the target (MHz) | 4.28 | 6.00 | 2.11 |
+| fit misfit near the target (MHz) | 1.95 | 2.55 | 0.07 |
 | supply sensitivity, vbp held (MHz/mV) | 15.8 | 14.2 | 16.5 |
 | detector offset, no mismatch (ps) | -0.04 | 0.82 | 0.27 |
 | divider delay (ps) | 58.5 | 66.8 | 53.1 |
 | latency D (cycles) | 1.009 | 1.009 | 1.009 |
-| tracking kp, ki (registers) | 0x97, 0x9E | 0xD8, 0xDF | 0xF7, 0xFE |
+| tracking kp, ki (registers) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE |
 | gears | 6 | 6 | 5 |
-| bw_mhz, lowest and highest of five fractions | 4.19, 5.29 | 3.52, 5.75 | 5.05, 5.27 |
-| peaking_db, highest of five fractions | 0.98 | 3.26 | 0.67 |
+| bw_mhz, lowest and highest of five fractions | 4.19, 5.30 | 3.23, 5.28 | 5.05, 5.26 |
+| peaking_db, highest of five fractions | 0.98 | 3.28 | 0.67 |
 | fraction of the highest peaking | 0 | 0 | 0.5 |
-| bandwidth and peaking at fractions 0.01 to 0.5 (MHz, dB) | 4.19 to 4.37, 0.56 to 0.69 | 3.52 to 3.63, 0.56 to 0.67 | 5.05 to 5.27, 0.39 to 0.67 |
-| linear estimate, bandwidth and peaking (MHz, dB) | 8.28, 0.37 | 8.42, 0.37 | 8.03, 0.38 |
+| bandwidth and peaking at fractions 0.01 to 0.5 (MHz, dB) | 4.19 to 4.36, 0.56 to 0.68 | 3.23 to 3.35, 0.59 to 0.69 | 5.05 to 5.26, 0.40 to 0.67 |
+| linear estimate, bandwidth and peaking (MHz, dB) | 8.29, 0.37 | 7.60, 0.39 | 8.00, 0.38 |
 | target's share between two band middles | 0.25 | 0.5 | 0 |
-| lock_us | 3.62 | 3.52 | 3.04 |
+| lock_us | 2.51 | 3.56 | 2.95 |
 | search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
 | lol_events in 2000 cycles | 0 | 0 | 0 |
 | jitter_ps (estimate) | 1.15 | 1.53 | 0.86 |
-| oscillator, reference, bang-bang, sigma-delta (ps) | 0.35, 0.30, 0.22, 1.03 | 0.37, 0.30, 0.23, 1.44 | 0.50, 0.29, 0.22, 0.60 |
-| bench run time (s) | 274 | 288 | 242 |
+| oscillator, reference, bang-bang, sigma-delta (ps) | 0.36, 0.30, 0.22, 1.03 | 0.38, 0.28, 0.22, 1.44 | 0.50, 0.29, 0.22, 0.60 |
+| bench run time in CI (s) | 352 | 413 | 363 |
 
 The lock time comes from one seed of reference jitter, and the ladder's quiet count makes it vary
 from run to run. The rows are judged at each corner's own N (26 at tt and ss, 22 at ff), and the
-other N are covered by the sweep below. The lock and the 2000 held cycles took 152 to 181 s and ran
-beside the 56 to 62 s of the jitter estimate.
+other N are covered by the sweep below. The lock and the 2000 held cycles took 201 to 226 s in CI
+and ran beside the 113 to 139 s of the jitter estimate.
 
 ## Lock time over the ladder
 
-`make model-sweep` at each corner, with the logic of this revision: lock_us from preset codes with
-the target at each share of the way between the middle codes of two adjacent bands, on a fit made
-at that N, one seed of 1 ps rms reference jitter. In all 36 runs the search ended on the band the
-loop locked in, with no band step after it. The sweeps took 421 s (ss), 458 s (ff) and 477 s (tt).
+`make model-sweep` at each corner, with the logic of this revision and the fit that reads the ring
+at the loop's step while it drives the divide-by-2: lock_us from preset codes with the target at
+each share of the way between the middle codes of two adjacent bands, on a fit made at that N, one
+seed of 1 ps rms reference jitter. In 35 of the 36 runs the search ended on the band the loop locked
+in; at ff with N = 22 and share 0.25 the search ended one band high and the loop stepped back once.
+The sweeps took 496 s (tt), 522 s (ss) and 470 s (ff), three corners side by side.
 
 | Corner | N | share 0 | 0.25 | 0.5 | 0.75 | slowest |
 |---|---|---|---|---|---|---|
-| tt | 22 | 2.91 | 2.98 | 3.70 | 2.42 | 3.70 |
-| tt | 24 | 2.92 | 3.05 | 2.51 | 2.59 | 3.05 |
-| tt | 26 | 3.47 | 3.62 | 3.56 | 2.95 | 3.62 |
-| ss | 22 | 2.93 | 3.11 | 2.40 | 2.43 | 3.11 |
-| ss | 24 | 2.48 | 2.62 | 2.99 | 2.98 | 2.99 |
-| ss | 26 | 2.62 | 2.44 | 3.52 | 2.96 | 3.52 |
-| ff | 22 | 3.04 | 2.96 | 2.37 | 2.41 | 3.04 |
-| ff | 24 | 2.43 | 2.38 | 3.48 | 2.98 | 3.48 |
-| ff | 26 | 3.02 | 2.98 | 2.38 | 3.61 | 3.61 |
+| tt | 22 | 2.94 | 3.20 | 3.59 | 2.42 | 3.59 |
+| tt | 24 | 2.92 | 2.98 | 3.58 | 2.52 | 3.58 |
+| tt | 26 | 3.47 | 2.51 | 2.54 | 2.94 | 3.47 |
+| ss | 22 | 3.05 | 3.08 | 2.41 | 2.39 | 3.08 |
+| ss | 24 | 2.36 | 2.38 | 2.40 | 3.00 | 3.00 |
+| ss | 26 | 2.43 | 2.38 | 3.56 | 3.38 | 3.56 |
+| ff | 22 | 2.95 | 2.55 | 2.54 | 2.42 | 2.95 |
+| ff | 24 | 2.43 | 2.53 | 2.41 | 2.90 | 2.90 |
+| ff | 26 | 3.17 | 2.92 | 3.72 | 3.44 | 3.72 |
+
+The sign-off bench takes the target at a fixed share a corner (0.25 at tt, 0.5 at ss, 0 at ff),
+chosen from an earlier sweep on the fit that loaded the ring with an inverter. On the present fit
+the slowest share at tt with N = 26 is 0, at 3.47 us against the bench's 2.51 us.
 
 The sweep also runs the phase-domain loop at the tracking gains of each N's fit, with the latency
 of 1.009 cycles. Peaking is the highest and bandwidth the range over the five needed fractions.
 
-| Corner | N | fine step (MHz) | bw_mhz | peaking_db |
-|---|---|---|---|---|
-| tt | 22 | 3.07 | 4.28 to 4.84 | 0.60 |
-| tt | 24 | 3.65 | 4.01 to 4.83 | 0.69 |
-| tt | 26 | 4.27 | 4.19 to 5.29 | 0.98 |
-| ss | 22 | 4.37 | 3.79 to 5.58 | 2.14 |
-| ss | 24 | 5.15 | 3.38 to 5.26 | 2.70 |
-| ss | 26 | 5.99 | 3.53 to 5.75 | 3.26 |
-| ff | 22 | 2.12 | 5.05 to 5.27 | 0.67 |
-| ff | 24 | 2.53 | 5.08 to 5.27 | 0.70 |
-| ff | 26 | 2.97 | 5.01 to 5.21 | 0.67 |
+| Corner | N | bw_mhz | peaking_db |
+|---|---|---|---|
+| tt | 22 | 4.29 to 4.85 | 0.61 |
+| tt | 24 | 4.00 to 4.83 | 0.70 |
+| tt | 26 | 4.19 to 5.29 | 0.98 |
+| ss | 22 | 3.55 to 5.17 | 2.16 |
+| ss | 24 | 3.40 to 5.27 | 2.72 |
+| ss | 26 | 3.23 to 5.28 | 3.28 |
+| ff | 22 | 5.05 to 5.24 | 0.67 |
+| ff | 24 | 5.06 to 5.24 | 0.68 |
+| ff | 26 | 5.01 to 5.23 | 0.67 |
 
 The sign-off bench places the target at the slowest share of its corner's own N: 0.25 at tt, 0.5
 at ss and 0 at ff. At ff with N = 22 and the target midway between bands 20 and 21 the search
