@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from iwadcc import corners
+from iwadcc import corners, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_SOURCES = ["tests/rtl/logic_bench.sv", "tests/rtl/logic_bench.cpp"]
@@ -69,7 +69,7 @@ def logic_bench(folder):
     need("verilator")
     objects = folder / "obj"
     shutil.rmtree(objects, ignore_errors=True)
-    run(["verilator", "--cc", "--exe", "--build", "-j", "2", "-sv", "--public-flat-rw",
+    run(["verilator", "--cc", "--exe", "--build", "-j", str(spice.jobs()), "-sv", "--public-flat-rw",
          "-Mdir", str(objects), "--top-module", "logic_bench", "-CFLAGS", "-O2 -std=c++17",
          *rtl_sources(), *(str(ROOT / source) for source in BENCH_SOURCES), "-o", "logic_bench"],
         folder, 600, "verilator.log")

@@ -36,7 +36,7 @@ def isf_deck(corner, folder, coarse, fine, period, vbp):
     lines = [f"oscillator impulse sensitivity, {corner['name']}, coarse {coarse} fine {fine}"]
     lines += spice.header_lines(corner)
     lines.append(".options method=trap klu rshunt=1e8")
-    lines += fit.oscillator_netlist() + fit.oscillator_lines(vbp)
+    lines += fit.oscillator_netlist() + fit.oscillator_lines(vbp, int(corner["params"]["n_div"]))
     lines.append(kick_source(times))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", *fit.code_lines(coarse, fine)]
     lines += [f"tran 0.5p {stop:.6g} 0 1p uic", "wrdata isf.txt v(xdco.n0) v(xdco.n2)", "quit", ".endc", ".end"]
@@ -50,7 +50,10 @@ def edge_shifts(time, node, level, times, period_guess):
     before = rises[(rises > times[0] - (SETTLE_PERIODS - 3) * period_guess) & (rises < times[0] - period_guess / 4)]
     if before.size < 3:
         raise MeasureError(f"{before.size} settled edges ahead of the first kick, 3 needed")
-    period = float(np.mean(np.diff(before)))
+
+    # an even count of periods, since the divide-by-2 makes alternate periods differ
+    pairs = (before.size - 1) // 2
+    period = float((before[-1] - before[-1 - 2 * pairs]) / (2 * pairs))
     phases, shifts = [], []
     for k, centre in enumerate(times):
         previous = rises[rises < centre]
@@ -61,6 +64,8 @@ def edge_shifts(time, node, level, times, period_guess):
         phases.append(((centre - last) / period) % 1.0)
         after = following[0]
         cycles = round((after - last) / period)
+        if cycles % 2:
+            raise MeasureError(f"kick {k}: an odd count of {cycles} periods to the next edge")
         # the kicks before this one moved LAST already, so only the latest delay counts
         shifts.append(after - last - cycles * period)
     return np.array(phases), np.array(shifts), period

@@ -19,7 +19,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # ngspice goes on after many of these, so the log is read for them
 LOG_FAULTS = re.compile(
     r"(^|\s)(error|fatal)\b|\bfailed\b|timestep too small|aborted|simulation interrupted"
-    r"|could not find|unknown subckt|no such vector|cannot open",
+    r"|could not find|unknown subckt|no such vector|cannot open|no such command",
     re.IGNORECASE,
 )
 LOG_BENIGN = re.compile(r"unrecognized parameter|Model issue on line|^\s*$", re.IGNORECASE)

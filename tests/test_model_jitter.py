@@ -33,6 +33,31 @@ def test_edge_shifts_recover_known_delays_and_phases():
     assert np.sign(shifts[1]) == np.sign(delays[1])
 
 
+def alternating_ring(times, delays, difference, start, period=PERIOD, step=0.25e-12):
+    """As ring, with alternate periods DIFFERENCE apart, as the divide-by-2 makes them, and the
+    first rising edge at START."""
+    stop = times[-1] + 4 * period
+    count = int(stop / period) + 3
+    edges = np.concatenate([[start - period], start + np.cumsum(period + difference / 2 * (-1.0) ** np.arange(count))])
+    for at, delay in zip(times, delays):
+        edges[edges > at] += delay
+    t = np.arange(0.0, stop, step)
+    index = np.searchsorted(edges, t, side="right") - 1
+    phase = index + (t - edges[index]) / (edges[index + 1] - edges[index])
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+
+
+# the first start leaves an odd count of settled periods ahead of the first kick, the second an even one
+@pytest.mark.parametrize("start", [0.1 * PERIOD, 0.6 * PERIOD])
+def test_edge_shifts_cancel_alternate_periods(start):
+    times = jitter.kick_times(PERIOD, kicks=12)
+    delays = 1e-13 * np.cos(2 * np.pi * np.arange(12) / 5)
+    t, node = alternating_ring(times, delays, 0.8e-12, start)
+    phases, shifts, period = jitter.edge_shifts(t, node, 0.35, times, PERIOD)
+    assert period == pytest.approx(PERIOD, abs=2e-15)
+    assert shifts == pytest.approx(delays, abs=5e-15)
+
+
 def test_edge_shifts_need_settled_edges():
     times = jitter.kick_times(PERIOD, kicks=4)
     t, node = ring(times, np.zeros(4))

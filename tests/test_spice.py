@@ -115,8 +115,9 @@ def test_a_non_zero_exit_fails(tmp_path):
 def test_the_log_ends_with_stderr(tmp_path):
     deck = "\n".join(["stderr", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "echo \"x = 2\"", "nosuchcommand",
                       ".endc", ".end"])
-    log = spice.run(deck, tmp_path, log_name="order")
-    assert log == (tmp_path / "order.log").read_text()
+    with pytest.raises(spice.SimulationError, match="no such command"):
+        spice.run(deck, tmp_path, log_name="order")
+    log = (tmp_path / "order.log").read_text()
     assert log.rstrip().splitlines()[-1].startswith("nosuchcommand")
     assert spice.printed(log)["x"] == 2
 

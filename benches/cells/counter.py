@@ -50,6 +50,10 @@ def driver_lines(suffix):
     ]
 
 
+def count_record(n_div):
+    return f"counter_n{n_div}.dat"
+
+
 def count_deck(corner, n_div):
     vdd = corner["vdd"]
     cycles = RESET_CYCLES + 12 + PERIODS * n_div
@@ -73,7 +77,7 @@ def count_deck(corner, n_div):
     lines.append(f".ic v(xdivider.xdiv2.toggle)=0 {state}")
     inner = " ".join(f"v(xdivider.xcounter.{node})" for node in WATCHED)
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata counter_n{n_div}.dat v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) {inner}", ".endc", ".end"]
+              f"wrdata {count_record(n_div)} v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) {inner}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -232,7 +236,7 @@ def main(argv=None):
             if args.skip != "count":
                 started = clock_time.time()
                 # one record a ratio, since the tests run the ratios side by side in one folder
-                record = folder / f"counter_n{n_div}.dat"
+                record = folder / count_record(n_div)
                 record.unlink(missing_ok=True)
                 spice.run(count_deck(corner, n_div), folder, timeout=900, log_name=f"counter_n{n_div}")
                 figures.update(count_measure(spice.load_wrdata(record), vdd, n_div))
