@@ -79,10 +79,10 @@ C {devices/lab_pin.sym} 560 190 0 0 {name=l40 lab=vdd}
 T {p half of the pass gate} 610 180 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 520 320 0 0 {name=Nra model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l41 lab=wa}
-C {devices/lab_pin.sym} 500 320 0 0 {name=l42 lab=cal_en}
+C {devices/lab_pin.sym} 500 320 0 0 {name=l42 lab=rst_n}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 560 320 0 0 {name=l44 lab=vdd}
-T {holds wa high while cal_en is low, 1 fin} 610 310 0 0 0.2 0.2 {}
+T {holds wa high while cal_en is low or the window is stale, 1 fin} 610 310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 520 450 0 0 {name=Nsbip model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l45 lab=sb_y}
 C {devices/lab_pin.sym} 500 450 0 0 {name=l46 lab=wa}
@@ -133,10 +133,10 @@ C {devices/lab_pin.sym} 1080 60 0 0 {name=l76 lab=vdd}
 T {p half of the pass gate} 1130 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1040 190 0 0 {name=Nrc model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l77 lab=wb}
-C {devices/lab_pin.sym} 1020 190 0 0 {name=l78 lab=cal_en}
+C {devices/lab_pin.sym} 1020 190 0 0 {name=l78 lab=rst_n}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l80 lab=vdd}
-T {holds wb high while cal_en is low} 1130 180 0 0 0.2 0.2 {}
+T {holds wb high as wa} 1130 180 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1040 320 0 0 {name=Nsdip model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 290 0 0 {name=l81 lab=sd_y}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l82 lab=wb}
@@ -187,10 +187,10 @@ C {devices/lab_pin.sym} 1600 -70 0 0 {name=l112 lab=vdd}
 T {p half of the pass gate} 1650 -80 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1560 60 0 0 {name=Nre model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l113 lab=won}
-C {devices/lab_pin.sym} 1540 60 0 0 {name=l114 lab=cal_en}
+C {devices/lab_pin.sym} 1540 60 0 0 {name=l114 lab=rst_n}
 C {devices/lab_pin.sym} 1580 90 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1600 60 0 0 {name=l116 lab=vdd}
-T {holds the odd window closed while cal_en is low} 1650 50 0 0 0.2 0.2 {}
+T {holds the odd window closed as wa} 1650 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1560 190 0 0 {name=Nwip model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l117 lab=wen}
 C {devices/lab_pin.sym} 1540 190 0 0 {name=l118 lab=we}
@@ -419,37 +419,37 @@ C {devices/capa.sym} 3880 100 0 0 {name=Cw28 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 3880 70 0 0 {name=l263 lab=clear}
 C {devices/lab_pin.sym} 3880 130 0 0 {name=l264 lab=vss}
 T {phase select} -520 -320 0 0 0.3 0.3 {}
-C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=8}
+C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=9}
 C {devices/lab_pin.sym} -480 -230 0 0 {name=l301 lab=clkb}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l302 lab=clk}
 C {devices/lab_pin.sym} -480 -170 0 0 {name=l303 lab=vdd}
 C {devices/lab_pin.sym} -460 -200 0 0 {name=l304 lab=vdd}
-T {clk inverted and gated by cal_en, so it stops after done; 8 fins on each side, since 8:9 and 7:7 left -0.28% and +0.24% of the period after swapping (dcc_detector bench, tt)} -410 -210 0 0 0.2 0.2 {}
+T {clk inverted and gated by cal_en; 9:8, since 8:8 and 10:8 left -0.34% and +0.26% of the period after swapping at tt with 4-fin pass gates, against -0.02% (dcc_detector bench)} -410 -210 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} -480 -100 0 0 {name=l305 lab=clkb}
-C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=clk}
+C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=cal_en}
 C {devices/lab_pin.sym} -480 -40 0 0 {name=l307 lab=clkb_m}
 C {devices/lab_pin.sym} -460 -70 0 0 {name=l308 lab=vss}
-T {n side as above} -410 -80 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -500 60 0 0 {name=Nstn model=nmos_lvt l=20n nfin=4}
+T {cal_en next to the output, so only the p side couples clk into clkb while cal_en is low} -410 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 60 0 0 {name=Nstn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 30 0 0 {name=l309 lab=clks}
 C {devices/lab_pin.sym} -520 60 0 0 {name=l310 lab=sel_t}
 C {devices/lab_pin.sym} -480 90 0 0 {name=l311 lab=clk}
 C {devices/lab_pin.sym} -460 60 0 0 {name=l312 lab=vss}
-T {swap low with cal_en passes clk; 4 fins against the clock gate's and odd gate's input} -410 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} -500 190 0 0 {name=Nstp model=pmos_lvt l=20n nfin=4}
+T {swap low with cal_en passes clk; 2 fins, since 4 fins raised the residue at ff from +0.07% to +0.17% of the period} -410 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -500 190 0 0 {name=Nstp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 160 0 0 {name=l313 lab=clks}
 C {devices/lab_pin.sym} -520 190 0 0 {name=l314 lab=sel_tn}
 C {devices/lab_pin.sym} -480 220 0 0 {name=l315 lab=clk}
 C {devices/lab_pin.sym} -460 190 0 0 {name=l316 lab=vdd}
 T {p half of the pass gate} -410 180 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -500 320 0 0 {name=Nsbn model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} -500 320 0 0 {name=Nsbn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 290 0 0 {name=l317 lab=clks}
 C {devices/lab_pin.sym} -520 320 0 0 {name=l318 lab=swap}
 C {devices/lab_pin.sym} -480 350 0 0 {name=l319 lab=clkb}
 C {devices/lab_pin.sym} -460 320 0 0 {name=l320 lab=vss}
-T {swap high passes clkb, so the clock gate and even follow the low phase} -410 310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} -500 450 0 0 {name=Nsbp model=pmos_lvt l=20n nfin=4}
+T {swap high passes clkb, so the clock gate and even follow the low phase; 2 fins as above} -410 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -500 450 0 0 {name=Nsbp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 420 0 0 {name=l321 lab=clks}
 C {devices/lab_pin.sym} -520 450 0 0 {name=l322 lab=swapn}
 C {devices/lab_pin.sym} -480 480 0 0 {name=l323 lab=clkb}
@@ -481,16 +481,16 @@ C {devices/lab_pin.sym} 4280 170 0 0 {name=l339 lab=clks}
 C {devices/lab_pin.sym} 4280 230 0 0 {name=l340 lab=vss}
 C {sym/nfet.sym} -700 -70 0 0 {name=Nsig model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} -680 -100 0 0 {name=l341 lab=clkb_m}
-C {devices/lab_pin.sym} -720 -70 0 0 {name=l342 lab=cal_en}
+C {devices/lab_pin.sym} -720 -70 0 0 {name=l342 lab=clk}
 C {devices/lab_pin.sym} -680 -40 0 0 {name=l343 lab=vss}
 C {devices/lab_pin.sym} -660 -70 0 0 {name=l344 lab=vss}
-T {static gate at the bottom of the stack} -640 -80 0 0 0.2 0.2 {}
-C {sym/pfet.sym} -700 -200 0 0 {name=Nsigp model=pmos_lvt l=20n nfin=1}
+T {clk at the bottom of the stack} -640 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -700 -200 0 0 {name=Nsigp model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} -680 -230 0 0 {name=l345 lab=clkb}
 C {devices/lab_pin.sym} -720 -200 0 0 {name=l346 lab=cal_en}
 C {devices/lab_pin.sym} -680 -170 0 0 {name=l347 lab=vdd}
 C {devices/lab_pin.sym} -660 -200 0 0 {name=l348 lab=vdd}
-T {holds clkb high while cal_en is low} -640 -210 0 0 0.2 0.2 {}
+T {holds clkb high while cal_en is low; 4 fins keep its ripple near 30 mV, where 1 fin left 0.12 V} -640 -210 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -900 580 0 0 {name=Nenp model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -880 550 0 0 {name=l349 lab=cal_enb}
 C {devices/lab_pin.sym} -920 580 0 0 {name=l350 lab=cal_en}
@@ -573,3 +573,111 @@ C {devices/lab_pin.sym} 4900 230 0 0 {name=l404 lab=vss}
 C {devices/capa.sym} 5000 200 0 0 {name=Cw39 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 5000 170 0 0 {name=l405 lab=decided}
 C {devices/lab_pin.sym} 5000 230 0 0 {name=l406 lab=vss}
+T {stale window reset} 2580 1200 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 2600 1320 0 0 {name=Nstlpa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 1290 0 0 {name=l701 lab=stl_m}
+C {devices/lab_pin.sym} 2580 1320 0 0 {name=l702 lab=refo}
+C {devices/lab_pin.sym} 2620 1350 0 0 {name=l703 lab=vdd}
+C {devices/lab_pin.sym} 2640 1320 0 0 {name=l704 lab=vdd}
+T {refo low with cal_en high} 2690 1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2600 1450 0 0 {name=Nstlpb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 1420 0 0 {name=l705 lab=stl_x}
+C {devices/lab_pin.sym} 2580 1450 0 0 {name=l706 lab=cal_enb}
+C {devices/lab_pin.sym} 2620 1480 0 0 {name=l707 lab=stl_m}
+C {devices/lab_pin.sym} 2640 1450 0 0 {name=l708 lab=vdd}
+C {sym/nfet.sym} 2600 1580 0 0 {name=Nstlna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 1550 0 0 {name=l709 lab=stl_x}
+C {devices/lab_pin.sym} 2580 1580 0 0 {name=l710 lab=refo}
+C {devices/lab_pin.sym} 2620 1610 0 0 {name=l711 lab=vss}
+C {devices/lab_pin.sym} 2640 1580 0 0 {name=l712 lab=vss}
+C {sym/nfet.sym} 2600 1710 0 0 {name=Nstlnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2620 1680 0 0 {name=l713 lab=stl_x}
+C {devices/lab_pin.sym} 2580 1710 0 0 {name=l714 lab=cal_enb}
+C {devices/lab_pin.sym} 2620 1740 0 0 {name=l715 lab=vss}
+C {devices/lab_pin.sym} 2640 1710 0 0 {name=l716 lab=vss}
+C {devices/res.sym} 2600 1840 0 0 {name=Rstl value=\{150k*res_scale\} m=1}
+C {devices/lab_pin.sym} 2600 1810 0 0 {name=l790 lab=stl_x}
+C {devices/lab_pin.sym} 2600 1870 0 0 {name=l791 lab=stl_d}
+T {with Cstl rst comes 0.9 to 1.6 ns after refo falls (ff to ss), after the strobe and the clear and before refo rises} 2690 1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 1970 0 0 {name=Cstl value=\{12f*cap_scale\} m=1}
+C {devices/lab_pin.sym} 2600 1940 0 0 {name=l792 lab=stl_d}
+C {devices/lab_pin.sym} 2600 2000 0 0 {name=l793 lab=vss}
+C {sym/nfet.sym} 3120 1320 0 0 {name=Nrsna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1290 0 0 {name=l717 lab=rst_n}
+C {devices/lab_pin.sym} 3100 1320 0 0 {name=l718 lab=cal_enb}
+C {devices/lab_pin.sym} 3140 1350 0 0 {name=l719 lab=vss}
+C {devices/lab_pin.sym} 3160 1320 0 0 {name=l720 lab=vss}
+T {rst_n low with cal_en low, or with refo low for longer than the delay} 3210 1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3120 1450 0 0 {name=Nrsnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1420 0 0 {name=l721 lab=rst_n}
+C {devices/lab_pin.sym} 3100 1450 0 0 {name=l722 lab=stl_x}
+C {devices/lab_pin.sym} 3140 1480 0 0 {name=l723 lab=rs_m}
+C {devices/lab_pin.sym} 3160 1450 0 0 {name=l724 lab=vss}
+C {sym/nfet.sym} 3120 1580 0 0 {name=Nrsnc model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1550 0 0 {name=l725 lab=rs_m}
+C {devices/lab_pin.sym} 3100 1580 0 0 {name=l726 lab=stl_d}
+C {devices/lab_pin.sym} 3140 1610 0 0 {name=l727 lab=vss}
+C {devices/lab_pin.sym} 3160 1580 0 0 {name=l728 lab=vss}
+C {sym/pfet.sym} 3120 1710 0 0 {name=Nrspa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1680 0 0 {name=l729 lab=rs_p}
+C {devices/lab_pin.sym} 3100 1710 0 0 {name=l730 lab=cal_enb}
+C {devices/lab_pin.sym} 3140 1740 0 0 {name=l731 lab=vdd}
+C {devices/lab_pin.sym} 3160 1710 0 0 {name=l732 lab=vdd}
+C {sym/pfet.sym} 3120 1840 0 0 {name=Nrspb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1810 0 0 {name=l733 lab=rst_n}
+C {devices/lab_pin.sym} 3100 1840 0 0 {name=l734 lab=stl_x}
+C {devices/lab_pin.sym} 3140 1870 0 0 {name=l735 lab=rs_p}
+C {devices/lab_pin.sym} 3160 1840 0 0 {name=l736 lab=vdd}
+C {sym/pfet.sym} 3120 1970 0 0 {name=Nrspc model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 1940 0 0 {name=l737 lab=rst_n}
+C {devices/lab_pin.sym} 3100 1970 0 0 {name=l738 lab=stl_d}
+C {devices/lab_pin.sym} 3140 2000 0 0 {name=l739 lab=rs_p}
+C {devices/lab_pin.sym} 3160 1970 0 0 {name=l740 lab=vdd}
+C {sym/pfet.sym} 3120 2100 0 0 {name=Nrsip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 2070 0 0 {name=l741 lab=rst}
+C {devices/lab_pin.sym} 3100 2100 0 0 {name=l742 lab=rst_n}
+C {devices/lab_pin.sym} 3140 2130 0 0 {name=l743 lab=vdd}
+C {devices/lab_pin.sym} 3160 2100 0 0 {name=l744 lab=vdd}
+T {rst for the pull-downs} 3210 2090 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3120 2230 0 0 {name=Nrsin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3140 2200 0 0 {name=l745 lab=rst}
+C {devices/lab_pin.sym} 3100 2230 0 0 {name=l746 lab=rst_n}
+C {devices/lab_pin.sym} 3140 2260 0 0 {name=l747 lab=vss}
+C {devices/lab_pin.sym} 3160 2230 0 0 {name=l748 lab=vss}
+C {sym/nfet.sym} 3640 1320 0 0 {name=Nrw1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3660 1290 0 0 {name=l749 lab=w1}
+C {devices/lab_pin.sym} 3620 1320 0 0 {name=l750 lab=rst}
+C {devices/lab_pin.sym} 3660 1350 0 0 {name=l751 lab=vss}
+C {devices/lab_pin.sym} 3680 1320 0 0 {name=l752 lab=vss}
+T {w1, we and wod to their closed levels, so a window frozen open by a parked clk_out is closed, strobed and cleared before the next one} 3730 1310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3640 1450 0 0 {name=Nrwe model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3660 1420 0 0 {name=l753 lab=we}
+C {devices/lab_pin.sym} 3620 1450 0 0 {name=l754 lab=rst}
+C {devices/lab_pin.sym} 3660 1480 0 0 {name=l755 lab=vss}
+C {devices/lab_pin.sym} 3680 1450 0 0 {name=l756 lab=vss}
+C {sym/nfet.sym} 3640 1580 0 0 {name=Nrwod model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3660 1550 0 0 {name=l757 lab=wod}
+C {devices/lab_pin.sym} 3620 1580 0 0 {name=l758 lab=rst}
+C {devices/lab_pin.sym} 3660 1610 0 0 {name=l759 lab=vss}
+C {devices/lab_pin.sym} 3680 1580 0 0 {name=l760 lab=vss}
+C {devices/capa.sym} 5100 200 0 0 {name=Cw41 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5100 170 0 0 {name=l761 lab=stl_m}
+C {devices/lab_pin.sym} 5100 230 0 0 {name=l762 lab=vss}
+C {devices/capa.sym} 5200 200 0 0 {name=Cw42 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5200 170 0 0 {name=l763 lab=stl_x}
+C {devices/lab_pin.sym} 5200 230 0 0 {name=l764 lab=vss}
+C {devices/capa.sym} 5300 200 0 0 {name=Cw43 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5300 170 0 0 {name=l765 lab=stl_d}
+C {devices/lab_pin.sym} 5300 230 0 0 {name=l766 lab=vss}
+C {devices/capa.sym} 5400 200 0 0 {name=Cw44 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5400 170 0 0 {name=l767 lab=rs_m}
+C {devices/lab_pin.sym} 5400 230 0 0 {name=l768 lab=vss}
+C {devices/capa.sym} 5500 200 0 0 {name=Cw45 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5500 170 0 0 {name=l769 lab=rs_p}
+C {devices/lab_pin.sym} 5500 230 0 0 {name=l770 lab=vss}
+C {devices/capa.sym} 5600 200 0 0 {name=Cw46 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5600 170 0 0 {name=l771 lab=rst_n}
+C {devices/lab_pin.sym} 5600 230 0 0 {name=l772 lab=vss}
+C {devices/capa.sym} 5700 200 0 0 {name=Cw47 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5700 170 0 0 {name=l773 lab=rst}
+C {devices/lab_pin.sym} 5700 230 0 0 {name=l774 lab=vss}

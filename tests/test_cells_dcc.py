@@ -7,11 +7,12 @@ import pytest
 
 from iwadcc import corners, spice
 from iwadcc.corners import ROOT
+from iwadcc.measure import MeasureError
 
 
-def figures_at_tt(bench):
+def figures_at_tt(bench, *options):
     result = subprocess.run(
-        [sys.executable, "-m", f"benches.cells.{bench}", "--corner", "tt"],
+        [sys.executable, "-m", f"benches.cells.{bench}", "--corner", "tt", *options],
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -71,8 +72,79 @@ def test_controls_settle_around_each_decision_and_every_window_opens():
         assert figures[f"{name}_hold_ns"] >= 0.3
 
 
-# a listed miss (signoff/pending, dcc_clock_stop_ripple): clkb holds high but ripples by 0.12 V with clk_out
-@pytest.mark.xfail(strict=True, reason="the phase select's clkb ripples by 0.12 V with cal_en low (tt)")
+def test_window_after_a_parked_clock_decides_right():
+    figures = figures_at_tt("dcc_detector", "--case", "parked", "--code", "12")
+    for level in ("high", "low"):
+        assert figures[f"clock_edges_parked_{level}"] == 0
+        assert figures[f"dec_after_parked_{level}"] == figures[f"dec_expected_after_parked_{level}"]
+        # the window frozen open is strobed once while refo is low, so no strobe is left for the restart
+        assert figures[f"strobes_in_parked_{level}_window"] == 1
+    assert figures["dec_expected_after_parked_high"] == 0 and figures["dec_expected_after_parked_low"] == 1
+
+
+def test_resistance_sar_ends_inside_its_scale():
+    figures = figures_at_tt("dcc_detector", "--case", "sar")
+    assert 0 < figures["sar_last_low"] < 31
+    assert figures["sar_code"] == figures["sar_last_low"] + 1
+
+
+def test_parked_clock_source_stops_for_one_window():
+    from benches.cells import dcc_detector, dcc_pulsegen
+
+    frequency = 6.5e9
+    for level, before, after in dcc_detector.PARKED:
+        line = dcc_detector.parked_clock(frequency, level, before, after)
+        body = line[line.index("pwl(") + 4:-1].split()
+        times = np.array([float(value[:-1]) * 1e-12 for value in body[0::2]])
+        levels = np.array([0.0 if value == "0" else 1.0 for value in body[1::2]])
+        assert np.all(np.diff(times) >= 0)
+        park = 1e-9 + dcc_pulsegen.REF_PERIOD + dcc_detector.PARK_DELAY
+        resume = park + dcc_pulsegen.REF_PERIOD
+        inside = (times > park + 1 / frequency) & (times < resume)
+        assert np.all(levels[inside] == (level == "high"))
+        for start, stop, duty in ((0.3e-9, park - 1 / frequency, before), (resume + 1e-9, resume + 3e-9, after)):
+            span = (times > start) & (times < stop)
+            rises = times[span][1:][np.diff(levels[span]) > 0]
+            falls = times[span][1:][np.diff(levels[span]) < 0]
+            assert abs(np.median(np.diff(rises)) - 1 / frequency) < 1e-15
+            widths = [falls[falls > rise][0] - rise for rise in rises[:-1]]
+            assert abs(np.mean(widths) / (1 / frequency) - duty) < 1e-3
+
+
+def test_parked_figures_count_strobes_per_window():
+    from benches.cells import dcc_detector
+
+    time = np.linspace(0, 13e-9, 13001)
+
+    def steps(edges, start=0.0):
+        value = np.full(time.shape, start)
+        for edge, level in edges:
+            value[time >= edge] = level
+        return value
+
+    wave = {
+        "time": time,
+        "v(clk)": steps([(t, (k + 1) % 2) for k, t in enumerate(np.arange(0.2e-9, 5.4e-9, 77e-12))]),
+        "v(strobe)": steps([(1.2e-9, 0), (3.5e-9, 1), (5.3e-9, 0), (11.5e-9, 1)], 1.0),
+        "v(ve)": steps([(9.4e-9, 0.30)]),
+        "v(vo)": steps([(9.4e-9, 0.40)]),
+        "v(dec)": steps([(3.6e-9, 1), (11.6e-9, 0)]),
+    }
+    figures = dcc_detector.parked_figures(wave, 1.0)
+    assert figures == {"strobes_parked": 0, "clock_edges_parked": 0, "ve_minus_vo": pytest.approx(-0.1), "dec": 0}
+
+    # a strobe and a clock edge inside the parked window are counted there
+    wave["v(strobe)"] = steps([(1.2e-9, 0), (3.5e-9, 1), (5.3e-9, 0), (7.6e-9, 1), (9.3e-9, 0), (11.5e-9, 1)], 1.0)
+    wave["v(clk)"] = np.maximum(wave["v(clk)"], steps([(7.0e-9, 1), (7.1e-9, 0)]))
+    figures = dcc_detector.parked_figures(wave, 1.0)
+    assert figures["strobes_parked"] == 1 and figures["clock_edges_parked"] == 1
+
+    # no comparator clock after the restart fails
+    wave["v(strobe)"] = steps([(1.2e-9, 0), (3.5e-9, 1), (9.3e-9, 0)], 1.0)
+    with pytest.raises(MeasureError):
+        dcc_detector.parked_figures(wave, 1.0)
+
+
 def test_detector_cells_static_with_cal_en_low():
     corner = corners.corner("tt")
     folder = spice.run_folder("dcc_static", "tt")
@@ -110,7 +182,7 @@ def test_detector_cells_static_with_cal_en_low():
     wave = spice.load_wrdata(folder / "static.txt")
     settled = wave["time"] > 0.2e-9
     swings = {name: np.ptp(values[settled]) for name, values in wave.items() if name != "time"}
-    # clk_out feeds straight into the odd gate and the two phase-select inputs, which ripple by tens of mV
+    # clk_out reaches only the complement gate and the true phase's pass gate, which is off; clkb ripples by about 30 mV
     assert max(swings.values()) < 0.05, swings
     assert "v(xpg.clkb)" in swings and "v(xpg.clks)" in swings
     # tick is held low while cal_en is low
