@@ -1,3 +1,4 @@
+import fcntl
 import itertools
 import subprocess
 import sys
@@ -11,17 +12,26 @@ from iwadcc.measure import MeasureError
 
 
 def figures_at_tt(bench, *options):
-    result = subprocess.run(
+    # two tests may run one bench with the same options at once, and its files have fixed names in one folder
+    lock = ROOT / "build" / "runs" / f"{bench}{''.join(options)}.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        result = run_at_tt(bench, options)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#")]
+    assert lines and "check" not in dict(lines), result.stdout
+    return {name: float(value) for name, value in lines}
+
+
+def run_at_tt(bench, options):
+    return subprocess.run(
         [sys.executable, "-m", f"benches.cells.{bench}", "--corner", "tt", *options],
         cwd=ROOT,
         capture_output=True,
         text=True,
         timeout=600,
     )
-    assert result.returncode == 0, result.stdout + result.stderr
-    lines = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#")]
-    assert lines and "check" not in dict(lines), result.stdout
-    return {name: float(value) for name, value in lines}
 
 
 def test_pulse_generator_passes_whole_equal_pulses_in_every_window():
@@ -73,7 +83,7 @@ def test_controls_settle_around_each_decision_and_every_window_opens():
 
 
 def test_window_after_a_parked_clock_decides_right():
-    figures = figures_at_tt("dcc_detector", "--case", "parked", "--code", "12")
+    figures = figures_at_tt("dcc_detector", "--case", "parked")
     for level in ("high", "low"):
         assert figures[f"clock_edges_parked_{level}"] == 0
         assert figures[f"dec_after_parked_{level}"] == figures[f"dec_expected_after_parked_{level}"]

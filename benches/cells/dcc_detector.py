@@ -23,9 +23,9 @@ def bits(code):
     return tuple((code >> bit) & 1 for bit in range(4, -1, -1))
 
 
-def run_case(corner, folder, duty, code, swap=0):
+def run_case(corner, folder, duty, code, swap=0, tag=""):
     frequency = corner["params"]["n_div"] * 250e6
-    name = f"detector_{round(duty * 100)}pct_swap{swap}"
+    name = f"detector_{tag}{round(duty * 100)}pct_swap{swap}"
     text = bench.deck(
         corner,
         f"dcc_detector, one window at {duty:.0%} duty, code {code}",
@@ -129,7 +129,7 @@ def resistance_sar(corner, folder):
     high, and the result is one finger above the last code that left them low."""
     code, bit, tried = 16, 4, []
     while True:
-        high = run_case(corner, folder, 0.5, code)["both_high"]
+        high = run_case(corner, folder, 0.5, code, tag="sar_")["both_high"]
         tried.append(code)
         kept = code & ~(1 << bit) if high else code
         if bit == 0:
