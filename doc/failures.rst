@@ -532,3 +532,37 @@ Shared count record
 With the counter test split into one run a ratio, the three runs wrote their count record to one file of one run
 folder at the same time, and one of them read a record with a row cut short (counter cell bench under pytest on
 8 workers, tt). Each ratio now writes its own record, removed before its run.
+
+Swap residue from a gate in one phase only
+------------------------------------------
+The complement phase reached the detector through the ``cal_en`` NAND and a pass gate and the true
+phase through a pass gate alone, so the NAND's distortion of ``clk_out``'s slow edges was left after
+swapping: +0.11% (tt), +0.04% (ss) and +0.33% (ff) of the period (dcc_detector cell bench, 50% clock,
+both swap states). Paths of equal depth did worse. A second NAND of the same size making the true phase
+from the first one's output left +0.61%, +0.54% and +0.84%, because a gate that reads ``clk_out`` ahead
+of the split enters both swap states with opposite sign and its distortion is kept whole, where a gate
+in one state only keeps half of it. A three-state complement gate with its enable next to the output
+left -2.67%, -3.09% and -1.88% through its slow stacked edges. The residue rose from tt to ff in every
+variant tried, by 0.08 to 0.33% over the NAND sizings, which bounds what sizing can reach at ff. The
+true phase stays on its pass gate, the NAND is sized 9:8 with ``cal_en`` next to its output, and both
+pass gates are cut to 2 fins, which leaves -0.062% (tt), +0.042% (ss) and +0.068% (ff).
+
+Phase select rippling with cal_en low
+-------------------------------------
+With ``cal_en`` low the complement NAND's output (``clkb``) held high but rippled by 0.12 V with ``clk_out``,
+through the 8-fin clock devices of both sides against a 1-fin pull-up (static case of the detector cells, tt).
+The ``cal_en`` device now sits next to the output, so only the p side couples, and the pull-up has 4 fins:
+``clkb`` ripples by 30.1 mV (tt), 29.2 mV (ss) and 32.1 mV (ff) and ``clks`` by 0.6 to 0.7 mV.
+
+Window frozen open by a parked clk_out
+--------------------------------------
+The window register and the strobe are retimed to ``clk_out``. A clock that stopped inside an open window froze
+the register open, the even (parked high) or odd (parked low) pulse stayed on and charged its capacitor to the
+supply, and no strobe or clear followed. When the clock ran again the register went on with the same window, so
+the next decision read the parked window's charge: at ss, with the clock stopped 0.5 ns after a refo edge for
+one reference cycle, a 45% clock after a high park decided high and a 55% clock after a low park decided low
+(dcc_detector cell bench ``--case parked``). A stop before the window opened left nothing behind. The register
+is now also reset once refo has been low for 0.9 to 1.6 ns (a 150 kOhm and 12 fF delay, ff to ss), after the
+strobe and the clear of a running window. The reset closes every stage and raises the strobe, so a frozen window
+is strobed once with its parked level, then cleared, and the next window opens cleanly. Both cases now decide
+right at tt, ss and ff, with one comparator clock in the parked window and one in the next.
