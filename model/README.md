@@ -187,9 +187,8 @@ The sweeps took 496 s (tt), 522 s (ss) and 470 s (ff), three corners side by sid
 | ff | 24 | 2.43 | 2.53 | 2.41 | 2.90 | 2.90 |
 | ff | 26 | 3.17 | 2.92 | 3.72 | 3.44 | 3.72 |
 
-The sign-off bench takes the target at a fixed share a corner (0.25 at tt, 0.5 at ss, 0 at ff),
-chosen from an earlier sweep on the fit that loaded the ring with an inverter. On the present fit
-the slowest share at tt with N = 26 is 0, at 3.47 us against the bench's 2.51 us.
+The sign-off bench takes the target at the slowest share of this sweep at the corner's own N: 0 at
+tt and ff, 0.5 at ss. Run under `signoff sim` at tt, the bench locked in 3.47 us there.
 
 The sweep also runs the phase-domain loop at the tracking gains of each N's fit, with the latency
 of 1.009 cycles. Peaking is the highest and bandwidth the range over the five needed fractions.
