@@ -566,3 +566,36 @@ is now also reset once refo has been low for 0.9 to 1.6 ns (a 150 kOhm and 12 fF
 strobe and the clear of a running window. The reset closes every stage and raises the strobe, so a frozen window
 is strobed once with its parked level, then cleared, and the next window opens cleanly. Both cases now decide
 right at tt, ss and ff, with one comparator clock in the parked window and one in the next.
+
+Swap residue with clk_out from the output buffer
+------------------------------------------------
+The detector cell bench drives ``clk_out`` from a linear 12 ps ramp through 100 Ohm into 20 fF, and there the two
+swap states leave -0.068% (tt, reckoned from the measured width of the driven clock), +0.042% (ss) and +0.068%
+(ff) of the period. With ``clk_out`` made by the tuner and the output buffer as in the corrector (50% tap, tuner
+codes 0, no mismatch, resistance code of the corner, windows in swap 0, 1 and 0, ``dcc_detector`` cell bench
+``--case clock``), the pulse width difference at which the two states' ve - vo average out is -0.308% (tt),
+-0.345% (ss) and +0.003% (ff), so the buffer's edges move the null by -0.24% (tt), -0.39% (ss) and -0.07% (ff).
+Nearly all of the change is in swap 1, where the complement NAND reads those edges: at tt its ve - vo is 2.9 mV
+(0.45% at 6.54 mV a percent) under what the ramp's gain predicts, against 0.3 mV in swap 0.
+
+Three other candidates were measured in the same case at tt and are small. When ``cal_en`` falls, ``clk_out``
+moves by +0.01 to +0.02% (0.188% against 0.172% and 0.179% in the last windows). The coupling node is still
+settling for several nanoseconds after the supply ramp (-0.033% between the two swap 0 windows), which a reading
+taken just after the start mistakes for a load change of about -0.1%. With the codes alternating between -5 in
+swap 0 and +5 in swap 1, as the interleaved searches do, each window reads ``clk_out`` 0.19 to 0.21% nearer the
+previous code than its settled width. The two directions nearly cancel, and the null against the settled widths
+moves by +0.05%.
+
+The static null does not explain the corrector's residue. The corrector bench with no mismatch (tt,
+``--offset-mv=0``) ended at +0.211% at 50% input (searches at -5 and +5, applied 0) and at -0.020% at 40%
+(searches at -34 and -23, applied -29). At 50%, the windows at codes -5 and +5 (swap 0 at +0.4 to +1.1 mV, swap 1
+at -3.7 mV) and the measured gain put the swap 1 search's boundary near code +3, where the search ended at +5.
+Those two codes are one code of the applied average (0.29% of the period near code 0), and the rest of the +0.52%
+between the corrector and the static null lies within the step of one code. The extra codes come from the
+calibration sequence rather than from the cells' static null, and their cause has not been found.
+
+The corrector follows the static null. With the complement NAND's p device at 10 fins instead of 9, the static
+null moved to -0.045% (tt, ``--case clock``) and the corrector with no mismatch to +0.466% at 50% input (searches
+at -5 and +7, applied 1), so the sizing moved both by the same +0.26%. Sizing the NAND to null the buffer's edges
+would therefore raise the corrector's residue by the sequence's share, and sizing it to cancel that share would
+hide a cause not yet known behind a cell error. The NAND stays at 9:8 until the sequence's share is found.

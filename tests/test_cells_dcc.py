@@ -155,6 +155,78 @@ def test_parked_figures_count_strobes_per_window():
         dcc_detector.parked_figures(wave, 1.0)
 
 
+def test_swap_null_reads_the_clock_where_the_states_average_out():
+    from benches.cells import dcc_detector
+
+    gain = 6.5e-3
+
+    def rows(null, offset=0.02, clock=(0.002, 0.0018)):
+        # swap 1 reads the low phase as even, so its split has the opposite slope
+        return [{"swap": 0, "clk_out": clock[0], "split": gain * (100 * clock[0] - null) + offset},
+                {"swap": 1, "clk_out": clock[1], "split": -gain * (100 * clock[1] - null) + offset}]
+
+    assert dcc_detector.swap_null(rows(-0.3), gain) == pytest.approx(-0.3, abs=1e-9)
+    assert dcc_detector.swap_null(rows(0.4, -0.01, (0.0, -0.001)), gain) == pytest.approx(0.4, abs=1e-9)
+    assert dcc_detector.swap_null(rows(0.4)[::-1], gain) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(MeasureError):
+        dcc_detector.swap_null(rows(0.1)[:1], gain)
+    with pytest.raises(MeasureError):
+        dcc_detector.swap_null(rows(0.1), -gain)
+
+
+def test_clock_figures_read_each_window_and_cal_en_low():
+    from benches.cells import dcc_detector
+
+    period = 160e-12
+    time = np.arange(0, 15.2e-9, 0.25e-12)
+    edges = [1e-9, 5e-9, 9e-9, 13e-9]
+
+    def clock(high, ramp=10e-12):
+        corners = [0, ramp, high * period, high * period + ramp, period]
+        return np.interp(np.mod(time, period), corners, [0, 1, 1, 0, 0])
+
+    def steps(points):
+        value = np.zeros(time.shape)
+        for edge, level in points:
+            value[time >= edge] = level
+        return value
+
+    # the high share is 50.5% in the windows and 49% once cal_en is low
+    clk_out = np.where(time < 12.5e-9, clock(0.505), clock(0.49))
+    strobe = steps([(edge + offset, level) for edge in edges[:3] for offset, level in ((2.2e-9, 1), (3.5e-9, 0))])
+    wave = {"time": time, "v(clk_out)": clk_out, "v(xpg.clks)": 1 - clk_out, "v(strobe)": strobe,
+            "v(ve)": steps([(3.0e-9, 0.40), (7.0e-9, 0.35)]), "v(vo)": np.full(time.shape, 0.37),
+            "v(dec)": steps([(3.5e-9, 1), (7.5e-9, 0)])}
+    rows, low = dcc_detector.clock_figures(wave, 1.0, period, edges)
+    assert [row["swap"] for row in rows] == list(dcc_detector.CLOCK_SWAPS)
+    assert [row["clk_out"] for row in rows] == pytest.approx([0.01] * 3, abs=1e-4)
+    assert [row["clks"] for row in rows] == pytest.approx([-0.01] * 3, abs=1e-4)
+    assert [row["settled"] for row in rows] == pytest.approx([0.01] * 3, abs=1e-4)
+    assert [row["split"] for row in rows] == pytest.approx([0.03, -0.02, -0.02])
+    assert [row["dec"] for row in rows] == [1, 0, 0]
+    assert low == pytest.approx(-0.02, abs=1e-4)
+
+    # a window with no comparator clock fails, as do missing edges
+    wave["v(strobe)"] = steps([(3.2e-9, 1), (4.5e-9, 0)])
+    with pytest.raises(MeasureError):
+        dcc_detector.clock_figures(wave, 1.0, period, edges)
+    with pytest.raises(MeasureError):
+        dcc_detector.clock_figures(wave, 1.0, period, edges[:3])
+
+
+def test_clock_case_sets_each_window_code_with_swap():
+    from benches.cells import dcc_detector
+
+    edges = [1e-9, 5e-9, 9e-9, 13e-9]
+    lines = {line.split()[0]: line for line in dcc_detector.tuner_lines((-5, 5), edges, 1.0)}
+    # -5 is tp 5 in the swap 0 windows, +5 is tn 5 in the swap 1 window
+    assert lines["vtp0"].endswith("pwl(0.000p 1 5060.000p 1 5080.000p 0 9060.000p 0 9080.000p 1)")
+    assert lines["vtn2"].endswith("pwl(0.000p 0 5060.000p 0 5080.000p 1 9060.000p 1 9080.000p 0)")
+    assert lines["vtp1"] == "vtp1 tp1 0 0" and lines["vrn"] == "vrn rn 0 0"
+    assert dcc_detector.stepped_source("cal_en", [1, 1, 1, 0], edges, 0.7).endswith(
+        "pwl(0.000p 0.7 13060.000p 0.7 13080.000p 0)")
+
+
 def test_detector_cells_static_with_cal_en_low():
     corner = corners.corner("tt")
     folder = spice.run_folder("dcc_static", "tt")

@@ -3,9 +3,10 @@ import sys
 
 import numpy as np
 
+from benches import dcc
 from benches.cells import dcc_pulsegen as bench
 from iwadcc import corners, spice
-from iwadcc.duty import capped_pulse
+from iwadcc.duty import capped_pulse, pulse_width_difference, tuner_setting
 from iwadcc.measure import MeasureError, crossings
 
 # r[4:0] (finger on when its bit is high) that leaves both caps just above vdd/2 after one window
@@ -31,7 +32,7 @@ def run_case(corner, folder, duty, code, swap=0, tag=""):
         f"dcc_detector, one window at {duty:.0%} duty, code {code}",
         bench.stimulus(frequency, 1, 1, duty=duty, code=bits(code), swap=swap) + bench.instances(),
         1e-9 + 0.75 * bench.REF_PERIOD,
-        ["v(ve)", "v(vo)", "v(strobe)", "v(both_high)", "v(dec)"],
+        ["v(ve)", "v(vo)", "v(strobe)", "v(both_high)", "v(dec)", "v(clk)", "v(xpg.clks)"],
         f"{name}.txt",
         folder,
     )
@@ -44,9 +45,12 @@ def run_case(corner, folder, duty, code, swap=0, tag=""):
         raise MeasureError(f"{len(edge)} comparator edges in one window")
     # caps are read just ahead of the edge, the logic outputs at the end
     before = np.searchsorted(time, edge[0] - 2e-12)
+    read = (time >= 1e-9 + CLOCK_READ[0]) & (time <= 1e-9 + CLOCK_READ[1])
     return {
         "ve": float(wave["v(ve)"][before]),
         "vo": float(wave["v(vo)"][before]),
+        "clk": pulse_width_difference(time[read], wave["v(clk)"][read], level, 1 / frequency),
+        "clks": pulse_width_difference(time[read], wave["v(xpg.clks)"][read], level, 1 / frequency),
         "both_high": int(wave["v(both_high)"][-1] > level),
         "dec": int(wave["v(dec)"][-1] > level),
     }
@@ -137,13 +141,141 @@ def resistance_sar(corner, folder):
         code, bit = kept | (1 << (bit - 1)), bit - 1
 
 
+# clk_out as the corrector makes it: windows on refo edges 1, 5 and 9 ns in swap states 0, 1 and 0, swap set
+# 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 4 to 5 minutes a corner with
+# its two gain runs
+CLOCK_SWAPS = (0, 1, 0)
+CLOCK_LOGIC_DELAY = 60e-12
+# pulse widths are read where the window passes pulses, and once more with cal_en low; a new tuner code settles
+# in about 0.6 ns, so the late part of the window gives the settled width
+CLOCK_READ = (0.3e-9, 1.95e-9)
+CLOCK_SETTLED = 1.0e-9
+
+
+def stepped_source(name, levels, edges, vdd):
+    """A source holding LEVELS[k] (0 or 1) from edge k, each change 60 ps after its edge as the logic sets it."""
+    if len(set(levels)) == 1:
+        return f"v{name} {name} 0 {levels[0] * vdd:g}"
+    points = [(0.0, levels[0])]
+    for edge, (before, after) in zip(edges[1:], zip(levels, levels[1:])):
+        if before != after:
+            switch = edge + CLOCK_LOGIC_DELAY
+            points += [(switch, before), (switch + 20e-12, after)]
+    return f"v{name} {name} 0 pwl({' '.join(f'{time * 1e12:.3f}p {level * vdd:g}' for time, level in points)})"
+
+
+def tuner_lines(codes, edges, vdd):
+    """The tuner lines with each window's code, set together with swap."""
+    settings = [tuner_setting(codes[swap]) for swap in CLOCK_SWAPS]
+    lines = []
+    for key in ("tn", "tp"):
+        for bit in range(5, -1, -1):
+            lines.append(stepped_source(f"{key}{bit}", [(setting[key] >> bit) & 1 for setting in settings], edges, vdd))
+    for key in ("rn", "rp"):
+        lines.append(stepped_source(key, [setting[key] for setting in settings], edges, vdd))
+    return lines
+
+
+def clock_deck(corner, code, codes=(0, 0)):
+    vdd = corner["vdd"]
+    edges = [dcc.edge_time(index, 0.0) for index in range(len(CLOCK_SWAPS) + 1)]
+
+    # the corrector's netlist with its logic replaced by sources
+    lines = dcc.circuit(corner, 0.5, 0.0, 1, offset=0.0)
+    lines = lines[:-len(dcc.logic_lines())]
+    lines[0] = (f"dcc_detector on clk_out from the tuner and output buffer, 50% tap, tuner codes {codes[0]} and "
+                f"{codes[1]}, no mismatch")
+    lines += [f"vr{bit} r{bit} 0 {level * vdd:g}" for bit, level in zip(range(4, -1, -1), bits(code))]
+    lines += tuner_lines(codes, edges, vdd)
+    lines.append(stepped_source("swap", list(CLOCK_SWAPS), edges, vdd))
+    lines.append(stepped_source("cal_en", [1] * len(CLOCK_SWAPS) + [0], edges, vdd))
+    stop = edges[-1] + 2.1e-9
+    probes = ["v(clk_out)", "v(xpg.clks)", "v(ve)", "v(vo)", "v(strobe)", "v(dec)"]
+    lines += [
+        ".options method=trap rshunt=1e9",
+        f".tran 1p {stop * 1e9:g}n 0 0.5p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata clock.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), edges
+
+
+def clock_figures(wave, vdd, period, edges, swaps=CLOCK_SWAPS):
+    """clk_out and clks pulse width differences and ve - vo in each window, and clk_out's with cal_en low from
+    the edge after the last window."""
+    if len(edges) != len(swaps) + 1:
+        raise MeasureError(f"{len(edges)} edges for {len(swaps)} windows")
+    time = wave["time"]
+    half = vdd / 2
+    strobes = crossings(time, wave["v(strobe)"], half, "rise")
+    rows = []
+    for edge, swap in zip(edges, swaps):
+        read = (time >= edge + CLOCK_READ[0]) & (time <= edge + CLOCK_READ[1])
+        own = strobes[(strobes > edge + CLOCK_READ[1]) & (strobes < edge + bench.REF_PERIOD)]
+        if len(own) != 1:
+            raise MeasureError(f"{len(own)} comparator clocks after the window at {edge:.3e} s")
+        before = np.searchsorted(time, own[0] - 2e-12)
+        settled = (time >= edge + CLOCK_SETTLED) & (time <= edge + CLOCK_READ[1])
+        after = (time > own[0] + 0.5e-9) & (time < edge + bench.REF_PERIOD)
+        rows.append({
+            "swap": swap,
+            "clk_out": pulse_width_difference(time[read], wave["v(clk_out)"][read], half, period),
+            "settled": pulse_width_difference(time[settled], wave["v(clk_out)"][settled], half, period),
+            "dec": int(np.median(wave["v(dec)"][after]) > half),
+            "clks": pulse_width_difference(time[read], wave["v(xpg.clks)"][read], half, period),
+            "split": float(wave["v(ve)"][before] - wave["v(vo)"][before]),
+        })
+    read = (time >= edges[-1] + CLOCK_READ[0]) & (time <= edges[-1] + CLOCK_READ[1])
+    low = pulse_width_difference(time[read], wave["v(clk_out)"][read], half, period)
+    return rows, low
+
+
+def swap_null(rows, gain):
+    """The clk_out pulse width difference at which the swap states' ve - vo average to zero, from the
+    mean reading of each state and the gain in volts a percent."""
+    by_state = {swap: [row for row in rows if row["swap"] == swap] for swap in (0, 1)}
+    if not all(by_state.values()) or not gain > 0:
+        raise MeasureError("both swap states and a positive gain are needed")
+    mean = {swap: {key: float(np.mean([row[key] for row in state])) for key in ("clk_out", "split")}
+            for swap, state in by_state.items()}
+    # swap 1 reads the low phase as even, so its split falls as clk_out's width grows
+    clock = 100 * (mean[0]["clk_out"] + mean[1]["clk_out"]) / 2
+    return clock - (mean[0]["split"] - mean[1]["split"]) / (2 * gain)
+
+
+def detector_gain(corner, folder, code, duties):
+    """ve - vo a percent of pulse width difference, from linear-ramp clocks at the lowest and highest duty."""
+    low, high = min(duties), max(duties)
+    if not low < 0.5 < high:
+        raise MeasureError(f"duties {duties} do not straddle 50%")
+    split = [run_case(corner, folder, duty, code) for duty in (low, high)]
+    return ((split[1]["ve"] - split[1]["vo"]) - (split[0]["ve"] - split[0]["vo"])) / (200 * (high - low))
+
+
+def run_clock(corner, folder, code, codes=(0, 0)):
+    text, edges = clock_deck(corner, code, codes)
+    (folder / "clock.txt").unlink(missing_ok=True)
+    spice.run(text, folder, timeout=1800, log_name="detector_clock")
+    period = 1 / (corner["params"]["n_div"] * 250e6)
+    return clock_figures(spice.load_wrdata(folder / "clock.txt"), corner["vdd"], period, edges)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--code", type=int, default=None, help="r[4:0], 0 to 31")
     parser.add_argument("--duty", type=float, nargs="*", default=DUTIES)
-    parser.add_argument("--case", choices=("swap", "parked", "sar"), default="swap",
-                        help="both swap states (default), a window after a parked clk_out, or the resistance SAR")
+    parser.add_argument("--codes", type=int, nargs=2, default=(0, 0),
+                        help="signed tuner codes of the swap 0 and swap 1 windows in the clock case")
+    parser.add_argument("--case", choices=("swap", "parked", "sar", "clock"), default="swap",
+                        help="both swap states (default), a window after a parked clk_out, the resistance SAR, or both "
+                        "swap states on clk_out from the tuner and output buffer")
     args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_detector", corner["name"])
@@ -165,6 +297,25 @@ def main(argv=None):
             print(f"# codes tried {' '.join(map(str, tried))}")
             print(f"sar_last_low = {kept}")
             print(f"sar_code = {final}")
+            return 0
+
+        if args.case == "clock":
+            gain = detector_gain(corner, folder, code, args.duty)
+            rows, low = run_clock(corner, folder, code, args.codes)
+            print(f"# tuner codes {args.codes[0]} (swap 0) and {args.codes[1]} (swap 1)")
+            for index, row in enumerate(rows):
+                tag = f"window{index}_swap{row['swap']}"
+                print(f"clk_out_pw_diff_{tag}_pct = {100 * row['clk_out']:.4f}")
+                print(f"clk_out_pw_diff_settled_{tag}_pct = {100 * row['settled']:.4f}")
+                print(f"dec_{tag} = {row['dec']}")
+                print(f"clks_pw_diff_{tag}_pct = {100 * row['clks']:.4f}")
+                print(f"ve_minus_vo_{tag}_mv = {1e3 * row['split']:.3f}")
+            print(f"gain_mv_per_pct = {1e3 * gain:.3f}")
+            print(f"clk_out_pw_diff_cal_en_low_pct = {100 * low:.4f}")
+            print(f"null_pw_diff_pct = {swap_null(rows, gain):.3f}")
+            # the same against each code's settled width, as the applied code is read after done
+            settled = [dict(row, clk_out=row["settled"]) for row in rows]
+            print(f"null_settled_pw_diff_pct = {swap_null(settled, gain):.3f}")
             return 0
 
         results = {}
@@ -190,6 +341,11 @@ def main(argv=None):
         print(f"ve_minus_vo_50pct_swap0_mv = {1e3 * split[0]:.2f}")
         print(f"ve_minus_vo_50pct_swap1_mv = {1e3 * split[1]:.2f}")
         print(f"residual_after_swap_pct = {residual:.3f}")
+        for swap, result in swapped.items():
+            print(f"clk_pw_diff_50pct_swap{swap}_pct = {100 * result['clk']:.4f}")
+            print(f"clks_pw_diff_50pct_swap{swap}_pct = {100 * result['clks']:.4f}")
+        rows = [{"swap": swap, "clk_out": result["clk"], "split": split[swap]} for swap, result in swapped.items()]
+        print(f"null_pw_diff_pct = {swap_null(rows, gain):.3f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"dcc_detector bench failed: {error}", file=sys.stderr)
         return 1
