@@ -569,14 +569,24 @@ right at tt, ss and ff, with one comparator clock in the parked window and one i
 
 Swap residue with clk_out from the output buffer
 ------------------------------------------------
-The detector cell bench drives ``clk_out`` from a linear 12 ps ramp through 100 Ohm into 20 fF, and there the two
-swap states leave -0.068% (tt, reckoned from the measured width of the driven clock), +0.042% (ss) and +0.068%
-(ff) of the period. With ``clk_out`` made by the tuner and the output buffer as in the corrector (50% tap, tuner
-codes 0, no mismatch, resistance code of the corner, windows in swap 0, 1 and 0, ``dcc_detector`` cell bench
-``--case clock``), the pulse width difference at which the two states' ve - vo average out is -0.308% (tt),
--0.345% (ss) and +0.003% (ff), so the buffer's edges move the null by -0.24% (tt), -0.39% (ss) and -0.07% (ff).
-Nearly all of the change is in swap 1, where the complement NAND reads those edges: at tt its ve - vo is 2.9 mV
-(0.45% at 6.54 mV a percent) under what the ramp's gain predicts, against 0.3 mV in swap 0.
+The detector cell bench drives ``clk_out`` from a linear 12 ps ramp through 100 Ohm into 20 fF and its control
+lines from ideal sources through 500 Ohm, and there the two swap states leave -0.068% (tt, reckoned from the
+measured width of the driven clock), +0.042% (ss) and +0.068% (ff) of the period. The ``--case clock`` of the same
+bench runs the corrector's netlist with its logic replaced by sources (50% tap, no mismatch, resistance code of
+the corner, windows in swap 0, 1 and 0) and gives the pulse width difference of ``clk_out`` at which the two
+states' ve - vo average out. The residue comes from the phase select's swap 1 path, and it depends on the edges of
+``clk_out`` and on how the ``swap`` and ``cal_en`` lines are driven.
+
+With ``clk_out`` from the tuner and the output buffer and every control line from an ideal source
+(``--ideal-lines``), the null is -0.308% (tt), -0.345% (ss) and +0.003% (ff), so the buffer's edges move it by
+-0.24% (tt), -0.39% (ss) and -0.07% (ff). With the control lines from the drawn 2-fin inverters that the corrector
+bench puts behind the logic, the null is +0.058% (tt) and +0.143% (ss), and this is the case's default. At tt,
+driving ``swap`` alone from an ideal source gives -0.144% and driving ``cal_en`` alone from one gives -0.104%, so
+the ``swap`` line's drive accounts for +0.20% and the ``cal_en`` line's for +0.16%. Both lines reach gates of the
+swap 1 path (the pass gate from ``clkb`` and the complement NAND), where ``clk_out`` and ``clkb`` couple onto
+them. Nearly all of the change is in swap 1: at tt its ve - vo is 4.21 mV with ideal lines and 8.62 mV with driven
+ones, while swap 0 stays within 1.2 mV. The corrector bench's own trace (tt, no mismatch, 50% input,
+``--offset-mv=0``) reads 9.78 mV in swap 1 and 9.33 mV in swap 0 at code 0, close to the driven case.
 
 Three other candidates were measured in the same case at tt and are small. When ``cal_en`` falls, ``clk_out``
 moves by +0.01 to +0.02% (0.188% against 0.172% and 0.179% in the last windows). The coupling node is still
@@ -584,18 +594,16 @@ settling for several nanoseconds after the supply ramp (-0.033% between the two 
 taken just after the start mistakes for a load change of about -0.1%. With the codes alternating between -5 in
 swap 0 and +5 in swap 1, as the interleaved searches do, each window reads ``clk_out`` 0.19 to 0.21% nearer the
 previous code than its settled width. The two directions nearly cancel, and the null against the settled widths
-moves by +0.05%.
+moves by +0.05% (ideal lines).
 
-The static null does not explain the corrector's residue. The corrector bench with no mismatch (tt,
-``--offset-mv=0``) ended at +0.211% at 50% input (searches at -5 and +5, applied 0) and at -0.020% at 40%
-(searches at -34 and -23, applied -29). At 50%, the windows at codes -5 and +5 (swap 0 at +0.4 to +1.1 mV, swap 1
-at -3.7 mV) and the measured gain put the swap 1 search's boundary near code +3, where the search ended at +5.
-Those two codes are one code of the applied average (0.29% of the period near code 0), and the rest of the +0.52%
-between the corrector and the static null lies within the step of one code. The extra codes come from the
-calibration sequence rather than from the cells' static null, and their cause has not been found.
+The corrector bench with no mismatch ended at +0.211% at 50% input (tt, searches at -5 and +5, applied 0) and at
+-0.020% at 40% (searches at -34 and -23, applied -29), which agrees with the driven-line null and the settling
+within one code (0.29% of the period near code 0). The corrector follows the cells' null: with the complement
+NAND's p device at 10 fins instead of 9, the null with ideal lines moved to -0.045% and the corrector's result at
+50% to +0.466% (searches at -5 and +7, applied 1), both by +0.26%. The mismatch cases' mean of +0.37% at tt is not
+explained by these figures.
 
-The corrector follows the static null. With the complement NAND's p device at 10 fins instead of 9, the static
-null moved to -0.045% (tt, ``--case clock``) and the corrector with no mismatch to +0.466% at 50% input (searches
-at -5 and +7, applied 1), so the sizing moved both by the same +0.26%. Sizing the NAND to null the buffer's edges
-would therefore raise the corrector's residue by the sequence's share, and sizing it to cancel that share would
-hide a cause not yet known behind a cell error. The NAND stays at 9:8 until the sequence's share is found.
+Not fixed. The NAND stays at 9:8, because a sizing that nulls one kind of line drive leaves the other off by 0.37
+to 0.49%, and the logic's real drivers are not known to the cells. A fix must take the gates of the swap 1 path
+off the external lines, for example with local drivers for ``swap`` and ``cal_en`` inside the pulse generator, and
+must then be shown with ``--case clock`` at every corner, in both line drives, and in the corrector bench.

@@ -215,16 +215,22 @@ def test_clock_figures_read_each_window_and_cal_en_low():
 
 
 def test_clock_case_sets_each_window_code_with_swap():
+    from benches import dcc
     from benches.cells import dcc_detector
 
     edges = [1e-9, 5e-9, 9e-9, 13e-9]
-    lines = {line.split()[0]: line for line in dcc_detector.tuner_lines((-5, 5), edges, 1.0)}
+    lines = {line.split()[0]: line for line in dcc_detector.tuner_lines((-5, 5), edges, 1.0, dcc.CONTROLS)}
+    assert len(lines) == 14
     # -5 is tp 5 in the swap 0 windows, +5 is tn 5 in the swap 1 window
     assert lines["vtp0"].endswith("pwl(0.000p 1 5060.000p 1 5080.000p 0 9060.000p 0 9080.000p 1)")
     assert lines["vtn2"].endswith("pwl(0.000p 0 5060.000p 0 5080.000p 1 9060.000p 1 9080.000p 0)")
     assert lines["vtp1"] == "vtp1 tp1 0 0" and lines["vrn"] == "vrn rn 0 0"
-    assert dcc_detector.stepped_source("cal_en", [1, 1, 1, 0], edges, 0.7).endswith(
-        "pwl(0.000p 0.7 13060.000p 0.7 13080.000p 0)")
+    assert dcc_detector.stepped_source("cal_en", [1, 1, 1, 0], edges, 0.7) == [
+        "vcal_en cal_en 0 pwl(0.000p 0.7 13060.000p 0.7 13080.000p 0)"]
+    # through the logic's drawn inverter the source holds the complement
+    assert dcc_detector.stepped_source("swap", [0, 1, 0], edges, 1.0, drive=True) == [
+        "vswap swap_a 0 pwl(0.000p 1 5060.000p 1 5080.000p 0 9060.000p 0 9080.000p 1)",
+        "xdrv_swap vdd vss swap_a swap drive"]
 
 
 def test_detector_cells_static_with_cal_en_low():

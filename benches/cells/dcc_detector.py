@@ -152,31 +152,41 @@ CLOCK_READ = (0.3e-9, 1.95e-9)
 CLOCK_SETTLED = 1.0e-9
 
 
-def stepped_source(name, levels, edges, vdd):
-    """A source holding LEVELS[k] (0 or 1) from edge k, each change 60 ps after its edge as the logic sets it."""
+def stepped_source(name, levels, edges, vdd, drive=False):
+    """A source holding LEVELS[k] (0 or 1) from edge k, each change 60 ps after its edge as the logic sets it.
+    With DRIVE the line comes, as in the corrector, from the drawn inverter behind the logic."""
+    node = name
+    if drive:
+        levels = [1 - level for level in levels]
+        node = f"{name}_a"
     if len(set(levels)) == 1:
-        return f"v{name} {name} 0 {levels[0] * vdd:g}"
-    points = [(0.0, levels[0])]
-    for edge, (before, after) in zip(edges[1:], zip(levels, levels[1:])):
-        if before != after:
-            switch = edge + CLOCK_LOGIC_DELAY
-            points += [(switch, before), (switch + 20e-12, after)]
-    return f"v{name} {name} 0 pwl({' '.join(f'{time * 1e12:.3f}p {level * vdd:g}' for time, level in points)})"
+        lines = [f"v{name} {node} 0 {levels[0] * vdd:g}"]
+    else:
+        points = [(0.0, levels[0])]
+        for edge, (before, after) in zip(edges[1:], zip(levels, levels[1:])):
+            if before != after:
+                switch = edge + CLOCK_LOGIC_DELAY
+                points += [(switch, before), (switch + 20e-12, after)]
+        lines = [f"v{name} {node} 0 pwl({' '.join(f'{time * 1e12:.3f}p {level * vdd:g}' for time, level in points)})"]
+    if drive:
+        lines.append(f"xdrv_{name} vdd vss {node} {name} drive")
+    return lines
 
 
-def tuner_lines(codes, edges, vdd):
+def tuner_lines(codes, edges, vdd, ideal=()):
     """The tuner lines with each window's code, set together with swap."""
     settings = [tuner_setting(codes[swap]) for swap in CLOCK_SWAPS]
     lines = []
     for key in ("tn", "tp"):
         for bit in range(5, -1, -1):
-            lines.append(stepped_source(f"{key}{bit}", [(setting[key] >> bit) & 1 for setting in settings], edges, vdd))
+            levels = [(setting[key] >> bit) & 1 for setting in settings]
+            lines += stepped_source(f"{key}{bit}", levels, edges, vdd, f"{key}{bit}" not in ideal)
     for key in ("rn", "rp"):
-        lines.append(stepped_source(key, [setting[key] for setting in settings], edges, vdd))
+        lines += stepped_source(key, [setting[key] for setting in settings], edges, vdd, key not in ideal)
     return lines
 
 
-def clock_deck(corner, code, codes=(0, 0)):
+def clock_deck(corner, code, codes=(0, 0), ideal=()):
     vdd = corner["vdd"]
     edges = [dcc.edge_time(index, 0.0) for index in range(len(CLOCK_SWAPS) + 1)]
 
@@ -184,11 +194,12 @@ def clock_deck(corner, code, codes=(0, 0)):
     lines = dcc.circuit(corner, 0.5, 0.0, 1, offset=0.0)
     lines = lines[:-len(dcc.logic_lines())]
     lines[0] = (f"dcc_detector on clk_out from the tuner and output buffer, 50% tap, tuner codes {codes[0]} and "
-                f"{codes[1]}, no mismatch")
-    lines += [f"vr{bit} r{bit} 0 {level * vdd:g}" for bit, level in zip(range(4, -1, -1), bits(code))]
-    lines += tuner_lines(codes, edges, vdd)
-    lines.append(stepped_source("swap", list(CLOCK_SWAPS), edges, vdd))
-    lines.append(stepped_source("cal_en", [1] * len(CLOCK_SWAPS) + [0], edges, vdd))
+                f"{codes[1]}, no mismatch, ideal control lines: {' '.join(sorted(ideal)) or 'none'}")
+    for bit, level in zip(range(4, -1, -1), bits(code)):
+        lines += stepped_source(f"r{bit}", [level] * (len(CLOCK_SWAPS) + 1), edges, vdd, f"r{bit}" not in ideal)
+    lines += tuner_lines(codes, edges, vdd, ideal)
+    lines += stepped_source("swap", list(CLOCK_SWAPS), edges, vdd, "swap" not in ideal)
+    lines += stepped_source("cal_en", [1] * len(CLOCK_SWAPS) + [0], edges, vdd, "cal_en" not in ideal)
     stop = edges[-1] + 2.1e-9
     probes = ["v(clk_out)", "v(xpg.clks)", "v(ve)", "v(vo)", "v(strobe)", "v(dec)"]
     lines += [
@@ -258,8 +269,8 @@ def detector_gain(corner, folder, code, duties):
     return ((split[1]["ve"] - split[1]["vo"]) - (split[0]["ve"] - split[0]["vo"])) / (200 * (high - low))
 
 
-def run_clock(corner, folder, code, codes=(0, 0)):
-    text, edges = clock_deck(corner, code, codes)
+def run_clock(corner, folder, code, codes=(0, 0), ideal=()):
+    text, edges = clock_deck(corner, code, codes, ideal)
     (folder / "clock.txt").unlink(missing_ok=True)
     spice.run(text, folder, timeout=1800, log_name="detector_clock")
     period = 1 / (corner["params"]["n_div"] * 250e6)
@@ -273,6 +284,9 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, nargs="*", default=DUTIES)
     parser.add_argument("--codes", type=int, nargs=2, default=(0, 0),
                         help="signed tuner codes of the swap 0 and swap 1 windows in the clock case")
+    parser.add_argument("--ideal-lines", nargs="*", choices=dcc.CONTROLS, default=None,
+                        help="clock case with these control lines (all when none is named) from ideal sources, "
+                        "not from the logic's drawn drivers")
     parser.add_argument("--case", choices=("swap", "parked", "sar", "clock"), default="swap",
                         help="both swap states (default), a window after a parked clk_out, the resistance SAR, or both "
                         "swap states on clk_out from the tuner and output buffer")
@@ -301,8 +315,10 @@ def main(argv=None):
 
         if args.case == "clock":
             gain = detector_gain(corner, folder, code, args.duty)
-            rows, low = run_clock(corner, folder, code, args.codes)
-            print(f"# tuner codes {args.codes[0]} (swap 0) and {args.codes[1]} (swap 1)")
+            ideal = () if args.ideal_lines is None else args.ideal_lines or dcc.CONTROLS
+            rows, low = run_clock(corner, folder, code, args.codes, ideal)
+            print(f"# tuner codes {args.codes[0]} (swap 0) and {args.codes[1]} (swap 1), ideal control lines: "
+                  f"{' '.join(ideal) or 'none'}")
             for index, row in enumerate(rows):
                 tag = f"window{index}_swap{row['swap']}"
                 print(f"clk_out_pw_diff_{tag}_pct = {100 * row['clk_out']:.4f}")
