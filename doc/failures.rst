@@ -580,13 +580,13 @@ states' ve - vo average out. The residue comes from the phase select's swap 1 pa
 With ``clk_out`` from the tuner and the output buffer and every control line from an ideal source
 (``--ideal-lines``), the null is -0.308% (tt), -0.345% (ss) and +0.003% (ff), so the buffer's edges move it by
 -0.24% (tt), -0.39% (ss) and -0.07% (ff). With the control lines from the drawn 2-fin inverters that the corrector
-bench puts behind the logic, the null is +0.058% (tt) and +0.143% (ss), and this is the case's default. At tt,
-driving ``swap`` alone from an ideal source gives -0.144% and driving ``cal_en`` alone from one gives -0.104%, so
-the ``swap`` line's drive accounts for +0.20% and the ``cal_en`` line's for +0.16%. Both lines reach gates of the
-swap 1 path (the pass gate from ``clkb`` and the complement NAND), where ``clk_out`` and ``clkb`` couple onto
-them. Nearly all of the change is in swap 1: at tt its ve - vo is 4.21 mV with ideal lines and 8.62 mV with driven
-ones, while swap 0 stays within 1.2 mV. The corrector bench's own trace (tt, no mismatch, 50% input,
-``--offset-mv=0``) reads 9.78 mV in swap 1 and 9.33 mV in swap 0 at code 0, close to the driven case.
+bench puts behind the logic, the null is +0.058% (tt), +0.143% (ss) and +0.268% (ff), and this is the case's
+default. At tt, driving ``swap`` alone from an ideal source gives -0.144% and driving ``cal_en`` alone from one
+gives -0.104%, so the ``swap`` line's drive accounts for +0.20% and the ``cal_en`` line's for +0.16%. Both lines
+reach gates of the swap 1 path (the pass gate from ``clkb`` and the complement NAND), where ``clk_out`` and
+``clkb`` couple onto them. Nearly all of the change is in swap 1: at tt its ve - vo is 4.21 mV with ideal lines
+and 8.62 mV with driven ones, while swap 0 stays within 1.2 mV. The corrector bench's own trace (tt, no mismatch,
+50% input, ``--offset-mv=0``) reads 9.78 mV in swap 1 and 9.33 mV in swap 0 at code 0, close to the driven case.
 
 Three other candidates were measured in the same case at tt and are small. When ``cal_en`` falls, ``clk_out``
 moves by +0.01 to +0.02% (0.188% against 0.172% and 0.179% in the last windows). The coupling node is still
@@ -594,7 +594,7 @@ settling for several nanoseconds after the supply ramp (-0.033% between the two 
 taken just after the start mistakes for a load change of about -0.1%. With the codes alternating between -5 in
 swap 0 and +5 in swap 1, as the interleaved searches do, each window reads ``clk_out`` 0.19 to 0.21% nearer the
 previous code than its settled width. The two directions nearly cancel, and the null against the settled widths
-moves by +0.05% (ideal lines).
+moves by +0.05% with ideal lines and by +0.054% with driven ones (+0.070% against +0.124%).
 
 The corrector bench with no mismatch ended at +0.211% at 50% input (tt, searches at -5 and +5, applied 0) and at
 -0.020% at 40% (searches at -34 and -23, applied -29), which agrees with the driven-line null and the settling
@@ -603,7 +603,7 @@ NAND's p device at 10 fins instead of 9, the null with ideal lines moved to -0.0
 50% to +0.466% (searches at -5 and +7, applied 1), both by +0.26%. The mismatch cases' mean of +0.37% at tt is not
 explained by these figures.
 
-Not fixed. The NAND stays at 9:8, because a sizing that nulls one kind of line drive leaves the other off by 0.37
+Not fixed. The NAND stays at 9:8, because a sizing that nulls one kind of line drive leaves the other off by 0.27
 to 0.49%, and the logic's real drivers are not known to the cells. A fix must take the gates of the swap 1 path
 off the external lines, for example with local drivers for ``swap`` and ``cal_en`` inside the pulse generator, and
 must then be shown with ``--case clock`` at every corner, in both line drives, and in the corrector bench.
