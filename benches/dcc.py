@@ -1,6 +1,7 @@
 # signoff sim with two calibrations at a time took 20.5 minutes at tt (41 core-minutes), 19.7 at ss (39) and 20.9
-# at ff (42, with legs A and B tried first) on a shared machine; an in-range calibration (25 reference cycles) took
-# 4.6 to 6.0 minutes, and a stopped-tap case ends on its first read in 22 s
+# at ff (42, with legs A and B tried first) on a shared machine before the running out-of-range cases came in; a
+# calibration (25 reference cycles) takes 4.6 to 7.7 minutes, and a stopped-tap case ends on its first read in
+# 22 to 43 s
 import argparse
 import re
 import subprocess
@@ -58,10 +59,18 @@ STOPPED_WAIT = 2.0e-9
 # and again to the full length if done has not risen
 FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
-# the tuner bench's reach runs (--reach, in tap duty) carried clk_out past 50% from every tap duty that the tuner
-# passes at code 0, 3.8 to 94.7% (tt), 9.2 to 92.8% (ss) and 3.4 to 97.7% (ff), since its full scale parks clk_out
-# at a rail; beyond those the tuner's output is parked or the tap stopped, so the out-of-range cases are a stopped tap
 STOPPED = (0.0, 1.0)
+# running out-of-range cases, one a side, as source duties: the tuner's reach runs on the 136-code scale
+# (dcc_tuner --reach, sources 4 to 96%) found no running tap beyond the reach, because the coupling node restores
+# the duty and clk_out at code 0 stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for
+# every running tap. These are the running taps farthest from 50% at code 0, all inside the reach, which the
+# calibration trimmed to 50.03 to 50.69% with no flag (make dcc-beyond, seed 1, tt, ss and ff), so
+# flag_running_clock stays 0 until the tuner leaves a running tap beyond its reach
+BEYOND = {"tt": (0.20, 0.80), "ss": (0.30, 0.70), "ff": (0.15, 0.85)}
+# a case reads clk_out after done when it calibrates to the end on a running tap
+READ_KINDS = ("trim", "beyond")
+# a parked clk_out must sit within this share of vdd of a rail
+RAIL = 0.1
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
 # input (tt, schematic, make dcc-offset, 562 s, with the earlier 127-code searches and one range leg): searches at
 # -17 and +20, final tn 2, 0.663% of the period; not run since on the present cells
@@ -190,7 +199,7 @@ def pacer(windows):
 def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DONE_EDGE, offset=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     done = edge_time(DONE_EDGE, phase)
-    read = kind == "trim"
+    read = kind in READ_KINDS
     wait = STOPPED_WAIT if kind == "stopped" else DONE_WAIT
     stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + wait
     probes = ["v(refo)", "v(tap)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
@@ -236,7 +245,7 @@ def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, kind="trim", 
 
 
 def analyse(corner, wave, phase, kind="trim", duty=0.5):
-    read = kind == "trim"
+    read = kind in READ_KINDS
     vdd = corner["vdd"]
     level = vdd / 2
     period = 1 / (corner["params"]["n_div"] * 250e6)
@@ -257,7 +266,7 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
                          edges[:last + 1], level)
     result = {"calibration": None, "cycles": last - START_EDGE, "duty_low": bool(trace[-1]["duty_low"]),
               "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan,
-              "tap_duty": np.nan, "clk_out_level": np.nan}
+              "tap_duty": np.nan, "clk_out_level": np.nan, "clk_out_duty": np.nan}
     if last == DONE_EDGE:
         result["calibration"] = Calibration.from_trace(trace, START_EDGE)
 
@@ -269,6 +278,10 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
     if not read:
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
+    if kind == "beyond":
+        # a flagged calibration leaves its side's full scale applied, and clk_out must still run there
+        result["clk_out_duty"] = duty_if_running(time_axis[keep], wave["v(clk_out)"][keep], level)
+        return result
     result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
     if result["calibration"] is None:
         return result
@@ -310,12 +323,37 @@ def report(tag, result, seconds):
         print(f"{tag}_tap_duty_pct = {100 * result['tap_duty']:.2f}")
     if np.isfinite(result["clk_out_level"]):
         print(f"{tag}_clk_out_of_vdd = {result['clk_out_level']:.3f}")
+    if np.isfinite(result["clk_out_duty"]):
+        print(f"{tag}_clk_out_duty_pct = {100 * result['clk_out_duty']:.2f}")
     # an out-of-range case is read for its flags alone
     if np.isfinite(result["pw_diff"]):
         print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
     if np.isfinite(result["setup"]):
         print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
         print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
+
+
+def duty_if_running(time_axis, value, level):
+    """The duty of a running clock, or nan for a parked or unreadable one, which no verdict passes."""
+    try:
+        return running_duty(time_axis, value, level)
+    except MeasureError:
+        return np.nan
+
+
+def beyond_flagged(result, duty):
+    """A running tap beyond the reach: done, the flag of the side the tap asks for alone, and clk_out running.
+    The tuner inverts, so a low tap duty reads as a high clk_out duty."""
+    own, other = ("duty_high", "duty_low") if duty < 0.5 else ("duty_low", "duty_high")
+    return bool(result["calibration"] is not None and result[own] and not result[other]
+                and np.isfinite(result["clk_out_duty"]))
+
+
+def stopped_flagged(result):
+    """A stopped tap: both flags, and clk_out held at a rail."""
+    level = result["clk_out_level"]
+    return bool(result["duty_low"] and result["duty_high"] and np.isfinite(level)
+                and (level <= RAIL or level >= 1 - RAIL))
 
 
 def ensure_library():
@@ -352,6 +390,7 @@ def main(argv=None):
 
     cases = [(duty, seed, phase, "trim") for seed in seeds for duty in duties for phase in phases]
     if beyond:
+        cases += [(duty, seeds[0], phases[0], "beyond") for duty in BEYOND[corner["name"]]]
         cases += [(duty, seeds[0], phases[0], "stopped") for duty in STOPPED]
     base = spice.run_folder(args.folder, corner["name"])
     prefix = "" if offset is None else f"offset{args.offset_mv:g}mv_"
@@ -382,9 +421,11 @@ def main(argv=None):
     if duties:
         print(f"flag_in_range = {false_flags}")
     if beyond:
-        # a stopped tap, low or high, must raise both flags
-        ends = [results[case][0] for case in cases if case[3] == "stopped"]
-        print(f"flag_beyond_range = {int(all(end['duty_low'] and end['duty_high'] for end in ends))}")
+        running = all(beyond_flagged(results[case][0], case[0]) for case in cases if case[3] == "beyond")
+        stopped = all(stopped_flagged(results[case][0]) for case in cases if case[3] == "stopped")
+        print(f"flag_running_clock = {int(running)}")
+        print(f"flag_stopped_tap = {int(stopped)}")
+        print(f"flag_beyond_range = {int(running and stopped)}")
     return 0
 
 

@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 4220 280 0 0 {name=l223 lab=gp0}
 C {devices/lab_pin.sym} 4180 310 0 0 {name=l224 lab=tp0}
 C {devices/lab_pin.sym} 4220 340 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 4240 310 0 0 {name=l226 lab=vss}
-T {range legs: A and B are each worth 64 fine codes and B is on only with A, so a side's range (0, A, A and B) and code make one scale of 192 codes} 5200 -760 0 0 0.3 0.3 {}
+T {range legs: A and B are each worth 64 fine codes and B is on only with A; the search scale takes fine codes 0 to 7 with both legs and ends at 135, since from about 150 the legs park clk_out with a 50% tap at ss} 5200 -760 0 0 0.3 0.3 {}
 C {devices/res.sym} 5200 -660 0 0 {name=Rrn value=\{50k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5200 -690 0 0 {name=l227 lab=ac}
 C {devices/lab_pin.sym} 5200 -630 0 0 {name=l228 lab=nsr}
@@ -646,10 +646,10 @@ C {devices/lab_pin.sym} 1580 310 0 0 {name=l419 lab=rnb}
 C {devices/lab_pin.sym} 1620 340 0 0 {name=l420 lab=vss}
 C {devices/lab_pin.sym} 1640 310 0 0 {name=l421 lab=vss}
 T {leg B: selected by a range line with the other side's top bit, a pair the calibration drives for nothing else} 5800 -760 0 0 0.3 0.3 {}
-C {devices/res.sym} 5800 -660 0 0 {name=Rrnb value=\{50k*res_scale\} m=1}
+C {devices/res.sym} 5800 -660 0 0 {name=Rrnb value=\{51.5k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5800 -690 0 0 {name=l422 lab=ac}
 C {devices/lab_pin.sym} 5800 -630 0 0 {name=l423 lab=nsb}
-T {as leg A} 5860 -670 0 0 0.2 0.2 {}
+T {51.5k: at 50k leg B read 2 to 3 codes over 64 at its boundary, leg A about 1} 5860 -670 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5800 -560 0 0 {name=Nrnb model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 5820 -590 0 0 {name=l424 lab=nsb}
 C {devices/lab_pin.sym} 5780 -560 0 0 {name=l425 lab=gnb}
@@ -688,7 +688,7 @@ C {devices/lab_pin.sym} 5820 -130 0 0 {name=l448 lab=gnb}
 C {devices/lab_pin.sym} 5780 -100 0 0 {name=l449 lab=rnb}
 C {devices/lab_pin.sym} 5820 -70 0 0 {name=l450 lab=vss}
 C {devices/lab_pin.sym} 5840 -100 0 0 {name=l451 lab=vss}
-C {devices/res.sym} 5800 40 0 0 {name=Rrpb value=\{50k*res_scale\} m=1}
+C {devices/res.sym} 5800 40 0 0 {name=Rrpb value=\{51.5k*res_scale\} m=1}
 C {devices/lab_pin.sym} 5800 10 0 0 {name=l452 lab=ac}
 C {devices/lab_pin.sym} 5800 70 0 0 {name=l453 lab=psb}
 T {as the N side} 5860 30 0 0 0.2 0.2 {}

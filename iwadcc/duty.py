@@ -87,12 +87,13 @@ def pulse_width_difference(time, value, level, period):
     return float((np.mean(highs) - np.mean(lows)) / period)
 
 
-SCALE_TOP = 191
+SCALE_TOP = 135
 
 
 def tuner_setting(code):
-    """Tuner lines for a signed code on the search scale, N side positive. A side has three ranges of 64 codes
-    (none, leg A, legs A and B); leg B is selected by the side's range line with the other side's top bit."""
+    """Tuner lines for a signed code on the search scale, N side positive. A side has 64 fine codes with no range
+    leg, 64 with leg A and 8 with legs A and B; leg B is selected by the side's range line with the other side's
+    top bit."""
     size = abs(int(code))
     if size > SCALE_TOP:
         raise MeasureError(f"code {code} is beyond the scale of {SCALE_TOP}")
@@ -110,6 +111,8 @@ def scale_code(tn, tp, rn, rp):
         if (rn and rp) or far not in (0, 32):
             raise MeasureError(f"tn {tn} tp {tp} rn {rn} rp {rp} is no setting of the search scale")
         size = 64 * (2 if far else 1) + near
+        if size > SCALE_TOP:
+            raise MeasureError(f"tn {tn} tp {tp} rn {rn} rp {rp} is beyond the scale of {SCALE_TOP}")
         return size if rn else -size
     if tn and tp:
         raise MeasureError(f"tn {tn} and tp {tp} both set")
@@ -165,9 +168,13 @@ class Calibration:
 
     @staticmethod
     def _end(trace, edge, high_first):
-        state = trace[edge]
+        state, before = trace[edge], trace[edge - 2]
         trial = abs(scale_code(state["tn"], state["tp"], state["rn"], state["rp"]))
         kept = (trace[edge + 1]["dec"] ^ state["swap"]) == high_first
+        # a trial above the top is made at the top; when the search already holds the top, its last two
+        # trials are both the top and a last decision against it keeps the top
+        if trial == SCALE_TOP and abs(scale_code(before["tn"], before["tp"], before["rn"], before["rp"])) == SCALE_TOP:
+            return SCALE_TOP
         return trial if kept else trial - 1
 
     @classmethod

@@ -56,20 +56,26 @@ module dcc_cal (
   logic [1:0] side_p;
   logic [7:0] code [2];
 
-  // Each search takes its sign, then a scale of 192 codes a side: 64 fine codes in each of three ranges (no
-  // range leg, leg A at 64, legs A and B at 128). The ranges are tried upward, leg A first and leg B only once A
-  // is kept, because legs A and B together park clk_out at ss, and a window after a stopped clock decided
-  // wrongly (corrector bench, ss, seeds 1 and 4 at 40%). A search that keeps no leg spends its leg B window on
-  // its own code. Six fine bits follow.
+  // Each search takes its sign, then a scale of 136 codes a side: 64 fine codes with no range leg, 64 with leg A
+  // (from 64), and fine codes 0 to 7 with legs A and B (from 128). The ranges are tried upward, leg A first and
+  // leg B only once A is kept, because a window after a stopped clock decided wrongly (corrector bench, ss, seeds
+  // 1 and 4 at 40%). A search that keeps no leg spends its leg B window on its own code. Six fine bits follow.
+  // With leg B the scale ends at 135, because legs A and B with fine codes from 16 up park clk_out at ss with a
+  // 50% tap (dcc_tuner cell bench); a trial above the top is made at the top, so those windows repeat it.
   localparam int         STAGES    = 9;
   localparam logic [4:0] LAST_STEP = 5'(2 * STAGES);
-  localparam logic [7:0] TOP       = 8'd191;
+  localparam logic [7:0] TOP       = 8'd135;
+  // a stopped clock parks the tuner past the top, on every N leg (A, B and fine 63), which holds clk_out high
+  // most firmly; no search applies it
+  localparam logic [7:0] PARK      = 8'd191;
 
   function automatic logic [7:0] stage_trial(input logic [7:0] kept, input logic [3:0] stage);
+    logic [7:0] raised;
+    raised = kept | 8'(6'd32 >> (stage - 4'd3));
     if (stage == 4'd0)      return 8'd0;
     else if (stage == 4'd1) return 8'd64;
     else if (stage == 4'd2) return kept[6] ? 8'd128 : kept;
-    else                    return kept | 8'(6'd32 >> (stage - 4'd3));
+    else                    return raised > TOP ? TOP : raised;
   endfunction
 
   // {tuner_range, tp, tn} of a code on one side; leg B is selected by the side's range line with the other
@@ -146,10 +152,10 @@ module dcc_cal (
       duty_high   <= 1'b0;
     end else if (abort || stopped) begin
       // An abort clears the codes unflagged. A stopped clock ends with done and both flags, and parks the
-      // tuner at the top of the N side: with no clock the coupling node sits at the slicer's trip point,
-      // and the parked legs pull it far enough below to hold clk_out high.
+      // tuner on every N leg: with no clock the coupling node sits at the slicer's trip point, and the parked
+      // legs pull it far enough below to hold clk_out high.
       state       <= S_IDLE;
-      {tuner_range, tp, tn} <= abort ? 14'd0 : tuner_lines(1'b0, TOP);
+      {tuner_range, tp, tn} <= abort ? 14'd0 : tuner_lines(1'b0, PARK);
       swap        <= 1'b0;
       cal_en      <= 1'b0;
       busy        <= 1'b0;

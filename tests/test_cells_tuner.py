@@ -10,17 +10,21 @@ def run_bench(*args):
     )
 
 
-def test_tuner_quick_moves_the_duty_each_way_over_three_ranges_at_tt():
+def test_tuner_quick_scale_at_tt():
     result = run_bench("benches.cells.dcc_tuner", "--quick", "--folder", "dcc_tuner_test")
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in result.stdout.splitlines() if " = " in line and not line.startswith("#"))}
-    # a parked output counts as 0 or 100%, so the two sides stay monotonic up to their tops
+    # no code of the scale parks clk_out with a 50% tap, and each side moves the duty one way
+    assert figures["codes_stopped"] == 0
+    assert figures["first_parked_tn"] == figures["first_parked_tp"] == -1
     assert figures["monotonic"] == 1
-    assert figures["duty_tn_range2_end_pct"] >= figures["duty_tn_range1_end_pct"] > figures["duty_mid_pct"]
-    assert figures["duty_mid_pct"] > figures["duty_tp_range1_end_pct"] >= figures["duty_tp_range2_end_pct"]
-    # only the top codes of range 2 may park clk_out
-    assert figures["codes_stopped"] <= 4
+    assert figures["duty_tn_range2_end_pct"] > figures["duty_tn_range1_end_pct"] > figures["duty_mid_pct"]
+    assert figures["duty_mid_pct"] > figures["duty_tp_range1_end_pct"] > figures["duty_tp_range2_end_pct"]
+    assert 0 < figures["step_near50_pct"] <= 0.25
+    # the full scale covers a 40% and a 60% tap with 3% of the period left for the detector's offset (3 sigma)
+    assert figures["duty_mid_pct"] - figures["duty_tp_range2_end_pct"] >= figures["duty_in40_pct"] - 50 + 3
+    assert figures["duty_tn_range2_end_pct"] - figures["duty_mid_pct"] >= 50 - figures["duty_in60_pct"] + 3
 
 
 def test_outbuf_edges_into_its_load_at_tt():

@@ -142,3 +142,53 @@ def test_the_offset_case_shifts_one_comparator_input_device_and_draws_no_mismatc
     assert len(shifted) == 1 and shifted[0].endswith(" delvtrand=0.02")
     with pytest.raises(spice.SimulationError):
         dcc.shifted("Nio xo vo tail vss nmos_lvt l=20n nfin=4\n", dcc.OFFSET_DEVICE, 0.02)
+
+
+def ended(duty_low, duty_high, calibrated=True, clk_out_duty=0.45, clk_out_level=np.nan):
+    return {"calibration": object() if calibrated else None, "duty_low": duty_low, "duty_high": duty_high,
+            "clk_out_duty": clk_out_duty, "clk_out_level": clk_out_level}
+
+
+def test_a_running_case_passes_on_its_own_flag_alone_with_clk_out_running():
+    # a low tap duty gives a high clk_out duty, which the P side corrects, so its flag is duty_high
+    assert dcc.beyond_flagged(ended(False, True), 0.1)
+    assert dcc.beyond_flagged(ended(True, False), 0.9)
+    assert not dcc.beyond_flagged(ended(True, False), 0.1)
+    assert not dcc.beyond_flagged(ended(False, True), 0.9)
+    assert not dcc.beyond_flagged(ended(True, True), 0.1)
+    assert not dcc.beyond_flagged(ended(False, False), 0.9)
+    assert not dcc.beyond_flagged(ended(False, True, clk_out_duty=np.nan), 0.1)
+    assert not dcc.beyond_flagged(ended(False, True, calibrated=False), 0.1)
+
+
+def test_a_stopped_case_passes_on_both_flags_with_clk_out_at_a_rail():
+    assert dcc.stopped_flagged(ended(True, True, clk_out_level=0.97))
+    assert dcc.stopped_flagged(ended(True, True, clk_out_level=0.02))
+    assert not dcc.stopped_flagged(ended(True, True, clk_out_level=0.5))
+    assert not dcc.stopped_flagged(ended(True, True, clk_out_level=np.nan))
+    assert not dcc.stopped_flagged(ended(True, False, clk_out_level=0.97))
+    assert not dcc.stopped_flagged(ended(False, True, clk_out_level=0.97))
+
+
+def test_every_corner_has_a_running_case_on_each_side():
+    for name in corners.load_corners():
+        low, high = dcc.BEYOND[name]
+        assert 0 < low < 0.5 < high < 1
+
+
+def test_a_running_case_reads_clk_out_after_done():
+    corner = corners.corner("tt")
+    trim = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.4, 0.0, 1), re.M).group(1))
+    beyond = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, dcc.BEYOND["tt"][0], 0.0, 1, kind="beyond"),
+                             re.M).group(1))
+    assert beyond == pytest.approx(trim)
+    assert beyond > dcc.edge_time(dcc.DONE_EDGE, 0.0) + dcc.SETTLE
+
+
+def test_a_running_case_reads_a_parked_clk_out_as_not_running():
+    period = 1 / 6.5e9
+    time = np.arange(0, 8 * period, 0.2e-12)
+    assert dcc.duty_if_running(time, 0.7 * ((time % period) < 0.3 * period), 0.35) == pytest.approx(0.3, abs=0.002)
+    assert dcc.duty_if_running(time, 0.7 * ((time % period) >= 0.3 * period), 0.35) == pytest.approx(0.7, abs=0.002)
+    assert np.isnan(dcc.duty_if_running(time, np.full_like(time, 0.7), 0.35))
+    assert np.isnan(dcc.duty_if_running(time, np.full_like(time, np.nan), 0.35))

@@ -132,9 +132,10 @@ def blank_trace(length):
     return [{key: 0 for key in keys} for _ in range(length)]
 
 
-def calibration_trace(searches, final=0):
+def calibration_trace(searches, final=0, before=(0, 0)):
     """Start on edge 2. Each search: whether it first sees the duty high (P side), its last trial on its side's
-    scale and whether the last decision kept it; FINAL is the applied code."""
+    scale and whether the last decision kept it; BEFORE holds each search's trial a stage earlier; FINAL is the
+    applied code."""
     trace = blank_trace(28)
     for edge in range(2, 27):
         trace[edge]["cal_en"] = 1
@@ -145,6 +146,7 @@ def calibration_trace(searches, final=0):
         state = trace[duty_start + 16 + search]
         state["swap"] = search
         state.update(tuner_setting(-trial if high else trial))
+        trace[duty_start + 14 + search].update(tuner_setting(-before[search] if high else before[search]))
         trace[duty_start + 17 + search]["dec"] = (high if kept else 1 - high) ^ search
     trace[27]["done"] = 1
     trace[27].update(tuner_setting(final))
@@ -159,10 +161,19 @@ def test_calibration_codes_in_both_swap_states():
 
 
 def test_calibration_codes_on_both_range_legs():
-    calibration = Calibration.from_trace(calibration_trace([(0, 137, True), (1, 191, True)], -27), 2)
-    assert (calibration.code_a, calibration.code_b, calibration.final) == (137, -191, -27)
+    calibration = Calibration.from_trace(calibration_trace([(0, 133, True), (1, 135, True)], -1), 2)
+    assert (calibration.code_a, calibration.code_b, calibration.final) == (133, -135, -1)
     calibration = Calibration.from_trace(calibration_trace([(0, 65, False), (0, 129, True)], 97), 2)
     assert (calibration.code_a, calibration.code_b, calibration.final) == (64, 129, 97)
+
+
+def test_calibration_holds_the_top_through_its_repeated_trials():
+    # a search that holds the top tries it again at every later stage, so a last decision against it keeps it
+    calibration = Calibration.from_trace(calibration_trace([(0, 135, False), (1, 135, False)], 0, (135, 135)), 2)
+    assert (calibration.code_a, calibration.code_b) == (135, -135)
+    # a search below the top tries the top once, at its last stage
+    calibration = Calibration.from_trace(calibration_trace([(0, 135, False), (1, 135, True)], 0, (134, 134)), 2)
+    assert (calibration.code_a, calibration.code_b) == (134, -135)
 
 
 def test_calibration_fails_without_done_or_with_cal_en_left_high():
@@ -180,15 +191,20 @@ def test_calibration_fails_without_done_or_with_cal_en_left_high():
 
 
 def test_tuner_setting_round_trip_and_leg_b_lines():
-    for code in range(-191, 192):
+    for code in range(-135, 136):
         assert scale_code(**tuner_setting(code)) == code
     assert tuner_setting(130) == {"tn": 2, "tp": 32, "rn": 1, "rp": 0}
+    assert tuner_setting(-135) == {"tn": 32, "tp": 7, "rn": 0, "rp": 1}
     assert tuner_setting(-70) == {"tn": 0, "tp": 6, "rn": 0, "rp": 1}
 
 
 def test_tuner_setting_refuses_codes_off_the_scale():
     with pytest.raises(MeasureError):
-        tuner_setting(192)
+        tuner_setting(136)
+    with pytest.raises(MeasureError):
+        tuner_setting(-136)
+    with pytest.raises(MeasureError):
+        scale_code(8, 32, 1, 0)
     with pytest.raises(MeasureError):
         scale_code(1, 0, 1, 1)
     with pytest.raises(MeasureError):

@@ -1,5 +1,5 @@
-# full sweep, every code of both sides in all three ranges: 384 runs, about 40 minutes a corner; --set 108 runs;
-# --reach 54 runs, 4.5 minutes at tt on one core of a shared machine; --quick 24 runs
+# full sweep, every code of the scale on both sides: 272 runs, about 28 minutes a corner; --steps 82 runs,
+# --every 8 48 runs and --reach 66 runs, 4.5 to 5.5 minutes a corner on one core of a shared machine; --quick 18 runs
 import argparse
 import csv
 import sys
@@ -17,11 +17,16 @@ STEP = 0.5e-12
 # of R1||R2 with Cac and Csh (an .ic on the coupled node fails to converge at some codes)
 SETTLE = 1.0e-9
 PERIODS = 5
-QUICK_CODES = (0, 1, 32, 63)
+# codes on the search scale a side: 64 fine codes, 64 with leg A, and 0 to 7 with legs A and B
+QUICK_CODES = (0, 1, 2, 32, 63, 64, 127, 128, SCALE_TOP)
 # both ends, the binary carries, and the codes above 32 where the kit NAND slicer stopped the clock at ss
-SET_CODES = (0, 1, 2, 7, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 56, 62, 63)
-REACH_DUTIES = (0.04, 0.06, 0.08, 0.10, 0.13, 0.16, 0.20, 0.25, 0.30, 0.70, 0.75, 0.80, 0.84, 0.87, 0.90, 0.92,
-                0.94, 0.96)
+SET_CODES = (0, 1, 2, 7, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 56, 62, 63, 64, 65, 96, 127, 128, 129, 131,
+             SCALE_TOP)
+# the steps near 50% (carries at 2, 4, 8 and 16) and around each range boundary
+STEP_CODES = tuple(range(0, 21)) + tuple(range(60, 68)) + tuple(range(124, SCALE_TOP + 1))
+BOUNDARIES = (63, 127)
+REACH_DUTIES = (0.04, 0.06, 0.08, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.55, 0.60, 0.65, 0.70, 0.75,
+                0.80, 0.85, 0.90, 0.92, 0.94, 0.96)
 RANGES = (0, 1, 2)
 LOAD_CAP = 20e-15
 SPOT_FIGURES = {"in40": "duty_in40_pct", "in60": "duty_in60_pct"}
@@ -118,41 +123,42 @@ def measure(folder, index, run, vdd):
 def code_runs(codes, freq):
     runs = []
     for side, sign in (("tn", 1), ("tp", -1)):
-        for tuner_range in RANGES:
-            for code in codes:
-                runs.append({"side": side, "range": tuner_range, "code": code, **tuner_setting(sign * (64 * tuner_range + code)),
-                             "freq": freq, "high": 0.5, "settle": SETTLE})
+        for code in codes:
+            runs.append({"side": side, "range": code >> BITS, "code": code, **tuner_setting(sign * code),
+                         "freq": freq, "high": 0.5, "settle": SETTLE})
     return runs
 
 
-def reach_runs(freq):
+def reach_runs(freq, duties=REACH_DUTIES, top=SCALE_TOP):
     # each input duty at code 0 and at full scale on either side
     runs = []
-    for high in REACH_DUTIES:
-        for setting, code in (("zero", 0), ("top_n", SCALE_TOP), ("top_p", -SCALE_TOP)):
+    for high in duties:
+        for setting, code in (("zero", 0), ("top_n", top), ("top_p", -top)):
             runs.append({"setting": setting, **tuner_setting(code), "freq": freq, "high": high, "settle": SETTLE})
     return runs
 
 
-def adjacent_steps(runs, results):
-    """Duty pairs of codes next to each other on one side's scale (each range worth 64 codes)."""
+def adjacent_steps(runs, results, below=None):
+    """Duty pairs of codes next to each other on one side's scale; BELOW picks the pairs of those lower codes."""
     scale = {}
     for run, result in zip(runs, results):
-        scale.setdefault(run["side"], {})[64 * run["range"] + run["code"]] = result["duty"]
+        scale.setdefault(run["side"], {})[run["code"]] = result["duty"]
     pairs = []
     for points in scale.values():
-        pairs += [(points[code], points[code + 1]) for code in sorted(points) if code + 1 in points]
+        pairs += [(points[code], points[code + 1]) for code in sorted(points)
+                  if code + 1 in points and (below is None or code in below)]
     return pairs
 
 
-def reach_figures(runs, results):
+def reach_figures(runs, results, duties=REACH_DUTIES):
     """Tap duties the tuner brings to 50%: code 0 runs and the full scale of the side that corrects lands on the far
-    side of 50% (a parked output counts at its rail). Runs whose tap stopped are left out."""
+    side of 50% or parks, which the calibration reads the same way. Runs whose tap stopped are left out. A tap
+    beyond the reach counts as running when its correcting side's full scale still runs."""
     table = {}
     for run, result in zip(runs, results):
         table.setdefault(run["high"], {})[run["setting"]] = result
     rows = []
-    for high in REACH_DUTIES:
+    for high in duties:
         settings = table[high]
         text = ", ".join(f"{name} {'parked' if result['stopped'] else 'out'} {100 * result['duty']:.2f}%"
                          for name, result in settings.items())
@@ -162,21 +168,24 @@ def reach_figures(runs, results):
             continue
         print(f"# source {100 * high:.0f}%: tap {100 * zero['tap_duty']:.2f}%, {text}")
         if zero["stopped"]:
-            rows.append((zero["tap_duty"], False))
+            rows.append({"tap": zero["tap_duty"], "reached": False, "running": False, "parked": True})
             continue
         # n legs raise the duty at out, p legs lower it
-        far = settings["top_p"]["duty"] if zero["duty"] > 0.5 else settings["top_n"]["duty"]
-        rows.append((zero["tap_duty"], (far - 0.5) * (zero["duty"] - 0.5) <= 0))
+        near, far = (settings["top_p"], settings["top_n"]) if zero["duty"] > 0.5 else (settings["top_n"], settings["top_p"])
+        crossed = (near["duty"] - 0.5) * (zero["duty"] - 0.5) <= 0
+        rows.append({"tap": zero["tap_duty"], "reached": crossed or near["stopped"], "running": not near["stopped"],
+                     "parked": near["stopped"] or far["stopped"]})
     if not rows:
         raise MeasureError("no reach run had a running tap")
-    reached = [tap for tap, inside in rows if inside]
-    taps = [tap for tap, _ in rows]
+    reached = [row["tap"] for row in rows if row["reached"]]
+    beyond = [row["tap"] for row in rows if not row["reached"] and row["running"]]
     return {
-        "tap_running_low_pct": 100 * min(taps),
-        "tap_running_high_pct": 100 * max(taps),
+        "tap_running_low_pct": 100 * min(row["tap"] for row in rows),
+        "tap_running_high_pct": 100 * max(row["tap"] for row in rows),
         "reach_low_tap_pct": 100 * min(reached) if reached else float("nan"),
         "reach_high_tap_pct": 100 * max(reached) if reached else float("nan"),
-        "running_taps_beyond_reach": len(rows) - len(reached),
+        "running_taps_beyond_reach": len(beyond),
+        "taps_in_reach_parked_at_a_top": sum(row["reached"] and row["parked"] for row in rows),
     }
 
 
@@ -184,17 +193,26 @@ def main():
     parser = argparse.ArgumentParser()
     corners.add_arguments(parser)
     choice = parser.add_mutually_exclusive_group()
-    choice.add_argument("--quick", action="store_true", help="codes 0, 1, 32 and 63 only")
-    choice.add_argument("--set", action="store_true", help="the codes of SET_CODES on both sides and ranges")
+    choice.add_argument("--quick", action="store_true", help="the codes of QUICK_CODES on both sides")
+    choice.add_argument("--set", action="store_true", help="the codes of SET_CODES on both sides")
     choice.add_argument("--reach", action="store_true", help="input duties the tuner can still bring to 50%%")
+    choice.add_argument("--steps", action="store_true", help="codes near 50%% and around each range boundary")
+    choice.add_argument("--every", type=int, default=None, help="every EVERY-th code of the scale and each range's ends")
+    choice.add_argument("--codes", type=int, nargs="+", default=None, help="these codes on both sides")
+    parser.add_argument("--top", type=int, default=SCALE_TOP, help="full-scale code of the reach runs")
+    parser.add_argument("--duties", type=float, nargs="*", default=REACH_DUTIES, help="source duties of the reach runs")
     parser.add_argument("--folder", default="dcc_tuner", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser)
     corner = corners.resolve(args)
     vdd = corner["vdd"]
     freq = corner["params"]["n_div"] * 250e6
-    codes = QUICK_CODES if args.quick else SET_CODES if args.set else range(2**BITS)
+    codes = QUICK_CODES if args.quick else SET_CODES if args.set else STEP_CODES if args.steps else range(SCALE_TOP + 1)
+    if args.every:
+        codes = sorted(set(range(0, SCALE_TOP + 1, args.every)) | {63, 64, 127, 128, SCALE_TOP})
+    if args.codes:
+        codes = sorted(set(args.codes))
 
-    runs = reach_runs(freq) if args.reach else code_runs(codes, freq)
+    runs = reach_runs(freq, args.duties, args.top) if args.reach else code_runs(codes, freq)
     spots = [
         {"name": "in40", "tn": 0, "tp": 0, "rn": 0, "rp": 0, "freq": freq, "high": 0.4, "settle": SETTLE},
         {"name": "in60", "tn": 0, "tp": 0, "rn": 0, "rp": 0, "freq": freq, "high": 0.6, "settle": SETTLE},
@@ -214,7 +232,7 @@ def main():
     swept, spotted = results[: len(runs)], dict(zip((s["name"] for s in spots), results[len(runs):]))
     figures = {"freq_ghz": freq / 1e9}
     if args.reach:
-        figures.update(reach_figures(runs, swept))
+        figures.update(reach_figures(runs, swept, args.duties))
     else:
         figures.update(code_figures(runs, swept, folder, freq))
     for name, result in spotted.items():
@@ -249,9 +267,14 @@ def code_figures(runs, swept, folder, freq):
         figures[f"duty_{tag}_start_pct"] = 100 * line[0]
         figures[f"duty_{tag}_end_pct"] = 100 * line[-1]
 
-    # steps only between codes next to each other, the range leg's own step included
+    # steps only between codes next to each other, the range legs' own steps included
     pairs = adjacent_steps(runs, swept)
+    if not pairs:
+        raise MeasureError("no two codes next to each other were swept")
     figures["step_largest_pct"] = 100 * max(abs(high - low) for low, high in pairs)
+    boundary = adjacent_steps(runs, swept, BOUNDARIES)
+    if boundary:
+        figures["step_boundary_pct"] = 100 * max(abs(high - low) for low, high in boundary)
     near = [abs(high - low) for low, high in pairs if min(abs(low - 0.5), abs(high - 0.5)) <= 0.03]
     if near:
         figures["step_near50_pct"] = 100 * max(near)
@@ -260,6 +283,9 @@ def code_figures(runs, swept, folder, freq):
     figures["reach_fine_pct"] = 100 * min(lines[("tn", 0)][-1] - middle, middle - lines[("tp", 0)][-1])
     figures["reach_pct"] = 100 * min(lines[("tn", RANGES[-1])][-1] - middle, middle - lines[("tp", RANGES[-1])][-1])
     sides = [[duty for tuner_range in RANGES for duty in lines[(side, tuner_range)]] for side in ("tn", "tp")]
+    for side in ("tn", "tp"):
+        parked = [run["code"] for run, result in zip(runs, swept) if run["side"] == side and result["stopped"]]
+        figures[f"first_parked_{side}"] = min(parked) if parked else -1
     figures["monotonic"] = int(all(is_monotonic(line) for line in sides))
     return figures
 

@@ -121,23 +121,26 @@ module tb_dcc_cal;
     in_range_case(0.70, 0.02);
     in_range_case(0.52, 0.09);
 
-    in_range_case(0.16, 0.0);
-    in_range_case(0.84, 0.0);
-    in_range_case(0.20, 0.03);
+    in_range_case(0.26, 0.0);
+    in_range_case(0.75, 0.0);
+    in_range_case(0.28, 0.03);
+    // inside the top's eight codes with both legs, where the trials above the top repeat it
+    in_range_case(0.235, 0.0);
+    in_range_case(0.78, 0.0);
 
     // beyond the whole scale at both ends
     calibrate(0.08, 0.01, 9, cycles);
     check(done && duty_low && !duty_high, "duty too low flagged");
-    check(tn == 63 && tp == 32 && tuner_range == 2'b01, "low input leaves the N legs at full scale");
+    check(tn == 7 && tp == 32 && tuner_range == 2'b01, "low input leaves the N legs at full scale");
     calibrate(0.95, -0.01, 9, cycles);
     check(done && duty_high && !duty_low, "duty too high flagged");
-    check(tp == 63 && tn == 32 && tuner_range == 2'b10, "high input leaves the P legs at full scale");
+    check(tp == 7 && tn == 32 && tuner_range == 2'b10, "high input leaves the P legs at full scale");
 
-    // one search clipped on each side: 0.14 and 0.89 need about 180 codes, and the offset moves one search past 191
-    clipped_case(0.14, 0.03, 1'b1);
-    clipped_case(0.14, -0.03, 1'b1);
-    clipped_case(0.89, 0.03, 1'b0);
-    clipped_case(0.89, -0.03, 1'b0);
+    // one search clipped on each side: 0.24 and 0.775 need code 128, and the offset moves one search past 135
+    clipped_case(0.24, 0.03, 1'b1);
+    clipped_case(0.24, -0.03, 1'b1);
+    clipped_case(0.775, 0.03, 1'b0);
+    clipped_case(0.775, -0.03, 1'b0);
 
     // a new start clears the flags
     in_range_case(0.45, 0.0);
@@ -147,7 +150,7 @@ module tb_dcc_cal;
     calibrate(0.50, 0.0, 9, cycles);
     $display("case no clock: flags low %0d high %0d in %0d cycles", duty_low, duty_high, cycles);
     check(done && duty_low && duty_high && !busy && !cal_en, "stopped clock flagged both ways");
-    check(tn == 63 && tp == 32 && tuner_range == 2'b01, "stopped clock parks the tuner at the N side's top");
+    check(tn == 63 && tp == 32 && tuner_range == 2'b01, "stopped clock parks the tuner on every N leg");
     check(cycles <= 4, "stopped clock ends at the first read");
     no_clock = 1'b0;
     in_range_case(0.50, 0.0);
