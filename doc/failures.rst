@@ -538,20 +538,23 @@ Scale top parking clk_out
 With leg B worth 64 codes the scale ran to 191, and its top codes parked ``clk_out`` with a 50% tap from 152
 (P side) and 160 (N side) at ss and at 191 (P side) at tt (dcc_tuner cell bench, every 8th code); ff did not
 park. The scale now takes fine codes 0 to 7 with both legs and ends at 135, where no code parks with a 50% tap at
-tt, ss or ff and the full scale moves the duty by 9.9% (ff, N side) to 31.5% (ss, P side). The largest code the
+tt, ss or ff and the full scale moves the duty by 9.7% (ff, N side) to 30.5% (ss, P side). The largest code the
 ff searches applied plus 3 sigma of their offset was 118. At 50 kOhm leg B also read 2 to 4 codes over 64 at
 its boundary (the step from code 127 to 128 was 0.43% at tt and 1.0% at ss, against 0.13% and 0.25% beside it),
 and leg A about 1, so leg B is now 51.5 kOhm.
 
 No running tap beyond the reach
 -------------------------------
-The coupling node restores the duty by itself. At code 0, ``clk_out`` stays within 46.2 to 54.7% at ss, 40.3 to
-59.8% at tt and 31.9 to 68.4% at ff for every running tap, and comes back toward 50% for the narrowest pulses (a
-12% tap gives 49.4% at ss), because a pulse shorter than the edges at the coupling node reaches it as a small
-symmetric bump (dcc_tuner cell bench, source 3 to 97%). A 40% or 60% tap needs 3% (ss) to 7% (ff) of duty plus
-the detector's offset, and the scale's gain at ss is 2.3 times that at ff, so no full scale covers both taps at
-ff and stops short of every running tap at ss. At the extreme taps the correcting side parks ``clk_out``
-within 32 to 64 codes, and at ss it parks from 96 codes with a 35% tap and from 128 codes with a 40% or 60% tap. Two coupling changes were tried at ss. Three times the resistance at the coupling node (R1, R2
+The coupling node restores the duty by itself. At code 0 the tuner's output stays within 46.2 to 54.7% at ss,
+40.3 to 59.8% at tt and 31.9 to 68.4% at ff for every running tap, and comes back toward 50% for the narrowest
+pulses (a 12% tap gives 49.4% at ss), because a pulse shorter than the edges at the coupling node reaches it as
+a small symmetric bump (dcc_tuner cell bench, sources 3 to 97%). A 40% or 60% tap needs 3% (ss) to 7% (ff) of
+duty plus the detector's offset, and the scale's gain at ss is 2.3 times that at ff, so no full scale covers
+both taps at ff and stops short of every running tap at ss. With the scale ending at 135 the reach runs found no
+running tap beyond the reach at any corner, and the correcting side's top parks ``clk_out`` at 12 or 13 of the
+running taps of each corner, among them the 40% and 60% taps at ss (dcc_tuner ``--reach``). At the extreme taps
+the correcting side parks within 32 to 64 codes, and at ss from 96 codes with a 35% tap and from 128 codes with
+a 40% or 60% tap. Two coupling changes were tried at ss. Three times the resistance at the coupling node (R1, R2
 and every leg) left the code-0 duty as it was (52.9% against 53.2% at an 18% tap). A 1 kOhm series resistor
 widened it to 40 to 62%, but the gain per code fell to 0.09% at ss and 0.04% at ff, where all 191 codes no
 longer reach a 60% tap. Neither was kept.

@@ -60,8 +60,9 @@ module dcc_cal (
   // (from 64), and fine codes 0 to 7 with legs A and B (from 128). The ranges are tried upward, leg A first and
   // leg B only once A is kept, because a window after a stopped clock decided wrongly (corrector bench, ss, seeds
   // 1 and 4 at 40%). A search that keeps no leg spends its leg B window on its own code. Six fine bits follow.
-  // With leg B the scale ends at 135, because legs A and B with fine codes from 16 up park clk_out at ss with a
-  // 50% tap (dcc_tuner cell bench); a trial above the top is made at the top, so those windows repeat it.
+  // With leg B the scale ends at 135, because with both legs fine codes from 24 (P side) and 32 (N side) park
+  // clk_out at ss with a 50% tap (dcc_tuner cell bench). A trial above the top is made at the top, so those
+  // windows repeat it.
   localparam int         STAGES    = 9;
   localparam logic [4:0] LAST_STEP = 5'(2 * STAGES);
   localparam logic [7:0] TOP       = 8'd135;
