@@ -192,3 +192,45 @@ def test_a_running_case_reads_a_parked_clk_out_as_not_running():
     assert dcc.duty_if_running(time, 0.7 * ((time % period) >= 0.3 * period), 0.35) == pytest.approx(0.7, abs=0.002)
     assert np.isnan(dcc.duty_if_running(time, np.full_like(time, 0.7), 0.35))
     assert np.isnan(dcc.duty_if_running(time, np.full_like(time, np.nan), 0.35))
+
+
+def fake_bench(monkeypatch, flags):
+    """dcc.main with each case's result made up: FLAGS maps a case kind and duty to its (duty_low, duty_high)."""
+    def run_case(corner, duty, seed, phase, folder, max_step, kind="trim", offset=None):
+        low, high = flags.get((kind, duty), (False, False))
+        result = ended(low, high, calibrated=kind != "stopped",
+                       clk_out_level=1.0 if kind == "stopped" else np.nan)
+        result.update(cycles=25, tap_duty=duty if kind != "stopped" else np.nan, pw_diff=np.nan, setup=np.nan,
+                      hold=np.nan)
+        result["calibration"] = None
+        if kind == "beyond":
+            result["calibration"] = dcc.Calibration([], 9, 0, 0, 0, low, high)
+        return result, 1.0
+
+    monkeypatch.setattr(dcc, "run_case", run_case)
+    monkeypatch.setattr(dcc, "ensure_library", lambda: None)
+
+
+def figures_of(text):
+    return {name: value for name, value in (line.split(" = ") for line in text.splitlines()
+                                            if " = " in line and not line.startswith("#"))}
+
+
+def test_the_out_of_range_figure_needs_both_running_cases_and_both_stopped_taps(monkeypatch, capsys):
+    low, high = dcc.BEYOND["tt"]
+    good = {("beyond", low): (False, True), ("beyond", high): (True, False), ("stopped", 0.0): (True, True),
+            ("stopped", 1.0): (True, True)}
+    fake_bench(monkeypatch, good)
+    assert dcc.main(["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert (figures["flag_running_clock"], figures["flag_stopped_tap"], figures["flag_beyond_range"]) == ("1", "1", "1")
+    assert figures[f"beyond_d{round(100 * low)}_duty_high"] == "1"
+    assert figures[f"beyond_d{round(100 * high)}_duty_low"] == "1"
+
+    # a running case with no flag, or a stopped tap with one flag, fails the figure
+    for key, flags in ((("beyond", high), (False, False)), (("stopped", 1.0), (True, False))):
+        fake_bench(monkeypatch, {**good, key: flags})
+        assert dcc.main(["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]) == 0
+        figures = figures_of(capsys.readouterr().out)
+        assert figures["flag_beyond_range"] == "0"
+        assert figures["flag_running_clock" if key[0] == "beyond" else "flag_stopped_tap"] == "0"
