@@ -1,5 +1,6 @@
-# full sweep, every code of the scale on both sides: 272 runs, about 28 minutes a corner; --steps 82 runs,
-# --every 8 48 runs and --reach 66 runs, 4.5 to 5.5 minutes a corner on one core of a shared machine; --quick 18 runs
+# full sweep, every code of the scale on both sides: 272 runs, 26 to 28 minutes a corner; --steps 82 runs, 8 to
+# 9 minutes; --reach 66 runs, about 6.5 minutes; --every 8 40 runs; --quick 18 runs, 2 minutes at tt (one core of
+# a shared machine each)
 import argparse
 import csv
 import sys
