@@ -1,7 +1,7 @@
-# signoff sim with two calibrations at a time took 20.5 minutes at tt (41 core-minutes), 19.7 at ss (39) and 20.9
-# at ff (42, with legs A and B tried first) on a shared machine before the running out-of-range cases came in; a
-# calibration (25 reference cycles) takes 4.6 to 7.7 minutes, and a stopped-tap case ends on its first read in
-# 22 to 43 s
+# signoff sim with two calibrations at a time, the three corners side by side on a full machine (8 ngspice
+# processes): 41.2 minutes at tt, 40.4 at ss and 39.2 at ff (about 80 core-minutes each) for 8 calibrations, the 2
+# running out-of-range cases and the 2 stopped taps; a calibration (25 reference cycles) took 6.6 to 9.4 minutes
+# there and 4.6 to 7.7 with the machine less loaded, and a stopped-tap case ends on its first read in 22 to 43 s
 import argparse
 import re
 import subprocess

@@ -600,3 +600,13 @@ The corrector bench's running out-of-range cases were put at the running taps fa
 and left ``clk_out`` at 50.03 to 50.69%, with applied codes of -14 and 36 (tt), -4 and 22 (ss) and -30 and 52 (ff)
 (``make dcc-beyond``, seed 1). The cause is the one above: no running tap lies beyond the reach, so
 ``flag_beyond_range`` stays 0. The stopped taps raised both flags and held ``clk_out`` at vdd at every corner.
+
+Scale top short of the fast corner's offset
+-------------------------------------------
+With the phase select, pulse generator and detector repairs merged, the corrector bench at ff gave search pairs
+whose half differences make an offset of 18.3 codes rms (11.9 before), and the largest applied code was 88
+(signoff sim, ff, 4 seeds at 40% and 60%). The needed code plus 3 sigma is then 143, over the scale's 135,
+although no search ended past 107 and no case raised a flag. A top of 143 would leave no margin to the codes
+that park ``clk_out`` at ss with a 50% tap (from about 150), so the scale stays at 135 and the fast corner's
+coverage is open. The offsets at tt and ss were 7.7 and 4.6 codes rms.
+
