@@ -607,3 +607,49 @@ Not fixed. The NAND stays at 9:8, because a sizing that nulls one kind of line d
 to 0.49%, and the logic's real drivers are not known to the cells. A fix must take the gates of the swap 1 path
 off the external lines, for example with local drivers for ``swap`` and ``cal_en`` inside the pulse generator, and
 must then be shown with ``--case clock`` at every corner, in both line drives, and in the corrector bench.
+
+Scale top parking clk_out
+-------------------------
+With leg B worth 64 codes the scale ran to 191, and its top codes parked ``clk_out`` with a 50% tap from 152
+(P side) and 160 (N side) at ss and at 191 (P side) at tt (dcc_tuner cell bench, every 8th code); ff did not
+park. The scale now takes fine codes 0 to 7 with both legs and ends at 135, where no code parks with a 50% tap at
+tt, ss or ff and the full scale moves the duty by 9.7% (ff, N side) to 30.5% (ss, P side). The largest code the
+ff searches applied plus 3 sigma of their offset was 118. At 50 kOhm leg B also read 2 to 4 codes over 64 at
+its boundary (the step from code 127 to 128 was 0.43% at tt and 1.0% at ss, against 0.13% and 0.25% beside it),
+and leg A about 1, so leg B is now 51.5 kOhm.
+
+No running tap beyond the reach
+-------------------------------
+The coupling node restores the duty by itself. At code 0 the tuner's output stays within 46.2 to 54.7% at ss,
+40.3 to 59.8% at tt and 31.9 to 68.4% at ff for every running tap, and comes back toward 50% for the narrowest
+pulses (a 12% tap gives 49.4% at ss), because a pulse shorter than the edges at the coupling node reaches it as
+a small symmetric bump (dcc_tuner cell bench, sources 3 to 97%). A 40% or 60% tap needs 3% (ss) to 7% (ff) of
+duty plus the detector's offset, and the scale's gain at ss is 2.3 times that at ff, so no full scale covers
+both taps at ff and stops short of every running tap at ss. With the scale ending at 135 the reach runs found no
+running tap beyond the reach at any corner, and the correcting side's top parks ``clk_out`` at 12 or 13 of the
+running taps of each corner, among them the 40% and 60% taps at ss (dcc_tuner ``--reach``). At the extreme taps
+the correcting side parks within 32 to 64 codes, and at ss from 96 codes with a 35% tap and from 128 codes with
+a 40% or 60% tap. Two coupling changes were tried at ss. Three times the resistance at the coupling node (R1, R2
+and every leg) left the code-0 duty as it was (52.9% against 53.2% at an 18% tap). A 1 kOhm series resistor
+widened it to 40 to 62%, but the gain per code fell to 0.09% at ss and 0.04% at ff, where all 191 codes no
+longer reach a 60% tap. Neither was kept.
+
+Running out-of-range cases trimmed in range
+-------------------------------------------
+The corrector bench's running out-of-range cases were put at the running taps farthest from 50% at code 0
+(18.6 and 81.6% at tt, 28.7 and 71.3% at ss, 13.8 and 86.2% at ff). Every one of them calibrated without a flag
+and left ``clk_out`` at 50.03 to 50.69%, with applied codes of -14 and 36 (tt), -4 and 22 (ss) and -30 and 52 (ff)
+(``make dcc-beyond``, seed 1), and again in a ``signoff sim`` at each corner after the detector repairs. The cause
+is the one above: no running tap lies beyond the reach. The stopped taps, the only inputs beyond the range, raised
+both flags and held ``clk_out`` at vdd at every corner, so ``flag_beyond_range`` is read from them, and the running
+taps run in ``make dcc-beyond`` alone, where ``flag_running_clock`` stays 0.
+
+Scale top short of the fast corner's offset
+-------------------------------------------
+With the phase select, pulse generator and detector repairs merged, the corrector bench at ff gave search pairs
+whose half differences make an offset of 18.3 codes rms (11.9 before), and the largest applied code was 88
+(signoff sim, ff, 4 seeds at 40% and 60%). The needed code plus 3 sigma is then 143, over the scale's 135,
+although no search ended past 107 and no case raised a flag. A top of 143 would leave no margin to the codes
+that park ``clk_out`` at ss with a 50% tap (from about 150), so the scale stays at 135 and the fast corner's
+coverage is open. The offsets at tt and ss were 7.7 and 4.6 codes rms.
+
