@@ -123,21 +123,21 @@ The move is printed (``model_start_moved_ps``).
      - +0.52
      - +2.06
    * - loop latency from the divider edge (from the control lines)
-     - 1.018 (1.010) cycles
+     - 1.016 (1.010) cycles
      - 1.013 (1.009) cycles
-     - 1.021 (1.010) cycles
+     - 1.025 (1.010) cycles
    * - supply power over the judged cycles, corrector clock off
-     - 3.654 mW
-     - 2.585 mW
-     - 5.183 mW
+     - 3.655 mW
+     - 2.586 mW
+     - 5.184 mW
    * - -20 ps step from lock, transistors against the fitted model, 20 cycles
-     - 6.35%
-     - 1.27%
-     - 0.75%
+     - 4.51%
+     - 3.44%
+     - 2.30%
    * - model start moved to match the transistor detector's calls
-     - -0.25 ps
      - 0 ps
-     - +0.5 ps
+     - -0.25 ps
+     - +0.25 ps
    * - oscillator edges before the release, first against second pass
      - 0.12 ps
      - 0.20 ps
@@ -185,8 +185,8 @@ its threshold crossings.
      - 8.29 MHz, 0.37 dB
      - 7.60 MHz, 0.39 dB
      - 8.00 MHz, 0.38 dB
-   * - lock from preset codes, band search and gear ladder included, target at the bench's fixed place
-     - 2.51 us
+   * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
+     - 3.47 us
      - 3.56 us
      - 2.95 us
    * - band searched, band locked, band steps after the search
@@ -223,8 +223,8 @@ while the phase-domain loop at a 4 MHz fine step peaks 0.72 dB and at 3 MHz 0.32
 finer fine step at ss. ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the
 target at four places between two band middles, each N on its own fit. Over the 36 runs at tt, ss and ff on the
 present fit the slowest lock was 3.72 us (ff, N = 26), and one search (ff, N = 22) ended a band high and stepped
-back once. The sign-off bench takes the target at a fixed place a corner, chosen from an earlier sweep, and on the
-present fit the slowest place at tt with N = 26 gives 3.47 us against the bench's 2.51 us. The sweep's tables are
+back once. The sign-off bench takes the target at the slowest place of this sweep at each corner's own N. The
+sweep's tables are
 in the model's own notes (``model/README.md``). At ss the jitter estimate splits into 0.37 ps from the oscillator,
 0.30 ps from the reference, 0.23 ps of bang-bang dither and 1.44 ps of sigma-delta quantization. It leaves out
 the bank switches, the bias, and the detector's and divider's own noise. The lock time comes from one seed of
@@ -412,56 +412,70 @@ read in the clock-high phase.
 Duty-cycle corrector
 --------------------
 
-The tap is AC-coupled into the tuner, whose legs (fine legs from 3.2 MOhm and two 50 kOhm range legs a side, the
-second on only together with the first) shift its DC level ahead of a slicer NAND drawn from lvt devices and a
-quantizing inverter chain. The tuner inverts the clock, so a 40% input gives 60% at ``clk_out``. The pulse
-generator's swap exchanges the clock phases ahead of the clock gate, so the gate, both detector halves and the
-comparator are chopped together, and both swap states hold the same whole pulse count in every window (13 at
-6.5 GHz and 11 at 5.5 GHz). The comparator drives ``decided``, and the capacitors' clear starts on it, or after
-about 200 ps when no decision comes. With ``cal_en`` low the clock path ahead of the detector is held: the
-complement stage is a NAND with ``cal_en`` and the true-phase pass gate opens only with it.
+The tap is AC-coupled into the tuner, whose legs shift its DC level ahead of a slicer NAND drawn from lvt devices
+and a quantizing inverter chain. The fine legs are binary from 3.2 MOhm, and two range legs a side (leg A 50 kOhm,
+leg B 51.5 kOhm, each worth 64 fine codes, B on only together with A) extend them. The tuner inverts the clock,
+so a 40% input gives 60% at ``clk_out``. The coupling node also pulls the duty toward 50% by itself: at code 0
+the tuner's output stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for every tap duty
+that runs, since a pulse shorter than the edges at that node reaches it as a small symmetric bump.
 
-Calibration runs a resistance SAR, then a sign decision and two binary searches a side, one per swap state, on
-one scale of 192 codes a side (six fine bits, then the range legs tried upward, the second only once the first is
-kept), averages the pair once at the end, and gates its clock off 25 reference cycles after its start. It raises
-the out-of-range flag of a side when either search ends at the top of its scale. The comparator also drives
-``tick``, which flips on every comparator clock. A decision window in which tick did not flip saw no running
-``clk_out``: under a trial code the calibration reads it as the trial having flipped the duty, and with no
-correction applied it ends the calibration at once with both flags (``dcc_range`` 11, no readable clock) and
-parks the tuner at the top of its N side, so ``clk_out`` is held high.
+The pulse generator's swap exchanges the clock phases ahead of the clock gate, so the gate, both detector halves
+and the comparator are chopped together. Both swap states hold the same whole pulse count in every window: 13 at
+6.5 GHz (tt, ss) and 11 at 5.5 GHz (ff). The comparator drives ``decided``, and the capacitors' clear starts on
+it, or after about 200 ps when no decision comes. The window register is also reset once refo has been low for
+0.9 to 1.6 ns, so a window that a parked ``clk_out`` froze open is strobed once with its parked level and cleared,
+and the next window opens cleanly. With ``cal_en`` low the clock path ahead of the detector is held: the
+complement stage is a NAND with ``cal_en`` next to its output, and the true-phase pass gate opens only with
+``cal_en``.
+
+Calibration runs a resistance SAR, then a sign decision and two binary searches a side, one per swap state. Both
+searches use one scale of 136 codes a side: 64 fine codes alone, 64 with leg A, and fine codes 0 to 7 with legs A
+and B. The ranges are tried upward, leg B only once leg A is kept. The pair is averaged once at the end, and the
+clock is gated off 25 reference cycles after the start. The calibration raises the out-of-range flag of a side
+when either search ends at the top of its scale. The comparator also drives ``tick``, which flips on every
+comparator clock. A decision window in which tick did not flip saw no running ``clk_out``. Under a trial code the
+calibration reads it as the trial having flipped the duty. With no correction applied it ends the calibration at
+once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner on every leg of its N side, so
+``clk_out`` is held high.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Pulse-width difference after trim, 4 seeds at 40% and 60%
+     - Mean, signed
      - Seed 1 at 40%: search codes, resistance code
      - Seed 1 at 60%: search codes, resistance code
    * - tt, 6.5 GHz
-     - 0.006 to 0.660%
-     - -16, -23; 12
-     - 44, 38; 13
+     - 0.094 to 0.490%
+     - +0.37%, 8 of 8 positive
+     - -25, -15; 12
+     - 33, 47; 13
    * - ss, 6.5 GHz
-     - 0.014 to 0.830%
-     - 0, -5; 20
-     - 22, 17; 21
+     - 0.006 to 0.647%
+     - +0.37%, 8 of 8 positive
+     - -11, 4; 19
+     - 10, 27; 19
    * - ff, 5.5 GHz
-     - 0.344 to 0.754%
-     - -57, -64; 8
-     - 93, 85; 8
+     - 0.320 to 0.719%
+     - +0.49%, 8 of 8 positive
+     - -77, -45; 8
+     - 68, 107; 8
 
 Every row is the corrector bench in the whole CI run (``signoff run``) on the schematic, with mismatch and the
-calibration logic co-simulated; it took 27 to 28 minutes a corner there, two calibrations at a time, and 19.7 to
-20.9 minutes under ``signoff sim`` with the machine less loaded. The range legs are tried upward because an ss
-run that tried them together first missed the row at 40% input (-13.65% and -9.66% of the period at seeds 1 and
-4, since a window after a trial that parks ``clk_out`` decided wrongly). Each case measures
-the duty at the tap (39.46 to 40.29% and 60.34 to 61.50% over the three corners) and fails when the tap has stopped. No
-calibration at 40% or 60% raised the out-of-range flag. At ff the searches ended at 49 to 96 codes, half the
-difference of each pair gives an offset of 11.9 codes rms, and the largest applied code plus 3 sigma is 118 of
-the scale's 191. The out-of-range cases are a stopped tap at 0% and 100%, which end after two reference cycles
-with both flags at every corner. The flag has not been shown on a running clock, because the tuner's top codes
-park ``clk_out`` at a rail and carry it past 50% from every running tap duty: there is no running input beyond the
-reach.
+calibration logic co-simulated. It took 36.4 to 38.0 minutes a corner there, two calibrations at a time, and a
+calibration took 7.6 to 11.5 minutes. Each case measures the duty at the tap (39.46 to 40.29% and 60.34 to 61.50%
+over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised the out-of-range
+flag, and the stopped taps at 0% and 100% ended after two reference cycles with both flags and ``clk_out`` held at
+a rail at every corner. At ff the searches ended at 45 to 107 codes, half the difference of each pair gives an
+offset of 18.3 codes rms, and the largest applied code plus 3 sigma is 143, over the scale's 135.
+
+No running tap lies beyond the tuner's reach at any corner, so the inputs beyond the range are the stopped taps,
+and ``flag_beyond_range`` is read from them. The running taps farthest from 50% at code 0 (18.6 and 81.6% at tt,
+28.7 and 71.3% at ss, 13.8 and 86.2% at ff) calibrate without a flag to 49.99 to 50.72% at ``clk_out``
+(corrector bench with ``--running``, seed 1, ``signoff sim``), and these run in ``make dcc-beyond`` alone. In some
+of them a leg-A trial parked ``clk_out``, and the calibration still ended within 0.72% of 50%. The flag on a
+running clock is therefore not shown.
 
 .. list-table::
    :header-rows: 1
@@ -469,18 +483,35 @@ reach.
    * - Figure
      - Value
      - Run
-   * - tuner step a code near 50%, fine legs, before the second range leg was added
-     - 0.161% (tt, 6.5 GHz), 0.233% (ss, 6.5 GHz), 0.090% (ff, 5.5 GHz)
-     - dcc_tuner cell bench, 72 codes at tt and ss, all 256 at ff
+   * - tuner step a code near 50%
+     - 0.172% (tt, 6.5 GHz), 0.246% (ss, 6.5 GHz), 0.097% (ff, 5.5 GHz)
+     - dcc_tuner cell bench, all 272 codes, 50% tap
+   * - largest step across a range boundary
+     - 0.161% (tt), 0.458% (ss), 0.093% (ff)
+     - dcc_tuner cell bench, all 272 codes, 50% tap
+   * - ``clk_out`` duty over the whole scale, 50% tap
+     - 30.85 to 66.74% (tt), 19.72 to 76.40% (ss), 39.20 to 59.93% (ff), no code parks
+     - dcc_tuner cell bench, all 272 codes
    * - tuner reach in tap duty, stopped runs excluded
-     - 3.8 to 94.7% (tt), 9.2 to 92.8% (ss), 3.4 to 97.7% (ff)
-     - dcc_tuner cell bench ``--reach``, 54 runs a corner
-   * - residue after swapping, 50% clock
-     - +0.11% (tt), +0.04% (ss), +0.33% (ff) of the period
+     - 3.8 to 94.7% (tt), 12.1 to 89.8% (ss), 3.4 to 97.7% (ff)
+     - dcc_tuner cell bench ``--reach``, 22 source duties
+   * - running taps at which the correcting side's top parks ``clk_out``
+     - 12 (tt, at 35% and below and at 70% and above), 13 (ss, among them 40% and 60%), 13 (ff, at 30% and below and
+       at 75% and above)
+     - dcc_tuner cell bench ``--reach``
+   * - residue after swapping, 50% clock from a 12 ps linear ramp
+     - -0.062% (tt), +0.042% (ss), +0.068% (ff) of the period
      - dcc_detector cell bench in both swap states
-   * - mean residue after calibration
-     - +0.35% (tt, 8 of 8 positive), +0.26% (ss, 6 of 8 positive)
-     - corrector bench
+   * - residue after swapping, ``clk_out`` from the tuner and output buffer, 50% tap
+     - -0.308% (tt), -0.345% (ss), +0.003% (ff) with ideal control lines; +0.058% (tt), +0.143% (ss), +0.268% (ff)
+       with the control lines driven as in the corrector
+     - dcc_detector cell bench ``--case clock``
+   * - resistance SAR after single windows at 50%
+     - 12 (tt), 20 (ss), 8 (ff) of 31
+     - dcc_detector cell bench ``--case sar``
+   * - window after one in which ``clk_out`` was parked high or low
+     - decides right at tt, ss and ff
+     - dcc_detector cell bench ``--case parked``
    * - output buffer 10-90% rise and fall into 20 fF
      - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
      - outbuf cell bench, before the load was scaled by cap_scale
@@ -488,20 +519,27 @@ reach.
      - 3 of 3 right, decided within 55.8 ps, clear 14.3 ps later
      - dcc_comparator cell bench, tt
    * - phase select with cal_en low
-     - clks within 2.3 mV, clkb high with 0.12 V of ripple
-     - static case of the detector cells, tt
+     - clks within 0.7 mV, clkb within 30.1 mV (tt), 29.2 mV (ss), 32.1 mV (ff)
+     - static case of the detector cells
    * - 20 mV threshold shift on one comparator input device, 50% input, no mismatch
      - searches at -17 and +20, final tn 2, 0.663% of the period, no flag
-     - ``make dcc-offset``, tt, on the earlier 127-code scale
+     - ``make dcc-offset``, tt, on the earlier 127-code scale and cells
    * - reference phase swept over one clock period (refo at 0, 38, 77 and 115 ps), seed 1
      - 0.133 to 0.469% of the period, no flag
-     - ``make dcc-phase``, tt, on the earlier 127-code scale
+     - ``make dcc-phase``, tt, on the earlier 127-code scale and cells
 
-With the second range leg, the top codes of a side park ``clk_out`` at a rail at every corner, so the tuner no
-longer meets the plan's aim that no code stops the clock. The calibration reads such a window as a flipped duty.
-The steps at the range boundaries with the second leg have not been swept, and the crossings have not run on the
-present tuner. The calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range
-legs (rp, rn) through the corrector level and the analog top.
+The swap residue with the real ``clk_out`` comes from the phase select's swap 1 path (the complement NAND and the
+pass gate from ``clkb``), whose gates hang on the external ``swap`` and ``cal_en`` lines. At tt the drive of the
+swap line moves the null by +0.20% and that of ``cal_en`` by +0.16%, so a sizing that nulls one kind of drive
+leaves the other off. Local drivers for both lines inside the pulse generator are the mend, and they are not
+built. Paths of equal depth through like gates left more (+0.61%, +0.54% and +0.84% with the linear ramp), because
+a gate that reads ``clk_out`` ahead of the split keeps its whole distortion in both swap states.
+
+Away from a 50% tap the correcting side's top codes can still park ``clk_out``, so the tuner does not yet meet
+the plan's aim that no code stops the clock. The scale ends at 135 because legs A and B with fine codes from 16
+up parked ``clk_out`` at ss with a 50% tap. The tuner has not run at the ss/125 C and ff/-40 C crossings. The
+calibration's range choice leaves the logic as ``tuner_range`` and reaches the tuner's range legs (rp, rn)
+through the corrector level and the analog top.
 
 Logic
 -----

@@ -369,9 +369,11 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - serious
      - Bench edges capped at half the pulse; the tap duty measured in every case and a stopped tap fails a running
        case; the reach recorded in tap duty.
-     - dcc_tuner cell bench ``--reach`` (3.8 to 94.7% tt, 9.2 to 92.8% ss, 3.4 to 97.7% ff); ``tests/test_duty.py``
-       and ``tests/test_dcc_deck.py``. The flag on a running clock is not shown, since no running tap lies beyond
-       the reach (pending ``dcc_flag_running_clock``).
+     - dcc_tuner cell bench ``--reach`` on the 136-code scale (3.8 to 94.7% tt, 12.1 to 89.8% ss, 3.4 to 97.7% ff);
+       ``tests/test_duty.py`` and ``tests/test_dcc_deck.py``. The flag on a running clock is not shown: the coupling
+       node holds the code-0 output within 31.9 to 68.4% for every running tap, so none lies beyond the reach, and
+       the running taps farthest from 50% calibrate without a flag (corrector bench ``--running``, tt, ss, ff;
+       pending ``dcc_flag_running_clock``).
    * - 42
      - One search stuck at full scale shifted the result with no flag.
      - serious
@@ -380,10 +382,13 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
    * - 43
      - A positive residue was left at ss through the swap-high clock path and an uneven window.
      - moderate
-     - Both swap states hold the same whole pulse count (13 at 6.5 GHz, 11 at 5.5 GHz); matched paths of equal
-       depth are not built.
-     - dcc_pulsegen cell bench in both swap states (tt, ss); dcc_detector bench residue +0.11% (tt), +0.04% (ss),
-       +0.33% (ff); pending ``dcc_matched_paths``.
+     - Both swap states hold the same whole pulse count (13 at 6.5 GHz, 11 at 5.5 GHz). The complement NAND is
+       resized with ``cal_en`` next to its output; paths of equal depth left more and are not built. The residue
+       with the real ``clk_out`` is traced to the swap and cal_en lines' drive of the swap 1 path, whose mend
+       (local drivers) is not built.
+     - dcc_pulsegen cell bench in both swap states (tt, ss, ff); dcc_detector bench residue -0.062% (tt), +0.042%
+       (ss), +0.068% (ff) with a linear ramp, +0.058%, +0.143% and +0.268% with ``clk_out`` from the tuner and
+       buffer and driven lines (``--case clock``); pending ``dcc_matched_paths``.
    * - 44
      - The comparator raced the capacitor clear.
      - moderate
@@ -393,10 +398,10 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
    * - 45
      - The calibration did not stop its whole clock after done.
      - minor
-     - The complement stage is a NAND with cal_en, the true-phase pass gate opens only with cal_en, and clks is
-       held low when off.
-     - ``tests/test_cells_dcc.py`` static case: clks within 2.3 mV, clkb ripples 0.12 V against the 50 mV bound, a
-       listed miss (pending ``dcc_clock_stop_ripple``).
+     - The complement stage is a NAND with cal_en next to its output and a 4-fin hold pull-up, the true-phase pass
+       gate opens only with cal_en, and clks is held low when off.
+     - ``tests/test_cells_dcc.py`` static case (tt): clks within 0.7 mV and clkb within 30.1 mV, under the 50 mV
+       bound; 29.2 mV (ss) and 32.1 mV (ff).
    * - 46
      - The band search's windows were coarse at N = 22 and its keep rule leaned.
      - moderate
@@ -451,28 +456,31 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
    * - 54
      - The ff reach couldn't hold the needed code plus 3 sigma of offset in 127 codes.
      - serious
-     - A second range leg a side gives one scale of 192 codes, ranges tried upward, landed with the either-search
-       flag.
-     - Corrector bench at ff: searches end at 49 to 96, offset 11.9 codes rms, largest code plus 3 sigma 118 of
-       191; dcc_no_false_flag met at tt, ss and ff.
+     - A second range leg a side, ranges tried upward, landed with the either-search flag; the scale ends at 135
+       codes a side, where no code parks ``clk_out`` with a 50% tap.
+     - Corrector bench at ff in the whole CI run: searches end at 45 to 107, offset 18.3 codes rms (11.9 before the
+       detector repairs), largest applied code plus 3 sigma 143 against the 135 top, not met (pending
+       ``tuner_step_and_range``); dcc_no_false_flag met at tt, ss and ff.
    * - 55
      - Longer band-search windows for every bit would break the lock time.
      - serious
      - Short windows kept; the last count is a redundant check of one band either way; lock time judged at the
        slowest target of a sweep.
-     - ``make model-sweep`` at tt, ss and ff over N = 22, 24 and 26: slowest 3.70 us, no band step after any
-       search.
+     - ``make model-sweep`` at tt, ss and ff over N = 22, 24 and 26 on the present fit: slowest 3.72 us (ff,
+       N = 26), and one search (ff, N = 22) ended a band high and stepped back once; the model bench takes the
+       slowest share at each corner's own N.
    * - 56
      - An average over needed fractions hid an integer code's peaking.
      - serious
      - The rows take the worst of fractions 0, 0.01, 0.02, 0.25 and 0.5 with the sigma-delta as built.
-     - Model bench: 3.26 dB at ss at fraction 0, not met (pending ``tracking_peaking``); 0.98 dB (tt) and 0.67 dB
+     - Model bench: 3.28 dB at ss at fraction 0, not met (pending ``tracking_peaking``); 0.98 dB (tt) and 0.67 dB
        (ff).
    * - 57
      - A window of 8 pulses would run the resistance SAR off its scale at ss.
      - serious
      - The count stays at 13 (6.5 GHz) and 11 (5.5 GHz).
-     - Corrector bench r codes 12 to 13 (tt), 19 to 21 (ss), 8 (ff).
+     - Corrector bench in the whole CI run: r codes 12 to 13 (tt), 19 to 24 (ss), 7 to 8 (ff); dcc_pulsegen bench
+       13, 13 and 11 pulses in both swap states.
    * - 58
      - The loop bench ran within 15 minutes of its time-out, and oversubscription could fail it.
      - serious
@@ -656,42 +664,43 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - Core-minutes
    * - dco, 128 settings in one transient
      - 12
-     - 3.4 to 4.6 minutes
+     - 5.0 to 7.1 minutes
      - 4 minutes
-     - about 46
+     - about 70
    * - bbpd, 20 samples in one command
      - 3
-     - 2.0 minutes
+     - 2.5 to 2.8 minutes
      - 4 minutes
-     - about 6
+     - about 8
    * - dcc, 4 samples at 40% and 60% plus the two stopped-tap cases, 2 calibrations at a time
      - 3
-     - 26.9 to 27.8 minutes a corner (19.7 to 20.9 under ``signoff sim`` with the machine less loaded)
+     - 36.4 to 38.0 minutes a corner, 7.6 to 11.5 minutes a calibration
      - 50 core-minutes
-     - about 165
+     - about 225
    * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
      - 3
-     - 5.9 to 6.9 minutes (2 processes)
+     - 7.8 to 8.2 minutes (2 processes)
      - 10 minutes
-     - about 40
+     - about 48
    * - loop, two-run form: fit, model settling, first pass, twenty transistor cycles from lock and a step
      - 3
-     - 26.9 to 28.0 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side)
+     - 35.3 to 35.7 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side, before these repairs)
      - 25 minutes
-     - about 83
+     - about 107
    * - logic, Verilator bench and Icarus reset test
      - 1
-     - 14 s
+     - 20 s
      - 2 minutes
      - under 1
    * - tests with the cell benches, 8 workers
      - 1
-     - 4.5 minutes
+     - 6.4 minutes
      - 10 core-minutes
-     - about 36
+     - about 51
 
-The whole CI run took 43.5 minutes (2610 s): about 5 minutes of set-up, build and tests, and 38.8 minutes of
-sign-off, which the corrector and loop benches end. It is within the plan's 60 minutes and over the 30 that the
-specification aims at (pending ``ci_budget``). An earlier attempt of the same run stopped after 4.7 minutes on
-the counter test's shared record (see the design failures). The runs before these repairs took 63.5 and 75
-minutes.
+The whole CI run took 58.9 minutes (3536 s): about 6.7 minutes of set-up, build and tests, and 52.2 minutes of
+sign-off, which the loop at ff ends (it started 17 minutes into the sign-off, once cores were free). It is within
+the plan's 60 minutes with little margin and over the 30 that the specification aims at (pending ``ci_budget``).
+The corrector's calibrations take longer than before the phase select, pulse generator and tuner repairs (7.6 to
+11.5 minutes each against about 6.5), and the added load slows every bench. The previous whole run took 43.5
+minutes, and the runs before the review's repairs 63.5 and 75 minutes.

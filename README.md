@@ -40,13 +40,13 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | power | at most 20 mW | 3.654 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.30 (tt), 3.23 to 5.28 (ss), 5.05 to 5.26 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
 | tracking_peaking | at most 2 dB | 0.98 (tt), 3.28 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| lock_time | at most 5 us | 2.51 us (tt), 3.56 us (ss), 2.95 us (ff) at the bench's fixed target place; 3.72 us slowest over N = 22, 24, 26 and four places (ff, N = 26, `make model-sweep`) | model bench |
+| lock_time | at most 5 us | 3.47 us (tt), 3.56 us (ss), 2.95 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.72 us slowest over N = 22, 24, 26 and four places (ff, N = 26, `make model-sweep`) | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.006 to 0.660% (tt), 0.014 to 0.830% (ss), 0.344 to 0.754% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |
+| dcc_pulse_width | at most 2% of the period | 0.094 to 0.490% (tt), 0.006 to 0.647% (ss), 0.320 to 0.719% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
-| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), after two cycles with both flags; not shown on a running clock, since no running tap lies beyond the tuner's reach | corrector bench, schematic |
-| model_agreement | at most 20% | 6.35% (tt), 1.27% (ss), 0.75% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
+| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), with both flags and clk_out held at a rail; no running tap lies beyond the tuner's reach, and the running taps farthest from 50% calibrate without a flag (`make dcc-beyond`), so the flag is not shown on a running clock | corrector bench, schematic |
+| model_agreement | at most 20% | 4.51% (tt), 3.44% (ss), 2.30% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
 | flow rows | | not built | |
 

@@ -153,8 +153,8 @@ jitter figures are estimates. The plots `doc/plots/model_lock_ss.png` and
 | fraction of the highest peaking | 0 | 0 | 0.5 |
 | bandwidth and peaking at fractions 0.01 to 0.5 (MHz, dB) | 4.19 to 4.36, 0.56 to 0.68 | 3.23 to 3.35, 0.59 to 0.69 | 5.05 to 5.26, 0.40 to 0.67 |
 | linear estimate, bandwidth and peaking (MHz, dB) | 8.29, 0.37 | 7.60, 0.39 | 8.00, 0.38 |
-| target's share between two band middles | 0.25 | 0.5 | 0 |
-| lock_us | 2.51 | 3.56 | 2.95 |
+| target's share between two band middles | 0 | 0.5 | 0 |
+| lock_us | 3.47 | 3.56 | 2.95 |
 | search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
 | lol_events in 2000 cycles | 0 | 0 | 0 |
 | jitter_ps (estimate) | 1.15 | 1.53 | 0.86 |
