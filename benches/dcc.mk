@@ -2,7 +2,7 @@
 DCC_SO   := build/cosim/dcc_cosim.so
 DCC_WORK := build/cosim/dcc_work
 
-.PHONY: dcc dcc-beyond dcc-phase dcc-offset
+.PHONY: dcc dcc-extremes dcc-phase dcc-offset
 
 $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 	rm -rf $(DCC_WORK) $@
@@ -19,9 +19,9 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 dcc: choice netlists $(DCC_SO)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --jobs 2
 
-# the out-of-range cases alone: a running tap a side and the two stopped taps
-dcc-beyond: choice netlists $(DCC_SO) $(PACKAGES)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --duty --beyond --running --jobs 2 --folder dcc_beyond
+# the running taps farthest from 50% and the two stopped taps
+dcc-extremes: choice netlists $(DCC_SO) $(PACKAGES)
+	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --duty --beyond --running --jobs 2 --folder dcc_extremes
 
 # the same with the reference phase stepped over one clock period; tt, seed 1, refo at 0, 38, 77 and 115 ps,
 # with the earlier 127-code searches and one range leg: final tp 20 or 21 at 40% and tn 49 or 50 at 60%, 0.133 to

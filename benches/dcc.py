@@ -60,15 +60,13 @@ STOPPED_WAIT = 2.0e-9
 FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
 STOPPED = (0.0, 1.0)
-# running taps farthest from 50%, one a side, as source duties (--running, make dcc-beyond): the tuner's reach
-# runs on the 136-code scale (dcc_tuner --reach, sources 4 to 96%) found no running tap beyond the reach, because the coupling node restores
-# the duty and clk_out at code 0 stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for
-# every running tap. These are the running taps farthest from 50% at code 0, all inside the reach, which the
-# calibration trimmed to 50.03 to 50.69% with no flag (make dcc-beyond, seed 1, tt, ss and ff), so
-# flag_running_clock stays 0 until the tuner leaves a running tap beyond its reach
-BEYOND = {"tt": (0.20, 0.80), "ss": (0.30, 0.70), "ff": (0.15, 0.85)}
+# running taps farthest from 50%, one a side, as source duties (--running, make dcc-extremes). The tuner's reach
+# ends where the tap stops running: the coupling node restores the duty, so at code 0 clk_out stays within 40.3
+# to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for every running tap (dcc_tuner --reach, sources 4
+# to 96%). These cases must calibrate without a flag like the 40% and 60% ones.
+EXTREMES = {"tt": (0.20, 0.80), "ss": (0.30, 0.70), "ff": (0.15, 0.85)}
 # a case reads clk_out after done when it calibrates to the end on a running tap
-READ_KINDS = ("trim", "beyond")
+READ_KINDS = ("trim", "extreme")
 # a parked clk_out must sit within this share of vdd of a rail
 RAIL = 0.1
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
@@ -266,7 +264,7 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
                          edges[:last + 1], level)
     result = {"calibration": None, "cycles": last - START_EDGE, "duty_low": bool(trace[-1]["duty_low"]),
               "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan,
-              "tap_duty": np.nan, "clk_out_level": np.nan, "clk_out_duty": np.nan}
+              "tap_duty": np.nan, "clk_out_level": np.nan}
     if last == DONE_EDGE:
         result["calibration"] = Calibration.from_trace(trace, START_EDGE)
 
@@ -278,10 +276,6 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
     if not read:
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
-    if kind == "beyond":
-        # a flagged calibration leaves its side's full scale applied, and clk_out must still run there
-        result["clk_out_duty"] = duty_if_running(time_axis[keep], wave["v(clk_out)"][keep], level)
-        return result
     result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
     if result["calibration"] is None:
         return result
@@ -323,30 +317,12 @@ def report(tag, result, seconds):
         print(f"{tag}_tap_duty_pct = {100 * result['tap_duty']:.2f}")
     if np.isfinite(result["clk_out_level"]):
         print(f"{tag}_clk_out_of_vdd = {result['clk_out_level']:.3f}")
-    if np.isfinite(result["clk_out_duty"]):
-        print(f"{tag}_clk_out_duty_pct = {100 * result['clk_out_duty']:.2f}")
     # an out-of-range case is read for its flags alone
     if np.isfinite(result["pw_diff"]):
         print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
     if np.isfinite(result["setup"]):
         print(f"{tag}_control_setup_ns = {1e9 * result['setup']:.3f}")
         print(f"{tag}_control_hold_ns = {1e9 * result['hold']:.3f}")
-
-
-def duty_if_running(time_axis, value, level):
-    """The duty of a running clock, or nan for a parked or unreadable one, which no verdict passes."""
-    try:
-        return running_duty(time_axis, value, level)
-    except MeasureError:
-        return np.nan
-
-
-def beyond_flagged(result, duty):
-    """A running tap beyond the reach: done, the flag of the side the tap asks for alone, and clk_out running.
-    The tuner inverts, so a low tap duty reads as a high clk_out duty."""
-    own, other = ("duty_high", "duty_low") if duty < 0.5 else ("duty_low", "duty_high")
-    return bool(result["calibration"] is not None and result[own] and not result[other]
-                and np.isfinite(result["clk_out_duty"]))
 
 
 def stopped_flagged(result):
@@ -371,7 +347,7 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, nargs="*", default=None)
     parser.add_argument("--beyond", action="store_true", help="also run the stopped-tap cases")
     parser.add_argument("--running", action="store_true",
-                        help="also run the running taps farthest from 50%%, one a side, for flag_running_clock")
+                        help="also run the running taps farthest from 50%%, one a side")
     parser.add_argument("--offset-mv", type=float, default=None,
                         help="no mismatch, this threshold shift on one comparator input device instead")
     parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
@@ -392,7 +368,7 @@ def main(argv=None):
 
     cases = [(duty, seed, phase, "trim") for seed in seeds for duty in duties for phase in phases]
     if args.running:
-        cases += [(duty, seeds[0], phases[0], "beyond") for duty in BEYOND[corner["name"]]]
+        cases += [(duty, seeds[0], phases[0], "extreme") for duty in EXTREMES[corner["name"]]]
     if beyond:
         cases += [(duty, seeds[0], phases[0], "stopped") for duty in STOPPED]
     base = spice.run_folder(args.folder, corner["name"])
@@ -424,12 +400,12 @@ def main(argv=None):
     if duties:
         print(f"flag_in_range = {false_flags}")
     if args.running:
-        running = all(beyond_flagged(results[case][0], case[0]) for case in cases if case[3] == "beyond")
-        print(f"flag_running_clock = {int(running)}")
+        extremes = [results[case][0] for case in cases if case[3] == "extreme"]
+        print(f"extreme_flags = {sum(int(result['duty_low'] or result['duty_high']) for result in extremes)}")
+        print(f"extreme_pw_diff_pct = {max(100 * abs(result['pw_diff']) for result in extremes):.3f}")
     if beyond:
-        # no running tap lies beyond the reach, so the inputs beyond the range are the stopped taps
+        # the tuner reaches every running tap, so the inputs beyond its range are the stopped taps
         stopped = all(stopped_flagged(results[case][0]) for case in cases if case[3] == "stopped")
-        print(f"flag_stopped_tap = {int(stopped)}")
         print(f"flag_beyond_range = {int(stopped)}")
     return 0
 

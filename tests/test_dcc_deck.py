@@ -144,21 +144,9 @@ def test_the_offset_case_shifts_one_comparator_input_device_and_draws_no_mismatc
         dcc.shifted("Nio xo vo tail vss nmos_lvt l=20n nfin=4\n", dcc.OFFSET_DEVICE, 0.02)
 
 
-def ended(duty_low, duty_high, calibrated=True, clk_out_duty=0.45, clk_out_level=np.nan):
+def ended(duty_low, duty_high, calibrated=True, clk_out_level=np.nan):
     return {"calibration": object() if calibrated else None, "duty_low": duty_low, "duty_high": duty_high,
-            "clk_out_duty": clk_out_duty, "clk_out_level": clk_out_level}
-
-
-def test_a_running_case_passes_on_its_own_flag_alone_with_clk_out_running():
-    # a low tap duty gives a high clk_out duty, which the P side corrects, so its flag is duty_high
-    assert dcc.beyond_flagged(ended(False, True), 0.1)
-    assert dcc.beyond_flagged(ended(True, False), 0.9)
-    assert not dcc.beyond_flagged(ended(True, False), 0.1)
-    assert not dcc.beyond_flagged(ended(False, True), 0.9)
-    assert not dcc.beyond_flagged(ended(True, True), 0.1)
-    assert not dcc.beyond_flagged(ended(False, False), 0.9)
-    assert not dcc.beyond_flagged(ended(False, True, clk_out_duty=np.nan), 0.1)
-    assert not dcc.beyond_flagged(ended(False, True, calibrated=False), 0.1)
+            "clk_out_level": clk_out_level}
 
 
 def test_a_stopped_case_passes_on_both_flags_with_clk_out_at_a_rail():
@@ -172,38 +160,30 @@ def test_a_stopped_case_passes_on_both_flags_with_clk_out_at_a_rail():
 
 def test_every_corner_has_a_running_case_on_each_side():
     for name in corners.load_corners():
-        low, high = dcc.BEYOND[name]
+        low, high = dcc.EXTREMES[name]
         assert 0 < low < 0.5 < high < 1
 
 
-def test_a_running_case_reads_clk_out_after_done():
+def test_a_running_extreme_case_reads_clk_out_after_done_as_a_trim_does():
     corner = corners.corner("tt")
     trim = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, 0.4, 0.0, 1), re.M).group(1))
-    beyond = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, dcc.BEYOND["tt"][0], 0.0, 1, kind="beyond"),
-                             re.M).group(1))
-    assert beyond == pytest.approx(trim)
-    assert beyond > dcc.edge_time(dcc.DONE_EDGE, 0.0) + dcc.SETTLE
+    extreme = float(re.search(r"^\.tran 1p (\S+) ", dcc.deck(corner, dcc.EXTREMES["tt"][0], 0.0, 1, kind="extreme"),
+                              re.M).group(1))
+    assert extreme == pytest.approx(trim)
+    assert extreme > dcc.edge_time(dcc.DONE_EDGE, 0.0) + dcc.SETTLE
 
 
-def test_a_running_case_reads_a_parked_clk_out_as_not_running():
-    period = 1 / 6.5e9
-    time = np.arange(0, 8 * period, 0.2e-12)
-    assert dcc.duty_if_running(time, 0.7 * ((time % period) < 0.3 * period), 0.35) == pytest.approx(0.3, abs=0.002)
-    assert dcc.duty_if_running(time, 0.7 * ((time % period) >= 0.3 * period), 0.35) == pytest.approx(0.7, abs=0.002)
-    assert np.isnan(dcc.duty_if_running(time, np.full_like(time, 0.7), 0.35))
-    assert np.isnan(dcc.duty_if_running(time, np.full_like(time, np.nan), 0.35))
-
-
-def fake_bench(monkeypatch, flags):
-    """dcc.main with each case's result made up: FLAGS maps a case kind and duty to its (duty_low, duty_high)."""
+def fake_bench(monkeypatch, flags, widths=None):
+    """dcc.main with each case's result made up: FLAGS maps a case kind and duty to its (duty_low, duty_high),
+    WIDTHS to its signed pulse width difference."""
     def run_case(corner, duty, seed, phase, folder, max_step, kind="trim", offset=None):
         low, high = flags.get((kind, duty), (False, False))
         result = ended(low, high, calibrated=kind != "stopped",
                        clk_out_level=1.0 if kind == "stopped" else np.nan)
-        result.update(cycles=25, tap_duty=duty if kind != "stopped" else np.nan, pw_diff=np.nan, setup=np.nan,
-                      hold=np.nan)
+        result.update(cycles=25, tap_duty=duty if kind != "stopped" else np.nan,
+                      pw_diff=(widths or {}).get((kind, duty), np.nan), setup=np.nan, hold=np.nan)
         result["calibration"] = None
-        if kind == "beyond":
+        if kind == "extreme":
             result["calibration"] = dcc.Calibration([], 9, 0, 0, 0, low, high)
         return result, 1.0
 
@@ -216,33 +196,38 @@ def figures_of(text):
                                             if " = " in line and not line.startswith("#"))}
 
 
-def test_the_out_of_range_figure_needs_both_stopped_taps_and_the_running_figure_both_running_cases(
-        monkeypatch, capsys):
-    low, high = dcc.BEYOND["tt"]
-    good = {("beyond", low): (False, True), ("beyond", high): (True, False), ("stopped", 0.0): (True, True),
-            ("stopped", 1.0): (True, True)}
-    arguments = ["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--running", "--folder", "dcc_test"]
-    fake_bench(monkeypatch, good)
+def test_the_out_of_range_figure_needs_both_stopped_taps(monkeypatch, capsys):
+    stopped = {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)}
+    arguments = ["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]
+    fake_bench(monkeypatch, stopped)
     assert dcc.main(arguments) == 0
-    figures = figures_of(capsys.readouterr().out)
-    assert (figures["flag_running_clock"], figures["flag_stopped_tap"], figures["flag_beyond_range"]) == ("1", "1", "1")
-    assert figures[f"beyond_d{round(100 * low)}_duty_high"] == "1"
-    assert figures[f"beyond_d{round(100 * high)}_duty_low"] == "1"
+    assert figures_of(capsys.readouterr().out)["flag_beyond_range"] == "1"
+    for case in stopped:
+        fake_bench(monkeypatch, {**stopped, case: (True, False)})
+        assert dcc.main(arguments) == 0
+        assert figures_of(capsys.readouterr().out)["flag_beyond_range"] == "0"
 
-    # a running case with no flag fails the running figure alone, a stopped tap with one flag both of its own
-    fake_bench(monkeypatch, {**good, ("beyond", high): (False, False)})
+
+def test_the_running_extremes_count_their_flags_and_take_the_worst_width(monkeypatch, capsys):
+    low, high = dcc.EXTREMES["tt"]
+    arguments = ["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--running", "--folder", "dcc_test"]
+    stopped = {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)}
+    for widths in ({("extreme", low): -0.004, ("extreme", high): 0.002},
+                   {("extreme", low): 0.002, ("extreme", high): -0.004}):
+        fake_bench(monkeypatch, stopped, widths)
+        assert dcc.main(arguments) == 0
+        figures = figures_of(capsys.readouterr().out)
+        assert (figures["extreme_flags"], figures["extreme_pw_diff_pct"]) == ("0", "0.400")
+    fake_bench(monkeypatch, {**stopped, ("extreme", high): (True, False)}, {("extreme", low): 0.001,
+                                                                          ("extreme", high): 0.001})
     assert dcc.main(arguments) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert (figures["flag_running_clock"], figures["flag_stopped_tap"], figures["flag_beyond_range"]) == ("0", "1", "1")
-    fake_bench(monkeypatch, {**good, ("stopped", 1.0): (True, False)})
-    assert dcc.main(arguments) == 0
-    figures = figures_of(capsys.readouterr().out)
-    assert (figures["flag_running_clock"], figures["flag_stopped_tap"], figures["flag_beyond_range"]) == ("1", "0", "0")
+    assert figures["extreme_flags"] == "1" and figures["flag_beyond_range"] == "1"
 
 
 def test_the_running_cases_run_only_on_request(monkeypatch, capsys):
     fake_bench(monkeypatch, {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)})
     assert dcc.main(["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert "flag_running_clock" not in figures and figures["flag_beyond_range"] == "1"
-    assert not any(name.startswith("beyond_") for name in figures)
+    assert "extreme_flags" not in figures and figures["flag_beyond_range"] == "1"
+    assert not any(name.startswith("extreme_") for name in figures)
