@@ -473,7 +473,7 @@ offset of 18.3 codes rms, and the largest applied code plus 3 sigma is 143, over
 No running tap lies beyond the tuner's reach at any corner, so the inputs beyond the range are the stopped taps,
 and ``flag_beyond_range`` is read from them. The running taps farthest from 50% at code 0 (18.6 and 81.6% at tt,
 28.7 and 71.3% at ss, 13.8 and 86.2% at ff) calibrate without a flag to 49.99 to 50.72% at ``clk_out``
-(corrector bench with ``--running``, seed 1, ``signoff sim``), and these run in ``make dcc-beyond`` alone. In some
+(corrector bench with ``--running``, seed 1, ``signoff sim``), and these run in ``make dcc-extremes`` alone. In some
 of them a leg-A trial parked ``clk_out``, and the calibration still ended within 0.72% of 50%. The flag on a
 running clock is therefore not shown.
 

@@ -639,10 +639,10 @@ Running out-of-range cases trimmed in range
 The corrector bench's running out-of-range cases were put at the running taps farthest from 50% at code 0
 (18.6 and 81.6% at tt, 28.7 and 71.3% at ss, 13.8 and 86.2% at ff). Every one of them calibrated without a flag
 and left ``clk_out`` at 50.03 to 50.69%, with applied codes of -14 and 36 (tt), -4 and 22 (ss) and -30 and 52 (ff)
-(``make dcc-beyond``, seed 1), and again in a ``signoff sim`` at each corner after the detector repairs. The cause
+(``make dcc-extremes``, seed 1), and again in a ``signoff sim`` at each corner after the detector repairs. The cause
 is the one above: no running tap lies beyond the reach. The stopped taps, the only inputs beyond the range, raised
 both flags and held ``clk_out`` at vdd at every corner, so ``flag_beyond_range`` is read from them, and the running
-taps run in ``make dcc-beyond`` alone, where ``flag_running_clock`` stays 0.
+taps run in ``make dcc-extremes`` alone, where ``flag_running_clock`` stays 0.
 
 Scale top short of the fast corner's offset
 -------------------------------------------

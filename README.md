@@ -45,7 +45,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
 | dcc_pulse_width | at most 2% of the period | 0.094 to 0.490% (tt), 0.006 to 0.647% (ss), 0.320 to 0.719% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
-| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), with both flags and clk_out held at a rail; no running tap lies beyond the tuner's reach, and the running taps farthest from 50% calibrate without a flag (`make dcc-beyond`), so the flag is not shown on a running clock | corrector bench, schematic |
+| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), with both flags and clk_out held at a rail; no running tap lies beyond the tuner's reach, and the running taps farthest from 50% calibrate without a flag (`make dcc-extremes`), so the flag is not shown on a running clock | corrector bench, schematic |
 | model_agreement | at most 20% | 4.51% (tt), 3.44% (ss), 2.30% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
 | flow rows | | not built | |
