@@ -65,8 +65,16 @@ STOPPED = (0.0, 1.0)
 # to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for every running tap (dcc_tuner --reach, sources 4
 # to 96%). These cases must calibrate without a flag like the 40% and 60% ones.
 EXTREMES = {"tt": (0.20, 0.80), "ss": (0.30, 0.70), "ff": (0.15, 0.85)}
+# running taps just beyond the reach, one a side, as source duties. There clk_out parks at code 0 while the tap
+# still runs, so the calibration finds no clock and raises both flags. The band is narrow and moves with mismatch:
+# with seed 1 these taps are 2.44 and 97.72% (tt), 3.18 and 94.75% (ss) and 1.15 and 99.51% (ff), while the taps
+# of 95.79% (tt), 3.23% and 99.02% (ff) next to them calibrate unflagged 2.7 to 4.9% of the period off
+# (corrector bench, seed 1). Without mismatch the band at ff is empty (dcc_tuner --reach).
+OUTSIDE = {"tt": (0.076, 0.92), "ss": (0.10, 0.886), "ff": (0.05, 0.949)}
 # a case reads clk_out after done when it calibrates to the end on a running tap
 READ_KINDS = ("trim", "extreme")
+# these end on their first read when the calibration finds no clock, and run on to the end otherwise
+EARLY_KINDS = ("stopped", "outside")
 # a parked clk_out must sit within this share of vdd of a rail
 RAIL = 0.1
 # the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
@@ -197,8 +205,8 @@ def pacer(windows):
 def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DONE_EDGE, offset=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     done = edge_time(DONE_EDGE, phase)
-    read = kind in READ_KINDS
-    wait = STOPPED_WAIT if kind == "stopped" else DONE_WAIT
+    read = kind in READ_KINDS or (kind == "outside" and last_edge == DONE_EDGE)
+    wait = STOPPED_WAIT if kind in EARLY_KINDS else DONE_WAIT
     stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + wait
     probes = ["v(refo)", "v(tap)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
     probes += [f"v({name})" for name in CONTROLS + STATUS]
@@ -230,20 +238,19 @@ def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, kind="trim", 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     began = time.time()
-    for last_edge in ([FIRST_READ_EDGE, DONE_EDGE] if kind == "stopped" else [DONE_EDGE]):
+    for last_edge in ([FIRST_READ_EDGE, DONE_EDGE] if kind in EARLY_KINDS else [DONE_EDGE]):
         for stale in ("trace.txt", "dcc.log"):
             (folder / stale).unlink(missing_ok=True)
         spice.run(deck(corner, duty, phase, seed, max_step, kind, last_edge, offset), folder, timeout=3600,
                   log_name="dcc")
         wave = spice.load_wrdata(folder / "trace.txt")
         level = corner["vdd"] / 2
-        if kind != "stopped" or len(crossings(wave["time"], wave["v(done)"], level, "rise")):
+        if kind not in EARLY_KINDS or len(crossings(wave["time"], wave["v(done)"], level, "rise")):
             break
     return analyse(corner, wave, phase, kind, duty), time.time() - began
 
 
 def analyse(corner, wave, phase, kind="trim", duty=0.5):
-    read = kind in READ_KINDS
     vdd = corner["vdd"]
     level = vdd / 2
     period = 1 / (corner["params"]["n_div"] * 250e6)
@@ -264,16 +271,22 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
                          edges[:last + 1], level)
     result = {"calibration": None, "cycles": last - START_EDGE, "duty_low": bool(trace[-1]["duty_low"]),
               "duty_high": bool(trace[-1]["duty_high"]), "pw_diff": np.nan, "setup": np.nan, "hold": np.nan,
-              "tap_duty": np.nan, "clk_out_level": np.nan}
+              "tap_duty": np.nan, "clk_out_level": np.nan, "clk_out_duty": np.nan}
     if last == DONE_EDGE:
         result["calibration"] = Calibration.from_trace(trace, START_EDGE)
+    if kind != "stopped":
+        result["tap_duty"] = tap_duty
 
-    if kind == "stopped":
+    # an early end parks the tuner, and clk_out is read once the coupling node has moved
+    if kind == "stopped" or (kind == "outside" and last < DONE_EDGE):
         settled = time_axis >= time_axis[-1] - 0.3e-9
         result["clk_out_level"] = float(np.mean(wave["v(clk_out)"][settled])) / vdd
-    else:
-        result["tap_duty"] = tap_duty
-    if not read:
+        parked = time_axis >= done_at[0] + STOPPED_WAIT / 2
+        try:
+            result["clk_out_duty"] = running_duty(time_axis[parked], wave["v(clk_out)"][parked], level)
+        except MeasureError:
+            pass
+    if not (kind in READ_KINDS or (kind == "outside" and last == DONE_EDGE)):
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
     result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)
@@ -317,6 +330,8 @@ def report(tag, result, seconds):
         print(f"{tag}_tap_duty_pct = {100 * result['tap_duty']:.2f}")
     if np.isfinite(result["clk_out_level"]):
         print(f"{tag}_clk_out_of_vdd = {result['clk_out_level']:.3f}")
+    if np.isfinite(result["clk_out_duty"]):
+        print(f"{tag}_clk_out_duty_pct = {100 * result['clk_out_duty']:.2f}")
     # an out-of-range case is read for its flags alone
     if np.isfinite(result["pw_diff"]):
         print(f"{tag}_pw_diff_signed_pct = {100 * result['pw_diff']:.3f}")
@@ -332,6 +347,11 @@ def stopped_flagged(result):
                 and (level <= RAIL or level >= 1 - RAIL))
 
 
+def outside_flagged(result, duty):
+    """A running tap beyond the reach: the flag of its own side, alone or with the other one when no clock was found."""
+    return bool(result["duty_low"] if duty < 0.5 else result["duty_high"])
+
+
 def ensure_library():
     if not LIBRARY.exists():
         raise spice.SimulationError(f"{LIBRARY} is missing: run make build")
@@ -345,7 +365,8 @@ def main(argv=None):
     corners.add_arguments(parser)
     parser.add_argument("--seed", default=None, help="one mismatch seed; default: seeds 1 to dcc_seeds")
     parser.add_argument("--duty", type=float, nargs="*", default=None)
-    parser.add_argument("--beyond", action="store_true", help="also run the stopped-tap cases")
+    parser.add_argument("--beyond", action="store_true",
+                        help="also run the inputs beyond the range: the stopped taps and the running taps beyond the reach")
     parser.add_argument("--running", action="store_true",
                         help="also run the running taps farthest from 50%%, one a side")
     parser.add_argument("--offset-mv", type=float, default=None,
@@ -371,6 +392,7 @@ def main(argv=None):
         cases += [(duty, seeds[0], phases[0], "extreme") for duty in EXTREMES[corner["name"]]]
     if beyond:
         cases += [(duty, seeds[0], phases[0], "stopped") for duty in STOPPED]
+        cases += [(duty, seeds[0], phases[0], "outside") for duty in OUTSIDE[corner["name"]]]
     base = spice.run_folder(args.folder, corner["name"])
     prefix = "" if offset is None else f"offset{args.offset_mv:g}mv_"
     try:
@@ -391,7 +413,12 @@ def main(argv=None):
     for case in cases:
         duty, seed, phase, kind = case
         result, seconds = results[case]
-        tag = prefix + (f"d{round(100 * duty)}_s{seed}" if kind == "trim" else f"{kind}_d{round(100 * duty)}")
+        if kind == "trim":
+            tag = prefix + f"d{round(100 * duty)}_s{seed}"
+        elif kind == "outside":
+            tag = prefix + f"outside_{'low' if duty < 0.5 else 'high'}"
+        else:
+            tag = prefix + f"{kind}_d{round(100 * duty)}"
         tag += f"_p{round(phase * 1e12)}ps" if args.phases > 1 else ""
         report(tag, result, seconds)
         if kind == "trim":
@@ -404,9 +431,9 @@ def main(argv=None):
         print(f"extreme_flags = {sum(int(result['duty_low'] or result['duty_high']) for result in extremes)}")
         print(f"extreme_pw_diff_pct = {max(100 * abs(result['pw_diff']) for result in extremes):.3f}")
     if beyond:
-        # the tuner reaches every running tap, so the inputs beyond its range are the stopped taps
         stopped = all(stopped_flagged(results[case][0]) for case in cases if case[3] == "stopped")
-        print(f"flag_beyond_range = {int(stopped)}")
+        outside = all(outside_flagged(results[case][0], case[0]) for case in cases if case[3] == "outside")
+        print(f"flag_beyond_range = {int(stopped and outside)}")
     return 0
 
 

@@ -125,8 +125,9 @@ def test_a_stopped_tap_fails_a_case_that_asks_for_a_running_duty():
     corner = corners.corner("tt")
     time = np.linspace(0, dcc.edge_time(dcc.DONE_EDGE, 0.0) + 2e-9, 20000)
     wave = {"time": time, "v(tap)": np.full_like(time, 0.7), "v(done)": np.zeros_like(time)}
-    with pytest.raises(MeasureError, match="clock stopped"):
-        dcc.analyse(corner, wave, 0.0, "trim", 0.4)
+    for kind in ("trim", "extreme", "outside"):
+        with pytest.raises(MeasureError, match="clock stopped"):
+            dcc.analyse(corner, wave, 0.0, kind, 0.4)
     # a running tap passes on to the calibration's own checks
     period = 1 / 6.5e9
     wave["v(tap)"] = 0.7 * ((time % period) < 0.4 * period)
@@ -178,9 +179,9 @@ def fake_bench(monkeypatch, flags, widths=None):
     WIDTHS to its signed pulse width difference."""
     def run_case(corner, duty, seed, phase, folder, max_step, kind="trim", offset=None):
         low, high = flags.get((kind, duty), (False, False))
-        result = ended(low, high, calibrated=kind != "stopped",
-                       clk_out_level=1.0 if kind == "stopped" else np.nan)
-        result.update(cycles=25, tap_duty=duty if kind != "stopped" else np.nan,
+        result = ended(low, high, calibrated=kind not in dcc.EARLY_KINDS,
+                       clk_out_level=1.0 if kind in dcc.EARLY_KINDS else np.nan)
+        result.update(cycles=25, tap_duty=duty if kind != "stopped" else np.nan, clk_out_duty=np.nan,
                       pw_diff=(widths or {}).get((kind, duty), np.nan), setup=np.nan, hold=np.nan)
         result["calibration"] = None
         if kind == "extreme":
@@ -196,22 +197,64 @@ def figures_of(text):
                                             if " = " in line and not line.startswith("#"))}
 
 
+def beyond_cases(corner="tt"):
+    low, high = dcc.OUTSIDE[corner]
+    return {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True),
+            ("outside", low): (True, True), ("outside", high): (True, True)}
+
+
 def test_the_out_of_range_figure_needs_both_stopped_taps(monkeypatch, capsys):
-    stopped = {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)}
+    beyond = beyond_cases()
     arguments = ["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]
-    fake_bench(monkeypatch, stopped)
+    fake_bench(monkeypatch, beyond)
     assert dcc.main(arguments) == 0
-    assert figures_of(capsys.readouterr().out)["flag_beyond_range"] == "1"
-    for case in stopped:
-        fake_bench(monkeypatch, {**stopped, case: (True, False)})
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["flag_beyond_range"] == "1"
+    assert figures["outside_low_duty_low"] == figures["outside_high_duty_high"] == "1"
+    for case in beyond:
+        fake_bench(monkeypatch, {**beyond, case: (True, False) if case[0] == "stopped" else (False, False)})
         assert dcc.main(arguments) == 0
         assert figures_of(capsys.readouterr().out)["flag_beyond_range"] == "0"
+
+
+def test_a_running_tap_beyond_the_reach_needs_the_flag_of_its_own_side(monkeypatch, capsys):
+    low, high = dcc.OUTSIDE["ss"]
+    arguments = ["--corner", "ss", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]
+    for flags, expected in ((((True, False), (False, True)), "1"), (((False, True), (True, False)), "0"),
+                            (((True, True), (False, False)), "0"), (((False, False), (True, True)), "0")):
+        fake_bench(monkeypatch, {**beyond_cases("ss"), ("outside", low): flags[0], ("outside", high): flags[1]})
+        assert dcc.main(arguments) == 0
+        assert figures_of(capsys.readouterr().out)["flag_beyond_range"] == expected
+    assert dcc.outside_flagged(ended(True, True), 0.05) and dcc.outside_flagged(ended(True, True), 0.95)
+    assert not dcc.outside_flagged(ended(False, True), 0.05) and not dcc.outside_flagged(ended(True, False), 0.95)
+
+
+def test_every_corner_has_a_running_tap_beyond_the_reach_on_each_side():
+    for name in corners.load_corners():
+        low, high = dcc.OUTSIDE[name]
+        extreme_low, extreme_high = dcc.EXTREMES[name]
+        assert 0 < low < extreme_low < 0.5 < extreme_high < high < 1
+
+
+def test_a_running_tap_beyond_the_reach_stops_after_the_first_read_and_reads_clk_out_if_it_calibrates():
+    corner = corners.corner("ff")
+    duty = dcc.OUTSIDE["ff"][1]
+
+    def stop_of(text):
+        return float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1))
+
+    first = stop_of(dcc.deck(corner, duty, 0.0, 1, kind="outside", last_edge=dcc.FIRST_READ_EDGE))
+    whole = stop_of(dcc.deck(corner, duty, 0.0, 1, kind="outside"))
+    trim = stop_of(dcc.deck(corner, 0.4, 0.0, 1))
+    assert first == pytest.approx(dcc.edge_time(dcc.FIRST_READ_EDGE, 0.0) + dcc.STOPPED_WAIT)
+    assert whole == pytest.approx(trim)
+    assert re.search(r"^vtap tap_src 0 pulse\(", dcc.deck(corner, duty, 0.0, 1, kind="outside"), re.M)
 
 
 def test_the_running_extremes_count_their_flags_and_take_the_worst_width(monkeypatch, capsys):
     low, high = dcc.EXTREMES["tt"]
     arguments = ["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--running", "--folder", "dcc_test"]
-    stopped = {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)}
+    stopped = beyond_cases()
     for widths in ({("extreme", low): -0.004, ("extreme", high): 0.002},
                    {("extreme", low): 0.002, ("extreme", high): -0.004}):
         fake_bench(monkeypatch, stopped, widths)
@@ -226,7 +269,7 @@ def test_the_running_extremes_count_their_flags_and_take_the_worst_width(monkeyp
 
 
 def test_the_running_cases_run_only_on_request(monkeypatch, capsys):
-    fake_bench(monkeypatch, {("stopped", 0.0): (True, True), ("stopped", 1.0): (True, True)})
+    fake_bench(monkeypatch, beyond_cases())
     assert dcc.main(["--corner", "tt", "--seed", "1", "--duty", "--beyond", "--folder", "dcc_test"]) == 0
     figures = figures_of(capsys.readouterr().out)
     assert "extreme_flags" not in figures and figures["flag_beyond_range"] == "1"

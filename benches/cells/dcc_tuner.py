@@ -1,6 +1,6 @@
 # full sweep, every code of the scale on both sides: 272 runs, 26 to 28 minutes a corner; --steps 82 runs, 8 to
-# 9 minutes; --reach 66 runs, about 6.5 minutes; --every 8 40 runs; --quick 18 runs, 2 minutes at tt (one core of
-# a shared machine each)
+# 9 minutes; --reach 66 runs, about 6.5 minutes, and two more runs a duty for each of --side-codes; --every 8 40
+# runs; --quick 18 runs, 2 minutes at tt (one core of a shared machine each)
 import argparse
 import csv
 import sys
@@ -130,11 +130,13 @@ def code_runs(codes, freq):
     return runs
 
 
-def reach_runs(freq, duties=REACH_DUTIES, top=SCALE_TOP):
-    # each input duty at code 0 and at full scale on either side
+def reach_runs(freq, duties=REACH_DUTIES, top=SCALE_TOP, side_codes=()):
+    # each input duty at code 0, at full scale on either side and at SIDE_CODES on either side
+    settings = [("zero", 0), ("top_n", top), ("top_p", -top)]
+    settings += [(f"{side}{code}", sign * code) for code in side_codes for side, sign in (("n", 1), ("p", -1))]
     runs = []
     for high in duties:
-        for setting, code in (("zero", 0), ("top_n", top), ("top_p", -top)):
+        for setting, code in settings:
             runs.append({"setting": setting, **tuner_setting(code), "freq": freq, "high": high, "settle": SETTLE})
     return runs
 
@@ -153,39 +155,48 @@ def adjacent_steps(runs, results, below=None):
 
 def reach_figures(runs, results, duties=REACH_DUTIES):
     """Tap duties the tuner brings to 50%: code 0 runs and the full scale of the side that corrects lands on the far
-    side of 50% or parks, which the calibration reads the same way. Runs whose tap stopped are left out. A tap
-    beyond the reach counts as running when its correcting side's full scale still runs."""
+    side of 50% or parks, which the calibration reads the same way. Runs whose tap stopped are left out. A running tap
+    is beyond the reach when its correcting side's full scale still runs short of 50%, or when clk_out parks at code
+    0, where the calibration sees no clock."""
     table = {}
     for run, result in zip(runs, results):
         table.setdefault(run["high"], {})[run["setting"]] = result
     rows = []
     for high in duties:
         settings = table[high]
-        text = ", ".join(f"{name} {'parked' if result['stopped'] else 'out'} {100 * result['duty']:.2f}%"
-                         for name, result in settings.items())
+        text = ", ".join(f"{name} parked {100 * result['duty_clk_out']:.0f}%" if result["stopped"]
+                         else f"{name} out {100 * result['duty']:.2f}%" for name, result in settings.items())
         zero = settings["zero"]
         if zero["tap_stopped"]:
-            print(f"# source {100 * high:.0f}%: tap stopped")
+            print(f"# source {100 * high:.1f}%: tap stopped")
             continue
-        print(f"# source {100 * high:.0f}%: tap {100 * zero['tap_duty']:.2f}%, {text}")
+        print(f"# source {100 * high:.1f}%: tap {100 * zero['tap_duty']:.2f}%, {text}")
         if zero["stopped"]:
-            rows.append({"tap": zero["tap_duty"], "reached": False, "running": False, "parked": True})
+            restarted = any(not result["stopped"] for result in settings.values())
+            rows.append({"tap": zero["tap_duty"], "reached": False, "beyond": True, "parked_at_zero": True,
+                         "restarted": restarted, "parked": True})
             continue
         # n legs raise the duty at out, p legs lower it
         near, far = (settings["top_p"], settings["top_n"]) if zero["duty"] > 0.5 else (settings["top_n"], settings["top_p"])
         crossed = (near["duty"] - 0.5) * (zero["duty"] - 0.5) <= 0
-        rows.append({"tap": zero["tap_duty"], "reached": crossed or near["stopped"], "running": not near["stopped"],
-                     "parked": near["stopped"] or far["stopped"]})
+        reached = crossed or near["stopped"]
+        rows.append({"tap": zero["tap_duty"], "reached": reached, "beyond": not reached, "parked_at_zero": False,
+                     "restarted": False, "parked": near["stopped"] or far["stopped"]})
     if not rows:
         raise MeasureError("no reach run had a running tap")
     reached = [row["tap"] for row in rows if row["reached"]]
-    beyond = [row["tap"] for row in rows if not row["reached"] and row["running"]]
+    low = [row["tap"] for row in rows if row["beyond"] and row["tap"] < 0.5]
+    high = [row["tap"] for row in rows if row["beyond"] and row["tap"] > 0.5]
     return {
         "tap_running_low_pct": 100 * min(row["tap"] for row in rows),
         "tap_running_high_pct": 100 * max(row["tap"] for row in rows),
         "reach_low_tap_pct": 100 * min(reached) if reached else float("nan"),
         "reach_high_tap_pct": 100 * max(reached) if reached else float("nan"),
-        "running_taps_beyond_reach": len(beyond),
+        "running_taps_beyond_reach": len(low) + len(high),
+        "beyond_low_tap_pct": 100 * max(low) if low else float("nan"),
+        "beyond_high_tap_pct": 100 * min(high) if high else float("nan"),
+        "running_taps_parked_at_zero": sum(row["parked_at_zero"] for row in rows),
+        "parked_taps_restarted": sum(row["restarted"] for row in rows),
         "taps_in_reach_parked_at_a_top": sum(row["reached"] and row["parked"] for row in rows),
     }
 
@@ -202,6 +213,7 @@ def main():
     choice.add_argument("--codes", type=int, nargs="+", default=None, help="these codes on both sides")
     parser.add_argument("--top", type=int, default=SCALE_TOP, help="full-scale code of the reach runs")
     parser.add_argument("--duties", type=float, nargs="*", default=REACH_DUTIES, help="source duties of the reach runs")
+    parser.add_argument("--side-codes", type=int, nargs="*", default=(), help="codes of the reach runs on either side")
     parser.add_argument("--folder", default="dcc_tuner", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser)
     corner = corners.resolve(args)
@@ -213,7 +225,7 @@ def main():
     if args.codes:
         codes = sorted(set(args.codes))
 
-    runs = reach_runs(freq, args.duties, args.top) if args.reach else code_runs(codes, freq)
+    runs = reach_runs(freq, args.duties, args.top, args.side_codes) if args.reach else code_runs(codes, freq)
     spots = [
         {"name": "in40", "tn": 0, "tp": 0, "rn": 0, "rp": 0, "freq": freq, "high": 0.4, "settle": SETTLE},
         {"name": "in60", "tn": 0, "tp": 0, "rn": 0, "rp": 0, "freq": freq, "high": 0.6, "settle": SETTLE},
