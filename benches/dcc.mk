@@ -19,7 +19,7 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 dcc: choice netlists $(DCC_SO)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --jobs 2
 
-# the running taps farthest from 50% and the two stopped taps
+# the running taps farthest from 50%, the two stopped taps and the running taps beyond the reach
 dcc-extremes: choice netlists $(DCC_SO) $(PACKAGES)
 	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --duty --beyond --running --jobs 2 --folder dcc_extremes
 

@@ -1,7 +1,10 @@
 # signoff sim with two calibrations at a time, the three corners side by side on a full machine (8 ngspice
 # processes): 41.2 minutes at tt, 40.4 at ss and 39.2 at ff (about 80 core-minutes each) for 8 calibrations, the 2
 # running taps of --running and the 2 stopped taps; a calibration (25 reference cycles) took 6.6 to 9.4 minutes
-# there and 4.6 to 7.7 with the machine less loaded, and a stopped-tap case ends on its first read in 22 to 43 s
+# there and 4.6 to 7.7 with the machine less loaded, and a stopped-tap case ends on its first read in 22 to 43 s.
+# With the 2 running taps beyond the reach added, signoff sim at tt alone took 26.2 minutes (calibrations of
+# 358 to 401 s); those two end on their first read in 39 and 40 s at tt, 44 and 52 s at ss and 35 and 39 s at ff
+# (corrector bench, seed 1), and add about 40 s a corner on two processes
 import argparse
 import re
 import subprocess
@@ -60,16 +63,18 @@ STOPPED_WAIT = 2.0e-9
 FIRST_READ_EDGE = START_EDGE + 2
 DUTIES = (0.40, 0.60)
 STOPPED = (0.0, 1.0)
-# running taps farthest from 50%, one a side, as source duties (--running, make dcc-extremes). The tuner's reach
-# ends where the tap stops running: the coupling node restores the duty, so at code 0 clk_out stays within 40.3
-# to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for every running tap (dcc_tuner --reach, sources 4
-# to 96%). These cases must calibrate without a flag like the 40% and 60% ones.
+# running taps farthest from 50% at code 0, one a side, as source duties (--running, make dcc-extremes). The
+# coupling node restores the duty, so at code 0 clk_out stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and
+# 31.9 to 68.4% (ff) for every tap that it passes (dcc_tuner --reach, sources 4 to 96%). These cases must
+# calibrate without a flag like the 40% and 60% ones.
 EXTREMES = {"tt": (0.20, 0.80), "ss": (0.30, 0.70), "ff": (0.15, 0.85)}
-# running taps just beyond the reach, one a side, as source duties. There clk_out parks at code 0 while the tap
-# still runs, so the calibration finds no clock and raises both flags. The band is narrow and moves with mismatch:
-# with seed 1 these taps are 2.44 and 97.72% (tt), 3.18 and 94.75% (ss) and 1.15 and 99.51% (ff), while the taps
-# of 95.79% (tt), 3.23% and 99.02% (ff) next to them calibrate unflagged 2.7 to 4.9% of the period off
-# (corrector bench, seed 1). Without mismatch the band at ff is empty (dcc_tuner --reach).
+# running taps just beyond the reach, one a side, as source duties. Such a tap is a runt that crosses vdd/2 without
+# reaching the far rail (-0.04 to 0.41 V at tt), clk_out parks at code 0, and the calibration finds no clock and
+# raises both flags. With seed 1 that held for taps of 1.44 to 3.27% and 96.91 to 98.73% (tt), 3.18 to 5.17% and
+# 94.75 to 95.48% (ss), and 1.15% and 99.17 to 99.66% (ff), the cases below in the middle; the nearest taps that
+# calibrated, 95.79% (tt), 2.29% and 99.02% (ff), ended unflagged at +3.98, -0.22 and +4.89% of the period
+# (corrector bench, seed 1). Without mismatch no running tap parks clk_out at ff (dcc_tuner --reach), so the band
+# depends on the draw.
 OUTSIDE = {"tt": (0.076, 0.92), "ss": (0.10, 0.886), "ff": (0.05, 0.949)}
 # a case reads clk_out after done when it calibrates to the end on a running tap
 READ_KINDS = ("trim", "extreme")
