@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 40 -200 0 0 {name=l4 lab=vdd}
 T {clks next to the output; p:n of 3:6 keeps the gate's rise and fall close, and swap moves it between the phases} 90 -210 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 -70 0 0 {name=Nck1pb model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l5 lab=ckn}
-C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 lab=cal_en}
+C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 lab=cal_en_gate}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=l8 lab=vdd}
 T {parallel pull-up as above} 90 -80 0 0 0.2 0.2 {}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 40 60 0 0 {name=l12 lab=vss}
 T {stacked pull-down} 90 50 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 190 0 0 {name=Nck1nb model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l13 lab=ck1_m}
-C {devices/lab_pin.sym} -20 190 0 0 {name=l14 lab=cal_en}
+C {devices/lab_pin.sym} -20 190 0 0 {name=l14 lab=cal_en_gate}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 40 190 0 0 {name=l16 lab=vss}
 T {stack as above} 90 180 0 0 0.2 0.2 {}
@@ -419,15 +419,15 @@ C {devices/capa.sym} 3880 100 0 0 {name=Cw28 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 3880 70 0 0 {name=l263 lab=clear}
 C {devices/lab_pin.sym} 3880 130 0 0 {name=l264 lab=vss}
 T {phase select} -520 -320 0 0 0.3 0.3 {}
-C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=9}
+C {sym/pfet.sym} -500 -200 0 0 {name=Nsip model=pmos_lvt l=20n nfin=11}
 C {devices/lab_pin.sym} -480 -230 0 0 {name=l301 lab=clkb}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l302 lab=clk}
 C {devices/lab_pin.sym} -480 -170 0 0 {name=l303 lab=vdd}
 C {devices/lab_pin.sym} -460 -200 0 0 {name=l304 lab=vdd}
-T {clk inverted and gated by cal_en; 9:8, since 8:8 and 10:8 left -0.34% and +0.26% of the period after swapping at tt with 4-fin pass gates, against -0.02% (dcc_detector bench)} -410 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=8}
+T {clk inverted and gated by cal_en; 11:12 sets the null between -0.10 and +0.11% of the period over tt, ss and ff, where 9:8 left +0.61 to +0.67%, 8:8 +0.27 to +0.40% and 7:8 -0.14% at tt (dcc_detector bench --case clock, local drivers)} -410 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -500 -70 0 0 {name=Nsin model=nmos_lvt l=20n nfin=12}
 C {devices/lab_pin.sym} -480 -100 0 0 {name=l305 lab=clkb}
-C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=cal_en}
+C {devices/lab_pin.sym} -520 -70 0 0 {name=l306 lab=cal_en_nand}
 C {devices/lab_pin.sym} -480 -40 0 0 {name=l307 lab=clkb_m}
 C {devices/lab_pin.sym} -460 -70 0 0 {name=l308 lab=vss}
 T {cal_en next to the output, so only the p side couples clk into clkb while cal_en is low} -410 -80 0 0 0.2 0.2 {}
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} -480 30 0 0 {name=l309 lab=clks}
 C {devices/lab_pin.sym} -520 60 0 0 {name=l310 lab=sel_t}
 C {devices/lab_pin.sym} -480 90 0 0 {name=l311 lab=clk}
 C {devices/lab_pin.sym} -460 60 0 0 {name=l312 lab=vss}
-T {swap low with cal_en passes clk; 2 fins, since 4 fins raised the residue at ff from +0.07% to +0.17% of the period} -410 50 0 0 0.2 0.2 {}
+T {sel_t high passes clk; 2 fins, since 4 fins raised the residue at ff from +0.07% to +0.17% of the period} -410 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -500 190 0 0 {name=Nstp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 160 0 0 {name=l313 lab=clks}
 C {devices/lab_pin.sym} -520 190 0 0 {name=l314 lab=sel_tn}
@@ -445,13 +445,13 @@ C {devices/lab_pin.sym} -460 190 0 0 {name=l316 lab=vdd}
 T {p half of the pass gate} -410 180 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -500 320 0 0 {name=Nsbn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 290 0 0 {name=l317 lab=clks}
-C {devices/lab_pin.sym} -520 320 0 0 {name=l318 lab=swap}
+C {devices/lab_pin.sym} -520 320 0 0 {name=l318 lab=sel_b}
 C {devices/lab_pin.sym} -480 350 0 0 {name=l319 lab=clkb}
 C {devices/lab_pin.sym} -460 320 0 0 {name=l320 lab=vss}
-T {swap high passes clkb, so the clock gate and even follow the low phase; 2 fins as above} -410 310 0 0 0.2 0.2 {}
+T {sel_b high passes clkb, so the clock gate and even follow the low phase; 2 fins, as 3 fins raised the null by +0.11% (tt)} -410 310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -500 450 0 0 {name=Nsbp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -480 420 0 0 {name=l321 lab=clks}
-C {devices/lab_pin.sym} -520 450 0 0 {name=l322 lab=swapn}
+C {devices/lab_pin.sym} -520 450 0 0 {name=l322 lab=sel_bn}
 C {devices/lab_pin.sym} -480 480 0 0 {name=l323 lab=clkb}
 C {devices/lab_pin.sym} -460 450 0 0 {name=l324 lab=vdd}
 T {p half of the pass gate} -410 440 0 0 0.2 0.2 {}
@@ -460,7 +460,7 @@ C {devices/lab_pin.sym} -480 550 0 0 {name=l325 lab=swapn}
 C {devices/lab_pin.sym} -520 580 0 0 {name=l326 lab=swap}
 C {devices/lab_pin.sym} -480 610 0 0 {name=l327 lab=vdd}
 C {devices/lab_pin.sym} -460 580 0 0 {name=l328 lab=vdd}
-T {swap inverted for the pass gates, 1 fin} -410 570 0 0 0.2 0.2 {}
+T {swap inverted, 1 fin, the only gate on the swap line} -410 570 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -500 710 0 0 {name=Nswn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -480 680 0 0 {name=l329 lab=swapn}
 C {devices/lab_pin.sym} -520 710 0 0 {name=l330 lab=swap}
@@ -479,7 +479,7 @@ C {devices/lab_pin.sym} 4180 230 0 0 {name=l338 lab=vss}
 C {devices/capa.sym} 4280 200 0 0 {name=Cw32 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 4280 170 0 0 {name=l339 lab=clks}
 C {devices/lab_pin.sym} 4280 230 0 0 {name=l340 lab=vss}
-C {sym/nfet.sym} -700 -70 0 0 {name=Nsig model=nmos_lvt l=20n nfin=8}
+C {sym/nfet.sym} -700 -70 0 0 {name=Nsig model=nmos_lvt l=20n nfin=12}
 C {devices/lab_pin.sym} -680 -100 0 0 {name=l341 lab=clkb_m}
 C {devices/lab_pin.sym} -720 -70 0 0 {name=l342 lab=clk}
 C {devices/lab_pin.sym} -680 -40 0 0 {name=l343 lab=vss}
@@ -487,53 +487,21 @@ C {devices/lab_pin.sym} -660 -70 0 0 {name=l344 lab=vss}
 T {clk at the bottom of the stack} -640 -80 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -700 -200 0 0 {name=Nsigp model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} -680 -230 0 0 {name=l345 lab=clkb}
-C {devices/lab_pin.sym} -720 -200 0 0 {name=l346 lab=cal_en}
+C {devices/lab_pin.sym} -720 -200 0 0 {name=l346 lab=cal_en_nand}
 C {devices/lab_pin.sym} -680 -170 0 0 {name=l347 lab=vdd}
 C {devices/lab_pin.sym} -660 -200 0 0 {name=l348 lab=vdd}
-T {holds clkb high while cal_en is low; 4 fins keep its ripple near 30 mV, where 1 fin left 0.12 V} -640 -210 0 0 0.2 0.2 {}
+T {holds clkb high while cal_en is low; 4 fins keep its ripple at 33 to 37 mV against the 11-fin clk device, where 1 fin left 0.12 V against 9 fins} -640 -210 0 0 0.2 0.2 {}
 C {sym/pfet.sym} -900 580 0 0 {name=Nenp model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -880 550 0 0 {name=l349 lab=cal_enb}
 C {devices/lab_pin.sym} -920 580 0 0 {name=l350 lab=cal_en}
 C {devices/lab_pin.sym} -880 610 0 0 {name=l351 lab=vdd}
 C {devices/lab_pin.sym} -860 580 0 0 {name=l352 lab=vdd}
-T {cal_en inverted, 1 fin} -840 570 0 0 0.2 0.2 {}
+T {cal_en inverted, 1 fin, the only gate on the cal_en line, so no clock path hangs on it} -840 570 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -900 710 0 0 {name=Nenn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -880 680 0 0 {name=l353 lab=cal_enb}
 C {devices/lab_pin.sym} -920 710 0 0 {name=l354 lab=cal_en}
 C {devices/lab_pin.sym} -880 740 0 0 {name=l355 lab=vss}
 C {devices/lab_pin.sym} -860 710 0 0 {name=l356 lab=vss}
-C {sym/pfet.sym} -900 840 0 0 {name=Nselpa model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -880 810 0 0 {name=l357 lab=sel_m}
-C {devices/lab_pin.sym} -920 840 0 0 {name=l358 lab=swap}
-C {devices/lab_pin.sym} -880 870 0 0 {name=l359 lab=vdd}
-C {devices/lab_pin.sym} -860 840 0 0 {name=l360 lab=vdd}
-T {NOR of swap and cal_enb: the true phase's pass gate} -840 830 0 0 0.2 0.2 {}
-C {sym/pfet.sym} -900 970 0 0 {name=Nselpb model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -880 940 0 0 {name=l361 lab=sel_t}
-C {devices/lab_pin.sym} -920 970 0 0 {name=l362 lab=cal_enb}
-C {devices/lab_pin.sym} -880 1000 0 0 {name=l363 lab=sel_m}
-C {devices/lab_pin.sym} -860 970 0 0 {name=l364 lab=vdd}
-C {sym/nfet.sym} -900 1100 0 0 {name=Nselna model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -880 1070 0 0 {name=l365 lab=sel_t}
-C {devices/lab_pin.sym} -920 1100 0 0 {name=l366 lab=swap}
-C {devices/lab_pin.sym} -880 1130 0 0 {name=l367 lab=vss}
-C {devices/lab_pin.sym} -860 1100 0 0 {name=l368 lab=vss}
-C {sym/nfet.sym} -900 1230 0 0 {name=Nselnb model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -880 1200 0 0 {name=l369 lab=sel_t}
-C {devices/lab_pin.sym} -920 1230 0 0 {name=l370 lab=cal_enb}
-C {devices/lab_pin.sym} -880 1260 0 0 {name=l371 lab=vss}
-C {devices/lab_pin.sym} -860 1230 0 0 {name=l372 lab=vss}
-C {sym/pfet.sym} -700 840 0 0 {name=Nseltp model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -680 810 0 0 {name=l373 lab=sel_tn}
-C {devices/lab_pin.sym} -720 840 0 0 {name=l374 lab=sel_t}
-C {devices/lab_pin.sym} -680 870 0 0 {name=l375 lab=vdd}
-C {devices/lab_pin.sym} -660 840 0 0 {name=l376 lab=vdd}
-T {for the p half} -640 830 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -700 970 0 0 {name=Nseltn model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -680 940 0 0 {name=l377 lab=sel_tn}
-C {devices/lab_pin.sym} -720 970 0 0 {name=l378 lab=sel_t}
-C {devices/lab_pin.sym} -680 1000 0 0 {name=l379 lab=vss}
-C {devices/lab_pin.sym} -660 970 0 0 {name=l380 lab=vss}
 C {sym/nfet.sym} -700 1100 0 0 {name=Nclks model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -680 1070 0 0 {name=l381 lab=clks}
 C {devices/lab_pin.sym} -720 1100 0 0 {name=l382 lab=cal_enb}
@@ -559,7 +527,7 @@ C {devices/capa.sym} 4500 200 0 0 {name=Cw34 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 4500 170 0 0 {name=l395 lab=cal_enb}
 C {devices/lab_pin.sym} 4500 230 0 0 {name=l396 lab=vss}
 C {devices/capa.sym} 4600 200 0 0 {name=Cw35 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 4600 170 0 0 {name=l397 lab=sel_m}
+C {devices/lab_pin.sym} 4600 170 0 0 {name=l397 lab=sel_tm}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l398 lab=vss}
 C {devices/capa.sym} 4700 200 0 0 {name=Cw36 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 4700 170 0 0 {name=l399 lab=sel_t}
@@ -681,3 +649,130 @@ C {devices/lab_pin.sym} 5600 230 0 0 {name=l772 lab=vss}
 C {devices/capa.sym} 5700 200 0 0 {name=Cw47 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 5700 170 0 0 {name=l773 lab=rst}
 C {devices/lab_pin.sym} 5700 230 0 0 {name=l774 lab=vss}
+T {local control drivers} -2000 -320 0 0 0.3 0.3 {}
+C {sym/pfet.sym} -2000 -200 0 0 {name=Nengp model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -1980 -230 0 0 {name=l794 lab=cal_en_gate}
+C {devices/lab_pin.sym} -2020 -200 0 0 {name=l795 lab=cal_enb}
+C {devices/lab_pin.sym} -1980 -170 0 0 {name=l796 lab=vdd}
+C {devices/lab_pin.sym} -1960 -200 0 0 {name=l797 lab=vdd}
+T {cal_en again for the clock gate and both selects, 2 fins; 4 fins left the null unchanged (dcc_detector bench --case clock, tt)} -1910 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -2000 -70 0 0 {name=Nengn model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -1980 -100 0 0 {name=l798 lab=cal_en_gate}
+C {devices/lab_pin.sym} -2020 -70 0 0 {name=l799 lab=cal_enb}
+C {devices/lab_pin.sym} -1980 -40 0 0 {name=l800 lab=vss}
+C {devices/lab_pin.sym} -1960 -70 0 0 {name=l801 lab=vss}
+T {n side as above} -1910 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -2000 60 0 0 {name=Nennp model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -1980 30 0 0 {name=l802 lab=cal_en_nand}
+C {devices/lab_pin.sym} -2020 60 0 0 {name=l803 lab=cal_enb}
+C {devices/lab_pin.sym} -1980 90 0 0 {name=l804 lab=vdd}
+C {devices/lab_pin.sym} -1960 60 0 0 {name=l805 lab=vdd}
+T {cal_en again for the complement NAND alone, so clk_out and clkb couple onto a local line of fixed drive; 2 fins, since 4 and 6 fins moved the null by -0.12 and -0.17% of the period (tt) and widened its spread from tt to ff} -1910 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -2000 190 0 0 {name=Nennn model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} -1980 160 0 0 {name=l806 lab=cal_en_nand}
+C {devices/lab_pin.sym} -2020 190 0 0 {name=l807 lab=cal_enb}
+C {devices/lab_pin.sym} -1980 220 0 0 {name=l808 lab=vss}
+C {devices/lab_pin.sym} -1960 190 0 0 {name=l809 lab=vss}
+T {n side as above} -1910 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -2000 320 0 0 {name=Nslp model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1980 290 0 0 {name=l810 lab=swap_local}
+C {devices/lab_pin.sym} -2020 320 0 0 {name=l811 lab=swapn}
+C {devices/lab_pin.sym} -1980 350 0 0 {name=l812 lab=vdd}
+C {devices/lab_pin.sym} -1960 320 0 0 {name=l813 lab=vdd}
+T {swap restored for the complement select, 1 fin} -1910 310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -2000 450 0 0 {name=Nsln model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1980 420 0 0 {name=l814 lab=swap_local}
+C {devices/lab_pin.sym} -2020 450 0 0 {name=l815 lab=swapn}
+C {devices/lab_pin.sym} -1980 480 0 0 {name=l816 lab=vss}
+C {devices/lab_pin.sym} -1960 450 0 0 {name=l817 lab=vss}
+T {n side as above} -1910 440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 -200 0 0 {name=Nseltpa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 -230 0 0 {name=l818 lab=sel_tn}
+C {devices/lab_pin.sym} -1520 -200 0 0 {name=l819 lab=swapn}
+C {devices/lab_pin.sym} -1480 -170 0 0 {name=l820 lab=vdd}
+C {devices/lab_pin.sym} -1460 -200 0 0 {name=l821 lab=vdd}
+T {NAND of swapn and cal_en: the true phase's p gate; 1 fin, since 2 fins on every select device moved the null by -0.01% (tt)} -1410 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 -70 0 0 {name=Nseltpb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 -100 0 0 {name=l822 lab=sel_tn}
+C {devices/lab_pin.sym} -1520 -70 0 0 {name=l823 lab=cal_en_gate}
+C {devices/lab_pin.sym} -1480 -40 0 0 {name=l824 lab=vdd}
+C {devices/lab_pin.sym} -1460 -70 0 0 {name=l825 lab=vdd}
+T {parallel pull-up} -1410 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 60 0 0 {name=Nseltna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 30 0 0 {name=l826 lab=sel_tn}
+C {devices/lab_pin.sym} -1520 60 0 0 {name=l827 lab=swapn}
+C {devices/lab_pin.sym} -1480 90 0 0 {name=l828 lab=sel_tm}
+C {devices/lab_pin.sym} -1460 60 0 0 {name=l829 lab=vss}
+T {stacked pull-down} -1410 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 190 0 0 {name=Nseltnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 160 0 0 {name=l830 lab=sel_tm}
+C {devices/lab_pin.sym} -1520 190 0 0 {name=l831 lab=cal_en_gate}
+C {devices/lab_pin.sym} -1480 220 0 0 {name=l832 lab=vss}
+C {devices/lab_pin.sym} -1460 190 0 0 {name=l833 lab=vss}
+T {stack as above} -1410 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 320 0 0 {name=Nseltip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 290 0 0 {name=l834 lab=sel_t}
+C {devices/lab_pin.sym} -1520 320 0 0 {name=l835 lab=sel_tn}
+C {devices/lab_pin.sym} -1480 350 0 0 {name=l836 lab=vdd}
+C {devices/lab_pin.sym} -1460 320 0 0 {name=l837 lab=vdd}
+T {the true phase's n gate} -1410 310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 450 0 0 {name=Nseltin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 420 0 0 {name=l838 lab=sel_t}
+C {devices/lab_pin.sym} -1520 450 0 0 {name=l839 lab=sel_tn}
+C {devices/lab_pin.sym} -1480 480 0 0 {name=l840 lab=vss}
+C {devices/lab_pin.sym} -1460 450 0 0 {name=l841 lab=vss}
+T {n side as above} -1410 440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 710 0 0 {name=Nselbpa model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 680 0 0 {name=l842 lab=sel_bn}
+C {devices/lab_pin.sym} -1520 710 0 0 {name=l843 lab=swap_local}
+C {devices/lab_pin.sym} -1480 740 0 0 {name=l844 lab=vdd}
+C {devices/lab_pin.sym} -1460 710 0 0 {name=l845 lab=vdd}
+T {the same for the complement phase, so both pass gates are driven alike} -1410 700 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 840 0 0 {name=Nselbpb model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 810 0 0 {name=l846 lab=sel_bn}
+C {devices/lab_pin.sym} -1520 840 0 0 {name=l847 lab=cal_en_gate}
+C {devices/lab_pin.sym} -1480 870 0 0 {name=l848 lab=vdd}
+C {devices/lab_pin.sym} -1460 840 0 0 {name=l849 lab=vdd}
+T {parallel pull-up} -1410 830 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 970 0 0 {name=Nselbna model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 940 0 0 {name=l850 lab=sel_bn}
+C {devices/lab_pin.sym} -1520 970 0 0 {name=l851 lab=swap_local}
+C {devices/lab_pin.sym} -1480 1000 0 0 {name=l852 lab=sel_bm}
+C {devices/lab_pin.sym} -1460 970 0 0 {name=l853 lab=vss}
+T {stacked pull-down} -1410 960 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 1100 0 0 {name=Nselbnb model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 1070 0 0 {name=l854 lab=sel_bm}
+C {devices/lab_pin.sym} -1520 1100 0 0 {name=l855 lab=cal_en_gate}
+C {devices/lab_pin.sym} -1480 1130 0 0 {name=l856 lab=vss}
+C {devices/lab_pin.sym} -1460 1100 0 0 {name=l857 lab=vss}
+T {stack as above} -1410 1090 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -1500 1230 0 0 {name=Nselbip model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 1200 0 0 {name=l858 lab=sel_b}
+C {devices/lab_pin.sym} -1520 1230 0 0 {name=l859 lab=sel_bn}
+C {devices/lab_pin.sym} -1480 1260 0 0 {name=l860 lab=vdd}
+C {devices/lab_pin.sym} -1460 1230 0 0 {name=l861 lab=vdd}
+T {the complement phase's n gate} -1410 1220 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -1500 1360 0 0 {name=Nselbin model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -1480 1330 0 0 {name=l862 lab=sel_b}
+C {devices/lab_pin.sym} -1520 1360 0 0 {name=l863 lab=sel_bn}
+C {devices/lab_pin.sym} -1480 1390 0 0 {name=l864 lab=vss}
+C {devices/lab_pin.sym} -1460 1360 0 0 {name=l865 lab=vss}
+T {n side as above} -1410 1350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5800 200 0 0 {name=Cw48 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5800 170 0 0 {name=l866 lab=cal_en_gate}
+C {devices/lab_pin.sym} 5800 230 0 0 {name=l867 lab=vss}
+C {devices/capa.sym} 5900 200 0 0 {name=Cw49 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 5900 170 0 0 {name=l868 lab=cal_en_nand}
+C {devices/lab_pin.sym} 5900 230 0 0 {name=l869 lab=vss}
+C {devices/capa.sym} 6000 200 0 0 {name=Cw50 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 6000 170 0 0 {name=l870 lab=swap_local}
+C {devices/lab_pin.sym} 6000 230 0 0 {name=l871 lab=vss}
+C {devices/capa.sym} 6100 200 0 0 {name=Cw51 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 6100 170 0 0 {name=l872 lab=sel_b}
+C {devices/lab_pin.sym} 6100 230 0 0 {name=l873 lab=vss}
+C {devices/capa.sym} 6200 200 0 0 {name=Cw52 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 6200 170 0 0 {name=l874 lab=sel_bn}
+C {devices/lab_pin.sym} 6200 230 0 0 {name=l875 lab=vss}
+C {devices/capa.sym} 6300 200 0 0 {name=Cw53 value=\{wire_cap\} m=1}
+C {devices/lab_pin.sym} 6300 170 0 0 {name=l876 lab=sel_bm}
+C {devices/lab_pin.sym} 6300 230 0 0 {name=l877 lab=vss}

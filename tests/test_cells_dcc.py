@@ -270,8 +270,38 @@ def test_detector_cells_static_with_cal_en_low():
     wave = spice.load_wrdata(folder / "static.txt")
     settled = wave["time"] > 0.2e-9
     swings = {name: np.ptp(values[settled]) for name, values in wave.items() if name != "time"}
-    # clk_out reaches only the complement gate and the true phase's pass gate, which is off; clkb ripples by about 30 mV
+    # clk_out reaches only the complement gate and the true phase's pass gate, which is off; clkb ripples by about 35 mV
     assert max(swings.values()) < 0.05, swings
     assert "v(xpg.clkb)" in swings and "v(xpg.clks)" in swings
     # tick is held low while cal_en is low
     assert wave["v(tick)"][settled].max() < 0.1 * corner["vdd"]
+
+
+def transistors(cell):
+    lines = (spice.NETLIST_DIR / f"{cell}.spice").read_text().splitlines()
+    devices = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "nN" and fields[0] != "*":
+            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+            devices.append({"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
+                            "model": fields[5], "nfin": int(sizes["nfin"])})
+    return devices
+
+
+def test_swap_and_cal_en_reach_only_their_local_inverters():
+    devices = transistors("dcc_pulsegen")
+    for line in ("swap", "cal_en"):
+        gates = [device for device in devices if device["gate"] == line]
+        assert sorted(device["model"] for device in gates) == ["nmos_lvt", "pmos_lvt"], gates
+        assert len({device["drain"] for device in gates}) == 1
+        assert {device["source"] for device in gates} == {"vdd", "vss"}
+    # the two pass gates are driven from select gates of the same sizes
+    for true, complement in (("sel_t", "sel_b"), ("sel_tn", "sel_bn")):
+        drivers = [sorted((device["model"], device["nfin"]) for device in devices if device["drain"] == net)
+                   for net in (true, complement)]
+        assert drivers[0] == drivers[1] and drivers[0]
+    clock_gates = [device for device in devices if device["name"] in ("Nsin", "Nsigp", "Nck1pb", "Nck1nb", "Nstn",
+                                                                       "Nstp", "Nsbn", "Nsbp")]
+    assert len(clock_gates) == 8
+    assert not {device["gate"] for device in clock_gates} & {"swap", "cal_en", "swapn", "cal_enb"}

@@ -290,9 +290,10 @@ def main(argv=None):
     parser.add_argument("--case", choices=("swap", "parked", "sar", "clock"), default="swap",
                         help="both swap states (default), a window after a parked clk_out, the resistance SAR, or both "
                         "swap states on clk_out from the tuner and output buffer")
+    parser.add_argument("--folder", default="dcc_detector", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
-    folder = spice.run_folder("dcc_detector", corner["name"])
+    folder = spice.run_folder(args.folder, corner["name"])
     vdd = corner["vdd"]
     code = CODES[corner["name"]] if args.code is None else args.code
     print(f"code = {code}")
