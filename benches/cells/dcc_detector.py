@@ -142,7 +142,7 @@ def resistance_sar(corner, folder):
 
 
 # clk_out as the corrector makes it: windows on refo edges 1, 5 and 9 ns in swap states 0, 1 and 0, swap set
-# 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 4 to 5 minutes a corner with
+# 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 3 to 4 minutes a corner with
 # its two gain runs
 CLOCK_SWAPS = (0, 1, 0)
 CLOCK_LOGIC_DELAY = 60e-12
