@@ -142,7 +142,7 @@ def resistance_sar(corner, folder):
 
 
 # clk_out as the corrector makes it: windows on refo edges 1, 5 and 9 ns in swap states 0, 1 and 0, swap set
-# 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 4 to 5 minutes a corner with
+# 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 3 to 4 minutes a corner with
 # its two gain runs
 CLOCK_SWAPS = (0, 1, 0)
 CLOCK_LOGIC_DELAY = 60e-12
@@ -290,9 +290,10 @@ def main(argv=None):
     parser.add_argument("--case", choices=("swap", "parked", "sar", "clock"), default="swap",
                         help="both swap states (default), a window after a parked clk_out, the resistance SAR, or both "
                         "swap states on clk_out from the tuner and output buffer")
+    parser.add_argument("--folder", default="dcc_detector", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
-    folder = spice.run_folder("dcc_detector", corner["name"])
+    folder = spice.run_folder(args.folder, corner["name"])
     vdd = corner["vdd"]
     code = CODES[corner["name"]] if args.code is None else args.code
     print(f"code = {code}")
