@@ -1,10 +1,8 @@
-# signoff sim with two calibrations at a time, the three corners side by side on a full machine (8 ngspice
-# processes): 41.2 minutes at tt, 40.4 at ss and 39.2 at ff (about 80 core-minutes each) for 8 calibrations, the 2
-# running taps of --running and the 2 stopped taps; a calibration (25 reference cycles) took 6.6 to 9.4 minutes
-# there and 4.6 to 7.7 with the machine less loaded, and a stopped-tap case ends on its first read in 22 to 43 s.
-# With the 2 running taps beyond the reach added, signoff sim at tt alone took 26.2 minutes (calibrations of
-# 358 to 401 s); those two end on their first read in 39 and 40 s at tt, 44 and 52 s at ss and 35 and 39 s at ff
-# (corrector bench, seed 1), and add about 40 s a corner on two processes
+# signoff sim with two calibrations at a time and the three corners side by side (6 ngspice processes on 8
+# cores): 23.1 minutes at tt, 22.6 at ss and 21.9 at ff (about 45 core-minutes each) for 8 calibrations, the 2
+# stopped taps and the 2 running taps beyond the reach; a calibration (25 reference cycles) took 300 to 342 s, and
+# a case that finds no clock ends on its first read in 22 to 39 s. In the whole CI run, with up to 11 processes
+# on 8 cores, a calibration took 7.6 to 11.5 minutes before the running taps beyond the reach were added.
 import argparse
 import re
 import subprocess

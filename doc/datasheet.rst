@@ -416,8 +416,10 @@ The tap is AC-coupled into the tuner, whose legs shift its DC level ahead of a s
 and a quantizing inverter chain. The fine legs are binary from 3.2 MOhm, and two range legs a side (leg A 50 kOhm,
 leg B 51.5 kOhm, each worth 64 fine codes, B on only together with A) extend them. The tuner inverts the clock,
 so a 40% input gives 60% at ``clk_out``. The coupling node also pulls the duty toward 50% by itself: at code 0
-the tuner's output stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for every tap duty
-that runs, since a pulse shorter than the edges at that node reaches it as a small symmetric bump.
+the tuner's output stays within 40.3 to 59.8% (tt), 46.2 to 54.7% (ss) and 31.9 to 68.4% (ff) for tap duties
+from source duties of 4 to 96%, since a pulse shorter than the edges at that node reaches it as a small symmetric
+bump. Nearer the ends this no longer holds (a 97.90% tap gives 20.95% at tt), and the tuner passes no clock at
+code 0 from a runt tap that crosses vdd/2 without reaching the far rail.
 
 The pulse generator's swap exchanges the clock phases ahead of the clock gate, so the gate, both detector halves
 and the comparator are chopped together. Both swap states hold the same whole pulse count in every window: 13 at
@@ -425,8 +427,10 @@ and the comparator are chopped together. Both swap states hold the same whole pu
 it, or after about 200 ps when no decision comes. The window register is also reset once refo has been low for
 0.9 to 1.6 ns, so a window that a parked ``clk_out`` froze open is strobed once with its parked level and cleared,
 and the next window opens cleanly. With ``cal_en`` low the clock path ahead of the detector is held: the
-complement stage is a NAND with ``cal_en`` next to its output, and the true-phase pass gate opens only with
-``cal_en``.
+complement stage is a NAND with ``cal_en`` next to its output, and both pass gates open only with ``cal_en``. The
+``swap`` and ``cal_en`` lines reach only one small inverter each inside the pulse generator, and the clock gate,
+the NAND and the two pass gates' selects are driven from local lines, each pass gate by a NAND and an inverter of
+equal size, so the swap null does not depend on how the logic drives those lines.
 
 Calibration runs a resistance SAR, then a sign decision and two binary searches a side, one per swap state. Both
 searches use one scale of 136 codes a side: 64 fine codes alone, 64 with leg A, and fine codes 0 to 7 with legs A
@@ -447,35 +451,42 @@ once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner o
      - Seed 1 at 40%: search codes, resistance code
      - Seed 1 at 60%: search codes, resistance code
    * - tt, 6.5 GHz
-     - 0.094 to 0.490%
-     - +0.37%, 8 of 8 positive
-     - -25, -15; 12
-     - 33, 47; 13
+     - 0.004 to 0.364%
+     - +0.126%, 6 of 8 positive
+     - -17, -25; 12
+     - 43, 35; 14
    * - ss, 6.5 GHz
-     - 0.006 to 0.647%
-     - +0.37%, 8 of 8 positive
-     - -11, 4; 19
-     - 10, 27; 19
+     - 0.026 to 0.686%
+     - +0.257%, 7 of 8 positive
+     - 2, -9; 21
+     - 24, 13; 22
    * - ff, 5.5 GHz
-     - 0.320 to 0.719%
-     - +0.49%, 8 of 8 positive
-     - -77, -45; 8
-     - 68, 107; 8
+     - 0.024 to 0.689%
+     - +0.393%, 8 of 8 positive
+     - -63, -64; 8
+     - 88, 86; 8
 
-Every row is the corrector bench in the whole CI run (``signoff run``) on the schematic, with mismatch and the
-calibration logic co-simulated. It took 36.4 to 38.0 minutes a corner there, two calibrations at a time, and a
-calibration took 7.6 to 11.5 minutes. Each case measures the duty at the tap (39.46 to 40.29% and 60.34 to 61.50%
-over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised the out-of-range
-flag, and the stopped taps at 0% and 100% ended after two reference cycles with both flags and ``clk_out`` held at
-a rail at every corner. At ff the searches ended at 45 to 107 codes, half the difference of each pair gives an
-offset of 18.3 codes rms, and the largest applied code plus 3 sigma is 143, over the scale's 135.
+Every row is the corrector bench on the schematic (``signoff sim``, the three corners side by side, two
+calibrations at a time each), with mismatch and the calibration logic co-simulated. It took 22 to 23 minutes a
+corner there, and a calibration took 300 to 342 s. Each case measures the duty at the tap (39.46 to 40.29% and
+60.34 to 61.50% over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised
+the out-of-range flag. At ff the searches ended at 44 to 102 codes, half the difference of each pair gives an
+offset of 15.4 codes rms (8.1 at tt, 7.8 at ss), and the largest applied code plus 3 sigma is 133, two codes under
+the scale's 135 on four seeds.
 
-No running tap lies beyond the tuner's reach at any corner, so the inputs beyond the range are the stopped taps,
-and ``flag_beyond_range`` is read from them. The running taps farthest from 50% at code 0 (18.6 and 81.6% at tt,
-28.7 and 71.3% at ss, 13.8 and 86.2% at ff) calibrate without a flag to 49.99 to 50.72% at ``clk_out``
-(corrector bench with ``--running``, seed 1, ``signoff sim``), and these run in ``make dcc-extremes`` alone. In some
-of them a leg-A trial parked ``clk_out``, and the calibration still ended within 0.72% of 50%. The flag on a
-running clock is therefore not shown.
+The inputs beyond the range are of two kinds, and ``flag_beyond_range`` reads both. The stopped taps at 0% and
+100% end after two reference cycles with both flags and ``clk_out`` held at a rail. A running tap just beyond the
+reach is a runt that parks ``clk_out`` at code 0, so the calibration finds no clock at its first read and also
+raises both flags: 2.44 and 97.72% at tt, 3.18 and 94.75% at ss, and 1.15 and 99.51% at ff (seed 1). Both sides
+park ``clk_out`` low before the end, so the logic can't tell them apart, and both flags stand for a clock the
+tuner can't pass. Where these runts lie depends on the mismatch draw, and at ff without mismatch no running tap
+parks ``clk_out``. Every tap that the tuner passes at code 0 is brought to 50% by the full scale of its correcting
+side, or parks ``clk_out`` there, which the calibration reads as a flip. The running taps farthest from 50% at code
+0 (18.6 and 81.6% at tt, 28.7 and 71.3% at ss, 13.8 and 86.2% at ff) calibrate without a flag to 49.99 to 50.72%
+at ``clk_out`` (corrector bench with ``--running``, seed 1, ``signoff sim``, on the cells before the pulse
+generator's local drivers), and these run in ``make dcc-extremes``. Taps just inside the reach's end calibrate
+without a flag but off 50%, by +3.98% of the period at a 95.79% tap (tt) and by +4.89% and -2.70% at 99.02% and
+3.23% taps (ff), since one code moves the duty by about 5% there.
 
 .. list-table::
    :header-rows: 1
@@ -495,16 +506,19 @@ running clock is therefore not shown.
    * - tuner reach in tap duty, stopped runs excluded
      - 3.8 to 94.7% (tt), 12.1 to 89.8% (ss), 3.4 to 97.7% (ff)
      - dcc_tuner cell bench ``--reach``, 22 source duties
+   * - running taps that park ``clk_out`` at code 0, no mismatch
+     - 0.03 to 0.28% and 98.44 to 99.36% (tt), 1.13 to 5.97% and 94.89 to 99.04% (ss), none (ff)
+     - dcc_tuner cell bench ``--reach``, source duties 0.02 to 0.2% apart near both ends
    * - running taps at which the correcting side's top parks ``clk_out``
      - 12 (tt, at 35% and below and at 70% and above), 13 (ss, among them 40% and 60%), 13 (ff, at 30% and below and
        at 75% and above)
      - dcc_tuner cell bench ``--reach``
    * - residue after swapping, 50% clock from a 12 ps linear ramp
-     - -0.062% (tt), +0.042% (ss), +0.068% (ff) of the period
+     - +0.195% (tt), +0.455% (ss), +0.135% (ff) of the period
      - dcc_detector cell bench in both swap states
    * - residue after swapping, ``clk_out`` from the tuner and output buffer, 50% tap
-     - -0.308% (tt), -0.345% (ss), +0.003% (ff) with ideal control lines; +0.058% (tt), +0.143% (ss), +0.268% (ff)
-       with the control lines driven as in the corrector
+     - -0.071% (tt), -0.100% (ss), +0.110% (ff), with ideal control lines and with the lines driven as in the
+       corrector alike
      - dcc_detector cell bench ``--case clock``
    * - resistance SAR after single windows at 50%
      - 12 (tt), 20 (ss), 8 (ff) of 31
@@ -519,7 +533,7 @@ running clock is therefore not shown.
      - 3 of 3 right, decided within 55.8 ps, clear 14.3 ps later
      - dcc_comparator cell bench, tt
    * - phase select with cal_en low
-     - clks within 0.7 mV, clkb within 30.1 mV (tt), 29.2 mV (ss), 32.1 mV (ff)
+     - clks within 0.7 mV, clkb within 34.3 mV (tt), 32.8 mV (ss), 36.5 mV (ff)
      - static case of the detector cells
    * - 20 mV threshold shift on one comparator input device, 50% input, no mismatch
      - searches at -17 and +20, final tn 2, 0.663% of the period, no flag
@@ -529,11 +543,12 @@ running clock is therefore not shown.
      - ``make dcc-phase``, tt, on the earlier 127-code scale and cells
 
 The swap residue with the real ``clk_out`` comes from the phase select's swap 1 path (the complement NAND and the
-pass gate from ``clkb``), whose gates hang on the external ``swap`` and ``cal_en`` lines. At tt the drive of the
-swap line moves the null by +0.20% and that of ``cal_en`` by +0.16%, so a sizing that nulls one kind of drive
-leaves the other off. Local drivers for both lines inside the pulse generator are the mend, and they are not
-built. Paths of equal depth through like gates left more (+0.61%, +0.54% and +0.84% with the linear ramp), because
-a gate that reads ``clk_out`` ahead of the split keeps its whole distortion in both swap states.
+pass gate from ``clkb``). With its gates on local lines the null is the same for ideal and driven control lines,
+and the NAND at 11:12 centres it, with -0.071% at tt and about 0.1% left at ss and ff by the way every sizing
+moves it from corner to corner. The complement phase still passes one gate more than the true phase. Paths of
+equal depth through like gates left more (+0.61%, +0.54% and +0.84% with the linear ramp), because a gate that
+reads ``clk_out`` ahead of the split keeps its whole distortion in both swap states. The corrector's results lean
+positive by more than the cell's null, most at ff, and that part is not explained.
 
 Away from a 50% tap the correcting side's top codes can still park ``clk_out``, so the tuner does not yet meet
 the plan's aim that no code stops the clock. The scale ends at 135 because legs A and B with fine codes from 16

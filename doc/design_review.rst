@@ -369,11 +369,12 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - serious
      - Bench edges capped at half the pulse; the tap duty measured in every case and a stopped tap fails a running
        case; the reach recorded in tap duty.
-     - dcc_tuner cell bench ``--reach`` on the 136-code scale (3.8 to 94.7% tt, 12.1 to 89.8% ss, 3.4 to 97.7% ff);
-       ``tests/test_duty.py`` and ``tests/test_dcc_deck.py``. The flag on a running clock is not shown: the coupling
-       node holds the code-0 output within 31.9 to 68.4% for every running tap, so none lies beyond the reach, and
-       the running taps farthest from 50% calibrate without a flag (corrector bench ``--running``, tt, ss, ff;
-       pending ``dcc_flag_running_clock``).
+     - dcc_tuner cell bench ``--reach`` on the 136-code scale (3.8 to 94.7% tt, 12.1 to 89.8% ss, 3.4 to 97.7% ff),
+       and near both ends with source steps of 0.02 to 0.2%; ``tests/test_duty.py``, ``tests/test_dcc_deck.py`` and
+       ``tests/test_cells_tuner.py``. The flag is shown on a running clock: a running tap just beyond the reach on
+       each side parks ``clk_out`` at code 0 and raises both flags at tt, ss and ff (corrector bench, seed 1, in
+       ``flag_beyond_range`` beside the stopped taps). Taps just inside the reach calibrate unflagged up to 4.9% of
+       the period off (pending ``dcc_reach_edge``).
    * - 42
      - One search stuck at full scale shifted the result with no flag.
      - serious
@@ -384,11 +385,12 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - moderate
      - Both swap states hold the same whole pulse count (13 at 6.5 GHz, 11 at 5.5 GHz). The complement NAND is
        resized with ``cal_en`` next to its output; paths of equal depth left more and are not built. The residue
-       with the real ``clk_out`` is traced to the swap and cal_en lines' drive of the swap 1 path, whose mend
-       (local drivers) is not built.
-     - dcc_pulsegen cell bench in both swap states (tt, ss, ff); dcc_detector bench residue -0.062% (tt), +0.042%
-       (ss), +0.068% (ff) with a linear ramp, +0.058%, +0.143% and +0.268% with ``clk_out`` from the tuner and
-       buffer and driven lines (``--case clock``); pending ``dcc_matched_paths``.
+       with the real ``clk_out`` was traced to the swap and cal_en lines' drive of the swap 1 path, and both lines
+       now reach only local inverters in the pulse generator, with the NAND at 11:12.
+     - dcc_pulsegen cell bench in both swap states (tt, ss, ff); dcc_detector bench ``--case clock`` -0.071% (tt),
+       -0.100% (ss), +0.110% (ff) with ideal and driven lines alike; ``tests/test_cells_dcc.py`` local-driver
+       case; corrector bench signed means +0.126%, +0.257% and +0.393% (signoff sim); pending
+       ``dcc_matched_paths``.
    * - 44
      - The comparator raced the capacitor clear.
      - moderate
@@ -458,9 +460,9 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - serious
      - A second range leg a side, ranges tried upward, landed with the either-search flag; the scale ends at 135
        codes a side, where no code parks ``clk_out`` with a 50% tap.
-     - Corrector bench at ff in the whole CI run: searches end at 45 to 107, offset 18.3 codes rms (11.9 before the
-       detector repairs), largest applied code plus 3 sigma 143 against the 135 top, not met (pending
-       ``tuner_step_and_range``); dcc_no_false_flag met at tt, ss and ff.
+     - Corrector bench at ff (signoff sim, seeds 1 to 4): searches end at 44 to 102, offset 15.4 codes rms (18.3
+       before the pulse generator's local drivers), largest applied code plus 3 sigma 133 against the 135 top, two
+       codes of margin on four seeds (pending ``tuner_step_and_range``); dcc_no_false_flag met at tt, ss and ff.
    * - 55
      - Longer band-search windows for every bit would break the lock time.
      - serious

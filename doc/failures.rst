@@ -603,10 +603,33 @@ NAND's p device at 10 fins instead of 9, the null with ideal lines moved to -0.0
 50% to +0.466% (searches at -5 and +7, applied 1), both by +0.26%. The mismatch cases' mean of +0.37% at tt is not
 explained by these figures.
 
-Not fixed. The NAND stays at 9:8, because a sizing that nulls one kind of line drive leaves the other off by 0.27
-to 0.49%, and the logic's real drivers are not known to the cells. A fix must take the gates of the swap 1 path
-off the external lines, for example with local drivers for ``swap`` and ``cal_en`` inside the pulse generator, and
-must then be shown with ``--case clock`` at every corner, in both line drives, and in the corrector bench.
+The NAND at 9:8 could not null both kinds of line drive, since a sizing that nulls one leaves the other off by
+0.27 to 0.49%. The swap 1 path's gates now sit on local lines. ``swap`` and ``cal_en`` each reach only a 1-fin
+inverter in the pulse generator. Two 2-fin inverters make ``cal_en`` again, one for the complement NAND and one
+for the clock gate and the selects, and each pass gate is driven by its own NAND and inverter of equal size. With
+the NAND at 11:12 the null is -0.071% (tt), -0.100% (ss) and +0.110% (ff) with ideal lines and with the drawn
+2-fin drivers alike, within 0.001% (dcc_detector bench ``--case clock``). The linear-ramp swap case moved to
++0.191% (tt), +0.456% (ss) and +0.124% (ff), because the NAND is now balanced for the output buffer's edges,
+which are the ones the corrector sees.
+
+Swap null spread over the corners
+---------------------------------
+With the local drivers in, every sizing change moved the null along one line: the NAND ratio, the enable
+drivers, the pass gates, the select form and the hold device alike. Over these variants the tt-to-ff change of
+the null was about 0.17 - 0.18 times the tt null, and the tt-to-ss change about -0.02 + 0.12 times it. The NAND
+at 9:8 left +0.612, +0.664 and +0.673% (tt, ss, ff) and at 8:8 +0.271, +0.276 and +0.398%, so a null centred at
+tt leaves about 0.11% at ss and ff. The 11:12 NAND reaches that bound at -0.071, -0.100 and +0.110%
+(dcc_detector bench ``--case clock``, no mismatch). The drive of the clock gate's ``cal_en`` made no difference
+at 2 or 4 fins. Going further needs the detector's edge response matched across the swap states, in the clock
+gate or the odd gate.
+
+Parallel NAND for the true phase
+--------------------------------
+A second NAND of the same size reading ``clk_out`` beside the first, with a 4-fin inverter, was tried for the
+true phase so that both states would pass like edges to the detector. Both NANDs at 9:8 left +2.149% (tt),
++2.226% (ss) and +2.035% (ff), at 6:8 -0.229% (tt) and +0.134% (ff), and at 5:8 -1.491% (tt) (dcc_detector bench
+``--case clock``). The two gates read ``clk_out`` ahead of the split with opposite skews, so their distortions
+add, and the spread over corners was no better. The variant was dropped.
 
 Scale top parking clk_out
 -------------------------
@@ -652,4 +675,39 @@ whose half differences make an offset of 18.3 codes rms (11.9 before), and the l
 although no search ended past 107 and no case raised a flag. A top of 143 would leave no margin to the codes
 that park ``clk_out`` at ss with a 50% tap (from about 150), so the scale stays at 135 and the fast corner's
 coverage is open. The offsets at tt and ss were 7.7 and 4.6 codes rms.
+With the pulse generator's local drivers for ``swap`` and ``cal_en`` the same seeds gave an offset of 15.4 codes
+rms at ff and a largest applied code of 87, so the needed code plus 3 sigma is 133, two codes under the top, and
+8.1 (tt) and 7.8 (ss) codes rms elsewhere (corrector bench, signoff sim). Four seeds are a thin estimate of the
+offset, so the fast corner's coverage stays open until the offset itself is cut.
 
+Running taps beyond the reach counted as stopped
+------------------------------------------------
+The reach runs stepped the source in steps of 2 to 5% and counted a tap whose ``clk_out`` parks at code 0 as not
+running, so they found no running tap beyond the reach. With steps of 0.02 to 0.2% near both ends the tap runs
+while ``clk_out`` parks at code 0 for taps of 0.03 to 0.28% and 98.44 to 99.36% at tt and 1.13 to 5.97% and 94.89
+to 99.04% at ss, and for no tap at ff (dcc_tuner ``--reach``, no mismatch). Such a tap is a runt that crosses
+vdd/2 without reaching the far rail, so the coupling node's step is too small for the slicer. The reach runs now
+count these taps as beyond the reach and take ``--side-codes``. Code 4 restarted ``clk_out`` at 3 of the 8 parked
+taps tried, and codes 16 and above parked it at every one. The code-0 ranges recorded for every running tap (40.3
+to 59.8% at tt, 46.2 to 54.7% at ss) do not hold near the ends: at tt a 97.90% tap gives 20.95% and a 0.50% tap
+34.82%, and at ss a 94.52% tap gives 32.40%.
+
+Running taps beyond the reach on the corrector
+----------------------------------------------
+With mismatch (seed 1) the band of running taps that park ``clk_out`` at code 0 moves to 1.44 to 3.27% and 96.91
+to 98.73% (tt), 3.18 to 5.17% and 94.75 to 95.48% (ss) and 1.15% and 99.17 to 99.66% (ff). At every one of these
+taps the calibration found no clock at its first read and raised both flags, with ``clk_out`` at vdd after the end
+(corrector bench, seed 1). Before the end ``clk_out`` is parked low on both sides, so nothing the logic sees tells
+the side, and both flags stay as the no-clock signature. ``flag_beyond_range`` now reads one such tap a side
+together with the two stopped taps. Without mismatch the band is empty at ff, so the cases hang on seed 1's draw;
+a cell change that moves the band turns a case into a stopped tap, which fails the bench, or into a calibrated
+one, which reads 0, and never into a silent pass.
+
+Taps at the edge of the reach trimmed off 50%
+---------------------------------------------
+Running taps just inside the reach calibrate without a flag but leave ``clk_out`` off 50%: 95.79% (tt) +3.98% of
+the period, 97.39% +2.88%, 98.88% +3.50%, 99.02% +4.89% and 3.23% -2.70% (ff), against -0.22% at a 2.29% tap
+(corrector bench, seed 1). Near the reach's end one code moves the duty by about 5% (dcc_tuner ``--reach
+--side-codes``, tt, 96.29% tap: codes 0, 2, 4 and 6 give 41.64, 51.39, 61.72 and 73.70%, and code 8 parks), where
+a 50% tap moves 0.17% a code. Not fixed. A fix needs a finer step near the reach's end in the tuner, or a flag
+when a search ends within a few codes of where ``clk_out`` parks.

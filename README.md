@@ -43,9 +43,9 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | lock_time | at most 5 us | 3.47 us (tt), 3.56 us (ss), 2.95 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.72 us slowest over N = 22, 24, 26 and four places (ff, N = 26, `make model-sweep`) | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.094 to 0.490% (tt), 0.006 to 0.647% (ss), 0.320 to 0.719% (ff), 4 seeds at 40% and 60% | corrector bench, schematic |
+| dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.686% (ss), 0.024 to 0.689% (ff), 4 seeds at 40% and 60%; signed means +0.126, +0.257 and +0.393% | corrector bench, schematic, signoff sim |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
-| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff on a stopped tap (0% and 100%), with both flags and clk_out held at a rail; no running tap lies beyond the tuner's reach, and the running taps farthest from 50% calibrate without a flag (`make dcc-extremes`), so the flag is not shown on a running clock | corrector bench, schematic |
+| dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic, signoff sim |
 | model_agreement | at most 20% | 4.51% (tt), 3.44% (ss), 2.30% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
 | flow rows | | not built | |
