@@ -107,45 +107,45 @@ The move is printed (``model_start_moved_ps``).
      - yes, 8
      - yes, 6
    * - transistor run from lock (schematic): locked, threshold crossings
-     - yes, 3
-     - yes, 5
+     - yes, 2
+     - yes, 4
      - yes, 3
    * - presets (coarse, fine), preset minus settled code
-     - 44, 26, +0.08 units
+     - 44, 26, +0.07 units
      - 54, 30, -0.01 units
-     - 20, 44, +0.08 units
+     - 20, 44, +0.07 units
    * - detector threshold measured in the run
-     - 1.59 ps
-     - 1.97 ps
-     - 3.80 ps
+     - 1.71 ps
+     - 2.01 ps
+     - 3.42 ps
    * - correction, fine units
      - +1.07
      - +0.52
-     - +2.06
+     - +2.00
    * - loop latency from the divider edge (from the control lines)
-     - 1.016 (1.010) cycles
+     - 1.017 (1.010) cycles
      - 1.013 (1.009) cycles
-     - 1.025 (1.010) cycles
+     - 1.019 (1.010) cycles
    * - supply power over the judged cycles, corrector clock off
-     - 3.655 mW
+     - 3.656 mW
      - 2.586 mW
-     - 5.184 mW
+     - 5.185 mW
    * - -20 ps step from lock, transistors against the fitted model, 20 cycles
-     - 4.51%
-     - 3.44%
-     - 2.30%
+     - 4.25%
+     - 2.86%
+     - 1.46%
    * - model start moved to match the transistor detector's calls
      - 0 ps
      - -0.25 ps
-     - +0.25 ps
+     - 0 ps
    * - oscillator edges before the release, first against second pass
-     - 0.12 ps
+     - 0.13 ps
      - 0.20 ps
      - 0.08 ps
    * - run time on one core, in the whole CI run
      - 28.0 minutes
-     - 27.1 minutes
-     - 26.9 minutes
+     - 27.8 minutes
+     - 26.8 minutes
 
 The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model). Run
 alone under ``signoff sim``, three corners side by side, the bench took 19.0 to 20.2 minutes a corner, and on the
@@ -466,9 +466,10 @@ once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner o
      - -63, -64; 8
      - 88, 86; 8
 
-Every row is the corrector bench on the schematic (``signoff sim``, the three corners side by side, two
-calibrations at a time each), with mismatch and the calibration logic co-simulated. It took 22 to 23 minutes a
-corner there, and a calibration took 300 to 342 s. Each case measures the duty at the tap (39.46 to 40.29% and
+Every row is the corrector bench in the whole CI run (``signoff run``) on the schematic, with mismatch and the
+calibration logic co-simulated. It took 30.0 to 31.2 minutes a corner there, two calibrations at a time, and a
+calibration took 373 to 542 s. Run alone under ``signoff sim`` with the three corners side by side, it gave the
+same figures in 22 to 23 minutes a corner. Each case measures the duty at the tap (39.46 to 40.29% and
 60.34 to 61.50% over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised
 the out-of-range flag. At ff the searches ended at 44 to 102 codes, half the difference of each pair gives an
 offset of 15.4 codes rms (8.1 at tt, 7.8 at ss), and the largest applied code plus 3 sigma is 133, two codes under

@@ -666,29 +666,31 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - Core-minutes
    * - dco, 128 settings in one transient
      - 12
-     - 5.0 to 7.1 minutes
+     - 3.3 to 4.4 minutes
      - 4 minutes
-     - about 70
+     - about 45
    * - bbpd, 20 samples in one command
      - 3
-     - 2.5 to 2.8 minutes
+     - 1.7 to 1.9 minutes
      - 4 minutes
-     - about 8
-   * - dcc, 4 samples at 40% and 60% plus the two stopped-tap cases, 2 calibrations at a time
+     - about 5
+   * - dcc, 4 samples at 40% and 60%, the two stopped taps and a running tap beyond the reach a side, 2 calibrations
+       at a time
      - 3
-     - 36.4 to 38.0 minutes a corner, 7.6 to 11.5 minutes a calibration
+     - 30.0 to 31.2 minutes a corner, 373 to 542 s a calibration
      - 50 core-minutes
-     - about 225
+     - about 183
    * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
      - 3
-     - 7.8 to 8.2 minutes (2 processes)
+     - 6.6 to 7.4 minutes (2 processes)
      - 10 minutes
-     - about 48
+     - about 43
    * - loop, two-run form: fit, model settling, first pass, twenty transistor cycles from lock and a step
      - 3
-     - 35.3 to 35.7 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side, before these repairs)
+     - 26.8 to 28.0 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side, before the corrector's
+       repairs)
      - 25 minutes
-     - about 107
+     - about 83
    * - logic, Verilator bench and Icarus reset test
      - 1
      - 20 s
@@ -696,13 +698,13 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - under 1
    * - tests with the cell benches, 8 workers
      - 1
-     - 6.4 minutes
+     - 5.0 minutes
      - 10 core-minutes
-     - about 51
+     - about 40
 
-The whole CI run took 58.9 minutes (3536 s): about 6.7 minutes of set-up, build and tests, and 52.2 minutes of
-sign-off, which the loop at ff ends (it started 17 minutes into the sign-off, once cores were free). It is within
-the plan's 60 minutes with little margin and over the 30 that the specification aims at (pending ``ci_budget``).
-The corrector's calibrations take longer than before the phase select, pulse generator and tuner repairs (7.6 to
-11.5 minutes each against about 6.5), and the added load slows every bench. The previous whole run took 43.5
-minutes, and the runs before the review's repairs 63.5 and 75 minutes.
+The whole CI run took 45.3 minutes (2720 s): about 5.2 minutes of set-up, build and tests (390 passed and one
+strict expected failure), and 40.1 minutes of sign-off, which the loop at ff ends (it started 13 minutes into the
+sign-off, once cores were free). It is within the plan's 60 minutes and over the 30 that the specification aims
+at (pending ``ci_budget``). The corrector bench no longer runs the running taps farthest from 50% (now in ``make
+dcc-extremes``) and adds two cases that end on their first read, and its calibrations took 6.2 to 9.0 minutes
+each, against 7.6 to 11.5 in the run before. The previous whole runs took 58.9, 43.5, 63.5 and 75 minutes.
