@@ -205,10 +205,15 @@ def pacer(windows):
     return lines
 
 
+def reads_clk_out(kind, last_edge):
+    """A case reads clk_out after done when it runs to the end on a running tap."""
+    return kind in READ_KINDS or (kind == "outside" and last_edge == DONE_EDGE)
+
+
 def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DONE_EDGE, offset=None):
     period = 1 / (corner["params"]["n_div"] * 250e6)
     done = edge_time(DONE_EDGE, phase)
-    read = kind in READ_KINDS or (kind == "outside" and last_edge == DONE_EDGE)
+    read = reads_clk_out(kind, last_edge)
     wait = STOPPED_WAIT if kind in EARLY_KINDS else DONE_WAIT
     stop = done + SETTLE + (READ_PERIODS + 0.5) * period if read else edge_time(last_edge, phase) + wait
     probes = ["v(refo)", "v(tap)", "v(clk_out)", "v(ve)", "v(vo)", "v(xcmp.ck)", "v(dec)", "v(both_high)", "v(tick)"]
@@ -289,7 +294,7 @@ def analyse(corner, wave, phase, kind="trim", duty=0.5):
             result["clk_out_duty"] = running_duty(time_axis[parked], wave["v(clk_out)"][parked], level)
         except MeasureError:
             pass
-    if not (kind in READ_KINDS or (kind == "outside" and last == DONE_EDGE)):
+    if not reads_clk_out(kind, last):
         return result
     keep = time_axis >= edges[DONE_EDGE] + SETTLE
     result["pw_diff"] = pulse_width_difference(time_axis[keep], wave["v(clk_out)"][keep], level, period)

@@ -173,20 +173,20 @@ def reach_figures(runs, results, duties=REACH_DUTIES):
         print(f"# source {100 * high:.1f}%: tap {100 * zero['tap_duty']:.2f}%, {text}")
         if zero["stopped"]:
             restarted = any(not result["stopped"] for result in settings.values())
-            rows.append({"tap": zero["tap_duty"], "reached": False, "beyond": True, "parked_at_zero": True,
+            rows.append({"tap": zero["tap_duty"], "reached": False, "parked_at_zero": True,
                          "restarted": restarted, "parked": True})
             continue
         # n legs raise the duty at out, p legs lower it
         near, far = (settings["top_p"], settings["top_n"]) if zero["duty"] > 0.5 else (settings["top_n"], settings["top_p"])
         crossed = (near["duty"] - 0.5) * (zero["duty"] - 0.5) <= 0
         reached = crossed or near["stopped"]
-        rows.append({"tap": zero["tap_duty"], "reached": reached, "beyond": not reached, "parked_at_zero": False,
+        rows.append({"tap": zero["tap_duty"], "reached": reached, "parked_at_zero": False,
                      "restarted": False, "parked": near["stopped"] or far["stopped"]})
     if not rows:
         raise MeasureError("no reach run had a running tap")
     reached = [row["tap"] for row in rows if row["reached"]]
-    low = [row["tap"] for row in rows if row["beyond"] and row["tap"] < 0.5]
-    high = [row["tap"] for row in rows if row["beyond"] and row["tap"] > 0.5]
+    low = [row["tap"] for row in rows if not row["reached"] and row["tap"] < 0.5]
+    high = [row["tap"] for row in rows if not row["reached"] and row["tap"] > 0.5]
     return {
         "tap_running_low_pct": 100 * min(row["tap"] for row in rows),
         "tap_running_high_pct": 100 * max(row["tap"] for row in rows),
