@@ -11,7 +11,7 @@ from .measure import MeasureError, crossings
 
 COARSE_CODES = 64
 FINE_UNITS = 63
-LEAVES = ["dco_stage", "dco_coarse", "dco_fine", "bias"]
+LEAVES = ["dco_stage", "dco_coarse", "dco_fine", "dco_half", "dco_quarter", "bias"]
 KIT_EXTRA = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 DCO_NETLIST = ROOT / "spice" / "dco.sp"
 TABLE_FIELDS = ["coarse", "f_fine0_ghz", "f_fine63_ghz", "fine_step_mhz"]
@@ -263,7 +263,7 @@ def deck_lines(corner, segments, bias, step, probes=()):
         "ven en 0 {vdd}",
         "vfast fast 0 0",
         "Xbias vdd 0 en fast vbp bias",
-        f"Xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
+        f"Xdco vdco 0 vbp {coarse} {fine} fh fq tap_div tap_dcc dco",
         "* divider input: a kit inverter and its wire",
         "Xdiv_in 0 vdd tap_div div_in INVx2_ASAP7_75t_R",
         "Cdiv_in div_in 0 {2*wire_cap}",
@@ -278,6 +278,7 @@ def deck_lines(corner, segments, bias, step, probes=()):
         lines.append(f"vc{k} c{k} 0 " + _pwl(segments, lambda segment, k=k: vdd * ((segment["coarse"] >> k) & 1)))
     for j in range(FINE_UNITS):
         lines.append(f"vf{j} f{j} 0 " + _pwl(segments, lambda segment, j=j: vdd * (j < segment["fine"])))
+    lines += ["vfh fh 0 0", "vfq fq 0 0"]
     kicks = [segment["start"] for segment in segments if segment["kick"]]
     if kicks:
         current = KICK_CHARGE / 100e-12

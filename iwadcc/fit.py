@@ -28,7 +28,7 @@ def dco_points(corner):
 
 
 FINE_UNITS = 63
-LEAVES = ["dco_stage", "dco_coarse", "dco_fine", "bias"]
+LEAVES = ["dco_stage", "dco_coarse", "dco_fine", "dco_half", "dco_quarter", "bias"]
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 
@@ -61,7 +61,7 @@ def oscillator_lines(vbp, n_div=26):
         "vsupply vdd 0 pwl(0 0 20p {vdd})",
         "vdco vdco 0 pwl(0 0 20p {vdd})",
         f"vbias vbp 0 pwl(0 0 20p {vbp:.6g})",
-        f"xdco vdco 0 vbp {coarse} {fine} tap_div tap_dcc dco",
+        f"xdco vdco 0 vbp {coarse} {fine} fh fq tap_div tap_dcc dco",
         "* divider, counting at the corner's N",
         f"vnsel1 nsel1 0 pwl(0 0 20p {{vdd*{NSEL[n_div][0]}}})",
         f"vnsel0 nsel0 0 pwl(0 0 20p {{vdd*{NSEL[n_div][1]}}})",
@@ -81,6 +81,7 @@ def oscillator_lines(vbp, n_div=26):
         lines += [f"bc{k} c{k} 0 v=v(vdd)*v(code{k})", f"vcode{k} code{k} 0 0"]
     for j in range(FINE_UNITS):
         lines += [f"bf{j} f{j} 0 v=v(vdd)*v(unit{j})", f"vunit{j} unit{j} 0 0"]
+    lines += ["vfh fh 0 0", "vfq fq 0 0"]
     return lines
 
 

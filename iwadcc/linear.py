@@ -100,7 +100,11 @@ def sigma_delta_jitter(shift):
 
 
 FRACTION_BITS = 15
+STEP_BITS = 2
+ACCUMULATOR_BITS = FRACTION_BITS - STEP_BITS
+STEPS_PER_UNIT = 1 << STEP_BITS
 INTEGRATOR_MAX = (1 << (6 + FRACTION_BITS)) - 1
+CODE_MAX = (64 << STEP_BITS) - 1
 LFSR_RESET = 0xACE1
 
 
@@ -119,14 +123,16 @@ def register_q(register):
 
 class PiFilter:
     """The logic's PI filter and dithered first-order sigma-delta, bit for bit, on an array of
-    independent lanes that share the dither. Integers are Q6.15 fine units."""
+    independent lanes that share the dither. The integrator is Q6.15 fine units; the code is in
+    sigma-delta steps of a quarter unit (Q6.2): its whole units drive the thermometer bank and its
+    two fraction bits the half and quarter cells."""
 
     def __init__(self, lanes, kp_register, ki_register, code=32, integrator=None):
         self.gains(kp_register, ki_register)
         start = code << FRACTION_BITS if integrator is None else integrator
         self.integrator = np.broadcast_to(np.asarray(start, dtype=np.int64), (lanes,)).copy()
         self.accumulator = np.zeros(lanes, dtype=np.int64)
-        self.code = np.full(lanes, code, dtype=np.int64)
+        self.code = np.full(lanes, code << STEP_BITS, dtype=np.int64)
         self.lfsr = LFSR_RESET
         self.dither_previous = 0
 
@@ -137,31 +143,41 @@ class PiFilter:
     def load(self, preset):
         self.integrator[:] = preset << FRACTION_BITS
         self.accumulator[:] = 0
-        self.code[:] = preset
+        self.code[:] = preset << STEP_BITS
         self.dither_previous = 0
 
     def step(self, early):
-        """One run cycle: EARLY (bool array) lowers the code. Returns the new code."""
+        """One run cycle: EARLY (bool array) lowers the code. Returns the new code in quarter units."""
         early = np.asarray(early, dtype=bool)
         dither = self.lfsr & 0xFF
         integrator = np.clip(self.integrator + np.where(early, -self.ki, self.ki), 0, INTEGRATOR_MAX)
         total = np.clip(integrator + np.where(early, -self.kp, self.kp), 0, INTEGRATOR_MAX)
-        shift = FRACTION_BITS - 8
-        accumulated = (self.accumulator + (total & ((1 << FRACTION_BITS) - 1))
+        shift = ACCUMULATOR_BITS - 8
+        accumulated = (self.accumulator + (total & ((1 << ACCUMULATOR_BITS) - 1))
                        + (dither << shift) - (self.dither_previous << shift))
-        self.code = np.clip((total >> FRACTION_BITS) + (accumulated >> FRACTION_BITS), 0, 63)
-        self.accumulator = accumulated & ((1 << FRACTION_BITS) - 1)
+        self.code = np.clip((total >> ACCUMULATOR_BITS) + (accumulated >> ACCUMULATOR_BITS), 0, CODE_MAX)
+        self.accumulator = accumulated & ((1 << ACCUMULATOR_BITS) - 1)
         self.integrator = integrator
         self.dither_previous = dither
         self.lfsr = lfsr_next(self.lfsr)
         return self.code
 
 
-def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction=0.0, seed=1, modulation=None):
+def levels(code, weights=(0.5, 0.25)):
+    """Fine units that a code in quarter units applies: its whole units through the thermometer bank
+    and its two fraction bits through the half and quarter cells, whose WEIGHTS are measured."""
+    code = np.asarray(code)
+    return (code >> STEP_BITS) + weights[0] * ((code >> 1) & 1) + weights[1] * (code & 1)
+
+
+def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction=0.0, seed=1, modulation=None,
+                weights=(0.5, 0.25)):
     """Phase-domain loop around the bit-exact PI filter and sigma-delta, with the bang-bang decision
-    and the latency, the needed code 32 + FRACTION (arrays give one lane each). MODULATION is
-    (frequencies, amplitudes) of a sinusoid on the reference phase, one a lane. Returns the reference
-    and divider phases (s), cycles by lanes."""
+    and the latency. SHIFT is the divider edge moved by one fine unit held a cycle. The needed level
+    lies FRACTION of the sigma-delta's first step above code 32 (arrays give one lane each), the
+    step being the quarter cell's measured weight. MODULATION is (frequencies, amplitudes) of a
+    sinusoid on the reference phase, one a lane. Returns the reference and divider phases (s),
+    cycles by lanes."""
     _check(1.0, 0.0, latency)
     fraction = np.atleast_1d(np.asarray(fraction, dtype=float))
     if not (np.all(fraction >= 0) and np.all(fraction < 1)):
@@ -175,19 +191,19 @@ def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fractio
     reference = np.zeros((cycles, lanes))
     if modulation is not None:
         reference = amplitudes * np.sin(2 * np.pi * frequencies * T_REF * k)
-    needed = 32 + fraction
+    needed = 32 + fraction * weights[1]
     whole = math.floor(latency)
     part = latency - whole
-    start = np.round(needed * (1 << FRACTION_BITS)).astype(np.int64)
+    start = np.round((32 + fraction / STEPS_PER_UNIT) * (1 << FRACTION_BITS)).astype(np.int64)
     pi = PiFilter(lanes, kp_register, ki_register, code=32, integrator=start)
-    codes = np.tile(needed, (cycles + whole + 2, 1))
+    applied = np.tile(needed, (cycles + whole + 2, 1))
     divider = np.zeros((cycles, lanes))
     for j in range(cycles):
         if j:
-            acting = (1 - part) * codes[j] + part * codes[j - 1]
+            acting = (1 - part) * applied[j] + part * applied[j - 1]
             divider[j] = divider[j - 1] - shift * (acting - needed)
         early = divider[j] - reference[j] - noise[j] <= 0
-        codes[j + whole + 1] = pi.step(early)
+        applied[j + whole + 1] = levels(pi.step(early), weights)
     return reference, divider
 
 

@@ -12,7 +12,7 @@ CELLS = {
     "refbuf": ["refbuf"],
     "bbpd": ["bbpd"],
     "divider": ["div2", "counter"],
-    "dco": ["dco_stage", "dco_coarse", "dco_fine", "bias"],
+    "dco": ["dco_stage", "dco_coarse", "dco_fine", "dco_half", "dco_quarter", "bias"],
     "corrector": ["dcc_tuner", "outbuf", "dcc_pulsegen", "dcc_detector", "dcc_comparator"],
 }
 LEVELS = {"divider": "divider.sp", "dco": "dco.sp", "corrector": "corrector.sp"}
@@ -25,6 +25,9 @@ RTL = ROOT / "rtl"
 
 COARSE = [f"coarse{i}" for i in range(6)]
 FINE = [f"fine{i}" for i in range(63)]
+# the sigma-delta's two fraction bits, a half and a quarter unit
+SUB = ["fine_half", "fine_quarter"]
+SUB_WEIGHTS = (0.5, 0.25)
 TN = [f"tn{i}" for i in range(6)]
 TP = [f"tp{i}" for i in range(6)]
 RES = [f"r{i}" for i in range(5)]
@@ -34,23 +37,41 @@ PORTS = {
     "refbuf": ["vdd", "vss", "ref", "refo", "refob"],
     "bbpd": ["vdd", "vss", "refo", "div", "divb", "early"],
     "divider": ["vdd", "vss", "osc", "div_rst_n", "nsel1", "nsel0", "div", "divb"],
-    "dco": ["vdd", "vss", "bias_en", "bias_fast", *COARSE, *FINE, "osc", "tap"],
+    "dco": ["vdd", "vss", "bias_en", "bias_fast", *COARSE, *FINE, *SUB, "osc", "tap"],
     "corrector": ["vdd", "vss", "tap", "tuner_en", *TN, *TP, "cal_en", *RES, "swap", "rp", "rn",
                   "refo", "refob", "clk_out", "dec", "both_high", "tick"],
 }
 TOP_PORTS = ["vdd", "vss", "ref", "clk_out", "refo", "early", "div", "dec", "both_high", "tick",
-             "bias_en", "bias_fast", *COARSE, *FINE, "div_rst_n", "nsel1", "nsel0",
+             "bias_en", "bias_fast", *COARSE, *FINE, *SUB, "div_rst_n", "nsel1", "nsel0",
              "tuner_en", *TN, *TP, "cal_en", *RES, "swap", "rp", "rn"]
 
-# d_cosim port order: din[19] first, then dout[96] first
+# d_cosim port order: din[19] first, then dout[98] first
 LOGIC_IN = (["tick"] + [f"reg_wdata{i}" for i in range(7, -1, -1)] + [f"reg_addr{i}" for i in range(3, -1, -1)]
             + ["reg_we", "both_high", "dec", "div", "early", "rst_n", "clk"])
-LOGIC_OUT = (["rp", "rn", "lock", "cal_en", "swap"] + RES[::-1] + TP[::-1] + TN[::-1]
+LOGIC_OUT = (SUB + ["rp", "rn", "lock", "cal_en", "swap"] + RES[::-1] + TP[::-1] + TN[::-1]
              + ["tuner_en", "bias_fast", "bias_en", "nsel1", "nsel0", "div_rst_n"] + COARSE[::-1] + FINE[::-1])
 FROM_IP = ["tick", "both_high", "dec", "div", "early", "refo"]
 BENCH_INPUTS = [name for name in LOGIC_IN if name.startswith("reg_")] + ["rst_n"]
 
 NSEL = {22: 0, 24: 1, 26: 2}
+
+
+def fine_bits(fine):
+    """Line levels (0 or 1) of the fine thermometer and the two sub-unit cells for a fine code
+    in quarter units (32.75 is 32 units, the half and the quarter)."""
+    steps = round(fine * 4)
+    if abs(steps - fine * 4) > 1e-9 or not 0 <= steps <= 255:
+        raise ValueError(f"fine code {fine!r} is not a quarter-unit code from 0 to 63.75")
+    whole = steps >> 2
+    bits = {name: int(whole > i) for i, name in enumerate(FINE)}
+    bits.update({"fine_half": (steps >> 1) & 1, "fine_quarter": steps & 1})
+    return bits
+
+
+def code_probe(vdd):
+    """A behavioural source whose voltage is the logic's fine code in quarter units."""
+    lines = " + ".join(f"v({n})" for n in FINE)
+    return f"bcode code 0 v = ({lines} + 0.5*v(fine_half) + 0.25*v(fine_quarter)) / {vdd:g}"
 DIVIDER_HOLD = 4
 
 
@@ -516,8 +537,8 @@ def static_lines(setup):
     schedule = [(max(at, reset), coarse, fine) for at, coarse, fine in schedule]
     steps.update({name: [(0.0, 0)] + [(at, (coarse >> i) & 1) for at, coarse, _ in schedule]
                   for i, name in enumerate(COARSE)})
-    steps.update({name: [(0.0, 0)] + [(at, int(fine > i)) for at, _, fine in schedule]
-                  for i, name in enumerate(FINE)})
+    steps.update({name: [(0.0, 0)] + [(at, fine_bits(fine)[name]) for at, _, fine in schedule]
+                  for name in FINE + SUB})
     return [_stepped(name, value, vdd) for name, value in steps.items()]
 
 
@@ -550,7 +571,7 @@ def deck(setup):
 
     lines += [
         "* probes outside the loop",
-        "bcode code 0 v = (" + " + ".join(f"v({n})" for n in FINE) + ") / " + f"{vdd:g}",
+        code_probe(vdd),
         "bcoarse coarse 0 v = (" + " + ".join(f"{1 << i}*v({n})" for i, n in enumerate(COARSE)) + ") / " + f"{vdd:g}",
         *initial_lines(setup),
         *setup.ic_lines,

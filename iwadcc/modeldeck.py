@@ -17,7 +17,8 @@ MAX_STEP = 50e-12
 @dataclass
 class Fit:
     """Block parameters fitted at one corner: the oscillator's period p0 + p1*c + p2*c^2 +
-    (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s)."""
+    (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s).
+    w_half and w_quarter are the measured weights of the two sub-unit cells in fine units."""
     corner: str = "tt"
     n_div: int | None = None
     p0: float = 340e-12
@@ -29,6 +30,8 @@ class Fit:
     vnominal: float = 0.7
     offset: float = 0.0
     divider_delay: float = 50e-12
+    w_half: float = 0.5
+    w_quarter: float = 0.25
 
     def scaled(self, factor):
         """The same oscillator with every period multiplied by FACTOR."""
@@ -224,7 +227,7 @@ def deck(setup):
         "cload clk_out 0 {20f*cap_scale}",
         *instance_lines(setup),
         *logic_lines(setup),
-        "bcode code 0 v = (" + " + ".join(f"v({n})" for n in loopdeck.FINE) + ") / " + f"{vdd:g}",
+        loopdeck.code_probe(vdd),
         "bcoarse coarse 0 v = (" + " + ".join(f"{1 << i}*v({n})" for i, n in enumerate(loopdeck.COARSE))
         + ") / " + f"{vdd:g}",
         ".control",

@@ -16,7 +16,7 @@ module iwadcc_logic #(
   // filter state for a start from presets (see pi_filter); a testbench build sets them
   parameter bit          START_STATE      = 1'b0,
   parameter logic [20:0] START_INTEG      = 21'(RESET_FINE) << 15,
-  parameter logic [14:0] START_ACC        = '0,
+  parameter logic [12:0] START_ACC        = '0,
   parameter logic [7:0]  START_DITHER     = '0,
   parameter logic [15:0] START_LFSR       = 16'hACE1
 ) (
@@ -34,7 +34,9 @@ module iwadcc_logic #(
   input  logic        reg_we,
   output logic [7:0]  reg_rdata,
   // DCO, divider, bias
-  output logic [62:0] fine,        // thermometer, line i high when code > i
+  output logic [62:0] fine,        // thermometer, line i high when the whole code > i
+  output logic        fine_half,   // half-unit cell, the code's first fraction bit
+  output logic        fine_quarter,// quarter-unit cell, the code's second fraction bit
   output logic [5:0]  coarse,
   output logic        div_rst_n,
   output logic [1:0]  nsel,        // 0: /11, 1: /12, 2: /13
@@ -92,7 +94,8 @@ module iwadcc_logic #(
 
   // sequencer
   logic        pi_load, pi_run;
-  logic [5:0]  pi_preset, fine_code, fine_code_d;
+  logic [5:0]  pi_preset;
+  logic [7:0]  fine_code, fine_code_d;
   logic [3:0]  kp_m, kp_s, ki_m, ki_s, gear;
   logic [20:0] integ;
 
@@ -109,7 +112,7 @@ module iwadcc_logic #(
     .tuner_range, .lock, .lol, .search_done, .cal_done, .duty_low, .duty_high
   );
 
-  // PI filter and the registered fine thermometer
+  // PI filter, the registered fine thermometer and the two sub-unit lines
   logic [62:0] fine_d;
 
   pi_filter #(
@@ -121,11 +124,18 @@ module iwadcc_logic #(
     .code(fine_code), .code_d(fine_code_d), .integ
   );
 
-  thermometer u_therm (.code(fine_code_d), .therm(fine_d));
+  thermometer u_therm (.code(fine_code_d[7:2]), .therm(fine_d));
 
   always_ff @(posedge clk or negedge rst_ni)
-    if (!rst_ni) fine <= (63'd1 << RESET_FINE) - 63'd1;
-    else         fine <= fine_d;
+    if (!rst_ni) begin
+      fine         <= (63'd1 << RESET_FINE) - 63'd1;
+      fine_half    <= 1'b0;
+      fine_quarter <= 1'b0;
+    end else begin
+      fine         <= fine_d;
+      fine_half    <= fine_code_d[1];
+      fine_quarter <= fine_code_d[0];
+    end
 
   assign dcc_done  = cal_done;
   assign dcc_range = {duty_high, duty_low};

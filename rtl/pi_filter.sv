@@ -1,5 +1,6 @@
-// early = 1 lowers the code. code_d is the next value of code, so a caller can register a
-// decode of it without a cycle of latency.
+// early = 1 lowers the code. code is in quarter units (Q6.2): its whole units go to the
+// thermometer bank and its two fraction bits to the half and quarter sub-unit cells. code_d is
+// the next value of code, so a caller can register a decode of it without a cycle of latency.
 //
 // A start from presets can take the whole filter state from START_*: until the first decision
 // after reset, a load sets the integrator, accumulator and previous dither to them, and reset
@@ -9,7 +10,7 @@ module pi_filter #(
   parameter bit          DITHER       = 1'b1,
   parameter bit          START_STATE  = 1'b0,
   parameter logic [20:0] START_INTEG  = 21'(RST_CODE) << 15,
-  parameter logic [14:0] START_ACC    = '0,
+  parameter logic [12:0] START_ACC    = '0,
   parameter logic [7:0]  START_DITHER = '0,
   parameter logic [15:0] START_LFSR   = 16'hACE1
 ) (
@@ -23,12 +24,15 @@ module pi_filter #(
   input  logic [3:0]  kp_s,
   input  logic [3:0]  ki_m,
   input  logic [3:0]  ki_s,
-  output logic [5:0]  code,      // registered fine code
-  output logic [5:0]  code_d,    // next value of code
+  output logic [7:0]  code,      // registered fine code, Q6.2
+  output logic [7:0]  code_d,    // next value of code
   output logic [20:0] integ      // integrator, Q6.15
 );
-  // 15 fractional bits, so every register gain (shift up to 15) is held exactly
+  // 15 fractional bits, so every register gain (shift up to 15) is held exactly; the sigma-delta
+  // quantizes to QB of them, a quarter unit, and carries the FB - QB below
   localparam int FB = 15;
+  localparam int QB = 2;
+  localparam int AB = FB - QB;
   localparam int W  = 6 + FB;
   localparam logic [W:0] MAXV = (1 << W) - 1;
 
@@ -67,32 +71,32 @@ module pi_filter #(
   logic [7:0]  dither, dither_prev;
   assign dither = DITHER ? lfsr[7:0] : 8'd0;
 
-  // First-order sigma-delta with first-difference dither (up to one unit, so the output can
-  // leave base..base+1 by a unit). The dither breaks the long idle runs of small fractions,
-  // which would otherwise stall the lock detector, and its sum telescopes, so the mean
-  // code is unchanged.
-  logic [FB-1:0]        acc, acc_d;
-  logic signed [FB+2:0] acc_sum;
-  logic signed [8:0]    code_w;
-  logic [5:0]           code_sd;
-  assign acc_sum = $signed({3'b000, acc}) + $signed({3'b000, sum_c[FB-1:0]})
-                 + $signed({3'b000, dither, {(FB-8){1'b0}}})
-                 - $signed({3'b000, dither_prev, {(FB-8){1'b0}}});
-  assign code_w  = $signed({3'b000, sum_c[W-1:FB]}) + $signed({{6{acc_sum[FB+2]}}, acc_sum[FB+2:FB]});
-  assign code_sd = (code_w < 0) ? 6'd0 : (code_w > 63) ? 6'd63 : code_w[5:0];
+  // First-order sigma-delta to a quarter unit, with first-difference dither of up to one
+  // quarter-unit step (so the output can leave base..base+1 step by a step). The dither breaks the
+  // long idle runs of small fractions, which would otherwise stall the lock detector, and its sum
+  // telescopes, so the mean code is unchanged.
+  logic [AB-1:0]        acc, acc_d;
+  logic signed [AB+2:0] acc_sum;
+  logic signed [10:0]   code_w;
+  logic [7:0]           code_sd;
+  assign acc_sum = $signed({3'b000, acc}) + $signed({3'b000, sum_c[AB-1:0]})
+                 + $signed({3'b000, dither, {(AB-8){1'b0}}})
+                 - $signed({3'b000, dither_prev, {(AB-8){1'b0}}});
+  assign code_w  = $signed({3'b000, sum_c[W-1:AB]}) + $signed({{8{acc_sum[AB+2]}}, acc_sum[AB+2:AB]});
+  assign code_sd = (code_w < 0) ? 8'd0 : (code_w > 255) ? 8'd255 : code_w[7:0];
 
   // start state, held until the first decision
   logic fresh, start;
   assign start = START_STATE && fresh;
 
-  assign code_d = load ? preset : run ? code_sd : code;
-  assign acc_d  = load ? (start ? START_ACC : '0) : run ? acc_sum[FB-1:0] : acc;
+  assign code_d = load ? {preset, 2'b00} : run ? code_sd : code;
+  assign acc_d  = load ? (start ? START_ACC : '0) : run ? acc_sum[AB-1:0] : acc;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integ       <= {RST_CODE, {FB{1'b0}}};
       acc         <= '0;
-      code        <= RST_CODE;
+      code        <= {RST_CODE, 2'b00};
       lfsr        <= START_STATE ? START_LFSR : 16'hACE1;
       dither_prev <= '0;
       fresh       <= 1'b1;

@@ -36,7 +36,7 @@ $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 	@test -f $(COSIM_WORK)/iwadcc_cosim.so \
 	  || { tail -30 $(COSIM_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
 	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
-	  | grep -qx 'VL_DATA(8,dout3,1,0) VL_DATA(,dout2,30,0) VL_DATA(,dout1,31,0) VL_DATA(,dout0,31,0) ' \
+	  | grep -qx 'VL_DATA(8,dout3,3,0) VL_DATA(,dout2,30,0) VL_DATA(,dout1,31,0) VL_DATA(,dout0,31,0) ' \
 	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h; echo "unexpected output port order"; exit 1; }
 	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h | grep VL_DATA | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(,din,19,0) ' \

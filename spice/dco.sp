@@ -1,7 +1,7 @@
 .subckt dco vdd vss vbp c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
-+ tap_div tap_dcc
++ fh fq tap_div tap_dcc
 
 * ring
 Xstage0 vdd vss vbp n2 n0 dco_stage
@@ -80,6 +80,10 @@ Xfine59 vdd vss f59 n2 dco_fine
 Xfine60 vdd vss f60 n0 dco_fine
 Xfine61 vdd vss f61 n1 dco_fine
 Xfine62 vdd vss f62 n2 dco_fine
+
+* sub-unit cells under the bank, the sigma-delta's two fraction bits: a half and a quarter of a unit
+Xhalf vdd vss fh n0 dco_half
+Xquarter vdd vss fq n1 dco_quarter
 
 * taps
 Xtap_div vss vdd n0 tap_div INVx2_ASAP7_75t_R

@@ -36,14 +36,14 @@ xbbpd vdd vss refo div divb early bbpd
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
 + fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
-+ fine58 fine59 fine60 fine61 fine62 osc tap
++ fine58 fine59 fine60 fine61 fine62 fine_half fine_quarter osc tap
 xbias vdd vss bias_en bias_fast vbp bias
 xdco vdd vss vbp
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
 + fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
-+ fine58 fine59 fine60 fine61 fine62 osc tap dco
++ fine58 fine59 fine60 fine61 fine62 fine_half fine_quarter osc tap dco
 .ends iwadcc_dco
 
 * corrector with its clock off: cal_en reaches transistor gates in the pulse generator and comparator
@@ -63,7 +63,7 @@ xcorrector vdd vss tap tuner_en
 + fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30
 + fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
-+ div_rst_n nsel1 nsel0 tuner_en tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5
++ fine_half fine_quarter div_rst_n nsel1 nsel0 tuner_en tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5
 + cal_en r0 r1 r2 r3 r4 swap rp rn
 xrefbuf vdd vss ref refo refob iwadcc_refbuf
 xbbpd vdd vss refo div divb early iwadcc_bbpd
@@ -73,7 +73,7 @@ xdco vdd vss bias_en bias_fast
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
 + fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
-+ fine58 fine59 fine60 fine61 fine62 osc tap iwadcc_dco
++ fine58 fine59 fine60 fine61 fine62 fine_half fine_quarter osc tap iwadcc_dco
 xcorrector vdd vss tap tuner_en
 + tn0 tn1 tn2 tn3 tn4 tn5 tp0 tp1 tp2 tp3 tp4 tp5 cal_en r0 r1 r2
 + r3 r4 swap rp rn refo refob clk_out dec both_high tick iwadcc_corrector

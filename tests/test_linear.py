@@ -164,5 +164,5 @@ def test_filter_mirrors_the_logic_bit_for_bit(tmp_path):
         assert (int(mirror.code[0]), int(mirror.integrator[0])) == (int(code), int(integrator))
         codes.append(int(code))
         rails.add(int(integrator))
-    assert 0 in codes and 63 in codes
+    assert 0 in codes and linear.CODE_MAX in codes
     assert 0 in rails and linear.INTEGRATOR_MAX in rails

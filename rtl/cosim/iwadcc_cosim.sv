@@ -21,12 +21,12 @@ module iwadcc_cosim #(
   parameter int unsigned TRACE             = 0
 ) (
   input  logic [19:0] din,
-  output logic [1:0]  dout3,
+  output logic [3:0]  dout3,
   output logic [30:0] dout2,
   output logic [31:0] dout1,
   output logic [31:0] dout0
 );
-  logic [96:0] dout;
+  logic [98:0] dout;
   logic [7:0]  reg_rdata;
   logic        dcc_done;
   logic [1:0]  dcc_range;
@@ -36,7 +36,7 @@ module iwadcc_cosim #(
     .RESET_FINE(6'(RESET_FINE)), .RESET_GEARS(8'(RESET_GEARS)), .RESET_KP_ACQ(8'(RESET_KP_ACQ)),
     .RESET_KI_ACQ(8'(RESET_KI_ACQ)), .RESET_KP_TRK(8'(RESET_KP_TRK)), .RESET_KI_TRK(8'(RESET_KI_TRK)),
     .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES)), .START_STATE(START_STATE != 0),
-    .START_INTEG(21'(START_INTEG)), .START_ACC(15'(START_ACC)), .START_DITHER(8'(START_DITHER)),
+    .START_INTEG(21'(START_INTEG)), .START_ACC(13'(START_ACC)), .START_DITHER(8'(START_DITHER)),
     .START_LFSR(16'(START_LFSR))
   ) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
@@ -46,6 +46,7 @@ module iwadcc_cosim #(
     .bias_en(dout[72]), .bias_fast(dout[73]), .tuner_en(dout[74]),
     .tn(dout[80:75]), .tp(dout[86:81]), .r(dout[91:87]), .swap(dout[92]),
     .cal_en(dout[93]), .lock(dout[94]), .tuner_range(dout[96:95]),
+    .fine_quarter(dout[97]), .fine_half(dout[98]),
     .dcc_done, .dcc_range
   );
 

@@ -7,7 +7,7 @@ module tb_pi_trace;
   logic        load = 0, run = 0, early = 0;
   logic [5:0]  preset = 6'd32;
   logic [3:0]  kp_m, kp_s, ki_m, ki_s;
-  logic [5:0]  code, code_d;
+  logic [7:0]  code, code_d;
   logic [20:0] integ;
   pi_filter dut (.*);
 
