@@ -1,7 +1,7 @@
 """Logic bench: the Verilator testbench that closes the logic's loops around a behavioural
 loop and corrector (tests/rtl/logic_bench.cpp), and the Icarus reset test of the whole logic
 (tests/rtl/tb_reset.sv). Prints failures, cases and unknown_outputs."""
-# run time: 10 to 19 s with two build jobs (Verilator build most of it, 29 cases 1.0 s, Icarus 0.3 s)
+# run time: 15 s with one build job (Verilator build about 14 s, 37 cases 1.0 s, Icarus 0.2 s)
 import argparse
 import os
 import re

@@ -10,7 +10,7 @@ module iwadcc_logic #(
   parameter logic [7:0] RESET_KP_TRK      = 8'h36,
   parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
   parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25,
-  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h50,
+  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h70,  // 14, near the fast corner's need
   parameter logic [5:0] RESET_CEILING     = 6'd63,
   parameter int          RUN_LIMIT        = 9,   // 2D+3 for a loop latency D of 3 cycles
   // filter state for a start from presets (see pi_filter); a testbench build sets them

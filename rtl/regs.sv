@@ -9,7 +9,7 @@ module regs #(
   parameter logic [7:0] RESET_KP_TRK      = 8'h36,
   parameter logic [7:0] RESET_KI_TRK      = 8'h3D,
   parameter logic [7:0] RESET_BIAS_CYCLES = 8'd25,
-  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h50,
+  parameter logic [7:0] RESET_FINE_PER_COUNT = 8'h70,
   parameter logic [5:0] RESET_CEILING     = 6'd63
 ) (
   input  logic       clk,

@@ -4,8 +4,11 @@
 * (address 2) at 29 ns and 0x31 (enable, N select 2, skip search) to
 * address 0 at 33 ns. early = 1 until 300 ns, then 0: the fine code must
 * follow the preset while disabled, fall while early and rise while late.
+* The code is read as the thermometer plus half and quarter lines, and is
+* printed 2 ns after every reference edge from 117 ns (code_edge lines), which
+* tests/test_rtl.py holds against the filter's Python mirror.
 * Every bridge and the d_cosim output have an explicit delay (15 ps).
-* Node order: d_cosim inputs din[19] first ... din[0] last; outputs dout[96]
+* Node order: d_cosim inputs din[19] first ... din[0] last; outputs dout[98]
 * first ... dout[0] last (see rtl/README.md).
 
 .param vdd=0.7
@@ -32,7 +35,7 @@ abin [aclk arst aearly awe aw1 aw1 aw2 aw2 vdd 0 0 0 0 0 0 0 0 0 0 0]
 .model dut d_cosim simulation="./build/cosim/iwadcc_cosim.so" delay=15p
 adut [dlo wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ra3 ra2 ra1 ra0 rwe dbh ddec ddiv dearly drstn dclk]
 + [
-+ rgp rgn lck cal swp r4 r3 r2 r1 r0 tp5 tp4 tp3 tp2
++ fh fq rgp rgn lck cal swp r4 r3 r2 r1 r0 tp5 tp4 tp3 tp2
 + tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 ten bfast ben ns1
 + ns0 drst c5 c4 c3 c2 c1 c0 f62 f61 f60 f59
 + f58 f57 f56 f55 f54 f53 f52 f51 f50 f49 f48 f47
@@ -60,7 +63,8 @@ afine [
 + fa60 fa61 fa62
 + ] dac1
 acoarse [c0 c1 c2 c3 c4 c5 drst bfast ben ten] [ca0 ca1 ca2 ca3 ca4 ca5 adrst abfast aben aten] dac1
-bfine code 0 v = v(fa0)+v(fa1)+v(fa2)+v(fa3)+v(fa4)+v(fa5)+v(fa6)+v(fa7)+v(fa8)+v(fa9)+v(fa10)+v(fa11)+v(fa12)+v(fa13)+v(fa14)+v(fa15)+v(fa16)+v(fa17)+v(fa18)+v(fa19)+v(fa20)+v(fa21)+v(fa22)+v(fa23)+v(fa24)+v(fa25)+v(fa26)+v(fa27)+v(fa28)+v(fa29)+v(fa30)+v(fa31)+v(fa32)+v(fa33)+v(fa34)+v(fa35)+v(fa36)+v(fa37)+v(fa38)+v(fa39)+v(fa40)+v(fa41)+v(fa42)+v(fa43)+v(fa44)+v(fa45)+v(fa46)+v(fa47)+v(fa48)+v(fa49)+v(fa50)+v(fa51)+v(fa52)+v(fa53)+v(fa54)+v(fa55)+v(fa56)+v(fa57)+v(fa58)+v(fa59)+v(fa60)+v(fa61)+v(fa62)
+asub [fh fq] [fha fqa] dac1
+bfine code 0 v = v(fa0)+v(fa1)+v(fa2)+v(fa3)+v(fa4)+v(fa5)+v(fa6)+v(fa7)+v(fa8)+v(fa9)+v(fa10)+v(fa11)+v(fa12)+v(fa13)+v(fa14)+v(fa15)+v(fa16)+v(fa17)+v(fa18)+v(fa19)+v(fa20)+v(fa21)+v(fa22)+v(fa23)+v(fa24)+v(fa25)+v(fa26)+v(fa27)+v(fa28)+v(fa29)+v(fa30)+v(fa31)+v(fa32)+v(fa33)+v(fa34)+v(fa35)+v(fa36)+v(fa37)+v(fa38)+v(fa39)+v(fa40)+v(fa41)+v(fa42)+v(fa43)+v(fa44)+v(fa45)+v(fa46)+v(fa47)+v(fa48)+v(fa49)+v(fa50)+v(fa51)+v(fa52)+v(fa53)+v(fa54)+v(fa55)+v(fa56)+v(fa57)+v(fa58)+v(fa59)+v(fa60)+v(fa61)+v(fa62)+0.5*v(fha)+0.25*v(fqa)
 bcoarse coarse 0 v = v(ca0) + 2*v(ca1) + 4*v(ca2) + 8*v(ca3) + 16*v(ca4) + 32*v(ca5)
 
 .control
@@ -80,6 +84,19 @@ meas tran code_early   find v(code)   at=298n
 meas tran code_late    find v(code)   at=518n
 meas tran code_min     min v(code)    from=100n to=520n
 meas tran code_max     max v(code)    from=100n to=520n
+meas tran half_reset   find v(fha)    at=10n
+meas tran quarter_reset find v(fqa)   at=10n
+meas tran half_idle    max v(fha)     from=20n to=115n
+meas tran quarter_idle max v(fqa)     from=20n to=115n
+meas tran half_max     max v(fha)     from=115n to=520n
+meas tran quarter_max  max v(fqa)     from=115n to=520n
+let edge = 0
+while edge < 100
+  let t_sample = 119e-9 + 4e-9 * edge
+  meas tran code_now find v(code) at=$&t_sample
+  echo code_edge $&edge $&code_now
+  let edge = edge + 1
+end
 let fails = 0
 if abs(code_reset - 32) > 0.01
   echo FAIL code after reset
@@ -109,8 +126,16 @@ if code_late < code_early + 10
   echo FAIL late decisions did not raise the fine code
   let fails = fails + 1
 end
-if code_min < -0.01 or code_max > 63.01
+if code_min < -0.01 or code_max > 63.76
   echo FAIL fine code out of range
+  let fails = fails + 1
+end
+if half_reset > 0.01 or quarter_reset > 0.01 or half_idle > 0.01 or quarter_idle > 0.01
+  echo FAIL half or quarter line high in reset or while disabled
+  let fails = fails + 1
+end
+if half_max < 0.99 or quarter_max < 0.99
+  echo FAIL half or quarter line never high while running
   let fails = fails + 1
 end
 if fails = 0

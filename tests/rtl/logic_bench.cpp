@@ -62,7 +62,7 @@ struct Oscillator {
       step[c] = factor * (high - low) / 63.0;
     }
   }
-  double freq(int c, int u) const { return base[c] + u * step[c]; }
+  double freq(int c, double u) const { return base[c] + u * step[c]; }
 };
 
 struct Bench {
@@ -81,8 +81,11 @@ struct Bench {
   double first_phase = 0.0;      // added at the first release only
   double theta = 0.0;            // divider phase in div periods
   bool div_running = false;
-  std::deque<std::pair<int, int>> codes;
-  int applied_coarse = 32, applied_fine = 32;
+  std::deque<std::pair<int, double>> codes;
+  int applied_coarse = 32;
+  double applied_fine = 32.0;
+  // half and quarter cells in fine units
+  double w_half = 0.5, w_quarter = 0.25;
   double phase_error_ps = 0.0;
 
   // corrector model
@@ -112,6 +115,12 @@ struct Bench {
   int fine_code() const {
     const uint64_t f = top->fine;
     return __builtin_popcountll(f);
+  }
+  // the code in quarter units, and the level it applies through the cells' weights
+  int fine_quarters() const { return 4 * fine_code() + 2 * top->fine_half + top->fine_quarter; }
+  double fine_applied() const { return level_of(fine_quarters()); }
+  double level_of(int quarters) const {
+    return (quarters >> 2) + w_half * ((quarters >> 1) & 1) + w_quarter * (quarters & 1);
   }
   bool fine_is_thermometer() const {
     const uint64_t f = top->fine;
@@ -200,8 +209,8 @@ struct Bench {
     last_cal_en = top->cal_en;
 
     if (trace)
-      std::printf("%6ld st %d coarse %2d fine %2d level %6.3f gear %d lock %d lol %d early %d pe %8.1f ps f %.4f GHz div_rst_n %d\n",
-                  cycle_count, int(top->state), int(top->coarse), fine_code(), fine_level(), int(top->gear),
+      std::printf("%6ld st %d coarse %2d fine %5.2f level %6.3f gear %d lock %d lol %d early %d pe %8.1f ps f %.4f GHz div_rst_n %d\n",
+                  cycle_count, int(top->state), int(top->coarse), fine_quarters() / 4.0, fine_level(), int(top->gear),
                   int(top->lock), int(top->lol), early, phase_error_ps, f_now * 1e-9, int(top->div_rst_n));
 
     // divider reset and release
@@ -216,7 +225,7 @@ struct Bench {
     }
 
     // oscillator codes after the latency
-    codes.emplace_back(top->coarse, fine_code());
+    codes.emplace_back(top->coarse, fine_applied());
     while (int(codes.size()) > latency) {
       applied_coarse = codes.front().first;
       applied_fine = codes.front().second;
@@ -297,7 +306,7 @@ struct Setup {
   int nsel = 2;
   bool skip_search = false, dcc = false;
   int coarse_preset = 32, fine_preset = 32, start_gear = 0, gears = 6, ceiling = 63;
-  int fine_per_count = -1;       // from the oscillator when negative
+  int fine_per_count = -1;       // -1: from the oscillator, -2: left at the register's reset value
   // kp 3 and ki 0.375 in acquisition, for the model's 2.5 to 3 MHz step
   int kp_acq = 0x30, ki_acq = 0x33, kp_trk = 0x36, ki_trk = 0x3D;
 };
@@ -314,7 +323,8 @@ int units_per_count(const Bench &bench, int nsel) {
 }
 
 void configure(Bench &bench, const Setup &setup) {
-  bench.write(14, setup.fine_per_count >= 0 ? setup.fine_per_count : units_per_count(bench, setup.nsel));
+  if (setup.fine_per_count != -2)
+    bench.write(14, setup.fine_per_count >= 0 ? setup.fine_per_count : units_per_count(bench, setup.nsel));
   bench.write(15, setup.ceiling);
   bench.write(1, setup.coarse_preset);
   bench.write(2, setup.fine_preset);
@@ -795,19 +805,19 @@ void integrator_ends_case() {
     bench.run(300);
     const bool rail = side == 0 ? bench.top->integ == 0x1FFFFF : bench.top->integ == 0;
     bench.forced_early = 2;
-    int low = 63, high = 0;
+    int low = 255, high = 0;
     bool thermometer = true;
     // a few alternating decisions only, so the ladder keeps the acquisition gear
     for (int i = 0; i < 6; i++) {
       bench.cycle();
-      low = std::min(low, bench.fine_code());
-      high = std::max(high, bench.fine_code());
+      low = std::min(low, bench.fine_quarters());
+      high = std::max(high, bench.fine_quarters());
       thermometer &= bench.fine_is_thermometer();
     }
-    const bool held = side == 0 ? low >= 59 : high <= 4;
-    test.check(rail && held && thermometer, fmt("%g end: integrator %g, codes %g to %g", side ? 0 : 63,
-                                                bench.top->integ, low, high));
-    test.note(fmt("%g end: codes %g to %g with kp alternating", side ? 0 : 63, low, high));
+    const bool held = side == 0 ? low >= 4 * 59 : high <= 4 * 4;
+    test.check(rail && held && thermometer, fmt("%g end: integrator %g, codes %.2f to %.2f", side ? 0 : 63,
+                                                bench.top->integ, low / 4.0, high / 4.0));
+    test.note(fmt("%g end: codes %.2f to %.2f with kp alternating", side ? 0 : 63, low / 4.0, high / 4.0));
   }
 }
 
@@ -915,13 +925,15 @@ constexpr std::array<std::array<double, 3>, 13> FF_LADDER = {{
 
 // Targets at eight places across a band at every N on a fitted ladder, with eight first-release
 // phases: the search and its walks must end on a band that reaches the target, the loop may
-// step one band after it, and it must lock within 5 us with 8 fine units to spare.
+// step one band after it, and it must lock within 5 us with 8 fine units to spare. Register 14
+// is written from the ladder, or left at its reset value.
 template <size_t N>
-void ladder_search_case(const std::string &name, const std::array<std::array<double, 3>, N> &points) {
+void ladder_search_case(const std::string &name, const std::array<std::array<double, 3>, N> &points,
+                        bool reset_fine_per_count = false) {
   if (!selected(name)) return;
   Case test(name);
   long worst = 0;
-  int misses = 0, runs = 0, steps = 0;
+  int misses = 0, runs = 0, steps = 0, register_low = 255, register_high = 0, register_used = 0;
   for (int nsel = 0; nsel < 3; nsel++) {
     Oscillator reference;
     reference.ladder(points, 1e9);
@@ -936,7 +948,11 @@ void ladder_search_case(const std::string &name, const std::array<std::array<dou
       bench.reset();
       Setup setup;
       setup.nsel = nsel;
+      if (reset_fine_per_count) setup.fine_per_count = -2;
       configure(bench, setup);
+      register_low = std::min(register_low, units_per_count(bench, nsel));
+      register_high = std::max(register_high, units_per_count(bench, nsel));
+      register_used = bench.read(14);
       const long enable = bench.cycle_count;
       const long searched = bench.run_until(LOCK_LIMIT, [&] { return bench.top->search_done; });
       const int chosen = bench.top->coarse;
@@ -960,6 +976,9 @@ void ladder_search_case(const std::string &name, const std::array<std::array<dou
   }
   test.check(misses == 0, fmt("%g of %g runs missed", misses, runs));
   test.note(fmt("%g runs, %g band steps after the search, slowest lock ", runs, steps) + us(worst));
+  if (reset_fine_per_count)
+    test.note(fmt("register 14 at %.3f, the ladder's %.3f to %.3f", register_used / 8.0, register_low / 8.0,
+                  register_high / 8.0));
 }
 
 void offset_case() {
@@ -984,6 +1003,80 @@ void offset_case() {
   test.note(fmt("peak phase error %.1f ps, final mean %.1f ps, integrator moved %.2f units", worst, mean, moved));
 }
 
+// The needed level lies on a quarter code or just under a whole unit of band 30, with the half
+// and quarter cells at their weights or 30% off. From the presets the loop must lock, hold lock,
+// apply the need on average and spend its cycles on the quarter codes whose levels bracket the
+// need, a step beyond them at most.
+struct SubUnitResult {
+  bool locked = false, held = false, bracketed = false;
+  std::string notes;
+};
+
+SubUnitResult sub_unit_run(double need, double w_half, double w_quarter, uint64_t seed) {
+  SubUnitResult result;
+  Bench bench(seed);
+  bench.w_half = w_half;
+  bench.w_quarter = w_quarter;
+  bench.osc.place(target_of(2), 30.0, 1.32, 0.0, seed);
+  bench.osc.shift(-(need - 31.5) * bench.osc.step[30]);
+  bench.reset();
+  Setup setup = preset_setup(bench, 2);
+  setup.coarse_preset = 30;
+  setup.fine_preset = 32;
+  configure(bench, setup);
+  const long taken = wait_lock(bench, LOCK_LIMIT);
+  result.locked = taken > 0;
+  bench.run(500);
+
+  // quarter codes whose levels bracket the need
+  int below = 0, above = 255;
+  for (int q = 0; q < 256; q++) {
+    if (bench.level_of(q) <= need + 1e-9) below = std::max(below, q);
+    if (bench.level_of(q) >= need - 1e-9) above = std::min(above, q);
+  }
+
+  constexpr long HOLD = 8000;
+  std::array<long, 256> histogram{};
+  double sum = 0;
+  long unlocked = 0;
+  for (long i = 0; i < HOLD; i++) {
+    bench.cycle();
+    histogram[bench.fine_quarters()]++;
+    sum += bench.fine_applied();
+    unlocked += !bench.top->lock;
+  }
+  const double mean = sum / HOLD;
+  long inside = 0, near = 0;
+  for (int q = 0; q < 256; q++) {
+    if (q >= below && q <= above) inside += histogram[q];
+    if (q >= below - 1 && q <= above + 1) near += histogram[q];
+  }
+  const bool both = below == above || (histogram[below] > 0 && histogram[above] > 0);
+  result.held = unlocked == 0 && bench.lol_events == 0 && bench.restarts == 0;
+  result.bracketed = std::fabs(mean - need) < 0.002 && both && inside >= HOLD / 2 && near >= HOLD * 98 / 100;
+
+  result.notes = fmt("need %.3f, weights %.3f %.3f: ", need, w_half, w_quarter) +
+                 (taken > 0 ? "lock " + us(taken) : std::string("no lock")) +
+                 fmt(", mean level %.4f, codes", mean);
+  for (int q = 0; q < 256; q++)
+    if (histogram[q] * 200 >= HOLD) result.notes += fmt(" %.2f:%.0f%%", q / 4.0, 100.0 * histogram[q] / HOLD);
+  result.notes += fmt(" (bracket %.2f to %.2f)", below / 4.0, above / 4.0);
+  return result;
+}
+
+void sub_unit_case(const std::string &name, const std::vector<double> &needs, double w_half, double w_quarter,
+                   uint64_t seed) {
+  if (!selected(name)) return;
+  Case test(name);
+  for (const double need : needs) {
+    const SubUnitResult result = sub_unit_run(need, w_half, w_quarter, seed);
+    test.check(result.locked, fmt("need %.3f: no lock within 5 us", need));
+    test.check(result.held, fmt("need %.3f: lock not held", need));
+    test.check(result.bracketed, fmt("need %.3f: codes not on the bracketing quarter codes", need));
+    test.note(result.notes);
+  }
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -1001,6 +1094,8 @@ int main(int argc, char **argv) {
   search_sweep_case();
   ladder_search_case("search_ladder_ss", SS_LADDER);
   ladder_search_case("search_ladder_ff", FF_LADDER);
+  ladder_search_case("search_ladder_ss_reset14", SS_LADDER, true);
+  ladder_search_case("search_ladder_ff_reset14", FF_LADDER, true);
   relock_case();
 
   // ladder, lock and loss of lock
@@ -1013,6 +1108,10 @@ int main(int argc, char **argv) {
   supply_step_case();
   gear_peak_case();
   offset_case();
+  sub_unit_case("need_quarter_32p25", {32.25}, 0.5, 0.25, 41);
+  sub_unit_case("need_under_whole_32p995", {32.995}, 0.5, 0.25, 42);
+  sub_unit_case("sub_units_30pct_low", {32.25, 32.995}, 0.35, 0.175, 43);
+  sub_unit_case("sub_units_30pct_high", {32.25, 32.995}, 0.65, 0.325, 44);
   integrator_ends_case();
   reset_search_case();
 

@@ -11,6 +11,8 @@ module logic_bench (
   input  logic        reg_we,
   output logic [7:0]  reg_rdata,
   output logic [62:0] fine,
+  output logic        fine_half,
+  output logic        fine_quarter,
   output logic [5:0]  coarse,
   output logic        div_rst_n,
   output logic [1:0]  nsel,

@@ -1,5 +1,6 @@
 // Self-checking Icarus bench for iwadcc_logic: reset (no X on any output),
-// bias bypass, start from the presets, gear gains, loop sign, N-select restart.
+// bias bypass, start from the presets, gear gains, loop sign, N-select restart,
+// and the fine lines against the filter's quarter-unit code.
 `timescale 1ns/1ps
 module tb_logic;
   logic clk = 0, rst_n;
@@ -15,6 +16,7 @@ module tb_logic;
   logic [3:0]  reg_addr = 0;
   logic [7:0]  reg_wdata = 0, reg_rdata;
   logic [62:0] fine;
+  logic        fine_half, fine_quarter;
   logic [5:0]  coarse, tn, tp;
   logic        div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock, dcc_done;
   logic [1:0]  nsel, dcc_range, tuner_range;
@@ -22,26 +24,43 @@ module tb_logic;
   iwadcc_logic dut (.*);
 
   function automatic int fine_code(); return $countones(fine); endfunction
+  function automatic int fine_quarters(); return 4 * $countones(fine) + 2 * fine_half + fine_quarter; endfunction
   function automatic bit fine_is_therm();
     return fine === (63'h7FFF_FFFF_FFFF_FFFF >> (63 - $countones(fine)));
+  endfunction
+  // Icarus 13 misreads $isunknown of some concatenations, so the vector is passed whole
+  function automatic bit known(input logic [127:0] value);
+    return !$isunknown(value);
   endfunction
   task automatic cyc(input int n = 1); repeat (n) @(negedge clk); endtask
   task automatic wr(input [3:0] a, input [7:0] d);
     reg_addr = a; reg_wdata = d; reg_we = 1; cyc(); reg_we = 0;
   endtask
   task automatic all_known(input string what);
-    check(!$isunknown({fine}) && !$isunknown({coarse, tn, tp, r, nsel, reg_rdata}) &&
-          !$isunknown({div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock,
-                       dcc_done, dcc_range, tuner_range}), {"no X on any output: ", what});
+    check(known(fine) && known({coarse, tn, tp, r, nsel, reg_rdata}) &&
+          known({fine_half, fine_quarter, div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock,
+                 dcc_done, dcc_range, tuner_range}), {"no X on any output: ", what});
   endtask
 
   int n_fast, t_rel, c0, j;
   bit ok;
 
+  // every line against the filter's code: the thermometer carries its whole units, the half
+  // and quarter lines its two fraction bits
+  int line_checks = 0, line_misses = 0, half_high = 0, quarter_high = 0;
+  always @(negedge clk)
+    if (rst_n === 1'b1 && dut.rst_ni === 1'b1) begin
+      line_checks++;
+      if (!fine_is_therm() || fine_code() != dut.u_pi.code[7:2] || fine_half !== dut.u_pi.code[1]
+          || fine_quarter !== dut.u_pi.code[0]) line_misses++;
+      half_high += fine_half;
+      quarter_high += fine_quarter;
+    end
+
   initial begin
     #0.5 rst_n = 0;
     #0.5 all_known("reset asserted, before any clock");
-    check(fine_code() == 32 && fine_is_therm() && coarse == 32 && nsel == 2 && !div_rst_n &&
+    check(fine_code() == 32 && fine_is_therm() && !fine_half && !fine_quarter && coarse == 32 && nsel == 2 && !div_rst_n &&
           !bias_en && !bias_fast && !tuner_en && tn == 0 && tp == 0 && r == 0 && tuner_range == 0 && !swap &&
           !cal_en && !lock, "reset values on the outputs");
     cyc(3);
@@ -61,8 +80,8 @@ module tb_logic;
     // presets follow while disabled
     wr(1, 8'd20); wr(2, 8'd40); wr(3, 8'h62);   // coarse 20, fine 40, 6 gears, start gear 2
     cyc();
-    check(coarse == 20 && fine_code() == 40 && fine_is_therm() && !div_rst_n,
-          "disabled: outputs follow the presets");
+    check(coarse == 20 && fine_quarters() == 160 && fine_is_therm() && !div_rst_n,
+          "disabled: outputs follow the presets, no fraction");
     // gear 2 from acquisition {3,1},{3,3}: kp shift 3, ki shift 7
     check(dut.u_seq.gear == 2 && dut.u_seq.kp_m == 3 && dut.u_seq.kp_s == 3 &&
           dut.u_seq.ki_m == 3 && dut.u_seq.ki_s == 7, "gear 2 gains: kp/2^2, ki/4^2");
@@ -73,7 +92,7 @@ module tb_logic;
     @(posedge div_rst_n); t_rel = $time;
     check(clk === 1'b1, "div_rst_n released on a rising clock edge");
     cyc();
-    check(fine_code() == 40, "first decision after release ignored");
+    check(fine_quarters() == 160, "first decision after release ignored");
     cyc(60);
     c0 = dut.integ[20:15];
     check(c0 < 39 && fine_code() < 40 && fine_is_therm(), $sformatf("early run lowers the fine code (40 -> %0d)", c0));
@@ -111,7 +130,10 @@ module tb_logic;
     wr(3, 8'h60); wr(0, 8'h31); cyc(30);
     #1 rst_n = 0; #0.5;
     all_known("reset asserted mid-run");
-    check(!div_rst_n && fine_code() == 32 && coarse == 32, "asynchronous reset mid-run");
+    check(!div_rst_n && fine_code() == 32 && !fine_half && !fine_quarter && coarse == 32, "asynchronous reset mid-run");
+    check(line_checks > 200 && line_misses == 0 && half_high > 10 && quarter_high > 10,
+          $sformatf("fine lines against the code: %0d misses in %0d cycles, half line high %0d, quarter line high %0d",
+                    line_misses, line_checks, half_high, quarter_high));
 
     $display("RESULT failures=%0d checks=%0d", failures, checks);
     $finish;

@@ -10,6 +10,7 @@ module tb_reset;
   logic [3:0]  reg_addr = 0;
   logic [7:0]  reg_wdata = 0, reg_rdata;
   logic [62:0] fine;
+  logic        fine_half, fine_quarter;
   logic [5:0]  coarse, tn, tp;
   logic        div_rst_n, bias_en, bias_fast, tuner_en, swap, cal_en, lock, dcc_done;
   logic [1:0]  nsel, dcc_range, tuner_range;
@@ -21,8 +22,8 @@ module tb_reset;
   function automatic int count_unknown();
     logic [127:0] outputs;
     int n;
-    outputs = {fine, coarse, tn, tp, r, tuner_range, nsel, dcc_range, reg_rdata, div_rst_n, bias_en, bias_fast,
-               tuner_en, swap, cal_en, lock, dcc_done};
+    outputs = {fine, fine_half, fine_quarter, coarse, tn, tp, r, tuner_range, nsel, dcc_range, reg_rdata, div_rst_n,
+               bias_en, bias_fast, tuner_en, swap, cal_en, lock, dcc_done};
     n = 0;
     for (int i = 0; i < 128; i++) n += $isunknown(outputs[i]);
     return n;
