@@ -11,7 +11,6 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard cells/sym/*.sym)
 CELL_BENCHES := $(sort $(basename $(notdir $(wildcard benches/cells/[a-z]*.py))))
-CHOICE = $(PYTHON) -m iwadcc.corners $(CORNER) "$(N)" "$(SEED)"
 N_ARG = $(if $(N),--n $(N))
 PACKAGES := build/packages.stamp
 
@@ -19,7 +18,13 @@ PACKAGES := build/packages.stamp
 BENCH = IWADCC_JOBS=$(JOBS) $(PYTHON)
 unexport IWADCC_JOBS
 
-.PHONY: all build netlists cosim osdi packages cells loop dco test check choice
+# a bad corner, N, seed or job count stops make before it builds anything, in a bench's one-line
+# form "GOAL failed: REASON", which make prefixes with its file and line
+GOAL := $(or $(firstword $(MAKECMDGOALS)),all)
+CHOICE_FAULT := $(shell $(PYTHON) -m iwadcc.corners $(GOAL) "$(CORNER)" "$(N)" "$(SEED)" "$(JOBS)" 2>&1)
+$(if $(CHOICE_FAULT),$(error $(CHOICE_FAULT)))
+
+.PHONY: all build netlists cosim osdi packages cells loop dco test check
 .DELETE_ON_ERROR:
 
 all: build
@@ -39,25 +44,22 @@ $(PACKAGES): requirements.txt
 build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $< > /dev/null
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlists failed: xschem wrote no .subckt $* into $@" >&2; rm -f $@; exit 1; }
 
 -include rtl/rtl.mk
 -include model/model.mk
 -include benches/dcc.mk
 
 # the targets of the included files that run python
-fit model dcc dcc-phase dcc-offset logic: $(PACKAGES)
+fit model model-sweep dcc dcc-extremes dcc-phase dcc-offset logic: $(PACKAGES)
 
-choice:
-	@$(CHOICE)
-
-cells: choice $(PACKAGES) netlists
+cells: $(PACKAGES) netlists
 	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(BENCH) -m benches.cells.$$bench --corner $(CORNER) || exit 1; done
 
-loop: choice $(PACKAGES) build
+loop: $(PACKAGES) build
 	$(BENCH) -m benches.loop --corner $(CORNER) $(N_ARG)
 
-dco: choice $(PACKAGES) netlists
+dco: $(PACKAGES) netlists
 	@for vdd in 0.665 0.735; do for temp in -40 125; do \
 	  echo "== dco $(CORNER) vdd=$$vdd temp=$$temp"; \
 	  $(BENCH) -m benches.dco --corner $(CORNER) --vdd $$vdd --temp $$temp || exit 1; done; done

@@ -48,9 +48,11 @@ def deck(corner, folder, seeds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.bbpd", description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser, argv))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     seeds = int(corner["params"]["bbpd_seeds"])
     start = time.time()
     folder = spice.run_folder("bbpd", corner["name"])
@@ -62,8 +64,7 @@ def main(argv=None):
         offsets = parse_offsets(log)
         values = [offsets[f"s{seed}"] for seed in range(1, seeds + 1)]
     except (spice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
-        print(f"bbpd mismatch bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("bbpd", error)
     for seed, value in enumerate(values, start=1):
         print(f"seed = {seed}")
         print(f"offset_signed_ps = {value:.3f}")

@@ -9,29 +9,30 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 	mkdir -p $(DCC_WORK)
 	ln -s $(abspath rtl/cosim/dcc_cosim.sv) $(DCC_WORK)/dcc_cosim.v
 	cd $(DCC_WORK) && ngspice -- vlnggen -sv -j $(JOBS) --top-module dcc_cosim dcc_cosim.v $(abspath rtl/dcc_cal.sv) \
-	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
-	@test -f $(DCC_WORK)/dcc_cosim.so || { tail -30 $(DCC_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
+	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; echo "cosim failed: vlnggen stopped on $@" >&2; exit 1; }
+	@test -f $(DCC_WORK)/dcc_cosim.so || { tail -30 $(DCC_WORK)/vlnggen.log; \
+	  echo "cosim failed: vlnggen did not build $@, see $(DCC_WORK)/vlnggen.log" >&2; exit 1; }
 	@tr -d ' ' < $(DCC_WORK)/dcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
-	  | grep -qx 'VL_DATA(,dout,24,0) ' || { echo "unexpected output port"; exit 1; }
+	  | grep -qx 'VL_DATA(,dout,24,0) ' || { echo "cosim failed: $@ has an unexpected output port" >&2; exit 1; }
 	mv $(DCC_WORK)/dcc_cosim.so $@
 
 # one calibration from 40% and one from 60% input duty, mismatch drawn from SEED
-dcc: choice netlists $(DCC_SO)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --jobs 2
+dcc: netlists $(DCC_SO)
+	$(BENCH) -m benches.dcc --corner $(CORNER) --seed $(SEED)
 
 # the running taps farthest from 50%, the two stopped taps and the running taps beyond the reach
-dcc-extremes: choice netlists $(DCC_SO) $(PACKAGES)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --duty --beyond --running --jobs 2 --folder dcc_extremes
+dcc-extremes: netlists $(DCC_SO)
+	$(BENCH) -m benches.dcc --corner $(CORNER) --seed $(SEED) --duty --beyond --running --folder dcc_extremes
 
 # the same with the reference phase stepped over one clock period; tt, seed 1, refo at 0, 38, 77 and 115 ps,
 # with the earlier 127-code searches and one range leg: final tp 20 or 21 at 40% and tn 49 or 50 at 60%, 0.133 to
 # 0.469% of the period, no flag, 315 to 376 s a calibration (schematic); not run since on the present cells
-dcc-phase: choice netlists $(DCC_SO)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4 --jobs 2
+dcc-phase: netlists $(DCC_SO)
+	$(BENCH) -m benches.dcc --corner $(CORNER) --seed $(SEED) --phases 4
 
 # no mismatch, a 20 mV threshold shift on the comparator's even input device and 50% input duty
-dcc-offset: choice netlists $(DCC_SO)
-	$(PYTHON) -m benches.dcc --corner $(CORNER) --offset-mv 20 --folder dcc_offset
+dcc-offset: netlists $(DCC_SO)
+	$(BENCH) -m benches.dcc --corner $(CORNER) --offset-mv 20 --folder dcc_offset
 
 # make build carries the calibration library with the loop's
 cosim: $(DCC_SO)

@@ -361,15 +361,13 @@ def outside_flagged(result, duty):
 
 
 def ensure_library():
-    if not LIBRARY.exists():
-        raise spice.SimulationError(f"{LIBRARY} is missing: run make build")
-    newest = max(path.stat().st_mtime for path in [ROOT / "rtl" / "dcc_cal.sv", ROOT / "rtl" / "cosim" / "dcc_cosim.sv"])
-    if LIBRARY.stat().st_mtime < newest:
-        raise spice.SimulationError(f"{LIBRARY} is older than the logic: run make build")
+    fault = corners.missing_build([LIBRARY], netlists=False)
+    if fault:
+        raise spice.SimulationError(fault)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.dcc", description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--seed", default=None, help="one mismatch seed; default: seeds 1 to dcc_seeds")
     parser.add_argument("--duty", type=float, nargs="*", default=None)
@@ -382,8 +380,13 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=1, help="reference phases over one clock period")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--folder", default="dcc", help="run folder under build/runs outside signoff")
-    parser.add_argument("--jobs", type=int, default=spice.jobs())
+    corners.add_jobs(parser)
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    try:
+        ensure_library()
+    except spice.SimulationError as error:
+        parser.error(error)
     corner = corners.resolve(args)
     under_signoff = corners.from_env() is not None
     offset = None if args.offset_mv is None else args.offset_mv * 1e-3
@@ -404,8 +407,7 @@ def main(argv=None):
     base = spice.run_folder(args.folder, corner["name"])
     prefix = "" if offset is None else f"offset{args.offset_mv:g}mv_"
     try:
-        ensure_library()
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {
                 case: pool.submit(run_case, corner, case[0], case[1], case[2],
                                   base / f"{prefix}{case[3]}_d{round(100 * case[0])}_s{case[1]}_p{index}",
@@ -414,8 +416,7 @@ def main(argv=None):
             }
             results = {case: future.result() for case, future in futures.items()}
     except (spice.SimulationError, MeasureError, subprocess.SubprocessError) as error:
-        print(f"dcc bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("dcc", error)
 
     false_flags = 0
     for case in cases:

@@ -11,10 +11,12 @@ from iwadcc.measure import MeasureError
 SENSITIVITY_AT = 6e9
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.dco", description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     tag = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C"
     folder = spice.run_folder("dco", tag)
 
@@ -29,8 +31,7 @@ def main():
         dco.write_table(folder / "dco_bands.csv", bands)
         values = dco.figures(bands)
     except (spice.SimulationError, MeasureError, KeyError) as error:
-        print(f"dco bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("dco", error)
 
     values["supply_mhz_per_mv"] = sensitivity["supply_hz_per_v"] * 1e-9
     values["vbp_mhz_per_mv"] = sensitivity["vbp_hz_per_v"] * 1e-9

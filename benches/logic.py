@@ -88,7 +88,7 @@ def reset_test(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.logic", description=__doc__)
     parser.add_argument("--corner", help="ignored: the logic is timeless RTL")
     corners.parse_args(parser, argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -98,8 +98,7 @@ def main(argv=None):
         bench_output, bench = logic_bench(folder)
         reset_output, reset = reset_test(folder)
     except BenchError as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("logic", error)
     for line in bench_output.splitlines():
         if line.startswith("case "):
             print(line)

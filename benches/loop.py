@@ -7,7 +7,6 @@
 import argparse
 import json
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -16,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.model import presets as fitted_presets
-from iwadcc import corners, fit as blockfit, lock, loopdeck, modeldeck, spice
+from iwadcc import corners, fit as blockfit, lock, loopdeck, modeldeck, progress, spice
 from iwadcc.measure import MeasureError, even_frequency
 
 T_REF = 4e-9
@@ -47,6 +46,15 @@ COARSE_SWEEP = (4, 12, 20, 28, 36, 44, 52, 60)
 FIRST_PASS = {"transistor": 0.75, "model": 1.25}
 TIMEOUT = 4 * 3600
 FRACTION_BITS = 15
+# the filter's code counts quarter fine units
+CODE_STEPS = 4
+
+# cycles judged for lock at the end of the judged comparisons
+LOCK_WINDOW = 10
+PROGRESS_CYCLES = 5
+# each form keeps its own run folder, so that neither removes the other's records
+FOLDERS = {"whole": "loop", "two-run": "loop_two_run"}
+RECORDS = {"whole": "loop", "two-run": "locked"}
 
 
 def _segments(folder, setup, codes, tag, begin, segment=SEGMENT):
@@ -274,9 +282,10 @@ def judge(data, ref_edges, errors, counts, gains, k_dco, n_div, level, osc_edges
     if started_in_lock:
         calls = lock.decisions(t, data["v(early)"], level, ref_edges[:judged], T_REF)
         result = lock.held_in_lock(errors[:judged], counts[:judged - 1], n_div, bound, threshold, T_REF, calls,
-                                   held[:judged])
+                                   held[:judged], window=LOCK_WINDOW)
     else:
-        result = lock.verdict(errors[:judged], counts[:judged - 1], n_div, bound, threshold, T_REF)
+        result = lock.verdict(errors[:judged], counts[:judged - 1], n_div, bound, threshold, T_REF,
+                              window=LOCK_WINDOW)
     measured = {"held": held, "threshold": threshold, "latency": latency, "control_latency": control,
                 "bound": bound, "kp": kp, "ki": ki}
     return result, measured
@@ -353,6 +362,41 @@ def stage(began, text):
     print(f"loop: {text} ({time.time() - began:.0f} s)", file=sys.stderr, flush=True)
 
 
+class Progress:
+    """A line every EVERY comparisons of a traced run, from the filter state that the logic prints
+    into the run's log at each clock edge, with the simulated time ngspice last reported. The
+    logic's first clock edge is the bench's wake-up edge, so trace edge e is reference edge e - 1."""
+
+    def __init__(self, setup, cycles, began, every=PROGRESS_CYCLES, show=stage):
+        self.first = setup.first_compared()
+        self.cycles = cycles
+        self.began = began
+        self.every = every
+        self.show = show
+        self.simulated = None
+
+    def __call__(self, line):
+        words = line.split()
+        if line.lstrip().startswith("Reference value") and words:
+            try:
+                self.simulated = float(words[-1])
+            except ValueError:
+                pass
+            return
+        if words[:1] != ["pi_state"] or len(words) != 8:
+            return
+        try:
+            edge, integrator, _, code, _, _, early = (int(word) for word in words[1:])
+        except ValueError:
+            return
+        cycle = edge - 1 - self.first
+        if not 0 <= cycle < self.cycles or cycle % self.every:
+            return
+        at = "" if self.simulated is None else f" at {self.simulated * 1e9:.1f} ns"
+        self.show(self.began, f"cycle {cycle} of {self.cycles}{at}: integrator {integrator / 2 ** FRACTION_BITS:.3f}, "
+                              f"code {code / CODE_STEPS:.2f} fine units, early {early}")
+
+
 def start_state(needed):
     """Integrator preset to NEEDED fine units with its fraction, for the logic's build."""
     if not 0 <= needed < 63:
@@ -363,13 +407,11 @@ def start_state(needed):
 def whole_loop(args, corner, folder, transistor, began):
     """The whole loop from preset codes, judged over ARGS.CYCLES comparisons."""
     timing = {}
-    if "dco" not in transistor:
-        subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
     setup = loopdeck.LoopSetup(corner=corner, coarse=32, fine=32, transistor=transistor, bias_cycles=args.bias_cycles,
                                max_step=MAX_STEP if LOOP_BLOCKS <= transistor else MODEL_STEP)
     if set(loopdeck.BLOCKS) - transistor:
-        setup.fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"]), corner=corner["name"],
-                                       n_div=int(corner["params"]["n_div"]))
+        setup.fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"], setup.n_div), corner=corner["name"],
+                                       n_div=setup.n_div)
     target = setup.n_div / T_REF
     if "dco" in transistor:
         setup.bias_voltage = loopdeck.bias_point(corner, folder)
@@ -384,8 +426,8 @@ def whole_loop(args, corner, folder, transistor, began):
     setup.coarse, setup.fine = coarse, int(round(needed))
     setup.start_state = start_state(needed)
     setup.gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
-    run, found, timing_runs = placed_run(folder, setup, target, k_dco, args.error_ps * 1e-12, args.cycles, "loop",
-                                         began)
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, args.error_ps * 1e-12, args.cycles,
+                                         RECORDS["whole"], began)
     timing.update(timing_runs)
     result, power, details = analyse(folder, run, args.cycles, k_dco, transistor)
     details.update(result)
@@ -396,7 +438,7 @@ def whole_loop(args, corner, folder, transistor, began):
     details.update({
         "form": "whole", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
-        "oscillator_hz": table,
+        "oscillator_hz": table, "judged_cycles": [args.cycles - LOCK_WINDOW, args.cycles - 1],
         "figures": {"locked": "schematic" if LOOP_BLOCKS <= transistor else "model",
                     "settle_cycles": "schematic" if LOOP_BLOCKS <= transistor else "model",
                     "power_mw": "schematic"},
@@ -463,7 +505,11 @@ def placed_passes(folder, setup, target, k_dco, error, cycles, record, began):
     mark = time.time()
     run = replace(setup, t_first=setup.t_first + shift, release_time=release_time, record=f"{record}.txt")
     run.stop = run.anchor + (cycles + 1.5) * T_REF
-    log = loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name=record, record=run.record)
+    log_path = Path(folder) / f"{record}.log"
+    log_path.unlink(missing_ok=True)
+    stage(began, f"second pass running, log {log_path}")
+    with progress.Follow(log_path, Progress(run, cycles, began)):
+        log = loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name=record, record=run.record)
     timing["second_pass_s"] = time.time() - mark
     data = spice.load_wrdata(folder / run.record)
     level = run.corner["vdd"] / 2
@@ -608,7 +654,7 @@ def two_run(args, corner, folder, began):
                                start_state=start_state(needed))
     setup.bias_voltage = loopdeck.bias_point(corner, folder)
     cycles = judged + args.step_cycles
-    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, cycles, "locked", began)
+    run, found, timing_runs = placed_run(folder, setup, target, k_dco, fit.offset, cycles, RECORDS["two-run"], began)
     timing.update(timing_runs)
     in_lock, power, details = analyse(folder, run, cycles, k_dco, transistor, started_in_lock=True, judged=judged)
 
@@ -634,6 +680,7 @@ def two_run(args, corner, folder, began):
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
         "unit_step_ps": unit * 1e12, "model_start_moved_ps": moved * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
+        "judged_cycles": [judged - LOCK_WINDOW, judged - 1], "step_cycles": [judged, judged + args.step_cycles],
         "locked": locked, "settle_cycles": settling["settle_cycles"],
         "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",
                     "power_mw": "schematic", "agreement_pct": "schematic against model"},
@@ -645,20 +692,42 @@ def two_run(args, corner, folder, began):
     return result, power, details, run, found
 
 
+def plot_marks(details):
+    """The threshold, the lock bound either side of it (ps) and the windows drawn on a run's plot:
+    the cycles judged for lock and, in the two-run form, the cycles followed after the step."""
+    threshold, bound = details["detector_threshold_ps"], details["bound_ps"]
+    if not (bound > 0 and np.isfinite(threshold)):
+        raise lock.LockError("the plot needs a positive bound and a finite threshold")
+    windows = {"judged for lock": details["judged_cycles"]}
+    if "step_cycles" in details:
+        windows["followed after the step"] = details["step_cycles"]
+    for first, last in windows.values():
+        if not 0 <= first <= last < len(details["errors_ps"]):
+            raise lock.LockError(f"window {first} to {last} lies outside the run's {len(details['errors_ps'])} cycles")
+    return threshold, (threshold - bound, threshold + bound), windows
+
+
 def plot_run(path, details, title):
-    """Phase error and fine code a cycle, for the run folder."""
+    """Phase error and fine code a cycle, with the threshold, the lock bound and the judged windows."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    threshold, bounds, windows = plot_marks(details)
     errors = np.array(details["errors_ps"])
     codes = np.array(details["fine_code"])
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    upper.plot(np.arange(errors.size), errors, "o-", ms=3, lw=1)
-    upper.axhline(details["detector_threshold_ps"], color="0.6", lw=0.8)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for (label, (first, last)), shade in zip(windows.items(), ("0.88", "#d8e6f3")):
+        for axis in (upper, lower):
+            axis.axvspan(first - 0.5, last + 0.5, color=shade, lw=0, label=label if axis is upper else None)
+    upper.plot(np.arange(errors.size), errors, "o-", ms=3, lw=1, label="divider minus reference")
+    upper.axhline(threshold, color="0.4", lw=0.8, label="detector threshold")
+    for level in bounds:
+        upper.axhline(level, color="tab:red", lw=0.8, ls="--", label="lock bound" if level == bounds[0] else None)
     upper.set_ylabel("error (ps)")
     upper.set_title(title, fontsize=9)
+    upper.legend(fontsize=6, loc="lower right")
     lower.step(np.arange(codes.size), codes, where="post", lw=1)
     lower.set_ylabel(f"fine code, band {details['coarse']}")
     lower.set_xlabel("reference cycle")
@@ -667,8 +736,64 @@ def plot_run(path, details, title):
     plt.close(figure)
 
 
+def run_details(run, found, corner, folder, began):
+    """What a summary records of the run itself: its conditions, the release and the first pass."""
+    return {
+        "corner": corner["name"], "n_div": run.n_div, "gains": vars(run.gains), "bias_cycles": run.bias_cycles,
+        "bias_en": "held high by the bench (the logic holds it low for two reset cycles)" if run.bias_held
+                   else "from the logic",
+        "divider_release": "by the bench, placed from the first pass (the logic's own release is left open)",
+        "release_ns": found["released"] * 1e9, "bench_release_ns": run.release_time * 1e9,
+        "reference_shift_ps": found["shift"] * 1e12, "first_pass_period_ps": found["osc_period"] * 1e12,
+        "fine_check_units": found["fine_check_units"], "repeat_ps": found["repeat_ps"],
+        "vbp_release_mv": found.get("vbp", float("nan")) * 1e3, "vbp_repeat_mv": found.get("vbp_repeat_mv"),
+        "vbp_operating_mv": run.bias_voltage.get("vbp", float("nan")) * 1e3,
+        "aligned_div_edge_ns": found["aligned_div_edge"] * 1e9,
+        "first_compared_ns": run.anchor * 1e9, "bench_s": time.time() - began,
+        "devices": loopdeck.device_count(Path(folder) / run.record.replace(".txt", ".sp")),
+        "log": str(Path(folder) / run.record.replace(".txt", ".log")),
+    }
+
+
+def summary_lines(result, power, details, run, args, summary, plot):
+    """The closing lines on stderr: N, frequency, codes, verdict, settling, power and where the records are."""
+    source = "schematic" if LOOP_BLOCKS <= run.transistor else "model"
+    first, last = details["judged_cycles"]
+    lines = [f"N {run.n_div}, output {details['output_hz'] / 1e9:.5f} GHz ({source}, last 10 divider periods)",
+             f"coarse {run.coarse}, fine preset {run.fine} with the integrator at {details['needed_fine']:.3f}, "
+             f"settled at {details['settled_fine']:.3f} ({details['preset_error_units']:+.2f} units)",
+             f"latency {details['latency_cycles']:.2f} cycles at the oscillator "
+             f"({details['control_latency_cycles']:.2f} at the control lines), threshold "
+             f"{details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps"]
+    if args.form == "whole":
+        label = details["figures"]["settle_cycles"]
+        verdict = "locked" if result["locked"] else "not locked"
+        lines.append(f"{verdict} ({label}) over cycles {first} to {last}, settled in {result['settle_cycles']} "
+                     f"cycles, frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz")
+    else:
+        settling, in_lock = details["settling"], details["in_lock"]
+        lines.append(f"settling run (model): locked {settling['locked']}, settled in {settling['settle_cycles']} "
+                     f"cycles, frequency error {settling['frequency_error_hz'] / 1e6:.3f} MHz")
+        lines.append(f"{args.locked_cycles} cycles from lock (schematic, cycles {first} to {last}): locked "
+                     f"{in_lock['locked']}, counted {in_lock['counted']}, correction "
+                     f"{in_lock['correction_units']:+.2f} units, {in_lock['crossings']} crossings, frequency error "
+                     f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz")
+        lines.append(f"{details['step']['step_ps']:g} ps step: schematic and model {result['agreement_pct']:.1f}% "
+                     f"of the step apart over {args.step_cycles} cycles")
+        lines.append(f"verdict: {'locked' if result['locked'] else 'not locked'}")
+    if power is not None:
+        lines.append(f"power {power * 1e3:.3f} mW (schematic, corrector clock off)")
+    if "dco" in run.transistor:
+        lines.append(f"bias_en held high and a {run.bias_cycles}-cycle bypass (the product: bias_en from reset, "
+                     f"25 cycles); vbp {details['vbp_release_mv']:.2f} mV at the release against "
+                     f"{details['vbp_operating_mv']:.2f} mV at its operating point")
+    lines.append("divider released by the bench at a time placed from the first pass, the logic's release left open")
+    lines.append(f"summary {summary}, plot {plot}, log {details['log']}, {details['bench_s']:.0f} s")
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop", description=__doc__.splitlines()[0])
     corners.add_arguments(parser)
     parser.add_argument("--form", choices=("whole", "two-run"), default="whole",
                         help="whole transistor loop, or fitted settling plus ten transistor cycles in lock and a step")
@@ -683,7 +808,8 @@ def main(argv=None):
                         help="two-run form: transistor cycles judged in lock before the step")
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES,
                         help="two-run form: cycles followed after the step")
-    parser.add_argument("--folder", default="loop", help="run folder name under build/runs")
+    parser.add_argument("--folder", default=None,
+                        help="run folder name under build/runs (default: loop, or loop_two_run for the two-run form)")
     args = corners.parse_args(parser, argv)
 
     corner = corners.resolve(args)
@@ -693,36 +819,35 @@ def main(argv=None):
         parser.error(f"unknown block {', '.join(sorted(unknown))}: choose from {', '.join(loopdeck.BLOCKS)}")
     if models and args.form == "two-run":
         parser.error("the two-run form chooses its own models")
-    if args.locked_cycles < 10 or args.step_cycles < 4:
-        parser.error("the lock judgement needs 10 cycles and the agreement 4 after the step")
+    if args.locked_cycles < LOCK_WINDOW or args.step_cycles < 4:
+        parser.error(f"the lock judgement needs {LOCK_WINDOW} cycles and the agreement 4 after the step")
+    if args.form == "whole" and args.cycles <= LOCK_WINDOW:
+        parser.error(f"the lock judgement needs more than {LOCK_WINDOW} cycles")
     transistor = frozenset(set(loopdeck.BLOCKS) - models)
-    folder = spice.run_folder(args.folder, f"{corner['name']}_n{corner['params']['n_div']:g}")
-    loopdeck.remove_outputs(folder, ["loop_summary.json", "loop_plot.png"])
+    # the two-run form runs the fitted models with the logic's library
+    uses_models = args.form == "two-run" or "dco" not in transistor
+    corners.require_build(parser, ([loopdeck.COSIM] if args.form == "two-run" else [])
+                          + ([loopdeck.DCO_OSDI] if uses_models else []), netlists=bool(transistor))
+    n_div = int(corner["params"]["n_div"])
+    if models and not blockfit.fit_path(corner["name"], n_div).exists():
+        parser.error(f"the models need a fit at {corner['name']}, N = {n_div}: run make fit "
+                     f"CORNER={corner['name']} N={n_div}")
+
+    folder = spice.run_folder(args.folder or FOLDERS[args.form], f"{corner['name']}_n{n_div}")
+    summary, plot = folder / "loop_summary.json", folder / "loop_plot.png"
+    loopdeck.remove_outputs(folder, [summary.name, plot.name])
     began = time.time()
-    stage(began, f"{args.form} form at {corner['name']}, N = {corner['params']['n_div']:g}, run folder {folder}")
+    stage(began, f"{args.form} form at {corner['name']}, N = {n_div}, run folder {folder}; ngspice logs each run "
+                 f"there as it goes, the loop itself to {folder / RECORDS[args.form]}.log")
 
     if args.form == "whole":
         result, power, details, run, found = whole_loop(args, corner, folder, transistor, began)
     else:
         result, power, details, run, found = two_run(args, corner, folder, began)
-    details.update({
-        "corner": corner["name"], "n_div": run.n_div, "gains": vars(run.gains), "bias_cycles": run.bias_cycles,
-        "bias_en": "held high by the bench (the logic holds it low for two reset cycles)" if run.bias_held
-                   else "from the logic",
-        "divider_release": "by the bench, placed from the first pass (the logic's own release is left open)",
-        "release_ns": found["released"] * 1e9, "bench_release_ns": run.release_time * 1e9,
-        "reference_shift_ps": found["shift"] * 1e12, "first_pass_period_ps": found["osc_period"] * 1e12,
-        "fine_check_units": found["fine_check_units"], "repeat_ps": found["repeat_ps"],
-        "vbp_release_mv": found.get("vbp", float("nan")) * 1e3, "vbp_repeat_mv": found.get("vbp_repeat_mv"),
-        "vbp_operating_mv": run.bias_voltage.get("vbp", float("nan")) * 1e3,
-        "aligned_div_edge_ns": found["aligned_div_edge"] * 1e9,
-        "first_compared_ns": run.anchor * 1e9, "bench_s": time.time() - began,
-        "devices": loopdeck.device_count(folder / run.record.replace(".txt", ".sp")),
-    })
-    summary = folder / "loop_summary.json"
+    details.update(run_details(run, found, corner, folder, began))
     summary.write_text(json.dumps(details, indent=1))
     try:
-        plot_run(folder / "loop_plot.png", details, f"{details['form']} form, {corner['name']}, N = {run.n_div}")
+        plot_run(plot, details, f"{details['form']} form, {corner['name']}, N = {run.n_div}")
     except ImportError as error:
         raise spice.SimulationError(f"the run's plot needs matplotlib: {error}") from error
 
@@ -733,43 +858,10 @@ def main(argv=None):
             print(f"power_mw = {power * 1e3:.4f}")
     if "agreement_pct" in result:
         print(f"agreement_pct = {result['agreement_pct']:.4g}")
-
-    source = "schematic" if LOOP_BLOCKS <= run.transistor else "model"
-    lines = [f"N {run.n_div}, output {details['output_hz'] / 1e9:.5f} GHz ({source}, last 10 divider periods)",
-             f"coarse {run.coarse}, fine preset {run.fine} with the integrator at {details['needed_fine']:.3f}, "
-             f"settled at {details['settled_fine']:.3f} ({details['preset_error_units']:+.2f} units)",
-             f"latency {details['latency_cycles']:.2f} cycles at the oscillator "
-             f"({details['control_latency_cycles']:.2f} at the control lines), threshold "
-             f"{details['detector_threshold_ps']:.2f} ps, bound {details['bound_ps']:.2f} ps"]
-    if args.form == "whole":
-        label = details["figures"]["settle_cycles"]
-        lines.append(f"locked {result['locked']} ({label}), settled in {result['settle_cycles']} cycles ({label}), "
-                     f"frequency error {result['frequency_error_hz'] / 1e6:.3f} MHz")
-    else:
-        settling, in_lock = details["settling"], details["in_lock"]
-        lines.append(f"settling run (model): locked {settling['locked']}, settled in {settling['settle_cycles']} "
-                     f"cycles, frequency error {settling['frequency_error_hz'] / 1e6:.3f} MHz")
-        lines.append(f"{args.locked_cycles} cycles from lock (schematic): locked {in_lock['locked']}, counted "
-                     f"{in_lock['counted']}, correction {in_lock['correction_units']:+.2f} units, "
-                     f"{in_lock['crossings']} crossings, frequency error {in_lock['frequency_error_hz'] / 1e6:.3f} MHz")
-        lines.append(f"{details['step']['step_ps']:g} ps step: schematic and model {result['agreement_pct']:.1f}% "
-                     f"of the step apart over {args.step_cycles} cycles")
-    if power is not None:
-        lines.append(f"power {power * 1e3:.3f} mW (schematic, corrector clock off)")
-    if "dco" in run.transistor:
-        lines.append(f"bias_en held high and a {run.bias_cycles}-cycle bypass (the product: bias_en from reset, "
-                     f"25 cycles); vbp {details['vbp_release_mv']:.2f} mV at the release against "
-                     f"{details['vbp_operating_mv']:.2f} mV at its operating point")
-    lines.append("divider released by the bench at a time placed from the first pass, the logic's release left open")
-    lines.append(f"summary {summary}, plot {folder / 'loop_plot.png'}, {details['bench_s']:.0f} s")
-    for line in lines:
+    for line in summary_lines(result, power, details, run, args, summary, plot):
         print(f"loop: {line}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, lock.LockError, corners.CornerError, MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(corners.run_main("loop", main, (spice.SimulationError, lock.LockError, corners.CornerError, MeasureError)))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import loop
-from iwadcc import corners, lock, loopdeck, modeldeck, spice
+from iwadcc import corners, fit as blockfit, lock, loopdeck, modeldeck, spice
 from iwadcc.corners import ROOT
 
 RUNS = ROOT / "build" / "runs"
@@ -80,7 +80,7 @@ def plot_step(path, corner, n_div):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop_agreement", description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--loop", default=None, help="run folder of make loop (default: build/runs/loop/CORNER_nN)")
     parser.add_argument("--plot", action="store_true", help="draw doc/plots/loop_lock_CORNER.png")
@@ -91,14 +91,15 @@ def main(argv=None):
     n_div = int(corner["params"]["n_div"])
     if args.step:
         return plot_step(Path(args.step), corner, n_div)
-    loop_folder = Path(args.loop) if args.loop else RUNS / "loop" / f"{corner['name']}_n{n_div}"
+    corners.require_build(parser, [loopdeck.DCO_OSDI], netlists=False)
+    loop_folder = Path(args.loop) if args.loop else RUNS / loop.FOLDERS["whole"] / f"{corner['name']}_n{n_div}"
     summary_path = loop_folder / "loop_summary.json"
     if not summary_path.exists():
         raise spice.SimulationError(f"{summary_path} is missing: run make loop CORNER={corner['name']} N={n_div}")
     summary = json.loads(summary_path.read_text())
     if summary.get("form") != "whole" or summary["corner"] != corner["name"] or summary["n_div"] != n_div:
         raise spice.SimulationError(f"{summary_path} is not a whole-loop run at {corner['name']}, N = {n_div}")
-    fit = modeldeck.Fit.load(RUNS / "fit" / corner["name"] / "fit.json", corner=corner["name"], n_div=n_div)
+    fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"], n_div), corner=corner["name"], n_div=n_div)
 
     folder = spice.run_folder("loop_agreement", f"{corner['name']}_n{n_div}")
     model, model_threshold = model_run(corner, fit, summary, folder)
@@ -114,8 +115,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, lock.LockError, corners.CornerError) as error:
-        print(f"loop_agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(corners.run_main("loop_agreement", main, (spice.SimulationError, lock.LockError, corners.CornerError)))

@@ -210,7 +210,7 @@ def private_logic(folder):
     return logic
 
 
-def bench(corner, given=None):
+def bench(corner, given=None, jobs=1):
     began = time.time()
     figures, misses = {}, []
     folder = spice.run_folder("model", corner["name"])
@@ -232,7 +232,7 @@ def bench(corner, given=None):
     gains, latency, kp, ki, errors, found = tracking(fit, corner, coarse, fine, folder, logic)
     figures.update(found, step_run_s=time.time() - began)
 
-    # lock from presets held for the row's 2000 cycles, beside the jitter estimate: two processes
+    # lock from presets held for the row's 2000 cycles, beside the jitter estimate when two jobs are allowed
     def held():
         return lock_run(corner, fit, target, coarse, fine, gains, SLOWEST_SHARE.get(corner["name"], 0.5), folder,
                         logic, HELD_CYCLES)
@@ -243,7 +243,7 @@ def bench(corner, given=None):
                                  sigma, latency)
         return result, time.time() - began_jitter
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
         lock_job, noise_job = pool.submit(held), pool.submit(noise)
         try:
             found, seconds = lock_job.result()
@@ -268,7 +268,7 @@ def bench(corner, given=None):
     print_figures(figures)
     print(f"bench_s = {time.time() - began:.0f}", file=sys.stderr)
     for miss in misses:
-        print(f"model: {miss}", file=sys.stderr)
+        corners.failed("model", miss)
     return 1 if misses else 0
 
 
@@ -284,9 +284,9 @@ def sweep_tracking(fit, corner, latency=1.009):
     return worst_tracking(spread)
 
 
-def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
+def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES, jobs=1):
     """Lock time at each N with the target at each share between two bands, on fits made at that N.
-    Two ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
+    JOBS ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
     began = time.time()
     top = spice.run_folder("model_sweep", corner_name)
     logic = private_logic(top)
@@ -298,7 +298,7 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
         fit.save(folder / "fit.json")
         return n, fit, folder
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         fits = {n: (fit, folder) for n, fit, folder in pool.map(fitted, n_values)}
     for n in n_values:
         low, high, peaking = sweep_tracking(fits[n][0], corners_at[n])
@@ -320,7 +320,7 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
             return {"n_div": n, "share": share, "error": str(error)}
 
     items = [(n, share) for n in n_values for share in shares]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, items))
     (top / "model_sweep.json").write_text(json.dumps(results, indent=1))
     for result in results:
@@ -340,9 +340,12 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.model", description=__doc__)
     corners.add_arguments(parser)
-    parser.add_argument("--fit", default=None, help="fit file of make fit, in place of the block measurements")
+    corners.add_jobs(parser)
+    parser.add_argument("--fit", nargs="?", const="", default=None,
+                        help="fit file in place of the block measurements; with no file, that of make fit at the "
+                             "corner and N")
     parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
     parser.add_argument("--sweep", action="store_true", help="lock time over N and the target's place in its band")
     args = corners.parse_args(parser, argv)
@@ -350,14 +353,18 @@ def main(argv=None):
     if args.plots:
         plots(spice.run_folder("model", corner["name"]), corner["name"])
         return 0
+    corners.require_build(parser, [modeldeck.loopdeck.COSIM, modeldeck.loopdeck.DCO_OSDI])
     if args.sweep:
-        return sweep(corner["name"])
-    return bench(corner, args.fit)
+        return sweep(corner["name"], jobs=args.jobs)
+    given = args.fit
+    if given == "":
+        n_div = int(corner["params"]["n_div"])
+        given = blockfit.fit_path(corner["name"], n_div)
+        if not given.exists():
+            parser.error(f"no fit at {corner['name']}, N = {n_div}: run make fit CORNER={corner['name']} N={n_div}")
+    return bench(corner, given, jobs=args.jobs)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, lock.LockError, MeasureError, linear.LoopError, corners.CornerError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(corners.run_main("model", main, (spice.SimulationError, lock.LockError, MeasureError, linear.LoopError,
+                                              corners.CornerError)))

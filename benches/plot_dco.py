@@ -8,8 +8,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from iwadcc import dco  # noqa: E402
-from iwadcc.corners import ROOT, parse_args  # noqa: E402
+from iwadcc import corners, dco  # noqa: E402
+from iwadcc.corners import ROOT  # noqa: E402
+from iwadcc.measure import MeasureError  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"
 
@@ -18,18 +19,22 @@ def read_curve(path):
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
-        raise SystemExit(f"{path} is empty")
+        raise MeasureError(f"{path} is empty")
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser(description="tuning curves of the oscillator")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.plot_dco",
+                                     description="tuning curves of the oscillator")
     parser.add_argument("--bands", action="append", default=[],
                         help="run folder of the oscillator bench (e.g. dco/tt_0.7V_25C); repeatable")
     parser.add_argument("--fine", default="cells/dco_fine/tt_0.7V_25C", help="run folder of the fine bench")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "dco_tuning.png"))
-    args = parse_args(parser)
+    args = corners.parse_args(parser, argv)
     bands_runs = args.bands or ["dco/tt_0.7V_25C"]
+    for path in [RUNS / run / "dco_bands.csv" for run in bands_runs] + [RUNS / args.fine / "dco_fine_curve.csv"]:
+        if not path.exists():
+            parser.error(f"{path} is missing: run make dco and make cells first")
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 4.5))
     for run in bands_runs:
@@ -60,4 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(corners.run_main("plot_dco", main, (MeasureError, KeyError, ValueError)))

@@ -274,26 +274,31 @@ def measure(corner, folder, log=print):
     return fit, misfit, points
 
 
-def fit_path(corner_name):
-    return corners.ROOT / "build" / "runs" / "fit" / corner_name / "fit.json"
+def fit_path(corner_name, n_div):
+    """Where make fit keeps the fit of one corner and N, which make model and the loop bench read."""
+    return corners.ROOT / "build" / "runs" / "fit" / corner_name / f"n{n_div}" / "fit.json"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="fit the behavioural blocks at one corner")
+    parser = argparse.ArgumentParser(prog="python3 -m iwadcc.fit",
+                                     description="fit the behavioural blocks at one corner and N")
     corners.add_arguments(parser)
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     try:
-        corner = corners.resolve(parser.parse_args(argv))
-        folder = spice.run_folder("fit", corner["name"])
+        corner = corners.resolve(args)
+        n_div = int(corner["params"]["n_div"])
+        folder = spice.run_folder(f"fit/{corner['name']}", f"n{n_div}")
         # a fit that fails half way must not leave the last one to be read
         (folder / "fit.json").unlink(missing_ok=True)
         fit, misfit, _ = measure(corner, folder, log=lambda text: print(text, file=sys.stderr))
     except (spice.SimulationError, MeasureError, corners.CornerError) as error:
-        print(f"fit failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("fit", error)
     fit.save(folder / "fit.json")
     for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay"):
         print(f"{name} = {getattr(fit, name):.6g}")
     print(f"misfit_mhz = {misfit / 1e6:.3f}")
+    print(f"fit: written to {folder / 'fit.json'}", file=sys.stderr)
     return 0
 
 

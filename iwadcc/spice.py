@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import corners
 from .corners import ROOT
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -164,14 +165,10 @@ def with_mismatch(netlist_text, sigma_name="vth_sigma"):
 
 def jobs():
     """ngspice processes a bench may run at once: IWADCC_JOBS (set by make's JOBS), else 1."""
-    value = os.environ.get("IWADCC_JOBS", "1")
     try:
-        count = int(value)
-    except ValueError:
-        count = 0
-    if count < 1:
-        raise SimulationError(f"IWADCC_JOBS={value!r}: choose a positive integer")
-    return count
+        return corners.jobs()
+    except corners.CornerError as error:
+        raise SimulationError(f"IWADCC_JOBS: {error}") from error
 
 
 def run(deck, folder, timeout=1800, log_name=None):

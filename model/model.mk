@@ -8,21 +8,20 @@ osdi: $(DCO_OSDI)
 $(DCO_OSDI): $(DCO_VA) model/model.mk
 	@mkdir -p $(@D)
 	openvaf $< -o $@
-	@test -s $@ || { echo "openvaf did not write $@"; exit 1; }
+	@test -s $@ || { echo "osdi failed: openvaf did not write $@" >&2; exit 1; }
 
 .PHONY: fit model
-FIT_JSON = build/runs/fit/$(CORNER)/fit.json
 
-fit: choice netlists
-	$(PYTHON) -m iwadcc.fit --corner $(CORNER) $(N_ARG)
+# one fit a corner and N, in build/runs/fit/CORNER/nN
+fit: netlists
+	$(BENCH) -m iwadcc.fit --corner $(CORNER) $(N_ARG)
 
-# the model runs from the last fit at this corner; the model bench under signoff measures its own
-model: choice osdi cosim
-	@test -s $(FIT_JSON) || { echo "no fit at corner $(CORNER): run make fit CORNER=$(CORNER) first"; exit 1; }
-	$(PYTHON) -m benches.model --corner $(CORNER) $(N_ARG) --fit $(FIT_JSON)
+# the model runs from the fit of make fit at this corner and N; the model bench under signoff measures its own
+model: osdi cosim
+	$(BENCH) -m benches.model --corner $(CORNER) $(N_ARG) --fit
 
 # lock time at N = 22, 24 and 26 with the target at four places between two bands, each on its
-# own fit; two ngspice processes at a time, about 10 minutes a corner
+# own fit; about 10 minutes a corner with two jobs
 .PHONY: model-sweep
-model-sweep: choice netlists osdi cosim
-	$(PYTHON) -m benches.model --corner $(CORNER) --sweep
+model-sweep: netlists osdi cosim
+	$(BENCH) -m benches.model --corner $(CORNER) --sweep

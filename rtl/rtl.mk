@@ -32,15 +32,17 @@ $(COSIM_SO): $(RTL_SV) $(RTL_COSIM_SV) rtl/rtl.mk
 	mkdir -p $(COSIM_WORK)
 	ln -s $(abspath $(RTL_COSIM_SV)) $(COSIM_WORK)/iwadcc_cosim.v
 	cd $(COSIM_WORK) && ngspice -- vlnggen $(VLNGGEN_ARGS) > vlnggen.log 2>&1 \
-	  || { tail -30 vlnggen.log; exit 1; }
-	@test -f $(COSIM_WORK)/iwadcc_cosim.so \
-	  || { tail -30 $(COSIM_WORK)/vlnggen.log; echo "vlnggen did not build the library"; exit 1; }
+	  || { tail -30 vlnggen.log; echo "cosim failed: vlnggen stopped on $@" >&2; exit 1; }
+	@test -f $(COSIM_WORK)/iwadcc_cosim.so || { tail -30 $(COSIM_WORK)/vlnggen.log; \
+	  echo "cosim failed: vlnggen did not build $@, see $(COSIM_WORK)/vlnggen.log" >&2; exit 1; }
 	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(8,dout3,3,0) VL_DATA(,dout2,30,0) VL_DATA(,dout1,31,0) VL_DATA(,dout0,31,0) ' \
-	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h; echo "unexpected output port order"; exit 1; }
+	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/outputs.h; \
+	       echo "cosim failed: $@ has an unexpected output port order" >&2; exit 1; }
 	@tr -d ' ' < $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h | grep VL_DATA | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(,din,19,0) ' \
-	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h; echo "unexpected input port"; exit 1; }
+	  || { cat $(COSIM_WORK)/iwadcc_cosim_obj_dir/inputs.h; \
+	       echo "cosim failed: $@ has an unexpected input port" >&2; exit 1; }
 	mv $(COSIM_WORK)/iwadcc_cosim.so $@
 
 cosim-clean:
@@ -49,6 +51,6 @@ cosim-clean:
 # logic: the Verilator bench around the behavioural loop and the Icarus reset test
 .PHONY: logic
 logic:
-	$(or $(PYTHON),python3) -m benches.logic
+	IWADCC_JOBS=$(or $(JOBS),1) $(or $(PYTHON),python3) -m benches.logic
 
 .DEFAULT_GOAL := $(RTL_MK_GOAL)

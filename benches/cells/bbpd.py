@@ -117,9 +117,11 @@ def deck(corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.bbpd", description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser, argv))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     vdd = corner["vdd"]
     folder = spice.run_folder("cells/bbpd", corner["name"])
     try:
@@ -138,8 +140,7 @@ def main(argv=None):
             result[f"div_{label}_early"] = int(early)
         result["offset_ps"] = parse_offsets(log)["cell"]
     except (spice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
-        print(f"bbpd bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.bbpd", error)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -71,10 +71,13 @@ def recovery_time(time, vbp, final, band, start):
     return time[outside[-1] + 1] - start
 
 
-def main():
-    parser = argparse.ArgumentParser(description="bias start-up and kick recovery, in MHz of the oscillator")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.bias",
+                                     description="bias start-up and kick recovery, in MHz of the oscillator")
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     folder = spice.run_folder("cells/bias", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
     vdd = corner["vdd"]
 
@@ -116,8 +119,7 @@ def main():
         figures["kick_bypass_settle_mhz"] = 1e-6 * gain * deviation_after(rescued["time"], rescued["v(vbp)"],
                                                                           final, end)
     except (spice.SimulationError, MeasureError) as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.bias", error)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

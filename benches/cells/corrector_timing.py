@@ -48,9 +48,10 @@ def stimulus(frequency):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.corrector_timing", description=__doc__)
     corners.add_arguments(parser)
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     frequency = corner["params"]["n_div"] * 250e6
     folder = spice.run_folder("corrector_timing", corner["name"])
@@ -96,8 +97,7 @@ def main(argv=None):
             print(f"{name}_setup_ns = {1e9 * setup:.3f}")
             print(f"{name}_hold_ns = {1e9 * hold:.3f}")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"corrector_timing bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.corrector_timing", error)
     return 0
 
 

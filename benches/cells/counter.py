@@ -217,20 +217,22 @@ def run_starts(corner, n_div, folder, jobs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="divider count from reset and from every counter state")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.counter",
+                                     description="divider count from reset and from every counter state")
     corners.add_arguments(parser)
     parser.add_argument("--ratios", type=int, nargs="+", default=sorted(SELECT))
     parser.add_argument("--skip", choices=["count", "starts"], default=None)
-    parser.add_argument("--jobs", type=int, default=spice.jobs(), help="start-state decks run at once")
+    corners.add_jobs(parser)
     args = corners.parse_args(parser, argv)
+    unknown = [str(n_div) for n_div in args.ratios if n_div not in SELECT]
+    if unknown:
+        parser.error(f"unknown N '{', '.join(unknown)}': choose one of {', '.join(map(str, SELECT))}")
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("counter", run_label(corner, args))
     vdd = corner["vdd"]
     worst = {"reach_max_input_periods": -1, "never_reach": 0}
     for n_div in args.ratios:
-        if n_div not in SELECT:
-            print(f"unknown N {n_div}: choose one of {', '.join(map(str, SELECT))}", file=sys.stderr)
-            return 2
         figures = {}
         try:
             if args.skip != "count":
@@ -246,8 +248,7 @@ def main(argv=None):
                 figures.update(start_summary(run_starts(corner, n_div, folder, args.jobs), n_div))
                 figures["starts_run_s"] = clock_time.time() - started
         except (spice.SimulationError, MeasureError) as error:
-            print(f"N = {n_div}: {error}", file=sys.stderr)
-            return 2
+            return corners.failed("cells.counter", f"N = {n_div}: {error}")
         for key, value in figures.items():
             print(f"n{n_div}_{key} = {value:.4g}")
         if "never_reach" in figures:

@@ -104,9 +104,10 @@ def small_decisions(corner, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dcc_comparator", description=__doc__)
     corners.add_arguments(parser)
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_comparator", corner["name"])
     try:
@@ -151,8 +152,7 @@ def main(argv=None):
         print(f"clear_after_decision_min_ps = {1e12 * min(row['clear_after'] for row in rows):.1f}")
         print(f"split_0p1mv_min_uv = {1e6 * min(abs(row['split']) for row in rows):.1f}")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dcc_comparator bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dcc_comparator", error)
     return 0
 
 

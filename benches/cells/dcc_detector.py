@@ -278,7 +278,7 @@ def run_clock(corner, folder, code, codes=(0, 0), ideal=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dcc_detector", description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--code", type=int, default=None, help="r[4:0], 0 to 31")
     parser.add_argument("--duty", type=float, nargs="*", default=DUTIES)
@@ -292,6 +292,7 @@ def main(argv=None):
                         "swap states on clk_out from the tuner and output buffer")
     parser.add_argument("--folder", default="dcc_detector", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder(args.folder, corner["name"])
     vdd = corner["vdd"]
@@ -364,8 +365,7 @@ def main(argv=None):
         rows = [{"swap": swap, "clk_out": result["clk"], "split": split[swap]} for swap, result in swapped.items()]
         print(f"null_pw_diff_pct = {swap_null(rows, gain):.3f}")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dcc_detector bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dcc_detector", error)
     return 0
 
 

@@ -144,9 +144,10 @@ def measure(wave, vdd, frequency):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dcc_pulsegen", description=__doc__)
     corners.add_arguments(parser)
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("dcc_pulsegen", corner["name"])
     try:
@@ -164,8 +165,7 @@ def main(argv=None):
             print(f"window_open_after_refo_rise_min_{tag}_ps = {figures['open_min_ps']:.1f}")
             print(f"strobe_after_refo_fall_max_{tag}_ps = {figures['close_max_ps']:.1f}")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dcc_pulsegen bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dcc_pulsegen", error)
     return 0
 
 

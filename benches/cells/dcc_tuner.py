@@ -201,8 +201,8 @@ def reach_figures(runs, results, duties=REACH_DUTIES):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dcc_tuner")
     corners.add_arguments(parser)
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--quick", action="store_true", help="the codes of QUICK_CODES on both sides")
@@ -215,7 +215,8 @@ def main():
     parser.add_argument("--duties", type=float, nargs="*", default=REACH_DUTIES, help="source duties of the reach runs")
     parser.add_argument("--side-codes", type=int, nargs="*", default=(), help="codes of the reach runs on either side")
     parser.add_argument("--folder", default="dcc_tuner", help="run folder under build/runs outside signoff")
-    args = corners.parse_args(parser)
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     vdd = corner["vdd"]
     freq = corner["params"]["n_div"] * 250e6
@@ -240,8 +241,7 @@ def main():
         if stopped:
             raise MeasureError(f"the tap stopped in runs {stopped}, which ask for a running duty")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dcc_tuner bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dcc_tuner", error)
     swept, spotted = results[: len(runs)], dict(zip((s["name"] for s in spots), results[len(runs):]))
     figures = {"freq_ghz": freq / 1e9}
     if args.reach:

@@ -9,17 +9,19 @@ CODES = [0, 16, 24, 31, 32, 40, 48, 63]
 FINE_MID = 32
 
 
-def main():
-    parser = argparse.ArgumentParser(description="frequency against coarse code, fine bank at mid-scale")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dco_coarse",
+                                     description="frequency against coarse code, fine bank at mid-scale")
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     folder = spice.run_folder("cells/dco_coarse", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
 
     try:
         results = dco.sweep(corner, folder, [(code, FINE_MID) for code in CODES], "coarse tuning curve")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dco_coarse bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dco_coarse", error)
 
     curve = {result["coarse"]: result["frequency"] for result in results}
     with open(folder / "dco_coarse_curve.csv", "w", newline="") as handle:

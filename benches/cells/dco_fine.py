@@ -11,12 +11,14 @@ BAND = 44
 CODES = [0, 16, 32, 48, 63]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="frequency against fine code in one band")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dco_fine",
+                                     description="frequency against fine code in one band")
     corners.add_arguments(parser)
     parser.add_argument("--band", type=int, default=BAND, help="coarse code of the band")
     parser.add_argument("--hold", type=float, default=0, help="instead, hold fine code 32 for this many ns")
-    args = corners.parse_args(parser)
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("cells/dco_fine", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
 
@@ -26,8 +28,7 @@ def main():
     try:
         results = dco.sweep(corner, folder, [(args.band, code) for code in CODES], "fine tuning curve")
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dco_fine bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dco_fine", error)
 
     curve = {result["fine"]: result for result in results}
     with open(folder / "dco_fine_curve.csv", "w", newline="") as handle:
@@ -60,8 +61,7 @@ def hold(corner, folder, band, duration):
         windows = dco.hold(corner, folder, (band, 32), duration, max(3, int(duration / 10e-9)),
                            [off_fine, on_fine, off_coarse])
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dco_fine hold failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dco_fine", error)
 
     with open(folder / "dco_hold.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -37,10 +37,12 @@ def deck(corner, folder, vbp):
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="ring of bare stages")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.dco_stage", description="ring of bare stages")
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     folder = spice.run_folder("cells/dco_stage", f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C")
     vdd = corner["vdd"]
 
@@ -55,8 +57,7 @@ def main():
         rail = wave["v(xstage0.rail)"][window]
         current = -np.trapezoid(wave["i(vring)"][window], time[window]) / (time[-1] - start)
     except (spice.SimulationError, MeasureError) as error:
-        print(f"dco_stage bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.dco_stage", error)
 
     figures = {
         "vbp_mv": 1e3 * vbp,

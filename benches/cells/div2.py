@@ -121,10 +121,12 @@ def sweep_measure(data, vdd, frequencies, cycles, ratio=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="div2 from three start states at 6.8 and 5.0 GHz, and its top frequency")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.div2",
+                                     description="div2 from three start states at 6.8 and 5.0 GHz, and its top frequency")
     corners.add_arguments(parser)
     parser.add_argument("--skip", choices=["starts", "sweep"], default=None)
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("div2", run_label(corner, args))
     figures = {}
@@ -141,8 +143,7 @@ def main(argv=None):
             figures["sweep_step_ghz"] = SWEEP_GHZ[1] - SWEEP_GHZ[0]
             figures["sweep_run_s"] = clock_time.time() - started
     except (spice.SimulationError, MeasureError) as error:
-        print(f"div2 bench failed: {error}", file=sys.stderr)
-        return 2
+        return corners.failed("cells.div2", error)
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     return 0

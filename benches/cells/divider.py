@@ -143,11 +143,13 @@ def step_counts(data, vdd, frequencies, chosen):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="divider delay, power, transistor count and top frequency")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.divider",
+                                     description="divider delay, power, transistor count and top frequency")
     corners.add_arguments(parser)
     parser.add_argument("--skip", choices=["delay", "sweep"], default=None)
     parser.add_argument("--sweep-ghz", type=float, nargs="+", default=SWEEP_GHZ, help="input frequency steps, rising")
     args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder("divider", run_label(corner, args))
     vdd = corner["vdd"]
@@ -198,8 +200,7 @@ def main(argv=None):
             figures["sweep_high_ghz"] = steps[-1]
             figures["sweep_run_s"] = clock_time.time() - started
     except (spice.SimulationError, MeasureError, OSError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        return 2
+        return corners.failed("cells.divider", error)
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     return 0

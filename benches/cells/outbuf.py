@@ -46,10 +46,11 @@ def deck(corner, freq, folder):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.outbuf")
     corners.add_arguments(parser)
-    args = corners.parse_args(parser)
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
     corner = corners.resolve(args)
     vdd = corner["vdd"]
     freq = corner["params"]["n_div"] * 250e6
@@ -68,8 +69,7 @@ def main():
         span = time[-1] - time[0]
         power = -vdd * np.trapezoid(data["i(vdut)"][keep], time) / span
     except (spice.SimulationError, MeasureError) as error:
-        print(f"outbuf bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.outbuf", error)
 
     figures = {
         "freq_ghz": freq / 1e9,

@@ -70,17 +70,18 @@ def figures(data, corner, supply_current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cells.refbuf", description=__doc__)
     corners.add_arguments(parser)
-    corner = corners.resolve(corners.parse_args(parser, argv))
+    args = corners.parse_args(parser, argv)
+    corners.require_build(parser)
+    corner = corners.resolve(args)
     folder = spice.run_folder("cells/refbuf", corner["name"])
     try:
         log = spice.run(deck(corner, folder), folder, timeout=600, log_name="refbuf")
         current = spice.printed(log)["supply_current"]
         result = figures(spice.load_wrdata(folder / "refbuf.txt"), corner, current)
     except (spice.SimulationError, measure.MeasureError, KeyError) as error:
-        print(f"refbuf bench failed: {error}", file=sys.stderr)
-        return 1
+        return corners.failed("cells.refbuf", error)
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0
