@@ -231,13 +231,14 @@ def read_trace(log):
 
 def align_trace(trace, held, first, count):
     """Trace rows for reference edges FIRST to FIRST+COUNT-1, each the state after that edge's
-    update, found where the traced codes repeat the recorded codes HELD in every one of them."""
+    update, found where the traced codes (quarter units) repeat the recorded codes HELD (fine
+    units) in every one of them."""
     matches = []
     for offset in range(-3, 4):
         rows = np.arange(first, first + count) + 1 + offset
         if rows[0] < 0 or rows[-1] >= len(trace):
             continue
-        if np.array_equal(trace[rows, 3], np.round(held[first:first + count]).astype(np.int64)):
+        if np.array_equal(trace[rows, 3], np.round(4 * held[first:first + count]).astype(np.int64)):
             matches.append(rows)
     if len(matches) != 1:
         raise lock.LockError(f"the filter trace matches the recorded codes at {len(matches)} alignments, not one")
@@ -585,7 +586,7 @@ def model_step(corner, fit, run, states, start, thresholds, step, cycles, settle
     parameters = {"START_STATE": 1, "TRACE": 1, **{f"START_{name.upper()}": value
                                                    for name, value in state_parameters(state).items()}}
     cosim = loopdeck.build_library(folder, parameters)
-    setup = modeldeck.setup_for(corner, scaled, run.coarse, int(state[3]), run.gains, bias_cycles=run.bias_cycles,
+    setup = modeldeck.setup_for(corner, scaled, run.coarse, int(state[3]) >> 2, run.gains, bias_cycles=run.bias_cycles,
                                 step=(1, step), cosim=cosim)
     wanted = np.asarray(states[:cycles, 6], dtype=int)
     watched = [0] + [k for k in range(1, cycles) if abs(thresholds[k]) < CALL_BAND]

@@ -404,24 +404,27 @@ def test_the_settled_code_is_fitted_from_the_codes_and_the_phase():
 
 
 TRACE_LOG = """ngspice banner
-pi_state 0 1048576 0 32 44257 0 0
-pi_state 1 1048576 0 32 44257 0 1
-pi_state 2 1050000 100 33 1234 17 1
-pi_state 3 1049000 200 31 4321 12 0
-pi_state 4 1049500 300 32 999 3 1
+pi_state 0 1048576 0 128 44257 0 0
+pi_state 1 1048576 0 128 44257 0 1
+pi_state 2 1050000 100 133 1234 17 1
+pi_state 3 1049000 200 124 4321 12 0
+pi_state 4 1049500 300 128 999 3 1
 """
 
 
 def test_the_filter_trace_is_read_and_aligned_on_the_codes():
     trace = loop.read_trace(TRACE_LOG)
     assert trace.shape == (5, 7) and trace[2, 1] == 1050000 and trace[4, 4] == 999
-    # codes held after reference edges 0 to 3, as the record gives them: the state after edge k is traced at k + 1
-    held = np.array([32.0, 33.0, 31.0, 32.0])
+    # codes held after reference edges 0 to 3 in fine units, as the record gives them, traced in quarter
+    # units: the state after edge k is traced at k + 1
+    held = np.array([32.0, 33.25, 31.0, 32.0])
     rows = loop.align_trace(trace, held, 1, 3)
     assert rows[:, 0].tolist() == [2, 3, 4]
     assert loop.state_parameters(rows[0]) == {"integ": 1050000, "acc": 100, "dither": 17, "lfsr": 1234}
     with pytest.raises(loop.lock.LockError):
         loop.align_trace(trace, np.array([32.0, 30.0, 30.0, 30.0]), 1, 3)
+    with pytest.raises(loop.lock.LockError):
+        loop.align_trace(trace, np.array([32.0, 33.0, 31.0, 32.0]), 1, 3)
     for garbled in ("pi_state 0 1 2 3\npi_state 1 1 2 3\npi_state 2 1 2 3\n", "no trace\n",
                     TRACE_LOG.replace("pi_state 3 ", "pi_state 7 "), TRACE_LOG.replace("44257", "x")):
         with pytest.raises(loop.lock.LockError):
