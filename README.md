@@ -47,7 +47,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic |
 | model_agreement | at most 20% | 4.25% (tt), 2.86% (ss), 1.46% (ff) over 20 cycles after a -20 ps step from lock, the model started from the transistor loop's filter state | loop bench (two-run form), fitted model against schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 31, 0 | logic bench |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 37, 0 | logic bench |
 | flow rows | | not built | |
 
 Sign-off runs the specification's two-run form of the loop bench, since the whole transistor loop takes 38 to
@@ -73,8 +73,8 @@ Run the corrector's calibration on transistors with mismatch, fed 40% and 60% du
 and run it, or run the logic's own bench:
 
     make dcc CORNER=ff SEED=7
-    make fit CORNER=tt
-    make model CORNER=tt
+    make fit CORNER=tt N=26
+    make model CORNER=tt N=26
     make logic
 
 Build everything and run the tests and the whole sign-off:
@@ -92,10 +92,26 @@ oscillator bench at the corner's four supply and temperature crossings, and `mak
 cell bench. An unknown corner, N or seed stops the target, or a bench started with `python3 -m`, with one line
 naming the choices.
 
-`JOBS` sets how many processes a target may run at once, one by default. `make test JOBS=4` runs pytest on
-four workers, and every bench a test starts runs one ngspice process. The benches take the same count, passed
-to them as `IWADCC_JOBS`, as the default of their `--jobs` option, and vlnggen builds its libraries with
-that many compile jobs. The sign-off benches set their own counts.
+`make loop` names its run folder and log at start and prints a line every five cycles of the transistor run,
+with the cycle, the simulated time, the logic's integrator and code and its last call. It ends with N, the output
+frequency, the codes, the verdict, the settling cycles, the power and the paths of the summary, plot and log. The
+whole loop keeps its records in `build/runs/loop/CORNER_nN` and the two-run form in
+`build/runs/loop_two_run/CORNER_nN`, so neither removes the other's. The plot marks the detector threshold, the
+lock bound and the cycles judged for lock, and in the two-run form the cycles followed after the step.
+
+`make fit CORNER=tt N=24` keeps its fit in `build/runs/fit/tt/n24/fit.json`. `make model` and the loop bench's
+model runs read the fit of their own corner and N and refuse any other.
+
+`JOBS` sets how many processes a target runs at once, one by default. `make test JOBS=4` runs pytest on four
+workers, and every bench a test starts runs one ngspice process. Every bench target passes the count to its bench
+as `IWADCC_JOBS`, the default of the bench's `--jobs`: the corrector bench runs its calibrations that many at a
+time, the model bench its lock and jitter runs (at most two) and its sweep, and the counter bench its start decks.
+vlnggen builds its libraries with that many compile jobs. Under signoff a bench runs one process unless its
+command passes `--jobs`.
+
+A failed bench or target prints one line, `NAME failed: REASON`, on stderr and exits non-zero. A bad corner, N,
+seed or job count stops make before it builds anything. A bench checks the netlists, co-simulation libraries and
+oscillator model it reads before any run, and names the first one missing or stale with `run make build`.
 
 Every run writes its deck and log to its folder under `build/runs/`. ngspice's output reaches the log while
 the simulation runs, so a long run can be followed with `tail -f`. Benches print their figures on stdout and
