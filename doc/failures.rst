@@ -711,3 +711,39 @@ the period, 97.39% +2.88%, 98.88% +3.50%, 99.02% +4.89% and 3.23% -2.70% (ff), a
 --side-codes``, tt, 96.29% tap: codes 0, 2, 4 and 6 give 41.64, 51.39, 61.72 and 73.70%, and code 8 parks), where
 a 50% tap moves 0.17% a code. Not fixed. A fix needs a finer step near the reach's end in the tuner, or a flag
 when a search ends within a few codes of where ``clk_out`` parks.
+
+Icarus misread a known vector as unknown
+----------------------------------------
+The reset test of the quarter-unit logic reported unknown bits on outputs that were known, where ``$isunknown``
+was given a concatenation ending in the 63-bit thermometer (Icarus 13, ``tests/rtl/tb_units.sv``). The vector now
+goes through a small function that returns it before the check.
+
+Filter bound check that never ran
+---------------------------------
+The upper-bound check of the sigma-delta's codes in the unit test started its running maximum at -1 and compared
+it with an unsigned code, so the maximum stayed at -1 and the bound was never tested. The maximum is now an
+``int`` and the bound is checked.
+
+Register 14 too low at ff
+-------------------------
+With register 14 (fine units a count of the search's last window) at its reset value of 10, searches on the
+logic bench's ff ladder ended on a band that can't reach the target, since the ladder needs 16.6 to 20.5 there.
+Measuring the value in the logic would take two windows of 333 cycles for 25% at ff and put the slowest lock past
+6.6 us, so the reset value was raised to 14, where the ss ladder's slowest lock is 4.04 us and the ff ladder's
+3.63 us (logic bench, sweep of the register). The benches write the value fitted at each corner.
+
+Make's setting check in two lines
+---------------------------------
+A bad corner, N or seed given to make printed the target's message and then make's own error line, because the
+check ran as a recipe. The check now runs while make reads the Makefile and stops it in one line.
+
+Loop progress past its last cycle
+---------------------------------
+A short traced deck printed "cycle 40 of 40" and beyond, because the logic traces its filter after the last
+judged comparison. Progress lines are now printed for the run's own comparisons only.
+
+Command-line errors prefixed twice
+----------------------------------
+The loop, model and agreement benches printed ``loop: error: ...`` inside their own failure line, because their
+catch-all also caught the command-line error, which is a kind of corner error. The command-line error now passes
+through unchanged.
