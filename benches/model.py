@@ -181,18 +181,26 @@ def tracking(fit, corner, coarse, fine, folder, logic):
     kp, ki = gains.gear(gains.n_gears - 1)
     shift = linear.unit_shift(k_dco, target)
     linear_bw, linear_peaking = linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, latency)
-    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, shift, latency, sigma)
+    weights = (fit.w_half, fit.w_quarter)
+    places = linear.needed_places(weights)
+    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, shift, latency, sigma, weights=weights)
     figures = {"latency_cycles": latency, "kp_trk": gains.kp_trk, "ki_trk": gains.ki_trk, "kp_acq": gains.kp_acq,
                "ki_acq": gains.ki_acq, "n_gears": gains.n_gears, "kp_trk_units": kp, "ki_trk_units": ki,
                "kp_trk_khz": kp * k_dco / 1e3}
     low, high, peaking = worst_tracking(spread)
     figures["bw_mhz"] = [low / 1e6, high / 1e6]
     figures["peaking_db"] = peaking
-    for fraction, (bandwidth, peak) in zip(linear.FRACTIONS, spread):
-        figures[f"bw_fraction_{round(100 * fraction)}pct_mhz"] = bandwidth / 1e6
-        figures[f"peaking_fraction_{round(100 * fraction)}pct_db"] = peak
+    for place, (bandwidth, peak) in zip(places, spread):
+        figures[f"bw_{place_name(place)}_mhz"] = bandwidth / 1e6
+        figures[f"peaking_{place_name(place)}_db"] = peak
     figures.update(bw_linear_estimate_mhz=linear_bw / 1e6, peaking_linear_estimate_db=linear_peaking)
     return gains, latency, kp, ki, errors, figures
+
+
+def place_name(place):
+    """step_1_fraction_0p995 for 1.995 steps above code 32."""
+    index = int(place)
+    return f"step_{index}_fraction_{round(place - index, 6):g}".replace(".", "p")
 
 
 def print_figures(figures):
@@ -224,9 +232,10 @@ def bench(corner, given=None):
     fit.save(folder / "fit.json")
     coarse, fine = presets(fit, target)
     k_dco = fit.fine_step(coarse, fine)
+    step = max(linear.sigma_delta_steps((fit.w_half, fit.w_quarter)))
     figures.update(fine_step_mhz=k_dco / 1e6, fit_misfit_mhz=misfit / 1e6, supply_mhz_per_mv=fit.ksupply / 1e9,
                    detector_offset_ps=fit.offset * 1e12, divider_delay_ps=fit.divider_delay * 1e12,
-                   fit_s=time.time() - began)
+                   w_half=fit.w_half, w_quarter=fit.w_quarter, sigma_delta_step_units=step, fit_s=time.time() - began)
 
     # latency and tracking figures
     gains, latency, kp, ki, errors, found = tracking(fit, corner, coarse, fine, folder, logic)
@@ -240,7 +249,7 @@ def bench(corner, given=None):
     def noise():
         began_jitter = time.time()
         result = jitter.estimate(corner, folder, coarse, fine, 1 / fit.frequency(coarse, fine), kp, ki, k_dco, target,
-                                 sigma, latency)
+                                 sigma, latency, step)
         return result, time.time() - began_jitter
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -273,14 +282,15 @@ def bench(corner, given=None):
 
 
 def sweep_tracking(fit, corner, latency=1.009):
-    """Lowest and highest bandwidth and highest peaking over the needed fractions at the tracking
+    """Lowest and highest bandwidth and highest peaking over the needed places at the tracking
     gains for FIT at CORNER's N, with the latency measured at every corner."""
     target = int(corner["params"]["n_div"]) / T_REF
     sigma = float(corner["params"]["ref_jitter"])
     coarse, fine = presets(fit, target)
     k_dco = fit.fine_step(coarse, fine)
     gains = linear.loop_gains(k_dco, target, sigma, latency)
-    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, linear.unit_shift(k_dco, target), latency, sigma)
+    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, linear.unit_shift(k_dco, target), latency, sigma,
+                                     weights=(fit.w_half, fit.w_quarter))
     return worst_tracking(spread)
 
 

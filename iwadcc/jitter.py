@@ -149,8 +149,9 @@ def integrate(frequency, psd, band=BAND):
     return float(np.sqrt(np.trapezoid(psd[inside], frequency[inside])))
 
 
-def loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator, t_ref=linear.T_REF):
-    """Timing PSD (s^2/Hz, one-sided) at the output of each source through its transfer function."""
+def loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator, step, t_ref=linear.T_REF):
+    """Timing PSD (s^2/Hz, one-sided) at the output of each source through its transfer function,
+    with a sigma-delta STEP of that many fine units."""
     shift = linear.unit_shift(k_dco, f_osc, t_ref)
     k_pd = linear.detector_gain(sigma)
     closed = linear.closed_loop(frequency, kp, ki, k_pd, shift, latency, t_ref)
@@ -161,16 +162,17 @@ def loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator, t_
         "reference": sigma ** 2 / nyquist * low,
         # the decision's error against its linear part, (1 - 2/pi) of a unit, referred to the detector input
         "bang_bang": (1 - 2 / math.pi) / nyquist / k_pd ** 2 * low,
-        # quantization and first-difference dither, each a twelfth of a unit, integrated by the oscillator
-        "sigma_delta": shift ** 2 * (2 / 12) / nyquist * high,
+        # quantization and first-difference dither, each a twelfth of a step, integrated by the oscillator
+        "sigma_delta": linear.sigma_delta_jitter(shift, step) ** 2 / nyquist * high,
     }
 
 
-def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, latency):
+def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, latency, step):
     """Integrated jitter (s rms, 1 to 100 MHz) of each source at the tracking gear, with the frequency
     grid and each source's timing PSD at the output. The oscillator's
     impulse sensitivity from one kicked transient of the transistor ring at these codes, its
-    stage noise from .noise at the cycle's bias points, and the loop's own sources."""
+    stage noise from .noise at the cycle's bias points, and the loop's own sources with a
+    sigma-delta STEP of that many fine units."""
     folder = Path(folder)
     vbp = fit.bias_voltage(corner, folder)
     text, times = isf_deck(corner, folder, coarse, fine, period, vbp)
@@ -188,5 +190,5 @@ def estimate(corner, folder, coarse, fine, period, kp, ki, k_dco, f_osc, sigma, 
     noise_frequency, spectra = read_noise(folder, len(inputs))
     frequency = np.logspace(math.log10(BAND[0]) - 0.5, math.log10(BAND[1]) + 0.1, 600)
     oscillator = oscillator_psd(frequency, h, spectra, noise_frequency)
-    psd = loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator)
+    psd = loop_sources(frequency, kp, ki, k_dco, f_osc, sigma, latency, oscillator, step)
     return {name: integrate(frequency, value) for name, value in psd.items()}, frequency, psd

@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy import optimize, signal
 
-from .loopdeck import Gains
+from .loopdeck import SUB_WEIGHTS, Gains
 
 T_REF = 4e-9
 KP_TO_KI = 128
@@ -93,10 +93,13 @@ def stable(kp, ki, k_pd, shift, latency):
     return bool(np.all(np.abs(np.roots(np.trim_zeros(denominator, "b"))) < 1))
 
 
-def sigma_delta_jitter(shift):
+def sigma_delta_jitter(shift, step):
     """Rms divider phase of the sigma-delta's quantization and first-difference dither, a twelfth
-    of a unit squared each, for a unit that moves the divider edge SHIFT a cycle."""
-    return shift * math.sqrt(2 / 12)
+    of a step squared each, for a fine unit that moves the divider edge SHIFT a cycle and a step of
+    STEP fine units."""
+    if not step > 0:
+        raise LoopError("the sigma-delta's step must be positive")
+    return shift * step * math.sqrt(2 / 12)
 
 
 FRACTION_BITS = 15
@@ -163,25 +166,54 @@ class PiFilter:
         return self.code
 
 
-def levels(code, weights=(0.5, 0.25)):
+def levels(code, weights=SUB_WEIGHTS):
     """Fine units that a code in quarter units applies: its whole units through the thermometer bank
     and its two fraction bits through the half and quarter cells, whose WEIGHTS are measured."""
     code = np.asarray(code)
     return (code >> STEP_BITS) + weights[0] * ((code >> 1) & 1) + weights[1] * (code & 1)
 
 
+def sigma_delta_steps(weights=SUB_WEIGHTS):
+    """Fine units between the levels of successive codes over one unit: codes 4k to 4k + 4 apply
+    k, k + w_quarter, k + w_half, k + w_half + w_quarter and k + 1."""
+    half, quarter = weights
+    steps = np.array([quarter, half - quarter, quarter, 1 - half - quarter])
+    if not np.all(steps > 0):
+        raise LoopError(f"sub-unit weights {half:g} and {quarter:g} don't give rising levels")
+    return steps
+
+
+def needed_places(weights=SUB_WEIGHTS, fractions=None):
+    """Needed levels at which the loop is judged, in sigma-delta steps above code 32: FRACTIONS of
+    every step whose sizes, from it on round the unit, differ from an earlier step's. A level one
+    step higher among the same sizes gives the same trajectory one code higher, so at the nominal
+    weights the first step stands for all four."""
+    fractions = FRACTIONS if fractions is None else fractions
+    if not all(0 <= fraction < 1 for fraction in fractions):
+        raise LoopError("a fraction of a sigma-delta step must lie in [0, 1)")
+    steps = sigma_delta_steps(weights)
+    seen, places = set(), []
+    for index in range(STEPS_PER_UNIT):
+        pattern = tuple(np.round(np.roll(steps, -index), 12))
+        if pattern not in seen:
+            seen.add(pattern)
+            places += [index + fraction for fraction in fractions]
+    return places
+
+
 def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction=0.0, seed=1, modulation=None,
-                weights=(0.5, 0.25)):
+                weights=SUB_WEIGHTS):
     """Phase-domain loop around the bit-exact PI filter and sigma-delta, with the bang-bang decision
     and the latency. SHIFT is the divider edge moved by one fine unit held a cycle. The needed level
-    lies FRACTION of the sigma-delta's first step above code 32 (arrays give one lane each), the
-    step being the quarter cell's measured weight. MODULATION is (frequencies, amplitudes) of a
-    sinusoid on the reference phase, one a lane. Returns the reference and divider phases (s),
-    cycles by lanes."""
+    lies FRACTION sigma-delta steps above code 32 (arrays give one lane each): 1.5 is midway between
+    the levels of codes 32.25 and 32.5, which the cells' measured WEIGHTS set. MODULATION is
+    (frequencies, amplitudes) of a sinusoid on the reference phase, one a lane. Returns the
+    reference and divider phases (s), cycles by lanes."""
     _check(1.0, 0.0, latency)
     fraction = np.atleast_1d(np.asarray(fraction, dtype=float))
-    if not (np.all(fraction >= 0) and np.all(fraction < 1)):
-        raise LoopError("the needed fraction must lie in [0, 1)")
+    if not (np.all(fraction >= 0) and np.all(fraction < STEPS_PER_UNIT)):
+        raise LoopError(f"the needed fraction must lie in [0, {STEPS_PER_UNIT}) steps")
+    steps = sigma_delta_steps(weights)
     lanes = fraction.size
     if modulation is not None:
         frequencies, amplitudes = (np.broadcast_to(np.asarray(v, dtype=float), (lanes,)) for v in modulation)
@@ -191,7 +223,8 @@ def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fractio
     reference = np.zeros((cycles, lanes))
     if modulation is not None:
         reference = amplitudes * np.sin(2 * np.pi * frequencies * T_REF * k)
-    needed = 32 + fraction * weights[1]
+    below = np.floor(fraction).astype(int)
+    needed = 32 + np.concatenate([[0.0], np.cumsum(steps)])[below] + (fraction - below) * steps[below]
     whole = math.floor(latency)
     part = latency - whole
     start = np.round((32 + fraction / STEPS_PER_UNIT) * (1 << FRACTION_BITS)).astype(np.int64)
@@ -208,13 +241,13 @@ def time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fractio
 
 
 def response(frequencies, kp_register, ki_register, shift, latency, sigma, amplitude, fraction=0.0,
-             cycles=20000, seed=1):
+             cycles=20000, seed=1, weights=SUB_WEIGHTS):
     """Gains of the time-domain loop from reference to divider phase at FREQUENCIES, by lock-in,
     all lanes in one run."""
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     fraction = np.broadcast_to(np.asarray(fraction, dtype=float), frequencies.shape)
     reference, divider = time_domain(kp_register, ki_register, shift, latency, sigma, cycles, fraction, seed,
-                                     (frequencies, amplitude))
+                                     (frequencies, amplitude), weights)
     settle = cycles // 5
     k = np.arange(settle, cycles)[:, None]
     carrier = np.exp(-2j * np.pi * frequencies * T_REF * k)
@@ -223,18 +256,20 @@ def response(frequencies, kp_register, ki_register, shift, latency, sigma, ampli
 
 
 GRID = np.logspace(math.log10(0.3e6), math.log10(40e6), 16)
-FRACTIONS = (0.0, 0.01, 0.02, 0.25, 0.5)
+FRACTIONS = (0.0, 0.01, 0.02, 0.25, 0.5, 0.995)
 
 
-def tracking_figures(kp_register, ki_register, shift, latency, sigma, amplitude=None, fractions=FRACTIONS,
-                     cycles=20000, seed=1):
-    """Bandwidth (Hz) and peaking (dB) of the time-domain loop at each needed fraction, with a
-    modulation of AMPLITUDE rms (sigma unless given)."""
+def tracking_figures(kp_register, ki_register, shift, latency, sigma, amplitude=None, places=None,
+                     cycles=20000, seed=1, weights=SUB_WEIGHTS):
+    """Bandwidth (Hz) and peaking (dB) of the time-domain loop at each needed place (in sigma-delta
+    steps above code 32, needed_places unless given), with a modulation of AMPLITUDE rms (sigma
+    unless given)."""
     amplitude = sigma if amplitude is None else amplitude
-    lanes = np.repeat(np.asarray(fractions, dtype=float), GRID.size)
-    frequencies = np.tile(GRID, len(fractions))
+    places = needed_places(weights) if places is None else places
+    lanes = np.repeat(np.asarray(places, dtype=float), GRID.size)
+    frequencies = np.tile(GRID, len(places))
     gains = response(frequencies, kp_register, ki_register, shift, latency, sigma, math.sqrt(2) * amplitude,
-                     lanes, cycles, seed).reshape(len(fractions), GRID.size)
+                     lanes, cycles, seed, weights).reshape(len(places), GRID.size)
     return [(corner_of(GRID, row), 20 * math.log10(max(row.max(), 1.0))) for row in gains]
 
 

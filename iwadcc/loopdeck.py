@@ -323,7 +323,7 @@ def build_library(folder, parameters, timeout=900):
     # ngspice exits 0 when vlnggen fails, and the deck's node order rests on the port order
     if not built.exists():
         raise spice.SimulationError(f"vlnggen did not build the logic library, see {work / 'vlnggen.log'}")
-    for header, expected in (("outputs.h", ["dout3,1,0", "dout2,30,0", "dout1,31,0", "dout0,31,0"]),
+    for header, expected in (("outputs.h", ["dout3,3,0", "dout2,30,0", "dout1,31,0", "dout0,31,0"]),
                              ("inputs.h", ["din,19,0"])):
         text = (work / "iwadcc_cosim_obj_dir" / header).read_text().replace(" ", "")
         found = re.findall(r"VL_DATA\(\d*,(\w+,\d+,\d+)\)", text)
@@ -362,6 +362,7 @@ def model_parameters(block, fit, n_div, t_ref):
         return f"delay={fit.divider_delay:.6g}"
     if block == "dco":
         return (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
+                f" w_half={fit.w_half:.6g} w_quarter={fit.w_quarter:.6g}"
                 f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={n_div / t_ref:.9g}")
     return ""
 

@@ -1,22 +1,27 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dco(out, vdd, vss, coarse, fine);
+module dco(out, vdd, vss, coarse, fine, half, quarter);
   inout out, vdd, vss;
   input [0:5] coarse;
   input [0:62] fine;
+  input half, quarter;
   electrical out, vdd, vss;
   electrical [0:5] coarse;
   electrical [0:62] fine;
+  electrical half, quarter;
 
   // band fit: f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine + ksupply*(vdd - vnominal), or with p0 set
   // 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine before the supply term, since the period is near
-  // linear in the bank's capacitance
+  // linear in the bank's capacitance. The fine code is the thermometer count plus the two sub-unit
+  // cells at their measured weights
   parameter real f0 = 5.0e9 from (0:inf);
   parameter real kc = 30e6;
   parameter real kc2 = 0;
   parameter real kf = 3e6;
   parameter real kfc = 0;
+  parameter real w_half = 0.5 from [0:1];
+  parameter real w_quarter = 0.25 from [0:1];
   parameter real p0 = 0 from [0:inf);
   parameter real p1 = 0;
   parameter real p2 = 0;
@@ -44,6 +49,8 @@ module dco(out, vdd, vss, coarse, fine);
     code_fine = 0;
     for (i = 0; i < 63; i = i + 1)
       code_fine = code_fine + 0.5 * (1 + tanh((V(fine[i], vss) - vmid) / width));
+    code_fine = code_fine + w_half * 0.5 * (1 + tanh((V(half, vss) - vmid) / width))
+              + w_quarter * 0.5 * (1 + tanh((V(quarter, vss) - vmid) / width));
 
     if (p0 > 0)
       freq = 1 / (p0 + p1 * code_coarse + p2 * code_coarse * code_coarse + (q0 + q1 * code_coarse) * code_fine);

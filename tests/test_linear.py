@@ -34,6 +34,14 @@ def test_unit_shift():
         linear.unit_shift(-1, 6.4e9)
 
 
+def test_sigma_delta_jitter_of_a_quarter_step():
+    # quantization and dither, a twelfth of a step squared each: 4 ps a unit gives 0.408 ps at a quarter
+    assert linear.sigma_delta_jitter(4e-12, 0.25) == pytest.approx(0.4082e-12, rel=1e-3)
+    assert linear.sigma_delta_jitter(4e-12, 1.0) == pytest.approx(4 * linear.sigma_delta_jitter(4e-12, 0.25))
+    with pytest.raises(linear.LoopError):
+        linear.sigma_delta_jitter(4e-12, 0.0)
+
+
 def test_type_one_loop_has_the_textbook_bandwidth():
     # no integrator, no latency beyond the one-cycle update: |H| = 1/sqrt(2) near a*f_ref/(2*pi) for small a
     k_pd, shift = linear.detector_gain(SIGMA), 1e-15
@@ -70,14 +78,22 @@ def test_tracking_gains_meet_the_row_at_every_measured_step():
         assert 70 <= kp / ki <= 180
 
 
-def tracking_registers(k_dco):
-    return linear.tracking_gains(k_dco, F_OSC, SIGMA, LATENCY)
+def tracking_registers(k_dco, sigma=SIGMA):
+    return linear.tracking_gains(k_dco, F_OSC, sigma, LATENCY)
 
 
 def linear_with_sigma_delta(kp, ki, shift):
-    """The linear loop with the detector gain set by the reference and the sigma-delta together."""
-    sigma = math.hypot(SIGMA, linear.sigma_delta_jitter(shift))
-    return linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, LATENCY)[0]
+    """The linear loop with the detector gain set by everything at the detector's input: the
+    reference, the sigma-delta's quarter step, and the part of the 1 ps rms modulation that the loop
+    misses at its own corner, found by iteration."""
+    inner = math.hypot(SIGMA, linear.sigma_delta_jitter(shift, 0.25))
+    total = inner
+    for _ in range(30):
+        k_pd = linear.detector_gain(total)
+        corner, _ = linear.bandwidth(kp, ki, k_pd, shift, LATENCY)
+        missed = abs(1 - linear.closed_loop(corner, kp, ki, k_pd, shift, LATENCY)[0])
+        total = math.hypot(inner, SIGMA * missed)
+    return corner
 
 
 @pytest.mark.parametrize("k_dco", [3.6e6, LARGEST_STEP])
@@ -86,7 +102,7 @@ def test_linear_against_time_domain_off_an_integer_code(k_dco):
     kp, ki, shift = tracking(k_dco)
     expected = linear_with_sigma_delta(kp, ki, shift)
     for bandwidth, peaking in linear.tracking_figures(kp_register, ki_register, shift, LATENCY, SIGMA,
-                                                       fractions=(0.02, 0.25, 0.5)):
+                                                       places=(0.02, 0.25, 0.5)):
         assert 0.75 < bandwidth / expected < 1.15
         assert peaking < 1.5
 
@@ -97,7 +113,7 @@ def test_linear_against_time_domain_with_ki_at_its_least_step():
     ki = Gains.value(0x1F)
     assert ki == 2.0 ** -15
     expected = linear_with_sigma_delta(kp, ki, shift)
-    for bandwidth, _ in linear.tracking_figures(kp_register, 0x1F, shift, LATENCY, SIGMA, fractions=(0.02, 0.25, 0.5)):
+    for bandwidth, _ in linear.tracking_figures(kp_register, 0x1F, shift, LATENCY, SIGMA, places=(0.02, 0.25, 0.5)):
         assert 0.75 < bandwidth / expected < 1.15
 
 
@@ -113,20 +129,90 @@ def test_time_domain_sign_and_scale():
 
 
 def test_integer_code_peaks_more_than_a_fraction_at_the_largest_step():
-    """The sigma-delta's divider phase sits on a one-unit grid at an integer needed code, which
-    1 ps of reference jitter can't dither: the loop peaks there."""
+    """At a needed level on a code the divider phase sits on a grid of one sigma-delta step, which
+    reference jitter well under the step can't dither: the loop peaks there. A quarter step at the
+    largest fine step moves the edge 0.97 ps, so the grid shows with a quarter of the row's jitter and
+    the gains tuned for it, the same loop as a whole-unit step under 1 ps."""
+    sigma = SIGMA / 4
+    kp_register, ki_register = tracking_registers(LARGEST_STEP, sigma)
+    shift = linear.unit_shift(LARGEST_STEP, F_OSC)
+    (_, integer), (_, fraction) = linear.tracking_figures(kp_register, ki_register, shift, LATENCY, sigma,
+                                                          places=(0.0, 0.25))
+    assert integer > fraction + 1.0
+
+
+def test_a_quarter_step_keeps_the_integer_code_flat_under_the_rows_jitter():
     kp_register, ki_register = tracking_registers(LARGEST_STEP)
     shift = linear.unit_shift(LARGEST_STEP, F_OSC)
-    (_, integer), (_, fraction) = linear.tracking_figures(kp_register, ki_register, shift, LATENCY, SIGMA,
-                                                          fractions=(0.0, 0.25))
-    assert integer > fraction + 1.0
+    figures = linear.tracking_figures(kp_register, ki_register, shift, LATENCY, SIGMA)
+    assert len(figures) == len(linear.FRACTIONS)
+    for bandwidth, peaking in figures:
+        assert 4e6 < bandwidth < 8e6
+        assert peaking < 1.0
 
 
 def test_fraction_outside_a_unit_is_refused():
     with pytest.raises(linear.LoopError):
-        linear.time_domain(0xD8, 0xDF, 3e-12, LATENCY, SIGMA, 100, 1.0)
+        linear.time_domain(0xD8, 0xDF, 3e-12, LATENCY, SIGMA, 100, 4.0)
     with pytest.raises(linear.LoopError):
         linear.time_domain(0xD8, 0xDF, 3e-12, LATENCY, SIGMA, 100, -0.1)
+    with pytest.raises(linear.LoopError):
+        linear.needed_places(fractions=(0.5, 1.0))
+
+
+def test_levels_and_steps_follow_the_measured_weights():
+    assert linear.levels(np.array([128, 129, 130, 131, 132]), (0.45, 0.2)).tolist() == pytest.approx(
+        [32, 32.2, 32.45, 32.65, 33])
+    assert linear.sigma_delta_steps((0.45, 0.2)) == pytest.approx([0.2, 0.25, 0.2, 0.35])
+    assert linear.sigma_delta_steps() == pytest.approx([0.25] * 4)
+    with pytest.raises(linear.LoopError):
+        linear.sigma_delta_steps((0.2, 0.25))
+    with pytest.raises(linear.LoopError):
+        linear.sigma_delta_steps((0.8, 0.25))
+
+
+def test_needed_places_cover_every_distinct_step():
+    assert linear.needed_places() == list(linear.FRACTIONS)
+    # a pattern that repeats every two steps needs two of them, and an uneven one all four
+    assert linear.needed_places((0.5, 0.2), (0.0, 0.5)) == [0.0, 0.5, 1.0, 1.5]
+    assert linear.needed_places((0.45, 0.2), (0.5,)) == [0.5, 1.5, 2.5, 3.5]
+
+
+def test_needed_level_lies_in_its_own_step():
+    """With no modulation, jitter or gain the divider phase stays put only if the code the
+    filter starts from applies the needed level; a level placed in the wrong step walks off."""
+    weights = (0.45, 0.2)
+    shift = linear.unit_shift(4.5e6, F_OSC)
+    _, divider = linear.time_domain(0x1F, 0x0F, shift, LATENCY, 0.0, 400, [0.0, 1.5, 3.5], weights=weights)
+    # the filter holds the level of code 32 and dithers about the middle of the other two steps
+    assert np.all(np.abs(divider[-1]) < 2 * shift)
+
+
+# the sub-unit cells 30% off their weights, both the same way, at the largest step measured at the
+# hot ss crossing (6.60 MHz at 6.5 GHz)
+HOT_STEP = 6.6e6
+
+
+def off_weights(scale):
+    kp_register, ki_register = linear.tracking_gains(HOT_STEP, F_OSC, SIGMA, 1.009)
+    weights = (0.5 * scale, 0.25 * scale)
+    return linear.tracking_figures(kp_register, ki_register, linear.unit_shift(HOT_STEP, F_OSC), 1.009, SIGMA,
+                                   weights=weights)
+
+
+def test_cells_thirty_percent_light_keep_the_tracking_rows():
+    figures = off_weights(0.7)
+    assert len(figures) == 4 * len(linear.FRACTIONS)
+    assert 3e6 < min(b for b, _ in figures) and max(b for b, _ in figures) < 8e6
+    assert max(p for _, p in figures) < 0.9
+
+
+@pytest.mark.xfail(strict=True, reason="cells 30% heavy leave a step of 0.025 units below each whole unit: "
+                                       "lowest bandwidth 1.78 MHz, peaking 1.68 dB")
+def test_cells_thirty_percent_heavy_keep_the_tracking_rows():
+    figures = off_weights(1.3)
+    assert 2e6 <= min(b for b, _ in figures) and max(b for b, _ in figures) <= 12e6
+    assert max(p for _, p in figures) <= 2.0
 
 
 def test_loop_gains_ladder_reaches_the_tracking_gear():

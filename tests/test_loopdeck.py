@@ -71,10 +71,10 @@ def test_logic_ports_in_the_wrappers_order():
     line = next(l for l in joined.splitlines() if l.startswith("alogic"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", line)
     inputs, outputs = inputs.split(), outputs.split()
-    assert len(inputs) == 20 and len(outputs) == 97
+    assert len(inputs) == 20 and len(outputs) == 99
     assert inputs[:2] == ["tick_d", "reg_wdata7_d"] and inputs[-3:] == ["early_d", "rst_n_d", "clk_d"]
-    assert outputs[:3] == ["rp_q", "rn_q", "lock_q"] and outputs[-1] == "fine0_q"
-    assert outputs[96 - 69] == "div_rst_n_q" and outputs[96 - 63] == "coarse0_q"
+    assert outputs[:5] == ["fine_half_q", "fine_quarter_q", "rp_q", "rn_q", "lock_q"] and outputs[-1] == "fine0_q"
+    assert outputs[98 - 69] == "div_rst_n_q" and outputs[98 - 63] == "coarse0_q"
 
 
 def test_reset_values_carry_the_presets():
@@ -116,7 +116,7 @@ def test_the_reference_stays_regular_and_the_bench_releases_the_divider():
     found = rises(shifted)
     assert np.allclose(found, 0.38e-9 + 4e-9 * np.arange(len(found)), atol=1e-16)
     text = re.sub(r"\n\+", " ", loopdeck.deck(shifted))
-    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ fine_half_q"))
     assert " div_rst_n_logic " in line and " div_rst_n " not in line
     assert "vs_div_rst_n div_rst_n 0 pwl(0 0 2.43e-08 0 2.431e-08 0.7)" in text.splitlines()
     assert "vs_div_rst_n" not in loopdeck.deck(item)
@@ -166,11 +166,11 @@ def test_open_loop_controls_step_as_the_logic_steps_them():
 
 def test_the_bias_stays_enabled_through_reset():
     text = re.sub(r"\n\+", " ", loopdeck.deck(setup()))
-    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ fine_half_q"))
     assert " bias_en_logic " in line and " bias_en " not in line
     assert "vs_bias_en bias_en 0 0.7" in text.splitlines()
     text = re.sub(r"\n\+", " ", loopdeck.deck(setup(bias_held=False)))
-    line = next(l for l in text.splitlines() if l.startswith("aout [ rp_q"))
+    line = next(l for l in text.splitlines() if l.startswith("aout [ fine_half_q"))
     assert " bias_en " in line and "vs_bias_en" not in text
 
 
@@ -207,9 +207,9 @@ def test_oscillator_model_frequency(tmp_path):
     """The model in model/ runs at its fit's frequency in an open-loop deck."""
     if not loopdeck.DCO_OSDI.exists():
         subprocess.run(["make", "-s", "osdi"], cwd=corners.ROOT, check=True)
-    fit = modeldeck.Fit(p0=180e-12, p1=-0.9e-12, q0=-0.1e-12)
+    fit = modeldeck.Fit(p0=180e-12, p1=-0.9e-12, q0=-0.1e-12, w_half=0.45, w_quarter=0.2)
     found = {}
-    for fine in (16, 48):
+    for fine in (16, 48, 16.5, 16.25):
         item = setup(open_loop=True, stop=3e-9, fine=fine, record=f"open{fine}.txt", fit=fit)
         spice.run(loopdeck.deck(item), tmp_path, timeout=300, log_name=f"open{fine}")
         data = spice.load_wrdata(tmp_path / item.record)
@@ -218,6 +218,10 @@ def test_oscillator_model_frequency(tmp_path):
         found[fine] = (len(edges) - 1) / (edges[-1] - edges[0])
         assert found[fine] == pytest.approx(fit.frequency(30, fine), rel=2e-4)
     assert (found[48] - found[16]) / 32 == pytest.approx(fit.fine_step(30), rel=0.02)
+    # each sub-unit line moves the oscillator by its own weight
+    for fine, weight in ((16.5, 0.45), (16.25, 0.2)):
+        moved = (found[fine] - found[16]) / (fit.frequency(30, 16 + weight) - fit.frequency(30, 16))
+        assert moved == pytest.approx(1, abs=0.01)
 
 
 def test_schedule_steps_the_codes():
@@ -496,7 +500,7 @@ def test_a_model_loop_started_from_a_traced_state_repeats_its_codes(tmp_path):
     start = 9
     state = loop.state_parameters(states[start])
     parameters = {"START_STATE": 1, **{f"START_{name.upper()}": value for name, value in state.items()}}
-    resumed = replace(first_run, fine=int(states[start][3]), cosim=loopdeck.build_library(tmp_path, parameters))
+    resumed = replace(first_run, fine=int(states[start][3]) >> 2, cosim=loopdeck.build_library(tmp_path, parameters))
     again, data, run = modeldeck.step_response(resumed, errors[start], 12, tmp_path)
     refs = modeldeck.edges(data, run, "refo")
     window = refs[run.anchor_edge:run.anchor_edge + 11]

@@ -33,6 +33,16 @@ def test_block_files_keep_the_wrapper_ports(block):
     assert ports == loopdeck.PORTS[block]
 
 
+def test_every_deck_passes_the_measured_sub_unit_weights():
+    fit = replace(FIT, w_half=0.47, w_quarter=0.23)
+    line = " ".join(loopdeck.model_instance("dco", fit, 26, 4e-9))
+    assert " w_half=0.47 w_quarter=0.23 " in line
+    gains = linear.loop_gains(4.3e6, 6.5e9, 1e-12, 1.0)
+    text = re.sub(r"\n\+ *", " ", modeldeck.deck(modeldeck.setup_for(CORNER, fit, 44, 20, gains)))
+    assert " w_half=0.47 w_quarter=0.23 " in text
+    assert "fine62 fine_half fine_quarter osc tap model_dco" in text
+
+
 def test_every_digital_delay_is_set_in_picoseconds():
     models = 0
     for path in loopdeck.BLOCK_FILES.values():
@@ -133,9 +143,6 @@ def step(folder, fit, logic, cycles=40):
     return modeldeck.model_errors(CORNER, fit, COARSE, FINE, gains, -20e-12, cycles, folder, cosim=logic, bias_cycles=2)
 
 
-# a listed miss (signoff/pending, model_runs_two_percent): since the model divider counts a whole first period,
-# two loops of models started from presets 20 ps off and 2% apart in fine step part by 22.8% of the step
-@pytest.mark.xfail(strict=True, reason="two model loops 2% apart in fine step differ by 22.8% of a -20 ps start")
 def test_agreement_of_two_model_runs_two_percent_apart(tmp_path, logic):
     """Two runs whose fine step differs by 2%, and one whose step is doubled: the measure must see the
     small change as small and the factor of 2 as larger."""

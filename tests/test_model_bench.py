@@ -36,6 +36,13 @@ def test_worst_tracking_takes_both_bandwidth_ends_and_the_highest_peaking():
         model.worst_tracking([(4.0e6, float("nan"))])
 
 
+def test_place_names_give_the_step_and_the_fraction():
+    assert model.place_name(0.0) == "step_0_fraction_0"
+    assert model.place_name(0.995) == "step_0_fraction_0p995"
+    assert model.place_name(3.02) == "step_3_fraction_0p02"
+    assert model.place_name(1.5) == "step_1_fraction_0p5"
+
+
 def test_presets_reach_the_target_within_half_a_unit():
     coarse, fine = model.presets(FIT, 6.5e9)
     assert abs(FIT.frequency(coarse, fine) - 6.5e9) <= 0.6 * FIT.fine_step(coarse, fine)

@@ -100,13 +100,18 @@ def test_loop_passes_the_reference_and_high_passes_the_oscillator():
     kp, ki, latency, sigma = 0.055, 0.00043, 1.01, 1e-12
     frequency = np.array([0.1e6, 100e6])
     oscillator = np.full(2, 1e-30)
-    psd = jitter.loop_sources(frequency, kp, ki, 4.3e6, 6.5e9, sigma, latency, oscillator)
+    psd = jitter.loop_sources(frequency, kp, ki, 4.3e6, 6.5e9, sigma, latency, oscillator, 0.25)
     nyquist = 125e6
     assert psd["reference"][0] == pytest.approx(sigma ** 2 / nyquist, rel=0.05)
     assert psd["reference"][1] < 0.2 * psd["reference"][0]
     assert psd["oscillator"][0] < 0.01 * oscillator[0]
     shift = linear.unit_shift(4.3e6, 6.5e9)
-    assert psd["sigma_delta"][1] == pytest.approx(shift ** 2 / 6 / nyquist, rel=0.5)
+    # a quarter-unit step: a sixteenth of the whole unit's power
+    assert psd["sigma_delta"][1] == pytest.approx((shift / 4) ** 2 / 6 / nyquist, rel=0.5)
+    whole = jitter.loop_sources(frequency, kp, ki, 4.3e6, 6.5e9, sigma, latency, oscillator, 1.0)
+    assert whole["sigma_delta"] == pytest.approx(16 * psd["sigma_delta"], rel=1e-9)
+    with pytest.raises(linear.LoopError):
+        jitter.loop_sources(frequency, kp, ki, 4.3e6, 6.5e9, sigma, latency, oscillator, 0.0)
     assert psd["bang_bang"][0] == pytest.approx((1 - 2 / math.pi) / nyquist / linear.detector_gain(sigma) ** 2, rel=0.05)
 
 
