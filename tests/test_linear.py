@@ -188,9 +188,9 @@ def test_needed_level_lies_in_its_own_step():
     assert np.all(np.abs(divider[-1]) < 2 * shift)
 
 
-# the sub-unit cells 30% off their weights, both the same way, at the largest step measured at the
-# hot ss crossing (6.60 MHz at 6.5 GHz)
-HOT_STEP = 6.6e6
+# the sub-unit cells 30% off their weights, both the same way, at the fine step of the hot ss crossing
+# (model bench, ss/0.665 V/125 C, N = 26: 6.605 MHz)
+HOT_STEP = 6.605e6
 
 
 def off_weights(scale):
@@ -208,7 +208,7 @@ def test_cells_thirty_percent_light_keep_the_tracking_rows():
 
 
 @pytest.mark.xfail(strict=True, reason="cells 30% heavy leave a step of 0.025 units below each whole unit: "
-                                       "lowest bandwidth 1.78 MHz, peaking 1.68 dB")
+                                       "lowest bandwidth 1.84 MHz, peaking 1.76 dB")
 def test_cells_thirty_percent_heavy_keep_the_tracking_rows():
     figures = off_weights(1.3)
     assert 2e6 <= min(b for b, _ in figures) and max(b for b, _ in figures) <= 12e6

@@ -39,7 +39,9 @@ The frequency follows the period law fitted near the target,
 
 with `ksupply*(vdd - vnominal)` added to f. The period is close to linear in the bank's
 capacitance, so this law holds over more bands than a polynomial in frequency. With `p0` left at
-zero the older law `f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine` applies.
+zero the older law `f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine` applies. `fine` is the count of
+thermometer lines that are high, plus `w_half` and `w_quarter` for the lines `fine_half` and
+`fine_quarter`, which carry the sigma-delta's two fraction bits.
 
 | Parameter | Unit | Source |
 |---|---|---|
@@ -48,6 +50,7 @@ zero the older law `f = f0 + kc*c + kc2*c^2 + (kf + kfc*c)*fine` applies.
 | ksupply | Hz/V | one band at fine 32, supply 20 mV above the corner's, vbp held |
 | offset | s | detector threshold (t_div - t_refo) by bisection, no mismatch |
 | delay | s | transistor divider, clock to div, at the corner's N |
+| w_half, w_quarter | fine units | the weights of the half and quarter cells in the fit (0.5 and 0.25 where the fit gives none) |
 
 ## Fit and model runs
 
@@ -95,25 +98,55 @@ register nearest kp/128.
 Bandwidth and peaking come from the phase-domain loop in `iwadcc.linear` at the tracking
 registers and the measured latency. Its filter and sigma-delta are the logic's own, bit for bit
 (`PiFilter`, held against `pi_filter` in Icarus by `tests/test_linear.py`): the Q6.15 integrator
-with its clamps, the truncated register gains and the first-order sigma-delta with the
-first-difference dither of the 16-bit LFSR. The detector is a sign of the divider phase less the
-reference phase and 1 ps rms of Gaussian jitter. The gain is read by lock-in at 16 frequencies
-from 0.3 to 40 MHz with a 1 ps rms sinusoid on the reference, over 20000 cycles, at needed fine
-codes of 32 plus 0, 0.01, 0.02, 0.25 and 0.5. `bw_mhz` is printed twice, as the lowest and the
-highest bandwidth of the five, and `peaking_db` is the highest peaking. Each fraction's figures
-are printed beside them, and so is the linear loop with K_pd = sqrt(2/pi)/sigma as the linear
+with its clamps, the truncated register gains and the first-order sigma-delta to a quarter unit
+with the first-difference dither of the 16-bit LFSR. A code applies its whole units and the
+fit's `w_half` and `w_quarter` for its two fraction bits. The detector is a sign of the divider
+phase less the reference phase and 1 ps rms of Gaussian jitter. The gain is read by lock-in at 16
+frequencies from 0.3 to 40 MHz with a 1 ps rms sinusoid on the reference, over 20000 cycles.
+
+The needed level is placed at fractions 0, 0.01, 0.02, 0.25, 0.5 and 0.995 of a sigma-delta
+step, the step from the level of code 32 to that of code 32.25. Measured weights make the four
+steps of a unit unequal, and the fractions are then taken in every step whose sizes, counted
+from it round the unit, differ from an earlier step's. At the nominal weights the four steps give
+the same trajectory one code apart, so the first step stands for all four. `bw_mhz` is printed
+twice, as the lowest and the highest bandwidth over these places, and `peaking_db` is the
+highest peaking. Each place's figures are printed beside them (`bw_step_0_fraction_0p995_mhz` is
+0.995 of the first step), and so is the linear loop with K_pd = sqrt(2/pi)/sigma as the linear
 estimate.
 
-At an integer needed code every code the sigma-delta gives is a whole number of units from the
-needed one, so the divider phase moves on a grid of one unit's edge shift (3.7 ps at ss). 1 ps of
-reference jitter can't spread the detector's threshold across that grid, and the dither can't
-move the grid, because its first difference sums to nothing. The loop then answers a small
-modulation with whole grid steps, and the gain below the corner rises over 1. A hundredth of a
-unit already moves the grid through a unit in 100 cycles, within the lowest modulation period.
-Only a finer step can close it: with the dither widened to two units the integer case still
-peaked by 2.5 dB at ss and the bandwidth fell to 2.4 MHz, while at 6.5 GHz a 4 MHz step with its
-own tracking gains peaks 0.72 dB there and a 3 MHz step 0.32 dB. Supply drift moves the needed code
-through an integer every 0.45 mV at a 6 MHz step, so the integer case is judged.
+On a level the divider phase moves on a grid of one step's edge shift, because every code the
+sigma-delta gives lies a whole number of steps from the needed one. Reference jitter well under
+that grid can't spread the detector's threshold across it, and the dither can't move the grid,
+because its first difference sums to nothing. The loop then answers a small modulation with whole
+grid steps, and the gain below the corner rises over 1. With a whole-unit step the grid was 3.7 ps
+at ss, and the loop peaked 3.28 dB there against 0.59 to 0.69 dB between levels. A quarter step
+moves the edge 0.92 ps at ss and 1.02 ps at the hot ss crossing, which 1 ps of jitter spreads, and
+the levels then peak 0.46 to 0.54 dB against at most 0.65 dB at every other place. The grid still
+shows when the jitter is a quarter of the step's shift: with 0.25 ps and the gains tuned for it,
+the loop peaks 3.7 dB on a level at the largest step of 6.3 MHz (`tests/test_linear.py`). At
+14.2 MHz/mV and a 6 MHz step, supply drift moves the needed level through a quarter step every
+0.11 mV, so every place is judged.
+
+The tracking registers are in fine units, so the quarter step leaves kp and ki in hertz as they
+were, and the registers chosen at each corner did not change. The finer step cuts the
+sigma-delta's part of the detector's input jitter (0.38 ps rms at ss against 1.51 ps with a whole
+unit), which raises the detector's gain, and the simulated bandwidth moved from 3.23 to 5.30 MHz
+to 5.33 to 6.06 MHz over the three corners. Over steps of 2.1 to 6.6 MHz (phase-domain loop,
+latency 1.009 cycles, 6.5 GHz) the 8 MHz target gives 5.34 to 6.05 MHz and at most 0.64 dB, a
+target of 6 MHz 4.26 to 4.66 MHz and 0.71 dB, and one of 10 MHz 6.46 to 7.05 MHz and 0.59 dB. The
+10 MHz target would trim the peaking by 0.05 dB but bring the bandwidth to 1.7 times under the
+row's top, against 2.0 times at 8 MHz, so the 8 MHz target was kept.
+
+The cells' weights set the smallest of the four steps, and a small step is where the loop
+suffers, since the code then crosses it with little change of the oscillator. At the hot ss
+crossing's 6.605 MHz step, both cells 30% light (steps 0.175, 0.175, 0.175 and 0.475) give 3.75 to
+7.47 MHz and at most 0.78 dB, and both 30% heavy (steps 0.325, 0.325, 0.325 and 0.025) give 1.84
+to 6.98 MHz and 1.76 dB, below the bandwidth row. Seventeen pairs of cell scales from 0.7 to 1.3,
+alike and opposite, at a 6.6 MHz step gave at most 0.90 dB and at least 3.70 MHz wherever the
+smallest step stayed at 0.14 units or more, 0.85 to 1.02 dB and 2.86 to 2.93 MHz where it was 0.1
+units, and 1.68 to 1.80 dB and 1.78 to 1.82 MHz where it was 0.025 units. The cells should
+therefore err light: w_half + w_quarter at most 0.86, and w_half - w_quarter and w_quarter at
+least 0.14.
 
 ## Jitter estimate
 
@@ -125,87 +158,92 @@ function and integrated from 1 to 100 MHz.
 | oscillator | impulse sensitivity and stage noise current, white and flicker, three nodes alike | 1 - H |
 | reference | 1 ps rms, white to the reference Nyquist rate | H |
 | bang-bang | (1 - 2/pi) of a decision, referred to the detector input by K_pd | H |
-| sigma-delta | a twelfth of a unit each for quantization and dither, times the unit's edge shift | 1 - H |
+| sigma-delta | a twelfth of a step each for quantization and dither, times the step's edge shift | 1 - H |
+
+The sigma-delta's step is the largest of the four steps between the levels of successive codes at
+the fit's weights, a quarter unit at the nominal weights (`sigma_delta_step_units`).
 
 The bank switches, the bias and the detector and divider noise are left out. The bank switches
 reach the ring through their capacitors only, and the bias filter sits near 200 kHz.
 
 ## Results
 
-Model bench in the whole CI run (`signoff run`), blocks fitted to the schematic leaves at each
-corner, the ring read at the loop bench's 2.9 ps largest step while it drives the divide-by-2. The
-jitter figures are estimates. The plots `doc/plots/model_lock_ss.png` and
-`doc/plots/model_jitter_ss.png` come from an ss run of the bench before the fit read the ring that way
-(`python3 -m benches.model --plots` draws them from a finished run).
+Model bench under `signoff sim` at tt, ss and ff, one corner at a time, blocks fitted to the
+schematic leaves at each corner, the ring read at the loop bench's 2.9 ps largest step while it
+drives the divide-by-2. The fits carry the nominal sub-unit weights (0.5 and 0.25), so the
+sigma-delta's step is a quarter unit. The hot ss crossing is the same bench run as `python3 -m
+benches.model --corner ss --vdd 0.665 --temp 125`, with N = 26. The jitter figures are estimates.
+The plots `doc/plots/model_lock_ss.png` and `doc/plots/model_jitter_ss.png` come from an ss run of
+the bench with a whole-unit sigma-delta step, before the fit read the ring that way (`python3 -m
+benches.model --plots` draws them from a finished run).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| fine step near the target (MHz) | 4.28 | 6.00 | 2.11 |
-| fit misfit near the target (MHz) | 1.95 | 2.55 | 0.07 |
-| supply sensitivity, vbp held (MHz/mV) | 15.8 | 14.2 | 16.5 |
-| detector offset, no mismatch (ps) | -0.04 | 0.82 | 0.27 |
-| divider delay (ps) | 58.5 | 66.8 | 53.1 |
-| latency D (cycles) | 1.009 | 1.009 | 1.009 |
-| tracking kp, ki (registers) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE |
-| gears | 6 | 6 | 5 |
-| bw_mhz, lowest and highest of five fractions | 4.19, 5.30 | 3.23, 5.28 | 5.05, 5.26 |
-| peaking_db, highest of five fractions | 0.98 | 3.28 | 0.67 |
-| fraction of the highest peaking | 0 | 0 | 0.5 |
-| bandwidth and peaking at fractions 0.01 to 0.5 (MHz, dB) | 4.19 to 4.36, 0.56 to 0.68 | 3.23 to 3.35, 0.59 to 0.69 | 5.05 to 5.26, 0.40 to 0.67 |
-| linear estimate, bandwidth and peaking (MHz, dB) | 8.29, 0.37 | 7.60, 0.39 | 8.00, 0.38 |
-| target's share between two band middles | 0 | 0.5 | 0 |
-| lock_us | 3.47 | 3.56 | 2.95 |
-| search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
-| lol_events in 2000 cycles | 0 | 0 | 0 |
-| jitter_ps (estimate) | 1.15 | 1.53 | 0.86 |
-| oscillator, reference, bang-bang, sigma-delta (ps) | 0.36, 0.30, 0.22, 1.03 | 0.38, 0.28, 0.22, 1.44 | 0.50, 0.29, 0.22, 0.60 |
-| bench run time in CI (s) | 352 | 413 | 363 |
+| Figure | tt | ss | ff | ss/0.665 V/125 C |
+|---|---|---|---|---|
+| fine step near the target (MHz) | 4.28 | 6.01 | 2.11 | 6.61 |
+| fit misfit near the target (MHz) | 1.93 | 2.88 | 0.31 | 8.66 |
+| supply sensitivity, vbp held (MHz/mV) | 15.8 | 14.2 | 16.5 | 9.74 |
+| detector offset, no mismatch (ps) | -0.04 | 0.82 | 0.27 | 0.27 |
+| divider delay (ps) | 58.5 | 66.8 | 53.1 | 78.7 |
+| latency D (cycles) | 1.009 | 1.009 | 1.009 | 1.009 |
+| tracking kp, ki (registers) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE | 0xB8, 0xBF |
+| gears | 6 | 6 | 5 | 7 |
+| bw_mhz, lowest and highest of six fractions | 5.91, 6.06 | 5.33, 5.54 | 5.82, 5.93 | 5.41, 5.50 |
+| peaking_db, highest of six fractions | 0.63 | 0.63 | 0.63 | 0.65 |
+| fraction of the highest peaking | 0.25 | 0.25 | 0.01 | 0.01 |
+| bandwidth and peaking on a level, fraction 0 (MHz, dB) | 6.02, 0.49 | 5.43, 0.46 | 5.86, 0.53 | 5.43, 0.48 |
+| linear estimate, bandwidth and peaking (MHz, dB) | 8.29, 0.37 | 7.60, 0.39 | 7.97, 0.38 | 7.68, 0.39 |
+| target's share between two band middles | 0 | 0.5 | 0.25 | 0.5 |
+| lock_us | 3.58 | 3.52 | 3.02 | 2.60 |
+| search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 | 59, 59, 0 |
+| lol_events in 2000 cycles | 0 | 0 | 0 | 0 |
+| jitter_ps (estimate) | 0.58 | 0.63 | 0.63 | 0.75 |
+| oscillator, reference, bang-bang, sigma-delta (ps) | 0.36, 0.30, 0.22, 0.26 | 0.38, 0.29, 0.22, 0.36 | 0.50, 0.29, 0.22, 0.15 | 0.53, 0.29, 0.22, 0.40 |
+| bench run time (s) | 293 | 315 | 275 | 317 |
 
 The lock time comes from one seed of reference jitter, and the ladder's quiet count makes it vary
 from run to run. The rows are judged at each corner's own N (26 at tt and ss, 22 at ff), and the
-other N are covered by the sweep below. The lock and the 2000 held cycles took 201 to 226 s in CI
-and ran beside the 113 to 139 s of the jitter estimate.
+other N are covered by the sweep below. The lock and the 2000 held cycles took 159 to 186 s and
+ran beside the 57 to 85 s of the jitter estimate. With a whole-unit step the sigma-delta gave
+1.03 (tt), 1.44 (ss) and 0.60 ps (ff) of the estimate, and the totals were 1.15, 1.53 and 0.86 ps.
 
 ## Lock time over the ladder
 
-`make model-sweep` at each corner, with the logic of this revision and the fit that reads the ring
-at the loop's step while it drives the divide-by-2: lock_us from preset codes with the target at
-each share of the way between the middle codes of two adjacent bands, on a fit made at that N, one
-seed of 1 ps rms reference jitter. In 35 of the 36 runs the search ended on the band the loop locked
-in; at ff with N = 22 and share 0.25 the search ended one band high and the loop stepped back once.
-The sweeps took 496 s (tt), 522 s (ss) and 470 s (ff), three corners side by side.
+`make model-sweep` at each corner, one corner at a time, with the quarter-unit logic and the fit
+that reads the ring at the loop's step while it drives the divide-by-2: lock_us from preset codes
+with the target at each share of the way between the middle codes of two adjacent bands, on a fit
+made at that N, one seed of 1 ps rms reference jitter. In all 36 runs the search ended on the band
+the loop locked in, with no band step after it. The sweeps took 493 s (tt), 476 s (ss) and 474 s
+(ff).
 
 | Corner | N | share 0 | 0.25 | 0.5 | 0.75 | slowest |
 |---|---|---|---|---|---|---|
-| tt | 22 | 2.94 | 3.20 | 3.59 | 2.42 | 3.59 |
-| tt | 24 | 2.92 | 2.98 | 3.58 | 2.52 | 3.58 |
-| tt | 26 | 3.47 | 2.51 | 2.54 | 2.94 | 3.47 |
-| ss | 22 | 3.05 | 3.08 | 2.41 | 2.39 | 3.08 |
-| ss | 24 | 2.36 | 2.38 | 2.40 | 3.00 | 3.00 |
-| ss | 26 | 2.43 | 2.38 | 3.56 | 3.38 | 3.56 |
-| ff | 22 | 2.95 | 2.55 | 2.54 | 2.42 | 2.95 |
-| ff | 24 | 2.43 | 2.53 | 2.41 | 2.90 | 2.90 |
-| ff | 26 | 3.17 | 2.92 | 3.72 | 3.44 | 3.72 |
+| tt | 22 | 2.91 | 3.04 | 3.52 | 2.57 | 3.52 |
+| tt | 24 | 2.93 | 2.97 | 3.74 | 2.50 | 3.74 |
+| tt | 26 | 3.58 | 3.52 | 3.52 | 2.93 | 3.58 |
+| ss | 22 | 2.99 | 3.24 | 2.48 | 2.40 | 3.24 |
+| ss | 24 | 2.46 | 2.47 | 2.38 | 2.97 | 2.97 |
+| ss | 26 | 2.39 | 2.60 | 3.52 | 3.01 | 3.52 |
+| ff | 22 | 3.02 | 3.02 | 2.43 | 2.47 | 3.02 |
+| ff | 24 | 2.34 | 2.37 | 2.53 | 3.00 | 3.00 |
+| ff | 26 | 2.93 | 2.98 | 3.54 | 3.54 | 3.54 |
 
 The sign-off bench takes the target at the slowest share of this sweep at the corner's own N: 0 at
-tt and ff, 0.5 at ss. Run under `signoff sim` at tt, the bench locked in 3.47 us there.
+tt, 0.5 at ss and 0.25 at ff (3.024 us against 3.016 us at share 0). The bench locked in 3.58 us
+(tt), 3.52 us (ss) and 3.02 us (ff) there under `signoff sim`.
 
 The sweep also runs the phase-domain loop at the tracking gains of each N's fit, with the latency
-of 1.009 cycles. Peaking is the highest and bandwidth the range over the five needed fractions.
+of 1.009 cycles. Peaking is the highest and bandwidth the range over the six needed fractions.
 
 | Corner | N | bw_mhz | peaking_db |
 |---|---|---|---|
-| tt | 22 | 4.29 to 4.85 | 0.61 |
-| tt | 24 | 4.00 to 4.83 | 0.70 |
-| tt | 26 | 4.19 to 5.29 | 0.98 |
-| ss | 22 | 3.55 to 5.17 | 2.16 |
-| ss | 24 | 3.40 to 5.27 | 2.72 |
-| ss | 26 | 3.23 to 5.28 | 3.28 |
-| ff | 22 | 5.05 to 5.24 | 0.67 |
-| ff | 24 | 5.06 to 5.24 | 0.68 |
-| ff | 26 | 5.01 to 5.23 | 0.67 |
+| tt | 22 | 5.62 to 5.71 | 0.61 |
+| tt | 24 | 5.38 to 5.55 | 0.63 |
+| tt | 26 | 5.91 to 6.06 | 0.63 |
+| ss | 22 | 5.40 to 5.62 | 0.68 |
+| ss | 24 | 5.40 to 5.57 | 0.64 |
+| ss | 26 | 5.33 to 5.54 | 0.63 |
+| ff | 22 | 5.82 to 5.93 | 0.63 |
+| ff | 24 | 5.93 to 6.04 | 0.55 |
+| ff | 26 | 6.00 to 6.11 | 0.60 |
 
-The sign-off bench places the target at the slowest share of its corner's own N: 0.25 at tt, 0.5
-at ss and 0 at ff. At ff with N = 22 and the target midway between bands 20 and 21 the search
-ended on band 21 and the loop locked there.
-
+With a whole-unit step the same sweep gave 3.23 to 5.29 MHz and up to 3.28 dB (ss, N = 26).
