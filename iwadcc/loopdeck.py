@@ -362,6 +362,7 @@ def model_parameters(block, fit, n_div, t_ref):
         return f"delay={fit.divider_delay:.6g}"
     if block == "dco":
         return (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
+                f" w_half={fit.w_half:.6g} w_quarter={fit.w_quarter:.6g}"
                 f" ksupply={fit.ksupply:.9g} vnominal={fit.vnominal:.6g} fcenter={n_div / t_ref:.9g}")
     return ""
 
