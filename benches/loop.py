@@ -564,8 +564,8 @@ def step_errors(folder, run, cycles):
 
 def state_parameters(row):
     """START_* values of the logic's build from one row of the filter trace."""
-    _, integ, acc, _, lfsr, dither, _ = (int(value) for value in row)
-    return {"integ": integ, "acc": acc, "dither": dither, "lfsr": lfsr}
+    _, integ, acc, code, lfsr, dither, _ = (int(value) for value in row)
+    return {"integ": integ, "acc": acc, "code": code, "dither": dither, "lfsr": lfsr}
 
 
 def model_step(corner, fit, run, states, start, thresholds, step, cycles, settled, folder):

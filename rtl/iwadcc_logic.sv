@@ -18,7 +18,8 @@ module iwadcc_logic #(
   parameter logic [20:0] START_INTEG      = 21'(RESET_FINE) << 15,
   parameter logic [12:0] START_ACC        = '0,
   parameter logic [7:0]  START_DITHER     = '0,
-  parameter logic [15:0] START_LFSR       = 16'hACE1
+  parameter logic [15:0] START_LFSR       = 16'hACE1,
+  parameter logic [7:0]  START_CODE       = {RESET_FINE, 2'b00}
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -117,7 +118,7 @@ module iwadcc_logic #(
 
   pi_filter #(
     .RST_CODE(RESET_FINE), .START_STATE(START_STATE), .START_INTEG(START_INTEG), .START_ACC(START_ACC),
-    .START_DITHER(START_DITHER), .START_LFSR(START_LFSR)
+    .START_DITHER(START_DITHER), .START_LFSR(START_LFSR), .START_CODE(START_CODE)
   ) u_pi (
     .clk, .rst_n(rst_ni), .load(pi_load), .run(pi_run), .early,
     .preset(pi_preset), .kp_m, .kp_s, .ki_m, .ki_s,

@@ -3,7 +3,7 @@
 // the next value of code, so a caller can register a decode of it without a cycle of latency.
 //
 // A start from presets can take the whole filter state from START_*: until the first decision
-// after reset, a load sets the integrator, accumulator and previous dither to them, and reset
+// after reset, a load sets the integrator, accumulator, code and previous dither to them, and reset
 // sets the LFSR. Later loads (band steps, a return to idle) take the preset with no fraction.
 module pi_filter #(
   parameter logic [5:0]  RST_CODE     = 6'd32,   // code and integrator at reset (fine preset reset value)
@@ -12,7 +12,8 @@ module pi_filter #(
   parameter logic [20:0] START_INTEG  = 21'(RST_CODE) << 15,
   parameter logic [12:0] START_ACC    = '0,
   parameter logic [7:0]  START_DITHER = '0,
-  parameter logic [15:0] START_LFSR   = 16'hACE1
+  parameter logic [15:0] START_LFSR   = 16'hACE1,
+  parameter logic [7:0]  START_CODE   = {RST_CODE, 2'b00}
 ) (
   input  logic        clk,
   input  logic        rst_n,     // asynchronous assertion, released synchronously upstream
@@ -89,7 +90,7 @@ module pi_filter #(
   logic fresh, start;
   assign start = START_STATE && fresh;
 
-  assign code_d = load ? {preset, 2'b00} : run ? code_sd : code;
+  assign code_d = load ? (start ? START_CODE : {preset, 2'b00}) : run ? code_sd : code;
   assign acc_d  = load ? (start ? START_ACC : '0) : run ? acc_sum[AB-1:0] : acc;
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -424,7 +424,7 @@ def test_the_filter_trace_is_read_and_aligned_on_the_codes():
     held = np.array([32.0, 33.25, 31.0, 32.0])
     rows = loop.align_trace(trace, held, 1, 3)
     assert rows[:, 0].tolist() == [2, 3, 4]
-    assert loop.state_parameters(rows[0]) == {"integ": 1050000, "acc": 100, "dither": 17, "lfsr": 1234}
+    assert loop.state_parameters(rows[0]) == {"integ": 1050000, "acc": 100, "code": 133, "dither": 17, "lfsr": 1234}
     with pytest.raises(loop.lock.LockError):
         loop.align_trace(trace, np.array([32.0, 30.0, 30.0, 30.0]), 1, 3)
     with pytest.raises(loop.lock.LockError):
@@ -480,12 +480,6 @@ def test_the_band_code_comes_from_the_band_ends():
         loop.band_code(swapped, 44, target)
 
 
-# a listed miss (signoff/pending, model_start_fraction): the trace gives the code in quarter units while
-# the trace alignment compares it with the probe's fine units, and the start-state load sets the code
-# to the whole preset, so the first code after it drops the fraction
-@pytest.mark.xfail(strict=True, reason="the trace alignment reads quarter units as fine units, and the filter's "
-                                       "start state drops the code's fraction for the first cycle (26.0 where "
-                                       "the trace held 26.25)")
 def test_a_model_loop_started_from_a_traced_state_repeats_its_codes(tmp_path):
     """The model loop traced from its presets, then started again from its filter state and phase
     error at one comparison: the codes and errors that follow must repeat."""

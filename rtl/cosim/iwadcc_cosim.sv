@@ -17,6 +17,7 @@ module iwadcc_cosim #(
   parameter int unsigned START_ACC         = 0,
   parameter int unsigned START_DITHER      = 0,
   parameter int unsigned START_LFSR        = 'hACE1,
+  parameter int unsigned START_CODE        = RESET_FINE << 2,
   // TRACE prints the filter state at every clock edge, before the edge's update
   parameter int unsigned TRACE             = 0
 ) (
@@ -37,7 +38,7 @@ module iwadcc_cosim #(
     .RESET_KI_ACQ(8'(RESET_KI_ACQ)), .RESET_KP_TRK(8'(RESET_KP_TRK)), .RESET_KI_TRK(8'(RESET_KI_TRK)),
     .RESET_BIAS_CYCLES(8'(RESET_BIAS_CYCLES)), .START_STATE(START_STATE != 0),
     .START_INTEG(21'(START_INTEG)), .START_ACC(13'(START_ACC)), .START_DITHER(8'(START_DITHER)),
-    .START_LFSR(16'(START_LFSR))
+    .START_LFSR(16'(START_LFSR)), .START_CODE(8'(START_CODE))
   ) u_logic (
     .clk(din[0]), .rst_n(din[1]), .early(din[2]), .div(din[3]), .dec(din[4]),
     .both_high(din[5]), .reg_we(din[6]), .reg_addr(din[10:7]), .reg_wdata(din[18:11]), .tick(din[19]),

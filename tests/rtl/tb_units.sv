@@ -32,7 +32,7 @@ module tb_units;
   logic [7:0]  scode, scode_d, ecode, ecode_d;
   logic [20:0] sinteg, einteg;
   pi_filter #(.START_STATE(1'b1), .START_INTEG(START_INTEG), .START_ACC(13'h1234), .START_DITHER(8'hA5),
-              .START_LFSR(16'hBEEF)) dut_start (
+              .START_LFSR(16'hBEEF), .START_CODE(8'd161)) dut_start (
     .clk, .rst_n, .load, .run, .early, .preset, .kp_m, .kp_s, .ki_m, .ki_s,
     .code(scode), .code_d(scode_d), .integ(sinteg));
   pi_filter #(.START_STATE(1'b1), .START_INTEG(21'(32 << 15))) dut_same (
@@ -296,7 +296,7 @@ module tb_units;
     // ---- start state: the first load after reset takes it, a load after a decision the preset alone
     cyc(); rst_n = 1; cyc();
     preset = 6'd40; load = 1; cyc(2); load = 0;
-    check(scode == 8'd160 && sinteg == START_INTEG && dut_start.acc == 13'h1234 && dut_start.dither_prev == 8'hA5
+    check(scode == 8'd161 && sinteg == START_INTEG && dut_start.acc == 13'h1234 && dut_start.dither_prev == 8'hA5
           && dut_start.lfsr == 16'hBEEF, "the first load after reset takes the start state");
     set_gains(4'd1, 4'd2, 4'd1, 4'd3); run = 1; cyc(); run = 0;
     check(dut_start.lfsr != 16'hBEEF && sinteg != START_INTEG, "the start state runs from its first decision");
