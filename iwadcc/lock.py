@@ -58,21 +58,21 @@ def unit_step(k_dco, t_ref, f_osc):
     return k_dco * t_ref / f_osc
 
 
-def limit_cycle_bound(kp, ki, k_dco, latency, t_ref, f_osc, allowance=1e-12):
+def limit_cycle_bound(kp, ki, k_dco, latency, t_ref, f_osc, allowance=1e-12, step=0.25):
     """Largest distance of the gear's limit cycle from the detector threshold.
 
     A decision acts after the latency D, so a run of D + 1 equal decisions moves the phase by
     (D + 1)*kp units of proportional step and (D + 1)^2*ki/2 of integral ramp, and the
-    dithered first-order sigma-delta adds up to two units for one cycle:
+    dithered first-order sigma-delta adds up to two of its steps s (a quarter unit) for one cycle:
 
-        e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 2) * K_dco*T_ref/f_osc + allowance
+        e_lim = ((D + 1)*kp + (D + 1)^2*ki/2 + 2*s) * K_dco*T_ref/f_osc + allowance
 
     The allowance covers the spread of the threshold measured in the run.
     """
     if kp < 0 or ki < 0 or latency < 0:
         raise LockError("gains and latency must not be negative")
     runs = latency + 1
-    return (runs * kp + runs ** 2 * ki / 2 + 2) * unit_step(k_dco, t_ref, f_osc) + allowance
+    return (runs * kp + runs ** 2 * ki / 2 + 2 * step) * unit_step(k_dco, t_ref, f_osc) + allowance
 
 
 def _sequence(errors):

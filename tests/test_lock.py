@@ -56,8 +56,8 @@ def test_limit_cycle_bound_formula():
     # gear 2 of the reset gains: kp 3/8, ki 3/128 units; 3 MHz a unit at 6.5 GHz
     bound = lock.limit_cycle_bound(0.375, 0.0234375, 3e6, 1.0, T_REF, 6.5e9)
     step = 3e6 * T_REF / 6.5e9
-    assert bound == pytest.approx((2 * 0.375 + 4 * 0.0234375 / 2 + 2) * step + 1e-12, rel=1e-9)
-    assert bound == pytest.approx(6.1635e-12, rel=1e-4)
+    assert bound == pytest.approx((2 * 0.375 + 4 * 0.0234375 / 2 + 0.5) * step + 1e-12, rel=1e-9)
+    assert bound == pytest.approx(3.3943e-12, rel=1e-4)
     assert lock.limit_cycle_bound(0.375, 0.0234375, 3e6, 2.0, T_REF, 6.5e9) > bound
     with pytest.raises(lock.LockError):
         lock.limit_cycle_bound(0.375, 0.0234375, -3e6, 1.0, T_REF, 6.5e9)
