@@ -681,7 +681,7 @@ def two_run(args, corner, folder, began):
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
         "unit_step_ps": unit * 1e12, "model_start_moved_ps": moved * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
-        "judged_cycles": [judged - LOCK_WINDOW, judged - 1], "step_cycles": [judged, judged + args.step_cycles],
+        "judged_cycles": [judged - LOCK_WINDOW, judged - 1], "step_cycles": [judged, judged + args.step_cycles - 1],
         "locked": locked, "settle_cycles": settling["settle_cycles"],
         "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",
                     "power_mw": "schematic", "agreement_pct": "schematic against model"},

@@ -747,3 +747,10 @@ Command-line errors prefixed twice
 The loop, model and agreement benches printed ``loop: error: ...`` inside their own failure line, because their
 catch-all also caught the command-line error, which is a kind of corner error. The command-line error now passes
 through unchanged.
+
+Two-run plot window past the run's end
+--------------------------------------
+The two-run loop bench at ss ran its 41 comparisons and its model step (1.4% of the step apart) and then failed
+on its plot, because the window followed after the step was recorded as comparisons 21 to 41 of a run whose last
+is 40 (signoff sim, ss, 23 minutes). The window now ends on the last comparison, and the test's two-run record has
+the real form's 41 comparisons.

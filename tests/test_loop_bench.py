@@ -27,7 +27,9 @@ def whole_run(*_):
 
 def two_run(*arguments):
     result, power, details, run, found = whole_run()
-    details.update(form="two-run", judged_cycles=[11, 20], step_cycles=[21, 41],
+    # the two-run form compares 21 cycles in lock and 20 after the step
+    details.update(form="two-run", judged_cycles=[11, 20], step_cycles=[21, 40],
+                   errors_ps=details["errors_ps"][:41], fine_code=details["fine_code"][:41],
                    settling={"locked": 1, "settle_cycles": 8, "frequency_error_hz": 0.1e6},
                    in_lock={"locked": 1, "counted": True, "correction_units": 1.07, "crossings": 4,
                             "frequency_error_hz": 0.3e6},
@@ -86,7 +88,9 @@ def test_plot_marks_are_the_bound_about_the_threshold_and_the_windows():
     _, _, details, _, _ = two_run()
     threshold, bounds, windows = loop.plot_marks(details)
     assert threshold == 1.5 and bounds == pytest.approx((-7.6, 10.6))
-    assert windows == {"judged for lock": [11, 20], "followed after the step": [21, 41]}
+    assert windows == {"judged for lock": [11, 20], "followed after the step": [21, 40]}
+    with pytest.raises(lock.LockError):
+        loop.plot_marks({**details, "step_cycles": [21, 41]})
     _, _, details, _, _ = whole_run()
     assert list(loop.plot_marks(details)[2].values()) == [[40, 49]]
     for change in ({"bound_ps": 0.0}, {"detector_threshold_ps": float("nan")}, {"judged_cycles": [45, 50]},
