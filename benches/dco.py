@@ -1,14 +1,18 @@
-"""Oscillator range bench: every coarse code at both ends of the fine bank."""
-# 4.5 to 6 minutes a crossing on one core, measured with the machine shared: 269 s at tt,
-# 281 s at ff, 0.735 V, -40 C and 368 s at ss, 0.665 V, 125 C
+"""Oscillator range bench: every coarse code at both ends of the fine bank, and the sigma-delta's
+quarter codes about code 32 in the band nearest 6.5 GHz."""
+# 3.5 to 4.7 minutes a crossing on one core with the quarter codes, two crossings side by side on a shared
+# machine: 210 to 223 s at tt, 218 to 278 s at ss (278 s at 0.665 V, 125 C) under signoff sim
 
 import argparse
+import csv
 import sys
 
 from iwadcc import corners, dco, spice
 from iwadcc.measure import MeasureError
 
 SENSITIVITY_AT = 6e9
+SUB_AT = 6.5e9
+SUB_N = 26
 
 
 def main(argv=None):
@@ -22,20 +26,34 @@ def main(argv=None):
 
     try:
         settings = [(code, fine) for code in range(dco.COARSE_CODES) for fine in (0, dco.FINE_UNITS)]
-        results, sensitivity = dco.sweep(corner, folder, settings, f"oscillator bands {tag}",
-                                         sensitivity_target=SENSITIVITY_AT)
+        results, extras = dco.sweep(corner, folder, settings, f"oscillator bands {tag}",
+                                    sensitivity_target=SENSITIVITY_AT, sub_target=SUB_AT)
         rows = {}
         for result in results:
             rows.setdefault(result["coarse"], {})[result["fine"]] = result["frequency"]
         bands = dco.band_table([(code, pair[0], pair[dco.FINE_UNITS]) for code, pair in rows.items()])
         dco.write_table(folder / "dco_bands.csv", bands)
+        sub = extras["sub"]
+        with open(folder / "dco_sub_reads.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["coarse", "fine", "time_ns", "period_ps"])
+            for code, moment, period in sub["reads"]:
+                writer.writerow([sub["coarse"], f"{code:g}", f"{moment * 1e9:.4f}", f"{period * 1e12:.6f}"])
         values = dco.figures(bands)
     except (spice.SimulationError, MeasureError, KeyError) as error:
         return corners.failed("dco", error)
 
+    sensitivity = extras["sensitivity"]
     values["supply_mhz_per_mv"] = sensitivity["supply_hz_per_v"] * 1e-9
     values["vbp_mhz_per_mv"] = sensitivity["vbp_hz_per_v"] * 1e-9
-    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct", "supply_mhz_per_mv", "vbp_mhz_per_mv"):
+    values["sd_step_ps"] = SUB_N * sub["largest_step"] * 1e12
+    values["w_half"] = sub["w_half"]
+    values["w_quarter"] = sub["w_quarter"]
+    print(f"sub-unit codes in band {sub['coarse']} at {sub['frequency'] / 1e9:.4f} GHz, one unit "
+          f"{sub['unit_period'] * 1e15:.2f} fs of period, reads within {sub['resolution']:.4f} of a unit rms",
+          file=sys.stderr)
+    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct", "supply_mhz_per_mv", "vbp_mhz_per_mv", "sd_step_ps",
+                 "w_half", "w_quarter"):
         print(f"{name} = {values[name]:.4f}")
     return 0
 

@@ -19,10 +19,10 @@ C {devices/lab_pin.sym} -1180 -170 0 0 {name=l104 lab=gate}
 C {devices/lab_pin.sym} -1220 -140 0 0 {name=l105 lab=sel}
 C {devices/lab_pin.sym} -1180 -110 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} -1160 -140 0 0 {name=l107 lab=vss}
-C {devices/capa.sym} 0 0 0 0 {name=C1 value=\{0.45f*cap_scale\} m=1}
+C {devices/capa.sym} 0 0 0 0 {name=C1 value=\{0.47f*cap_scale\} m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l5 lab=n}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l6 lab=bottom}
-T {0.45f against the unit's 0.82f: the off switch and the bottom plate's wire load leave a larger share of a small capacitor, so half the unit's weight needs more than half its capacitor} 20 -10 0 0 0.2 0.2 {}
+T {0.47f against the unit's 0.82f: the off switch and the bottom plate's wire load leave a larger share of a small capacitor, so half the unit's weight needs more than half its capacitor; 0.497 to 0.506 units at ss and ff (dco bench)} 20 -10 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=bottom}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=gate}

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import spice
 from .corners import ROOT
@@ -28,6 +29,12 @@ MAX_STEP = 3.5e-12
 SUPPLY_STEP = 5e-3
 KICK_CHARGE = 200e-15
 SENSITIVITY_READ_PERIODS = 10
+SUB_LEAD_PERIODS = 40.0
+SUB_SETTLE_PERIODS = 2.0
+SUB_READ_PERIODS = 10.0
+
+# the sigma-delta's quarter codes around mid-scale, read for the sub-unit cells' weights
+SUB_CODES = (32.0, 32.25, 32.5, 32.75, 33.0)
 
 
 def frequency_after(time, value, level, start, periods=2):
@@ -213,28 +220,148 @@ def switched_share(before, after):
 
 
 def schedule(settings, period_of, settle=SETTLE_PERIODS, read=READ_PERIODS, first_settle=START_SETTLE,
-             start=0.0, switch_settle=SWITCH_SETTLE_PERIODS):
+             start=0.0, switch_settle=SWITCH_SETTLE_PERIODS, after=None):
     """Back-to-back segments, one a setting: codes change at start, the ring settles, then is read.
 
     PERIOD_OF gives the expected period of a setting. The first segment also holds the start
-    of the ring, so it settles for at least FIRST_SETTLE.
+    of the ring, so it settles for at least FIRST_SETTLE, or it follows the setting AFTER of an
+    earlier schedule.
     """
     segments = []
     now = start
-    for index, (coarse, fine) in enumerate(settings):
+    before = after
+    for coarse, fine in settings:
         period = period_of(coarse, fine)
         if not period > 0:
             raise MeasureError(f"setting ({coarse}, {fine}) has no expected period")
         # the switch gates kick the ring as they change: turning the top coarse bit disturbed
         # about three periods at ff, -40 C, so large changes settle longer
-        if index:
-            wait = (settle + switch_settle * switched_share(settings[index - 1], (coarse, fine))) * period
+        if before is not None:
+            wait = (settle + switch_settle * switched_share(before, (coarse, fine))) * period
         else:
             wait = max(first_settle, settle * period)
         segments.append({"coarse": coarse, "fine": fine, "start": now, "read": now + wait,
-                         "stop": now + wait + read * period, "supply": 0.0, "kick": False})
+                         "stop": now + wait + read * period, "period": period, "supply": 0.0, "kick": False})
         now = segments[-1]["stop"]
+        before = (coarse, fine)
     return segments
+
+
+def rising_edges(time, value, level):
+    """Rising crossings of LEVEL, each placed on the cubic through the two samples either side.
+
+    Straight-line placement between samples 3 ps apart scatters the periods by up to 20 fs as the
+    crossing slides along the time grid, far more than a quarter unit's share of a short read.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    straight = crossings(time, value, level, "rise")
+    after = np.searchsorted(time, straight)
+    edges = []
+    for guess, right in zip(straight, after):
+        if right < 2 or right + 1 >= len(time):
+            edges.append(guess)
+            continue
+        span = time[right - 2:right + 2]
+        origin, scale = span[1], span[2] - span[1]
+        curve = np.polyfit((span - origin) / scale, value[right - 2:right + 2] - level, 3)
+        roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        edges.append(origin + scale * roots[0] if len(roots) == 1 else guess)
+    return np.array(edges)
+
+
+def sub_order(codes=SUB_CODES):
+    """Code 32 first, last and between every two others, so that each code is read between two
+    reads of code 32."""
+    order = [codes[0]]
+    for code in codes[1:]:
+        order += [code, codes[0]]
+    return order
+
+
+def _drift_curve(times, values):
+    """Code 32's period against time through its reads: a cubic spline from four reads, a line
+    through fewer."""
+    if len(times) >= 4:
+        return CubicSpline(times, values)
+    return lambda time: np.interp(time, times, values)
+
+
+def sub_periods(reads):
+    """Mean period (s) of each code of SUB_CODES from READS of (code, time, period), and the rms
+    misfit (s) of each read of code 32 that has one on each side against the curve through the
+    others.
+
+    Every other code's read is compared with code 32's period at its time, taken from the curve
+    through code 32's reads, so a drift that bends smoothly over the reads falls out. Code 32's
+    period is the mean of its reads, and a code read twice takes the mean of its differences.
+    """
+    reads = sorted((float(time), float(code), float(period)) for code, time, period in reads)
+    if not all(math.isfinite(time) and math.isfinite(period) and period > 0 for time, _, period in reads):
+        raise MeasureError("sub-unit reads need finite times and positive periods")
+    found = sorted({code for _, code, _ in reads})
+    if found != list(SUB_CODES):
+        raise MeasureError(f"sub-unit reads hold codes {found}, not {list(SUB_CODES)}")
+    base = SUB_CODES[0]
+    times = np.array([time for time, code, _ in reads if code == base])
+    values = np.array([period for _, code, period in reads if code == base])
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"two reads of code {base:g} at one time")
+    curve = _drift_curve(times, values)
+    differences = {}
+    for time, code, period in reads:
+        if code == base:
+            continue
+        if not times[0] < time < times[-1]:
+            raise MeasureError(f"the read of code {code:g} at {time * 1e9:.3f} ns has no read of code {base:g} "
+                               "on each side")
+        differences.setdefault(code, []).append(float(curve(time)) - period)
+    mean = float(np.mean(values))
+    periods = {base: mean}
+    periods.update({code: mean - float(np.mean(shifts)) for code, shifts in differences.items()})
+    misfits = []
+    for k in range(1, len(times) - 1):
+        others = np.arange(len(times)) != k
+        misfits.append(values[k] - float(_drift_curve(times[others], values[others])(times[k])))
+    residue = float(np.sqrt(np.mean(np.square(misfits)))) if misfits else math.nan
+    return periods, residue
+
+
+def sub_weights(periods):
+    """Weights of the half and quarter cells in fine units from the mean PERIODS of SUB_CODES, with
+    one unit's period change and the largest change of the period between successive codes (s).
+
+    One unit is the change from code 32 to 33, and each cell's step is averaged over the other
+    cell off and on. A step's period change is its frequency change over the product of the two
+    frequencies, so N times the largest is the divider edge that one step moves in a reference
+    cycle.
+    """
+    try:
+        base, quarter, half, both, unit = (periods[code] for code in SUB_CODES)
+    except KeyError as error:
+        raise MeasureError(f"sub-unit code {error} has no period") from error
+    step = base - unit
+    if not step > 0:
+        raise MeasureError(f"code 33 does not shorten the period of code 32 ({step * 1e15:.3g} fs)")
+    frequencies = [1 / periods[code] for code in SUB_CODES]
+    changes = [abs(b - a) / (a * b) for a, b in zip(frequencies[:-1], frequencies[1:])]
+    return {
+        "w_half": ((base - half) + (quarter - both)) / 2 / step,
+        "w_quarter": ((base - quarter) + (half - both)) / 2 / step,
+        "unit_period": step,
+        "largest_step": max(changes),
+        "frequency": frequencies[0],
+    }
+
+
+def fine_lines(fine):
+    """Levels of the bank's lines for a fine code in quarter units (32.75 is 32 units, the half
+    and the quarter cell): whole units on, half cell, quarter cell, each 1 where the line is high."""
+    quarters = 4 * fine
+    if not (math.isfinite(quarters) and quarters == int(quarters) and 0 <= quarters <= 4 * FINE_UNITS + 3):
+        raise MeasureError(f"fine code {fine!r} is not a quarter-unit code from 0 to {FINE_UNITS + 0.75}")
+    quarters = int(quarters)
+    return quarters >> 2, (quarters >> 1) & 1, quarters & 1
 
 
 def _pwl(segments, level):
@@ -277,8 +404,9 @@ def deck_lines(corner, segments, bias, step, probes=()):
     for k in range(6):
         lines.append(f"vc{k} c{k} 0 " + _pwl(segments, lambda segment, k=k: vdd * ((segment["coarse"] >> k) & 1)))
     for j in range(FINE_UNITS):
-        lines.append(f"vf{j} f{j} 0 " + _pwl(segments, lambda segment, j=j: vdd * (j < segment["fine"])))
-    lines += ["vfh fh 0 0", "vfq fq 0 0"]
+        lines.append(f"vf{j} f{j} 0 " + _pwl(segments, lambda segment, j=j: vdd * (j < fine_lines(segment["fine"])[0])))
+    lines.append("vfh fh 0 " + _pwl(segments, lambda segment: vdd * fine_lines(segment["fine"])[1]))
+    lines.append("vfq fq 0 " + _pwl(segments, lambda segment: vdd * fine_lines(segment["fine"])[2]))
     kicks = [segment["start"] for segment in segments if segment["kick"]]
     if kicks:
         current = KICK_CHARGE / 100e-12
@@ -307,10 +435,13 @@ def deck_lines(corner, segments, bias, step, probes=()):
 def measure_segments(wave, segments, vdd):
     """Frequency (Hz), oscillator power (W, taps included) and mean vbp of each segment's read
     window, from at least three whole periods of the ring node between mid-supply crossings of
-    one sense (rising or falling, whichever gives more)."""
+    one sense (rising or falling, whichever gives more). A segment marked "fine_read" takes its
+    frequency from the rising crossings of rising_edges."""
     time = wave["time"]
     rises = crossings(time, wave["v(xdco.n0)"], vdd / 2, "rise")
     falls = crossings(time, wave["v(xdco.n0)"], vdd / 2, "fall")
+    if any(segment.get("fine_read") for segment in segments):
+        placed = rising_edges(time, wave["v(xdco.n0)"], vdd / 2)
     taps = crossings(time, wave["v(tap_div)"], vdd / 2, "rise")
     if time[-1] < segments[-1]["stop"] - 1e-12:
         raise MeasureError(f"the run ends at {time[-1]:.4g} s, before its last segment")
@@ -327,8 +458,11 @@ def measure_segments(wave, segments, vdd):
         span = inside[-1] - inside[0]
         current = -np.trapezoid(wave["i(vdco)"][window], time[window]) / span
         vbp = np.trapezoid(wave["v(vbp)"][window], time[window]) / span
-        results.append({"coarse": segment["coarse"], "fine": segment["fine"],
-                        "frequency": (len(inside) - 1) / span,
+        frequency = (len(inside) - 1) / span
+        if segment.get("fine_read"):
+            edges = placed[(placed >= segment["read"]) & (placed <= segment["stop"])]
+            frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        results.append({"coarse": segment["coarse"], "fine": segment["fine"], "frequency": frequency,
                         "power": current * (vdd + segment["supply"]), "vbp": vbp})
     return results
 
@@ -366,7 +500,7 @@ def start_bias(corner, folder, segments, bias):
 def run_segments(corner, folder, segments, bias, title, log_name, probes=()):
     """Measures every segment; with PROBES, also returns the waveform."""
     folder = Path(folder)
-    periods = [(segment["stop"] - segment["read"]) / READ_PERIODS for segment in segments]
+    periods = [segment.get("period", (segment["stop"] - segment["read"]) / READ_PERIODS) for segment in segments]
     step = min(MAX_STEP, min(periods) / 28)
     text = _deck(corner, folder, segments, start_bias(corner, folder, segments, bias), step, title, probes)
     (folder / "segments.txt").unlink(missing_ok=True)
@@ -407,13 +541,16 @@ def estimator(results):
     return lambda coarse, fine: float(np.interp(position(coarse, fine), places, periods))
 
 
-def sweep(corner, folder, settings, title, sensitivity_target=None):
+def sweep(corner, folder, settings, title, sensitivity_target=None, sub_target=None, sub_band=None):
     """Frequency and power at each (coarse, fine) setting, stepped through within one run.
 
     Two short runs first find the period at the ends and at a few settings between them, which
     sizes each segment of the main run. With SENSITIVITY_TARGET (Hz), the run ends on the
     setting nearest it at mid fine code, read as it is, after a charge kick on vbp, and with the
-    supply raised; the figures are returned under "sensitivity".
+    supply raised; the figures are returned under "sensitivity". With SUB_TARGET (Hz), the band
+    whose code 32 lies nearest it steps through the sub-unit codes (sub_order), or SUB_BAND does,
+    and the figures of sub_weights are returned under "sub" with the mean periods. With either,
+    the return is (results, extras).
     """
     order = sorted(dict.fromkeys(settings), key=lambda setting: position(*setting))
     slow, fast = order[0], order[-1]
@@ -427,12 +564,40 @@ def sweep(corner, folder, settings, title, sensitivity_target=None):
     ]
     known = run_segments(corner, folder, ends, bias, f"{title}, slowest and fastest", "ends")
     inner = _spread(order[1:-1], 6)
+    if sub_target and sub_band is None:
+        # the bands about the target's estimate are read too, so the band can be chosen from them
+        rough = estimator(known)
+        guess = min(range(COARSE_CODES), key=lambda code: abs(rough(code, SUB_CODES[0]) - 1 / sub_target))
+        inner = sorted(set(inner) | {(code, SUB_CODES[0]) for code in range(guess - 2, guess + 3)
+                                     if 0 <= code < COARSE_CODES}, key=lambda setting: position(*setting))
     if inner:
         rough = schedule(inner, estimator(known), settle=2.0, read=5.5)
         known += run_segments(corner, folder, rough, bias, f"{title}, settings between", "between")
     period_of = estimator(known)
 
-    main = schedule(snake(order), period_of)
+    settings = snake(order)
+    main = schedule(settings, period_of)
+    sub = None
+    if sub_target and sub_band is None:
+        sub_band = min(range(COARSE_CODES), key=lambda code: abs(period_of(code, SUB_CODES[0]) - 1 / sub_target))
+    if sub_band is not None:
+        coarse = sub_band
+        # the codes go in after the band's last setting, so vbp moves little at the change, or at
+        # the end of the run
+        index = max((k for k, setting in enumerate(settings) if setting[0] == coarse), default=len(settings) - 1)
+        head = schedule(settings[:index + 1], period_of)
+        # the step into the band's code 32 moves the bias, and the period settled by 30 fs with a time
+        # constant of about 2 ns after it (dco bench, ss, 0.735 V, 125 C), so the first read waits longer
+        order = [(coarse, code) for code in sub_order()]
+        codes = schedule(order[:1], period_of, settle=SUB_LEAD_PERIODS, read=SUB_READ_PERIODS,
+                         start=head[-1]["stop"], after=settings[index])
+        codes += schedule(order[1:], period_of, settle=SUB_SETTLE_PERIODS, read=SUB_READ_PERIODS,
+                          start=codes[-1]["stop"], after=order[0])
+        for segment in codes:
+            segment["fine_read"] = True
+        tail = schedule(settings[index + 1:], period_of, start=codes[-1]["stop"], after=(coarse, SUB_CODES[0]))
+        main = head + codes + tail
+        sub = slice(len(head), len(head) + len(codes))
     chosen = None
     if sensitivity_target:
         coarse = min(range(COARSE_CODES), key=lambda code: abs(period_of(code, FINE_UNITS // 2 + 1)
@@ -444,20 +609,31 @@ def sweep(corner, folder, settings, title, sensitivity_target=None):
         extra[2]["supply"] = SUPPLY_STEP
         main += extra
     results = run_segments(corner, folder, main, bias, title, "sweep")
-    if not chosen:
+    if not (chosen or sub):
         return results
+    extras = {}
+    if sub:
+        reads = [(segment["fine"], (segment["read"] + segment["stop"]) / 2, 1 / result["frequency"])
+                 for segment, result in zip(main[sub], results[sub])]
+        periods, residue = sub_periods(reads)
+        weights = sub_weights(periods)
+        extras["sub"] = dict(weights, coarse=main[sub][0]["coarse"], periods=periods, reads=reads,
+                             resolution=residue / weights["unit_period"])
+        del results[sub]
+    if not chosen:
+        return results, extras
     # the supply step follows the kick, so each segment moves one thing from the one before
     nominal, kicked, supply = results[-3:]
     shift = kicked["vbp"] - nominal["vbp"]
     if abs(shift) < 1e-4:
         raise MeasureError(f"the vbp kick moved vbp by {shift * 1e3:.3g} mV only")
-    sensitivity = {
+    extras["sensitivity"] = {
         "coarse": chosen[0], "fine": chosen[1], "frequency": nominal["frequency"],
         "supply_hz_per_v": (supply["frequency"] - kicked["frequency"]) / SUPPLY_STEP,
         "vbp_hz_per_v": (kicked["frequency"] - nominal["frequency"]) / shift,
         "vbp_shift": shift,
     }
-    return results[:-3], sensitivity
+    return results[:-3], extras
 
 
 def hold(corner, folder, setting, duration, windows, probes):

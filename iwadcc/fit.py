@@ -1,17 +1,22 @@
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import corners, spice
+from . import corners, dco, spice
 from .divider import causal_delays, clock_pwl, pwl_text
 from .measure import MeasureError, crossings, even_frequency
 from .modeldeck import Fit
 
 COARSE_POINTS = (0, 24, 32, 36, 40, 44, 48, 52, 56, 60, 63)
+SUB_START_PERIODS = 8
+SUB_SETTLE_PERIODS = 4
+SUB_READ_PERIODS = 12
+SUB_SPARE_PERIODS = 3
 SUPPLY_CODE = 40
 NEAR = 6
 SUPPLY_STEP = 0.02
@@ -51,10 +56,11 @@ def bias_voltage(corner, folder):
     return values["bias_vbp"]
 
 
-def oscillator_lines(vbp, n_div=26):
+def oscillator_lines(vbp, n_div=26, timed=None):
     """The ring with its next stages, vbp held, and one source per control line. Every source ramps
     up from 0 in the first 20 ps, so a run starts from the all-zero state. The ring drives the
-    divider it drives in the loop, because the divide-by-2's input loads alternate periods unevenly."""
+    divider it drives in the loop, because the divide-by-2's input loads alternate periods unevenly.
+    TIMED gives an expression of time in place of the level source of some lines (unit32, half)."""
     fine = " ".join(f"f{j}" for j in range(FINE_UNITS))
     coarse = " ".join(f"c{k}" for k in range(6))
     lines = [
@@ -80,14 +86,64 @@ def oscillator_lines(vbp, n_div=26):
     for k in range(6):
         lines += [f"bc{k} c{k} 0 v=v(vdd)*v(code{k})", f"vcode{k} code{k} 0 0"]
     for j in range(FINE_UNITS):
-        lines += [f"bf{j} f{j} 0 v=v(vdd)*v(unit{j})", f"vunit{j} unit{j} 0 0"]
-    lines += ["vfh fh 0 0", "vfq fq 0 0"]
+        lines += [f"bf{j} f{j} 0 v=v(vdd)*v(unit{j})"]
+    lines += ["bfh fh 0 v=v(vdd)*v(half)", "bfq fq 0 v=v(vdd)*v(quarter)"]
+    timed = timed or {}
+    for level in [f"unit{j}" for j in range(FINE_UNITS)] + ["half", "quarter"]:
+        lines.append(f"b{level} {level} 0 v={timed[level]}" if level in timed else f"v{level} {level} 0 0")
     return lines
 
 
-def code_lines(coarse, fine):
+def code_lines(coarse, fine, timed=()):
+    """Control levels of a coarse code and a fine code in quarter units, but for the TIMED lines."""
+    units, half, quarter = dco.fine_lines(fine)
+    levels = {f"unit{j}": int(j < units) for j in range(FINE_UNITS)}
+    levels.update(half=half, quarter=quarter)
     return ([f"alter vcode{k} dc={(coarse >> k) & 1}" for k in range(6)]
-            + [f"alter vunit{j} dc={int(j < fine)}" for j in range(FINE_UNITS)])
+            + [f"alter v{level} dc={value}" for level, value in levels.items() if level not in timed])
+
+
+def sub_segments(coarse, period):
+    """The quarter codes of dco.sub_order in band COARSE, each segment sized from PERIOD, the
+    expected period at code 32, to hold SUB_READ_PERIODS whole periods. The ring settles from its
+    start within six periods."""
+    return dco.schedule([(coarse, code) for code in dco.sub_order()], lambda coarse, fine: period,
+                        settle=SUB_SETTLE_PERIODS, read=SUB_READ_PERIODS + SUB_SPARE_PERIODS,
+                        first_settle=40e-12 + SUB_START_PERIODS * period, switch_settle=0)
+
+
+def cycle_frequency(edges, periods):
+    """Mean frequency over the last PERIODS whole periods between EDGES."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and increasing")
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} edges give fewer than {periods} periods")
+    return periods / (edges[-1] - edges[-1 - periods])
+
+
+def sub_controls(segments):
+    """An expression of time for each fine control line that changes through SEGMENTS, each change
+    a tanh step centred dco.EDGE after the segment's start, so that it has not begun within the read
+    before it.
+
+    Smooth steps put no breakpoint in the run: a piecewise-linear corner that fell on a ring edge
+    stopped a run at tt with a time step of 4e-24 s.
+    """
+    lines = {f"unit{j}": lambda code, j=j: int(j < dco.fine_lines(code)[0]) for j in range(FINE_UNITS)}
+    lines.update(half=lambda code: dco.fine_lines(code)[1], quarter=lambda code: dco.fine_lines(code)[2])
+    controls = {}
+    for name, level in lines.items():
+        levels = [level(segment["fine"]) for segment in segments]
+        if len(set(levels)) == 1:
+            continue
+        terms = [f"{levels[0]}"]
+        for segment, before, after in zip(segments[1:], levels[:-1], levels[1:]):
+            if after != before:
+                centre = segment["start"] + dco.EDGE
+                terms.append(f"{(after - before) / 2:+g}*(1+tanh((time-{centre:.6g})/{dco.EDGE / 4:.3g}))")
+        controls[name] = "".join(terms)
+    return controls
 
 
 # The ring's frequency moves with the largest step (3.1 MHz at tt and 2.0 MHz at ff between 3.5 and
@@ -136,9 +192,42 @@ def run_points(corner, folder, vbp, points, tag):
     return found
 
 
+def run_sub(corner, folder, vbp, coarse, period):
+    """Reads (coarse, code, time, frequency) of the sub-unit sequence of sub_segments in band COARSE,
+    PERIOD the expected period at code 32, in one ngspice run."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    segments = sub_segments(coarse, period)
+    controls = sub_controls(segments)
+    step = min(period / 28, LARGEST_STEP)
+    deck = [f"sub-unit codes for the model fit, {corner['name']}, band {coarse}", *spice.header_lines(corner)]
+    deck.append(".options method=trap klu rshunt=1e8")
+    deck += oscillator_netlist() + oscillator_lines(vbp, int(corner["params"]["n_div"]), timed=controls)
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", *code_lines(coarse, dco.SUB_CODES[0], controls)]
+    deck += [f"tran {step / 2:.4g} {segments[-1]['stop']:.4g} 0 {step:.4g} uic", "wrdata sub.txt v(xdco.n0)",
+             "quit", ".endc", ".end", ""]
+    (folder / "sub.txt").unlink(missing_ok=True)
+    spice.run("\n".join(deck), folder, timeout=1200, log_name="fit_sub")
+    wave = spice.load_wrdata(folder / "sub.txt")
+    rises = dco.rising_edges(wave["time"], wave["v(xdco.n0)"], vdd / 2)
+    # the divide-by-2 loads alternate periods unevenly (about 1 fs apart at tt), so each read spans
+    # an even count
+    reads = []
+    for index, segment in enumerate(segments):
+        inside = rises[(rises >= segment["read"]) & (rises <= segment["stop"])]
+        try:
+            frequency = cycle_frequency(inside, SUB_READ_PERIODS)
+        except MeasureError as error:
+            raise MeasureError(f"sub-unit segment {index} (code {segment['fine']}): {error}") from error
+        reads.append((coarse, segment["fine"], (segment["read"] + segment["stop"]) / 2, frequency))
+    return reads
+
+
 def measure_dco(corner, folder):
-    """Frequency at each point of dco_points and at the two bands around the target. The slowest
-    and fastest settings run first with wide windows, and every other window is sized from them."""
+    """Frequency at each point of dco_points and at the two bands around the target, and the reads
+    of the sub-unit sequence in the band of the two whose middle lies nearer the target. The
+    slowest and fastest settings run first with wide windows, and every other window is sized from
+    them."""
     vbp = bias_voltage(corner, folder)
     ends = run_points(corner, folder, vbp, [(0, 0, 0.0, 600e-12), (63, 63, 0.0, 300e-12)], "ends")
     slow, fast = 1 / ends[0][3], 1 / ends[1][3]
@@ -159,14 +248,33 @@ def measure_dco(corner, folder):
     extra = [(c, f, 0.0, 1.15 / target) for c in (holding, holding + 1) for f in (0, 63) if (c, f) not in found]
     # the supply pair runs in one process, so the slope compares like windows
     supply = [(c, f, s, 1.1 / found[(SUPPLY_CODE, 32)]) for c, f, s in points if c == SUPPLY_CODE and f == 32]
-    return bands + run_points(corner, folder, vbp, supply + extra, "supply")
+    more = run_points(corner, folder, vbp, supply + extra, "supply")
+    found.update({(c, f): value for c, f, s, value in more if s == 0.0})
+
+    middle = {c: 1 / np.sqrt(found[(c, 0)] * found[(c, 63)]) for c in (holding, holding + 1)}
+    band = min(middle, key=lambda c: abs(middle[c] - 1 / target))
+    return bands + more, run_sub(corner, folder, vbp, band, middle[band])
 
 
-def fit_dco(points, vdd, target):
+def sub_weights(reads):
+    """The dco.sub_weights figures of the sub-unit READS (coarse, code, time, frequency), all in one
+    band, with the misfit of the reads of code 32 in fine units ("resolution")."""
+    bands = {coarse for coarse, _, _, _ in reads}
+    if len(bands) != 1:
+        raise MeasureError(f"sub-unit reads come from bands {sorted(bands)}, not from one")
+    if not all(math.isfinite(value) and value > 0 for _, _, _, value in reads):
+        raise MeasureError("sub-unit frequencies must be positive numbers")
+    periods, residue = dco.sub_periods([(code, time, 1 / value) for _, code, time, value in reads])
+    weights = dco.sub_weights(periods)
+    return dict(weights, coarse=bands.pop(), resolution=residue / weights["unit_period"])
+
+
+def fit_dco(points, vdd, target, reads):
     """Period fit 1/f = p0 + p1*c + p2*c^2 + (q0 + q1*c)*fine and the supply slope, from the points of
-    dco_points. The binary bank's weights make the period uneven over all 64 codes, so the fit takes
-    the bands within NEAR codes of the one holding TARGET (Hz). Returns the parameters and the largest
-    misfit (Hz) at the bands fitted."""
+    dco_points, and the sub-unit cells' weights from the READS of run_points. The binary bank's
+    weights make the period uneven over all 64 codes, so the fit takes the bands within NEAR codes
+    of the one holding TARGET (Hz). Returns the parameters and the largest misfit (Hz) at the bands
+    fitted."""
     table = {(c, f, round(s, 6)): value for c, f, s, value in points}
     measured = sorted(set(COARSE_POINTS) | {c for c, f, s, _ in points if s == 0.0 and f in (0, 63)})
     try:
@@ -192,8 +300,10 @@ def fit_dco(points, vdd, target):
         near = np.argsort(np.abs(codes - holding))[:3]
     p2, p1, p0 = np.polyfit(codes[near], 1 / low[near], 2)
     q1, q0 = np.polyfit(codes[near], (1 / high[near] - 1 / low[near]) / 63, 1)
+    weights = sub_weights(reads)
     fit = Fit(p0=float(p0), p1=float(p1), p2=float(p2), q0=float(q0), q1=float(q1),
-              ksupply=float((raised - middle) / SUPPLY_STEP), vnominal=float(vdd))
+              ksupply=float((raised - middle) / SUPPLY_STEP), vnominal=float(vdd),
+              w_half=float(weights["w_half"]), w_quarter=float(weights["w_quarter"]))
     misfit = max(abs(fit.frequency(c, f) - table[(c, f, 0.0)]) for c in codes[near] for f in (0, 63))
     return fit, misfit
 
@@ -262,10 +372,14 @@ def measure_divider(corner, folder):
 def measure(corner, folder, log=print):
     """Every block measurement at CORNER and the fit made from them."""
     began = time.time()
-    points = measure_dco(corner, folder)
+    points, reads = measure_dco(corner, folder)
     (Path(folder) / "fit_points.json").write_text(json.dumps(points))
-    fit, misfit = fit_dco(points, corner["vdd"], 250e6 * int(corner["params"]["n_div"]))
-    log(f"fit: oscillator points in {time.time() - began:.0f} s")
+    (Path(folder) / "fit_sub_reads.json").write_text(json.dumps(reads))
+    fit, misfit = fit_dco(points, corner["vdd"], 250e6 * int(corner["params"]["n_div"]), reads)
+    weights = sub_weights(reads)
+    log(f"fit: oscillator points in {time.time() - began:.0f} s; sub-unit weights {weights['w_half']:.4f} and "
+        f"{weights['w_quarter']:.4f} in band {weights['coarse']}, reads within {weights['resolution']:.4f} "
+        "of a unit rms")
     fit.offset = measure_offset(corner, folder)
     fit.divider_delay = measure_divider(corner, folder)
     fit.corner = corner["name"]
@@ -295,7 +409,7 @@ def main(argv=None):
     except (spice.SimulationError, MeasureError, corners.CornerError) as error:
         return corners.failed("fit", error)
     fit.save(folder / "fit.json")
-    for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay"):
+    for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay", "w_half", "w_quarter"):
         print(f"{name} = {getattr(fit, name):.6g}")
     print(f"misfit_mhz = {misfit / 1e6:.3f}")
     print(f"fit: written to {folder / 'fit.json'}", file=sys.stderr)

@@ -35,6 +35,17 @@ def test_fine_curve_at_tt():
     assert figures["fine_step_max_mhz"] < 2 * figures["fine_step_min_mhz"]
 
 
+def test_sub_cells_at_tt():
+    figures = run_bench("dco_sub")
+    assert figures["w_half"] == pytest.approx(0.5, abs=0.025)
+    assert figures["w_quarter"] == pytest.approx(0.25, abs=0.0125)
+    assert figures["resolution_units"] < 0.01
+    assert figures["sub_step_min_mhz"] > 0
+    assert figures["sub_step_max_mhz"] < 1.5 * figures["sub_step_min_mhz"]
+    # the unit that the weights are counted in is an ordinary one of the band
+    assert figures["unit_step_mhz"] == pytest.approx(figures["fine_step_mhz"], rel=0.15)
+
+
 def test_bias_at_tt():
     figures = run_bench("bias")
     assert figures["vbp_off_mv"] > figures["vbp_mv"] + 500
@@ -54,7 +65,7 @@ def test_coarse_weights_reach_the_netlist():
         assert f"Xcoarse{bit} vdd vss c{bit} n0 n1 n2 dco_coarse weight={2 ** bit}" in level
 
 
-@pytest.mark.parametrize("cell", ["dco_coarse", "dco_fine"])
+@pytest.mark.parametrize("cell", ["dco_coarse", "dco_fine", "dco_half", "dco_quarter"])
 def test_bank_units_carry_no_kit_cell(cell):
     netlist = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
     assert "ASAP7" not in netlist

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from iwadcc import dco
-from iwadcc.measure import MeasureError
+from iwadcc.measure import MeasureError, crossings
 
 
 def square(frequency, stop, step=0.5e-12, duty=0.5, delay=0.0):
@@ -236,3 +236,192 @@ def test_large_code_changes_settle_longer():
     assert large["read"] - large["start"] > 3 * (small["read"] - small["start"])
     assert dco.switched_share((31, 0), (32, 0)) == pytest.approx(63 / (63 + dco.FINE_REACH))
     assert dco.switched_share((5, 0), (5, 63)) == pytest.approx(dco.FINE_REACH / (63 + dco.FINE_REACH))
+
+
+def sub_law(unit=100e-15, half=0.5, quarter=0.25, base=153e-12):
+    """Period of each sub-unit code for cells of the given weights in units of UNIT."""
+    return {code: base - unit * (math.floor(code) - 32 + half * ((4 * code) % 4 >= 2) + quarter * ((4 * code) % 2))
+            for code in dco.SUB_CODES}
+
+
+@pytest.mark.parametrize("code, lines", [(0, (0, 0, 0)), (32.75, (32, 1, 1)), (32.5, (32, 1, 0)), (63, (63, 0, 0)),
+                                         (63.75, (63, 1, 1))])
+def test_fine_lines_of_quarter_codes(code, lines):
+    assert dco.fine_lines(code) == lines
+
+
+@pytest.mark.parametrize("code", [32.3, -0.25, 64, float("nan")])
+def test_fine_lines_refuse_other_codes(code):
+    with pytest.raises(MeasureError):
+        dco.fine_lines(code)
+
+
+def test_sub_weights_known_answer():
+    weights = dco.sub_weights(sub_law(half=0.46, quarter=0.27))
+    assert weights["w_half"] == pytest.approx(0.46, rel=1e-6)
+    assert weights["w_quarter"] == pytest.approx(0.27, rel=1e-6)
+    assert weights["unit_period"] * 1e15 == pytest.approx(100, rel=1e-6)
+    # steps of 0.27, 0.19, 0.27 and 0.28 units: the last, 1 - 0.46 - 0.27, is the largest
+    assert weights["largest_step"] * 1e15 == pytest.approx(27, rel=1e-6)
+    assert 26 * weights["largest_step"] * 1e12 == pytest.approx(0.702, rel=1e-6)
+
+
+def test_sub_weights_average_each_cell_over_the_other():
+    periods = sub_law()
+    periods[32.75] -= 2e-15
+    weights = dco.sub_weights(periods)
+    assert weights["w_half"] == pytest.approx(0.51)
+    assert weights["w_quarter"] == pytest.approx(0.26)
+
+
+def test_sub_weights_refuse_a_swapped_or_missing_code():
+    periods = sub_law()
+    periods[32.0], periods[33.0] = periods[33.0], periods[32.0]
+    with pytest.raises(MeasureError):
+        dco.sub_weights(periods)
+    periods = sub_law()
+    del periods[32.5]
+    with pytest.raises(MeasureError):
+        dco.sub_weights(periods)
+
+
+def interleaved_reads(periods, drift=lambda time: 0.0, spacing=5e-9):
+    return [(code, k * spacing, periods[code] + drift(k * spacing)) for k, code in enumerate(dco.sub_order())]
+
+
+def test_sub_order_puts_code_32_between_the_others():
+    assert dco.sub_order() == [32, 32.25, 32, 32.5, 32, 32.75, 32, 33, 32]
+
+
+@pytest.mark.parametrize("drift", [lambda time: 1e-5 * time, lambda time: 10.0 * time ** 2,
+                                   lambda time: 2e-15 * (time / 20e-9) ** 3])
+def test_sub_periods_take_out_a_drift(drift):
+    # 10 fs/ns, half a unit from one read to the next, or bends of 16 fs over the 40 ns
+    periods = sub_law(half=0.48, quarter=0.26)
+    found, residue = dco.sub_periods(interleaved_reads(periods, drift))
+    weights = dco.sub_weights(found)
+    assert weights["w_half"] == pytest.approx(0.48, rel=1e-6)
+    assert weights["w_quarter"] == pytest.approx(0.26, rel=1e-6)
+    assert weights["unit_period"] * 1e15 == pytest.approx(100, rel=1e-6)
+    assert residue * 1e15 < 1e-6
+
+
+def test_sub_periods_without_drift_are_exact():
+    periods = sub_law(half=0.48, quarter=0.26)
+    found, residue = dco.sub_periods(interleaved_reads(periods))
+    assert found == pytest.approx(periods, abs=1e-20)
+    assert residue < 1e-20
+
+
+def test_sub_periods_ignore_the_order_of_the_reads():
+    reads = interleaved_reads(sub_law(), lambda time: 1e-5 * time)
+    forward, _ = dco.sub_periods(reads)
+    backward, _ = dco.sub_periods(reads[::-1])
+    assert backward == pytest.approx(forward, abs=1e-20)
+
+
+def test_sub_periods_show_the_scatter_of_repeated_reads():
+    reads = interleaved_reads(sub_law())
+    # the middle read of code 32 off by 2 fs lies 2 fs from the curve through the other four, so
+    # the rms over the three inner reads is at least 2 / sqrt(3) fs
+    code, time, period = reads[4]
+    reads[4] = (code, time, period + 2e-15)
+    periods, residue = dco.sub_periods(reads)
+    assert 2 / math.sqrt(3) < residue * 1e15 < 4
+    assert dco.sub_weights(periods)["w_quarter"] == pytest.approx(0.25, abs=0.03)
+
+
+def test_a_code_read_without_code_32_after_it_fails():
+    reads = interleaved_reads(sub_law())[:-1]
+    with pytest.raises(MeasureError, match="on each side"):
+        dco.sub_periods(reads)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "negative", "extra"])
+def test_sub_periods_refuse_garbled_reads(damage):
+    reads = interleaved_reads(sub_law())
+    if damage == "missing":
+        reads = [read for read in reads if read[0] != 32.75]
+    elif damage == "nan":
+        reads[3] = (reads[3][0], reads[3][1], math.nan)
+    elif damage == "negative":
+        reads[3] = (reads[3][0], reads[3][1], -153e-12)
+    else:
+        reads.insert(4, (34.0, 17e-9, 152e-12))
+    with pytest.raises(MeasureError):
+        dco.sub_periods(reads)
+
+
+def test_quarter_codes_reach_the_cells_controls():
+    segments = dco.schedule([(44, 32), (44, 32.25), (44, 32.5), (44, 33)], lambda coarse, fine: 150e-12, first_settle=0)
+    lines = dco.deck_lines({"vdd": 0.7}, segments, {"vbp": 0.1}, 1e-12)
+    source = {line.split()[0]: line for line in lines if line.startswith("v")}
+
+    def levels(name):
+        text = source[name].split(" ", 3)[3]
+        return [float(word) for word in text[4:-1].split()[1::2]]
+
+    assert levels("vfq") == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert levels("vfh") == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert levels("vf32") == [0.0, 0.0, 0.7]
+    assert source["vf31"].endswith(" 0.7")
+
+
+def fake_run(corner, folder, segments, bias, title, log_name, probes=()):
+    """Results of an oscillator whose period is linear in the load, with cells of 0.47 and 0.26 units
+    and a drift of 0.05 fs/ns, one result a segment."""
+    results = []
+    for segment in segments:
+        units, half, quarter = dco.fine_lines(segment["fine"])
+        level = units + 0.47 * half + 0.26 * quarter
+        period = 300e-12 - 3e-12 * segment["coarse"] - 0.1e-12 * level + 5e-8 * segment["read"]
+        results.append({"coarse": segment["coarse"], "fine": segment["fine"], "frequency": 1 / period,
+                        "power": 1e-3, "vbp": 0.1 + (0.001 if segment["kick"] else 0.0)})
+    return results
+
+
+def test_sweep_reads_the_sub_codes_in_the_band_nearest_the_target(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco, "bias_point", lambda corner, folder: {"vbp": 0.1})
+    runs = []
+    monkeypatch.setattr(dco, "run_segments", lambda *args, **kwargs: runs.append(args[2]) or fake_run(*args))
+    settings = [(code, fine) for code in range(64) for fine in (0, 63)]
+    results, extras = dco.sweep({"vdd": 0.7}, tmp_path, settings, "test", sensitivity_target=6e9, sub_target=6.5e9)
+    main = runs[-1]
+    sub = extras["sub"]
+    # code 32 of band 48 runs at 1 / (152.8 ps) = 6.54 GHz, and of band 47 at 6.42 GHz
+    assert sub["coarse"] == 48
+    assert sub["w_half"] == pytest.approx(0.47, rel=1e-6)
+    assert sub["w_quarter"] == pytest.approx(0.26, rel=1e-6)
+    assert sub["largest_step"] * 1e12 == pytest.approx(0.27 * 0.1, rel=1e-3)
+    assert sorted((result["coarse"], result["fine"]) for result in results) == sorted(settings)
+    place = next(k for k, segment in enumerate(main) if segment.get("fine_read"))
+    codes = main[place:place + len(dco.sub_order())]
+    assert [(segment["coarse"], segment["fine"]) for segment in codes] == [(48, code) for code in dco.sub_order()]
+    # the codes follow the band's own setting at the top fine code, and band 47 follows them
+    assert (main[place - 1]["coarse"], main[place - 1]["fine"]) == (48, 63)
+    assert (main[place + len(codes)]["coarse"], main[place + len(codes)]["fine"]) == (47, 63)
+    assert all(segment["stop"] - segment["read"] == pytest.approx(dco.SUB_READ_PERIODS * segment["period"])
+               for segment in codes)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.21, 0.57, 0.83])
+def test_rising_edges_sit_on_the_curve(phase):
+    frequency, step = 6.5e9, 2.9e-12
+    time = np.arange(0, 3e-9, step) + phase * step
+    value = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time)
+    # read above the middle, where the sine bends as a ring node does at its mid-supply
+    exact = (np.arange(20) + math.asin(0.15 / 0.35) / (2 * math.pi)) / frequency
+    placed = dco.rising_edges(time, value, 0.5)
+    straight = crossings(time, value, 0.5, "rise")
+    assert len(placed) == len(straight) == 20
+    assert np.max(np.abs(placed - exact)) < 0.1e-15
+    assert np.max(np.abs(straight - exact)) > 5e-15
+
+
+def test_fine_read_segments_take_the_placed_edges():
+    segments = dco.schedule([(0, 32), (0, 32.25)], lambda coarse, fine: 1 / 6.5e9, read=20, first_settle=0.5e-9)
+    segments[1]["fine_read"] = True
+    wave = ring_wave(segments, (6.5e9, 6.49e9), (0.11, 0.11), step=2.9e-12)
+    results = dco.measure_segments(wave, segments, 0.7)
+    assert results[1]["frequency"] == pytest.approx(6.49e9, rel=2e-6)
+    assert results[0]["frequency"] == pytest.approx(6.5e9, rel=1e-4)
