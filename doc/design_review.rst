@@ -488,6 +488,64 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - serious
      - Loop bench cut to about 20 minutes a corner and the corrector bench to 39 to 42 core-minutes a corner.
      - The whole CI run's time, recorded under `Bench run times`_.
+   * - 59
+     - One fine unit moved the divider edge 3.7 to 4.1 ps a cycle, and the tracking gear peaked 3.28 dB at ss
+       (4.12 dB at ss/0.665 V/125 C) with the needed code at an integer.
+     - serious
+     - A half and a quarter cell under the 63-unit bank, driven by the sigma-delta's two fraction bits, so the
+       sigma-delta steps a quarter unit; the fit measures both weights and the model and the phase-domain loop use
+       them.
+     - dco bench ``sd_step_ps`` a crossing, at most 1.05 ps (ss/0.665 V/125 C); model bench peaking_db at tt, ss,
+       ff and at the hot ss crossing, and ``make model-sweep`` at N = 22, 24 and 26 (see `Bench run times`_ and the
+       datasheet); ``tests/test_linear.py`` with the cells 30% light and heavy (heavy listed as
+       ``sub_unit_weights``).
+   * - 60
+     - A finer coarse bank can't give that step.
+     - serious
+     - The coarse bank and the bank's range stay as they are; the pending note of the fine step no longer asks
+       for a finer coarse bank.
+     - dco bench band tables (overlap 30.9% least) and ``signoff/pending`` ``dco_fine_step``.
+   * - 61
+     - The needed fractions missed the place just under an integer.
+     - moderate
+     - Fractions 0, 0.01, 0.02, 0.25, 0.5 and 0.995 of the sigma-delta's step, in every step whose sizes differ
+       at the measured weights.
+     - Model bench, each place's bandwidth and peaking printed; logic-bench cases need_quarter_32p25 and
+       need_under_whole_32p995.
+   * - 70
+     - The two loop forms shared a run folder, so one deleted the other's summary.
+     - serious
+     - A run folder a form, ``build/runs/loop`` and ``build/runs/loop_two_run``.
+     - ``tests/test_loop_bench.py`` (both summaries survive).
+   * - 71
+     - A bench started without its build ended in a traceback after minutes of work.
+     - moderate
+     - Every bench checks its netlists, co-simulation libraries and oscillator model at start and names
+       ``make build`` in one line.
+     - ``tests/test_bench_start.py``, every bench command in a tree without its build, and a stale library.
+   * - 72
+     - Job counts, progress and messages were uneven, and a fit at one N replaced the fit at another.
+     - minor
+     - JOBS bounds every target, the model and corrector benches included; ``make loop`` names its log and prints a
+       line every five cycles; one failure line, ``NAME failed: REASON``; the fit kept per corner and N.
+     - ``tests/test_make.py``, ``tests/test_bench_start.py`` (job counts, the fit per corner and N) and
+       ``tests/test_loop_bench.py`` (progress from a traced log).
+   * - 73
+     - An integrator can't find the pins, registers, start-up and supply needs, and register 14 reset to 10
+       against 8.5 to 17 needed.
+     - serious
+     - Register 14 resets to 14 and its formula is in the logic's description (the benches write the fitted
+       value); measuring it in the logic would put the slowest lock past 6.6 us. The integration tables wait for
+       the datasheet generator (pending ``make_datasheet``).
+     - Logic bench, a sweep of the register on the bench's ss and ff ladders; the tables are not built.
+   * - 74
+     - The whole loop's verdict and records were loose: the plot showed neither bound nor window, and the lock
+       bound allowed two whole units for the sigma-delta.
+     - minor
+     - The plot draws the threshold, the lock bound and the judged windows; the bound takes two quarter-unit
+       steps of the sigma-delta.
+     - ``tests/test_loop_bench.py`` (plot marks) and ``tests/test_lock.py`` (bound formula); README and datasheet
+       loop figures from the whole CI run.
 
 Oscillator spread
 -----------------
