@@ -564,11 +564,15 @@ The logic runs on the buffered reference: a start-up sequencer with the bias byp
 divider count (8 settling cycles a trial, windows of 32 cycles for the first four bits and 128 for the last two,
 ties kept and dropped in turn, the last count error setting the starting fine code and stepping one band either
 way when that code falls within 8 units of an end), the PI filter with a Q6.15 integrator and a dithered
-first-order sigma-delta, a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9, and at least 4 changes of
+first-order sigma-delta to a quarter unit (its whole units drive the 63-line thermometer and its two fraction bits
+the half and quarter cells), a gear ladder stepping on 16 quiet cycles (no run of equal decisions over 9, and at least 4 changes of
 decision among them) with kp halved and ki quartered, lock after 32 quiet cycles in tracking, loss of lock from the fine code held at an end
 or a divider count drift of two since tracking began (read on the falling reference edge), a new band search
 after any loss of lock (from presets too), the corrector's
-calibration, and the register port. The register map is in ``rtl/README.md``.
+calibration, and the register port. The register map is in ``rtl/README.md``. Register 14, the fine units a
+count of the search's last 128-cycle window with three fractional bits, should hold round(N x 250 MHz / (16 x
+fine step)), about 8.5 units at ss and 17 at ff; it resets to 14 units (0x70), and the benches write the value
+fitted at their corner.
 
 .. list-table::
    :header-rows: 1
@@ -580,11 +584,14 @@ calibration, and the register port. The register map is in ``rtl/README.md``.
      - 0
      - logic bench (Verilator, behavioural loop and corrector)
    * - cases run
-     - 31
+     - 37
      - logic bench
    * - slowest lock over a sweep of 168 targets
-     - 3.98 us
+     - 3.96 us
      - logic bench case search_sweep
+   * - needed code on a quarter (32.25) and just under a whole unit (32.995), mean applied level
+     - 32.2500 and 32.9951, lock in 0.70 and 0.69 us
+     - logic bench cases need_quarter_32p25 and need_under_whole_32p995
    * - outputs unknown after reset
      - 0
      - Icarus reset test
