@@ -1,7 +1,8 @@
 """Oscillator range bench: every coarse code at both ends of the fine bank, and the sigma-delta's
 quarter codes about code 32 in the band nearest 6.5 GHz."""
-# 3.5 to 4.7 minutes a crossing on one core with the quarter codes, two crossings side by side on a shared
-# machine: 210 to 223 s at tt, 218 to 278 s at ss (278 s at 0.665 V, 125 C) under signoff sim
+# 3.5 to 4.7 minutes a crossing on one core (signoff sim, two crossings at a time): 211 to 223 s at tt,
+# 219 to 278 s at ss and 211 to 223 s at ff. The sub-unit codes take 9 to 20% of the main run's time
+# points (20% at ff, 0.735 V, -40 C)
 
 import argparse
 import csv

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} -1160 -140 0 0 {name=l107 lab=vss}
 C {devices/capa.sym} 0 0 0 0 {name=C1 value=\{0.267f*cap_scale\} m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l5 lab=n}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l6 lab=bottom}
-T {0.267f against the unit's 0.82f: the off switch and the bottom plate's wire load leave a larger share of a small capacitor, so a quarter of the unit's weight needs a third of its capacitor; 0.241 to 0.257 units at ss and ff (dco bench)} 20 -10 0 0 0.2 0.2 {}
+T {0.267f against the unit's 0.82f: the off switch and the bottom plate's wire load leave a larger share of a small capacitor, so a quarter of the unit's weight needs a third of its capacitor. 0.27f weighed 0.246 to 0.259 units (the fit's oscillator run, vbp held, at each crossing), so it was trimmed toward the middle; 0.267f weighs 0.241 to 0.257 over the twelve crossings (dco bench, schematic)} 20 -10 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=bottom}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=gate}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l10 lab=vss}
-T {1 fin, the smallest switch: its on resistance with the capacitor is under a ps, and its off capacitance is the residue the capacitor is sized against} 60 190 0 0 0.2 0.2 {}
+T {1 fin, the smallest switch: its on resistance with the capacitor is under a ps, and its off capacitance is the residue the capacitor is sized against. With 0.267f a fin against the unit's 0.41f the switch charges its capacitor faster than the unit's does, so the weight is highest at ss (0.257) and lowest at ff (0.241)} 60 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 0 0 0 {name=Cw1 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 lab=sel}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
