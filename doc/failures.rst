@@ -754,3 +754,37 @@ The two-run loop bench at ss ran its 41 comparisons and its model step (1.4% of 
 on its plot, because the window followed after the step was recorded as comparisons 21 to 41 of a run whose last
 is 40 (signoff sim, ss, 23 minutes). The window now ends on the last comparison, and the test's two-run record has
 the real form's 41 comparisons.
+
+Light half cell
+---------------
+At 0.45 fF the half cell weighed 0.47 to 0.49 units, because the bottom plate's wire load and the off switch
+are a larger share of a smaller capacitor (the fit's oscillator run, vbp held, at each crossing). It is now
+0.47 fF and weighs 0.497 to 0.507 units over the twelve crossings. The quarter cell at 0.27 fF weighed 0.246 to
+0.259 units and was trimmed to 0.267 fF, which weighs 0.241 to 0.257 (dco bench).
+
+Crossings placed on a straight line
+-----------------------------------
+Crossings interpolated on a straight line between time points 2.9 to 3.5 ps apart scattered single periods by up
+to 20 fs at ff/0.735 V/125 C, beating with the time grid, against a quarter cell's 15 to 40 fs. Each crossing is
+now placed on the cubic through four points, which leaves about 1 fs.
+
+Drift under the sub-unit reads
+------------------------------
+Reading the quarter codes up and back down left bent drifts: the step into code 32 moves the bias and the period
+settled by about 30 fs with a time constant near 2 ns (dco bench, ss/0.735 V/125 C), and the off coarse plates
+settled from 312 to 239 mV over about 12 ns after the start (fit, ff/0.735 V/125 C). One unit read 135.7 fs
+against 144.4 fs, with a scatter of 0.037 units. Code 32 is now read before, between and after the other codes,
+its drift is taken out along a cubic spline through those reads, and the dco bench waits 40 periods before its
+first read. The scatter fell to 0.0018 units.
+
+Sub-unit reads in the wrong band
+--------------------------------
+The rough period estimate chose band 55 (6.66 GHz) over band 54 (6.45 GHz) for 6.5 GHz at ss/0.735 V/125 C. The
+run between the ends now also reads the five bands around the estimate at code 32.
+
+Time step collapse on a control corner
+--------------------------------------
+In the fit at tt a piecewise-linear control corner fell on a ring edge and ngspice stopped with a time step of
+3.6e-24 s at the corrector input's inverter. Shifting the corner by 0.1 ps avoided it, and looser tolerances, gear
+and gmin did not. The fit's changing control lines now step as tanh functions of time, which put no breakpoint
+in the run.
