@@ -172,23 +172,23 @@ its threshold crossings.
      - tt
      - ss
      - ff
-   * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over needed
-       fractions 0, 0.01, 0.02, 0.25 and 0.5
-     - 4.19 to 5.30 MHz
-     - 3.23 to 5.28 MHz
-     - 5.05 to 5.26 MHz
-   * - tracking peaking, highest over the same fractions
-     - 0.98 dB
-     - 3.28 dB (not met)
-     - 0.67 dB
+   * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over six needed
+       fractions of every distinct sigma-delta step
+     - 5.76 to 6.09 MHz
+     - 5.19 to 5.58 MHz
+     - 5.58 to 6.10 MHz
+   * - tracking peaking, highest over the same places
+     - 0.69 dB
+     - 0.60 dB
+     - 0.63 dB
    * - linear estimate, bandwidth and peaking (K_pd from 1 ps rms reference jitter alone)
      - 8.29 MHz, 0.37 dB
-     - 7.60 MHz, 0.39 dB
-     - 8.00 MHz, 0.38 dB
+     - 7.59 MHz, 0.40 dB
+     - 7.97 MHz, 0.38 dB
    * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
-     - 3.47 us
-     - 3.56 us
-     - 2.95 us
+     - 3.54 us
+     - 3.59 us
+     - 3.07 us
    * - band searched, band locked, band steps after the search
      - 43, 43, 0
      - 53, 53, 0
@@ -198,38 +198,75 @@ its threshold crossings.
      - 0
      - 0
    * - integrated jitter 1 to 100 MHz (estimate)
-     - 1.15 ps rms
-     - 1.53 ps rms
-     - 0.86 ps rms
+     - 0.58 ps rms
+     - 0.63 ps rms
+     - 0.64 ps rms
+   * - oscillator, reference, bang-bang and sigma-delta parts of it
+     - 0.36, 0.30, 0.22, 0.26 ps
+     - 0.38, 0.28, 0.22, 0.36 ps
+     - 0.50, 0.29, 0.22, 0.16 ps
    * - fitted fine step
      - 4.28 MHz
      - 6.00 MHz
      - 2.11 MHz
+   * - measured weights of the half and quarter cells
+     - 0.502, 0.248 units
+     - 0.504, 0.254 units
+     - 0.505, 0.242 units
    * - model bench run time, lock and jitter runs side by side, in the whole CI run
-     - 352 s
-     - 413 s
-     - 363 s
+     - 520 s
+     - 578 s
+     - 528 s
 
 All figures are from the model bench in the whole CI run (``signoff run``) at each corner's own N (26 at tt and ss,
-22 at ff).
-Bandwidth and peaking come from the phase-domain loop, whose filter, integrator and dithered sigma-delta match
-the logic bit for bit (an Icarus trace of 2400 cycles), run with 1 ps rms reference jitter and 1 ps rms
-modulation at five needed fine fractions. The bench prints the lowest and the highest bandwidth and the highest
-peaking, with each fraction and the linear estimate beside them. At an integer needed code the divider phase
-moves on a grid of one fine unit a cycle (3.7 ps at ss), which 1 ps of jitter can't spread, so the loop peaks
-3.28 dB at ss against 0.59 to 0.69 dB at the other fractions. No tracking gain closes it (kp of 0.02 to 0.1
-units and kp/ki of 64 to 512 all left 2.8 dB or more, and a dither of two units cut the bandwidth to 2.4 MHz),
-while the phase-domain loop at a 4 MHz fine step peaks 0.72 dB and at 3 MHz 0.32 dB, so the row waits for a
-finer fine step at ss. ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the
-target at four places between two band middles, each N on its own fit. Over the 36 runs at tt, ss and ff on the
-present fit the slowest lock was 3.72 us (ff, N = 26), and one search (ff, N = 22) ended a band high and stepped
-back once. The sign-off bench takes the target at the slowest place of this sweep at each corner's own N. The
-sweep's tables are
-in the model's own notes (``model/README.md``). At ss the jitter estimate splits into 0.37 ps from the oscillator,
-0.30 ps from the reference, 0.23 ps of bang-bang dither and 1.44 ps of sigma-delta quantization. It leaves out
-the bank switches, the bias, and the detector's and divider's own noise. The lock time comes from one seed of
-reference jitter. The lock transient and the jitter by source at ss are in ``doc/plots/model_lock_ss.png`` and
-``doc/plots/model_jitter_ss.png``.
+22 at ff), on fits that measure both sub-unit cells' weights. Bandwidth and peaking come from the phase-domain
+loop, whose filter, integrator and dithered sigma-delta match the logic bit for bit (an Icarus trace of 2400
+cycles), run with 1 ps rms reference jitter and 1 ps rms modulation. The sigma-delta steps a quarter unit, and
+the oscillator takes its whole units through the 63-unit bank and its two fraction bits through the half and
+quarter cells at their measured weights, so its four steps between whole units differ slightly. The needed level
+is placed at fractions 0, 0.01, 0.02, 0.25, 0.5 and 0.995 of every step whose pattern of sizes differs, and the
+bench prints each place's bandwidth and peaking, the lowest and highest bandwidth, the highest peaking and the
+linear estimate. With whole-unit steps the integer place peaked 3.28 dB at ss, because the divider phase moved
+on a grid of one unit's edge shift (3.7 ps) that 1 ps of jitter can't spread. The tracking gains are unchanged
+in fine units; the finer step cuts the sigma-delta's share of the detector's input jitter, so the bandwidth rose
+from 3.2 to 5.3 MHz at ss.
+
+At ss/0.665 V/125 C and N = 26 (``python3 -m benches.model --corner ss --vdd 0.665 --temp 125``, its own fit,
+weights 0.497 and 0.255, 6.61 MHz fine step) the loop gives 5.25 to 5.56 MHz and 0.60 dB of peaking, locks in
+2.45 us with no loss of lock, and the jitter estimate is 0.76 ps rms, 0.40 ps of it from the sigma-delta. With
+both cells 30% light the phase-domain loop there peaks 0.78 dB at 3.75 MHz or more; with both 30% heavy a step of
+0.025 units is left below each whole unit and the bandwidth falls to 1.84 MHz (pending ``sub_unit_weights``).
+
+``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the target at four places
+between two band middles, each N on its own fit, and the phase-domain loop at each N's tracking gains. It ran with
+the quarter-unit logic on fits that carried the nominal weights of 0.5 and 0.25, before the fit measured them.
+
+.. list-table:: Phase-domain loop over N (``make model-sweep``, nominal sub-unit weights)
+   :header-rows: 1
+
+   * - Corner
+     - N = 22
+     - N = 24
+     - N = 26
+   * - tt
+     - 5.62 to 5.71 MHz, 0.61 dB
+     - 5.38 to 5.55 MHz, 0.63 dB
+     - 5.91 to 6.06 MHz, 0.63 dB
+   * - ss
+     - 5.40 to 5.62 MHz, 0.68 dB
+     - 5.40 to 5.57 MHz, 0.64 dB
+     - 5.33 to 5.54 MHz, 0.63 dB
+   * - ff
+     - 5.82 to 5.93 MHz, 0.63 dB
+     - 5.93 to 6.04 MHz, 0.55 dB
+     - 6.00 to 6.11 MHz, 0.60 dB
+
+Over the sweep's 36 lock runs the slowest lock was 3.74 us (tt, N = 24), and every search ended on the band the
+loop locked in. The sign-off bench takes the target at the slowest place of this sweep at each corner's own N
+(0 at tt, 0.5 at ss, 0.25 at ff). The sweep's tables are in the model's own notes (``model/README.md``). The
+jitter estimate leaves out the bank switches, the bias, and the detector's and divider's own noise, and the lock
+time comes from one seed of reference jitter. The lock transient and the jitter by source at ss in
+``doc/plots/model_lock_ss.png`` and ``doc/plots/model_jitter_ss.png`` predate the quarter-unit step.
 
 Oscillator
 ----------
