@@ -285,49 +285,114 @@ higher code removes load and raises the frequency.
      - Least band overlap
      - Supply sensitivity
      - vbp sensitivity
-   * - tt/0.7 V/25 C
-     - 2.975 GHz
-     - 11.861 GHz
-     - 32.35%
-     - 11.62 MHz/mV
-     - -5.21 MHz/mV
+     - Largest sigma-delta step at 6.5 GHz
+     - Half and quarter cell weights
+   * - tt/0.665 V/-40 C
+     - 2.960 GHz
+     - 11.996 GHz
+     - 32.27%
+     - 14.67 MHz/mV
+     - -5.11 MHz/mV
+     - 0.68 ps
+     - 0.507, 0.248 units
    * - tt/0.735 V/-40 C
-     - 3.551 GHz
-     - 14.051 GHz
-     - 33.08%
-     - 11.45 MHz/mV
-     - -3.67 MHz/mV
+     - 3.550 GHz
+     - 14.027 GHz
+     - 33.02%
+     - 11.66 MHz/mV
+     - -4.00 MHz/mV
+     - 0.58 ps
+     - 0.506, 0.248 units
+   * - tt/0.665 V/125 C
+     - 2.531 GHz
+     - 10.046 GHz
+     - 32.20%
+     - 11.58 MHz/mV
+     - -4.87 MHz/mV
+     - 0.78 ps
+     - 0.497, 0.249 units
+   * - tt/0.735 V/125 C
+     - 2.949 GHz
+     - 11.480 GHz
+     - 32.81%
+     - 9.62 MHz/mV
+     - -4.28 MHz/mV
+     - 0.68 ps
+     - 0.502, 0.249 units
    * - ss/0.665 V/-40 C
-     - 2.132 GHz
-     - 9.334 GHz
-     - 33.26%
-     - 15.32 MHz/mV
-     - -4.99 MHz/mV
+     - 2.131 GHz
+     - 9.318 GHz
+     - 33.36%
+     - 15.28 MHz/mV
+     - -5.18 MHz/mV
+     - 0.95 ps
+     - 0.505, 0.255 units
+   * - ss/0.735 V/-40 C
+     - 2.565 GHz
+     - 10.980 GHz
+     - 33.43%
+     - 11.94 MHz/mV
+     - -3.81 MHz/mV
+     - 0.82 ps
+     - 0.503, 0.254 units
    * - ss/0.665 V/125 C
-     - 1.816 GHz
-     - 7.820 GHz
-     - 33.38%
-     - 8.56 MHz/mV
-     - -7.64 MHz/mV
+     - 1.815 GHz
+     - 7.805 GHz
+     - 33.35%
+     - 11.74 MHz/mV
+     - -6.63 MHz/mV
+     - 1.05 ps
+     - 0.500, 0.257 units
+   * - ss/0.735 V/125 C
+     - 2.121 GHz
+     - 8.969 GHz
+     - 33.87%
+     - 9.81 MHz/mV
+     - -4.91 MHz/mV
+     - 0.96 ps
+     - 0.497, 0.255 units
+   * - ff/0.665 V/-40 C
+     - 4.146 GHz
+     - 15.231 GHz
+     - 30.88%
+     - 13.93 MHz/mV
+     - -5.21 MHz/mV
+     - 0.47 ps
+     - 0.504, 0.241 units
    * - ff/0.735 V/-40 C
-     - 4.956 GHz
-     - 17.655 GHz
-     - 31.75%
-     - 10.89 MHz/mV
-     - -4.98 MHz/mV
+     - 4.954 GHz
+     - 17.632 GHz
+     - 31.59%
+     - 11.02 MHz/mV
+     - -4.13 MHz/mV
+     - 0.40 ps
+     - 0.502, 0.241 units
+   * - ff/0.665 V/125 C
+     - 3.542 GHz
+     - 12.718 GHz
+     - 31.16%
+     - 11.45 MHz/mV
+     - -4.40 MHz/mV
+     - 0.55 ps
+     - 0.501, 0.241 units
    * - ff/0.735 V/125 C
-     - 4.121 GHz
-     - 14.449 GHz
-     - 31.89%
-     - 9.45 MHz/mV
-     - -3.96 MHz/mV
+     - 4.119 GHz
+     - 14.431 GHz
+     - 32.15%
+     - 9.47 MHz/mV
+     - -3.63 MHz/mV
+     - 0.48 ps
+     - 0.503, 0.243 units
 
-Each row is one dco bench run at that crossing (schematic), 3.6 to 6.1 minutes each. The sensitivities are good
-to about 10%, because earlier runs of the same code scattered more. The fine step near 6 GHz is 3.5 to 3.9 MHz at
-tt and 5.6 to 6.0 MHz at ss/0.665 V/125 C, over the 3 MHz that keeps the sigma-delta quantization under
-0.6 ps; with the present coarse bank a 3 MHz step would cut the band overlap to about 4%. The oscillator follows
-the supply closely, so a regulated oscillator supply is the first step beyond this design. Its tuning curves at
-tt are in ``doc/plots/dco_tuning.png``.
+Each row is one dco bench run at that crossing in the whole CI run (schematic), 3.5 to 4.7 minutes each. The
+sensitivities are good to about 10%, because earlier runs of the same code scattered more. The sigma-delta's step
+is read in the band nearest 6.5 GHz, at codes 32, 32.25, 32.5, 32.75 and 33 with code 32 read between them to take
+out drift, and printed as the divider edge that its largest step moves in one reference cycle with N = 26; the
+plan holds it to 1.3 ps, and the worst is 1.05 ps at ss/0.665 V/125 C. The weights are read against one fine unit
+in the same run. The fine unit near 6 GHz is 3.0 to 4.3 MHz over tt's crossings and 5.6 to 6.0 MHz at ss/0.665
+V/125 C (band tables), so a quarter step is 0.8 to 1.5 MHz. The oscillator follows the supply closely, so a
+regulated oscillator supply is the first step beyond this design. Its tuning curves at tt are in
+``doc/plots/dco_tuning.png``.
 
 .. list-table::
    :header-rows: 1
