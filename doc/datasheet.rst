@@ -272,9 +272,10 @@ Oscillator
 ----------
 
 The ring has three inverter stages behind a light PMOS header whose gate is the bias output vbp. Each stage
-carries a third of a 6-bit binary coarse bank and 21 of the 63 fine units, and every bank unit drives its switch
-from an inverter drawn from the kit inverter's own devices, so no extracted network comes with the 69 units. A
-higher code removes load and raises the frequency.
+carries a third of a 6-bit binary coarse bank and 21 of the 63 fine units, and two sub-unit cells, a half and a
+quarter of a fine unit, hang on the first and second stages for the sigma-delta's two fraction bits. Every bank
+unit drives its switch from an inverter drawn from the kit inverter's own devices, so no extracted network comes
+with the 71 units. A higher code removes load and raises the frequency.
 
 .. list-table::
    :header-rows: 1
