@@ -38,11 +38,11 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | lock_typical | locked | locked: the models settle in 37 cycles, the transistor loop started in lock holds it with a correction of +1.07 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (models settled in 8 cycles) and ff (6 cycles) | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.656 mW in lock, corrector clock off | loop bench (two-run form), tt, schematic |
-| tracking_bandwidth | 2 to 12 MHz | 4.19 to 5.30 (tt), 3.23 to 5.28 (ss), 5.05 to 5.26 (ff) MHz over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| tracking_peaking | at most 2 dB | 0.98 (tt), 3.28 (ss, not met), 0.67 (ff) dB, highest over five needed fractions | model bench, phase-domain loop with the logic's filter |
-| lock_time | at most 5 us | 3.47 us (tt), 3.56 us (ss), 2.95 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.72 us slowest over N = 22, 24, 26 and four places (ff, N = 26, `make model-sweep`) | model bench |
+| tracking_bandwidth | 2 to 12 MHz | 5.76 to 6.09 (tt), 5.19 to 5.58 (ss), 5.58 to 6.10 (ff) MHz over six fractions of every distinct sigma-delta step | model bench, phase-domain loop with the logic's filter and the measured sub-unit weights |
+| tracking_peaking | at most 2 dB | 0.69 (tt), 0.60 (ss), 0.63 (ff) dB, highest over the same places; 0.60 dB at ss/0.665 V/125 C | model bench (the hot crossing with `python3 -m benches.model`) |
+| lock_time | at most 5 us | 3.54 us (tt), 3.59 us (ss), 3.07 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.74 us slowest over N = 22, 24, 26 and four places (tt, N = 24, `make model-sweep` with nominal sub-unit weights) | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
-| jitter | at most 4 ps rms | 1.15 (tt), 1.53 (ss), 0.86 (ff) ps rms, estimate | model bench |
+| jitter | at most 4 ps rms | 0.58 (tt), 0.63 (ss), 0.64 (ff) ps rms, estimate | model bench |
 | dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.686% (ss), 0.024 to 0.689% (ff), 4 seeds at 40% and 60%; signed means +0.126, +0.257 and +0.393% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic |
