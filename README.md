@@ -14,7 +14,8 @@ logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and
                          |                                              |        sequencer, PI filter, sigma-delta,
                          +--> logic clock, corrector window             |        thermometer decoder, registers
                                                                         |
-   bias --> vbp --> dco (3-stage ring, coarse 6-bit, fine 63 units) ----+  <-- coarse[5:0], fine[62:0]
+   bias --> vbp --> dco (3-stage ring, coarse 6-bit, fine 63 units ----+  <-- coarse[5:0], fine[62:0],
+                         and a half and a quarter unit)                 |      fine_half, fine_quarter
                                                                         |
           dco tap --> dcc_tuner (C_ac, R1, R2, tn/tp legs, slicer) --> outbuf --> clk_out (20 fF)
                                 ^ tn[5:0], tp[5:0]                                  |
