@@ -103,59 +103,58 @@ The move is printed (``model_start_moved_ps``).
      - ss, N = 26
      - ff, N = 22
    * - settling run (model): locked, settle cycles
-     - yes, 37
-     - yes, 8
-     - yes, 6
+     - yes, 7
+     - yes, 17
+     - yes, 7
    * - transistor run from lock (schematic): locked, threshold crossings
+     - yes, 3
      - yes, 2
-     - yes, 4
      - yes, 3
    * - presets (coarse, fine), preset minus settled code
-     - 44, 26, +0.07 units
-     - 54, 30, -0.01 units
-     - 20, 44, +0.07 units
+     - 44, 28, +0.06 units
+     - 54, 32, -0.04 units
+     - 20, 46, +0.17 units
    * - detector threshold measured in the run
-     - 1.71 ps
-     - 2.01 ps
-     - 3.42 ps
+     - 1.50 ps
+     - 1.93 ps
+     - 3.43 ps
    * - correction, fine units
-     - +1.07
-     - +0.52
-     - +2.00
+     - +0.97
+     - +0.78
+     - +2.31
    * - loop latency from the divider edge (from the control lines)
-     - 1.017 (1.010) cycles
-     - 1.013 (1.009) cycles
-     - 1.019 (1.010) cycles
+     - 1.024 (1.010) cycles
+     - 1.023 (1.009) cycles
+     - 1.020 (1.010) cycles
    * - supply power over the judged cycles, corrector clock off
      - 3.656 mW
      - 2.586 mW
      - 5.185 mW
    * - -20 ps step from lock, transistors against the fitted model, 20 cycles
-     - 4.25%
-     - 2.86%
-     - 1.46%
+     - 4.94%
+     - 0.99%
+     - 3.24%
    * - model start moved to match the transistor detector's calls
      - 0 ps
-     - -0.25 ps
      - 0 ps
-   * - oscillator edges before the release, first against second pass
-     - 0.13 ps
-     - 0.20 ps
-     - 0.08 ps
+     - 0 ps
+   * - vbp at the release, against its operating point; second pass against first
+     - 108.47 against 108.31 mV; within 0.001 mV
+     - 94.49 against 94.31 mV; within 0.001 mV
+     - 126.01 against 125.92 mV; within 0.001 mV
    * - run time on one core, in the whole CI run
-     - 28.0 minutes
-     - 27.8 minutes
-     - 26.8 minutes
+     - 30.9 minutes
+     - 30.2 minutes
+     - 29.9 minutes
 
-The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model). Run
-alone under ``signoff sim``, three corners side by side, the bench took 19.0 to 20.2 minutes a corner, and on the
-code before the corrector's repairs were merged it gave 6.25% (tt), 3.13% (ss) and 4.89% (ff). The bench holds bias_en high and bypasses the bias for 4 cycles, where the product's logic holds
-bias_en low for two reset cycles and bypasses for 25; at ss with the logic's own bias_en and the same bypass, vbp
-ends 0.73 mV higher at the release (95.22 against 94.49 mV, 28 ns runs of the loop deck). The two passes start
-from the same state: the same deck run twice at ss gave identical vbp and oscillator edges, and in the runs above
-vbp at the release agreed within 0.001 mV between passes. The settling run at tt overshoots while its
-integrator, which starts without the needed fraction, pulls in the preset's error, and re-enters the bound after
-37 cycles. The step from lock and the model are drawn in ``doc/plots/loop_step_tt.png``.
+The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model), with the
+half and quarter cells and the sigma-delta stepping a quarter unit. The loop's lock bound takes two of those steps
+for the sigma-delta (5.15 ps at tt, 5.82 ps at ss, 5.47 ps at ff). Run two at a time under ``signoff sim`` before
+the cells' last trim, the bench took 20.4 (tt) and 21.0 (ff) minutes and gave 6.91% and 0.80%. The bench holds
+bias_en high and bypasses the bias for 4 cycles, where the product's logic holds bias_en low for two reset cycles
+and bypasses for 25; at ss with the logic's own bias_en and the same bypass, vbp ends 0.73 mV higher at the
+release (95.22 against 94.49 mV, 28 ns runs of the loop deck). The two passes start from the same state: the same
+deck run twice at ss gave identical vbp and oscillator edges. The step from lock and the model in ``doc/plots/loop_step_tt.png`` were drawn before the quarter-unit step.
 
 Model
 -----
@@ -385,7 +384,7 @@ with the 71 units. A higher code removes load and raises the frequency.
      - 0.48 ps
      - 0.503, 0.243 units
 
-Each row is one dco bench run at that crossing in the whole CI run (schematic), 3.5 to 4.7 minutes each. The
+Each row is one dco bench run at that crossing in the whole CI run (schematic), 4.2 to 5.2 minutes each. The
 sensitivities are good to about 10%, because earlier runs of the same code scattered more. The sigma-delta's step
 is read in the band nearest 6.5 GHz, at codes 32, 32.25, 32.5, 32.75 and 33 with code 32 read between them to take
 out drift, and printed as the divider edge that its largest step moves in one reference cycle with N = 26; the

@@ -722,33 +722,32 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - Time a run in CI
      - Plan's target
      - Core-minutes
-   * - dco, 128 settings in one transient
+   * - dco, 128 settings and the sigma-delta's quarter codes in one transient
      - 12
-     - 3.3 to 4.4 minutes
+     - 4.2 to 5.2 minutes
      - 4 minutes
-     - about 45
+     - about 56
    * - bbpd, 20 samples in one command
      - 3
-     - 1.7 to 1.9 minutes
+     - 1.9 to 2.0 minutes
      - 4 minutes
-     - about 5
+     - about 6
    * - dcc, 4 samples at 40% and 60%, the two stopped taps and a running tap beyond the reach a side, 2 calibrations
        at a time
      - 3
-     - 30.0 to 31.2 minutes a corner, 373 to 542 s a calibration
+     - 30.5 to 31.8 minutes a corner
      - 50 core-minutes
-     - about 183
+     - about 187
    * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
      - 3
-     - 6.6 to 7.4 minutes (2 processes)
+     - 8.7 to 9.7 minutes (2 processes, with the fit's sub-unit run)
      - 10 minutes
-     - about 43
+     - about 55
    * - loop, two-run form: fit, model settling, first pass, twenty transistor cycles from lock and a step
      - 3
-     - 26.8 to 28.0 minutes (19.0 to 20.2 under ``signoff sim``, three corners side by side, before the corrector's
-       repairs)
+     - 29.9 to 30.9 minutes (20.4 and 21.0 under ``signoff sim``, two corners side by side)
      - 25 minutes
-     - about 83
+     - about 92
    * - logic, Verilator bench and Icarus reset test
      - 1
      - 20 s
@@ -756,13 +755,13 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - under 1
    * - tests with the cell benches, 8 workers
      - 1
-     - 5.0 minutes
+     - 5.1 minutes
      - 10 core-minutes
-     - about 40
+     - about 41
 
-The whole CI run took 45.3 minutes (2720 s): about 5.2 minutes of set-up, build and tests (390 passed and one
-strict expected failure), and 40.1 minutes of sign-off, which the loop at ff ends (it started 13 minutes into the
+The whole CI run took 50.9 minutes (3053 s): about 5.1 minutes of set-up, build and tests (518 passed and one
+strict expected failure), and 45.5 minutes of sign-off, which the loop at ff ends (it started 21 minutes into the
 sign-off, once cores were free). It is within the plan's 60 minutes and over the 30 that the specification aims
-at (pending ``ci_budget``). The corrector bench no longer runs the running taps farthest from 50% (now in ``make
-dcc-extremes``) and adds two cases that end on their first read, and its calibrations took 6.2 to 9.0 minutes
-each, against 7.6 to 11.5 in the run before. The previous whole runs took 58.9, 43.5, 63.5 and 75 minutes.
+at (pending ``ci_budget``). The fit's sub-unit run lengthens the model and loop benches by about a minute each, and
+the dco bench's quarter codes its crossings by up to 20%. The previous whole runs took 45.3, 58.9, 43.5, 63.5 and
+75 minutes.
