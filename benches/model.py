@@ -183,7 +183,7 @@ def tracking(fit, corner, coarse, fine, folder, logic):
     linear_bw, linear_peaking = linear.bandwidth(kp, ki, linear.detector_gain(sigma), shift, latency)
     weights = (fit.w_half, fit.w_quarter)
     places = linear.needed_places(weights)
-    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, shift, latency, sigma, weights=weights)
+    spread = linear.tracking_figures(gains.kp_trk, gains.ki_trk, shift, latency, sigma, places=places, weights=weights)
     figures = {"latency_cycles": latency, "kp_trk": gains.kp_trk, "ki_trk": gains.ki_trk, "kp_acq": gains.kp_acq,
                "ki_acq": gains.ki_acq, "n_gears": gains.n_gears, "kp_trk_units": kp, "ki_trk_units": ki,
                "kp_trk_khz": kp * k_dco / 1e3}

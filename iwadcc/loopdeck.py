@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import spice
+from . import dco, spice
 from .corners import ROOT
 
 BLOCKS = ("refbuf", "bbpd", "divider", "dco", "corrector")
@@ -59,12 +59,9 @@ NSEL = {22: 0, 24: 1, 26: 2}
 def fine_bits(fine):
     """Line levels (0 or 1) of the fine thermometer and the two sub-unit cells for a fine code
     in quarter units (32.75 is 32 units, the half and the quarter)."""
-    steps = round(fine * 4)
-    if abs(steps - fine * 4) > 1e-9 or not 0 <= steps <= 255:
-        raise ValueError(f"fine code {fine!r} is not a quarter-unit code from 0 to 63.75")
-    whole = steps >> 2
+    whole, half, quarter = dco.fine_lines(fine)
     bits = {name: int(whole > i) for i, name in enumerate(FINE)}
-    bits.update({"fine_half": (steps >> 1) & 1, "fine_quarter": steps & 1})
+    bits.update({"fine_half": half, "fine_quarter": quarter})
     return bits
 
 
@@ -538,8 +535,8 @@ def static_lines(setup):
     schedule = [(max(at, reset), coarse, fine) for at, coarse, fine in schedule]
     steps.update({name: [(0.0, 0)] + [(at, (coarse >> i) & 1) for at, coarse, _ in schedule]
                   for i, name in enumerate(COARSE)})
-    steps.update({name: [(0.0, 0)] + [(at, fine_bits(fine)[name]) for at, _, fine in schedule]
-                  for name in FINE + SUB})
+    levels = [(at, fine_bits(fine)) for at, _, fine in schedule]
+    steps.update({name: [(0.0, 0)] + [(at, bits[name]) for at, bits in levels] for name in FINE + SUB})
     return [_stepped(name, value, vdd) for name, value in steps.items()]
 
 
