@@ -329,3 +329,19 @@ def crossings_after(time, value, level, after, edge="rise"):
     except MeasureError as error:
         raise LockError(str(error)) from error
     return found[found > after]
+
+
+def turn(errors, calls):
+    """Phase error at which a detector turns, midway between the latest error called early (CALLS
+    true) and the earliest called late, refused unless every early call lies below every late one."""
+    errors = _sequence(errors)
+    calls = np.asarray(calls)
+    if calls.dtype != bool or calls.shape != errors.shape:
+        raise LockError("detector turn: the calls must be booleans matching the errors")
+    if calls.all() or not calls.any():
+        raise LockError("detector turn: the detector never changed its call")
+    latest, earliest = errors[calls].max(), errors[~calls].min()
+    if latest >= earliest:
+        raise LockError(f"detector turn: an error of {latest * 1e12:.3f} ps was called early and one of "
+                        f"{earliest * 1e12:.3f} ps late")
+    return float((latest + earliest) / 2)

@@ -374,3 +374,73 @@ def agreement_pct(transistor, model, initial=None):
         raise lock.LockError("the initial error must be finite and non-zero")
     difference = moving_average(transistor) - moving_average(model)
     return float(100 * np.max(np.abs(difference)) / abs(initial))
+
+
+def detector_deck(corner, fit, n_div, spacing, shift, cycles, record="detector.txt", max_step=MAX_STEP):
+    """The model detector behind the model reference buffer and divider, the divider counting an
+    oscillator held at one code whose N periods last SPACING longer than the reference period, so
+    that the divider-minus-reference error rises by SPACING a cycle. SHIFT moves the reference."""
+    vdd = corner["vdd"]
+    period = (T_REF + spacing) / n_div
+    oscillator = replace(fit, p0=period, p1=0.0, p2=0.0, q0=0.0, q1=0.0, ksupply=0.0)
+    release = 1e-9
+    rises = 2e-9 + shift + T_REF * np.arange(cycles + 3)
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - 0.5e-12, 0.0), (rise + 0.5e-12, vdd), (rise + T_REF / 2 - 0.5e-12, vdd),
+                   (rise + T_REF / 2 + 0.5e-12, 0.0)]
+    select = loopdeck.NSEL[n_div]
+    held = {"vdd", "vss", "osc", "tap"}
+    lines = [f"iwadcc model detector across its threshold, {corner['name']}", *spice.header_lines(corner)]
+    lines += [f".include {loopdeck.BLOCK_FILES[block]}" for block in ("refbuf", "bbpd", "divider", "dco")]
+    lines += [
+        f"vsupply vdd 0 {vdd:g}",
+        "vground vss 0 0",
+        "vref ref_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+        "rsource ref_source ref {50*res_scale}",
+        f"vrelease div_rst_n 0 pwl(0 0 {release:g} 0 {release + 10e-12:g} {vdd:g})",
+        f"vnsel1 nsel1 0 {vdd * (select >> 1):g}",
+        f"vnsel0 nsel0 0 {vdd * (select & 1):g}",
+        *loopdeck.model_instance("refbuf", fit, n_div, T_REF),
+        *loopdeck.model_instance("bbpd", fit, n_div, T_REF),
+        *loopdeck.model_instance("divider", fit, n_div, T_REF),
+        *loopdeck._wrap("xdco", [name if name in held else "vss" for name in loopdeck.PORTS["dco"]]),
+        f"+ model_dco {loopdeck.model_parameters('dco', oscillator, n_div, T_REF)}",
+        ".control",
+        f"pre_osdi {loopdeck.DCO_OSDI}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"tran {max_step:.3g} {rises[-1] + T_REF / 2:.6g} 0 {max_step:.3g} uic",
+        f"wrdata {record} v(refo) v(div) v(early)",
+        f"echo {loopdeck.DONE}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def detector_calls(corner, fit, folder, start=-1.5e-12, spacing=0.05e-12, cycles=61):
+    """Phase errors (s) and calls (True where early) of the model detector over CYCLES comparisons,
+    the first START from the fit's offset and each later one SPACING further. A first run finds the
+    divider's edges and a second moves the reference onto them."""
+    n_div = int(corner["params"]["n_div"])
+    level = corner["vdd"] / 2
+    shift = 0.0
+    for name in ("detector_align", "detector"):
+        log = spice.run(detector_deck(corner, fit, n_div, spacing, shift, cycles, record=f"{name}.txt"), folder,
+                        timeout=600, log_name=name)
+        if loopdeck.DONE not in log:
+            raise spice.SimulationError(f"{name}: the deck did not reach its last line")
+        data = spice.load_wrdata(Path(folder) / f"{name}.txt")
+        ref_edges = lock.rising_edges(data["time"], data["v(refo)"], level)
+        div_edges = lock.rising_edges(data["time"], data["v(div)"], level)
+        ref_edges = ref_edges[ref_edges + 0.75 * T_REF < data["time"][-1]]
+        div_edges = div_edges[(div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
+        index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
+        shift += errors[0] - (fit.offset + start)
+    if errors.size < cycles:
+        raise lock.LockError(f"{errors.size} comparisons recorded, {cycles} needed")
+    calls = lock.decisions(data["time"], data["v(early)"], level, ref_edges[index], T_REF)
+    return errors[:cycles], calls[:cycles]

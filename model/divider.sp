@@ -13,11 +13,14 @@
 .model divider_22 d_fdiv div_factor=22 high_cycles=11 i_count=0 rise_delay=5p fall_delay=5p
 .model divider_24 d_fdiv div_factor=24 high_cycles=12 i_count=0 rise_delay=5p fall_delay=5p
 .model divider_26 d_fdiv div_factor=26 high_cycles=13 i_count=0 rise_delay=5p fall_delay=5p
-* the last gate carries what the others and the output's 1 ps ramp leave of the clock-to-div
+* the last gate carries what the others and the output's 2 ps ramp leave of the clock-to-div
 * delay. A slow ramp would do the same, but the detector's bridge reads a crossing only at the
-* next time point, which on a ramp can be tens of picoseconds late.
-.model divider_last d_and rise_delay={max(delay-25.5p,1p)} fall_delay={max(delay-25.5p,1p)}
-.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p
+* next time point. Every digital event is one, so a copy of div's event 1.01 ps late lands a point
+* 0.01 ps past its half-supply crossing, where the detector reads it.
+.model divider_last d_and rise_delay={max(delay-26p,1p)} fall_delay={max(delay-26p,1p)}
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2p t_fall=2p
+.model divider_mark d_buffer rise_delay=1.01p fall_delay=1.01p
+.model divider_marker dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p
 ain [osc div_rst_n nsel1 nsel0] [osc_d run_d sel1_d sel0_d] divider_in
 
 * the release is retimed to a falling edge, so the gate opens while the oscillator is low and the
@@ -53,4 +56,7 @@ amux [pick22_d pick24_d pick26_d] out_d divider_or
 amask [out_d armed_d] div_d divider_last
 ainvout div_d divb_d divider_inv
 aout [div_d divb_d] [div divb] divider_out
+amark div_d mark_d divider_mark
+amarker [mark_d] [mark] divider_marker
+rmark mark vss 1meg
 .ends model_divider

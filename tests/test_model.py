@@ -217,3 +217,32 @@ def test_divider_release_in_mid_count_gives_a_first_period_of_n(tmp_path, n_div,
     # the reset falls mid-count, and no edge comes between a reset and the release after it
     for fall, rise in resets:
         assert not np.any((div > fall) & (div < rise))
+
+
+@pytest.mark.parametrize("offset", [0.0, 2.5e-12, -2.5e-12])
+def test_the_model_detector_turns_at_its_offset(tmp_path, offset):
+    """The detector behind the model buffer and divider, swept across its offset in 0.04 ps steps: a
+    crossing read one time step late would move the turn by tenths of a picosecond."""
+    if not loopdeck.DCO_OSDI.exists():
+        pytest.fail("the oscillator model is not built: run make build")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    fit = replace(FIT, offset=offset)
+    errors, calls = modeldeck.detector_calls(CORNER, fit, tmp_path, start=-1e-12, spacing=0.04e-12, cycles=51)
+    # the reference buffer reads its input's 1 ps ramp a time point late, so the start lands within 0.5 ps
+    assert errors[0] - offset == pytest.approx(-1e-12, abs=0.5e-12)
+    assert np.allclose(np.diff(errors), 0.04e-12, atol=0.01e-12)
+    assert lock.turn(errors, calls) == pytest.approx(offset, abs=0.1e-12)
+
+
+def test_a_detector_turn_is_read_between_its_calls():
+    errors = np.arange(-5, 6) * 0.1e-12
+    assert lock.turn(errors, errors < 0.12e-12) == pytest.approx(0.15e-12)
+    assert lock.turn(errors[::-1], errors[::-1] < -0.2e-12) == pytest.approx(-0.25e-12)
+    with pytest.raises(lock.LockError):
+        lock.turn(errors, np.where(np.arange(11) == 8, True, errors < 0))
+    with pytest.raises(lock.LockError):
+        lock.turn(errors, np.ones(11, dtype=bool))
+    with pytest.raises(lock.LockError):
+        lock.turn(errors, (errors < 0).astype(int))
+    with pytest.raises(lock.LockError):
+        lock.turn(errors[:-1], errors < 0)
