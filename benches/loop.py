@@ -11,6 +11,7 @@ import sys
 import time
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -552,14 +553,11 @@ def settling_model(corner, folder, fit, coarse, fine, gains, error, cycles, bias
     return result
 
 
-def step_errors(folder, run, cycles):
-    """Phase errors (s) of CYCLES comparisons from the first compared edge, about the detector
-    threshold measured over them."""
-    data = spice.load_wrdata(folder / run.record)
-    ref_edges, first, _, errors = comparisons(data, run, cycles)
+def threshold_before(data, run, judged):
+    """Detector threshold (s) over the JUDGED comparisons before the step, and their errors (s)."""
+    ref_edges, first, _, errors = comparisons(data, run, judged)
     level = run.corner["vdd"] / 2
-    threshold = lock.detector_threshold(data["time"], data["v(early)"], level, ref_edges[first:], errors, T_REF)
-    return errors - threshold
+    return lock.detector_threshold(data["time"], data["v(early)"], level, ref_edges[first:], errors, T_REF), errors
 
 
 def state_parameters(row):
@@ -568,55 +566,70 @@ def state_parameters(row):
     return {"integ": integ, "acc": acc, "code": code, "dither": dither, "lfsr": lfsr}
 
 
-def model_step(corner, fit, run, states, start, thresholds, step, cycles, settled, folder):
-    """The fitted model started from the transistor loop's filter state and phase error START (s,
-    about the threshold) one comparison before the step, its oscillator at N times the reference at
-    the code SETTLED where the transistor loop's is: its phase errors (s) counted from START, and how
-    far its start was moved.
+# the model's starts, spread over the uncertainty of the threshold measured before the step
+START_SPREAD = np.linspace(-0.5e-12, 0.5e-12, 9)
 
-    STATES are the transistor loop's trace rows from that comparison on, which hold the calls its
-    detector made. Each loop's threshold is known only between the errors it called either way, so
-    a comparison that comes within CALL_BAND of it can be called either way by the other loop. The
-    model's start moves across its threshold in steps of CALL_STEP until it makes the transistor's
-    call at the first comparison and at every comparison the transistor loop made inside that band
-    (THRESHOLDS, its errors about the threshold)."""
+
+def preset_code(fit, points, coarse, target):
+    """Fine code, with its fraction, at which band COARSE runs at TARGET: from the band's measured
+    ends where the fit measured both, else from the fitted law."""
+    needed = band_code(points, coarse, target)
+    return needed_code(fit, coarse, target) if needed is None else needed
+
+
+def model_runs(corner, fit, run, state, start, step, cycles, needed, folder, spread=START_SPREAD):
+    """The fitted model started from the transistor loop's filter state STATE (a trace row) at a phase
+    error START (s, about the transistor detector's threshold) one comparison before the step, once
+    for each start moved by SPREAD. Its oscillator runs at N times the reference at the code NEEDED.
+    Returns the phase errors (s) about the model detector's offset, a row a start."""
     target = run.n_div / T_REF
-    scaled = fit.scaled(fit.frequency(run.coarse, settled) / target)
-    state = states[0]
-    parameters = {"START_STATE": 1, "TRACE": 1, **{f"START_{name.upper()}": value
-                                                   for name, value in state_parameters(state).items()}}
+    scaled = fit.scaled(fit.frequency(run.coarse, needed) / target)
+    parameters = {"START_STATE": 1, **{f"START_{name.upper()}": value for name, value in state_parameters(state).items()}}
     cosim = loopdeck.build_library(folder, parameters)
     setup = modeldeck.setup_for(corner, scaled, run.coarse, int(state[3]) >> 2, run.gains, bias_cycles=run.bias_cycles,
                                 step=(1, step), cosim=cosim)
-    wanted = np.asarray(states[:cycles, 6], dtype=int)
-    watched = [0] + [k for k in range(1, cycles) if abs(thresholds[k]) < CALL_BAND]
-    placed = start
-    for _ in range(CALL_TRIES):
-        errors, data, model = modeldeck.step_response(setup, placed + scaled.offset, cycles, folder)
-        calls = model_calls(folder, data, model, cycles)
-        missed = [k for k in watched if calls[k] != wanted[k]]
-        if not missed:
-            # counted from its start, which is the transistor loop's error about its own threshold
-            return errors - errors[0] + start, placed - start
-        placed += -CALL_STEP if wanted[missed[0]] else CALL_STEP
-    raise lock.LockError(f"the model's detector did not make the transistor's calls within "
-                         f"{CALL_TRIES * CALL_STEP * 1e12:.1f} ps of the start")
+    aligned = modeldeck.alignment(setup, folder)
+    rows = [modeldeck.step_response(setup, start + moved + scaled.offset, cycles, folder, aligned)[0]
+            for moved in spread]
+    return np.array(rows) - scaled.offset
 
 
-CALL_BAND = 0.5e-12
-CALL_STEP = 0.25e-12
-CALL_TRIES = 8
+def step_agreement(transistor, rows, step):
+    """agreement_pct of the transistor's errors TRANSISTOR (s, about its threshold, from the comparison
+    before the step on) against the mean of the model's ROWS, and each row's own figure."""
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    transistor = np.asarray(transistor, dtype=float)
+    if rows.shape[1] != transistor.size:
+        raise lock.LockError(f"model runs of {rows.shape[1]} comparisons against {transistor.size} of the transistors")
+    mean = rows.mean(axis=0)
+    figure = modeldeck.agreement_pct(transistor[1:], mean[1:], initial=step)
+    return figure, mean, [modeldeck.agreement_pct(transistor[1:], row[1:], initial=step) for row in rows]
 
 
-def model_calls(folder, data, model, count):
-    """The calls (1 early) that the model's logic took from its first COUNT comparisons, from its trace."""
-    refs = modeldeck.edges(data, model, "refo")
-    first = model.anchor_edge
-    held = np.full(len(refs), np.nan)
-    window = refs[first - 1:first + count]
-    held[first - 1:first + count], _ = lock.code_steps(data["time"], data["v(code)"], window, T_REF)
-    rows = align_trace(read_trace((Path(folder) / "step.log").read_text()), held, first, count)
-    return rows[:, 6].astype(int)
+def step_figures(corner, fit, needed, run, data, trace, judged, step_cycles, step, folder):
+    """The model against the transistor run's step: the model starts from the filter state and the
+    phase error of the comparison before the step, the error about the threshold measured over the
+    JUDGED comparisons before it, and nothing after the step is read until the comparison."""
+    cycles = judged + step_cycles
+    ref_edges, first, _, errors = comparisons(data, run, cycles)
+    held = np.full(len(ref_edges), np.nan)
+    held[first - 1:], _ = lock.code_steps(data["time"], data["v(code)"], ref_edges[first - 1:], T_REF)
+    states = align_trace(trace, held, first, cycles)
+    threshold, _ = threshold_before(data, run, judged)
+    about = errors - threshold
+    began = time.time()
+    rows = model_runs(corner, fit, run, states[judged - 1], about[judged - 1], step, step_cycles + 1, needed, folder)
+    figure, mean, each = step_agreement(about[judged - 1:], rows, step)
+    return {
+        "agreement_pct": figure, "agreement_low_pct": min(each), "agreement_high_pct": max(each),
+        "agreement_each_pct": each, "threshold_before_step_ps": threshold * 1e12, "fit_offset_ps": fit.offset * 1e12,
+        "start_ps": about[judged - 1] * 1e12, "start_spread_ps": (START_SPREAD * 1e12).round(4).tolist(),
+        "model_starts_ps": (rows[:, 0] * 1e12).round(4).tolist(), "model_oscillator_code": needed,
+        "model_runs_s": time.time() - began, "after": judged, "step_ps": step * 1e12,
+        "transistor_ps": [round(e * 1e12, 3) for e in about], "model_ps": [round(e * 1e12, 3) for e in mean],
+        "model_runs_ps": (rows * 1e12).round(3).tolist(),
+        "model_start": state_parameters(states[judged - 1]) | {"code": int(states[judged - 1][3])},
+    }
 
 
 def two_run(args, corner, folder, began):
@@ -627,9 +640,7 @@ def two_run(args, corner, folder, began):
     fit, misfit, points = blockfit.measure(corner, folder, log=lambda text: stage(began, text))
     fit.save(folder / "fit.json")
     coarse, _ = fitted_presets(fit, target)
-    needed = band_code(points, coarse, target)
-    if needed is None:
-        needed = needed_code(fit, coarse, target)
+    needed = preset_code(fit, points, coarse, target)
     fine = int(round(needed))
     k_dco = fit.fine_step(coarse, needed)
     gains = loopdeck.Gains.for_fine_step(k_dco, start_gear=args.gear).held()
@@ -661,17 +672,17 @@ def two_run(args, corner, folder, began):
 
     mark = time.time()
     data = spice.load_wrdata(folder / run.record)
-    ref_edges, first, _, _ = comparisons(data, run, cycles)
-    held = np.full(len(ref_edges), np.nan)
-    held[first - 1:], _ = lock.code_steps(data["time"], data["v(code)"], ref_edges[first - 1:], T_REF)
-    states = align_trace(found["trace"], held, first, cycles)
-    transistor_errors = step_errors(folder, run, cycles)
-    settled, unit = settled_code(held[first:first + cycles - 1], transistor_errors, skip=[judged - 1])
-    model_errors, moved = model_step(corner, fit, run, states[judged - 1:], transistor_errors[judged - 1],
-                                     transistor_errors[judged - 1:], step, args.step_cycles + 1, settled, folder)
-    agreement = modeldeck.agreement_pct(transistor_errors[judged:], model_errors[1:], initial=step)
+    step_result = step_figures(corner, fit, needed, run, data, found["trace"], judged, args.step_cycles, step, folder)
+    agreement = step_result["agreement_pct"]
     timing["agreement_s"] = time.time() - mark
-    stage(began, f"model from the transistor loop's state: {agreement:.1f}% of the step apart")
+    stage(began, f"model from the transistor loop's state: {agreement:.1f}% of the step apart "
+                 f"({step_result['agreement_low_pct']:.1f} to {step_result['agreement_high_pct']:.1f}% over the "
+                 f"{len(START_SPREAD)} starts)")
+
+    # the settled code is a printed figure of the run in lock only; the model never reads it
+    held = np.array(details["fine_code"])
+    errors = np.array(details["errors_ps"]) * 1e-12
+    settled, unit = settled_code(held[:judged - 1], errors[:judged])
 
     locked = int(settling["locked"] and in_lock["locked"])
     result = {"locked": locked, "settle_cycles": settling["settle_cycles"], "agreement_pct": agreement}
@@ -679,16 +690,13 @@ def two_run(args, corner, folder, began):
     details.update({
         "form": "two-run", "transistor": sorted(transistor), "coarse": run.coarse, "fine": run.fine,
         "needed_fine": needed, "settled_fine": settled, "preset_error_units": needed - settled,
-        "unit_step_ps": unit * 1e12, "model_start_moved_ps": moved * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
+        "unit_step_ps": unit * 1e12, "fit_unit_step_ps": lock.unit_step(k_dco, T_REF, target) * 1e12,
         "fit": vars(fit), "fit_misfit_hz": misfit, "settling": settling, "in_lock": in_lock,
         "judged_cycles": [judged - LOCK_WINDOW, judged - 1], "step_cycles": [judged, judged + args.step_cycles - 1],
         "locked": locked, "settle_cycles": settling["settle_cycles"],
         "figures": {"locked": "model (settling) and schematic (in lock)", "settle_cycles": "model",
                     "power_mw": "schematic", "agreement_pct": "schematic against model"},
-        "step": {"after": judged, "step_ps": step * 1e12, "agreement_pct": agreement,
-                 "transistor_ps": [round(e * 1e12, 3) for e in transistor_errors],
-                 "model_ps": [round(e * 1e12, 3) for e in model_errors],
-                 "model_start": state_parameters(states[judged - 1]) | {"code": int(states[judged - 1][3])}},
+        "step": step_result,
     })
     return result, power, details, run, found
 
@@ -779,8 +787,7 @@ def summary_lines(result, power, details, run, args, summary, plot):
                      f"{in_lock['locked']}, counted {in_lock['counted']}, correction "
                      f"{in_lock['correction_units']:+.2f} units, {in_lock['crossings']} crossings, frequency error "
                      f"{in_lock['frequency_error_hz'] / 1e6:.3f} MHz")
-        lines.append(f"{details['step']['step_ps']:g} ps step: schematic and model {result['agreement_pct']:.1f}% "
-                     f"of the step apart over {args.step_cycles} cycles")
+        lines += step_lines(details["step"], args.step_cycles)
         lines.append(f"verdict: {'locked' if result['locked'] else 'not locked'}")
     if power is not None:
         lines.append(f"power {power * 1e3:.3f} mW (schematic, corrector clock off)")
@@ -791,6 +798,61 @@ def summary_lines(result, power, details, run, args, summary, plot):
     lines.append("divider released by the bench at a time placed from the first pass, the logic's release left open")
     lines.append(f"summary {summary}, plot {plot}, log {details['log']}, {details['bench_s']:.0f} s")
     return lines
+
+
+def step_lines(step, cycles):
+    """The closing lines of the step: the figure, its spread over the model's starts and the thresholds."""
+    spread = step["start_spread_ps"]
+    return [f"{step['step_ps']:g} ps step: schematic and the mean of {len(spread)} model starts "
+            f"{step['agreement_pct']:.1f}% of the step apart over {cycles} cycles; each start "
+            f"{step['agreement_low_pct']:.1f} to {step['agreement_high_pct']:.1f}% "
+            f"({', '.join(f'{value:.1f}' for value in step['agreement_each_pct'])})",
+            f"model started {step['start_ps']:+.2f} ps from the threshold, moved {spread[0]:+g} to {spread[-1]:+g} ps; "
+            f"threshold {step['threshold_before_step_ps']:.2f} ps over the {step['after']} comparisons before the "
+            f"step (schematic), detector offset {step['fit_offset_ps']:.2f} ps (fit, the model's)",
+            f"{len(spread)} model runs in {step['model_runs_s']:.0f} s"]
+
+
+def step_prints(step):
+    """The figures printed on stdout beside agreement_pct."""
+    return [f"agreement_low_pct = {step['agreement_low_pct']:.4g}", f"agreement_high_pct = {step['agreement_high_pct']:.4g}",
+            f"threshold_before_step_ps = {step['threshold_before_step_ps']:.4g}",
+            f"fit_offset_ps = {step['fit_offset_ps']:.4g}"]
+
+
+def replay(record, out=None):
+    """The step of a finished two-run record in the folder RECORD judged again, at the record's own
+    corner and N, its model runs in OUT (build/runs/loop_replay/CORNER_nN). RECORD is only read."""
+    record = Path(record)
+    try:
+        summary = json.loads((record / "loop_summary.json").read_text())
+        points = json.loads((record / "fit_points.json").read_text())
+    except FileNotFoundError as error:
+        raise spice.SimulationError(f"{error.filename} is missing") from error
+    except ValueError as error:
+        raise spice.SimulationError(f"a record in {record} is garbled: {error}") from error
+    if summary.get("form") != "two-run":
+        raise spice.SimulationError(f"{record} holds no two-run loop bench record")
+    corner = corners.corner(summary["corner"], n_div=summary["n_div"])
+    n_div = int(summary["n_div"])
+    fit = modeldeck.Fit.load(record / "fit.json", corner=corner["name"], n_div=n_div)
+    needed = preset_code(fit, points, summary["coarse"], n_div / T_REF)
+    if abs(needed - summary["needed_fine"]) > 1e-9:
+        raise spice.SimulationError(f"the record's preset {summary['needed_fine']:.4f} does not follow from its fit "
+                                    f"({needed:.4f})")
+    run = SimpleNamespace(corner=corner, n_div=n_div, coarse=summary["coarse"], anchor=summary["first_compared_ns"] * 1e-9,
+                          gains=loopdeck.Gains(**summary["gains"]), bias_cycles=summary["bias_cycles"])
+    data = spice.load_wrdata(record / f"{RECORDS['two-run']}.txt")
+    log = record / f"{RECORDS['two-run']}.log"
+    if not log.exists():
+        raise spice.SimulationError(f"{log} is missing")
+    first, last = summary["step_cycles"]
+    out = Path(out) if out else spice.run_folder("loop_replay", f"{corner['name']}_n{n_div}")
+    step = step_figures(corner, fit, needed, run, data, read_trace(log.read_text()), first, last - first + 1,
+                        summary["step"]["step_ps"] * 1e-12, out)
+    (out / "replay_summary.json").write_text(json.dumps({"record": str(record), "corner": corner["name"],
+                                                         "n_div": n_div, "step": step}, indent=1))
+    return step, last - first + 1, out
 
 
 def main(argv=None):
@@ -811,7 +873,20 @@ def main(argv=None):
                         help="two-run form: cycles followed after the step")
     parser.add_argument("--folder", default=None,
                         help="run folder name under build/runs (default: loop, or loop_two_run for the two-run form)")
+    parser.add_argument("--replay", default=None, metavar="FOLDER",
+                        help="judge the step of a finished two-run record in FOLDER again, at its own corner and N, "
+                             "without the transistors (model runs in build/runs/loop_replay)")
     args = corners.parse_args(parser, argv)
+    if args.replay:
+        corners.require_build(parser, [loopdeck.COSIM, loopdeck.DCO_OSDI], netlists=False)
+        step, cycles, out = replay(args.replay)
+        print(f"agreement_pct = {step['agreement_pct']:.4g}")
+        for line in step_prints(step):
+            print(line)
+        for line in step_lines(step, cycles):
+            print(f"loop: {line}", file=sys.stderr)
+        print(f"loop: summary {out / 'replay_summary.json'}", file=sys.stderr)
+        return 0
 
     corner = corners.resolve(args)
     models = {name for name in args.models.split(",") if name}
@@ -859,6 +934,8 @@ def main(argv=None):
             print(f"power_mw = {power * 1e3:.4f}")
     if "agreement_pct" in result:
         print(f"agreement_pct = {result['agreement_pct']:.4g}")
+        for line in step_prints(details["step"]):
+            print(line)
     for line in summary_lines(result, power, details, run, args, summary, plot):
         print(f"loop: {line}", file=sys.stderr)
     return 0

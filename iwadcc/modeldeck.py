@@ -152,13 +152,25 @@ def reference_edges(setup):
     return rises, rises + setup.t_ref / 2
 
 
+# The buffer's bridge reads the reference a time point after its crossing, and every PWL corner is
+# one, so each rising edge carries corners this far apart over its first 0.3 ps past the middle,
+# where the 50 ohm source and 2 fF input cross half supply.
+EDGE_MARKS = 0.02e-12
+
+
+def rising_points(rise, vdd, ramp):
+    marks = rise + EDGE_MARKS * np.arange(1, 16)
+    return [(rise - ramp, 0.0), *((t, vdd * (t - rise + ramp) / (2 * ramp)) for t in marks if t < rise + ramp),
+            (rise + ramp, vdd)]
+
+
 def reference_pwl(setup):
     vdd = setup.corner["vdd"]
     rises, falls = reference_edges(setup)
     ramp = setup.ref_edge / 2
     points = [(0.0, 0.0)]
     for rise, fall in zip(rises, falls):
-        points += [(rise - ramp, 0.0), (rise + ramp, vdd), (fall - ramp, vdd), (fall + ramp, 0.0)]
+        points += [*rising_points(rise, vdd, ramp), (fall - ramp, vdd), (fall + ramp, 0.0)]
     return points
 
 
@@ -222,7 +234,7 @@ def deck(setup):
     lines += [
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",
-        "vref ref_source 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in reference_pwl(setup)) + ")",
+        "vref ref_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in reference_pwl(setup)) + ")",
         f"rsource ref_source ref {{{setup.source_resistance:g}*res_scale}}",
         "cload clk_out 0 {20f*cap_scale}",
         *instance_lines(setup),
@@ -306,15 +318,14 @@ def phase_errors(data, setup, first):
     return ref_edges[index], errors
 
 
-def step_response(setup, error, cycles, folder):
-    """Per-cycle phase errors of the model loop from SETUP's presets and start gear, with the
-    reference placed so that the first comparison after the divider's release is off by ERROR (s).
+# the first comparison lands this close to the error asked, within three runs
+PLACE_TOLERANCE = 0.05e-12
+PLACE_TRIES = 3
 
-    A first run goes a few periods past the release. Every reference edge after the release edge
-    then moves together so that the next one lands ERROR after a divider edge of that run, less
-    the reference buffer's delay seen there; the codes hold until that comparison, so the divider
-    edges up to it are the same in both runs.
-    """
+
+def alignment(setup, folder):
+    """A run a few periods past the divider's release: the reference edge of the release, the
+    buffer's delay seen there, the release time and the divider's edges."""
     first = replace(setup, anchor=None, stop=setup.t_first + (setup.release_edge() + 12) * setup.t_ref,
                     record="align.txt")
     data, _ = simulate(first, folder, log_name="align")
@@ -326,20 +337,35 @@ def step_response(setup, error, cycles, folder):
     release = int(np.searchsorted(ref_edges, released[0])) - 1
     if release < 0 or ref_edges.size <= release + 2:
         raise lock.LockError("the divider's release is not followed by reference edges")
-    buffer_delay = ref_edges[release] - (setup.t_first + release * setup.t_ref)
-    div_edges = edges(data, first, "div")
+    return {"release": release, "buffer_delay": ref_edges[release] - (setup.t_first + release * setup.t_ref),
+            "released": released[0], "div_edges": edges(data, first, "div")}
+
+
+def step_response(setup, error, cycles, folder, aligned=None):
+    """Per-cycle phase errors of the model loop from SETUP's presets and start gear, with the
+    reference placed so that the first comparison after the divider's release is off by ERROR (s).
+
+    The alignment run (ALIGNED, or run here) goes a few periods past the release. Every reference
+    edge after the release edge then moves together so that the next one lands ERROR after a divider
+    edge of that run, less the reference buffer's delay seen there; the codes hold until that
+    comparison, so the divider edges up to it are the same in both runs.
+    """
+    aligned = aligned or alignment(setup, folder)
+    release = aligned["release"]
     earliest = setup.t_first + (release + 0.75) * setup.t_ref
-    candidates = div_edges[(div_edges > released[0]) & (div_edges - error - buffer_delay >= earliest)]
+    div_edges = aligned["div_edges"]
+    candidates = div_edges[(div_edges > aligned["released"])
+                           & (div_edges - error - aligned["buffer_delay"] >= earliest)]
     if candidates.size == 0:
         raise lock.LockError("no divider edge after the release to place the reference on")
-    anchor = candidates[0] - error - buffer_delay
+    anchor = candidates[0] - error - aligned["buffer_delay"]
 
-    # the buffer's delay moves with the edge's place in the oscillator's step, so one rerun trims it
-    for _ in range(2):
+    # the buffer's delay moves with the edge's place in the oscillator's step, so reruns trim it
+    for _ in range(PLACE_TRIES):
         run = replace(setup, anchor=anchor, anchor_edge=release + 1, stop=anchor + (cycles + 1.5) * setup.t_ref)
         data, _ = simulate(run, folder, log_name="step")
         _, errors = phase_errors(data, run, release + 1)
-        if abs(errors[0] - error) < 0.3e-12:
+        if abs(errors[0] - error) < PLACE_TOLERANCE:
             break
         anchor += errors[0] - error
     if errors.size < cycles:
@@ -387,7 +413,7 @@ def detector_deck(corner, fit, n_div, spacing, shift, cycles, record="detector.t
     rises = 2e-9 + shift + T_REF * np.arange(cycles + 3)
     points = [(0.0, 0.0)]
     for rise in rises:
-        points += [(rise - 0.5e-12, 0.0), (rise + 0.5e-12, vdd), (rise + T_REF / 2 - 0.5e-12, vdd),
+        points += [*rising_points(rise, vdd, 0.5e-12), (rise + T_REF / 2 - 0.5e-12, vdd),
                    (rise + T_REF / 2 + 0.5e-12, 0.0)]
     select = loopdeck.NSEL[n_div]
     held = {"vdd", "vss", "osc", "tap"}
@@ -396,7 +422,7 @@ def detector_deck(corner, fit, n_div, spacing, shift, cycles, record="detector.t
     lines += [
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",
-        "vref ref_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+        "vref ref_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")",
         "rsource ref_source ref {50*res_scale}",
         f"vrelease div_rst_n 0 pwl(0 0 {release:g} 0 {release + 10e-12:g} {vdd:g})",
         f"vnsel1 nsel1 0 {vdd * (select >> 1):g}",
