@@ -26,21 +26,18 @@ def about_thresholds(transistor, transistor_threshold, model, model_threshold):
 
 def model_run(corner, fit, summary, folder):
     """The fitted model from the whole loop's presets, integrator and gains, its period scaled so that
-    it runs at N times the reference at the code the transistor loop settled at, started at the same
-    distance from its own threshold."""
+    it runs at N times the reference at the preset code, which the transistor ring's band ends placed
+    before the loop ran. It starts as far from its detector's offset as the transistor loop from its
+    threshold. Returns its errors (s) and that offset, where the model's detector turns."""
     coarse, fine = summary["coarse"], summary["fine"]
-    scaled = fit.scaled(fit.frequency(coarse, summary["settled_fine"]) * T_REF / summary["n_div"])
+    scaled = fit.scaled(fit.frequency(coarse, summary["needed_fine"]) * T_REF / summary["n_div"])
     gains = loopdeck.Gains(**summary["gains"])
     start = loop.start_state(summary["needed_fine"])
     cosim = loopdeck.build_library(folder, {"START_STATE": 1, "START_INTEG": start["integ"]})
     setup = modeldeck.setup_for(corner, scaled, coarse, fine, gains, bias_cycles=summary["bias_cycles"], cosim=cosim)
     start = (summary["initial_error_ps"] - summary["detector_threshold_ps"]) * 1e-12 + scaled.offset
-    cycles = len(summary["errors_ps"])
-    errors, data, run = modeldeck.step_response(setup, start, cycles, folder)
-    ref_edges, _ = modeldeck.phase_errors(data, run, run.anchor_edge)
-    threshold = lock.detector_threshold(data["time"], data["v(early)"], corner["vdd"] / 2, ref_edges[:cycles], errors,
-                                        T_REF)
-    return errors, threshold
+    errors, _, _ = modeldeck.step_response(setup, start, len(summary["errors_ps"]), folder)
+    return errors, scaled.offset
 
 
 def plot(path, transistor, model, title):
@@ -102,15 +99,15 @@ def main(argv=None):
     fit = modeldeck.Fit.load(blockfit.fit_path(corner["name"], n_div), corner=corner["name"], n_div=n_div)
 
     folder = spice.run_folder("loop_agreement", f"{corner['name']}_n{n_div}")
-    model, model_threshold = model_run(corner, fit, summary, folder)
+    model, model_offset = model_run(corner, fit, summary, folder)
     transistor = np.array(summary["errors_ps"]) * 1e-12
     transistor_threshold = summary["detector_threshold_ps"] * 1e-12
-    agreement = about_thresholds(transistor, transistor_threshold, model, model_threshold)
+    agreement = about_thresholds(transistor, transistor_threshold, model, model_offset)
     print(f"agreement_pct = {agreement:.4g}")
-    print(f"model_threshold_ps = {model_threshold * 1e12:.4g}")
+    print(f"model_offset_ps = {model_offset * 1e12:.4g}")
     if args.plot:
         plot(ROOT / "doc" / "plots" / f"loop_lock_{corner['name']}.png", transistor - transistor_threshold,
-             model - model_threshold, f"lock from presets at {corner['name']}, N = {n_div}: {agreement:.1f}% apart")
+             model - model_offset, f"lock from presets at {corner['name']}, N = {n_div}: {agreement:.1f}% apart")
     return 0
 
 

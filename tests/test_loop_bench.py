@@ -33,8 +33,14 @@ def two_run(*arguments):
                    settling={"locked": 1, "settle_cycles": 8, "frequency_error_hz": 0.1e6},
                    in_lock={"locked": 1, "counted": True, "correction_units": 1.07, "crossings": 4,
                             "frequency_error_hz": 0.3e6},
-                   step={"step_ps": -20.0})
+                   step=STEP)
     return {"locked": 1, "settle_cycles": 8, "agreement_pct": 4.25}, power, details, run, found
+
+
+STEP = {"step_ps": -20.0, "after": 21, "agreement_pct": 4.25, "agreement_low_pct": 3.1, "agreement_high_pct": 9.75,
+        "agreement_each_pct": [3.1, 3.5, 4.0, 4.4, 5.0, 5.5, 6.25, 8.0, 9.75], "start_ps": -1.37,
+        "start_spread_ps": np.linspace(-0.5, 0.5, 9).tolist(), "threshold_before_step_ps": 1.495,
+        "fit_offset_ps": -0.039, "model_runs_s": 39.0}
 
 
 @pytest.fixture
@@ -82,6 +88,23 @@ def test_the_closing_lines_give_the_figures_and_the_records(bench, capsys):
     assert captured.err.splitlines()[0].startswith(f"loop: whole form at tt, N = 26, run folder {folder}; ngspice "
                                                    f"logs each run there as it goes, the loop itself to "
                                                    f"{folder / 'loop.log'}")
+
+
+def test_the_two_run_form_prints_the_figure_its_spread_and_both_thresholds(bench, capsys):
+    assert loop.main(["--corner", "tt", "--form", "two-run"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == [
+        "locked = 1", "settle_cycles = 8", "power_mw = 3.6560", "agreement_pct = 4.25", "agreement_low_pct = 3.1",
+        "agreement_high_pct = 9.75", "threshold_before_step_ps = 1.495", "fit_offset_ps = -0.039"]
+    closing = "\n".join(line for line in captured.err.splitlines() if line.startswith("loop: "))
+    for text in ("-20 ps step: schematic and the mean of 9 model starts 4.2% of the step apart over 20 cycles; "
+                 "each start 3.1 to 9.8% (3.1, 3.5, 4.0, 4.4, 5.0, 5.5, 6.2, 8.0, 9.8)",
+                 "model started -1.37 ps from the threshold, moved -0.5 to +0.5 ps; threshold 1.50 ps over the 21 "
+                 "comparisons before the step (schematic), detector offset -0.04 ps (fit, the model's)",
+                 "9 model runs in 39 s"):
+        assert text in closing
+    summary = json.loads((bench / "loop_two_run" / "tt_n26" / "loop_summary.json").read_text())
+    assert summary["step"]["threshold_before_step_ps"] == 1.495 and summary["step"]["agreement_high_pct"] == 9.75
 
 
 def test_plot_marks_are_the_bound_about_the_threshold_and_the_windows():

@@ -228,8 +228,7 @@ def test_the_model_detector_turns_at_its_offset(tmp_path, offset):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     fit = replace(FIT, offset=offset)
     errors, calls = modeldeck.detector_calls(CORNER, fit, tmp_path, start=-1e-12, spacing=0.04e-12, cycles=51)
-    # the reference buffer reads its input's 1 ps ramp a time point late, so the start lands within 0.5 ps
-    assert errors[0] - offset == pytest.approx(-1e-12, abs=0.5e-12)
+    assert errors[0] - offset == pytest.approx(-1e-12, abs=0.1e-12)
     assert np.allclose(np.diff(errors), 0.04e-12, atol=0.01e-12)
     assert lock.turn(errors, calls) == pytest.approx(offset, abs=0.1e-12)
 
