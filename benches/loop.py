@@ -607,15 +607,15 @@ def step_agreement(transistor, rows, step):
 
 
 def step_figures(corner, fit, needed, run, data, trace, judged, step_cycles, step, folder):
-    """The model against the transistor run's step: the model starts from the filter state and the
+    """The model against the transistor run's step. The model starts from the filter state and the
     phase error of the comparison before the step, the error about the threshold measured over the
-    JUDGED comparisons before it, and nothing after the step is read until the comparison."""
-    cycles = judged + step_cycles
-    ref_edges, first, _, errors = comparisons(data, run, cycles)
+    JUDGED comparisons before it, and the transistor run after the step is read only to compare."""
+    threshold, _ = threshold_before(data, run, judged)
+    ref_edges, first, _, _ = comparisons(data, run, judged)
     held = np.full(len(ref_edges), np.nan)
     held[first - 1:], _ = lock.code_steps(data["time"], data["v(code)"], ref_edges[first - 1:], T_REF)
-    states = align_trace(trace, held, first, cycles)
-    threshold, _ = threshold_before(data, run, judged)
+    states = align_trace(trace, held, first, judged)
+    _, _, _, errors = comparisons(data, run, judged + step_cycles)
     about = errors - threshold
     began = time.time()
     rows = model_runs(corner, fit, run, states[judged - 1], about[judged - 1], step, step_cycles + 1, needed, folder)

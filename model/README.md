@@ -7,7 +7,7 @@ set explicitly in picoseconds.
 
 | File | Subcircuit | Model |
 |---|---|---|
-| `refbuf.sp` | `model_refbuf` | bridge at vdd/2 and an inverter, 15 ps |
+| `refbuf.sp` | `model_refbuf` | bridge at vdd/2 and an inverter, 15 ps, 2 ps output ramp |
 | `bbpd.sp` | `model_bbpd` | flop sampling div on the rising refo edge, retimed on its falling edge; `offset` delays one input |
 | `divider.sp` | `model_divider` | oscillator gated by the release, divided by 22, 24 or 26 by `nsel1 nsel0`, its count restarted by every release; `delay` is the clock-to-div delay |
 | `dco.sp` | `model_dco` | the Verilog-A oscillator `dco.va`, built by `make osdi` into `build/model/dco.osdi` |
@@ -22,9 +22,27 @@ XSPICE's `d_fdiv` has no reset. While the release is low the model's counters th
 until the selected one rises and are then held (parked). A release is retimed to a falling
 oscillator edge, and the first div edge after it comes on the N-th oscillator rising edge, N
 periods after the last edge before the release, as a divider started from reset. div stays low
-until that edge. Every later period is N. The gates carry 25.5 ps of the clock-to-div delay and
-the last gate the rest, so the fitted delay holds within 1 ps; a slow output ramp would do the
-same, but the detector's bridge reads a ramp's crossing only at the next time point.
+until that edge. Every later period is N. The gates and half of the 2 ps output ramp carry 26 ps
+of the clock-to-div delay and the last gate the rest, so the fitted delay holds within 1 ps; a
+slow output ramp would do the same, but the detector could not read it exactly (below).
+
+## Detector
+
+The detector model turns exactly where its `offset` puts it, measured at the half-supply
+crossings of refo and div as the loop bench measures the phase error. An `adc_bridge` sees a
+crossing only at the first time point after it, and a `dac_bridge` places no time point on its
+ramp, so with a 10 ps refo ramp and a 1 ps div ramp the detector turned 0.12, 4.29 and -2.31 ps
+for offsets of 0, +2.5 and -2.5 ps, and at 0.82 ps its calls crossed over. The buffer and the
+divider therefore copy each output event through a 1.01 ps buffer into a bridge of their own. An
+event on a bridge's input is always a time point, so one lands 0.01 ps past the middle of the
+2 ps output ramp, where the detector then reads the edge. The reference source likewise carries
+PWL corners every 0.02 ps over the first 0.3 ps past the middle of each rising edge, so that the
+buffer reads its input within 0.02 ps and the step and the start land as asked.
+
+`modeldeck.detector_calls` runs the buffer, detector, divider and an oscillator at a fixed code
+whose N periods last 0.04 ps longer than the reference, so the error rises by 0.04 ps a cycle
+across the offset. The detector turns within 0.02 ps of an offset of 0, +2.5 or -2.5 ps at tt
+(`tests/test_model.py`), about 2 s a sweep.
 
 ## Oscillator
 
