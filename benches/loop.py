@@ -2,7 +2,8 @@
 
 # whole loop (make loop, 50 cycles): 34 to 46 minutes a corner on one core, not run since the bench release;
 # two-run form with 10 lead, 10 judged and 20 step cycles: 19.0 to 20.2 minutes a corner (signoff sim, tt, ss
-# and ff side by side)
+# and ff side by side), and 21.8 minutes at tt alone with the nine model starts of the step, which took 40 s;
+# --replay judges a finished record's step again in about 40 s
 
 import argparse
 import json

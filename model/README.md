@@ -44,6 +44,30 @@ whose N periods last 0.04 ps longer than the reference, so the error rises by 0.
 across the offset. The detector turns within 0.02 ps of an offset of 0, +2.5 or -2.5 ps at tt
 (`tests/test_model.py`), about 2 s a sweep.
 
+## Step from lock
+
+The loop bench's two-run form compares the fitted model with the transistor loop over the 20
+cycles after a -20 ps reference step. The model takes from the transistor run only what precedes
+the step: the filter state (code, integrator, accumulator, LFSR and last dither) from the trace row
+of the comparison before the step, and that comparison's error about the transistor detector's
+threshold, read over the 21 comparisons before the step. Its oscillator is scaled to run at N
+times the reference at the preset code, which the band's two measured fine ends place, and its
+detector takes the fit's offset. The model runs from nine starts spread evenly from -0.5 to
++0.5 ps about the measured one, because that threshold is known only between the errors called
+either way, and `agreement_pct` is taken on their mean. Each start's own figure is printed beside
+it, with the threshold before the step and the fit's offset.
+
+| Run | agreement_pct | each start | threshold, offset (ps) |
+|---|---|---|---|
+| CI record, tt, replayed | 7.60 | 5.20 to 10.20 | 1.50, -0.04 |
+| CI record, ss, replayed | 9.03 | 8.45 to 15.31 | 2.00, 0.82 |
+| CI record, ff, replayed | 11.05 | 8.54 to 13.54 | 3.40, 0.27 |
+| loop bench, tt, `signoff sim` | 7.60 | 5.20 to 10.20 | 1.50, -0.04 |
+
+The nine runs take about 40 s. `python3 -m benches.loop --replay FOLDER` judges the step of a
+finished two-run record again at its own corner and N, without the transistors, and leaves its
+runs and `replay_summary.json` in `build/runs/loop_replay/CORNER_nN`.
+
 ## Oscillator
 
 The oscillator integrates its phase deviation from `fcenter` with `idt` and bounds its time step
