@@ -87,13 +87,19 @@ needed code with its fraction, so no pull-in remains. Ten lead cycles run ahead 
 last 10 cycles must stay inside the limit-cycle bound, every divider period must hold N oscillator periods, the
 frequency error must stay under the same bound, and the correction must have the right sign. The reference phase
 then steps by -20 ps and the run follows the loop for 20 more comparisons. The logic traces its filter state
-(code, integrator, sigma-delta accumulator, dither) at every edge. The fitted model is started from that state
-and from the transistor loop's phase error one comparison before the step, at the frequency of the code where
-the transistor loop settles, and agreement_pct is the largest difference of the two responses after the step
-(4-cycle averages, each about its own detector threshold) as a share of the step. Each loop's threshold is known
-only to a fraction of a picosecond, so the model's start is moved in 0.25 ps steps until it makes the transistor
-detector's call at the first comparison and wherever the transistor loop came within 0.5 ps of its threshold.
-The move is printed (``model_start_moved_ps``).
+(code, integrator, sigma-delta accumulator, LFSR, last dither) at every edge.
+
+agreement_pct compares the fitted model with the transistor loop over those 20 comparisons, and the model takes
+nothing from the transistor run after the step. It starts from the transistor loop's filter state at the
+comparison before the step and from that comparison's phase error about the transistor detector's threshold,
+the threshold measured over the 21 comparisons before the step. The model's oscillator runs at N times the
+reference at the preset code given by the band's measured fine ends, its detector takes the fitted offset, and
+its detector turns within 0.02 ps of that offset (model detector sweep, tt). The threshold is known only between
+the errors called either way, and one call decides where a bang-bang trajectory goes, so the model runs from
+nine starts from -0.5 to +0.5 ps about the measured one. The figure is the largest difference between the
+4-cycle averages of the transistor trajectory and of the nine models' mean, as a share of the step, and each
+start's own figure is printed beside it (``agreement_low_pct``, ``agreement_high_pct``).
+``python3 -m benches.loop --replay FOLDER`` judges a finished two-run record again without its transistor run.
 
 .. list-table:: Two-run form (loop bench in the whole CI run, schematic and fitted model)
    :header-rows: 1

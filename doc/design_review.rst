@@ -512,6 +512,30 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
        at the measured weights.
      - Model bench, each place's bandwidth and peaking printed; logic-bench cases need_quarter_32p25 and
        need_under_whole_32p995.
+   * - 62
+     - The model's agreement was fitted on the run it was judged against.
+     - serious
+     - The model starts from the transistor loop's filter state and its phase error at the comparison before the
+       step, about the threshold measured over the 21 comparisons before it; its oscillator comes from the band's
+       measured ends and its detector from the fit; no start is searched for.
+     - Loop bench model_agreement at tt, ss and ff; ``tests/test_loop_agreement.py`` (threshold read before the
+       step, start from the transistor state, no settled code in the whole-loop comparison).
+   * - 63
+     - One detector call decided the agreement at ss.
+     - serious
+     - The figure is taken on the mean response of nine model starts from -0.5 to +0.5 ps about the measured one,
+       and each start's figure is printed beside it.
+     - Loop bench ``agreement_low_pct`` and ``agreement_high_pct``; ``tests/test_loop_agreement.py`` (the figure is
+       the mean of the starts).
+   * - 64
+     - The model's oscillator and detector didn't match the loop.
+     - serious
+     - The oscillator from the band's measured ends; the detector's offset from the detector bench in the loop's
+       plane (finding 65); each model detector input read 0.01 ps past its half-supply crossing, so it turns where
+       its offset says.
+     - ``tests/test_model.py`` (the model detector turns within 0.1 ps of offsets 0 and +-2.5 ps; 0.02 ps measured
+       at tt), ``tests/test_loop_agreement.py`` (oscillator from the band's ends); loop bench
+       ``threshold_before_step_ps`` beside ``fit_offset_ps``.
    * - 70
      - The two loop forms shared a run folder, so one deleted the other's summary.
      - serious

@@ -788,3 +788,29 @@ In the fit at tt a piecewise-linear control corner fell on a ring edge and ngspi
 3.6e-24 s at the corrector input's inverter. Shifting the corner by 0.1 ps avoided it, and looser tolerances, gear
 and gmin did not. The fit's changing control lines now step as tanh functions of time, which put no breakpoint
 in the run.
+
+Agreement fitted on the judged run
+----------------------------------
+The two-run loop bench scaled the model's oscillator to a code settled over 40 transistor periods, 20 of them
+after the step, took the transistor detector's threshold over every comparison, and moved the model's start in
+0.25 ps steps until it made the transistor's calls. Judged from the state before the step alone, the same records
+gave 54, 46 and 33% (tt, ss, ff). The model's oscillator now comes from the band's measured fine ends, the
+threshold from the 21 comparisons before the step, and no start is searched for. One call near the threshold
+still decides a single trajectory (0.25 ps apart at ss gave 3.3 and 25.1%), so the figure is taken on the mean of
+nine starts from -0.5 to +0.5 ps: 7.60, 9.03 and 11.05% on the same records (``python3 -m benches.loop --replay``).
+
+Model detector off its offset
+-----------------------------
+The model detector turned up to 1.8 ps away from its offset (model detector sweep, tt), because an input bridge
+sees a crossing only at the next time point, and the points around a bridge's 10 ps (refo) or 1 ps (div) ramp
+fall where the rest of the circuit puts them. Ramps of 0.1 ps were refused by ngspice and clamped to 1 ps, and a
+delayed digital copy with no analog load forced no time point. Each output event is now copied 1.01 ps later to a
+bridge of its own, which puts a time point 0.01 ps past the middle of the 2 ps ramp, and the detector turns within
+0.02 ps of offsets of 0 and +-2.5 ps.
+
+Model start off the error asked
+-------------------------------
+The model's first comparison landed up to 0.3 ps from the error asked (model detector sweep, tt), because the
+reference's PWL times were written to 6 significant digits (1 ps above 100 ns) and the buffer read its 1 ps input
+ramp a time point late. The times now have 9 digits, every rising edge carries extra corners over its first
+0.3 ps, and the start is placed again until it lands within 0.05 ps. Starts land within 0.005 ps (replays).
