@@ -1,4 +1,4 @@
-# run time: about 5.5 minutes at tt for 20 samples (one ngspice process, 180 detector cycles)
+# run time: about 6 minutes a corner for 20 samples (one ngspice process)
 import argparse
 import re
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 
 from iwadcc import corners, measure, spice
 
-from .cells.bbpd import STIMULUS, control_lines, parse_offsets, stimulus_lines
+from .cells.bbpd import CELLS, DONE, circuit_lines, comparisons, run, search_lines, thresholds
 
 DRAW = re.compile(r"^\s*delvtrand\s+(\S+)", re.MULTILINE)
 
@@ -28,22 +28,25 @@ def sample_circuit(corner, netlist, seed):
     # ngspice takes the first seed option it reads, so this one goes ahead of the corner header
     lines = [f"bbpd mismatch sample, seed {seed}", f".option seed={seed}"]
     lines += spice.header_lines(corner)
-    lines += netlist + stimulus_lines(corner)
-    lines += [".options method=trap"]
+    lines += netlist + circuit_lines(corner, comparisons())
     return lines
 
 
+def record(seed):
+    return f"seed{seed}.txt"
+
+
 def deck(corner, folder, seeds):
-    netlist = inlined(spice.cell_netlist_lines(["bbpd"], kit=STIMULUS))
+    netlist = inlined(spice.cell_netlist_lines(CELLS))
     for seed in range(2, seeds + 1):
         Path(folder, f"sample{seed}.cir").write_text("\n".join(sample_circuit(corner, netlist, seed) + [".end"]) + "\n")
-    lines = sample_circuit(corner, netlist, 1) + [".control"]
+    lines = sample_circuit(corner, netlist, 1) + [".control", "set wr_singlescale", "set wr_vecnames"]
     for seed in range(1, seeds + 1):
         if seed > 1:
             lines += ["remcirc", f"source sample{seed}.cir"]
         lines += ["show n.xpd.n10 : delvtrand"]
-        lines += control_lines(corner, tag=f"s{seed}")
-    lines += [".endc", ".end"]
+        lines += search_lines(corner, f"s{seed}", record(seed))
+    lines += [f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -57,18 +60,21 @@ def main(argv=None):
     start = time.time()
     folder = spice.run_folder("bbpd", corner["name"])
     try:
-        log = spice.run(deck(corner, folder, seeds), folder, timeout=1800, log_name="bbpd")
+        for seed in range(1, seeds + 1):
+            (folder / record(seed)).unlink(missing_ok=True)
+        log = run(deck(corner, folder, seeds), folder, timeout=1800, log_name="bbpd")
         draws = [float(value) for value in DRAW.findall(log)]
         if len(draws) != seeds or len(set(draws)) != seeds or 0.0 in draws:
             raise measure.MeasureError(f"mismatch draws are missing or repeat across seeds: {draws}")
-        offsets = parse_offsets(log)
-        values = [offsets[f"s{seed}"] for seed in range(1, seeds + 1)]
+        found = [thresholds(corner, log, spice.load_wrdata(folder / record(seed)), f"s{seed}")
+                 for seed in range(1, seeds + 1)]
     except (spice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
         return corners.failed("bbpd", error)
-    for seed, value in enumerate(values, start=1):
+    for seed, (early, late) in enumerate(found, start=1):
         print(f"seed = {seed}")
-        print(f"offset_signed_ps = {value:.3f}")
-        print(f"offset_ps = {abs(value):.3f}")
+        print(f"threshold_early_ps = {early:.3f}")
+        print(f"threshold_late_ps = {late:.3f}")
+        print(f"offset_ps = {max(abs(early), abs(late)):.3f}")
     print(f"bbpd: {seeds} samples in {time.time() - start:.0f} s", file=sys.stderr)
     return 0
 

@@ -11,37 +11,37 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=div}
 C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=divb}
 C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=early}
 T {bbpd: StrongARM sampler on the rising refo edge, NAND SR latch, retimed on the falling edge} -400 -360 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=da}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l2 lab=div}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 40 -60 0 0 {name=l4 lab=vdd}
-T {two inverters delay div by the sampler's own aperture delay, about 11 ps} 60 -70 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
+T {two inverters delay div by the sampler's own aperture delay} 60 -70 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=da}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=div}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 40 60 0 0 {name=l8 lab=vss}
-T {one fin: slow first stage} 60 50 0 0 0.2 0.2 {}
+T {3 fins: threshold -0.01 and -0.07 ps after an early and a late call (tt), +0.69 and +0.64 (ss), -0.20 and -0.27 (ff); 1 fin gave -2.2 ps and 2 fins -0.55 ps at tt (detector cell bench searches, schematic)} 60 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 -60 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l9 lab=di}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l10 lab=da}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 440 -60 0 0 {name=l12 lab=vdd}
-T {2 fins into the input pair, tuned for zero offset} 460 -70 0 0 0.2 0.2 {}
+T {2 fins into the input pair: 3 fins moved tt to -0.17 ps with the 3-fin first stage, and 1 fin to -0.39 ps with a 2-fin one} 460 -70 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 60 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l13 lab=di}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l14 lab=da}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 440 60 0 0 {name=l16 lab=vss}
 T {matches the PMOS} 460 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 300 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 0 300 0 0 {name=N5 model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l17 lab=dba}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=divb}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 40 300 0 0 {name=l20 lab=vdd}
 T {same as the div side} 60 290 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 420 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 0 420 0 0 {name=N6 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l21 lab=dba}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l22 lab=divb}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l23 lab=vss}
@@ -125,6 +125,12 @@ C {devices/lab_pin.sym} 1280 -300 0 0 {name=l74 lab=refo}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1340 -300 0 0 {name=l76 lab=vdd}
 T {precharge of the inner node} 1360 -310 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1100 520 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1120 490 0 0 {name=lh1 lab=xd}
+C {devices/lab_pin.sym} 1080 520 0 0 {name=lh2 lab=vdd}
+C {devices/lab_pin.sym} 1120 550 0 0 {name=lh3 lab=xb}
+C {devices/lab_pin.sym} 1140 520 0 0 {name=lh4 lab=vss}
+T {always on across the tail nodes: the winning side keeps its path to the tail, so the call holds} 1160 510 0 0 0.2 0.2 {}
 C {sym/NAND2xp5_ASAP7_75t_R.sym} 1900 0 0 0 {name=X1}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l78 lab=vdd}

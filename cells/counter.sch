@@ -10,8 +10,7 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=nsel1}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=nsel0}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=rst_n}
-C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=div}
-C {devices/opin.sym} -400 -120 0 0 {name=p8 lab=divb}
+C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=q3}
 C {sym/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=latch0_up}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=d0}
@@ -522,30 +521,6 @@ C {devices/lab_pin.sym} 1240 1900 0 0 {name=l338 lab=q6}
 C {devices/lab_pin.sym} 1280 1930 0 0 {name=l339 lab=vss}
 C {devices/lab_pin.sym} 1300 1900 0 0 {name=l340 lab=vss}
 T {1 fin} 1320 1890 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1680 1900 0 0 {name=N86 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1700 1870 0 0 {name=l341 lab=divb}
-C {devices/lab_pin.sym} 1660 1900 0 0 {name=l342 lab=q3}
-C {devices/lab_pin.sym} 1700 1930 0 0 {name=l343 lab=vdd}
-C {devices/lab_pin.sym} 1720 1900 0 0 {name=l344 lab=vdd}
-T {2 fins: drives the detector input and the div inverter} 1740 1890 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2100 1900 0 0 {name=N87 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2120 1870 0 0 {name=l345 lab=divb}
-C {devices/lab_pin.sym} 2080 1900 0 0 {name=l346 lab=q3}
-C {devices/lab_pin.sym} 2120 1930 0 0 {name=l347 lab=vss}
-C {devices/lab_pin.sym} 2140 1900 0 0 {name=l348 lab=vss}
-T {2 fins, as its PMOS} 2160 1890 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2520 1900 0 0 {name=N88 model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 2540 1870 0 0 {name=l349 lab=div}
-C {devices/lab_pin.sym} 2500 1900 0 0 {name=l350 lab=divb}
-C {devices/lab_pin.sym} 2540 1930 0 0 {name=l351 lab=vdd}
-C {devices/lab_pin.sym} 2560 1900 0 0 {name=l352 lab=vdd}
-T {4 fins: drives the detector input, keeping div close behind divb} 2580 1890 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2940 1900 0 0 {name=N89 model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 2960 1870 0 0 {name=l353 lab=div}
-C {devices/lab_pin.sym} 2920 1900 0 0 {name=l354 lab=divb}
-C {devices/lab_pin.sym} 2960 1930 0 0 {name=l355 lab=vss}
-C {devices/lab_pin.sym} 2980 1900 0 0 {name=l356 lab=vss}
-T {4 fins, as its PMOS} 3000 1890 0 0 0.2 0.2 {}
 C {sym/INVx1_ASAP7_75t_R.sym} 0 2250 0 0 {name=X1}
 C {devices/lab_pin.sym} 0 2280 0 0 {name=l357 lab=vss}
 C {devices/lab_pin.sym} 0 2220 0 0 {name=l358 lab=vdd}
@@ -753,12 +728,6 @@ C {devices/lab_pin.sym} 840 3130 0 0 {name=l492 lab=vss}
 C {devices/capa.sym} 960 3100 0 0 {name=C59 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 960 3070 0 0 {name=l493 lab=fb_up4}
 C {devices/lab_pin.sym} 960 3130 0 0 {name=l494 lab=vss}
-C {devices/capa.sym} 1080 3100 0 0 {name=C60 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 1080 3070 0 0 {name=l495 lab=divb}
-C {devices/lab_pin.sym} 1080 3130 0 0 {name=l496 lab=vss}
-C {devices/capa.sym} 0 3220 0 0 {name=C61 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 0 3190 0 0 {name=l497 lab=div}
-C {devices/lab_pin.sym} 0 3250 0 0 {name=l498 lab=vss}
 C {devices/capa.sym} 120 3220 0 0 {name=C62 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 120 3190 0 0 {name=l499 lab=nsel1}
 C {devices/lab_pin.sym} 120 3250 0 0 {name=l500 lab=vss}

@@ -21,6 +21,7 @@ SUPPLY_CODE = 40
 NEAR = 6
 SUPPLY_STEP = 0.02
 DIVIDER_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+DIVIDER_CELLS = ["div2", "counter", "divout"]
 NSEL = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
 
 
@@ -38,7 +39,7 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 
 def oscillator_netlist():
-    lines = spice.cell_netlist_lines(LEAVES + ["div2", "counter"], kit=KIT)
+    lines = spice.cell_netlist_lines(LEAVES + DIVIDER_CELLS, kit=KIT)
     return lines + [f".include {spice.SPICE_DIR / 'dco.sp'}", f".include {spice.SPICE_DIR / 'divider.sp'}"]
 
 
@@ -333,7 +334,7 @@ def measure_divider(corner, folder):
     nsel1, nsel0 = NSEL[n_div]
     lines = [f"divider delay for the model fit, N = {n_div}"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["div2", "counter"], kit=DIVIDER_KIT)
+    lines += spice.cell_netlist_lines(DIVIDER_CELLS, kit=DIVIDER_KIT)
     lines += [f".include {spice.SPICE_DIR / 'divider.sp'}"]
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -353,7 +354,9 @@ def measure_divider(corner, folder):
         "xload2 vss vdd divb load2 INVx2_ASAP7_75t_R",
         ".options method=trap",
         f".tran 1p {end:.4e} 0 2p uic",
-        ".ic v(xdivider.xdiv2.toggle)=0 " + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7)),
+        # q3 is the counter's output port, so it is named in the divider
+        ".ic v(xdivider.xdiv2.toggle)=0 v(xdivider.q3)=0 "
+        + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7) if i != 3),
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata fit_divider.txt v(clk) v(div)",
         ".endc", ".end",

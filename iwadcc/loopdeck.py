@@ -11,7 +11,7 @@ BLOCKS = ("refbuf", "bbpd", "divider", "dco", "corrector")
 CELLS = {
     "refbuf": ["refbuf"],
     "bbpd": ["bbpd"],
-    "divider": ["div2", "counter"],
+    "divider": ["div2", "counter", "divout"],
     "dco": ["dco_stage", "dco_coarse", "dco_fine", "dco_half", "dco_quarter", "bias"],
     "corrector": ["dcc_tuner", "outbuf", "dcc_pulsegen", "dcc_detector", "dcc_comparator"],
 }
@@ -389,7 +389,8 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 # dynamic nodes that float at the operating point start from a known state, and the ring
 # starts from a state that can't hold (in volts, or in supplies when "vdd")
 INITIAL = {
-    "divider": {node: 0 for node in ["xdiv.xdiv2.toggle"] + [f"xdiv.xcounter.q{i}" for i in range(7)]},
+    "divider": {node: 0 for node in ["xdiv.xdiv2.toggle", "xdiv.q3"]
+                + [f"xdiv.xcounter.q{i}" for i in range(7) if i != 3]},
     "dco": {"xdco.n0": 0, "xdco.n1": "vdd", "xdco.n2": 0},
 }
 

@@ -6,5 +6,6 @@
 
 .subckt divider vdd vss clk nsel1 nsel0 rst_n div divb
 xdiv2 vdd vss clk half halfb div2
-xcounter vdd vss half nsel1 nsel0 rst_n div divb counter
+xcounter vdd vss half nsel1 nsel0 rst_n q3 counter
+xdivout vdd vss q3 div divb divout
 .ends divider

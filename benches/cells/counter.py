@@ -17,6 +17,7 @@ RESET_CYCLES = 16
 PERIODS = 4
 WATCHED = ["d0"] + [f"q{i}" for i in range(7)]
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+CELLS = ["div2", "counter", "divout"]
 
 # all-state starts: input clock cycles, and the state read this long before a counter clock edge
 START_EDGES = 4
@@ -29,9 +30,15 @@ GROUP = 8
 SOLVER_OPTIONS = ["klu rshunt=1e10", "klu", "klu rshunt=1e8"]
 
 
+def state_node(prefix, name):
+    """A counter node inside the divider instance PREFIX. q3 is the counter's output port, so it is
+    named in the divider."""
+    return f"{prefix}.{name}" if name == "q3" else f"{prefix}.xcounter.{name}"
+
+
 def common_lines(corner, title):
     lines = [title, *spice.header_lines(corner)]
-    lines += spice.cell_netlist_lines(["div2", "counter"], kit=KIT)
+    lines += spice.cell_netlist_lines(CELLS, kit=KIT)
     lines += [f".include {spice.SPICE_DIR / 'divider.sp'}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
     return lines
 
@@ -73,9 +80,9 @@ def count_deck(corner, n_div):
     ]
     # the dynamic nodes leave no operating point at some corners, so the run starts from an arbitrary
     # state that reset clears
-    state = " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7))
+    state = " ".join(f"v({state_node('xdivider', f'q{i}')})=0" for i in range(7))
     lines.append(f".ic v(xdivider.xdiv2.toggle)=0 {state}")
-    inner = " ".join(f"v(xdivider.xcounter.{node})" for node in WATCHED)
+    inner = " ".join(f"v({state_node('xdivider', node)})" for node in WATCHED)
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {count_record(n_div)} v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) {inner}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -101,7 +108,7 @@ def count_measure(data, vdd, n_div):
     settle = []
     steady = half[(half > release_time) & (half < time[-1] - 1 / FREQUENCY)]
     for node in WATCHED:
-        edges = crossings(time, data[f"v(xdivider.xcounter.{node})"], vdd / 2, "both")
+        edges = crossings(time, data[f"v({state_node('xdivider', node)})"], vdd / 2, "both")
         for start, stop in zip(steady[:-1], steady[1:]):
             inside = edges[(edges > start) & (edges <= stop)]
             if len(inside):
@@ -128,7 +135,7 @@ def start_nodes(state, n_div, vdd, suffix):
         counter.update({f"q{i}": q[i], f"q{i}_down": q[i], f"eval{i}": 1, f"eval{i}_down": 0})
         if i:
             counter[f"latch{i}"] = 1 - q[i - 1]
-    nodes = [(f"xd{suffix[1:]}.xcounter.{name}", vdd * level) for name, level in counter.items()]
+    nodes = [(state_node(f"xd{suffix[1:]}", name), vdd * level) for name, level in counter.items()]
     div2 = {"toggle": 0, "first": 1, "first_up": 1, "second": 1, "second_down": 0, "toggle_down": 0}
     nodes += [(f"xd{suffix[1:]}.xdiv2.{name}", vdd * level) for name, level in div2.items()]
     nodes += [(f"xd{suffix[1:]}.half", 0), (f"xd{suffix[1:]}.halfb", vdd)]
@@ -151,7 +158,7 @@ def start_deck(corner, n_div, states, record="starts.dat", options=SOLVER_OPTION
         lines += [f"xd{state} vdd vss clk_{state} nsel1 nsel0 rst_n div_{state} divb_{state} divider",
                   f"xload{state} vss vdd div_{state} load_{state} INVx2_ASAP7_75t_R"]
         initial += [f"v({node})={level:g}" for node, level in start_nodes(state, n_div, vdd, f"_{state}")]
-        saved += [f"v(xd{state}.half)"] + [f"v(xd{state}.xcounter.q{i})" for i in range(STATE_BITS)]
+        saved += [f"v(xd{state}.half)"] + [f"v({state_node(f'xd{state}', f'q{i}')})" for i in range(STATE_BITS)]
     # the operating point holds every node of the start state; under uic the dynamic nodes did not keep
     # their levels, and the sparse solver spent nine tenths of the run on the operating point
     lines += [".ic " + " ".join(initial), f".options method=trap {options}", f".tran 1p {end:.4e} 0 2p"]
@@ -163,7 +170,7 @@ def start_deck(corner, n_div, states, record="starts.dat", options=SOLVER_OPTION
 def read_state(time, data, prefix, moment, vdd):
     state = 0
     for i in range(STATE_BITS):
-        level = float(np.interp(moment, time, data[f"v({prefix}.xcounter.q{i})"]))
+        level = float(np.interp(moment, time, data[f"v({state_node(prefix, f'q{i}')})"]))
         if level > 0.75 * vdd:
             state |= 1 << i
         elif level >= 0.25 * vdd:

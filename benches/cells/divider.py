@@ -10,9 +10,13 @@ import numpy as np
 from iwadcc import corners, spice
 from iwadcc.divider import SELECT, chain_delays, clock_pwl, pwl_text, run_label, segment_counts, transistor_count
 from iwadcc.measure import MeasureError, crossings
+from iwadcc.phase import complementary_skew
+
+from .counter import CELLS, state_node
 
 RESET_CYCLES = 16
 PERIODS = 3
+DETECTOR_KIT = ["NAND2xp5_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R"]
 
 # frequency sweep after reset, every N at once, each step long enough for one whole div period after it settles
 # 17.65 GHz is the band search's highest trial frequency, at code 63 at ff/0.735 V/-40 C
@@ -31,8 +35,8 @@ def deck(corner, folder):
     release = 50e-12 + (RESET_CYCLES + 0.25) / frequency
     nsel1, nsel0 = SELECT[n_div]
     kit = folder / "bench_kit.spice"
-    kit.write_text(spice.kit_subckts(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]))
-    netlists = spice.cell_netlist_lines(["div2", "counter"]) + [f".include {spice.SPICE_DIR / 'divider.sp'}"]
+    kit.write_text(spice.kit_subckts(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"] + DETECTOR_KIT))
+    netlists = spice.cell_netlist_lines(CELLS + ["bbpd"]) + [f".include {spice.SPICE_DIR / 'divider.sp'}"]
     lines = [f"divider bench, N = {n_div}"]
     lines += spice.header_lines(corner)
     lines += netlists + [f".include {kit}"]
@@ -53,19 +57,30 @@ def deck(corner, folder):
         f"vsel0 select0 0 {nsel0 * vdd:g}",
         "rsel0 select0 nsel0 100",
         "xdivider vdd_divider vss clk nsel1 nsel0 rst_n div divb divider",
-        "xload1 vss vdd div load1 INVx2_ASAP7_75t_R",
-        "xload2 vss vdd divb load2 INVx2_ASAP7_75t_R",
+        # the detector it drives in the loop, its sampler held in precharge
+        "xpd vdd vss vss div divb early bbpd",
         ".options method=trap",
         f".tran 1p {end:.4e} 0 2p uic",
         # started from an arbitrary state that reset clears, since the dynamic nodes leave no operating point
-        ".ic v(xdivider.xdiv2.toggle)=0 " + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7)),
+        ".ic v(xdivider.xdiv2.toggle)=0 " + " ".join(f"v({state_node('xdivider', f'q{i}')})=0" for i in range(7)),
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata divider.dat v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) i(vdivider)",
+        "wrdata divider.dat v(clk) v(xdivider.half) v(rst_n) v(div) v(divb) v(xdivider.q3) i(vdivider)",
         ".endc", ".end",
     ]
     included = [Path(line.split(None, 1)[1]) for line in netlists if line.startswith(".include")]
     included.append(kit)
     return "\n".join(lines) + "\n", included, frequency
+
+
+def rise_spans(time, wave, low, high):
+    """LOW-to-HIGH time of every rising edge, each from its LOW crossing to the first HIGH crossing
+    after it. q3 is a dynamic node whose high level sags and recovers, so a HIGH crossing alone
+    doesn't mark an edge."""
+    highs = crossings(time, wave, high, "rise")
+    spans = [highs[highs > start][0] - start for start in crossings(time, wave, low, "rise") if np.any(highs > start)]
+    if not spans:
+        raise MeasureError("no whole rising edge of q3")
+    return np.array(spans)
 
 
 def sweep_cycles():
@@ -80,7 +95,7 @@ def sweep_deck(corner, frequencies, record="sweep.dat"):
     points, end = clock_pwl(segments, vdd, SWEEP_EDGE, start=SWEEP_START)
     release = SWEEP_START + (RESET_CYCLES - 4 + 0.25) / first
     lines = ["divider bench, frequency sweep", *spice.header_lines(corner)]
-    lines += spice.cell_netlist_lines(["div2", "counter"], kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+    lines += spice.cell_netlist_lines(CELLS, kit=["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
     lines += [f".include {spice.SPICE_DIR / 'divider.sp'}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
               f"vsource source 0 pwl({pwl_text(points)})",
               f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})", "rreset reset rst_n 100"]
@@ -96,7 +111,7 @@ def sweep_deck(corner, frequencies, record="sweep.dat"):
                   f"xload1_{n_div} vss vdd div_{n_div} load1_{n_div} INVx2_ASAP7_75t_R",
                   f"xload2_{n_div} vss vdd divb_{n_div} load2_{n_div} INVx2_ASAP7_75t_R"]
         initial += [f"v(drive_{n_div})=0", f"v(clkb_{n_div})={vdd:g}", f"v(clk_{n_div})=0"]
-        initial += [f"v(xdivider_{n_div}.xdiv2.toggle)=0"] + [f"v(xdivider_{n_div}.xcounter.q{i})=0" for i in range(7)]
+        initial += [f"v(xdivider_{n_div}.xdiv2.toggle)=0"] + [f"v({state_node(f'xdivider_{n_div}', f'q{i}')})=0" for i in range(7)]
         saved += [f"v(clk_{n_div})", f"v(div_{n_div})", f"v(xdivider_{n_div}.half)"]
     lines += [".ic " + " ".join(initial), ".options method=trap", f".tran 1p {end:.4e} 0 2p uic"]
     lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -166,12 +181,14 @@ def main(argv=None):
             half = crossings(time, data["v(xdivider.half)"], vdd / 2, "rise")
             release = crossings(time, data["v(rst_n)"], vdd / 2, "rise")[0]
             rises = crossings(time, data["v(div)"], vdd / 2, "rise")
-            falls = crossings(time, data["v(divb)"], vdd / 2, "fall")
             rises = rises[rises > release]
             if len(rises) < PERIODS:
                 raise MeasureError(f"{len(rises)} div rising edges after release, {PERIODS} needed")
             delays = chain_delays([clock, half, rises])
-            skews = [rise - falls[np.argmin(np.abs(falls - rise))] for rise in rises]
+            settled = time > release
+            at_rise, at_fall = complementary_skew(time[settled], data["v(div)"][settled], data["v(divb)"][settled],
+                                                  vdd / 2)
+            q3_rises = rise_spans(time[settled], data["v(xdivider.q3)"][settled], 0.3 * vdd, 0.7 * vdd)
 
             # supply power over whole div periods
             window = (time >= rises[0]) & (time < rises[-1])
@@ -179,7 +196,9 @@ def main(argv=None):
             figures.update({
                 "delay_ps": float(np.mean(delays)) * 1e12,
                 "delay_spread_ps": float(np.ptp(delays)) * 1e12,
-                "div_divb_skew_ps": float(np.mean(skews)) * 1e12,
+                "div_divb_skew_ps": float(np.mean(at_rise)) * -1e12,
+                "div_divb_skew_fall_ps": float(np.mean(at_fall)) * -1e12,
+                "q3_rise_30_70_ps": float(np.mean(q3_rises)) * 1e12,
                 "power_uw": power * 1e6,
                 "transistors": devices,
                 "input_ghz": frequency / 1e9,
