@@ -310,16 +310,22 @@ def fit_dco(points, vdd, target, reads):
 
 
 def measure_offset(corner, folder):
-    """Static offset of the detector, no mismatch: the pin skew t_div - t_refo at its decision threshold."""
+    """Static offset of the detector, no mismatch, by the detector bench's own search: the mean of its
+    thresholds (pin skew t_div - t_refo) after an early and after a late call."""
     from benches.cells import bbpd
 
     lines = ["detector offset for the model fit"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["bbpd"], kit=bbpd.STIMULUS)
-    lines += bbpd.stimulus_lines(corner)
-    lines += [".options method=trap", ".control", *bbpd.control_lines(corner, tag="fit"), ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, timeout=600, log_name="fit_bbpd")
-    return bbpd.parse_offsets(log)["fit"] * 1e-12
+    lines += spice.cell_netlist_lines(bbpd.CELLS)
+    lines += bbpd.circuit_lines(corner, bbpd.comparisons())
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *bbpd.search_lines(corner, "fit", "fit_bbpd.txt"),
+              f"echo {bbpd.DONE}", ".endc", ".end"]
+    (Path(folder) / "fit_bbpd.txt").unlink(missing_ok=True)
+    log = bbpd.run("\n".join(lines) + "\n", folder, timeout=900, log_name="fit_bbpd")
+    early, late = bbpd.thresholds(corner, log, spice.load_wrdata(Path(folder) / "fit_bbpd.txt"), "fit")
+    print(f"fit: detector thresholds {early:+.3f} ps after an early call and {late:+.3f} ps after a late one",
+          file=sys.stderr)
+    return (early + late) / 2 * 1e-12
 
 
 def measure_divider(corner, folder):

@@ -1,9 +1,13 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
+from benches.cells.counter import state_node
+from benches.cells.divider import rise_spans
 from iwadcc.corners import ROOT
+from iwadcc.measure import MeasureError
 from iwadcc.spice import printed
 
 
@@ -34,7 +38,25 @@ def test_counter_counts_and_every_state_arrives(n_div):
     assert figures[f"n{n_div}_reach_max_input_periods"] == 14
 
 
-def test_divider_delay_and_power():
+def test_divider_delay_power_and_output_skew():
     figures = run_bench("divider", "--skip", "sweep")
     assert 0 < figures["delay_ps"] < 1e3 / figures["input_ghz"]
     assert figures["power_uw"] > 0 and figures["transistors"] > 100
+    assert abs(figures["div_divb_skew_ps"]) < 1 and abs(figures["div_divb_skew_fall_ps"]) < 1.5
+    assert 2 < figures["q3_rise_30_70_ps"] < 20
+
+
+def test_q3_rises_are_timed_from_their_own_low_crossing():
+    time = np.arange(0, 100e-12, 0.1e-12)
+    # a 10 ps rise at 20 ps, a sag below the high level and a recovery, a fall and a 4 ps rise at 70 ps
+    wave = np.interp(time, [0, 15e-12, 25e-12, 40e-12, 45e-12, 50e-12, 55e-12, 60e-12, 68e-12, 72e-12, 100e-12],
+                     [0, 0, 0.7, 0.7, 0.45, 0.7, 0.7, 0, 0, 0.7, 0.7])
+    spans = rise_spans(time, wave, 0.3 * 0.7, 0.7 * 0.7)
+    assert spans * 1e12 == pytest.approx([4.0, 1.6], abs=0.05)
+    with pytest.raises(MeasureError):
+        rise_spans(time, np.zeros_like(time), 0.21, 0.49)
+
+
+def test_q3_is_named_in_the_divider_and_the_other_flops_in_the_counter():
+    assert state_node("xdivider", "q3") == "xdivider.q3"
+    assert state_node("xd5", "q2") == "xd5.xcounter.q2"

@@ -27,9 +27,15 @@ def test_refbuf_edges_swing_and_skew_at_tt():
     assert "check" not in figures
 
 
-def test_bbpd_decides_both_ways_with_a_small_offset_at_tt():
+def test_bbpd_holds_its_call_with_a_small_offset_at_tt():
     figures = run_bench("bbpd")
-    for skew in (5, 1):
-        assert figures[f"div_early{skew}_early"] == 1 and figures[f"div_late{skew}_early"] == 0
-    assert abs(figures["offset_ps"]) < 1
+    assert abs(figures["threshold_early_ps"]) < 1 and abs(figures["threshold_late_ps"]) < 1
+    assert abs(figures["previous_call_shift_ps"]) < 0.2
+    for previous in ("early", "late"):
+        for side, called_early in (("before", 1), ("after", 0)):
+            name = f"{previous}_{side}"
+            assert 0.05 < abs(figures[f"{name}_from_threshold_ps"]) < 0.2
+            assert figures[f"{name}_latch_early"] == figures[f"{name}_flop_early"] == called_early
+            assert 0 < figures[f"{name}_resolve_ps"] < 100
+    assert figures["calls_agree"] == 1
     assert "check" not in figures

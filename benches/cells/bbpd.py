@@ -20,7 +20,7 @@ FIRST = 6e-9
 # the call is read this long before the logic's next rising refo, where the flop has long been static
 READ_AHEAD = 150e-12
 PREVIOUS_PS = 20.0
-GRID_STEP = 1e-12
+GRID_STEP = 2e-12
 GRID_BEFORE = 25e-12
 GRID_AFTER = 55e-12
 
@@ -34,8 +34,16 @@ Q3_LEAD = 10e-12
 CENTRE_PS = {"tt": 0.29, "ss": 0.52, "ff": 0.01}
 FIRST_HALF_PS = 1.5
 SECOND_HALF_PS = 0.25
-RESOLUTION_PS = 0.2
+# a search stops once its bracket is narrower than RESOLUTION_PS in ngspice's measure, and its
+# threshold is refused wider than WIDEST_PS in this module's, which reads the skews up to 0.04 ps apart
+RESOLUTION_PS = 0.15
+WIDEST_PS = 0.2
+STEERED_PS = 0.05
 MAX_TESTS = 12
+# the first test lands this far beyond the skew aimed at from the first comparison's base (20 samples
+# of the detector bench at each corner), since refo still settles and div's crossing moves with refo's
+# nearness
+FIRST_MISS_PS = {"tt": 0.97, "ss": 1.24, "ff": 0.60}
 
 # ngspice reports every pause at a stop on stderr as an interrupted simulation
 PAUSE = re.compile(r"^(tran )?simulation interrupted\s*$|^doAnalyses: pause requested\s*$")
@@ -198,7 +206,7 @@ def search_lines(corner, tag, record, probes=PROBES, after=(), resolution=RESOLU
         f"meas tran t_div when v(div)={vdd / 2:g} rise=1 from={FIRST - period / 4:.6g}",
         "let base_early = (t_div - t_refo) * 1e12",
         "let base_late = base_early",
-        "let base_test = base_early",
+        f"let base_test = base_early + {FIRST_MISS_PS[corner['process']]:g}",
         f'echo "first {tag} $&base_early"',
     ]
     lines += _search(corner, tag, "early", CENTRE_PS[corner["process"]], FIRST_HALF_PS, resolution,
@@ -250,7 +258,7 @@ def comparison_skews(corner, data, indices):
     return found
 
 
-def threshold(calls, widest=RESOLUTION_PS):
+def threshold(calls, widest=WIDEST_PS):
     """Pin skew midway between the latest skew called early and the earliest called late, from
     CALLS [(skew_ps, early), ...]."""
     early = [skew for skew, called_early in calls if called_early]
@@ -265,7 +273,7 @@ def threshold(calls, widest=RESOLUTION_PS):
     return (max(early) + min(late)) / 2
 
 
-def thresholds(corner, log, data, tag, widest=RESOLUTION_PS):
+def thresholds(corner, log, data, tag, widest=WIDEST_PS):
     """(threshold with the previous call early, with it late) in ps, of the searches tagged TAG. The
     skews that steered the search must match those measured here."""
     tests = {"early": [], "late": []}
@@ -279,7 +287,7 @@ def thresholds(corner, log, data, tag, widest=RESOLUTION_PS):
         try:
             calls = comparison_skews(corner, data, [index for index, _ in tests[previous]])
             for (index, steered), (skew, _) in zip(tests[previous], calls):
-                if abs(steered - skew) > 0.01:
+                if abs(steered - skew) > STEERED_PS:
                     raise measure.MeasureError(f"comparison {index} was steered at {steered:.3f} ps "
                                                f"and measured at {skew:.3f} ps")
             result.append(threshold(calls, widest))
