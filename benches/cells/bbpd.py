@@ -30,13 +30,13 @@ Q3_RISE = {"tt": 6.11e-12, "ss": 6.33e-12, "ff": 6.02e-12}
 Q3_LEAD = 10e-12
 
 # searches: the first previous call about CENTRE, the second about the first's threshold
-# (nominal thresholds of the detector cell bench, schematic)
+# (the mean threshold of 20 samples of the detector bench, schematic)
 CENTRE_PS = {"tt": 0.29, "ss": 0.52, "ff": 0.01}
-FIRST_HALF_PS = 1.5
+FIRST_HALF_PS = 1.2
 SECOND_HALF_PS = 0.25
 # a search stops once its bracket is narrower than RESOLUTION_PS in ngspice's measure, and its
 # threshold is refused wider than WIDEST_PS in this module's, which reads the skews up to 0.04 ps apart
-RESOLUTION_PS = 0.15
+RESOLUTION_PS = 0.16
 WIDEST_PS = 0.2
 STEERED_PS = 0.05
 MAX_TESTS = 12
