@@ -14,8 +14,8 @@ from iwadcc.phase import transition_times
 CELLS = ["refbuf", "bbpd", "divout"]
 
 # the first comparison is the reference's second rising edge. The buffer's coupling capacitor charges
-# over several periods, so refo's delay still settles by 0.6, 0.2 and 0.07 ps a period from there (tt),
-# and every comparison's skew is measured.
+# over several periods, so refo's delay still settles by 1.0, 0.35, 0.13 and 0.05 ps a period from there
+# (detector cell bench, tt), and every comparison's skew is measured.
 FIRST = 6e-9
 # the call is read this long before the logic's next rising refo, where the flop has long been static
 READ_AHEAD = 150e-12
@@ -40,9 +40,8 @@ RESOLUTION_PS = 0.16
 WIDEST_PS = 0.2
 STEERED_PS = 0.05
 MAX_TESTS = 12
-# the first test lands this far beyond the skew aimed at from the first comparison's base (20 samples
-# of the detector bench at each corner), since refo still settles and div's crossing moves with refo's
-# nearness
+# the first test lands this far beyond the skew aimed at from the first comparison's base, since refo
+# still settles between the two (20 samples of the detector bench at each corner)
 FIRST_MISS_PS = {"tt": 0.97, "ss": 1.24, "ff": 0.60}
 
 # ngspice reports every pause at a stop on stderr as an interrupted simulation
