@@ -21,6 +21,7 @@ SUPPLY_CODE = 40
 NEAR = 6
 SUPPLY_STEP = 0.02
 DIVIDER_KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+DIVIDER_CELLS = ["div2", "counter", "divout"]
 NSEL = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
 
 
@@ -38,7 +39,7 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 
 def oscillator_netlist():
-    lines = spice.cell_netlist_lines(LEAVES + ["div2", "counter"], kit=KIT)
+    lines = spice.cell_netlist_lines(LEAVES + DIVIDER_CELLS, kit=KIT)
     return lines + [f".include {spice.SPICE_DIR / 'dco.sp'}", f".include {spice.SPICE_DIR / 'divider.sp'}"]
 
 
@@ -309,16 +310,22 @@ def fit_dco(points, vdd, target, reads):
 
 
 def measure_offset(corner, folder):
-    """Static offset of the detector, no mismatch: the pin skew t_div - t_refo at its decision threshold."""
+    """Static offset of the detector, no mismatch, by the detector bench's own search: the mean of its
+    thresholds (pin skew t_div - t_refo) after an early and after a late call."""
     from benches.cells import bbpd
 
     lines = ["detector offset for the model fit"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["bbpd"], kit=bbpd.STIMULUS)
-    lines += bbpd.stimulus_lines(corner)
-    lines += [".options method=trap", ".control", *bbpd.control_lines(corner, tag="fit"), ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, timeout=600, log_name="fit_bbpd")
-    return bbpd.parse_offsets(log)["fit"] * 1e-12
+    lines += spice.cell_netlist_lines(bbpd.CELLS)
+    lines += bbpd.circuit_lines(corner, bbpd.comparisons())
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *bbpd.search_lines(corner, "fit", "fit_bbpd.txt"),
+              f"echo {bbpd.DONE}", ".endc", ".end"]
+    (Path(folder) / "fit_bbpd.txt").unlink(missing_ok=True)
+    log = bbpd.run("\n".join(lines) + "\n", folder, timeout=900, log_name="fit_bbpd")
+    early, late = bbpd.thresholds(corner, log, spice.load_wrdata(Path(folder) / "fit_bbpd.txt"), "fit")
+    print(f"fit: detector thresholds {early:+.3f} ps after an early call and {late:+.3f} ps after a late one",
+          file=sys.stderr)
+    return (early + late) / 2 * 1e-12
 
 
 def measure_divider(corner, folder):
@@ -333,7 +340,7 @@ def measure_divider(corner, folder):
     nsel1, nsel0 = NSEL[n_div]
     lines = [f"divider delay for the model fit, N = {n_div}"]
     lines += spice.header_lines(corner)
-    lines += spice.cell_netlist_lines(["div2", "counter"], kit=DIVIDER_KIT)
+    lines += spice.cell_netlist_lines(DIVIDER_CELLS, kit=DIVIDER_KIT)
     lines += [f".include {spice.SPICE_DIR / 'divider.sp'}"]
     lines += [
         "vsupply vdd 0 {vdd}",
@@ -353,7 +360,9 @@ def measure_divider(corner, folder):
         "xload2 vss vdd divb load2 INVx2_ASAP7_75t_R",
         ".options method=trap",
         f".tran 1p {end:.4e} 0 2p uic",
-        ".ic v(xdivider.xdiv2.toggle)=0 " + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7)),
+        # q3 is the counter's output port, so it is named in the divider
+        ".ic v(xdivider.xdiv2.toggle)=0 v(xdivider.q3)=0 "
+        + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7) if i != 3),
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata fit_divider.txt v(clk) v(div)",
         ".endc", ".end",
