@@ -460,27 +460,50 @@ Reference buffer and detector
    * - refo to refob skew, rising and falling
      - -0.42 ps and -1.82 ps
      - refbuf cell bench, tt
-   * - detector decision at div early and late by 5 ps and 1 ps
-     - right sign at all four
+   * - refo and div 10-90% rise at the detector's pins
+     - 6.3 and 7.3 ps (tt), 6.6 and 7.8 ps (ss), 6.4 and 7.6 ps (ff)
+     - bbpd cell bench
+   * - nominal threshold after an early and a late call
+     - +0.34 and +0.37 ps (tt), +0.54 and +0.58 ps (ss), +0.01 and +0.04 ps (ff)
+     - bbpd cell bench
+   * - slowest resolve at 0.1 ps from the threshold
+     - 54.5 ps (tt), 61.5 ps (ss), 51.5 ps (ff)
+     - bbpd cell bench
+   * - latch call 300 ps after refo against the flop's call
+     - the same in 4 of 4 cases a corner
      - bbpd cell bench, tt, ss and ff
-   * - systematic detector offset
-     - -0.04 ps, 0.82 ps and 0.27 ps
-     - bbpd cell bench, tt, ss and ff
-   * - static phase offset over 20 mismatch samples (no trim)
-     - -1.76 to 0.74 ps, worst 1.76 ps
-     - bbpd bench, tt, seeds 1 to 20
+   * - static phase offset over 20 mismatch samples and both previous calls (no trim)
+     - worst 1.03 ps (tt), 1.39 ps (ss), 0.93 ps (ff)
+     - bbpd bench
+   * - threshold after a late call minus after an early call
+     - within 0.07 ps over the 20 samples
+     - bbpd bench, tt, ss and ff
 
 The reference is assumed to be a 250 MHz sine of 0.7 V peak to peak from 50 Ohm, AC-coupled on chip into a
-self-biased inverter. The retiming flop is the kit's falling-edge flop DFFLQNx1 clocked by refo. The
-StrongARM samples about 11 ps after the refo crossing, so div and divb pass two inverters each to align
-them, which brings the systematic offset under 1 ps at all three corners.
+self-biased inverter. The detector is a StrongARM sampler on the rising refo edge with an always-on 1-fin NMOS
+across its two tail nodes, as a sense-amplifier flip-flop has, so that the winning side keeps a path to the tail
+once div and divb have moved on and the call holds. A NAND SR latch follows, and the kit's falling-edge flop
+DFFLQNx1 clocked by refo retimes the call for the logic. div and divb pass two inverters each, the first of 3
+fins for the divider's 7 ps edges, to delay them by the sampler's aperture.
+
+The detector bench measures the static phase error where the loop has it. The loop's own reference buffer, from
+the loop's 50 Ohm source, and the divider's output stage drive the detector, whose refo also loads the corrector
+pulse generator's input inverter. Both edges are read at vdd/2 at the detector's pins. Every test comparison
+follows a real comparison one reference period earlier with div 20 ps early or late, and its call is the flop's
+output read before the logic's next rising refo. The threshold is searched in one transient a sample, paused at
+each call. The steps are at most 2 ps through each comparison's edges and 2.9 ps elsewhere, since at the loop's
+2.9 ps throughout the calls scattered and the threshold read about 0.43 ps low (bbpd bench, tt). The bench takes
+8.7 to 9.9 minutes a corner on one core. The fit takes the model detector's offset from the same search with no
+mismatch, as the mean of the two previous calls' thresholds.
 
 Divider
 -------
 
 The divider is a TSPC divide-by-2 followed by a counter of seven inverting TSPC flops whose feedback corrects
 any state within seven counter edges, q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b). After the counter's
-reset is released, div rises on the fourth counter edge at every N. It has 112 transistors.
+reset is released, div rises on the fourth counter edge at every N. The output stage (divout) splits the last
+flop's output into div and divb through an inverter and a pass gate side by side, held together by a weak
+cross-coupled pair, so both lie three stages behind it. It has 122 transistors.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +530,12 @@ reset is released, div rises on the fourth counter edge at every N. It has 112 t
      - exactly 22, 24 and 26
      - divider cell bench, ff/0.735 V/-40 C
    * - divider delay, oscillator edge to div
-     - 58.53 ps (tt), 66.79 ps (ss), 53.11 ps (ff)
+     - 59.7 ps (tt), 68.3 ps (ss), 54.2 ps (ff)
      - divider cell bench
-   * - divider delay at the other crossings
+   * - div rise against divb fall, and div fall against divb rise, at the detector's pins
+     - +0.13 and +0.56 ps (tt), +0.29 and +1.02 ps (ss), +0.03 and +0.29 ps (ff)
+     - divider cell bench
+   * - divider delay at the other crossings, before the output stage
      - 78.70 ps (ss/125 C), 45.31 ps (ff/0.735 V/-40 C), 57.85 ps (ff/0.665 V/125 C)
      - divider cell bench
 

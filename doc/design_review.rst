@@ -536,6 +536,14 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - ``tests/test_model.py`` (the model detector turns within 0.1 ps of offsets 0 and +-2.5 ps; 0.02 ps measured
        at tt), ``tests/test_loop_agreement.py`` (oscillator from the band's ends); loop bench
        ``threshold_before_step_ps`` beside ``fit_offset_ps``.
+   * - 65
+     - The static phase error was measured where the loop doesn't have it, and at ff the loop missed 3 ps.
+     - serious
+     - The detector bench drives the detector with the loop's reference buffer and divider output stage, reads
+       both edges at vdd/2 at its pins, runs both previous calls and reads the flop; the detector is retuned (3-fin
+       first stage) and the fit takes its offset from the same search.
+     - Detector bench bbpd_offset at tt, ss and ff, 20 samples and both previous calls; the loop bench prints its
+       measured threshold beside the fit's offset.
    * - 70
      - The two loop forms shared a run folder, so one deleted the other's summary.
      - serious
@@ -570,6 +578,32 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
        steps of the sigma-delta.
      - ``tests/test_loop_bench.py`` (plot marks) and ``tests/test_lock.py`` (bound formula); README and datasheet
        loop figures from the whole CI run.
+   * - 75
+     - The sampler didn't hold its call.
+     - serious
+     - An always-on 1-fin NMOS across the sampler's tail nodes keeps the winning side's path to the tail.
+     - Detector cell bench: slowest resolve 54.5, 61.5 and 51.5 ps at 0.1 ps from the threshold, and the latch's
+       call at 300 ps the same as the flop's in all 12 cases (tt, ss, ff); ``tests/test_cells_ref.py``.
+   * - 76
+     - The detector's threshold depended on its previous call.
+     - serious
+     - The hold path of finding 75.
+     - Detector cell bench: 0.030, 0.034 and 0.029 ps between the two previous calls; detector bench: within
+       0.07 ps over 20 samples at every corner.
+   * - 77
+     - The divider's outputs and the detector's first stage turned edge rate into offset.
+     - moderate
+     - A divider output stage (divout) with div and divb three stages behind the last flop each; the detector's
+       first inverters at 3 fins.
+     - Divider cell bench: div against divb +0.13, +0.29 and +0.03 ps at the detector's pins (rising div), where
+       div lagged by 3.1 and 3.6 ps; ``tests/test_cells_div.py``.
+   * - 78
+     - The kickback explanation of the first comparison was not borne out.
+     - minor
+     - The reason is withdrawn; the cause of the first comparison's shortfall is still open.
+     - Detector cell bench records: refo's crossing moved by under 0.01 ps between an early and a late call
+       (33.448 against 33.451 ps after the source edge at tt, 40.986 against 40.992 at ss, 27.756 against 27.754
+       at ff), and div landed within 0.07 ps of its aim after either call.
 
 Oscillator spread
 -----------------
@@ -722,8 +756,9 @@ holds gear 1 with half its integral gain through the tracking registers.
 The first row is the earlier sign-off run, the whole-loop rows ``python3 -m benches.loop`` and the two-run rows
 ``signoff sim`` of the loop bench, several runs sharing the machine, the tt and ff rows with the present
 judgement of the transistor run (count, bound and the sign of the correction). The first comparison of a transistor run lands 3 to 5 ps
-short of the error aimed for, probably through the detector's kickback on the divider edge, so the error is
-measured and not assumed.
+short of the error aimed for, so the error is measured and not assumed. The detector's kickback does not explain
+it: between an early and a late call refo's crossing moves by under 0.01 ps and div lands within 0.07 ps of its
+aim (detector cell bench, tt, ss, ff), and the cause is still open.
 
 The offset of the first loop came from its preset runs. One 31 ns open-loop run at tt (code 32/32) shows the
 ``uic`` start kicking vbp from 108.6 to 123.8 mV within 20 ps, because the devices' internal nodes start at

@@ -814,3 +814,42 @@ The model's first comparison landed up to 0.3 ps from the error asked (model det
 reference's PWL times were written to 6 significant digits (1 ps above 100 ns) and the buffer read its 1 ps input
 ramp a time point late. The times now have 9 digits, every rising edge carries extra corners over its first
 0.3 ps, and the start is placed again until it lands within 0.05 ps. Starts land within 0.005 ps (replays).
+
+Detector threshold off the loop's plane
+---------------------------------------
+The detector bench drove the detector from kit inverters on ideal ramps, read div at its crossing with divb, took
+each sample's power-up state as its previous call and read the call 300 ps after the reference edge. The loop's
+detector turned at 1.50, 1.93 and 3.43 ps (loop bench, tt, ss, ff), against 1.76, 1.91 and 1.29 ps for the
+worst of 20 samples on that bench, so ff missed 3 ps in the loop without any mismatch. The sampler also lost its
+call near the threshold: once dib fell, the winning side had no path left to the tail, so a call within 0.35 ps of
+the threshold took up to 1.86 ns to resolve, and div lagged divb by about 3 ps through the divider's extra
+inverter. The detector now has an always-on 1-fin NMOS across its tail nodes and a 3-fin first stage (1 fin gave
+-2.2 ps at tt with the hold path, 2 fins -0.55 ps), div and divb come from the divider's new output stage through
+equal depths, and the bench drives the detector with the loop's reference buffer and divider output stage, reads
+both edges at vdd/2 at the pins, runs both previous calls and reads the flop. The worst of 20 samples is 1.03,
+1.39 and 0.93 ps (bbpd bench, tt, ss, ff).
+
+No operating point for the detector bench
+-----------------------------------------
+The latches and the reference buffer's squarer, biased at its trip point, leave no operating point that ngspice
+can solve. The supply ramps from zero over 50 ps, and the first comparison is on the reference's second rising
+edge.
+
+Reference buffer delay drifting over the first periods
+------------------------------------------------------
+The buffer's coupling capacitor charges over several periods, so refo's delay moved by 1.0, 0.35, 0.13 and
+0.05 ps a period at tt. Every comparison's skew is now measured, the search steers from the measured skews, and
+it keeps separate estimates for the +-20 ps comparisons and for the tests.
+
+Calls scattered at the loop's time step
+---------------------------------------
+At 2.9 ps steps through the edges the detector bench's calls scattered and the threshold read about 0.43 ps low
+(bbpd bench, tt), because these transistor models give ngspice no truncation error and it took whole 2.9 ps steps
+through 7 ps edges, and a piecewise-linear reference moved its corners by whole 0.5 ps from one period to the
+next. The reference and the divider's input are functions of time, and a breakpoint source keeps the steps at
+2 ps from 25 ps before to 55 ps after each comparison. With 1 ps steps the thresholds agreed within 0.06 ps.
+
+Paused runs taken for faults
+----------------------------
+ngspice reports every pause of a transient at a stop point as an interrupted simulation, which the run wrapper
+took for a fault. The detector bench's own run drops exactly those lines and requires the deck's closing line.

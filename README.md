@@ -7,9 +7,9 @@ every leaf is an xschem schematic with estimated wire loads, the levels above ar
 logic is synthesisable SystemVerilog co-simulated in ngspice through d_cosim and Verilator.
 
 ```
- ref 250 MHz -> refbuf --+--------------------> bbpd (StrongARM, SR latch, retiming flop) --> early
+ ref 250 MHz -> refbuf --+--------------------> bbpd (StrongARM, hold path, SR latch, flop) --> early
  (50 ohm source)         | refo                   ^ div, divb                                  |
-                         |                        |                                            v
+                         |                        | divout (splitter)                          v
                          |         counter /11/12/13 <-- div2 (TSPC) <--+              logic (refo clock)
                          |                                              |        sequencer, PI filter, sigma-delta,
                          +--> logic clock, corrector window             |        thermometer decoder, registers
@@ -35,7 +35,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | dco_low_end | at most 5.5 GHz | 4.956 GHz at the fastest crossing | dco bench, ff/0.735 V/-40 C, schematic |
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
 | dco_band_overlap | at least 25% | 30.84% least | dco bench, ff/0.665 V/-40 C, schematic |
-| bbpd_offset | at most 3 ps | 1.76 ps (tt), 1.91 ps (ss), 1.29 ps (ff), worst of 20 seeds | bbpd bench, schematic |
+| bbpd_offset | at most 3 ps | 1.03 ps (tt), 1.39 ps (ss), 0.93 ps (ff), worst of 20 seeds and both previous calls, read at vdd/2 at the detector's pins behind the loop's reference buffer and divider output stage | bbpd bench, schematic |
 | lock_typical | locked | locked: the models settle in 7 cycles, the transistor loop started in lock holds it with a correction of +0.97 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (models settled in 17 cycles) and ff (7 cycles), with the half and quarter cells | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.656 mW in lock, corrector clock off (2.586 mW at ss, 5.185 mW at ff) | loop bench (two-run form), tt, schematic |
