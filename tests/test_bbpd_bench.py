@@ -97,6 +97,20 @@ def test_the_deck_drives_the_detector_from_the_loop_reference_and_the_divider_ou
     lines = bbpd.circuit_lines(CORNER, 3)
     text = "\n".join(lines)
     assert "xbuf vdd 0 ref refo refob refbuf" in text and "xdivout vdd 0 q3 div divb divout" in text
-    assert "rsource ref_source ref {50*res_scale}" in text and "/2.5e-11," in text
+    assert "rsource ref_source ref {50*res_scale}" in text and "vref ref_source 0 pwl(" in text
+    assert "nrefo_load_p refo_load refo vdd vdd pmos_lvt l=20n nfin=1" in text
     control = "\n".join(bbpd.search_lines(CORNER, "s1", "seed1.txt"))
     assert f"0 {2.9e-12:g}" in control and control.count("stop when time") > 2
+
+
+def test_the_reference_has_the_loop_edges_on_its_periods():
+    vdd = CORNER["vdd"]
+    points = bbpd.reference_points(CORNER, 3)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0.0 and w == vdd]
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v == vdd and w == 0.0]
+    assert len(rises) == len(falls) == 3 + 10
+    assert abs(rises[1] + 12.5e-12 - bbpd.FIRST) < 1e-18
+    assert abs(falls[1] - rises[1] - 2e-9) < 1e-18 and abs(rises[2] - rises[1] - 4e-9) < 1e-18
+    assert points[points.index((rises[1], 0.0)) + 1][0] - rises[1] == pytest.approx(25e-12, abs=1e-18)

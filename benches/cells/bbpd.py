@@ -91,26 +91,35 @@ def read_time(corner, index):
     return comparison_time(corner, index + 1) - READ_AHEAD
 
 
+def reference_points(corner, count):
+    """(time, volts) of the reference source: rising edges at FIRST + k periods from the period before
+    FIRST, each with the loop's linear edge, through the eight periods the run goes past COUNT."""
+    vdd = corner["vdd"]
+    period, edge, _ = reference(corner)
+    points = [(0.0, 0.0)]
+    for index in range(-1, count + 9):
+        rise = comparison_time(corner, index)
+        for at, low, high in ((rise, 0.0, vdd), (rise + period / 2, vdd, 0.0)):
+            points += [(at - edge / 2, low), (at + edge / 2, high)]
+    return points
+
+
 def circuit_lines(corner, count):
     """Reference buffer, divider output stage and detector, as in the loop, for COUNT comparisons.
     The reference has the loop's linear edges, and q3 a tanh edge with the counter's rise moved by
-    v(shift) seconds. Both are written as functions of time, since the corners of a piecewise-linear
-    source moved by whole picoseconds from one period to the next."""
+    v(shift) seconds. The reference's corners are written to 9 digits, since at 6 they moved by
+    whole picoseconds from one period to the next; a clipped ramp of time instead put kinks without
+    breakpoints into the run, where ngspice stopped with a time step too small at node ref."""
     vdd = corner["vdd"]
     period, edge, resistance = reference(corner)
     tau = Q3_RISE[corner["process"]] / (2 * np.arctanh(0.4))
     start = FIRST - Q3_LEAD - period / 4
 
-    def ramp(at):
-        return f"min(max((v(ref_cycle)-{at - edge / 2:.6g})/{edge:g},0),1)"
-
     return [
         # the supply ramps from zero, since the latches and the squarer biased at its trip point
         # leave no operating point
         f"vsupply vdd 0 pwl(0 0 50p {vdd:g})",
-        f"bref_phase ref_phase 0 v = time - {FIRST - period / 4:.6g}",
-        f"bref_cycle ref_cycle 0 v = v(ref_phase) - {period:g}*floor(v(ref_phase)/{period:g})",
-        f"bref ref_source 0 v = {vdd:g}*({ramp(period / 4)} - {ramp(3 * period / 4)})",
+        "vref ref_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in reference_points(corner, count)) + ")",
         f"rsource ref_source ref {{{resistance:g}*res_scale}}",
         "xbuf vdd 0 ref refo refob refbuf",
         "vshift shift 0 0",
@@ -119,8 +128,13 @@ def circuit_lines(corner, count):
         f"bq3 q3 0 v = {vdd / 2:g}*(tanh((v(cycle)-{period / 4:g})/{tau:.4g})"
         f" - tanh((v(cycle)-{3 * period / 4:g})/{tau:.4g}))",
         "xdivout vdd 0 q3 div divb divout",
-        # refo, div and divb carry the detector alone, as in the loop, whose logic bridges draw nothing
         "xpd vdd 0 refo div divb early bbpd",
+        # refo's other load in the loop is the corrector pulse generator's 1-fin input inverter and its
+        # wire; the logic's bridges draw nothing
+        "nrefo_load_p refo_load refo vdd vdd pmos_lvt l=20n nfin=1",
+        "nrefo_load_n refo_load refo 0 0 nmos_lvt l=20n nfin=1",
+        "cw_refo_load refo 0 {wire_cap}",
+        "cw_refo_load_y refo_load 0 {wire_cap}",
         grid_line(corner, count),
         ".options method=trap klu",
     ]

@@ -90,7 +90,7 @@ thermometer lines that are high, plus `w_half` and `w_quarter` for the lines `fi
 | p0, p1, p2 | s | fine code 0 of the bands within six codes of the target |
 | q0, q1 | s a unit | fine codes 0 and 63 of the same bands |
 | ksupply | Hz/V | one band at fine 32, supply 20 mV above the corner's, vbp held |
-| offset | s | detector threshold (t_div - t_refo) by bisection, no mismatch |
+| offset | s | detector threshold (t_div - t_refo at vdd/2 at the detector's pins) behind the loop's reference buffer and divider output stage, mean of both previous calls, no mismatch |
 | delay | s | transistor divider, clock to div, at the corner's N |
 | w_half, w_quarter | fine units | the weights of the half and quarter cells in the fit (0.5 and 0.25 where the fit gives none) |
 
@@ -225,7 +225,7 @@ run, on fits that measure the two cells' weights (0.60 to 0.69 dB peaking at tt,
 | fine step near the target (MHz) | 4.28 | 6.01 | 2.11 | 6.61 |
 | fit misfit near the target (MHz) | 1.93 | 2.88 | 0.31 | 8.66 |
 | supply sensitivity, vbp held (MHz/mV) | 15.8 | 14.2 | 16.5 | 9.74 |
-| detector offset, no mismatch (ps) | -0.04 | 0.82 | 0.27 | 0.27 |
+| detector offset, no mismatch, on the detector bench before the loop's plane (ps) | -0.04 | 0.82 | 0.27 | 0.27 |
 | divider delay (ps) | 58.5 | 66.8 | 53.1 | 78.7 |
 | latency D (cycles) | 1.009 | 1.009 | 1.009 | 1.009 |
 | tracking kp, ki (registers) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE | 0xB8, 0xBF |
