@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=da}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=div}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 40 60 0 0 {name=l8 lab=vss}
-T {3 fins: thresholds +0.34 and +0.37 ps after an early and a late call (tt), +0.54 and +0.58 (ss), +0.01 and +0.04 (ff) (detector cell bench, schematic); with 2.9 ps steps through the edges 1 fin gave -2.2 ps, 2 fins -0.55 ps and 3 fins -0.01 ps at tt} 60 50 0 0 0.2 0.2 {}
+T {3 fins: thresholds +0.45 and +0.48 ps after an early and a late call (tt), +0.69 and +0.72 (ss), +0.10 and +0.06 (ff) (detector cell bench, schematic); with 2.9 ps steps through the edges 1 fin gave -2.2 ps, 2 fins -0.55 ps and 3 fins -0.01 ps at tt} 60 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 -60 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l9 lab=di}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l10 lab=da}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1120 490 0 0 {name=lh1 lab=xd}
 C {devices/lab_pin.sym} 1080 520 0 0 {name=lh2 lab=vdd}
 C {devices/lab_pin.sym} 1120 550 0 0 {name=lh3 lab=xb}
 C {devices/lab_pin.sym} 1140 520 0 0 {name=lh4 lab=vss}
-T {always on across the tail nodes, so the winning side keeps its path to the tail and the call holds: 1 fin resolves within 55 ps (tt), 62 (ss) and 52 (ff) at 0.1 ps from the threshold, and the latch at 300 ps agrees with the flop (detector cell bench, schematic)} 1160 510 0 0 0.2 0.2 {}
+T {always on across the tail nodes, so the winning side keeps its path to the tail and the call holds: 1 fin resolves within 52 ps (tt), 67 (ss) and 49 (ff) at 0.1 ps from the threshold, and the latch at 300 ps agrees with the flop (detector cell bench, schematic)} 1160 510 0 0 0.2 0.2 {}
 C {sym/NAND2xp5_ASAP7_75t_R.sym} 1900 0 0 0 {name=X1}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l78 lab=vdd}

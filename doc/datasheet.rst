@@ -461,13 +461,13 @@ Reference buffer and detector
      - -0.42 ps and -1.82 ps
      - refbuf cell bench, tt
    * - refo and div 10-90% rise at the detector's pins
-     - 6.3 and 7.3 ps (tt), 6.6 and 7.8 ps (ss), 6.4 and 7.6 ps (ff)
+     - 7.4 and 7.3 ps (tt), 7.8 and 7.9 ps (ss), 7.4 and 7.6 ps (ff)
      - bbpd cell bench
    * - nominal threshold after an early and a late call
-     - +0.34 and +0.37 ps (tt), +0.54 and +0.58 ps (ss), +0.01 and +0.04 ps (ff)
+     - +0.45 and +0.48 ps (tt), +0.69 and +0.72 ps (ss), +0.10 and +0.06 ps (ff)
      - bbpd cell bench
    * - slowest resolve at 0.1 ps from the threshold
-     - 54.5 ps (tt), 61.5 ps (ss), 51.5 ps (ff)
+     - 51.9 ps (tt), 66.5 ps (ss), 48.9 ps (ff)
      - bbpd cell bench
    * - latch call 300 ps after refo against the flop's call
      - the same in 4 of 4 cases a corner

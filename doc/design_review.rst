@@ -582,13 +582,13 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - The sampler didn't hold its call.
      - serious
      - An always-on 1-fin NMOS across the sampler's tail nodes keeps the winning side's path to the tail.
-     - Detector cell bench: slowest resolve 54.5, 61.5 and 51.5 ps at 0.1 ps from the threshold, and the latch's
+     - Detector cell bench: slowest resolve 51.9, 66.5 and 48.9 ps at 0.1 ps from the threshold, and the latch's
        call at 300 ps the same as the flop's in all 12 cases (tt, ss, ff); ``tests/test_cells_ref.py``.
    * - 76
      - The detector's threshold depended on its previous call.
      - serious
      - The hold path of finding 75.
-     - Detector cell bench: 0.030, 0.034 and 0.029 ps between the two previous calls; detector bench: within
+     - Detector cell bench: 0.032, 0.030 and -0.033 ps between the two previous calls; detector bench: within
        0.07 ps over 20 samples at every corner.
    * - 77
      - The divider's outputs and the detector's first stage turned edge rate into offset.
