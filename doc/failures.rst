@@ -853,3 +853,17 @@ Paused runs taken for faults
 ----------------------------
 ngspice reports every pause of a transient at a stop point as an interrupted simulation, which the run wrapper
 took for a fault. The detector bench's own run drops exactly those lines and requires the deck's closing line.
+
+Search closed on an unseen bracket end
+--------------------------------------
+The detector bench failed at ss on sample 11: its first test landed 2 ps below the bracket it aimed into, was
+called early but could not move the bracket's low end, and the search then closed on that unmeasured end and
+stopped, 0.92 ps wide by the measured calls (bbpd bench, ss, after refo took the corrector's load). A bracket end
+now counts as seen only once a measured call has moved it, and a bracket that closes with an end unseen is
+widened on that side.
+
+Time step collapse on an unloaded node
+--------------------------------------
+The stand-in for the corrector's load on refo, a 1-fin inverter with nothing on its output, stopped the detector
+benches and the fit with a time step of 3.6e-24 s at the reference input at tt and ff. Its output now carries the
+wire load that the pulse generator's node has, and the runs finish.

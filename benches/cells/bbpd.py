@@ -183,8 +183,9 @@ def _comparison(corner, target, base):
 def _search(corner, tag, previous, centre, half, resolution, first_prepared=False):
     """Bisection of the pin skew with the previous comparison at PREVIOUS (early or late), from
     CENTRE +- HALF ps (numbers or vector names), until both calls are seen within RESOLUTION ps.
-    Each bracket end is a measured skew. A bracket that closes on one call only is widened by
-    2 HALF on its other side."""
+    A bracket end counts as seen only once a measured call has moved it, since a test can land
+    outside the bracket (seed 11 at ss closed on its unmeasured starting end). A bracket that closes
+    with one end unseen is widened by 2 HALF on that side."""
     vdd = corner["vdd"]
     lines = [f"let low = {centre} - {half}", f"let high = {centre} + {half}", "let tests = 0", "let open = 1",
              f"let prepared = {int(first_prepared)}", "let called_early = 0", "let called_late = 0",
@@ -193,8 +194,8 @@ def _search(corner, tag, previous, centre, half, resolution, first_prepared=Fals
     lines += ["end", "let prepared = 0"]
     lines += _comparison(corner, "middle", "base_test")
     lines += [f'echo "test {tag} {previous} $&k $&skew"', "let tests = tests + 1",
-              f"if e > {vdd / 2:g}", "let called_early = 1", "if skew > low", "let low = skew", "end",
-              "else", "let called_late = 1", "if skew < high", "let high = skew", "end", "end",
+              f"if e > {vdd / 2:g}", "if skew > low", "let low = skew", "let called_early = 1", "end",
+              "else", "if skew < high", "let high = skew", "let called_late = 1", "end", "end",
               f"if high - low < {resolution:g}",
               "if called_early * called_late > 0", "let open = 0",
               "else", "if called_early > 0", f"let high = high + 2 * {half}", "else", f"let low = low - 2 * {half}",
