@@ -867,3 +867,23 @@ Time step collapse on an unloaded node
 The stand-in for the corrector's load on refo, a 1-fin inverter with nothing on its output, stopped the detector
 benches and the fit with a time step of 3.6e-24 s at the reference input at tt and ff. Its output now carries the
 wire load that the pulse generator's node has, and the runs finish.
+
+Time step collapse at the reference input between the edges
+------------------------------------------------------------
+To shorten the detector bench its largest step was let grow to 10 ps away from the comparisons' edges. The run
+then stopped with a time step of 1.25e-23 s at node ref during the supply's ramp at every corner, and once the
+ramp was held at 2.9 ps steps by breakpoints, 65 to 95 ps after a rising reference edge in sample 20 at tt, ss
+and ff, and in sample 18 when it ran right after sample 1 (bbpd bench, signoff sim, and the same deck cut to
+those samples). Holding 2.9 ps steps for 300 ps after each rising edge did not stop it. The reference input is
+50 Ohm against its wire load, with the buffer's 100 fF coupling capacitor beyond it, and trapezoidal steps much
+longer than that node's time constant do not damp it. The bench keeps the loop's 2.9 ps largest step
+throughout. The first search now starts about the detector's mean threshold of the whole CI run, and its first
+test lands within 0.05 ps of its aim, which saves tests.
+
+Counter starts without the output stage's state
+-----------------------------------------------
+Once the divider's output came through its own stage, the counter bench's all-state starts held every node but
+that stage's. Its cross-coupled pair floated in the operating point, which failed as singular on 2 of 16 groups
+and fell back to the other solver settings, and the N = 26 run took 414 s under the test suite's load. The start
+now sets the stage's nodes from q3, and every group solves at the first try (193 s for the starts at N = 26,
+counter cell bench, tt).

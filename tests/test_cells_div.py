@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from benches.cells.counter import state_node
+from benches.cells.counter import start_nodes, state_node
 from benches.cells.divider import rise_spans
 from iwadcc.corners import ROOT
 from iwadcc.measure import MeasureError
@@ -60,3 +60,12 @@ def test_q3_rises_are_timed_from_their_own_low_crossing():
 def test_q3_is_named_in_the_divider_and_the_other_flops_in_the_counter():
     assert state_node("xdivider", "q3") == "xdivider.q3"
     assert state_node("xd5", "q2") == "xd5.xcounter.q2"
+
+
+def test_a_start_holds_the_output_stage_at_the_level_of_q3():
+    for state, q3 in ((0b0001000, 1), (0b0000111, 0)):
+        nodes = dict(start_nodes(state, 26, 0.7, "_5"))
+        assert nodes["xd5.q3"] == pytest.approx(0.7 * q3)
+        assert nodes["xd5.xdivout.a"] == nodes["xd5.xdivout.f"] == pytest.approx(0.7 * (1 - q3))
+        assert nodes["xd5.xdivout.e"] == nodes["div_5"] == pytest.approx(0.7 * q3)
+        assert nodes["divb_5"] == pytest.approx(0.7 * (1 - q3))

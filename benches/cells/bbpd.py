@@ -31,7 +31,7 @@ Q3_LEAD = 10e-12
 
 # searches: the first previous call about CENTRE, the second about the first's threshold
 # (the mean threshold of 20 samples of the detector bench, schematic)
-CENTRE_PS = {"tt": 0.29, "ss": 0.52, "ff": 0.01}
+CENTRE_PS = {"tt": 0.38, "ss": 0.68, "ff": 0.01}
 FIRST_HALF_PS = 1.2
 SECOND_HALF_PS = 0.25
 # a search stops once its bracket is narrower than RESOLUTION_PS in ngspice's measure, and its
@@ -42,7 +42,7 @@ STEERED_PS = 0.05
 MAX_TESTS = 12
 # the first test lands this far beyond the skew aimed at from the first comparison's base, since refo
 # still settles between the two (20 samples of the detector bench at each corner)
-FIRST_MISS_PS = {"tt": 0.97, "ss": 1.24, "ff": 0.60}
+FIRST_MISS_PS = {"tt": -0.76, "ss": -0.73, "ff": -0.69}
 
 # ngspice reports every pause at a stop on stderr as an interrupted simulation
 PAUSE = re.compile(r"^(tran )?simulation interrupted\s*$|^doAnalyses: pause requested\s*$")

@@ -139,6 +139,10 @@ def start_nodes(state, n_div, vdd, suffix):
     div2 = {"toggle": 0, "first": 1, "first_up": 1, "second": 1, "second_down": 0, "toggle_down": 0}
     nodes += [(f"xd{suffix[1:]}.xdiv2.{name}", vdd * level) for name, level in div2.items()]
     nodes += [(f"xd{suffix[1:]}.half", 0), (f"xd{suffix[1:]}.halfb", vdd)]
+    # the output stage follows q3: a and f its complement, e its copy; left out, its latch floated and
+    # the operating point failed on a third of the groups (counter cell bench, tt)
+    stage = {"a": 1 - q[3], "e": q[3], "f": 1 - q[3]}
+    nodes += [(f"xd{suffix[1:]}.xdivout.{name}", vdd * level) for name, level in stage.items()]
     nodes += [(f"div{suffix}", vdd * q[3]), (f"divb{suffix}", vdd * (1 - q[3]))]
     nodes += [(f"drive{suffix}", 0), (f"clkb{suffix}", vdd), (f"clk{suffix}", 0)]
     return nodes

@@ -100,6 +100,9 @@ whole loop keeps its records in `build/runs/loop/CORNER_nN` and the two-run form
 `build/runs/loop_two_run/CORNER_nN`, so neither removes the other's. The plot marks the detector threshold, the
 lock bound and the cycles judged for lock, and in the two-run form the cycles followed after the step.
 
+`python3 -m benches.loop --replay FOLDER` judges a finished two-run record again, its step agreement from the
+state before the step, without its transistor run, and writes to `build/runs/loop_replay/CORNER_nN`.
+
 `make fit CORNER=tt N=24` keeps its fit in `build/runs/fit/tt/n24/fit.json`. `make model` and the loop bench's
 model runs read the fit of their own corner and N and refuse any other.
 
