@@ -1,5 +1,5 @@
-# run time: 8.7 (tt), 9.9 (ss) and 8.7 (ff) minutes for 20 samples, one ngspice process (signoff sim, the three
-# corners side by side)
+# run time: 6.8 (tt), 7.3 (ss) and 6.9 (ff) minutes for 20 samples, one ngspice process (signoff sim, the three
+# corners side by side with one counter cell bench)
 import argparse
 import re
 import sys

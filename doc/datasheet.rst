@@ -493,7 +493,7 @@ follows a real comparison one reference period earlier with div 20 ps early or l
 output read before the logic's next rising refo. The threshold is searched in one transient a sample, paused at
 each call. The steps are at most 2 ps through each comparison's edges and 2.9 ps elsewhere, since at the loop's
 2.9 ps throughout the calls scattered and the threshold read about 0.43 ps low (bbpd bench, tt). The bench takes
-8.7 to 9.9 minutes a corner on one core. The fit takes the model detector's offset from the same search with no
+6.8 to 7.3 minutes a corner on one core (signoff sim, the three corners side by side). The fit takes the model detector's offset from the same search with no
 mismatch, as the mean of the two previous calls' thresholds.
 
 Divider
