@@ -77,6 +77,9 @@ oscillator periods.
      - 38 minutes
      - 46 minutes
 
+The whole-loop table was run on the cells before the detector's hold path and the divider's output stage, and
+``make loop`` has not been run since.
+
 The whole loop takes longer than the 30 minutes a corner past which the specification's two-run form stands
 in, so sign-off runs that form. Its settling run is the loop of models fitted at the corner (oscillator bands
 and fine step read at the loop's own 2.9 ps largest step with the ring driving the divide-by-2, detector offset,
@@ -109,7 +112,7 @@ start's own figure is printed beside it (``agreement_low_pct``, ``agreement_high
      - ss, N = 26
      - ff, N = 22
    * - settling run (model): locked, settle cycles
-     - yes, 7
+     - yes, 18
      - yes, 17
      - yes, 7
    * - transistor run from lock (schematic): locked, threshold crossings
@@ -117,50 +120,55 @@ start's own figure is printed beside it (``agreement_low_pct``, ``agreement_high
      - yes, 2
      - yes, 3
    * - presets (coarse, fine), preset minus settled code
-     - 44, 28, +0.06 units
-     - 54, 32, -0.04 units
-     - 20, 46, +0.17 units
-   * - detector threshold measured in the run
-     - 1.50 ps
-     - 1.93 ps
-     - 3.43 ps
+     - 44, 28, +0.04 units
+     - 54, 32, -0.05 units
+     - 20, 46, +0.15 units
+   * - detector threshold over the 21 comparisons before the step (schematic)
+     - 0.02 ps
+     - 0.29 ps
+     - -0.32 ps
+   * - fitted detector offset (detector bench search, no mismatch)
+     - 0.44 ps
+     - 0.73 ps
+     - 0.07 ps
    * - correction, fine units
-     - +0.97
+     - +1.04
      - +0.78
-     - +2.31
+     - +2.35
    * - loop latency from the divider edge (from the control lines)
-     - 1.024 (1.010) cycles
-     - 1.023 (1.009) cycles
-     - 1.020 (1.010) cycles
+     - 1.02 (1.01) cycles
+     - 1.02 (1.01) cycles
+     - 1.02 (1.01) cycles
    * - supply power over the judged cycles, corrector clock off
-     - 3.656 mW
+     - 3.655 mW
      - 2.586 mW
      - 5.185 mW
-   * - -20 ps step from lock, transistors against the fitted model, 20 cycles
-     - 4.94%
-     - 0.99%
-     - 3.24%
-   * - model start moved to match the transistor detector's calls
-     - 0 ps
-     - 0 ps
-     - 0 ps
+   * - -20 ps step from lock, transistors against the mean of nine model starts, 20 cycles
+     - 9.38%
+     - 12.12%
+     - 11.91%
+   * - the same, each start alone
+     - 7.6 to 11.8%
+     - 9.5 to 16.9%
+     - 9.4 to 14.4%
    * - vbp at the release, against its operating point; second pass against first
      - 108.47 against 108.31 mV; within 0.001 mV
      - 94.49 against 94.31 mV; within 0.001 mV
      - 126.01 against 125.92 mV; within 0.001 mV
    * - run time on one core, in the whole CI run
-     - 30.9 minutes
-     - 30.2 minutes
-     - 29.9 minutes
+     - 26.5 minutes
+     - 25.7 minutes
+     - 25.5 minutes
 
 The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model), with the
 half and quarter cells and the sigma-delta stepping a quarter unit. The loop's lock bound takes two of those steps
-for the sigma-delta (5.15 ps at tt, 5.82 ps at ss, 5.47 ps at ff). Run two at a time under ``signoff sim`` before
-the cells' last trim, the bench took 20.4 (tt) and 21.0 (ff) minutes and gave 6.91% and 0.80%. The bench holds
+for the sigma-delta (5.15 ps at tt, 5.82 ps at ss, 5.47 ps at ff). The bench holds
 bias_en high and bypasses the bias for 4 cycles, where the product's logic holds bias_en low for two reset cycles
 and bypasses for 25; at ss with the logic's own bias_en and the same bypass, vbp ends 0.73 mV higher at the
 release (95.22 against 94.49 mV, 28 ns runs of the loop deck). The two passes start from the same state: the same
-deck run twice at ss gave identical vbp and oscillator edges. The step from lock and the model in ``doc/plots/loop_step_tt.png`` were drawn before the quarter-unit step.
+deck run twice at ss gave identical vbp and oscillator edges. ``doc/plots/loop_step_tt.png`` draws the step from lock at tt, the transistors against the mean of the nine
+model starts, from the loop bench in the whole CI run (``python3 -m benches.loop_agreement --corner tt --step``
+on its summary).
 
 Model
 -----
@@ -179,21 +187,21 @@ its threshold crossings.
      - ff
    * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over six needed
        fractions of every distinct sigma-delta step
-     - 5.76 to 6.09 MHz
-     - 5.19 to 5.58 MHz
-     - 5.58 to 6.10 MHz
+     - 5.71 to 6.11 MHz
+     - 5.20 to 5.57 MHz
+     - 5.59 to 6.08 MHz
    * - tracking peaking, highest over the same places
-     - 0.69 dB
+     - 0.61 dB
      - 0.60 dB
-     - 0.63 dB
+     - 0.56 dB
    * - linear estimate, bandwidth and peaking (K_pd from 1 ps rms reference jitter alone)
      - 8.29 MHz, 0.37 dB
      - 7.59 MHz, 0.40 dB
      - 7.97 MHz, 0.38 dB
    * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
      - 3.54 us
-     - 3.59 us
-     - 3.07 us
+     - 3.55 us
+     - 3.03 us
    * - band searched, band locked, band steps after the search
      - 43, 43, 0
      - 53, 53, 0
@@ -219,9 +227,9 @@ its threshold crossings.
      - 0.504, 0.254 units
      - 0.505, 0.242 units
    * - model bench run time, lock and jitter runs side by side, in the whole CI run
-     - 520 s
-     - 578 s
-     - 528 s
+     - 587 s
+     - 627 s
+     - 525 s
 
 All figures are from the model bench in the whole CI run (``signoff run``) at each corner's own N (26 at tt and ss,
 22 at ff), on fits that measure both sub-unit cells' weights. Bandwidth and peaking come from the phase-domain
@@ -473,11 +481,11 @@ Reference buffer and detector
      - the same in 4 of 4 cases a corner
      - bbpd cell bench, tt, ss and ff
    * - static phase offset over 20 mismatch samples and both previous calls (no trim)
-     - worst 1.03 ps (tt), 1.39 ps (ss), 0.93 ps (ff)
-     - bbpd bench
+     - worst 1.10 ps (tt), 1.55 ps (ss), 0.88 ps (ff)
+     - bbpd bench, whole CI run
    * - threshold after a late call minus after an early call
-     - within 0.07 ps over the 20 samples
-     - bbpd bench, tt, ss and ff
+     - within 0.07 ps (tt), 0.11 ps (ss) and 0.07 ps (ff) over the 20 samples
+     - bbpd bench, whole CI run
 
 The reference is assumed to be a 250 MHz sine of 0.7 V peak to peak from 50 Ohm, AC-coupled on chip into a
 self-biased inverter. The detector is a StrongARM sampler on the rising refo edge with an always-on 1-fin NMOS
@@ -493,8 +501,14 @@ follows a real comparison one reference period earlier with div 20 ps early or l
 output read before the logic's next rising refo. The threshold is searched in one transient a sample, paused at
 each call. The steps are at most 2 ps through each comparison's edges and 2.9 ps elsewhere, since at the loop's
 2.9 ps throughout the calls scattered and the threshold read about 0.43 ps low (bbpd bench, tt). The bench takes
-6.8 to 7.3 minutes a corner on one core (signoff sim, the three corners side by side). The fit takes the model detector's offset from the same search with no
-mismatch, as the mean of the two previous calls' thresholds.
+6.8 to 7.3 minutes a corner on one core under ``signoff sim`` with the three corners side by side, and 8.8 to 9.6
+minutes in the whole CI run. The fit takes the model detector's offset from the same search with no mismatch, as
+the mean of the two previous calls' thresholds.
+
+The transistor loop itself reads its detector's threshold 0.39 to 0.44 ps below that offset (0.02 against 0.44 ps
+at tt, 0.29 against 0.73 ps at ss, -0.32 against 0.07 ps at ff, loop bench in the whole CI run), as the detector
+bench did when it took the loop's 2.9 ps steps through the edges. The loop's figure carries that step error, and
+the offset of the circuit is the detector bench's.
 
 Divider
 -------
@@ -601,8 +615,8 @@ once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner o
      - 88, 86; 8
 
 Every row is the corrector bench in the whole CI run (``signoff run``) on the schematic, with mismatch and the
-calibration logic co-simulated. It took 30.0 to 31.2 minutes a corner there, two calibrations at a time, and a
-calibration took 373 to 542 s. Run alone under ``signoff sim`` with the three corners side by side, it gave the
+calibration logic co-simulated. It took 27.2 to 29.0 minutes a corner there, two calibrations at a time, and a
+calibration took 327 to 516 s. Run alone under ``signoff sim`` with the three corners side by side, it gave the
 same figures in 22 to 23 minutes a corner. Each case measures the duty at the tap (39.46 to 40.29% and
 60.34 to 61.50% over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised
 the out-of-range flag. At ff the searches ended at 44 to 102 codes, half the difference of each pair gives an

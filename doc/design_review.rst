@@ -783,33 +783,33 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - Core-minutes
    * - dco, 128 settings and the sigma-delta's quarter codes in one transient
      - 12
-     - 4.2 to 5.2 minutes
+     - 3.7 to 4.7 minutes
      - 4 minutes
-     - about 56
-   * - bbpd, 20 samples in one command
+     - about 49
+   * - bbpd, 20 samples in one command, each searched in one paused transient with both previous calls
      - 3
-     - 1.9 to 2.0 minutes
+     - 8.8 to 9.6 minutes
      - 4 minutes
-     - about 6
+     - about 28
    * - dcc, 4 samples at 40% and 60%, the two stopped taps and a running tap beyond the reach a side, 2 calibrations
        at a time
      - 3
-     - 30.5 to 31.8 minutes a corner
+     - 27.2 to 29.0 minutes a corner
      - 50 core-minutes
-     - about 187
+     - about 168
    * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
      - 3
-     - 8.7 to 9.7 minutes (2 processes, with the fit's sub-unit run)
+     - 8.8 to 10.5 minutes (2 processes, with the fit's sub-unit run)
      - 10 minutes
-     - about 55
-   * - loop, two-run form: fit, model settling, first pass, twenty transistor cycles from lock and a step
+     - about 58
+   * - loop, two-run form: fit, model settling, first pass, forty-one transistor comparisons from lock and a step
      - 3
-     - 29.9 to 30.9 minutes (20.4 and 21.0 under ``signoff sim``, two corners side by side)
+     - 25.5 to 26.5 minutes
      - 25 minutes
-     - about 92
+     - about 78
    * - logic, Verilator bench and Icarus reset test
      - 1
-     - 20 s
+     - 21 s
      - 2 minutes
      - under 1
    * - tests with the cell benches, 8 workers
@@ -818,9 +818,8 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - 10 core-minutes
      - about 41
 
-The whole CI run took 50.9 minutes (3053 s): about 5.1 minutes of set-up, build and tests (518 passed and one
-strict expected failure), and 45.5 minutes of sign-off, which the loop at ff ends (it started 21 minutes into the
+The whole CI run took 48.6 minutes (2913 s): about 5.3 minutes of set-up, build and tests (544 passed and one
+strict expected failure), and 43.2 minutes of sign-off, which the loop at ff ends (it started 18 minutes into the
 sign-off, once cores were free). It is within the plan's 60 minutes and over the 30 that the specification aims
-at (pending ``ci_budget``). The fit's sub-unit run lengthens the model and loop benches by about a minute each, and
-the dco bench's quarter codes its crossings by up to 20%. The previous whole runs took 45.3, 58.9, 43.5, 63.5 and
-75 minutes.
+at (pending ``ci_budget``). The detector bench's searches in the loop's plane take about three times the plan's
+4 minutes. The previous whole runs took 50.9, 45.3, 58.9, 43.5, 63.5 and 75 minutes.

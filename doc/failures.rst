@@ -826,8 +826,9 @@ the threshold took up to 1.86 ns to resolve, and div lagged divb by about 3 ps t
 inverter. The detector now has an always-on 1-fin NMOS across its tail nodes and a 3-fin first stage (1 fin gave
 -2.2 ps at tt with the hold path, 2 fins -0.55 ps), div and divb come from the divider's new output stage through
 equal depths, and the bench drives the detector with the loop's reference buffer and divider output stage, reads
-both edges at vdd/2 at the pins, runs both previous calls and reads the flop. The worst of 20 samples is 1.03,
-1.39 and 0.93 ps (bbpd bench, tt, ss, ff).
+both edges at vdd/2 at the pins, runs both previous calls and reads the flop. The worst of 20 samples was 1.03,
+1.39 and 0.93 ps (bbpd bench, tt, ss, ff), and 1.10, 1.55 and 0.88 ps in the whole CI run once refo also carried
+the corrector's load.
 
 No operating point for the detector bench
 -----------------------------------------

@@ -218,7 +218,8 @@ benches.model --corner ss --vdd 0.665 --temp 125`, with N = 26. The jitter figur
 The plots `doc/plots/model_lock_ss.png` and `doc/plots/model_jitter_ss.png` come from an ss run of
 the bench with a whole-unit sigma-delta step, before the fit read the ring that way (`python3 -m
 benches.model --plots` draws them from a finished run). The datasheet gives the same bench from the whole CI
-run, on fits that measure the two cells' weights (0.60 to 0.69 dB peaking at tt, ss and ff).
+run, on fits that measure the two cells' weights (0.56 to 0.61 dB peaking at tt, ss and ff) and take the
+detector offset from the detector bench in the loop's plane (0.44, 0.73 and 0.07 ps at tt, ss and ff).
 
 | Figure | tt | ss | ff | ss/0.665 V/125 C |
 |---|---|---|---|---|
