@@ -588,8 +588,8 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - The detector's threshold depended on its previous call.
      - serious
      - The hold path of finding 75.
-     - Detector cell bench: 0.032, 0.030 and -0.033 ps between the two previous calls; detector bench: within
-       0.07 ps over 20 samples at every corner.
+     - Detector cell bench: 0.032, 0.030 and -0.033 ps between the two previous calls; detector bench in the whole CI
+       run: within 0.07 (tt), 0.11 (ss) and 0.07 ps (ff) over 20 samples.
    * - 77
      - The divider's outputs and the detector's first stage turned edge rate into offset.
      - moderate
