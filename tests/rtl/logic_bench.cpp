@@ -737,6 +737,24 @@ void cal_case(const std::string &name, double duty, double offset) {
             fmt("tn %g tp %g, done in %g cycles", bench.top->tn, bench.top->tp, result.length));
 }
 
+// searches that cross 17.5 and 23.5 codes up the N side average to 20.5 codes, a tie that goes to the even code;
+// the comparator is noiseless so that both crossings sit exactly half a code from their codes
+void cal_tie_case() {
+  if (!selected("cal_tie")) return;
+  Case test("cal_tie");
+  Bench bench(32);
+  bench.duty_in = 0.5 - 20.5 * bench.duty_step();
+  bench.detector_offset = 6 * bench.duty_step();
+  bench.comparator_noise = 0.0;
+  locked_bench(bench, test, 2, true);
+  const CalResult result = calibrate(bench);
+  test.check(result.done && result.length <= CAL_LIMIT, fmt("not done within %g cycles", CAL_LIMIT));
+  test.check(!result.low && !result.high, "out-of-range flag raised");
+  test.check(bench.top->tn == 20 && bench.top->tp == 0 && bench.top->tuner_range == 0,
+             fmt("tie at 20.5 codes applied as tn %g tp %g", bench.top->tn, bench.top->tp));
+  test.note(fmt("tn %g, %.3f%% after trim", bench.top->tn, 100 * result.duty));
+}
+
 void cal_flag_case(const std::string &name, double duty, bool want_low, double offset = 0.03) {
   if (!selected(name)) return;
   Case test(name);
@@ -1119,6 +1137,7 @@ int main(int argc, char **argv) {
   cal_case("cal_50_offset", 0.50, 0.03);
   cal_case("cal_60_offset", 0.60, 0.03);
   cal_case("cal_40_offset", 0.40, -0.03);
+  cal_tie_case();
   cal_flag_case("cal_beyond_low", 0.15, true);
   cal_flag_case("cal_beyond_high", 0.85, false);
   // 0.24 and 0.76 need about 173 of 191 codes, and the offset takes one search past the top
