@@ -773,6 +773,25 @@ void cal_tie_case() {
   test.note(fmt("tn %g, %.3f%% after trim", bench.top->tn, 100 * result.duty));
 }
 
+// an offset of 35.5 codes a swap state puts the searches at 90.75 and 19.75 codes up the P side, one with range
+// leg A and one without; their average of 55 codes must come out on the fine legs alone
+void cal_boundary_case() {
+  if (!selected("cal_across_range")) return;
+  Case test("cal_across_range");
+  Bench bench(33);
+  bench.duty_in = 0.5 + 55.25 * bench.duty_step();
+  bench.detector_offset = 71 * bench.duty_step();
+  bench.comparator_noise = 0.0;
+  locked_bench(bench, test, 2, true);
+  const CalResult result = calibrate(bench);
+  test.check(result.done && result.length <= CAL_LIMIT, fmt("not done within %g cycles", CAL_LIMIT));
+  test.check(!result.low && !result.high, "out-of-range flag raised");
+  test.check(bench.top->tp == 55 && bench.top->tn == 0 && bench.top->tuner_range == 0,
+             fmt("searches about 55.25 codes applied as tp %g tn %g", bench.top->tp, bench.top->tn));
+  test.check(std::fabs(result.error) <= result.step + 1e-9, fmt("%.3f%% after trim", 100 * result.duty));
+  test.note(fmt("tp %g, %.3f%% after trim", bench.top->tp, 100 * result.duty));
+}
+
 void cal_flag_case(const std::string &name, double duty, bool want_low, double offset = 0.03) {
   if (!selected(name)) return;
   Case test(name);
@@ -1156,6 +1175,7 @@ int main(int argc, char **argv) {
   cal_case("cal_60_offset", 0.60, 0.03);
   cal_case("cal_40_offset", 0.40, -0.03);
   cal_tie_case();
+  cal_boundary_case();
   cal_flag_case("cal_beyond_low", 0.15, true);
   cal_flag_case("cal_beyond_high", 0.85, false);
   // 0.24 and 0.76 need about 173 of 191 codes, and the offset takes one search past the top
