@@ -888,3 +888,11 @@ that stage's. Its cross-coupled pair floated in the operating point, which faile
 and fell back to the other solver settings, and the N = 26 run took 414 s under the test suite's load. The start
 now sets the stage's nodes from q3, and every group solves at the first try (193 s for the starts at N = 26,
 counter cell bench, tt).
+
+Kit netlist written by two threads under one scratch name
+---------------------------------------------------------
+The corrector bench builds its cases' decks in threads, and the first deck of a fresh build writes the kit cells'
+netlist through a scratch file named by the process alone. Two threads could then write and rename the same
+scratch file, and the second rename found it gone (FileNotFoundError in the test suite's job-count case, 4 of 16
+runs of that case side by side at 8 workers, with one ngspice started where two were expected). The scratch name
+now holds the thread as well; 40 runs side by side then all passed.

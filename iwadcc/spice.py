@@ -2,6 +2,7 @@ import hashlib
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -125,7 +126,8 @@ def _kit_file(names):
     kit = NETLIST_DIR / f"kit_{hashlib.sha1(' '.join(names).encode()).hexdigest()[:12]}.spice"
     if not kit.exists():
         kit.parent.mkdir(parents=True, exist_ok=True)
-        scratch = kit.with_suffix(f".{os.getpid()}.tmp")
+        # the process and the thread, since a bench builds the decks of its cases in threads of its own
+        scratch = kit.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         scratch.write_text(kit_subckts(names))
         os.replace(scratch, kit)
     return kit
