@@ -582,7 +582,7 @@ equal size, so the swap null does not depend on how the logic drives those lines
 
 Calibration runs a resistance SAR, then a sign decision and two binary searches a side, one per swap state. Both
 searches use one scale of 136 codes a side: 64 fine codes alone, 64 with leg A, and fine codes 0 to 7 with legs A
-and B. The ranges are tried upward, leg B only once leg A is kept. The pair is averaged once at the end, and the
+and B. The ranges are tried upward, leg B only once leg A is kept. The pair is averaged once at the end, a half-code tie going to the even code, and the
 clock is gated off 25 reference cycles after the start. The calibration raises the out-of-range flag of a side
 when either search ends at the top of its scale. The comparator also drives ``tick``, which flips on every
 comparator clock. A decision window in which tick did not flip saw no running ``clk_out``. Under a trial code the

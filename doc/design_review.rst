@@ -544,6 +544,41 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
        first stage) and the fit takes its offset from the same search.
      - Detector bench bbpd_offset at tt, ss and ff, 20 samples and both previous calls; the loop bench prints its
        measured threshold beside the fit's offset.
+   * - 66
+     - The fast corner's searches ran to two codes under the scale's top.
+     - serious
+     - Open. The corrector bench now prints the largest search end, each swap state's offset (half the gap of its
+       pair, rms), the largest applied code plus three of that rms, and both margins to the top, and
+       ``make dcc-seeds`` runs seeds 1 to 8. The offset is not cut yet: in the CI run the ff pairs gave 0.5 to
+       22.5 codes, mostly the seed's draw (both duties of a seed alike), about 2% of the period rms at tt and ff.
+     - Corrector bench ``search_code_max``, ``offset_codes_rms`` and ``needed_top_margin_codes`` at tt, ss and
+       ff; the eight-seed run at ff is not run yet.
+   * - 67
+     - The averaged codes sit on a curved scale.
+     - serious
+     - Open. A search about the averaged code in both swap states ends at the same two crossings, since each
+       state's crossing is set by its offset, so it adds nothing. An average in duty needs the scale's shape,
+       which moves with the tap's duty: at a 50% tap the step with leg A on is 0.91 to 1.22 times the step
+       without it (dcc_tuner cell bench, every fourth code, tt, ss, ff), against 1.22 to 1.68 in the review's
+       40% run at ff. The residue shrinks with the square of the offset, so it waits for finding 66.
+     - Logic bench case ``cal_across_range`` (searches at 90.75 and 19.75 codes either side of leg A's boundary
+       average to 55 on the fine legs) on the bench's straight scale.
+   * - 68
+     - The calibrated residue has a sign.
+     - moderate
+     - Open (pending ``dcc_matched_paths``). The corrector bench prints the signed mean and the count of positive
+       results beside the worst: +0.126% (6 of 8), +0.257% (7 of 8) and +0.393% (8 of 8) at tt, ss and ff. Seed
+       1 at 60% at ff ended +0.473% with searches two codes apart, so most of the lean is the detector's null,
+       not the average.
+     - Corrector bench ``pw_diff_signed_mean_pct`` and ``pw_diff_positive_cases`` at tt, ss and ff.
+   * - 69
+     - Half-code averages always rounded up.
+     - minor
+     - A tie goes to the even code. Since both search ends sit half a code past their codes, every pair whose codes
+       add to an even number is a tie, so half of all results were pushed up before.
+     - Calibration testbench (two ties, 20.5 to 20 and 21.5 to 22; the old rule gives 21) and logic bench case
+       ``cal_tie``. The logic bench's ``cal_60_offset`` now misses its one-code bound and stays in as a listed
+       miss (pending ``logic_cal_60_offset``).
    * - 70
      - The two loop forms shared a run folder, so one deleted the other's summary.
      - serious
