@@ -2,7 +2,7 @@
 DCC_SO   := build/cosim/dcc_cosim.so
 DCC_WORK := build/cosim/dcc_work
 
-.PHONY: dcc dcc-extremes dcc-phase dcc-offset
+.PHONY: dcc dcc-seeds dcc-extremes dcc-phase dcc-offset
 
 $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 	rm -rf $(DCC_WORK) $@
@@ -19,6 +19,10 @@ $(DCC_SO): rtl/dcc_cal.sv rtl/cosim/dcc_cosim.sv benches/dcc.mk
 # one calibration from 40% and one from 60% input duty, mismatch drawn from SEED
 dcc: netlists $(DCC_SO)
 	$(BENCH) -m benches.dcc --corner $(CORNER) --seed $(SEED)
+
+# seeds 1 to 8 at 40% and 60%, for the search reach and the offset's spread beyond the sign-off's four seeds
+dcc-seeds: netlists $(DCC_SO)
+	$(BENCH) -m benches.dcc --corner $(CORNER) --seeds 8 --folder dcc_seeds
 
 # the running taps farthest from 50%, the two stopped taps and the running taps beyond the reach
 dcc-extremes: netlists $(DCC_SO)

@@ -15,7 +15,8 @@ import numpy as np
 
 from iwadcc import corners, spice
 from iwadcc.corners import ROOT
-from iwadcc.duty import Calibration, capped_pulse, decode_trace, pulse_width_difference, running_duty
+from iwadcc.duty import (Calibration, capped_pulse, decode_trace, pulse_width_difference, running_duty,
+                         search_reach)
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.pulses import control_margins
 
@@ -370,6 +371,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.dcc", description=__doc__)
     corners.add_arguments(parser)
     parser.add_argument("--seed", default=None, help="one mismatch seed; default: seeds 1 to dcc_seeds")
+    parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds 1 to SEEDS in place of dcc_seeds")
     parser.add_argument("--duty", type=float, nargs="*", default=None)
     parser.add_argument("--beyond", action="store_true",
                         help="also run the inputs beyond the range: the stopped taps and the running taps beyond the reach")
@@ -390,7 +392,12 @@ def main(argv=None):
     corner = corners.resolve(args)
     under_signoff = corners.from_env() is not None
     offset = None if args.offset_mv is None else args.offset_mv * 1e-3
-    seeds = [corners.seed(args.seed)] if args.seed else list(range(1, int(corner["params"]["dcc_seeds"]) + 1))
+    if args.seed and args.seeds:
+        parser.error("give --seed or --seeds, not both")
+    if args.seeds is not None and args.seeds < 1:
+        parser.error(f"--seeds {args.seeds}: give at least one seed")
+    count = args.seeds or int(corner["params"]["dcc_seeds"])
+    seeds = [corners.seed(args.seed)] if args.seed else list(range(1, count + 1))
     if offset is not None:
         seeds = seeds[:1]
     duties = tuple(args.duty) if args.duty is not None else DUTIES if offset is None else (0.5,)
@@ -435,6 +442,20 @@ def main(argv=None):
             false_flags += int(result["duty_low"] or result["duty_high"])
     if duties:
         print(f"flag_in_range = {false_flags}")
+        trims = [results[case][0] for case in cases if case[3] == "trim"]
+        calibrations = [result["calibration"] for result in trims if result["calibration"] is not None]
+        try:
+            reach = search_reach([(cal.code_a, cal.code_b, cal.final) for cal in calibrations])
+        except MeasureError as error:
+            return corners.failed("dcc", error)
+        for key, value in reach.items():
+            print(f"{key} = {value:.1f}" if isinstance(value, float) else f"{key} = {value}")
+        signed = [100 * result["pw_diff"] for result in trims]
+        if not np.all(np.isfinite(signed)):
+            return corners.failed("dcc", "a calibration in range left no pulse-width difference to read")
+        print(f"pw_diff_signed_mean_pct = {np.mean(signed):.3f}")
+        print(f"pw_diff_positive_cases = {sum(value > 0 for value in signed)}")
+        print(f"trim_cases = {len(signed)}")
     if args.running:
         extremes = [results[case][0] for case in cases if case[3] == "extreme"]
         print(f"extreme_flags = {sum(int(result['duty_low'] or result['duty_high']) for result in extremes)}")

@@ -74,7 +74,7 @@ def logic_bench(folder):
          *rtl_sources(), *(str(ROOT / source) for source in BENCH_SOURCES), "-o", "logic_bench"],
         folder, 600, "verilator.log")
     output = run([str(objects / "logic_bench")], folder, 300, "logic_bench.log")
-    return output, figures(output, ["failures", "cases"])
+    return output, figures(output, ["failures", "cases", "listed_misses"])
 
 
 def reset_test(folder):
@@ -107,6 +107,7 @@ def main(argv=None):
             print(line)
     print(f"failures = {bench['failures']}")
     print(f"cases = {bench['cases']}")
+    print(f"listed_misses = {bench['listed_misses']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"run time {time.time() - start:.0f} s")
     return 0

@@ -119,6 +119,31 @@ def scale_code(tn, tp, rn, rp):
     return tn - tp
 
 
+def search_reach(pairs):
+    """Search figures over calibrations PAIRS [(code_a, code_b, final), ...] on the signed scale: the largest
+    search end, each swap state's offset as half the gap of its pair (rms), the largest applied code plus
+    three of that rms, and both margins to the scale's top, in codes."""
+    if not pairs:
+        raise MeasureError("no calibration to read the searches from")
+    ends, offsets, applied = [], [], []
+    for pair in pairs:
+        if len(pair) != 3:
+            raise MeasureError(f"{pair} is no (code_a, code_b, final) triple")
+        try:
+            code_a, code_b, final = (int(value) for value in pair)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{pair} holds no codes") from error
+        if max(abs(code_a), abs(code_b), abs(final)) > SCALE_TOP:
+            raise MeasureError(f"codes {pair} are beyond the scale of {SCALE_TOP}")
+        ends += [abs(code_a), abs(code_b)]
+        offsets.append((code_a - code_b) / 2)
+        applied.append(abs(final))
+    rms = float(np.sqrt(np.mean(np.square(offsets))))
+    needed = max(applied) + 3 * rms
+    return {"search_code_max": max(ends), "search_top_margin_codes": SCALE_TOP - max(ends),
+            "offset_codes_rms": rms, "needed_codes": needed, "needed_top_margin_codes": SCALE_TOP - needed}
+
+
 BUSES = {"r": 5, "tn": 6, "tp": 6}
 BITS = ("rp", "rn", "swap", "cal_en", "done", "busy", "duty_low", "duty_high")
 

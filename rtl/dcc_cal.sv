@@ -116,12 +116,16 @@ module dcc_cal (
 
   // each search crossed between m and m + 1 on its own side: positions in half codes
   logic signed [9:0]  pos_a, pos_b;
-  logic signed [10:0] pos_sum, average, size;
+  logic signed [10:0] pos_sum, quotient, average, size;
+  logic        [1:0]  remainder;
   logic        [7:0]  magnitude;
   assign pos_a     = side_p[0] ? -10'sd1 - 10'(signed'({1'b0, end_a, 1'b0})) : 10'sd1 + 10'(signed'({1'b0, end_a, 1'b0}));
   assign pos_b     = side_p[1] ? -10'sd1 - 10'(signed'({1'b0, end_b, 1'b0})) : 10'sd1 + 10'(signed'({1'b0, end_b, 1'b0}));
   assign pos_sum   = 11'(pos_a) + 11'(pos_b);
-  assign average   = (pos_sum + 11'sd2) >>> 2;
+  // a quarter of the sum, with a half-code tie sent to the even code so that ties lean neither way
+  assign quotient  = pos_sum >>> 2;
+  assign remainder = pos_sum[1:0];
+  assign average   = remainder > 2'd2 || (remainder == 2'd2 && quotient[0]) ? quotient + 11'sd1 : quotient;
   assign size      = average < 0 ? -average : average;
   assign magnitude = size > 11'(TOP) ? TOP : size[7:0];
 

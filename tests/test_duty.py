@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from iwadcc.duty import (
+    search_reach,
     Calibration,
     capped_pulse,
     code_steps,
@@ -234,3 +235,21 @@ def test_running_duty_reads_a_clock_and_fails_on_a_stopped_one():
         running_duty(time, np.full_like(time, 0.7), 0.35)
     with pytest.raises(MeasureError):
         running_duty(time[:300], value[:300], 0.35)
+
+
+def test_search_reach_takes_the_largest_end_and_the_offset_of_each_pair():
+    pairs = [(-20, -90, -55), (30, 10, 20), (100, 120, 110)]
+    reach = search_reach(pairs)
+    assert reach["search_code_max"] == 120 and reach["search_top_margin_codes"] == 15
+    # half gaps of 35, 10 and -10 codes
+    assert reach["offset_codes_rms"] == pytest.approx(np.sqrt((35 ** 2 + 10 ** 2 + 10 ** 2) / 3))
+    assert reach["needed_codes"] == pytest.approx(110 + 3 * reach["offset_codes_rms"])
+    assert reach["needed_top_margin_codes"] == pytest.approx(135 - reach["needed_codes"])
+    assert search_reach(pairs[::-1]) == reach
+    assert search_reach([(-120, -100, -110)])["search_code_max"] == 120
+
+
+def test_search_reach_fails_on_no_pairs_or_codes_off_the_scale():
+    for pairs in ([], [(1, 2)], [(140, 120, 130)], [("x", 1, 2)]):
+        with pytest.raises(MeasureError):
+            search_reach(pairs)

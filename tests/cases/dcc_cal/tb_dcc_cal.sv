@@ -142,6 +142,14 @@ module tb_dcc_cal;
     clipped_case(0.775, 0.03, 1'b0);
     clipped_case(0.775, -0.03, 1'b0);
 
+    // searches crossing 17.5 and 23.5 codes up the N side average to a tie at 20.5, which goes to 20
+    calibrate(0.459, 0.006, 9, cycles);
+    $display("case tie: tn=%0d tp=%0d range=%b", tn, tp, tuner_range);
+    check(tn == 20 && tp == 0 && tuner_range == 2'b00, "a half-code tie goes to the even code");
+    calibrate(0.457, 0.006, 9, cycles);
+    $display("case tie: tn=%0d tp=%0d range=%b", tn, tp, tuner_range);
+    check(tn == 22 && tp == 0 && tuner_range == 2'b00, "a half-code tie goes to the even code above");
+
     // a new start clears the flags
     in_range_case(0.45, 0.0);
 
