@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -8,6 +9,7 @@ from benches.cells import dcc_pulsegen as bench
 from iwadcc import corners, spice
 from iwadcc.duty import capped_pulse, pulse_width_difference, tuner_setting
 from iwadcc.measure import MeasureError, crossings
+from iwadcc.pulses import pulses_in
 
 # r[4:0] (finger on when its bit is high) that leaves both caps just above vdd/2 after one window
 CODES = {"tt": 12, "ss": 22, "ff": 7}
@@ -24,18 +26,40 @@ def bits(code):
     return tuple((code >> bit) & 1 for bit in range(4, -1, -1))
 
 
-def run_case(corner, folder, duty, code, swap=0, tag=""):
+def detector_mismatch(text, seed):
+    """TEXT with the detector's netlist, every device of it given its own threshold draw from SEED, in place of
+    its include or its copy. The other cells stay nominal."""
+    path = spice.NETLIST_DIR / "dcc_detector.spice"
+    netlist = path.read_text()
+    include = f".include {path}\n"
+    if text.count(include) == 1:
+        text = text.replace(include, spice.with_mismatch(netlist))
+    elif text.count(netlist) == 1:
+        text = text.replace(netlist, spice.with_mismatch(netlist))
+    else:
+        raise spice.SimulationError("no single detector netlist in the deck to draw mismatch on")
+    # ngspice keeps the first seed it reads, so this one goes under the title, ahead of the header's
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def run_case(corner, folder, duty, code, swap=0, tag="", seed=None):
     frequency = corner["params"]["n_div"] * 250e6
-    name = f"detector_{tag}{round(duty * 100)}pct_swap{swap}"
+    drawn = "" if seed is None else f"seed{seed}_"
+    name = f"detector_{tag}{drawn}{round(duty * 100)}pct_swap{swap}"
     text = bench.deck(
         corner,
-        f"dcc_detector, one window at {duty:.0%} duty, code {code}",
+        f"dcc_detector, one window at {duty:.0%} duty, code {code}, "
+        + ("no mismatch" if seed is None else f"detector mismatch seed {seed}"),
         bench.stimulus(frequency, 1, 1, duty=duty, code=bits(code), swap=swap) + bench.instances(),
         1e-9 + 0.75 * bench.REF_PERIOD,
-        ["v(ve)", "v(vo)", "v(strobe)", "v(both_high)", "v(dec)", "v(clk)", "v(xpg.clks)"],
+        ["v(ve)", "v(vo)", "v(strobe)", "v(both_high)", "v(dec)", "v(clk)", "v(xpg.clks)", "v(even)", "v(odd)",
+         "v(clear)"],
         f"{name}.txt",
         folder,
     )
+    if seed is not None:
+        text = detector_mismatch(text, seed)
     spice.run(text, folder, timeout=600, log_name=name)
     wave = spice.load_wrdata(folder / f"{name}.txt")
     time = wave["time"]
@@ -46,14 +70,34 @@ def run_case(corner, folder, duty, code, swap=0, tag=""):
     # caps are read just ahead of the edge, the logic outputs at the end
     before = np.searchsorted(time, edge[0] - 2e-12)
     read = (time >= 1e-9 + CLOCK_READ[0]) & (time <= 1e-9 + CLOCK_READ[1])
+    releases = crossings(time, wave["v(clear)"], level, "fall")
+    first_even = crossings(time, wave["v(even)"], level, "rise")
     return {
         "ve": float(wave["v(ve)"][before]),
         "vo": float(wave["v(vo)"][before]),
         "clk": pulse_width_difference(time[read], wave["v(clk)"][read], level, 1 / frequency),
         "clks": pulse_width_difference(time[read], wave["v(xpg.clks)"][read], level, 1 / frequency),
+        "pins": pin_difference(time, wave["v(even)"], wave["v(odd)"], level, 1 / frequency, 0.0, edge[0]),
+        "clear_lead": float(first_even[0] - releases[releases < first_even[0]][-1])
+        if len(first_even) and np.any(releases < first_even[0]) else np.nan,
         "both_high": int(wave["v(both_high)"][-1] > level),
         "dec": int(wave["v(dec)"][-1] > level),
     }
+
+
+def pin_difference(time, even, odd, level, period, start, stop):
+    """Mean even pulse width less mean odd pulse width at the detector's pins over [START, STOP], as a share of
+    PERIOD. Both pulse trains must be whole and of one count."""
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    even_pulses, even_cut = pulses_in(time, even, level, start, stop)
+    odd_pulses, odd_cut = pulses_in(time, odd, level, start, stop)
+    if even_cut or odd_cut:
+        raise MeasureError(f"{even_cut} even and {odd_cut} odd pulses cut by the read window")
+    if not even_pulses or len(even_pulses) != len(odd_pulses):
+        raise MeasureError(f"{len(even_pulses)} even and {len(odd_pulses)} odd pulses, one equal count needed")
+    widths = [np.mean([fall - rise for rise, fall in pulses]) for pulses in (even_pulses, odd_pulses)]
+    return float((widths[0] - widths[1]) / period)
 
 
 def parked_clock(frequency, level, before, after, start=1e-9):
@@ -141,6 +185,8 @@ def resistance_sar(corner, folder):
         code, bit = kept | (1 << (bit - 1)), bit - 1
 
 
+OFFSET_SEEDS = tuple(range(1, 9))
+
 # clk_out as the corrector makes it: windows on refo edges 1, 5 and 9 ns in swap states 0, 1 and 0, swap set
 # 60 ps after its edge as the logic does, and cal_en falling at 13 ns; the case took 3 to 4 minutes a corner with
 # its two gain runs
@@ -186,7 +232,7 @@ def tuner_lines(codes, edges, vdd, ideal=()):
     return lines
 
 
-def clock_deck(corner, code, codes=(0, 0), ideal=()):
+def clock_deck(corner, code, codes=(0, 0), ideal=(), data_name="clock.txt"):
     vdd = corner["vdd"]
     edges = [dcc.edge_time(index, 0.0) for index in range(len(CLOCK_SWAPS) + 1)]
 
@@ -201,7 +247,7 @@ def clock_deck(corner, code, codes=(0, 0), ideal=()):
     lines += stepped_source("swap", list(CLOCK_SWAPS), edges, vdd, "swap" not in ideal)
     lines += stepped_source("cal_en", [1] * len(CLOCK_SWAPS) + [0], edges, vdd, "cal_en" not in ideal)
     stop = edges[-1] + 2.1e-9
-    probes = ["v(clk_out)", "v(xpg.clks)", "v(ve)", "v(vo)", "v(strobe)", "v(dec)"]
+    probes = ["v(clk_out)", "v(xpg.clks)", "v(ve)", "v(vo)", "v(strobe)", "v(dec)", "v(even)", "v(odd)"]
     lines += [
         ".options method=trap rshunt=1e9",
         f".tran 1p {stop * 1e9:g}n 0 0.5p",
@@ -209,7 +255,7 @@ def clock_deck(corner, code, codes=(0, 0), ideal=()):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata clock.txt {' '.join(probes)}",
+        f"wrdata {data_name} {' '.join(probes)}",
         ".endc",
         ".end",
         "",
@@ -269,12 +315,116 @@ def detector_gain(corner, folder, code, duties):
     return ((split[1]["ve"] - split[1]["vo"]) - (split[0]["ve"] - split[0]["vo"])) / (200 * (high - low))
 
 
-def run_clock(corner, folder, code, codes=(0, 0), ideal=()):
-    text, edges = clock_deck(corner, code, codes, ideal)
-    (folder / "clock.txt").unlink(missing_ok=True)
-    spice.run(text, folder, timeout=1800, log_name="detector_clock")
+def run_clock(corner, folder, code, codes=(0, 0), ideal=(), seed=None):
+    name = "detector_clock" if seed is None else f"detector_clock_seed{seed}"
+    text, edges = clock_deck(corner, code, codes, ideal, f"{name}.txt")
+    if seed is not None:
+        text = detector_mismatch(text, seed).replace(", no mismatch,", f", detector mismatch seed {seed},", 1)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    spice.run(text, folder, timeout=1800, log_name=name)
     period = 1 / (corner["params"]["n_div"] * 250e6)
-    return clock_figures(spice.load_wrdata(folder / "clock.txt"), corner["vdd"], period, edges)
+    wave = spice.load_wrdata(folder / f"{name}.txt")
+    rows, low = clock_figures(wave, corner["vdd"], period, edges)
+    for row, pins in zip(rows, clock_pins(wave, corner["vdd"], period, edges)):
+        row["pins"] = pins
+    return rows, low
+
+
+def clock_pins(wave, vdd, period, edges):
+    """The even less odd pulse width at the detector's pins in each window of the clock case."""
+    time = wave["time"]
+    half = vdd / 2
+    strobes = crossings(time, wave["v(strobe)"], half, "rise")
+    found = []
+    for edge in edges[:-1]:
+        own = strobes[(strobes > edge + CLOCK_READ[1]) & (strobes < edge + bench.REF_PERIOD)]
+        if len(own) != 1:
+            raise MeasureError(f"{len(own)} comparator clocks after the window at {edge:.3e} s")
+        found.append(pin_difference(time, wave["v(even)"], wave["v(odd)"], half, period, edge, own[0]))
+    return found
+
+
+def pin_gain(low, high):
+    """ve - vo a percent of the period of pins' pulse width difference, from a window on each side of 50%."""
+    for row in (low, high):
+        if not all(np.isfinite(row.get(key, np.nan)) for key in ("split", "pins")):
+            raise MeasureError("each gain window needs a finite split and pin difference")
+    step = 100 * (high["pins"] - low["pins"])
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the gain windows differ by {step:.2e}% of the period at the pins")
+    gain = (high["split"] - low["split"]) / step
+    if not gain > 0:
+        raise MeasureError(f"gain {1e3 * gain:.3f} mV a percent is not positive")
+    return gain
+
+
+def detector_offset(split, pins, gain):
+    """ve - vo at equal even and odd pulses, in volts and in percent of the period: the split less what the pins'
+    pulse width difference PINS (a share of the period) accounts for at GAIN (volts a percent)."""
+    if not gain > 0 or not np.isfinite(gain):
+        raise MeasureError(f"gain {gain} must be positive and finite")
+    if not np.isfinite(split) or not np.isfinite(pins):
+        raise MeasureError("split and pin difference must be finite")
+    volts = split - gain * 100 * pins
+    return float(volts), float(volts / gain)
+
+
+def spread(values):
+    """Mean and rms about zero of per-seed offsets."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("two finite offsets or more are needed")
+    return float(np.mean(values)), float(np.sqrt(np.mean(values ** 2)))
+
+
+def offset_case(corner, folder, code, drives, seeds, jobs):
+    """ve - vo at equal pulses without mismatch and for each seed, in each drive, and the gain at the pins."""
+    draws = [None, *seeds]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        gain_runs = [pool.submit(run_case, corner, folder, duty, code) for duty in DUTIES]
+        swap_runs = {(seed, swap): pool.submit(run_case, corner, folder, 0.5, code, swap, "offset_", seed)
+                     for seed in draws for swap in (0, 1)} if "swap" in drives else {}
+        clock_runs = {seed: pool.submit(run_clock, corner, folder, code, seed=seed)
+                      for seed in draws} if "clock" in drives else {}
+        low, high = [dict(run.result(), split=run.result()["ve"] - run.result()["vo"]) for run in gain_runs]
+        gain = pin_gain(low, high)
+        print(f"gain_mv_per_pct = {1e3 * gain:.3f}")
+        print(f"# gain windows at {DUTIES[0]:.0%} and {DUTIES[1]:.0%}: pins {100 * low['pins']:+.4f} and "
+              f"{100 * high['pins']:+.4f}% of the period")
+        readings = {}
+        for (seed, swap), run in swap_runs.items():
+            result = run.result()
+            readings.setdefault(("swap", seed), []).append(
+                (f"swap{swap}", result["ve"] - result["vo"], result["pins"]))
+            if seed is None:
+                print(f"# swap drive, swap {swap}: clear released {1e12 * result['clear_lead']:.1f} ps ahead of the "
+                      f"first even pulse, both_high {result['both_high']}, middle "
+                      f"{50 * (result['ve'] + result['vo']) / corner['vdd']:.1f}% of vdd")
+        for seed, run in clock_runs.items():
+            rows, _ = run.result()
+            readings[("clock", seed)] = [(f"window{index}_swap{row['swap']}", row["split"], row["pins"])
+                                         for index, row in enumerate(rows)]
+    for drive in drives:
+        per_seed = {}
+        for seed in draws:
+            tag = "nominal" if seed is None else f"seed{seed}"
+            volts = []
+            for state, split, pins in readings[(drive, seed)]:
+                offset, share = detector_offset(split, pins, gain)
+                volts.append(offset)
+                print(f"{drive}_{tag}_{state}_split_mv = {1e3 * split:.3f}")
+                print(f"{drive}_{tag}_{state}_pins_pct = {100 * pins:.4f}")
+                print(f"{drive}_{tag}_{state}_offset_mv = {1e3 * offset:.3f}")
+                print(f"{drive}_{tag}_{state}_offset_pct = {share:.4f}")
+            per_seed[seed] = float(np.mean(volts))
+            print(f"{drive}_{tag}_offset_mv = {1e3 * per_seed[seed]:.3f}")
+            print(f"{drive}_{tag}_offset_pct = {per_seed[seed] / gain:.4f}")
+        if len(seeds) > 1:
+            mean, rms = spread([per_seed[seed] for seed in seeds])
+            print(f"{drive}_seeds_mean_mv = {1e3 * mean:.3f}")
+            print(f"{drive}_seeds_rms_mv = {1e3 * rms:.3f}")
+            print(f"{drive}_seeds_mean_pct = {mean / gain:.4f}")
+            print(f"{drive}_seeds_rms_pct = {rms / gain:.4f}")
 
 
 def main(argv=None):
@@ -287,11 +437,21 @@ def main(argv=None):
     parser.add_argument("--ideal-lines", nargs="*", choices=dcc.CONTROLS, default=None,
                         help="clock case with these control lines (all when none is named) from ideal sources, "
                         "not from the logic's drawn drivers")
-    parser.add_argument("--case", choices=("swap", "parked", "sar", "clock"), default="swap",
-                        help="both swap states (default), a window after a parked clk_out, the resistance SAR, or both "
-                        "swap states on clk_out from the tuner and output buffer")
+    parser.add_argument("--case", choices=("swap", "parked", "sar", "clock", "offset"), default="swap",
+                        help="both swap states (default), a window after a parked clk_out, the resistance SAR, both "
+                        "swap states on clk_out from the tuner and output buffer, or ve - vo at equal pulses with "
+                        "and without mismatch")
+    parser.add_argument("--drive", nargs="+", choices=("swap", "clock"), default=("swap", "clock"),
+                        help="offset case: the swap case's linear-ramp clock, clk_out from the tuner, or both")
+    parser.add_argument("--seeds", nargs="*", default=[str(seed) for seed in OFFSET_SEEDS],
+                        help="offset case: mismatch seeds drawn on the detector's own devices")
+    corners.add_jobs(parser)
     parser.add_argument("--folder", default="dcc_detector", help="run folder under build/runs outside signoff")
     args = corners.parse_args(parser, argv)
+    try:
+        seeds = [corners.seed(value) for value in args.seeds]
+    except corners.CornerError as error:
+        corners.fail("cells.dcc_detector", error)
     corners.require_build(parser)
     corner = corners.resolve(args)
     folder = spice.run_folder(args.folder, corner["name"])
@@ -307,6 +467,9 @@ def main(argv=None):
                 print(f"ve_minus_vo_after_parked_{level}_mv = {1e3 * result['ve_minus_vo']:.2f}")
                 print(f"dec_after_parked_{level} = {result['dec']}")
                 print(f"dec_expected_after_parked_{level} = {int(after > 0.5)}")
+            return 0
+        if args.case == "offset":
+            offset_case(corner, folder, code, args.drive, seeds, args.jobs)
             return 0
         if args.case == "sar":
             final, kept, tried = resistance_sar(corner, folder)
