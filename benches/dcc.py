@@ -81,7 +81,8 @@ READ_KINDS = ("trim", "extreme")
 EARLY_KINDS = ("stopped", "outside")
 # a parked clk_out must sit within this share of vdd of a rail
 RAIL = 0.1
-# the deterministic offset case shifts the threshold of the comparator's even input device; 20 mV at 50%
+# the deterministic offset case shifts the threshold of every instance of the comparator's even input device
+# (the side's offset); with the input device a single instance, 20 mV at 50%
 # input (tt, schematic, make dcc-offset, 562 s, with the earlier 127-code searches and one range leg): searches at
 # -17 and +20, final tn 2, 0.663% of the period; not run since on the present cells
 OFFSET_DEVICE = "Nie"
@@ -151,10 +152,11 @@ def logic_lines():
 
 
 def shifted(netlist_text, device, shift):
-    """The netlist with no mismatch and a threshold shift of SHIFT volts on DEVICE alone."""
-    pattern = re.compile(rf"^({re.escape(device)}\s.*?)(\s*\$.*)?$", re.M)
-    if len(pattern.findall(netlist_text)) != 1:
-        raise spice.SimulationError(f"no single device {device} in the comparator netlist")
+    """The netlist with no mismatch and a threshold shift of SHIFT volts on the instances of DEVICE alone (DEVICE,
+    or DEVICE1, DEVICE2 and so on where it is drawn as parallel instances)."""
+    pattern = re.compile(rf"^({re.escape(device)}\d*\s.*?)(\s*\$.*)?$", re.M)
+    if not pattern.findall(netlist_text):
+        raise spice.SimulationError(f"no device {device} in the comparator netlist")
     return pattern.sub(lambda match: f"{match.group(1)} delvtrand={shift:g}", netlist_text)
 
 

@@ -139,8 +139,13 @@ def test_the_offset_case_shifts_one_comparator_input_device_and_draws_no_mismatc
     text = dcc.deck(corners.corner("tt"), 0.5, 0.0, 1, offset=0.02)
     assert "agauss" not in text
     shifted = [line for line in text.splitlines() if "delvtrand" in line]
-    assert shifted == [line for line in shifted if line.startswith(f"{dcc.OFFSET_DEVICE} ")]
-    assert len(shifted) == 1 and shifted[0].endswith(" delvtrand=0.02")
+    # every instance of the even side's input device, and nothing else
+    assert shifted and all(re.match(rf"{dcc.OFFSET_DEVICE}\d* ", line) for line in shifted)
+    assert all(line.endswith(" delvtrand=0.02") for line in shifted)
+    assert all(" xe ve tail " in line for line in shifted)
+    netlist = "Nie1 xe ve tail vss nmos_lvt l=20n nfin=2\nNie2 xe ve tail vss nmos_lvt l=20n nfin=2\nNio1 xo vo tail vss nmos_lvt l=20n nfin=2\n"
+    assert dcc.shifted(netlist, "Nie", 0.02).count("delvtrand=0.02") == 2
+    assert "Nio1 xo vo tail vss nmos_lvt l=20n nfin=2\n" in dcc.shifted(netlist, "Nie", 0.02)
     with pytest.raises(spice.SimulationError):
         dcc.shifted("Nio xo vo tail vss nmos_lvt l=20n nfin=4\n", dcc.OFFSET_DEVICE, 0.02)
 

@@ -60,9 +60,9 @@ LATCH_READ = 300e-12
 PREVIOUS = {"early": -PREVIOUS_PS, "late": PREVIOUS_PS}
 
 
-def run(deck, folder, timeout, log_name):
-    """spice.run on a deck that pauses at its stops and echoes DONE at its end. The pause reports
-    are dropped and the rest of the log is judged as spice.run judges it."""
+def run(deck, folder, timeout, log_name, done=DONE):
+    """spice.run on a deck that pauses at its stops and echoes DONE (or the given DONE line) at its end. The
+    pause reports are dropped and the rest of the log is judged as spice.run judges it."""
     try:
         return spice.run(deck, folder, timeout=timeout, log_name=log_name)
     except spice.SimulationError:
@@ -72,7 +72,7 @@ def run(deck, folder, timeout, log_name):
         log = path.read_text()
         faults = [line for line in log.splitlines()
                   if spice.LOG_FAULTS.search(line) and not spice.LOG_BENIGN.search(line) and not PAUSE.match(line)]
-        if faults or DONE not in log:
+        if faults or done not in log:
             raise
         return log
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import dcc
 from benches.cells import dcc_pulsegen as bench
-from benches.cells.bbpd import PAUSE
+from benches.cells import bbpd
 from iwadcc import corners, spice
 from iwadcc.measure import MeasureError, crossings
 
@@ -20,7 +20,8 @@ SIGNS = (1, -1, -1, 1)
 SMALL = 0.1e-3
 SMALL_SIGNS = (1, -1, 1)
 
-# offset search
+# offset search: one deck a sample, the one without mismatch and seeds 1 to 8, 111 to 218 s for all nine at 4 to
+# 6 jobs (tt, ss, ff)
 OFFSET_SEEDS = 8
 # caps' common mode after the resistance SAR, as a share of vdd (dcc_detector cell bench, middle of its 45% and
 # 55% windows at its SAR codes)
@@ -325,23 +326,6 @@ def offset_deck(corner, seed=None, previous="free", shift=None):
     return "\n".join(lines + search_lines(corner, stop, previous)) + "\n"
 
 
-def run_paused(deck, folder, timeout, log_name):
-    """spice.run on a deck that pauses at its stops: the pause reports are dropped, the rest of the log is
-    judged as spice.run judges it, and the deck must have echoed OFFSET_DONE."""
-    try:
-        return spice.run(deck, folder, timeout=timeout, log_name=log_name)
-    except spice.SimulationError:
-        path = Path(folder) / f"{log_name}.log"
-        if not path.exists():
-            raise
-        log = path.read_text()
-        faults = [line for line in log.splitlines()
-                  if spice.LOG_FAULTS.search(line) and not spice.LOG_BENIGN.search(line) and not PAUSE.match(line)]
-        if faults or OFFSET_DONE not in log:
-            raise
-        return log
-
-
 def offset_rows(log):
     """The (kind, window, split, called) rows that the search echoed, in window order."""
     if OFFSET_DONE not in log:
@@ -413,7 +397,8 @@ def offset_sample(corner, folder, seed=None, previous="free", shift=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     (folder / "offset.txt").unlink(missing_ok=True)
-    log = run_paused(offset_deck(corner, seed, previous, shift), folder, timeout=1800, log_name="offset")
+    log = bbpd.run(offset_deck(corner, seed, previous, shift), folder, timeout=1800, log_name="offset",
+                   done=OFFSET_DONE)
     rows = offset_rows(log)
     calls = offset_calls(rows, spice.load_wrdata(folder / "offset.txt"), corner["vdd"], previous)
     return {"offset": flip_point(calls), "tests": len(calls), "seconds": clock_time.time() - began}

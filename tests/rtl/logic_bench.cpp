@@ -755,19 +755,26 @@ void cal_case(const std::string &name, double duty, double offset) {
             fmt("tn %g tp %g, done in %g cycles", bench.top->tn, bench.top->tp, result.length));
 }
 
+// a calibration with a noiseless comparator, the input DUTY_CODES steps above 50% and a detector offset of
+// OFFSET_CODES steps, which must end in time and raise no flag
+CalResult noiseless_calibration(Bench &bench, Case &test, double duty_codes, double offset_codes) {
+  bench.duty_in = 0.5 + duty_codes * bench.duty_step();
+  bench.detector_offset = offset_codes * bench.duty_step();
+  bench.comparator_noise = 0.0;
+  locked_bench(bench, test, 2, true);
+  const CalResult result = calibrate(bench);
+  test.check(result.done && result.length <= CAL_LIMIT, fmt("not done within %g cycles", CAL_LIMIT));
+  test.check(!result.low && !result.high, "out-of-range flag raised");
+  return result;
+}
+
 // searches that cross 17.5 and 23.5 codes up the N side average to 20.5 codes, a tie that goes to the even code;
 // the comparator is noiseless so that both crossings sit exactly half a code from their codes
 void cal_tie_case() {
   if (!selected("cal_tie")) return;
   Case test("cal_tie");
   Bench bench(32);
-  bench.duty_in = 0.5 - 20.5 * bench.duty_step();
-  bench.detector_offset = 6 * bench.duty_step();
-  bench.comparator_noise = 0.0;
-  locked_bench(bench, test, 2, true);
-  const CalResult result = calibrate(bench);
-  test.check(result.done && result.length <= CAL_LIMIT, fmt("not done within %g cycles", CAL_LIMIT));
-  test.check(!result.low && !result.high, "out-of-range flag raised");
+  const CalResult result = noiseless_calibration(bench, test, -20.5, 6);
   test.check(bench.top->tn == 20 && bench.top->tp == 0 && bench.top->tuner_range == 0,
              fmt("tie at 20.5 codes applied as tn %g tp %g", bench.top->tn, bench.top->tp));
   test.note(fmt("tn %g, %.3f%% after trim", bench.top->tn, 100 * result.duty));
@@ -779,13 +786,7 @@ void cal_boundary_case() {
   if (!selected("cal_across_range")) return;
   Case test("cal_across_range");
   Bench bench(33);
-  bench.duty_in = 0.5 + 55.25 * bench.duty_step();
-  bench.detector_offset = 71 * bench.duty_step();
-  bench.comparator_noise = 0.0;
-  locked_bench(bench, test, 2, true);
-  const CalResult result = calibrate(bench);
-  test.check(result.done && result.length <= CAL_LIMIT, fmt("not done within %g cycles", CAL_LIMIT));
-  test.check(!result.low && !result.high, "out-of-range flag raised");
+  const CalResult result = noiseless_calibration(bench, test, 55.25, 71);
   test.check(bench.top->tp == 55 && bench.top->tn == 0 && bench.top->tuner_range == 0,
              fmt("searches about 55.25 codes applied as tp %g tn %g", bench.top->tp, bench.top->tn));
   test.check(std::fabs(result.error) <= result.step + 1e-9, fmt("%.3f%% after trim", 100 * result.duty));
