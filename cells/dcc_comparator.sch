@@ -51,138 +51,48 @@ C {devices/lab_pin.sym} 20 480 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 40 450 0 0 {name=l24 lab=vss}
 T {n side as above} 90 440 0 0 0.2 0.2 {}
 T {strongarm} 500 -320 0 0 0.3 0.3 {}
-C {sym/nfet.sym} 520 -200 0 0 {name=Ntail model=nmos_lvt l=20n nfin=12}
+C {sym/nfet.sym} 520 -200 0 0 {name=Ntail model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 540 -230 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l26 lab=ck}
 C {devices/lab_pin.sym} 540 -170 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 560 -200 0 0 {name=l28 lab=vss}
-T {tail, 12 fins: the same current a fin as the pair, which decides 2 mV well inside the 50 ps before reset} 610 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 520 -70 0 0 {name=Nie1 model=nmos_lvt l=20n nfin=2}
+T {tail, 6 fins: decides 2 mV well inside the 50 ps before reset} 610 -210 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 -70 0 0 {name=Nie model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=l29 lab=xe}
 C {devices/lab_pin.sym} 500 -70 0 0 {name=l30 lab=ve}
 C {devices/lab_pin.sym} 540 -40 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=l32 lab=vss}
-C {sym/nfet.sym} 3620 -70 0 0 {name=Nie2 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 -100 0 0 {name=l29_2 lab=xe}
-C {devices/lab_pin.sym} 3600 -70 0 0 {name=l30_2 lab=ve}
-C {devices/lab_pin.sym} 3640 -40 0 0 {name=l31_2 lab=tail}
-C {devices/lab_pin.sym} 3660 -70 0 0 {name=l32_2 lab=vss}
-C {sym/nfet.sym} 3720 -70 0 0 {name=Nie3 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3740 -100 0 0 {name=l29_3 lab=xe}
-C {devices/lab_pin.sym} 3700 -70 0 0 {name=l30_3 lab=ve}
-C {devices/lab_pin.sym} 3740 -40 0 0 {name=l31_3 lab=tail}
-C {devices/lab_pin.sym} 3760 -70 0 0 {name=l32_3 lab=vss}
-C {sym/nfet.sym} 3820 -70 0 0 {name=Nie4 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3840 -100 0 0 {name=l29_4 lab=xe}
-C {devices/lab_pin.sym} 3800 -70 0 0 {name=l30_4 lab=ve}
-C {devices/lab_pin.sym} 3840 -40 0 0 {name=l31_4 lab=tail}
-C {devices/lab_pin.sym} 3860 -70 0 0 {name=l32_4 lab=vss}
-C {sym/nfet.sym} 3920 -70 0 0 {name=Nie5 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3940 -100 0 0 {name=l29_5 lab=xe}
-C {devices/lab_pin.sym} 3900 -70 0 0 {name=l30_5 lab=ve}
-C {devices/lab_pin.sym} 3940 -40 0 0 {name=l31_5 lab=tail}
-C {devices/lab_pin.sym} 3960 -70 0 0 {name=l32_5 lab=vss}
-C {sym/nfet.sym} 4020 -70 0 0 {name=Nie6 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4040 -100 0 0 {name=l29_6 lab=xe}
-C {devices/lab_pin.sym} 4000 -70 0 0 {name=l30_6 lab=ve}
-C {devices/lab_pin.sym} 4040 -40 0 0 {name=l31_6 lab=tail}
-C {devices/lab_pin.sym} 4060 -70 0 0 {name=l32_6 lab=vss}
-C {sym/nfet.sym} 4120 -70 0 0 {name=Nie7 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4140 -100 0 0 {name=l29_7 lab=xe}
-C {devices/lab_pin.sym} 4100 -70 0 0 {name=l30_7 lab=ve}
-C {devices/lab_pin.sym} 4140 -40 0 0 {name=l31_7 lab=tail}
-C {devices/lab_pin.sym} 4160 -70 0 0 {name=l32_7 lab=vss}
-C {sym/nfet.sym} 4220 -70 0 0 {name=Nie8 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4240 -100 0 0 {name=l29_8 lab=xe}
-C {devices/lab_pin.sym} 4200 -70 0 0 {name=l30_8 lab=ve}
-C {devices/lab_pin.sym} 4240 -40 0 0 {name=l31_8 lab=tail}
-C {devices/lab_pin.sym} 4260 -70 0 0 {name=l32_8 lab=vss}
-T {input pair, 8 two-fin instances a side: each draws its own threshold, so the pair's offset is 10 mV sqrt(2/8) = 5 mV against 14 mV for one instance, which sets the corrector's search range} 610 -80 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 520 60 0 0 {name=Nio1 model=nmos_lvt l=20n nfin=2}
+T {input pair, 4 fins} 610 -80 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 60 0 0 {name=Nio model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l33 lab=xo}
 C {devices/lab_pin.sym} 500 60 0 0 {name=l34 lab=vo}
 C {devices/lab_pin.sym} 540 90 0 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 560 60 0 0 {name=l36 lab=vss}
-C {sym/nfet.sym} 3620 60 0 0 {name=Nio2 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 30 0 0 {name=l33_2 lab=xo}
-C {devices/lab_pin.sym} 3600 60 0 0 {name=l34_2 lab=vo}
-C {devices/lab_pin.sym} 3640 90 0 0 {name=l35_2 lab=tail}
-C {devices/lab_pin.sym} 3660 60 0 0 {name=l36_2 lab=vss}
-C {sym/nfet.sym} 3720 60 0 0 {name=Nio3 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3740 30 0 0 {name=l33_3 lab=xo}
-C {devices/lab_pin.sym} 3700 60 0 0 {name=l34_3 lab=vo}
-C {devices/lab_pin.sym} 3740 90 0 0 {name=l35_3 lab=tail}
-C {devices/lab_pin.sym} 3760 60 0 0 {name=l36_3 lab=vss}
-C {sym/nfet.sym} 3820 60 0 0 {name=Nio4 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3840 30 0 0 {name=l33_4 lab=xo}
-C {devices/lab_pin.sym} 3800 60 0 0 {name=l34_4 lab=vo}
-C {devices/lab_pin.sym} 3840 90 0 0 {name=l35_4 lab=tail}
-C {devices/lab_pin.sym} 3860 60 0 0 {name=l36_4 lab=vss}
-C {sym/nfet.sym} 3920 60 0 0 {name=Nio5 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3940 30 0 0 {name=l33_5 lab=xo}
-C {devices/lab_pin.sym} 3900 60 0 0 {name=l34_5 lab=vo}
-C {devices/lab_pin.sym} 3940 90 0 0 {name=l35_5 lab=tail}
-C {devices/lab_pin.sym} 3960 60 0 0 {name=l36_5 lab=vss}
-C {sym/nfet.sym} 4020 60 0 0 {name=Nio6 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4040 30 0 0 {name=l33_6 lab=xo}
-C {devices/lab_pin.sym} 4000 60 0 0 {name=l34_6 lab=vo}
-C {devices/lab_pin.sym} 4040 90 0 0 {name=l35_6 lab=tail}
-C {devices/lab_pin.sym} 4060 60 0 0 {name=l36_6 lab=vss}
-C {sym/nfet.sym} 4120 60 0 0 {name=Nio7 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4140 30 0 0 {name=l33_7 lab=xo}
-C {devices/lab_pin.sym} 4100 60 0 0 {name=l34_7 lab=vo}
-C {devices/lab_pin.sym} 4140 90 0 0 {name=l35_7 lab=tail}
-C {devices/lab_pin.sym} 4160 60 0 0 {name=l36_7 lab=vss}
-C {sym/nfet.sym} 4220 60 0 0 {name=Nio8 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4240 30 0 0 {name=l33_8 lab=xo}
-C {devices/lab_pin.sym} 4200 60 0 0 {name=l34_8 lab=vo}
-C {devices/lab_pin.sym} 4240 90 0 0 {name=l35_8 lab=tail}
-C {devices/lab_pin.sym} 4260 60 0 0 {name=l36_8 lab=vss}
-T {input pair, the other side as above} 610 50 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 520 190 0 0 {name=Nle1 model=nmos_lvt l=20n nfin=2}
+T {input pair, 4 fins} 610 50 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 190 0 0 {name=Nle model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l37 lab=oe}
 C {devices/lab_pin.sym} 500 190 0 0 {name=l38 lab=oo}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l39 lab=xe}
 C {devices/lab_pin.sym} 560 190 0 0 {name=l40 lab=vss}
-C {sym/nfet.sym} 3620 190 0 0 {name=Nle2 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 160 0 0 {name=l37_2 lab=oe}
-C {devices/lab_pin.sym} 3600 190 0 0 {name=l38_2 lab=oo}
-C {devices/lab_pin.sym} 3640 220 0 0 {name=l39_2 lab=xe}
-C {devices/lab_pin.sym} 3660 190 0 0 {name=l40_2 lab=vss}
-T {cross-coupled n, two 2-fin instances: their own draws halve the latch's share of the offset} 610 180 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 520 320 0 0 {name=Nlo1 model=nmos_lvt l=20n nfin=2}
+T {cross-coupled n, 2 fins} 610 180 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 320 0 0 {name=Nlo model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l41 lab=oo}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l42 lab=oe}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l43 lab=xo}
 C {devices/lab_pin.sym} 560 320 0 0 {name=l44 lab=vss}
-C {sym/nfet.sym} 3620 320 0 0 {name=Nlo2 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 290 0 0 {name=l41_2 lab=oo}
-C {devices/lab_pin.sym} 3600 320 0 0 {name=l42_2 lab=oe}
-C {devices/lab_pin.sym} 3640 350 0 0 {name=l43_2 lab=xo}
-C {devices/lab_pin.sym} 3660 320 0 0 {name=l44_2 lab=vss}
-T {cross-coupled n, the other side as above} 610 310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 520 450 0 0 {name=Nlpe1 model=pmos_lvt l=20n nfin=2}
+T {cross-coupled n, 2 fins} 610 310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 450 0 0 {name=Nle2 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l45 lab=oe}
 C {devices/lab_pin.sym} 500 450 0 0 {name=l46 lab=oo}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 560 450 0 0 {name=l48 lab=vdd}
-C {sym/pfet.sym} 3620 450 0 0 {name=Nlpe2 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 420 0 0 {name=l45_2 lab=oe}
-C {devices/lab_pin.sym} 3600 450 0 0 {name=l46_2 lab=oo}
-C {devices/lab_pin.sym} 3640 480 0 0 {name=l47_2 lab=vdd}
-C {devices/lab_pin.sym} 3660 450 0 0 {name=l48_2 lab=vdd}
-T {cross-coupled p, two 2-fin instances, as the n pair} 610 440 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 520 580 0 0 {name=Nlpo1 model=pmos_lvt l=20n nfin=2}
+T {cross-coupled p, 2 fins} 610 440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 580 0 0 {name=Nlo2 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l49 lab=oo}
 C {devices/lab_pin.sym} 500 580 0 0 {name=l50 lab=oe}
 C {devices/lab_pin.sym} 540 610 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 560 580 0 0 {name=l52 lab=vdd}
-C {sym/pfet.sym} 3620 580 0 0 {name=Nlpo2 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3640 550 0 0 {name=l49_2 lab=oo}
-C {devices/lab_pin.sym} 3600 580 0 0 {name=l50_2 lab=oe}
-C {devices/lab_pin.sym} 3640 610 0 0 {name=l51_2 lab=vdd}
-C {devices/lab_pin.sym} 3660 580 0 0 {name=l52_2 lab=vdd}
-T {cross-coupled p, the other side as above} 610 570 0 0 0.2 0.2 {}
+T {cross-coupled p, 2 fins} 610 570 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 520 710 0 0 {name=Npe model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 540 680 0 0 {name=l53 lab=oe}
 C {devices/lab_pin.sym} 500 710 0 0 {name=l54 lab=ck}

@@ -160,191 +160,36 @@ C {devices/lab_pin.sym} 1060 480 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l92 lab=vdd}
 T {upper pair} 1130 440 0 0 0.2 0.2 {}
 T {half a} 1540 -320 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 1560 -200 0 0 {name=Nswa1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1560 -200 0 0 {name=Nswa model=pmos_lvt l=20n nfin=12}
 C {devices/lab_pin.sym} 1580 -230 0 0 {name=l93 lab=ta}
 C {devices/lab_pin.sym} 1540 -200 0 0 {name=l94 lab=pa}
 C {devices/lab_pin.sym} 1580 -170 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 1600 -200 0 0 {name=l96 lab=vdd}
-C {sym/pfet.sym} 4660 -200 0 0 {name=Nswa2 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4680 -230 0 0 {name=l93_2 lab=ta}
-C {devices/lab_pin.sym} 4640 -200 0 0 {name=l94_2 lab=pa}
-C {devices/lab_pin.sym} 4680 -170 0 0 {name=l95_2 lab=vdd}
-C {devices/lab_pin.sym} 4700 -200 0 0 {name=l96_2 lab=vdd}
-C {sym/pfet.sym} 4760 -200 0 0 {name=Nswa3 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4780 -230 0 0 {name=l93_3 lab=ta}
-C {devices/lab_pin.sym} 4740 -200 0 0 {name=l94_3 lab=pa}
-C {devices/lab_pin.sym} 4780 -170 0 0 {name=l95_3 lab=vdd}
-C {devices/lab_pin.sym} 4800 -200 0 0 {name=l96_3 lab=vdd}
-C {sym/pfet.sym} 4860 -200 0 0 {name=Nswa4 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4880 -230 0 0 {name=l93_4 lab=ta}
-C {devices/lab_pin.sym} 4840 -200 0 0 {name=l94_4 lab=pa}
-C {devices/lab_pin.sym} 4880 -170 0 0 {name=l95_4 lab=vdd}
-C {devices/lab_pin.sym} 4900 -200 0 0 {name=l96_4 lab=vdd}
-C {sym/pfet.sym} 4960 -200 0 0 {name=Nswa5 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 4980 -230 0 0 {name=l93_5 lab=ta}
-C {devices/lab_pin.sym} 4940 -200 0 0 {name=l94_5 lab=pa}
-C {devices/lab_pin.sym} 4980 -170 0 0 {name=l95_5 lab=vdd}
-C {devices/lab_pin.sym} 5000 -200 0 0 {name=l96_5 lab=vdd}
-C {sym/pfet.sym} 5060 -200 0 0 {name=Nswa6 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 5080 -230 0 0 {name=l93_6 lab=ta}
-C {devices/lab_pin.sym} 5040 -200 0 0 {name=l94_6 lab=pa}
-C {devices/lab_pin.sym} 5080 -170 0 0 {name=l95_6 lab=vdd}
-C {devices/lab_pin.sym} 5100 -200 0 0 {name=l96_6 lab=vdd}
-T {pulse switch, 6 two-fin instances: 12 fins, well below the finger resistance at the working codes, each instance its own draw} 1650 -210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1560 -70 0 0 {name=Nr4a1 model=pmos_rvt l=100n nfin=1}
+T {pulse switch, 12 fins, well below the finger resistance at the working codes} 1650 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 -70 0 0 {name=Nr4a model=pmos_rvt l=100n nfin=16}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l97 lab=ve}
 C {devices/lab_pin.sym} 1540 -70 0 0 {name=l98 lab=rg4}
 C {devices/lab_pin.sym} 1580 -40 0 0 {name=l99 lab=ta}
 C {devices/lab_pin.sym} 1600 -70 0 0 {name=l100 lab=vdd}
-C {sym/pfet.sym} 5660 -70 0 0 {name=Nr4a2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 5680 -100 0 0 {name=l97_2 lab=ve}
-C {devices/lab_pin.sym} 5640 -70 0 0 {name=l98_2 lab=rg4}
-C {devices/lab_pin.sym} 5680 -40 0 0 {name=l99_2 lab=ta}
-C {devices/lab_pin.sym} 5700 -70 0 0 {name=l100_2 lab=vdd}
-C {sym/pfet.sym} 5760 -70 0 0 {name=Nr4a3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 5780 -100 0 0 {name=l97_3 lab=ve}
-C {devices/lab_pin.sym} 5740 -70 0 0 {name=l98_3 lab=rg4}
-C {devices/lab_pin.sym} 5780 -40 0 0 {name=l99_3 lab=ta}
-C {devices/lab_pin.sym} 5800 -70 0 0 {name=l100_3 lab=vdd}
-C {sym/pfet.sym} 5860 -70 0 0 {name=Nr4a4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 5880 -100 0 0 {name=l97_4 lab=ve}
-C {devices/lab_pin.sym} 5840 -70 0 0 {name=l98_4 lab=rg4}
-C {devices/lab_pin.sym} 5880 -40 0 0 {name=l99_4 lab=ta}
-C {devices/lab_pin.sym} 5900 -70 0 0 {name=l100_4 lab=vdd}
-C {sym/pfet.sym} 5960 -70 0 0 {name=Nr4a5 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 5980 -100 0 0 {name=l97_5 lab=ve}
-C {devices/lab_pin.sym} 5940 -70 0 0 {name=l98_5 lab=rg4}
-C {devices/lab_pin.sym} 5980 -40 0 0 {name=l99_5 lab=ta}
-C {devices/lab_pin.sym} 6000 -70 0 0 {name=l100_5 lab=vdd}
-C {sym/pfet.sym} 6060 -70 0 0 {name=Nr4a6 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6080 -100 0 0 {name=l97_6 lab=ve}
-C {devices/lab_pin.sym} 6040 -70 0 0 {name=l98_6 lab=rg4}
-C {devices/lab_pin.sym} 6080 -40 0 0 {name=l99_6 lab=ta}
-C {devices/lab_pin.sym} 6100 -70 0 0 {name=l100_6 lab=vdd}
-C {sym/pfet.sym} 6160 -70 0 0 {name=Nr4a7 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6180 -100 0 0 {name=l97_7 lab=ve}
-C {devices/lab_pin.sym} 6140 -70 0 0 {name=l98_7 lab=rg4}
-C {devices/lab_pin.sym} 6180 -40 0 0 {name=l99_7 lab=ta}
-C {devices/lab_pin.sym} 6200 -70 0 0 {name=l100_7 lab=vdd}
-C {sym/pfet.sym} 6260 -70 0 0 {name=Nr4a8 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6280 -100 0 0 {name=l97_8 lab=ve}
-C {devices/lab_pin.sym} 6240 -70 0 0 {name=l98_8 lab=rg4}
-C {devices/lab_pin.sym} 6280 -40 0 0 {name=l99_8 lab=ta}
-C {devices/lab_pin.sym} 6300 -70 0 0 {name=l100_8 lab=vdd}
-C {sym/pfet.sym} 6360 -70 0 0 {name=Nr4a9 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6380 -100 0 0 {name=l97_9 lab=ve}
-C {devices/lab_pin.sym} 6340 -70 0 0 {name=l98_9 lab=rg4}
-C {devices/lab_pin.sym} 6380 -40 0 0 {name=l99_9 lab=ta}
-C {devices/lab_pin.sym} 6400 -70 0 0 {name=l100_9 lab=vdd}
-C {sym/pfet.sym} 6460 -70 0 0 {name=Nr4a10 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6480 -100 0 0 {name=l97_10 lab=ve}
-C {devices/lab_pin.sym} 6440 -70 0 0 {name=l98_10 lab=rg4}
-C {devices/lab_pin.sym} 6480 -40 0 0 {name=l99_10 lab=ta}
-C {devices/lab_pin.sym} 6500 -70 0 0 {name=l100_10 lab=vdd}
-C {sym/pfet.sym} 6560 -70 0 0 {name=Nr4a11 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6580 -100 0 0 {name=l97_11 lab=ve}
-C {devices/lab_pin.sym} 6540 -70 0 0 {name=l98_11 lab=rg4}
-C {devices/lab_pin.sym} 6580 -40 0 0 {name=l99_11 lab=ta}
-C {devices/lab_pin.sym} 6600 -70 0 0 {name=l100_11 lab=vdd}
-C {sym/pfet.sym} 6660 -70 0 0 {name=Nr4a12 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6680 -100 0 0 {name=l97_12 lab=ve}
-C {devices/lab_pin.sym} 6640 -70 0 0 {name=l98_12 lab=rg4}
-C {devices/lab_pin.sym} 6680 -40 0 0 {name=l99_12 lab=ta}
-C {devices/lab_pin.sym} 6700 -70 0 0 {name=l100_12 lab=vdd}
-C {sym/pfet.sym} 6760 -70 0 0 {name=Nr4a13 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6780 -100 0 0 {name=l97_13 lab=ve}
-C {devices/lab_pin.sym} 6740 -70 0 0 {name=l98_13 lab=rg4}
-C {devices/lab_pin.sym} 6780 -40 0 0 {name=l99_13 lab=ta}
-C {devices/lab_pin.sym} 6800 -70 0 0 {name=l100_13 lab=vdd}
-C {sym/pfet.sym} 6860 -70 0 0 {name=Nr4a14 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6880 -100 0 0 {name=l97_14 lab=ve}
-C {devices/lab_pin.sym} 6840 -70 0 0 {name=l98_14 lab=rg4}
-C {devices/lab_pin.sym} 6880 -40 0 0 {name=l99_14 lab=ta}
-C {devices/lab_pin.sym} 6900 -70 0 0 {name=l100_14 lab=vdd}
-C {sym/pfet.sym} 6960 -70 0 0 {name=Nr4a15 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 6980 -100 0 0 {name=l97_15 lab=ve}
-C {devices/lab_pin.sym} 6940 -70 0 0 {name=l98_15 lab=rg4}
-C {devices/lab_pin.sym} 6980 -40 0 0 {name=l99_15 lab=ta}
-C {devices/lab_pin.sym} 7000 -70 0 0 {name=l100_15 lab=vdd}
-C {sym/pfet.sym} 7060 -70 0 0 {name=Nr4a16 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 7080 -100 0 0 {name=l97_16 lab=ve}
-C {devices/lab_pin.sym} 7040 -70 0 0 {name=l98_16 lab=rg4}
-C {devices/lab_pin.sym} 7080 -40 0 0 {name=l99_16 lab=ta}
-C {devices/lab_pin.sym} 7100 -70 0 0 {name=l100_16 lab=vdd}
-T {finger of weight 16: 16 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(16) of one device; long channel keeps Ce small; on when r4 is high} 1650 -80 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1560 60 0 0 {name=Nr3a1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 16, long channel keeps Ce small; on when r4 is high} 1650 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 60 0 0 {name=Nr3a model=pmos_rvt l=100n nfin=8}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l101 lab=ve}
 C {devices/lab_pin.sym} 1540 60 0 0 {name=l102 lab=rg3}
 C {devices/lab_pin.sym} 1580 90 0 0 {name=l103 lab=ta}
 C {devices/lab_pin.sym} 1600 60 0 0 {name=l104 lab=vdd}
-C {sym/pfet.sym} 7660 60 0 0 {name=Nr3a2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 7680 30 0 0 {name=l101_2 lab=ve}
-C {devices/lab_pin.sym} 7640 60 0 0 {name=l102_2 lab=rg3}
-C {devices/lab_pin.sym} 7680 90 0 0 {name=l103_2 lab=ta}
-C {devices/lab_pin.sym} 7700 60 0 0 {name=l104_2 lab=vdd}
-C {sym/pfet.sym} 7760 60 0 0 {name=Nr3a3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 7780 30 0 0 {name=l101_3 lab=ve}
-C {devices/lab_pin.sym} 7740 60 0 0 {name=l102_3 lab=rg3}
-C {devices/lab_pin.sym} 7780 90 0 0 {name=l103_3 lab=ta}
-C {devices/lab_pin.sym} 7800 60 0 0 {name=l104_3 lab=vdd}
-C {sym/pfet.sym} 7860 60 0 0 {name=Nr3a4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 7880 30 0 0 {name=l101_4 lab=ve}
-C {devices/lab_pin.sym} 7840 60 0 0 {name=l102_4 lab=rg3}
-C {devices/lab_pin.sym} 7880 90 0 0 {name=l103_4 lab=ta}
-C {devices/lab_pin.sym} 7900 60 0 0 {name=l104_4 lab=vdd}
-C {sym/pfet.sym} 7960 60 0 0 {name=Nr3a5 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 7980 30 0 0 {name=l101_5 lab=ve}
-C {devices/lab_pin.sym} 7940 60 0 0 {name=l102_5 lab=rg3}
-C {devices/lab_pin.sym} 7980 90 0 0 {name=l103_5 lab=ta}
-C {devices/lab_pin.sym} 8000 60 0 0 {name=l104_5 lab=vdd}
-C {sym/pfet.sym} 8060 60 0 0 {name=Nr3a6 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 8080 30 0 0 {name=l101_6 lab=ve}
-C {devices/lab_pin.sym} 8040 60 0 0 {name=l102_6 lab=rg3}
-C {devices/lab_pin.sym} 8080 90 0 0 {name=l103_6 lab=ta}
-C {devices/lab_pin.sym} 8100 60 0 0 {name=l104_6 lab=vdd}
-C {sym/pfet.sym} 8160 60 0 0 {name=Nr3a7 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 8180 30 0 0 {name=l101_7 lab=ve}
-C {devices/lab_pin.sym} 8140 60 0 0 {name=l102_7 lab=rg3}
-C {devices/lab_pin.sym} 8180 90 0 0 {name=l103_7 lab=ta}
-C {devices/lab_pin.sym} 8200 60 0 0 {name=l104_7 lab=vdd}
-C {sym/pfet.sym} 8260 60 0 0 {name=Nr3a8 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 8280 30 0 0 {name=l101_8 lab=ve}
-C {devices/lab_pin.sym} 8240 60 0 0 {name=l102_8 lab=rg3}
-C {devices/lab_pin.sym} 8280 90 0 0 {name=l103_8 lab=ta}
-C {devices/lab_pin.sym} 8300 60 0 0 {name=l104_8 lab=vdd}
-T {finger of weight 8: 8 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(8) of one device; long channel keeps Ce small; on when r3 is high} 1650 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1560 190 0 0 {name=Nr2a1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 8, long channel keeps Ce small; on when r3 is high} 1650 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 190 0 0 {name=Nr2a model=pmos_rvt l=100n nfin=4}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l105 lab=ve}
 C {devices/lab_pin.sym} 1540 190 0 0 {name=l106 lab=rg2}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l107 lab=ta}
 C {devices/lab_pin.sym} 1600 190 0 0 {name=l108 lab=vdd}
-C {sym/pfet.sym} 9660 190 0 0 {name=Nr2a2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 9680 160 0 0 {name=l105_2 lab=ve}
-C {devices/lab_pin.sym} 9640 190 0 0 {name=l106_2 lab=rg2}
-C {devices/lab_pin.sym} 9680 220 0 0 {name=l107_2 lab=ta}
-C {devices/lab_pin.sym} 9700 190 0 0 {name=l108_2 lab=vdd}
-C {sym/pfet.sym} 9760 190 0 0 {name=Nr2a3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 9780 160 0 0 {name=l105_3 lab=ve}
-C {devices/lab_pin.sym} 9740 190 0 0 {name=l106_3 lab=rg2}
-C {devices/lab_pin.sym} 9780 220 0 0 {name=l107_3 lab=ta}
-C {devices/lab_pin.sym} 9800 190 0 0 {name=l108_3 lab=vdd}
-C {sym/pfet.sym} 9860 190 0 0 {name=Nr2a4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 9880 160 0 0 {name=l105_4 lab=ve}
-C {devices/lab_pin.sym} 9840 190 0 0 {name=l106_4 lab=rg2}
-C {devices/lab_pin.sym} 9880 220 0 0 {name=l107_4 lab=ta}
-C {devices/lab_pin.sym} 9900 190 0 0 {name=l108_4 lab=vdd}
-T {finger of weight 4: 4 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(4) of one device; long channel keeps Ce small; on when r2 is high} 1650 180 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1560 320 0 0 {name=Nr1a1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 4, long channel keeps Ce small; on when r2 is high} 1650 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1560 320 0 0 {name=Nr1a model=pmos_rvt l=100n nfin=2}
 C {devices/lab_pin.sym} 1580 290 0 0 {name=l109 lab=ve}
 C {devices/lab_pin.sym} 1540 320 0 0 {name=l110 lab=rg1}
 C {devices/lab_pin.sym} 1580 350 0 0 {name=l111 lab=ta}
 C {devices/lab_pin.sym} 1600 320 0 0 {name=l112 lab=vdd}
-C {sym/pfet.sym} 11660 320 0 0 {name=Nr1a2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11680 290 0 0 {name=l109_2 lab=ve}
-C {devices/lab_pin.sym} 11640 320 0 0 {name=l110_2 lab=rg1}
-C {devices/lab_pin.sym} 11680 350 0 0 {name=l111_2 lab=ta}
-C {devices/lab_pin.sym} 11700 320 0 0 {name=l112_2 lab=vdd}
-T {finger of weight 2: 2 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(2) of one device; long channel keeps Ce small; on when r1 is high} 1650 310 0 0 0.2 0.2 {}
+T {finger of weight 2, long channel keeps Ce small; on when r1 is high} 1650 310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1560 450 0 0 {name=Nr0a model=pmos_rvt l=100n nfin=1}
 C {devices/lab_pin.sym} 1580 420 0 0 {name=l113 lab=ve}
 C {devices/lab_pin.sym} 1540 450 0 0 {name=l114 lab=rg0}
@@ -362,191 +207,36 @@ C {devices/lab_pin.sym} 1580 740 0 0 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 1600 710 0 0 {name=l122 lab=vss}
 T {reset switch, 10 fins, empties the 250 fF cap well within the reset phase} 1650 700 0 0 0.2 0.2 {}
 T {half b} 2060 -320 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 2080 -200 0 0 {name=Nswb1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2080 -200 0 0 {name=Nswb model=pmos_lvt l=20n nfin=12}
 C {devices/lab_pin.sym} 2100 -230 0 0 {name=l123 lab=tb}
 C {devices/lab_pin.sym} 2060 -200 0 0 {name=l124 lab=pb}
 C {devices/lab_pin.sym} 2100 -170 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2120 -200 0 0 {name=l126 lab=vdd}
-C {sym/pfet.sym} 9180 -200 0 0 {name=Nswb2 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9200 -230 0 0 {name=l123_2 lab=tb}
-C {devices/lab_pin.sym} 9160 -200 0 0 {name=l124_2 lab=pb}
-C {devices/lab_pin.sym} 9200 -170 0 0 {name=l125_2 lab=vdd}
-C {devices/lab_pin.sym} 9220 -200 0 0 {name=l126_2 lab=vdd}
-C {sym/pfet.sym} 9280 -200 0 0 {name=Nswb3 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9300 -230 0 0 {name=l123_3 lab=tb}
-C {devices/lab_pin.sym} 9260 -200 0 0 {name=l124_3 lab=pb}
-C {devices/lab_pin.sym} 9300 -170 0 0 {name=l125_3 lab=vdd}
-C {devices/lab_pin.sym} 9320 -200 0 0 {name=l126_3 lab=vdd}
-C {sym/pfet.sym} 9380 -200 0 0 {name=Nswb4 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9400 -230 0 0 {name=l123_4 lab=tb}
-C {devices/lab_pin.sym} 9360 -200 0 0 {name=l124_4 lab=pb}
-C {devices/lab_pin.sym} 9400 -170 0 0 {name=l125_4 lab=vdd}
-C {devices/lab_pin.sym} 9420 -200 0 0 {name=l126_4 lab=vdd}
-C {sym/pfet.sym} 9480 -200 0 0 {name=Nswb5 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9500 -230 0 0 {name=l123_5 lab=tb}
-C {devices/lab_pin.sym} 9460 -200 0 0 {name=l124_5 lab=pb}
-C {devices/lab_pin.sym} 9500 -170 0 0 {name=l125_5 lab=vdd}
-C {devices/lab_pin.sym} 9520 -200 0 0 {name=l126_5 lab=vdd}
-C {sym/pfet.sym} 9580 -200 0 0 {name=Nswb6 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9600 -230 0 0 {name=l123_6 lab=tb}
-C {devices/lab_pin.sym} 9560 -200 0 0 {name=l124_6 lab=pb}
-C {devices/lab_pin.sym} 9600 -170 0 0 {name=l125_6 lab=vdd}
-C {devices/lab_pin.sym} 9620 -200 0 0 {name=l126_6 lab=vdd}
-T {pulse switch of half b, as half a's} 2170 -210 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2080 -70 0 0 {name=Nr4b1 model=pmos_rvt l=100n nfin=1}
+T {pulse switch, 12 fins, well below the finger resistance at the working codes} 2170 -210 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 -70 0 0 {name=Nr4b model=pmos_rvt l=100n nfin=16}
 C {devices/lab_pin.sym} 2100 -100 0 0 {name=l127 lab=vo}
 C {devices/lab_pin.sym} 2060 -70 0 0 {name=l128 lab=rg4}
 C {devices/lab_pin.sym} 2100 -40 0 0 {name=l129 lab=tb}
 C {devices/lab_pin.sym} 2120 -70 0 0 {name=l130 lab=vdd}
-C {sym/pfet.sym} 10180 -70 0 0 {name=Nr4b2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10200 -100 0 0 {name=l127_2 lab=vo}
-C {devices/lab_pin.sym} 10160 -70 0 0 {name=l128_2 lab=rg4}
-C {devices/lab_pin.sym} 10200 -40 0 0 {name=l129_2 lab=tb}
-C {devices/lab_pin.sym} 10220 -70 0 0 {name=l130_2 lab=vdd}
-C {sym/pfet.sym} 10280 -70 0 0 {name=Nr4b3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10300 -100 0 0 {name=l127_3 lab=vo}
-C {devices/lab_pin.sym} 10260 -70 0 0 {name=l128_3 lab=rg4}
-C {devices/lab_pin.sym} 10300 -40 0 0 {name=l129_3 lab=tb}
-C {devices/lab_pin.sym} 10320 -70 0 0 {name=l130_3 lab=vdd}
-C {sym/pfet.sym} 10380 -70 0 0 {name=Nr4b4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10400 -100 0 0 {name=l127_4 lab=vo}
-C {devices/lab_pin.sym} 10360 -70 0 0 {name=l128_4 lab=rg4}
-C {devices/lab_pin.sym} 10400 -40 0 0 {name=l129_4 lab=tb}
-C {devices/lab_pin.sym} 10420 -70 0 0 {name=l130_4 lab=vdd}
-C {sym/pfet.sym} 10480 -70 0 0 {name=Nr4b5 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10500 -100 0 0 {name=l127_5 lab=vo}
-C {devices/lab_pin.sym} 10460 -70 0 0 {name=l128_5 lab=rg4}
-C {devices/lab_pin.sym} 10500 -40 0 0 {name=l129_5 lab=tb}
-C {devices/lab_pin.sym} 10520 -70 0 0 {name=l130_5 lab=vdd}
-C {sym/pfet.sym} 10580 -70 0 0 {name=Nr4b6 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10600 -100 0 0 {name=l127_6 lab=vo}
-C {devices/lab_pin.sym} 10560 -70 0 0 {name=l128_6 lab=rg4}
-C {devices/lab_pin.sym} 10600 -40 0 0 {name=l129_6 lab=tb}
-C {devices/lab_pin.sym} 10620 -70 0 0 {name=l130_6 lab=vdd}
-C {sym/pfet.sym} 10680 -70 0 0 {name=Nr4b7 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10700 -100 0 0 {name=l127_7 lab=vo}
-C {devices/lab_pin.sym} 10660 -70 0 0 {name=l128_7 lab=rg4}
-C {devices/lab_pin.sym} 10700 -40 0 0 {name=l129_7 lab=tb}
-C {devices/lab_pin.sym} 10720 -70 0 0 {name=l130_7 lab=vdd}
-C {sym/pfet.sym} 10780 -70 0 0 {name=Nr4b8 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10800 -100 0 0 {name=l127_8 lab=vo}
-C {devices/lab_pin.sym} 10760 -70 0 0 {name=l128_8 lab=rg4}
-C {devices/lab_pin.sym} 10800 -40 0 0 {name=l129_8 lab=tb}
-C {devices/lab_pin.sym} 10820 -70 0 0 {name=l130_8 lab=vdd}
-C {sym/pfet.sym} 10880 -70 0 0 {name=Nr4b9 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 10900 -100 0 0 {name=l127_9 lab=vo}
-C {devices/lab_pin.sym} 10860 -70 0 0 {name=l128_9 lab=rg4}
-C {devices/lab_pin.sym} 10900 -40 0 0 {name=l129_9 lab=tb}
-C {devices/lab_pin.sym} 10920 -70 0 0 {name=l130_9 lab=vdd}
-C {sym/pfet.sym} 10980 -70 0 0 {name=Nr4b10 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11000 -100 0 0 {name=l127_10 lab=vo}
-C {devices/lab_pin.sym} 10960 -70 0 0 {name=l128_10 lab=rg4}
-C {devices/lab_pin.sym} 11000 -40 0 0 {name=l129_10 lab=tb}
-C {devices/lab_pin.sym} 11020 -70 0 0 {name=l130_10 lab=vdd}
-C {sym/pfet.sym} 11080 -70 0 0 {name=Nr4b11 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11100 -100 0 0 {name=l127_11 lab=vo}
-C {devices/lab_pin.sym} 11060 -70 0 0 {name=l128_11 lab=rg4}
-C {devices/lab_pin.sym} 11100 -40 0 0 {name=l129_11 lab=tb}
-C {devices/lab_pin.sym} 11120 -70 0 0 {name=l130_11 lab=vdd}
-C {sym/pfet.sym} 11180 -70 0 0 {name=Nr4b12 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11200 -100 0 0 {name=l127_12 lab=vo}
-C {devices/lab_pin.sym} 11160 -70 0 0 {name=l128_12 lab=rg4}
-C {devices/lab_pin.sym} 11200 -40 0 0 {name=l129_12 lab=tb}
-C {devices/lab_pin.sym} 11220 -70 0 0 {name=l130_12 lab=vdd}
-C {sym/pfet.sym} 11280 -70 0 0 {name=Nr4b13 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11300 -100 0 0 {name=l127_13 lab=vo}
-C {devices/lab_pin.sym} 11260 -70 0 0 {name=l128_13 lab=rg4}
-C {devices/lab_pin.sym} 11300 -40 0 0 {name=l129_13 lab=tb}
-C {devices/lab_pin.sym} 11320 -70 0 0 {name=l130_13 lab=vdd}
-C {sym/pfet.sym} 11380 -70 0 0 {name=Nr4b14 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11400 -100 0 0 {name=l127_14 lab=vo}
-C {devices/lab_pin.sym} 11360 -70 0 0 {name=l128_14 lab=rg4}
-C {devices/lab_pin.sym} 11400 -40 0 0 {name=l129_14 lab=tb}
-C {devices/lab_pin.sym} 11420 -70 0 0 {name=l130_14 lab=vdd}
-C {sym/pfet.sym} 11480 -70 0 0 {name=Nr4b15 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11500 -100 0 0 {name=l127_15 lab=vo}
-C {devices/lab_pin.sym} 11460 -70 0 0 {name=l128_15 lab=rg4}
-C {devices/lab_pin.sym} 11500 -40 0 0 {name=l129_15 lab=tb}
-C {devices/lab_pin.sym} 11520 -70 0 0 {name=l130_15 lab=vdd}
-C {sym/pfet.sym} 11580 -70 0 0 {name=Nr4b16 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 11600 -100 0 0 {name=l127_16 lab=vo}
-C {devices/lab_pin.sym} 11560 -70 0 0 {name=l128_16 lab=rg4}
-C {devices/lab_pin.sym} 11600 -40 0 0 {name=l129_16 lab=tb}
-C {devices/lab_pin.sym} 11620 -70 0 0 {name=l130_16 lab=vdd}
-T {finger of weight 16: 16 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(16) of one device; long channel keeps Ce small; on when r4 is high} 2170 -80 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2080 60 0 0 {name=Nr3b1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 16, long channel keeps Ce small; on when r4 is high} 2170 -80 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 60 0 0 {name=Nr3b model=pmos_rvt l=100n nfin=8}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l131 lab=vo}
 C {devices/lab_pin.sym} 2060 60 0 0 {name=l132 lab=rg3}
 C {devices/lab_pin.sym} 2100 90 0 0 {name=l133 lab=tb}
 C {devices/lab_pin.sym} 2120 60 0 0 {name=l134 lab=vdd}
-C {sym/pfet.sym} 12180 60 0 0 {name=Nr3b2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12200 30 0 0 {name=l131_2 lab=vo}
-C {devices/lab_pin.sym} 12160 60 0 0 {name=l132_2 lab=rg3}
-C {devices/lab_pin.sym} 12200 90 0 0 {name=l133_2 lab=tb}
-C {devices/lab_pin.sym} 12220 60 0 0 {name=l134_2 lab=vdd}
-C {sym/pfet.sym} 12280 60 0 0 {name=Nr3b3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12300 30 0 0 {name=l131_3 lab=vo}
-C {devices/lab_pin.sym} 12260 60 0 0 {name=l132_3 lab=rg3}
-C {devices/lab_pin.sym} 12300 90 0 0 {name=l133_3 lab=tb}
-C {devices/lab_pin.sym} 12320 60 0 0 {name=l134_3 lab=vdd}
-C {sym/pfet.sym} 12380 60 0 0 {name=Nr3b4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12400 30 0 0 {name=l131_4 lab=vo}
-C {devices/lab_pin.sym} 12360 60 0 0 {name=l132_4 lab=rg3}
-C {devices/lab_pin.sym} 12400 90 0 0 {name=l133_4 lab=tb}
-C {devices/lab_pin.sym} 12420 60 0 0 {name=l134_4 lab=vdd}
-C {sym/pfet.sym} 12480 60 0 0 {name=Nr3b5 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12500 30 0 0 {name=l131_5 lab=vo}
-C {devices/lab_pin.sym} 12460 60 0 0 {name=l132_5 lab=rg3}
-C {devices/lab_pin.sym} 12500 90 0 0 {name=l133_5 lab=tb}
-C {devices/lab_pin.sym} 12520 60 0 0 {name=l134_5 lab=vdd}
-C {sym/pfet.sym} 12580 60 0 0 {name=Nr3b6 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12600 30 0 0 {name=l131_6 lab=vo}
-C {devices/lab_pin.sym} 12560 60 0 0 {name=l132_6 lab=rg3}
-C {devices/lab_pin.sym} 12600 90 0 0 {name=l133_6 lab=tb}
-C {devices/lab_pin.sym} 12620 60 0 0 {name=l134_6 lab=vdd}
-C {sym/pfet.sym} 12680 60 0 0 {name=Nr3b7 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12700 30 0 0 {name=l131_7 lab=vo}
-C {devices/lab_pin.sym} 12660 60 0 0 {name=l132_7 lab=rg3}
-C {devices/lab_pin.sym} 12700 90 0 0 {name=l133_7 lab=tb}
-C {devices/lab_pin.sym} 12720 60 0 0 {name=l134_7 lab=vdd}
-C {sym/pfet.sym} 12780 60 0 0 {name=Nr3b8 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 12800 30 0 0 {name=l131_8 lab=vo}
-C {devices/lab_pin.sym} 12760 60 0 0 {name=l132_8 lab=rg3}
-C {devices/lab_pin.sym} 12800 90 0 0 {name=l133_8 lab=tb}
-C {devices/lab_pin.sym} 12820 60 0 0 {name=l134_8 lab=vdd}
-T {finger of weight 8: 8 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(8) of one device; long channel keeps Ce small; on when r3 is high} 2170 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2080 190 0 0 {name=Nr2b1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 8, long channel keeps Ce small; on when r3 is high} 2170 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 190 0 0 {name=Nr2b model=pmos_rvt l=100n nfin=4}
 C {devices/lab_pin.sym} 2100 160 0 0 {name=l135 lab=vo}
 C {devices/lab_pin.sym} 2060 190 0 0 {name=l136 lab=rg2}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=l137 lab=tb}
 C {devices/lab_pin.sym} 2120 190 0 0 {name=l138 lab=vdd}
-C {sym/pfet.sym} 14180 190 0 0 {name=Nr2b2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 14200 160 0 0 {name=l135_2 lab=vo}
-C {devices/lab_pin.sym} 14160 190 0 0 {name=l136_2 lab=rg2}
-C {devices/lab_pin.sym} 14200 220 0 0 {name=l137_2 lab=tb}
-C {devices/lab_pin.sym} 14220 190 0 0 {name=l138_2 lab=vdd}
-C {sym/pfet.sym} 14280 190 0 0 {name=Nr2b3 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 14300 160 0 0 {name=l135_3 lab=vo}
-C {devices/lab_pin.sym} 14260 190 0 0 {name=l136_3 lab=rg2}
-C {devices/lab_pin.sym} 14300 220 0 0 {name=l137_3 lab=tb}
-C {devices/lab_pin.sym} 14320 190 0 0 {name=l138_3 lab=vdd}
-C {sym/pfet.sym} 14380 190 0 0 {name=Nr2b4 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 14400 160 0 0 {name=l135_4 lab=vo}
-C {devices/lab_pin.sym} 14360 190 0 0 {name=l136_4 lab=rg2}
-C {devices/lab_pin.sym} 14400 220 0 0 {name=l137_4 lab=tb}
-C {devices/lab_pin.sym} 14420 190 0 0 {name=l138_4 lab=vdd}
-T {finger of weight 4: 4 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(4) of one device; long channel keeps Ce small; on when r2 is high} 2170 180 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2080 320 0 0 {name=Nr1b1 model=pmos_rvt l=100n nfin=1}
+T {finger of weight 4, long channel keeps Ce small; on when r2 is high} 2170 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2080 320 0 0 {name=Nr1b model=pmos_rvt l=100n nfin=2}
 C {devices/lab_pin.sym} 2100 290 0 0 {name=l139 lab=vo}
 C {devices/lab_pin.sym} 2060 320 0 0 {name=l140 lab=rg1}
 C {devices/lab_pin.sym} 2100 350 0 0 {name=l141 lab=tb}
 C {devices/lab_pin.sym} 2120 320 0 0 {name=l142 lab=vdd}
-C {sym/pfet.sym} 16180 320 0 0 {name=Nr1b2 model=pmos_rvt l=100n nfin=1}
-C {devices/lab_pin.sym} 16200 290 0 0 {name=l139_2 lab=vo}
-C {devices/lab_pin.sym} 16160 320 0 0 {name=l140_2 lab=rg1}
-C {devices/lab_pin.sym} 16200 350 0 0 {name=l141_2 lab=tb}
-C {devices/lab_pin.sym} 16220 320 0 0 {name=l142_2 lab=vdd}
-T {finger of weight 2: 2 one-fin instances in parallel, each its own threshold draw, so the halves' resistances match to 1/sqrt(2) of one device; long channel keeps Ce small; on when r1 is high} 2170 310 0 0 0.2 0.2 {}
+T {finger of weight 2, long channel keeps Ce small; on when r1 is high} 2170 310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2080 450 0 0 {name=Nr0b model=pmos_rvt l=100n nfin=1}
 C {devices/lab_pin.sym} 2100 420 0 0 {name=l143 lab=vo}
 C {devices/lab_pin.sym} 2060 450 0 0 {name=l144 lab=rg0}

@@ -623,34 +623,6 @@ the out-of-range flag. At ff the searches ended at 44 to 102 codes, half the dif
 offset of 15.4 codes rms (8.1 at tt, 7.8 at ss), and the largest applied code plus 3 sigma is 133, two codes under
 the scale's 135 on four seeds.
 
-Each swap state's search carries the whole offset of the detector and the comparator, which the swap cancels
-only in the average, so the offset sets how much of the scale the searches need. The matched devices are drawn
-as parallel instances, each with its own threshold draw: the comparator's input pair is eight 2-fin instances a
-side and its cross-coupled pairs two 2-fin instances each, the detector's fingers are one-fin instances (16, 8,
-4, 2 and 1) and its pulse switches six 2-fin instances. ``make dcc-seeds`` runs seeds 1 to 8 at 40% and 60%:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Worst after trim
-     - Mean, signed
-     - Largest search end, margin to 135
-     - Per-state offset, rms
-     - Largest applied code plus 3 sigma, margin
-   * - ff, 5.5 GHz
-     - 0.597%
-     - +0.265%, 15 of 16 positive
-     - 114, 21 codes
-     - 9.0 codes
-     - 119.1, 15.9 codes
-
-The row is ``make dcc-seeds CORNER=ff JOBS=8`` on the schematic, 15.0 minutes with eight calibrations at a time
-(402 to 467 s each), no flag raised. With the single-instance input pair and fingers, seeds 1 to 4 at ff gave
-15.4 codes rms and 133 for the applied code plus 3 sigma (whole CI run). The smaller offset also shrinks what
-the averaged codes leave on the curved scale, which grows with its square. The seeds still lean positive, and
-seed 5 at 60% ended +0.559% with its searches one code apart, so the lean is not the average's.
-
 The inputs beyond the range are of two kinds, and ``flag_beyond_range`` reads both. The stopped taps at 0% and
 100% end after two reference cycles with both flags and ``clk_out`` held at a rail. A running tap just beyond the
 reach is a runt that parks ``clk_out`` at code 0, so the calibration finds no clock at its first read and also
@@ -707,20 +679,14 @@ without a flag but off 50%, by +3.98% of the period at a 95.79% tap (tt) and by 
      - 13.95 and 13.56 ps (tt), 16.07 and 15.78 ps (ss), 12.41 and 12.20 ps (ff)
      - outbuf cell bench, before the load was scaled by cap_scale
    * - comparator at +-0.1 mV with the clear running
-     - 3 of 3 right, decided within 41.0 ps (tt), 56.0 ps (ss) and 33.5 ps (ff), clear 14.4, 16.7 and 12.7 ps later
-     - dcc_comparator cell bench
-   * - comparator decision at +-2 mV
-     - 9.4 ps (tt), 13.1 ps (ss), 7.2 ps (ff), against 17.9, 24.9 and 15.5 ps with the single-instance pair
-     - dcc_comparator cell bench
-   * - comparator input-referred offset, seeds 1 to 8
-     - 4.5 mV rms (tt), 4.2 (ss), 5.0 (ff), largest 7.4, 7.0 and 8.0 mV; without mismatch within 0.02 mV; 15.4 mV
-       rms at ff with the single-instance pair
+     - 3 of 3 right, decided within 55.8 ps, clear 14.3 ps later
+     - dcc_comparator cell bench, tt
+   * - comparator input-referred offset, seeds 1 to 8, ff
+     - 15.4 mV rms, largest 26.1 mV, mean +6.1 mV; 0.02 mV without mismatch
      - dcc_comparator cell bench ``--case offset``
-   * - detector ve - vo at equal pulses at its pins, seeds 1 to 8 drawn on the detector alone
-     - 4.7 mV rms (tt), 9.2 (ss), 6.3 (ff); without mismatch -1.0, -6.0 and +4.1 mV, which the swap cancels, and
-       4.3, 5.8 and 5.3 mV about the seeds' mean; 9.4 mV rms at ff with single-instance fingers and pulse switches
-     - dcc_detector cell bench ``--case offset``, the bench's 12 ps linear-ramp clock (clk_out from the tuner and
-       output buffer within 0.4 mV of it, seed by seed)
+   * - detector ve - vo at equal pulses at its pins, seeds 1 to 8 drawn on the detector alone, ff
+     - 9.4 mV rms about zero, mean -1.1 mV; +4.1 mV without mismatch, which the swap cancels
+     - dcc_detector cell bench ``--case offset``, the bench's 12 ps linear-ramp clock
    * - phase select with cal_en low
      - clks within 0.7 mV, clkb within 34.3 mV (tt), 32.8 mV (ss), 36.5 mV (ff)
      - static case of the detector cells

@@ -547,36 +547,37 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
    * - 66
      - The fast corner's searches ran to two codes under the scale's top.
      - serious
-     - Repaired. The matched devices are parallel instances with their own draws: the comparator's input pair
-       eight 2-fin instances a side (12-fin tail), its cross-coupled pairs two 2-fin instances each, the
-       detector's fingers one-fin instances and its pulse switches six 2-fin instances. The comparator's offset
-       fell from 15.4 to 5.0 mV rms at ff (4.5 tt, 4.2 ss) and its decisions got faster; the detector's spread
-       about its mean is 4.3 to 5.8 mV, against 9.4 mV rms at ff before. At ff over seeds 1 to 8 the per-state
-       offset is 9.0 codes rms, the largest search end 114 (21 codes under the top) and the largest applied code
-       plus 3 sigma 119.1 (15.9 under).
+     - Open. The corrector bench prints the largest search end, each swap state's offset (half the gap of its
+       pair, rms), the largest applied code plus three of that rms, and both margins to the top, and
+       ``make dcc-seeds`` runs seeds 1 to 8. The offset is not cut yet: in the CI run the ff pairs gave 0.5 to
+       22.5 codes. Both sources are now measured over seeds 1 to 8 at ff: the comparator's input-referred offset
+       is 15.4 mV rms (comparator cell bench ``--case offset``) and the detector's ve - vo at equal pulses 9.4 mV
+       rms (detector cell bench ``--case offset``, drawn on the detector alone), the finger of weight 8 alone
+       setting each half's resistance at ff's code. Parallel instances of the matched devices cut these to 5.0
+       and 6.3 mV and the corrector's ff offset to 9.0 codes rms (needed code plus 3 sigma 119 of 135), but they
+       slowed the whole loop's transistor pass at ff about tenfold (see the failure notes), so they are not in
+       the cells.
      - Corrector bench ``search_code_max``, ``offset_codes_rms`` and ``needed_top_margin_codes`` at tt, ss and
-       ff; ``make dcc-seeds CORNER=ff``; comparator and detector cell benches ``--case offset``.
+       ff; comparator and detector cell benches ``--case offset``; ``make dcc-seeds`` on the present cells is not
+       run yet.
    * - 67
      - The averaged codes sit on a curved scale.
      - serious
-     - Eased through finding 66, not removed. A search about the averaged code in both swap states ends at the
-       same two crossings, since each state's crossing is set by its offset, so it adds nothing. An average in
-       duty needs the scale's shape, which moves with the tap's duty: at a 50% tap the step with leg A on is
-       0.91 to 1.22 times the step without it (dcc_tuner cell bench, every fourth code, tt, ss, ff), against
-       1.22 to 1.68 in the review's 40% run at ff. The residue grows with the square of the offset, which is now
-       9.0 codes rms at ff against 27 in the review's seeds; the largest pair gap at ff is 46 codes (seed 6 at
-       60%, +0.559%) and the worst result 0.597% (``make dcc-seeds``, ff).
+     - Open. A search about the averaged code in both swap states ends at the same two crossings, since each
+       state's crossing is set by its offset, so it adds nothing. An average in duty needs the scale's shape,
+       which moves with the tap's duty: at a 50% tap the step with leg A on is 0.91 to 1.22 times the step
+       without it (dcc_tuner cell bench, every fourth code, tt, ss, ff), against 1.22 to 1.68 in the review's
+       40% run at ff. The residue shrinks with the square of the offset, so it waits for finding 66.
      - Logic bench case ``cal_across_range`` (searches at 90.75 and 19.75 codes either side of leg A's boundary
-       average to 55 on the fine legs) on the bench's straight scale; ``make dcc-seeds CORNER=ff``.
+       average to 55 on the fine legs) on the bench's straight scale.
    * - 68
      - The calibrated residue has a sign.
      - moderate
      - Open (pending ``dcc_matched_paths``). The corrector bench prints the signed mean and the count of positive
-       results beside the worst. Over seeds 1 to 8 at ff the mean is +0.265% with 15 of 16 positive, and seed 5
-       at 60% ended +0.559% with searches one code apart, so the lean is not the average's; the detector's null
-       without mismatch is +0.110% at ff.
-     - Corrector bench ``pw_diff_signed_mean_pct`` and ``pw_diff_positive_cases`` at tt, ss and ff;
-       ``make dcc-seeds CORNER=ff``.
+       results beside the worst: +0.126% (6 of 8), +0.257% (7 of 8) and +0.393% (8 of 8) at tt, ss and ff. Seed
+       1 at 60% at ff ended +0.473% with searches two codes apart, so most of the lean is the detector's null,
+       not the average.
+     - Corrector bench ``pw_diff_signed_mean_pct`` and ``pw_diff_positive_cases`` at tt, ss and ff.
    * - 69
      - Half-code averages always rounded up.
      - minor

@@ -897,15 +897,15 @@ scratch file, and the second rename found it gone (FileNotFoundError in the test
 runs of that case side by side at 8 workers, with one ngspice started where two were expected). The scratch name
 now holds the thread as well; 40 runs side by side then all passed.
 
-Corrector searches near the scale's top from single-instance matched devices
-------------------------------------------------------------------------------
-At ff the corrector's searches ended as far as 133 of the scale's 135 codes, because each swap state carries the
-whole offset of the detector and the comparator. Both were set by single instances, each with its own 10 mV
-threshold draw: the comparator's input pair of one 4-fin device a side gave 15.4 mV rms over seeds 1 to 8 (ff,
-comparator cell bench ``--case offset``), and in the detector the finger of weight 8, which alone is on at ff's
-resistance code, set each half's resistance (ve - vo at equal pulses 9.4 mV rms over seeds 1 to 8, ff, detector
-cell bench ``--case offset``, drawn on the detector alone). The input pair is now eight 2-fin instances a side
-with a 12-fin tail, the cross-coupled pairs two 2-fin instances each, the fingers one-fin instances (16, 8, 4, 2
-and 1 of them) and the pulse switches six 2-fin instances. The comparator's offset fell to 5.0 mV rms at ff and
-its decisions got faster; the detector's to 6.3 mV rms about zero, 4.1 mV of it the systematic part that the swap
-cancels; and the corrector's per-state offset at ff to 9.0 codes rms over seeds 1 to 8 (``make dcc-seeds``).
+Parallel matched instances slowed the whole loop at ff
+-------------------------------------------------------
+To cut the corrector's offset, the comparator's input pair was drawn as eight 2-fin instances a side (12-fin
+tail), its cross-coupled pairs as two 2-fin instances each, the detector's fingers as one-fin instances (16, 8, 4,
+2 and 1) and its pulse switches as six 2-fin instances, each instance with its own threshold draw. The cells'
+benches and the corrector met every row with them: comparator offset 15.4 to 5.0 mV rms at ff, detector 9.4 to
+6.3 mV rms, and at ff over seeds 1 to 8 a per-state offset of 9.0 codes rms, the largest search end 114 and the
+needed code plus 3 sigma 119.1 of 135 (``make dcc-seeds``), worst result 0.597%. A calibration took about 35%
+longer, in line with the 80 added devices, but in the whole CI run the loop's first transistor pass at ff took
+50 minutes against about 5 at tt and ss, with the corrector held off, and the run passed the CI budget. The cause
+at ff is not found yet. The cells stay as they were; the likely way on is fingers of ideal resistors behind
+small switches, which take the fingers' threshold draws out of the resistance with no added devices.

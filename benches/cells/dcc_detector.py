@@ -185,8 +185,8 @@ def resistance_sar(corner, folder):
         code, bit = kept | (1 << (bit - 1)), bit - 1
 
 
-# the offset case with both drives and seeds 1 to 8 at 8 jobs: about 1 minute with the linear-ramp clock alone
-# (ff) and 4 to 7 minutes with both (tt, ss, ff)
+# the offset case with seeds 1 to 8 at 8 jobs: about 1 minute with the linear-ramp clock alone (ff); the clk_out
+# drive simulates the tuner and output buffer as well and takes several times as long
 OFFSET_SEEDS = tuple(range(1, 9))
 
 # clk_out as the corrector makes it: windows on refo edges 1, 5 and 9 ns in swap states 0, 1 and 0, swap set

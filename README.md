@@ -74,9 +74,14 @@ Run the corrector's calibration on transistors with mismatch, fed 40% and 60% du
 and run it, or run the logic's own bench:
 
     make dcc CORNER=ff SEED=7
+    make dcc-seeds CORNER=ff
     make fit CORNER=tt N=26
     make model CORNER=tt N=26
     make logic
+
+`make dcc-seeds` runs seeds 1 to 8 (the sign-off runs 1 to 4) and prints, beside each result, the largest search
+end, each swap state's offset in codes (rms), the largest applied code plus three of it, their margins to the
+scale's top, and the signed mean and count of positive results.
 
 Build everything and run the tests and the whole sign-off:
 
