@@ -600,17 +600,17 @@ once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner o
      - Seed 1 at 60%: search codes, resistance code
    * - tt, 6.5 GHz
      - 0.004 to 0.364%
-     - +0.126%, 6 of 8 positive
+     - +0.031%, 4 of 8 positive
      - -17, -25; 12
      - 43, 35; 14
    * - ss, 6.5 GHz
-     - 0.026 to 0.686%
-     - +0.257%, 7 of 8 positive
+     - 0.026 to 0.293%
+     - +0.018%, 4 of 8 positive
      - 2, -9; 21
      - 24, 13; 22
    * - ff, 5.5 GHz
-     - 0.024 to 0.689%
-     - +0.393%, 8 of 8 positive
+     - 0.024 to 0.478%
+     - +0.344%, 8 of 8 positive
      - -63, -64; 8
      - 88, 86; 8
 
@@ -620,8 +620,9 @@ calibration took 327 to 516 s. Run alone under ``signoff sim`` with the three co
 same figures in 22 to 23 minutes a corner. Each case measures the duty at the tap (39.46 to 40.29% and
 60.34 to 61.50% over the three corners) and fails when the tap has stopped. No calibration at 40% or 60% raised
 the out-of-range flag. At ff the searches ended at 44 to 102 codes, half the difference of each pair gives an
-offset of 15.4 codes rms (8.1 at tt, 7.8 at ss), and the largest applied code plus 3 sigma is 133, two codes under
-the scale's 135 on four seeds.
+offset of 15.4 codes rms (8.1 at tt, 7.8 at ss), and the largest applied code plus 3 sigma is 134.3, 0.7 codes
+under the scale's 135 on four seeds (70.8 codes under at tt, 89.7 at ss). The table's figures and margins are from
+the whole CI run after half-code ties went to the even code, in which a calibration took 358 to 529 s.
 
 The inputs beyond the range are of two kinds, and ``flag_beyond_range`` reads both. The stopped taps at 0% and
 100% end after two reference cycles with both flags and ``clk_out`` held at a rail. A running tap just beyond the

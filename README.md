@@ -44,7 +44,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | lock_time | at most 5 us | 3.54 us (tt), 3.55 us (ss), 3.03 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.74 us slowest over N = 22, 24, 26 and four places (tt, N = 24, `make model-sweep` with nominal sub-unit weights) | model bench |
 | lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
 | jitter | at most 4 ps rms | 0.58 (tt), 0.63 (ss), 0.64 (ff) ps rms, estimate | model bench |
-| dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.686% (ss), 0.024 to 0.689% (ff), 4 seeds at 40% and 60%; signed means +0.126, +0.257 and +0.393% | corrector bench, schematic |
+| dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.293% (ss), 0.024 to 0.478% (ff), 4 seeds at 40% and 60%; signed means +0.031, +0.018 and +0.344% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic |
 | model_agreement | at most 20% | 9.38% (tt), 12.12% (ss), 11.91% (ff) over 20 cycles after a -20 ps step from lock, the mean of nine model starts from the transistor loop's state before the step (each start 7.6 to 11.8%, 9.5 to 16.9% and 9.4 to 14.4%) | loop bench (two-run form), fitted model against schematic |
