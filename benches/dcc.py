@@ -246,8 +246,7 @@ def deck(corner, duty, phase, seed, max_step=MAX_STEP, kind="trim", last_edge=DO
 
 
 def run_case(corner, duty, seed, phase, folder, max_step=MAX_STEP, kind="trim", offset=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    spice.ready_folder(folder)
     began = time.time()
     for last_edge in ([FIRST_READ_EDGE, DONE_EDGE] if kind in EARLY_KINDS else [DONE_EDGE]):
         for stale in ("trace.txt", "dcc.log"):

@@ -40,6 +40,12 @@ def run_folder(name, corner_name=None):
         folder = ROOT / "build" / "runs" / name
         if corner_name:
             folder = folder / corner_name
+    return ready_folder(folder)
+
+
+def ready_folder(folder):
+    """FOLDER made, with the .spiceinit that gives each ngspice run one thread and loads the OSDI device models."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     return folder

@@ -394,8 +394,7 @@ def flip_point(calls, widest=2 * OFFSET_RESOLUTION):
 def offset_sample(corner, folder, seed=None, previous="free", shift=None):
     """Input-referred offset of one sample in volts, its test count and the run time."""
     began = clock_time.time()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    spice.ready_folder(folder)
     (folder / "offset.txt").unlink(missing_ok=True)
     log = bbpd.run(offset_deck(corner, seed, previous, shift), folder, timeout=1800, log_name="offset",
                    done=OFFSET_DONE)
