@@ -20,8 +20,7 @@ SIGNS = (1, -1, -1, 1)
 SMALL = 0.1e-3
 SMALL_SIGNS = (1, -1, 1)
 
-# offset search: one deck a sample, the one without mismatch and seeds 1 to 8, 111 to 218 s for all nine at 4 to
-# 6 jobs (tt, ss, ff)
+# offset search: one deck a sample, the one without mismatch and seeds 1 to 8, 110 s for all nine at 4 jobs (ff)
 OFFSET_SEEDS = 8
 # caps' common mode after the resistance SAR, as a share of vdd (dcc_detector cell bench, middle of its 45% and
 # 55% windows at its SAR codes)
