@@ -20,6 +20,7 @@ STEP_ERROR = -20e-12
 STEP_CYCLES = 60
 LOCK_CAP = 8e-6
 HELD_CYCLES = 2000
+RESET_HOLD_CYCLES = 16
 SWEEP_N = (22, 24, 26)
 SWEEP_SHARES = (0.0, 0.25, 0.5, 0.75)
 # where between the middle codes of two adjacent bands the target locks slowest, from make
@@ -91,9 +92,12 @@ def lock_events(data, run, t_enable, hold_cycles):
     return t_lock - t_enable, events, band, searched, int(releases.size - 2)
 
 
-def lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, hold_cycles, name="lock", seed=1):
+def lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, hold_cycles, name="lock", seed=1,
+             reset_registers=False):
     """Lock from presets with the band search, the target placed at SHARE between two bands, stopped
-    on lock and held HOLD_CYCLES more. Returns the lock figures and the run time (s)."""
+    on lock and held HOLD_CYCLES more. With RESET_REGISTERS no register but the control register is
+    written, so the presets, gains and register 14 keep their reset values. Returns the lock figures
+    and the run time (s)."""
     sigma = float(corner["params"]["ref_jitter"])
     n_div = int(corner["params"]["n_div"])
     placed, band = placed_at(fit, target, share)
@@ -101,7 +105,7 @@ def lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, hol
     start = modeldeck.setup_for(corner, placed, coarse, fine, gains, search=True, ref_jitter=sigma, seed=seed,
                                 fine_per_count=fine_per_count(n_div, placed.fine_step(band)),
                                 stop=LOCK_CAP + hold, stop_on_lock=True, hold_after_lock=hold,
-                                record=f"{name}.txt", cosim=logic)
+                                record=f"{name}.txt", cosim=logic, reset_registers=reset_registers)
     t_enable = start.t_first + start.enable_edge() * T_REF
     data, seconds = modeldeck.simulate(start, folder, log_name=name)
     lock_s, events, locked, searched, steps = lock_events(data, start, t_enable, hold_cycles)
@@ -252,8 +256,14 @@ def bench(corner, given=None, jobs=1):
                                  sigma, latency, step)
         return result, time.time() - began_jitter
 
+    # lock from reset as an integrator first meets the loop: the same target, no register written but the
+    # control register, and held only long enough to read the lock
+    def from_reset():
+        return lock_run(corner, fit, target, 32, 32, gains, SLOWEST_SHARE.get(corner["name"], 0.5), folder, logic,
+                        RESET_HOLD_CYCLES, name="reset_lock", reset_registers=True)
+
     with ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
-        lock_job, noise_job = pool.submit(held), pool.submit(noise)
+        lock_job, noise_job, reset_job = pool.submit(held), pool.submit(noise), pool.submit(from_reset)
         try:
             found, seconds = lock_job.result()
             figures.update(found, lock_run_s=seconds)
@@ -269,6 +279,15 @@ def bench(corner, given=None, jobs=1):
             figures["jitter_run_s"] = seconds
         except (spice.SimulationError, MeasureError) as error:
             misses.append(f"jitter: {error}")
+        # a run that does not lock leaves its row without a figure, which fails it; the other rows stand
+        try:
+            found, seconds = reset_job.result()
+            figures.update({f"reset_{key}": value for key, value in found.items() if key != "lol_events"},
+                           reset_lock_run_s=seconds)
+        except lock.LockError as error:
+            print(f"reset_lock: {error}", file=sys.stderr)
+        except spice.SimulationError as error:
+            misses.append(f"reset_lock: {error}")
 
     (folder / "model_summary.json").write_text(json.dumps({"figures": figures, "fit": asdict(fit),
                                                            "gains": vars(gains), "coarse": coarse, "fine": fine,

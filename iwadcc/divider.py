@@ -61,6 +61,20 @@ def count_after(release, clock_edges, first_edge):
     return int(np.count_nonzero((clock > release) & (clock <= first_edge)))
 
 
+def first_count(release, clock_rises, clock_falls, cause):
+    """Rising clock edges that a divider released at RELEASE counts up to and including the edge
+    at CAUSE, the edge that its first divided edge follows, when its release takes effect on the
+    first falling clock edge after RELEASE, as the model's divider retimes it."""
+    rises = _edges(clock_rises, "clock rises")
+    falls = _edges(clock_falls, "clock falls")
+    later = falls[falls > release]
+    if len(later) == 0:
+        raise MeasureError("no falling clock edge after the release")
+    if cause <= later[0]:
+        raise MeasureError("the first divided edge comes before the release takes effect")
+    return int(np.count_nonzero((rises > later[0]) & (rises <= cause)))
+
+
 def clock_pwl(segments, high, edge, start=0.0):
     """PWL points of a 50% clock through SEGMENTS of (frequency, cycles), rising first."""
     if high <= 0 or edge <= 0:
@@ -169,6 +183,18 @@ def reset_cycle(table):
     while table[cycle[-1]] != state:
         cycle.append(table[cycle[-1]])
     return cycle
+
+
+def edges_to_first_rise(table, start=RESET_STATE):
+    """Counter clock edges from START to the first rising edge of div (q3)."""
+    table = _table(table)
+    state = start
+    for edge in range(1, 2 * STATE_COUNT + 1):
+        following = table[state]
+        if (following >> 3) & 1 and not (state >> 3) & 1:
+            return edge
+        state = following
+    raise MeasureError(f"div never rises from state {start}")
 
 
 def steps_to_cycle(table, cycle):

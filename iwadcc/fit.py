@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, dco, spice
-from .divider import causal_delays, clock_pwl, pwl_text
+from .divider import causal_delays, clock_pwl, first_count, pwl_text
 from .measure import MeasureError, crossings, even_frequency
 from .modeldeck import Fit
 
@@ -330,7 +330,9 @@ def measure_offset(corner, folder):
 
 def measure_divider(corner, folder):
     """Delay of the transistor divider from its clock's rising edge to div's rising edge at the
-    corner's N, with the oscillator at N x 250 MHz."""
+    corner's N, with the oscillator at N x 250 MHz, and its lead: the clock edges by which its first
+    div edge after a release comes ahead of a whole divider period, counted as the model's divider
+    counts them (from the first falling clock edge after the release)."""
     vdd = corner["vdd"]
     n_div = int(corner["params"]["n_div"])
     frequency = 250e6 * n_div
@@ -364,18 +366,35 @@ def measure_divider(corner, folder):
         ".ic v(xdivider.xdiv2.toggle)=0 v(xdivider.q3)=0 "
         + " ".join(f"v(xdivider.xcounter.q{i})=0" for i in range(7) if i != 3),
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata fit_divider.txt v(clk) v(div)",
+        "wrdata fit_divider.txt v(clk) v(div) v(rst_n)",
         ".endc", ".end",
     ]
     (Path(folder) / "fit_divider.txt").unlink(missing_ok=True)
     spice.run("\n".join(lines) + "\n", folder, timeout=600, log_name="fit_divider")
     data = spice.load_wrdata(Path(folder) / "fit_divider.txt")
-    clock = crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-    rises = crossings(data["time"], data["v(div)"], vdd / 2, "rise")
-    rises = rises[rises > release]
+    return divider_figures(data, vdd, n_div)
+
+
+def divider_figures(data, vdd, n_div):
+    """The divider's delay (s) and lead (clock edges) from a run through a release: the delay is the
+    median over the div edges after the release, and the lead is N less the clock edges counted from
+    the release to the edge that the first div edge follows."""
+    time = data["time"]
+    clock = crossings(time, data["v(clk)"], vdd / 2, "rise")
+    falls = crossings(time, data["v(clk)"], vdd / 2, "fall")
+    released = crossings(time, data["v(rst_n)"], vdd / 2, "rise")
+    if len(released) != 1:
+        raise MeasureError(f"{len(released)} releases of rst_n, 1 needed")
+    rises = crossings(time, data["v(div)"], vdd / 2, "rise")
+    rises = rises[rises > released[0]]
     if len(rises) < 2:
         raise MeasureError(f"{len(rises)} div edges after the release, 2 needed")
-    return float(np.median(causal_delays(clock, rises)))
+    delays = causal_delays(clock, rises)
+    delay = float(np.median(delays))
+    counted = first_count(released[0], clock, falls, rises[0] - delays[0])
+    if not 0 < counted <= n_div:
+        raise MeasureError(f"the first div edge follows clock edge {counted} after the release, outside 1 to {n_div}")
+    return delay, n_div - counted
 
 
 def measure(corner, folder, log=print):
@@ -390,7 +409,7 @@ def measure(corner, folder, log=print):
         f"{weights['w_quarter']:.4f} in band {weights['coarse']}, reads within {weights['resolution']:.4f} "
         "of a unit rms")
     fit.offset = measure_offset(corner, folder)
-    fit.divider_delay = measure_divider(corner, folder)
+    fit.divider_delay, fit.divider_lead = measure_divider(corner, folder)
     fit.corner = corner["name"]
     fit.n_div = int(corner["params"]["n_div"])
     log(f"fit: detector and divider done at {time.time() - began:.0f} s")
@@ -418,7 +437,8 @@ def main(argv=None):
     except (spice.SimulationError, MeasureError, corners.CornerError) as error:
         return corners.failed("fit", error)
     fit.save(folder / "fit.json")
-    for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay", "w_half", "w_quarter"):
+    for name in ("p0", "p1", "p2", "q0", "q1", "ksupply", "offset", "divider_delay", "divider_lead", "w_half",
+                 "w_quarter"):
         print(f"{name} = {getattr(fit, name):.6g}")
     print(f"misfit_mhz = {misfit / 1e6:.3f}")
     print(f"fit: written to {folder / 'fit.json'}", file=sys.stderr)

@@ -356,7 +356,9 @@ def model_parameters(block, fit, n_div, t_ref):
     if block == "bbpd":
         return f"offset={fit.offset:.6g}"
     if block == "divider":
-        return f"delay={fit.divider_delay:.6g}"
+        if not 0 <= fit.divider_lead < n_div:
+            raise ValueError(f"a divider lead of {fit.divider_lead} edges lies outside 0 to {n_div - 1}")
+        return f"delay={fit.divider_delay:.6g} lead={int(fit.divider_lead)}"
     if block == "dco":
         return (f"p0={fit.p0:.9g} p1={fit.p1:.9g} p2={fit.p2:.9g} q0={fit.q0:.9g} q1={fit.q1:.9g}"
                 f" w_half={fit.w_half:.6g} w_quarter={fit.w_quarter:.6g}"

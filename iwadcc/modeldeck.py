@@ -17,8 +17,10 @@ MAX_STEP = 50e-12
 @dataclass
 class Fit:
     """Block parameters fitted at one corner: the oscillator's period p0 + p1*c + p2*c^2 +
-    (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s).
-    w_half and w_quarter are the measured weights of the two sub-unit cells in fine units."""
+    (q0 + q1*c)*fine (s) and supply slope (Hz/V), the detector offset and the divider delay (s),
+    and the divider's lead: the oscillator edges by which its first edge after a release comes ahead
+    of a whole divider period. w_half and w_quarter are the measured weights of the two sub-unit
+    cells in fine units."""
     corner: str = "tt"
     n_div: int | None = None
     p0: float = 340e-12
@@ -30,6 +32,7 @@ class Fit:
     vnominal: float = 0.7
     offset: float = 0.0
     divider_delay: float = 50e-12
+    divider_lead: int = 0
     w_half: float = 0.5
     w_quarter: float = 0.25
 
@@ -94,6 +97,7 @@ class ModelSetup:
     record: str = "model.txt"
     fine_per_count: int = 0x50
     stop_on_lock: bool = False
+    reset_registers: bool = False
     hold_after_lock: float = 0.0
     probes: tuple = ("refo", "div", "early", "code", "coarse", "lock", "div_rst_n")
 
@@ -102,8 +106,12 @@ class ModelSetup:
         return int(self.corner["params"]["n_div"])
 
     def writes(self):
-        """Register writes as (address, data); the last one enables the loop."""
+        """Register writes as (address, data); the last one enables the loop. With RESET_REGISTERS
+        only register 0 is written (N select, search and enable), and every other register keeps
+        its reset value."""
         control = loopdeck.NSEL[self.n_div] << 3 | (0 if self.search else 0x20)
+        if self.reset_registers:
+            return [(0, control), (0, control | 1)]
         # the bypass restarts on its write, so it is written last and runs whole after the enable
         return [
             (0, control),
@@ -402,6 +410,11 @@ def agreement_pct(transistor, model, initial=None):
     return float(100 * np.max(np.abs(difference)) / abs(initial))
 
 
+# the divider's release in the detector deck, before the first reference edge; div may rise while the
+# divider parks in reset, so only its edges after the release are read
+DETECTOR_RELEASE = 1e-9
+
+
 def detector_deck(corner, fit, n_div, spacing, shift, cycles, record="detector.txt", max_step=MAX_STEP):
     """The model detector behind the model reference buffer and divider, the divider counting an
     oscillator held at one code whose N periods last SPACING longer than the reference period, so
@@ -409,7 +422,7 @@ def detector_deck(corner, fit, n_div, spacing, shift, cycles, record="detector.t
     vdd = corner["vdd"]
     period = (T_REF + spacing) / n_div
     oscillator = replace(fit, p0=period, p1=0.0, p2=0.0, q0=0.0, q1=0.0, ksupply=0.0)
-    release = 1e-9
+    release = DETECTOR_RELEASE
     rises = 2e-9 + shift + T_REF * np.arange(cycles + 3)
     points = [(0.0, 0.0)]
     for rise in rises:
@@ -463,7 +476,8 @@ def detector_calls(corner, fit, folder, start=-1.5e-12, spacing=0.05e-12, cycles
         ref_edges = lock.rising_edges(data["time"], data["v(refo)"], level)
         div_edges = lock.rising_edges(data["time"], data["v(div)"], level)
         ref_edges = ref_edges[ref_edges + 0.75 * T_REF < data["time"][-1]]
-        div_edges = div_edges[(div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1] + T_REF / 2)]
+        div_edges = div_edges[(div_edges > max(ref_edges[0] - T_REF / 2, DETECTOR_RELEASE))
+                              & (div_edges < ref_edges[-1] + T_REF / 2)]
         index, errors = lock.phase_errors(ref_edges, div_edges, T_REF)
         shift += errors[0] - (fit.offset + start)
     if errors.size < cycles:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from iwadcc.divider import causal_delays, chain_delays, count_after, edges_between
+from iwadcc.divider import causal_delays, chain_delays, count_after, edges_between, first_count
 from iwadcc.measure import MeasureError
 
 
@@ -46,6 +46,24 @@ def test_count_after_release():
     assert count_after(1.0e-9, clock, clock[10] + 30e-12) == 7
     with pytest.raises(MeasureError):
         count_after(5e-9, clock, 4e-9)
+
+
+def test_first_count_starts_after_the_falling_edge_past_the_release():
+    rises = np.arange(40) * 300e-12
+    falls = rises + 150e-12
+    # released just after rise 3: counting starts at rise 4, and rise 11 is the eighth
+    assert first_count(rises[3] + 20e-12, rises, falls, rises[11]) == 8
+    # released just after fall 3: rise 4 comes before the fall that the release waits for
+    assert first_count(falls[3] + 20e-12, rises, falls, rises[11]) == 7
+    # a cause read between rises 11 and 12 counts up to rise 11
+    assert first_count(rises[3] + 20e-12, rises, falls, rises[11] + 100e-12) == 8
+    # a first edge that comes before the release takes effect
+    with pytest.raises(MeasureError):
+        first_count(rises[3] + 20e-12, rises, falls, rises[3] + 100e-12)
+    with pytest.raises(MeasureError):
+        first_count(falls[-1] + 20e-12, rises, falls, falls[-1] + 40e-12)
+    with pytest.raises(MeasureError):
+        first_count(rises[3], rises[::-1], falls, rises[11])
 
 
 def test_garbled_or_missing_edges_fail():

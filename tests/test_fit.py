@@ -185,3 +185,37 @@ def test_a_failed_fit_leaves_no_fit_to_read(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "measure", broken)
     assert fit.main(["--corner", "tt"]) == 1
     assert not (folder / "fit.json").exists()
+
+
+def divider_wave(n_div, release_at, first_edges, delay=60e-12, period=180e-12, step=1e-12):
+    """A clock of PERIOD, rst_n rising at RELEASE_AT, and div rising DELAY after the clock edge
+    FIRST_EDGES after the one that the release's falling edge precedes, then every N."""
+    time = np.arange(0, 80 * period, step)
+    clock = ((time % period) < period / 2).astype(float) * 0.7
+    rst_n = np.where(time >= release_at, 0.7, 0.0)
+    falls = np.arange(period / 2, time[-1], period)
+    start = falls[falls > release_at][0] + period / 2
+    rises = start + period * (first_edges - 1 + n_div * np.arange(4)) + delay
+    div = np.zeros_like(time)
+    for rise in rises:
+        div[(time >= rise) & (time < rise + n_div * period / 2)] = 0.7
+    return {"time": time, "v(clk)": clock, "v(rst_n)": rst_n, "v(div)": div}
+
+
+@pytest.mark.parametrize("first_edges, lead", [(8, 14), (22, 0), (21, 1)])
+def test_divider_lead_is_n_less_the_counted_edges(first_edges, lead):
+    delay, found = fit.divider_figures(divider_wave(22, 3.01e-9, first_edges), 0.7, 22)
+    assert found == lead
+    assert delay == pytest.approx(60e-12, abs=1.5e-12)
+
+
+def test_divider_lead_out_of_range_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        fit.divider_figures(divider_wave(22, 3.01e-9, 8), 0.7, 6)
+    wave = divider_wave(22, 3.01e-9, 8)
+    with pytest.raises(MeasureError):
+        fit.divider_figures({**wave, "v(rst_n)": np.zeros_like(wave["time"])}, 0.7, 22)
+    with pytest.raises(MeasureError):
+        fit.divider_figures({**wave, "v(div)": np.zeros_like(wave["time"])}, 0.7, 22)
+    with pytest.raises(KeyError):
+        fit.divider_figures({key: value for key, value in wave.items() if key != "v(clk)"}, 0.7, 22)

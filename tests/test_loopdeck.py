@@ -510,3 +510,12 @@ def test_a_model_loop_started_from_a_traced_state_repeats_its_codes(tmp_path):
     codes, _ = loop.lock.code_steps(data["time"], data["v(code)"], window, 4e-9)
     assert codes.tolist() == held[first + start:first + start + 11].tolist()
     assert np.max(np.abs(again - errors[start:start + 12])) < 0.5e-12
+
+
+def test_the_divider_model_takes_the_fitted_lead():
+    fit = modeldeck.Fit(divider_delay=54e-12, divider_lead=15)
+    assert loopdeck.model_parameters("divider", fit, 22, 4e-9) == "delay=5.4e-11 lead=15"
+    assert loopdeck.model_parameters("divider", modeldeck.Fit(), 26, 4e-9).endswith(" lead=0")
+    for lead in (22, -1):
+        with pytest.raises(ValueError):
+            loopdeck.model_parameters("divider", modeldeck.Fit(divider_lead=lead), 22, 4e-9)

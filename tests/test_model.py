@@ -163,14 +163,14 @@ def test_agreement_of_two_model_runs_two_percent_apart(tmp_path, logic):
 OSC_PERIOD = 150e-12
 
 
-def divider_run(folder, n_div, delay, resets):
-    """The model divider on a 150 ps pulse train, its release toggled at RESETS (pairs of fall and
-    rise times of div_rst_n). Returns the oscillator's and div's rising crossings."""
+def divider_run(folder, n_div, delay, resets, lead=0, first=100e-12):
+    """The model divider on a 150 ps pulse train, released first at FIRST and then toggled at RESETS
+    (pairs of fall and rise times of div_rst_n). Returns the oscillator's and div's rising crossings."""
     nsel1, nsel0 = loopdeck.NSEL[n_div] >> 1, loopdeck.NSEL[n_div] & 1
     points = ["0 0"]
     for fall, rise in resets:
         points += [f"{fall:.6g} 0.7", f"{fall + 5e-12:.6g} 0", f"{rise:.6g} 0", f"{rise + 5e-12:.6g} 0.7"]
-    points[1:1] = ["100p 0", "105p 0.7"]
+    points[1:1] = [f"{first:.6g} 0", f"{first + 5e-12:.6g} 0.7"]
     deck = [
         "model divider release",
         ".param vdd=0.7",
@@ -180,7 +180,7 @@ def divider_run(folder, n_div, delay, resets):
         f"vrst rst 0 pwl({' '.join(points)})",
         f"vsel1 s1 0 {0.7 * nsel1:g}",
         f"vsel0 s0 0 {0.7 * nsel0:g}",
-        f"xdiv vdd 0 osc rst s1 s0 div divb model_divider delay={delay * 1e12:g}p",
+        f"xdiv vdd 0 osc rst s1 s0 div divb model_divider delay={delay * 1e12:g}p lead={lead}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 0.25p {resets[-1][1] + 3 * n_div * OSC_PERIOD:.6g} 0 0.25p",
         "wrdata divider.txt v(osc) v(div) v(rst)", "quit", ".endc", ".end", "",
@@ -191,32 +191,36 @@ def divider_run(folder, n_div, delay, resets):
             crossings(data["time"], data["v(rst)"], 0.35, "rise"))
 
 
-@pytest.mark.parametrize("n_div, delay", [(26, 56e-12), (22, 66e-12)])
-def test_divider_release_in_mid_count_gives_a_first_period_of_n(tmp_path, n_div, delay):
-    """Releases after a reset 9 and 17 counts into a period: the first div edge comes N oscillator
-    periods after the last oscillator edge before the release, and every later one N after it."""
+@pytest.mark.parametrize("n_div, delay, lead", [(26, 56e-12, 0), (22, 66e-12, 0), (22, 60e-12, 14), (26, 60e-12, 1)])
+def test_divider_release_in_mid_count_gives_a_first_period_of_n_less_the_lead(tmp_path, n_div, delay, lead):
+    """Releases after a reset 9 and 17 counts into a period: the first div edge comes N less the
+    lead oscillator periods after the last oscillator edge before the release, and every later one N
+    after it."""
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     span = n_div * OSC_PERIOD
     resets = []
-    start = 0.1e-9
+    # the first release comes once the counters are parked, which takes a period at most
+    start = 0.1e-9 + (n_div + 2) * OSC_PERIOD
+    first = start
     for counted in (9, 17):
         fall = start + span + (counted + 0.5) * OSC_PERIOD
         rise = fall + 5 * span + 0.37 * OSC_PERIOD
         resets.append((fall, rise))
         start = rise
-    osc, div, releases = divider_run(tmp_path, n_div, delay, resets)
+    osc, div, releases = divider_run(tmp_path, n_div, delay, resets, lead, first)
     assert len(releases) == 3
     for k, release in enumerate(releases):
         before = osc[osc < release][-1]
         end = releases[k + 1] if k + 1 < len(releases) else np.inf
         edges = div[(div > release) & (div < end)]
         assert edges.size >= 1, f"release {k}: no div edge"
-        assert (edges[0] - delay - before) / OSC_PERIOD == pytest.approx(n_div, abs=0.02), f"release {k}"
+        assert (edges[0] - delay - before) / OSC_PERIOD == pytest.approx(n_div - lead, abs=0.02), f"release {k}"
         if k == len(releases) - 1:
             assert np.allclose(np.diff(edges) / OSC_PERIOD, n_div, atol=0.02)
-    # the reset falls mid-count, and no edge comes between a reset and the release after it
+    # the reset falls mid-count, and once the counters are parked, a period after the reset at most,
+    # no edge comes before the release
     for fall, rise in resets:
-        assert not np.any((div > fall) & (div < rise))
+        assert not np.any((div > fall + (n_div + 1) * OSC_PERIOD) & (div < rise))
 
 
 @pytest.mark.parametrize("offset", [0.0, 2.5e-12, -2.5e-12])

@@ -9,6 +9,7 @@ import numpy as np
 
 from iwadcc import corners, spice
 from iwadcc.divider import SELECT, chain_delays, clock_pwl, pwl_text, run_label, segment_counts, transistor_count
+from iwadcc.fit import divider_figures
 from iwadcc.measure import MeasureError, crossings
 from iwadcc.phase import complementary_skew
 
@@ -168,6 +169,7 @@ def main(argv=None):
     corner = corners.resolve(args)
     folder = spice.run_folder("divider", run_label(corner, args))
     vdd = corner["vdd"]
+    n_div = int(corner["params"]["n_div"])
     figures = {}
     try:
         if args.skip != "delay":
@@ -185,6 +187,9 @@ def main(argv=None):
             if len(rises) < PERIODS:
                 raise MeasureError(f"{len(rises)} div rising edges after release, {PERIODS} needed")
             delays = chain_delays([clock, half, rises])
+            # the first div edge after the release against one divider period, and the lead that the
+            # model's divider takes from the fit
+            _, lead = divider_figures(data, vdd, n_div)
             settled = time > release
             at_rise, at_fall = complementary_skew(time[settled], data["v(div)"][settled], data["v(divb)"][settled],
                                                   vdd / 2)
@@ -202,6 +207,9 @@ def main(argv=None):
                 "power_uw": power * 1e6,
                 "transistors": devices,
                 "input_ghz": frequency / 1e9,
+                "first_edge_ns": (rises[0] - release) * 1e9,
+                "divider_period_ns": n_div / frequency * 1e9,
+                "lead_edges": lead,
             })
         if args.skip != "sweep":
             started = clock_time.time()

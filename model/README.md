@@ -9,7 +9,7 @@ set explicitly in picoseconds.
 |---|---|---|
 | `refbuf.sp` | `model_refbuf` | bridge at vdd/2 and an inverter, 15 ps, 2 ps output ramp |
 | `bbpd.sp` | `model_bbpd` | flop sampling div on the rising refo edge, retimed on its falling edge; `offset` delays one input |
-| `divider.sp` | `model_divider` | oscillator gated by the release, divided by 22, 24 or 26 by `nsel1 nsel0`, its count restarted by every release; `delay` is the clock-to-div delay |
+| `divider.sp` | `model_divider` | oscillator gated by the release, divided by 22, 24 or 26 by `nsel1 nsel0`, its count restarted by every release; `delay` is the clock-to-div delay and `lead` the oscillator edges by which the first div edge after a release comes ahead of a whole divider period |
 | `dco.sp` | `model_dco` | the Verilog-A oscillator `dco.va`, built by `make osdi` into `build/model/dco.osdi` |
 | `corrector.sp` | `model_corrector` | no calibration and no output clock |
 
@@ -19,12 +19,20 @@ time steps on every oscillator edge and the loop never reads it.
 ## Divider
 
 XSPICE's `d_fdiv` has no reset. While the release is low the model's counters therefore run on
-until the selected one rises and are then held (parked). A release is retimed to a falling
-oscillator edge, and the first div edge after it comes on the N-th oscillator rising edge, N
-periods after the last edge before the release, as a divider started from reset. div stays low
-until that edge. Every later period is N. The gates and half of the 2 ps output ramp carry 26 ps
-of the clock-to-div delay and the last gate the rest, so the fitted delay holds within 1 ps; a
-slow output ramp would do the same, but the detector could not read it exactly (below).
+until the selected parking counter rises and are then held (parked). Each parking counter runs
+`lead` edges behind its output counter, so the output counter is then parked N - `lead` edges
+before its next rising edge. A release is retimed to a falling oscillator edge, and the first div
+edge after it comes on the (N - `lead`)-th oscillator rising edge counted from there, as the
+transistor divider's first edge comes from its reset state. div holds the parked counter's level
+through the reset, and every later period is N. With `lead` 0 the first edge comes N periods after
+the last oscillator edge before the release. The gates and half of the 2 ps output ramp carry
+26 ps of the clock-to-div delay and the last gate the rest, so the fitted delay holds within 1 ps;
+a slow output ramp would do the same, but the detector could not read it exactly (below).
+
+The fit measures `lead` on the transistor divider at the corner's N, counting the oscillator's
+rising edges as the model does, from the first falling edge after the release to the edge that
+the first div edge follows (`iwadcc.fit.divider_figures`), and the model takes the same lead at
+every N.
 
 ## Detector
 
@@ -92,6 +100,7 @@ thermometer lines that are high, plus `w_half` and `w_quarter` for the lines `fi
 | ksupply | Hz/V | one band at fine 32, supply 20 mV above the corner's, vbp held |
 | offset | s | detector threshold (t_div - t_refo at vdd/2 at the detector's pins) behind the loop's reference buffer and divider output stage, mean of both previous calls, no mismatch |
 | delay | s | transistor divider, clock to div, at the corner's N |
+| lead | edges | transistor divider, oscillator edges by which the first div edge after a release comes ahead of a whole divider period, at the corner's N |
 | w_half, w_quarter | fine units | the weights of the half and quarter cells in the fit (0.5 and 0.25 where the fit gives none) |
 
 ## Fit and model runs
