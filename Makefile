@@ -51,7 +51,7 @@ build/netlist/%.spice: cells/%.sch $(SYMBOLS) xschemrc
 -include benches/dcc.mk
 
 # the targets of the included files that run python
-fit model model-sweep dcc dcc-seeds dcc-extremes dcc-phase dcc-offset logic: $(PACKAGES)
+fit model model-sweep model-sweep-reset dcc dcc-seeds dcc-extremes dcc-phase dcc-offset logic: $(PACKAGES)
 
 cells: $(PACKAGES) netlists
 	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(BENCH) -m benches.cells.$$bench --corner $(CORNER) || exit 1; done

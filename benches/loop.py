@@ -43,9 +43,9 @@ COARSE_SEGMENT = 2.0e-9
 SEGMENT_SETTLE = 0.2e-9
 COARSE_SWEEP = (4, 12, 20, 28, 36, 44, 52, 60)
 
-# the first pass ends this far past the release, after the divider's first edge, which comes 1.2 ns after
-# the release from the transistor counter and a whole reference period after it from the model
-FIRST_PASS = {"transistor": 0.75, "model": 1.25}
+# the first pass ends this many reference periods past the release, after the divider's first edge, which
+# comes about a whole reference period after it from the transistor counter and from the model alike
+FIRST_PASS = 1.25
 TIMEOUT = 4 * 3600
 FRACTION_BITS = 15
 # the filter's code counts quarter fine units
@@ -140,8 +140,7 @@ def first_pass(folder, setup):
     The bench releases the divider near the logic's own release. The second pass moves the
     whole reference and the release, and the oscillator edges before the release must recur."""
     run = replace(setup, release_time=setup.release() + 2 * setup.bridge_delay,
-                  stop=setup.release() + FIRST_PASS["transistor" if "divider" in setup.transistor else "model"]
-                  * setup.t_ref, record="first.txt")
+                  stop=setup.release() + FIRST_PASS * setup.t_ref, record="first.txt")
     loopdeck.run(loopdeck.deck(run), folder, timeout=TIMEOUT, log_name="first", record=run.record)
     data = spice.load_wrdata(folder / run.record)
     level = setup.corner["vdd"] / 2

@@ -313,16 +313,17 @@ def sweep_tracking(fit, corner, latency=1.009):
     return worst_tracking(spread)
 
 
-def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES, jobs=1):
-    """Lock time at each N with the target at each share between two bands, on fits made at that N.
-    JOBS ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
+def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES, jobs=1, reset_registers=False):
+    """Lock time at each N with the target at each share between two bands, on fits made at that N,
+    with the registers written from the fit or, with RESET_REGISTERS, at their reset values. JOBS
+    ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
     began = time.time()
-    top = spice.run_folder("model_sweep", corner_name)
+    top = spice.run_folder("model_sweep_reset" if reset_registers else "model_sweep", corner_name)
     logic = private_logic(top)
     corners_at = {n: corners.corner(corner_name, n_div=n) for n in n_values}
 
     def fitted(n):
-        folder = spice.run_folder(f"model_sweep/{corner_name}", f"n{n}")
+        folder = spice.run_folder(f"{top.parent.name}/{corner_name}", f"n{n}")
         fit, _ = measured_fit(corners_at[n], folder)
         fit.save(folder / "fit.json")
         return n, fit, folder
@@ -343,7 +344,8 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES, jobs=1):
         gains = linear.loop_gains(k_dco, target, float(corner["params"]["ref_jitter"]), 1.009)
         name = f"lock_{round(100 * share)}"
         try:
-            found, seconds = lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, 16, name=name)
+            found, seconds = lock_run(corner, fit, target, coarse, fine, gains, share, folder, logic, 16, name=name,
+                                      reset_registers=reset_registers)
             return {"n_div": n, **found, "run_s": seconds}
         except (lock.LockError, spice.SimulationError) as error:
             return {"n_div": n, "share": share, "error": str(error)}
@@ -377,6 +379,8 @@ def main(argv=None):
                              "corner and N")
     parser.add_argument("--plots", action="store_true", help="draw the datasheet plots from the last run")
     parser.add_argument("--sweep", action="store_true", help="lock time over N and the target's place in its band")
+    parser.add_argument("--reset-registers", action="store_true",
+                        help="with --sweep, write only the control register, so every other keeps its reset value")
     args = corners.parse_args(parser, argv)
     corner = corners.resolve(args)
     if args.plots:
@@ -384,7 +388,7 @@ def main(argv=None):
         return 0
     corners.require_build(parser, [modeldeck.loopdeck.COSIM, modeldeck.loopdeck.DCO_OSDI])
     if args.sweep:
-        return sweep(corner["name"], jobs=args.jobs)
+        return sweep(corner["name"], jobs=args.jobs, reset_registers=args.reset_registers)
     given = args.fit
     if given == "":
         n_div = int(corner["params"]["n_div"])

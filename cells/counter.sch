@@ -390,11 +390,11 @@ C {devices/lab_pin.sym} 3380 1230 0 0 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 3400 1200 0 0 {name=l252 lab=vss}
 T {1 fin} 3420 1190 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 1500 0 0 {name=N64 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l253 lab=d0}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l253 lab=eval4}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l254 lab=rst}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l255 lab=eval4_down}
 C {devices/lab_pin.sym} 40 1500 0 0 {name=l256 lab=vss}
-T {1 fin: forces d0 low in reset} 60 1490 0 0 0.2 0.2 {}
+T {1 fin: in reset it empties eval4 in every high clock phase, so q4 is held high and the feedback settles q0 to q3 at 0, 1, 0, 1, the state just after a rising edge of q3: the first div edge after a release comes a whole period later at every N. Reset lasts 7 clocks or more, so one fin is ample} 60 1490 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 420 1500 0 0 {name=N65 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 440 1470 0 0 {name=l257 lab=d0}
 C {devices/lab_pin.sym} 400 1500 0 0 {name=l258 lab=q3}
@@ -443,22 +443,16 @@ C {devices/lab_pin.sym} 3340 1500 0 0 {name=l286 lab=q6b}
 C {devices/lab_pin.sym} 3380 1530 0 0 {name=l287 lab=vss}
 C {devices/lab_pin.sym} 3400 1500 0 0 {name=l288 lab=vss}
 T {1 fin: seventh clock at N = 26} 3420 1490 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 1700 0 0 {name=N73 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 1670 0 0 {name=l289 lab=fb_up1}
-C {devices/lab_pin.sym} -20 1700 0 0 {name=l290 lab=rst}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=l291 lab=vdd}
-C {devices/lab_pin.sym} 40 1700 0 0 {name=l292 lab=vdd}
-T {2 fins: five in series still settle within a period at ss} 60 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 420 1700 0 0 {name=N74 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 440 1670 0 0 {name=l293 lab=fb_up2}
 C {devices/lab_pin.sym} 400 1700 0 0 {name=l294 lab=q3}
-C {devices/lab_pin.sym} 440 1730 0 0 {name=l295 lab=fb_up1}
+C {devices/lab_pin.sym} 440 1730 0 0 {name=l295 lab=vdd}
 C {devices/lab_pin.sym} 460 1700 0 0 {name=l296 lab=vdd}
-T {2 fins, as the stack} 480 1690 0 0 0.2 0.2 {}
+T {2 fins: four in series still settle within a period at ss} 480 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 840 1700 0 0 {name=N75 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 860 1670 0 0 {name=l297 lab=fb_up2}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l298 lab=q5}
-C {devices/lab_pin.sym} 860 1730 0 0 {name=l299 lab=fb_up1}
+C {devices/lab_pin.sym} 860 1730 0 0 {name=l299 lab=vdd}
 C {devices/lab_pin.sym} 880 1700 0 0 {name=l300 lab=vdd}
 T {2 fins, as the stack} 900 1690 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1260 1700 0 0 {name=N76 model=pmos_lvt l=20n nfin=2}
@@ -716,9 +710,6 @@ C {devices/lab_pin.sym} 360 3130 0 0 {name=l484 lab=vss}
 C {devices/capa.sym} 480 3100 0 0 {name=C55 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 480 3070 0 0 {name=l485 lab=fb_d}
 C {devices/lab_pin.sym} 480 3130 0 0 {name=l486 lab=vss}
-C {devices/capa.sym} 600 3100 0 0 {name=C56 value=\{wire_cap\} m=1}
-C {devices/lab_pin.sym} 600 3070 0 0 {name=l487 lab=fb_up1}
-C {devices/lab_pin.sym} 600 3130 0 0 {name=l488 lab=vss}
 C {devices/capa.sym} 720 3100 0 0 {name=C57 value=\{wire_cap\} m=1}
 C {devices/lab_pin.sym} 720 3070 0 0 {name=l489 lab=fb_up2}
 C {devices/lab_pin.sym} 720 3130 0 0 {name=l490 lab=vss}

@@ -175,8 +175,14 @@ Model
 
 The behavioural loop is the same deck with every analog block as a model (``model/``), fitted at each corner
 to short block runs on the schematic leaves: the oscillator's period law near the target and its supply term,
-the detector offset and the divider delay. Its oscillator integrates its phase and sets its own time step at
-its threshold crossings.
+the detector offset, the divider delay and the divider's first edge after a release. Its oscillator integrates its
+phase and sets its own time step at its threshold crossings.
+
+The figures hold with registers 3 to 7 and 14 written from the fit at the corner, as the model bench writes them
+before the enabling write (the values are in the model's notes, ``model/README.md``, Registers and lock). The
+logic does not set them itself. Left at their reset values the tracking registers give a tracking kp of 0.047
+fine units, 0.4 of the 0.117 fitted at ff, so the tracking bandwidth at ff is narrower than below; the lock from
+reset row gives the lock time with every register but register 0 at its reset value.
 
 .. list-table::
    :header-rows: 1
@@ -187,25 +193,33 @@ its threshold crossings.
      - ff
    * - tracking bandwidth, phase-domain loop with the logic's filter and sigma-delta, range over six needed
        fractions of every distinct sigma-delta step
-     - 5.71 to 6.11 MHz
-     - 5.20 to 5.57 MHz
-     - 5.59 to 6.08 MHz
+     - 5.75 to 6.10 MHz
+     - 5.18 to 5.56 MHz
+     - 5.62 to 6.05 MHz
    * - tracking peaking, highest over the same places
      - 0.61 dB
+     - 0.64 dB
      - 0.60 dB
-     - 0.56 dB
    * - linear estimate, bandwidth and peaking (K_pd from 1 ps rms reference jitter alone)
      - 8.29 MHz, 0.37 dB
      - 7.59 MHz, 0.40 dB
      - 7.97 MHz, 0.38 dB
    * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
-     - 3.54 us
-     - 3.55 us
-     - 3.03 us
+     - 2.36 us
+     - 3.52 us
+     - 3.14 us
    * - band searched, band locked, band steps after the search
      - 43, 43, 0
      - 53, 53, 0
      - 20, 20, 0
+   * - lock from reset, the same target, every register but register 0 at its reset value
+     - 2.38 us
+     - 3.98 us
+     - 3.06 us
+   * - band searched, band locked, band steps after the search, from reset
+     - 43, 43, 0
+     - 53, 53, 0
+     - 21, 20, 1
    * - loss-of-lock events in the 2000 cycles after lock
      - 0
      - 0
@@ -226,29 +240,31 @@ its threshold crossings.
      - 0.502, 0.248 units
      - 0.504, 0.254 units
      - 0.505, 0.242 units
-   * - model bench run time, lock and jitter runs side by side, in the whole CI run
-     - 587 s
-     - 627 s
-     - 525 s
+   * - model bench run time under ``signoff sim``, one corner at a time, the two lock runs and the jitter run
+       two at a time
+     - 442 s
+     - 512 s
+     - 417 s
 
-All figures are from the model bench in the whole CI run (``signoff run``) at each corner's own N (26 at tt and ss,
-22 at ff), on fits that measure both sub-unit cells' weights. Bandwidth and peaking come from the phase-domain
-loop, whose filter, integrator and dithered sigma-delta match the logic bit for bit (an Icarus trace of 2400
-cycles), run with 1 ps rms reference jitter and 1 ps rms modulation. The sigma-delta steps a quarter unit, and
-the oscillator takes its whole units through the 63-unit bank and its two fraction bits through the half and
-quarter cells at their measured weights, so its four steps between whole units differ slightly. The needed level
-is placed at fractions 0, 0.01, 0.02, 0.25, 0.5 and 0.995 of every step whose pattern of sizes differs, and the
-bench prints each place's bandwidth and peaking, the lowest and highest bandwidth, the highest peaking and the
-linear estimate. With whole-unit steps the integer place peaked 3.28 dB at ss, because the divider phase moved
-on a grid of one unit's edge shift (3.7 ps) that 1 ps of jitter can't spread. The tracking gains are unchanged
-in fine units; the finer step cuts the sigma-delta's share of the detector's input jitter, so the bandwidth rose
-from 3.2 to 5.3 MHz at ss.
+All figures are from the model bench under ``signoff sim`` at each corner's own N (26 at tt and ss, 22 at ff), with
+the divider's measured first edge after a release, on fits that measure both sub-unit cells' weights. Bandwidth and
+peaking come from the phase-domain loop, whose filter, integrator and dithered sigma-delta match the logic bit for
+bit (an Icarus trace of 2400 cycles), run with 1 ps rms reference jitter and 1 ps rms modulation. The sigma-delta
+steps a quarter unit, and the oscillator takes its whole units through the 63-unit bank and its two fraction bits
+through the half and quarter cells at their measured weights, so its four steps between whole units differ
+slightly. The needed level is placed at fractions 0, 0.01, 0.02, 0.25, 0.5 and 0.995 of every step whose pattern of
+sizes differs, and the bench prints each place's bandwidth and peaking, the lowest and highest bandwidth, the
+highest peaking and the linear estimate. With whole-unit steps the integer place peaked 3.28 dB at ss, because the
+divider phase moved on a grid of one unit's edge shift (3.7 ps) that 1 ps of jitter can't spread. The tracking
+gains are unchanged in fine units; the finer step cuts the sigma-delta's share of the detector's input jitter, so
+the bandwidth rose from 3.2 to 5.3 MHz at ss.
 
 At ss/0.665 V/125 C and N = 26 (``python3 -m benches.model --corner ss --vdd 0.665 --temp 125``, its own fit,
-weights 0.497 and 0.255, 6.61 MHz fine step) the loop gives 5.25 to 5.56 MHz and 0.60 dB of peaking, locks in
-2.45 us with no loss of lock, and the jitter estimate is 0.76 ps rms, 0.40 ps of it from the sigma-delta. With
-both cells 30% light the phase-domain loop there peaks 0.78 dB at 3.75 MHz or more; with both 30% heavy a step of
-0.025 units is left below each whole unit and the bandwidth falls to 1.84 MHz (pending ``sub_unit_weights``).
+weights 0.497 and 0.255, 6.61 MHz fine step, the model divider with no lead) the loop gives 5.25 to 5.56 MHz and
+0.60 dB of peaking, locks in 2.45 us with no loss of lock, and the jitter estimate is 0.76 ps rms, 0.40 ps of it
+from the sigma-delta. With both cells 30% light the phase-domain loop there peaks 0.78 dB at 3.75 MHz or more; with
+both 30% heavy a step of 0.025 units is left below each whole unit and the bandwidth falls to 1.84 MHz (pending
+``sub_unit_weights``).
 
 ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the target at four places
 between two band middles, each N on its own fit, and the phase-domain loop at each N's tracking gains. It ran with
@@ -514,10 +530,13 @@ Divider
 -------
 
 The divider is a TSPC divide-by-2 followed by a counter of seven inverting TSPC flops whose feedback corrects
-any state within seven counter edges, q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b). After the counter's
-reset is released, div rises on the fourth counter edge at every N. The output stage (divout) splits the last
-flop's output into div and divb through an inverter and a pass gate side by side, held together by a weak
-cross-coupled pair, so both lie three stages behind it. It has 122 transistors.
+any state within seven counter edges, q0 = q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b). Reset empties the fifth
+flop's dynamic node in every high clock phase, so q4 is held high and within seven counter edges the counter
+rests in the state just after div's rising edge (div high). After the release div first rises on counter edge
+N/2, a whole divider period later, at every N, so the loop's first comparison after a release lands near zero
+phase error. The output stage (divout) splits the last flop's output into div and divb through an inverter and a
+pass gate side by side, held together by a weak cross-coupled pair, so both lie three stages behind it. It has
+121 transistors.
 
 .. list-table::
    :header-rows: 1
@@ -531,8 +550,14 @@ cross-coupled pair, so both lie three stages behind it. It has 122 transistors.
    * - count from reset
      - 22, 24 and 26 exactly
      - counter cell bench, tt, ss and ff
+   * - first div edge after a release, in counter edges
+     - 11, 12 and 13 (N/2) at N = 22, 24 and 26
+     - counter cell bench, tt, ss and ff
+   * - first div edge after a release, against the 4 ns divider period at the corner's N
+     - 3.878 ns (tt), 3.889 ns (ss), 3.835 ns (ff); lead of 1 oscillator edge at each
+     - divider cell bench
    * - counter settling at 3.4 GHz (N = 22, 24, 26)
-     - 43.9, 37.7, 40.2 ps (tt), 49.8, 42.8, 45.8 ps (ss), 39.4, 34.6, 36.6 ps (ff)
+     - 41.6, 37.3, 39.8 ps (tt), 47.3, 42.5, 45.4 ps (ss), 37.9, 34.1, 36.1 ps (ff)
      - counter cell bench
    * - highest input frequency, div2 alone
      - 28 GHz (tt), 24 GHz (ss), 30 GHz (ff), 37 GHz (ff/0.735 V/-40 C)
@@ -547,7 +572,7 @@ cross-coupled pair, so both lie three stages behind it. It has 122 transistors.
      - 59.7 ps (tt), 68.3 ps (ss), 54.2 ps (ff)
      - divider cell bench
    * - div rise against divb fall, and div fall against divb rise, at the detector's pins
-     - +0.13 and +0.56 ps (tt), +0.29 and +1.02 ps (ss), +0.03 and +0.29 ps (ff)
+     - +0.13 and +0.57 ps (tt), +0.29 and +1.02 ps (ss), +0.03 and +0.28 ps (ff)
      - divider cell bench
    * - divider delay at the other crossings, before the output stage
      - 78.70 ps (ss/125 C), 45.31 ps (ff/0.735 V/-40 C), 57.85 ps (ff/0.665 V/125 C)
@@ -588,7 +613,9 @@ when either search ends at the top of its scale. The comparator also drives ``ti
 comparator clock. A decision window in which tick did not flip saw no running ``clk_out``. Under a trial code the
 calibration reads it as the trial having flipped the duty. With no correction applied it ends the calibration at
 once with both flags (``dcc_range`` 11, no readable clock) and parks the tuner on every leg of its N side, so
-``clk_out`` is held high.
+``clk_out`` is held high. The trim is not tracked after calibration: a later change of temperature or supply can
+take the pulse-width difference past the specification's 2%, and a write of register 0 with bit 2 set (bit 1, the
+corrector enable, kept set) calibrates again while locked.
 
 .. list-table::
    :header-rows: 1

@@ -190,7 +190,7 @@ Review of the first closed loop
    * - 17
      - The counter had lock-up cycles, and nothing reset the divider on loss of lock.
      - serious
-     - Self-correcting feedback, q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b); loss of lock resets
+     - Self-correcting feedback, q0 = q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b); loss of lock resets
        the divider.
      - Counter cell bench from all 128 states at N = 22, 24 and 26 at tt, ss and ff (every state reaches
        the N cycle within 7 counter edges); logic bench case lol_slip.
@@ -646,6 +646,11 @@ whole twice. Rows 33 to 58 give what was found and what covers it now.
      - Detector cell bench records: refo's crossing moved by under 0.01 ps between an early and a late call
        (33.448 against 33.451 ps after the source edge at tt, 40.986 against 40.992 at ss, 27.756 against 27.754
        at ff), and div landed within 0.07 ps of its aim after either call.
+   * - 79
+     - The divider's first edge came a third of a period after release; the loop at ff never locked.
+     - serious
+     - Reset rests the counter after div's rise; the model takes the measured lead.
+     - Divider and counter benches; model row lock_time_reset.
 
 Oscillator spread
 -----------------

@@ -909,3 +909,18 @@ longer, in line with the 80 added devices, but in the whole CI run the loop's fi
 50 minutes against about 5 at tt and ss, with the corrector held off, and the run passed the CI budget. The cause
 at ff is not found yet. The cells stay as they were; the likely way on is fingers of ideal resistors behind
 small switches, which take the fingers' threshold draws out of the resistance with no added devices.
+
+First divider edge a third of a period after its release
+---------------------------------------------------------
+The logic releases the divider on a rising reference edge and drops the first decision, so acquisition starts near
+zero phase error only if the first div edge comes one divider period after the release. The counter's reset forced
+its feedback high and rested in the pattern 1010101, from which div first rose on the fourth counter edge: 1.289 ns
+after the release against the 4 ns period (divider cell bench, ff, N = 22). The model's divider counted a whole N
+from its release, so no bench saw it. With the measured first edge in the model (a lead of 15 oscillator edges) the
+model loop at ff hunted between bands 20 and 21 after the search and did not lock within 15.95 us from the fitted
+registers, and locked in 5.64 us from reset with every register at its reset value (model bench, ff). Reset now
+holds the fifth flop's output high through a 1-fin NMOS on its dynamic node, the feedback settles the others, and
+the counter rests in the state just after div's rising edge, so div first rises on counter edge N/2 at every N; the
+reset devices left the feedback gate. The first edge now comes 3.84 to 3.89 ns after the release (divider cell
+bench, tt, ss and ff), and the model loop at ff locks in 3.14 us from the fitted registers and 3.06 us from reset
+(model bench, ff).

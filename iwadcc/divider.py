@@ -138,7 +138,10 @@ def transistor_count(netlist_text, top):
 SELECT = {22: (0, 0), 24: (0, 1), 26: (1, 0)}
 STATE_BITS = 7
 STATE_COUNT = 1 << STATE_BITS
-RESET_STATE = 0b1010101
+# reset holds q4 high and the feedback then settles q0 to q3 at 0, 1, 0, 1: the state just after a
+# rising edge of q3 at every N, so the first edge after a release comes a whole cycle later
+RESET_STATE = 0b1011010
+RESET_FLOP = 4
 
 
 def _select(n_div):
@@ -149,13 +152,16 @@ def _select(n_div):
 
 def counter_next(state, n_div, reset=False):
     """Next state of the counter after one rising clock edge, from its feedback equation
-    q0 = rst + q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b), every flop inverting."""
+    q0 = q3 q5 + q0 (q4b + sel12 q5 + sel13 q6b), every flop inverting; RESET sets q4 in place
+    of its inverted input."""
     sel13, sel12 = _select(n_div)
     if not 0 <= state < STATE_COUNT:
         raise MeasureError(f"state {state} is outside 0 to {STATE_COUNT - 1}")
     q = [(state >> i) & 1 for i in range(STATE_BITS)]
-    feedback = reset or (q[3] and q[5]) or (q[0] and ((not q[4]) or (sel12 and q[5]) or (sel13 and not q[6])))
+    feedback = (q[3] and q[5]) or (q[0] and ((not q[4]) or (sel12 and q[5]) or (sel13 and not q[6])))
     following = [int(bool(feedback))] + [1 - bit for bit in q[:-1]]
+    if reset:
+        following[RESET_FLOP] = 1
     return sum(bit << i for i, bit in enumerate(following))
 
 

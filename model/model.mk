@@ -25,3 +25,8 @@ model: osdi cosim
 .PHONY: model-sweep
 model-sweep: netlists osdi cosim
 	$(BENCH) -m benches.model --corner $(CORNER) --sweep
+
+# the same with every register but the control register at its reset value
+.PHONY: model-sweep-reset
+model-sweep-reset: netlists osdi cosim
+	$(BENCH) -m benches.model --corner $(CORNER) --sweep --reset-registers

@@ -36,6 +36,8 @@ def test_counter_counts_and_every_state_arrives(n_div):
     assert figures[f"n{n_div}_table_misses"] == figures[f"n{n_div}_start_not_held"] == 0
     assert figures[f"n{n_div}_later_step_misses"] == 0
     assert figures[f"n{n_div}_reach_max_input_periods"] == 14
+    # from reset, div first rises a whole counter cycle after the release
+    assert figures[f"n{n_div}_first_div_after_release_half_cycles"] == n_div // 2
 
 
 def test_divider_delay_power_and_output_skew():
@@ -44,6 +46,9 @@ def test_divider_delay_power_and_output_skew():
     assert figures["power_uw"] > 0 and figures["transistors"] > 100
     assert abs(figures["div_divb_skew_ps"]) < 1 and abs(figures["div_divb_skew_fall_ps"]) < 1.5
     assert 2 < figures["q3_rise_30_70_ps"] < 20
+    # the first div edge after a release comes a divider period after it, within two input periods
+    assert abs(figures["first_edge_ns"] - figures["divider_period_ns"]) < 2 / figures["input_ghz"]
+    assert 0 <= figures["lead_edges"] <= 2
 
 
 def test_q3_rises_are_timed_from_their_own_low_crossing():

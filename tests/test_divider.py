@@ -147,11 +147,39 @@ def test_counter_next_known_steps():
     assert counter_next(0b1110001, 26) == 0b0011100
     assert counter_next(0b1110001, 24) == 0b0011101
     for n_div in (22, 24, 26):
-        assert counter_next(0, n_div, reset=True) == 0b1111111
+        # reset sets q4 alone; q0 still follows the feedback
+        assert counter_next(0, n_div, reset=True) == 0b1111110
+        assert counter_next(0b0101000, n_div, reset=True) == 0b0111111
         state = 0b0110010
         for _ in range(7):
             state = counter_next(state, n_div, reset=True)
         assert state == RESET_STATE
+
+
+def test_reset_settles_within_seven_edges_and_div_first_rises_a_cycle_after_it():
+    from iwadcc.divider import RESET_STATE, STATE_COUNT, counter_next, counter_table, edges_to_first_rise
+    for n_div in (22, 24, 26):
+        worst = 0
+        for start in range(STATE_COUNT):
+            state, edges = start, 0
+            while state != RESET_STATE and edges <= STATE_COUNT:
+                state, edges = counter_next(state, n_div, reset=True), edges + 1
+            worst = max(worst, edges)
+        assert worst <= 7
+        assert edges_to_first_rise(counter_table(n_div)) == n_div // 2
+        # div is high in the reset state, which is the state just after its rising edge
+        assert (RESET_STATE >> 3) & 1 == 1
+        assert edges_to_first_rise(counter_table(n_div), counter_table(n_div).index(RESET_STATE)) == 1
+
+
+def test_first_rise_from_other_states():
+    from iwadcc.divider import counter_table, edges_to_first_rise
+    table = counter_table(22)
+    # from q2 and q3 low, div rises on the next edge; from the old reset pattern on the fourth
+    assert edges_to_first_rise(table, 0b0000000) == 1
+    assert edges_to_first_rise(table, 0b1010101) == 4
+    with pytest.raises(MeasureError):
+        edges_to_first_rise([0] * 128, 0)
 
 
 def test_counter_cycles_and_reach():

@@ -45,7 +45,8 @@ def test_one_job_setting_reaches_tests_benches_and_builds():
 
 
 BENCH_TARGETS = {"loop": "benches.loop", "dco": "benches.dco", "cells": "benches.cells.$bench", "fit": "iwadcc.fit",
-                 "model": "benches.model", "model-sweep": "benches.model", "dcc": "benches.dcc",
+                 "model": "benches.model", "model-sweep": "benches.model", "model-sweep-reset": "benches.model",
+                 "dcc": "benches.dcc",
                  "dcc-seeds": "benches.dcc", "dcc-extremes": "benches.dcc", "dcc-phase": "benches.dcc", "dcc-offset": "benches.dcc",
                  "logic": "benches.logic"}
 

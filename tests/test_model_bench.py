@@ -114,3 +114,14 @@ def test_model_run_refuses_a_fit_of_another_n(tmp_path):
     modeldeck.Fit(corner="tt", n_div=26).save(tmp_path / "fit.json")
     fit, _ = model.measured_fit(corner, tmp_path, tmp_path / "fit.json")
     assert fit.n_div == 26
+
+
+def test_a_start_from_reset_writes_only_the_control_register():
+    corner = corners.corner("ff")
+    fitted = modeldeck.setup_for(corner, modeldeck.Fit(), 20, 40, modeldeck.loopdeck.Gains(kp_trk=0xF7), search=True)
+    from_reset = modeldeck.setup_for(corner, modeldeck.Fit(), 20, 40, modeldeck.loopdeck.Gains(kp_trk=0xF7),
+                                     search=True, reset_registers=True)
+    # N = 22 selects 0, the search is on, and the enable comes last in both
+    assert from_reset.writes() == [(0, 0x00), (0, 0x01)]
+    assert fitted.writes()[-1] == (0, 0x01) and (6, 0xF7) in fitted.writes()
+    assert from_reset.enable_edge() == 4 and fitted.enable_edge() == 3 + len(fitted.writes()) - 1

@@ -63,7 +63,8 @@ def count_record(n_div):
 
 def count_deck(corner, n_div):
     vdd = corner["vdd"]
-    cycles = RESET_CYCLES + 12 + PERIODS * n_div
+    # the first div edge comes a whole divider period after the release, and PERIODS whole periods follow it
+    cycles = RESET_CYCLES + 12 + (PERIODS + 1) * n_div
     points, end = clock_pwl([(FREQUENCY, cycles)], vdd, 12e-12, start=50e-12)
     release = 50e-12 + (RESET_CYCLES + 0.25) / FREQUENCY
     nsel1, nsel0 = SELECT[n_div]

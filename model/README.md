@@ -133,6 +133,8 @@ ended on and `band_steps` the band steps taken between them.
 at each N with the target at shares 0, 0.25, 0.5 and 0.75 of the way between two band middles,
 two processes at a time, and writes `build/runs/model_sweep/ss/model_sweep.json`. These runs
 take a latency of 1.009 cycles, the figure measured at every corner, in place of the phase step.
+`make model-sweep-reset` runs the same locks with only the control register written, so the
+gains, register 14 and the presets keep their reset values, into `build/runs/model_sweep_reset`.
 
 ## Gains
 
@@ -258,6 +260,33 @@ from run to run. The rows are judged at each corner's own N (26 at tt and ss, 22
 other N are covered by the sweep below. The lock and the 2000 held cycles took 159 to 186 s and
 ran beside the 57 to 85 s of the jitter estimate. With a whole-unit step the sigma-delta gave
 1.03 (tt), 1.44 (ss) and 0.60 ps (ff) of the estimate, and the totals were 1.15, 1.53 and 0.86 ps.
+
+## Registers and lock
+
+The bench writes registers 3 to 7 and 14 from the fit at its corner before the enabling write,
+and its rows hold with them. The lock row's run and the run from reset (row lock_time_reset,
+only register 0 written) share the target and the seed. Model bench under `signoff sim`, one
+corner at a time, with the divider's measured lead of 1 edge at every corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| register 3 (gears, start gear) | 0x60 | 0x60 | 0x50 |
+| registers 4 and 5 (acquisition kp 4, ki 1) | 0x81, 0x83 | 0x81, 0x83 | 0x81, 0x83 |
+| registers 6 and 7 (tracking kp, ki) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE |
+| register 14 (fine units a count, from the fitted step of the target's band) | 0x61 | 0x47 | 0xA5 |
+| lock_us from presets, these registers | 2.36 | 3.52 | 3.14 |
+| search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
+| reset_lock_us, every register but 0 at its reset value | 2.38 | 3.98 | 3.06 |
+| search band, lock band, band steps from reset | 43, 43, 0 | 53, 53, 0 | 21, 20, 1 |
+| bw_mhz, lowest and highest of the needed places | 5.75, 6.10 | 5.18, 5.56 | 5.62, 6.05 |
+| peaking_db, highest | 0.61 | 0.64 | 0.60 |
+| jitter_ps (estimate) | 0.58 | 0.63 | 0.64 |
+| bench run time (s) | 442 | 512 | 417 |
+
+The reset values of registers 6 and 7 (0x36 and 0x3D) give a tracking kp of 0.047 fine units,
+which is ss's fitted value, two thirds of tt's (0.070) and 0.4 of ff's (0.117), so left at reset
+they narrow the tracking bandwidth at tt and most at ff. The bandwidth and peaking above are
+those of the fitted registers only.
 
 ## Lock time over the ladder
 

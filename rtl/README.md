@@ -53,9 +53,14 @@ and fine codes follow their presets and the divider is held in reset.
    is then clamped to 0 to 63. The binary steps take 439 cycles (1.76 us) and each extra band
    137 cycles.
 2. Divider alignment. After the search and after every band step the divider is held in reset
-   for 4 cycles and released on a rising reference edge, so acquisition starts near zero phase
-   error. The first decision after any release of the divider is dropped (`START_SKIP` = 1).
-   With the search skipped the loop starts from the presets in the same way.
+   for 4 cycles and released on a rising reference edge. In reset the divider's counter rests
+   in the state just after div's rising edge, so its first div edge comes about one divider
+   period (N oscillator periods, less up to two by the divide-by-2's phase) after the release,
+   and acquisition starts near zero phase error: on transistors the first edge came 3.88, 3.89
+   and 3.84 ns after the release against the 4 ns reference period (divider cell bench at tt,
+   ss and ff, N = 26, 26 and 22). The first decision after any release of the divider is
+   dropped (`START_SKIP` = 1). A relock and a write of N release the divider in the same way,
+   and with the search skipped the loop starts from the presets so.
 3. Acquisition and gear ladder. The loop runs in the start gear. A cycle is quiet while the
    current run of equal decisions is at most `RUN_LIMIT` = 9 long (2D+3 for a loop latency D of
    3 cycles). After 16 quiet cycles with at least 4 changes of decision among them the ladder
