@@ -25,8 +25,8 @@ SWEEP_N = (22, 24, 26)
 SWEEP_SHARES = (0.0, 0.25, 0.5, 0.75)
 # where between the middle codes of two adjacent bands the target locks slowest, from make
 # model-sweep on the present fit at each corner's own N (model/README.md, Lock time over the ladder):
-# 3.58 us at tt and 3.52 us at ss with N = 26, 3.02 us at ff with N = 22
-SLOWEST_SHARE = {"tt": 0.0, "ss": 0.5, "ff": 0.25}
+# 3.47 us at tt and 3.52 us at ss with N = 26, 3.14 us at ff with N = 22
+SLOWEST_SHARE = {"tt": 0.5, "ss": 0.5, "ff": 0.25}
 
 
 def fine_per_count(n_div, k_dco):

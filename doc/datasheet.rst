@@ -205,7 +205,7 @@ reset row gives the lock time with every register but register 0 at its reset va
      - 7.59 MHz, 0.40 dB
      - 7.97 MHz, 0.38 dB
    * - lock from preset codes, band search and gear ladder included, target at the slowest place of the sweep
-     - 2.36 us
+     - 3.47 us
      - 3.52 us
      - 3.14 us
    * - band searched, band locked, band steps after the search
@@ -213,7 +213,7 @@ reset row gives the lock time with every register but register 0 at its reset va
      - 53, 53, 0
      - 20, 20, 0
    * - lock from reset, the same target, every register but register 0 at its reset value
-     - 2.38 us
+     - 4.00 us
      - 3.98 us
      - 3.06 us
    * - band searched, band locked, band steps after the search, from reset
@@ -242,7 +242,7 @@ reset row gives the lock time with every register but register 0 at its reset va
      - 0.505, 0.242 units
    * - model bench run time under ``signoff sim``, one corner at a time, the two lock runs and the jitter run
        two at a time
-     - 442 s
+     - 490 s
      - 512 s
      - 417 s
 
@@ -267,10 +267,11 @@ both 30% heavy a step of 0.025 units is left below each whole unit and the bandw
 ``sub_unit_weights``).
 
 ``make model-sweep CORNER=X`` runs the lock from presets at N = 22, 24 and 26 with the target at four places
-between two band middles, each N on its own fit, and the phase-domain loop at each N's tracking gains. It ran with
-the quarter-unit logic on fits that carried the nominal weights of 0.5 and 0.25, before the fit measured them.
+between two band middles, each N on its own fit, and the phase-domain loop at each N's tracking gains;
+``make model-sweep-reset CORNER=X`` runs the same locks with every register but register 0 at its reset value. Both
+ran at tt, ss and ff on fits that measure the sub-unit weights and the divider's first edge.
 
-.. list-table:: Phase-domain loop over N (``make model-sweep``, nominal sub-unit weights)
+.. list-table:: Phase-domain loop over N (``make model-sweep``)
    :header-rows: 1
 
    * - Corner
@@ -278,24 +279,25 @@ the quarter-unit logic on fits that carried the nominal weights of 0.5 and 0.25,
      - N = 24
      - N = 26
    * - tt
-     - 5.62 to 5.71 MHz, 0.61 dB
-     - 5.38 to 5.55 MHz, 0.63 dB
-     - 5.91 to 6.06 MHz, 0.63 dB
+     - 5.38 to 5.79 MHz, 0.61 dB
+     - 5.25 to 5.69 MHz, 0.63 dB
+     - 5.75 to 6.10 MHz, 0.60 dB
    * - ss
-     - 5.40 to 5.62 MHz, 0.68 dB
-     - 5.40 to 5.57 MHz, 0.64 dB
-     - 5.33 to 5.54 MHz, 0.63 dB
+     - 5.29 to 5.67 MHz, 0.64 dB
+     - 5.26 to 5.71 MHz, 0.59 dB
+     - 5.19 to 5.56 MHz, 0.65 dB
    * - ff
-     - 5.82 to 5.93 MHz, 0.63 dB
-     - 5.93 to 6.04 MHz, 0.55 dB
-     - 6.00 to 6.11 MHz, 0.60 dB
+     - 5.62 to 6.06 MHz, 0.60 dB
+     - 5.78 to 6.16 MHz, 0.64 dB
+     - 5.86 to 6.23 MHz, 0.63 dB
 
-Over the sweep's 36 lock runs the slowest lock was 3.74 us (tt, N = 24), and every search ended on the band the
-loop locked in. The sign-off bench takes the target at the slowest place of this sweep at each corner's own N
-(0 at tt, 0.5 at ss, 0.25 at ff). The sweep's tables are in the model's own notes (``model/README.md``). The
-jitter estimate leaves out the bank switches, the bias, and the detector's and divider's own noise, and the lock
-time comes from one seed of reference jitter. The lock transient and the jitter by source at ss in
-``doc/plots/model_lock_ss.png`` and ``doc/plots/model_jitter_ss.png`` predate the quarter-unit step.
+Over the sweep's 36 lock runs the slowest lock was 3.61 us (tt, N = 22), 3.52 us at ss, and every search ended on
+the band the loop locked in. From reset the slowest of 36 was 4.08 us (tt, N = 22), 4.00 us at ss, and one search
+took a band step after it (ff, N = 22). The sign-off bench takes the target at the slowest place of the first sweep
+at each corner's own N (0.5 at tt and ss, 0.25 at ff). The sweep's tables are in the model's own notes
+(``model/README.md``). The jitter estimate leaves out the bank switches, the bias, and the detector's and divider's
+own noise, and the lock time comes from one seed of reference jitter. The lock transient and the jitter by source
+at ss in ``doc/plots/model_lock_ss.png`` and ``doc/plots/model_jitter_ss.png`` predate the quarter-unit step.
 
 Oscillator
 ----------

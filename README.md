@@ -39,17 +39,23 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | lock_typical | locked | locked: the models settle in 18 cycles, the transistor loop started in lock holds it with a correction of +1.04 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
 | lock_every_corner | locked | locked at tt, ss (models settled in 17 cycles) and ff (7 cycles), with the half and quarter cells | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.655 mW in lock, corrector clock off (2.586 mW at ss, 5.185 mW at ff) | loop bench (two-run form), tt, schematic |
-| tracking_bandwidth | 2 to 12 MHz | 5.71 to 6.11 (tt), 5.20 to 5.57 (ss), 5.59 to 6.08 (ff) MHz over six fractions of every distinct sigma-delta step | model bench, phase-domain loop with the logic's filter and the measured sub-unit weights |
-| tracking_peaking | at most 2 dB | 0.61 (tt), 0.60 (ss), 0.56 (ff) dB, highest over the same places; 0.60 dB at ss/0.665 V/125 C | model bench (the hot crossing with `python3 -m benches.model`) |
-| lock_time | at most 5 us | 3.54 us (tt), 3.55 us (ss), 3.03 us (ff), each at the slowest place of `make model-sweep` at the corner's own N; 3.74 us slowest over N = 22, 24, 26 and four places (tt, N = 24, `make model-sweep` with nominal sub-unit weights) | model bench |
-| lock_held | no loss of lock | 0 events in 2000 cycles | model bench, tt, ss, ff |
-| jitter | at most 4 ps rms | 0.58 (tt), 0.63 (ss), 0.64 (ff) ps rms, estimate | model bench |
+| tracking_bandwidth | 2 to 12 MHz | 5.75 to 6.10 (tt), 5.18 to 5.56 (ss), 5.62 to 6.05 (ff) MHz over six fractions of every distinct sigma-delta step, with registers 3 to 7 and 14 written from the fit (reset values narrow it at ff) | model bench under `signoff sim`, phase-domain loop with the logic's filter and the measured sub-unit weights |
+| tracking_peaking | at most 2 dB | 0.61 (tt), 0.64 (ss), 0.60 (ff) dB, highest over the same places, registers from the fit; 0.60 dB at ss/0.665 V/125 C | model bench under `signoff sim` (the hot crossing with `python3 -m benches.model`, model divider with no lead) |
+| lock_time | at most 5 us | 3.47 us (tt), 3.52 us (ss), 3.14 us (ff), each at the slowest place of `make model-sweep` at the corner's own N, registers 3 to 7 and 14 written from the fit; 3.61 us slowest over N = 22, 24, 26 and four places (tt, N = 22, `make model-sweep`) | model bench under `signoff sim` |
+| lock_time_reset (the project's own row) | at most 5 us | 4.00 us (tt), 3.98 us (ss), 3.06 us (ff) from reset with every register but register 0 at its reset value, same targets; 4.08 us slowest over N = 22, 24, 26 and four places (tt, N = 22, `make model-sweep-reset`) | model bench under `signoff sim` |
+| lock_held | no loss of lock | 0 events in 2000 cycles, registers from the fit | model bench under `signoff sim`, tt, ss, ff |
+| jitter | at most 4 ps rms | 0.58 (tt), 0.63 (ss), 0.64 (ff) ps rms, estimate, registers from the fit | model bench under `signoff sim` |
 | dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.293% (ss), 0.024 to 0.478% (ff), 4 seeds at 40% and 60%; signed means +0.031, +0.018 and +0.344% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic |
 | model_agreement | at most 20% | 9.38% (tt), 12.12% (ss), 11.91% (ff) over 20 cycles after a -20 ps step from lock, the mean of nine model starts from the transistor loop's state before the step (each start 7.6 to 11.8%, 9.5 to 16.9% and 9.4 to 14.4%) | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 37, 0 | logic bench |
 | flow rows | | not built | |
+
+The model rows hold with registers 3 to 7 and 14 written from the fit at the corner, as the model bench writes them
+before the enabling write; the values are in the model's notes (`model/README.md`, Registers and lock), and the
+logic does not set them itself. Left at their reset values the tracking registers give a tracking kp of 0.047
+fine units, 0.4 of the 0.117 fitted at ff, so the tracking bandwidth at ff is narrower than the row's figure.
 
 Sign-off runs the specification's two-run form of the loop bench, since the whole transistor loop takes 38 to
 46 minutes a corner (`make loop`, before the start in lock was reworked): the fitted models settle from the

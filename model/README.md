@@ -231,6 +231,8 @@ the bench with a whole-unit sigma-delta step, before the fit read the ring that 
 benches.model --plots` draws them from a finished run). The datasheet gives the same bench from the whole CI
 run, on fits that measure the two cells' weights (0.56 to 0.61 dB peaking at tt, ss and ff) and take the
 detector offset from the detector bench in the loop's plane (0.44, 0.73 and 0.07 ps at tt, ss and ff).
+The table's lock figures were run with the model divider's first edge a whole period after the
+release and the tt target at share 0; those of the present divider are under Registers and lock.
 
 | Figure | tt | ss | ff | ss/0.665 V/125 C |
 |---|---|---|---|---|
@@ -273,15 +275,15 @@ corner at a time, with the divider's measured lead of 1 edge at every corner:
 | register 3 (gears, start gear) | 0x60 | 0x60 | 0x50 |
 | registers 4 and 5 (acquisition kp 4, ki 1) | 0x81, 0x83 | 0x81, 0x83 | 0x81, 0x83 |
 | registers 6 and 7 (tracking kp, ki) | 0x97, 0x9E | 0xC8, 0xCF | 0xF7, 0xFE |
-| register 14 (fine units a count, from the fitted step of the target's band) | 0x61 | 0x47 | 0xA5 |
-| lock_us from presets, these registers | 2.36 | 3.52 | 3.14 |
+| register 14 (fine units a count, from the fitted step of the target's band) | 0x62 | 0x47 | 0xA5 |
+| lock_us from presets, these registers | 3.47 | 3.52 | 3.14 |
 | search band, lock band, band steps | 43, 43, 0 | 53, 53, 0 | 20, 20, 0 |
-| reset_lock_us, every register but 0 at its reset value | 2.38 | 3.98 | 3.06 |
+| reset_lock_us, every register but 0 at its reset value | 4.00 | 3.98 | 3.06 |
 | search band, lock band, band steps from reset | 43, 43, 0 | 53, 53, 0 | 21, 20, 1 |
 | bw_mhz, lowest and highest of the needed places | 5.75, 6.10 | 5.18, 5.56 | 5.62, 6.05 |
 | peaking_db, highest | 0.61 | 0.64 | 0.60 |
 | jitter_ps (estimate) | 0.58 | 0.63 | 0.64 |
-| bench run time (s) | 442 | 512 | 417 |
+| bench run time (s) | 490 | 512 | 417 |
 
 The reset values of registers 6 and 7 (0x36 and 0x3D) give a tracking kp of 0.047 fine units,
 which is ss's fitted value, two thirds of tt's (0.070) and 0.4 of ff's (0.117), so left at reset
@@ -290,42 +292,58 @@ those of the fitted registers only.
 
 ## Lock time over the ladder
 
-`make model-sweep` at each corner, one corner at a time, with the quarter-unit logic and the fit
-that reads the ring at the loop's step while it drives the divide-by-2: lock_us from preset codes
-with the target at each share of the way between the middle codes of two adjacent bands, on a fit
-made at that N, one seed of 1 ps rms reference jitter. In all 36 runs the search ended on the band
-the loop locked in, with no band step after it. The sweeps took 493 s (tt), 476 s (ss) and 474 s
-(ff).
+`make model-sweep` and `make model-sweep-reset` at each corner, two sweeps at a time with three
+processes each, on fits that measure the sub-unit cells' weights and the divider's lead (1 edge
+at every corner and N): lock_us with the target at each share of the way between the middle codes
+of two adjacent bands, on a fit made at that N, one seed of 1 ps rms reference jitter. The first
+table writes registers 3 to 7 and 14 from the fit, as the sign-off bench does; the second writes
+only register 0, so every other register keeps its reset value. Of the 72 runs, 71 locked in the
+band their search ended on and one (ff, N = 22, share 0.25, from reset) took one band step after
+the search. A sweep took 502 to 557 s.
 
 | Corner | N | share 0 | 0.25 | 0.5 | 0.75 | slowest |
 |---|---|---|---|---|---|---|
-| tt | 22 | 2.91 | 3.04 | 3.52 | 2.57 | 3.52 |
-| tt | 24 | 2.93 | 2.97 | 3.74 | 2.50 | 3.74 |
-| tt | 26 | 3.58 | 3.52 | 3.52 | 2.93 | 3.58 |
-| ss | 22 | 2.99 | 3.24 | 2.48 | 2.40 | 3.24 |
-| ss | 24 | 2.46 | 2.47 | 2.38 | 2.97 | 2.97 |
-| ss | 26 | 2.39 | 2.60 | 3.52 | 3.01 | 3.52 |
-| ff | 22 | 3.02 | 3.02 | 2.43 | 2.47 | 3.02 |
-| ff | 24 | 2.34 | 2.37 | 2.53 | 3.00 | 3.00 |
-| ff | 26 | 2.93 | 2.98 | 3.54 | 3.54 | 3.54 |
+| tt | 22 | 3.03 | 3.14 | 3.61 | 2.57 | 3.61 |
+| tt | 24 | 3.04 | 2.95 | 2.47 | 2.53 | 3.04 |
+| tt | 26 | 2.36 | 2.51 | 3.47 | 2.96 | 3.47 |
+| ss | 22 | 2.97 | 3.00 | 2.57 | 2.37 | 3.00 |
+| ss | 24 | 2.38 | 2.39 | 2.92 | 2.97 | 2.97 |
+| ss | 26 | 2.57 | 2.38 | 3.52 | 2.92 | 3.52 |
+| ff | 22 | 2.94 | 3.14 | 2.36 | 2.42 | 3.14 |
+| ff | 24 | 2.40 | 2.46 | 2.38 | 2.99 | 2.99 |
+| ff | 26 | 2.92 | 2.89 | 3.54 | 3.53 | 3.54 |
 
-The sign-off bench takes the target at the slowest share of this sweep at the corner's own N: 0 at
-tt, 0.5 at ss and 0.25 at ff (3.024 us against 3.016 us at share 0). The bench locked in 3.58 us
-(tt), 3.52 us (ss) and 3.02 us (ff) there under `signoff sim`.
+From reset, every register but register 0 at its reset value:
+
+| Corner | N | share 0 | 0.25 | 0.5 | 0.75 | slowest |
+|---|---|---|---|---|---|---|
+| tt | 22 | 2.97 | 3.12 | 4.08 | 2.71 | 4.08 |
+| tt | 24 | 3.07 | 3.15 | 3.92 | 3.10 | 3.92 |
+| tt | 26 | 2.38 | 3.68 | 4.00 | 3.06 | 4.00 |
+| ss | 22 | 3.10 | 3.03 | 4.00 | 2.53 | 4.00 |
+| ss | 24 | 2.38 | 2.68 | 3.90 | 3.13 | 3.90 |
+| ss | 26 | 2.48 | 2.52 | 3.98 | 3.22 | 3.98 |
+| ff | 22 | 3.26 | 3.06 | 2.83 | 2.60 | 3.26 |
+| ff | 24 | 2.73 | 3.12 | 2.72 | 3.54 | 3.54 |
+| ff | 26 | 3.01 | 3.08 | 3.88 | 2.80 | 3.88 |
+
+The sign-off bench takes the target at the slowest share of the first table at the corner's own N:
+0.5 at tt and ss and 0.25 at ff. Its lock run holds 2000 cycles where the sweep holds 16, and
+reaches lock at the same time as the sweep's run at that place.
 
 The sweep also runs the phase-domain loop at the tracking gains of each N's fit, with the latency
 of 1.009 cycles. Peaking is the highest and bandwidth the range over the six needed fractions.
 
 | Corner | N | bw_mhz | peaking_db |
 |---|---|---|---|
-| tt | 22 | 5.62 to 5.71 | 0.61 |
-| tt | 24 | 5.38 to 5.55 | 0.63 |
-| tt | 26 | 5.91 to 6.06 | 0.63 |
-| ss | 22 | 5.40 to 5.62 | 0.68 |
-| ss | 24 | 5.40 to 5.57 | 0.64 |
-| ss | 26 | 5.33 to 5.54 | 0.63 |
-| ff | 22 | 5.82 to 5.93 | 0.63 |
-| ff | 24 | 5.93 to 6.04 | 0.55 |
-| ff | 26 | 6.00 to 6.11 | 0.60 |
+| tt | 22 | 5.38 to 5.79 | 0.61 |
+| tt | 24 | 5.25 to 5.69 | 0.63 |
+| tt | 26 | 5.75 to 6.10 | 0.60 |
+| ss | 22 | 5.29 to 5.67 | 0.64 |
+| ss | 24 | 5.26 to 5.71 | 0.59 |
+| ss | 26 | 5.19 to 5.56 | 0.65 |
+| ff | 22 | 5.62 to 6.06 | 0.60 |
+| ff | 24 | 5.78 to 6.16 | 0.64 |
+| ff | 26 | 5.86 to 6.23 | 0.63 |
 
 With a whole-unit step the same sweep gave 3.23 to 5.29 MHz and up to 3.28 dB (ss, N = 26).
