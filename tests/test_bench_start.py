@@ -141,13 +141,14 @@ def test_the_model_bench_runs_at_the_job_count_it_was_given(monkeypatch, tmp_pat
 
     calls = []
     monkeypatch.setattr(model, "bench", lambda corner, given, jobs: calls.append((given, jobs)) or 0)
-    monkeypatch.setattr(model, "sweep", lambda name, jobs: calls.append((name, jobs)) or 0)
+    monkeypatch.setattr(model, "sweep", lambda name, jobs, reset_registers: calls.append((name, jobs, reset_registers))
+                        or 0)
     monkeypatch.setenv("IWADCC_JOBS", "1")
     assert model.main(["--fit", str(tmp_path / "fit.json")]) == 0
     monkeypatch.setenv("IWADCC_JOBS", "3")
     assert model.main(["--sweep", "--corner", "ss"]) == 0
-    assert model.main(["--sweep", "--jobs", "2"]) == 0
-    assert calls == [(str(tmp_path / "fit.json"), 1), ("ss", 3), ("tt", 2)]
+    assert model.main(["--sweep", "--jobs", "2", "--reset-registers"]) == 0
+    assert calls == [(str(tmp_path / "fit.json"), 1), ("ss", 3, False), ("tt", 2, True)]
 
 
 def test_no_bench_sets_its_own_count_of_side_by_side_runs():
