@@ -112,27 +112,27 @@ start's own figure is printed beside it (``agreement_low_pct``, ``agreement_high
      - ss, N = 26
      - ff, N = 22
    * - settling run (model): locked, settle cycles
+     - yes, 19
      - yes, 18
-     - yes, 17
      - yes, 7
    * - transistor run from lock (schematic): locked, threshold crossings
-     - yes, 3
+     - yes, 2
      - yes, 2
      - yes, 3
    * - presets (coarse, fine), preset minus settled code
-     - 44, 28, +0.04 units
+     - 44, 28, +0.03 units
      - 54, 32, -0.05 units
      - 20, 46, +0.15 units
    * - detector threshold over the 21 comparisons before the step (schematic)
-     - 0.02 ps
-     - 0.29 ps
-     - -0.32 ps
+     - 0.18 ps
+     - 0.45 ps
+     - -0.43 ps
    * - fitted detector offset (detector bench search, no mismatch)
      - 0.44 ps
      - 0.73 ps
      - 0.07 ps
    * - correction, fine units
-     - +1.04
+     - +1.00
      - +0.78
      - +2.35
    * - loop latency from the divider edge (from the control lines)
@@ -144,21 +144,25 @@ start's own figure is printed beside it (``agreement_low_pct``, ``agreement_high
      - 2.586 mW
      - 5.185 mW
    * - -20 ps step from lock, transistors against the mean of nine model starts, 20 cycles
-     - 9.38%
-     - 12.12%
-     - 11.91%
+     - 7.76%
+     - 11.07%
+     - 11.93%
    * - the same, each start alone
-     - 7.6 to 11.8%
-     - 9.5 to 16.9%
+     - 5.2 to 10.3%
+     - 9.7 to 16.3%
      - 9.4 to 14.4%
+   * - first comparison after the divider's release in the first pass, before the bench placed it
+     - -4.2 ps
+     - +15.8 ps
+     - +8.8 ps
    * - vbp at the release, against its operating point; second pass against first
      - 108.47 against 108.31 mV; within 0.001 mV
      - 94.49 against 94.31 mV; within 0.001 mV
      - 126.01 against 125.92 mV; within 0.001 mV
    * - run time on one core, in the whole CI run
-     - 26.5 minutes
-     - 25.7 minutes
-     - 25.5 minutes
+     - 33.4 minutes
+     - 31.7 minutes
+     - 31.0 minutes
 
 The figures are from the loop bench in the whole CI run (``signoff run``, schematic and fitted model), with the
 half and quarter cells and the sigma-delta stepping a quarter unit. The loop's lock bound takes two of those steps
@@ -523,8 +527,8 @@ each call. The steps are at most 2 ps through each comparison's edges and 2.9 ps
 minutes in the whole CI run. The fit takes the model detector's offset from the same search with no mismatch, as
 the mean of the two previous calls' thresholds.
 
-The transistor loop itself reads its detector's threshold 0.39 to 0.44 ps below that offset (0.02 against 0.44 ps
-at tt, 0.29 against 0.73 ps at ss, -0.32 against 0.07 ps at ff, loop bench in the whole CI run), as the detector
+The transistor loop itself reads its detector's threshold 0.26 to 0.50 ps below that offset (0.18 against 0.44 ps
+at tt, 0.45 against 0.73 ps at ss, -0.43 against 0.07 ps at ff, loop bench in the whole CI run), as the detector
 bench did when it took the loop's 2.9 ps steps through the edges. The loop's figure carries that step error, and
 the offset of the circuit is the detector bench's.
 

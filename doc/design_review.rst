@@ -830,43 +830,46 @@ run). ``signoff run`` starts every bench at every corner together, so each time 
      - Core-minutes
    * - dco, 128 settings and the sigma-delta's quarter codes in one transient
      - 12
-     - 3.7 to 4.7 minutes
+     - 4.8 to 6.1 minutes
      - 4 minutes
-     - about 49
+     - about 65
    * - bbpd, 20 samples in one command, each searched in one paused transient with both previous calls
      - 3
-     - 8.8 to 9.6 minutes
+     - 11.6 to 12.3 minutes
      - 4 minutes
-     - about 28
+     - about 36
    * - dcc, 4 samples at 40% and 60%, the two stopped taps and a running tap beyond the reach a side, 2 calibrations
        at a time
      - 3
-     - 27.2 to 29.0 minutes a corner
+     - 34.3 to 36.3 minutes a corner
      - 50 core-minutes
-     - about 168
-   * - model, block measurements, fit, tracking figures, lock and 2000 cycles held beside the jitter run
+     - about 210
+   * - model, block measurements, fit, tracking figures, lock and 2000 cycles held, the jitter run and the lock
+       from reset, two at a time
      - 3
-     - 8.8 to 10.5 minutes (2 processes, with the fit's sub-unit run)
+     - 10.4 to 13.1 minutes (with the fit's sub-unit run)
      - 10 minutes
-     - about 58
+     - about 72
    * - loop, two-run form: fit, model settling, first pass, forty-one transistor comparisons from lock and a step
      - 3
-     - 25.5 to 26.5 minutes
+     - 31.1 to 33.5 minutes
      - 25 minutes
-     - about 78
+     - about 97
    * - logic, Verilator bench and Icarus reset test
      - 1
-     - 21 s
+     - 31 s
      - 2 minutes
      - under 1
    * - tests with the cell benches, 8 workers
      - 1
-     - 5.1 minutes
+     - 6.8 minutes
      - 10 core-minutes
-     - about 41
+     - about 54
 
-The whole CI run took 48.6 minutes (2913 s): about 5.3 minutes of set-up, build and tests (544 passed and one
-strict expected failure), and 43.2 minutes of sign-off, which the loop at ff ends (it started 18 minutes into the
-sign-off, once cores were free). It is within the plan's 60 minutes and over the 30 that the specification aims
-at (pending ``ci_budget``). The detector bench's searches in the loop's plane take about three times the plan's
-4 minutes. The previous whole runs took 50.9, 45.3, 58.9, 43.5, 63.5 and 75 minutes.
+The whole CI run took 61.5 minutes (3687 s): about 7.5 minutes of set-up, build and tests (581 passed and one
+strict expected failure), and 54 minutes of sign-off, which the loop at ff ends (it started 23 minutes into the
+sign-off, once the corrector, model and detector benches freed cores). It is over the plan's 60 minutes and the 30
+that the specification aims at (pending ``ci_budget``). Every bench ran slower than in the 48.6-minute run (the
+dco bench's runs 4.8 to 6.1 minutes against 3.7 to 4.7), and the model bench's lock from reset adds a third process
+to its two. The detector bench's searches in the loop's plane take about three times the plan's 4 minutes. The
+previous whole runs took 55.8, 48.6, 50.9, 45.3, 58.9, 43.5, 63.5 and 75 minutes.

@@ -36,8 +36,8 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | dco_high_end | at least 6.5 GHz | 7.820 GHz at the slowest crossing | dco bench, ss/0.665 V/125 C, schematic |
 | dco_band_overlap | at least 25% | 30.84% least | dco bench, ff/0.665 V/-40 C, schematic |
 | bbpd_offset | at most 3 ps | 1.10 ps (tt), 1.55 ps (ss), 0.88 ps (ff), worst of 20 seeds and both previous calls, read at vdd/2 at the detector's pins behind the loop's reference buffer and divider output stage | bbpd bench, schematic |
-| lock_typical | locked | locked: the models settle in 18 cycles, the transistor loop started in lock holds it with a correction of +1.04 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
-| lock_every_corner | locked | locked at tt, ss (models settled in 17 cycles) and ff (7 cycles), with the half and quarter cells | loop bench (two-run form), fitted model and schematic |
+| lock_typical | locked | locked: the models settle in 19 cycles, the transistor loop started in lock holds it with a correction of +1.00 fine units | loop bench (two-run form), tt, N = 26, fitted model and schematic |
+| lock_every_corner | locked | locked at tt, ss (models settled in 18 cycles) and ff (7 cycles), with the half and quarter cells; at each the first comparison after the divider's release, before the bench placed it, was within 16 ps of zero | loop bench (two-run form), fitted model and schematic |
 | power | at most 20 mW | 3.655 mW in lock, corrector clock off (2.586 mW at ss, 5.185 mW at ff) | loop bench (two-run form), tt, schematic |
 | tracking_bandwidth | 2 to 12 MHz | 5.75 to 6.10 (tt), 5.18 to 5.56 (ss), 5.62 to 6.05 (ff) MHz over six fractions of every distinct sigma-delta step, with registers 3 to 7 and 14 written from the fit (reset values narrow it at ff) | model bench under `signoff sim`, phase-domain loop with the logic's filter and the measured sub-unit weights |
 | tracking_peaking | at most 2 dB | 0.61 (tt), 0.64 (ss), 0.60 (ff) dB, highest over the same places, registers from the fit; 0.60 dB at ss/0.665 V/125 C | model bench under `signoff sim` (the hot crossing with `python3 -m benches.model`, model divider with no lead) |
@@ -48,7 +48,7 @@ Every figure is from the whole CI run (`signoff run signoff/iwadcc.toml` at tt, 
 | dcc_pulse_width | at most 2% of the period | 0.004 to 0.364% (tt), 0.026 to 0.293% (ss), 0.024 to 0.478% (ff), 4 seeds at 40% and 60%; signed means +0.031, +0.018 and +0.344% | corrector bench, schematic |
 | dcc_no_false_flag | no flag in range | none at tt, ss or ff | corrector bench, schematic |
 | dcc_flags_out_of_range | both ends flagged | flagged at both ends at tt, ss and ff: the stopped taps (0% and 100%) raise both flags and hold clk_out at a rail, and a running tap just beyond the tuner's reach on each side (2.44 and 97.72% tt, 3.18 and 94.75% ss, 1.15 and 99.51% ff, seed 1) raises both flags too, since clk_out parks there at code 0; taps just inside the reach calibrate unflagged up to 4.9% of the period off (pending `dcc_reach_edge`) | corrector bench, schematic |
-| model_agreement | at most 20% | 9.38% (tt), 12.12% (ss), 11.91% (ff) over 20 cycles after a -20 ps step from lock, the mean of nine model starts from the transistor loop's state before the step (each start 7.6 to 11.8%, 9.5 to 16.9% and 9.4 to 14.4%) | loop bench (two-run form), fitted model against schematic |
+| model_agreement | at most 20% | 7.76% (tt), 11.07% (ss), 11.93% (ff) over 20 cycles after a -20 ps step from lock, the mean of nine model starts from the transistor loop's state before the step (each start 5.2 to 10.3%, 9.7 to 16.3% and 9.4 to 14.4%) | loop bench (two-run form), fitted model against schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 37, 0 | logic bench |
 | flow rows | | not built | |
 
