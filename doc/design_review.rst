@@ -871,5 +871,6 @@ strict expected failure), and 54 minutes of sign-off, which the loop at ff ends 
 sign-off, once the corrector, model and detector benches freed cores). It is over the plan's 60 minutes and the 30
 that the specification aims at (pending ``ci_budget``). Every bench ran slower than in the 48.6-minute run (the
 dco bench's runs 4.8 to 6.1 minutes against 3.7 to 4.7), and the model bench's lock from reset adds a third process
-to its two. The detector bench's searches in the loop's plane take about three times the plan's 4 minutes. The
+to its two. The detector bench's searches in the loop's plane take about three times the plan's 4 minutes. The next
+whole run, of the same tree with only documents changed, took 53.6 minutes (3219 s) with the same figures. The
 previous whole runs took 55.8, 48.6, 50.9, 45.3, 58.9, 43.5, 63.5 and 75 minutes.
