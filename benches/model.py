@@ -318,12 +318,13 @@ def sweep(corner_name, n_values=SWEEP_N, shares=SWEEP_SHARES, jobs=1, reset_regi
     with the registers written from the fit or, with RESET_REGISTERS, at their reset values. JOBS
     ngspice processes run at a time. Writes model_sweep.json and prints one line a run."""
     began = time.time()
-    top = spice.run_folder("model_sweep_reset" if reset_registers else "model_sweep", corner_name)
+    sweep_name = "model_sweep_reset" if reset_registers else "model_sweep"
+    top = spice.run_folder(sweep_name, corner_name)
     logic = private_logic(top)
     corners_at = {n: corners.corner(corner_name, n_div=n) for n in n_values}
 
     def fitted(n):
-        folder = spice.run_folder(f"{top.parent.name}/{corner_name}", f"n{n}")
+        folder = spice.run_folder(f"{sweep_name}/{corner_name}", f"n{n}")
         fit, _ = measured_fit(corners_at[n], folder)
         fit.save(folder / "fit.json")
         return n, fit, folder
